@@ -1,0 +1,60 @@
+#pragma once
+
+#include <limits>
+#include <optional>
+#include <vector>
+
+namespace nosmeas {
+
+enum class Edge { rising, falling };
+
+struct Window {
+    double from = -std::numeric_limits<double>::infinity();
+    double to = std::numeric_limits<double>::infinity();
+    bool contains(double t) const { return t >= from && t <= to; }
+};
+
+struct Frequency {
+    double hz;
+    int cycles;
+};
+
+struct PhaseSample {
+    int k;             // index of the reference edge in the record
+    double t_ref;
+    double error;      // t_div - t_ref, seconds
+};
+
+struct LoopCycle {
+    PhaseSample phase;
+    bool lock;
+    bool gear;         // high in the tracking gear
+};
+
+struct LoopSummary {
+    int cycles = 0;
+    std::optional<int> lock_cycle;
+    std::optional<int> shift_cycle;
+    int tracking_cycles = 0;
+    int lock_cycles = 0;
+    std::optional<double> dj_pp;
+    double error_final = 0;
+};
+
+std::vector<double> crossings(const std::vector<double>& time, const std::vector<double>& values,
+                              double threshold, Edge edge, const Window& window = {});
+
+Frequency frequency(const std::vector<double>& rising, int skip);
+
+std::vector<PhaseSample> phase_errors(const std::vector<double>& reference, const std::vector<double>& divided,
+                                      double begin, double end);
+
+double sample_at(const std::vector<double>& time, const std::vector<double>& values, double t);
+
+double mean(const std::vector<double>& time, const std::vector<double>& values, const Window& window = {});
+
+double peak_to_peak(const std::vector<double>& values);
+
+LoopSummary summarize(const std::vector<LoopCycle>& cycles, double window);
+
+}

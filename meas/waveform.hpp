@@ -1,0 +1,28 @@
+#pragma once
+
+#include <istream>
+#include <string>
+#include <vector>
+
+namespace nosmeas {
+
+// One ngspice wrdata file written with wr_singlescale and wr_vecnames.
+struct Record {
+    std::string path;
+    std::vector<std::string> names;        // vector names after the time column
+    std::vector<double> time;
+    std::vector<std::vector<double>> columns;
+
+    const std::vector<double>& column(const std::string& name) const;
+    double begin() const { return time.front(); }
+    double end() const { return time.back(); }
+};
+
+Record read_record(const std::string& path);
+
+// Whitespace-separated numbers, '#' lines skipped. column is 1-based, 0 means one field a line.
+std::vector<double> read_numbers(std::istream& input, const std::string& source, int column);
+
+bool parse_number(const std::string& text, double& value);
+
+}
