@@ -1,0 +1,142 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reviewers who had no part in it and
+worked from the specification and the plan alone. They worked concrete cases by hand
+and simulated nothing. A second reading of the plan found six more cases. Every case
+that held was fixed in the plan or in the design, and each one is tied to the test or
+run that covers it. Where that run is not built yet, the case stands in
+``signoff/pending`` under the key given here.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Nothing acquires frequency between the band search and the bang-bang loop. At
+       tt and N = 16 the search can end with the target 97 fine LSB outside its band,
+       and the integrator then needs over 3 us, far past the 2 us cold-lock row.
+     - high
+     - The band search counts from an aligned restart (ring held by ``en``, ring and
+       divider released on a reference edge), a fine binary search on the detector's
+       sign follows, and at most one band move is allowed.
+     - Model cold lock for N = 8 to 16 at every corner with the target swept across a
+       band, and a logic bench case with the target half a band off. Not built yet
+       (``band_search``, ``fine_search``, ``model``).
+   * - 2
+     - Whole-LSB gains cannot meet either bandwidth row, and the phase step per LSB
+       spreads 2.8 times over corners.
+     - high
+     - The filter works in 1/16 LSB with a first-order sigma-delta on the fine code,
+       KP and KI are scaled by the band code, and KP is 0.75 and 0.25 LSB.
+     - Filter arithmetic and sigma-delta in the logic's unit bench (built). Jitter
+       transfer in both gears at three corners and the fault ``fine_unit_doubled``
+       need the model (not built yet).
+   * - 3
+     - The frequency plan has almost no window at ss_hot. A tuning ratio of 5.4 to 5.7
+       with cspread 1.15 gives either a fine step over 2 MHz at 4.0 GHz or an overlap
+       under 25 %.
+     - high
+     - Budget at ss_hot with cspread, F >= 1.37, low-threshold ring, top of range 5 %
+       above 4.0 GHz at ss_hot, and the DCO bench at every corner before anything is
+       built on it.
+     - ``dco`` bench at tt, ss_hot and ff_cold (band ends, overlap, fine step).
+   * - 4
+     - A divider restart at a level change leaves up to one DCO period of phase error,
+       and relock from 310 ps at ff_cold takes about 590 ns.
+     - high
+     - No restart on a level change while locked. N and the codes are written on one
+       reference edge after the divided edge, so the clock never stops and the start
+       error is 25 to 40 ps.
+     - Divider bench hops without restart (``bench/divider.sh``). Model relock 12 to
+       16 and back at each corner is not built yet (``model``).
+   * - 5
+     - A slipping loop passes the lock detector. At 8.8 MHz off, runs of 14 early and
+       14 late balance every 32-cycle window.
+     - high
+     - Lock needs exactly W divided edges in a block of W reference cycles, no run of
+       more than 8 equal decisions, and no fine rail.
+     - Lock detect cases in the logic's unit bench (built). The logic bench with the
+       DCO model 2 %, 3.5 % and 6 % off is not built yet (``logic_bench``).
+   * - 6
+     - The transistor loop run is shorter than its own sequence. From 60 ps the shift
+       comes at cycle 53 to 92, leaving few tracking cycles, and 130 cycles cost about
+       25 minutes.
+     - medium
+     - W = 16 for the run, a 30 ps start and ten cycles timed first.
+     - ``loop`` bench, which logs lock, shift, held cycles and its own CPU time.
+   * - 7
+     - With one cycle of loop delay the limit cycle is 3 KP dt peak to peak, not 2, and
+       a whole-LSB wide gear at ss_hot reaches 9 to 12 ps.
+     - medium
+     - Formula corrected; the wide gear's KP dt is kept near 1 ps.
+     - Model unit test (1 ps of KP dt gives 3 ps peak to peak with period 6). Not
+       built yet (``model``).
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - In the tracking gear, ordinary ring noise gives runs of more than 8 equal
+       decisions often enough that most 64-cycle blocks fail, so a locked loop drops
+       back to the wide gear again and again.
+     - high
+     - The run limit and the number of failed blocks that means loss are registers
+       (``run_max``, ``loss_blocks``). Their values must come from noise-on statistics
+       in both gears.
+     - Not built yet: needs the model with noise on and a long case in which lock must
+       stay asserted (``lock_noise``).
+   * - 2
+     - A hop from N = 12 to 16 starts the fourth divider cell in an undefined state,
+       and the first divided edge can be 8 DCO cycles wrong.
+     - high
+     - The fourth cell is held in its start-of-count state while bypassed.
+     - Divider bench hops 16 to 12, 12 to 16, 16 to 8 and 8 to 16 at each corner and
+       counts the first period.
+   * - 3
+     - A stale stored code after a drift of 1 % leaves the loop slipping with no way
+       back to the search.
+     - high
+     - A level that does not lock within a set number of blocks after a hop loses its
+       valid bit and takes the cold-start search. Stored codes are refreshed in lock.
+     - Not built yet: the sequencer and stored levels come later (``sequencer``).
+   * - 4
+     - The edge counter is sampled just as it changes when the loop is in lock, so the
+       per-block count reads W - 1, W or W + 1 at random.
+     - high
+     - For lock detection the Gray count is sampled on the falling reference edge,
+       half a cycle from its changes.
+     - Logic unit bench and the transistor loop, whose lock asserts on the real edges.
+   * - 5
+     - The fine search cannot undo an early decision made wrong by the restart offset,
+       and can end 15 LSB off.
+     - high
+     - Overlapping search steps, so that later steps can undo the offset error of
+       earlier ones.
+     - Not built yet: the fine search comes later (``fine_search``), with cold lock
+       over all N and across the fine range.
+   * - 6
+     - A band hop at a fine rail leaves the fine code where it was, which puts the
+       output up to 140 LSB off and loses lock.
+     - high
+     - On a band hop the integrator moves by the band step in fine LSB on the same
+       edge.
+     - Band hop both ways in the logic's unit bench. A model case that drifts through
+       both rails is not built yet (``model``).
