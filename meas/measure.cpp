@@ -124,7 +124,7 @@ double mean(const std::vector<double>& time, const std::vector<double>& values, 
     if (!(to > from))
         throw std::runtime_error("averaging window is empty");
 
-    // Trapezoids over the samples inside, with the window ends interpolated.
+    // Trapezoid sum
     double area = 0;
     double t_last = from;
     double v_last = sample_at(time, values, from);

@@ -6,7 +6,7 @@
 
 namespace nosmeas {
 
-// One ngspice wrdata file written with wr_singlescale and wr_vecnames.
+// wrdata file with wr_singlescale and wr_vecnames
 struct Record {
     std::string path;
     std::vector<std::string> names;        // vector names after the time column
@@ -20,7 +20,7 @@ struct Record {
 
 Record read_record(const std::string& path);
 
-// Whitespace-separated numbers, '#' lines skipped. column is 1-based, 0 means one field a line.
+// Column counts from 1. Column 0 expects exactly one number a line.
 std::vector<double> read_numbers(std::istream& input, const std::string& source, int column);
 
 bool parse_number(const std::string& text, double& value);

@@ -1,0 +1,111 @@
+// Lock and loss-of-lock detection over blocks of reference cycles, and the gear shift.
+module nosgear_lock_detect (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       clear,
+  input  logic       early,
+  input  logic       rail,
+  input  logic [7:0] edge_count,
+
+  input  logic [7:0] lock_window,
+  input  logic [7:0] run_max,
+  input  logic [7:0] loss_blocks,
+  input  logic [7:0] shift_delay,
+  input  logic       shift_disable,
+
+  output logic       lock,
+  output logic       gear          // 1 = tracking
+);
+
+  logic [7:0] cycles;
+  logic [7:0] mark;
+  logic [7:0] run_length;
+  logic       last_early;
+  logic       run_failed;
+  logic       rail_seen;
+  logic [7:0] failed_blocks;
+  logic [7:0] shift_count;
+
+  logic [7:0] run_next;
+  logic       run_failed_next;
+  logic       rail_seen_next;
+  logic [7:0] block_edges;
+  logic       block_end;
+  logic       block_pass;
+  logic [7:0] failed_next;
+  logic       lock_next;
+
+  // BLOCK CHECKS
+  assign run_next        = (early == last_early && run_length != 8'hff) ? run_length + 8'd1 : 8'd1;
+  assign run_failed_next = run_failed | (run_next > run_max);
+  assign rail_seen_next  = rail_seen | rail;
+  assign block_edges     = edge_count - mark;
+  assign block_end       = (cycles + 8'd1 >= lock_window);
+  assign block_pass      = (block_edges == lock_window) && !run_failed_next && !rail_seen_next;
+  assign failed_next     = (failed_blocks == 8'hff) ? failed_blocks : failed_blocks + 8'd1;
+
+  always_comb begin
+    lock_next = lock;
+    if (block_end) begin
+      if (block_pass)
+        lock_next = 1'b1;
+      else if (failed_next >= loss_blocks)
+        lock_next = 1'b0;
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      cycles        <= 8'd0;
+      mark          <= 8'd0;
+      run_length    <= 8'd0;
+      last_early    <= 1'b0;
+      run_failed    <= 1'b0;
+      rail_seen     <= 1'b0;
+      failed_blocks <= 8'd0;
+      lock          <= 1'b0;
+    end else if (clear) begin
+      cycles        <= 8'd0;
+      mark          <= edge_count;
+      run_length    <= 8'd0;
+      last_early    <= early;
+      run_failed    <= 1'b0;
+      rail_seen     <= 1'b0;
+      failed_blocks <= 8'd0;
+      lock          <= 1'b0;
+    end else begin
+      run_length <= run_next;
+      last_early <= early;
+      lock       <= lock_next;
+
+      if (block_end) begin
+        cycles        <= 8'd0;
+        mark          <= edge_count;
+        run_failed    <= 1'b0;
+        rail_seen     <= 1'b0;
+        failed_blocks <= block_pass ? 8'd0 : failed_next;
+      end else begin
+        cycles     <= cycles + 8'd1;
+        run_failed <= run_failed_next;
+        rail_seen  <= rail_seen_next;
+      end
+    end
+  end
+
+  // GEAR SHIFT
+  // Loss of lock drops to the wide gear on the same edge that clears lock.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      gear        <= 1'b0;
+      shift_count <= 8'd0;
+    end else if (clear || shift_disable || !lock_next) begin
+      gear        <= shift_disable;
+      shift_count <= 8'd0;
+    end else if (lock && !gear) begin
+      shift_count <= shift_count + 8'd1;
+      if (shift_count + 8'd1 >= shift_delay)
+        gear <= 1'b1;
+    end
+  end
+
+endmodule

@@ -1,0 +1,113 @@
+// Two-gear proportional-integral filter with band-scaled gains and a band hop at the fine rails.
+module nosgear_pi_filter (
+  input  logic             clk,
+  input  logic             rst_n,
+  input  logic             early,           // 1 raises the fine code
+  input  logic             gear,            // 1 = tracking
+  input  logic             preset_load,
+  input  logic [5:0]       preset_band,
+  input  logic [11:0]      preset_fine,     // 1/16 LSB
+
+  input  logic [7:0]       kp_wide,
+  input  logic [11:0]      ki_wide,
+  input  logic [7:0]       kp_track,
+  input  logic [11:0]      ki_track,
+  input  logic [7:0]       band_step,
+  input  logic [7:0][7:0]  band_scale,
+
+  output logic [5:0]       band,
+  output logic [11:0]      level,           // to the sigma-delta, 1/16 LSB
+  output logic             rail
+);
+
+  // The integrator and the proportional path are kept in 1/4096 LSB so that
+  // the tracking gear's 1/256 LSB a cycle survives a band scale below unity.
+  localparam int WIDTH = 24;
+  localparam logic signed [WIDTH-1:0] FINE_TOP = 24'sd786432;   // 192 LSB
+
+  logic signed [WIDTH-1:0] integrator;
+  logic signed [WIDTH-1:0] integrator_sum;
+  logic signed [WIDTH-1:0] integrator_next;
+  logic signed [WIDTH-1:0] band_offset;
+  logic signed [WIDTH-1:0] output_sum;
+  logic signed [WIDTH-1:0] output_clamped;
+  logic [5:0]              band_next;
+  logic                    rail_next;
+
+  // GAINS
+  logic [7:0]  kp;
+  logic [11:0] ki;
+  logic [7:0]  scale;
+  logic [15:0] kp_scaled;          // 1/256 LSB
+  logic [19:0] ki_scaled;          // 1/65536 LSB
+  logic signed [WIDTH-1:0] kp_step;
+  logic signed [WIDTH-1:0] ki_step;
+
+  assign kp    = gear ? kp_track : kp_wide;
+  assign ki    = gear ? ki_track : ki_wide;
+  assign scale = band_scale[band[5:3]];
+
+  assign kp_scaled = kp * scale;
+  assign ki_scaled = ki * scale;
+  assign kp_step   = $signed({4'd0, kp_scaled, 4'd0});
+  assign ki_step   = $signed({8'd0, ki_scaled[19:4]});
+
+  assign band_offset = $signed({4'd0, band_step, 12'd0});
+
+  // INTEGRATOR AND BAND HOP
+  always_comb begin
+    integrator_sum  = early ? integrator + ki_step : integrator - ki_step;
+    integrator_next = integrator_sum;
+    band_next       = band;
+    rail_next       = 1'b0;
+
+    if (integrator_sum > FINE_TOP) begin
+      if (band == 6'd63) begin
+        integrator_next = FINE_TOP;
+        rail_next       = 1'b1;
+      end else begin
+        integrator_next = integrator_sum - band_offset;
+        band_next       = band + 6'd1;
+      end
+    end else if (integrator_sum < 0) begin
+      if (band == 6'd0) begin
+        integrator_next = '0;
+        rail_next       = 1'b1;
+      end else begin
+        integrator_next = integrator_sum + band_offset;
+        band_next       = band - 6'd1;
+      end
+    end
+  end
+
+  // PROPORTIONAL PATH
+  always_comb begin
+    output_sum = early ? integrator_next + kp_step : integrator_next - kp_step;
+    if (output_sum > FINE_TOP)
+      output_clamped = FINE_TOP;
+    else if (output_sum < 0)
+      output_clamped = '0;
+    else
+      output_clamped = output_sum;
+  end
+
+  assign level = preset_load ? preset_fine : output_clamped[19:8];
+
+  // STATE
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      integrator <= FINE_TOP >>> 1;
+      band       <= 6'd32;
+      rail       <= 1'b0;
+    end else if (preset_load) begin
+      integrator <= $signed({4'd0, preset_fine, 8'd0});
+      band       <= preset_band;
+      rail       <= 1'b0;
+    end else begin
+      integrator <= integrator_next;
+      band       <= band_next;
+      rail       <= rail_next;
+    end
+  end
+
+endmodule
