@@ -1,0 +1,300 @@
+#!/bin/bash
+set -euo pipefail
+
+root=$PWD
+nosmeas=$root/build/bin/nosmeas
+[ -x "$nosmeas" ] || { echo "divider: $nosmeas is missing, run make" >&2; exit 1; }
+[ -r "${SIGNOFF_HEADER:-}" ] && [ -r "${SIGNOFF_NETLIST:-}" ] || { echo "divider: header or netlist missing" >&2; exit 1; }
+cd "$SIGNOFF_DIR"
+
+cat > .spiceinit <<'INIT'
+set num_threads=1
+set ng_nomodcheck
+set norefvalue
+osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
+INIT
+
+vdd=$SIGNOFF_VDD
+half=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", v / 2 }')
+
+# The divider takes its first ck rising edge after restart falls as count 1
+# and raises div on the third.
+restart_expected=3
+
+calc() { awk "BEGIN { printf \"%.6f\", $1 }"; }
+
+# STIMULUS
+# A program is a list of tokens:
+#   rN    hold restart with ck stopped low, load N, release
+#   N/k   write N after the div rising edge that opens its first period, expect k periods
+#   @ps   later writes land this long after the div rising edge
+# The clock runs from f0 to f1 GHz (geometric over the cycles, f1 = f0 for a fixed clock).
+# Writes are timed from the source edge that raises div plus the lag found in the probe run.
+make_stimulus() {
+    local name=$1 f0=$2 f1=$3 lag_ps=$4 program=$5
+    awk -v vdd="$vdd" -v f0="$f0" -v f1="$f1" -v lag="${lag_ps}e-12" -v program="$program" -v out="$name" '
+    function setn(n,   p, e) {
+        e = (n >= 16); p = e ? n - 16 : n - 8
+        bit[0] = p % 2; bit[1] = int(p / 2) % 2; bit[2] = int(p / 4) % 2; bit[3] = int(p / 8) % 2; bit[4] = e
+    }
+    function level(line, t, v) {
+        if (last[line] == v) return
+        pwl[line] = pwl[line] sprintf("\n+ %.5e %.4g\n+ %.5e %.4g", t, last[line] * vdd, t + edge, v * vdd)
+        last[line] = v
+    }
+    function write(t, n,   j) { setn(n); for (j = 0; j <= 4; j++) level(lines[j], t, bit[j]) }
+    function period() { return (cycle < cycles) ? t0 * exp(-log(f1 / f0) * cycle / cycles) : t0 / (f1 / f0) }
+    function rise(   p) { p = period(); edges[++count] = tnext; ck = ck sprintf("\n+ %.5e 0\n+ %.5e %.4g\n+ %.5e %.4g\n+ %.5e 0", tnext, tnext + edge, vdd, tnext + p / 2, vdd, tnext + p / 2 + edge); print tnext > (out ".edges"); tnext += p; cycle++ }
+    function run_to(k) { while (count < k) rise() }
+    BEGIN {
+        t0 = 1e-9 / f0; edge = 25e-12
+        lines[0] = "p0"; lines[1] = "p1"; lines[2] = "p2"; lines[3] = "p3"; lines[4] = "ext"; lines[5] = "restart"
+        split(program, token, " ")
+        for (i = 1; i in token; i++) {
+            if (token[i] ~ /^r/) cycles += 3
+            else if (token[i] ~ /\//) { split(token[i], part, "/"); cycles += part[1] * part[2] }
+        }
+        offset = 200e-12; t = 0.2e-9
+        for (i = 1; i in token; i++) {
+            tk = token[i]
+            if (tk ~ /^@/) { offset = substr(tk, 2) * 1e-12; continue }
+
+            if (tk ~ /^r/) {
+                n = substr(tk, 2) + 0
+                if (count == 0) {
+                    setn(n); last["restart"] = 1; pwl["restart"] = sprintf("\n+ 0 %.4g", vdd)
+                    for (j = 0; j <= 4; j++) { last[lines[j]] = bit[j]; pwl[lines[j]] = sprintf("\n+ 0 %.4g", bit[j] * vdd) }
+                } else {
+                    t = edges[divedge] + lag + 0.3e-9
+                    while (tnext + period() * 0.625 < t) rise()
+                    level("restart", t, 1); write(t + 0.3e-9, n); t += 0.6e-9
+                }
+                level("restart", t + 0.3e-9, 0)
+                tnext = t + 0.3e-9 + edge / 2 + period() / 2
+                print "restart" > (out ".expected")
+                divedge = count + 3; run_to(divedge); current = n
+                continue
+            }
+
+            split(tk, part, "/"); n = part[1] + 0; k = part[2] + 0
+            if (n != current) write(edges[divedge] + lag + offset, n)
+            current = n
+            for (j = 0; j < k; j++) { print "period", n > (out ".expected"); divedge += n; run_to(divedge) }
+        }
+        stop = edges[divedge] + lag + 0.4e-9
+        while (tnext < stop) rise()
+        printf "vclock clock_source 0 pwl(\n+ 0 0%s)\n", ck > (out ".stimulus")
+        for (j = 0; j <= 5; j++) printf "v%s %s_source 0 pwl(%s)\n", lines[j], lines[j], pwl[lines[j]] > (out ".stimulus")
+        # Steps are capped at 5 ps: at 1.5 GHz, 13 ps steps stalled ngspice on the
+        # clock driver with a too-small time step.
+        step = t0 / (f1 / f0) / 50
+        printf "%.5e %.4e\n", stop, (step < 5e-12) ? step : 5e-12 > (out ".times")
+    }'
+}
+
+# DECK
+write_deck() {
+    local name=$1 stop tmax
+    read -r stop tmax < "$name.times"
+    cat > "$name.sp" <<DECK
+divider testbench $name
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+
+.subckt bench_inverter in out vdd vss fins=2
+Nn out in vss vss nmos_lvt l=20n nfin={fins} asej={fins*1.08e-15} adej={fins*1.08e-15} psej={2*(fins*27e-9+40e-9)} pdej={2*(fins*27e-9+40e-9)}
+Np out in vdd vdd pmos_lvt l=20n nfin={fins} asej={fins*1.08e-15} adej={fins*1.08e-15} psej={2*(fins*27e-9+40e-9)} pdej={2*(fins*27e-9+40e-9)}
+.ends bench_inverter
+
+* SUPPLIES
+vsup vdd 0 {vdd}
+vdut vdd_dut 0 {vdd}
+
+* SOURCES
+.include $name.stimulus
+
+* CLOCK FROM THE RING BUFFER
+xclock1 clock_source clock_mid vdd 0 bench_inverter fins=2
+xclock2 clock_mid ck vdd 0 bench_inverter fins=4
+cwire_ck ck 0 {1f*wlscale*cspread}
+
+* LOGIC OUTPUTS
+rp0 p0_source p0 {1k*rspread}
+rp1 p1_source p1 {1k*rspread}
+rp2 p2_source p2 {1k*rspread}
+rp3 p3_source p3 {1k*rspread}
+rext ext_source ext {1k*rspread}
+rrestart restart_source restart {1k*rspread}
+cwire_p0 p0 0 {1f*wlscale*cspread}
+cwire_p1 p1 0 {1f*wlscale*cspread}
+cwire_p2 p2 0 {1f*wlscale*cspread}
+cwire_p3 p3 0 {1f*wlscale*cspread}
+cwire_ext ext 0 {1f*wlscale*cspread}
+cwire_restart restart 0 {1f*wlscale*cspread}
+
+* DIVIDER AND ITS LOAD
+* The detector input pair is stood in for by a 2+2 fin inverter and the
+* counter's clock pin by a 1+1 fin inverter.
+xdut ck p0 p1 p2 p3 ext restart div vdd_dut 0 divider
+xdetector div detector_in vdd 0 bench_inverter fins=2
+xcounter div counter_in vdd 0 bench_inverter fins=1
+cwire_div div 0 {1f*wlscale*cspread}
+
+* The run starts from zero volts under restart, which sets every state node,
+* because the latches give no unique operating point.
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p $stop 0 $tmax uic
+wrdata $name.txt v(ck) v(div) v(restart) v(p0) v(p1) v(p2) v(p3) v(ext) i(vdut)
+.endc
+.end
+DECK
+}
+
+# RUN AND COUNT
+# ngspice can stop on a too-small time step and still exit 0, so every run is
+# judged by its log.
+simulate() {
+    local name=$1
+    write_deck "$name"
+    if ! ngspice -b "$name.sp" > "$name.log" 2>&1; then
+        echo "divider: ngspice failed in $name" >&2; exit 1
+    fi
+    if grep -qiE "too small|aborted|error|failed" "$name.log"; then
+        echo "divider: $name did not complete, see $SIGNOFF_DIR/$name.log" >&2; exit 1
+    fi
+    [ -s "$name.txt" ] || { echo "divider: no waveform from $name" >&2; exit 1; }
+    "$nosmeas" edges "$name.txt" "v(ck)" --threshold "$half" > "$name.ck"
+    "$nosmeas" edges "$name.txt" "v(div)" --threshold "$half" > "$name.rise"
+    "$nosmeas" edges "$name.txt" "v(div)" --threshold "$half" --falling > "$name.fall"
+    "$nosmeas" edges "$name.txt" "v(restart)" --threshold "$half" --falling > "$name.release"
+}
+
+# Walks the expected list against the edges. Each period is printed as
+#   period N count start_s end_s delay_s high_s
+# and each restart as "restart count"; a missing div edge is a period of count -1.
+count_periods() {
+    local name=$1
+    awk -v name="$name" '
+    function load(file, list,   n, x) { n = 0; while ((getline x < file) > 0) list[++n] = x + 0; close(file); return n }
+    function after(list, n, t,   i) { for (i = 1; i <= n; i++) if (list[i] > t) return i; return 0 }
+    function between(a, b,   i, c) { c = 0; for (i = 1; i <= nck; i++) if (ck[i] > a && ck[i] <= b) c++; return c }
+    BEGIN {
+        nck = load(name ".ck", ck); ndiv = load(name ".rise", rise)
+        nfall = load(name ".fall", fall); nrel = load(name ".release", release)
+        while ((getline line < (name ".expected")) > 0) {
+            split(line, word, " ")
+            if (word[1] == "restart") {
+                s++
+                if (s > nrel) { print "restart -1"; broken = 1; continue }
+                d = after(rise, ndiv, release[s]); limit = (s < nrel) ? release[s + 1] : 1e9
+                if (!d) { print "restart -1"; broken = 1; continue }
+                broken = 0
+                print "restart", between(release[s], rise[d])
+                e = after(ck, nck, release[s]) + 2
+                continue
+            }
+            n = word[2]
+            if (broken || d + 1 > ndiv || rise[d + 1] > limit) { print "period", n, -1, 0, 0, 0, 0; broken = 1; continue }
+            f = after(fall, nfall, rise[d]); high = f ? fall[f] - rise[d] : 0
+            printf "period %d %d %.6e %.6e %.6e %.6e\n", n, between(rise[d], rise[d + 1]), rise[d], rise[d + 1], rise[d] - ck[e], high
+            d++; e += n
+        }
+    }' > "$name.periods"
+}
+
+wrong() { awk -v want="$restart_expected" '($1 == "restart" && $2 != want) || ($1 == "period" && $3 != $2) { n++ } END { print n + 0 }' "$@"; }
+
+# A line that does not move in a run has no crossing to report.
+crossings() {
+    if ! "$nosmeas" edges "$1.txt" "v($2)" --threshold "$half" "${@:3}" 2> "$1.error"; then
+        grep -q "no .* crossing" "$1.error" || { cat "$1.error" >&2; exit 1; }
+    fi
+}
+
+# Control-line crossings outside restart, each timed from the div rising edge before it.
+write_offsets() {
+    local name=$1 line
+    for line in p0 p1 p2 p3 ext; do
+        crossings "$name" "$line"
+        crossings "$name" "$line" --falling
+    done > "$name.writes"
+    crossings "$name" restart > "$name.hold"
+    awk -v name="$name" '
+    function load(file, list,   n, x) { n = 0; while ((getline x < file) > 0) list[++n] = x + 0; close(file); return n }
+    function before(list, n, t,   i, b) { b = 0; for (i = 1; i <= n; i++) if (list[i] < t) b = list[i]; return b }
+    BEGIN { nr = load(name ".rise", rise); nh = load(name ".hold", hold); nl = load(name ".release", release) }
+    {
+        t = $1; h = before(hold, nh, t)
+        if (h > 0 && h > before(release, nl, t)) next
+        printf "%.1f\n", (t - before(rise, nr, t)) * 1e12
+    }' "$name.writes"
+}
+
+# PROBE
+# A short restart at N = 16 gives the lag from the source edge to div that times the writes.
+make_stimulus probe 4.0 4.0 0 "r16 16/1"
+simulate probe
+count_periods probe
+lag_ps=$(awk 'NR == FNR { edge[FNR] = $1; next } { printf "%.1f", ($1 - edge[3]) * 1e12; found = 1; exit } END { exit !found }' probe.edges probe.rise) \
+    || { echo "divider: no div edge in the probe run" >&2; exit 1; }
+
+# COUNTS AND HOPS AT 4.0 GHZ
+# Every N from 8 to 16, the four level hops written 300 ps and 100 ps after
+# the div edge, and a restart in each range.
+make_stimulus main 4.0 4.0 "$lag_ps" \
+    "r16 16/2 @300 12/1 16/1 8/1 16/1 @100 12/1 16/1 8/1 16/1 @200 9/1 10/1 11/1 13/1 14/1 15/1 8/1 r8 8/1 @300 16/1"
+simulate main
+count_periods main
+
+# LOW END OF THE DCO RANGE
+make_stimulus slow 1.5 1.5 "$lag_ps" "r16 16/1 @300 15/1 @100 8/1"
+simulate slow
+count_periods slow
+
+# HIGHEST INPUT FREQUENCY
+# The clock sweeps from the DCO's estimated top frequency at the corner to 1.8
+# times it while N hops between 15 and 16 every period. fmax is the clock
+# frequency over the last period counted right before the first wrong one.
+case $SIGNOFF_CORNER in
+    tt) dco_top=6.0 ;;
+    ss_hot) dco_top=4.4 ;;
+    ff_cold) dco_top=9.0 ;;
+    *) echo "divider: no DCO top frequency for corner $SIGNOFF_CORNER" >&2; exit 1 ;;
+esac
+make_stimulus sweep "$dco_top" "$(calc "$dco_top * 1.8")" "$lag_ps" "r15 @20 15/1 16/1 15/1 16/1 15/1 16/1 15/1 16/1"
+simulate sweep
+count_periods sweep
+read -r fmax_ghz fmax_limit_found < <(awk -v want="$restart_expected" '
+    $1 == "restart" && $2 != want { bad = 1; exit }
+    $1 == "period" { if ($3 != $2) { bad = 1; exit } f = $2 / ($5 - $4) / 1e9 }
+    END { printf "%.2f %d\n", f, bad }' sweep.periods)
+
+# FIGURES
+count_errors=$(wrong probe.periods main.periods slow.periods)
+restart_count=$(awk '$1 == "restart" { print $2; exit }' main.periods)
+read -r delay duty from to < <(awk '
+    $1 == "period" && $2 == 16 && $3 == 16 { n++; d += $6; h += $7 / ($5 - $4); if (n == 1) a = $4; b = $5; if (n == 2) exit }
+    END { if (n < 2) exit 1; printf "%.2f %.2f %.6e %.6e\n", d / n * 1e12, h / n * 100, a, b }' main.periods) \
+    || { echo "divider: no clean N = 16 periods in the main run" >&2; exit 1; }
+current=$("$nosmeas" mean main.txt "i(vdut)" --from "$from" --to "$to" | awk '$1 == "mean" { print $3 }')
+[ -n "$current" ] || { echo "divider: no supply current" >&2; exit 1; }
+power_uw=$(calc "-($current) * $vdd * 1e6")
+duty_min=$(awk '$1 == "period" && $3 > 0 { d = $7 / ($5 - $4) * 100; if (!n++ || d < m) m = d } END { if (!n) exit 1; printf "%.2f", m }' main.periods) \
+    || { echo "divider: no duty cycle in the main run" >&2; exit 1; }
+write_offsets main > main.offsets
+write_offsets slow > slow.offsets
+read -r write_min write_max < <(sort -g main.offsets slow.offsets | awk 'NR == 1 { a = $1 } { b = $1 } END { if (NR == 0) exit 1; print a, b }') \
+    || { echo "divider: no writes found" >&2; exit 1; }
+
+echo "count_errors = $count_errors"
+echo "restart_count = $restart_count"
+echo "delay_ps = $delay"
+echo "duty_pct = $duty"
+echo "duty_min_pct = $duty_min"
+echo "power_uw = $power_uw"
+echo "write_min_ps = $write_min"
+echo "write_max_ps = $write_max"
+echo "fmax_ghz = $fmax_ghz"
+echo "fmax_limit_found = $fmax_limit_found"
