@@ -28,6 +28,7 @@ module nosgear_core (
   logic [4:0]       divide_ratio;
   logic [7:0]       lock_window;
   logic [7:0]       run_max;
+  logic [7:0]       run_max_track;
   logic [7:0]       loss_blocks;
   logic [7:0]       shift_delay;
   logic             shift_disable;
@@ -51,7 +52,7 @@ module nosgear_core (
   // REGISTERS
   nosgear_registers registers (
     .clk, .rst_n(core_rst_n), .reg_write, .reg_address, .reg_data,
-    .divide_ratio, .lock_window, .run_max, .loss_blocks, .shift_delay, .shift_disable,
+    .divide_ratio, .lock_window, .run_max, .run_max_track, .loss_blocks, .shift_delay, .shift_disable,
     .kp_wide, .ki_wide, .kp_track, .ki_track, .band_step, .band_scale
   );
 
@@ -92,7 +93,7 @@ module nosgear_core (
 
   nosgear_lock_detect lock_detect (
     .clk, .rst_n(core_rst_n), .clear(preset_load), .early, .rail, .edge_count,
-    .lock_window, .run_max, .loss_blocks, .shift_delay, .shift_disable,
+    .lock_window, .run_max, .run_max_track, .loss_blocks, .shift_delay, .shift_disable,
     .lock, .gear
   );
 

@@ -9,6 +9,7 @@ module nosgear_lock_detect (
 
   input  logic [7:0] lock_window,
   input  logic [7:0] run_max,
+  input  logic [7:0] run_max_track,
   input  logic [7:0] loss_blocks,
   input  logic [7:0] shift_delay,
   input  logic       shift_disable,
@@ -36,8 +37,10 @@ module nosgear_lock_detect (
   logic       lock_next;
 
   // BLOCK CHECKS
+  // The tracking gear's small proportional step lets an ordinary excursion hold one sign
+  // for longer than the wide gear's run limit, so each gear has its own limit.
   assign run_next        = (early == last_early && run_length != 8'hff) ? run_length + 8'd1 : 8'd1;
-  assign run_failed_next = run_failed | (run_next > run_max);
+  assign run_failed_next = run_failed | (run_next > (gear ? run_max_track : run_max));
   assign rail_seen_next  = rail_seen | rail;
   assign block_edges     = edge_count - mark;
   assign block_end       = (cycles + 8'd1 >= lock_window);

@@ -8,7 +8,8 @@ module nosgear_registers (
 
   output logic [4:0]       divide_ratio,      // N, 8 to 16
   output logic [7:0]       lock_window,       // W, 16 to 128
-  output logic [7:0]       run_max,
+  output logic [7:0]       run_max,           // longest run of equal decisions, wide gear
+  output logic [7:0]       run_max_track,     // the same in the tracking gear
   output logic [7:0]       loss_blocks,
   output logic [7:0]       shift_delay,
   output logic             shift_disable,
@@ -32,6 +33,7 @@ module nosgear_registers (
   localparam logic [4:0] ADDR_KP_TRACK      = 5'd8;
   localparam logic [4:0] ADDR_KI_TRACK      = 5'd9;
   localparam logic [4:0] ADDR_BAND_STEP     = 5'd10;
+  localparam logic [4:0] ADDR_RUN_MAX_TRACK = 5'd11;
   localparam logic [4:0] ADDR_BAND_SCALE    = 5'd16;   // 16 to 23
 
   // WRITE PORT
@@ -40,6 +42,7 @@ module nosgear_registers (
       divide_ratio  <= 5'd16;
       lock_window   <= 8'd64;
       run_max       <= 8'd8;
+      run_max_track <= 8'd32;
       loss_blocks   <= 8'd1;
       shift_delay   <= 8'd16;
       shift_disable <= 1'b0;
@@ -57,6 +60,7 @@ module nosgear_registers (
         ADDR_LOCK_WINDOW:
           if (reg_data >= 16'd16 && reg_data <= 16'd128) lock_window <= reg_data[7:0];
         ADDR_RUN_MAX:      run_max       <= reg_data[7:0];
+        ADDR_RUN_MAX_TRACK: run_max_track <= reg_data[7:0];
         ADDR_LOSS_BLOCKS:  if (reg_data != 16'd0) loss_blocks <= reg_data[7:0];
         ADDR_SHIFT_DELAY:  shift_delay   <= reg_data[7:0];
         ADDR_GEAR_CONTROL: shift_disable <= reg_data[0];

@@ -97,6 +97,7 @@ module nosgear_cosim (
     write_register(5'd8, "kp_track");
     write_register(5'd9, "ki_track");
     write_register(5'd10, "band_step");
+    write_register(5'd11, "run_max_track");
     for (int i = 0; i < 8; i++)
       write_register(5'd16 + 5'(i), $sformatf("band_scale%0d", i));
 

@@ -297,6 +297,8 @@ module nosgear_core_tb;
 
     // LOCK DETECT
     write_register(5'd1, 16'd16);
+    // The pattern tests hold the tracking gear to the wide gear's run limit of 8
+    write_register(5'd11, 16'd8);
     pattern_mode = 1'b1;
     preset(6'd20, 12'd1536, 1'b1);
     lock_cycle = cycle;
@@ -325,11 +327,11 @@ module nosgear_core_tb;
     lock_cycle = cycle;
     forced_run = 8;
     cycles(40);
-    check(lock && lock_fall < lock_cycle, "run of 8 passes");
+    check(gear && lock && lock_fall < lock_cycle, "run of 8 passes in the tracking gear");
     lock_cycle = cycle;
     forced_run = 9;
     cycles(30);
-    check(lock_fall > lock_cycle, "run of 9 loses lock");
+    check(lock_fall > lock_cycle, "run of 9 loses lock against a tracking limit of 8");
 
     preset(6'd20, 12'd1536, 1'b1);
     drop_edges = 0;
@@ -381,6 +383,32 @@ module nosgear_core_tb;
     held = gear;
     check(!lock && held, "shift_disable keeps tracking gear after loss");
     write_register(5'd5, 16'd0);
+
+    // Tracking-gear runs against the default limit of 32
+    pattern_mode = 1'b1;
+    preset(6'd20, 12'd1536, 1'b1);
+    write_register(5'd11, 16'd32);
+    cycles(40);
+    check(lock && gear, "lock and shift before the long runs");
+    lock_cycle = cycle;
+    forced_run = 32;
+    cycles(70);
+    check(gear && lock && lock_fall < lock_cycle, "run of 32 passes in the tracking gear");
+    lock_cycle = cycle;
+    forced_run = 33;
+    cycles(70);
+    check(lock_fall > lock_cycle, "run of 33 loses lock in the tracking gear");
+
+    // A run of 9 in the wide gear loses lock
+    write_register(5'd4, 16'd200);
+    preset(6'd20, 12'd1536, 1'b1);
+    cycles(20);
+    check(lock && !gear, "locked in the wide gear with the shift held off");
+    lock_cycle = cycle;
+    forced_run = 9;
+    cycles(30);
+    check(!gear && lock_fall > lock_cycle, "run of 9 loses lock in the wide gear");
+    write_register(5'd4, 16'd16);
 
     // Reset in the middle of a run
     @(negedge clk) rst_n = 1'b0;

@@ -26,7 +26,7 @@ When the integrator would pass 192 LSB, the band rises by one and the integrator
 
 ## Lock detect and gear shift
 
-The divided-edge count is sampled on the falling reference edge, half a cycle away from its changes in lock. A block of W reference cycles passes when it holds exactly W divided edges, no run of more than RUN_MAX equal decisions and no cycle with `rail`. Lock is asserted after a passing block and cleared after LOSS_BLOCKS failing blocks in a row. The tracking gear is selected SHIFT_DELAY cycles after lock is asserted, and loss of lock selects the wide gear on the edge that clears lock. With `shift_disable` set the tracking gear is held at all times.
+The divided-edge count is sampled on the falling reference edge, half a cycle away from its changes in lock. A block of W reference cycles passes when it holds exactly W divided edges, no run of more than RUN_MAX equal decisions in the wide gear (RUN_MAX_TRACK in the tracking gear, whose smaller proportional step holds one sign for longer in an ordinary excursion) and no cycle with `rail`. Lock is asserted after a passing block and cleared after LOSS_BLOCKS failing blocks in a row. The tracking gear is selected SHIFT_DELAY cycles after lock is asserted, and loss of lock selects the wide gear on the edge that clears lock. With `shift_disable` set the tracking gear is held at all times.
 
 A preset (`preset_load` high for one edge) loads the band and the integrator, clears lock and the block counters, and starts in the wide gear.
 
@@ -47,6 +47,7 @@ Writes are taken on a rising reference edge with `reg_write` high. Values outsid
 | 8 | KP tracking (`kp_track`) | 8 | 4 (0.25 LSB) | 1/16 LSB |
 | 9 | KI tracking (`ki_track`) | 12 | 16 (1/256 LSB) | 1/4096 LSB a cycle |
 | 10 | band step (`band_step`) | 8 | 140 | fine LSB |
+| 11 | RUN_MAX_TRACK (`run_max_track`) | 8 | 32 | decisions |
 | 16 to 23 | band scale for `band[5:3]` = 0 to 7 (`band_scale`) | 8 each | 16 (unity) | 1/16 |
 
 The divider modulus is `N = 8 + p0 + 2 p1 + 4 p2` with `ext` = 0 for N = 8 to 15, and `ext` = 1 with `p` = 0 for N = 16. `p3` is held at 0.
@@ -59,7 +60,7 @@ The divider modulus is `N = 8 + p0 + 2 p1 + 4 p2` with `ext` = 0 for N = 8 to 15
 
 | check | command | result |
 |---|---|---|
-| unit testbench (Icarus) | `make test-rtl` | 76 passed, 0 failed |
-| synthesis, no latch | `make test-rtl-synth` | 2914 Yosys generic cells (457 flops), none a latch |
+| unit testbench (Icarus) | `make test-rtl` | 81 passed, 0 failed |
+| synthesis, no latch | `make test-rtl-synth` | 2926 Yosys generic cells, none a latch |
 
-The testbench (`tests/rtl/nosgear_core_tb.sv`) checks the filter's step and ramp in both gears, the band scale, the band hop both ways with its compensation, both rails, the sigma-delta average over 16 cycles, the decoder at 0, 1, 191 and 192, the lock detector with W, W-1 and W+1 edges, runs of 8 and 9 and a rail, the gear shift at SHIFT_DELAY, `shift_disable`, LOSS_BLOCKS = 2, the divide ratio with 7 and 17 refused, and reset. Its divided edges land 10 ps before or after the reference edge in a fixed order, so a count sampled on the rising edge fails it.
+The testbench (`tests/rtl/nosgear_core_tb.sv`) checks the filter's step and ramp in both gears, the band scale, the band hop both ways with its compensation, both rails, the sigma-delta average over 16 cycles, the decoder at 0, 1, 191 and 192, the lock detector with W, W-1 and W+1 edges, runs of 8 and 9 and a rail, runs of 32 and 33 in the tracking gear and of 9 in the wide gear, the gear shift at SHIFT_DELAY, `shift_disable`, LOSS_BLOCKS = 2, the divide ratio with 7 and 17 refused, and reset. Its divided edges land 10 ps before or after the reference edge in a fixed order, so a count sampled on the rising edge fails it.

@@ -23,7 +23,7 @@ Every register plusarg is optional and is written through the register port, so 
 |---|---|
 | `+divide_ratio=` | N, 8 to 16 |
 | `+lock_window=` | W, 16 to 128 |
-| `+run_max=`, `+loss_blocks=`, `+shift_delay=` | lock detector and gear shift |
+| `+run_max=`, `+run_max_track=`, `+loss_blocks=`, `+shift_delay=` | lock detector and gear shift |
 | `+shift_disable=` | 1 holds the tracking gear |
 | `+kp_wide=`, `+ki_wide=`, `+kp_track=`, `+ki_track=` | gains, 1/16 LSB and 1/4096 LSB a cycle |
 | `+band_step=` | fine LSB |
