@@ -98,11 +98,14 @@ Second reading
        decisions often enough that most 64-cycle blocks fail, so a locked loop drops
        back to the wide gear again and again.
      - high
-     - The run limit and the number of failed blocks that means loss are registers
-       (``run_max``, ``loss_blocks``). Their values must come from noise-on statistics
+     - The run limit is a register for each gear (``run_max`` 8 in the wide gear,
+       ``run_max_track`` 32 in the tracking gear), and the number of failed blocks that
+       means loss is a register (``loss_blocks``). The noiseless loop already showed a
+       15-cycle run after the shift. The final values must come from noise-on statistics
        in both gears.
-     - Not built yet: needs the model with noise on and a long case in which lock must
-       stay asserted (``lock_noise``).
+     - Runs of 32 and 33 in the tracking gear in the logic's unit bench, and the
+       transistor loop, which holds the tracking gear. The noise-on case in which lock
+       must stay asserted needs the model (``lock_noise``, not built yet).
    * - 2
      - A hop from N = 12 to 16 starts the fourth divider cell in an undefined state,
        and the first divided edge can be 8 DCO cycles wrong.

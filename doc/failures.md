@@ -22,6 +22,8 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **The measurement tool refused the loop's waveform ("time does not increase").** ngspice printed ten digits, and two time points 1 fs apart at an event looked equal. The loop deck prints fifteen digits.
 - **ngspice's wrdata with an unknown vector name wrote no file and still exited 0.** The benches check the log and the record's end time, and the measurement tool fails on a missing file.
 
+- **Lock was lost 16 cycles after the gear shift** in the first closed loop (transistor receiver, detector and buffer, behavioural DCO and divider, tt). After the shift the tracking gear's 0.25 LSB step let the phase drift one way for about 15 cycles, well inside 3 ps, and the run limit of 8 failed the block, so the loop fell back to the wide gear. The tracking gear now has its own run limit (`run_max_track`, 32 by default), and the count of exactly W edges still catches a slipping loop.
+
 ## Measurement
 
 - **Reference edges at the ends of a run were paired with the wrong divided edge,** giving an error of about one reference period. The divided edge had fallen outside the record. Reference edges whose nearest divided edge may lie outside the record are now dropped, and a test covers it.
