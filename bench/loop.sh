@@ -21,7 +21,8 @@ divide_ratio=16
 lock_window=16
 ref_period=4e-9
 step=${LOOP_STEP:-2.5e-12}         # 100 steps a DCO cycle at 4 GHz
-cycles=${LOOP_CYCLES:-120}         # reference cycles of the closed-loop run
+cycles=${LOOP_CYCLES:-128}         # most reference cycles of the closed-loop run
+hold_cycles=32                     # tracking-gear cycles held before the run ends
 start_error=30e-12                 # divided edge this late at the first decision
 fit_window=10e-9                   # open-loop runs that place codes and edges
 first_ref=8e-9                     # nominal first reference edge, well after the ring has started
@@ -67,9 +68,9 @@ logic_section() {
 }
 
 # DECK
-# deck NAME PLUSARGS REF_DELAY STOP_TIME
+# deck NAME PLUSARGS REF_DELAY STOP_TIME [TRACKING_CYCLES]
 deck() {
-  local name=$1 plusargs=$2 ref_delay=$3 stop=$4
+  local name=$1 plusargs=$2 ref_delay=$3 stop=$4 hold=${5:-}
   {
     echo "nosgear closed loop ($name)"
     echo ".include $header"
@@ -104,7 +105,23 @@ deck() {
     echo ".control"
     echo "set wr_singlescale"
     echo "set wr_vecnames"
-    echo "tran $step $stop 0 $step uic"
+    if [ -n "$hold" ]; then
+      # The run pauses at the gear shift and then goes on for the tracking cycles to hold.
+      echo "stop when v(gear) > $(calc "$vdd / 2")"
+      echo "tran $step $stop 0 $step uic"
+      echo "let shift_time = time[length(time) - 1]"
+      echo "if shift_time < $(calc "$stop - $step")"
+      echo "  let end_time = shift_time + $(calc "$hold * $ref_period")"
+      echo "  delete all"
+      echo "  stop when time > \$&end_time"
+      echo "  resume"
+      echo "  delete all"
+      echo "end"
+      echo "let run_end = time[length(time) - 1]"
+      echo "echo run_end = \$&run_end"
+    else
+      echo "tran $step $stop 0 $step uic"
+    fi
     echo "wrdata $name.txt v(ref) v(div) v(xnos.ck) v(lock) v(gear) i(vdd)"
     echo ".endc"
     echo ".end"
@@ -123,6 +140,9 @@ run() {
     fail "ngspice reported a failure on $name"
   fi
   [ -s "$name.txt" ] || fail "no waveform from $name"
+  if grep -q '^run_end = ' "$name.log"; then
+    stop=$(awk '$1 == "run_end" {print $3}' "$name.log")
+  fi
   last=$(tail -n 1 "$name.txt" | awk '{print $1}')
   awk -v last="$last" -v stop="$stop" 'BEGIN { exit !(last >= 0.999 * stop) }' || fail "$name stopped at $last s of $stop s"
 }
@@ -195,8 +215,9 @@ ref_delay=$(calc "$first_ref + $placed * 1e-12 - $start_error")
 # CLOSED LOOP
 closed="$(registers 12 128 4 16) \"+preset_fine=$preset_fine\""
 stop=$(calc "$ref_delay + ($cycles + 0.5) * $ref_period")
-deck closed "$closed" "$ref_delay" "$stop"
+deck closed "$closed" "$ref_delay" "$stop" "$((hold_cycles + 1))"
 run closed "$stop"
+stop=$(tail -n 1 closed.txt | awk '{print $1}')
 summary=$("$meas" loop closed.txt --ref "v(ref)" --div "v(div)" --lock "v(lock)" --gear "v(gear)" \
   --threshold "$(calc "$vdd / 2")" --window-ps 10 --table loop_table.txt) || fail "the loop summary failed"
 echo "$summary"
@@ -210,6 +231,7 @@ if [ -n "$shift_cycle" ]; then
 else
   from=$(calc "$stop - 32 * $ref_period")
 fi
+from=$(awk -v a="$from" -v b="$ref_delay" 'BEGIN { print (a > b ? a : b) }')
 current=$("$meas" mean closed.txt "i(vdd)" --from "$from" --to "$stop" | value mean) || fail "no supply current"
 echo "power_mw = $(calc "-1000 * $current * $vdd")"
 
@@ -222,5 +244,4 @@ echo "fit_bottom_ghz = $(calc "$f_bottom / 1e9")"
 cpu_of() { awk 'NR == 2 { split($1, a, /[ms]/); split($2, b, /[ms]/); printf "%.1f\n", a[1] * 60 + a[2] + b[1] * 60 + b[2] }' "$1"; }
 times > all.cpu_after
 echo "closed_run_cpu_s = $(calc "$(cpu_of closed.cpu_after) - $(cpu_of closed.cpu_before)")"
-echo "closed_run_cycles = $cycles"
 echo "cpu_s = $(cpu_of all.cpu_after)"

@@ -1,0 +1,167 @@
+#!/bin/bash
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+freq=$root/bench/dco_freq.sh
+
+for name in SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_RSPREAD; do
+  if [[ -z ${!name:-} ]]; then echo "dco: $name is not set" >&2; exit 2; fi
+done
+cd "$SIGNOFF_DIR"
+rm -f tuning.csv
+
+# A failed run is repeated with tighter tolerances and then with a 20% shorter step. Each figure
+# still comes from one whole run.
+measure() {
+  local step=$1
+  shift
+  "$freq" --step "$step" "$@" && return
+  "$freq" --tight --step "$step" "$@" && return
+  "$freq" --tight --step "$(awk -v s="$step" 'BEGIN { printf "%.3f", 0.8 * s }')" "$@"
+}
+
+# Reads "band fine freq" lines into an awk-friendly table, failing on anything else.
+collect() {
+  awk 'NF != 3 || $3 !~ /^[0-9.eE+-]+$/ || $3 <= 0 { bad = 1 } { print } END { exit bad }'
+}
+
+# PILOT
+# Both ends of the range, to size the time step and the windows of the sweep.
+measure 3 --settle 0.4 --window 4.5 pilot 0 0 63 192 | collect > pilot.txt
+ends=$(awk '{ f[NR] = $3 } END { if (NR != 2) exit 1; print f[1], f[2] }' pilot.txt)
+read -r f_top f_bottom <<< "$ends"
+
+# BAND ENDS
+# Every band whose range, estimated from the pilot with the period linear in the code, reaches
+# into 1.7 to 4.6 GHz is measured, and every fourth band besides for the table. Runs of four bands
+# measure at least 3.4 cycles of their slowest code, each after 1 ns and 0.6 cycles of settling for
+# the plates that the code change opened. The step is 50 points a cycle of the fastest code but
+# never over 3 ps, because longer steps end the transient while an open plate swings below ground.
+selected=$(awk -v top="$f_top" -v bottom="$f_bottom" '
+  function freq(units) { return 1 / (1 / top + (1 / bottom - 1 / top) * units / 64.5) }
+  BEGIN {
+    for (b = 0; b < 64; b++)
+      if (b == 63 || b % 4 == 0 || (freq(b + 1.5) < 4.6e9 && freq(b) > 1.7e9)) printf "%d ", b
+  }')
+read -r -a list <<< "$selected"
+: > ends.txt
+for ((index = 0; index < ${#list[@]}; index += 4)); do
+  group=("${list[@]:index:4}")
+  timing=$(awk -v top="$f_top" -v bottom="$f_bottom" -v a="${group[0]}" -v b="${group[-1]}" '
+    function period(units) { return 1 / top + (1 / bottom - 1 / top) * units / 64.5 }
+    BEGIN {
+      fast = 1.05 / period(a)
+      slow = 0.85 / period(b + 1.5)
+      step = 1e12 / (50 * fast)
+      if (step > 3) step = 3
+      printf "%.3f %.3f %.3f\n", step, 1 + 0.6e9 / slow, 3.4e9 / slow
+    }')
+  read -r step_ps settle_ns window_ns <<< "$timing"
+  codes=()
+  for band in "${group[@]}"; do codes+=("$band" 0 "$band" 192); done
+  measure "$step_ps" --settle "$settle_ns" --window "$window_ns" "ends$index" "${codes[@]}" |
+    collect >> ends.txt
+done
+
+# RANGE AND OVERLAP
+# Overlap is taken over adjacent bands that both reach into 2.0 to 4.0 GHz, as a share of the
+# larger of the two fine ranges.
+range=$(awk '
+  { f[$1, $2] = $3 }
+  END {
+    low = 1e30; high = 0; overlap = 1e30; band_4g = -1
+    for (b = 0; b < 64; b++) {
+      if (!((b, 0) in f)) continue
+      if (f[b, 192] < low) low = f[b, 192]
+      if (f[b, 0] > high) high = f[b, 0]
+      if (band_4g < 0 && f[b, 192] <= 4e9 && f[b, 0] >= 4e9) band_4g = b
+    }
+    for (b = 0; b < 63; b++) {
+      if (!((b, 0) in f) || f[b, 192] > 4e9 || f[b, 0] < 2e9) continue
+      if (!((b + 1, 0) in f)) { print "band " b + 1 " was not measured" > "/dev/stderr"; exit 1 }
+      if (f[b + 1, 192] > 4e9 || f[b + 1, 0] < 2e9) continue
+      range = f[b, 0] - f[b, 192]
+      if (f[b + 1, 0] - f[b + 1, 192] > range) range = f[b + 1, 0] - f[b + 1, 192]
+      share = 100 * (f[b + 1, 0] - f[b, 192]) / range
+      if (share < overlap) overlap = share
+    }
+    if (overlap == 1e30) { print "no band pair in 2.0 to 4.0 GHz" > "/dev/stderr"; exit 1 }
+    printf "%.6e %.6e %.3f %d\n", low, high, overlap, band_4g
+  }' ends.txt)
+read -r f_low f_high overlap band_4g <<< "$range"
+
+if (( band_4g < 0 )); then
+  echo "dco: no band holds 4.0 GHz" >&2
+  exit 1
+fi
+
+# FINE STEPS AT 4.0 GHZ
+# Five adjacent codes around 4.0 GHz in every band that holds it, at 100 points a cycle, and three
+# more codes of band_4g for the tuning table. Codes rise within a band, so a step only closes a
+# switch. The first code of a band is entered twice and the later value kept, which gives the
+# plates opened on entering the band time to settle.
+codes=()
+bands=$(awk '{ f[$1, $2] = $3 } END {
+  for (b = 0; b < 64; b++) if ((b, 0) in f && f[b, 192] <= 4e9 && f[b, 0] >= 4e9) print b }' ends.txt)
+for band in $bands; do
+  center=$(awk -v b="$band" '$1 == b && $2 == 0 { p0 = 1 / $3 } $1 == b && $2 == 192 { p1 = 1 / $3 }
+    END { printf "%d\n", 192 * (0.25e-9 - p0) / (p1 - p0) + 0.5 }' ends.txt)
+  start=$((center - 2))
+  (( start < 0 )) && start=0
+  (( start > 188 )) && start=188
+  codes+=("$band" "$start")
+  for ((fine = start; fine < start + 5; fine++)); do codes+=("$band" "$fine"); done
+done
+for fine in 48 96 144; do codes+=("$band_4g" "$fine"); done
+step_ps=2.4
+measure "$step_ps" --settle 0.5 --window 2 fine "${codes[@]}" | collect > fine.txt
+
+steps=$(awk -v list="$bands" -v b4="$band_4g" '
+  FILENAME == ARGV[1] { f[$1, $2] = $3; next }
+  { split($0, column, ",") }
+  column[1] == b4 && column[5] > 3.9e9 && column[5] < 4.1e9 { watts += column[6]; count++ }
+  END {
+    n = split(list, band, /[ \n]+/)
+    worst = 0
+    for (i = 1; i <= n; i++) {
+      b = band[i]
+      if (b == "") continue
+      for (c = 0; c < 192; c++) {
+        if (!((b, c) in f) || !((b, c + 1) in f)) continue
+        mid = (f[b, c] + f[b, c + 1]) / 2
+        if (mid < 3.9e9 || mid > 4.1e9) continue
+        step = (f[b, c] - f[b, c + 1]) * (4e9 / mid) ^ 2
+        if (step > worst) worst = step
+        if (b == b4) { sum += step; steps++ }
+      }
+    }
+    if (worst <= 0 || steps == 0 || count == 0) { print "no fine step near 4.0 GHz" > "/dev/stderr"; exit 1 }
+    printf "%.6e %.6e %.6e\n", worst, sum / steps, watts / count
+  }' fine.txt fine/points.csv)
+read -r fine_step kdco power <<< "$steps"
+
+# BAND STEP IN FINE LSB
+# Measured at band_4g from its ends, in period, where both banks add linearly.
+band_step=$(awk -v b="$band_4g" '{ p[$1, $2] = 1 / $3 } END {
+  if (!((b + 1, 0) in p)) { print "no band above band_4g" > "/dev/stderr"; exit 1 }
+  printf "%.3f\n", (p[b + 1, 0] - p[b, 0]) / ((p[b, 192] - p[b, 0]) / 192) }' ends.txt)
+
+# TUNING TABLE
+{
+  echo "band,fine,freq_hz"
+  awk '{ f[$1 "," $2] = $3 } END { for (key in f) print key "," f[key] }' ends.txt fine.txt |
+    sort -t, -n -k1,1 -k2,2
+} > tuning.csv
+
+awk -v low="$f_low" -v high="$f_high" -v overlap="$overlap" -v step="$fine_step" \
+    -v band="$band_4g" -v kdco="$kdco" -v power="$power" -v band_step="$band_step" 'BEGIN {
+  printf "f_low_ghz = %.4f\n", low / 1e9
+  printf "f_high_ghz = %.4f\n", high / 1e9
+  printf "overlap_min_pct = %.2f\n", overlap
+  printf "fine_step_mhz = %.4f\n", step / 1e6
+  printf "band_4g = %d\n", band
+  printf "kdco_mhz = %.4f\n", kdco / 1e6
+  printf "dt_ps = %.4f\n", 4e-9 * kdco / 4e9 * 1e12
+  printf "band_step_lsb = %.2f\n", band_step
+  printf "power_mw = %.4f\n", power * 1e3
+}'
