@@ -2,11 +2,11 @@ Design review
 =============
 
 The plan was reviewed before any design work by reviewers who had no part in it and
-worked from the specification and the plan alone. They worked concrete cases by hand
-and simulated nothing. A second reading of the plan found six more cases. Every case
-that held was fixed in the plan or in the design, and each one is tied to the test or
-run that covers it. Where that run is not built yet, the case stands in
-``signoff/pending`` under the key given here.
+worked from the specification and the plan alone. They worked concrete cases by hand and
+simulated nothing, and the plan was fixed for every finding. A second reading of the plan
+found six more cases. Each case below is tied to its fix and to the test or run that covers
+it. Where that part is not built yet, the case stands in ``signoff/pending`` under the key
+given here.
 
 First review
 ------------

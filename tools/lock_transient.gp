@@ -1,4 +1,4 @@
-set terminal pngcairo size 900,560 font ",10"
+set terminal pngcairo noenhanced size 900,560 font ",10"
 set output out
 set title "Lock transient at tt, N = 16, whole loop on transistors (noiseless)"
 set xlabel "reference cycle"

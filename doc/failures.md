@@ -4,6 +4,15 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 
 ## Blocks
 
+- **DCO band overlap under 25 % at tt (13.6 %) and ff_cold (9.7 %), and 24.7 % at ss_hot.** Not fixed yet. The coarse bits are not binary in effect: a least-squares fit of the band ends puts bits 0 to 5 at 1, 1.04 to 1.10, 1.08 to 1.16, 1.09 to 1.18, 1.10 to 1.22 and 1.12 to 1.28 times 2^k of bit 0 over the corners, because the fixed 0.15 fF plate load and the switch junctions take a larger share of the small bits. Ordinary one-LSB band steps overlap by about 33 %, and the widest step falls at the carry into the MSB (band 31 to 32). Trimming the upper bits down would lift the bottom of the range at ff_cold above 2.0 GHz (estimated 2.17 GHz), and trimming the lower bits up would pull the ordinary steps under 25 %. Still to try: the small bits on one node, so that the plate load matters less, and each bit sized from its fitted worth.
+- **The bottom of the range at ff_cold moved 2.5 times from ss_hot with ideal bank capacitors** (ring drive spread 1.87 times the capacitor spread 1.35). The fixed part of each ring node is gate capacitance of dummy inverters, which tracks the drive, and the ring uses SLVT devices. f_low at ff_cold is still only 2.7 % below 2.0 GHz.
+- **MOS capacitors with drain, source and bulk on one rail broke the operating point at tt and ff_cold.** They were replaced by dummy inverters.
+- **"Timestep too small" in the DCO bench when an open bank plate swung to 0.3 V below ground** and its switch clamped it. The switches are high-threshold (sram) devices, the step is at most 3 ps, every code line carries its 1 fF, and a failed run is retried with reltol = 1e-4 and xmu = 0.4 and then with a 20 % shorter step.
+- **The kit's inverter cell would not simulate as the DCO's clock load.** The kit netlist names devices M* and gives W=, which the OSDI model rejects. The bench renames them N* and drops W= when it extracts INVx1_ASAP7_75t_L.
+- **The divider's fourth cell counted 24 instead of 16 at N = 16 (tt).** In the TSPC flops the first-stage node floats low while the clock is high and rose about 0.2 V, so the low-threshold device it drives let the next node leak away. That device is high-threshold (nmos_sram) in every flop.
+- **div glitched at restart release, so the restart count read 1 (tt).** A TSPC output that stays high across a clock edge dips briefly. The output flop is a static master-slave, and the mod flops store their level high-true so that it is never high two cycles running.
+- **The divider's operating point failed at ff_cold,** because the latches have no unique DC state. The transient starts from zero volts (uic) under restart, which sets every state node.
+- **"Timestep too small" on the divider bench's clock driver at 1.5 GHz with 13 ps steps (tt, ff_cold).** The maximum step is capped at 5 ps.
 - **Detector signs all reversed in its first bench.** The bench's div driver had three inverters, so div reached the detector inverted. The driver now has an even number of stages.
 - **Detector offset of -4.5 ps at tt.** div and ref went straight into the StrongARM input pair, whose two sides then saw unequal slopes and drivers. Each input now passes through a matched inverter pair first.
 - **Detector offset moved from -0.14 ps to -1.19 ps (tt) and -1.94 ps (ss_hot) when the receiver's edge was sharpened to 5.6 ps.** The delay of the detector's first buffer depends on its input edge rate, so ref and div no longer matched. That buffer became an SLVT n3 over RVT p1 stage and the receiver's last stage was cut to 24 fins (8 ps edge), which gives about -0.5 ps at every corner.
