@@ -24,7 +24,43 @@ block is transistors.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the sign-off benches, run with `signoff sim signoff/nosgear.toml BENCH --corner CORNER`
+on 2026-12-20 from the sources of commit e4ca6c8 (later commits changed only documents, plots and
+the pending list). Every figure comes from transistor schematics
+(no block is drawn), with junction areas and estimated wire loads. Nothing here is extracted, and
+no figure comes from a model yet.
+
+| row | specification | tt | ss_hot | ff_cold | bench |
+|---|---|---|---|---|---|
+| lowest frequency (GHz) | at most 2.0 | 1.253 | 0.793 | 1.947 | `dco` |
+| highest frequency (GHz) | at least 4.0 | 5.581 | 4.159 | 7.049 | `dco` |
+| least band overlap (%) | at least 25 | **13.6, unmet** | **24.7, unmet** | **10.4, unmet** | `dco` |
+| fine step at 4.0 GHz (MHz) | at most 2.0 | 1.28 | 1.81 | 1.09 | `dco` |
+| reference cycles held within +-10 ps at the end of the run | at least 32 | 97 | 84 | **none, the run stops at 158.8 ns** | `loop` |
+| divided-clock phase error in the tracking gear, noiseless (ps pk-pk) | at most 12 | 2.53 | 2.33 | not measured | `loop` |
+| supply power at 4.0 GHz in lock, analog blocks (mW) | at most 12 at tt | 1.35 | 0.96 | not measured | `loop` |
+| divided periods with a wrong count, hops included | 0 (project row) | 0 | 0 | 0 | `divider` |
+| detector sign errors | 0 (project row) | 0 | 0 | 0 | `bbpd` |
+| detector offset (ps) | within 2 (project row) | -0.50 | -0.54 | -0.50 | `bbpd` |
+| output swing into 20 fF at 4.0 GHz (% of supply) | at least 90 (project row) | 103.1 | 102.1 | 103.9 | `outbuf` |
+
+The `loop` bench runs the whole loop on transistors with the logic in co-simulation. It fits
+the DCO near 4.0 GHz at its corner, presets the band and fine codes for N = 16, starts in the
+wide gear with the divided edge 30 ps late and W = 16, and runs until 33 cycles after the gear
+shift. At tt lock asserts at reference cycle 65 and the tracking gear follows at cycle 81, and at
+ss_hot at cycles 49 and 65. The run at tt took 57 minutes of CPU (51 for the closed-loop
+transient, 113 reference cycles); ten cycles timed first had taken 5.7 minutes. The phase error
+in the tracking gear comes from a noiseless transient, so it is deterministic jitter and says
+nothing of random jitter. The power figure leaves out the logic, which runs in Icarus.
+
+The band overlap misses because the coarse bits are not binary in effect, and the loop at
+ff_cold stops on a time-step failure before lock (see `doc/failures.md`). Relock, cold lock, random jitter, the loop bandwidths, the model's agreement
+with the transistor loop, the logic's closed-loop bench and the OpenROAD flow are not built yet.
+`signoff/pending` lists them with every other open row, and `doc/datasheet.md` gives the blocks'
+own figures.
+
+The lock transient at tt (`doc/plots/lock_transient_tt.png`) and the DCO tuning curves
+(`doc/plots/dco_tuning.png`) are made by `tools/plots.sh` from the same runs.
 
 ## Tools
 

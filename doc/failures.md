@@ -4,7 +4,7 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 
 ## Blocks
 
-- **DCO band overlap under 25 % at tt (13.6 %) and ff_cold (9.7 %), and 24.7 % at ss_hot.** Not fixed yet. The coarse bits are not binary in effect: a least-squares fit of the band ends puts bits 0 to 5 at 1, 1.04 to 1.10, 1.08 to 1.16, 1.09 to 1.18, 1.10 to 1.22 and 1.12 to 1.28 times 2^k of bit 0 over the corners, because the fixed 0.15 fF plate load and the switch junctions take a larger share of the small bits. Ordinary one-LSB band steps overlap by about 33 %, and the widest step falls at the carry into the MSB (band 31 to 32). Trimming the upper bits down would lift the bottom of the range at ff_cold above 2.0 GHz (estimated 2.17 GHz), and trimming the lower bits up would pull the ordinary steps under 25 %. Still to try: the small bits on one node, so that the plate load matters less, and each bit sized from its fitted worth.
+- **DCO band overlap under 25 % at tt (13.6 %) and ff_cold (10.4 %), and 24.7 % at ss_hot.** Not fixed yet. The coarse bits are not binary in effect: a least-squares fit of the band ends puts bits 0 to 5 at 1, 1.04 to 1.10, 1.08 to 1.16, 1.09 to 1.18, 1.10 to 1.22 and 1.12 to 1.28 times 2^k of bit 0 over the corners, because the fixed 0.15 fF plate load and the switch junctions take a larger share of the small bits. Ordinary one-LSB band steps overlap by about 33 %, and the widest step falls at the carry into the MSB (band 31 to 32). Trimming the upper bits down would lift the bottom of the range at ff_cold above 2.0 GHz (estimated 2.17 GHz), and trimming the lower bits up would pull the ordinary steps under 25 %. Still to try: the small bits on one node, so that the plate load matters less, and each bit sized from its fitted worth.
 - **The bottom of the range at ff_cold moved 2.5 times from ss_hot with ideal bank capacitors** (ring drive spread 1.87 times the capacitor spread 1.35). The fixed part of each ring node is gate capacitance of dummy inverters, which tracks the drive, and the ring uses SLVT devices. f_low at ff_cold is still only 2.7 % below 2.0 GHz.
 - **MOS capacitors with drain, source and bulk on one rail broke the operating point at tt and ff_cold.** They were replaced by dummy inverters.
 - **"Timestep too small" in the DCO bench when an open bank plate swung to 0.3 V below ground** and its switch clamped it. The switches are high-threshold (sram) devices, the step is at most 3 ps, every code line carries its 1 fF, and a failed run is retried with reltol = 1e-4 and xmu = 0.4 and then with a 20 % shorter step.
@@ -32,6 +32,7 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **ngspice's wrdata with an unknown vector name wrote no file and still exited 0.** The benches check the log and the record's end time, and the measurement tool fails on a missing file.
 
 - **Lock was lost 16 cycles after the gear shift** in the first closed loop (transistor receiver, detector and buffer, behavioural DCO and divider, tt). After the shift the tracking gear's 0.25 LSB step let the phase drift one way for about 15 cycles, well inside 3 ps, and the run limit of 8 failed the block, so the loop fell back to the wide gear. The tracking gear now has its own run limit (`run_max_track`, 32 by default), and the count of exactly W edges still catches a slipping loop.
+- **The closed loop at ff_cold stopped with "Timestep too small" at 158.8 ns** (reference cycle 38, just after the phase error crossed zero in the wide gear, before lock). Not fixed yet. The cause is not recorded by ngspice. The DCO bench met the same failure when an open bank plate swung below ground and its switch clamped it, and got past it with reltol = 1e-4 and xmu = 0.4 on a retry. The same closed-loop deck with xmu = 0.4 passed the point (run to 175 ns only). The bench does not use it yet, because the runs at tt and ss_hot were made without it, so the loop at ff_cold stands in `signoff/pending`.
 
 ## Measurement
 
