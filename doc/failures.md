@@ -37,3 +37,9 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 ## Measurement
 
 - **Reference edges at the ends of a run were paired with the wrong divided edge,** giving an error of about one reference period. The divided edge had fallen outside the record. Reference edges whose nearest divided edge may lie outside the record are now dropped, and a test covers it.
+
+## Behavioural views
+
+- **One B-source summing all 198 code lines made the behavioural DCO run 1.7 times slower,** because every line's derivative carried the whole denominator. The band and fine lines are summed in separate sources.
+- **d_osc refused a table starting at 0 Hz** ("frequency 0 is not positive"). The table starts at 1e-3 Hz and a stopped ring's control is 1e-12.
+- **The behavioural blocks' edges came 1.5 to 4 ps late at a 1 ps step, and div jittered by about a step at 5 ps,** because XSPICE bridges act only at time points. The views are run at a step of 1 ps or less, and `spice/behavioural/defaults.sp` says so.
