@@ -1,18 +1,9 @@
 #!/bin/bash
 set -euo pipefail
 
-root=$PWD
-nosmeas=$root/build/bin/nosmeas
-[ -x "$nosmeas" ] || { echo "refrx: $nosmeas is missing, run make" >&2; exit 1; }
-[ -r "$SIGNOFF_HEADER" ] && [ -r "$SIGNOFF_NETLIST" ] || { echo "refrx: header or netlist missing" >&2; exit 1; }
+source "$(dirname "$0")/setup.sh"
 cd "$SIGNOFF_DIR"
-
-cat > .spiceinit <<'INIT'
-set num_threads=1
-set ng_nomodcheck
-set norefvalue
-osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
-INIT
+spiceinit .
 
 vdd=$SIGNOFF_VDD
 level() { awk -v v="$vdd" -v f="$1" 'BEGIN { printf "%.6g", v * f }'; }
@@ -54,18 +45,19 @@ meas tran current avg i(vrx) from=2.3n to=6.3n
 DECK
 
 # ngspice can stop on a too-small time step and still exit 0, so the log is checked.
-ngspice -b refrx.sp > refrx.log 2>&1 || { echo "refrx: ngspice failed" >&2; exit 1; }
+ngspice -b refrx.sp > refrx.log 2>&1 || bench_fail "ngspice failed"
 if grep -qiE "too small|aborted|error|failed" refrx.log; then
-    echo "refrx: simulation did not complete, see $SIGNOFF_DIR/refrx.log" >&2; exit 1
+    bench_fail "simulation did not complete, see $SIGNOFF_DIR/refrx.log"
 fi
-[ -s refrx.txt ] || { echo "refrx: no waveform" >&2; exit 1; }
+[ -s refrx.txt ] || bench_fail "no waveform"
+awk 'NR > 1 { t = $1 } END { exit !(t >= 6.6e-9 * 0.999) }' refrx.txt || bench_fail "the record ends before 6.6 ns"
 
 # MEASUREMENT
 # Second crossing of each kind, in seconds.
 crossing() {
     local value
     value=$("$nosmeas" edges refrx.txt "$1" --threshold "$(level "$2")" ${3:-} | sed -n 2p)
-    [ -n "$value" ] || { echo "refrx: no second crossing of $1 at $2 vdd ${3:-}" >&2; exit 1; }
+    [ -n "$value" ] || bench_fail "no second crossing of $1 at $2 vdd ${3:-}"
     echo "$value"
 }
 
@@ -78,7 +70,7 @@ rise_90=$(crossing "v(ref)" 0.9)
 fall_90=$(crossing "v(ref)" 0.9 --falling)
 fall_10=$(crossing "v(ref)" 0.1 --falling)
 current=$(awk '$1 == "current" && $2 == "=" { print $3; found = 1 } END { exit !found }' refrx.log) \
-    || { echo "refrx: no supply current in the log" >&2; exit 1; }
+    || bench_fail "no supply current in the log"
 
 awk -v ir="$in_rise" -v if_="$in_fall" -v or="$out_rise" -v of="$out_fall" \
     -v r10="$rise_10" -v r90="$rise_90" -v f90="$fall_90" -v f10="$fall_10" \
