@@ -1,18 +1,9 @@
 #!/bin/bash
 set -euo pipefail
 
-root=$PWD
-nosmeas=$root/build/bin/nosmeas
-[ -x "$nosmeas" ] || { echo "divider: $nosmeas is missing, run make" >&2; exit 1; }
-[ -r "${SIGNOFF_HEADER:-}" ] && [ -r "${SIGNOFF_NETLIST:-}" ] || { echo "divider: header or netlist missing" >&2; exit 1; }
+source "$(dirname "$0")/setup.sh"
 cd "$SIGNOFF_DIR"
-
-cat > .spiceinit <<'INIT'
-set num_threads=1
-set ng_nomodcheck
-set norefvalue
-osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
-INIT
+spiceinit .
 
 vdd=$SIGNOFF_VDD
 half=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", v / 2 }')
@@ -159,12 +150,14 @@ simulate() {
     local name=$1
     write_deck "$name"
     if ! ngspice -b "$name.sp" > "$name.log" 2>&1; then
-        echo "divider: ngspice failed in $name" >&2; exit 1
+        bench_fail "ngspice failed in $name"
     fi
     if grep -qiE "too small|aborted|error|failed" "$name.log"; then
-        echo "divider: $name did not complete, see $SIGNOFF_DIR/$name.log" >&2; exit 1
+        bench_fail "$name did not complete, see $SIGNOFF_DIR/$name.log"
     fi
-    [ -s "$name.txt" ] || { echo "divider: no waveform from $name" >&2; exit 1; }
+    [ -s "$name.txt" ] || bench_fail "no waveform from $name"
+    awk -v stop="$(cut -d' ' -f1 "$name.times")" 'NR > 1 { t = $1 } END { exit !(t >= stop * 0.999) }' "$name.txt" \
+        || bench_fail "the record of $name ends early"
     "$nosmeas" edges "$name.txt" "v(ck)" --threshold "$half" > "$name.ck"
     "$nosmeas" edges "$name.txt" "v(div)" --threshold "$half" > "$name.rise"
     "$nosmeas" edges "$name.txt" "v(div)" --threshold "$half" --falling > "$name.fall"
@@ -238,7 +231,7 @@ make_stimulus probe 4.0 4.0 0 "r16 16/1"
 simulate probe
 count_periods probe
 lag_ps=$(awk 'NR == FNR { edge[FNR] = $1; next } { printf "%.1f", ($1 - edge[3]) * 1e12; found = 1; exit } END { exit !found }' probe.edges probe.rise) \
-    || { echo "divider: no div edge in the probe run" >&2; exit 1; }
+    || bench_fail "no div edge in the probe run"
 
 # COUNTS AND HOPS AT 4.0 GHZ
 # Every N from 8 to 16, the four level hops written 300 ps and 100 ps after
@@ -257,11 +250,11 @@ count_periods slow
 # The clock sweeps from the DCO's estimated top frequency at the corner to 1.8
 # times it while N hops between 15 and 16 every period. fmax is the clock
 # frequency over the last period counted right before the first wrong one.
-case $SIGNOFF_CORNER in
+case ${SIGNOFF_CORNER:-} in
     tt) dco_top=6.0 ;;
     ss_hot) dco_top=4.4 ;;
     ff_cold) dco_top=9.0 ;;
-    *) echo "divider: no DCO top frequency for corner $SIGNOFF_CORNER" >&2; exit 1 ;;
+    *) bench_fail "no DCO top frequency for corner ${SIGNOFF_CORNER:-(unset)}" ;;
 esac
 make_stimulus sweep "$dco_top" "$(calc "$dco_top * 1.8")" "$lag_ps" "r15 @20 15/1 16/1 15/1 16/1 15/1 16/1 15/1 16/1"
 simulate sweep
@@ -270,23 +263,25 @@ read -r fmax_ghz fmax_limit_found < <(awk -v want="$restart_expected" '
     $1 == "restart" && $2 != want { bad = 1; exit }
     $1 == "period" { if ($3 != $2) { bad = 1; exit } f = $2 / ($5 - $4) / 1e9 }
     END { printf "%.2f %d\n", f, bad }' sweep.periods)
+[ -n "$fmax_ghz" ] || bench_fail "no period counted in the sweep run"
 
 # FIGURES
 count_errors=$(wrong probe.periods main.periods slow.periods)
 restart_count=$(awk '$1 == "restart" { print $2; exit }' main.periods)
+[ -n "$restart_count" ] || bench_fail "no restart in the main run"
 read -r delay duty from to < <(awk '
     $1 == "period" && $2 == 16 && $3 == 16 { n++; d += $6; h += $7 / ($5 - $4); if (n == 1) a = $4; b = $5; if (n == 2) exit }
     END { if (n < 2) exit 1; printf "%.2f %.2f %.6e %.6e\n", d / n * 1e12, h / n * 100, a, b }' main.periods) \
-    || { echo "divider: no clean N = 16 periods in the main run" >&2; exit 1; }
+    || bench_fail "no clean N = 16 periods in the main run"
 current=$("$nosmeas" mean main.txt "i(vdut)" --from "$from" --to "$to" | awk '$1 == "mean" { print $3 }')
-[ -n "$current" ] || { echo "divider: no supply current" >&2; exit 1; }
+[ -n "$current" ] || bench_fail "no supply current"
 power_uw=$(calc "-($current) * $vdd * 1e6")
 duty_min=$(awk '$1 == "period" && $3 > 0 { d = $7 / ($5 - $4) * 100; if (!n++ || d < m) m = d } END { if (!n) exit 1; printf "%.2f", m }' main.periods) \
-    || { echo "divider: no duty cycle in the main run" >&2; exit 1; }
+    || bench_fail "no duty cycle in the main run"
 write_offsets main > main.offsets
 write_offsets slow > slow.offsets
 read -r write_min write_max < <(sort -g main.offsets slow.offsets | awk 'NR == 1 { a = $1 } { b = $1 } END { if (NR == 0) exit 1; print a, b }') \
-    || { echo "divider: no writes found" >&2; exit 1; }
+    || bench_fail "no writes found"
 
 echo "count_errors = $count_errors"
 echo "restart_count = $restart_count"
