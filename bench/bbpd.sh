@@ -1,18 +1,9 @@
 #!/bin/bash
 set -euo pipefail
 
-root=$PWD
-nosmeas=$root/build/bin/nosmeas
-[ -x "$nosmeas" ] || { echo "bbpd: $nosmeas is missing, run make" >&2; exit 1; }
-[ -r "$SIGNOFF_HEADER" ] && [ -r "$SIGNOFF_NETLIST" ] || { echo "bbpd: header or netlist missing" >&2; exit 1; }
+source "$(dirname "$0")/setup.sh"
 cd "$SIGNOFF_DIR"
-
-cat > .spiceinit <<'INIT'
-set num_threads=1
-set ng_nomodcheck
-set norefvalue
-osdi /opt/pdk/asap7/models/osdi/bsimcmg.osdi
-INIT
+spiceinit .
 
 vdd=$SIGNOFF_VDD
 half=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", v / 2 }')
@@ -66,10 +57,13 @@ xlogic early logic_in vdd 0 bench_inverter fins=2
 set wr_singlescale
 set wr_vecnames
 tran 1p 7n 0 2p
-wrdata $name.txt v(ref) v(div) v(early)
+let split = abs(v(xdut.set_n) - v(xdut.reset_n))
+wrdata $name.txt v(ref) v(div) v(early) split
 meas tran level find v(early) at=6.9n
 meas tran set_n find v(xdut.set_n) when v(ref)=$half fall=2
 meas tran reset_n find v(xdut.reset_n) when v(ref)=$half fall=2
+meas tran early_held find v(xdut.early_held) when v(ref)=$half fall=2
+meas tran late_held find v(xdut.late_held) when v(ref)=$half fall=2
 meas tran current avg i(vdet) from=2.35n to=6.35n
 .endc
 .end
@@ -77,54 +71,71 @@ DECK
 }
 
 # RUN AND READ
-# ngspice can stop on a too-small time step and still exit 0, so every run is
-# judged by its log.
+# ngspice can stop on a too-small time step and still exit 0, so every run is judged by its
+# log and the end of its record.
 run() {
     local name=$1 shift_ps=$2
     write_deck "$name" "$shift_ps"
-    if ! ngspice -b "$name.sp" > "$name.log" 2>&1; then
-        echo "bbpd: ngspice failed in $name" >&2; exit 1
-    fi
+    ngspice -b "$name.sp" > "$name.log" 2>&1 || bench_fail "ngspice failed in $name"
     if grep -qiE "too small|aborted|error|failed" "$name.log"; then
-        echo "bbpd: $name did not complete, see $SIGNOFF_DIR/$name.log" >&2; exit 1
+        bench_fail "$name did not complete, see $SIGNOFF_DIR/$name.log"
     fi
-    [ -s "$name.txt" ] || { echo "bbpd: no waveform from $name" >&2; exit 1; }
+    [ -s "$name.txt" ] || bench_fail "no waveform from $name"
+    awk 'NR > 1 { t = $1 } END { exit !(t >= 7e-9 * 0.999) }' "$name.txt" \
+        || bench_fail "the record of $name ends before 7 ns"
 }
 
-measured() { awk -v k="$2" '$1 == k && $2 == "=" { print $3; found = 1 } END { exit !found }' "$1.log"; }
+measured() {
+    awk -v k="$2" '$1 == k && $2 == "=" { print $3; found = 1 } END { exit !found }' "$1.log" \
+        || bench_fail "$2 missing from $1.log"
+}
 
 edge() {
     local name=$1 signal=$2 index=$3; shift 3
     local value
     value=$("$nosmeas" edges "$name.txt" "$signal" --threshold "$half" "$@" | sed -n "${index}p")
-    [ -n "$value" ] || { echo "bbpd: no edge $index of $signal in $name" >&2; exit 1; }
+    [ -n "$value" ] || bench_fail "no edge $index of $signal in $name"
     echo "$value"
 }
 
-# Sets dt_ps (div minus ref at the detector), decision (1 early, 0 late),
-# resolved (latch split by 0.8 vdd at the retiming edge) and, when early
+# Sets dt_ps (div minus ref at the detector), decision (1 early, 0 late, -1 when early is
+# not a logic level at the end of the run), leaning (the SR latch's side at the retiming
+# edge), resolved (latch split by 0.8 vdd and the SR latch outputs 0.8 vdd apart at the ref
+# falling edge), decision_ps (ref rising to the latch split reaching vdd/2) and, when early
 # rises, margin_ps from early settling to the next ref rising edge.
 evaluate() {
-    local name=$1 level set_n reset_n ref_rise div_rise ref_fall early_edge
+    local name=$1 level set_n reset_n held lost ref_rise div_rise ref_fall early_edge split_edge
     level=$(measured "$name" level)
     set_n=$(measured "$name" set_n)
     reset_n=$(measured "$name" reset_n)
+    held=$(measured "$name" early_held)
+    lost=$(measured "$name" late_held)
     ref_rise=$(edge "$name" "v(ref)" 2)
     div_rise=$(edge "$name" "v(div)" 2)
     ref_fall=$(edge "$name" "v(ref)" 2 --falling)
     dt_ps=$(calc "($div_rise - $ref_rise) * 1e12")
+    half_ps=$(calc "($ref_fall - $ref_rise) * 1e12")
     decision=$(awk -v l="$level" -v v="$vdd" 'BEGIN { print (l > 0.8 * v) ? 1 : (l < 0.2 * v) ? 0 : -1 }')
-    [ "$decision" != -1 ] || { echo "bbpd: early is not a logic level in $name ($level V)" >&2; exit 1; }
-    resolved=$(awk -v a="$set_n" -v b="$reset_n" -v v="$vdd" 'BEGIN { d = a - b; if (d < 0) d = -d; print (d > 0.8 * v) ? 1 : 0 }')
+    leaning=$(awk -v a="$held" -v b="$lost" 'BEGIN { print (a > b) ? 1 : 0 }')
+    resolved=$(awk -v a="$set_n" -v b="$reset_n" -v c="$held" -v d="$lost" -v v="$vdd" \
+        'BEGIN { x = a - b; y = c - d; if (x < 0) x = -x; if (y < 0) y = -y; print (x > 0.8 * v && y > 0.8 * v) ? 1 : 0 }')
+    split_edge=$("$nosmeas" edges "$name.txt" split --threshold "$half" | awk -v t="$ref_rise" '$1 > t { print; exit }')
+    decision_ps=""
+    [ -z "$split_edge" ] || decision_ps=$(calc "($split_edge - $ref_rise) * 1e12")
     margin_ps=""
     [ "$decision" = 1 ] || return 0
     early_edge=$("$nosmeas" edges "$name.txt" "v(early)" --threshold "$half" | awk -v t="$ref_fall" '$1 > t { print; exit }')
-    [ -n "$early_edge" ] || { echo "bbpd: early never rises in $name" >&2; exit 1; }
+    [ -n "$early_edge" ] || bench_fail "early never rises in $name"
     margin_ps=$(calc "($ref_rise - $early_edge) * 1e12 + $period_ps")
 }
 
+# Every run is kept as "placement decision resolved decision_ps dt_ps" for the window figures.
+: > points.txt
+record() { echo "$1 $decision $resolved ${decision_ps:--} $dt_ps" >> points.txt; }
+
 # SIGN CHECKS
-# The first placement, 1 ns early, also gives the skew from source to detector.
+# The first placement, 1 ns early, also gives the skew from source to detector. A run whose
+# early output is not a logic level counts as an error.
 sign_errors=0
 margin_min=""
 skew_ps=""
@@ -133,6 +144,7 @@ for target in -1000 -200 -20 20 200; do
     name=sign_${target/-/m}
     run "$name" "$shift_ps"
     evaluate "$name"
+    record "$shift_ps"
     [ -n "$skew_ps" ] || skew_ps=$(calc "$dt_ps - $shift_ps")
     expected=$(awk -v d="$dt_ps" 'BEGIN { print (d < 0) ? 1 : 0 }')
     [ "$decision" = "$expected" ] || sign_errors=$((sign_errors + 1))
@@ -144,37 +156,81 @@ for target in -1000 -200 -20 20 200; do
     fi
     echo "bbpd: dt $dt_ps ps, early $decision" >&2
 done
+[ -n "$margin_min" ] || bench_fail "early never rose in the sign checks"
 
 # OFFSET SEARCH
-# Bisection on the source placement between the +-20 ps checks, 12 steps
+# Bisection on the source placement between the +-20 ps checks, 12 steps, so the last
+# bracket is 40 ps / 2^12 = 0.0098 ps wide. An unresolved run is steered by the side that
+# its SR latch leans to.
 low=$(calc "-20 - $skew_ps")
 high=$(calc "20 - $skew_ps")
 low_dt=""; high_dt=""
-window_ps=""
-points=()
 for step in $(seq 1 12); do
     middle=$(calc "($low + $high) / 2")
     name=search_$step
     run "$name" "$middle"
     evaluate "$name"
-    points+=("$dt_ps:$resolved")
-    if [ "$decision" = 1 ]; then low=$middle; low_dt=$dt_ps; else high=$middle; high_dt=$dt_ps; fi
+    record "$middle"
+    side=$decision
+    [ "$side" != -1 ] || side=$leaning
+    if [ "$side" = 1 ]; then low=$middle; low_dt=$dt_ps; else high=$middle; high_dt=$dt_ps; fi
+    echo "bbpd: dt $dt_ps ps, early $decision, resolved $resolved, latch ${decision_ps:-none} ps" >&2
 done
-[ -n "$low_dt" ] && [ -n "$high_dt" ] || { echo "bbpd: the search never crossed the flip point" >&2; exit 1; }
+[ -n "$low_dt" ] && [ -n "$high_dt" ] || bench_fail "the search never crossed the flip point"
 offset_ps=$(calc "($low_dt + $high_dt) / 2")
 
-# Smallest distance from the flip point that still resolved before the ref
-# falling edge. The last bisection step (about 0.01 ps) bounds it from above.
-for point in "${points[@]}"; do
-    [ "${point#*:}" = 1 ] || continue
-    window_ps=$(awk -v p="${point%%:*}" -v o="$offset_ps" -v w="$window_ps" \
-        'BEGIN { d = p - o; if (d < 0) d = -d; printf "%.4f", (w == "" || d < w) ? d : w }')
-done
-[ -n "$window_ps" ] || { echo "bbpd: no search point resolved" >&2; exit 1; }
+# METASTABILITY WINDOW
+# The window is where the retiming flop would see an unresolved latch. Its measured bound is
+# the gap between the nearest resolved runs on either side of the flip point, in source
+# placement, which maps one to one onto the divided-edge delay at the detector. When every
+# run resolved, this is the last bracket of the search and the true window is narrower.
+read -r window_ps unresolved < <(awk '
+    $3 == 1 && $2 == 1 && (e == "" || $1 > e) { e = $1 }
+    $3 == 1 && $2 == 0 && (l == "" || $1 < l) { l = $1 }
+    $3 != 1 { u++ }
+    END { if (e == "" || l == "") exit 1; w = l - e; if (w < 0) w = -w; printf "%.5f %d\n", w, u }' points.txt) \
+    || bench_fail "no resolved run on one side of the flip point"
+
+# Regeneration: the latch's decision time grows as tau ln(1/|x|) near the flip point. It is
+# fitted over the runs from 4 brackets to 5 ps away, where the bracket does not blur |x|
+# and the latch is still in its small-signal start.
+flip=$(calc "($low + $high) / 2")
+bracket=$(calc "$high - $low")
+read -r regeneration_ps fit_points decision_max_ps < <(awk -v f="$flip" -v b="$bracket" '
+    $4 != "-" && $4 + 0 > m { m = $4 + 0 }
+    {
+        x = $1 - f; if (x < 0) x = -x
+        if ($3 == 1 && $4 != "-" && x >= 4 * b && x <= 5) { n++; u = log(x); sx += u; sy += $4; sxx += u * u; sxy += u * $4 }
+    }
+    END {
+        tau = (n >= 3 && n * sxx - sx * sx > 0) ? -(n * sxy - sx * sy) / (n * sxx - sx * sx) : -1
+        printf "%.3f %d %.3f\n", tau, n, m
+    }' points.txt)
+resolve_margin_ps=$(calc "$half_ps - $decision_max_ps")
+
+# Extrapolated from the slowest run to the time left before the ref falling edge, the window
+# is about 2 |x| exp(-margin / tau), given as its base-10 logarithm in ps. This is an
+# estimate only, far below what a transient can place. The spread of the measured skew from
+# source to detector over all runs, kickback on the pins included, bounds the timing error
+# of the pin measurements.
+window_estimate=$(awk -v f="$flip" -v t="$regeneration_ps" -v m="$resolve_margin_ps" '
+    $4 != "-" && $4 + 0 >= s { s = $4 + 0; x = $1 - f; if (x < 0) x = -x }
+    END { if (t <= 0 || x <= 0) exit 1; printf "%.1f\n", log(2 * x) / log(10) - m / t / log(10) }' points.txt) || window_estimate=""
+skew_spread_ps=$(awk '{ k = $5 - $1; if (NR == 1 || k < a) a = k; if (NR == 1 || k > b) b = k } END { printf "%.4f\n", b - a }' points.txt)
 
 echo "offset_ps = $offset_ps"
 echo "sign_errors = $sign_errors"
 echo "window_ps = $window_ps"
+echo "window_unresolved = $unresolved"
+echo "skew_spread_ps = $skew_spread_ps"
+echo "decision_max_ps = $decision_max_ps"
+echo "resolve_margin_ps = $resolve_margin_ps"
+if [ "$fit_points" -ge 3 ] && awk -v t="$regeneration_ps" 'BEGIN { exit !(t > 0) }'; then
+    echo "regeneration_ps = $regeneration_ps"
+    [ -z "$window_estimate" ] || echo "window_log10_ps_estimate = $window_estimate"
+else
+    echo "bbpd: regeneration not fitted, $fit_points runs in range" >&2
+fi
 echo "power_uw = $power_uw"
 echo "early_margin_ps = $margin_min"
 [ "$sign_errors" = 0 ] || exit 1
