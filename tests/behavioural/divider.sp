@@ -37,14 +37,18 @@ let period = 250p
 
 * div rises at 4.05, 6.05, 8.05, 10.05, 13.05, 16.05, 20.05, 24.05, 28.05 and 32.05 ns
 let rises = vector(10)
+let found = 0
 let index = 0
-while index < 10
+while index < length(rises)
   let edge = -1
-  meas tran edge when v(div)=0.35 rise=$&index+1
+  let number = index + 1
+  meas tran edge when v(div)=0.35 rise=$&number
   let rises[index] = edge
+  if edge > 0
+    let found = found + 1
+  end
   let index = index + 1
 end
-let counts = (rises[1,9] - rises[0,8])/period
 
 * counts 2 to 3 at N = 8, 3 to 4 still 8 after p2 rose, 4 to 5 at 12, 5 to 6 still 12
 * after the hop to 16, then 16
@@ -58,18 +62,31 @@ let expected[5] = 16
 let expected[6] = 16
 let expected[7] = 16
 let expected[8] = 16
-let index = 1
-while index < 9
-  let count = counts[index]
-  let wanted = expected[index]
-  if abs(count - wanted) < 0.02
-    let passed = passed + 1
-    echo "pass: count $&index is $&count ck periods, N = $&wanted"
+
+* A missing edge would leave -1 in the table, so the counts are judged only on a full one.
+if found = length(rises)
+  let counts = (rises[1,9] - rises[0,8])/period
+  if length(counts) = length(expected)
+    let index = 1
+    while index < length(counts)
+      let count = counts[index]
+      let wanted = expected[index]
+      if abs(count - wanted) < 0.02
+        let passed = passed + 1
+        echo "pass: count $&index is $&count ck periods, N = $&wanted"
+      else
+        let failed = failed + 1
+        echo "FAIL: count $&index is $&count ck periods, N = $&wanted"
+      end
+      let index = index + 1
+    end
   else
     let failed = failed + 1
-    echo "FAIL: count $&index is $&count ck periods, N = $&wanted"
+    echo "FAIL: $&length(counts) counts against $&length(expected) expected"
   end
-  let index = index + 1
+else
+  let failed = failed + 1
+  echo "FAIL: $&found of 10 div rising edges found"
 end
 
 * first div after a release comes on the Nth ck edge, with the output delay plus the few ps
@@ -111,7 +128,7 @@ end
 let fall = -1
 meas tran fall when v(div)=0.35 fall=1 td=13.1n
 let high_time = (fall - rises[4])/period
-if abs(high_time - 6) < 0.02
+if (fall > 0) & (rises[4] > 0) & (abs(high_time - 6) < 0.02)
   let passed = passed + 1
   echo "pass: div high for $&high_time periods at N = 12"
 else
