@@ -13,14 +13,20 @@ all: $(ALL)
 test: $(TESTS)
 
 # SIGN-OFF
-.PHONY: check signoff loop dco
-check: test signoff
+.PHONY: check signoff model loop dco
+check: all test
+	signoff run signoff/nosgear.toml
 
 signoff: all
 	signoff run signoff/nosgear.toml
 
+model: all
+	signoff sim signoff/nosgear.toml model --corner tt
+
 loop: all
 	signoff sim signoff/nosgear.toml loop --corner tt
 
+# One call for all three corners, because every signoff sim empties its run folder and the
+# tuning plot reads the three tables from it.
 dco: all
-	for corner in tt ss_hot ff_cold; do signoff sim signoff/nosgear.toml dco --corner $$corner || exit 1; done
+	signoff sim signoff/nosgear.toml dco --corner tt,ss_hot,ff_cold
