@@ -24,7 +24,7 @@ Nn out in vss vss nmos_lvt l=20n nfin={fins} asej={fins*1.08e-15} adej={fins*1.0
 Np out in vdd vdd pmos_lvt l=20n nfin={fins} asej={fins*1.08e-15} adej={fins*1.08e-15} psej={2*(fins*27e-9+40e-9)} pdej={2*(fins*27e-9+40e-9)}
 .ends bench_inverter
 
-.param ring_edge=50p
+.param ring_edge=60p
 
 * SUPPLIES
 vsup vdd 0 {vdd}
@@ -32,8 +32,8 @@ vdco vdd_dco 0 {vdd}
 vbuf vdd_buf 0 {vdd}
 
 * RING NODE
-* ring2 of the DCO at 4.0 GHz. A ring node of five heavily loaded stages moves rail to rail
-* in about two stage delays, so its edges are 50 ps ramps, through 100 ohm.
+* ring2 of the DCO at 4.0 GHz, through 100 ohm. The whole ring at tt near 4.05 GHz gave this
+* node 10-90 % edges of 43 ps falling and 53 ps rising, so the ramps here are 60 ps end to end.
 vring ring_source 0 pulse(0 {vdd} 0.3n {ring_edge} {ring_edge} {125p-ring_edge} 250p)
 rring ring_source ring2 {100*rspread}
 cw_ring2 ring2 0 {0.15f*wlscale*cspread}
