@@ -6,7 +6,7 @@ module nosgear_core (
   input  logic          early,            // 1 = divided edge ahead of the reference
 
   input  logic          reg_write,
-  input  logic [4:0]    reg_address,
+  input  logic [5:0]    reg_address,
   input  logic [15:0]   reg_data,
 
   input  logic          preset_load,
@@ -22,7 +22,10 @@ module nosgear_core (
   output logic          restart,
   output logic          lock,
   output logic          gear,             // 1 = tracking
-  output logic          rail
+  output logic          rail,
+  output logic          cal_fail,         // target outside the DCO range
+  output logic          reg_error,        // an illegal write was refused
+  output logic [2:0]    state             // sequencer state
 );
 
   logic [4:0]       divide_ratio;
@@ -53,7 +56,7 @@ module nosgear_core (
   nosgear_registers registers (
     .clk, .rst_n(core_rst_n), .reg_write, .reg_address, .reg_data,
     .divide_ratio, .lock_window, .run_max, .run_max_track, .loss_blocks, .shift_delay, .shift_disable,
-    .kp_wide, .ki_wide, .kp_track, .ki_track, .band_step, .band_scale
+    .kp_wide, .ki_wide, .kp_track, .ki_track, .band_step, .band_scale, .reg_error
   );
 
   // DIVIDER MODULUS
@@ -96,6 +99,10 @@ module nosgear_core (
     .lock_window, .run_max, .run_max_track, .loss_blocks, .shift_delay, .shift_disable,
     .lock, .gear
   );
+
+  // SEQUENCER
+  assign cal_fail = 1'b0;
+  assign state    = !en ? 3'd0 : gear ? 3'd5 : lock ? 3'd4 : 3'd3;
 
   // RING AND DIVIDER CONTROL
   // Reset holds the ring and the divider.

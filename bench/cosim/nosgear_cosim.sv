@@ -25,7 +25,7 @@ module nosgear_cosim (
   logic          setup_clock = 1'b0;
   logic          preset_pending = 1'b0;
   logic          reg_write = 1'b0;
-  logic [4:0]    reg_address = '0;
+  logic [5:0]    reg_address = '0;
   logic [15:0]   reg_data = '0;
   logic          preset_load = 1'b0;
   logic [5:0]    preset_band = 6'd32;
@@ -41,6 +41,9 @@ module nosgear_cosim (
   wire           lock;
   wire           gear;
   wire           rail;
+  wire           cal_fail;
+  wire           reg_error;
+  wire [2:0]     state;
 
   // Setup writes use their own 1 ps clock pulses while the reference is low.
   wire core_clock = ref_clock | setup_clock;
@@ -50,7 +53,8 @@ module nosgear_cosim (
     .clk(core_clock), .rst_n(core_reset_n), .div, .early,
     .reg_write, .reg_address, .reg_data,
     .preset_load(preset_load || preset_pending), .preset_band, .preset_fine,
-    .band, .fine, .fine_code, .en, .p, .ext, .restart, .lock, .gear, .rail
+    .band, .fine, .fine_code, .en, .p, .ext, .restart, .lock, .gear, .rail,
+    .cal_fail, .reg_error, .state
   );
 
   assign control_out = {band, en, p, ext, restart};
@@ -68,7 +72,7 @@ module nosgear_cosim (
     #1 setup_clock = 1'b0;
   endtask
 
-  task automatic write_register(input logic [4:0] address, input string name);
+  task automatic write_register(input logic [5:0] address, input string name);
     int value;
     if ($value$plusargs({name, "=%d"}, value)) begin
       reg_write   = 1'b1;
@@ -86,20 +90,20 @@ module nosgear_cosim (
     #1 power_on_reset = 1'b0;
     repeat (2) pulse();
 
-    write_register(5'd0, "divide_ratio");
-    write_register(5'd1, "lock_window");
-    write_register(5'd2, "run_max");
-    write_register(5'd3, "loss_blocks");
-    write_register(5'd4, "shift_delay");
-    write_register(5'd5, "shift_disable");
-    write_register(5'd6, "kp_wide");
-    write_register(5'd7, "ki_wide");
-    write_register(5'd8, "kp_track");
-    write_register(5'd9, "ki_track");
-    write_register(5'd10, "band_step");
-    write_register(5'd11, "run_max_track");
+    write_register(6'd0, "divide_ratio");
+    write_register(6'd1, "lock_window");
+    write_register(6'd2, "run_max");
+    write_register(6'd3, "loss_blocks");
+    write_register(6'd4, "shift_delay");
+    write_register(6'd5, "shift_disable");
+    write_register(6'd6, "kp_wide");
+    write_register(6'd7, "ki_wide");
+    write_register(6'd8, "kp_track");
+    write_register(6'd9, "ki_track");
+    write_register(6'd10, "band_step");
+    write_register(6'd11, "run_max_track");
     for (int i = 0; i < 8; i++)
-      write_register(5'd16 + 5'(i), $sformatf("band_scale%0d", i));
+      write_register(6'd16 + 5'(i), $sformatf("band_scale%0d", i));
 
     // The preset is held through the first reference edge as well, so that the
     // lock detector starts its first block on a real edge.

@@ -10,7 +10,7 @@ module nosgear_core_tb;
   logic          div = 1'b0;
   logic          early = 1'b0;
   logic          reg_write = 1'b0;
-  logic [4:0]    reg_address = '0;
+  logic [5:0]    reg_address = '0;
   logic [15:0]   reg_data = '0;
   logic          preset_load = 1'b0;
   logic [5:0]    preset_band = '0;
@@ -26,6 +26,9 @@ module nosgear_core_tb;
   logic          lock;
   logic          gear;
   logic          rail;
+  logic          cal_fail;
+  logic          reg_error;
+  logic [2:0]    state;
 
   int passed = 0;
   int failed = 0;
@@ -132,7 +135,7 @@ module nosgear_core_tb;
     #1;
   endtask
 
-  task automatic write_register(input logic [4:0] address, input logic [15:0] data);
+  task automatic write_register(input logic [5:0] address, input logic [15:0] data);
     @(negedge clk);
     reg_write   = 1'b1;
     reg_address = address;
@@ -184,20 +187,20 @@ module nosgear_core_tb;
     check(lock == 1'b0 && gear == 1'b0, "reset starts unlocked in the wide gear");
 
     // DIVIDE RATIO
-    write_register(5'd0, 16'd12);
+    write_register(6'd0, 16'd12);
     check(p == 4'b0100 && ext == 1'b0, "N = 12");
-    write_register(5'd0, 16'd7);
+    write_register(6'd0, 16'd7);
     check(p == 4'b0100 && ext == 1'b0, "N = 7 refused");
-    write_register(5'd0, 16'd17);
+    write_register(6'd0, 16'd17);
     check(p == 4'b0100 && ext == 1'b0, "N = 17 refused");
-    write_register(5'd0, 16'd15);
+    write_register(6'd0, 16'd15);
     check(p == 4'b0111 && ext == 1'b0, "N = 15");
-    write_register(5'd0, 16'd8);
+    write_register(6'd0, 16'd8);
     check(p == 4'b0000 && ext == 1'b0, "N = 8");
-    write_register(5'd0, 16'd16);
+    write_register(6'd0, 16'd16);
     check(p == 4'b0000 && ext == 1'b1, "N = 16");
-    write_register(5'd1, 16'd15);
-    write_register(5'd1, 16'd129);
+    write_register(6'd1, 16'd15);
+    write_register(6'd1, 16'd129);
     check(dut.lock_window == 8'd64, "W of 15 and 129 refused");
 
     // WIDE GEAR STEP AND RAMP
@@ -214,7 +217,7 @@ module nosgear_core_tb;
     check(dut.filter.level == 1539, "wide step down -0.75 LSB");
 
     // TRACKING GEAR STEP AND RAMP
-    write_register(5'd5, 16'd1);
+    write_register(6'd5, 16'd1);
     preset(6'd20, 12'd1536, 1'b1);
     check(gear == 1'b1, "shift_disable holds tracking gear");
     check(dut.filter.level == 1540, "tracking step +0.25 LSB +1/256");
@@ -223,23 +226,23 @@ module nosgear_core_tb;
     check(dut.filter.level == 1556, "tracking ramp level 97.25 LSB");
     decide(1'b0, 1);
     check(dut.filter.level == 1547, "tracking step down -0.25 LSB");
-    write_register(5'd5, 16'd0);
+    write_register(6'd5, 16'd0);
 
     // BAND SCALE
-    write_register(5'd18, 16'd32);
+    write_register(6'd18, 16'd32);
     preset(6'd20, 12'd1536, 1'b1);
     check(dut.filter.level == 1561, "band scale 2 doubles KP and KI");
     decide(1'b1, 1);
     check(dut.filter.integrator == 393472, "band scale 2 integrator step");
     preset(6'd8, 12'd1536, 1'b1);
     check(dut.filter.level == 1548, "other band at unity scale");
-    write_register(5'd18, 16'd8);
-    write_register(5'd5, 16'd1);
+    write_register(6'd18, 16'd8);
+    write_register(6'd5, 16'd1);
     preset(6'd20, 12'd1536, 1'b1);
     decide(1'b1, 1);
     check(dut.filter.integrator == 393224, "scale 1/2 keeps 1/512 LSB in tracking");
-    write_register(5'd5, 16'd0);
-    write_register(5'd18, 16'd16);
+    write_register(6'd5, 16'd0);
+    write_register(6'd18, 16'd16);
 
     // BAND HOP AND RAILS
     preset(6'd20, 12'd3071, 1'b1);
@@ -253,11 +256,11 @@ module nosgear_core_tb;
     check(dut.filter.level == 2227, "hop down level 139.19 LSB");
     decide(1'b0, 1);
     check(band == 6'd19 && dut.filter.integrator == 573312, "hop down, integrator +140 LSB");
-    write_register(5'd10, 16'd100);
+    write_register(6'd10, 16'd100);
     preset(6'd20, 12'd3072, 1'b1);
     decide(1'b1, 1);
     check(band == 6'd21 && dut.filter.integrator == 376960, "hop by a band step of 100 LSB");
-    write_register(5'd10, 16'd140);
+    write_register(6'd10, 16'd140);
     preset(6'd63, 12'd3072, 1'b1);
     decide(1'b1, 1);
     check(band == 6'd63 && dut.filter.integrator == 786432 && rail, "top rail at band 63");
@@ -296,9 +299,9 @@ module nosgear_core_tb;
     #1 check(probe_fine == {192{1'b1}}, "decoder 192");
 
     // LOCK DETECT
-    write_register(5'd1, 16'd16);
+    write_register(6'd1, 16'd16);
     // The pattern tests hold the tracking gear to the wide gear's run limit of 8
-    write_register(5'd11, 16'd8);
+    write_register(6'd11, 16'd8);
     pattern_mode = 1'b1;
     preset(6'd20, 12'd1536, 1'b1);
     lock_cycle = cycle;
@@ -341,14 +344,14 @@ module nosgear_core_tb;
     check(!lock, "W-1 edges block never locks");
 
     // Gear shift delay set to 5
-    write_register(5'd4, 16'd5);
+    write_register(6'd4, 16'd5);
     preset(6'd20, 12'd1536, 1'b1);
     cycles(24);
     check(gear && gear_rise - lock_rise == 5, "tracking gear 5 cycles after lock");
-    write_register(5'd4, 16'd16);
+    write_register(6'd4, 16'd16);
 
     // Two blocks to lose lock
-    write_register(5'd3, 16'd2);
+    write_register(6'd3, 16'd2);
     preset(6'd20, 12'd1536, 1'b1);
     cycles(20);
     extra_edges = 1;
@@ -357,7 +360,7 @@ module nosgear_core_tb;
     extra_edges = 1;
     cycles(16);
     check(!lock, "two failing blocks lose lock");
-    write_register(5'd3, 16'd1);
+    write_register(6'd3, 16'd1);
 
     // Rail fails a block, the same pattern one band lower locks
     preset(6'd63, 12'd3072, 1'b1);
@@ -370,7 +373,7 @@ module nosgear_core_tb;
     check(lock && band == 6'd63, "hop without a rail passes");
 
     // Shift disabled
-    write_register(5'd5, 16'd1);
+    write_register(6'd5, 16'd1);
     preset(6'd20, 12'd1536, 1'b1);
     held = gear;
     repeat (40) begin
@@ -382,12 +385,12 @@ module nosgear_core_tb;
     cycles(17);
     held = gear;
     check(!lock && held, "shift_disable keeps tracking gear after loss");
-    write_register(5'd5, 16'd0);
+    write_register(6'd5, 16'd0);
 
     // Tracking-gear runs against the default limit of 32
     pattern_mode = 1'b1;
     preset(6'd20, 12'd1536, 1'b1);
-    write_register(5'd11, 16'd32);
+    write_register(6'd11, 16'd32);
     cycles(40);
     check(lock && gear, "lock and shift before the long runs");
     lock_cycle = cycle;
@@ -400,7 +403,7 @@ module nosgear_core_tb;
     check(lock_fall > lock_cycle, "run of 33 loses lock in the tracking gear");
 
     // A run of 9 in the wide gear loses lock
-    write_register(5'd4, 16'd200);
+    write_register(6'd4, 16'd200);
     preset(6'd20, 12'd1536, 1'b1);
     cycles(20);
     check(lock && !gear, "locked in the wide gear with the shift held off");
@@ -408,7 +411,7 @@ module nosgear_core_tb;
     forced_run = 9;
     cycles(30);
     check(!gear && lock_fall > lock_cycle, "run of 9 loses lock in the wide gear");
-    write_register(5'd4, 16'd16);
+    write_register(6'd4, 16'd16);
 
     // Reset in the middle of a run
     @(negedge clk) rst_n = 1'b0;
