@@ -1,4 +1,4 @@
-// Lock-time logic of the loop, clocked by the 250 MHz reference.
+// Logic of the loop, clocked by the 250 MHz reference.
 module nosgear_core (
   input  logic          clk,              // reference
   input  logic          rst_n,
@@ -29,6 +29,7 @@ module nosgear_core (
 );
 
   logic [4:0]       divide_ratio;
+  logic             level_change;
   logic [7:0]       lock_window;
   logic [7:0]       run_max;
   logic [7:0]       run_max_track;
@@ -41,12 +42,30 @@ module nosgear_core (
   logic [11:0]      ki_track;
   logic [7:0]       band_step;
   logic [7:0][7:0]  band_scale;
+  logic [7:0]       acquire_blocks;
+  logic [7:0]       loss_limit;
+  logic             slot_valid;
+  logic [5:0]       slot_band;
+  logic [7:0]       slot_fine;
+
+  logic             store_write;
+  logic [5:0]       store_band;
+  logic [7:0]       store_fine;
+  logic             store_clear;
 
   logic [11:0]      preset_level;
+  logic             filter_run;
+  logic             filter_load;
+  logic [5:0]       load_band;
+  logic [11:0]      load_fine;
   logic [11:0]      level;
+  logic [11:0]      held_level;
   logic [7:0]       code_next;
   logic [191:0]     fine_next;
   logic [7:0]       edge_count;
+  logic             detect_clear;
+  logic             block_end;
+  logic             block_pass;
   logic             core_rst_n;
 
   // RESET
@@ -55,22 +74,30 @@ module nosgear_core (
   // REGISTERS
   nosgear_registers registers (
     .clk, .rst_n(core_rst_n), .reg_write, .reg_address, .reg_data,
-    .divide_ratio, .lock_window, .run_max, .run_max_track, .loss_blocks, .shift_delay, .shift_disable,
-    .kp_wide, .ki_wide, .kp_track, .ki_track, .band_step, .band_scale, .reg_error
+    .store_write, .store_band, .store_fine, .store_clear,
+    .divide_ratio, .level_change, .lock_window, .run_max, .run_max_track,
+    .loss_blocks, .shift_delay, .shift_disable, .kp_wide, .ki_wide, .kp_track, .ki_track,
+    .band_step, .band_scale, .acquire_blocks, .loss_limit, .slot_valid, .slot_band, .slot_fine,
+    .reg_error
   );
 
-  // DIVIDER MODULUS
-  assign ext = (divide_ratio == 5'd16);
-  assign p   = ext ? 4'd0 : {1'b0, divide_ratio[2:0]};
-
-  // FILTER, SIGMA-DELTA AND DECODER
+  // SEQUENCER
   assign preset_level = (preset_fine > 12'd3072) ? 12'd3072 : preset_fine;
 
+  nosgear_sequencer sequencer (
+    .clk, .rst_n(core_rst_n), .early, .edge_count,
+    .preset_load, .preset_band, .preset_fine(preset_level),
+    .divide_ratio, .level_change, .slot_valid, .slot_band, .slot_fine, .band_step,
+    .acquire_blocks, .loss_limit, .lock, .gear, .block_end, .block_pass, .band, .held_level,
+    .en, .restart, .p, .ext, .filter_run, .filter_load, .load_band, .load_fine, .detect_clear,
+    .store_write, .store_band, .store_fine, .store_clear, .cal_fail, .state
+  );
+
+  // FILTER, SIGMA-DELTA AND DECODER
   nosgear_pi_filter filter (
-    .clk, .rst_n(core_rst_n), .early, .gear, .preset_load, .preset_band,
-    .preset_fine(preset_level),
-    .kp_wide, .ki_wide, .kp_track, .ki_track, .band_step, .band_scale,
-    .band, .level, .rail
+    .clk, .rst_n(core_rst_n), .early, .gear, .run(filter_run), .load(filter_load), .load_band,
+    .load_fine, .kp_wide, .ki_wide, .kp_track, .ki_track, .band_step, .band_scale,
+    .band, .level, .held_level, .rail
   );
 
   nosgear_sigma_delta sigma_delta (
@@ -95,25 +122,9 @@ module nosgear_core (
   );
 
   nosgear_lock_detect lock_detect (
-    .clk, .rst_n(core_rst_n), .clear(preset_load), .early, .rail, .edge_count,
+    .clk, .rst_n(core_rst_n), .clear(detect_clear), .early, .rail, .edge_count,
     .lock_window, .run_max, .run_max_track, .loss_blocks, .shift_delay, .shift_disable,
-    .lock, .gear
+    .lock, .gear, .block_end, .block_pass
   );
-
-  // SEQUENCER
-  assign cal_fail = 1'b0;
-  assign state    = !en ? 3'd0 : gear ? 3'd5 : lock ? 3'd4 : 3'd3;
-
-  // RING AND DIVIDER CONTROL
-  // Reset holds the ring and the divider.
-  always_ff @(posedge clk or negedge core_rst_n) begin
-    if (!core_rst_n) begin
-      en      <= 1'b0;
-      restart <= 1'b1;
-    end else begin
-      en      <= 1'b1;
-      restart <= 1'b0;
-    end
-  end
 
 endmodule

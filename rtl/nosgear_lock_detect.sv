@@ -15,7 +15,9 @@ module nosgear_lock_detect (
   input  logic       shift_disable,
 
   output logic       lock,
-  output logic       gear          // 1 = tracking
+  output logic       gear,         // 1 = tracking
+  output logic       block_end,
+  output logic       block_pass
 );
 
   logic [7:0] cycles;
@@ -31,16 +33,18 @@ module nosgear_lock_detect (
   logic       run_failed_next;
   logic       rail_seen_next;
   logic [7:0] block_edges;
-  logic       block_end;
-  logic       block_pass;
+  logic [7:0] run_limit;
   logic [7:0] failed_next;
   logic       lock_next;
 
   // BLOCK CHECKS
   // The tracking gear's small proportional step lets an ordinary excursion hold one sign
-  // for longer than the wide gear's run limit, so each gear has its own limit.
+  // for longer than the wide gear's run limit, so it has its own limit once locked. Until
+  // lock, the wide gear's limit judges either gear, because a loop slipping a few percent
+  // off makes runs of 14 to 28 that the tracking limit would pass.
+  assign run_limit       = (lock && gear) ? run_max_track : run_max;
   assign run_next        = (early == last_early && run_length != 8'hff) ? run_length + 8'd1 : 8'd1;
-  assign run_failed_next = run_failed | (run_next > (gear ? run_max_track : run_max));
+  assign run_failed_next = run_failed | (run_next > run_limit);
   assign rail_seen_next  = rail_seen | rail;
   assign block_edges     = edge_count - mark;
   assign block_end       = (cycles + 8'd1 >= lock_window);

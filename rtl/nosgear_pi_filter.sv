@@ -4,9 +4,10 @@ module nosgear_pi_filter (
   input  logic             rst_n,
   input  logic             early,           // 1 raises the fine code
   input  logic             gear,            // 1 = tracking
-  input  logic             preset_load,
-  input  logic [5:0]       preset_band,
-  input  logic [11:0]      preset_fine,     // 1/16 LSB
+  input  logic             run,             // 0 holds the codes
+  input  logic             load,
+  input  logic [5:0]       load_band,
+  input  logic [11:0]      load_fine,       // 1/16 LSB, at most 3072
 
   input  logic [7:0]       kp_wide,
   input  logic [11:0]      ki_wide,
@@ -17,6 +18,7 @@ module nosgear_pi_filter (
 
   output logic [5:0]       band,
   output logic [11:0]      level,           // to the sigma-delta, 1/16 LSB
+  output logic [11:0]      held_level,      // integrator alone, 1/16 LSB
   output logic             rail
 );
 
@@ -27,10 +29,15 @@ module nosgear_pi_filter (
 
   logic signed [WIDTH-1:0] integrator;
   logic signed [WIDTH-1:0] integrator_sum;
+  logic signed [WIDTH-1:0] integrator_hop;
   logic signed [WIDTH-1:0] integrator_next;
   logic signed [WIDTH-1:0] band_offset;
   logic signed [WIDTH-1:0] output_sum;
+  // Only the 1/16 LSB bits of the clamped sum go on.
+  /* verilator lint_off UNUSEDSIGNAL */
   logic signed [WIDTH-1:0] output_clamped;
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic [11:0]             output_level;
   logic [5:0]              band_next;
   logic                    rail_next;
 
@@ -39,7 +46,9 @@ module nosgear_pi_filter (
   logic [11:0] ki;
   logic [7:0]  scale;
   logic [15:0] kp_scaled;          // 1/256 LSB
+  /* verilator lint_off UNUSEDSIGNAL */
   logic [19:0] ki_scaled;          // 1/65536 LSB
+  /* verilator lint_on UNUSEDSIGNAL */
   logic signed [WIDTH-1:0] kp_step;
   logic signed [WIDTH-1:0] ki_step;
 
@@ -55,8 +64,11 @@ module nosgear_pi_filter (
   assign band_offset = $signed({4'd0, band_step, 12'd0});
 
   // INTEGRATOR AND BAND HOP
+  // The compensated integrator is clamped to the fine range as well, so that a band
+  // step near the full fine range cannot leave it past the opposite rail and hop back.
   always_comb begin
     integrator_sum  = early ? integrator + ki_step : integrator - ki_step;
+    integrator_hop  = integrator_sum;
     integrator_next = integrator_sum;
     band_next       = band;
     rail_next       = 1'b0;
@@ -66,7 +78,8 @@ module nosgear_pi_filter (
         integrator_next = FINE_TOP;
         rail_next       = 1'b1;
       end else begin
-        integrator_next = integrator_sum - band_offset;
+        integrator_hop  = integrator_sum - band_offset;
+        integrator_next = (integrator_hop < 0) ? '0 : integrator_hop;
         band_next       = band + 6'd1;
       end
     end else if (integrator_sum < 0) begin
@@ -74,7 +87,8 @@ module nosgear_pi_filter (
         integrator_next = '0;
         rail_next       = 1'b1;
       end else begin
-        integrator_next = integrator_sum + band_offset;
+        integrator_hop  = integrator_sum + band_offset;
+        integrator_next = (integrator_hop > FINE_TOP) ? FINE_TOP : integrator_hop;
         band_next       = band - 6'd1;
       end
     end
@@ -91,7 +105,17 @@ module nosgear_pi_filter (
       output_clamped = output_sum;
   end
 
-  assign level = preset_load ? preset_fine : output_clamped[19:8];
+  assign held_level   = integrator[19:8];
+  assign output_level = output_clamped[19:8];
+
+  always_comb begin
+    if (load)
+      level = load_fine;
+    else if (run)
+      level = output_level;
+    else
+      level = held_level;
+  end
 
   // STATE
   always_ff @(posedge clk or negedge rst_n) begin
@@ -99,9 +123,11 @@ module nosgear_pi_filter (
       integrator <= FINE_TOP >>> 1;
       band       <= 6'd32;
       rail       <= 1'b0;
-    end else if (preset_load) begin
-      integrator <= $signed({4'd0, preset_fine, 8'd0});
-      band       <= preset_band;
+    end else if (load) begin
+      integrator <= $signed({4'd0, load_fine, 8'd0});
+      band       <= load_band;
+      rail       <= 1'b0;
+    end else if (!run) begin
       rail       <= 1'b0;
     end else begin
       integrator <= integrator_next;

@@ -84,8 +84,14 @@ module nosgear_cosim (
     end
   endtask
 
+  // The preset is held from before the reset release to the end of the setup, so the
+  // first edge out of reset enters the wide gear with en high and restart low, and the
+  // writes that follow never start a search.
   task automatic configure;
     int value;
+    if ($value$plusargs("preset_band=%d", value)) preset_band = value[5:0];
+    if ($value$plusargs("preset_fine=%d", value)) preset_fine = value[11:0];
+    preset_load = 1'b1;
     power_on_reset = 1'b1;
     #1 power_on_reset = 1'b0;
     repeat (2) pulse();
@@ -102,14 +108,13 @@ module nosgear_cosim (
     write_register(6'd9, "ki_track");
     write_register(6'd10, "band_step");
     write_register(6'd11, "run_max_track");
+    write_register(6'd12, "acquire_blocks");
+    write_register(6'd13, "loss_limit");
     for (int i = 0; i < 8; i++)
-      write_register(6'd16 + 5'(i), $sformatf("band_scale%0d", i));
+      write_register(6'd16 + 6'(i), $sformatf("band_scale%0d", i));
 
     // The preset is held through the first reference edge as well, so that the
     // lock detector starts its first block on a real edge.
-    if ($value$plusargs("preset_band=%d", value)) preset_band = value[5:0];
-    if ($value$plusargs("preset_fine=%d", value)) preset_fine = value[11:0];
-    preset_load = 1'b1;
     pulse();
     preset_load = 1'b0;
     preset_pending = 1'b1;

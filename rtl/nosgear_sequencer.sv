@@ -1,0 +1,388 @@
+// Start-up sequencer: band and fine searches from aligned restarts, acquisition, lock and level hops.
+module nosgear_sequencer (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        early,             // 1 = divided edge ahead of the reference
+  input  logic [7:0]  edge_count,        // divided edges, sampled on the falling edge
+
+  input  logic        preset_load,
+  input  logic [5:0]  preset_band,
+  input  logic [11:0] preset_fine,       // 1/16 LSB, at most 3072
+
+  input  logic [4:0]  divide_ratio,
+  input  logic        level_change,
+  input  logic        slot_valid,
+  input  logic [5:0]  slot_band,
+  input  logic [7:0]  slot_fine,         // whole LSB
+  input  logic [7:0]  band_step,
+  input  logic [7:0]  acquire_blocks,
+  input  logic [7:0]  loss_limit,
+
+  input  logic        lock,
+  input  logic        gear,
+  input  logic        block_end,
+  input  logic        block_pass,
+  input  logic [5:0]  band,
+  input  logic [11:0] held_level,        // filter integrator, 1/16 LSB
+
+  output logic        en,
+  output logic        restart,
+  output logic [3:0]  p,
+  output logic        ext,
+
+  output logic        filter_run,
+  output logic        filter_load,
+  output logic [5:0]  load_band,
+  output logic [11:0] load_fine,         // 1/16 LSB
+  output logic        detect_clear,
+
+  output logic        store_write,
+  output logic [5:0]  store_band,
+  output logic [7:0]  store_fine,
+  output logic        store_clear,
+
+  output logic        cal_fail,
+  output logic [2:0]  state
+);
+
+  // STATES
+  localparam logic [2:0] STATE_RESET   = 3'd0;
+  localparam logic [2:0] STATE_BAND    = 3'd1;
+  localparam logic [2:0] STATE_FINE    = 3'd2;
+  localparam logic [2:0] STATE_ACQUIRE = 3'd3;
+  localparam logic [2:0] STATE_LOCK    = 3'd4;
+  localparam logic [2:0] STATE_TRACK   = 3'd5;   // shown for STATE_LOCK in the tracking gear
+  localparam logic [2:0] STATE_HOP     = 3'd6;
+  localparam logic [2:0] STATE_FAIL    = 3'd7;
+
+  // SEARCH SCHEDULE
+  // The band window opens on the falling edge half a cycle after the release and closes
+  // 32 cycles later. The count of that edge reaches the rising edges through the two-flop
+  // synchroniser, so the window is read at cycles 1 and 33 of the run.
+  localparam logic [5:0] BAND_WINDOW_OPEN  = 6'd1;
+  localparam logic [5:0] BAND_WINDOW_CLOSE = 6'd33;
+  localparam logic [7:0] SEARCH_EDGES      = 8'd32;
+  localparam logic [2:0] BAND_LAST_STEP    = 3'd5;
+
+  // Each fine step overlaps the ones after it, so a wrong early decision can be undone,
+  // and the run grows as the step shrinks.
+  function automatic logic [7:0] fine_step(input logic [2:0] index);
+    case (index)
+      3'd0:    fine_step = 8'd48;
+      3'd1:    fine_step = 8'd28;
+      3'd2:    fine_step = 8'd16;
+      3'd3:    fine_step = 8'd10;
+      3'd4:    fine_step = 8'd6;
+      3'd5:    fine_step = 8'd4;
+      3'd6:    fine_step = 8'd2;
+      default: fine_step = 8'd1;
+    endcase
+  endfunction
+
+  function automatic logic [5:0] fine_cycles(input logic [2:0] index);
+    case (index)
+      3'd0:    fine_cycles = 6'd2;
+      3'd1:    fine_cycles = 6'd2;
+      3'd2:    fine_cycles = 6'd3;
+      3'd3:    fine_cycles = 6'd4;
+      3'd4:    fine_cycles = 6'd6;
+      3'd5:    fine_cycles = 6'd9;
+      3'd6:    fine_cycles = 6'd13;
+      default: fine_cycles = 6'd18;
+    endcase
+  endfunction
+
+  localparam logic [2:0] FINE_LAST_STEP = 3'd7;
+  localparam logic [7:0] FINE_START     = 8'd96;
+  localparam logic [7:0] FINE_TOP       = 8'd192;
+
+  localparam logic [10:0] LOSS_CLEAR_CYCLES = 11'd1024;
+
+  logic [2:0]  phase;
+  logic [2:0]  step;
+  logic [5:0]  cycle;
+  logic [5:0]  band_trial;
+  logic [7:0]  fine_trial;
+  logic        second_search;
+  logic [7:0]  window_mark;
+  logic [7:0]  blocks;
+  logic [7:0]  losses;
+  logic [10:0] held_cycles;
+
+  logic [2:0]  phase_next;
+  logic [2:0]  step_next;
+  logic [5:0]  cycle_next;
+  logic [5:0]  band_trial_next;
+  logic [7:0]  fine_trial_next;
+  logic        second_search_next;
+  logic [7:0]  window_mark_next;
+  logic [7:0]  blocks_next;
+  logic [7:0]  losses_next;
+  logic [10:0] held_cycles_next;
+  logic        en_next;
+  logic        restart_next;
+  logic        ratio_load;
+  logic        cal_fail_next;
+
+  // DIVIDER MODULUS
+  logic [3:0] ratio_p;
+  logic       ratio_ext;
+
+  assign ratio_ext = (divide_ratio == 5'd16);
+  assign ratio_p   = ratio_ext ? 4'd0 : {1'b0, divide_ratio[2:0]};
+
+  // BAND DECISION
+  logic [7:0] window_edges;
+  logic       band_slower;
+  logic [5:0] band_bit;
+  logic [5:0] band_kept;
+  logic [7:0] search_fine;
+
+  assign window_edges = edge_count - window_mark;
+  assign band_slower  = (window_edges >= SEARCH_EDGES);
+  assign band_bit     = 6'b100000 >> step;
+  assign band_kept    = band_slower ? band_trial : (band_trial & ~band_bit);
+
+  // The band search runs at a fine code half a band step below mid-range, so that a
+  // target between two bands' crossings lands in the middle of the fine range.
+  assign search_fine  = 8'((9'd192 - {1'b0, band_step}) >> 1);
+
+  // FINE DECISION
+  logic [9:0] fine_sum;
+  logic [7:0] fine_moved;
+  logic       fine_top;
+  logic       fine_bottom;
+
+  assign fine_sum    = early ? {2'd0, fine_trial} + {2'd0, fine_step(step)}
+                             : {2'd0, fine_trial} - {2'd0, fine_step(step)};
+  assign fine_moved  = fine_sum[9] ? 8'd0 : (fine_sum > {2'd0, FINE_TOP}) ? FINE_TOP : fine_sum[7:0];
+  assign fine_top    = (fine_moved == FINE_TOP);
+  assign fine_bottom = (fine_moved == 8'd0);
+
+  // STORED CODE
+  assign store_band = band;
+  assign store_fine = 8'((held_level + 12'd8) >> 4);
+
+  // EVENTS
+  logic running;
+  logic timeout;
+  logic repeated_loss;
+  logic hop;
+  logic cold_start;
+
+  assign running       = (phase == STATE_ACQUIRE || phase == STATE_HOP || phase == STATE_LOCK);
+  assign timeout       = (phase == STATE_ACQUIRE || phase == STATE_HOP) && !lock &&
+                         block_end && !block_pass && (blocks + 8'd1 >= acquire_blocks);
+  assign repeated_loss = (phase == STATE_LOCK) && !lock && (losses + 8'd1 >= loss_limit);
+
+  // While locked, a level write to a slot with stored codes hops on the next edge with no
+  // restart. Any other level write takes the cold path at the new N.
+  assign hop        = level_change && phase == STATE_LOCK && slot_valid;
+  assign cold_start = !preset_load && (phase == STATE_RESET || timeout || repeated_loss ||
+                                       (level_change && !hop));
+
+  // NEXT STATE
+
+  always_comb begin
+    phase_next         = phase;
+    step_next          = step;
+    cycle_next         = cycle;
+    band_trial_next    = band_trial;
+    fine_trial_next    = fine_trial;
+    second_search_next = second_search;
+    window_mark_next   = window_mark;
+    blocks_next        = blocks;
+    losses_next        = losses;
+    held_cycles_next   = held_cycles;
+    en_next            = en;
+    restart_next       = restart;
+    ratio_load         = 1'b0;
+    cal_fail_next      = cal_fail;
+
+    filter_run   = running;
+    filter_load  = 1'b0;
+    load_band    = band;
+    load_fine    = {fine_trial, 4'd0};
+    store_write  = 1'b0;
+    store_clear  = 1'b0;
+
+    case (phase)
+      STATE_BAND:
+        if (!en) begin
+          en_next      = 1'b1;
+          restart_next = 1'b0;
+          cycle_next   = '0;
+        end else begin
+          cycle_next = cycle + 6'd1;
+          if (cycle == BAND_WINDOW_OPEN)
+            window_mark_next = edge_count;
+          if (cycle == BAND_WINDOW_CLOSE) begin
+            en_next      = 1'b0;
+            restart_next = 1'b1;
+            filter_load  = 1'b1;
+            if (step == BAND_LAST_STEP) begin
+              phase_next      = STATE_FINE;
+              step_next       = '0;
+              fine_trial_next = FINE_START;
+              load_band       = band_kept;
+              load_fine       = {FINE_START, 4'd0};
+            end else begin
+              step_next       = step + 3'd1;
+              band_trial_next = band_kept | (band_bit >> 1);
+              load_band       = band_kept | (band_bit >> 1);
+              load_fine       = {search_fine, 4'd0};
+            end
+          end
+        end
+
+      STATE_FINE:
+        if (!en) begin
+          en_next      = 1'b1;
+          restart_next = 1'b0;
+          cycle_next   = '0;
+        end else begin
+          cycle_next = cycle + 6'd1;
+          if (cycle == fine_cycles(step)) begin
+            filter_load = 1'b1;
+            load_fine   = {fine_moved, 4'd0};
+            if (step != FINE_LAST_STEP) begin
+              en_next         = 1'b0;
+              restart_next    = 1'b1;
+              step_next       = step + 3'd1;
+              fine_trial_next = fine_moved;
+            end else if ((fine_top && band == 6'd63) || (fine_bottom && band == 6'd0)) begin
+              // Target outside the DCO range: the ring keeps the rail codes.
+              phase_next    = STATE_FAIL;
+              cal_fail_next = 1'b1;
+            end else if ((fine_top || fine_bottom) && !second_search) begin
+              en_next            = 1'b0;
+              restart_next       = 1'b1;
+              step_next          = '0;
+              second_search_next = 1'b1;
+              fine_trial_next    = FINE_START;
+              load_band          = fine_top ? band + 6'd1 : band - 6'd1;
+              load_fine          = {FINE_START, 4'd0};
+            end else begin
+              // The last run goes on into the wide gear without a restart.
+              phase_next  = STATE_ACQUIRE;
+              blocks_next = '0;
+            end
+          end
+        end
+
+      STATE_ACQUIRE, STATE_HOP:
+        if (lock) begin
+          phase_next       = STATE_LOCK;
+          held_cycles_next = '0;
+        end else if (block_end && !block_pass) begin
+          blocks_next = blocks + 8'd1;
+        end
+
+      STATE_LOCK:
+        if (!lock) begin
+          phase_next  = STATE_ACQUIRE;
+          blocks_next = '0;
+          losses_next = losses + 8'd1;
+        end else begin
+          if (held_cycles == LOSS_CLEAR_CYCLES)
+            losses_next = '0;
+          else
+            held_cycles_next = held_cycles + 11'd1;
+          if (block_end && block_pass)
+            store_write = 1'b1;
+        end
+
+      default: ;   // STATE_RESET and STATE_FAIL wait for a cold start
+    endcase
+
+    if (hop) begin
+      phase_next  = STATE_HOP;
+      ratio_load  = 1'b1;
+      filter_load = 1'b1;
+      load_band   = slot_band;
+      load_fine   = {slot_fine, 4'd0};
+      blocks_next = '0;
+      store_write = 1'b0;
+    end
+
+    // Codes that failed to lock or lost it again and again are stale.
+    if (cold_start) begin
+      store_clear        = timeout || repeated_loss;
+      phase_next         = STATE_BAND;
+      step_next          = '0;
+      band_trial_next    = 6'd32;
+      second_search_next = 1'b0;
+      losses_next        = '0;
+      en_next            = 1'b0;
+      restart_next       = 1'b1;
+      ratio_load         = 1'b1;
+      cal_fail_next      = 1'b0;
+      filter_load        = 1'b1;
+      load_band          = 6'd32;
+      load_fine          = {search_fine, 4'd0};
+      store_write        = 1'b0;
+    end
+
+    if (preset_load) begin
+      phase_next    = STATE_ACQUIRE;
+      blocks_next   = '0;
+      losses_next   = '0;
+      en_next       = 1'b1;
+      restart_next  = 1'b0;
+      ratio_load    = 1'b1;
+      cal_fail_next = 1'b0;
+      filter_load   = 1'b1;
+      load_band     = preset_band;
+      load_fine     = preset_fine;
+      store_write   = 1'b0;
+      store_clear   = 1'b0;
+    end
+
+    if (filter_load)
+      filter_run = 1'b0;
+  end
+
+  assign detect_clear = !running || filter_load;
+  assign state        = (phase == STATE_LOCK && gear) ? STATE_TRACK : phase;
+
+  // STATE REGISTERS
+  // p and ext come from flops, so the divider never sees a decode glitch when N changes.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase         <= STATE_RESET;
+      step          <= '0;
+      cycle         <= '0;
+      band_trial    <= 6'd32;
+      fine_trial    <= FINE_START;
+      second_search <= 1'b0;
+      window_mark   <= '0;
+      blocks        <= '0;
+      losses        <= '0;
+      held_cycles   <= '0;
+      en            <= 1'b0;
+      restart       <= 1'b1;
+      p             <= 4'd0;
+      ext           <= 1'b1;
+      cal_fail      <= 1'b0;
+    end else begin
+      phase         <= phase_next;
+      step          <= step_next;
+      cycle         <= cycle_next;
+      band_trial    <= band_trial_next;
+      fine_trial    <= fine_trial_next;
+      second_search <= second_search_next;
+      window_mark   <= window_mark_next;
+      blocks        <= blocks_next;
+      losses        <= losses_next;
+      held_cycles   <= held_cycles_next;
+      en            <= en_next;
+      restart       <= restart_next;
+      cal_fail      <= cal_fail_next;
+      if (ratio_load) begin
+        p   <= ratio_p;
+        ext <= ratio_ext;
+      end
+    end
+  end
+
+endmodule
