@@ -62,44 +62,48 @@ module nosgear_sequencer (
   localparam logic [5:0] BAND_WINDOW_OPEN  = 6'd1;
   localparam logic [5:0] BAND_WINDOW_CLOSE = 6'd33;
   localparam logic [7:0] SEARCH_EDGES      = 8'd32;
-  localparam logic [2:0] BAND_LAST_STEP    = 3'd5;
+  localparam logic [3:0] BAND_LAST_STEP    = 4'd5;
+  localparam logic [3:0] BAND_CHECK_STEP   = 4'd6;
+  localparam logic [7:0] BAND_SEARCH_LEAD  = 8'd48;
 
   // Each fine step overlaps the ones after it, so a wrong early decision can be undone,
   // and the run grows as the step shrinks.
-  function automatic logic [7:0] fine_step(input logic [2:0] index);
+  function automatic logic [7:0] fine_step(input logic [3:0] index);
     case (index)
-      3'd0:    fine_step = 8'd48;
-      3'd1:    fine_step = 8'd28;
-      3'd2:    fine_step = 8'd16;
-      3'd3:    fine_step = 8'd10;
-      3'd4:    fine_step = 8'd6;
-      3'd5:    fine_step = 8'd4;
-      3'd6:    fine_step = 8'd2;
+      4'd0:    fine_step = 8'd40;
+      4'd1:    fine_step = 8'd28;
+      4'd2:    fine_step = 8'd20;
+      4'd3:    fine_step = 8'd14;
+      4'd4:    fine_step = 8'd10;
+      4'd5:    fine_step = 8'd7;
+      4'd6:    fine_step = 8'd4;
+      4'd7:    fine_step = 8'd2;
       default: fine_step = 8'd1;
     endcase
   endfunction
 
-  function automatic logic [5:0] fine_cycles(input logic [2:0] index);
+  function automatic logic [5:0] fine_cycles(input logic [3:0] index);
     case (index)
-      3'd0:    fine_cycles = 6'd2;
-      3'd1:    fine_cycles = 6'd2;
-      3'd2:    fine_cycles = 6'd3;
-      3'd3:    fine_cycles = 6'd4;
-      3'd4:    fine_cycles = 6'd6;
-      3'd5:    fine_cycles = 6'd9;
-      3'd6:    fine_cycles = 6'd13;
+      4'd0:    fine_cycles = 6'd2;
+      4'd1:    fine_cycles = 6'd2;
+      4'd2:    fine_cycles = 6'd3;
+      4'd3:    fine_cycles = 6'd4;
+      4'd4:    fine_cycles = 6'd6;
+      4'd5:    fine_cycles = 6'd9;
+      4'd6:    fine_cycles = 6'd12;
+      4'd7:    fine_cycles = 6'd15;
       default: fine_cycles = 6'd18;
     endcase
   endfunction
 
-  localparam logic [2:0] FINE_LAST_STEP = 3'd7;
+  localparam logic [3:0] FINE_LAST_STEP = 4'd8;
   localparam logic [7:0] FINE_START     = 8'd96;
   localparam logic [7:0] FINE_TOP       = 8'd192;
 
   localparam logic [10:0] LOSS_CLEAR_CYCLES = 11'd1024;
 
   logic [2:0]  phase;
-  logic [2:0]  step;
+  logic [3:0]  step;
   logic [5:0]  cycle;
   logic [5:0]  band_trial;
   logic [7:0]  fine_trial;
@@ -108,9 +112,10 @@ module nosgear_sequencer (
   logic [7:0]  blocks;
   logic [7:0]  losses;
   logic [10:0] held_cycles;
+  logic [4:0]  modulus_setting;          // {ext, p}
 
   logic [2:0]  phase_next;
-  logic [2:0]  step_next;
+  logic [3:0]  step_next;
   logic [5:0]  cycle_next;
   logic [5:0]  band_trial_next;
   logic [7:0]  fine_trial_next;
@@ -134,18 +139,27 @@ module nosgear_sequencer (
   // BAND DECISION
   logic [7:0] window_edges;
   logic       band_slower;
+  logic       band_beyond;
   logic [5:0] band_bit;
   logic [5:0] band_kept;
   logic [7:0] search_fine;
 
   assign window_edges = edge_count - window_mark;
   assign band_slower  = (window_edges >= SEARCH_EDGES);
-  assign band_bit     = 6'b100000 >> step;
+  assign band_bit     = (step > BAND_LAST_STEP) ? 6'd0 : 6'b100000 >> step;
   assign band_kept    = band_slower ? band_trial : (band_trial & ~band_bit);
 
-  // The band search runs at a fine code half a band step below mid-range, so that a
-  // target between two bands' crossings lands in the middle of the fine range.
-  assign search_fine  = 8'((9'd192 - {1'b0, band_step}) >> 1);
+  // A search that ends in band 63 or 0 counts once more at the end code of that band
+  // (fine 192 or 0). Still too fast at the slowest code, or too slow at the fastest,
+  // means the target is outside the range. The fine search cannot tell this, because
+  // its phase wraps when the frequency is far off.
+  assign band_beyond  = (band_trial == 6'd63) ? band_slower : !band_slower;
+
+  // A DCO up to (T/2 - offset)/32 slow still gives 32 edges, where the offset is the
+  // first divided edge's delay after the release (2 DCO periods and about 100 ps). That
+  // is 25 to 75 fine LSB over N and corners, so the band search runs BAND_SEARCH_LEAD
+  // above the code that would put a target between two bands' crossings mid-range.
+  assign search_fine  = 8'((9'd192 - {1'b0, band_step}) >> 1) + BAND_SEARCH_LEAD;
 
   // FINE DECISION
   logic [9:0] fine_sum;
@@ -220,14 +234,26 @@ module nosgear_sequencer (
             en_next      = 1'b0;
             restart_next = 1'b1;
             filter_load  = 1'b1;
-            if (step == BAND_LAST_STEP) begin
+            if (step == BAND_CHECK_STEP && band_beyond) begin
+              // Target outside the DCO range: the ring keeps the end codes.
+              en_next       = 1'b1;
+              restart_next  = 1'b0;
+              filter_load   = 1'b0;
+              phase_next    = STATE_FAIL;
+              cal_fail_next = 1'b1;
+            end else if (step == BAND_LAST_STEP && (band_kept == 6'd63 || band_kept == 6'd0)) begin
+              step_next       = BAND_CHECK_STEP;
+              band_trial_next = band_kept;
+              load_band       = band_kept;
+              load_fine       = (band_kept == 6'd0) ? 12'd0 : {FINE_TOP, 4'd0};
+            end else if (step >= BAND_LAST_STEP) begin
               phase_next      = STATE_FINE;
               step_next       = '0;
               fine_trial_next = FINE_START;
               load_band       = band_kept;
               load_fine       = {FINE_START, 4'd0};
             end else begin
-              step_next       = step + 3'd1;
+              step_next       = step + 4'd1;
               band_trial_next = band_kept | (band_bit >> 1);
               load_band       = band_kept | (band_bit >> 1);
               load_fine       = {search_fine, 4'd0};
@@ -248,7 +274,7 @@ module nosgear_sequencer (
             if (step != FINE_LAST_STEP) begin
               en_next         = 1'b0;
               restart_next    = 1'b1;
-              step_next       = step + 3'd1;
+              step_next       = step + 4'd1;
               fine_trial_next = fine_moved;
             end else if ((fine_top && band == 6'd63) || (fine_bottom && band == 6'd0)) begin
               // Target outside the DCO range: the ring keeps the rail codes.
@@ -343,10 +369,11 @@ module nosgear_sequencer (
   end
 
   assign detect_clear = !running || filter_load;
+  assign {ext, p}     = modulus_setting;
   assign state        = (phase == STATE_LOCK && gear) ? STATE_TRACK : phase;
 
   // STATE REGISTERS
-  // p and ext come from flops, so the divider never sees a decode glitch when N changes.
+  // p and ext come straight from flops, so the divider never sees a decode glitch when N changes.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phase         <= STATE_RESET;
@@ -361,8 +388,7 @@ module nosgear_sequencer (
       held_cycles   <= '0;
       en            <= 1'b0;
       restart       <= 1'b1;
-      p             <= 4'd0;
-      ext           <= 1'b1;
+      modulus_setting <= 5'b10000;
       cal_fail      <= 1'b0;
     end else begin
       phase         <= phase_next;
@@ -378,10 +404,8 @@ module nosgear_sequencer (
       en            <= en_next;
       restart       <= restart_next;
       cal_fail      <= cal_fail_next;
-      if (ratio_load) begin
-        p   <= ratio_p;
-        ext <= ratio_ext;
-      end
+      if (ratio_load)
+        modulus_setting <= {ratio_ext, ratio_p};
     end
   end
 

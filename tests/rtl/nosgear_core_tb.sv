@@ -1,4 +1,4 @@
-// Self-checking testbench of the lock-time logic against hand-computed answers.
+// Self-checking testbench of the loop logic against hand-computed answers.
 `timescale 1ps/1ps
 
 module nosgear_core_tb;
@@ -35,6 +35,15 @@ module nosgear_core_tb;
 
   nosgear_core dut (.*);
 
+  localparam logic [2:0] STATE_RESET   = 3'd0;
+  localparam logic [2:0] STATE_BAND    = 3'd1;
+  localparam logic [2:0] STATE_FINE    = 3'd2;
+  localparam logic [2:0] STATE_ACQUIRE = 3'd3;
+  localparam logic [2:0] STATE_LOCK    = 3'd4;
+  localparam logic [2:0] STATE_TRACK   = 3'd5;
+  localparam logic [2:0] STATE_HOP     = 3'd6;
+  localparam logic [2:0] STATE_FAIL    = 3'd7;
+
   // STANDALONE SIGMA-DELTA AND DECODER
   logic [11:0]  probe_level = '0;
   logic [7:0]   probe_code;
@@ -48,43 +57,120 @@ module nosgear_core_tb;
 
   nosgear_thermometer probe_decoder (.code(probe_thermometer_code), .fine(probe_fine));
 
-  // CLOCKS
+  // CLOCK
   always #(PERIOD / 2) clk = ~clk;
 
-  // Divided edges land 10 ps before or after the reference rising edge in a
-  // fixed pseudo-random order, as in lock. drop_edges removes pulses and
-  // extra_edges adds one a quarter cycle later.
+  // DIVIDED CLOCK
+  // Aligned mode puts the divided edges 10 ps before or after the reference rising edge in
+  // a fixed pseudo-random order, as in lock; drop_edges removes pulses and extra_edges adds
+  // one a quarter cycle later. DCO mode is a behavioural ring and divider that restarts
+  // with en: the first divided edge comes dco_offset after en rises, and each period is
+  // set by the band and fine code at the edge that starts it. Slip mode runs free at a
+  // fixed period.
+  typedef enum {DIV_ALIGNED, DIV_DCO, DIV_SLIP, DIV_OFF} div_mode_t;
+  div_mode_t div_mode = DIV_ALIGNED;
+
   int drop_edges = 0;
   int extra_edges = 0;
   logic [7:0] edge_pattern = 8'ha5;
 
   always @(negedge clk) begin
     edge_pattern = {edge_pattern[6:0], ^(edge_pattern & 8'b1011_1000)};
-    #(PERIOD / 2 + (edge_pattern[0] ? 10 : -10));
-    if (drop_edges > 0) begin
-      drop_edges--;
-    end else begin
-      div = 1'b1;
-      #(PERIOD / 8) div = 1'b0;
-    end
-    if (extra_edges > 0) begin
-      extra_edges--;
-      #(PERIOD / 8) div = 1'b1;
-      #(PERIOD / 8) div = 1'b0;
+    if (div_mode == DIV_ALIGNED) begin
+      #(PERIOD / 2 + (edge_pattern[0] ? 10 : -10));
+      if (drop_edges > 0) begin
+        drop_edges--;
+      end else begin
+        div = 1'b1;
+        #(PERIOD / 8) div = 1'b0;
+      end
+      if (extra_edges > 0) begin
+        extra_edges--;
+        #(PERIOD / 8) div = 1'b1;
+        #(PERIOD / 8) div = 1'b0;
+      end
     end
   end
 
-  // DETECTOR STAND-IN
+  realtime dco_offset = 40;        // en rising to the first divided edge
+  real     dco_lsb = 1.0;          // divided period per fine LSB, ps
+  real     dco_band_step = 105.0;  // divided period per band, ps
+  real     dco_target_band = 20.0;
+  real     dco_target_fine = 100.0;
+  realtime slip_period = PERIOD;
+
+  realtime last_edge = 0;
+  realtime next_edge = 1.0e15;
+  int      dco_run = 0;
+
+  function automatic realtime dco_period();
+    return PERIOD + dco_lsb * (real'(fine_code) - dco_target_fine)
+                  + dco_band_step * (real'(band) - dco_target_band);
+  endfunction
+
+  task automatic run_dco(input int run);
+    realtime period;
+    next_edge = $realtime + dco_offset;
+    forever begin
+      #(next_edge - $realtime);
+      if (run != dco_run || !en || div_mode != DIV_DCO) return;
+      div = 1'b1;
+      last_edge = $realtime;
+      period = dco_period();
+      next_edge = $realtime + period;
+      #(period / 2);
+      if (run != dco_run) return;
+      div = 1'b0;
+    end
+  endtask
+
+  always @(posedge en) begin
+    if (div_mode == DIV_DCO) begin
+      dco_run++;
+      fork run_dco(dco_run); join_none
+    end
+  end
+
+  always @(negedge en) begin
+    if (div_mode == DIV_DCO) begin
+      dco_run++;
+      div = 1'b0;
+      next_edge = 1.0e15;
+    end
+  end
+
+  task automatic run_slip(input int run);
+    next_edge = $realtime + slip_period / 3;
+    forever begin
+      #(next_edge - $realtime);
+      if (run != dco_run || div_mode != DIV_SLIP) return;
+      div = 1'b1;
+      last_edge = $realtime;
+      next_edge = $realtime + slip_period;
+      #(slip_period / 2);
+      if (run != dco_run) return;
+      div = 1'b0;
+    end
+  endtask
+
+  // DETECTOR STAND-INS
   // Pattern mode gives the period-6 limit cycle of a locked loop and changes the
   // decision on the falling edge like the retiming flop. A forced run starts after
   // a late decision and is followed by three late ones, so its length is exact.
-  logic pattern_mode = 1'b0;
+  // Phase mode decides early when the nearest divided edge came before the rising edge.
+  typedef enum {EARLY_HELD, EARLY_PATTERN, EARLY_PHASE} early_mode_t;
+  early_mode_t early_mode = EARLY_HELD;
+
   int   pattern_phase = 0;
   int   forced_run = 0;
   bit   in_run = 1'b0;
+  logic phase_decision = 1'b0;
+
+  always @(posedge clk)
+    phase_decision = ($realtime - last_edge) < (next_edge - $realtime);
 
   always @(negedge clk) begin
-    if (pattern_mode) begin
+    if (early_mode == EARLY_PATTERN) begin
       if (forced_run > 0 && pattern_phase == 0)
         in_run = 1'b1;
       if (in_run) begin
@@ -98,6 +184,8 @@ module nosgear_core_tb;
         early = (pattern_phase < 3);
         pattern_phase = (pattern_phase + 1) % 6;
       end
+    end else if (early_mode == EARLY_PHASE) begin
+      early = phase_decision;
     end
   end
 
@@ -106,17 +194,39 @@ module nosgear_core_tb;
   int lock_rise = -1;
   int lock_fall = -1;
   int gear_rise = -1;
+  int lock_count = 0;
   logic lock_last = 1'b0;
   logic gear_last = 1'b0;
 
   always @(posedge clk) begin
     cycle++;
     #1;
-    if (lock && !lock_last) lock_rise = cycle;
+    if (lock && !lock_last) begin
+      lock_rise = cycle;
+      lock_count++;
+    end
     if (!lock && lock_last) lock_fall = cycle;
     if (gear && !gear_last) gear_rise = cycle;
     lock_last = lock;
     gear_last = gear;
+  end
+
+  // MODULUS MONITOR
+  // p and ext may change only on a rising reference edge, together, from one legal
+  // setting to the next with nothing in between.
+  int modulus_changes = 0;
+  int modulus_off_edge = 0;
+  int modulus_extra = 0;
+  realtime modulus_time = -1;
+  logic [4:0] modulus_last = 5'b10000;
+
+  always @(p or ext) begin
+    modulus_changes++;
+    if ((int'($realtime) % PERIOD) != PERIOD / 2)
+      modulus_off_edge++;
+    if ($realtime == modulus_time)
+      modulus_extra++;
+    modulus_time = $realtime;
   end
 
   // HELPERS
@@ -145,13 +255,17 @@ module nosgear_core_tb;
     #1;
   endtask
 
+  task automatic write_level(input int ratio, input int slot);
+    write_register(6'd0, 16'(ratio + 256 * slot));
+  endtask
+
   // Presets on one edge and leaves the decision for the first filter cycle in place.
   task automatic preset(input logic [5:0] band_code, input logic [11:0] level, input logic first_early);
     @(negedge clk);
     preset_load  = 1'b1;
     preset_band  = band_code;
     preset_fine  = level;
-    if (!pattern_mode) early = first_early;
+    if (early_mode == EARLY_HELD) early = first_early;
     @(negedge clk);
     preset_load  = 1'b0;
     #1;
@@ -162,51 +276,107 @@ module nosgear_core_tb;
     cycles(count);
   endtask
 
+  task automatic wait_state(input logic [2:0] target, input int limit, output int waited);
+    waited = 0;
+    while (state != target && waited < limit) begin
+      @(negedge clk);
+      waited++;
+    end
+    #1;
+  endtask
+
+  function automatic int modulus(input logic [3:0] bits, input logic extend);
+    return extend ? 16 : 8 + bits[0] + 2 * bits[1] + 4 * bits[2];
+  endfunction
+
+  // A reduction XOR is unknown when any bit is. Icarus 13 gave wrong answers from
+  // $isunknown on wide concatenations.
   function automatic bit known_outputs();
-    return !$isunknown({band, fine, fine_code, en, p, ext, restart, lock, gear, rail});
+    return (^{band, fine, fine_code, en, p, ext, restart, lock, gear, rail,
+              cal_fail, reg_error, state}) !== 1'bx;
   endfunction
 
   int levels[5] = '{1541, 8, 1, 3071, 3072};
   int sum;
   int lock_cycle;
+  int waited;
+  int count;
+  int trial;
+  int expected;
   bit held;
+  real offsets[3] = '{0.02, 0.035, 0.06};
 
   initial begin
-    // RESET
+    // RESET AND COLD START
     rst_n = 1'b0;
     #1;
     check(known_outputs(), "outputs defined in reset");
     check(en == 1'b0 && restart == 1'b1, "reset holds ring and divider");
+    check(state == STATE_RESET && p == 4'd0 && ext == 1'b1, "reset state at N = 16");
     #(3 * PERIOD) rst_n = 1'b1;
     cycles(1);
-    check(en == 1'b0, "reset released on the second edge");
+    check(en == 1'b0 && state == STATE_RESET, "reset released on the second edge");
     cycles(2);
     check(known_outputs(), "outputs defined after reset");
-    check(en == 1'b1 && restart == 1'b0, "normal running en = 1, restart = 0");
-    check(p == 4'd0 && ext == 1'b1, "default N = 16");
-    check(lock == 1'b0 && gear == 1'b0, "reset starts unlocked in the wide gear");
+    check(state == STATE_BAND && en == 1'b0 && restart == 1'b1, "cold start holds the ring one cycle");
+    check(band == 6'd32 && fine_code == 8'd91, "band search codes loaded while held");
+    cycles(1);
+    check(en == 1'b1 && restart == 1'b0, "ring and divider released on one edge");
+    held = 1'b1;
+    repeat (33) begin
+      @(negedge clk);
+      held &= en;
+    end
+    cycles(1);
+    check(held && !en && restart, "a band step runs 34 cycles, then holds");
+    cycles(1);
+    check(en, "the next band step released after one held cycle");
 
-    // DIVIDE RATIO
-    write_register(6'd0, 16'd12);
-    check(p == 4'b0100 && ext == 1'b0, "N = 12");
-    write_register(6'd0, 16'd7);
-    check(p == 4'b0100 && ext == 1'b0, "N = 7 refused");
-    write_register(6'd0, 16'd17);
-    check(p == 4'b0100 && ext == 1'b0, "N = 17 refused");
-    write_register(6'd0, 16'd15);
-    check(p == 4'b0111 && ext == 1'b0, "N = 15");
-    write_register(6'd0, 16'd8);
-    check(p == 4'b0000 && ext == 1'b0, "N = 8");
-    write_register(6'd0, 16'd16);
-    check(p == 4'b0000 && ext == 1'b1, "N = 16");
+    // DIVIDE RATIO AND LEVEL WRITES
+    write_level(12, 0);
+    check(p == 4'd0 && ext == 1'b1, "N = 12 not applied on the write edge");
+    cycles(1);
+    check(modulus(p, ext) == 12 && state == STATE_BAND && !en, "N = 12 restarts the cold path");
+    write_level(7, 0);
+    cycles(1);
+    check(modulus(p, ext) == 12 && reg_error, "N = 7 refused, reg_error set");
+    write_level(17, 0);
+    cycles(1);
+    check(modulus(p, ext) == 12 && reg_error && dut.divide_ratio == 5'd12, "N = 17 refused, N kept");
+    write_level(15, 0);
+    cycles(1);
+    check(modulus(p, ext) == 15 && !reg_error, "N = 15, reg_error cleared");
+    write_level(8, 3);
+    cycles(1);
+    check(modulus(p, ext) == 8 && dut.registers.level_slot == 3'd3, "N = 8 in slot 3");
+    write_level(16, 0);
+    cycles(1);
+    check(modulus(p, ext) == 16, "N = 16");
     write_register(6'd1, 16'd15);
+    check(reg_error, "W of 15 refused");
     write_register(6'd1, 16'd129);
-    check(dut.lock_window == 8'd64, "W of 15 and 129 refused");
+    check(dut.lock_window == 8'd64 && reg_error, "W of 129 refused");
+    write_register(6'd10, 16'd193);
+    check(dut.band_step == 8'd105 && reg_error, "band step of 193 refused");
+    write_register(6'd10, 16'd192);
+    check(dut.band_step == 8'd192 && !reg_error, "band step of 192 taken");
+    write_register(6'd40, 16'd1);
+    check(reg_error, "unmapped address refused");
+    write_register(6'd26, 16'd193);
+    check(reg_error && !dut.registers.stored_valid[2], "stored fine code of 193 refused");
 
-    // WIDE GEAR STEP AND RAMP
+    // Unity band scale and the earlier band step for the filter cases
+    for (int i = 0; i < 8; i++)
+      write_register(6'd16 + 6'(i), 16'd16);
+    write_register(6'd10, 16'd140);
+
+    // PRESET
     preset(6'd20, 12'd1536, 1'b1);
+    check(state == STATE_ACQUIRE && en && !restart, "preset enters the wide gear running");
     check(dut.filter.integrator == 393216, "preset integrator 96 LSB");
     check(band == 6'd20 && gear == 1'b0, "preset band and wide gear");
+
+    // WIDE GEAR STEP AND RAMP
     check(dut.filter.level == 1548, "wide step +0.75 LSB +1/32");
     decide(1'b1, 1);
     check(dut.filter.integrator == 393344, "wide integrator +1/32 LSB");
@@ -260,6 +430,14 @@ module nosgear_core_tb;
     preset(6'd20, 12'd3072, 1'b1);
     decide(1'b1, 1);
     check(band == 6'd21 && dut.filter.integrator == 376960, "hop by a band step of 100 LSB");
+    write_register(6'd10, 16'd192);
+    preset(6'd20, 12'd3072, 1'b1);
+    decide(1'b1, 1);
+    check(band == 6'd21 && dut.filter.integrator == 128, "hop by 192 LSB leaves the integrator in range");
+    decide(1'b1, 4);
+    check(band == 6'd21, "no hop back after a hop by 192 LSB");
+    write_register(6'd10, 16'd200);
+    check(dut.band_step == 8'd192 && reg_error, "band step of 200 refused");
     write_register(6'd10, 16'd140);
     preset(6'd63, 12'd3072, 1'b1);
     decide(1'b1, 1);
@@ -273,19 +451,17 @@ module nosgear_core_tb;
     check(fine_code == 8'd0 && fine == '0, "fine code held at 0");
 
     // SIGMA-DELTA AVERAGE
-    begin
-      foreach (levels[i]) begin
-        @(negedge clk) probe_level = levels[i];
-        sum = 0;
-        held = 1'b1;
-        repeat (16) begin
-          @(negedge clk);
-          sum += probe_code;
-          held &= (probe_code == levels[i] / 16 || probe_code == levels[i] / 16 + 1);
-        end
-        check(sum == levels[i], $sformatf("sigma-delta average of %0d/16 over 16 cycles", levels[i]));
-        check(held, $sformatf("sigma-delta codes next to %0d/16", levels[i]));
+    foreach (levels[i]) begin
+      @(negedge clk) probe_level = levels[i];
+      sum = 0;
+      held = 1'b1;
+      repeat (16) begin
+        @(negedge clk);
+        sum += probe_code;
+        held &= (probe_code == levels[i] / 16 || probe_code == levels[i] / 16 + 1);
       end
+      check(sum == levels[i], $sformatf("sigma-delta average of %0d/16 over 16 cycles", levels[i]));
+      check(held, $sformatf("sigma-delta codes next to %0d/16", levels[i]));
     end
 
     // DECODER
@@ -299,10 +475,13 @@ module nosgear_core_tb;
     #1 check(probe_fine == {192{1'b1}}, "decoder 192");
 
     // LOCK DETECT
+    // Losses and failed blocks are allowed without limit here, so no search starts.
+    write_register(6'd12, 16'd255);
+    write_register(6'd13, 16'd255);
     write_register(6'd1, 16'd16);
     // The pattern tests hold the tracking gear to the wide gear's run limit of 8
     write_register(6'd11, 16'd8);
-    pattern_mode = 1'b1;
+    early_mode = EARLY_PATTERN;
     preset(6'd20, 12'd1536, 1'b1);
     lock_cycle = cycle;
     cycles(15);
@@ -310,14 +489,19 @@ module nosgear_core_tb;
     cycles(1);
     check(lock, "exact count of W edges passes");
     check(lock_rise - lock_cycle == 16, "lock after one block of W = 16");
-    cycles(16);
+    cycles(2);
+    check(state == STATE_LOCK, "locked state in the wide gear");
+    cycles(14);
     check(gear && gear_rise - lock_rise == 16, "tracking gear 16 cycles after lock");
+    check(state == STATE_TRACK, "tracking state");
 
     cycles(4);
     extra_edges = 1;
     cycles(12);
     check(!lock && !gear, "W+1 edges lose lock and select wide gear");
-    cycles(16);
+    cycles(2);
+    check(state == STATE_ACQUIRE, "loss of lock returns to acquisition");
+    cycles(14);
     check(lock, "relock on the next good block");
 
     cycles(4);
@@ -388,7 +572,6 @@ module nosgear_core_tb;
     write_register(6'd5, 16'd0);
 
     // Tracking-gear runs against the default limit of 32
-    pattern_mode = 1'b1;
     preset(6'd20, 12'd1536, 1'b1);
     write_register(6'd11, 16'd32);
     cycles(40);
@@ -413,17 +596,218 @@ module nosgear_core_tb;
     check(!gear && lock_fall > lock_cycle, "run of 9 loses lock in the wide gear");
     write_register(6'd4, 16'd16);
 
-    // Reset in the middle of a run
+    // Acquisition in the tracking gear is judged by the wide gear's run limit
+    write_register(6'd5, 16'd1);
+    preset(6'd20, 12'd1536, 1'b1);
+    forced_run = 12;
+    lock_count = 0;
+    cycles(17);
+    check(!lock && lock_count == 0, "run of 12 before lock fails acquisition with shifting disabled");
+    cycles(31);
+    check(lock, "shifting disabled locks on a later clean block");
+    write_register(6'd5, 16'd0);
+
+    // SLIPPING LOOP
+    // The divided clock runs free 2, 3.5 and 6 % off, and the decisions follow its phase.
+    // None may assert lock, with shifting on or off.
+    early_mode = EARLY_PHASE;
+    for (int disable_shift = 0; disable_shift < 2; disable_shift++) begin
+      write_register(6'd5, 16'(disable_shift));
+      foreach (offsets[i]) begin
+        for (int sign = -1; sign <= 1; sign += 2) begin
+          div_mode = DIV_OFF;
+          slip_period = PERIOD * (1.0 + sign * offsets[i]);
+          preset(6'd20, 12'd1536, 1'b1);
+          div_mode = DIV_SLIP;
+          dco_run++;
+          fork run_slip(dco_run); join_none
+          lock_count = 0;
+          cycles(1000);
+          check(lock_count == 0 && state == STATE_ACQUIRE,
+                $sformatf("no lock %0.1f %% %s with shift_disable = %0d",
+                          100 * offsets[i], sign > 0 ? "slow" : "fast", disable_shift));
+        end
+      end
+    end
+    div_mode = DIV_OFF;
+    write_register(6'd5, 16'd0);
+    cycles(2);
+
+    // LEVEL SLOTS AND HOPS
+    div_mode = DIV_ALIGNED;
+    early_mode = EARLY_PATTERN;
+    write_register(6'd12, 16'd3);
+    write_register(6'd13, 16'd2);
+    preset(6'd20, 12'd1536, 1'b1);
+    cycles(40);
+    check(state == STATE_TRACK && dut.registers.stored_valid[0], "slot 0 stored while locked");
+    check(dut.registers.stored_band[0] == 6'd20 && dut.registers.stored_fine[0] == 8'd96,
+          "slot 0 holds band 20 and fine 96");
+
+    // A hop from stored codes: N, band and fine change together on the edge after the write
+    write_register(6'd25, 16'h8000 | (16'd30 << 8) | 16'd50);
+    check(dut.registers.stored_valid[1], "slot 1 written through the port");
+    modulus_changes = 0;
+    modulus_off_edge = 0;
+    modulus_extra = 0;
+    held = 1'b1;
+    @(negedge clk);
+    reg_write   = 1'b1;
+    reg_address = 6'd0;
+    reg_data    = 16'd12 + 16'd256;
+    @(posedge clk);
+    #1;
+    reg_write = 1'b0;
+    check(modulus(p, ext) == 16 && band == 6'd20, "hop not applied on the write edge");
+    @(posedge clk);
+    #1;
+    check(modulus(p, ext) == 12 && band == 6'd30 && fine_code == 8'd50, "hop applies N and codes on one edge");
+    check(state == STATE_HOP && en && !restart && !lock, "hop keeps the ring running and relocks");
+    repeat (40) begin
+      @(negedge clk);
+      held &= en && !restart;
+    end
+    #1;
+    check(held, "en held high through the hop");
+    check(state == STATE_TRACK && dut.registers.stored_valid[1], "relocked after the hop, slot 1 refreshed");
+    check(modulus_changes == 1 && modulus_off_edge == 0 && modulus_extra == 0,
+          "p and ext change once, on a rising edge, with nothing in between");
+
+    // A hop to 16 from 15 on one edge
+    write_register(6'd26, 16'h8000 | (16'd30 << 8) | 16'd60);
+    write_register(6'd27, 16'h8000 | (16'd30 << 8) | 16'd70);
+    write_level(15, 2);
+    cycles(40);
+    check(state == STATE_TRACK && modulus(p, ext) == 15, "hop to 15 relocks");
+    modulus_changes = 0;
+    modulus_off_edge = 0;
+    modulus_extra = 0;
+    write_level(16, 3);
+    cycles(1);
+    check(modulus(p, ext) == 16 && fine_code == 8'd70, "hop 15 to 16");
+    check(modulus_changes == 1 && modulus_off_edge == 0 && modulus_extra == 0,
+          "15 to 16 passes through no third setting");
+
+    // A slot without valid codes takes the cold path
+    cycles(40);
+    write_level(12, 5);
+    cycles(1);
+    check(state == STATE_BAND && !en && restart && modulus(p, ext) == 12, "level with no stored codes runs the searches");
+
+    // Stale codes: a hop that never locks clears the slot and runs the searches
+    preset(6'd20, 12'd1536, 1'b1);
+    cycles(40);
+    write_register(6'd28, 16'h8000 | (16'd22 << 8) | 16'd80);
+    write_level(16, 4);
+    cycles(1);
+    check(state == STATE_HOP, "hop to slot 4");
+    for (int i = 0; i < 3; i++) begin
+      extra_edges = 1;
+      cycles(16);
+    end
+    cycles(2);
+    check(!dut.registers.stored_valid[4] && state == STATE_BAND, "three failed blocks clear slot 4 and run the searches");
+
+    // Repeated loss of lock runs the searches
+    preset(6'd20, 12'd1536, 1'b1);
+    cycles(40);
+    check(state == STATE_TRACK, "locked before the losses");
+    extra_edges = 1;
+    cycles(20);
+    check(state == STATE_ACQUIRE && !gear, "first loss returns to the wide gear");
+    cycles(20);
+    check(state == STATE_LOCK || state == STATE_TRACK, "relocked after the first loss");
+    extra_edges = 1;
+    cycles(20);
+    check(state == STATE_BAND || state == STATE_FINE, "second loss runs the searches");
+    write_register(6'd12, 16'd16);
+    write_register(6'd13, 16'd3);
+    write_register(6'd1, 16'd64);
+
+    // BAND AND FINE SEARCH
+    // The behavioural DCO sits at band 20 and fine 100. Its first divided edge comes 40 ps
+    // after en, so the fine search's last step reads its offset as under 3 LSB.
+    div_mode = DIV_DCO;
+    early_mode = EARLY_PHASE;
+    for (int i = 0; i < 8; i++)
+      write_register(6'd16 + 6'(i), 16'd16);
+    write_register(6'd10, 16'd105);
+    write_level(16, 0);
+    wait_state(STATE_FINE, 300, waited);
+    check(state == STATE_FINE && band == 6'd20, "band search finds band 20");
+    check(waited >= 6 * 35 - 2 && waited <= 6 * 35 + 2, $sformatf("band search takes 6 steps of 35 cycles (%0d)", waited));
+    check(fine_code == 8'd96 && !en, "fine search starts at 96, held");
+    wait_state(STATE_ACQUIRE, 200, waited);
+    check(state == STATE_ACQUIRE && fine_code >= 96 && fine_code <= 103,
+          $sformatf("fine search ends within 4 LSB of 100 (%0d)", fine_code));
+    check(waited >= 86 && waited <= 90, $sformatf("fine search takes 88 cycles (%0d)", waited));
+    check(en, "the wide gear takes over with no restart");
+    wait_state(STATE_LOCK, 400, waited);
+    check(state == STATE_LOCK, "the behavioural loop locks after the searches");
+
+    // Fine decisions follow the detector with a restart offset of 600 ps
+    dco_offset = 600;
+    dco_target_band = 44;
+    dco_target_fine = 70;
+    write_register(6'd24, 16'd0);
+    write_level(16, 0);
+    wait_state(STATE_FINE, 300, waited);
+    check(band == 6'd44, $sformatf("band search finds band 44 (%0d)", band));
+    trial = 96;
+    held = 1'b1;
+    for (int step = 0; step < 9; step++) begin
+      @(posedge en);
+      @(negedge en or posedge dut.sequencer.phase[0]);
+      expected = trial + (early ? 1 : -1) * int'(dut.sequencer.fine_step(4'(step)));
+      expected = expected < 0 ? 0 : expected > 192 ? 192 : expected;
+      #1;
+      held &= (int'(fine_code) == expected);
+      trial = expected;
+      if (state != STATE_FINE) break;
+    end
+    check(held, "each fine step moves by its step in the detector's direction");
+
+    // A rail moves the band by one and the fine search runs again
+    dco_offset = 40;
+    dco_band_step = 190;
+    dco_target_band = 30;
+    dco_target_fine = 10;
+    write_register(6'd24, 16'd0);
+    write_level(16, 0);
+    wait_state(STATE_FINE, 300, waited);
+    check(band == 6'd29, $sformatf("band search one band fast of the target (%0d)", band));
+    wait_state(STATE_ACQUIRE, 400, waited);
+    check(band == 6'd30 && fine_code <= 13, $sformatf("second fine search in band 30 (%0d, %0d)", band, fine_code));
+    check(waited > 170, "two fine searches ran");
+
+    // CALIBRATION THAT CANNOT SUCCEED
+    dco_band_step = 105;
+    dco_target_band = 70;
+    write_level(16, 0);
+    wait_state(STATE_FAIL, 800, waited);
+    check(state == STATE_FAIL && cal_fail && band == 6'd63 && fine_code == 8'd192, "target slower than band 63 asserts cal_fail");
+    lock_count = 0;
+    cycles(300);
+    check(cal_fail && !lock && lock_count == 0, "no lock with cal_fail");
+    dco_target_band = -6;
+    write_level(16, 0);
+    cycles(1);
+    check(!cal_fail && state == STATE_BAND, "a level write clears cal_fail and runs the searches");
+    wait_state(STATE_FAIL, 800, waited);
+    check(state == STATE_FAIL && cal_fail && band == 6'd0 && fine_code == 8'd0, "target faster than band 0 asserts cal_fail");
+
+    // RESET IN THE MIDDLE OF A RUN
     @(negedge clk) rst_n = 1'b0;
-    #1 check(known_outputs() && !lock && !gear && fine_code == 8'd0, "asynchronous reset clears outputs");
-    pattern_mode = 1'b0;
+    #1 check(known_outputs() && !lock && !gear && !cal_fail && fine_code == 8'd0 && !en,
+             "asynchronous reset clears outputs");
+    early_mode = EARLY_HELD;
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish_and_return(failed != 0);
   end
 
   initial begin
-    #(50_000 * PERIOD);
+    #(80_000 * PERIOD);
     $display("timeout");
     $display("%0d passed, %0d failed", passed, failed + 1);
     $finish_and_return(1);
