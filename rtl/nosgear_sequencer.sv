@@ -66,8 +66,10 @@ module nosgear_sequencer (
   localparam logic [3:0] BAND_CHECK_STEP   = 4'd6;
   localparam logic [7:0] BAND_SEARCH_LEAD  = 8'd48;
 
-  // Each fine step overlaps the ones after it, so a wrong early decision can be undone,
-  // and the run grows as the step shrinks.
+  // Each fine step is smaller than the sum of the steps after it, so a decision made wrong
+  // by the restart offset can still be undone. The run grows as the step shrinks, which
+  // keeps the phase drift of a step well inside half a reference period. The decision is
+  // the detector's sign at reference edge M of the run, read on edge M + 1.
   function automatic logic [7:0] fine_step(input logic [3:0] index);
     case (index)
       4'd0:    fine_step = 8'd40;

@@ -1,17 +1,94 @@
-# Lock-time logic
+# Loop logic
 
-The logic in this folder is what acts while the loop is in lock. It is clocked by the 250 MHz reference and turns the detector's `early` bit into the band and fine codes of the DCO. The detector decides on the rising reference edge and its flop retimes on the falling edge, so the filter takes `early` on the next rising edge and the loop has one cycle of delay. The start-up sequencer, the band and fine searches and the stored level codes are not built yet. The core exposes a register write port and a preset port for them.
+The logic in this folder calibrates the DCO at start-up and closes the loop afterwards. It is clocked by the 250 MHz reference and drives the band and fine codes of the DCO, the ring enable, and the modulus and restart of the divider. The detector decides on the rising reference edge and its flop retimes on the falling edge, so the filter takes `early` on the next rising edge and the loop has one cycle of delay. A cold start runs a band search and a fine search from aligned restarts and hands the result to the wide gear of a two-gear PI filter, which shifts to the tracking gear once the lock detector has seen a clean block. The codes found in lock are kept for each of eight level slots, so a later change of level hops straight to them without stopping the clock.
 
 | module | function |
 |---|---|
-| `nosgear_core` | top, divider modulus, `en` and `restart` |
+| `nosgear_core` | top |
 | `nosgear_reset_sync` | reset asserted at once and released on the second reference edge |
-| `nosgear_registers` | control registers and their reset values |
+| `nosgear_registers` | register port, control registers, stored codes of the level slots, DCO defaults |
+| `nosgear_sequencer` | cold start, band and fine searches, acquisition, hops, `en`, `restart`, `p`, `ext` |
 | `nosgear_pi_filter` | two-gear PI filter, band-scaled gains, band hop at the fine rails |
 | `nosgear_sigma_delta` | first-order sigma-delta from 1/16 LSB to the integer fine code |
 | `nosgear_thermometer` | fine code 0 to 192 into `fine[191:0]`, with `fine[i] = (i < code)` |
 | `nosgear_edge_counter` | Gray counter on `div`, two-flop synchroniser on the falling reference edge |
 | `nosgear_lock_detect` | lock, loss of lock and the gear shift |
+
+## Ports
+
+| port | dir | width | function |
+|---|---|---|---|
+| `clk` | in | 1 | reference clock |
+| `rst_n` | in | 1 | asynchronous reset, released through the synchroniser |
+| `div` | in | 1 | divided clock |
+| `early` | in | 1 | detector decision, 1 = divided edge ahead of the reference |
+| `reg_write` | in | 1 | register write strobe, taken on a rising `clk` edge |
+| `reg_address` | in | 6 | register address |
+| `reg_data` | in | 16 | register data |
+| `preset_load` | in | 1 | loads `preset_band` and `preset_fine` and enters the wide gear |
+| `preset_band` | in | 6 | |
+| `preset_fine` | in | 12 | fine level in 1/16 LSB, clamped to 3072 |
+| `band` | out | 6 | coarse code, higher is slower |
+| `fine` | out | 192 | thermometer, more ones is slower |
+| `fine_code` | out | 8 | the integer fine code that `fine` shows |
+| `en` | out | 1 | ring enable, low holds the ring still |
+| `p` | out | 4 | divider modulus bits |
+| `ext` | out | 1 | divider range extension |
+| `restart` | out | 1 | holds the divider in its start state |
+| `lock` | out | 1 | |
+| `gear` | out | 1 | 1 = tracking gear |
+| `rail` | out | 1 | the filter held the fine code on a rail in band 0 or 63 this cycle |
+| `cal_fail` | out | 1 | the target lies outside the DCO range |
+| `reg_error` | out | 1 | the last register write was refused |
+| `state` | out | 3 | sequencer state |
+
+Every output except `state` comes straight from a flop. The divider modulus is `N = 8 + p0 + 2 p1 + 4 p2` with `ext` low for N = 8 to 15, and `ext` high with `p` = 0 for N = 16. `p3` is held at 0. `p` and `ext` are driven straight from one 5-bit register of the sequencer, so they change together on a rising edge and the divider never sees a decoding glitch.
+
+## Sequencer
+
+| `state` | name | what runs |
+|---|---|---|
+| 0 | reset | nothing, one cycle after the reset release |
+| 1 | band search | six counted steps, and a range check at band 0 or 63 |
+| 2 | fine search | nine steps on the detector's sign, once more after a rail |
+| 3 | acquisition | wide gear (tracking gear with shifting disabled), lock detector running |
+| 4 | lock | locked in the wide gear, before the shift |
+| 5 | tracking | locked in the tracking gear |
+| 6 | hop | acquisition after a hop to stored codes |
+| 7 | calibration failed | `cal_fail` high, codes held at the end of the range |
+
+After the reset release the sequencer takes the cold path at the reset level (N = 16, slot 0). The cold path holds the ring for one cycle (`en` low, `restart` high), loads the modulus and the first band-search codes, and releases ring and divider together on the next edge (`en` high and `restart` low). Every search step starts with the same aligned restart, so the first divided edge always comes a fixed time after the release: the ring's start delay, two DCO periods (the divider's first rising edge comes on the third ring edge after `restart` falls) and the divider delay. We call this time the restart offset. It is about 0.6 ns at 4 GHz and 1.1 ns at 2 GHz.
+
+### Band search
+
+The band search is a binary search over the six band bits, one bit a step, with the fine code at `(192 - band_step)/2 + 48`. Each step counts the divided edges in a window that opens on the falling reference edge half a cycle after the release and closes on the falling edge 32 cycles later. The rule is that the window must open after the first divided edge can have arrived. Within 50 % of the target frequency the restart offset is at most 2 x 0.75 ns + 0.15 ns = 1.65 ns, inside the half cycle of 2 ns, so the window holds a whole periodic train and a DCO exactly on the target gives exactly 32 edges. A count of 32 or more keeps the trial bit (the DCO is at least as fast as the target, so the target lies in this band or a slower one). Far from the target a slow ring can put its first edge inside the window, which adds one edge and never changes the decision.
+
+A DCO up to (T/2 - offset)/32 slow still gives 32 edges, which is 25 to 75 fine LSB over N and corners with the present DCO. The search code is raised by 48 LSB above the code that would put a target between two bands' crossings at mid-range, so that the target lands inside the fine range after this bias.
+
+A step takes 35 cycles: the release edge, 33 counted edges, and the decision edge, which also holds the ring and loads the next codes. Six steps take 840 ns. If the search ends in band 63 or band 0, one more step counts at fine 192 or fine 0 of that band. Still too fast at the slowest code, or too slow at the fastest, means the target lies outside the range: `cal_fail` is asserted, the sequencer stops in state 7 with the ring running on the end codes, and lock never asserts. The fine search cannot tell this by itself, because its phase wraps when the frequency is far off.
+
+### Fine search
+
+The fine search starts at fine code 96 in the band found. Each step releases the ring with the trial code, waits M cycles and reads the detector's sign at reference edge M. Early (DCO fast) raises the code by the step and late lowers it, clamped to 0 and 192.
+
+| step | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
+|---|---|---|---|---|---|---|---|---|---|
+| size (LSB) | 40 | 28 | 20 | 14 | 10 | 7 | 4 | 2 | 1 |
+| M (cycles) | 2 | 2 | 3 | 4 | 6 | 9 | 12 | 15 | 18 |
+
+Every step is smaller than the sum of the steps after it, so a decision that the restart offset made wrong can still be undone. A step takes M + 2 cycles and the search takes 88 cycles (352 ns). The last step is not followed by a restart: the loaded result goes on into the wide gear while the ring keeps running, because at that point the phase error is near zero. A search that ends on fine 0 or 192 moves the band by one and runs once more (once a cold path). It then asserts `cal_fail` if the band is at the end of the range and the fine code on the matching rail, and otherwise hands over to the wide gear, whose own band hop goes on from there.
+
+The cold path reaches the wide gear 298 cycles (1.19 us) after its first edge, or 1.55 us with a second fine search.
+
+### Acquisition, lock and level changes
+
+In acquisition the filter runs and the lock detector starts its first block on the entry edge. Lock moves the sequencer to state 4, and the gear shift to state 5. While locked, every passing block stores the current band and the integrator (rounded to whole LSB) in the current slot and sets its valid bit.
+
+A loss of lock returns to acquisition in the wide gear. Losses are counted, and the count clears after 1024 cycles held in lock. When the count reaches `loss_limit`, or when acquisition has seen `acquire_blocks` failed blocks without locking, the codes are taken as stale: the slot's valid bit is cleared and the cold path runs.
+
+A write to address 0 sets N and the level slot. While locked, a slot with a valid stored code hops on the next rising edge, which lies within a few picoseconds of the divided edge in lock. That edge loads N, the stored band and the stored fine code together, with `en` held high and no restart, clears the lock detector and enters state 6. In every other case (not locked, or a slot without a valid code) the write restarts the cold path at the new N. An illegal N is refused, the old N and slot are kept and nothing restarts.
+
+A preset (`preset_load` high on an edge) overrides all of this. It loads the band and the integrator, sets `en` high and `restart` low on that edge, loads the modulus from the N register, clears `cal_fail` and the loss count, and enters acquisition. While the preset is held, level writes set N and the slot but start nothing.
 
 ## Filter
 
@@ -20,47 +97,63 @@ A decision of early raises the fine code, because the DCO slows as the fine code
 - integrator += e KI s/16
 - level = integrator + e KP s/16, clamped to 0 to 192 LSB
 
-The integrator and the proportional path are kept in 1/4096 LSB, and the level passes to the sigma-delta in 1/16 LSB (truncated). The integrator is not touched at a gear shift.
+The integrator and the proportional path are kept in 1/4096 LSB, and the level passes to the sigma-delta in 1/16 LSB (truncated). The integrator is not touched at a gear shift. During the searches and in state 7 the filter holds its codes.
 
-When the integrator would pass 192 LSB, the band rises by one and the integrator falls by the band step on the same edge. At 0 the band falls and the integrator rises by the band step. At band 63 or band 0 the integrator stays on the rail and `rail` is asserted for that cycle.
+When the integrator would pass 192 LSB, the band rises by one and the integrator falls by the band step on the same edge. At 0 the band falls and the integrator rises by the band step. The compensated integrator is clamped to 0 to 192 LSB. At band 63 or band 0 the integrator stays on the rail and `rail` is asserted for that cycle. A band step above 192 LSB is refused at the register port, because it would leave the integrator past the opposite rail after a hop and the bands would hop back and forth.
+
+The band scale exists because the phase step of one fine LSB goes as 1/Ctotal, and the band found says where in the range the target sits. The defaults hold at every corner: they are 16 x 1.16 ps / dt at the middle of each group of eight bands, with dt fitted as 1/dt = 0.60 + 0.038 band (ps) to the DCO's figures at 4.0 GHz (1.16 ps in band 8 at tt, 1.66 ps in band 0 at ss_hot, 0.74 ps in band 19 at ff_cold). The band step default, 105 LSB, is the DCO's step at tt (76 at ss_hot and 138 at ff_cold). Both sets of defaults are localparams at the top of `nosgear_registers.sv`.
 
 ## Lock detect and gear shift
 
-The divided-edge count is sampled on the falling reference edge, half a cycle away from its changes in lock. A block of W reference cycles passes when it holds exactly W divided edges, no run of more than RUN_MAX equal decisions in the wide gear (RUN_MAX_TRACK in the tracking gear, whose smaller proportional step holds one sign for longer in an ordinary excursion) and no cycle with `rail`. Lock is asserted after a passing block and cleared after LOSS_BLOCKS failing blocks in a row. The tracking gear is selected SHIFT_DELAY cycles after lock is asserted, and loss of lock selects the wide gear on the edge that clears lock. With `shift_disable` set the tracking gear is held at all times.
-
-A preset (`preset_load` high for one edge) loads the band and the integrator, clears lock and the block counters, and starts in the wide gear.
+The divided-edge count is sampled on the falling reference edge, half a cycle away from its changes in lock. A block of W reference cycles passes when it holds exactly W divided edges, no run of more than the run limit of equal decisions, and no cycle with `rail`. The run limit is `run_max_track` only while locked in the tracking gear, whose small proportional step holds one sign for longer in an ordinary excursion. Before lock either gear is judged by `run_max`, because a loop slipping 2 to 3.5 % off gives runs of 14 to 25 decisions that the tracking limit would pass. Lock is asserted after a passing block and cleared after `loss_blocks` failing blocks in a row. The tracking gear is selected `shift_delay` cycles after lock is asserted, and loss of lock selects the wide gear on the edge that clears lock. With `shift_disable` set the tracking gear is held at all times.
 
 ## Registers
 
-Writes are taken on a rising reference edge with `reg_write` high. Values outside the stated range are refused and the old value is kept.
+Writes are taken on a rising reference edge with `reg_write` high. A value outside its range, or an address not listed, is refused: the old value is kept and `reg_error` is set until the next accepted write. There is no read port.
 
 | address | register | bits | reset value | unit or range |
 |---|---|---|---|---|
-| 0 | N (`divide_ratio`) | 5 | 16 | 8 to 16 |
+| 0 | level: N (`reg_data[4:0]`) and slot (`reg_data[10:8]`) | 5 + 3 | N = 16, slot 0 | N 8 to 16 |
 | 1 | W (`lock_window`) | 8 | 64 | 16 to 128 reference cycles |
-| 2 | RUN_MAX (`run_max`) | 8 | 8 | decisions |
-| 3 | LOSS_BLOCKS (`loss_blocks`) | 8 | 1 | 1 to 255 blocks |
-| 4 | SHIFT_DELAY (`shift_delay`) | 8 | 16 | reference cycles |
+| 2 | `run_max` | 8 | 8 | decisions, before lock and in the wide gear |
+| 3 | `loss_blocks` | 8 | 1 | 1 to 255 blocks |
+| 4 | `shift_delay` | 8 | 16 | reference cycles |
 | 5 | `shift_disable` (bit 0) | 1 | 0 | |
 | 6 | KP wide (`kp_wide`) | 8 | 12 (0.75 LSB) | 1/16 LSB |
 | 7 | KI wide (`ki_wide`) | 12 | 128 (1/32 LSB) | 1/4096 LSB a cycle |
 | 8 | KP tracking (`kp_track`) | 8 | 4 (0.25 LSB) | 1/16 LSB |
 | 9 | KI tracking (`ki_track`) | 12 | 16 (1/256 LSB) | 1/4096 LSB a cycle |
-| 10 | band step (`band_step`) | 8 | 140 | fine LSB |
-| 11 | RUN_MAX_TRACK (`run_max_track`) | 8 | 32 | decisions |
-| 16 to 23 | band scale for `band[5:3]` = 0 to 7 (`band_scale`) | 8 each | 16 (unity) | 1/16 |
+| 10 | band step (`band_step`) | 8 | 105 | 0 to 192 fine LSB |
+| 11 | `run_max_track` | 8 | 32 | decisions, in lock in the tracking gear |
+| 12 | `acquire_blocks` | 8 | 16 | 1 to 255 failed blocks before the codes count as stale |
+| 13 | `loss_limit` | 8 | 3 | 1 to 255 losses of lock before the searches run |
+| 16 to 23 | band scale for `band[5:3]` = 0 to 7 (`band_scale`) | 8 each | 14, 19, 25, 31, 36, 42, 48, 53 | 1/16 |
+| 24 to 31 | slot 0 to 7: valid (bit 15), band (bits 13:8), fine code (bits 7:0) | 15 | not valid | fine 0 to 192 |
 
-The divider modulus is `N = 8 + p0 + 2 p1 + 4 p2` with `ext` = 0 for N = 8 to 15, and `ext` = 1 with `p` = 0 for N = 16. `p3` is held at 0.
+The slots are written by the loop in lock and can also be written through the port, which takes precedence on the same edge.
 
 ## Reset
 
-`rst_n` is asserted asynchronously and released through a two-flop synchroniser. In reset every output is defined: band 32, fine code 0, lock and gear low, `en` low and `restart` high (ring and divider held). The third rising edge after `rst_n` rises sets `en` high and `restart` low, and the integrator starts at 96 LSB.
+`rst_n` is asserted asynchronously and released through a two-flop synchroniser. In reset every output is defined: band 32, fine code 0, N = 16, lock, gear and `cal_fail` low, `en` low and `restart` high (ring and divider held), state 0. The third rising edge after `rst_n` rises starts the cold path with its held cycle, and the fourth releases the ring.
+
+## Restart offset and the fine search
+
+The fine search reads the sign of the phase error `offset + M dT`, where dT is the divided period's error a cycle. Its decisions therefore flip at dT = -offset/M rather than at zero, and the search ends fast of the target by offset/(M dt) fine LSB. With a restart offset of 40 ps and dt = 1 ps, as in the unit testbench, this is 2 LSB. With the present divider the offset holds two DCO periods, and at M = 18 the search would end some 30 LSB fast at N = 16 and about 100 LSB fast at N = 8 (dt near 0.6 ps at 2 GHz), which the wide gear cannot close within the cold-lock time. The closed-loop model gives the actual figures. A divider whose first edge after the release comes a whole modulus later would leave only the start and divider delays (about 0.1 ns), which the schedule above was sized for.
 
 ## Verification
 
 | check | command | result |
 |---|---|---|
-| unit testbench (Icarus) | `make test-rtl` | 81 passed, 0 failed |
-| synthesis, no latch | `make test-rtl-synth` | 2926 Yosys generic cells, none a latch |
+| unit testbench (Icarus) | `make test-rtl` | 146 passed, 0 failed |
+| reset testbench (Icarus) | `make test-rtl-reset` | `unknown_outputs = 0` |
+| lint (Verilator 5.046) | `make test-rtl-lint` | no warning with `-Wall` |
+| synthesis (Yosys) | `make test-rtl-synth` | 4710 generic cells, no latch, `p` and `ext` driven by flops only |
+| co-simulation smoke test | `make test-cosim-smoke` | passed |
 
-The testbench (`tests/rtl/nosgear_core_tb.sv`) checks the filter's step and ramp in both gears, the band scale, the band hop both ways with its compensation, both rails, the sigma-delta average over 16 cycles, the decoder at 0, 1, 191 and 192, the lock detector with W, W-1 and W+1 edges, runs of 8 and 9 and a rail, runs of 32 and 33 in the tracking gear and of 9 in the wide gear, the gear shift at SHIFT_DELAY, `shift_disable`, LOSS_BLOCKS = 2, the divide ratio with 7 and 17 refused, and reset. Its divided edges land 10 ps before or after the reference edge in a fixed order, so a count sampled on the rising edge fails it.
+The unit testbench (`tests/rtl/nosgear_core_tb.sv`) drives the core with three stand-ins for the divided clock. In aligned mode the divided edges land 10 ps before or after the reference edge in a fixed order, so a count sampled on the rising edge fails it. In DCO mode a behavioural ring and divider restarts with `en`, gives its first divided edge 40 ps (or 600 ps) after the release, and sets each period from the band and fine code, with 1 ps a fine LSB and 105 ps a band. In slip mode the divided clock runs free at a fixed period. The detector stand-in gives the period-6 limit cycle of a locked loop, forced runs of set length, or the sign of the nearest divided edge.
+
+The cases cover the cold start and its held cycle, the 35-cycle band steps, refused writes (N of 7 and 17, W of 15 and 129, band steps of 193 and 200, an unmapped address, a stored fine code of 193), the filter's step and ramp in both gears, the band scale, the band hop both ways with its compensation and with a step of 192 LSB, both rails, the sigma-delta and the decoder, the lock detector (W, W - 1 and W + 1 edges, runs of 8, 9, 32 and 33, a rail, `shift_delay`, `loss_blocks`, `shift_disable`), a run of 12 before lock with shifting disabled, and the slipping loop 2, 3.5 and 6 % fast and slow with shifting on and off (no lock in 1000 cycles). The level cases are the refresh of a slot in lock, a hop 16 to 12 and a hop 15 to 16 from stored codes (N and codes on the edge after the write, `en` high throughout, `p` and `ext` changing once on a rising edge), a level without stored codes, stale codes cleared after three failed blocks, and the searches after the second loss of lock. With the behavioural DCO the band search finds the target band in six steps of 35 cycles, the fine search ends within 4 LSB of the target in 88 cycles and the loop then locks, each fine step moves by its size in the detector's direction with a 600 ps restart offset, a search that ends on a rail runs again one band over, and targets beyond band 63 and band 0 assert `cal_fail` without lock.
+
+The reset testbench (`tests/rtl/nosgear_reset_tb.sv`) holds the reset for three cycles and releases it for eight, with the divided clock running. It checks every output of the core for an unknown bit after the reset is applied, after three cycles in reset and on each of the eight cycles after the release, and prints `unknown_outputs = N`, the number of outputs with an unknown bit at any check. It prints no figure and exits non-zero if it does not complete its ten checks. It is built by `make build/rtl/nosgear_reset_tb` and run with `vvp -n build/rtl/nosgear_reset_tb`.
+
+Closed-loop cases (cold lock at every N, relock, stale codes recovering, drift through both rails) need the DCO's real restart, gain and noise and are run around the loop model, not here.
