@@ -26,14 +26,17 @@ Every register plusarg is optional and is written through the register port, so 
 | `+run_max=`, `+run_max_track=`, `+loss_blocks=`, `+shift_delay=` | lock detector and gear shift |
 | `+shift_disable=` | 1 holds the tracking gear |
 | `+kp_wide=`, `+ki_wide=`, `+kp_track=`, `+ki_track=` | gains, 1/16 LSB and 1/4096 LSB a cycle |
-| `+band_step=` | fine LSB |
+| `+band_step=` | fine LSB, 0 to 192 |
+| `+acquire_blocks=`, `+loss_limit=` | failed blocks and losses of lock before the searches run |
 | `+band_scale0=` to `+band_scale7=` | band scale in 1/16 |
 | `+preset_band=` | preset band, 32 if absent |
 | `+preset_fine=` | preset fine level in 1/16 LSB (16 times the fine code), 1536 if absent |
 
 ## Timing
 
-The wrapper sets the core up at 1 ps and again whenever `reset` falls. It pulses the core clock once a register (2 ps a write, under 60 ps for all of them) while `ref` is low, so `ref` must stay low for the first 100 ps of a run and `reset` must fall at least 100 ps before a rising reference edge. The preset is held through the first rising reference edge, and the filter takes its first decision on the second. The lock detector's first block starts on that first edge.
+The wrapper sets the core up at 1 ps and again whenever `reset` falls. It pulses the core clock twice to release the reset synchroniser and then once a register (2 ps a write, under 70 ps for all of them) while `ref` is low, so `ref` must stay low for the first 100 ps of a run and `reset` must fall at least 100 ps before a rising reference edge. The preset is held from before the reset release to the end of the set-up, so the sequencer never starts a search: the third pulse enters the wide gear with `en` high and `restart` low (7 ps into the run, as before the sequencer was added), and the register writes that follow start nothing. The preset is then held through the first rising reference edge, and the filter takes its first decision on the second. The lock detector's first block starts on that first edge.
+
+The acquisition timeout still runs from the preset: a loop that has not locked after `acquire_blocks` failed blocks (16 by default, 256 cycles at W = 16) is taken to have stale codes and starts the band search, which holds the ring. A run that may stay unlocked longer should pass `+acquire_blocks=255`.
 
 The bridges and `d_cosim` have their delays set, because XSPICE defaults to 1 ns:
 
