@@ -115,6 +115,8 @@ module nosgear_sequencer (
   logic [7:0]  losses;
   logic [10:0] held_cycles;
   logic [4:0]  modulus_setting;          // {ext, p}
+  logic        preset_codes;
+  logic        preset_codes_next;
 
   logic [2:0]  phase_next;
   logic [3:0]  step_next;
@@ -187,13 +189,15 @@ module nosgear_sequencer (
   logic cold_start;
 
   assign running       = (phase == STATE_ACQUIRE || phase == STATE_HOP || phase == STATE_LOCK);
-  assign timeout       = (phase == STATE_ACQUIRE || phase == STATE_HOP) && !lock &&
+  // Codes set by a preset are not searched again on their own.
+  assign timeout       = !preset_codes && (phase == STATE_ACQUIRE || phase == STATE_HOP) && !lock &&
                          block_end && !block_pass && (blocks + 8'd1 >= acquire_blocks);
-  assign repeated_loss = (phase == STATE_LOCK) && !lock && (losses + 8'd1 >= loss_limit);
+  assign repeated_loss = !preset_codes && (phase == STATE_LOCK) && !lock &&
+                         (losses + 8'd1 >= loss_limit);
 
   // While locked, a level write to a slot with stored codes hops on the next edge with no
   // restart. Any other level write takes the cold path at the new N.
-  assign hop        = level_change && phase == STATE_LOCK && slot_valid;
+  assign hop        = level_change && running && lock && slot_valid;
   assign cold_start = !preset_load && (phase == STATE_RESET || timeout || repeated_loss ||
                                        (level_change && !hop));
 
@@ -214,6 +218,7 @@ module nosgear_sequencer (
     restart_next       = restart;
     ratio_load         = 1'b0;
     cal_fail_next      = cal_fail;
+    preset_codes_next  = preset_codes;
 
     filter_run   = running;
     filter_load  = 1'b0;
@@ -324,7 +329,9 @@ module nosgear_sequencer (
     endcase
 
     if (hop) begin
-      phase_next  = STATE_HOP;
+      phase_next        = STATE_HOP;
+      preset_codes_next = 1'b0;
+      losses_next       = '0;
       ratio_load  = 1'b1;
       filter_load = 1'b1;
       load_band   = slot_band;
@@ -336,6 +343,7 @@ module nosgear_sequencer (
     // Codes that failed to lock or lost it again and again are stale.
     if (cold_start) begin
       store_clear        = timeout || repeated_loss;
+      preset_codes_next  = 1'b0;
       phase_next         = STATE_BAND;
       step_next          = '0;
       band_trial_next    = 6'd32;
@@ -353,6 +361,7 @@ module nosgear_sequencer (
 
     if (preset_load) begin
       phase_next    = STATE_ACQUIRE;
+      preset_codes_next = 1'b1;
       blocks_next   = '0;
       losses_next   = '0;
       en_next       = 1'b1;
@@ -392,6 +401,7 @@ module nosgear_sequencer (
       restart       <= 1'b1;
       modulus_setting <= 5'b10000;
       cal_fail      <= 1'b0;
+      preset_codes  <= 1'b0;
     end else begin
       phase         <= phase_next;
       step          <= step_next;
@@ -406,6 +416,7 @@ module nosgear_sequencer (
       en            <= en_next;
       restart       <= restart_next;
       cal_fail      <= cal_fail_next;
+      preset_codes  <= preset_codes_next;
       if (ratio_load)
         modulus_setting <= {ratio_ext, ratio_p};
     end

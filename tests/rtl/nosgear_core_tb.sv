@@ -708,7 +708,7 @@ module nosgear_core_tb;
     cycles(2);
     check(!dut.registers.stored_valid[4] && state == STATE_BAND, "three failed blocks clear slot 4 and run the searches");
 
-    // Repeated loss of lock runs the searches
+    // Repeated loss of lock runs the searches, except for codes set by a preset
     preset(6'd20, 12'd1536, 1'b1);
     cycles(40);
     check(state == STATE_TRACK, "locked before the losses");
@@ -719,7 +719,21 @@ module nosgear_core_tb;
     check(state == STATE_LOCK || state == STATE_TRACK, "relocked after the first loss");
     extra_edges = 1;
     cycles(20);
-    check(state == STATE_BAND || state == STATE_FINE, "second loss runs the searches");
+    check(state == STATE_ACQUIRE, "preset codes are not searched again after the second loss");
+    cycles(30);
+    write_register(6'd30, 16'h8000 | (16'd20 << 8) | 16'd96);
+    write_level(16, 6);
+    cycles(40);
+    check(state == STATE_TRACK, "locked after a hop to slot 6");
+    extra_edges = 1;
+    cycles(20);
+    check(state == STATE_ACQUIRE && !gear, "first loss after the hop returns to the wide gear");
+    cycles(20);
+    check(state == STATE_LOCK || state == STATE_TRACK, "relocked after the first loss");
+    extra_edges = 1;
+    cycles(20);
+    check((state == STATE_BAND || state == STATE_FINE) && !dut.registers.stored_valid[6],
+          "second loss clears slot 6 and runs the searches");
     write_register(6'd12, 16'd16);
     write_register(6'd13, 16'd3);
     write_register(6'd1, 16'd64);

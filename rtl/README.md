@@ -84,11 +84,11 @@ The cold path reaches the wide gear 298 cycles (1.19 us) after its first edge, o
 
 In acquisition the filter runs and the lock detector starts its first block on the entry edge. Lock moves the sequencer to state 4, and the gear shift to state 5. While locked, every passing block stores the current band and the integrator (rounded to whole LSB) in the current slot and sets its valid bit.
 
-A loss of lock returns to acquisition in the wide gear. Losses are counted, and the count clears after 1024 cycles held in lock. When the count reaches `loss_limit`, or when acquisition has seen `acquire_blocks` failed blocks without locking, the codes are taken as stale: the slot's valid bit is cleared and the cold path runs.
+A loss of lock returns to acquisition in the wide gear. Losses are counted, and the count clears after 1024 cycles held in lock and at every hop or cold path. When the count reaches `loss_limit`, or when acquisition has seen `acquire_blocks` failed blocks without locking, the codes are taken as stale: the slot's valid bit is cleared and the cold path runs. Codes set by a preset are exempt from both rules until the next level write, so a preset run stays in acquisition as long as it takes.
 
-A write to address 0 sets N and the level slot. While locked, a slot with a valid stored code hops on the next rising edge, which lies within a few picoseconds of the divided edge in lock. That edge loads N, the stored band and the stored fine code together, with `en` held high and no restart, clears the lock detector and enters state 6. In every other case (not locked, or a slot without a valid code) the write restarts the cold path at the new N. An illegal N is refused, the old N and slot are kept and nothing restarts.
+A write to address 0 sets N and the level slot. While lock is asserted, a slot with a valid stored code hops on the next rising edge, which lies within a few picoseconds of the divided edge in lock. That edge loads N, the stored band and the stored fine code together, with `en` held high and no restart, clears the lock detector and enters state 6. In every other case (not locked, or a slot without a valid code) the write restarts the cold path at the new N. An illegal N is refused, the old N and slot are kept and nothing restarts.
 
-A preset (`preset_load` high on an edge) overrides all of this. It loads the band and the integrator, sets `en` high and `restart` low on that edge, loads the modulus from the N register, clears `cal_fail` and the loss count, and enters acquisition. While the preset is held, level writes set N and the slot but start nothing.
+A preset (`preset_load` high on an edge) overrides all of this. It loads the band and the integrator, sets `en` high and `restart` low on that edge, loads the modulus from the N register, clears `cal_fail` and the loss count, and enters acquisition without the stale-code rules. While the preset is held, level writes set N and the slot but start nothing.
 
 ## Filter
 
@@ -144,7 +144,7 @@ The fine search reads the sign of the phase error `offset + M dT`, where dT is t
 
 | check | command | result |
 |---|---|---|
-| unit testbench (Icarus) | `make test-rtl` | 146 passed, 0 failed |
+| unit testbench (Icarus) | `make test-rtl` | 150 passed, 0 failed |
 | reset testbench (Icarus) | `make test-rtl-reset` | `unknown_outputs = 0` |
 | lint (Verilator 5.046) | `make test-rtl-lint` | no warning with `-Wall` |
 | synthesis (Yosys) | `make test-rtl-synth` | 4710 generic cells, no latch, `p` and `ext` driven by flops only |
@@ -152,7 +152,7 @@ The fine search reads the sign of the phase error `offset + M dT`, where dT is t
 
 The unit testbench (`tests/rtl/nosgear_core_tb.sv`) drives the core with three stand-ins for the divided clock. In aligned mode the divided edges land 10 ps before or after the reference edge in a fixed order, so a count sampled on the rising edge fails it. In DCO mode a behavioural ring and divider restarts with `en`, gives its first divided edge 40 ps (or 600 ps) after the release, and sets each period from the band and fine code, with 1 ps a fine LSB and 105 ps a band. In slip mode the divided clock runs free at a fixed period. The detector stand-in gives the period-6 limit cycle of a locked loop, forced runs of set length, or the sign of the nearest divided edge.
 
-The cases cover the cold start and its held cycle, the 35-cycle band steps, refused writes (N of 7 and 17, W of 15 and 129, band steps of 193 and 200, an unmapped address, a stored fine code of 193), the filter's step and ramp in both gears, the band scale, the band hop both ways with its compensation and with a step of 192 LSB, both rails, the sigma-delta and the decoder, the lock detector (W, W - 1 and W + 1 edges, runs of 8, 9, 32 and 33, a rail, `shift_delay`, `loss_blocks`, `shift_disable`), a run of 12 before lock with shifting disabled, and the slipping loop 2, 3.5 and 6 % fast and slow with shifting on and off (no lock in 1000 cycles). The level cases are the refresh of a slot in lock, a hop 16 to 12 and a hop 15 to 16 from stored codes (N and codes on the edge after the write, `en` high throughout, `p` and `ext` changing once on a rising edge), a level without stored codes, stale codes cleared after three failed blocks, and the searches after the second loss of lock. With the behavioural DCO the band search finds the target band in six steps of 35 cycles, the fine search ends within 4 LSB of the target in 88 cycles and the loop then locks, each fine step moves by its size in the detector's direction with a 600 ps restart offset, a search that ends on a rail runs again one band over, and targets beyond band 63 and band 0 assert `cal_fail` without lock.
+The cases cover the cold start and its held cycle, the 35-cycle band steps, refused writes (N of 7 and 17, W of 15 and 129, band steps of 193 and 200, an unmapped address, a stored fine code of 193), the filter's step and ramp in both gears, the band scale, the band hop both ways with its compensation and with a step of 192 LSB, both rails, the sigma-delta and the decoder, the lock detector (W, W - 1 and W + 1 edges, runs of 8, 9, 32 and 33, a rail, `shift_delay`, `loss_blocks`, `shift_disable`), a run of 12 before lock with shifting disabled, and the slipping loop 2, 3.5 and 6 % fast and slow with shifting on and off (no lock in 1000 cycles). The level cases are the refresh of a slot in lock, a hop 16 to 12 and a hop 15 to 16 from stored codes (N and codes on the edge after the write, `en` high throughout, `p` and `ext` changing once on a rising edge), a level without stored codes, stale codes cleared after three failed blocks, the searches after the second loss of lock after a hop, and none after a preset. With the behavioural DCO the band search finds the target band in six steps of 35 cycles, the fine search ends within 4 LSB of the target in 88 cycles and the loop then locks, each fine step moves by its size in the detector's direction with a 600 ps restart offset, a search that ends on a rail runs again one band over, and targets beyond band 63 and band 0 assert `cal_fail` without lock.
 
 The reset testbench (`tests/rtl/nosgear_reset_tb.sv`) holds the reset for three cycles and releases it for eight, with the divided clock running. It checks every output of the core for an unknown bit after the reset is applied, after three cycles in reset and on each of the eight cycles after the release, and prints `unknown_outputs = N`, the number of outputs with an unknown bit at any check. It prints no figure and exits non-zero if it does not complete its ten checks. It is built by `make build/rtl/nosgear_reset_tb` and run with `vvp -n build/rtl/nosgear_reset_tb`.
 

@@ -36,7 +36,7 @@ Every register plusarg is optional and is written through the register port, so 
 
 The wrapper sets the core up at 1 ps and again whenever `reset` falls. It pulses the core clock twice to release the reset synchroniser and then once a register (2 ps a write, under 70 ps for all of them) while `ref` is low, so `ref` must stay low for the first 100 ps of a run and `reset` must fall at least 100 ps before a rising reference edge. The preset is held from before the reset release to the end of the set-up, so the sequencer never starts a search: the third pulse enters the wide gear with `en` high and `restart` low (7 ps into the run, as before the sequencer was added), and the register writes that follow start nothing. The preset is then held through the first rising reference edge, and the filter takes its first decision on the second. The lock detector's first block starts on that first edge.
 
-The acquisition timeout still runs from the preset: a loop that has not locked after `acquire_blocks` failed blocks (16 by default, 256 cycles at W = 16) is taken to have stale codes and starts the band search, which holds the ring. A run that may stay unlocked longer should pass `+acquire_blocks=255`.
+Codes set by the preset are exempt from the stale-code rules, so a loop that stays unlocked, or loses lock again and again, stays in acquisition and never starts a search.
 
 The bridges and `d_cosim` have their delays set, because XSPICE defaults to 1 ns:
 
