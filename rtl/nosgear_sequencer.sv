@@ -149,7 +149,7 @@ module nosgear_sequencer (
   logic [7:0] search_fine;
 
   assign window_edges = edge_count - window_mark;
-  assign band_slower  = (window_edges >= SEARCH_EDGES);
+  assign band_slower  = (window_edges >= SEARCH_EDGES);   // at or above the target, keep the slower band
   assign band_bit     = (step > BAND_LAST_STEP) ? 6'd0 : 6'b100000 >> step;
   assign band_kept    = band_slower ? band_trial : (band_trial & ~band_bit);
 
@@ -189,6 +189,7 @@ module nosgear_sequencer (
   logic cold_start;
 
   assign running       = (phase == STATE_ACQUIRE || phase == STATE_HOP || phase == STATE_LOCK);
+
   // Codes set by a preset are not searched again on their own.
   assign timeout       = !preset_codes && (phase == STATE_ACQUIRE || phase == STATE_HOP) && !lock &&
                          block_end && !block_pass && (blocks + 8'd1 >= acquire_blocks);
@@ -202,7 +203,6 @@ module nosgear_sequencer (
                                        (level_change && !hop));
 
   // NEXT STATE
-
   always_comb begin
     phase_next         = phase;
     step_next          = step;
