@@ -87,7 +87,7 @@ module nosgear_core (
   nosgear_sequencer sequencer (
     .clk, .rst_n(core_rst_n), .early, .edge_count,
     .preset_load, .preset_band, .preset_fine(preset_level),
-    .divide_ratio, .level_change, .slot_valid, .slot_band, .slot_fine, .band_step,
+    .divide_ratio, .level_change, .slot_valid, .slot_band, .slot_fine, .band_step, .band_scale,
     .acquire_blocks, .loss_limit, .lock, .gear, .block_end, .block_pass, .band, .held_level,
     .en, .restart, .p, .ext, .filter_run, .filter_load, .load_band, .load_fine, .detect_clear,
     .store_write, .store_band, .store_fine, .store_clear, .cal_fail, .state

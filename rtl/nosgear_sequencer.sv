@@ -15,6 +15,7 @@ module nosgear_sequencer (
   input  logic [5:0]  slot_band,
   input  logic [7:0]  slot_fine,         // whole LSB
   input  logic [7:0]  band_step,
+  input  logic [63:0] band_scale,        // eight scales in 1/16, by band[5:3]
   input  logic [7:0]  acquire_blocks,
   input  logic [7:0]  loss_limit,
 
@@ -56,20 +57,29 @@ module nosgear_sequencer (
   localparam logic [2:0] STATE_FAIL    = 3'd7;
 
   // SEARCH SCHEDULE
-  // The band window opens on the falling edge half a cycle after the release and closes
-  // 32 cycles later. The count of that edge reaches the rising edges through the two-flop
-  // synchroniser, so the window is read at cycles 1 and 33 of the run.
-  localparam logic [5:0] BAND_WINDOW_OPEN  = 6'd1;
-  localparam logic [5:0] BAND_WINDOW_CLOSE = 6'd33;
+  // The first divided edge of a run comes a whole number of reference periods and
+  // RESTART_OFFSET_PS after the release. The band window opens on the falling edge 1.5
+  // cycles after the release, after that edge, and closes 32 cycles later. The count of
+  // a falling edge reaches the rising edges through the two-flop synchroniser, so the
+  // window is read at cycles 2 and 34 of the run.
+  localparam int         RESTART_OFFSET_PS = 100;
+  localparam logic [5:0] BAND_WINDOW_OPEN  = 6'd2;
+  localparam logic [5:0] BAND_WINDOW_CLOSE = 6'd34;
   localparam logic [7:0] SEARCH_EDGES      = 8'd32;
   localparam logic [3:0] BAND_LAST_STEP    = 4'd5;
   localparam logic [3:0] BAND_CHECK_STEP   = 4'd6;
-  localparam logic [7:0] BAND_SEARCH_LEAD  = 8'd48;
+
+  // A DCO up to (T/2 - offset)/32 slow still gives 32 edges. The band search code is
+  // raised by that much in fine LSB, with dt = 18.56 ps / scale, so that a target between
+  // two bands' crossings lands mid-range. The weight is 256 x bias / 18.56 ps.
+  localparam int         BAND_COUNT_BIAS_PS = (2000 - RESTART_OFFSET_PS) / 32;
+  localparam logic [11:0] BAND_LEAD_WEIGHT  = 12'((BAND_COUNT_BIAS_PS * 25600) / 1856);
 
   // Each fine step is smaller than the sum of the steps after it, so a decision made wrong
-  // by the restart offset can still be undone. The run grows as the step shrinks, which
-  // keeps the phase drift of a step well inside half a reference period. The decision is
-  // the detector's sign at reference edge M of the run, read on edge M + 1.
+  // by the restart offset can still be undone. A run takes the detector's sign after M
+  // periods of drift, at reference edge M + 1 (read on edge M + 2), because the first
+  // divided edge meets reference edge 1. M grows as the step shrinks, which keeps the
+  // drift of a run well inside half a reference period.
   function automatic logic [7:0] fine_step(input logic [3:0] index);
     case (index)
       4'd0:    fine_step = 8'd40;
@@ -78,8 +88,9 @@ module nosgear_sequencer (
       4'd3:    fine_step = 8'd14;
       4'd4:    fine_step = 8'd10;
       4'd5:    fine_step = 8'd7;
-      4'd6:    fine_step = 8'd4;
-      4'd7:    fine_step = 8'd2;
+      4'd6:    fine_step = 8'd5;
+      4'd7:    fine_step = 8'd3;
+      4'd8:    fine_step = 8'd2;
       default: fine_step = 8'd1;
     endcase
   endfunction
@@ -91,14 +102,23 @@ module nosgear_sequencer (
       4'd2:    fine_cycles = 6'd3;
       4'd3:    fine_cycles = 6'd4;
       4'd4:    fine_cycles = 6'd6;
-      4'd5:    fine_cycles = 6'd9;
-      4'd6:    fine_cycles = 6'd12;
-      4'd7:    fine_cycles = 6'd15;
+      4'd5:    fine_cycles = 6'd8;
+      4'd6:    fine_cycles = 6'd10;
+      4'd7:    fine_cycles = 6'd13;
+      4'd8:    fine_cycles = 6'd16;
       default: fine_cycles = 6'd18;
     endcase
   endfunction
 
-  localparam logic [3:0] FINE_LAST_STEP = 4'd8;
+  // A run at the target reads late for M cycles because of the restart offset, and flips
+  // early only at a code offset/(M dt) faster. Each step therefore runs that much below
+  // the search code, with dt = 18.56 ps / scale from the band scale. The weight is
+  // 256 x offset / (18.56 ps x M).
+  function automatic logic [11:0] offset_weight(input logic [3:0] index);
+    offset_weight = 12'((RESTART_OFFSET_PS * 25600) / (1856 * int'(fine_cycles(index))));
+  endfunction
+
+  localparam logic [3:0] FINE_LAST_STEP = 4'd9;
   localparam logic [7:0] FINE_START     = 8'd96;
   localparam logic [7:0] FINE_TOP       = 8'd192;
 
@@ -147,11 +167,15 @@ module nosgear_sequencer (
   logic [5:0] band_bit;
   logic [5:0] band_kept;
   logic [7:0] search_fine;
+  logic [5:0] next_trial;
+  logic [2:0] search_group;
 
   assign window_edges = edge_count - window_mark;
   assign band_slower  = (window_edges >= SEARCH_EDGES);   // at or above the target, keep the slower band
   assign band_bit     = (step > BAND_LAST_STEP) ? 6'd0 : 6'b100000 >> step;
   assign band_kept    = band_slower ? band_trial : (band_trial & ~band_bit);
+  assign next_trial   = band_kept | (band_bit >> 1);
+  assign search_group = (phase == STATE_BAND) ? next_trial[5:3] : 3'd4;
 
   // A search that ends in band 63 or 0 counts once more at the end code of that band
   // (fine 192 or 0). Still too fast at the slowest code, or too slow at the fastest,
@@ -159,11 +183,18 @@ module nosgear_sequencer (
   // its phase wraps when the frequency is far off.
   assign band_beyond  = (band_trial == 6'd63) ? band_slower : !band_slower;
 
-  // A DCO up to (T/2 - offset)/32 slow still gives 32 edges, where the offset is the
-  // first divided edge's delay after the release (2 DCO periods and about 100 ps). That
-  // is 25 to 75 fine LSB over N and corners, so the band search runs BAND_SEARCH_LEAD
-  // above the code that would put a target between two bands' crossings mid-range.
-  assign search_fine  = 8'((9'd192 - {1'b0, band_step}) >> 1) + BAND_SEARCH_LEAD;
+  logic [7:0]  trial_scale;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [19:0] lead_product;
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic [11:0] search_lead;
+  logic [12:0] search_sum;
+
+  assign trial_scale  = band_scale[{search_group, 3'd0} +: 8];
+  assign lead_product = trial_scale * BAND_LEAD_WEIGHT;
+  assign search_lead  = lead_product[19:8];
+  assign search_sum   = {5'd0, (8'd192 - band_step) >> 1} + {1'b0, search_lead};
+  assign search_fine  = (search_sum > 13'd192) ? FINE_TOP : search_sum[7:0];
 
   // FINE DECISION
   logic [9:0] fine_sum;
@@ -176,6 +207,27 @@ module nosgear_sequencer (
   assign fine_moved  = fine_sum[9] ? 8'd0 : (fine_sum > {2'd0, FINE_TOP}) ? FINE_TOP : fine_sum[7:0];
   assign fine_top    = (fine_moved == FINE_TOP);
   assign fine_bottom = (fine_moved == 8'd0);
+
+  // FINE RUN CODE
+  logic [5:0]  run_band;
+  logic [7:0]  run_search;
+  logic [3:0]  run_step;
+  logic [7:0]  run_scale;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [19:0] run_product;
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic [11:0] run_shift;
+  logic [7:0]  run_fine;
+
+  assign run_step    = (phase == STATE_FINE && step != FINE_LAST_STEP) ? step + 4'd1 : 4'd0;
+  assign run_search  = (phase == STATE_FINE && step != FINE_LAST_STEP) ? fine_moved : FINE_START;
+  assign run_band    = (phase == STATE_BAND) ? band_kept :
+                       (phase == STATE_FINE && step == FINE_LAST_STEP) ? (fine_top ? band + 6'd1 : band - 6'd1) :
+                       band;
+  assign run_scale   = band_scale[{run_band[5:3], 3'd0} +: 8];
+  assign run_product = run_scale * offset_weight(run_step);
+  assign run_shift   = run_product[19:8];
+  assign run_fine    = ({4'd0, run_search} > run_shift) ? 8'({4'd0, run_search} - run_shift) : 8'd0;
 
   // STORED CODE
   assign store_band = band;
@@ -258,11 +310,11 @@ module nosgear_sequencer (
               step_next       = '0;
               fine_trial_next = FINE_START;
               load_band       = band_kept;
-              load_fine       = {FINE_START, 4'd0};
+              load_fine       = {run_fine, 4'd0};
             end else begin
               step_next       = step + 4'd1;
-              band_trial_next = band_kept | (band_bit >> 1);
-              load_band       = band_kept | (band_bit >> 1);
+              band_trial_next = next_trial;
+              load_band       = next_trial;
               load_fine       = {search_fine, 4'd0};
             end
           end
@@ -275,7 +327,7 @@ module nosgear_sequencer (
           cycle_next   = '0;
         end else begin
           cycle_next = cycle + 6'd1;
-          if (cycle == fine_cycles(step)) begin
+          if (cycle == fine_cycles(step) + 6'd1) begin
             filter_load = 1'b1;
             load_fine   = {fine_moved, 4'd0};
             if (step != FINE_LAST_STEP) begin
@@ -283,6 +335,7 @@ module nosgear_sequencer (
               restart_next    = 1'b1;
               step_next       = step + 4'd1;
               fine_trial_next = fine_moved;
+              load_fine       = {run_fine, 4'd0};
             end else if ((fine_top && band == 6'd63) || (fine_bottom && band == 6'd0)) begin
               // Target outside the DCO range: the ring keeps the rail codes.
               phase_next    = STATE_FAIL;
@@ -293,8 +346,8 @@ module nosgear_sequencer (
               step_next          = '0;
               second_search_next = 1'b1;
               fine_trial_next    = FINE_START;
-              load_band          = fine_top ? band + 6'd1 : band - 6'd1;
-              load_fine          = {FINE_START, 4'd0};
+              load_band          = run_band;
+              load_fine          = {run_fine, 4'd0};
             end else begin
               // The last run goes on into the wide gear without a restart.
               phase_next  = STATE_ACQUIRE;

@@ -92,7 +92,7 @@ module nosgear_core_tb;
     end
   end
 
-  realtime dco_offset = 40;        // en rising to the first divided edge
+  realtime dco_offset = PERIOD + 100;   // en rising to the first divided edge
   real     dco_lsb = 1.0;          // divided period per fine LSB, ps
   real     dco_band_step = 105.0;  // divided period per band, ps
   real     dco_target_band = 20.0;
@@ -285,6 +285,13 @@ module nosgear_core_tb;
     #1;
   endtask
 
+  // Code of fine run k for search code x at unity band scale
+  function automatic int run_code(input int x, input int k);
+    int shift;
+    shift = (16 * int'(dut.sequencer.offset_weight(4'(k)))) >> 8;
+    return x > shift ? x - shift : 0;
+  endfunction
+
   function automatic int modulus(input logic [3:0] bits, input logic extend);
     return extend ? 16 : 8 + bits[0] + 2 * bits[1] + 4 * bits[2];
   endfunction
@@ -319,16 +326,16 @@ module nosgear_core_tb;
     cycles(2);
     check(known_outputs(), "outputs defined after reset");
     check(state == STATE_BAND && en == 1'b0 && restart == 1'b1, "cold start holds the ring one cycle");
-    check(band == 6'd32 && fine_code == 8'd91, "band search codes loaded while held");
+    check(band == 6'd32 && fine_code == 8'd157, "band search codes loaded while held");
     cycles(1);
     check(en == 1'b1 && restart == 1'b0, "ring and divider released on one edge");
     held = 1'b1;
-    repeat (33) begin
+    repeat (34) begin
       @(negedge clk);
       held &= en;
     end
     cycles(1);
-    check(held && !en && restart, "a band step runs 34 cycles, then holds");
+    check(held && !en && restart, "a band step runs 35 cycles, then holds");
     cycles(1);
     check(en, "the next band step released after one held cycle");
 
@@ -739,8 +746,8 @@ module nosgear_core_tb;
     write_register(6'd1, 16'd64);
 
     // BAND AND FINE SEARCH
-    // The behavioural DCO sits at band 20 and fine 100. Its first divided edge comes 40 ps
-    // after en, so the fine search's last step reads its offset as under 3 LSB.
+    // The behavioural DCO sits at band 20 and fine 100. Its first divided edge comes a
+    // reference period and 100 ps after en rises.
     div_mode = DIV_DCO;
     early_mode = EARLY_PHASE;
     for (int i = 0; i < 8; i++)
@@ -749,17 +756,18 @@ module nosgear_core_tb;
     write_level(16, 0);
     wait_state(STATE_FINE, 300, waited);
     check(state == STATE_FINE && band == 6'd20, "band search finds band 20");
-    check(waited >= 6 * 35 - 2 && waited <= 6 * 35 + 2, $sformatf("band search takes 6 steps of 35 cycles (%0d)", waited));
-    check(fine_code == 8'd96 && !en, "fine search starts at 96, held");
+    check(waited >= 6 * 36 - 2 && waited <= 6 * 36 + 2, $sformatf("band search takes 6 steps of 36 cycles (%0d)", waited));
+    check(int'(fine_code) == run_code(96, 0) && !en, "fine search runs first below 96 by the restart offset, held");
     wait_state(STATE_ACQUIRE, 200, waited);
-    check(state == STATE_ACQUIRE && fine_code >= 96 && fine_code <= 103,
-          $sformatf("fine search ends within 4 LSB of 100 (%0d)", fine_code));
-    check(waited >= 86 && waited <= 90, $sformatf("fine search takes 88 cycles (%0d)", waited));
+    check(state == STATE_ACQUIRE && fine_code >= 97 && fine_code <= 103,
+          $sformatf("fine search ends within 3 LSB of 100 (%0d)", fine_code));
+    check(waited >= 109 && waited <= 113, $sformatf("fine search takes 111 cycles (%0d)", waited));
     check(en, "the wide gear takes over with no restart");
     wait_state(STATE_LOCK, 400, waited);
     check(state == STATE_LOCK, "the behavioural loop locks after the searches");
 
-    // Fine decisions follow the detector with a restart offset of 600 ps
+    // Each step moves the search code by its size in the detector's direction, and the
+    // next run goes below it by the offset weight. The restart offset is 600 ps here.
     dco_offset = 600;
     dco_target_band = 44;
     dco_target_fine = 70;
@@ -769,20 +777,20 @@ module nosgear_core_tb;
     check(band == 6'd44, $sformatf("band search finds band 44 (%0d)", band));
     trial = 96;
     held = 1'b1;
-    for (int step = 0; step < 9; step++) begin
+    for (int step = 0; step < 10; step++) begin
       @(posedge en);
       @(negedge en or posedge dut.sequencer.phase[0]);
-      expected = trial + (early ? 1 : -1) * int'(dut.sequencer.fine_step(4'(step)));
-      expected = expected < 0 ? 0 : expected > 192 ? 192 : expected;
+      trial = trial + (early ? 1 : -1) * int'(dut.sequencer.fine_step(4'(step)));
+      trial = trial < 0 ? 0 : trial > 192 ? 192 : trial;
+      expected = (step < 9) ? run_code(trial, step + 1) : trial;
       #1;
       held &= (int'(fine_code) == expected);
-      trial = expected;
       if (state != STATE_FINE) break;
     end
     check(held, "each fine step moves by its step in the detector's direction");
 
     // A rail moves the band by one and the fine search runs again
-    dco_offset = 40;
+    dco_offset = PERIOD + 100;
     dco_band_step = 190;
     dco_target_band = 30;
     dco_target_fine = 10;
@@ -791,8 +799,9 @@ module nosgear_core_tb;
     wait_state(STATE_FINE, 300, waited);
     check(band == 6'd29, $sformatf("band search one band fast of the target (%0d)", band));
     wait_state(STATE_ACQUIRE, 400, waited);
-    check(band == 6'd30 && fine_code <= 13, $sformatf("second fine search in band 30 (%0d, %0d)", band, fine_code));
-    check(waited > 170, "two fine searches ran");
+    check(band == 6'd30 && fine_code >= 7 && fine_code <= 13,
+          $sformatf("second fine search in band 30 (%0d, %0d)", band, fine_code));
+    check(waited > 200, "two fine searches ran");
 
     // CALIBRATION THAT CANNOT SUCCEED
     dco_band_step = 105;
