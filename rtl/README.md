@@ -50,35 +50,37 @@ Every output except `state` comes straight from a flop. The divider modulus is `
 |---|---|---|
 | 0 | reset | nothing, one cycle after the reset release |
 | 1 | band search | six counted steps, and a range check at band 0 or 63 |
-| 2 | fine search | nine steps on the detector's sign, once more after a rail |
+| 2 | fine search | ten steps on the detector's sign, once more after a rail |
 | 3 | acquisition | wide gear (tracking gear with shifting disabled), lock detector running |
 | 4 | lock | locked in the wide gear, before the shift |
 | 5 | tracking | locked in the tracking gear |
 | 6 | hop | acquisition after a hop to stored codes |
 | 7 | calibration failed | `cal_fail` high, codes held at the end of the range |
 
-After the reset release the sequencer takes the cold path at the reset level (N = 16, slot 0). The cold path holds the ring for one cycle (`en` low, `restart` high), loads the modulus and the first band-search codes, and releases ring and divider together on the next edge (`en` high and `restart` low). Every search step starts with the same aligned restart, so the first divided edge always comes a fixed time after the release: the ring's start delay, two DCO periods (the divider's first rising edge comes on the third ring edge after `restart` falls) and the divider delay. We call this time the restart offset. It is about 0.6 ns at 4 GHz and 1.1 ns at 2 GHz.
+After the reset release the sequencer takes the cold path at the reset level (N = 16, slot 0). The cold path holds the ring for one cycle (`en` low, `restart` high), loads the modulus and the first band-search codes, and releases ring and divider together on the next edge (`en` high and `restart` low). Every search step starts with the same aligned restart. The searches are built for a divider whose first divided edge after the release comes one reference period later plus a short restart offset (the ring's start delay and the divider delay, less the receiver delay), so that reference edge k + 1 of a run sees the phase error `offset + k dT`, where dT is the error of the divided period. The offset is taken as 100 ps (`RESTART_OFFSET_PS`).
 
 ### Band search
 
-The band search is a binary search over the six band bits, one bit a step, with the fine code at `(192 - band_step)/2 + 48`. Each step counts the divided edges in a window that opens on the falling reference edge half a cycle after the release and closes on the falling edge 32 cycles later. The rule is that the window must open after the first divided edge can have arrived. Within 50 % of the target frequency the restart offset is at most 2 x 0.75 ns + 0.15 ns = 1.65 ns, inside the half cycle of 2 ns, so the window holds a whole periodic train and a DCO exactly on the target gives exactly 32 edges. A count of 32 or more keeps the trial bit (the DCO is at least as fast as the target, so the target lies in this band or a slower one). Far from the target a slow ring can put its first edge inside the window, which adds one edge and never changes the decision.
+The band search is a binary search over the six band bits, one bit a step. Each step counts the divided edges in a window that opens on the falling reference edge 1.5 cycles after the release and closes on the falling edge 32 cycles later. The rule is that the window must open after the first divided edge has arrived, so that it holds a whole periodic train and a DCO exactly on the target gives exactly 32 edges. A count of 32 or more keeps the trial bit (the DCO is at least as fast as the target, so the target lies in this band or a slower one). A divider whose first edge comes earlier (within 1.5 cycles) obeys the same rule.
 
-A DCO up to (T/2 - offset)/32 slow still gives 32 edges, which is 25 to 75 fine LSB over N and corners with the present DCO. The search code is raised by 48 LSB above the code that would put a target between two bands' crossings at mid-range, so that the target lands inside the fine range after this bias.
+A DCO up to (T/2 - offset)/32, about 59 ps, slow still gives 32 edges. The search therefore runs at the fine code `(192 - band_step)/2` raised by that bias in fine LSB, taken as 59 ps x scale / 18.56 ps from the band scale of the trial band and clamped to 192, so that a target between two bands' crossings lands mid-range.
 
-A step takes 35 cycles: the release edge, 33 counted edges, and the decision edge, which also holds the ring and loads the next codes. Six steps take 840 ns. If the search ends in band 63 or band 0, one more step counts at fine 192 or fine 0 of that band. Still too fast at the slowest code, or too slow at the fastest, means the target lies outside the range: `cal_fail` is asserted, the sequencer stops in state 7 with the ring running on the end codes, and lock never asserts. The fine search cannot tell this by itself, because its phase wraps when the frequency is far off.
+A step takes 36 cycles: the release edge, 34 edges of counting, and the decision edge, which also holds the ring and loads the next codes. Six steps take 864 ns. If the search ends in band 63 or band 0, one more step counts at fine 192 or fine 0 of that band. Still too fast at the slowest code, or too slow at the fastest, means the target lies outside the range: `cal_fail` is asserted, the sequencer stops in state 7 with the ring running on the end codes, and lock never asserts. The fine search cannot tell this by itself, because its phase wraps when the frequency is far off.
 
 ### Fine search
 
-The fine search starts at fine code 96 in the band found. Each step releases the ring with the trial code, waits M cycles and reads the detector's sign at reference edge M. Early (DCO fast) raises the code by the step and late lowers it, clamped to 0 and 192.
+The fine search keeps a search code, which starts at 96 in the band found. Each step releases the ring, lets M divided periods drift and reads the detector's sign at reference edge M + 1. Early (DCO fast) raises the search code by the step size and late lowers it, clamped to 0 and 192.
 
-| step | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
-|---|---|---|---|---|---|---|---|---|---|
-| size (LSB) | 40 | 28 | 20 | 14 | 10 | 7 | 4 | 2 | 1 |
-| M (cycles) | 2 | 2 | 3 | 4 | 6 | 9 | 12 | 15 | 18 |
+| step | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| size (LSB) | 40 | 28 | 20 | 14 | 10 | 7 | 5 | 3 | 2 | 1 |
+| M (periods) | 2 | 2 | 3 | 4 | 6 | 8 | 10 | 13 | 16 | 18 |
 
-Every step is smaller than the sum of the steps after it, so a decision that the restart offset made wrong can still be undone. A step takes M + 2 cycles and the search takes 88 cycles (352 ns). The last step is not followed by a restart: the loaded result goes on into the wide gear while the ring keeps running, because at that point the phase error is near zero. A search that ends on fine 0 or 192 moves the band by one and runs once more (once a cold path). It then asserts `cal_fail` if the band is at the end of the range and the fine code on the matching rail, and otherwise hands over to the wide gear, whose own band hop goes on from there.
+Because of the restart offset, a run at the target reads late, and its sign flips only at a code offset/(M dt) faster, where dt is the phase step of one fine LSB in a cycle. Each run therefore goes at that much below the search code, with dt = 18.56 ps / scale from the band scale (18.56 ps is 16 times the 1.16 ps of unity scale). Every step is smaller than the sum of the steps after it, so a decision made wrong by what is left of the offset can still be undone, and M grows as the step shrinks, which keeps the drift of a run well inside half a reference period. A step takes M + 3 cycles and the search takes 111 cycles (444 ns).
 
-The cold path reaches the wide gear 298 cycles (1.19 us) after its first edge, or 1.55 us with a second fine search.
+The last run is not followed by a restart. Its code sat where the phase error returns to zero after M periods, so the search code is loaded and the ring runs on into the wide gear with a phase error near zero. A search that ends on fine 0 or 192 moves the band by one and runs once more (once a cold path). It then asserts `cal_fail` if the band is at the end of the range and the search code on the matching rail, and otherwise hands over to the wide gear, whose own band hop goes on from there.
+
+The cold path reaches the wide gear 328 cycles (1.31 us) after its first edge, or 1.76 us with a second fine search.
 
 ### Acquisition, lock and level changes
 
@@ -136,9 +138,9 @@ The slots are written by the loop in lock and can also be written through the po
 
 `rst_n` is asserted asynchronously and released through a two-flop synchroniser. In reset every output is defined: band 32, fine code 0, N = 16, lock, gear and `cal_fail` low, `en` low and `restart` high (ring and divider held), state 0. The third rising edge after `rst_n` rises starts the cold path with its held cycle, and the fourth releases the ring.
 
-## Restart offset and the fine search
+## Restart offset and the divider
 
-The fine search reads the sign of the phase error `offset + M dT`, where dT is the divided period's error a cycle. Its decisions therefore flip at dT = -offset/M rather than at zero, and the search ends fast of the target by offset/(M dt) fine LSB. With a restart offset of 40 ps and dt = 1 ps, as in the unit testbench, this is 2 LSB. With the present divider the offset holds two DCO periods, and at M = 18 the search would end some 30 LSB fast at N = 16 and about 100 LSB fast at N = 8 (dt near 0.6 ps at 2 GHz), which the wide gear cannot close within the cold-lock time. The closed-loop model gives the actual figures. A divider whose first edge after the release comes a whole modulus later would leave only the start and divider delays (about 0.1 ns), which the schedule above was sized for.
+The offset compensation holds a residual of about (offset error)/(18 dt), a few LSB for an offset within 40 ps of 100 ps. A divider whose first edge after the release comes after only a few DCO periods adds those periods to the offset: with the first edge on the third ring edge the offset is two DCO periods and about 100 ps (0.6 ns at 4 GHz, 1.1 ns at 2 GHz). That is more than the fine range can move the phase in the short early runs, and more than the band scale's estimate of dt can compensate in the long ones, so the fine search then ends tens of LSB fast and the wide gear cannot close the rest. The searches need the divider's first edge one whole count after the release.
 
 ## Verification
 
@@ -147,12 +149,12 @@ The fine search reads the sign of the phase error `offset + M dT`, where dT is t
 | unit testbench (Icarus) | `make test-rtl` | 150 passed, 0 failed |
 | reset testbench (Icarus) | `make test-rtl-reset` | `unknown_outputs = 0` |
 | lint (Verilator 5.046) | `make test-rtl-lint` | no warning with `-Wall` |
-| synthesis (Yosys) | `make test-rtl-synth` | 4710 generic cells, no latch, `p` and `ext` driven by flops only |
+| synthesis (Yosys) | `make test-rtl-synth` | 5755 generic cells, no latch, `p` and `ext` driven by flops only |
 | co-simulation smoke test | `make test-cosim-smoke` | passed |
 
-The unit testbench (`tests/rtl/nosgear_core_tb.sv`) drives the core with three stand-ins for the divided clock. In aligned mode the divided edges land 10 ps before or after the reference edge in a fixed order, so a count sampled on the rising edge fails it. In DCO mode a behavioural ring and divider restarts with `en`, gives its first divided edge 40 ps (or 600 ps) after the release, and sets each period from the band and fine code, with 1 ps a fine LSB and 105 ps a band. In slip mode the divided clock runs free at a fixed period. The detector stand-in gives the period-6 limit cycle of a locked loop, forced runs of set length, or the sign of the nearest divided edge.
+The unit testbench (`tests/rtl/nosgear_core_tb.sv`) drives the core with three stand-ins for the divided clock. In aligned mode the divided edges land 10 ps before or after the reference edge in a fixed order, so a count sampled on the rising edge fails it. In DCO mode a behavioural ring and divider restarts with `en`, gives its first divided edge a period and 100 ps (or 600 ps) after the release, and sets each period from the band and fine code, with 1 ps a fine LSB and 105 ps a band. In slip mode the divided clock runs free at a fixed period. The detector stand-in gives the period-6 limit cycle of a locked loop, forced runs of set length, or the sign of the nearest divided edge.
 
-The cases cover the cold start and its held cycle, the 35-cycle band steps, refused writes (N of 7 and 17, W of 15 and 129, band steps of 193 and 200, an unmapped address, a stored fine code of 193), the filter's step and ramp in both gears, the band scale, the band hop both ways with its compensation and with a step of 192 LSB, both rails, the sigma-delta and the decoder, the lock detector (W, W - 1 and W + 1 edges, runs of 8, 9, 32 and 33, a rail, `shift_delay`, `loss_blocks`, `shift_disable`), a run of 12 before lock with shifting disabled, and the slipping loop 2, 3.5 and 6 % fast and slow with shifting on and off (no lock in 1000 cycles). The level cases are the refresh of a slot in lock, a hop 16 to 12 and a hop 15 to 16 from stored codes (N and codes on the edge after the write, `en` high throughout, `p` and `ext` changing once on a rising edge), a level without stored codes, stale codes cleared after three failed blocks, the searches after the second loss of lock after a hop, and none after a preset. With the behavioural DCO the band search finds the target band in six steps of 35 cycles, the fine search ends within 4 LSB of the target in 88 cycles and the loop then locks, each fine step moves by its size in the detector's direction with a 600 ps restart offset, a search that ends on a rail runs again one band over, and targets beyond band 63 and band 0 assert `cal_fail` without lock.
+The cases cover the cold start and its held cycle, the 36-cycle band steps, refused writes (N of 7 and 17, W of 15 and 129, band steps of 193 and 200, an unmapped address, a stored fine code of 193), the filter's step and ramp in both gears, the band scale, the band hop both ways with its compensation and with a step of 192 LSB, both rails, the sigma-delta and the decoder, the lock detector (W, W - 1 and W + 1 edges, runs of 8, 9, 32 and 33, a rail, `shift_delay`, `loss_blocks`, `shift_disable`), a run of 12 before lock with shifting disabled, and the slipping loop 2, 3.5 and 6 % fast and slow with shifting on and off (no lock in 1000 cycles). The level cases are the refresh of a slot in lock, a hop 16 to 12 and a hop 15 to 16 from stored codes (N and codes on the edge after the write, `en` high throughout, `p` and `ext` changing once on a rising edge), a level without stored codes, stale codes cleared after three failed blocks, the searches after the second loss of lock after a hop, and none after a preset. With the behavioural DCO, whose first divided edge comes a period and 100 ps after the release, the band search finds the target band in six steps of 36 cycles, the fine search ends within 3 LSB of the target in 111 cycles and the loop then locks. With a 600 ps restart offset each fine step moves its search code by its size in the detector's direction and runs below it by the offset weight, a search that ends on a rail runs again one band over, and targets beyond band 63 and band 0 assert `cal_fail` without lock.
 
 The reset testbench (`tests/rtl/nosgear_reset_tb.sv`) holds the reset for three cycles and releases it for eight, with the divided clock running. It checks every output of the core for an unknown bit after the reset is applied, after three cycles in reset and on each of the eight cycles after the release, and prints `unknown_outputs = N`, the number of outputs with an unknown bit at any check. It prints no figure and exits non-zero if it does not complete its ten checks. It is built by `make build/rtl/nosgear_reset_tb` and run with `vvp -n build/rtl/nosgear_reset_tb`.
 
