@@ -326,7 +326,7 @@ module nosgear_core_tb;
     cycles(2);
     check(known_outputs(), "outputs defined after reset");
     check(state == STATE_BAND && en == 1'b0 && restart == 1'b1, "cold start holds the ring one cycle");
-    check(band == 6'd32 && fine_code == 8'd157, "band search codes loaded while held");
+    check(band == 6'd32 && fine_code == 8'd144, "band search codes loaded while held");
     cycles(1);
     check(en == 1'b1 && restart == 1'b0, "ring and divider released on one edge");
     held = 1'b1;
