@@ -55,6 +55,7 @@ module nosgear_core (
 
   logic [11:0]      preset_level;
   logic             filter_run;
+  logic             pull_in;
   logic             filter_load;
   logic [5:0]       load_band;
   logic [11:0]      load_fine;
@@ -89,13 +90,13 @@ module nosgear_core (
     .preset_load, .preset_band, .preset_fine(preset_level),
     .divide_ratio, .level_change, .slot_valid, .slot_band, .slot_fine, .band_step, .band_scale,
     .acquire_blocks, .loss_limit, .lock, .gear, .block_end, .block_pass, .band, .held_level,
-    .en, .restart, .p, .ext, .filter_run, .filter_load, .load_band, .load_fine, .detect_clear,
+    .en, .restart, .p, .ext, .filter_run, .pull_in, .filter_load, .load_band, .load_fine, .detect_clear,
     .store_write, .store_band, .store_fine, .store_clear, .cal_fail, .state
   );
 
   // FILTER, SIGMA-DELTA AND DECODER
   nosgear_pi_filter filter (
-    .clk, .rst_n(core_rst_n), .early, .gear, .run(filter_run), .load(filter_load), .load_band,
+    .clk, .rst_n(core_rst_n), .early, .gear, .run(filter_run), .pull_in, .load(filter_load), .load_band,
     .load_fine, .kp_wide, .ki_wide, .kp_track, .ki_track, .band_step, .band_scale,
     .band, .level, .held_level, .rail
   );

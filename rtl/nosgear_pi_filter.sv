@@ -5,6 +5,7 @@ module nosgear_pi_filter (
   input  logic             early,           // 1 raises the fine code
   input  logic             gear,            // 1 = tracking
   input  logic             run,             // 0 holds the codes
+  input  logic             pull_in,         // wide gear at twice KP and four times KI
   input  logic             load,
   input  logic [5:0]       load_band,
   input  logic [11:0]      load_fine,       // 1/16 LSB, at most 3072
@@ -52,8 +53,14 @@ module nosgear_pi_filter (
   logic signed [WIDTH-1:0] kp_step;
   logic signed [WIDTH-1:0] ki_step;
 
-  assign kp    = gear ? kp_track : kp_wide;
-  assign ki    = gear ? ki_track : ki_wide;
+  logic [7:0]  kp_pull_in;
+  logic [11:0] ki_pull_in;
+
+  assign kp_pull_in = kp_wide[7]      ? 8'hff   : {kp_wide[6:0], 1'b0};
+  assign ki_pull_in = |ki_wide[11:10] ? 12'hfff : {ki_wide[9:0], 2'b00};
+
+  assign kp    = gear ? kp_track : pull_in ? kp_pull_in : kp_wide;
+  assign ki    = gear ? ki_track : pull_in ? ki_pull_in : ki_wide;
   assign scale = band_scale[band[5:3]];
 
   assign kp_scaled = kp * scale;

@@ -32,6 +32,7 @@ module nosgear_sequencer (
   output logic        ext,
 
   output logic        filter_run,
+  output logic        pull_in,
   output logic        filter_load,
   output logic [5:0]  load_band,
   output logic [11:0] load_fine,         // 1/16 LSB
@@ -110,12 +111,27 @@ module nosgear_sequencer (
     endcase
   endfunction
 
-  // A run at the target reads late for M cycles because of the restart offset, and flips
-  // early only at a code offset/(M dt) faster. Each step therefore runs that much below
-  // the search code, with dt = 18.56 ps / scale from the band scale. The weight is
-  // 256 x offset / (18.56 ps x M).
-  function automatic logic [11:0] offset_weight(input logic [3:0] index);
-    offset_weight = 12'((RESTART_OFFSET_PS * 25600) / (1856 * int'(fine_cycles(index))));
+  // A run at the target reads late because of the restart offset, and flips early only at
+  // a code offset/(M dt) faster. Each run therefore goes that much below the search code,
+  // with dt = 18.56 ps / scale from the band scale. The weight is 256 x offset / (18.56 ps
+  // x M). Where dt is small the run is lengthened until the shift is at most RUN_SHIFT_LSB,
+  // so that the shift, and the error of the offset taken, stay small against the steps.
+  function automatic logic [11:0] offset_weight(input logic [5:0] periods);
+    offset_weight = 12'((RESTART_OFFSET_PS * 25600) / (1856 * ((periods == 6'd0) ? 1 : int'(periods))));
+  endfunction
+
+  localparam int         RUN_SHIFT_LSB      = 24;
+  localparam logic [7:0] RUN_PERIODS_WEIGHT = 8'((RESTART_OFFSET_PS * 25600) / (1856 * RUN_SHIFT_LSB));
+
+  function automatic logic [5:0] run_periods(input logic [3:0] index, input logic [7:0] scale);
+    logic [15:0] least;
+    least = (scale * RUN_PERIODS_WEIGHT + 16'd255) >> 8;
+    if (least > 16'd40)
+      run_periods = 6'd40;
+    else if (least[5:0] > fine_cycles(index))
+      run_periods = least[5:0];
+    else
+      run_periods = fine_cycles(index);
   endfunction
 
   localparam logic [3:0] FINE_LAST_STEP = 4'd9;
@@ -123,6 +139,12 @@ module nosgear_sequencer (
   localparam logic [7:0] FINE_TOP       = 8'd192;
 
   localparam logic [10:0] LOSS_CLEAR_CYCLES = 11'd1024;
+
+  // The searches leave an error of a few LSB, set mostly by how far the restart offset is
+  // from RESTART_OFFSET_PS. The wide gear closes it in about 1 us, and in about a quarter
+  // of that with twice its KP and four times its KI. It runs so for PULL_IN_CYCLES after
+  // the searches, or until lock.
+  localparam logic [6:0]  PULL_IN_CYCLES    = 7'd64;
 
   logic [2:0]  phase;
   logic [3:0]  step;
@@ -137,6 +159,8 @@ module nosgear_sequencer (
   logic [4:0]  modulus_setting;          // {ext, p}
   logic        preset_codes;
   logic        preset_codes_next;
+  logic        run_clamped;              // the fine run sits on 0 below its search code
+  logic [6:0]  pull_in_count;
 
   logic [2:0]  phase_next;
   logic [3:0]  step_next;
@@ -202,13 +226,18 @@ module nosgear_sequencer (
   logic       fine_top;
   logic       fine_bottom;
 
-  assign fine_sum    = early ? {2'd0, fine_trial} + {2'd0, fine_step(step)}
-                             : {2'd0, fine_trial} - {2'd0, fine_step(step)};
+  // A late run that sat on fine 0 only says the target is below the shift, so it leaves
+  // the search code where it is.
+  assign fine_sum    = early        ? {2'd0, fine_trial} + {2'd0, fine_step(step)} :
+                       run_clamped  ? {2'd0, fine_trial} :
+                                      {2'd0, fine_trial} - {2'd0, fine_step(step)};
   assign fine_moved  = fine_sum[9] ? 8'd0 : (fine_sum > {2'd0, FINE_TOP}) ? FINE_TOP : fine_sum[7:0];
   assign fine_top    = (fine_moved == FINE_TOP);
   assign fine_bottom = (fine_moved == 8'd0);
 
   // FINE RUN CODE
+  logic [7:0]  current_scale;
+  logic [5:0]  current_periods;
   logic [5:0]  run_band;
   logic [7:0]  run_search;
   logic [3:0]  run_step;
@@ -217,6 +246,7 @@ module nosgear_sequencer (
   logic [19:0] run_product;
   /* verilator lint_on UNUSEDSIGNAL */
   logic [11:0] run_shift;
+  logic        run_below;
   logic [7:0]  run_fine;
 
   assign run_step    = (phase == STATE_FINE && step != FINE_LAST_STEP) ? step + 4'd1 : 4'd0;
@@ -224,10 +254,14 @@ module nosgear_sequencer (
   assign run_band    = (phase == STATE_BAND) ? band_kept :
                        (phase == STATE_FINE && step == FINE_LAST_STEP) ? (fine_top ? band + 6'd1 : band - 6'd1) :
                        band;
+  assign current_scale   = band_scale[{band[5:3], 3'd0} +: 8];
+  assign current_periods = run_periods(step, current_scale);
+
   assign run_scale   = band_scale[{run_band[5:3], 3'd0} +: 8];
-  assign run_product = run_scale * offset_weight(run_step);
+  assign run_product = run_scale * offset_weight(run_periods(run_step, run_scale));
   assign run_shift   = run_product[19:8];
-  assign run_fine    = ({4'd0, run_search} > run_shift) ? 8'({4'd0, run_search} - run_shift) : 8'd0;
+  assign run_below   = ({4'd0, run_search} < run_shift);
+  assign run_fine    = run_below ? 8'd0 : 8'({4'd0, run_search} - run_shift);
 
   // STORED CODE
   assign store_band = band;
@@ -327,7 +361,7 @@ module nosgear_sequencer (
           cycle_next   = '0;
         end else begin
           cycle_next = cycle + 6'd1;
-          if (cycle == fine_cycles(step) + 6'd1) begin
+          if (cycle == current_periods + 6'd1) begin
             filter_load = 1'b1;
             load_fine   = {fine_moved, 4'd0};
             if (step != FINE_LAST_STEP) begin
@@ -433,6 +467,7 @@ module nosgear_sequencer (
   end
 
   assign detect_clear = !running || filter_load;
+  assign pull_in      = (pull_in_count != '0);
   assign {ext, p}     = modulus_setting;
   assign state        = (phase == STATE_LOCK && gear) ? STATE_TRACK : phase;
 
@@ -455,6 +490,8 @@ module nosgear_sequencer (
       modulus_setting <= 5'b10000;
       cal_fail      <= 1'b0;
       preset_codes  <= 1'b0;
+      run_clamped   <= 1'b0;
+      pull_in_count <= '0;
     end else begin
       phase         <= phase_next;
       step          <= step_next;
@@ -470,6 +507,14 @@ module nosgear_sequencer (
       restart       <= restart_next;
       cal_fail      <= cal_fail_next;
       preset_codes  <= preset_codes_next;
+      if (filter_load)
+        run_clamped <= run_below;
+      if (phase == STATE_FINE && phase_next == STATE_ACQUIRE)
+        pull_in_count <= PULL_IN_CYCLES;
+      else if (phase_next != STATE_ACQUIRE)
+        pull_in_count <= '0;
+      else if (pull_in_count != '0)
+        pull_in_count <= pull_in_count - 7'd1;
       if (ratio_load)
         modulus_setting <= {ratio_ext, ratio_p};
     end

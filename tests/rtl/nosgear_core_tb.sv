@@ -285,11 +285,13 @@ module nosgear_core_tb;
     #1;
   endtask
 
-  // Code of fine run k for search code x at unity band scale
+  // Shift of fine run k below its search code at unity band scale
+  function automatic int run_shift(input int k);
+    return (16 * int'(dut.sequencer.offset_weight(dut.sequencer.run_periods(4'(k), 8'd16)))) >> 8;
+  endfunction
+
   function automatic int run_code(input int x, input int k);
-    int shift;
-    shift = (16 * int'(dut.sequencer.offset_weight(4'(k)))) >> 8;
-    return x > shift ? x - shift : 0;
+    return x > run_shift(k) ? x - run_shift(k) : 0;
   endfunction
 
   function automatic int modulus(input logic [3:0] bits, input logic extend);
@@ -761,13 +763,17 @@ module nosgear_core_tb;
     wait_state(STATE_ACQUIRE, 200, waited);
     check(state == STATE_ACQUIRE && fine_code >= 97 && fine_code <= 103,
           $sformatf("fine search ends within 3 LSB of 100 (%0d)", fine_code));
-    check(waited >= 109 && waited <= 113, $sformatf("fine search takes 111 cycles (%0d)", waited));
+    check(waited >= 115 && waited <= 119, $sformatf("fine search takes 117 cycles (%0d)", waited));
     check(en, "the wide gear takes over with no restart");
-    wait_state(STATE_LOCK, 400, waited);
+    check(dut.filter.kp == 8'd24 && dut.filter.ki == 12'd512, "the wide gear pulls in at 2 KP and 4 KI");
+    cycles(64);
+    check(dut.filter.kp == 8'd12 && dut.filter.ki == 12'd128, "the wide gear's own gains after 64 cycles");
+    wait_state(STATE_LOCK, 340, waited);
     check(state == STATE_LOCK, "the behavioural loop locks after the searches");
 
-    // Each step moves the search code by its size in the detector's direction, and the
-    // next run goes below it by the offset weight. The restart offset is 600 ps here.
+    // Each step moves the search code by its size in the detector's direction, except a
+    // late run held on fine 0, and the next run goes below it by the offset weight. The
+    // restart offset is 600 ps here.
     dco_offset = 600;
     dco_target_band = 44;
     dco_target_fine = 70;
@@ -780,7 +786,10 @@ module nosgear_core_tb;
     for (int step = 0; step < 10; step++) begin
       @(posedge en);
       @(negedge en or posedge dut.sequencer.phase[0]);
-      trial = trial + (early ? 1 : -1) * int'(dut.sequencer.fine_step(4'(step)));
+      if (early)
+        trial = trial + int'(dut.sequencer.fine_step(4'(step)));
+      else if (trial >= run_shift(step))
+        trial = trial - int'(dut.sequencer.fine_step(4'(step)));
       trial = trial < 0 ? 0 : trial > 192 ? 192 : trial;
       expected = (step < 9) ? run_code(trial, step + 1) : trial;
       #1;
