@@ -114,24 +114,48 @@ module nosgear_sequencer (
   // A run at the target reads late because of the restart offset, and flips early only at
   // a code offset/(M dt) faster. Each run therefore goes that much below the search code,
   // with dt = 18.56 ps / scale from the band scale. The weight is 256 x offset / (18.56 ps
-  // x M). Where dt is small the run is lengthened until the shift is at most RUN_SHIFT_LSB,
-  // so that the shift, and the error of the offset taken, stay small against the steps.
+  // x M). Where dt is small the run is lengthened, to the next of the lengths listed here,
+  // until the shift is at most RUN_SHIFT_LSB, so that the shift, and the error of the
+  // offset taken, stay small against the steps.
+  localparam int OFFSET_WEIGHT = (RESTART_OFFSET_PS * 25600) / 1856;
+
   function automatic logic [11:0] offset_weight(input logic [5:0] periods);
-    offset_weight = 12'((RESTART_OFFSET_PS * 25600) / (1856 * ((periods == 6'd0) ? 1 : int'(periods))));
+    case (periods)
+      6'd2:    offset_weight = 12'(OFFSET_WEIGHT / 2);
+      6'd3:    offset_weight = 12'(OFFSET_WEIGHT / 3);
+      6'd4:    offset_weight = 12'(OFFSET_WEIGHT / 4);
+      6'd6:    offset_weight = 12'(OFFSET_WEIGHT / 6);
+      6'd8:    offset_weight = 12'(OFFSET_WEIGHT / 8);
+      6'd10:   offset_weight = 12'(OFFSET_WEIGHT / 10);
+      6'd13:   offset_weight = 12'(OFFSET_WEIGHT / 13);
+      6'd16:   offset_weight = 12'(OFFSET_WEIGHT / 16);
+      6'd18:   offset_weight = 12'(OFFSET_WEIGHT / 18);
+      6'd24:   offset_weight = 12'(OFFSET_WEIGHT / 24);
+      6'd32:   offset_weight = 12'(OFFSET_WEIGHT / 32);
+      default: offset_weight = 12'(OFFSET_WEIGHT / 40);
+    endcase
   endfunction
 
-  localparam int         RUN_SHIFT_LSB      = 24;
-  localparam logic [7:0] RUN_PERIODS_WEIGHT = 8'((RESTART_OFFSET_PS * 25600) / (1856 * RUN_SHIFT_LSB));
+  localparam int          RUN_SHIFT_LSB      = 24;
+  localparam logic [15:0] RUN_PERIODS_WEIGHT = 16'(OFFSET_WEIGHT / RUN_SHIFT_LSB);
 
   function automatic logic [5:0] run_periods(input logic [3:0] index, input logic [7:0] scale);
     logic [15:0] least;
+    logic [5:0]  length;
     least = (scale * RUN_PERIODS_WEIGHT + 16'd255) >> 8;
-    if (least > 16'd40)
-      run_periods = 6'd40;
-    else if (least[5:0] > fine_cycles(index))
-      run_periods = least[5:0];
-    else
-      run_periods = fine_cycles(index);
+    if (least <= 16'd2)       length = 6'd2;
+    else if (least <= 16'd3)  length = 6'd3;
+    else if (least <= 16'd4)  length = 6'd4;
+    else if (least <= 16'd6)  length = 6'd6;
+    else if (least <= 16'd8)  length = 6'd8;
+    else if (least <= 16'd10) length = 6'd10;
+    else if (least <= 16'd13) length = 6'd13;
+    else if (least <= 16'd16) length = 6'd16;
+    else if (least <= 16'd18) length = 6'd18;
+    else if (least <= 16'd24) length = 6'd24;
+    else if (least <= 16'd32) length = 6'd32;
+    else                      length = 6'd40;
+    run_periods = (length > fine_cycles(index)) ? length : fine_cycles(index);
   endfunction
 
   localparam logic [3:0] FINE_LAST_STEP = 4'd9;

@@ -76,7 +76,7 @@ The fine search keeps a search code, which starts at 96 in the band found. Each 
 | size (LSB) | 40 | 28 | 20 | 14 | 10 | 7 | 5 | 3 | 2 | 1 |
 | M (periods, at least) | 2 | 2 | 3 | 4 | 6 | 8 | 10 | 13 | 16 | 18 |
 
-Because of the restart offset, a run at the target reads late, and its sign flips only at a code offset/(M dt) faster, where dt is the phase step of one fine LSB in a cycle. Each run therefore goes that much below the search code, with dt = 18.56 ps / scale from the band scale (18.56 ps is 16 times the 1.16 ps of unity scale). Where dt is small the run is lengthened until this shift is at most 24 LSB (M of at least 4 at unity scale and 8 at a scale of 32), so that the shift, and the error of the offset taken, stay small against the step sizes. A run whose shifted code would fall below 0 runs at 0, and if it reads late it leaves the search code where it is, because it only says that the target lies below the shift. Every step is smaller than the sum of the steps after it, so a decision made wrong by what is left of the offset can still be undone, and M grows as the step shrinks, which keeps the drift of a run well inside half a reference period. A step takes M + 3 cycles and the search takes 117 cycles (468 ns) at unity scale.
+Because of the restart offset, a run at the target reads late, and its sign flips only at a code offset/(M dt) faster, where dt is the phase step of one fine LSB in a cycle. Each run therefore goes that much below the search code, with dt = 18.56 ps / scale from the band scale (18.56 ps is 16 times the 1.16 ps of unity scale). Where dt is small the run is lengthened, to the next of 2, 3, 4, 6, 8, 10, 13, 16, 18, 24, 32 or 40 periods, until this shift is at most 24 LSB (M of at least 4 at unity scale and 8 at a scale of 32), so that the shift, and the error of the offset taken, stay small against the step sizes. A run whose shifted code would fall below 0 runs at 0, and if it reads late it leaves the search code where it is, because it only says that the target lies below the shift. Every step is smaller than the sum of the steps after it, so a decision made wrong by what is left of the offset can still be undone, and M grows as the step shrinks, which keeps the drift of a run well inside half a reference period. A step takes M + 3 cycles and the search takes 117 cycles (468 ns) at unity scale.
 
 The last run is not followed by a restart. Its code sat where the phase error returns to zero after M periods, so the search code is loaded and the ring runs on into the wide gear with a phase error near zero. A search that ends on fine 0 or 192 moves the band by one and runs once more (once a cold path). It then asserts `cal_fail` if the band is at the end of the range and the search code on the matching rail, and otherwise hands over to the wide gear, whose own band hop goes on from there.
 
@@ -151,7 +151,7 @@ The offset compensation holds a residual of about (offset error)/(18 dt), a few 
 | unit testbench (Icarus) | `make test-rtl` | 152 passed, 0 failed |
 | reset testbench (Icarus) | `make test-rtl-reset` | `unknown_outputs = 0` |
 | lint (Verilator 5.046) | `make test-rtl-lint` | no warning with `-Wall` |
-| synthesis (Yosys) | `make test-rtl-synth` | 6645 generic cells, no latch, `p` and `ext` driven by flops only |
+| synthesis (Yosys) | `make test-rtl-synth` | 6046 generic cells, no latch, `p` and `ext` driven by flops only |
 | co-simulation smoke test | `make test-cosim-smoke` | passed |
 
 The unit testbench (`tests/rtl/nosgear_core_tb.sv`) drives the core with three stand-ins for the divided clock. In aligned mode the divided edges land 10 ps before or after the reference edge in a fixed order, so a count sampled on the rising edge fails it. In DCO mode a behavioural ring and divider restarts with `en`, gives its first divided edge a period and 100 ps (or 600 ps) after the release, and sets each period from the band and fine code, with 1 ps a fine LSB and 105 ps a band. In slip mode the divided clock runs free at a fixed period. The detector stand-in gives the period-6 limit cycle of a locked loop, forced runs of set length, or the sign of the nearest divided edge.
