@@ -38,11 +38,11 @@ module nosgear_registers (
   // DCO DEFAULTS
   // The band step and the band scale hold at every corner. The step is the band-to-band
   // distance in fine LSB. The scale is 16 x 1.16 ps / dt for the middle band of each group
-  // of eight, where dt, the phase step of one fine LSB in a reference cycle, goes as
-  // 1/Ctotal. With the fixed capacitance worth 18.8 band steps this is 16 (19.7 + band) / 27.7.
-  localparam logic [7:0]  BAND_STEP_DEFAULT  = 8'd105;
-  localparam logic [63:0] BAND_SCALE_DEFAULT = {8'd46, 8'd41, 8'd37, 8'd32,
-                                               8'd27, 8'd23, 8'd18, 8'd13};
+  // of eight, where dt is the phase step of one fine LSB in a reference cycle with the
+  // target in that band. dt goes as 1/Ctotal, so it follows the band and not the corner.
+  localparam logic [7:0]  BAND_STEP_DEFAULT  = 8'd129;
+  localparam logic [63:0] BAND_SCALE_DEFAULT = {8'd45, 8'd41, 8'd36, 8'd31,
+                                               8'd26, 8'd22, 8'd17, 8'd13};
 
   // ADDRESS MAP
   localparam logic [5:0] ADDR_LEVEL          = 6'd0;

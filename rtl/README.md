@@ -105,7 +105,7 @@ The integrator and the proportional path are kept in 1/4096 LSB, and the level p
 
 When the integrator would pass 192 LSB, the band rises by one and the integrator falls by the band step on the same edge. At 0 the band falls and the integrator rises by the band step. The compensated integrator is clamped to 0 to 192 LSB. At band 63 or band 0 the integrator stays on the rail and `rail` is asserted for that cycle. A band step above 192 LSB is refused at the register port, because it would leave the integrator past the opposite rail after a hop and the bands would hop back and forth.
 
-The band scale exists because the phase step of one fine LSB goes as 1/Ctotal, and the band found says where in the range the target sits. The defaults hold at every corner. They are 16 x 1.16 ps / dt at the middle band of each group of eight, with dt taken as 1/Ctotal and the fixed capacitance worth 18.8 band steps, which follows from the DCO's tuning range at tt (1.25 to 5.58 GHz) and its band step of 105 LSB. This meets the DCO's dt at 4.0 GHz within 12 % at all three corners (1.16 ps in band 8 at tt, 1.66 ps in band 0 at ss_hot, 0.74 ps in band 19 at ff_cold). The band step default, 105 LSB, is the DCO's step at tt (76 at ss_hot and 138 at ff_cold). Both sets of defaults are localparams at the top of `nosgear_registers.sv`.
+The band scale exists because the phase step of one fine LSB goes as 1/Ctotal, and the band found says where in the range the target sits. The defaults hold at every corner, because with the target in a given band dt depends on that band's capacitance and not on the drive. They are 16 x 1.16 ps / dt at the middle band of each group of eight, from the DCO's tuning table at tt (dt = N times the period step of one fine LSB, 1.60 ps in band 0, 1.25 ps in band 8, 0.64 ps in band 32 and 0.39 ps in band 63). The band step default, 129 LSB, is the mean band-to-band distance in the same table (118 to 132). Both sets of defaults are localparams at the top of `nosgear_registers.sv`.
 
 ## Lock detect and gear shift
 
@@ -127,11 +127,11 @@ Writes are taken on a rising reference edge with `reg_write` high. A value outsi
 | 7 | KI wide (`ki_wide`) | 12 | 128 (1/32 LSB) | 1/4096 LSB a cycle |
 | 8 | KP tracking (`kp_track`) | 8 | 4 (0.25 LSB) | 1/16 LSB |
 | 9 | KI tracking (`ki_track`) | 12 | 16 (1/256 LSB) | 1/4096 LSB a cycle |
-| 10 | band step (`band_step`) | 8 | 105 | 0 to 192 fine LSB |
+| 10 | band step (`band_step`) | 8 | 129 | 0 to 192 fine LSB |
 | 11 | `run_max_track` | 8 | 32 | decisions, in lock in the tracking gear |
 | 12 | `acquire_blocks` | 8 | 16 | 1 to 255 failed blocks before the codes count as stale |
 | 13 | `loss_limit` | 8 | 3 | 1 to 255 losses of lock before the searches run |
-| 16 to 23 | band scale for `band[5:3]` = 0 to 7 (`band_scale`) | 8 each | 13, 18, 23, 27, 32, 37, 41, 46 | 1/16 |
+| 16 to 23 | band scale for `band[5:3]` = 0 to 7 (`band_scale`) | 8 each | 13, 17, 22, 26, 31, 36, 41, 45 | 1/16 |
 | 24 to 31 | slot 0 to 7: valid (bit 15), band (bits 13:8), fine code (bits 7:0) | 15 | not valid | fine 0 to 192 |
 
 The slots are written by the loop in lock and can also be written through the port, which takes precedence on the same edge.
