@@ -1,0 +1,547 @@
+// Start-up sequencer: band and fine searches from aligned restarts, acquisition, lock and level hops.
+module nosgear_sequencer (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        early,             // 1 = divided edge ahead of the reference
+  input  logic [7:0]  edge_count,        // divided edges, sampled on the falling edge
+
+  input  logic        preset_load,
+  input  logic [5:0]  preset_band,
+  input  logic [11:0] preset_fine,       // 1/16 LSB, at most 3072
+
+  input  logic [4:0]  divide_ratio,
+  input  logic        level_change,
+  input  logic        slot_valid,
+  input  logic [5:0]  slot_band,
+  input  logic [7:0]  slot_fine,         // whole LSB
+  input  logic [7:0]  band_step,
+  input  logic [63:0] band_scale,        // eight scales in 1/16, by band[5:3]
+  input  logic [7:0]  acquire_blocks,
+  input  logic [7:0]  loss_limit,
+
+  input  logic        lock,
+  input  logic        gear,
+  input  logic        block_end,
+  input  logic        block_pass,
+  input  logic [5:0]  band,
+  input  logic [11:0] held_level,        // filter integrator, 1/16 LSB
+
+  output logic        en,
+  output logic        restart,
+  output logic [3:0]  p,
+  output logic        ext,
+
+  output logic        filter_run,
+  output logic        pull_in,
+  output logic        filter_load,
+  output logic [5:0]  load_band,
+  output logic [11:0] load_fine,         // 1/16 LSB
+  output logic        detect_clear,
+
+  output logic        store_write,
+  output logic [5:0]  store_band,
+  output logic [7:0]  store_fine,
+  output logic        store_clear,
+
+  output logic        cal_fail,
+  output logic [2:0]  state
+);
+
+  // STATES
+  localparam logic [2:0] STATE_RESET   = 3'd0;
+  localparam logic [2:0] STATE_BAND    = 3'd1;
+  localparam logic [2:0] STATE_FINE    = 3'd2;
+  localparam logic [2:0] STATE_ACQUIRE = 3'd3;
+  localparam logic [2:0] STATE_LOCK    = 3'd4;
+  localparam logic [2:0] STATE_TRACK   = 3'd5;   // shown for STATE_LOCK in the tracking gear
+  localparam logic [2:0] STATE_HOP     = 3'd6;
+  localparam logic [2:0] STATE_FAIL    = 3'd7;
+
+  // SEARCH SCHEDULE
+  // The first divided edge of a run comes a whole number of reference periods and
+  // RESTART_OFFSET_PS after the release. The band window opens on the falling edge 1.5
+  // cycles after the release, after that edge, and closes 32 cycles later. The count of
+  // a falling edge reaches the rising edges through the two-flop synchroniser, so the
+  // window is read at cycles 2 and 34 of the run.
+  localparam int         RESTART_OFFSET_PS = 100;
+  localparam logic [5:0] BAND_WINDOW_OPEN  = 6'd2;
+  localparam logic [5:0] BAND_WINDOW_CLOSE = 6'd34;
+  localparam logic [7:0] SEARCH_EDGES      = 8'd32;
+  localparam logic [3:0] BAND_LAST_STEP    = 4'd5;
+  localparam logic [3:0] BAND_CHECK_STEP   = 4'd6;
+
+  // A DCO up to (T/2 - offset)/32 slow still gives 32 edges. The band search code is
+  // raised by that much in fine LSB, with dt = 18.56 ps / scale, so that a target between
+  // two bands' crossings lands mid-range. The weight is 256 x bias / 18.56 ps.
+  localparam int         BAND_COUNT_BIAS_PS = (2000 - RESTART_OFFSET_PS) / 32;
+  localparam logic [11:0] BAND_LEAD_WEIGHT  = 12'((BAND_COUNT_BIAS_PS * 25600) / 1856);
+
+  // Each fine step is smaller than the sum of the steps after it, so a decision made wrong
+  // by the restart offset can still be undone. A run takes the detector's sign after M
+  // periods of drift, at reference edge M + 1 (read on edge M + 2), because the first
+  // divided edge meets reference edge 1. M grows as the step shrinks, which keeps the
+  // drift of a run well inside half a reference period.
+  function automatic logic [7:0] fine_step(input logic [3:0] index);
+    case (index)
+      4'd0:    fine_step = 8'd40;
+      4'd1:    fine_step = 8'd28;
+      4'd2:    fine_step = 8'd20;
+      4'd3:    fine_step = 8'd14;
+      4'd4:    fine_step = 8'd10;
+      4'd5:    fine_step = 8'd7;
+      4'd6:    fine_step = 8'd5;
+      4'd7:    fine_step = 8'd3;
+      4'd8:    fine_step = 8'd2;
+      default: fine_step = 8'd1;
+    endcase
+  endfunction
+
+  function automatic logic [5:0] fine_cycles(input logic [3:0] index);
+    case (index)
+      4'd0:    fine_cycles = 6'd2;
+      4'd1:    fine_cycles = 6'd2;
+      4'd2:    fine_cycles = 6'd3;
+      4'd3:    fine_cycles = 6'd4;
+      4'd4:    fine_cycles = 6'd6;
+      4'd5:    fine_cycles = 6'd8;
+      4'd6:    fine_cycles = 6'd10;
+      4'd7:    fine_cycles = 6'd13;
+      4'd8:    fine_cycles = 6'd16;
+      default: fine_cycles = 6'd18;
+    endcase
+  endfunction
+
+  // A run at the target reads late because of the restart offset, and flips early only at
+  // a code offset/(M dt) faster. Each run therefore goes that much below the search code,
+  // with dt = 18.56 ps / scale from the band scale. The weight is 256 x offset / (18.56 ps
+  // x M). Where dt is small the run is lengthened, to the next of the lengths listed here,
+  // until the shift is at most RUN_SHIFT_LSB, so that the shift, and the error of the
+  // offset taken, stay small against the steps.
+  localparam int OFFSET_WEIGHT = (RESTART_OFFSET_PS * 25600) / 1856;
+
+  function automatic logic [11:0] offset_weight(input logic [5:0] periods);
+    case (periods)
+      6'd2:    offset_weight = 12'(OFFSET_WEIGHT / 2);
+      6'd3:    offset_weight = 12'(OFFSET_WEIGHT / 3);
+      6'd4:    offset_weight = 12'(OFFSET_WEIGHT / 4);
+      6'd6:    offset_weight = 12'(OFFSET_WEIGHT / 6);
+      6'd8:    offset_weight = 12'(OFFSET_WEIGHT / 8);
+      6'd10:   offset_weight = 12'(OFFSET_WEIGHT / 10);
+      6'd13:   offset_weight = 12'(OFFSET_WEIGHT / 13);
+      6'd16:   offset_weight = 12'(OFFSET_WEIGHT / 16);
+      6'd18:   offset_weight = 12'(OFFSET_WEIGHT / 18);
+      6'd24:   offset_weight = 12'(OFFSET_WEIGHT / 24);
+      6'd32:   offset_weight = 12'(OFFSET_WEIGHT / 32);
+      default: offset_weight = 12'(OFFSET_WEIGHT / 40);
+    endcase
+  endfunction
+
+  localparam int          RUN_SHIFT_LSB      = 24;
+  localparam logic [15:0] RUN_PERIODS_WEIGHT = 16'(OFFSET_WEIGHT / RUN_SHIFT_LSB);
+
+  function automatic logic [5:0] run_periods(input logic [3:0] index, input logic [7:0] scale);
+    logic [15:0] least;
+    logic [5:0]  length;
+    least = (scale * RUN_PERIODS_WEIGHT + 16'd255) >> 8;
+    if (least <= 16'd2)       length = 6'd2;
+    else if (least <= 16'd3)  length = 6'd3;
+    else if (least <= 16'd4)  length = 6'd4;
+    else if (least <= 16'd6)  length = 6'd6;
+    else if (least <= 16'd8)  length = 6'd8;
+    else if (least <= 16'd10) length = 6'd10;
+    else if (least <= 16'd13) length = 6'd13;
+    else if (least <= 16'd16) length = 6'd16;
+    else if (least <= 16'd18) length = 6'd18;
+    else if (least <= 16'd24) length = 6'd24;
+    else if (least <= 16'd32) length = 6'd32;
+    else                      length = 6'd40;
+    run_periods = (length > fine_cycles(index)) ? length : fine_cycles(index);
+  endfunction
+
+  localparam logic [3:0] FINE_LAST_STEP = 4'd9;
+  localparam logic [7:0] FINE_START     = 8'd96;
+  localparam logic [7:0] FINE_TOP       = 8'd192;
+
+  localparam logic [10:0] LOSS_CLEAR_CYCLES = 11'd1024;
+
+  // The searches leave an error of a few LSB, set mostly by how far the restart offset is
+  // from RESTART_OFFSET_PS. The wide gear closes it in about 1 us, and in about a quarter
+  // of that with twice its KP and four times its KI. It runs so for PULL_IN_CYCLES after
+  // the searches, or until lock.
+  localparam logic [6:0]  PULL_IN_CYCLES    = 7'd64;
+
+  logic [2:0]  phase;
+  logic [3:0]  step;
+  logic [5:0]  cycle;
+  logic [5:0]  band_trial;
+  logic [7:0]  fine_trial;
+  logic        second_search;
+  logic [7:0]  window_mark;
+  logic [7:0]  blocks;
+  logic [7:0]  losses;
+  logic [10:0] held_cycles;
+  logic [4:0]  modulus_setting;          // {ext, p}
+  logic        preset_codes;
+  logic        preset_codes_next;
+  logic        run_clamped;              // the fine run sits on 0 below its search code
+  logic [6:0]  pull_in_count;
+
+  logic [2:0]  phase_next;
+  logic [3:0]  step_next;
+  logic [5:0]  cycle_next;
+  logic [5:0]  band_trial_next;
+  logic [7:0]  fine_trial_next;
+  logic        second_search_next;
+  logic [7:0]  window_mark_next;
+  logic [7:0]  blocks_next;
+  logic [7:0]  losses_next;
+  logic [10:0] held_cycles_next;
+  logic        en_next;
+  logic        restart_next;
+  logic        ratio_load;
+  logic        cal_fail_next;
+
+  // DIVIDER MODULUS
+  logic [3:0] ratio_p;
+  logic       ratio_ext;
+
+  assign ratio_ext = (divide_ratio == 5'd16);
+  assign ratio_p   = ratio_ext ? 4'd0 : {1'b0, divide_ratio[2:0]};
+
+  // BAND DECISION
+  logic [7:0] window_edges;
+  logic       band_slower;
+  logic       band_beyond;
+  logic [5:0] band_bit;
+  logic [5:0] band_kept;
+  logic [7:0] search_fine;
+  logic [5:0] next_trial;
+  logic [2:0] search_group;
+
+  assign window_edges = edge_count - window_mark;
+  assign band_slower  = (window_edges >= SEARCH_EDGES);   // at or above the target, keep the slower band
+  assign band_bit     = (step > BAND_LAST_STEP) ? 6'd0 : 6'b100000 >> step;
+  assign band_kept    = band_slower ? band_trial : (band_trial & ~band_bit);
+  assign next_trial   = band_kept | (band_bit >> 1);
+  assign search_group = (phase == STATE_BAND) ? next_trial[5:3] : 3'd4;
+
+  // A search that ends in band 63 or 0 counts once more at the end code of that band
+  // (fine 192 or 0). Still too fast at the slowest code, or too slow at the fastest,
+  // means the target is outside the range. The fine search cannot tell this, because
+  // its phase wraps when the frequency is far off.
+  assign band_beyond  = (band_trial == 6'd63) ? band_slower : !band_slower;
+
+  logic [7:0]  trial_scale;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [19:0] lead_product;
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic [11:0] search_lead;
+  logic [12:0] search_sum;
+
+  assign trial_scale  = band_scale[{search_group, 3'd0} +: 8];
+  assign lead_product = trial_scale * BAND_LEAD_WEIGHT;
+  assign search_lead  = lead_product[19:8];
+  assign search_sum   = {5'd0, (8'd192 - band_step) >> 1} + {1'b0, search_lead};
+  assign search_fine  = (search_sum > 13'd192) ? FINE_TOP : search_sum[7:0];
+
+  // FINE DECISION
+  logic [9:0] fine_sum;
+  logic [7:0] fine_moved;
+  logic       fine_top;
+  logic       fine_bottom;
+
+  // A late run that sat on fine 0 only says the target is below the shift, so it leaves
+  // the search code where it is.
+  assign fine_sum    = early        ? {2'd0, fine_trial} + {2'd0, fine_step(step)} :
+                       run_clamped  ? {2'd0, fine_trial} :
+                                      {2'd0, fine_trial} - {2'd0, fine_step(step)};
+  assign fine_moved  = fine_sum[9] ? 8'd0 : (fine_sum > {2'd0, FINE_TOP}) ? FINE_TOP : fine_sum[7:0];
+  assign fine_top    = (fine_moved == FINE_TOP);
+  assign fine_bottom = (fine_moved == 8'd0);
+
+  // FINE RUN CODE
+  logic [7:0]  current_scale;
+  logic [5:0]  current_periods;
+  logic [5:0]  run_band;
+  logic [7:0]  run_search;
+  logic [3:0]  run_step;
+  logic [7:0]  run_scale;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [19:0] run_product;
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic [11:0] run_shift;
+  logic        run_below;
+  logic [7:0]  run_fine;
+
+  assign run_step    = (phase == STATE_FINE && step != FINE_LAST_STEP) ? step + 4'd1 : 4'd0;
+  assign run_search  = (phase == STATE_FINE && step != FINE_LAST_STEP) ? fine_moved : FINE_START;
+  assign run_band    = (phase == STATE_BAND) ? band_kept :
+                       (phase == STATE_FINE && step == FINE_LAST_STEP) ? (fine_top ? band + 6'd1 : band - 6'd1) :
+                       band;
+  assign current_scale   = band_scale[{band[5:3], 3'd0} +: 8];
+  assign current_periods = run_periods(step, current_scale);
+
+  assign run_scale   = band_scale[{run_band[5:3], 3'd0} +: 8];
+  assign run_product = run_scale * offset_weight(run_periods(run_step, run_scale));
+  assign run_shift   = run_product[19:8];
+  assign run_below   = ({4'd0, run_search} < run_shift);
+  assign run_fine    = run_below ? 8'd0 : 8'({4'd0, run_search} - run_shift);
+
+  // STORED CODE
+  assign store_band = band;
+  assign store_fine = 8'((held_level + 12'd8) >> 4);
+
+  // EVENTS
+  logic running;
+  logic timeout;
+  logic repeated_loss;
+  logic hop;
+  logic cold_start;
+
+  assign running       = (phase == STATE_ACQUIRE || phase == STATE_HOP || phase == STATE_LOCK);
+
+  // Codes set by a preset are not searched again on their own.
+  assign timeout       = !preset_codes && (phase == STATE_ACQUIRE || phase == STATE_HOP) && !lock &&
+                         block_end && !block_pass && (blocks + 8'd1 >= acquire_blocks);
+  assign repeated_loss = !preset_codes && (phase == STATE_LOCK) && !lock &&
+                         (losses + 8'd1 >= loss_limit);
+
+  // While locked, a level write to a slot with stored codes hops on the next edge with no
+  // restart. Any other level write takes the cold path at the new N.
+  assign hop        = level_change && running && lock && slot_valid;
+  assign cold_start = !preset_load && (phase == STATE_RESET || timeout || repeated_loss ||
+                                       (level_change && !hop));
+
+  // NEXT STATE
+  always_comb begin
+    phase_next         = phase;
+    step_next          = step;
+    cycle_next         = cycle;
+    band_trial_next    = band_trial;
+    fine_trial_next    = fine_trial;
+    second_search_next = second_search;
+    window_mark_next   = window_mark;
+    blocks_next        = blocks;
+    losses_next        = losses;
+    held_cycles_next   = held_cycles;
+    en_next            = en;
+    restart_next       = restart;
+    ratio_load         = 1'b0;
+    cal_fail_next      = cal_fail;
+    preset_codes_next  = preset_codes;
+
+    filter_run   = running;
+    filter_load  = 1'b0;
+    load_band    = band;
+    load_fine    = {fine_trial, 4'd0};
+    store_write  = 1'b0;
+    store_clear  = 1'b0;
+
+    case (phase)
+      STATE_BAND:
+        if (!en) begin
+          en_next      = 1'b1;
+          restart_next = 1'b0;
+          cycle_next   = '0;
+        end else begin
+          cycle_next = cycle + 6'd1;
+          if (cycle == BAND_WINDOW_OPEN)
+            window_mark_next = edge_count;
+          if (cycle == BAND_WINDOW_CLOSE) begin
+            en_next      = 1'b0;
+            restart_next = 1'b1;
+            filter_load  = 1'b1;
+            if (step == BAND_CHECK_STEP && band_beyond) begin
+              // Target outside the DCO range: the ring keeps the end codes.
+              en_next       = 1'b1;
+              restart_next  = 1'b0;
+              filter_load   = 1'b0;
+              phase_next    = STATE_FAIL;
+              cal_fail_next = 1'b1;
+            end else if (step == BAND_LAST_STEP && (band_kept == 6'd63 || band_kept == 6'd0)) begin
+              step_next       = BAND_CHECK_STEP;
+              band_trial_next = band_kept;
+              load_band       = band_kept;
+              load_fine       = (band_kept == 6'd0) ? 12'd0 : {FINE_TOP, 4'd0};
+            end else if (step >= BAND_LAST_STEP) begin
+              phase_next      = STATE_FINE;
+              step_next       = '0;
+              fine_trial_next = FINE_START;
+              load_band       = band_kept;
+              load_fine       = {run_fine, 4'd0};
+            end else begin
+              step_next       = step + 4'd1;
+              band_trial_next = next_trial;
+              load_band       = next_trial;
+              load_fine       = {search_fine, 4'd0};
+            end
+          end
+        end
+
+      STATE_FINE:
+        if (!en) begin
+          en_next      = 1'b1;
+          restart_next = 1'b0;
+          cycle_next   = '0;
+        end else begin
+          cycle_next = cycle + 6'd1;
+          if (cycle == current_periods + 6'd1) begin
+            filter_load = 1'b1;
+            load_fine   = {fine_moved, 4'd0};
+            if (step != FINE_LAST_STEP) begin
+              en_next         = 1'b0;
+              restart_next    = 1'b1;
+              step_next       = step + 4'd1;
+              fine_trial_next = fine_moved;
+              load_fine       = {run_fine, 4'd0};
+            end else if ((fine_top && band == 6'd63) || (fine_bottom && band == 6'd0)) begin
+              // Target outside the DCO range: the ring keeps the rail codes.
+              phase_next    = STATE_FAIL;
+              cal_fail_next = 1'b1;
+            end else if ((fine_top || fine_bottom) && !second_search) begin
+              en_next            = 1'b0;
+              restart_next       = 1'b1;
+              step_next          = '0;
+              second_search_next = 1'b1;
+              fine_trial_next    = FINE_START;
+              load_band          = run_band;
+              load_fine          = {run_fine, 4'd0};
+            end else begin
+              // The last run goes on into the wide gear without a restart.
+              phase_next  = STATE_ACQUIRE;
+              blocks_next = '0;
+            end
+          end
+        end
+
+      STATE_ACQUIRE, STATE_HOP:
+        if (lock) begin
+          phase_next       = STATE_LOCK;
+          held_cycles_next = '0;
+        end else if (block_end && !block_pass) begin
+          blocks_next = blocks + 8'd1;
+        end
+
+      STATE_LOCK:
+        if (!lock) begin
+          phase_next  = STATE_ACQUIRE;
+          blocks_next = '0;
+          losses_next = losses + 8'd1;
+        end else begin
+          if (held_cycles == LOSS_CLEAR_CYCLES)
+            losses_next = '0;
+          else
+            held_cycles_next = held_cycles + 11'd1;
+          if (block_end && block_pass)
+            store_write = 1'b1;
+        end
+
+      default: ;   // STATE_RESET and STATE_FAIL wait for a cold start
+    endcase
+
+    if (hop) begin
+      phase_next        = STATE_HOP;
+      preset_codes_next = 1'b0;
+      losses_next       = '0;
+      ratio_load  = 1'b1;
+      filter_load = 1'b1;
+      load_band   = slot_band;
+      load_fine   = {slot_fine, 4'd0};
+      blocks_next = '0;
+      store_write = 1'b0;
+    end
+
+    // Codes that failed to lock or lost it again and again are stale.
+    if (cold_start) begin
+      store_clear        = timeout || repeated_loss;
+      preset_codes_next  = 1'b0;
+      phase_next         = STATE_BAND;
+      step_next          = '0;
+      band_trial_next    = 6'd32;
+      second_search_next = 1'b0;
+      losses_next        = '0;
+      en_next            = 1'b0;
+      restart_next       = 1'b1;
+      ratio_load         = 1'b1;
+      cal_fail_next      = 1'b0;
+      filter_load        = 1'b1;
+      load_band          = 6'd32;
+      load_fine          = {search_fine, 4'd0};
+      store_write        = 1'b0;
+    end
+
+    if (preset_load) begin
+      phase_next    = STATE_ACQUIRE;
+      preset_codes_next = 1'b1;
+      blocks_next   = '0;
+      losses_next   = '0;
+      en_next       = 1'b1;
+      restart_next  = 1'b0;
+      ratio_load    = 1'b1;
+      cal_fail_next = 1'b0;
+      filter_load   = 1'b1;
+      load_band     = preset_band;
+      load_fine     = preset_fine;
+      store_write   = 1'b0;
+      store_clear   = 1'b0;
+    end
+
+    if (filter_load)
+      filter_run = 1'b0;
+  end
+
+  assign detect_clear = !running || filter_load;
+  assign pull_in      = (pull_in_count != '0);
+  assign {ext, p}     = modulus_setting;
+  assign state        = (phase == STATE_LOCK && gear) ? STATE_TRACK : phase;
+
+  // STATE REGISTERS
+  // p and ext come straight from flops, so the divider never sees a decode glitch when N changes.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase         <= STATE_RESET;
+      step          <= '0;
+      cycle         <= '0;
+      band_trial    <= 6'd32;
+      fine_trial    <= FINE_START;
+      second_search <= 1'b0;
+      window_mark   <= '0;
+      blocks        <= '0;
+      losses        <= '0;
+      held_cycles   <= '0;
+      en            <= 1'b0;
+      restart       <= 1'b1;
+      modulus_setting <= 5'b10000;
+      cal_fail      <= 1'b0;
+      preset_codes  <= 1'b0;
+      run_clamped   <= 1'b0;
+      pull_in_count <= '0;
+    end else begin
+      phase         <= phase_next;
+      step          <= step_next;
+      cycle         <= cycle_next;
+      band_trial    <= band_trial_next;
+      fine_trial    <= fine_trial_next;
+      second_search <= second_search_next;
+      window_mark   <= window_mark_next;
+      blocks        <= blocks_next;
+      losses        <= losses_next;
+      held_cycles   <= held_cycles_next;
+      en            <= en_next;
+      restart       <= restart_next;
+      cal_fail      <= cal_fail_next;
+      preset_codes  <= preset_codes_next;
+      if (filter_load)
+        run_clamped <= run_below;
+      if (phase == STATE_FINE && phase_next == STATE_ACQUIRE)
+        pull_in_count <= PULL_IN_CYCLES;
+      else if (phase_next != STATE_ACQUIRE)
+        pull_in_count <= '0;
+      else if (pull_in_count != '0)
+        pull_in_count <= pull_in_count - 7'd1;
+      if (ratio_load)
+        modulus_setting <= {ratio_ext, ratio_p};
+    end
+  end
+
+endmodule
