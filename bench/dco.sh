@@ -2,22 +2,16 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
+source "$root/bench/setup.sh"
 freq=$root/bench/dco_freq.sh
 
-for name in SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_RSPREAD; do
-  if [[ -z ${!name:-} ]]; then echo "dco: $name is not set" >&2; exit 2; fi
-done
 cd "$SIGNOFF_DIR"
 rm -f tuning.csv
 
-# A failed run is repeated with tighter tolerances and then with a 20% shorter step. Each figure
-# still comes from one whole run.
 measure() {
   local step=$1
   shift
-  "$freq" --step "$step" "$@" && return
-  "$freq" --tight --step "$step" "$@" && return
-  "$freq" --tight --step "$(awk -v s="$step" 'BEGIN { printf "%.3f", 0.8 * s }')" "$@"
+  "$freq" --step "$step" "$@"
 }
 
 # Reads "band fine freq" lines into an awk-friendly table, failing on anything else.
@@ -27,39 +21,48 @@ collect() {
 
 # PILOT
 # Both ends of the range, to size the time step and the windows of the sweep.
-measure 3 --settle 0.4 --window 4.5 pilot 0 0 63 192 | collect > pilot.txt
+measure 2.5 --settle 0.4 --window 6 pilot 0 0 63 192 | collect > pilot.txt
 ends=$(awk '{ f[NR] = $3 } END { if (NR != 2) exit 1; print f[1], f[2] }' pilot.txt)
 read -r f_top f_bottom <<< "$ends"
 
+# START-UP
+# en rising at vdd/2 on the DCO pin to the first rising ck edge, in the pilot run.
+threshold=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
+"$nosmeas" edges pilot/wave.txt 'v(en)' --threshold "$threshold" > pilot/en_edges.txt
+en_rise=$(awk 'NR == 1 { print $1 }' pilot/en_edges.txt)
+[[ -n $en_rise ]] || bench_fail "en never rises in the pilot run"
+"$nosmeas" edges pilot/wave.txt 'v(ck)' --threshold "$threshold" --from "$en_rise" > pilot/ck_edges.txt
+start_ps=$(awk -v en="$en_rise" 'NR == 1 { printf "%.2f\n", ($1 - en) * 1e12 }' pilot/ck_edges.txt)
+[[ -n $start_ps ]] || bench_fail "no ck edge after en in the pilot run"
+
 # BAND ENDS
 # Every band whose range, estimated from the pilot with the period linear in the code, reaches
-# into 1.7 to 4.6 GHz is measured, and every fourth band besides for the table. Runs of four bands
-# measure at least 3.4 cycles of their slowest code, each after 1 ns and 0.6 cycles of settling for
-# the plates that the code change opened. The step is 50 points a cycle of the fastest code but
-# never over 3 ps, because longer steps end the transient while an open plate swings below ground.
+# into 1.7 to 4.6 GHz is measured, and every fourth band besides for the table. Each band runs
+# on its own, fine code 0 and then 192, so that no bank switch opens during the run: an opened
+# plate is kicked below ground and climbs back to vdd through its resistor over several
+# nanoseconds, which would shift the next point by several fine LSB. At the start of a run every
+# open plate is at vdd from the operating point. A point measures at least 3.4 cycles after
+# 0.5 ns and 0.6 cycles of settling, at 50 steps a cycle of fine code 0 and never over 4 ps,
+# because a longer step stopped the transient at ss_hot.
 selected=$(awk -v top="$f_top" -v bottom="$f_bottom" '
   function freq(units) { return 1 / (1 / top + (1 / bottom - 1 / top) * units / 64.5) }
   BEGIN {
     for (b = 0; b < 64; b++)
       if (b == 63 || b % 4 == 0 || (freq(b + 1.5) < 4.6e9 && freq(b) > 1.7e9)) printf "%d ", b
   }')
-read -r -a list <<< "$selected"
 : > ends.txt
-for ((index = 0; index < ${#list[@]}; index += 4)); do
-  group=("${list[@]:index:4}")
-  timing=$(awk -v top="$f_top" -v bottom="$f_bottom" -v a="${group[0]}" -v b="${group[-1]}" '
+for band in $selected; do
+  timing=$(awk -v top="$f_top" -v bottom="$f_bottom" -v b="$band" '
     function period(units) { return 1 / top + (1 / bottom - 1 / top) * units / 64.5 }
     BEGIN {
-      fast = 1.05 / period(a)
+      fast = 1.05 / period(b)
       slow = 0.85 / period(b + 1.5)
       step = 1e12 / (50 * fast)
-      if (step > 3) step = 3
-      printf "%.3f %.3f %.3f\n", step, 1 + 0.6e9 / slow, 3.4e9 / slow
+      if (step > 4) step = 4
+      printf "%.3f %.3f %.3f\n", step, 0.5 + 0.6e9 / slow, 3.4e9 / slow
     }')
   read -r step_ps settle_ns window_ns <<< "$timing"
-  codes=()
-  for band in "${group[@]}"; do codes+=("$band" 0 "$band" 192); done
-  measure "$step_ps" --settle "$settle_ns" --window "$window_ns" "ends$index" "${codes[@]}" |
+  measure "$step_ps" --settle "$settle_ns" --window "$window_ns" "band$band" "$band" 0 "$band" 192 |
     collect >> ends.txt
 done
 
@@ -90,31 +93,29 @@ range=$(awk '
   }' ends.txt)
 read -r f_low f_high overlap band_4g <<< "$range"
 
-if (( band_4g < 0 )); then
-  echo "dco: no band holds 4.0 GHz" >&2
-  exit 1
-fi
+(( band_4g >= 0 )) || bench_fail "no band holds 4.0 GHz"
 
 # FINE STEPS AT 4.0 GHZ
 # Five adjacent codes around 4.0 GHz in every band that holds it, at 100 points a cycle, and three
-# more codes of band_4g for the tuning table. Codes rise within a band, so a step only closes a
-# switch. The first code of a band is entered twice and the later value kept, which gives the
-# plates opened on entering the band time to settle.
-codes=()
+# more codes of band_4g for the tuning table. Each band runs on its own with its codes rising, so
+# a step only closes a switch.
 bands=$(awk '{ f[$1, $2] = $3 } END {
   for (b = 0; b < 64; b++) if ((b, 0) in f && f[b, 192] <= 4e9 && f[b, 0] >= 4e9) print b }' ends.txt)
+: > fine.txt
+: > fine_points.csv
 for band in $bands; do
   center=$(awk -v b="$band" '$1 == b && $2 == 0 { p0 = 1 / $3 } $1 == b && $2 == 192 { p1 = 1 / $3 }
     END { printf "%d\n", 192 * (0.25e-9 - p0) / (p1 - p0) + 0.5 }' ends.txt)
   start=$((center - 2))
   (( start < 0 )) && start=0
   (( start > 188 )) && start=188
-  codes+=("$band" "$start")
-  for ((fine = start; fine < start + 5; fine++)); do codes+=("$band" "$fine"); done
+  list=$(seq "$start" $((start + 4)))
+  (( band == band_4g )) && list="$list 48 96 144"
+  codes=()
+  for fine in $(tr ' ' '\n' <<< "$list" | sort -n -u); do codes+=("$band" "$fine"); done
+  measure 2.4 --settle 0.5 --window 2 "fine$band" "${codes[@]}" | collect >> fine.txt
+  tail -n +2 "fine$band/points.csv" >> fine_points.csv
 done
-for fine in 48 96 144; do codes+=("$band_4g" "$fine"); done
-step_ps=2.4
-measure "$step_ps" --settle 0.5 --window 2 fine "${codes[@]}" | collect > fine.txt
 
 steps=$(awk -v list="$bands" -v b4="$band_4g" '
   FILENAME == ARGV[1] { f[$1, $2] = $3; next }
@@ -137,7 +138,7 @@ steps=$(awk -v list="$bands" -v b4="$band_4g" '
     }
     if (worst <= 0 || steps == 0 || count == 0) { print "no fine step near 4.0 GHz" > "/dev/stderr"; exit 1 }
     printf "%.6e %.6e %.6e\n", worst, sum / steps, watts / count
-  }' fine.txt fine/points.csv)
+  }' fine.txt fine_points.csv)
 read -r fine_step kdco power <<< "$steps"
 
 # BAND STEP IN FINE LSB
@@ -145,6 +146,35 @@ read -r fine_step kdco power <<< "$steps"
 band_step=$(awk -v b="$band_4g" '{ p[$1, $2] = 1 / $3 } END {
   if (!((b + 1, 0) in p)) { print "no band above band_4g" > "/dev/stderr"; exit 1 }
   printf "%.3f\n", (p[b + 1, 0] - p[b, 0]) / ((p[b, 192] - p[b, 0]) / 192) }' ends.txt)
+
+# The same over every measured pair of adjacent bands that both reach into 2.0 to 4.0 GHz.
+band_steps=$(awk '{ f[$1, $2] = $3 } END {
+  low = 1e30; high = 0
+  for (b = 0; b < 63; b++) {
+    if (!((b, 0) in f) || !((b + 1, 0) in f)) continue
+    if (f[b, 192] > 4e9 || f[b, 0] < 2e9 || f[b + 1, 192] > 4e9 || f[b + 1, 0] < 2e9) continue
+    step = (1 / f[b + 1, 0] - 1 / f[b, 0]) / ((1 / f[b, 192] - 1 / f[b, 0]) / 192)
+    if (step < low) low = step
+    if (step > high) high = step
+  }
+  if (high == 0) { print "no band pair in 2.0 to 4.0 GHz" > "/dev/stderr"; exit 1 }
+  printf "%.3f %.3f\n", low, high }' ends.txt)
+read -r band_step_min band_step_max <<< "$band_steps"
+
+# CARRIES
+# The band step at fine code 0 in period where the code carries into bit 1 or higher (band b
+# odd), as a multiple of the mean of the ordinary steps on either side, over the measured bands.
+carry=$(awk '{ p[$1, $2] = 1 / $3 } END {
+  worst = 0
+  for (b = 1; b < 62; b += 2) {
+    if (!((b - 1, 0) in p) || !((b, 0) in p) || !((b + 1, 0) in p) || !((b + 2, 0) in p)) continue
+    ordinary = (p[b, 0] - p[b - 1, 0] + p[b + 2, 0] - p[b + 1, 0]) / 2
+    ratio = (p[b + 1, 0] - p[b, 0]) / ordinary
+    if (ratio > worst) { worst = ratio; band = b }
+  }
+  if (worst == 0) { print "no carry between measured bands" > "/dev/stderr"; exit 1 }
+  printf "%.4f %d\n", worst, band }' ends.txt)
+read -r carry_max carry_band <<< "$carry"
 
 # TUNING TABLE
 {
@@ -154,7 +184,9 @@ band_step=$(awk -v b="$band_4g" '{ p[$1, $2] = 1 / $3 } END {
 } > tuning.csv
 
 awk -v low="$f_low" -v high="$f_high" -v overlap="$overlap" -v step="$fine_step" \
-    -v band="$band_4g" -v kdco="$kdco" -v power="$power" -v band_step="$band_step" 'BEGIN {
+    -v band="$band_4g" -v kdco="$kdco" -v power="$power" -v band_step="$band_step" \
+    -v carry="$carry_max" -v carry_band="$carry_band" -v start="$start_ps" \
+    -v band_step_min="$band_step_min" -v band_step_max="$band_step_max" 'BEGIN {
   printf "f_low_ghz = %.4f\n", low / 1e9
   printf "f_high_ghz = %.4f\n", high / 1e9
   printf "overlap_min_pct = %.2f\n", overlap
@@ -163,5 +195,10 @@ awk -v low="$f_low" -v high="$f_high" -v overlap="$overlap" -v step="$fine_step"
   printf "kdco_mhz = %.4f\n", kdco / 1e6
   printf "dt_ps = %.4f\n", 4e-9 * kdco / 4e9 * 1e12
   printf "band_step_lsb = %.2f\n", band_step
+  printf "band_step_min_lsb = %.2f\n", band_step_min
+  printf "band_step_max_lsb = %.2f\n", band_step_max
+  printf "carry_max_steps = %.4f\n", carry
+  printf "carry_max_band = %d\n", carry_band
   printf "power_mw = %.4f\n", power * 1e3
+  printf "start_ps = %.2f\n", start
 }'

@@ -40,9 +40,9 @@ cw_ck ck vss {2f*wlscale*cspread}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=trap @OPTIONS@
+option method=trap
 tran @STEP@ @STOP@ 0 @STEP@
-wrdata wave.txt v(ck) i(vdd)
+wrdata wave.txt v(ck) i(vdd) v(en)
 .endc
 
 .end

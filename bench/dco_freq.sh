@@ -2,32 +2,25 @@
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
-nosmeas=$root/build/bin/nosmeas
+source "$root/bench/setup.sh"
 
 step_ps=2.5
 settle_ns=0.5
 window_ns=2.5
-options=""
 while [[ $# -gt 0 && $1 == --* ]]; do
   case $1 in
     --step) step_ps=$2; shift ;;
     --settle) settle_ns=$2; shift ;;
     --window) window_ns=$2; shift ;;
-    --tight) options="reltol=1e-4 xmu=0.4" ;;
     *) echo "dco_freq: unknown option $1" >&2; exit 2 ;;
   esac
   shift
 done
 
 if [[ $# -lt 3 || $(( ($# - 1) % 2 )) -ne 0 ]]; then
-  echo "usage: dco_freq.sh [--step PS] [--settle NS] [--window NS] [--tight] WORKDIR BAND FINE ..." >&2
+  echo "usage: dco_freq.sh [--step PS] [--settle NS] [--window NS] WORKDIR BAND FINE ..." >&2
   exit 2
 fi
-for name in SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_RSPREAD; do
-  if [[ -z ${!name:-} ]]; then echo "dco_freq: $name is not set" >&2; exit 2; fi
-done
-[[ -x $nosmeas ]] || { echo "dco_freq: $nosmeas is missing (run make)" >&2; exit 2; }
-[[ -r $SIGNOFF_HEADER && -r $SIGNOFF_NETLIST ]] || { echo "dco_freq: header or netlist unreadable" >&2; exit 2; }
 
 work=$1
 shift
@@ -40,13 +33,13 @@ done
 
 # CODE SCHEDULE
 # Point k holds its codes from start + k*period, and its first settle_ns is not measured. The
-# ring runs 3 ns on the first codes before that, because the open bank plates take a few
-# nanoseconds to pump up from 0 V after en rises. Every code line is driven through 1 kohm and
-# carries the 1 fF that the top level gives it.
-start_ns=3
+# open bank plates start at vdd from the operating point and move by up to a third of vdd once
+# the ring swings, so the first codes run 2 ns before that. Every code line is driven through
+# 1 kohm and carries the 1 fF that the top level gives it.
+start_ns=2
 period_ns=$(awk -v s="$settle_ns" -v w="$window_ns" 'BEGIN { print s + w }')
 count=$(( ${#codes[@]} / 2 ))
-stop_ns=$(awk -v t="$start_ns" -v p="$period_ns" -v n="$count" 'BEGIN { print t + n * p }')
+stop_ns=$(awk -v t="$start_ns" -v p="$period_ns" -v n="$count" 'BEGIN { printf "%.4f\n", t + n * p + 0.01 }')
 
 awk -v vdd="$SIGNOFF_VDD" -v start="$start_ns" -v period="$period_ns" -v codes="${codes[*]}" '
 BEGIN {
@@ -84,7 +77,7 @@ BEGIN {
 # CLOCK LOAD CELL
 # The kit names its devices M* and gives them W, neither of which the OSDI model accepts, so the
 # devices are renamed and W is dropped (nfin sets the width).
-kit=${PDK_ROOT:-/opt/pdk}/asap7/netlist/asap7sc7p5t_28_L.sp
+kit=$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_L.sp
 awk '
 /^\.subckt (PM_INVx1_ASAP7_75t_L%|INVx1_ASAP7_75t_L )/ { keep = 1 }
 keep {
@@ -101,14 +94,9 @@ grep -q '^\.subckt INVx1_ASAP7_75t_L ' "$work/clock_load.sp" || { echo "dco_freq
 
 # DECK
 sed -e "s#@HEADER@#$SIGNOFF_HEADER#" -e "s#@NETLIST@#$SIGNOFF_NETLIST#" \
-    -e "s#@STEP@#${step_ps}p#g" -e "s#@STOP@#${stop_ns}n#" -e "s#@OPTIONS@#$options#" \
+    -e "s#@STEP@#${step_ps}p#g" -e "s#@STOP@#${stop_ns}n#" \
     "$root/bench/dco_deck.sp" > "$work/dco.cir"
-cat > "$work/.spiceinit" <<EOF
-set num_threads=1
-set ng_nomodcheck
-set norefvalue
-osdi ${PDK_ROOT:-/opt/pdk}/asap7/models/osdi/bsimcmg.osdi
-EOF
+spiceinit "$work"
 
 # SIMULATION
 # ngspice can end a failed transient with exit code 0, so the log and the waveform's end are checked too.
