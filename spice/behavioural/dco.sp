@@ -86,10 +86,43 @@ bfine fine_code 0 v = u(v(fine0,vss)-{vdd/2}) +u(v(fine1,vss)-{vdd/2}) +u(v(fine
 + +u(v(fine186,vss)-{vdd/2}) +u(v(fine187,vss)-{vdd/2}) +u(v(fine188,vss)-{vdd/2})
 + +u(v(fine189,vss)-{vdd/2}) +u(v(fine190,vss)-{vdd/2}) +u(v(fine191,vss)-{vdd/2})
 
+* BAND TABLE
+* Every band's period at fine code 0 and 192, from the dco bench at the deck's corner. The deck
+* includes one table written by tools/gen_dco_table.sh ahead of this view, because carries differ
+* from ordinary band steps. Within a band the period is linear in the fine code.
+btop top 0 v = pwl(v(band_code), 0, {dco_top_0}, 1, {dco_top_1}, 2, {dco_top_2}, 3, {dco_top_3},
++ 4, {dco_top_4}, 5, {dco_top_5}, 6, {dco_top_6}, 7, {dco_top_7}, 8, {dco_top_8}, 9, {dco_top_9},
++ 10, {dco_top_10}, 11, {dco_top_11}, 12, {dco_top_12}, 13, {dco_top_13}, 14, {dco_top_14},
++ 15, {dco_top_15}, 16, {dco_top_16}, 17, {dco_top_17}, 18, {dco_top_18}, 19, {dco_top_19},
++ 20, {dco_top_20}, 21, {dco_top_21}, 22, {dco_top_22}, 23, {dco_top_23}, 24, {dco_top_24},
++ 25, {dco_top_25}, 26, {dco_top_26}, 27, {dco_top_27}, 28, {dco_top_28}, 29, {dco_top_29},
++ 30, {dco_top_30}, 31, {dco_top_31}, 32, {dco_top_32}, 33, {dco_top_33}, 34, {dco_top_34},
++ 35, {dco_top_35}, 36, {dco_top_36}, 37, {dco_top_37}, 38, {dco_top_38}, 39, {dco_top_39},
++ 40, {dco_top_40}, 41, {dco_top_41}, 42, {dco_top_42}, 43, {dco_top_43}, 44, {dco_top_44},
++ 45, {dco_top_45}, 46, {dco_top_46}, 47, {dco_top_47}, 48, {dco_top_48}, 49, {dco_top_49},
++ 50, {dco_top_50}, 51, {dco_top_51}, 52, {dco_top_52}, 53, {dco_top_53}, 54, {dco_top_54},
++ 55, {dco_top_55}, 56, {dco_top_56}, 57, {dco_top_57}, 58, {dco_top_58}, 59, {dco_top_59},
++ 60, {dco_top_60}, 61, {dco_top_61}, 62, {dco_top_62}, 63, {dco_top_63})
+bbottom bottom 0 v = pwl(v(band_code), 0, {dco_bottom_0}, 1, {dco_bottom_1}, 2, {dco_bottom_2},
++ 3, {dco_bottom_3}, 4, {dco_bottom_4}, 5, {dco_bottom_5}, 6, {dco_bottom_6}, 7, {dco_bottom_7},
++ 8, {dco_bottom_8}, 9, {dco_bottom_9}, 10, {dco_bottom_10}, 11, {dco_bottom_11},
++ 12, {dco_bottom_12}, 13, {dco_bottom_13}, 14, {dco_bottom_14}, 15, {dco_bottom_15},
++ 16, {dco_bottom_16}, 17, {dco_bottom_17}, 18, {dco_bottom_18}, 19, {dco_bottom_19},
++ 20, {dco_bottom_20}, 21, {dco_bottom_21}, 22, {dco_bottom_22}, 23, {dco_bottom_23},
++ 24, {dco_bottom_24}, 25, {dco_bottom_25}, 26, {dco_bottom_26}, 27, {dco_bottom_27},
++ 28, {dco_bottom_28}, 29, {dco_bottom_29}, 30, {dco_bottom_30}, 31, {dco_bottom_31},
++ 32, {dco_bottom_32}, 33, {dco_bottom_33}, 34, {dco_bottom_34}, 35, {dco_bottom_35},
++ 36, {dco_bottom_36}, 37, {dco_bottom_37}, 38, {dco_bottom_38}, 39, {dco_bottom_39},
++ 40, {dco_bottom_40}, 41, {dco_bottom_41}, 42, {dco_bottom_42}, 43, {dco_bottom_43},
++ 44, {dco_bottom_44}, 45, {dco_bottom_45}, 46, {dco_bottom_46}, 47, {dco_bottom_47},
++ 48, {dco_bottom_48}, 49, {dco_bottom_49}, 50, {dco_bottom_50}, 51, {dco_bottom_51},
++ 52, {dco_bottom_52}, 53, {dco_bottom_53}, 54, {dco_bottom_54}, 55, {dco_bottom_55},
++ 56, {dco_bottom_56}, 57, {dco_bottom_57}, 58, {dco_bottom_58}, 59, {dco_bottom_59},
++ 60, {dco_bottom_60}, 61, {dco_bottom_61}, 62, {dco_bottom_62}, 63, {dco_bottom_63})
+
 * The control node carries the frequency in GHz. It drops to 1e-12 rather than 0 while the
 * ring is stopped, because d_osc needs a positive frequency.
-bcontrol control 0 v = 1e-12 + {dco_ftop/1e9}*v(running)
-+ /(1 + {dco_cband}*v(band_code) + {dco_cfine}*v(fine_code))
+bcontrol control 0 v = 1e-12 + v(running)/(v(top) + (v(bottom) - v(top))*v(fine_code)/192)
 
 * OSCILLATOR
 * d_osc reads the control three quarters of the way into each half period and sets the next

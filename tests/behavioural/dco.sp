@@ -3,6 +3,74 @@ dco behavioural view test
 .include ../../spice/behavioural/dco.sp
 .param vdd=0.7
 
+* BAND TABLE
+* Periods in ns. Bands step by 6.1 ps, and every carry into bit 4 or 5 adds 1.3 ps more, which
+* a binary band code would miss.
+.param dco_top_0=0.1111 dco_bottom_0=0.1203
+.param dco_top_1=0.1172 dco_bottom_1=0.1264
+.param dco_top_2=0.1233 dco_bottom_2=0.1325
+.param dco_top_3=0.1294 dco_bottom_3=0.1386
+.param dco_top_4=0.1355 dco_bottom_4=0.1447
+.param dco_top_5=0.1416 dco_bottom_5=0.1508
+.param dco_top_6=0.1477 dco_bottom_6=0.1569
+.param dco_top_7=0.1538 dco_bottom_7=0.1630
+.param dco_top_8=0.1599 dco_bottom_8=0.1691
+.param dco_top_9=0.1660 dco_bottom_9=0.1752
+.param dco_top_10=0.1721 dco_bottom_10=0.1813
+.param dco_top_11=0.1782 dco_bottom_11=0.1874
+.param dco_top_12=0.1843 dco_bottom_12=0.1935
+.param dco_top_13=0.1904 dco_bottom_13=0.1996
+.param dco_top_14=0.1965 dco_bottom_14=0.2057
+.param dco_top_15=0.2026 dco_bottom_15=0.2118
+.param dco_top_16=0.2100 dco_bottom_16=0.2192
+.param dco_top_17=0.2161 dco_bottom_17=0.2253
+.param dco_top_18=0.2222 dco_bottom_18=0.2314
+.param dco_top_19=0.2283 dco_bottom_19=0.2375
+.param dco_top_20=0.2344 dco_bottom_20=0.2436
+.param dco_top_21=0.2405 dco_bottom_21=0.2497
+.param dco_top_22=0.2466 dco_bottom_22=0.2558
+.param dco_top_23=0.2527 dco_bottom_23=0.2619
+.param dco_top_24=0.2588 dco_bottom_24=0.2680
+.param dco_top_25=0.2649 dco_bottom_25=0.2741
+.param dco_top_26=0.2710 dco_bottom_26=0.2802
+.param dco_top_27=0.2771 dco_bottom_27=0.2863
+.param dco_top_28=0.2832 dco_bottom_28=0.2924
+.param dco_top_29=0.2893 dco_bottom_29=0.2985
+.param dco_top_30=0.2954 dco_bottom_30=0.3046
+.param dco_top_31=0.3015 dco_bottom_31=0.3107
+.param dco_top_32=0.3089 dco_bottom_32=0.3181
+.param dco_top_33=0.3150 dco_bottom_33=0.3242
+.param dco_top_34=0.3211 dco_bottom_34=0.3303
+.param dco_top_35=0.3272 dco_bottom_35=0.3364
+.param dco_top_36=0.3333 dco_bottom_36=0.3425
+.param dco_top_37=0.3394 dco_bottom_37=0.3486
+.param dco_top_38=0.3455 dco_bottom_38=0.3547
+.param dco_top_39=0.3516 dco_bottom_39=0.3608
+.param dco_top_40=0.3577 dco_bottom_40=0.3669
+.param dco_top_41=0.3638 dco_bottom_41=0.3730
+.param dco_top_42=0.3699 dco_bottom_42=0.3791
+.param dco_top_43=0.3760 dco_bottom_43=0.3852
+.param dco_top_44=0.3821 dco_bottom_44=0.3913
+.param dco_top_45=0.3882 dco_bottom_45=0.3974
+.param dco_top_46=0.3943 dco_bottom_46=0.4035
+.param dco_top_47=0.4004 dco_bottom_47=0.4096
+.param dco_top_48=0.4078 dco_bottom_48=0.4170
+.param dco_top_49=0.4139 dco_bottom_49=0.4231
+.param dco_top_50=0.4200 dco_bottom_50=0.4292
+.param dco_top_51=0.4261 dco_bottom_51=0.4353
+.param dco_top_52=0.4322 dco_bottom_52=0.4414
+.param dco_top_53=0.4383 dco_bottom_53=0.4475
+.param dco_top_54=0.4444 dco_bottom_54=0.4536
+.param dco_top_55=0.4505 dco_bottom_55=0.4597
+.param dco_top_56=0.4566 dco_bottom_56=0.4658
+.param dco_top_57=0.4627 dco_bottom_57=0.4719
+.param dco_top_58=0.4688 dco_bottom_58=0.4780
+.param dco_top_59=0.4749 dco_bottom_59=0.4841
+.param dco_top_60=0.4810 dco_bottom_60=0.4902
+.param dco_top_61=0.4871 dco_bottom_61=0.4963
+.param dco_top_62=0.4932 dco_bottom_62=0.5024
+.param dco_top_63=0.4993 dco_bottom_63=0.5085
+
 * SUPPLIES
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -52,9 +120,9 @@ set num_threads=1
 set numdgt=10
 tran 1p 70n
 
-let f_top = 9e9
-let f_mid = 9e9/(1 + 0.0545*20 + 2.75e-4*96)
-let f_bottom = 9e9/(1 + 0.0545*63 + 2.75e-4*192)
+let f_top = 1/0.1111n
+let f_mid = 1/(0.1111n + 20*6.1p + 1.3p + 4.6p)
+let f_bottom = 1/(0.1111n + 63*6.1p + 3*1.3p + 9.2p)
 let passed = 0
 let failed = 0
 
