@@ -98,7 +98,8 @@ read -r f_low f_high overlap band_4g <<< "$range"
 # FINE STEPS AT 4.0 GHZ
 # Five adjacent codes around 4.0 GHz in every band that holds it, at 100 points a cycle, and three
 # more codes of band_4g for the tuning table. Each band runs on its own with its codes rising, so
-# a step only closes a switch.
+# a step only closes a switch. The first code runs 30 ns before the points, because the open
+# plates' creep after the start moved the first steps by up to half a step.
 bands=$(awk '{ f[$1, $2] = $3 } END {
   for (b = 0; b < 64; b++) if ((b, 0) in f && f[b, 192] <= 4e9 && f[b, 0] >= 4e9) print b }' ends.txt)
 : > fine.txt
@@ -113,7 +114,7 @@ for band in $bands; do
   (( band == band_4g )) && list="$list 48 96 144"
   codes=()
   for fine in $(tr ' ' '\n' <<< "$list" | sort -n -u); do codes+=("$band" "$fine"); done
-  measure 2.4 --settle 0.5 --window 2 "fine$band" "${codes[@]}" | collect >> fine.txt
+  measure 2.4 --settle 0.5 --window 3 --lead 30 "fine$band" "${codes[@]}" | collect >> fine.txt
   tail -n +2 "fine$band/points.csv" >> fine_points.csv
 done
 

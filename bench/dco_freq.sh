@@ -7,18 +7,20 @@ source "$root/bench/setup.sh"
 step_ps=2.5
 settle_ns=0.5
 window_ns=2.5
+start_ns=2
 while [[ $# -gt 0 && $1 == --* ]]; do
   case $1 in
     --step) step_ps=$2; shift ;;
     --settle) settle_ns=$2; shift ;;
     --window) window_ns=$2; shift ;;
+    --lead) start_ns=$2; shift ;;
     *) echo "dco_freq: unknown option $1" >&2; exit 2 ;;
   esac
   shift
 done
 
 if [[ $# -lt 3 || $(( ($# - 1) % 2 )) -ne 0 ]]; then
-  echo "usage: dco_freq.sh [--step PS] [--settle NS] [--window NS] WORKDIR BAND FINE ..." >&2
+  echo "usage: dco_freq.sh [--step PS] [--settle NS] [--window NS] [--lead NS] WORKDIR BAND FINE ..." >&2
   exit 2
 fi
 
@@ -33,10 +35,10 @@ done
 
 # CODE SCHEDULE
 # Point k holds its codes from start + k*period, and its first settle_ns is not measured. The
-# open bank plates start at vdd from the operating point and move by up to a third of vdd once
-# the ring swings, so the first codes run 2 ns before that. Every code line is driven through
-# 1 kohm and carries the 1 fF that the top level gives it.
-start_ns=2
+# first codes run for the lead time (start_ns) before that. The open bank plates start at vdd
+# from the operating point and their mean moves by up to a third of vdd once the ring swings,
+# and it returns to vdd over tens of nanoseconds, so the frequency creeps up by about 0.1 %.
+# Every code line is driven through 1 kohm and carries the 1 fF that the top level gives it.
 period_ns=$(awk -v s="$settle_ns" -v w="$window_ns" 'BEGIN { print s + w }')
 count=$(( ${#codes[@]} / 2 ))
 stop_ns=$(awk -v t="$start_ns" -v p="$period_ns" -v n="$count" 'BEGIN { printf "%.4f\n", t + n * p + 0.01 }')
