@@ -41,7 +41,9 @@ start_ps=$(awk -v en="$en_rise" 'NR == 1 { printf "%.2f\n", ($1 - en) * 1e12 }' 
 # on its own, fine code 0 and then 192, so that no bank switch opens during the run: an opened
 # plate is kicked below ground and climbs back to vdd through its resistor over several
 # nanoseconds, which would shift the next point by several fine LSB. At the start of a run every
-# open plate is at vdd from the operating point. A point measures at least 3.4 cycles after
+# open plate is at vdd from the operating point, and the ends read up to 0.2 % slow while the
+# plates creep back after the ring starts (most at the top, where most plates are open). Adjacent
+# bands read alike, so the overlap moves far less. A point measures at least 3.4 cycles after
 # 0.5 ns and 0.6 cycles of settling, at 50 steps a cycle of fine code 0 and never over 4 ps,
 # because a longer step stopped the transient at ss_hot.
 selected=$(awk -v top="$f_top" -v bottom="$f_bottom" '
