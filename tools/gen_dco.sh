@@ -3,11 +3,11 @@
 #   tools/gen_dco.sh [--unit FF] [--dummy FINS] [--fine FF] [--plate MOHM] [--switch FINS] > spice/dco.sp
 set -euo pipefail
 
-unit_ff=3.0      # coarse unit capacitor, every ring node
-dummy_fins=110   # fixed-load inverter, every ring node
-fine_ff=0.21     # fine element
+unit_ff=3.15     # coarse unit capacitor, every ring node
+dummy_fins=15    # fixed-load inverter, every ring node
+fine_ff=0.212    # fine element
 plate_mohm=3     # plate bias resistor of one bank unit
-switch_fins=2    # switch of one coarse unit
+switch_fins=4    # switch of one coarse unit
 while [[ $# -gt 0 ]]; do
   case $1 in
     --unit) unit_ff=$2; shift ;;
@@ -77,7 +77,7 @@ BEGIN {
   print "* LSB stays nearly the same over bands and corners."
   print "* Every plate is held at vdd through a resistor while its switch is open, because a floating"
   print "* plate is pumped below ground and clamped by the switch. The resistor is at least 10/(w Cp)"
-  print "* at 4 GHz at every corner, so it moves a fine step by under 0.1 % at 4 GHz and 0.7 % at"
+  print "* at 4 GHz at every corner, so it moves a fine step by under 0.2 % at 4 GHz and 0.7 % at"
   print "* 2 GHz. A closed switch draws vdd/R through it, 83 uW with every switch closed at tt. An"
   print "* opened plate settles with a time constant of about 1.4 ns (fine) and 10 ns (coarse)."
   for (k = 0; k < 6; k++) {
