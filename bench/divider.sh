@@ -8,9 +8,10 @@ spiceinit .
 vdd=$SIGNOFF_VDD
 half=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", v / 2 }')
 
-# The divider takes its first ck rising edge after restart falls as count 1
-# and raises div on the third.
-restart_expected=3
+# The divider takes its first ck rising edge after restart falls as edge 1
+# and raises div on edge N + 1, a full count after the edge that would have
+# opened it.
+restart_offset=1
 
 calc() { awk "BEGIN { printf \"%.6f\", $1 }"; }
 
@@ -23,7 +24,7 @@ calc() { awk "BEGIN { printf \"%.6f\", $1 }"; }
 # Writes are timed from the source edge that raises div plus the lag found in the probe run.
 make_stimulus() {
     local name=$1 f0=$2 f1=$3 lag_ps=$4 program=$5
-    awk -v vdd="$vdd" -v f0="$f0" -v f1="$f1" -v lag="${lag_ps}e-12" -v program="$program" -v out="$name" '
+    awk -v vdd="$vdd" -v restart_offset="$restart_offset" -v f0="$f0" -v f1="$f1" -v lag="${lag_ps}e-12" -v program="$program" -v out="$name" '
     function setn(n,   p, e) {
         e = (n >= 16); p = e ? n - 16 : n - 8
         bit[0] = p % 2; bit[1] = int(p / 2) % 2; bit[2] = int(p / 4) % 2; bit[3] = int(p / 8) % 2; bit[4] = e
@@ -42,7 +43,7 @@ make_stimulus() {
         lines[0] = "p0"; lines[1] = "p1"; lines[2] = "p2"; lines[3] = "p3"; lines[4] = "ext"; lines[5] = "restart"
         split(program, token, " ")
         for (i = 1; i in token; i++) {
-            if (token[i] ~ /^r/) cycles += 3
+            if (token[i] ~ /^r/) cycles += substr(token[i], 2) + restart_offset
             else if (token[i] ~ /\//) { split(token[i], part, "/"); cycles += part[1] * part[2] }
         }
         offset = 200e-12; t = 0.2e-9
@@ -62,8 +63,8 @@ make_stimulus() {
                 }
                 level("restart", t + 0.3e-9, 0)
                 tnext = t + 0.3e-9 + edge / 2 + period() / 2
-                print "restart" > (out ".expected")
-                divedge = count + 3; run_to(divedge); current = n
+                print "restart", n > (out ".expected")
+                divedge = count + n + restart_offset; run_to(divedge); current = n
                 continue
             }
 
@@ -166,7 +167,8 @@ simulate() {
 
 # Walks the expected list against the edges. Each period is printed as
 #   period N count start_s end_s delay_s high_s
-# and each restart as "restart count"; a missing div edge is a period of count -1.
+# and each restart as "restart N edge", where edge is the ck rising edge after
+# the release that raised div. A missing div edge is a count or edge of -1.
 count_periods() {
     local name=$1
     awk -v name="$name" '
@@ -179,13 +181,13 @@ count_periods() {
         while ((getline line < (name ".expected")) > 0) {
             split(line, word, " ")
             if (word[1] == "restart") {
-                s++
-                if (s > nrel) { print "restart -1"; broken = 1; continue }
+                s++; n = word[2]
+                if (s > nrel) { print "restart", n, -1; broken = 1; continue }
                 d = after(rise, ndiv, release[s]); limit = (s < nrel) ? release[s + 1] : 1e9
-                if (!d) { print "restart -1"; broken = 1; continue }
+                if (!d || rise[d] > limit) { print "restart", n, -1; broken = 1; continue }
                 broken = 0
-                print "restart", between(release[s], rise[d])
-                e = after(ck, nck, release[s]) + 2
+                print "restart", n, between(release[s], rise[d])
+                e = after(ck, nck, release[s]) + n
                 continue
             }
             n = word[2]
@@ -197,7 +199,8 @@ count_periods() {
     }' > "$name.periods"
 }
 
-wrong() { awk -v want="$restart_expected" '($1 == "restart" && $2 != want) || ($1 == "period" && $3 != $2) { n++ } END { print n + 0 }' "$@"; }
+wrong() { awk -v offset="$restart_offset" '($1 == "restart" && $3 != $2 + offset) || ($1 == "period" && $3 != $2) { n++ } END { print n + 0 }' "$@"; }
+wrong_restarts() { awk -v offset="$restart_offset" '$1 == "restart" && $3 != $2 + offset { n++ } END { print n + 0 }' "$@"; }
 
 # A line that does not move in a run has no crossing to report.
 crossings() {
@@ -230,7 +233,7 @@ write_offsets() {
 make_stimulus probe 4.0 4.0 0 "r16 16/1"
 simulate probe
 count_periods probe
-lag_ps=$(awk 'NR == FNR { edge[FNR] = $1; next } { printf "%.1f", ($1 - edge[3]) * 1e12; found = 1; exit } END { exit !found }' probe.edges probe.rise) \
+lag_ps=$(awk -v first=$((16 + restart_offset)) 'NR == FNR { edge[FNR] = $1; next } { printf "%.1f", ($1 - edge[first]) * 1e12; found = 1; exit } END { exit !found }' probe.edges probe.rise) \
     || bench_fail "no div edge in the probe run"
 
 # COUNTS AND HOPS AT 4.0 GHZ
@@ -240,6 +243,13 @@ make_stimulus main 4.0 4.0 "$lag_ps" \
     "r16 16/2 @300 12/1 16/1 8/1 16/1 @100 12/1 16/1 8/1 16/1 @200 9/1 10/1 11/1 13/1 14/1 15/1 8/1 r8 8/1 @300 16/1"
 simulate main
 count_periods main
+
+# RESTART AT EVERY N
+# The main run restarts at 16 and 8. These cover the other N, both ways
+# across the range boundary, each followed by one full period.
+make_stimulus restarts 4.0 4.0 "$lag_ps" "r9 9/1 r16 16/1 r12 12/1 r15 15/1 r10 10/1 r11 11/1 r13 13/1 r14 14/1"
+simulate restarts
+count_periods restarts
 
 # LOW END OF THE DCO RANGE
 make_stimulus slow 1.5 1.5 "$lag_ps" "r16 16/1 @300 15/1 @100 8/1"
@@ -259,15 +269,17 @@ esac
 make_stimulus sweep "$dco_top" "$(calc "$dco_top * 1.8")" "$lag_ps" "r15 @20 15/1 16/1 15/1 16/1 15/1 16/1 15/1 16/1"
 simulate sweep
 count_periods sweep
-read -r fmax_ghz fmax_limit_found < <(awk -v want="$restart_expected" '
-    $1 == "restart" && $2 != want { bad = 1; exit }
+read -r fmax_ghz fmax_limit_found < <(awk -v offset="$restart_offset" '
+    $1 == "restart" && $3 != $2 + offset { bad = 1; exit }
     $1 == "period" { if ($3 != $2) { bad = 1; exit } f = $2 / ($5 - $4) / 1e9 }
     END { printf "%.2f %d\n", f, bad }' sweep.periods)
 [ -n "$fmax_ghz" ] || bench_fail "no period counted in the sweep run"
 
 # FIGURES
-count_errors=$(wrong probe.periods main.periods slow.periods)
-restart_count=$(awk '$1 == "restart" { print $2; exit }' main.periods)
+count_errors=$(wrong probe.periods main.periods restarts.periods slow.periods)
+restart_errors=$(wrong_restarts probe.periods main.periods restarts.periods slow.periods)
+# restart_count is the first div edge less N, from the main run's restart at 16
+restart_count=$(awk '$1 == "restart" { print ($3 < 0) ? -1 : $3 - $2; exit }' main.periods)
 [ -n "$restart_count" ] || bench_fail "no restart in the main run"
 read -r delay duty from to < <(awk '
     $1 == "period" && $2 == 16 && $3 == 16 { n++; d += $6; h += $7 / ($5 - $4); if (n == 1) a = $4; b = $5; if (n == 2) exit }
@@ -285,6 +297,7 @@ read -r write_min write_max < <(sort -g main.offsets slow.offsets | awk 'NR == 1
 
 echo "count_errors = $count_errors"
 echo "restart_count = $restart_count"
+echo "restart_errors = $restart_errors"
 echo "delay_ps = $delay"
 echo "duty_pct = $duty"
 echo "duty_min_pct = $duty_min"

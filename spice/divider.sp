@@ -12,9 +12,11 @@ Nnext_out ext_buffered ext_n vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.
 Npext_out ext_buffered ext_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 
 * CLOCK INPUT
-* restart stops the cell-0 clock and sets every flop to the last state of a
-* count (count and mod low, div low). The third ck rising edge after restart
-* falls raises div. ck is expected low while restart is high.
+* restart stops the cell-0 clock and sets the cells to the second state of a
+* count (count0 low, count1 to count3 high, mod low), the same for every p and
+* ext. It also sets the blank latch, which holds sel low until the top cell
+* first drops, so the first div rising edge comes on ck rising edge N + 1
+* after restart falls. ck is expected low while restart is high.
 Nnclock_gatea clock_n ck clock_n_stack vss nmos_lvt l=20n nfin=2 asej=0 adej=2.16e-15 psej=0 pdej=188e-9 $ 4 fins of load on ck, the ring buffer
 Nnclock_gateb clock_n_stack restart_n vss vss nmos_lvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=188e-9 pdej=188e-9
 Npclock_gatea clock_n ck vdd vdd pmos_lvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=188e-9 pdej=188e-9
@@ -77,7 +79,7 @@ Ncount1nyc count1_y_stack out0 vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=
 Ncount1pz count1 count1_y vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Ncount1nz count1 out0 count1_stack vss nmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
 Ncount1nzy count1_stack count1_y vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
-Ncount1nr count1 restart_buffered vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
+Ncount1pr count1 restart_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9 $ restart sets count1 high, its clock out0 is low
 Nnout1_n out1_n count1 vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Npout1_n out1_n count1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nmod1pi mod1_up1 mod2_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
@@ -111,7 +113,7 @@ Ncount2nyc count2_y_stack out1 vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=
 Ncount2pz count2 count2_y vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Ncount2nz count2 out1 count2_stack vss nmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
 Ncount2nzy count2_stack count2_y vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
-Ncount2nr count2 restart_buffered vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
+Ncount2nr count2_y restart_buffered vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9 $ out1 is high under restart, so count2 is set high through y
 Nnout2_n out2_n count2 vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Npout2_n out2_n count2 vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nmod2pi mod2_up1 mod2_in_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
@@ -126,6 +128,8 @@ Nmod2pz mod2 mod2_y vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 ps
 Nmod2nz mod2 out1 mod2_stack vss nmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
 Nmod2nzy mod2_stack mod2_y vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nmod2nr mod2 restart_buffered vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
+Nmod2nx mod2_x restart_buffered vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9 $ with y below, keeps mod2 low while out1 is high
+Nmod2py_reset mod2_y restart_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9 $ mod2 is set low through y
 Nnmod2_n mod2_n mod2 vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Npmod2_n mod2_n mod2 vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nnout2 out2 out2_n vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
@@ -134,7 +138,10 @@ Npout2 out2 out2_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 pse
 * CELL 3
 * While ext is low, cell 3 is held at count3 high and mod3 low, the state it
 * has just after a div edge, and its clock is gated off, so a hop to 16
-* starts it from there. restart with ext high sets count3 low.
+* starts it from there. restart sets count3 high in both ranges. clock3 can
+* be high under restart, because out2 is high and the ext latch keeps the
+* last range, so count3 is set through y while clock3 is high and directly
+* while it is low.
 Ncount3pq count3_up1 count3 vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Ncount3pm count3_up2 mod3 count3_up1 vdd pmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
 Ncount3pp count3_up2 p3 count3_up1 vdd pmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
@@ -149,8 +156,9 @@ Ncount3pz count3 count3_y vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e
 Ncount3nz count3 clock3 count3_stack vss nmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
 Ncount3nzy count3_stack count3_y vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Ncount3ph count3 ext_buffered vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
-Ncount3nr count3 restart_buffered count3_reset vss nmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
-Ncount3ne count3_reset ext_buffered vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
+Ncount3pr count3 restart_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9 $ restart sets count3 high
+Ncount3nr count3_y restart_buffered count3_y_reset vss nmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9 $ y low while clock3 is high
+Ncount3nrc count3_y_reset clock3 vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9 $ off while clock3 is low, to avoid a fight with the y precharge
 Nnout3_n out3_n count3 vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Npout3_n out3_n count3 vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nmod3pq mod3_up out3_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
@@ -164,6 +172,9 @@ Nmod3nz mod3 clock3 mod3_stack vss nmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 ps
 Nmod3nzy mod3_stack mod3_y vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nmod3nh mod3 ext_n vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nmod3nr mod3 restart_buffered vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
+Nmod3nx mod3_x restart_buffered mod3_x_reset vss nmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9 $ with y below, keeps mod3 low while clock3 is high
+Nmod3nxc mod3_x_reset clock3 vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
+Nmod3py_reset mod3_y restart_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9 $ mod3 is set low through y
 
 * RANGE EXTENSION
 * N = 8 + p0 + 2 p1 + 4 p2 with ext low (p3 unused) and
@@ -193,21 +204,41 @@ Nnclock3_buffer clock3 clock3_n vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej
 Npclock3_buffer clock3 clock3_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 
 * OUTPUT
-* sel = count3.(out2 + ext) follows out2 in the short range, where count3 is
-* held high, and count3 in the long one, and does not glitch when ext
-* changes while both are high. sampled and the output flop retime it on out0
+* sel = count3.(out2 + ext).blank_n follows out2 in the short range, where
+* count3 is held high, and count3 in the long one, and does not glitch when
+* ext changes while both are high. sampled and the output flop retime it on out0
 * two ck cycles after the top cell, so div has the same delay in both ranges
 * and stays high for 6 to 10 ck cycles. p and ext are first read on the
 * second ck rising edge after the one that raises div, so a write that lands
 * before it sets the count that this div edge opens.
-Nnsa sel_n count3 sel_stack vss nmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
+Nnsd sel_n blank_n sel_gate vss nmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9 $ blank holds sel low
+Nnsa sel_gate count3 sel_stack vss nmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
 Nnsb sel_stack out2 vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nnsc sel_stack ext_buffered vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Npsa sel_n count3 vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Npsb sel_n out2 sel_up vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=0 psej=134e-9 pdej=0
 Npsc sel_up ext_buffered vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
+Npsd sel_n blank_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nnsel sel sel_n vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Npsel sel sel_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
+* BLANK LATCH
+* restart sets blank and it clears when the top cell drops, that is when
+* out2 falls with ext low and count3 falls with ext high. The cells start
+* one state past the wrap, and blank keeps that partial count off div.
+* blank_n = not(restart + blank.count3.(out2 + ext))
+Nnbr blank_n restart_buffered vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
+Nnbb blank_n blank blank_stack vss nmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
+Nnbc blank_stack count3 blank_stack2 vss nmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
+Nnbo blank_stack2 out2 vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
+Nnbe blank_stack2 ext_buffered vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
+Npbr blank_up restart_buffered vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
+Npbb blank_n blank blank_up vdd pmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
+Npbc blank_n count3 blank_up vdd pmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
+Npbo blank_n out2 blank_up2 vdd pmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
+Npbe blank_up2 ext_buffered blank_up vdd pmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
+Nnblank blank blank_n vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
+Npblank blank blank_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
+
 Nsampledpi sampled_up sel_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nsampledpc sampled_x out0 sampled_up vdd pmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
 Nsampledni sampled_x sel_n vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
@@ -245,6 +276,12 @@ Nndiv div div_n vss vss nmos_lvt l=20n nfin=3 asej=3.24e-15 adej=3.24e-15 psej=2
 Npdiv div div_n vdd vdd pmos_lvt l=20n nfin=3 asej=3.24e-15 adej=3.24e-15 psej=242e-9 pdej=242e-9
 
 * WIRE LOADS
+c_blank blank vss {0.15f*wlscale*cspread}
+c_blank_n blank_n vss {0.15f*wlscale*cspread}
+c_blank_stack blank_stack vss {0.15f*wlscale*cspread}
+c_blank_stack2 blank_stack2 vss {0.15f*wlscale*cspread}
+c_blank_up blank_up vss {0.15f*wlscale*cspread}
+c_blank_up2 blank_up2 vss {0.15f*wlscale*cspread}
 c_clock clock vss {0.15f*wlscale*cspread}
 c_clock3 clock3 vss {0.15f*wlscale*cspread}
 c_clock3_n clock3_n vss {0.15f*wlscale*cspread}
@@ -277,12 +314,12 @@ c_count2_y count2_y vss {0.15f*wlscale*cspread}
 c_count2_y_stack count2_y_stack vss {0.15f*wlscale*cspread}
 c_count3 count3 vss {0.15f*wlscale*cspread}
 c_count3_down count3_down vss {0.15f*wlscale*cspread}
-c_count3_reset count3_reset vss {0.15f*wlscale*cspread}
 c_count3_stack count3_stack vss {0.15f*wlscale*cspread}
 c_count3_up1 count3_up1 vss {0.15f*wlscale*cspread}
 c_count3_up2 count3_up2 vss {0.15f*wlscale*cspread}
 c_count3_x count3_x vss {0.15f*wlscale*cspread}
 c_count3_y count3_y vss {0.15f*wlscale*cspread}
+c_count3_y_reset count3_y_reset vss {0.15f*wlscale*cspread}
 c_count3_y_stack count3_y_stack vss {0.15f*wlscale*cspread}
 c_div_n div_n vss {0.15f*wlscale*cspread}
 c_ext_buffered ext_buffered vss {0.15f*wlscale*cspread}
@@ -325,6 +362,7 @@ c_mod3 mod3 vss {0.15f*wlscale*cspread}
 c_mod3_stack mod3_stack vss {0.15f*wlscale*cspread}
 c_mod3_up mod3_up vss {0.15f*wlscale*cspread}
 c_mod3_x mod3_x vss {0.15f*wlscale*cspread}
+c_mod3_x_reset mod3_x_reset vss {0.15f*wlscale*cspread}
 c_mod3_y mod3_y vss {0.15f*wlscale*cspread}
 c_mod3_y_stack mod3_y_stack vss {0.15f*wlscale*cspread}
 c_out0 out0 vss {0.15f*wlscale*cspread}
@@ -343,6 +381,7 @@ c_sampled_x sampled_x vss {0.15f*wlscale*cspread}
 c_sampled_y sampled_y vss {0.15f*wlscale*cspread}
 c_sampled_y_stack sampled_y_stack vss {0.15f*wlscale*cspread}
 c_sel sel vss {0.15f*wlscale*cspread}
+c_sel_gate sel_gate vss {0.15f*wlscale*cspread}
 c_sel_n sel_n vss {0.15f*wlscale*cspread}
 c_sel_stack sel_stack vss {0.15f*wlscale*cspread}
 c_sel_up sel_up vss {0.15f*wlscale*cspread}
