@@ -20,7 +20,8 @@ calc() { awk "BEGIN { printf \"%.6f\", $1 }"; }
 #   rN    hold restart with ck stopped low, load N, release
 #   N/k   write N after the div rising edge that opens its first period, expect k periods
 #   @ps   later writes land this long after the div rising edge
-# The clock runs from f0 to f1 GHz (geometric over the cycles, f1 = f0 for a fixed clock).
+# The clock runs at f0 GHz up to the first div edge and then sweeps to f1 GHz over the
+# counted periods (geometric, f1 = f0 for a fixed clock).
 # Writes are timed from the source edge that raises div plus the lag found in the probe run.
 make_stimulus() {
     local name=$1 f0=$2 f1=$3 lag_ps=$4 program=$5
@@ -35,7 +36,7 @@ make_stimulus() {
         last[line] = v
     }
     function write(t, n,   j) { setn(n); for (j = 0; j <= 4; j++) level(lines[j], t, bit[j]) }
-    function period() { return (cycle < cycles) ? t0 * exp(-log(f1 / f0) * cycle / cycles) : t0 / (f1 / f0) }
+    function period(   c) { c = cycle - ramp_from; return (c < 0) ? t0 : (c < cycles) ? t0 * exp(-log(f1 / f0) * c / cycles) : t0 / (f1 / f0) }
     function rise(   p) { p = period(); edges[++count] = tnext; ck = ck sprintf("\n+ %.5e 0\n+ %.5e %.4g\n+ %.5e %.4g\n+ %.5e 0", tnext, tnext + edge, vdd, tnext + p / 2, vdd, tnext + p / 2 + edge); print tnext > (out ".edges"); tnext += p; cycle++ }
     function run_to(k) { while (count < k) rise() }
     BEGIN {
@@ -43,8 +44,7 @@ make_stimulus() {
         lines[0] = "p0"; lines[1] = "p1"; lines[2] = "p2"; lines[3] = "p3"; lines[4] = "ext"; lines[5] = "restart"
         split(program, token, " ")
         for (i = 1; i in token; i++) {
-            if (token[i] ~ /^r/) cycles += substr(token[i], 2) + restart_offset
-            else if (token[i] ~ /\//) { split(token[i], part, "/"); cycles += part[1] * part[2] }
+            if (token[i] ~ /\//) { split(token[i], part, "/"); cycles += part[1] * part[2] }
         }
         offset = 200e-12; t = 0.2e-9
         for (i = 1; i in token; i++) {
@@ -64,7 +64,7 @@ make_stimulus() {
                 level("restart", t + 0.3e-9, 0)
                 tnext = t + 0.3e-9 + edge / 2 + period() / 2
                 print "restart", n > (out ".expected")
-                divedge = count + n + restart_offset; run_to(divedge); current = n
+                divedge = count + n + restart_offset; if (count == 0) ramp_from = divedge; run_to(divedge); current = n
                 continue
             }
 

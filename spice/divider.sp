@@ -14,9 +14,9 @@ Npext_out ext_buffered ext_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.
 * CLOCK INPUT
 * restart stops the cell-0 clock and sets the cells to the second state of a
 * count (count0 low, count1 to count3 high, mod low), the same for every p and
-* ext. It also sets the blank latch, which holds sel low until the top cell
-* first drops, so the first div rising edge comes on ck rising edge N + 1
-* after restart falls. ck is expected low while restart is high.
+* ext. It also sets the blank latch, which holds div low for that partial count,
+* so the first div rising edge comes on ck rising edge N + 1 after restart
+* falls. ck is expected low while restart is high.
 Nnclock_gatea clock_n ck clock_n_stack vss nmos_lvt l=20n nfin=2 asej=0 adej=2.16e-15 psej=0 pdej=188e-9 $ 4 fins of load on ck, the ring buffer
 Nnclock_gateb clock_n_stack restart_n vss vss nmos_lvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=188e-9 pdej=188e-9
 Npclock_gatea clock_n ck vdd vdd pmos_lvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=188e-9 pdej=188e-9
@@ -204,40 +204,35 @@ Nnclock3_buffer clock3 clock3_n vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej
 Npclock3_buffer clock3 clock3_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 
 * OUTPUT
-* sel = count3.(out2 + ext).blank_n follows out2 in the short range, where
-* count3 is held high, and count3 in the long one, and does not glitch when
-* ext changes while both are high. sampled and the output flop retime it on out0
+* sel = count3.(out2 + ext) follows out2 in the short range, where count3 is
+* held high, and count3 in the long one, and does not glitch when ext
+* changes while both are high. sampled and the output flop retime it on out0
 * two ck cycles after the top cell, so div has the same delay in both ranges
 * and stays high for 6 to 10 ck cycles. p and ext are first read on the
 * second ck rising edge after the one that raises div, so a write that lands
 * before it sets the count that this div edge opens.
-Nnsd sel_n blank_n sel_gate vss nmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9 $ blank holds sel low
-Nnsa sel_gate count3 sel_stack vss nmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
+Nnsa sel_n count3 sel_stack vss nmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
 Nnsb sel_stack out2 vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nnsc sel_stack ext_buffered vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Npsa sel_n count3 vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Npsb sel_n out2 sel_up vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=0 psej=134e-9 pdej=0
 Npsc sel_up ext_buffered vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
-Npsd sel_n blank_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nnsel sel sel_n vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Npsel sel sel_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 * BLANK LATCH
-* restart sets blank and it clears when the top cell drops, that is when
-* out2 falls with ext low and count3 falls with ext high. The cells start
-* one state past the wrap, and blank keeps that partial count off div.
-* blank_n = not(restart + blank.count3.(out2 + ext))
-Nnbr blank_n restart_buffered vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
-Nnbb blank_n blank blank_stack vss nmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
-Nnbc blank_stack count3 blank_stack2 vss nmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
-Nnbo blank_stack2 out2 vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
-Nnbe blank_stack2 ext_buffered vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
-Npbr blank_up restart_buffered vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
-Npbb blank_n blank blank_up vdd pmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
-Npbc blank_n count3 blank_up vdd pmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
-Npbo blank_n out2 blank_up2 vdd pmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
-Npbe blank_up2 ext_buffered blank_up vdd pmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
-Nnblank blank blank_n vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
-Npblank blank blank_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
+* restart sets blank, and the first rise of mod1 clears it. The cells start
+* one state past the wrap, so sel is high for the first part of the count
+* and blank keeps it off div. mod1 rises after sel and sampled have dropped
+* and before the wrap, for every N.
+* blank = not(restart_n.(blank_n + mod1))
+Nnbr blank restart_n blank_stack vss nmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
+Nnbb blank_stack blank_n vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
+Nnbm blank_stack mod1 vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
+Npbr blank restart_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
+Npbb blank blank_n blank_up vdd pmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
+Npbm blank_up mod1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
+Nnblank blank_n blank vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
+Npblank blank_n blank vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 
 Nsampledpi sampled_up sel_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nsampledpc sampled_x out0 sampled_up vdd pmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
@@ -250,11 +245,15 @@ Nsamplednz sampled out0 sampled_stack vss nmos_lvt l=20n nfin=1 asej=0 adej=1.08
 Nsamplednzy sampled_stack sampled_y vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nsamplednr sampled restart_buffered vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 * The output flop is static, because a TSPC dip would show on div.
-* stretch_d = not(sel + sampled)
+* stretch_d = not((sel + sampled).blank_n)
+* blank acts here and not in sel, to keep it off the path from the top cell
+* to the output flop.
 Npta stretch_up sel vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nptb stretch_d sampled stretch_up vdd pmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
-Nnta stretch_d sel vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
-Nntb stretch_d sampled vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
+Nnta stretch_d sel stretch_down vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
+Nntb stretch_d sampled stretch_down vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
+Nntc stretch_down blank_n vss vss nmos_lvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=188e-9 pdej=188e-9 $ blank holds div low, two fins for the div rising edge
+Nptc stretch_d blank_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nntm master out0_n stretch_d vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nptm master out0 stretch_d vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nnmaster master_n master vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
@@ -279,9 +278,7 @@ Npdiv div div_n vdd vdd pmos_lvt l=20n nfin=3 asej=3.24e-15 adej=3.24e-15 psej=2
 c_blank blank vss {0.15f*wlscale*cspread}
 c_blank_n blank_n vss {0.15f*wlscale*cspread}
 c_blank_stack blank_stack vss {0.15f*wlscale*cspread}
-c_blank_stack2 blank_stack2 vss {0.15f*wlscale*cspread}
 c_blank_up blank_up vss {0.15f*wlscale*cspread}
-c_blank_up2 blank_up2 vss {0.15f*wlscale*cspread}
 c_clock clock vss {0.15f*wlscale*cspread}
 c_clock3 clock3 vss {0.15f*wlscale*cspread}
 c_clock3_n clock3_n vss {0.15f*wlscale*cspread}
@@ -381,12 +378,12 @@ c_sampled_x sampled_x vss {0.15f*wlscale*cspread}
 c_sampled_y sampled_y vss {0.15f*wlscale*cspread}
 c_sampled_y_stack sampled_y_stack vss {0.15f*wlscale*cspread}
 c_sel sel vss {0.15f*wlscale*cspread}
-c_sel_gate sel_gate vss {0.15f*wlscale*cspread}
 c_sel_n sel_n vss {0.15f*wlscale*cspread}
 c_sel_stack sel_stack vss {0.15f*wlscale*cspread}
 c_sel_up sel_up vss {0.15f*wlscale*cspread}
 c_slave slave vss {0.15f*wlscale*cspread}
 c_slave_keep slave_keep vss {0.15f*wlscale*cspread}
 c_stretch_d stretch_d vss {0.15f*wlscale*cspread}
+c_stretch_down stretch_down vss {0.15f*wlscale*cspread}
 c_stretch_up stretch_up vss {0.15f*wlscale*cspread}
 .ends divider
