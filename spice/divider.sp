@@ -250,9 +250,9 @@ Nsamplednr sampled restart_buffered vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 
 * to the output flop.
 Npta stretch_up sel vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nptb stretch_d sampled stretch_up vdd pmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
-Nnta stretch_d sel stretch_down vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
+Nnta stretch_d sel stretch_down vss nmos_lvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=188e-9 pdej=188e-9 $ two fins with the three below, so the stack is no slower than one fin
 Nntb stretch_d sampled stretch_down vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
-Nntc stretch_down blank_n vss vss nmos_lvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=188e-9 pdej=188e-9 $ blank holds div low, two fins for the div rising edge
+Nntc stretch_down blank_n vss vss nmos_lvt l=20n nfin=3 asej=3.24e-15 adej=3.24e-15 psej=242e-9 pdej=242e-9 $ blank holds div low
 Nptc stretch_d blank_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nntm master out0_n stretch_d vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nptm master out0 stretch_d vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
