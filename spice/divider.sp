@@ -12,9 +12,11 @@ Nnext_out ext_buffered ext_n vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.
 Npext_out ext_buffered ext_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 
 * CLOCK INPUT
-* restart stops the cell-0 clock and sets every flop to the last state of a
-* count (count and mod low, div low). The third ck rising edge after restart
-* falls raises div. ck is expected low while restart is high.
+* restart stops the cell-0 clock and sets the cells to the second state of a
+* count (count0 low, count1 to count3 high, mod low), the same for every p and
+* ext. It also sets the blank latch, which holds div low for that partial count,
+* so the first div rising edge comes on ck rising edge N + 1 after restart
+* falls. ck is expected low while restart is high.
 Nnclock_gatea clock_n ck clock_n_stack vss nmos_lvt l=20n nfin=2 asej=0 adej=2.16e-15 psej=0 pdej=188e-9 $ 4 fins of load on ck, the ring buffer
 Nnclock_gateb clock_n_stack restart_n vss vss nmos_lvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=188e-9 pdej=188e-9
 Npclock_gatea clock_n ck vdd vdd pmos_lvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=188e-9 pdej=188e-9
@@ -77,7 +79,7 @@ Ncount1nyc count1_y_stack out0 vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=
 Ncount1pz count1 count1_y vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Ncount1nz count1 out0 count1_stack vss nmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
 Ncount1nzy count1_stack count1_y vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
-Ncount1nr count1 restart_buffered vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
+Ncount1pr count1 restart_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9 $ restart sets count1 high, its clock out0 is low
 Nnout1_n out1_n count1 vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Npout1_n out1_n count1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nmod1pi mod1_up1 mod2_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
@@ -111,7 +113,7 @@ Ncount2nyc count2_y_stack out1 vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=
 Ncount2pz count2 count2_y vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Ncount2nz count2 out1 count2_stack vss nmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
 Ncount2nzy count2_stack count2_y vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
-Ncount2nr count2 restart_buffered vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
+Ncount2nr count2_y restart_buffered vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9 $ out1 is high under restart, so count2 is set high through y
 Nnout2_n out2_n count2 vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Npout2_n out2_n count2 vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nmod2pi mod2_up1 mod2_in_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
@@ -126,6 +128,8 @@ Nmod2pz mod2 mod2_y vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 ps
 Nmod2nz mod2 out1 mod2_stack vss nmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
 Nmod2nzy mod2_stack mod2_y vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nmod2nr mod2 restart_buffered vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
+Nmod2nx mod2_x restart_buffered vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9 $ with y below, keeps mod2 low while out1 is high
+Nmod2py_reset mod2_y restart_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9 $ mod2 is set low through y
 Nnmod2_n mod2_n mod2 vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Npmod2_n mod2_n mod2 vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nnout2 out2 out2_n vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
@@ -134,7 +138,10 @@ Npout2 out2 out2_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 pse
 * CELL 3
 * While ext is low, cell 3 is held at count3 high and mod3 low, the state it
 * has just after a div edge, and its clock is gated off, so a hop to 16
-* starts it from there. restart with ext high sets count3 low.
+* starts it from there. restart sets count3 high in both ranges. clock3 can
+* be high under restart, because out2 is high and the ext latch keeps the
+* last range, so count3 is set through y while clock3 is high and directly
+* while it is low.
 Ncount3pq count3_up1 count3 vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Ncount3pm count3_up2 mod3 count3_up1 vdd pmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
 Ncount3pp count3_up2 p3 count3_up1 vdd pmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
@@ -149,8 +156,9 @@ Ncount3pz count3 count3_y vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e
 Ncount3nz count3 clock3 count3_stack vss nmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
 Ncount3nzy count3_stack count3_y vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Ncount3ph count3 ext_buffered vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
-Ncount3nr count3 restart_buffered count3_reset vss nmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
-Ncount3ne count3_reset ext_buffered vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
+Ncount3pr count3 restart_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9 $ restart sets count3 high
+Ncount3nr count3_y restart_buffered count3_y_reset vss nmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9 $ y low while clock3 is high
+Ncount3nrc count3_y_reset clock3 vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9 $ off while clock3 is low, to avoid a fight with the y precharge
 Nnout3_n out3_n count3 vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Npout3_n out3_n count3 vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nmod3pq mod3_up out3_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
@@ -164,6 +172,9 @@ Nmod3nz mod3 clock3 mod3_stack vss nmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 ps
 Nmod3nzy mod3_stack mod3_y vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nmod3nh mod3 ext_n vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nmod3nr mod3 restart_buffered vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
+Nmod3nx mod3_x restart_buffered mod3_x_reset vss nmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9 $ with y below, keeps mod3 low while clock3 is high
+Nmod3nxc mod3_x_reset clock3 vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
+Nmod3py_reset mod3_y restart_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9 $ mod3 is set low through y
 
 * RANGE EXTENSION
 * N = 8 + p0 + 2 p1 + 4 p2 with ext low (p3 unused) and
@@ -208,6 +219,21 @@ Npsb sel_n out2 sel_up vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=0 psej=134e-
 Npsc sel_up ext_buffered vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nnsel sel sel_n vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Npsel sel sel_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
+* BLANK LATCH
+* restart sets blank, and the first rise of mod1 clears it. The cells start
+* one state past the wrap, so sel is high for the first part of the count
+* and blank keeps it off div. mod1 rises after sel and sampled have dropped
+* and before the wrap, for every N.
+* blank = not(restart_n.(blank_n + mod1))
+Nnbr blank restart_n blank_stack vss nmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
+Nnbb blank_stack blank_n vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
+Nnbm blank_stack mod1 vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
+Npbr blank restart_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
+Npbb blank blank_n blank_up vdd pmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
+Npbm blank_up mod1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
+Nnblank blank_n blank vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
+Npblank blank_n blank vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
+
 Nsampledpi sampled_up sel_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nsampledpc sampled_x out0 sampled_up vdd pmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
 Nsampledni sampled_x sel_n vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
@@ -219,11 +245,16 @@ Nsamplednz sampled out0 sampled_stack vss nmos_lvt l=20n nfin=1 asej=0 adej=1.08
 Nsamplednzy sampled_stack sampled_y vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nsamplednr sampled restart_buffered vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 * The output flop is static, because a TSPC dip would show on div.
-* stretch_d = not(sel + sampled)
+* stretch_d = not((sel + sampled).blank_n)
+* The blank device is three fins and the sel device two. With one fin each
+* the stack slowed the path from the top cell, and fmax fell from 9.6 to
+* 8.3 GHz (tt).
 Npta stretch_up sel vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nptb stretch_d sampled stretch_up vdd pmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
-Nnta stretch_d sel vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
-Nntb stretch_d sampled vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
+Nnta stretch_d sel stretch_down vss nmos_lvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=188e-9 pdej=188e-9
+Nntb stretch_d sampled stretch_down vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
+Nntc stretch_down blank_n vss vss nmos_lvt l=20n nfin=3 asej=3.24e-15 adej=3.24e-15 psej=242e-9 pdej=242e-9 $ blank holds div low
+Nptc stretch_d blank_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nntm master out0_n stretch_d vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nptm master out0 stretch_d vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nnmaster master_n master vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
@@ -245,6 +276,10 @@ Nndiv div div_n vss vss nmos_lvt l=20n nfin=3 asej=3.24e-15 adej=3.24e-15 psej=2
 Npdiv div div_n vdd vdd pmos_lvt l=20n nfin=3 asej=3.24e-15 adej=3.24e-15 psej=242e-9 pdej=242e-9
 
 * WIRE LOADS
+c_blank blank vss {0.15f*wlscale*cspread}
+c_blank_n blank_n vss {0.15f*wlscale*cspread}
+c_blank_stack blank_stack vss {0.15f*wlscale*cspread}
+c_blank_up blank_up vss {0.15f*wlscale*cspread}
 c_clock clock vss {0.15f*wlscale*cspread}
 c_clock3 clock3 vss {0.15f*wlscale*cspread}
 c_clock3_n clock3_n vss {0.15f*wlscale*cspread}
@@ -277,12 +312,12 @@ c_count2_y count2_y vss {0.15f*wlscale*cspread}
 c_count2_y_stack count2_y_stack vss {0.15f*wlscale*cspread}
 c_count3 count3 vss {0.15f*wlscale*cspread}
 c_count3_down count3_down vss {0.15f*wlscale*cspread}
-c_count3_reset count3_reset vss {0.15f*wlscale*cspread}
 c_count3_stack count3_stack vss {0.15f*wlscale*cspread}
 c_count3_up1 count3_up1 vss {0.15f*wlscale*cspread}
 c_count3_up2 count3_up2 vss {0.15f*wlscale*cspread}
 c_count3_x count3_x vss {0.15f*wlscale*cspread}
 c_count3_y count3_y vss {0.15f*wlscale*cspread}
+c_count3_y_reset count3_y_reset vss {0.15f*wlscale*cspread}
 c_count3_y_stack count3_y_stack vss {0.15f*wlscale*cspread}
 c_div_n div_n vss {0.15f*wlscale*cspread}
 c_ext_buffered ext_buffered vss {0.15f*wlscale*cspread}
@@ -325,6 +360,7 @@ c_mod3 mod3 vss {0.15f*wlscale*cspread}
 c_mod3_stack mod3_stack vss {0.15f*wlscale*cspread}
 c_mod3_up mod3_up vss {0.15f*wlscale*cspread}
 c_mod3_x mod3_x vss {0.15f*wlscale*cspread}
+c_mod3_x_reset mod3_x_reset vss {0.15f*wlscale*cspread}
 c_mod3_y mod3_y vss {0.15f*wlscale*cspread}
 c_mod3_y_stack mod3_y_stack vss {0.15f*wlscale*cspread}
 c_out0 out0 vss {0.15f*wlscale*cspread}
@@ -349,5 +385,6 @@ c_sel_up sel_up vss {0.15f*wlscale*cspread}
 c_slave slave vss {0.15f*wlscale*cspread}
 c_slave_keep slave_keep vss {0.15f*wlscale*cspread}
 c_stretch_d stretch_d vss {0.15f*wlscale*cspread}
+c_stretch_down stretch_down vss {0.15f*wlscale*cspread}
 c_stretch_up stretch_up vss {0.15f*wlscale*cspread}
 .ends divider
