@@ -7,13 +7,14 @@ spiceinit .
 
 vdd=$SIGNOFF_VDD
 half=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", v / 2 }')
-stop=2.4e-9
+stop=5.2e-9
 from=1.3e-9
 to=2.3e-9
 
 # DECK
 # The ring starts at 0.3 ns, after the divider's restart, and the four cycles from 1.3 to
-# 2.3 ns are measured.
+# 2.3 ns are measured. The run goes on to 5.2 ns so that the divider's first full count of 16
+# ends and div toggles.
 cat > outbuf.sp <<DECK
 outbuf testbench
 .include $SIGNOFF_HEADER

@@ -143,3 +143,128 @@ Second reading
        edge.
      - Band hop both ways in the logic's unit bench. A model case that drifts through
        both rails is not built yet (``model``).
+
+Review of the first loop
+------------------------
+
+The first closed loop was read with its netlists, benches, logic and measurement tool. DCO
+variants were simulated on a trial copy and the logic cases ran in a copy of the unit bench. Each
+case below has its fix and the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 8
+     - The coarse bits are not binary in effect. A fixed 0.15 fF plate wire and switch
+       junction are 6.6 % of bit 0 and 0.2 % of bit 5, so the carry from band 31 to 32 at
+       ff_cold is 174 fine LSB against 126 for an ordinary step (overlap about 9 %).
+     - high
+     - Bit k is 2^k copies of the bit-0 cell, plate wire, switch fins and junctions
+       included, and the range is re-centred.
+     - ``dco`` bench at tt, ss_hot and ff_cold (band overlap, largest carry). The fault
+       ``coarse_msb_halved`` is not built yet.
+   * - 9
+     - Open bank plates float. An opened plate is kicked 0.35 V (fine) to 0.65 V
+       (coarse) below ground and clamped by its switch, and the loop at ff_cold stopped at
+       158.8 ns with "Timestep too small".
+     - high
+     - Every plate has a DC path to vdd of at least 10/(w Cp) at 4 GHz.
+     - ``loop`` bench at ff_cold without loosened tolerances, and the ``dco`` bench without
+       its retries.
+   * - 10
+     - ref_in had no crossing-wire load, so 50 ohm drove about 0.3 fF.
+     - medium
+     - 1 fF on ref_in in the top netlist.
+     - Every ``loop`` bench run.
+   * - 11
+     - The transistor loop cost 50 minutes of CPU a corner (518 devices, 184 k points,
+       4.1 Newton iterations, step capped at 2.5 ps).
+     - medium
+     - Step chosen from a recorded convergence check at 1.25, 2.5 and 5 ps, lock on an
+       early block boundary, exactly 32 tracking cycles, and the preset from the DCO
+       alone.
+     - ``loop_step_check`` and the ``loop`` bench's CPU at each corner.
+   * - 12
+     - With shifting disabled a slipping loop asserts lock, because the tracking run limit
+       (32) also judged acquisition.
+     - high
+     - The wide gear's run limit whenever lock is low.
+     - Unit bench slip cases at 2, 3.5 and 6 %, shifting on and off, and the slipping
+       cases of the ``logic`` bench.
+   * - 13
+     - The band step was not range-checked. A band step of 200 LSB leaves the integrator
+       at -8 LSB after a hop, so the band hops back.
+     - medium
+     - Writes above 192 are refused and the integrator is clamped after compensation.
+     - Unit bench cases.
+   * - 14
+     - p and ext reached the divider from combinational logic, so a change of N from 15
+       to 16 at the divided edge could glitch ext.
+     - medium
+     - p and ext are driven from flops.
+     - Unit bench case that checks p and ext change only on a clock edge, and the
+       ``divider`` bench's hops without restart.
+   * - 15
+     - The behavioural DCO assumed a linear binary band code, which would put a split run
+       or the model up to 40 % of a band wrong at a carry.
+     - medium
+     - The behavioural DCO and the model read a band table from the DCO bench.
+     - Behavioural DCO test, ``model`` bench fits.
+
+Review of the plan's changes
+----------------------------
+
+Bank unit cells, plate bias and the standby state were reviewed before they were built. The
+standby state is later work, so findings 16 to 18 and 20 are covered by tests that come with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - A divider held in restart with its clock stopped loses its dynamic nodes in about
+       100 us at 1 pA, and the first divided edge at wake can be 3.75 ns off.
+     - high
+     - Restart forces every cell to its start state without the clock.
+     - Divider bench with restart held 10 us at 125 C. Not built yet (``standby``).
+   * - 17
+     - Drift while asleep defeats the catch-up gear. A DCO 4 LSB slow reverses only at
+       cycle 19 and 8 LSB never reverses.
+     - high
+     - The catch-up ends after 14 cycles, and a wake not locked after two blocks runs the
+       fine search in the stored band.
+     - Model wake with 2, 4 and 12 LSB of drift both ways at every corner. Not built yet
+       (``standby``).
+   * - 18
+     - The sequencer had no standby state, so a level write in standby would take the cold
+       path and standby mid-search would store a trial band.
+     - high
+     - Lock detect, filter and stale counter held in standby, a level write only sets N
+       and the slot, and codes are stored only while locked.
+     - Logic bench cases for a level write in standby, standby mid-search and wake then
+       hop. Not built yet (``standby``).
+   * - 19
+     - A DC path on the plates does not stop the first kick after a switch opens, and a
+       path fast enough to hold the plate costs 80 % of the fine step.
+     - medium
+     - A path of at least 10/(w Cp) at 4 GHz, stated as setting the level, not stopping
+       the kick.
+     - ``loop`` bench at ff_cold.
+   * - 20
+     - The catch-up gear can end on a standby decision, because the frozen divider reads
+       early at every reference edge.
+     - medium
+     - The previous sign is preset to late at release, and a reversal counts only after
+       the first divided edge.
+     - Model wake case at every corner. Not built yet (``standby``).
