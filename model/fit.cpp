@@ -1,0 +1,204 @@
+#include "fit.hpp"
+
+#include <algorithm>
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <set>
+#include <sstream>
+#include <stdexcept>
+
+namespace nosgear {
+
+namespace {
+
+std::runtime_error error_at(const std::string& path, long line, const std::string& what)
+{
+    return std::runtime_error(path + ":" + std::to_string(line) + ": " + what);
+}
+
+double number(const std::string& text, const std::string& path, long line)
+{
+    char* stop = nullptr;
+    errno = 0;
+    const double value = std::strtod(text.c_str(), &stop);
+    if (text.empty() || *stop != '\0' || errno == ERANGE || !std::isfinite(value))
+        throw error_at(path, line, "'" + text + "' is not a number");
+    return value;
+}
+
+int whole_number(const std::string& text, const std::string& path, long line)
+{
+    const double value = number(text, path, line);
+    if (value != std::floor(value) || std::abs(value) > 1e6)
+        throw error_at(path, line, "'" + text + "' is not a whole number");
+    return int(value);
+}
+
+}
+
+// READER
+
+Fit read_fit(const std::string& path)
+{
+    std::ifstream input(path);
+    if (!input)
+        throw std::runtime_error(path + ": cannot open fit file");
+
+    Fit fit;
+    std::set<std::string> seen;
+    std::set<std::pair<int, int>> codes;
+    std::string text;
+    long line = 0;
+
+    while (std::getline(input, text)) {
+        ++line;
+        const auto hash = text.find('#');
+        if (hash != std::string::npos)
+            text.erase(hash);
+
+        std::istringstream stream(text);
+        std::vector<std::string> fields;
+        std::string field;
+        while (stream >> field)
+            fields.push_back(field);
+        if (fields.empty())
+            continue;
+
+        const std::string& key = fields[0];
+        const size_t values = fields.size() - 1;
+
+        if (key == "point") {
+            if (values != 3)
+                throw error_at(path, line, "point needs band, fine code and frequency");
+            FitPoint point{whole_number(fields[1], path, line), whole_number(fields[2], path, line),
+                           number(fields[3], path, line)};
+            if (point.band < 0 || point.band >= DcoTable::bands)
+                throw error_at(path, line, "band " + fields[1] + " is outside 0 to 63");
+            if (point.fine < 0 || point.fine > DcoTable::fine_top)
+                throw error_at(path, line, "fine code " + fields[2] + " is outside 0 to 192");
+            if (!(point.freq_hz > 0))
+                throw error_at(path, line, "frequency must be positive");
+            if (!codes.insert({point.band, point.fine}).second)
+                throw error_at(path, line, "band " + fields[1] + " fine " + fields[2] + " is given twice");
+            fit.points.push_back(point);
+            continue;
+        }
+
+        if (values != 1)
+            throw error_at(path, line, key + " needs exactly one value");
+        if (!seen.insert(key).second)
+            throw error_at(path, line, key + " is given twice");
+        const std::string& value = fields[1];
+
+        if (key == "corner")
+            fit.corner = value;
+        else if (key == "refrx_delay_ps")
+            fit.refrx_delay_ps = number(value, path, line);
+        else if (key == "bbpd_offset_ps")
+            fit.bbpd_offset_ps = number(value, path, line);
+        else if (key == "bbpd_window_ps")
+            fit.bbpd_window_ps = number(value, path, line);
+        else if (key == "divider_delay_ps")
+            fit.divider_delay_ps = number(value, path, line);
+        else if (key == "divider_restart_cycles")
+            fit.divider_restart_cycles = whole_number(value, path, line);
+        else if (key == "dco_start_ps")
+            fit.dco_start_ps = number(value, path, line);
+        else
+            throw error_at(path, line, "unknown key '" + key + "'");
+    }
+
+    // REQUIRED KEYS
+    for (const char* key : {"corner", "refrx_delay_ps", "bbpd_offset_ps", "bbpd_window_ps", "divider_delay_ps"})
+        if (!seen.count(key))
+            throw std::runtime_error(path + ": missing " + key);
+    if (fit.points.empty())
+        throw std::runtime_error(path + ": no point lines");
+    if (fit.bbpd_window_ps < 0)
+        throw std::runtime_error(path + ": bbpd_window_ps must not be negative");
+    if (fit.divider_restart_cycles && *fit.divider_restart_cycles < 1)
+        throw std::runtime_error(path + ": divider_restart_cycles must be at least 1");
+    if (fit.dco_start_ps && *fit.dco_start_ps < 0)
+        throw std::runtime_error(path + ": dco_start_ps must not be negative");
+
+    std::map<int, int> per_band;
+    for (const auto& point : fit.points)
+        ++per_band[point.band];
+    for (const auto& [band, count] : per_band)
+        if (count < 2)
+            throw std::runtime_error(path + ": band " + std::to_string(band) + " has " + std::to_string(count) +
+                                     " point, at least two are needed");
+    return fit;
+}
+
+// TABLE
+
+DcoTable::DcoTable(const std::vector<FitPoint>& points)
+{
+    std::map<int, std::map<int, double>> sorted;
+    for (const auto& point : points)
+        sorted[point.band][point.fine] = 1e12 / point.freq_hz;
+    if (sorted.empty())
+        throw std::runtime_error("DCO table has no points");
+
+    for (const auto& [band, curve] : sorted) {
+        if (curve.size() < 2)
+            throw std::runtime_error("band " + std::to_string(band) + " has fewer than two points");
+        Curve& entry = measured_[band];
+        for (const auto& [fine, period] : curve) {
+            entry.fine.push_back(fine);
+            entry.period_ps.push_back(period);
+        }
+    }
+
+    lowest_ = measured_.begin()->first;
+    highest_ = measured_.rbegin()->first;
+    interpolated_ = (highest_ - lowest_ + 1) - int(measured_.size());
+}
+
+bool DcoTable::has_band(int band) const
+{
+    return band >= lowest_ && band <= highest_;
+}
+
+void DcoTable::scale(double factor)
+{
+    if (!(factor > 0) || !std::isfinite(factor))
+        throw std::runtime_error("DCO scale must be positive");
+    factor_ *= factor;
+}
+
+// Linear in the fine code between measured points, and along the end segments beyond them.
+double DcoTable::curve_period(const Curve& curve, double fine) const
+{
+    size_t upper = 1;
+    while (upper + 1 < curve.fine.size() && curve.fine[upper] < fine)
+        ++upper;
+    const size_t lower = upper - 1;
+    const double span = curve.fine[upper] - curve.fine[lower];
+    const double share = (fine - curve.fine[lower]) / span;
+    return curve.period_ps[lower] + share * (curve.period_ps[upper] - curve.period_ps[lower]);
+}
+
+double DcoTable::period_ps(int band, double fine) const
+{
+    if (!has_band(band))
+        throw std::runtime_error("band " + std::to_string(band) + " is outside the fitted bands " +
+                                 std::to_string(lowest_) + " to " + std::to_string(highest_));
+
+    const auto exact = measured_.find(band);
+    if (exact != measured_.end())
+        return curve_period(exact->second, fine) / factor_;
+
+    // A band with no points lies between measured bands on both sides.
+    const auto above = measured_.upper_bound(band);
+    const auto below = std::prev(above);
+    const double share = double(band - below->first) / double(above->first - below->first);
+    const double low = curve_period(below->second, fine);
+    const double high = curve_period(above->second, fine);
+    return (low + share * (high - low)) / factor_;
+}
+
+}

@@ -1,0 +1,61 @@
+#pragma once
+
+#include <map>
+#include <optional>
+#include <string>
+#include <vector>
+
+namespace nosgear {
+
+struct FitPoint {
+    int band;
+    int fine;
+    double freq_hz;
+};
+
+struct Fit {
+    std::string corner;
+    double refrx_delay_ps = 0;
+    double bbpd_offset_ps = 0;
+    double bbpd_window_ps = 0;
+    double divider_delay_ps = 0;
+    std::optional<int> divider_restart_cycles;     // not needed by a run that never restarts the ring
+    std::optional<double> dco_start_ps;
+    std::vector<FitPoint> points;
+};
+
+Fit read_fit(const std::string& path);
+
+// DCO period against band and fine code, from the fitted points.
+class DcoTable {
+public:
+    static constexpr int bands = 64;
+    static constexpr int fine_top = 192;
+
+    explicit DcoTable(const std::vector<FitPoint>& points);
+
+    double period_ps(int band, double fine) const;
+    bool has_band(int band) const;
+    int lowest_band() const { return lowest_; }
+    int highest_band() const { return highest_; }
+    int interpolated_bands() const { return interpolated_; }
+
+    // Multiplies every frequency by factor.
+    void scale(double factor);
+
+private:
+    struct Curve {
+        std::vector<int> fine;
+        std::vector<double> period_ps;
+    };
+
+    double curve_period(const Curve& curve, double fine) const;
+
+    std::map<int, Curve> measured_;
+    int lowest_ = 0;
+    int highest_ = 0;
+    int interpolated_ = 0;
+    double factor_ = 1;
+};
+
+}

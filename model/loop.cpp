@@ -1,0 +1,164 @@
+#include "loop.hpp"
+
+#include <cmath>
+#include <limits>
+#include <stdexcept>
+
+namespace nosgear {
+
+namespace {
+
+// Each block gets a seed of its own from the run's seed.
+std::uint64_t block_seed(std::uint64_t seed, int block)
+{
+    return seed * 4 + std::uint64_t(block);
+}
+
+}
+
+Loop::Loop(const Fit& fit, const DcoTable& table, const LoopSettings& settings)
+    : fit_(fit),
+      reference_(settings.reference, block_seed(settings.seed, 0)),
+      dco_(table, fit.dco_start_ps.value_or(0) + settings.restart_offset_ps, settings.dco_jitter_ps,
+           block_seed(settings.seed, 1)),
+      divider_(fit.divider_delay_ps, fit.divider_restart_cycles.value_or(1)),
+      detector_(fit.bbpd_offset_ps, fit.bbpd_window_ps, settings.bbpd_noise_ps, block_seed(settings.seed, 2))
+{
+    next_edge_ = reference_.next();
+    logic_.set_reset(true);
+}
+
+void Loop::set_reset(bool asserted)
+{
+    advance_to(next_edge_.rise_ps - period_ps() / 4);
+    logic_.set_reset(asserted);
+}
+
+// RING PLACEMENT
+
+void Loop::force_ring(int band, int fine, int modulus, long cycle, double error_ps)
+{
+    forced_ = true;
+    forced_modulus_ = modulus;
+    band_ = band;
+    fine_ = fine;
+
+    const double start_ps = next_edge_.rise_ps - period_ps();
+    dco_.set_codes(start_ps, band, fine);
+    divider_.set_modulus(modulus);
+
+    const double rise_ps = cycle * period_ps() + fit_.refrx_delay_ps + detector_.offset_ps() + error_ps;
+    const double ck_ps = rise_ps - fit_.divider_delay_ps;
+    const long before = long(std::floor((ck_ps - start_ps) / dco_.period_ps()));
+    if (before < 0)
+        throw std::runtime_error("the placed divided edge lies before the start of the run");
+
+    dco_.place_edge(ck_ps - before * dco_.period_ps());
+    divider_.place_count(before);
+}
+
+void Loop::follow_logic()
+{
+    forced_ = false;
+}
+
+// EVENTS
+
+void Loop::apply(const Transition& transition)
+{
+    divided_.add(transition);
+    logic_.set_div(transition.level);
+}
+
+// Every ck edge and divided transition up to the horizon, in time order. A divided transition
+// lags its ck edge, so it can wait in pending_ past one horizon.
+void Loop::advance_to(double horizon_ps)
+{
+    while (dco_.next_edge_ps() <= horizon_ps) {
+        const double t_ps = dco_.take_edge();
+        if (const auto transition = divider_.take_ck_edge(t_ps))
+            pending_.push_back(*transition);
+    }
+    while (!pending_.empty() && pending_.front().t_ps <= horizon_ps) {
+        apply(pending_.front());
+        pending_.pop_front();
+    }
+}
+
+// Codes, modulus, en and restart act at the logic's clock edge.
+void Loop::take_outputs(double t_ps)
+{
+    const double scale = dco_scale_ * (1 + drift_ppm_per_us_ * 1e-6 * t_ps * 1e-6);
+    if (scale != applied_scale_) {
+        dco_.set_scale(t_ps, scale);
+        applied_scale_ = scale;
+    }
+
+    if (forced_)
+        return;
+
+    if (logic_.band() != band_ || logic_.fine_code() != fine_) {
+        band_ = logic_.band();
+        fine_ = logic_.fine_code();
+        dco_.set_codes(t_ps, band_, fine_);
+    }
+    divider_.set_modulus(logic_.modulus());
+
+    if (logic_.en() && !dco_.running())
+        dco_.start(t_ps);
+    else if (!logic_.en() && dco_.running())
+        dco_.stop(t_ps);
+
+    if (logic_.restart() && !divider_.holding()) {
+        divider_.hold(t_ps);
+        while (!pending_.empty() && pending_.back().t_ps > t_ps)
+            pending_.pop_back();
+        if (const auto transition = divider_.take_hold_transition())
+            apply(*transition);
+    } else if (!logic_.restart() && divider_.holding()) {
+        divider_.release();
+    }
+}
+
+// CYCLE
+
+const Cycle& Loop::step()
+{
+    const ReferenceEdge edge = next_edge_;
+    next_edge_ = reference_.next();
+
+    advance_to(edge.rise_ps);
+    logic_.rise();
+    take_outputs(edge.rise_ps);
+
+    advance_to(edge.fall_ps);
+    const bool early = detector_.decide(edge.rise_ps, divided_);
+    logic_.fall(early);
+
+    advance_to(next_edge_.rise_ps);
+
+    double error_ps = std::numeric_limits<double>::quiet_NaN();
+    if (const auto rise = divided_.nearest_rise_ps(edge.rise_ps))
+        if (std::abs(*rise - edge.rise_ps) <= period_ps())
+            error_ps = *rise - edge.rise_ps - detector_.offset_ps();
+    divided_.forget_before(edge.rise_ps - 2 * period_ps());
+
+    history_.push_back({edge.cycle, edge.rise_ps, error_ps, early, band_, fine_, divider_.modulus(), logic_.lock(),
+                        logic_.gear(), logic_.rail(), logic_.cal_fail(), logic_.reg_error(), logic_.state()});
+    return history_.back();
+}
+
+// SETTLING
+
+std::optional<long> settle_cycle(const std::vector<Cycle>& history, long from, double window_ps, int run)
+{
+    int held = 0;
+    for (long k = std::max(0L, from); k < long(history.size()); ++k) {
+        held = std::abs(history[k].error_ps) <= window_ps ? held + 1 : 0;
+        if (held == run)
+            return k - run + 1;
+    }
+    return std::nullopt;
+}
+
+}
