@@ -1,1 +1,539 @@
-int main(){return 0;}
+#include "dco.hpp"
+#include "detector.hpp"
+#include "divider.hpp"
+#include "fit.hpp"
+#include "logic.hpp"
+#include "loop.hpp"
+#include "reference.hpp"
+
+#include <sys/wait.h>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <functional>
+#include <limits>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+using namespace nosgear;
+
+namespace {
+
+std::string tool;
+std::string cases;
+std::string scratch;
+int passed = 0;
+int failed = 0;
+
+struct Failure {
+    std::string what;
+};
+
+void expect(bool condition, const std::string& what)
+{
+    if (!condition)
+        throw Failure{what};
+}
+
+void expect_near(double value, double wanted, double tolerance, const std::string& what)
+{
+    if (!(std::abs(value - wanted) <= tolerance)) {
+        std::ostringstream text;
+        text.precision(12);
+        text << what << ": got " << value << ", wanted " << wanted << " +- " << tolerance;
+        throw Failure{text.str()};
+    }
+}
+
+void expect_error(const std::function<void()>& body, const std::string& fragment, const std::string& what)
+{
+    try {
+        body();
+    } catch (const std::exception& error) {
+        expect(std::string(error.what()).find(fragment) != std::string::npos,
+               what + ": message '" + error.what() + "' lacks '" + fragment + "'");
+        return;
+    }
+    throw Failure{what + ": no error"};
+}
+
+void run(const std::string& name, const std::function<void()>& body)
+{
+    try {
+        body();
+        ++passed;
+        std::printf("ok   %s\n", name.c_str());
+    } catch (const Failure& failure) {
+        ++failed;
+        std::printf("FAIL %s: %s\n", name.c_str(), failure.what.c_str());
+    } catch (const std::exception& error) {
+        ++failed;
+        std::printf("FAIL %s: unexpected exception: %s\n", name.c_str(), error.what());
+    }
+}
+
+std::string input(const std::string& name)
+{
+    return cases + "/" + name;
+}
+
+// COMMAND LINE
+
+struct Result {
+    int status;
+    std::map<std::string, double> figures;
+    std::string text;
+};
+
+Result model(const std::string& arguments)
+{
+    const std::string command = tool + " " + arguments + " 2>&1";
+    std::FILE* pipe = popen(command.c_str(), "r");
+    if (!pipe)
+        throw Failure{"cannot run " + command};
+    Result result{0, {}, ""};
+    char line[512];
+    while (std::fgets(line, sizeof line, pipe)) {
+        result.text += line;
+        std::istringstream stream(line);
+        std::string name, equals;
+        double value = 0;
+        if (stream >> name >> equals >> value && equals == "=")
+            result.figures[name] = value;
+    }
+    const int status = pclose(pipe);
+    result.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    return result;
+}
+
+double figure(const Result& result, const std::string& name)
+{
+    const auto found = result.figures.find(name);
+    if (found == result.figures.end())
+        throw Failure{"no figure " + name + " in:\n" + result.text};
+    return found->second;
+}
+
+struct Row {
+    long cycle;
+    double error_ps;
+    int early;
+    int fine;
+};
+
+std::vector<Row> read_record(const std::string& path)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw Failure{"no record " + path};
+    std::vector<Row> rows;
+    std::string line;
+    while (std::getline(file, line)) {
+        if (line.empty() || line[0] == '#')
+            continue;
+        std::istringstream stream(line);
+        Row row{};
+        double t_ns = 0;
+        int band = 0;
+        if (!(stream >> row.cycle >> t_ns >> row.error_ps >> row.early >> band >> row.fine))
+            throw Failure{"garbled record line: " + line};
+        rows.push_back(row);
+    }
+    return rows;
+}
+
+// Proportional-only loop on the one-band fit: one fine LSB is 1 ps a cycle.
+std::vector<Row> proportional_run(int kp, double start_error_ps, long cycles, const std::string& name)
+{
+    const std::string record = scratch + "/" + name;
+    const auto result = model(input("fit_linear.txt") + " step band=8 preset_fine=1536 n=16 ki_wide=0 ki_track=0" +
+                              " kp_wide=" + std::to_string(kp) + " kp_track=" + std::to_string(kp) +
+                              " start_error_ps=" + std::to_string(start_error_ps) +
+                              " cycles=" + std::to_string(cycles) + " record=" + record);
+    expect(result.status == 0, "step run failed:\n" + result.text);
+    return read_record(record);
+}
+
+Fit check_fit()
+{
+    return read_fit(input("fit_check.txt"));
+}
+
+double check_period(int band, double fine)
+{
+    return 200 + 0.04 * (140 * band + fine);
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    if (argc != 4) {
+        std::fprintf(stderr, "usage: test_nosgear_model TOOL CASES SCRATCH\n");
+        return 2;
+    }
+    tool = argv[1];
+    cases = argv[2];
+    scratch = argv[3];
+    if (std::system(("mkdir -p " + scratch).c_str()) != 0) {
+        std::fprintf(stderr, "cannot make %s\n", scratch.c_str());
+        return 2;
+    }
+
+    // FIT READER
+
+    run("fit file read", [] {
+        const Fit fit = check_fit();
+        expect(fit.corner == "test", "corner");
+        expect_near(fit.refrx_delay_ps, 28, 0, "refrx_delay_ps");
+        expect_near(fit.bbpd_offset_ps, -0.5, 0, "bbpd_offset_ps");
+        expect_near(fit.divider_delay_ps, 87, 0, "divider_delay_ps");
+        expect(fit.divider_restart_cycles == 3, "divider_restart_cycles");
+        expect(fit.dco_start_ps && *fit.dco_start_ps == 35, "dco_start_ps");
+        expect(fit.points.size() == 6, "six points");
+    });
+
+    run("fit without restart keys is read", [] {
+        const Fit fit = read_fit(input("fit_linear.txt"));
+        expect(!fit.dco_start_ps && !fit.divider_restart_cycles, "optional keys absent");
+    });
+
+    run("missing fit file fails", [] {
+        expect_error([] { read_fit(input("no_such_fit.txt")); }, "cannot open", "missing file");
+    });
+
+    run("garbled number fails with its line", [] {
+        expect_error([] { read_fit(input("fit_garbled.txt")); }, ":5: '8x7' is not a number", "garbled");
+    });
+
+    run("unknown key fails", [] {
+        expect_error([] { read_fit(input("fit_unknown_key.txt")); }, "unknown key 'dco_gain_hz'", "unknown key");
+    });
+
+    run("band with one point fails", [] {
+        expect_error([] { read_fit(input("fit_one_point.txt")); }, "band 5 has 1 point", "one point");
+    });
+
+    run("missing required key fails", [] {
+        expect_error([] { read_fit(input("fit_missing_key.txt")); }, "missing bbpd_offset_ps", "missing key");
+    });
+
+    run("short point line fails", [] {
+        expect_error([] { read_fit(input("fit_short_point.txt")); }, ":7: point needs", "short point");
+    });
+
+    // DCO TABLE
+
+    run("period at measured codes and within a band", [] {
+        const DcoTable table(check_fit().points);
+        expect_near(table.period_ps(0, 0), 200, 1e-6, "band 0 fine 0");
+        expect_near(table.period_ps(0, 192), check_period(0, 192), 1e-6, "band 0 fine 192");
+        expect_near(table.period_ps(32, 96), check_period(32, 96), 1e-6, "band 32 fine 96");
+        expect_near(table.period_ps(63, 50), check_period(63, 50), 1e-6, "band 63 fine 50");
+    });
+
+    run("period between bands", [] {
+        const DcoTable table(check_fit().points);
+        expect(table.interpolated_bands() == 61, "61 bands interpolated");
+        expect_near(table.period_ps(16, 96), check_period(16, 96), 1e-6, "band 16");
+        expect_near(table.period_ps(1, 0), check_period(1, 0), 1e-6, "band 1");
+        expect_near(table.period_ps(62, 192), check_period(62, 192), 1e-6, "band 62");
+    });
+
+    run("period piecewise through a middle point, points in either order", [] {
+        const std::vector<FitPoint> forward = {{4, 0, 1e12 / 200}, {4, 96, 1e12 / 210}, {4, 192, 1e12 / 212}};
+        const std::vector<FitPoint> backward(forward.rbegin(), forward.rend());
+        for (const auto& points : {forward, backward}) {
+            const DcoTable table(points);
+            expect_near(table.period_ps(4, 48), 205, 1e-9, "first segment");
+            expect_near(table.period_ps(4, 144), 211, 1e-9, "second segment");
+        }
+    });
+
+    run("band outside the fit fails", [] {
+        const DcoTable table(read_fit(input("fit_linear.txt")).points);
+        expect_error([&] { table.period_ps(9, 0); }, "outside the fitted bands 8 to 8", "band 9");
+        expect_error([&] { table.period_ps(7, 0); }, "outside the fitted bands", "band 7");
+    });
+
+    run("scale multiplies the frequency", [] {
+        DcoTable table(check_fit().points);
+        table.scale(2);
+        expect_near(table.period_ps(0, 0), 100, 1e-9, "half the period");
+    });
+
+    // DCO
+
+    run("ring start and steady edges", [] {
+        const DcoTable table(read_fit(input("fit_linear.txt")).points);
+        Dco dco(table, 35, 0, 1);
+        dco.set_codes(0, 8, 96);
+        expect(!dco.running() && std::isinf(dco.next_edge_ps()), "held ring has no edge");
+        dco.start(1000);
+        expect_near(dco.take_edge(), 1035, 1e-9, "first edge after the start delay");
+        expect_near(dco.take_edge(), 1285, 1e-9, "second edge one period later");
+        dco.stop(1300);
+        expect(std::isinf(dco.next_edge_ps()), "stopped ring");
+    });
+
+    run("period change integrates phase", [] {
+        const DcoTable table(read_fit(input("fit_linear.txt")).points);
+        Dco dco(table, 0, 0, 1);
+        dco.set_codes(0, 8, 0);                    // 244 ps
+        dco.place_edge(0);
+        expect_near(dco.take_edge(), 0, 1e-9, "edge 0");
+        expect_near(dco.take_edge(), 244, 1e-9, "edge 1");
+        dco.set_codes(366, 8, 192);                // 256 ps from half a cycle on
+        expect_near(dco.take_edge(), 366 + 128, 1e-9, "edge 2, half a cycle at each period");
+        expect_near(dco.take_edge(), 366 + 128 + 256, 1e-9, "edge 3");
+    });
+
+    run("ring jitter is off by default and seeded when on", [] {
+        const DcoTable table(read_fit(input("fit_linear.txt")).points);
+        auto edges = [&](double jitter, std::uint64_t seed) {
+            Dco dco(table, 0, jitter, seed);
+            dco.set_codes(0, 8, 96);
+            dco.place_edge(0);
+            std::vector<double> times;
+            for (int i = 0; i < 100; ++i)
+                times.push_back(dco.take_edge());
+            return times;
+        };
+        const auto clean = edges(0, 1);
+        for (int i = 0; i < 100; ++i)
+            expect_near(clean[i], 250.0 * i, 1e-9, "noiseless edge");
+        expect(edges(0.1, 7) == edges(0.1, 7), "same seed, same edges");
+        expect(edges(0.1, 7) != edges(0.1, 8), "another seed, other edges");
+    });
+
+    // DIVIDER
+
+    run("divider restart, count and delay", [] {
+        Divider divider(87, 3);
+        divider.set_modulus(8);
+        divider.release();
+        std::vector<Transition> out;
+        for (int edge = 1; edge <= 20; ++edge)
+            if (const auto transition = divider.take_ck_edge(100.0 * edge))
+                out.push_back(*transition);
+        expect(out.size() == 5, "five transitions in 20 ck edges");
+        expect(out[0].level && std::abs(out[0].t_ps - 387) < 1e-9, "first rise on the third ck edge plus the delay");
+        expect(!out[1].level && std::abs(out[1].t_ps - 787) < 1e-9, "fall after N/2");
+        expect(out[2].level && std::abs(out[2].t_ps - 1187) < 1e-9, "second rise N ck edges later");
+        expect(out[4].level && std::abs(out[4].t_ps - 1987) < 1e-9, "third rise");
+    });
+
+    run("divider takes a new modulus in the count in progress", [] {
+        Divider divider(0, 1);
+        divider.set_modulus(12);
+        divider.release();
+        std::vector<double> rises;
+        for (int edge = 1; edge <= 40; ++edge) {
+            if (edge == 3)
+                divider.set_modulus(16);
+            if (const auto transition = divider.take_ck_edge(edge); transition && transition->level)
+                rises.push_back(transition->t_ps);
+        }
+        expect(rises.size() == 3 && rises[0] == 1 && rises[1] == 17 && rises[2] == 33, "rises at 1, 17 and 33");
+    });
+
+    run("divider hold pulls div low", [] {
+        Divider divider(0, 1);
+        divider.set_modulus(8);
+        divider.release();
+        divider.take_ck_edge(1);
+        divider.hold(2);
+        const auto transition = divider.take_hold_transition();
+        expect(transition && !transition->level && transition->t_ps == 2, "fall at the hold");
+        expect(!divider.take_ck_edge(3), "no edge while held");
+    });
+
+    run("nearest divided rise, either side nearer", [] {
+        DividedClock early_near;
+        early_near.add({90, true});
+        early_near.add({150, false});
+        early_near.add({210, true});
+        expect(early_near.nearest_rise_ps(100) == 90.0, "earlier rise nearer");
+        DividedClock late_near;
+        late_near.add({-20, true});
+        late_near.add({50, false});
+        late_near.add({105, true});
+        expect(late_near.nearest_rise_ps(100) == 105.0, "later rise nearer");
+    });
+
+    // DETECTOR
+
+    run("detector sign", [] {
+        Detector detector(0, 0, 0, 1);
+        DividedClock ahead;
+        ahead.add({999, true});
+        expect(detector.decide(1000, ahead), "divided edge 1 ps ahead reads early");
+        DividedClock behind;
+        behind.add({1001, true});
+        expect(!detector.decide(1000, behind), "divided edge 1 ps behind reads late");
+    });
+
+    run("detector offset", [] {
+        Detector detector(-0.5, 0, 0, 1);
+        DividedClock inside;
+        inside.add({999.6, true});
+        expect(!detector.decide(1000, inside), "0.4 ps ahead reads late with an offset of -0.5 ps");
+        DividedClock outside;
+        outside.add({999.4, true});
+        expect(detector.decide(1000, outside), "0.6 ps ahead reads early");
+        Detector positive(2, 0, 0, 1);
+        DividedClock after;
+        after.add({1001, true});
+        expect(positive.decide(1000, after), "1 ps behind reads early with an offset of +2 ps");
+    });
+
+    run("detector window holds the last decision", [] {
+        Detector detector(0, 0.2, 5, 1);
+        DividedClock ahead;
+        ahead.add({990, true});
+        DividedClock behind;
+        behind.add({1010, true});
+        DividedClock edge_on;
+        edge_on.add({1000.05, true});
+        expect(detector.decide(1000, ahead), "early first");
+        expect(detector.decide(1000, edge_on), "held early inside the window");
+        expect(!detector.decide(1000, behind), "then late");
+        expect(!detector.decide(1000, edge_on), "held late inside the window");
+        expect(detector.metastable_cycles() == 2, "two cycles counted");
+    });
+
+    // REFERENCE
+
+    run("reference step and modulation", [] {
+        ReferenceSettings settings;
+        settings.delay_ps = 28;
+        settings.step_ps = 10;
+        settings.step_at_ps = 8000;
+        Reference stepped(settings, 1);
+        expect_near(stepped.next().rise_ps, 28, 1e-9, "edge 0");
+        expect_near(stepped.next().rise_ps, 4028, 1e-9, "edge 1");
+        const auto edge = stepped.next();
+        expect_near(edge.rise_ps, 8038, 1e-9, "edge 2 stepped");
+        expect_near(edge.fall_ps, 10038, 1e-9, "falling edge half a period on");
+
+        ReferenceSettings modulated;
+        modulated.modulation_ps = 0.5;
+        modulated.modulation_hz = 62.5e6;         // four reference cycles a period
+        Reference reference(modulated, 1);
+        const double expected[] = {0, 4000.5, 8000, 11999.5};
+        for (double wanted : expected)
+            expect_near(reference.next().rise_ps, wanted, 1e-9, "modulated edge");
+    });
+
+    // LOGIC
+
+    run("logic modulus after reset and writes", [] {
+        Logic logic;
+        for (int i = 0; i < 3; ++i) {
+            logic.rise();
+            logic.set_reset(false);
+            logic.fall(false);
+        }
+        expect(logic.modulus() == 16, "N = 16 after reset");
+        logic.write(0, 12);
+        logic.rise();
+        logic.fall(false);
+        expect(logic.modulus() == 12, "N = 12 written");
+        logic.write(0, 17);
+        logic.rise();
+        logic.fall(false);
+        expect(logic.modulus() == 12, "N = 17 refused");
+        expect(logic.fine_ones() == logic.fine_code(), "thermometer matches the code");
+    });
+
+    // SETTLING
+
+    run("settling finds the first held run", [] {
+        auto history_of = [](const std::vector<double>& errors) {
+            std::vector<Cycle> history;
+            for (size_t k = 0; k < errors.size(); ++k)
+                history.push_back({long(k), 0, errors[k], false, 0, 0, 16, false, false, false, false, false, 0});
+            return history;
+        };
+        std::vector<double> errors(130, 5.0);
+        for (int k = 0; k < 10; ++k)
+            errors[k] = 50;
+        errors[40] = -10.5;                        // breaks a run of 31
+        errors[80] = std::nan("");
+        expect(settle_cycle(history_of(errors), 0) == 41L, "run from 41");
+        errors[40] = 10;                           // inside, both signs held
+        errors[41] = -10;
+        expect(settle_cycle(history_of(errors), 0) == 10L, "run from 10");
+        expect(settle_cycle(history_of(errors), 60) == 81L, "from 60 the NaN breaks the run");
+        expect(!settle_cycle(history_of(std::vector<double>(31, 0.0)), 0), "31 cycles are not enough");
+    });
+
+    // CLOSED LOOP
+
+    run("start error is placed at cycle 0", [] {
+        const auto result = model(input("fit_check.txt") + " step band=8 preset_fine=2080 start_error_ps=30 cycles=10");
+        expect(result.status == 0, "step failed:\n" + result.text);
+        expect_near(figure(result, "error_start_ps"), 30, 1e-6, "error at cycle 0");
+    });
+
+    run("phase step slews at KP dt a cycle, both signs", [] {
+        for (int kp : {16, 32}) {
+            for (double start : {40.0, -40.0}) {
+                const auto rows = proportional_run(kp, start, 12, "slew.txt");
+                const double slope = (rows[10].error_ps - rows[2].error_ps) / 8;
+                const double wanted = (start > 0 ? -1 : 1) * kp / 16.0;
+                expect_near(slope, wanted, 1e-3, "slope with kp " + std::to_string(kp));
+            }
+        }
+    });
+
+    // A code change that comes after the count has begun acts on part of a DCO cycle, so the
+    // pattern creeps by about 1 fs a cycle. Its peak to peak is taken over one period.
+    run("limit cycle is 3 KP dt peak to peak with period 6", [] {
+        const auto rows = proportional_run(16, 0.3, 200, "limit.txt");
+        double low = 1e9;
+        double high = -1e9;
+        for (size_t k = rows.size() - 6; k < rows.size(); ++k) {
+            low = std::min(low, rows[k].error_ps);
+            high = std::max(high, rows[k].error_ps);
+        }
+        expect_near(high - low, 3, 0.01, "peak to peak");
+
+        int period = 0;
+        for (int p = 1; p <= 12 && !period; ++p) {
+            bool repeats = true;
+            for (size_t k = 100; k + p < rows.size(); ++k)
+                repeats = repeats && std::abs(rows[k + p].error_ps - rows[k].error_ps) < 0.01;
+            if (repeats)
+                period = p;
+        }
+        expect(period == 6, "period " + std::to_string(period));
+    });
+
+    // COMMAND LINE
+
+    run("model runs fail on bad input", [] {
+        expect(model(input("no_such_fit.txt") + " step").status == 1, "missing fit");
+        expect(model(input("fit_garbled.txt") + " step").status == 1, "garbled fit");
+        expect(model(input("fit_check.txt") + " step bogus=1").status == 2, "unknown key");
+        expect(model(input("fit_check.txt") + " step cycles=ten").status == 2, "garbled key value");
+        expect(model(input("fit_check.txt") + " hover").status == 2, "unknown scenario");
+        expect(model(input("fit_linear.txt") + " cold").status == 1, "cold needs the restart keys");
+        const auto failed = model(input("fit_garbled.txt") + " step");
+        expect(failed.figures.empty(), "no figure printed on failure");
+    });
+
+    run("cold run that never settles reports its length", [] {
+        const auto result = model(input("fit_check.txt") + " cold n=16 place=0.5 cycles=100");
+        expect(result.status == 0, "cold run failed:\n" + result.text);
+        expect(figure(result, "locked") == 0, "locked = 0");
+        expect(figure(result, "cold_lock_ns") >= 400, "never a small number");
+    });
+
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed == 0 ? 0 : 1;
+}
