@@ -3,57 +3,7 @@
 #include "Vnosgear_core.h"
 #include "verilated.h"
 
-#include <type_traits>
-
 namespace nosgear {
-
-namespace {
-
-// The status ports came with the start-up sequencer. Where the Verilated logic lacks one,
-// the model reads a fixed value instead of failing to build.
-template <typename Core, typename = void>
-struct HasCalFail : std::false_type {};
-template <typename Core>
-struct HasCalFail<Core, std::void_t<decltype(std::declval<Core&>().cal_fail)>> : std::true_type {};
-
-template <typename Core, typename = void>
-struct HasRegError : std::false_type {};
-template <typename Core>
-struct HasRegError<Core, std::void_t<decltype(std::declval<Core&>().reg_error)>> : std::true_type {};
-
-template <typename Core, typename = void>
-struct HasState : std::false_type {};
-template <typename Core>
-struct HasState<Core, std::void_t<decltype(std::declval<Core&>().state)>> : std::true_type {};
-
-template <typename Core>
-bool read_cal_fail(const Core& core)
-{
-    if constexpr (HasCalFail<Core>::value)
-        return core.cal_fail;
-    else
-        return false;
-}
-
-template <typename Core>
-bool read_reg_error(const Core& core)
-{
-    if constexpr (HasRegError<Core>::value)
-        return core.reg_error;
-    else
-        return false;
-}
-
-template <typename Core>
-int read_state(const Core& core)
-{
-    if constexpr (HasState<Core>::value)
-        return core.state;
-    else
-        return -1;
-}
-
-}
 
 Logic::Logic() : context_(std::make_unique<VerilatedContext>())
 {
@@ -146,8 +96,8 @@ int Logic::modulus() const
     return 8 + (core_->p & 7);
 }
 
-bool Logic::cal_fail() const { return read_cal_fail(*core_); }
-bool Logic::reg_error() const { return read_reg_error(*core_); }
-int Logic::state() const { return read_state(*core_); }
+bool Logic::cal_fail() const { return core_->cal_fail; }
+bool Logic::reg_error() const { return core_->reg_error; }
+int Logic::state() const { return core_->state; }
 
 }

@@ -33,9 +33,9 @@ public:
     bool lock() const;
     bool gear() const;
     bool rail() const;
-    bool cal_fail() const;         // false where the logic has no such port
+    bool cal_fail() const;
     bool reg_error() const;
-    int state() const;             // -1 where the logic has no such port
+    int state() const;
 
 private:
     void eval();
