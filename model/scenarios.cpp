@@ -194,6 +194,7 @@ void print_common(Run& run, const DcoTable& table)
     print("lock", last.lock);
     print("gear", last.gear);
     print("cal_fail", last.cal_fail);
+    print("state", last.state);
     print("reg_error", run.reg_error_seen());
     print("metastable_cycles", double(run.loop().metastable_cycles()));
     print("bands_interpolated", table.interpolated_bands());
@@ -292,20 +293,25 @@ int run_cold(const Fit& fit, const Keys& keys)
 {
     keys.allow_only(with_common({"n", "place", "band"}));
     const int n = int(keys.whole("n", 16, 8, 16));
-    const double place = keys.number("place", 0.5);
-    if (place < 0 || place > 1)
-        throw UsageError("place runs from 0 (fine code 0) to 1 (fine code 192)");
     const double target_period_ps = 1e6 / keys.number("ref_mhz", 250) / n;
 
     // TABLE PLACED ON THE TARGET
+    // Without place the table stays as fitted, which is how a target outside the range is set.
     DcoTable table(fit.points);
     int band = table.lowest_band();
     for (int b = table.lowest_band(); b <= table.highest_band(); ++b)
         if (std::abs(table.period_ps(b, 96) - target_period_ps) < std::abs(table.period_ps(band, 96) - target_period_ps))
             band = b;
     band = int(keys.whole("band", band, table.lowest_band(), table.highest_band()));
-    const double scale = table.period_ps(band, place * DcoTable::fine_top) / target_period_ps;
-    table.scale(scale);
+    double scale = 1;
+    if (keys.has("place")) {
+        const double place = keys.number("place", 0.5);
+        if (place < 0 || place > 1)
+            throw UsageError("place runs from 0 (fine code 0) to 1 (fine code 192)");
+        scale = table.period_ps(band, place * DcoTable::fine_top) / target_period_ps;
+        table.scale(scale);
+        print("place", place);
+    }
 
     Run run(fit, table, keys, true);
     const long limit = keys.whole("cycles", 4000, 64, 10000000);
@@ -326,7 +332,6 @@ int run_cold(const Fit& fit, const Keys& keys)
     else
         note("lock never asserted");
     print("target_band", band);
-    print("place", place);
     print("table_scale", scale);
     print_common(run, table);
     return 0;

@@ -474,6 +474,28 @@ int main(int argc, char** argv)
 
     // CLOSED LOOP
 
+    // The logic raises en and drops restart on the third edge after reset. The ring's first
+    // edge follows 35 ps later, the divider's first rise comes on the third ck edge and
+    // 87 ps on, and the detector's offset is -0.5 ps.
+    run("aligned restart timing", [] {
+        const Fit fit = check_fit();
+        const DcoTable table(fit.points);
+        for (double offset : {0.0, 10.0}) {
+            LoopSettings settings;
+            settings.reference.delay_ps = fit.refrx_delay_ps;
+            settings.restart_offset_ps = offset;
+            Loop loop(fit, table, settings);
+            loop.step();
+            loop.set_reset(false);
+            for (int k = 1; k <= 3; ++k)
+                loop.step();
+            const Cycle& cycle = loop.history()[3];
+            expect(std::isnan(loop.history()[2].error_ps), "no divided edge before the release");
+            const double ck_ps = check_period(cycle.band, cycle.fine);
+            expect_near(cycle.error_ps, 35 + offset + 2 * ck_ps + 87 + 0.5, 1e-6, "first divided edge");
+        }
+    });
+
     run("start error is placed at cycle 0", [] {
         const auto result = model(input("fit_check.txt") + " step band=8 preset_fine=2080 start_error_ps=30 cycles=10");
         expect(result.status == 0, "step failed:\n" + result.text);
