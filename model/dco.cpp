@@ -7,7 +7,8 @@ namespace nosgear {
 Dco::Dco(const DcoTable& table, double start_ps, double jitter_ps, std::uint64_t seed)
     : table_(table), start_ps_(start_ps), jitter_(jitter_ps, seed)
 {
-    period_ps_ = table_.period_ps(table_.lowest_band(), 0);
+    band_ = table_.lowest_band();
+    period_ps_ = table_.period_ps(band_, 0);
 }
 
 void Dco::set_period(double t_ps, double period_ps)

@@ -88,6 +88,12 @@ void Loop::advance_to(double horizon_ps)
 // Codes, modulus, en and restart act at the logic's clock edge.
 void Loop::take_outputs(double t_ps)
 {
+    if (!forced_ && (logic_.band() != band_ || logic_.fine_code() != fine_)) {
+        band_ = logic_.band();
+        fine_ = logic_.fine_code();
+        dco_.set_codes(t_ps, band_, fine_);
+    }
+
     const double scale = dco_scale_ * (1 + drift_ppm_per_us_ * 1e-6 * t_ps * 1e-6);
     if (scale != applied_scale_) {
         dco_.set_scale(t_ps, scale);
@@ -96,12 +102,6 @@ void Loop::take_outputs(double t_ps)
 
     if (forced_)
         return;
-
-    if (logic_.band() != band_ || logic_.fine_code() != fine_) {
-        band_ = logic_.band();
-        fine_ = logic_.fine_code();
-        dco_.set_codes(t_ps, band_, fine_);
-    }
     divider_.set_modulus(logic_.modulus());
 
     if (logic_.en() && !dco_.running())

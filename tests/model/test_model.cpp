@@ -276,7 +276,9 @@ int main(int argc, char** argv)
         dco.start(1000);
         expect_near(dco.take_edge(), 1035, 1e-9, "first edge after the start delay");
         expect_near(dco.take_edge(), 1285, 1e-9, "second edge one period later");
-        dco.stop(1300);
+        dco.set_scale(1285, 2);
+        expect_near(dco.take_edge(), 1410, 1e-9, "twice the frequency");
+        dco.stop(1500);
         expect(std::isinf(dco.next_edge_ps()), "stopped ring");
     });
 
