@@ -3,6 +3,7 @@
 #include "loop.hpp"
 #include "registers.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <limits>
@@ -141,12 +142,12 @@ public:
     // been asserted for `hold` cycles after that, or until `limit` cycles have run.
     std::optional<long> settle(long from, long limit, long hold)
     {
-        std::optional<long> settled;
+        std::optional<long> settled = settle_cycle(loop_->history(), from);
         long locked_cycles = 0;
         for (long k = 0; k < limit; ++k) {
             const Cycle& cycle = step();
             if (!settled)
-                settled = settle_cycle(loop_->history(), from);
+                settled = settle_cycle(loop_->history(), std::max(from, cycle.cycle - 31));
             locked_cycles = cycle.lock ? locked_cycles + 1 : 0;
             if (settled && locked_cycles >= hold)
                 break;
