@@ -39,7 +39,6 @@ void Loop::set_reset(bool asserted)
 void Loop::force_ring(int band, int fine, int modulus, long cycle, double error_ps)
 {
     forced_ = true;
-    forced_modulus_ = modulus;
     band_ = band;
     fine_ = fine;
 

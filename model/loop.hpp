@@ -80,7 +80,6 @@ private:
     ReferenceEdge next_edge_;
 
     bool forced_ = false;
-    int forced_modulus_ = 16;
     int band_ = -1;
     int fine_ = -1;
     double dco_scale_ = 1;
