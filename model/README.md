@@ -32,7 +32,7 @@ The detector is undecided when a divided transition lies within half of `bbpd_wi
 
 A run has settled at the first cycle of the first run of 32 consecutive reference cycles with |phase error| <= 10 ps. `relock_ns` is measured from the rising edge that takes the hop write to that cycle, and `cold_lock_ns` from the release of `rst_n` (a quarter period before the rising edge of cycle 1) to that cycle.
 
-A run that never settles prints `locked = 0` and gives the run's length from the same start in place of the time, with exit status 0. The time is then never smaller than the run, whose default length (16 us) is longer than every limit on these figures.
+A run that never settles prints `locked = 0` and, in place of the time, the length of the run from the same start, with exit status 0. With the default of 4000 cycles that is 16 us, longer than every limit on these figures, so a run that never settles cannot pass for a fast one.
 
 ## Fit file
 
