@@ -11,6 +11,7 @@ enum Register {
     ki_wide_register = 7,
     kp_track_register = 8,
     ki_track_register = 9,
+    band_scale_register = 16,      // 16 to 23, one for each band[5:3]
 };
 
 inline int level_word(int n, int slot)

@@ -9,6 +9,8 @@
 #include <limits>
 #include <memory>
 #include <optional>
+#include <utility>
+#include <vector>
 
 namespace nosgear {
 
@@ -343,7 +345,7 @@ int run_cold(const Fit& fit, const Keys& keys)
 int run_step(const Fit& fit, const Keys& keys)
 {
     keys.allow_only(with_common({"band", "preset_fine", "kp_wide", "ki_wide", "kp_track", "ki_track", "lock_window",
-                                 "n", "start_error_ps", "first_cycle"}));
+                                 "band_scale", "n", "start_error_ps", "first_cycle"}));
     const DcoTable table(fit.points);
     Run run(fit, table, keys, false);
     const long limit = keys.whole("cycles", 200, 1, 10000000);
@@ -364,24 +366,35 @@ int run_step(const Fit& fit, const Keys& keys)
         {"ki_wide", ki_wide_register, 4095},        {"kp_track", kp_track_register, 255},
         {"ki_track", ki_track_register, 4095},      {"shift_disable", gear_control_register, 1},
     };
-    long write_count = 1;
+    std::vector<std::pair<int, int>> setup;
     for (const auto& write : writes)
-        write_count += keys.has(write.key);
+        if (keys.has(write.key))
+            setup.push_back({write.address, int(keys.whole(write.key, 0, 0, write.high))});
+    if (keys.has("band_scale"))
+        for (int group = 0; group < 8; ++group)
+            setup.push_back({band_scale_register + group, int(keys.whole("band_scale", 0, 0, 255))});
+    setup.push_back({level_register, level_word(n, 0)});
 
-    // The ring runs at the preset codes, placed so that the divided edge of cycle 0 is
-    // start_error_ps late, and the logic's codes take over at cycle 0.
-    const long zero = 3 + write_count + 1;
+    // The preset is held from the reset release through cycle 0, so the sequencer never
+    // starts a search and the writes start nothing. Cycle 0 gives the filter its first
+    // decision. The ring runs at the preset codes from the start, placed so that the divided
+    // edge of cycle 0 is start_error_ps late, and the logic's codes take over there.
+    const long zero = 3 + long(setup.size());
     run.loop().force_ring(band, preset_fine / 16, n, zero, start_error_ps);
     run.record_from(zero, first_cycle);
 
-    start(run);
-    for (const auto& write : writes)
-        if (keys.has(write.key))
-            write_and_step(run, write.address, int(keys.whole(write.key, 0, 0, write.high)));
-    write_and_step(run, level_register, level_word(n, 0));
-    run.loop().preset(band, preset_fine);
     run.step();
-
+    run.release_reset();
+    for (int k = 1; k <= 2; ++k) {
+        run.loop().preset(band, preset_fine);
+        run.step();
+    }
+    for (const auto& [address, data] : setup) {
+        run.loop().preset(band, preset_fine);
+        run.loop().write(address, data);
+        run.step();
+    }
+    run.loop().preset(band, preset_fine);
     run.loop().follow_logic();
     for (long k = 0; k < limit; ++k)
         run.step();

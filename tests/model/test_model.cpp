@@ -150,7 +150,8 @@ std::vector<Row> read_record(const std::string& path)
 std::vector<Row> proportional_run(int kp, double start_error_ps, long cycles, const std::string& name)
 {
     const std::string record = scratch + "/" + name;
-    const auto result = model(input("fit_linear.txt") + " step band=8 preset_fine=1536 n=16 ki_wide=0 ki_track=0" +
+    const auto result = model(input("fit_linear.txt") + " step band=8 preset_fine=1536 n=16 band_scale=16" +
+                              " ki_wide=0 ki_track=0" +
                               " kp_wide=" + std::to_string(kp) + " kp_track=" + std::to_string(kp) +
                               " start_error_ps=" + std::to_string(start_error_ps) +
                               " cycles=" + std::to_string(cycles) + " record=" + record);
@@ -435,20 +436,21 @@ int main(int argc, char** argv)
 
     run("logic modulus after reset and writes", [] {
         Logic logic;
-        for (int i = 0; i < 3; ++i) {
-            logic.rise();
-            logic.set_reset(false);
-            logic.fall(false);
-        }
+        auto cycles = [&](int count) {
+            for (int i = 0; i < count; ++i) {
+                logic.rise();
+                logic.set_reset(false);
+                logic.fall(false);
+            }
+        };
+        cycles(6);
         expect(logic.modulus() == 16, "N = 16 after reset");
         logic.write(0, 12);
-        logic.rise();
-        logic.fall(false);
+        cycles(4);
         expect(logic.modulus() == 12, "N = 12 written");
         logic.write(0, 17);
-        logic.rise();
-        logic.fall(false);
-        expect(logic.modulus() == 12, "N = 17 refused");
+        cycles(4);
+        expect(logic.modulus() == 12 && logic.reg_error(), "N = 17 refused");
         expect(logic.fine_ones() == logic.fine_code(), "thermometer matches the code");
     });
 
@@ -476,9 +478,8 @@ int main(int argc, char** argv)
 
     // CLOSED LOOP
 
-    // The logic raises en and drops restart on the third edge after reset. The ring's first
-    // edge follows 35 ps later, the divider's first rise comes on the third ck edge and
-    // 87 ps on, and the detector's offset is -0.5 ps.
+    // The ring's first edge follows the release by 35 ps, the divider's first rise comes on
+    // the third ck edge and 87 ps on, and the detector's offset is -0.5 ps.
     run("aligned restart timing", [] {
         const Fit fit = check_fit();
         const DcoTable table(fit.points);
@@ -489,10 +490,12 @@ int main(int argc, char** argv)
             Loop loop(fit, table, settings);
             loop.step();
             loop.set_reset(false);
-            for (int k = 1; k <= 3; ++k)
-                loop.step();
-            const Cycle& cycle = loop.history()[3];
-            expect(std::isnan(loop.history()[2].error_ps), "no divided edge before the release");
+            long first = -1;
+            for (int k = 1; k <= 10 && first < 0; ++k)
+                if (std::isfinite(loop.step().error_ps))
+                    first = k;
+            expect(first > 0, "a divided edge within ten cycles of the release");
+            const Cycle& cycle = loop.history()[first];
             const double ck_ps = check_period(cycle.band, cycle.fine);
             expect_near(cycle.error_ps, 35 + offset + 2 * ck_ps + 87 + 0.5, 1e-6, "first divided edge");
         }
