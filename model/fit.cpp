@@ -5,6 +5,7 @@
 #include <cmath>
 #include <cstdlib>
 #include <fstream>
+#include <limits>
 #include <set>
 #include <sstream>
 #include <stdexcept>
@@ -168,6 +169,34 @@ void DcoTable::scale(double factor)
     if (!(factor > 0) || !std::isfinite(factor))
         throw std::runtime_error("DCO scale must be positive");
     factor_ *= factor;
+}
+
+// Among the bands whose fine range holds the period, the one that holds it nearest fine code
+// 96 wins. Outside every band the nearest end is taken.
+std::pair<int, int> DcoTable::codes_for(double target_ps) const
+{
+    const int top = fine_top * 16;
+    std::pair<int, int> best{lowest_, 0};
+    double best_error = std::numeric_limits<double>::infinity();
+    bool inside = false;
+
+    for (int band = lowest_; band <= highest_; ++band) {
+        int level = 0;
+        for (int trial = 1; trial <= top; ++trial)
+            if (std::abs(period_ps(band, trial / 16.0) - target_ps) < std::abs(period_ps(band, level / 16.0) - target_ps))
+                level = trial;
+        const double error = std::abs(period_ps(band, level / 16.0) - target_ps);
+        const bool holds = target_ps >= period_ps(band, 0) && target_ps <= period_ps(band, fine_top);
+
+        if (holds && (!inside || std::abs(level - top / 2) < std::abs(best.second - top / 2))) {
+            best = {band, level};
+            inside = true;
+        } else if (!inside && error < best_error) {
+            best = {band, level};
+            best_error = error;
+        }
+    }
+    return best;
 }
 
 // Linear in the fine code between measured points, and along the end segments beyond them.

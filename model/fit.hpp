@@ -3,6 +3,7 @@
 #include <map>
 #include <optional>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace nosgear {
@@ -39,6 +40,9 @@ public:
     int lowest_band() const { return lowest_; }
     int highest_band() const { return highest_; }
     int interpolated_bands() const { return interpolated_; }
+
+    // Band and fine level (1/16 LSB) whose period is nearest, nearest mid-range on a tie.
+    std::pair<int, int> codes_for(double target_ps) const;
 
     // Multiplies every frequency by factor.
     void scale(double factor);

@@ -1,5 +1,6 @@
 #include "loop.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <limits>
 #include <stdexcept>
@@ -25,6 +26,7 @@ Loop::Loop(const Fit& fit, const DcoTable& table, const LoopSettings& settings)
       detector_(fit.bbpd_offset_ps, fit.bbpd_window_ps, settings.bbpd_noise_ps, block_seed(settings.seed, 2))
 {
     next_edge_ = reference_.next();
+    now_ps_ = next_edge_.rise_ps - period_ps();
     logic_.set_reset(true);
 }
 
@@ -42,7 +44,8 @@ void Loop::force_ring(int band, int fine, int modulus, long cycle, double error_
     band_ = band;
     fine_ = fine;
 
-    const double start_ps = next_edge_.rise_ps - period_ps();
+    const double start_ps = now_ps_;
+    pending_.clear();
     dco_.set_codes(start_ps, band, fine);
     divider_.set_modulus(modulus);
 
@@ -82,6 +85,7 @@ void Loop::advance_to(double horizon_ps)
         apply(pending_.front());
         pending_.pop_front();
     }
+    now_ps_ = std::max(now_ps_, horizon_ps);
 }
 
 // Codes, modulus, en and restart act at the logic's clock edge.

@@ -51,7 +51,8 @@ public:
     void set_drift(double ppm_per_us) { drift_ppm_per_us_ = ppm_per_us; }
 
     // Ring and divider held at fixed codes and modulus, counting, with the divided edge
-    // error_ps late at the rising edge of cycle, until follow_logic().
+    // error_ps late at the rising edge of cycle, until follow_logic(). The ring's new edges
+    // start where the run has got to, so a later cycle than the next one must be named.
     void force_ring(int band, int fine, int modulus, long cycle, double error_ps);
     void follow_logic();
 
@@ -78,6 +79,7 @@ private:
     DividedClock divided_;
     std::deque<Transition> pending_;
     ReferenceEdge next_edge_;
+    double now_ps_;                // every event up to here has been applied
 
     bool forced_ = false;
     int band_ = -1;

@@ -90,7 +90,7 @@ public:
             record_ = std::fopen(path.c_str(), "w");
             if (!record_)
                 throw std::runtime_error(path + ": cannot write the record");
-            std::fprintf(record_, "# cycle t_ns error_ps early band fine lock gear\n");
+            std::fprintf(record_, "# cycle t_ns error_ps early band fine lock gear n state\n");
         }
     }
 
@@ -126,9 +126,9 @@ public:
         const Cycle& cycle = loop_->step();
         reg_error_seen_ = reg_error_seen_ || cycle.reg_error;
         if (record_ && cycle.cycle >= record_start_)
-            std::fprintf(record_, "%ld %.6f %.4f %d %d %d %d %d\n", cycle.cycle - record_start_ + record_label_,
+            std::fprintf(record_, "%ld %.6f %.4f %d %d %d %d %d %d %d\n", cycle.cycle - record_start_ + record_label_,
                          cycle.t_ps * 1e-3, cycle.error_ps, int(cycle.early), cycle.band, cycle.fine, int(cycle.lock),
-                         int(cycle.gear));
+                         int(cycle.gear), cycle.modulus, cycle.state);
         return cycle;
     }
 
@@ -138,6 +138,22 @@ public:
         const double t_ps = loop_->next_rise_ps() - loop_->period_ps() / 4;
         loop_->set_reset(false);
         return t_ps;
+    }
+
+    // Writes the level with the preset held, then places the ring on the preset codes with
+    // the divided edge on the reference edge two cycles on, where the filter takes over.
+    void preset_level(int n, int slot, double ref_mhz)
+    {
+        const auto [band, level] = table_.codes_for(1e6 / ref_mhz / n);
+        loop_->preset(band, level);
+        loop_->write(level_register, level_word(n, slot));
+        step();
+        loop_->force_ring(band, level / 16, n, loop_->next_cycle() + 1, 0);
+        loop_->preset(band, level);
+        step();
+        loop_->preset(band, level);
+        loop_->follow_logic();
+        step();
     }
 
     // Steps until the phase error has held within 10 ps for 32 cycles from `from` and lock has
@@ -236,33 +252,41 @@ std::string take_figures()
 
 int run_relock(const Fit& fit, const Keys& keys)
 {
-    keys.allow_only(with_common({"hold_cycles"}));
+    keys.allow_only(with_common({"hold_cycles", "preset_start"}));
     const DcoTable table(fit.points);
     Run run(fit, table, keys, true);
     const long limit = keys.whole("cycles", 4000, 64, 10000000);
     const long hold = keys.whole("hold_cycles", 256, 1, 100000);
     const bool shift_disable = keys.whole("shift_disable", 0, 0, 1);
+    const bool preset_start = keys.whole("preset_start", 0, 0, 1);
+    const double ref_mhz = keys.number("ref_mhz", 250);
     const auto& history = run.loop().history();
 
     const double released_ps = start(run);
     if (shift_disable)
         write_and_step(run, gear_control_register, 1);
 
-    // COLD LOCK AT 16, SLOT 0
+    // LOCK AT 16, SLOT 0
     const long first = long(history.size());
+    if (preset_start)
+        run.preset_level(16, 0, ref_mhz);
     const auto settled_16 = run.settle(first, limit, hold);
-    print("cold_16_ns", settle_ns(run, settled_16, released_ps));
+    print("level_16_ns", settle_ns(run, settled_16, released_ps));
 
-    // COLD LOCK AT 12, SLOT 1
+    // LOCK AT 12, SLOT 1
     const long write_12 = long(history.size());
     const double write_12_ps = run.loop().next_rise_ps();
-    write_and_step(run, level_register, level_word(12, 1));
+    if (preset_start)
+        run.preset_level(12, 1, ref_mhz);
+    else
+        write_and_step(run, level_register, level_word(12, 1));
     const auto settled_12 = run.settle(write_12, limit, hold);
-    print("cold_12_ns", settle_ns(run, settled_12, write_12_ps));
+    print("level_12_ns", settle_ns(run, settled_12, write_12_ps));
+    print("preset_start", preset_start);
 
     if (!settled_16 || !settled_12 || !history.back().lock) {
         print_common(run, table);
-        std::fprintf(stderr, "nosgear_model relock: the cold locks before the hop did not settle, so no hop was made\n");
+        std::fprintf(stderr, "nosgear_model relock: the locks before the hop did not settle, so no hop was made\n");
         return 3;
     }
 

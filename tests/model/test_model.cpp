@@ -261,6 +261,16 @@ int main(int argc, char** argv)
         expect_error([&] { table.period_ps(7, 0); }, "outside the fitted bands", "band 7");
     });
 
+    // Neighbouring bands of the check fit overlap by 52 LSB, so these targets lie in two bands.
+    run("codes for a period, the band nearer mid-range either way", [] {
+        const DcoTable table(check_fit().points);
+        expect(table.codes_for(check_period(8, 130)) == std::make_pair(8, 130 * 16), "one band");
+        expect(table.codes_for(check_period(7, 150)) == std::make_pair(7, 150 * 16), "lower band nearer");
+        expect(table.codes_for(check_period(8, 30)) == std::make_pair(8, 30 * 16), "upper band nearer");
+        expect(table.codes_for(check_period(8, 30) + 0.01) == std::make_pair(8, 30 * 16 + 4), "between levels");
+        expect(table.codes_for(100) == std::make_pair(0, 0), "beyond the fast end");
+    });
+
     run("scale multiplies the frequency", [] {
         DcoTable table(check_fit().points);
         table.scale(2);

@@ -64,15 +64,17 @@ Figures are printed as `name = value` lines once the run has ended. An error is 
 | 0 | run done, including a run that never settled (`locked = 0`) |
 | 1 | bad or missing fit file, a fit without the keys the scenario needs, a band outside the fit |
 | 2 | unknown scenario or key, a key value that is not a number or out of its range |
-| 3 | `relock` only: the cold locks before the hop did not settle with lock asserted, so no hop was made |
+| 3 | `relock` only: the locks before the hop did not settle with lock asserted, so no hop was made |
 
 ### Scenarios
 
 | scenario | run |
 |---|---|
-| `relock` | Reset, cold lock at N = 16 (slot 0), a level write of N = 12 (slot 1) and its cold lock, then a write of N = 16 (slot 0), which hops from stored codes. Each cold lock must settle and hold `lock` for `hold_cycles` before the next write. `shift_disable=1` sets the register after reset, so every phase runs with shifting disabled. |
+| `relock` | Reset, lock at N = 16 (slot 0), a level write of N = 12 (slot 1) and its lock, then a write of N = 16 (slot 0), which hops from stored codes. Each lock must settle and hold `lock` for `hold_cycles` before the next write. The locks before the hop take the cold path, or with `preset_start=1` a preset (below). `shift_disable=1` sets the register after reset, so every phase runs with shifting disabled. |
 | `cold` | Reset and cold lock at N = `n` (written after reset when it is not 16). With `place`, the DCO table is scaled so that the target N x f_ref sits at fine code 192 x `place` of the band whose fine code 96 lies nearest the target (or of `band`). The run ends once it has settled and `lock` has held for 64 cycles. |
-| `step` | Reset, register writes for the keys given, N, and a preset of `band` and `preset_fine`. The ring never restarts: it runs from the start at the preset codes, placed so that the divided edge of record cycle 0 is `start_error_ps` late, and the logic's codes take over at cycle 0. |
+| `step` | Reset and register writes for the keys given and N, with the preset of `band` and `preset_fine` held from the reset release through cycle 0, so no search starts. Cycle 0 gives the filter its first decision. The ring never restarts: it runs from the start at the preset codes, placed so that the divided edge of cycle 0 is `start_error_ps` late, and the logic's codes take over at cycle 0. |
+
+A preset start in `relock` writes the level with the preset held and places the ring on the preset codes, with the divided edge on the reference edge, two cycles later, where the filter takes over. The preset codes are the band and fine level (1/16 LSB) whose period is nearest the target, in the band that holds it nearest fine code 96. Moving the ring's phase is not physical, so a preset start serves only to reach lock at each level; the hop itself is run as in the cold case.
 
 ### Keys
 
@@ -82,11 +84,13 @@ Figures are printed as `name = value` lines once the run has ended. An error is 
 | `record` | | all | per-cycle record file |
 | `shift_disable` | 0 | all | register 5 bit 0 |
 | `hold_cycles` | 256 | relock | cycles of lock held before the next write |
+| `preset_start` | 0 | relock | 1 reaches lock at each level from a preset instead of the cold path |
 | `n` | 16 | cold, step | divide ratio |
 | `place` | | cold | 0 (fine code 0) to 1 (fine code 192) |
 | `band` | nearest | cold | band that `place` refers to |
 | `band`, `preset_fine` | 32, 1536 | step | preset band, and preset fine level in 1/16 LSB |
 | `kp_wide`, `ki_wide`, `kp_track`, `ki_track`, `lock_window` | reset values | step | registers, written only when given |
+| `band_scale` | reset values | step | written to all eight band scale registers, in 1/16 |
 | `start_error_ps` | 0 | step | phase error placed at cycle 0 |
 | `first_cycle` | 0 | step | number given to cycle 0 in the record and figures |
 | `ref_mhz` | 250 | all | reference frequency, target N x ref_mhz |
@@ -111,7 +115,8 @@ A target outside the DCO range is set with `cold` without `place`, by `dco_scale
 | `locked` | relock, cold | 1 when the run settled |
 | `relock_peak_error_ps` | relock | largest \|phase error\| from the hop to settling |
 | `relock_lock_ns` | relock | hop write to the first cycle with `lock` |
-| `cold_16_ns`, `cold_12_ns` | relock | the two cold locks, from reset release and from the N = 12 write |
+| `level_16_ns`, `level_12_ns` | relock | settling at the two levels, from reset release and from the N = 12 write |
+| `preset_start` | relock | 1 when the levels were reached from a preset |
 | `cold_lock_ns` | cold | reset release to settling, or the run's length |
 | `lock_ns` | cold | reset release to the first cycle with `lock` |
 | `target_band`, `place`, `table_scale` | cold | band and place of the target, and the factor on every frequency |
@@ -127,7 +132,7 @@ A target outside the DCO range is set with `cold` without `place`, by `dco_scale
 
 A figure that depends on an event that never came is replaced by a line starting with `#`. Every figure is from the model. With the noise keys at zero, as in every figure used for the specification's rows, the run is deterministic and its phase error is not random jitter.
 
-The record file has one line a cycle: `cycle t_ns error_ps early band fine lock gear`, where `fine` is the fine code in force during the cycle and `error_ps` may be `nan`.
+The record file has one line a cycle: `cycle t_ns error_ps early band fine lock gear n state`, where `fine` is the fine code in force during the cycle, `n` the divider modulus, `state` the sequencer state, and `error_ps` may be `nan`.
 
 ## Tests
 
