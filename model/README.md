@@ -34,6 +34,8 @@ A run has settled at the first cycle of the first run of 32 consecutive referenc
 
 A run that never settles prints `locked = 0` and, in place of the time, the length of the run from the same start, with exit status 0. With the default of 4000 cycles that is 16 us, longer than every limit on these figures, so a run that never settles cannot pass for a fast one.
 
+A reference cycle costs about 4 us of CPU on one core, so a `cold` or `relock` run of a few thousand cycles takes well under a second.
+
 ## Fit file
 
 One item a line, fields separated by spaces, and `#` starts a comment. Unknown keys, a key given twice, a missing required key, a garbled number and a band with fewer than two points all fail the reader with the file name and line.
