@@ -319,6 +319,15 @@ int main(int argc, char** argv)
         const auto clean = edges(0, 1);
         for (int i = 0; i < 100; ++i)
             expect_near(clean[i], 250.0 * i, 1e-9, "noiseless edge");
+        const auto noisy = edges(0.1, 7);
+        double sum = 0;
+        double squares = 0;
+        for (int i = 1; i < 100; ++i) {
+            const double deviation = noisy[i] - noisy[i - 1] - 250;
+            sum += deviation;
+            squares += deviation * deviation;
+        }
+        expect_near(std::sqrt(squares / 99 - (sum / 99) * (sum / 99)), 0.1, 0.02, "period jitter rms");
         expect(edges(0.1, 7) == edges(0.1, 7), "same seed, same edges");
         expect(edges(0.1, 7) != edges(0.1, 8), "another seed, other edges");
     });
@@ -405,7 +414,7 @@ int main(int argc, char** argv)
     });
 
     run("detector window holds the last decision", [] {
-        Detector detector(0, 0.2, 5, 1);
+        Detector detector(0, 0.2, 0, 1);
         DividedClock ahead;
         ahead.add({990, true});
         DividedClock behind;
@@ -417,6 +426,17 @@ int main(int argc, char** argv)
         expect(!detector.decide(1000, behind), "then late");
         expect(!detector.decide(1000, edge_on), "held late inside the window");
         expect(detector.metastable_cycles() == 2, "two cycles counted");
+    });
+
+    // An edge 0.5 ps ahead under 1 ps rms of noise reads early with probability 0.691.
+    run("detector input noise", [] {
+        Detector detector(0, 0, 1, 3);
+        DividedClock ahead;
+        ahead.add({999.5, true});
+        int early = 0;
+        for (int i = 0; i < 20000; ++i)
+            early += detector.decide(1000, ahead);
+        expect_near(early / 20000.0, 0.691, 0.01, "share of early decisions");
     });
 
     // REFERENCE
@@ -432,6 +452,16 @@ int main(int argc, char** argv)
         const auto edge = stepped.next();
         expect_near(edge.rise_ps, 8038, 1e-9, "edge 2 stepped");
         expect_near(edge.fall_ps, 10038, 1e-9, "falling edge half a period on");
+
+        ReferenceSettings jittered;
+        jittered.jitter_ps = 1;
+        Reference noisy(jittered, 5);
+        double squares = 0;
+        for (int k = 0; k < 20000; ++k) {
+            const double deviation = noisy.next().rise_ps - 4000.0 * k;
+            squares += deviation * deviation;
+        }
+        expect_near(std::sqrt(squares / 20000), 1, 0.02, "white phase noise rms");
 
         ReferenceSettings modulated;
         modulated.modulation_ps = 0.5;
