@@ -74,9 +74,9 @@ Figures are printed as `name = value` lines once the run has ended. An error is 
 |---|---|
 | `relock` | Reset, lock at N = 16 (slot 0), a level write of N = 12 (slot 1) and its lock, then a write of N = 16 (slot 0), which hops from stored codes. Each lock must settle and hold `lock` for `hold_cycles` before the next write. The locks before the hop take the cold path, or with `preset_start=1` a preset (below). `shift_disable=1` sets the register after reset, so every phase runs with shifting disabled. |
 | `cold` | Reset and cold lock at N = `n` (written after reset when it is not 16). With `place`, the DCO table is scaled so that the target N x f_ref sits at fine code 192 x `place` of the band whose fine code 96 lies nearest the target (or of `band`). The run ends once it has settled and `lock` has held for 64 cycles. |
-| `step` | Reset and register writes for the keys given and N, with the preset of `band` and `preset_fine` held from the reset release through cycle 0, so no search starts. Cycle 0 gives the filter its first decision. The ring never restarts: it runs from the start at the preset codes, placed so that the divided edge of cycle 0 is `start_error_ps` late, and the logic's codes take over at cycle 0. |
+| `step` | Reset and register writes for the keys given and N, with the preset of `band` and `preset_fine` held from the reset release through cycle 0, so no search starts. Cycle 0 gives the filter its first decision. The ring never restarts. It runs from the start at the preset codes, placed so that the divided edge of cycle 0 is `start_error_ps` late, and the logic's codes take over at cycle 0. |
 
-A preset start in `relock` writes the level with the preset held and places the ring on the preset codes, with the divided edge on the reference edge, two cycles later, where the filter takes over. The preset codes are the band and fine level (1/16 LSB) whose period is nearest the target, in the band that holds it nearest fine code 96. Moving the ring's phase is not physical, so a preset start serves only to reach lock at each level; the hop itself is run as in the cold case.
+A preset start in `relock` writes the level with the preset held and places the ring on the preset codes, with the divided edge on the reference edge, two cycles later, where the filter takes over. The preset codes are the band and fine level (1/16 LSB) whose period is nearest the target, in the band that holds it nearest fine code 96. Moving the ring's phase is not physical, so a preset start serves only to reach lock at each level. The hop itself runs as it does after the cold path.
 
 ### Keys
 
