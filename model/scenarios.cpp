@@ -34,7 +34,7 @@ std::string figures;
 void print(const char* name, double value)
 {
     char line[160];
-    std::snprintf(line, sizeof line, "%s = %.6g\n", name, value);
+    std::snprintf(line, sizeof line, "%s = %.8g\n", name, value);
     figures += line;
 }
 
@@ -282,6 +282,7 @@ int run_relock(const Fit& fit, const Keys& keys)
         write_and_step(run, level_register, level_word(12, 1));
     const auto settled_12 = run.settle(write_12, limit, hold);
     print("level_12_ns", settle_ns(run, settled_12, write_12_ps));
+    print("write_12_at_ns", write_12_ps * 1e-3);
     print("preset_start", preset_start);
 
     if (!settled_16 || !settled_12 || !history.back().lock) {
@@ -303,6 +304,7 @@ int run_relock(const Fit& fit, const Keys& keys)
             peak_ps = std::max(peak_ps, std::abs(history[k].error_ps));
 
     print("relock_ns", settle_ns(run, settled, hop_ps));
+    print("hop_at_ns", hop_ps * 1e-3);
     print("locked", settled.has_value());
     print("shift_disable", shift_disable);
     print("relock_peak_error_ps", peak_ps);

@@ -119,6 +119,7 @@ A target outside the DCO range is set with `cold` without `place`, by `dco_scale
 | `relock_lock_ns` | relock | hop write to the first cycle with `lock` |
 | `level_16_ns`, `level_12_ns` | relock | settling at the two levels, from reset release and from the N = 12 write |
 | `preset_start` | relock | 1 when the levels were reached from a preset |
+| `write_12_at_ns`, `hop_at_ns` | relock | model time of the rising edges that take the N = 12 write and the hop write |
 | `cold_lock_ns` | cold | reset release to settling, or the run's length |
 | `lock_ns` | cold | reset release to the first cycle with `lock` |
 | `target_band`, `place`, `table_scale` | cold | band and place of the target, and the factor on every frequency |
