@@ -100,7 +100,7 @@ std::optional<Transition> Divider::take_ck_edge(double t_ps)
         return std::nullopt;
     ++count_;
 
-    const int end = started_ ? modulus_ : restart_cycles_;
+    const int end = started_ ? modulus_ : modulus_ + restart_cycles_;
     if (count_ >= end) {
         started_ = true;
         count_ = 0;

@@ -30,7 +30,7 @@ public:
 
     void set_modulus(int modulus);
     void hold(double t_ps);            // restart high: start state, div low
-    void release();                    // restart low: the first div edge on the restart_cycles-th ck edge after this
+    void release();                    // restart low: the first div edge on ck edge N + restart_cycles after this
     void place_count(long edges_before_rise);   // running, with a div rise on the ck edge after that many
 
     // Feeds one ck rising edge and returns the div transition it causes, if any.

@@ -119,8 +119,8 @@ Fit read_fit(const std::string& path)
         throw std::runtime_error(path + ": no point lines");
     if (fit.bbpd_window_ps < 0)
         throw std::runtime_error(path + ": bbpd_window_ps must not be negative");
-    if (fit.divider_restart_cycles && *fit.divider_restart_cycles < 1)
-        throw std::runtime_error(path + ": divider_restart_cycles must be at least 1");
+    if (fit.divider_restart_cycles && (*fit.divider_restart_cycles < 0 || *fit.divider_restart_cycles > 8))
+        throw std::runtime_error(path + ": divider_restart_cycles must be 0 to 8");
     if (fit.dco_start_ps && *fit.dco_start_ps < 0)
         throw std::runtime_error(path + ": dco_start_ps must not be negative");
 

@@ -63,7 +63,7 @@ module nosgear_sequencer (
   // cycles after the release, after that edge, and closes 32 cycles later. The count of
   // a falling edge reaches the rising edges through the two-flop synchroniser, so the
   // window is read at cycles 2 and 34 of the run.
-  localparam int         RESTART_OFFSET_PS = 100;
+  localparam int         RESTART_OFFSET_PS = 270;   // model fit at tt: 209 + 87 - 26 ps
   localparam logic [5:0] BAND_WINDOW_OPEN  = 6'd2;
   localparam logic [5:0] BAND_WINDOW_CLOSE = 6'd34;
   localparam logic [7:0] SEARCH_EDGES      = 8'd32;
@@ -136,7 +136,7 @@ module nosgear_sequencer (
     endcase
   endfunction
 
-  localparam int          RUN_SHIFT_LSB      = 24;
+  localparam int          RUN_SHIFT_LSB      = 40;
   localparam logic [15:0] RUN_PERIODS_WEIGHT = 16'(OFFSET_WEIGHT / RUN_SHIFT_LSB);
 
   function automatic logic [5:0] run_periods(input logic [3:0] index, input logic [7:0] scale);

@@ -193,7 +193,7 @@ int main(int argc, char** argv)
         expect_near(fit.refrx_delay_ps, 28, 0, "refrx_delay_ps");
         expect_near(fit.bbpd_offset_ps, -0.5, 0, "bbpd_offset_ps");
         expect_near(fit.divider_delay_ps, 87, 0, "divider_delay_ps");
-        expect(fit.divider_restart_cycles == 3, "divider_restart_cycles");
+        expect(fit.divider_restart_cycles == 1, "divider_restart_cycles");
         expect(fit.dco_start_ps && *fit.dco_start_ps == 35, "dco_start_ps");
         expect(fit.points.size() == 6, "six points");
     });
@@ -335,18 +335,20 @@ int main(int argc, char** argv)
     // DIVIDER
 
     run("divider restart, count and delay", [] {
-        Divider divider(87, 3);
+        Divider divider(87, 1);
         divider.set_modulus(8);
         divider.release();
         std::vector<Transition> out;
-        for (int edge = 1; edge <= 20; ++edge)
+        for (int edge = 1; edge <= 30; ++edge)
             if (const auto transition = divider.take_ck_edge(100.0 * edge))
                 out.push_back(*transition);
-        expect(out.size() == 5, "five transitions in 20 ck edges");
-        expect(out[0].level && std::abs(out[0].t_ps - 387) < 1e-9, "first rise on the third ck edge plus the delay");
-        expect(!out[1].level && std::abs(out[1].t_ps - 787) < 1e-9, "fall after N/2");
-        expect(out[2].level && std::abs(out[2].t_ps - 1187) < 1e-9, "second rise N ck edges later");
-        expect(out[4].level && std::abs(out[4].t_ps - 1987) < 1e-9, "third rise");
+        expect(out.size() == 6, "six transitions in 30 ck edges");
+        if (out.size() != 6)
+            return;
+        expect(out[0].level && std::abs(out[0].t_ps - 987) < 1e-9, "first rise on ck edge N + 1 plus the delay");
+        expect(!out[1].level && std::abs(out[1].t_ps - 1387) < 1e-9, "fall after N/2");
+        expect(out[2].level && std::abs(out[2].t_ps - 1787) < 1e-9, "second rise N ck edges later");
+        expect(out[4].level && std::abs(out[4].t_ps - 2587) < 1e-9, "third rise");
     });
 
     run("divider takes a new modulus in the count in progress", [] {
@@ -360,18 +362,19 @@ int main(int argc, char** argv)
             if (const auto transition = divider.take_ck_edge(edge); transition && transition->level)
                 rises.push_back(transition->t_ps);
         }
-        expect(rises.size() == 3 && rises[0] == 1 && rises[1] == 17 && rises[2] == 33, "rises at 1, 17 and 33");
+        expect(rises.size() == 2 && rises[0] == 17 && rises[1] == 33, "first count takes the new modulus: rises at 17 and 33");
     });
 
     run("divider hold pulls div low", [] {
         Divider divider(0, 1);
         divider.set_modulus(8);
         divider.release();
-        divider.take_ck_edge(1);
-        divider.hold(2);
+        for (int edge = 1; edge <= 9; ++edge)
+            divider.take_ck_edge(edge);
+        divider.hold(10);
         const auto transition = divider.take_hold_transition();
-        expect(transition && !transition->level && transition->t_ps == 2, "fall at the hold");
-        expect(!divider.take_ck_edge(3), "no edge while held");
+        expect(transition && !transition->level && transition->t_ps == 10, "fall at the hold");
+        expect(!divider.take_ck_edge(11), "no edge while held");
     });
 
     run("nearest divided rise, either side nearer", [] {
@@ -519,7 +522,8 @@ int main(int argc, char** argv)
     // CLOSED LOOP
 
     // The ring's first edge follows the release by 35 ps, the divider's first rise comes on
-    // the third ck edge and 87 ps on, and the detector's offset is -0.5 ps.
+    // ck edge N + 1 (N = 16 after reset) and 87 ps on, one reference period after the release,
+    // and the detector's offset is -0.5 ps.
     run("aligned restart timing", [] {
         const Fit fit = check_fit();
         const DcoTable table(fit.points);
@@ -537,7 +541,7 @@ int main(int argc, char** argv)
             expect(first > 0, "a divided edge within ten cycles of the release");
             const Cycle& cycle = loop.history()[first];
             const double ck_ps = check_period(cycle.band, cycle.fine);
-            expect_near(cycle.error_ps, 35 + offset + 2 * ck_ps + 87 + 0.5, 1e-6, "first divided edge");
+            expect_near(cycle.error_ps, 35 + offset + 16 * ck_ps + 87 + 0.5 - 4000, 1e-6, "first divided edge");
         }
     });
 

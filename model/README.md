@@ -21,7 +21,7 @@ Reference edges are taken at the receiver output, so every reference time below 
 - The detector samples the divided clock at the rising edge plus `bbpd_offset_ps`. A divided clock already high there reads early (1). The flop hands the decision to the logic on the falling edge, and the logic uses it on the next rising edge, so the loop has one cycle of delay.
 - The DCO period is the table's period at the current band and fine code. The DCO phase is integrated in cycles, so a code change in the middle of a DCO cycle acts only on the rest of that cycle.
 - The divider counts DCO rising edges (ck). A count of N ends with a div rising edge `divider_delay_ps` after its last ck edge, and div falls after N/2 further ck edges. A new modulus is taken by the count in progress, because the logic writes it just after a divided edge.
-- Aligned restart: `en` and `restart` change on a rising edge. The first ck edge comes `dco_start_ps` after `en` rises, and the first div rising edge comes on the `divider_restart_cycles`-th ck edge after `restart` falls, plus `divider_delay_ps`. Later ones follow every N ck edges. `en` low stops the ring, and `restart` high pulls div low at once and holds the count.
+- Aligned restart: `en` and `restart` change on a rising edge. The first ck edge comes `dco_start_ps` after `en` rises, and the first div rising edge comes on ck edge N + `divider_restart_cycles` after `restart` falls (the first ck edge after the fall is edge 1), plus `divider_delay_ps`. Later ones follow every N ck edges. `en` low stops the ring, and `restart` high pulls div low at once and holds the count.
 - div is driven into the logic at its own edge times, so the Gray edge counter and its synchroniser see real divided edges.
 
 The phase error of cycle k is the nearest divided rising edge minus the reference edge, less `bbpd_offset_ps`, in ps. A positive error means the divided edge is late. When no divided edge lies within one reference period the error is NaN, and it counts as outside every window.
@@ -47,7 +47,7 @@ One item a line, fields separated by spaces, and `#` starts a comment. Unknown k
 | `bbpd_offset_ps` | ps | divided-edge delay at which the decision flips |
 | `bbpd_window_ps` | ps | full width of the metastability window |
 | `divider_delay_ps` | ps | ck rising edge to div rising edge |
-| `divider_restart_cycles` | | the ck rising edge after `restart` falls that gives the first div edge |
+| `divider_restart_cycles` | | the first div rising edge after `restart` falls comes on ck edge N plus this value |
 | `dco_start_ps` | ps | `en` rising to the first ck rising edge |
 | `point B F HZ` | Hz | frequency at band B and fine code F |
 

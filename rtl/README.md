@@ -57,7 +57,7 @@ Every output except `state` comes straight from a flop. The divider modulus is `
 | 6 | hop | acquisition after a hop to stored codes |
 | 7 | calibration failed | `cal_fail` high, codes held at the end of the range |
 
-After the reset release the sequencer takes the cold path at the reset level (N = 16, slot 0). The cold path holds the ring for one cycle (`en` low, `restart` high), loads the modulus and the first band-search codes, and releases ring and divider together on the next edge (`en` high and `restart` low). Every search step starts with the same aligned restart. The searches are built for a divider whose first divided edge after the release comes one reference period later plus a short restart offset (the ring's start delay and the divider delay, less the receiver delay), so that reference edge k + 1 of a run sees the phase error `offset + k dT`, where dT is the error of the divided period. The offset is taken as 100 ps (`RESTART_OFFSET_PS`).
+After the reset release the sequencer takes the cold path at the reset level (N = 16, slot 0). The cold path holds the ring for one cycle (`en` low, `restart` high), loads the modulus and the first band-search codes, and releases ring and divider together on the next edge (`en` high and `restart` low). Every search step starts with the same aligned restart. The searches are built for a divider whose first divided edge after the release comes one reference period later plus a short restart offset (the ring's start delay and the divider delay, less the receiver delay), so that reference edge k + 1 of a run sees the phase error `offset + k dT`, where dT is the error of the divided period. The offset is taken as 270 ps (`RESTART_OFFSET_PS`), the model fit's value at tt (ring start 209 ps, divider 87 ps, less the receiver's 26 ps). The divider gives its first divided edge on ck edge N + 1 after `restart` falls.
 
 ### Band search
 
@@ -76,13 +76,13 @@ The fine search keeps a search code, which starts at 96 in the band found. Each 
 | size (LSB) | 40 | 28 | 20 | 14 | 10 | 7 | 5 | 3 | 2 | 1 |
 | M (periods, at least) | 2 | 2 | 3 | 4 | 6 | 8 | 10 | 13 | 16 | 18 |
 
-Because of the restart offset, a run at the target reads late, and its sign flips only at a code offset/(M dt) faster, where dt is the phase step of one fine LSB in a cycle. Each run therefore goes that much below the search code, with dt = 18.56 ps / scale from the band scale (18.56 ps is 16 times the 1.16 ps of unity scale). Where dt is small the run is lengthened, to the next of 2, 3, 4, 6, 8, 10, 13, 16, 18, 24, 32 or 40 periods, until this shift is at most 24 LSB (M of at least 4 at unity scale and 8 at a scale of 32), so that the shift, and the error of the offset taken, stay small against the step sizes. A run whose shifted code would fall below 0 runs at 0, and if it reads late it leaves the search code where it is, because it only says that the target lies below the shift. Every step is smaller than the sum of the steps after it, so a decision made wrong by what is left of the offset can still be undone, and M grows as the step shrinks, which keeps the drift of a run well inside half a reference period. A step takes M + 3 cycles and the search takes 117 cycles (468 ns) at unity scale.
+Because of the restart offset, a run at the target reads late, and its sign flips only at a code offset/(M dt) faster, where dt is the phase step of one fine LSB in a cycle. Each run therefore goes that much below the search code, with dt = 18.56 ps / scale from the band scale (18.56 ps is 16 times the 1.16 ps of unity scale). Where dt is small the run is lengthened, to the next of 2, 3, 4, 6, 8, 10, 13, 16, 18, 24, 32 or 40 periods, until this shift is at most 40 LSB, so that the shift, and the error of the offset taken, stay small against the step sizes. A run whose shifted code would fall below 0 runs at 0, and if it reads late it leaves the search code where it is, because it only says that the target lies below the shift. Every step is smaller than the sum of the steps after it, so a decision made wrong by what is left of the offset can still be undone, and M grows as the step shrinks, which keeps the drift of a run well inside half a reference period. A step takes M + 3 cycles and the search takes 125 cycles (500 ns) at unity scale. A target within about 12 LSB of fine code 0 cannot be reached by an unclamped run in the last steps, so such a search ends a few LSB high (the unit bench lists this case as a miss).
 
 The last run is not followed by a restart. Its code sat where the phase error returns to zero after M periods, so the search code is loaded and the ring runs on into the wide gear with a phase error near zero. A search that ends on fine 0 or 192 moves the band by one and runs once more (once a cold path). It then asserts `cal_fail` if the band is at the end of the range and the search code on the matching rail, and otherwise hands over to the wide gear, whose own band hop goes on from there.
 
-The search leaves an error of a few LSB, set mostly by how far the real restart offset lies from 100 ps (about 40 ps over the corners). The wide gear would take about 1 us to close it, so for the first 64 cycles of acquisition after the searches, or until lock, it runs with twice its KP and four times its KI (saturated at the register widths).
+The search leaves an error of a few LSB, set mostly by how far the real restart offset lies from 270 ps. The wide gear would take about 1 us to close it, so for the first 64 cycles of acquisition after the searches, or until lock, it runs with twice its KP and four times its KI (saturated at the register widths).
 
-The cold path reaches the wide gear 334 cycles (1.34 us) after its first edge at unity scale, or 1.81 us with a second fine search.
+The cold path reaches the wide gear 342 cycles (1.37 us) after its first edge at unity scale, or 1.87 us with a second fine search.
 
 ### Acquisition, lock and level changes
 
@@ -142,7 +142,7 @@ The slots are written by the loop in lock and can also be written through the po
 
 ## Restart offset and the divider
 
-The offset compensation holds a residual of about (offset error)/(18 dt), a few LSB for an offset within 40 ps of 100 ps. A divider whose first edge after the release comes after only a few DCO periods adds those periods to the offset: with the first edge on the third ring edge the offset is two DCO periods and about 100 ps (0.6 ns at 4 GHz, 1.1 ns at 2 GHz). That is more than the fine range can move the phase in the short early runs, and more than the band scale's estimate of dt can compensate in the long ones, so the fine search then ends tens of LSB fast and the wide gear cannot close the rest. The searches need the divider's first edge one whole count after the release.
+The offset compensation holds a residual of about (offset error)/(18 dt), a few LSB for an offset within 40 ps of 270 ps. A divider whose first edge after the release comes after only a few DCO periods adds those periods to the offset: with the first edge on the third ring edge the offset is two DCO periods and about 100 ps (0.6 ns at 4 GHz, 1.1 ns at 2 GHz). That is more than the fine range can move the phase in the short early runs, and more than the band scale's estimate of dt can compensate in the long ones, so the fine search then ends tens of LSB fast and the wide gear cannot close the rest. The searches need the divider's first edge one whole count after the release.
 
 ## Verification
 
@@ -154,9 +154,9 @@ The offset compensation holds a residual of about (offset error)/(18 dt), a few 
 | synthesis (Yosys) | `make test-rtl-synth` | 6046 generic cells, no latch, `p` and `ext` driven by flops only |
 | co-simulation smoke test | `make test-cosim-smoke` | passed |
 
-The unit testbench (`tests/rtl/nosgear_core_tb.sv`) drives the core with three stand-ins for the divided clock. In aligned mode the divided edges land 10 ps before or after the reference edge in a fixed order, so a count sampled on the rising edge fails it. In DCO mode a behavioural ring and divider restarts with `en`, gives its first divided edge a period and 100 ps (or 600 ps) after the release, and sets each period from the band and fine code, with 1 ps a fine LSB and 105 ps a band. In slip mode the divided clock runs free at a fixed period. The detector stand-in gives the period-6 limit cycle of a locked loop, forced runs of set length, or the sign of the nearest divided edge.
+The unit testbench (`tests/rtl/nosgear_core_tb.sv`) drives the core with three stand-ins for the divided clock. In aligned mode the divided edges land 10 ps before or after the reference edge in a fixed order, so a count sampled on the rising edge fails it. In DCO mode a behavioural ring and divider restarts with `en`, gives its first divided edge a period and 270 ps (or 600 ps) after the release, and sets each period from the band and fine code, with 1 ps a fine LSB and 105 ps a band. In slip mode the divided clock runs free at a fixed period. The detector stand-in gives the period-6 limit cycle of a locked loop, forced runs of set length, or the sign of the nearest divided edge.
 
-The cases cover the cold start and its held cycle, the 36-cycle band steps, refused writes (N of 7 and 17, W of 15 and 129, band steps of 193 and 200, an unmapped address, a stored fine code of 193), the filter's step and ramp in both gears, the band scale, the band hop both ways with its compensation and with a step of 192 LSB, both rails, the sigma-delta and the decoder, the lock detector (W, W - 1 and W + 1 edges, runs of 8, 9, 32 and 33, a rail, `shift_delay`, `loss_blocks`, `shift_disable`), a run of 12 before lock with shifting disabled, and the slipping loop 2, 3.5 and 6 % fast and slow with shifting on and off (no lock in 1000 cycles). The level cases are the refresh of a slot in lock, a hop 16 to 12 and a hop 15 to 16 from stored codes (N and codes on the edge after the write, `en` high throughout, `p` and `ext` changing once on a rising edge), a level without stored codes, stale codes cleared after three failed blocks, the searches after the second loss of lock after a hop, and none after a preset. With the behavioural DCO, whose first divided edge comes a period and 100 ps after the release, the band search finds the target band in six steps of 36 cycles, the fine search ends within 3 LSB of the target in 117 cycles, the wide gear pulls in at twice KP and four times KI for 64 cycles and the loop then locks. With a 600 ps restart offset each fine step moves its search code by its size in the detector's direction (or holds it after a late run on fine 0) and runs below it by the offset weight, a search that ends on a rail runs again one band over, and targets beyond band 63 and band 0 assert `cal_fail` without lock.
+The cases cover the cold start and its held cycle, the 36-cycle band steps, refused writes (N of 7 and 17, W of 15 and 129, band steps of 193 and 200, an unmapped address, a stored fine code of 193), the filter's step and ramp in both gears, the band scale, the band hop both ways with its compensation and with a step of 192 LSB, both rails, the sigma-delta and the decoder, the lock detector (W, W - 1 and W + 1 edges, runs of 8, 9, 32 and 33, a rail, `shift_delay`, `loss_blocks`, `shift_disable`), a run of 12 before lock with shifting disabled, and the slipping loop 2, 3.5 and 6 % fast and slow with shifting on and off (no lock in 1000 cycles). The level cases are the refresh of a slot in lock, a hop 16 to 12 and a hop 15 to 16 from stored codes (N and codes on the edge after the write, `en` high throughout, `p` and `ext` changing once on a rising edge), a level without stored codes, stale codes cleared after three failed blocks, the searches after the second loss of lock after a hop, and none after a preset. With the behavioural DCO, whose first divided edge comes a period and 270 ps after the release, the band search finds the target band in six steps of 36 cycles, the fine search ends within 3 LSB of the target in 125 cycles, the wide gear pulls in at twice KP and four times KI for 64 cycles and the loop then locks. With a 600 ps restart offset each fine step moves its search code by its size in the detector's direction (or holds it after a late run on fine 0) and runs below it by the offset weight, a search that ends on a rail runs again one band over, and targets beyond band 63 and band 0 assert `cal_fail` without lock.
 
 The reset testbench (`tests/rtl/nosgear_reset_tb.sv`) holds the reset for three cycles and releases it for eight, with the divided clock running. It checks every output of the core for an unknown bit after the reset is applied, after three cycles in reset and on each of the eight cycles after the release, and prints `unknown_outputs = N`, the number of outputs with an unknown bit at any check. It prints no figure and exits non-zero if it does not complete its ten checks. It is built by `make build/rtl/nosgear_reset_tb` and run with `vvp -n build/rtl/nosgear_reset_tb`.
 
