@@ -1,0 +1,312 @@
+#!/bin/bash
+set -euo pipefail
+
+source "$(dirname "$0")/setup.sh"
+trap 'echo "model: stopped at line $LINENO" >&2' ERR
+
+model=$root/build/bin/nosgear_model
+[[ -x $model ]] || bench_fail "$model is missing (run make)"
+[[ -n ${SIGNOFF_CORNER:-} && -n ${SIGNOFF_RSPREAD:-} ]] || bench_fail "SIGNOFF_CORNER or SIGNOFF_RSPREAD is not set"
+work=$(cd "$SIGNOFF_DIR" && pwd)
+vdd=$SIGNOFF_VDD
+half=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", v / 2 }')
+
+calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
+
+# figure FILE NAME: one "name = number" line of a bench's output, or a failure.
+figure() {
+  awk -v key="$2" '$1 == key && $2 == "=" && $3 ~ /^[-+0-9.eE]+$/ { value = $3; found++ }
+    END { if (found != 1) exit 1; print value }' "$1" ||
+    bench_fail "no single figure $2 in $1"
+}
+
+# child NAME SCRIPT: a block bench run from the project root in a sub-folder of its own.
+child() {
+  local name=$1 script=$2
+  mkdir -p "$work/$name"
+  (cd "$root" && SIGNOFF_DIR="$work/$name" "$script" > "$work/$name.out" 2> "$work/$name.err") ||
+    { tail -n 5 "$work/$name.err" >&2; bench_fail "$script failed (see $work/$name.err)"; }
+}
+
+# BLOCK BENCHES
+child refrx bench/refrx.sh
+child bbpd bench/bbpd.sh
+child divider bench/divider.sh
+refrx_delay=$(figure "$work/refrx.out" delay_rise_ps)
+bbpd_offset=$(figure "$work/bbpd.out" offset_ps)
+bbpd_window=$(figure "$work/bbpd.out" window_ps)
+divider_delay=$(figure "$work/divider.out" delay_ps)
+divider_restart=$(figure "$work/divider.out" restart_count)
+awk -v n="$divider_restart" 'BEGIN { exit !(n == int(n) && n >= 1 && n <= 8) }' ||
+  bench_fail "divider restart count $divider_restart is not a small whole number"
+
+# DCO TABLE
+# Band ends are measured on a coarse grid of bands and on the five bands around each target
+# of the model runs (2.0, 3.0 and 4.0 GHz). The model's reader interpolates every other band
+# in period by band code. A failed run is repeated with tighter tolerances, then with a 20 %
+# shorter step, as the DCO bench does.
+dco=$work/dco
+mkdir -p "$dco"
+run_index=0
+measure() {
+  local step=$1 name=run$((run_index++))
+  shift
+  "$root/bench/dco_freq.sh" --step "$step" "$@" "$dco/$name" "${codes[@]}" > "$dco/$name.out" && return
+  "$root/bench/dco_freq.sh" --tight --step "$step" "$@" "$dco/$name" "${codes[@]}" > "$dco/$name.out" && return
+  "$root/bench/dco_freq.sh" --tight --step "$(calc "0.8 * $step")" "$@" "$dco/$name" "${codes[@]}" > "$dco/$name.out" ||
+    bench_fail "DCO run $name failed three times"
+}
+
+# collect FILE: "band fine freq" lines, every one well formed and each code once
+collect() {
+  awk 'NF != 3 || $1 !~ /^[0-9]+$/ || $2 !~ /^[0-9]+$/ || $3 !~ /^[0-9.eE+-]+$/ || $3 <= 0 { bad = 1 }
+    { print } END { exit bad }' "$dco/run$((run_index - 1)).out" >> "$1" ||
+    bench_fail "DCO run $((run_index - 1)) gave a garbled line"
+}
+
+# Pilot at both ends of the range, only to size the steps and windows.
+codes=(0 0 63 192)
+measure 3 --settle 0.4 --window 4.5
+: > "$dco/pilot.txt"
+collect "$dco/pilot.txt"
+read -r f_top f_bottom < <(awk 'NR == 1 { a = $3 } NR == 2 { b = $3 } END { if (NR != 2) exit 1; print a, b }' "$dco/pilot.txt") ||
+  bench_fail "the pilot gave no range"
+
+# measure_bands LIST...: band ends (and fine 96 where marked b:96) in groups of four bands,
+# each group timed from its slowest code.
+measure_bands() {
+  local list=("$@") index group timing step settle window item
+  for ((index = 0; index < ${#list[@]}; index += 4)); do
+    group=("${list[@]:index:4}")
+    timing=$(awk -v top="$f_top" -v bottom="$f_bottom" -v a="${group[0]%%:*}" -v b="${group[-1]%%:*}" '
+      function period(units) { return 1 / top + (1 / bottom - 1 / top) * units / 64.5 }
+      BEGIN {
+        fast = 1.05 / period(a)
+        slow = 0.85 / period(b + 1.5)
+        step = 1e12 / (50 * fast)
+        if (step > 3) step = 3
+        printf "%.3f %.3f %.3f\n", step, 1 + 0.6e9 / slow, 3.4e9 / slow
+      }')
+    read -r step settle window <<< "$timing"
+    codes=()
+    for item in "${group[@]}"; do
+      codes+=("${item%%:*}" 0)
+      [[ $item == *:96 ]] && codes+=("${item%%:*}" 96)
+      codes+=("${item%%:*}" 192)
+    done
+    measure "$step" --settle "$settle" --window "$window"
+    collect "$dco/table.txt"
+  done
+}
+
+# Grid first, then the bands around each target as estimated from the grid.
+: > "$dco/table.txt"
+measure_bands 0 16 32 48 63
+targets="2.0e9 3.0e9 4.0e9"
+centre_bands() {
+  awk -v targets="$targets" '
+    { f[$1, $2] = $3; if ($2 == 0) measured[$1] = 1 }
+    function period(b, c,   low, high) {
+      if ((b, 0) in f && (b, 192) in f) return 1 / f[b, 0] + (1 / f[b, 192] - 1 / f[b, 0]) * c / 192
+      for (low = b; low >= 0 && !(low in measured); low--);
+      for (high = b; high < 64 && !(high in measured); high++);
+      if (low < 0) low = high; if (high > 63) high = low
+      if (low == high) return period(low, c)
+      return period(low, c) + (period(high, c) - period(low, c)) * (b - low) / (high - low)
+    }
+    END {
+      n = split(targets, target, " ")
+      for (i = 1; i <= n; i++) {
+        best = -1
+        for (b = 0; b < 64; b++) {
+          d = period(b, 96) * target[i] - 1; if (d < 0) d = -d
+          if (best < 0 || d < distance) { best = b; distance = d }
+        }
+        print best
+      }
+    }' "$dco/table.txt"
+}
+mapfile -t centres < <(centre_bands)
+(( ${#centres[@]} == 3 )) || bench_fail "no band estimate for the targets"
+cluster=$(for centre in "${centres[@]}"; do
+  for ((band = centre - 2; band <= centre + 2; band++)); do
+    (( band >= 0 && band <= 63 )) || continue
+    if (( band == centre )); then echo "$band:96"; else echo "$band"; fi
+  done
+done | awk -F: '!/^(0|16|32|48|63)(:|$)/ { if (!($1 in seen) || $2 != "") seen[$1] = $0 } END { for (b in seen) print seen[b] }' |
+  sort -t: -n -k1,1)
+mapfile -t cluster_list <<< "$cluster"
+measure_bands "${cluster_list[@]}"
+
+# Each target must lie inside a measured band at the end, or the estimate was wrong.
+awk -v targets="$targets" '
+  { f[$1, $2] = $3 }
+  END {
+    n = split(targets, target, " ")
+    for (i = 1; i <= n; i++) {
+      inside = 0
+      for (b = 0; b < 64; b++) if ((b, 0) in f && f[b, 192] <= target[i] && f[b, 0] >= target[i]) inside = 1
+      if (!inside) { print "no measured band holds " target[i] " Hz" > "/dev/stderr"; bad = 1 }
+    }
+    exit bad
+  }' "$dco/table.txt" || bench_fail "the DCO table misses a target"
+
+# RING START
+# en rises through 1 kohm with the codes for 4.0 GHz, and the first ck rising edge is timed
+# from en at half supply. The clock load is the one of the frequency runs.
+read -r start_band start_fine < <(awk '
+  { f[$1, $2] = $3 }
+  END {
+    for (b = 0; b < 64; b++) {
+      if (!((b, 0) in f) || f[b, 192] > 4e9 || f[b, 0] < 4e9) continue
+      c = 192 * (0.25e-9 - 1 / f[b, 0]) / (1 / f[b, 192] - 1 / f[b, 0])
+      d = (c - 96 < 0) ? 96 - c : c - 96
+      if (best == "" || d < distance) { best = b; code = int(c + 0.5); distance = d }
+    }
+    if (best == "") exit 1
+    print best, code
+  }' "$dco/table.txt") || bench_fail "no band holds 4.0 GHz"
+start=$work/start
+spiceinit "$start"
+cp "$dco/run0/clock_load.sp" "$start/" || bench_fail "no clock load from the frequency runs"
+wrap() { fold -w 100 -s | sed '2,$s/^/+ /'; }
+{
+  echo "DCO start from en"
+  echo ".include $SIGNOFF_HEADER"
+  echo ".include $SIGNOFF_NETLIST"
+  echo ".include clock_load.sp"
+  echo
+  echo "* SUPPLIES"
+  echo "vdd vdd_dco 0 {vdd}"
+  echo "vss vss 0 0"
+  echo "vload vdd_load 0 {vdd}"
+  echo
+  echo "* CODES AND ENABLE"
+  for ((bit = 0; bit < 6; bit++)); do
+    if (( (start_band >> bit) & 1 )); then level=$vdd; else level=0; fi
+    echo "vband$bit band${bit}_level 0 $level"
+  done
+  for ((bit = 0; bit < 192; bit++)); do
+    if (( bit < start_fine )); then level=$vdd; else level=0; fi
+    echo "vfine$bit fine${bit}_level 0 $level"
+  done
+  echo "ven en_level 0 pwl(0 0 0.3n 0 0.32n $vdd)"
+  for line in en band{0..5} fine{0..191}; do
+    echo "r$line ${line}_level $line {1k*rspread}"
+    echo "cw_$line $line vss {1f*wlscale*cspread}"
+  done
+  echo
+  echo "* DCO AND ITS CLOCK LOAD"
+  {
+    printf 'xdco band0 band1 band2 band3 band4 band5'
+    for ((bit = 0; bit < 192; bit++)); do printf ' fine%d' "$bit"; done
+    printf ' en ck vdd_dco vss dco\n'
+  } | wrap
+  echo "xload vss vdd_load ck ck_load INVx1_ASAP7_75t_L"
+  echo "cw_ck ck vss {2f*wlscale*cspread}"
+  echo
+  echo ".control"
+  echo "set wr_singlescale"
+  echo "set wr_vecnames"
+  echo "option method=trap"
+  echo "tran 1p 1.5n 0 1p"
+  echo "wrdata start.txt v(en) v(ck)"
+  echo ".endc"
+  echo ".end"
+} > "$start/start.sp"
+(cd "$start" && ngspice -b start.sp > start.log 2>&1) || bench_fail "ngspice failed on the start deck (see $start/start.log)"
+if grep -qiE 'error|timestep too small|aborted|simulation interrupted' "$start/start.log"; then
+  bench_fail "ngspice reported a failure on the start deck (see $start/start.log)"
+fi
+[[ -s $start/start.txt ]] && awk 'END { exit !($1 >= 1.5e-9 * 0.999) }' "$start/start.txt" ||
+  bench_fail "the start deck ended early"
+en_edge=$("$nosmeas" edges "$start/start.txt" 'v(en)' --threshold "$half" | head -n 1)
+ck_edge=$("$nosmeas" edges "$start/start.txt" 'v(ck)' --threshold "$half" --from "$en_edge" | head -n 1)
+[[ -n $en_edge && -n $ck_edge ]] || bench_fail "no en or ck edge in the start deck"
+start_ps=$(calc "($ck_edge - $en_edge) * 1e12")
+
+# FIT FILE
+fit=$work/fit.txt
+commit=$(git -C "$root" describe --always --dirty 2>/dev/null || echo "(no repository)")
+{
+  echo "# generated by bench/model.sh at corner $SIGNOFF_CORNER from commit $commit on $(date -u +%Y-%m-%d)"
+  echo "corner $SIGNOFF_CORNER"
+  echo "refrx_delay_ps $refrx_delay          # ref_in 50 % to ref 50 %, rising edge"
+  echo "bbpd_offset_ps $bbpd_offset          # divided-edge delay at which the decision flips"
+  echo "bbpd_window_ps $bbpd_window          # nearest resolved decision to the flip point, an upper bound"
+  echo "divider_delay_ps $divider_delay      # ck rising edge to div rising edge, N = 16 at 4.0 GHz"
+  echo "divider_restart_cycles $divider_restart"
+  echo "dco_start_ps $start_ps               # en to the first ck rising edge, band $start_band fine $start_fine"
+  awk '{ f[$1 " " $2] = $3 } END { for (key in f) print "point", key, f[key] }' "$dco/table.txt" |
+    sort -n -k2,2 -k3,3
+} > "$fit"
+
+echo "refrx_delay_ps = $refrx_delay"
+echo "bbpd_offset_ps = $bbpd_offset"
+echo "bbpd_window_ps = $bbpd_window"
+echo "divider_delay_ps = $divider_delay"
+echo "divider_restart_cycles = $divider_restart"
+echo "dco_start_ps = $start_ps"
+echo "dco_points = $(grep -c '^point' "$fit")"
+echo "dco_bands_measured = $(awk '$1 == "point" { b[$2] = 1 } END { print length(b) }' "$fit")"
+
+# MODEL RUNS
+model_runs=0
+# simulate NAME SCENARIO KEY=VALUE...: one model run, its figures in model_NAME.out. Status 3
+# is a relock whose cold locks never settled, a result rather than a failure.
+simulate() {
+  local name=$1
+  shift
+  model_runs=$((model_runs + 1))
+  status=0
+  "$model" "$fit" "$@" > "$work/model_$name.out" 2> "$work/model_$name.err" || status=$?
+  if (( status != 0 )) && ! [[ $status == 3 && $1 == relock ]]; then
+    cat "$work/model_$name.err" >&2
+    bench_fail "model run $name ($*) failed"
+  fi
+}
+
+# Relock with shifting on and off. A run that never settled gives no figure.
+for name in relock relock_no_shift; do
+  if [[ $name == relock ]]; then simulate relock relock; else simulate relock_no_shift relock shift_disable=1; fi
+  if (( status == 0 )) && [[ $(figure "$work/model_$name.out" locked) == 1 ]]; then
+    echo "${name}_ns = $(figure "$work/model_$name.out" relock_ns)"
+  else
+    echo "model: $name never held the phase error within 10 ps" >&2
+  fi
+done
+
+# Cold lock over N = 8, 12 and 16, with the target placed across its band from fine code 0
+# to 192. The worst time is taken over every run, and any run that does not lock leaves the
+# figure out.
+worst() { awk '$1 + 0 > best + 0 || NR == 1 { best = $1; label = $2 } END { if (NR == 0) exit 1; print best, label }'; }
+[[ $(printf '1 a\n2 b\n' | worst) == "2 b" && $(printf '2 b\n1 a\n' | worst) == "2 b" ]] ||
+  bench_fail "the worst-case helper picked the wrong line"
+places="0 0.2 0.4 0.6 0.8 1"
+: > "$work/cold.txt"
+unlocked=0
+for n in 8 12 16; do
+  for place in $places; do
+    simulate "cold_${n}_$place" cold n="$n" place="$place"
+    out=$work/model_cold_${n}_$place.out
+    if [[ $(figure "$out" locked) == 1 && $(figure "$out" cal_fail) == 0 ]]; then
+      echo "$(figure "$out" cold_lock_ns) n=$n,place=$place" >> "$work/cold.txt"
+    else
+      echo "model: no cold lock at N = $n, place $place" >&2
+      unlocked=$((unlocked + 1))
+    fi
+  done
+done
+echo "cold_unlocked = $unlocked"
+if (( unlocked == 0 )); then
+  read -r cold_worst cold_case < <(worst < "$work/cold.txt")
+  echo "cold_lock_ns = $cold_worst"
+  echo "# worst cold lock at $cold_case"
+fi
+echo "model_runs = $model_runs"
+
+# CPU
+# The shell's own counters: this script and every child it waited for.
+times > "$work/cpu.txt"
+awk '{ for (i = 1; i <= 2; i++) { split($i, part, /[ms]/); total += part[1] * 60 + part[2] } }
+  END { printf "cpu_s = %.1f\n", total }' "$work/cpu.txt"
