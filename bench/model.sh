@@ -233,7 +233,7 @@ commit=$(git -C "$root" describe --always --dirty 2>/dev/null || echo "(no repos
   echo "corner $SIGNOFF_CORNER"
   echo "refrx_delay_ps $refrx_delay          # ref_in 50 % to ref 50 %, rising edge"
   echo "bbpd_offset_ps $bbpd_offset          # divided-edge delay at which the decision flips"
-  echo "bbpd_window_ps $bbpd_window          # nearest resolved decision to the flip point, an upper bound"
+  echo "bbpd_window_ps $(calc "2 * $bbpd_window")          # upper bound of the full width, twice the nearest resolved distance"
   echo "divider_delay_ps $divider_delay      # ck rising edge to div rising edge, N = 16 at 4.0 GHz"
   echo "divider_restart_cycles $divider_restart"
   echo "dco_start_ps $start_ps               # en to the first ck rising edge, band $start_band fine $start_fine"
@@ -243,7 +243,7 @@ commit=$(git -C "$root" describe --always --dirty 2>/dev/null || echo "(no repos
 
 echo "refrx_delay_ps = $refrx_delay"
 echo "bbpd_offset_ps = $bbpd_offset"
-echo "bbpd_window_ps = $bbpd_window"
+echo "bbpd_window_ps = $(calc "2 * $bbpd_window")"
 echo "divider_delay_ps = $divider_delay"
 echo "divider_restart_cycles = $divider_restart"
 echo "dco_start_ps = $start_ps"

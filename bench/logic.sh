@@ -1,0 +1,215 @@
+#!/bin/bash
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
+model=$root/build/bin/nosgear_model
+fit=$root/tests/cases/fit_tt.txt
+reset_test=$root/build/rtl/nosgear_reset_tb
+
+fail() { echo "logic: $*" >&2; exit 1; }
+for file in "$model" "$fit" "$reset_test"; do
+  [[ -e $file ]] || fail "$file is missing (run make)"
+done
+mkdir -p "$work"
+cd "$work"
+
+failures=0
+cases=0
+failed=()
+# verdict CASE OK WHY: one case counted, and listed when it failed
+verdict() {
+  cases=$((cases + 1))
+  if [[ $2 == 1 ]]; then
+    echo "# pass $1"
+  else
+    failures=$((failures + 1))
+    failed+=("$1")
+    echo "logic: case $1 failed: $3" >&2
+  fi
+}
+
+# simulate CASE SCENARIO KEY=VALUE...: one model run with its record. A run that exits
+# non-zero is a failed case, and the caller sees an empty figure list.
+simulate() {
+  local name=$1
+  shift
+  run_status=0
+  "$model" "$fit" "$@" record="$name.record" > "$name.out" 2> "$name.err" || run_status=$?
+  (( run_status == 0 )) || sed "s/^/logic: $name: /" "$name.err" >&2
+}
+
+# value CASE NAME: a figure of the case's run, empty when it is missing
+value() { awk -v key="$2" '$1 == key && $2 == "=" { print $3; exit }' "$1.out"; }
+
+# holds CASE RULE: the run ended well and its figures meet the rule, an awk expression over
+# figure names. Every name in the rule must be a printed number. Sets why when it fails.
+holds() {
+  local name=$1 rule=$2 word number assignments=()
+  (( run_status == 0 )) || { why="the model run ended with status $run_status"; return 1; }
+  for word in $(grep -oE '[a-z_][a-z_0-9]*' <<< "$rule" | sort -u); do
+    number=$(value "$name" "$word")
+    [[ $number =~ ^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$ ]] || { why="no figure $word"; return 1; }
+    assignments+=(-v "$word=$number")
+  done
+  awk "${assignments[@]}" "BEGIN { exit !($rule) }" ||
+    { why="$rule does not hold ($(printf '%s ' "${assignments[@]}" | sed 's/-v //g'))"; return 1; }
+}
+
+# CODES FROM THE FIT
+# band and fine code whose frequency is TARGET_HZ, with the code as near as possible to WANT
+code_for() {
+  awk -v target="$1" -v want="$2" '
+    $1 == "point" { p[$2, $3] = 1 / $4; band[$2] = 1 }
+    END {
+      for (b in band) {
+        if (!((b, 0) in p) || !((b, 192) in p)) continue
+        c = 192 * (1 / target - p[b, 0]) / (p[b, 192] - p[b, 0])
+        if (c < 0 || c > 192) continue
+        if (best == "" || (c - want) ^ 2 < (code - want) ^ 2) { best = b; code = c }
+      }
+      if (best == "") exit 1
+      printf "%d %d\n", best, code * 16 + 0.5
+    }' "$fit"
+}
+
+# check CASE RULE: a case judged on its figures alone
+check() {
+  if holds "$1" "$2"; then verdict "$1" 1; else verdict "$1" 0 "$why"; fi
+}
+
+# COLD LOCK
+# Pass: settled, and lock asserted, within the specification's 2 us, without cal_fail.
+cold_rule="locked == 1 && lock == 1 && cal_fail == 0 && cold_lock_ns <= 2000"
+for n in 8 12 16; do
+  simulate "cold_$n" cold n="$n"
+  check "cold_$n" "$cold_rule"
+done
+
+# RELOCK 12 TO 16
+# Pass: the hop settles within the specification's 0.5 us with shifting on and 3 us with it
+# off, and ends locked in the tracking gear. With shifting off, the tracking gear is also
+# held in every cycle from the register write on (cycle 4).
+simulate relock relock
+check relock "locked == 1 && lock == 1 && gear == 1 && relock_ns <= 500"
+simulate relock_no_shift relock shift_disable=1
+if holds relock_no_shift "locked == 1 && lock == 1 && gear == 1 && relock_ns <= 3000"; then
+  wide=$(awk '!/^#/ && $1 >= 4 && $8 != 1 { n++ } END { print n + 0 }' relock_no_shift.record)
+  if (( wide == 0 )); then verdict relock_no_shift 1; else verdict relock_no_shift 0 "$wide cycles in the wide gear"; fi
+else
+  verdict relock_no_shift 0 "$why"
+fi
+
+# HOP WITH STALE CODES
+# The DCO moves by 1 % one cycle before the write of N = 12 in the relock run, so the codes
+# stored for N = 16 are stale at the hop back. The write is found in the plain relock record
+# as the first cycle that clears lock after 256 cycles of lock. Pass: the hop settles within
+# the cold-lock limit of 2 us, locked and without cal_fail, and the phase error went past
+# 10 ps on the way, which shows that the stored codes were indeed stale.
+write_ns=$(awk '!/^#/ { if ($7 == 1) held++; else { if (held >= 256) { print $2; exit } held = 0 } }' relock.record)
+for scale in 1.01 0.99; do
+  name=stale_${scale/./_}
+  if [[ -z $write_ns ]]; then
+    verdict "$name" 0 "no N = 12 write found in the relock record"
+    continue
+  fi
+  simulate "$name" relock dco_scale="$scale" dco_scale_at_ns="$(awk -v t="$write_ns" 'BEGIN { print t - 6 }')"
+  check "$name" "locked == 1 && lock == 1 && cal_fail == 0 && relock_ns <= 2000 && relock_peak_error_ps > 10"
+done
+
+# CALIBRATION THAT CANNOT SUCCEED
+# Targets of 6.4 GHz (N = 16 from 400 MHz) and 1.0 GHz (N = 8 from 125 MHz), both outside the
+# DCO's range at tt. Pass: cal_fail at the end, and lock asserted in no cycle of the run.
+for target in "16 400" "8 125"; do
+  read -r n reference <<< "$target"
+  name=cal_fail_$((n * reference))mhz
+  simulate "$name" cold n="$n" ref_mhz="$reference" cycles=8000
+  if holds "$name" "cal_fail == 1 && lock == 0 && locked == 0"; then
+    locked=$(awk '!/^#/ && $7 == 1 { n++ } END { print n + 0 }' "$name.record")
+    if (( locked == 0 )); then verdict "$name" 1; else verdict "$name" 0 "lock asserted in $locked cycles"; fi
+  else
+    verdict "$name" 0 "$why"
+  fi
+done
+
+# ILLEGAL N WRITES
+# From a preset at 4.0 GHz, locked well before the write at 1.6 us (cycle 400). Pass:
+# reg_error seen, N still 16, lock asserted at the write and at the end, and a record equal,
+# cycle by cycle, to the same run without the write.
+read -r band fine < <(code_for 4.0e9 96) || fail "no code for 4.0 GHz in $fit"
+simulate illegal_none step band="$band" preset_fine="$fine" cycles=600
+for n in 0 7 17 31; do
+  name=illegal_$n
+  simulate "$name" step band="$band" preset_fine="$fine" cycles=600 illegal_n="$n" illegal_at_ns=1600
+  if ! holds "$name" "reg_error == 1 && n == 16 && lock == 1"; then
+    verdict "$name" 0 "$why"
+  elif ! cmp -s "$name.record" illegal_none.record; then
+    verdict "$name" 0 "the record differs from the run without the write"
+  elif ! awk '!/^#/ && $2 >= 1600 { exit !($7 == 1) }' "$name.record"; then
+    verdict "$name" 0 "not locked at the write"
+  else
+    verdict "$name" 1
+  fi
+done
+
+# DRIFT THROUGH THE FINE RAILS
+# The DCO drifts by 100 ppm a microsecond, up from a preset high in its band and down from
+# one low in its band, so the fine code reaches the top and the bottom rail and the band
+# moves. The run lasts until 40 us after the rail. Pass: lock, once asserted, is never
+# cleared, and the band ends one or more steps up (faster DCO, slower codes) or down from
+# the band of the first locked cycle.
+for direction in up down; do
+  if [[ $direction == up ]]; then want=160 drift=100; else want=32 drift=-100; fi
+  name=drift_$direction
+  read -r band fine < <(code_for 4.0e9 "$want") || fail "no code for 4.0 GHz in $fit"
+  cycles=$(awk -v b="$band" -v d="$drift" '
+    $1 == "point" && $2 == b && $3 == 0 { top = $4 }
+    $1 == "point" && $2 == b && $3 == 192 { bottom = $4 }
+    END {
+      rail = (d > 0) ? 4e9 / bottom - 1 : 1 - 4e9 / top
+      printf "%d\n", (rail / (d < 0 ? -d : d) * 1e6 + 40) * 250
+    }' "$fit")
+  simulate "$name" step band="$band" preset_fine="$fine" cycles="$cycles" drift_ppm_per_us="$drift"
+  if (( run_status != 0 )); then
+    verdict "$name" 0 "the model run ended with status $run_status"
+    continue
+  fi
+  result=$(awk -v up="$([[ $direction == up ]] && echo 1 || echo 0)" '
+    !/^#/ {
+      if ($7 == 1 && !seen) { seen = 1; start = $5 }
+      if ($7 != 1 && seen) dropped++
+      last = $5
+    }
+    END {
+      moved = up ? last - start : start - last
+      if (!seen) print "lock never asserted"
+      else if (dropped) print "lock cleared in " dropped " cycles after it was asserted"
+      else if (moved < 1) print "band ended at " last " from " start
+      else print "ok"
+    }' "$name.record")
+  if [[ $result == ok ]]; then verdict "$name" 1; else verdict "$name" 0 "$result"; fi
+done
+
+# FINE SEARCH 15 LSB OFF
+# At every N, the DCO table is placed so that the target sits 15 fine codes above and below
+# the middle of its band, where the fine search's first steps see the least phase drift.
+# Pass: the cold-lock rule above.
+for n in 8 9 10 11 12 13 14 15 16; do
+  for side in above below; do
+    if [[ $side == above ]]; then place=$(awk 'BEGIN { print 111 / 192 }'); else place=$(awk 'BEGIN { print 81 / 192 }'); fi
+    name=fine_${side}_$n
+    simulate "$name" cold n="$n" place="$place"
+    check "$name" "$cold_rule"
+  done
+done
+
+# RESET IN ICARUS
+reset_out=$(vvp -n "$reset_test" 2>&1) || { echo "$reset_out" >&2; fail "the reset test failed to run"; }
+unknown=$(awk '$1 == "unknown_outputs" && $2 == "=" && $3 ~ /^[0-9]+$/ { print $3; found++ } END { exit found != 1 }' <<< "$reset_out") ||
+  { echo "$reset_out" >&2; fail "the reset test printed no unknown_outputs"; }
+
+# SUMMARY
+for name in "${failed[@]}"; do echo "logic: failed case $name" >&2; done
+echo "failures = $failures"
+echo "cases = $cases"
+echo "unknown_outputs = $unknown"
