@@ -43,59 +43,47 @@ awk -v n="$divider_restart" 'BEGIN { exit !(n == int(n) && n >= 1 && n <= 8) }' 
 # DCO TABLE
 # Band ends are measured on a coarse grid of bands and on the five bands around each target
 # of the model runs (2.0, 3.0 and 4.0 GHz). The model's reader interpolates every other band
-# in period by band code. A failed run is repeated with tighter tolerances, then with a 20 %
-# shorter step, as the DCO bench does.
+# in period by band code. Each band runs on its own with its fine code rising, as in the DCO
+# bench, because a bank switch that opens mid-run leaves its plate below ground for several
+# nanoseconds and shifts the next point.
 dco=$work/dco
 mkdir -p "$dco"
-run_index=0
+# measure NAME STEP SETTLE WINDOW BAND FINE...: one run of dco_freq.sh, its lines in table.txt
 measure() {
-  local step=$1 name=run$((run_index++))
-  shift
-  "$root/bench/dco_freq.sh" --step "$step" "$@" "$dco/$name" "${codes[@]}" > "$dco/$name.out" && return
-  "$root/bench/dco_freq.sh" --tight --step "$step" "$@" "$dco/$name" "${codes[@]}" > "$dco/$name.out" && return
-  "$root/bench/dco_freq.sh" --tight --step "$(calc "0.8 * $step")" "$@" "$dco/$name" "${codes[@]}" > "$dco/$name.out" ||
-    bench_fail "DCO run $name failed three times"
-}
-
-# collect FILE: "band fine freq" lines, every one well formed and each code once
-collect() {
+  local name=$1 step=$2 settle=$3 window=$4
+  shift 4
+  "$root/bench/dco_freq.sh" --step "$step" --settle "$settle" --window "$window" "$dco/$name" "$@" \
+    > "$dco/$name.out" 2> "$dco/$name.err" ||
+    { tail -n 3 "$dco/$name.err" >&2; bench_fail "DCO run $name failed"; }
   awk 'NF != 3 || $1 !~ /^[0-9]+$/ || $2 !~ /^[0-9]+$/ || $3 !~ /^[0-9.eE+-]+$/ || $3 <= 0 { bad = 1 }
-    { print } END { exit bad }' "$dco/run$((run_index - 1)).out" >> "$1" ||
-    bench_fail "DCO run $((run_index - 1)) gave a garbled line"
+    END { exit bad || NR != n }' n=$(($# / 2)) "$dco/$name.out" || bench_fail "DCO run $name gave a garbled line"
 }
 
 # Pilot at both ends of the range, only to size the steps and windows.
-codes=(0 0 63 192)
-measure 3 --settle 0.4 --window 4.5
-: > "$dco/pilot.txt"
-collect "$dco/pilot.txt"
-read -r f_top f_bottom < <(awk 'NR == 1 { a = $3 } NR == 2 { b = $3 } END { if (NR != 2) exit 1; print a, b }' "$dco/pilot.txt") ||
-  bench_fail "the pilot gave no range"
+measure pilot 2.5 0.4 6 0 0 63 192
+read -r f_top f_bottom < <(awk 'NR == 1 { a = $3 } NR == 2 { b = $3 } END { print a, b }' "$dco/pilot.out")
 
-# measure_bands LIST...: band ends (and fine 96 where marked b:96) in groups of four bands,
-# each group timed from its slowest code.
+# measure_bands BAND[:96]...: band ends, and fine 96 where marked, at 50 steps a cycle of fine
+# code 0 (never over 4 ps) and 3.4 cycles of fine code 192 after 0.5 ns and 0.6 cycles
 measure_bands() {
-  local list=("$@") index group timing step settle window item
-  for ((index = 0; index < ${#list[@]}; index += 4)); do
-    group=("${list[@]:index:4}")
-    timing=$(awk -v top="$f_top" -v bottom="$f_bottom" -v a="${group[0]%%:*}" -v b="${group[-1]%%:*}" '
+  local item band timing step settle window codes
+  for item in "$@"; do
+    band=${item%%:*}
+    timing=$(awk -v top="$f_top" -v bottom="$f_bottom" -v b="$band" '
       function period(units) { return 1 / top + (1 / bottom - 1 / top) * units / 64.5 }
       BEGIN {
-        fast = 1.05 / period(a)
+        fast = 1.05 / period(b)
         slow = 0.85 / period(b + 1.5)
         step = 1e12 / (50 * fast)
-        if (step > 3) step = 3
-        printf "%.3f %.3f %.3f\n", step, 1 + 0.6e9 / slow, 3.4e9 / slow
+        if (step > 4) step = 4
+        printf "%.3f %.3f %.3f\n", step, 0.5 + 0.6e9 / slow, 3.4e9 / slow
       }')
     read -r step settle window <<< "$timing"
-    codes=()
-    for item in "${group[@]}"; do
-      codes+=("${item%%:*}" 0)
-      [[ $item == *:96 ]] && codes+=("${item%%:*}" 96)
-      codes+=("${item%%:*}" 192)
-    done
-    measure "$step" --settle "$settle" --window "$window"
-    collect "$dco/table.txt"
+    codes=("$band" 0)
+    [[ $item == *:96 ]] && codes+=("$band" 96)
+    codes+=("$band" 192)
+    measure "band$band" "$step" "$settle" "$window" "${codes[@]}"
+    cat "$dco/band$band.out" >> "$dco/table.txt"
   done
 }
 
@@ -168,7 +156,7 @@ read -r start_band start_fine < <(awk '
   }' "$dco/table.txt") || bench_fail "no band holds 4.0 GHz"
 start=$work/start
 spiceinit "$start"
-cp "$dco/run0/clock_load.sp" "$start/" || bench_fail "no clock load from the frequency runs"
+cp "$dco/pilot/clock_load.sp" "$start/" || bench_fail "no clock load from the frequency runs"
 wrap() { fold -w 100 -s | sed '2,$s/^/+ /'; }
 {
   echo "DCO start from en"
