@@ -152,6 +152,22 @@ for n in 0 7 17 31; do
   fi
 done
 
+# SLIPPING LOOP
+# The preset codes are right but the DCO runs 2, 3.5 and 6 % fast and slow, and both
+# integrators are off, so the loop can only slip. Pass: lock asserted in no cycle of 2000.
+for percent in 2 3.5 6 -2 -3.5 -6; do
+  name=slip_${percent/./_}
+  name=${name/-/minus_}
+  simulate "$name" step band="$band" preset_fine="$fine" cycles=2000 ki_wide=0 ki_track=0 \
+    dco_scale="$(awk -v p="$percent" 'BEGIN { print 1 + p / 100 }')"
+  if (( run_status != 0 )); then
+    verdict "$name" 0 "the model run ended with status $run_status"
+    continue
+  fi
+  locked=$(awk '!/^#/ && $7 == 1 { n++ } END { print n + 0 }' "$name.record")
+  if (( locked == 0 )); then verdict "$name" 1; else verdict "$name" 0 "lock asserted in $locked cycles"; fi
+done
+
 # DRIFT THROUGH THE FINE RAILS
 # The DCO drifts by 100 ppm a microsecond, up from a preset high in its band and down from
 # one low in its band, so the fine code reaches the top and the bottom rail and the band
