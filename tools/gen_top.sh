@@ -21,7 +21,7 @@ echo "xoutbuf ck clk_out vdda vssa outbuf"
 echo
 echo "* WIRE LOADS"
 echo "* Every net between blocks, the logic's outputs included, carries 1 fF across the macro."
-for net in ref div early ck clk_out en p0 p1 p2 p3 ext restart $(band band) $(fine fine); do
+for net in ref_in ref div early ck clk_out en p0 p1 p2 p3 ext restart $(band band) $(fine fine); do
   echo "cw_$net $net vssa {1f*wlscale*cspread}"
 done
 echo ".ends nosgear"
