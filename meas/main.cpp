@@ -1,6 +1,7 @@
 #include "measure.hpp"
 #include "waveform.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -20,9 +21,10 @@ const char* const usage_text = R"(usage:
   nosmeas freq  FILE SIGNAL --threshold V [--from S] [--to S] [--skip K]
   nosmeas phase FILE REF DIV --threshold V [--from S] [--to S]
   nosmeas mean  FILE SIGNAL [--from S] [--to S]
+  nosmeas delay FILE FROM TO --threshold V [--from S] [--to S]
   nosmeas pkpk  [FILE|-] [--column C]
   nosmeas loop  FILE --ref REF --div DIV --lock LOCK --gear GEAR --threshold V
-                --window-ps W [--from S] [--to S] [--table OUT]
+                --window-ps W [--early EARLY] [--from S] [--to S] [--table OUT]
 
 FILE is ngspice wrdata output written with wr_singlescale and wr_vecnames.
 Signals are picked by their header name, e.g. v(ck). Times are in seconds.
@@ -33,12 +35,16 @@ Signals are picked by their header name, e.g. v(ck). Times are in seconds.
   phase  for every rising REF edge the nearest rising DIV edge, printed as
          "k t_ref_s error_ps" with error = t_div - t_ref (positive: DIV late)
   mean   time-weighted (trapezoid) mean over the window
+  delay  for every rising TO edge in the window, the time since the latest
+         rising FROM edge: delay_ps (mean), delay_min_ps, delay_max_ps, count
   pkpk   peak to peak of a list of numbers (one a line, or field C),
          '#' lines skipped
   loop   lock summary from REF, DIV and the LOCK and GEAR status nodes
          (high above the threshold, GEAR high in the tracking gear),
          sampled at each rising REF edge. A figure that depends on a lock or
          shift that never happened is replaced by a line starting with '#'.
+         --early samples the detector's decision at the falling REF edge
+         after each rising one and adds it to the table.
 
 Errors go to stderr with exit status 1, usage errors with exit status 2.
 )";
@@ -188,6 +194,22 @@ int run_mean(int argc, char** argv)
     return 0;
 }
 
+int run_delay(int argc, char** argv)
+{
+    const Arguments arguments(argc, argv, {"--threshold", "--from", "--to"}, {});
+    const auto record = read_record(arguments.positional(3, 0));
+    const double threshold = arguments.number("--threshold");
+
+    const auto from = rising_edges(record, arguments.positional(3, 1), threshold);
+    const auto to = rising_edges(record, arguments.positional(3, 2), threshold, arguments.window());
+    const auto summary = summarize_delays(delays(from, to));
+    std::printf("delay_ps = %.6f\n", summary.mean * 1e12);
+    std::printf("delay_min_ps = %.6f\n", summary.min * 1e12);
+    std::printf("delay_max_ps = %.6f\n", summary.max * 1e12);
+    std::printf("count = %d\n", summary.count);
+    return 0;
+}
+
 int run_pkpk(int argc, char** argv)
 {
     const Arguments arguments(argc, argv, {"--column"}, {});
@@ -220,7 +242,7 @@ int run_loop(int argc, char** argv)
 {
     const Arguments arguments(argc, argv,
                               {"--ref", "--div", "--lock", "--gear", "--threshold", "--window-ps", "--from", "--to",
-                               "--table"},
+                               "--table", "--early"},
                               {});
     const auto record = read_record(arguments.positional(1, 0));
     const double threshold = arguments.number("--threshold");
@@ -236,7 +258,21 @@ int run_loop(int argc, char** argv)
     std::vector<LoopCycle> cycles;
     for (const auto& sample : phase_errors(reference, divided, record.begin(), record.end()))
         cycles.push_back({sample, sample_at(record.time, lock, sample.t_ref) > threshold,
-                          sample_at(record.time, gear, sample.t_ref) > threshold});
+                          sample_at(record.time, gear, sample.t_ref) > threshold, std::nullopt});
+
+    // DECISIONS
+    // The logic retimes the detector on the falling reference edge, so that is where it is read.
+    if (arguments.has("--early")) {
+        const auto& early = record.column(arguments.text("--early"));
+        const auto falling = crossings(record.time, record.column(arguments.text("--ref")), threshold, Edge::falling);
+        for (auto& cycle : cycles) {
+            const auto next = std::upper_bound(falling.begin(), falling.end(), cycle.phase.t_ref);
+            if (next == falling.end())
+                throw std::runtime_error(record.path + ": no falling reference edge after the one at " +
+                                         std::to_string(cycle.phase.t_ref) + " s, so its decision is unknown");
+            cycle.early = sample_at(record.time, early, *next) > threshold;
+        }
+    }
     const auto summary = summarize(cycles, window);
 
     // TABLE
@@ -245,10 +281,15 @@ int run_loop(int argc, char** argv)
         std::FILE* table = std::fopen(path.c_str(), "w");
         if (!table)
             throw std::runtime_error(path + ": cannot write table");
-        std::fprintf(table, "# k t_ref_s error_ps lock gear\n");
-        for (const auto& cycle : cycles)
-            std::fprintf(table, "%d %.12e %.6f %d %d\n", cycle.phase.k, cycle.phase.t_ref, cycle.phase.error * 1e12,
+        const bool decisions = arguments.has("--early");
+        std::fprintf(table, decisions ? "# k t_ref_s error_ps lock gear early\n" : "# k t_ref_s error_ps lock gear\n");
+        for (const auto& cycle : cycles) {
+            std::fprintf(table, "%d %.12e %.6f %d %d", cycle.phase.k, cycle.phase.t_ref, cycle.phase.error * 1e12,
                          int(cycle.lock), int(cycle.gear));
+            if (cycle.early)
+                std::fprintf(table, " %d", int(*cycle.early));
+            std::fprintf(table, "\n");
+        }
         if (std::fclose(table) != 0)
             throw std::runtime_error(path + ": write failed");
     }
@@ -281,6 +322,7 @@ int main(int argc, char** argv)
     const std::map<std::string, int (*)(int, char**)> commands = {
         {"edges", run_edges}, {"freq", run_freq}, {"phase", run_phase},
         {"mean", run_mean},   {"pkpk", run_pkpk}, {"loop", run_loop},
+        {"delay", run_delay},
     };
 
     if (argc < 2 || std::string(argv[1]) == "-h" || std::string(argv[1]) == "--help") {

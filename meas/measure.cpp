@@ -99,6 +99,36 @@ std::vector<PhaseSample> phase_errors(const std::vector<double>& reference, cons
     return samples;
 }
 
+// DELAYS
+
+std::vector<double> delays(const std::vector<double>& from, const std::vector<double>& to)
+{
+    std::vector<double> result;
+    for (double t : to) {
+        const auto after = std::upper_bound(from.begin(), from.end(), t);
+        if (after == from.begin())
+            continue;
+        result.push_back(t - *(after - 1));
+    }
+    if (result.empty())
+        throw std::runtime_error("no edge follows an edge of the start signal");
+    return result;
+}
+
+DelaySummary summarize_delays(const std::vector<double>& values)
+{
+    if (values.empty())
+        throw std::runtime_error("no delay to summarize");
+    DelaySummary summary{int(values.size()), 0, values.front(), values.front()};
+    for (double value : values) {
+        summary.mean += value;
+        summary.min = std::min(summary.min, value);
+        summary.max = std::max(summary.max, value);
+    }
+    summary.mean /= double(values.size());
+    return summary;
+}
+
 // SAMPLING AND AVERAGES
 
 double sample_at(const std::vector<double>& time, const std::vector<double>& values, double t)

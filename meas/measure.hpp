@@ -29,6 +29,14 @@ struct LoopCycle {
     PhaseSample phase;
     bool lock;
     bool gear;         // high in the tracking gear
+    std::optional<bool> early;
+};
+
+struct DelaySummary {
+    int count;
+    double mean;
+    double min;
+    double max;
 };
 
 struct LoopSummary {
@@ -48,6 +56,11 @@ Frequency frequency(const std::vector<double>& rising, int skip);
 
 std::vector<PhaseSample> phase_errors(const std::vector<double>& reference, const std::vector<double>& divided,
                                       double begin, double end);
+
+// For every edge in `to`, the time since the latest edge in `from` at or before it.
+std::vector<double> delays(const std::vector<double>& from, const std::vector<double>& to);
+
+DelaySummary summarize_delays(const std::vector<double>& values);
 
 double sample_at(const std::vector<double>& time, const std::vector<double>& values, double t);
 

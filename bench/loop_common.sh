@@ -1,0 +1,245 @@
+# Deck writer, runner, DCO fit and edge placement shared by the loop benches.
+# Sourced after bench/setup.sh, in the run folder.
+
+# RUN SETTINGS
+target_hz=4.0e9
+divide_ratio=16
+lock_window=16
+ref_period=4e-9
+step=${LOOP_STEP:-5e-12}           # from bench/loop_step_check.sh at tt and ff_cold
+start_error=${LOOP_START_ERROR:-6e-12}
+first_ref=8e-9                     # nominal first reference edge, after the bank plates have settled
+kp_wide=12
+ki_wide=128
+kp_track=4
+ki_track=16
+
+meas=$nosmeas
+image=$root/build/cosim/nosgear_cosim
+vdd=$SIGNOFF_VDD
+threshold=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", v / 2 }')
+for file in "$image" "$root/spice/nosgear.sp" "$root/bench/dco_freq.sh"; do
+  [ -e "$file" ] || bench_fail "missing $file (run make first)"
+done
+
+value() { awk -v key="$1" '$1 == key && $2 == "=" {print $3; found = 1} END {exit !found}'; }
+calc() { awk "BEGIN { printf \"%.12g\", $1 }"; }
+cpu_of() { awk 'NR == 2 { split($1, a, /[ms]/); split($2, b, /[ms]/); printf "%.1f\n", a[1] * 60 + a[2] + b[1] * 60 + b[2] }' "$1"; }
+
+# LOGIC SECTION
+# The wrapper takes one input vector and gives one output vector, bridged in groups of at
+# most 32 bits (one wide dac_bridge crashes ngspice 45). Codes reach the top through 1 kohm,
+# the output resistance of a logic cell.
+wrap() { fold -w 100 -s | sed '2,$s/^/+ /'; }
+bits() { local name=$1 high=$2 low=$3 prefix=$4 i; for ((i = high; i >= low; i--)); do printf ' %s%s%d' "$prefix" "$name" "$i"; done; }
+
+logic_section() {
+  local plusargs=$1 group
+  echo "abridge_in [ref div early reset] [d_ref d_div d_early d_reset] bridge_in"
+  echo ".model bridge_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p"
+  {
+    printf 'acore [d_ref d_div d_early d_reset] [%s d_en d_p3 d_p2 d_p1 d_p0 d_ext d_restart' "$(bits band 5 0 d_)"
+    printf ' d_lock d_gear d_rail%s%s%s] nosgear_logic\n' "$(bits code 7 0 d_)" "$(bits level 11 0 d_)" "$(bits fine 191 0 d_)"
+  } | wrap
+  echo ".model nosgear_logic d_cosim simulation=\"ivlng\" delay=50p"
+  echo "+ sim_args=[\"nosgear_cosim\" $plusargs]"
+  printf 'abridge_control [%s d_en d_p3 d_p2 d_p1 d_p0 d_ext d_restart] [%s drv_en drv_p3 drv_p2 drv_p1 drv_p0 drv_ext drv_restart] bridge_out\n' \
+    "$(bits band 5 0 d_)" "$(bits band 5 0 drv_)" | wrap
+  printf 'abridge_status [d_lock d_gear d_rail%s] [lock gear rail%s] bridge_out\n' "$(bits code 7 0 d_)" "$(bits code 7 0 '')" | wrap
+  for group in 5 4 3 2 1 0; do
+    printf 'abridge_fine%d [%s] [%s] bridge_out\n' "$group" \
+      "$(bits fine $((group * 32 + 31)) $((group * 32)) d_)" "$(bits fine $((group * 32 + 31)) $((group * 32)) drv_)" | wrap
+  done
+  echo ".model bridge_out dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=20p t_fall=20p"
+  for net in en p3 p2 p1 p0 ext restart $(bits band 5 0 '') $(bits fine 191 0 ''); do
+    echo "rdrv_$net drv_$net $net {1k*rspread}"
+  done
+}
+
+# Every run writes the same registers, because the wrapper's set-up takes a time per register
+# and moves the start of the ring with it.
+registers() {
+  echo "\"+divide_ratio=$divide_ratio\" \"+lock_window=$lock_window\" \"+kp_wide=$1\" \"+ki_wide=$2\"" \
+    "\"+kp_track=$3\" \"+ki_track=$4\" \"+preset_band=$band\" \"+preset_fine=$preset_fine\""
+}
+
+# DECK
+# deck NAME PLUSARGS REF_DELAY STOP_TIME [END]
+# END is "shift" to end the run 32 tracking cycles after the gear shift, or empty. REF_DELAY
+# "none" holds the reference low for the whole run.
+deck() {
+  local name=$1 plusargs=$2 ref_delay=$3 stop=$4 end=${5:-} i
+  {
+    echo "nosgear closed loop ($name)"
+    echo ".include $SIGNOFF_HEADER"
+    echo ".include $SIGNOFF_NETLIST"
+    echo ".include $root/spice/nosgear.sp"
+    echo
+    echo "* SUPPLY AND REFERENCE"
+    echo "* 250 MHz from a 50 ohm source with 50 ps (10-90) edges."
+    echo "vdd vdd_macro 0 {vdd}"
+    if [ "$ref_delay" = none ]; then
+      echo "vref ref_source 0 0"
+    else
+      echo "vref ref_source 0 pulse(0 {vdd} $ref_delay 62.5p 62.5p 1.9375n $ref_period)"
+    fi
+    echo "rref ref_source ref_in {50*rspread}"
+    echo "vreset reset 0 0"
+    echo
+    echo "* MACRO"
+    {
+      printf 'xnos ref_in clk_out'
+      for ((i = 0; i < 6; i++)); do printf ' band%d' $i; done
+      for ((i = 0; i < 192; i++)); do printf ' fine%d' $i; done
+      printf ' en p0 p1 p2 p3 ext restart ref div early vdd_macro 0 nosgear\n'
+    } | wrap
+    echo
+    echo "* LOADS"
+    echo "* The tile's clock, and the logic's clock tree and flop inputs."
+    echo "cout clk_out 0 {20f*cspread}"
+    echo "cref_logic ref 0 {3f*cspread}"
+    echo "cdiv_logic div 0 {0.5f*cspread}"
+    echo "cearly_logic early 0 {0.5f*cspread}"
+    echo
+    echo "* LOGIC"
+    logic_section "$plusargs"
+    echo
+    echo ".control"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "option method=trap"
+    if [ "$end" = shift ]; then
+      # The run pauses at the gear shift and goes on for 32.5 reference cycles, so the table
+      # holds exactly 32 tracking cycles with their divided edges.
+      echo "stop when v(gear) > $threshold"
+      echo "tran $step $stop 0 $step uic"
+      echo "let shift_time = time[length(time) - 1]"
+      echo "if shift_time < $(calc "$stop - 2 * $step")"
+      echo "  let end_time = shift_time + $(calc "32.5 * $ref_period")"
+      echo "  echo shift_time = \$&shift_time"
+      echo "  delete all"
+      echo "  stop when time > \$&end_time"
+      echo "  resume"
+      echo "  delete all"
+      echo "end"
+      echo "let run_end = time[length(time) - 1]"
+      echo "echo run_end = \$&run_end"
+    else
+      echo "tran $step $stop 0 $step uic"
+    fi
+    echo "wrdata $name.txt v(ref_in) v(ref) v(div) v(early) v(xnos.ck) v(lock) v(gear)$(bits code 7 0 'v(' | sed 's/\([0-9]\)\( \|$\)/\1)\2/g') i(vdd)"
+    echo ".endc"
+    echo ".end"
+  } > "$name.sp"
+}
+
+# run NAME STOP_TIME: ngspice can abort on a time step with exit code 0, so the log and the
+# end of the record are checked too.
+run() {
+  local name=$1 stop=$2 last
+  times > "$name.cpu_before"
+  ngspice -b "$name.sp" > "$name.log" 2>&1 || bench_fail "ngspice failed on $name (see $SIGNOFF_DIR/$name.log)"
+  times > "$name.cpu_after"
+  if grep -Eq '^Error|[Ee]rror:|[Aa]bort|[Tt]imestep too small|singular matrix' "$name.log"; then
+    grep -Em3 '^Error|[Ee]rror:|[Aa]bort|[Tt]imestep too small|singular matrix' "$name.log" >&2
+    bench_fail "ngspice reported a failure on $name"
+  fi
+  [ -s "$name.txt" ] || bench_fail "no waveform from $name"
+  if grep -q '^run_end = ' "$name.log"; then
+    stop=$(awk '$1 == "run_end" {print $3}' "$name.log")
+  fi
+  last=$(tail -n 1 "$name.txt" | awk '{print $1}')
+  awk -v last="$last" -v stop="$stop" 'BEGIN { exit !(last >= 0.999 * stop) }' || bench_fail "$name stopped at $last s of $stop s"
+  echo "$name: $(calc "$(cpu_of "$name.cpu_after") - $(cpu_of "$name.cpu_before")") s of CPU" >&2
+}
+
+# DCO FIT
+# The preset comes from the DCO alone (bench/dco_freq.sh), at the loop's own step: a coarse
+# pass over the bands, the ends of the three bands around the target, then two fine codes
+# around it. The chosen band has the target nearest its middle code.
+dco() { "$root/bench/dco_freq.sh" --step "$(calc "$step * 1e12")" "$@"; }
+
+fit_preset() {
+  local coarse ends fine_points b candidate
+  coarse=$(dco --settle 1 --window 1 "$SIGNOFF_DIR/dco_coarse" 0 96 8 96 16 96 32 96 48 96) || bench_fail "DCO coarse pass failed"
+  echo "$coarse" > dco_coarse.txt
+  # Period is near linear in the band code, so the target's band is interpolated between
+  # the two coarse points around it.
+  b=$(awk -v t="$target_hz" '
+    { band[NR] = $1; period[NR] = 1 / $3 }
+    END {
+      goal = 1 / t
+      if (goal <= period[1]) { print band[1]; exit }
+      for (i = 2; i <= NR; i++)
+        if (goal <= period[i]) { printf "%d", band[i - 1] + (band[i] - band[i - 1]) * (goal - period[i - 1]) / (period[i] - period[i - 1]) + 0.5; exit }
+      print band[NR]
+    }' dco_coarse.txt)
+
+  for attempt in 1 2; do
+    local codes=()
+    for candidate in $((b - 1)) $b $((b + 1)); do
+      ((candidate >= 0 && candidate <= 63)) && codes+=("$candidate" 0 "$candidate" 192)
+    done
+    ends=$(dco --settle 1 --window 1.5 "$SIGNOFF_DIR/dco_ends$attempt" "${codes[@]}") || bench_fail "DCO band ends failed"
+    echo "$ends" >> dco_ends.txt
+    # Fine code of the target in each band, with the period linear in the code.
+    read -r band fine_guess < <(echo "$ends" | awk -v t="$target_hz" '
+      $2 == 0 { top[$1] = 1 / $3 } $2 == 192 { bottom[$1] = 1 / $3 }
+      END {
+        best = 1e9
+        for (b in top) if (b in bottom) {
+          c = 192 * (1 / t - top[b]) / (bottom[b] - top[b])
+          d = (c - 96) < 0 ? 96 - c : c - 96
+          if (d < best) { best = d; pick = b; code = c }
+        }
+        print pick, code
+      }')
+    [ -n "$band" ] || bench_fail "DCO band ends gave no band"
+    awk -v c="$fine_guess" 'BEGIN { exit !(c >= 8 && c <= 184) }' && break
+    # Outside every band measured: move three bands the way the target lies.
+    if awk -v c="$fine_guess" 'BEGIN { exit !(c < 8) }'; then b=$((band - 2)); else b=$((band + 2)); fi
+  done
+  awk -v c="$fine_guess" 'BEGIN { exit !(c >= 8 && c <= 184) }' || bench_fail "4.0 GHz lies at fine code $fine_guess of band $band, too near a rail"
+
+  code_a=$(awk -v c="$fine_guess" 'BEGIN { printf "%d", c - 3 }')
+  code_b=$((code_a + 6))
+  fine_points=$(dco "$SIGNOFF_DIR/dco_fine" "$band" "$code_a" "$band" "$code_b") || bench_fail "DCO fine points failed"
+  echo "$fine_points" > dco_fine.txt
+  f_a=$(awk -v b="$band" -v c="$code_a" '$1 == b && $2 == c {print $3}' dco_fine.txt)
+  f_b=$(awk -v b="$band" -v c="$code_b" '$1 == b && $2 == c {print $3}' dco_fine.txt)
+  [ -n "$f_a" ] && [ -n "$f_b" ] || bench_fail "DCO fine points missing"
+  preset_fine=$(awk -v a="$code_a" -v b="$code_b" -v fa="$f_a" -v fb="$f_b" -v t="$target_hz" \
+    'BEGIN { c = a + (b - a) * (1 / t - 1 / fa) / (1 / fb - 1 / fa); printf "%d", c * 16 + 0.5 }')
+  awk -v p="$preset_fine" 'BEGIN { exit !(p >= 64 && p <= 3008) }' || bench_fail "fitted fine level $preset_fine is off the fine range"
+
+  # Points of the preset band for the fit file: its ends and the two fine codes.
+  { awk -v b="$band" '$1 == b && ($2 == 0 || $2 == 192)' dco_ends.txt | sort -u -k2,2n; cat dco_fine.txt; } |
+    sort -k2,2n -u > preset_band_points.txt
+  f_top=$(awk -v b="$band" '$1 == b && $2 == 0 {print $3; exit}' dco_ends.txt)
+  f_bottom=$(awk -v b="$band" '$1 == b && $2 == 192 {print $3; exit}' dco_ends.txt)
+}
+
+# EDGE PLACEMENT
+# The deck open loop at the preset with its first reference edge at first_ref. The divided
+# edge nearest that edge says how far to move the reference so that the first decision sees
+# the divided edge start_error late; until that decision the closed-loop run is the same
+# waveform, because every run writes the same registers. The run ends once that divided edge
+# is in, whichever side of the reference edge it falls.
+place_edge() {
+  local placed stop
+  stop=$(calc "$first_ref + 0.6 * $ref_period")
+  deck place "$(registers 0 0 0 0)" "$first_ref" "$stop"
+  run place "$stop"
+  placed=$("$meas" phase place.txt "v(ref)" "v(div)" --threshold "$threshold" | awk 'NF == 3 && $1 == 0 {print $3}')
+  [ -n "$placed" ] || bench_fail "no divided edge near the first reference edge in the placement run"
+  ref_delay=$(calc "$first_ref + $placed * 1e-12 - $start_error")
+  # The deck against the DCO alone at the code the ring holds before the first reference edge.
+  deck_freq=$("$meas" freq place.txt "v(xnos.ck)" --threshold "$threshold" --from "$(calc "$first_ref - 3e-9")" --to "$first_ref" |
+    value freq_hz) || bench_fail "no ring frequency in the placement run"
+  static_code=$(awk -v t="$first_ref" -v h="$threshold" '
+    NR == 1 { for (i = 1; i <= NF; i++) if ($i ~ /^v\(code[0-7]\)$/) column[i] = substr($i, 7, 1) + 0; next }
+    $1 <= t { code = 0; for (i in column) if ($i > h) code += 2 ^ column[i] }
+    END { print code }' place.txt)
+  deck_offset_lsb=$(awk -v a="$code_a" -v b="$code_b" -v fa="$f_a" -v fb="$f_b" -v f="$deck_freq" -v c="$static_code" \
+    'BEGIN { printf "%.3f", a + (b - a) * (1 / f - 1 / fa) / (1 / fb - 1 / fa) - c }')
+}
