@@ -8,7 +8,7 @@ lock_window=16
 ref_period=4e-9
 step=${LOOP_STEP:-5e-12}           # from bench/loop_step_check.sh at tt and ff_cold
 start_error=${LOOP_START_ERROR:-6e-12}
-first_ref=8e-9                     # nominal first reference edge, after the bank plates have settled
+first_ref=5e-9                     # nominal first reference edge; the ring settles within about 1 ns
 kp_wide=12
 ki_wide=128
 kp_track=4
@@ -127,6 +127,7 @@ deck() {
     else
       echo "tran $step $stop 0 $step uic"
     fi
+    echo "rusage traniter trantime tranpoints accept rejected"
     echo "wrdata $name.txt v(ref_in) v(ref) v(div) v(early) v(xnos.ck) v(lock) v(gear)$(bits code 7 0 'v(' | sed 's/\([0-9]\)\( \|$\)/\1)\2/g') i(vdd)"
     echo ".endc"
     echo ".end"
@@ -161,7 +162,7 @@ dco() { "$root/bench/dco_freq.sh" --step "$(calc "$step * 1e12")" "$@"; }
 
 fit_preset() {
   local coarse ends fine_points b candidate
-  coarse=$(dco --settle 1 --window 1 "$SIGNOFF_DIR/dco_coarse" 0 96 8 96 16 96 32 96 48 96) || bench_fail "DCO coarse pass failed"
+  coarse=$(dco --settle 1 --window 1.5 "$SIGNOFF_DIR/dco_coarse" 0 96 6 96 12 96 18 96 24 96) || bench_fail "DCO coarse pass failed"
   echo "$coarse" > dco_coarse.txt
   # Period is near linear in the band code, so the target's band is interpolated between
   # the two coarse points around it.

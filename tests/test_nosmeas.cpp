@@ -202,6 +202,17 @@ std::vector<std::vector<double>> rows(const std::string& output)
     return table;
 }
 
+// Checks the table's size before it reads a cell.
+double cell(const std::vector<std::vector<double>>& table, size_t row, size_t column)
+{
+    if (row >= table.size())
+        throw Failure{"table has " + std::to_string(table.size()) + " rows, row " + std::to_string(row) + " wanted"};
+    if (column >= table[row].size())
+        throw Failure{"row " + std::to_string(row) + " has " + std::to_string(table[row].size()) + " fields, field " +
+                      std::to_string(column) + " wanted"};
+    return table[row][column];
+}
+
 void expect_failure(const std::string& arguments, const std::string& input = "")
 {
     const auto outcome = call(arguments, input);
@@ -219,6 +230,13 @@ const std::vector<double> loop_errors_ps = {
     -4, 4, 9, -6, -12, 5, -5, 4, -4, 3, -3, 2, -2, 1, -1,
     2, -2, 3, -3, 4, -4, 5, -5, 6, -2.5};
 
+// Decision of cycle k, held from 50 ps to 200 ps after its reference edge and inverted
+// elsewhere, so only a sample at the falling reference edge (125 ps after) reads it.
+bool early_pattern(size_t k)
+{
+    return (k * 7 + k / 3) % 3 == 0;
+}
+
 std::string write_loop_record(const std::string& name, double sign, bool with_lock, bool with_shift)
 {
     const double period = 4e-9;
@@ -231,10 +249,19 @@ std::string write_loop_record(const std::string& name, double sign, bool with_lo
         return level;
     };
     const Shape never = [](double) { return 0.0; };
-    return write_record(name, {"v(ref)", "v(div)", "v(lock)", "v(gear)"},
+    const Shape early = [=](double t) {
+        const double cycles = (t - start) / period;
+        const long k = long(std::floor(cycles));
+        if (k < 0)
+            return 0.0;
+        const double x = t - (start + k * period);
+        const bool held = x >= 50e-12 && x < 200e-12;
+        return early_pattern(size_t(k)) == held ? 0.7 : 0.0;
+    };
+    return write_record(name, {"v(ref)", "v(div)", "v(lock)", "v(gear)", "v(early)"},
                         {trapezoid(period, start - 10e-12), divided,
                          with_lock ? step_at(start + 11 * period + 2e-9) : never,
-                         with_shift ? step_at(start + 14 * period + 1e-9) : never},
+                         with_shift ? step_at(start + 14 * period + 1e-9) : never, early},
                         start + 40 * period - 1.5e-9, 2e-12);
 }
 
@@ -254,6 +281,7 @@ void test_library()
 
         const auto rising = crossings(time, value, 0.35, Edge::rising);
         const auto falling = crossings(time, value, 0.35, Edge::falling);
+        expect(rising.size() > 40 && falling.size() > 40, "sine crossings found");
         const auto result = frequency(rising, 0);
         expect_near(result.hz / f, 1, 1e-6, "sine frequency");
         expect(result.cycles == int(rising.size()) - 1, "cycle count");
@@ -333,10 +361,45 @@ void test_library()
         expect_near(mean(time, value, window), (0.75 + 4 + 1.5) / 3.0, 1e-15, "interpolated window");
     });
 
+    run("delays from the latest earlier edge", [] {
+        // 250 ps clock, outputs 87 ps after the second and fifth edge, and one before any edge.
+        const std::vector<double> from = {100e-12, 350e-12, 600e-12, 850e-12, 1100e-12, 1350e-12};
+        const std::vector<double> to = {50e-12, 437e-12, 1187e-12};
+        const auto values = delays(from, to);
+        expect(values.size() == 2, "an edge with no earlier start edge is skipped");
+        expect_near(values[0], 87e-12, 1e-18, "first delay");
+        expect_near(values[1], 87e-12, 1e-18, "second delay");
+
+        bool thrown = false;
+        try {
+            delays(from, {50e-12});
+        } catch (const std::runtime_error&) {
+            thrown = true;
+        }
+        expect(thrown, "no delay at all must fail");
+    });
+
+    run("delay summary in both orders", [] {
+        for (const auto& values : {std::vector<double>{20e-12, 30e-12, 40e-12}, std::vector<double>{40e-12, 30e-12, 20e-12}}) {
+            const auto summary = summarize_delays(values);
+            expect(summary.count == 3, "count");
+            expect_near(summary.mean, 30e-12, 1e-18, "mean");
+            expect_near(summary.min, 20e-12, 1e-18, "min");
+            expect_near(summary.max, 40e-12, 1e-18, "max");
+        }
+        bool thrown = false;
+        try {
+            summarize_delays({});
+        } catch (const std::runtime_error&) {
+            thrown = true;
+        }
+        expect(thrown, "an empty list must fail");
+    });
+
     run("loop summary picks lock, shift and held run", [] {
         std::vector<LoopCycle> cycles;
         for (size_t k = 0; k < loop_errors_ps.size(); ++k)
-            cycles.push_back({{int(k), k * 4e-9, loop_errors_ps[k] * 1e-12}, k >= 12, k >= 15});
+            cycles.push_back({{int(k), k * 4e-9, loop_errors_ps[k] * 1e-12}, k >= 12, k >= 15, std::nullopt});
         const auto summary = summarize(cycles, 10e-12);
         expect(summary.cycles == 40, "cycles");
         expect(summary.lock_cycle && *summary.lock_cycle == 12, "lock cycle");
@@ -357,13 +420,13 @@ void test_command_line()
         expect(outcome.status == 0, "edges failed: " + outcome.errors);
         auto table = rows(outcome.output);
         expect(table.size() == 10, "ten rising edges");
-        expect_near(table[0][0], 110e-12, 1e-16, "first rising edge");
-        expect_near(table[9][0], 3710e-12, 1e-16, "last rising edge");
+        expect_near(cell(table, 0, 0), 110e-12, 1e-16, "first rising edge");
+        expect_near(cell(table, 9, 0), 3710e-12, 1e-16, "last rising edge");
 
         outcome = call("edges " + path + " 'v(ck)' --threshold 0.35 --falling --from 1e-9 --to 2e-9");
         table = rows(outcome.output);
         expect(table.size() == 3, "three falling edges in the window");
-        expect_near(table[0][0], 1035e-12, 1e-16, "falling edge");
+        expect_near(cell(table, 0, 0), 1035e-12, 1e-16, "falling edge");
 
         outcome = call("freq " + path + " 'v(ck)' --threshold 0.35");
         expect_near(figure(outcome.output, "freq_hz"), 2.5e9, 2.5e9 * 1e-9, "freq_hz");
@@ -380,13 +443,13 @@ void test_command_line()
         expect(outcome.status == 0, "edges failed: " + outcome.errors);
         auto table = rows(outcome.output);
         expect(table.size() == 3, "three pulses");
-        expect_near(table[0][0], 1.05e-9, 1e-15, "first rising edge");
-        expect_near(table[2][0], 11.05e-9, 1e-15, "third rising edge");
+        expect_near(cell(table, 0, 0), 1.05e-9, 1e-15, "first rising edge");
+        expect_near(cell(table, 2, 0), 11.05e-9, 1e-15, "third rising edge");
 
         outcome = call("edges " + path + " 'V(IN)' --threshold 0.5 --falling");
         table = rows(outcome.output);
         expect(table.size() == 2, "two falling edges");
-        expect_near(table[0][0], 3.15e-9, 1e-15, "falling edge");
+        expect_near(cell(table, 0, 0), 3.15e-9, 1e-15, "falling edge");
 
         outcome = call("freq " + path + " 'v(in)' --threshold 0.5");
         expect_near(figure(outcome.output, "freq_hz"), 200e6, 200e6 * 1e-6, "pulse frequency");
@@ -398,12 +461,12 @@ void test_command_line()
         const std::string path = cases + "/ramp.txt";
         auto table = rows(call("edges " + path + " 'v(tri)' --threshold 0.5").output);
         expect(table.size() == 1, "one rising edge");
-        expect_near(table[0][0], 2.5e-9, 1e-16, "triangle rising");
+        expect_near(cell(table, 0, 0), 2.5e-9, 1e-16, "triangle rising");
         table = rows(call("edges " + path + " 'v(tri)' --threshold 0.5 --falling").output);
         expect(table.size() == 1, "one falling edge");
-        expect_near(table[0][0], 7.5e-9, 1e-16, "triangle falling");
+        expect_near(cell(table, 0, 0), 7.5e-9, 1e-16, "triangle falling");
         table = rows(call("edges " + path + " 'v(ramp)' --threshold 0.35").output);
-        expect_near(table[0][0], 5.5e-9, 1e-16, "ramp crossing");
+        expect_near(cell(table, 0, 0), 5.5e-9, 1e-16, "ramp crossing");
         const auto outcome = call("mean " + path + " 'v(ramp)' --from 2.2e-9 --to 6.1e-9");
         expect_near(figure(outcome.output, "mean"), 0.1 * 4.15 - 0.2, 1e-9, "ramp mean");
     });
@@ -418,11 +481,67 @@ void test_command_line()
             expect(table.size() == 5, "five reference edges");
             for (size_t k = 0; k < table.size(); ++k) {
                 expect(table[k].size() == 3, "three fields a line");
-                expect(table[k][0] == k, "k");
-                expect_near(table[k][1], 1.01e-9 + k * 4e-9, 1e-16, "t_ref");
-                expect_near(table[k][2], offset * 1e12, 1e-3, "error_ps");
+                expect(cell(table, k, 0) == k, "k");
+                expect_near(cell(table, k, 1), 1.01e-9 + k * 4e-9, 1e-16, "t_ref");
+                expect_near(cell(table, k, 2), offset * 1e12, 1e-3, "error_ps");
             }
         }
+    });
+
+    run("cli delay between two clocks", [] {
+        // div lags ck by 87 ps on a 250 ps clock, and the window keeps its last three edges.
+        const auto path = write_record("delay.txt", {"v(ck)", "v(div)"},
+                                       {trapezoid(250e-12, 100e-12), trapezoid(1000e-12, 187e-12)}, 5e-9, 0.7e-12);
+        auto outcome = call("delay " + path + " 'v(ck)' 'v(div)' --threshold 0.35");
+        expect(outcome.status == 0, "delay failed: " + outcome.errors);
+        expect_near(figure(outcome.output, "delay_ps"), 87, 1e-3, "delay_ps");
+        expect_near(figure(outcome.output, "delay_min_ps"), 87, 1e-3, "delay_min_ps");
+        expect_near(figure(outcome.output, "delay_max_ps"), 87, 1e-3, "delay_max_ps");
+        expect(figure(outcome.output, "count") == 5, "count");
+
+        outcome = call("delay " + path + " 'v(ck)' 'v(div)' --threshold 0.35 --from 1.5e-9");
+        expect(figure(outcome.output, "count") == 3, "count in the window");
+
+        // The reverse pair lags by the rest of the clock period, not by a negative time.
+        outcome = call("delay " + path + " 'v(div)' 'v(ck)' --threshold 0.35 --from 2.2e-9 --to 2.4e-9");
+        expect(outcome.status == 0, "reverse delay failed: " + outcome.errors);
+        expect_near(figure(outcome.output, "delay_ps"), 163, 1e-3, "reverse delay_ps");
+    });
+
+    run("cli delay worst cases in both orders", [] {
+        // Delays of 20, 30 and 40 ps, then the same in reverse order.
+        for (const bool rising_order : {true, false}) {
+            const std::vector<double> lags = rising_order ? std::vector<double>{20e-12, 30e-12, 40e-12}
+                                                          : std::vector<double>{40e-12, 30e-12, 20e-12};
+            const Shape lagged = [=](double t) {
+                double level = 0;
+                for (size_t k = 0; k < lags.size(); ++k)
+                    level = std::max(level, pulse(t - (1e-9 * (k + 1) + lags[k])));
+                return level;
+            };
+            const Shape source = [](double t) {
+                double level = 0;
+                for (int k = 1; k <= 3; ++k)
+                    level = std::max(level, pulse(t - 1e-9 * k));
+                return level;
+            };
+            const auto path = write_record("delay_order.txt", {"v(a)", "v(b)"}, {source, lagged}, 4.5e-9, 0.5e-12);
+            const auto outcome = call("delay " + path + " 'v(a)' 'v(b)' --threshold 0.35");
+            expect(outcome.status == 0, "delay failed: " + outcome.errors);
+            expect_near(figure(outcome.output, "delay_min_ps"), 20, 1e-3, "delay_min_ps");
+            expect_near(figure(outcome.output, "delay_max_ps"), 40, 1e-3, "delay_max_ps");
+            expect_near(figure(outcome.output, "delay_ps"), 30, 1e-3, "delay_ps");
+        }
+    });
+
+    run("cli delay with missing input fails", [] {
+        const auto path = write_record("delay_bad.txt", {"v(ck)", "v(div)"},
+                                       {trapezoid(250e-12, 100e-12), [](double) { return 0.0; }}, 2e-9, 1e-12);
+        expect_failure("delay " + path + " 'v(ck)' 'v(div)' --threshold 0.35");
+        expect_failure("delay " + path + " 'v(ck)' 'v(none)' --threshold 0.35");
+        expect_failure("delay " + path + " 'v(ck)' --threshold 0.35");
+        expect_failure("delay " + path + " 'v(ck)' 'v(ck)'");
+        expect_failure("delay " + cases + "/garbled_field.txt 'v(tri)' 'v(ramp)' --threshold 0.5");
     });
 
     run("cli pkpk from stdin and from a column", [] {
@@ -459,10 +578,42 @@ void test_command_line()
             const auto table = rows(text.str());
             expect(table.size() == 41, "table header and 40 rows");
             expect(table[1].size() == 5, "five fields a row");
-            expect_near(table[1][2], sign * 30, 1e-3, "first error in table");
-            expect(table[12][3] == 0 && table[13][3] == 1, "lock column");
-            expect(table[15][4] == 0 && table[16][4] == 1, "gear column");
+            expect_near(cell(table, 1, 2), sign * 30, 1e-3, "first error in table");
+            expect(cell(table, 12, 3) == 0 && cell(table, 13, 3) == 1, "lock column");
+            expect(cell(table, 15, 4) == 0 && cell(table, 16, 4) == 1, "gear column");
         }
+    });
+
+    run("cli loop decisions at the falling reference edge", [] {
+        const auto path = write_loop_record("loop_early.txt", 1, true, true);
+        const std::string table_path = scratch + "/loop_early_table.txt";
+        const auto outcome = call("loop " + path +
+                                  " --ref 'v(ref)' --div 'v(div)' --lock 'v(lock)' --gear 'v(gear)' --early 'v(early)'"
+                                  " --threshold 0.35 --window-ps 10 --table " + table_path);
+        expect(outcome.status == 0, "loop failed: " + outcome.errors);
+        std::ifstream table_file(table_path);
+        std::stringstream text;
+        text << table_file.rdbuf();
+        const auto table = rows(text.str());
+        expect(table.size() == 41, "table header and 40 rows");
+        for (size_t k = 0; k < 40; ++k) {
+            expect(table[k + 1].size() == 6, "six fields a row");
+            expect(cell(table, k + 1, 5) == double(early_pattern(k)), "decision of cycle " + std::to_string(k));
+        }
+        expect_failure("loop " + path +
+                       " --ref 'v(ref)' --div 'v(div)' --lock 'v(lock)' --gear 'v(gear)' --early 'v(none)'"
+                       " --threshold 0.35 --window-ps 10");
+    });
+
+    run("cli loop decision without a falling edge fails", [] {
+        // The record ends 50 ps after the last rising reference edge, before it falls.
+        const auto path = write_record("loop_cut.txt", {"v(ref)", "v(div)", "v(lock)", "v(gear)", "v(early)"},
+                                       {trapezoid(4e-9, 1e-9), trapezoid(4e-9, 1e-9), step_at(0), step_at(0),
+                                        step_at(0)},
+                                       9.06e-9, 1e-12);
+        expect_failure("loop " + path +
+                       " --ref 'v(ref)' --div 'v(div)' --lock 'v(lock)' --gear 'v(gear)' --early 'v(early)'"
+                       " --threshold 0.35 --window-ps 10");
     });
 
     run("cli loop without lock or shift", [] {

@@ -10,10 +10,13 @@ nosmeas measures the waveforms that the benches write with ngspice `wrdata` (wit
 | `freq FILE SIGNAL --threshold V [--from S] [--to S] [--skip K]` | `freq_hz`, `cycles` |
 | `phase FILE REF DIV --threshold V [--from S] [--to S]` | `k t_ref_s error_ps` a line |
 | `mean FILE SIGNAL [--from S] [--to S]` | `mean` |
+| `delay FILE FROM TO --threshold V [--from S] [--to S]` | `delay_ps`, `delay_min_ps`, `delay_max_ps`, `count` |
 | `pkpk [FILE\|-] [--column C]` | `pkpk` |
-| `loop FILE --ref REF --div DIV --lock LOCK --gear GEAR --threshold V --window-ps W [--from S] [--to S] [--table OUT]` | lock summary, below |
+| `loop FILE --ref REF --div DIV --lock LOCK --gear GEAR --threshold V --window-ps W [--early EARLY] [--from S] [--to S] [--table OUT]` | lock summary, below |
 
 Crossings are interpolated linearly between samples. A sample that equals the threshold counts as high, so rising and falling edges always alternate. The frequency is (n - 1)/(t_last - t_first) over the n rising crossings left in the window after the first K are skipped, and `cycles` is n - 1. The mean is time weighted (trapezoids), with the window ends interpolated, and the window must lie inside the record. `pkpk` reads one number a line, or field C of each line, and skips lines that start with `#`.
+
+`delay` takes every rising edge of TO inside the window and measures the time since the latest rising edge of FROM at or before it. A TO edge with no FROM edge before it is skipped. The delay must be shorter than one period of FROM, or the edge that caused TO is not the latest one (the loop bench uses it for ref_in to ref and for ck to div).
 
 ## Phase error
 
@@ -33,7 +36,18 @@ For every rising edge of REF the nearest rising edge of DIV is taken, and the er
 | `dj_pp_ps` | peak to peak error over the tracking cycles |
 | `error_final_ps` | error of the last cycle |
 
-When lock is never asserted, `lock_cycle` is replaced by the line `# lock never asserted`. When the gear never shifts, `shift_cycle`, `tracking_cycles` and `dj_pp_ps` are replaced by `# gear never shifted to tracking`. The exit status stays 0 in both cases because the record itself was valid, so the missing figures are left for sign-off to fail. `--table OUT` writes the per-cycle table (`k t_ref_s error_ps lock gear`) for plots.
+When lock is never asserted, `lock_cycle` is replaced by the line `# lock never asserted`. When the gear never shifts, `shift_cycle`, `tracking_cycles` and `dj_pp_ps` are replaced by `# gear never shifted to tracking`. The exit status stays 0 in both cases because the record itself was valid, so the missing figures are left for sign-off to fail. `--table OUT` writes the per-cycle table for plots and for the model comparison:
+
+| column | meaning |
+|---|---|
+| `k` | reference edge in the record, from 0 |
+| `t_ref_s` | time of the rising REF crossing |
+| `error_ps` | divided edge minus reference edge |
+| `lock` | LOCK at the reference edge, 0 or 1 |
+| `gear` | GEAR at the reference edge, 1 in the tracking gear |
+| `early` | only with `--early`: EARLY at the next falling REF crossing, where the logic retimes the decision |
+
+A cycle whose decision cannot be read because the record ends before the next falling REF crossing is an error.
 
 ## Errors
 
