@@ -226,21 +226,33 @@ fit_preset() {
 # the divided edge start_error late; until that decision the closed-loop run is the same
 # waveform, because every run writes the same registers. The run ends once that divided edge
 # is in, whichever side of the reference edge it falls.
+# The same run gives the ring's frequency in the deck at the code it holds before the first
+# reference edge. Where that puts the target more than a quarter LSB from the preset, the
+# preset moves by the DCO alone's slope and the placement is run again.
 place_edge() {
-  local placed stop
+  local placed stop pass static_code deck_freq deck_code shift
   stop=$(calc "$first_ref + 0.6 * $ref_period")
-  deck place "$(registers 0 0 0 0)" "$first_ref" "$stop"
-  run place "$stop"
+  for pass in 1 2 3; do
+    deck place "$(registers 0 0 0 0)" "$first_ref" "$stop"
+    run place "$stop"
+    deck_freq=$("$meas" freq place.txt "v(xnos.ck)" --threshold "$threshold" --from "$(calc "$first_ref - 3e-9")" --to "$first_ref" |
+      value freq_hz) || bench_fail "no ring frequency in the placement run"
+    static_code=$(awk -v t="$first_ref" -v h="$threshold" '
+      NR == 1 { for (i = 1; i <= NF; i++) if ($i ~ /^v\(code[0-7]\)$/) column[i] = substr($i, 7, 1) + 0; next }
+      $1 <= t { code = 0; for (i in column) if ($i > h) code += 2 ^ column[i] }
+      END { print code }' place.txt)
+    deck_code=$(awk -v a="$code_a" -v b="$code_b" -v fa="$f_a" -v fb="$f_b" -v f="$deck_freq" -v c="$static_code" -v t="$target_hz" \
+      'BEGIN { printf "%.4f", c + (b - a) * (1 / t - 1 / f) / (1 / fb - 1 / fa) }')
+    shift=$(calc "$deck_code - $preset_fine / 16")
+    echo "placement pass $pass: code $static_code runs $deck_freq Hz in the deck, target at code $deck_code" >&2
+    [ "$pass" = 1 ] && deck_shift_lsb=$shift
+    awk -v x="$shift" 'BEGIN { exit !(x > 0.25 || x < -0.25) }' || break
+    [ "$pass" -lt 3 ] || bench_fail "the preset did not settle within a quarter LSB of the deck's target ($shift LSB)"
+    preset_fine=$(awk -v c="$deck_code" 'BEGIN { printf "%d", c * 16 + 0.5 }')
+    awk -v p="$preset_fine" 'BEGIN { exit !(p >= 64 && p <= 3008) }' || bench_fail "fine level $preset_fine is off the fine range"
+  done
+  preset_error_lsb=$shift
   placed=$("$meas" phase place.txt "v(ref)" "v(div)" --threshold "$threshold" | awk 'NF == 3 && $1 == 0 {print $3}')
   [ -n "$placed" ] || bench_fail "no divided edge near the first reference edge in the placement run"
   ref_delay=$(calc "$first_ref + $placed * 1e-12 - $start_error")
-  # The deck against the DCO alone at the code the ring holds before the first reference edge.
-  deck_freq=$("$meas" freq place.txt "v(xnos.ck)" --threshold "$threshold" --from "$(calc "$first_ref - 3e-9")" --to "$first_ref" |
-    value freq_hz) || bench_fail "no ring frequency in the placement run"
-  static_code=$(awk -v t="$first_ref" -v h="$threshold" '
-    NR == 1 { for (i = 1; i <= NF; i++) if ($i ~ /^v\(code[0-7]\)$/) column[i] = substr($i, 7, 1) + 0; next }
-    $1 <= t { code = 0; for (i in column) if ($i > h) code += 2 ^ column[i] }
-    END { print code }' place.txt)
-  deck_offset_lsb=$(awk -v a="$code_a" -v b="$code_b" -v fa="$f_a" -v fb="$f_b" -v f="$deck_freq" -v c="$static_code" \
-    'BEGIN { printf "%.3f", a + (b - a) * (1 / f - 1 / fa) / (1 / fb - 1 / fa) - c }')
 }

@@ -22,6 +22,8 @@ place_edge
 echo "band = $band"
 echo "preset_fine_lsb = $(calc "$preset_fine / 16")"
 echo "fit_step_ps = $(calc "$step * 1e12")"
+echo "deck_shift_lsb = $deck_shift_lsb"
+echo "preset_error_lsb = $preset_error_lsb"
 
 # RUNS
 stop=$(calc "$ref_delay + ($checked_cycles + 0.75) * $ref_period")
