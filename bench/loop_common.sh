@@ -9,6 +9,8 @@ ref_period=4e-9
 step=${LOOP_STEP:-5e-12}           # from bench/loop_step_check.sh at tt and ff_cold
 start_error=${LOOP_START_ERROR:-6e-12}
 first_ref=5e-9                     # nominal first reference edge; the ring settles within about 1 ns
+preset_tolerance_lsb=${LOOP_PRESET_TOLERANCE:-0.25}
+placement_passes=3
 kp_wide=12
 ki_wide=128
 kp_track=4
@@ -63,6 +65,27 @@ registers() {
     "\"+kp_track=$3\" \"+ki_track=$4\" \"+preset_band=$band\" \"+preset_fine=$preset_fine\""
 }
 
+# INITIAL PLATE VOLTAGES
+# The run starts from zero volts (uic), because the divider's latches have no unique operating
+# point. A bank plate whose switch is open is held at vdd through a resistor with a time
+# constant of up to 10 ns, so each open plate starts at vdd as it would sit at the preset, and
+# the ring runs at its preset frequency from the start. Plates are found in the netlist as the
+# drains of the switches that a band or fine line gates.
+plate_conditions() {
+  local fine_code=$((preset_fine / 16))
+  awk -v band="$band" -v code="$fine_code" -v vdd="$vdd" '
+    /^\.subckt dco / { inside = 1 }
+    inside && /^\.ends/ { inside = 0 }
+    !inside { next }
+    /^\+/ { next }
+    toupper(substr($1, 1, 1)) == "N" && $2 !~ /^vd|^vs/ {
+      if ($3 ~ /^band[0-5]$/) closed = int(band / 2 ^ substr($3, 5)) % 2
+      else if ($3 ~ /^fine[0-9]+$/) closed = (substr($3, 5) + 0 < code)
+      else next
+      if (!closed) printf ".ic v(xnos.xdco.%s)=%s\n", $2, vdd
+    }' "$SIGNOFF_NETLIST"
+}
+
 # DECK
 # deck NAME PLUSARGS REF_DELAY STOP_TIME [END]
 # END is "shift" to end the run 32 tracking cycles after the gear shift, or empty. REF_DELAY
@@ -93,6 +116,9 @@ deck() {
       for ((i = 0; i < 192; i++)); do printf ' fine%d' $i; done
       printf ' en p0 p1 p2 p3 ext restart ref div early vdd_macro 0 nosgear\n'
     } | wrap
+    echo
+    echo "* INITIAL PLATE VOLTAGES"
+    plate_conditions
     echo
     echo "* LOADS"
     echo "* The tile's clock, and the logic's clock tree and flop inputs."
@@ -227,12 +253,12 @@ fit_preset() {
 # waveform, because every run writes the same registers. The run ends once that divided edge
 # is in, whichever side of the reference edge it falls.
 # The same run gives the ring's frequency in the deck at the code it holds before the first
-# reference edge. Where that puts the target more than a quarter LSB from the preset, the
-# preset moves by the DCO alone's slope and the placement is run again.
+# reference edge. Where that puts the target further from the preset than the tolerance (a
+# quarter LSB), the preset moves by the DCO alone's slope and the placement is run again.
 place_edge() {
-  local placed stop pass static_code deck_freq deck_code shift
+  local placed stop pass deck_code shift
   stop=$(calc "$first_ref + 0.6 * $ref_period")
-  for pass in 1 2 3; do
+  for ((pass = 1; pass <= placement_passes; pass++)); do
     deck place "$(registers 0 0 0 0)" "$first_ref" "$stop"
     run place "$stop"
     deck_freq=$("$meas" freq place.txt "v(xnos.ck)" --threshold "$threshold" --from "$(calc "$first_ref - 3e-9")" --to "$first_ref" |
@@ -246,12 +272,14 @@ place_edge() {
     shift=$(calc "$deck_code - $preset_fine / 16")
     echo "placement pass $pass: code $static_code runs $deck_freq Hz in the deck, target at code $deck_code" >&2
     [ "$pass" = 1 ] && deck_shift_lsb=$shift
-    awk -v x="$shift" 'BEGIN { exit !(x > 0.25 || x < -0.25) }' || break
-    [ "$pass" -lt 3 ] || bench_fail "the preset did not settle within a quarter LSB of the deck's target ($shift LSB)"
+    awk -v x="$shift" -v t="$preset_tolerance_lsb" 'BEGIN { exit !(x > t || x < -t) }' || break
+    [ "$pass" -lt "$placement_passes" ] || bench_fail "the preset did not settle within $preset_tolerance_lsb LSB of the deck's target ($shift LSB)"
     preset_fine=$(awk -v c="$deck_code" 'BEGIN { printf "%d", c * 16 + 0.5 }')
     awk -v p="$preset_fine" 'BEGIN { exit !(p >= 64 && p <= 3008) }' || bench_fail "fine level $preset_fine is off the fine range"
   done
   preset_error_lsb=$shift
+  deck_scale=$(awk -v a="$code_a" -v b="$code_b" -v fa="$f_a" -v fb="$f_b" -v f="$deck_freq" -v c="$static_code" \
+    'BEGIN { printf "%.8f", f * (1 / fa + (c - a) * (1 / fb - 1 / fa) / (b - a)) }')
   placed=$("$meas" phase place.txt "v(ref)" "v(div)" --threshold "$threshold" | awk 'NF == 3 && $1 == 0 {print $3}')
   [ -n "$placed" ] || bench_fail "no divided edge near the first reference edge in the placement run"
   ref_delay=$(calc "$first_ref + $placed * 1e-12 - $start_error")
