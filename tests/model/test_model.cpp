@@ -150,7 +150,8 @@ std::vector<Row> read_record(const std::string& path)
 std::vector<Row> proportional_run(int kp, double start_error_ps, long cycles, const std::string& name)
 {
     const std::string record = scratch + "/" + name;
-    const auto result = model(input("fit_linear.txt") + " step band=8 preset_fine=1536 n=16 ki_wide=0 ki_track=0" +
+    const auto result = model(input("fit_linear.txt") + " step band=8 preset_fine=1536 n=16 band_scale=16" +
+                              " ki_wide=0 ki_track=0" +
                               " kp_wide=" + std::to_string(kp) + " kp_track=" + std::to_string(kp) +
                               " start_error_ps=" + std::to_string(start_error_ps) +
                               " cycles=" + std::to_string(cycles) + " record=" + record);
@@ -260,6 +261,16 @@ int main(int argc, char** argv)
         expect_error([&] { table.period_ps(7, 0); }, "outside the fitted bands", "band 7");
     });
 
+    // Neighbouring bands of the check fit overlap by 52 LSB, so these targets lie in two bands.
+    run("codes for a period, the band nearer mid-range either way", [] {
+        const DcoTable table(check_fit().points);
+        expect(table.codes_for(check_period(8, 130)) == std::make_pair(8, 130 * 16), "one band");
+        expect(table.codes_for(check_period(7, 150)) == std::make_pair(7, 150 * 16), "lower band nearer");
+        expect(table.codes_for(check_period(8, 30)) == std::make_pair(8, 30 * 16), "upper band nearer");
+        expect(table.codes_for(check_period(8, 30) + 0.01) == std::make_pair(8, 30 * 16 + 4), "between levels");
+        expect(table.codes_for(100) == std::make_pair(0, 0), "beyond the fast end");
+    });
+
     run("scale multiplies the frequency", [] {
         DcoTable table(check_fit().points);
         table.scale(2);
@@ -308,6 +319,15 @@ int main(int argc, char** argv)
         const auto clean = edges(0, 1);
         for (int i = 0; i < 100; ++i)
             expect_near(clean[i], 250.0 * i, 1e-9, "noiseless edge");
+        const auto noisy = edges(0.1, 7);
+        double sum = 0;
+        double squares = 0;
+        for (int i = 1; i < 100; ++i) {
+            const double deviation = noisy[i] - noisy[i - 1] - 250;
+            sum += deviation;
+            squares += deviation * deviation;
+        }
+        expect_near(std::sqrt(squares / 99 - (sum / 99) * (sum / 99)), 0.1, 0.02, "period jitter rms");
         expect(edges(0.1, 7) == edges(0.1, 7), "same seed, same edges");
         expect(edges(0.1, 7) != edges(0.1, 8), "another seed, other edges");
     });
@@ -394,7 +414,7 @@ int main(int argc, char** argv)
     });
 
     run("detector window holds the last decision", [] {
-        Detector detector(0, 0.2, 5, 1);
+        Detector detector(0, 0.2, 0, 1);
         DividedClock ahead;
         ahead.add({990, true});
         DividedClock behind;
@@ -406,6 +426,17 @@ int main(int argc, char** argv)
         expect(!detector.decide(1000, behind), "then late");
         expect(!detector.decide(1000, edge_on), "held late inside the window");
         expect(detector.metastable_cycles() == 2, "two cycles counted");
+    });
+
+    // An edge 0.5 ps ahead under 1 ps rms of noise reads early with probability 0.691.
+    run("detector input noise", [] {
+        Detector detector(0, 0, 1, 3);
+        DividedClock ahead;
+        ahead.add({999.5, true});
+        int early = 0;
+        for (int i = 0; i < 20000; ++i)
+            early += detector.decide(1000, ahead);
+        expect_near(early / 20000.0, 0.691, 0.01, "share of early decisions");
     });
 
     // REFERENCE
@@ -422,6 +453,16 @@ int main(int argc, char** argv)
         expect_near(edge.rise_ps, 8038, 1e-9, "edge 2 stepped");
         expect_near(edge.fall_ps, 10038, 1e-9, "falling edge half a period on");
 
+        ReferenceSettings jittered;
+        jittered.jitter_ps = 1;
+        Reference noisy(jittered, 5);
+        double squares = 0;
+        for (int k = 0; k < 20000; ++k) {
+            const double deviation = noisy.next().rise_ps - 4000.0 * k;
+            squares += deviation * deviation;
+        }
+        expect_near(std::sqrt(squares / 20000), 1, 0.02, "white phase noise rms");
+
         ReferenceSettings modulated;
         modulated.modulation_ps = 0.5;
         modulated.modulation_hz = 62.5e6;         // four reference cycles a period
@@ -435,20 +476,21 @@ int main(int argc, char** argv)
 
     run("logic modulus after reset and writes", [] {
         Logic logic;
-        for (int i = 0; i < 3; ++i) {
-            logic.rise();
-            logic.set_reset(false);
-            logic.fall(false);
-        }
+        auto cycles = [&](int count) {
+            for (int i = 0; i < count; ++i) {
+                logic.rise();
+                logic.set_reset(false);
+                logic.fall(false);
+            }
+        };
+        cycles(6);
         expect(logic.modulus() == 16, "N = 16 after reset");
         logic.write(0, 12);
-        logic.rise();
-        logic.fall(false);
+        cycles(4);
         expect(logic.modulus() == 12, "N = 12 written");
         logic.write(0, 17);
-        logic.rise();
-        logic.fall(false);
-        expect(logic.modulus() == 12, "N = 17 refused");
+        cycles(4);
+        expect(logic.modulus() == 12 && logic.reg_error(), "N = 17 refused");
         expect(logic.fine_ones() == logic.fine_code(), "thermometer matches the code");
     });
 
@@ -476,9 +518,8 @@ int main(int argc, char** argv)
 
     // CLOSED LOOP
 
-    // The logic raises en and drops restart on the third edge after reset. The ring's first
-    // edge follows 35 ps later, the divider's first rise comes on the third ck edge and
-    // 87 ps on, and the detector's offset is -0.5 ps.
+    // The ring's first edge follows the release by 35 ps, the divider's first rise comes on
+    // the third ck edge and 87 ps on, and the detector's offset is -0.5 ps.
     run("aligned restart timing", [] {
         const Fit fit = check_fit();
         const DcoTable table(fit.points);
@@ -489,10 +530,12 @@ int main(int argc, char** argv)
             Loop loop(fit, table, settings);
             loop.step();
             loop.set_reset(false);
-            for (int k = 1; k <= 3; ++k)
-                loop.step();
-            const Cycle& cycle = loop.history()[3];
-            expect(std::isnan(loop.history()[2].error_ps), "no divided edge before the release");
+            long first = -1;
+            for (int k = 1; k <= 10 && first < 0; ++k)
+                if (std::isfinite(loop.step().error_ps))
+                    first = k;
+            expect(first > 0, "a divided edge within ten cycles of the release");
+            const Cycle& cycle = loop.history()[first];
             const double ck_ps = check_period(cycle.band, cycle.fine);
             expect_near(cycle.error_ps, 35 + offset + 2 * ck_ps + 87 + 0.5, 1e-6, "first divided edge");
         }
