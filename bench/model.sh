@@ -222,7 +222,7 @@ commit=$(git -C "$root" describe --always --dirty 2>/dev/null || echo "(no repos
   printf '%-32s# %s\n' \
     "refrx_delay_ps $refrx_delay" "ref_in 50 % to ref 50 %, rising edge" \
     "bbpd_offset_ps $bbpd_offset" "divided-edge delay at which the decision flips" \
-    "bbpd_window_ps $(calc "2 * $bbpd_window")" "upper bound of the full width, twice the nearest resolved distance" \
+    "bbpd_window_ps $bbpd_window" "full width bound, the gap between resolved decisions" \
     "divider_delay_ps $divider_delay" "ck rising edge to div rising edge, N = 16 at 4.0 GHz" \
     "divider_restart_cycles $divider_restart" "div rises on this ck rising edge after restart falls" \
     "dco_start_ps $start_ps" "en to the first ck rising edge, band $start_band fine $start_fine"
@@ -232,7 +232,7 @@ commit=$(git -C "$root" describe --always --dirty 2>/dev/null || echo "(no repos
 
 echo "refrx_delay_ps = $refrx_delay"
 echo "bbpd_offset_ps = $bbpd_offset"
-echo "bbpd_window_ps = $(calc "2 * $bbpd_window")"
+echo "bbpd_window_ps = $bbpd_window"
 echo "divider_delay_ps = $divider_delay"
 echo "divider_restart_cycles = $divider_restart"
 echo "dco_start_ps = $start_ps"

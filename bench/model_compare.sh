@@ -39,7 +39,7 @@ window=$(figure "$detector.out" window_ps)
 grep -v '^bbpd_' "$run_dir/loop_fit.txt" > "$run_dir/loop_fit.new"
 {
   echo "bbpd_offset_ps $offset"
-  echo "bbpd_window_ps $(awk -v w="$window" 'BEGIN { printf "%.6g", 2 * w }')"
+  echo "bbpd_window_ps $window"
 } >> "$run_dir/loop_fit.new"
 mv "$run_dir/loop_fit.new" "$run_dir/loop_fit.txt"
 
