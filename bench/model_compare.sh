@@ -1,5 +1,4 @@
 #!/bin/bash
-# Usage: bench/model_compare.sh RUNDIR, from the project root, with the loop bench's environment.
 set -euo pipefail
 
 fail() { echo "model_compare: $*" >&2; exit 1; }
@@ -79,7 +78,7 @@ error_pct() {
     FILENAME == ARGV[1] { cycle[++n] = $1; error[$1] = $2; next }
     /^#/ { next }
     NF < 3 { bad = 1; exit }
-    { model[$1] = $3 }
+    $3 ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$/ { model[$1] = $3 }
     END {
       if (bad || n == 0) { print "garbled model record" > "/dev/stderr"; exit 1 }
       settle = 0
@@ -91,7 +90,7 @@ error_pct() {
       if (settle > n) { print "the transistor error never stays within 3 ps" > "/dev/stderr"; exit 1 }
       for (i = 1; i <= settle; i++) {
         k = cycle[i]
-        if (!(k in model)) { print "the model record has no cycle " k > "/dev/stderr"; exit 1 }
+        if (!(k in model)) { print "the model record has no phase error at cycle " k > "/dev/stderr"; exit 1 }
         difference += (model[k] - error[k]) ^ 2
         reference += error[k] ^ 2
       }
