@@ -57,19 +57,22 @@ holds() {
 }
 
 # CODES FROM THE FIT
-# band and fine code whose frequency is TARGET_HZ, with the code as near as possible to WANT
+# band and fine code (1/16 LSB) whose frequency is TARGET_HZ, with the code as near as possible
+# to WANT, from the period linear between a measured band's points as the model takes it
 code_for() {
   awk -v target="$1" -v want="$2" '
-    $1 == "point" { p[$2, $3] = 1 / $4; band[$2] = 1 }
+    $1 == "point" { count[$2]++; code[$2, count[$2]] = $3; period[$2, count[$2]] = 1 / $4 }
     END {
-      for (b in band) {
-        if (!((b, 0) in p) || !((b, 192) in p)) continue
-        c = 192 * (1 / target - p[b, 0]) / (p[b, 192] - p[b, 0])
-        if (c < 0 || c > 192) continue
-        if (best == "" || (c - want) ^ 2 < (code - want) ^ 2) { best = b; code = c }
+      for (b in count) {
+        for (i = 1; i < count[b]; i++) {
+          p0 = period[b, i]; p1 = period[b, i + 1]
+          if ((1 / target - p0) * (1 / target - p1) > 0) continue
+          c = code[b, i] + (code[b, i + 1] - code[b, i]) * (1 / target - p0) / (p1 - p0)
+          if (best == "" || (c - want) ^ 2 < (found - want) ^ 2) { best = b; found = c }
+        }
       }
       if (best == "") exit 1
-      printf "%d %d\n", best, code * 16 + 0.5
+      printf "%d %d\n", best, found * 16 + 0.5
     }' "$fit"
 }
 
