@@ -2,105 +2,115 @@
 # Closed loop at one corner: every analog block on transistors, the logic in Icarus through d_cosim.
 set -euo pipefail
 
-root=$(pwd)
-source "$root/bench/setup.sh"
-work=$SIGNOFF_DIR
-spiceinit "$work"
-cd "$work"
-source "$root/bench/loop_common.sh"
-ln -sf "$image" nosgear_cosim
-cycles=${LOOP_CYCLES:-112}         # most reference cycles when the gear never shifts
+# The body is one function, so that bash has read all of it before the first run starts.
+main() {
+  root=$(pwd)
+  source "$root/bench/setup.sh"
+  work=$SIGNOFF_DIR
+  spiceinit "$work"
+  cd "$work"
+  source "$root/bench/loop_common.sh"
+  ln -sf "$image" nosgear_cosim
+  cycles=${LOOP_CYCLES:-112}         # most reference cycles when the gear never shifts
 
-# PRESET AND PLACEMENT
-fit_preset
-place_edge
-times > fit.cpu_after
+  # PRESET AND PLACEMENT
+  fit_preset
+  place_edge
+  times > fit.cpu_after
 
-# CLOSED LOOP
-stop=$(calc "$ref_delay + ($cycles + 0.5) * $ref_period")
-deck closed "$(registers $kp_wide $ki_wide $kp_track $ki_track)" "$ref_delay" "$stop" shift
-run closed "$stop"
-stop=$(tail -n 1 closed.txt | awk '{print $1}')
-summary=$("$meas" loop closed.txt --ref "v(ref)" --div "v(div)" --lock "v(lock)" --gear "v(gear)" \
-  --threshold "$threshold" --window-ps 10 --table loop_table.txt) || bench_fail "the loop summary failed"
-echo "$summary"
-rows=$(grep -vc '^#' loop_table.txt || true)
-[ "$rows" -ge 2 ] || bench_fail "loop_table.txt holds $rows cycles"
-read -r first_cycle first_time first_error < <(awk '!/^#/ {print $1, $2, $3; exit}' loop_table.txt)
-awk -v t="$first_time" -v d="$ref_delay" -v p="$ref_period" 'BEGIN { exit !(t > d && t < d + p / 2) }' ||
-  bench_fail "the table does not start at the first reference edge ($first_time s)"
-shift_cycle=$(echo "$summary" | value shift_cycle || true)
-if [ -n "$shift_cycle" ]; then
-  tracking=$(echo "$summary" | value tracking_cycles)
-  [ "$tracking" -eq 32 ] || echo "# $tracking tracking cycles in the record, not 32" >&2
-fi
+  # CLOSED LOOP
+  stop=$(calc "$ref_delay + ($cycles + 0.5) * $ref_period")
+  deck closed "$(registers $kp_wide $ki_wide $kp_track $ki_track)" "$ref_delay" "$stop" shift
+  run closed "$stop"
+  stop=$(tail -n 1 closed.txt | awk '{print $1}')
+  summary=$("$meas" loop closed.txt --ref "v(ref)" --div "v(div)" --lock "v(lock)" --gear "v(gear)" \
+    --threshold "$threshold" --window-ps 10 --table loop_table.txt) || bench_fail "the loop summary failed"
+  echo "$summary"
+  rows=$(grep -vc '^#' loop_table.txt || true)
+  [ "$rows" -ge 2 ] || bench_fail "loop_table.txt holds $rows cycles"
+  read -r first_cycle first_time first_error < <(awk '!/^#/ {print $1, $2, $3; exit}' loop_table.txt)
+  awk -v t="$first_time" -v d="$ref_delay" -v p="$ref_period" 'BEGIN { exit !(t > d && t < d + p / 2) }' ||
+    bench_fail "the table does not start at the first reference edge ($first_time s)"
+  shift_cycle=$(echo "$summary" | value shift_cycle || true)
+  if [ -n "$shift_cycle" ]; then
+    tracking=$(echo "$summary" | value tracking_cycles)
+    [ "$tracking" -eq 32 ] || echo "# $tracking tracking cycles in the record, not 32" >&2
+  fi
 
-# POWER
-# Mean supply power over whole reference cycles: the tracking gear from its first cycle to
-# the last one measured, or the last 32 cycles when the gear never shifted. The logic's own
-# power is not in this deck.
-last_time=$(awk '!/^#/ {t = $2} END {print t}' loop_table.txt)
-if [ -n "$shift_cycle" ]; then
-  from=$(awk -v k="$shift_cycle" '!/^#/ && $1 == k {print $2}' loop_table.txt)
-  [ -n "$from" ] || bench_fail "shift cycle $shift_cycle is not in the table"
-  window="the tracking gear"
-else
-  from=$(calc "$last_time - 32 * $ref_period")
-  window="the last 32 reference cycles, because the gear never shifted"
-fi
-power_cycles=$(calc "($last_time - $from) / $ref_period" | awk '{printf "%d", $1 + 0.5}')
-[ "$power_cycles" -ge 1 ] || bench_fail "no whole reference cycle to average the power over"
-current=$("$meas" mean closed.txt "i(vdd)" --from "$from" --to "$last_time" | value mean) || bench_fail "no supply current"
-echo "# power over $window, $power_cycles reference cycles"
-echo "power_mw = $(calc "-1000 * $current * $vdd")"
-echo "power_cycles = $power_cycles"
+  # POWER
+  # Mean supply power over whole reference cycles: the tracking gear from its first cycle to
+  # the last one measured, or the last 32 cycles when the gear never shifted. The logic's own
+  # power is not in this deck.
+  last_time=$(awk '!/^#/ {t = $2} END {print t}' loop_table.txt)
+  if [ -n "$shift_cycle" ]; then
+    from=$(awk -v k="$shift_cycle" '!/^#/ && $1 == k {print $2}' loop_table.txt)
+    [ -n "$from" ] || bench_fail "shift cycle $shift_cycle is not in the table"
+    window="the tracking gear"
+  else
+    from=$(calc "$last_time - 32 * $ref_period")
+    window="the last 32 reference cycles, because the gear never shifted"
+  fi
+  power_cycles=$(calc "($last_time - $from) / $ref_period" | awk '{printf "%d", $1 + 0.5}')
+  [ "$power_cycles" -ge 1 ] || bench_fail "no whole reference cycle to average the power over"
+  current=$("$meas" mean closed.txt "i(vdd)" --from "$from" --to "$last_time" | value mean) || bench_fail "no supply current"
+  echo "# power over $window, $power_cycles reference cycles"
+  echo "power_mw = $(calc "-1000 * $current * $vdd")"
+  echo "power_cycles = $power_cycles"
 
-# DELAYS FROM THE CLOSED RUN
-refrx_delay=$("$meas" delay closed.txt "v(ref_in)" "v(ref)" --threshold "$threshold" | value delay_ps) ||
-  bench_fail "no receiver delay"
-divider_delay=$("$meas" delay closed.txt "v(xnos.ck)" "v(div)" --threshold "$threshold" --from "$ref_delay" | value delay_ps) ||
-  bench_fail "no divider delay"
-echo "refrx_delay_ps = $refrx_delay"
-echo "divider_delay_ps = $divider_delay"
+  # DELAYS FROM THE CLOSED RUN
+  refrx_delay=$("$meas" delay closed.txt "v(ref_in)" "v(ref)" --threshold "$threshold" | value delay_ps) ||
+    bench_fail "no receiver delay"
+  divider_delay=$("$meas" delay closed.txt "v(xnos.ck)" "v(div)" --threshold "$threshold" --from "$ref_delay" | value delay_ps) ||
+    bench_fail "no divider delay"
+  echo "refrx_delay_ps = $refrx_delay"
+  echo "divider_delay_ps = $divider_delay"
 
-# HAND-OVER TO THE MODEL COMPARISON
-{
-  echo "# generated by bench/loop.sh at corner $SIGNOFF_CORNER"
-  echo "corner $SIGNOFF_CORNER"
-  echo "refrx_delay_ps $refrx_delay"
-  echo "divider_delay_ps $divider_delay"
-  awk '{print "point", $1, $2, $3}' preset_band_points.txt
-} > loop_fit.txt
-{
-  echo "n $divide_ratio"
-  echo "band $band"
-  echo "preset_fine $preset_fine"
-  echo "kp_wide $kp_wide"
-  echo "ki_wide $ki_wide"
-  echo "kp_track $kp_track"
-  echo "ki_track $ki_track"
-  echo "lock_window $lock_window"
-  echo "shift_disable 0"
-  echo "start_error_ps $first_error"
-  echo "first_cycle $first_cycle"
-} > loop_run.txt
+  # HAND-OVER TO THE MODEL COMPARISON
+  {
+    echo "# generated by bench/loop.sh at corner $SIGNOFF_CORNER"
+    echo "corner $SIGNOFF_CORNER"
+    echo "refrx_delay_ps $refrx_delay"
+    echo "divider_delay_ps $divider_delay"
+    # The DCO alone and the deck can run apart at one code (the bank plates start from the
+    # operating point in one and from zero volts in the other), so the points are scaled to the
+    # deck's own frequency at the code it held in the placement run.
+    echo "# points from bench/dco_freq.sh times $deck_scale, the deck's ratio at code $static_code"
+    awk -v s="$deck_scale" '{printf "point %d %d %.10e\n", $1, $2, $3 * s}' preset_band_points.txt
+  } > loop_fit.txt
+  {
+    echo "n $divide_ratio"
+    echo "band $band"
+    echo "preset_fine $preset_fine"
+    echo "kp_wide $kp_wide"
+    echo "ki_wide $ki_wide"
+    echo "kp_track $kp_track"
+    echo "ki_track $ki_track"
+    echo "lock_window $lock_window"
+    echo "shift_disable 0"
+    echo "start_error_ps $first_error"
+    echo "first_cycle $first_cycle"
+  } > loop_run.txt
 
-# FIT AND COST
-echo "band = $band"
-echo "preset_fine_lsb = $(calc "$preset_fine / 16")"
-echo "fit_top_ghz = $(calc "$f_top / 1e9")"
-echo "fit_bottom_ghz = $(calc "$f_bottom / 1e9")"
-echo "deck_shift_lsb = $deck_shift_lsb"
-echo "preset_error_lsb = $preset_error_lsb"
-echo "start_error_ps = $first_error"
-echo "step_ps = $(calc "$step * 1e12")"
-echo "fit_cpu_s = $(cpu_of fit.cpu_after)"
-echo "closed_run_cpu_s = $(calc "$(cpu_of closed.cpu_after) - $(cpu_of closed.cpu_before)")"
-times > loop.cpu_after
-echo "loop_cpu_s = $(cpu_of loop.cpu_after)"
+  # FIT AND COST
+  echo "band = $band"
+  echo "preset_fine_lsb = $(calc "$preset_fine / 16")"
+  echo "fit_top_ghz = $(calc "$f_top / 1e9")"
+  echo "fit_bottom_ghz = $(calc "$f_bottom / 1e9")"
+  echo "deck_shift_lsb = $deck_shift_lsb"
+  echo "preset_error_lsb = $preset_error_lsb"
+  echo "deck_scale = $deck_scale"
+  echo "start_error_ps = $first_error"
+  echo "step_ps = $(calc "$step * 1e12")"
+  echo "fit_cpu_s = $(cpu_of fit.cpu_after)"
+  echo "closed_run_cpu_s = $(calc "$(cpu_of closed.cpu_after) - $(cpu_of closed.cpu_before)")"
+  times > loop.cpu_after
+  echo "loop_cpu_s = $(cpu_of loop.cpu_after)"
 
-# MODEL COMPARISON
-compare=$("$root/bench/model_compare.sh" "$work") || { times > all.cpu_after; echo "cpu_s = $(cpu_of all.cpu_after)"; bench_fail "the model comparison failed"; }
-echo "$compare"
-times > all.cpu_after
-echo "cpu_s = $(cpu_of all.cpu_after)"
+  # MODEL COMPARISON
+  compare=$("$root/bench/model_compare.sh" "$work") || { times > all.cpu_after; echo "cpu_s = $(cpu_of all.cpu_after)"; bench_fail "the model comparison failed"; }
+  echo "$compare"
+  times > all.cpu_after
+  echo "cpu_s = $(cpu_of all.cpu_after)"
+}
+
+main "$@"
