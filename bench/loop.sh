@@ -47,8 +47,8 @@ main() {
     [ -n "$from" ] || bench_fail "shift cycle $shift_cycle is not in the table"
     window="the tracking gear"
   else
-    from=$(calc "$last_time - 32 * $ref_period")
-    window="the last 32 reference cycles, because the gear never shifted"
+    from=$(awk -v t="$last_time" -v p="$ref_period" '!/^#/ && $2 >= t - 32 * p - p / 4 {print $2; exit}' loop_table.txt)
+    window="the last 32 reference cycles or fewer, because the gear never shifted"
   fi
   power_cycles=$(calc "($last_time - $from) / $ref_period" | awk '{printf "%d", $1 + 0.5}')
   [ "$power_cycles" -ge 1 ] || bench_fail "no whole reference cycle to average the power over"
