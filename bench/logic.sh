@@ -89,6 +89,36 @@ for n in 8 12 16; do
   check "cold_$n" "$cold_rule"
 done
 
+# BAND SEARCH
+# From the cold-lock runs above. Pass: the band that the fine search starts in (the first
+# cycle of state 2) holds the target between its fine codes 192 and 0, with the table's
+# periods interpolated by band code between measured bands as the model does.
+for n in 8 12 16; do
+  name=band_search_$n
+  band=$(awk '!/^#/ && $10 == 2 { print $5; exit }' "cold_$n.record")
+  if [[ -z $band ]]; then
+    verdict "$name" 0 "the fine search never started"
+    continue
+  fi
+  if awk -v b="$band" -v target="$((n * 250))e6" '
+    $1 == "point" { p[$2, $3] = 1 / $4; measured[$2] = 1 }
+    function period(band, code,   low, high) {
+      if ((band, code) in p) return p[band, code]
+      for (low = band; low >= 0 && !(low in measured); low--);
+      for (high = band; high < 64 && !(high in measured); high++);
+      if (low < 0 || high > 63 || !((low, code) in p) || !((high, code) in p)) return -1
+      return p[low, code] + (p[high, code] - p[low, code]) * (band - low) / (high - low)
+    }
+    END {
+      fast = period(b, 0); slow = period(b, 192)
+      exit !(fast > 0 && slow > 0 && fast <= 1 / target && 1 / target <= slow)
+    }' "$fit"; then
+    verdict "$name" 1
+  else
+    verdict "$name" 0 "band $band does not hold $((n * 250)) MHz"
+  fi
+done
+
 # RELOCK 12 TO 16
 # Pass: the hop settles within the specification's 0.5 us with shifting on and 3 us with it
 # off, and ends locked in the tracking gear. With shifting off, the tracking gear is also
