@@ -178,7 +178,7 @@ for n in 0 7 17 31; do
     verdict "$name" 0 "$why"
   elif ! cmp -s "$name.record" illegal_none.record; then
     verdict "$name" 0 "the record differs from the run without the write"
-  elif ! awk '!/^#/ && $2 >= 1600 { exit !($7 == 1) }' "$name.record"; then
+  elif ! awk '!/^#/ && $2 >= 1600 { found = 1; locked = ($7 == 1); exit } END { exit !(found && locked) }' "$name.record"; then
     verdict "$name" 0 "not locked at the write"
   else
     verdict "$name" 1
