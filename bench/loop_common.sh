@@ -6,7 +6,8 @@ target_hz=4.0e9
 divide_ratio=16
 lock_window=16
 ref_period=4e-9
-step=${LOOP_STEP:-5e-12}           # from bench/loop_step_check.sh at tt and ff_cold
+step=${LOOP_STEP:-2.5e-12}         # see bench/loop_step_check.sh
+fit_step=5e-12                     # DCO alone, for the slope and the first preset
 start_error=${LOOP_START_ERROR:-10e-12}
 first_ref=5e-9                     # nominal first reference edge; the ring settles within about 1 ns
 preset_tolerance_lsb=${LOOP_PRESET_TOLERANCE:-0.25}
@@ -67,9 +68,10 @@ registers() {
 
 # INITIAL PLATE VOLTAGES
 # The run starts from zero volts (uic), because the divider's latches have no unique operating
-# point. A bank plate whose switch is open is held at vdd through a resistor with a time
-# constant of up to 10 ns, so each open plate starts at vdd as it would sit at the preset, and
-# the ring runs at its preset frequency from the start. Plates are found in the netlist as the
+# point. An open bank plate is held at vdd through a resistor with a time constant of up to
+# 10 ns, and its mean sits at vdd once the ring swings. Coupled to a ring node that starts at
+# 0 V, it must start near 0.54 vdd to get there: from vdd the ring crept 0.26 % over the first
+# 40 ns at tt, and from 0.54 vdd it held within 0.02 %. Plates are found in the netlist as the
 # drains of the switches that a band or fine line gates.
 plate_conditions() {
   local fine_code=$((preset_fine / 16))
@@ -82,7 +84,7 @@ plate_conditions() {
       if ($3 ~ /^band[0-5]$/) closed = int(band / 2 ^ substr($3, 5)) % 2
       else if ($3 ~ /^fine[0-9]+$/) closed = (substr($3, 5) + 0 < code)
       else next
-      if (!closed) printf ".ic v(xnos.xdco.%s)=%s\n", $2, vdd
+      if (!closed) printf ".ic v(xnos.xdco.%s)=%.4g\n", $2, 0.54 * vdd
     }' "$SIGNOFF_NETLIST"
 }
 
@@ -181,10 +183,10 @@ run() {
 }
 
 # DCO FIT
-# The preset comes from the DCO alone (bench/dco_freq.sh), at the loop's own step: a coarse
+# The preset comes from the DCO alone (bench/dco_freq.sh): a coarse
 # pass over the bands, the ends of the three bands around the target, then two fine codes
 # around it. The chosen band has the target nearest its middle code.
-dco() { "$root/bench/dco_freq.sh" --step "$(calc "$step * 1e12")" "$@"; }
+dco() { "$root/bench/dco_freq.sh" --step "$(calc "$fit_step * 1e12")" "$@"; }
 
 fit_preset() {
   local coarse ends fine_points b candidate
