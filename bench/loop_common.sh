@@ -7,11 +7,10 @@ divide_ratio=16
 lock_window=16
 ref_period=4e-9
 step=${LOOP_STEP:-2.5e-12}         # see bench/loop_step_check.sh
-fit_step=5e-12                     # DCO alone, for the slope and the first preset
 start_error=${LOOP_START_ERROR:-10e-12}
 first_ref=5e-9                     # nominal first reference edge; the ring settles within about 1 ns
 preset_tolerance_lsb=${LOOP_PRESET_TOLERANCE:-0.25}
-placement_passes=3
+placement_passes=4
 kp_wide=12
 ki_wide=128
 kp_track=4
@@ -70,9 +69,10 @@ registers() {
 # The run starts from zero volts (uic), because the divider's latches have no unique operating
 # point. An open bank plate is held at vdd through a resistor with a time constant of up to
 # 10 ns, and its mean sits at vdd once the ring swings. Coupled to a ring node that starts at
-# 0 V, it must start near 0.54 vdd to get there: from vdd the ring crept 0.26 % over the first
-# 40 ns at tt, and from 0.54 vdd it held within 0.02 %. Plates are found in the netlist as the
-# drains of the switches that a band or fine line gates.
+# 0 V, it must start below vdd by half the node's mean swing times its coupling to the node:
+# 0.54 vdd for a coarse plate (from vdd the ring crept 0.26 % over the first 40 ns at tt, from
+# 0.54 vdd it held within 0.02 %) and 0.76 vdd for a fine one. Plates are found in the netlist
+# as the drains of the switches that a band or fine line gates.
 plate_conditions() {
   local fine_code=$((preset_fine / 16))
   awk -v band="$band" -v code="$fine_code" -v vdd="$vdd" '
@@ -81,10 +81,10 @@ plate_conditions() {
     !inside { next }
     /^\+/ { next }
     toupper(substr($1, 1, 1)) == "N" && $2 !~ /^vd|^vs/ {
-      if ($3 ~ /^band[0-5]$/) closed = int(band / 2 ^ substr($3, 5)) % 2
-      else if ($3 ~ /^fine[0-9]+$/) closed = (substr($3, 5) + 0 < code)
+      if ($3 ~ /^band[0-5]$/) { closed = int(band / 2 ^ substr($3, 5)) % 2; start = 0.54 }
+      else if ($3 ~ /^fine[0-9]+$/) { closed = (substr($3, 5) + 0 < code); start = 0.76 }
       else next
-      if (!closed) printf ".ic v(xnos.xdco.%s)=%.4g\n", $2, 0.54 * vdd
+      if (!closed) printf ".ic v(xnos.xdco.%s)=%.4g\n", $2, start * vdd
     }' "$SIGNOFF_NETLIST"
 }
 
@@ -186,11 +186,11 @@ run() {
 # The preset comes from the DCO alone (bench/dco_freq.sh): a coarse
 # pass over the bands, the ends of the three bands around the target, then two fine codes
 # around it. The chosen band has the target nearest its middle code.
-dco() { "$root/bench/dco_freq.sh" --step "$(calc "$fit_step * 1e12")" "$@"; }
+dco() { "$root/bench/dco_freq.sh" --step "$(calc "$step * 1e12")" "$@"; }
 
 fit_preset() {
   local coarse ends fine_points b candidate
-  coarse=$(dco --settle 1 --window 1.5 "$SIGNOFF_DIR/dco_coarse" 0 96 6 96 12 96 18 96 24 96) || bench_fail "DCO coarse pass failed"
+  coarse=$(dco --settle 1 --window 2 "$SIGNOFF_DIR/dco_coarse" 0 96 5 96 10 96 15 96) || bench_fail "DCO coarse pass failed"
   echo "$coarse" > dco_coarse.txt
   # Period is near linear in the band code, so the target's band is interpolated between
   # the two coarse points around it.
@@ -258,19 +258,26 @@ fit_preset() {
 # reference edge. Where that puts the target further from the preset than the tolerance (a
 # quarter LSB), the preset moves by the DCO alone's slope and the placement is run again.
 place_edge() {
-  local placed stop pass deck_code shift
+  local placed stop pass deck_code shift slope last_code last_freq
   stop=$(calc "$first_ref + 0.6 * $ref_period")
   for ((pass = 1; pass <= placement_passes; pass++)); do
     deck place "$(registers 0 0 0 0)" "$first_ref" "$stop"
     run place "$stop"
-    deck_freq=$("$meas" freq place.txt "v(xnos.ck)" --threshold "$threshold" --from "$(calc "$first_ref - 3e-9")" --to "$first_ref" |
+    deck_freq=$("$meas" freq place.txt "v(xnos.ck)" --threshold "$threshold" --from "$(calc "$first_ref - 2e-9")" --to "$first_ref" |
       value freq_hz) || bench_fail "no ring frequency in the placement run"
     static_code=$(awk -v t="$first_ref" -v h="$threshold" '
       NR == 1 { for (i = 1; i <= NF; i++) if ($i ~ /^v\(code[0-7]\)$/) column[i] = substr($i, 7, 1) + 0; next }
       $1 <= t { code = 0; for (i in column) if ($i > h) code += 2 ^ column[i] }
       END { print code }' place.txt)
-    deck_code=$(awk -v a="$code_a" -v b="$code_b" -v fa="$f_a" -v fb="$f_b" -v f="$deck_freq" -v c="$static_code" -v t="$target_hz" \
-      'BEGIN { printf "%.4f", c + (b - a) * (1 / t - 1 / f) / (1 / fb - 1 / fa) }')
+    # Period per code: the DCO alone's at first, then the deck's own from the last two passes.
+    if [ "$pass" -gt 1 ] && [ "$static_code" != "$last_code" ]; then
+      slope=$(awk -v f="$deck_freq" -v g="$last_freq" -v c="$static_code" -v d="$last_code" 'BEGIN { printf "%.10e", (1 / f - 1 / g) / (c - d) }')
+    elif [ "$pass" = 1 ]; then
+      slope=$(awk -v a="$code_a" -v b="$code_b" -v fa="$f_a" -v fb="$f_b" 'BEGIN { printf "%.10e", (1 / fb - 1 / fa) / (b - a) }')
+    fi
+    deck_code=$(awk -v s="$slope" -v f="$deck_freq" -v c="$static_code" -v t="$target_hz" 'BEGIN { printf "%.4f", c + (1 / t - 1 / f) / s }')
+    last_code=$static_code
+    last_freq=$deck_freq
     shift=$(calc "$deck_code - $preset_fine / 16")
     echo "placement pass $pass: code $static_code runs $deck_freq Hz in the deck, target at code $deck_code" >&2
     [ "$pass" = 1 ] && deck_shift_lsb=$shift
