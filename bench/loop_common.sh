@@ -193,18 +193,18 @@ fit_preset() {
   coarse=$(dco --settle 1 --window 2 "$SIGNOFF_DIR/dco_coarse" 0 96 5 96 10 96 15 96) || bench_fail "DCO coarse pass failed"
   echo "$coarse" > dco_coarse.txt
   # Period is near linear in the band code, so the target's band is interpolated between
-  # the two coarse points around it.
+  # the two coarse points around it, or extrapolated from the last two.
   b=$(awk -v t="$target_hz" '
     { band[NR] = $1; period[NR] = 1 / $3 }
     END {
       goal = 1 / t
       if (goal <= period[1]) { print band[1]; exit }
-      for (i = 2; i <= NR; i++)
-        if (goal <= period[i]) { printf "%d", band[i - 1] + (band[i] - band[i - 1]) * (goal - period[i - 1]) / (period[i] - period[i - 1]) + 0.5; exit }
-      print band[NR]
+      for (i = 2; i < NR && goal > period[i]; i++) {}
+      b = band[i - 1] + (band[i] - band[i - 1]) * (goal - period[i - 1]) / (period[i] - period[i - 1])
+      printf "%d", (b > 63 ? 63 : b + 0.5)
     }' dco_coarse.txt)
 
-  for attempt in 1 2; do
+  for attempt in 1 2 3; do
     local codes=()
     for candidate in $((b - 1)) $b $((b + 1)); do
       ((candidate >= 0 && candidate <= 63)) && codes+=("$candidate" 0 "$candidate" 192)
@@ -225,8 +225,8 @@ fit_preset() {
       }')
     [ -n "$band" ] || bench_fail "DCO band ends gave no band"
     awk -v c="$fine_guess" 'BEGIN { exit !(c >= 8 && c <= 184) }' && break
-    # Outside every band measured: move three bands the way the target lies.
-    if awk -v c="$fine_guess" 'BEGIN { exit !(c < 8) }'; then b=$((band - 2)); else b=$((band + 2)); fi
+    # Outside every band measured: move by the guess, at about 144 fine codes a band.
+    b=$(awk -v b="$band" -v c="$fine_guess" 'BEGIN { n = b + int((c - 96) / 144 + (c > 96 ? 0.5 : -0.5)); print (n < 0 ? 0 : (n > 63 ? 63 : n)) }')
   done
   awk -v c="$fine_guess" 'BEGIN { exit !(c >= 8 && c <= 184) }' || bench_fail "4.0 GHz lies at fine code $fine_guess of band $band, too near a rail"
 
