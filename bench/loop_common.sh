@@ -1,6 +1,3 @@
-# Deck writer, runner, DCO fit and edge placement shared by the loop benches.
-# Sourced after bench/setup.sh, in the run folder.
-
 # RUN SETTINGS
 target_hz=4.0e9
 divide_ratio=16
