@@ -71,7 +71,7 @@ registers() {
 # 0.54 vdd it held within 0.02 %) and 0.76 vdd for a fine one. Plates are found in the netlist
 # as the drains of the switches that a band or fine line gates.
 plate_conditions() {
-  local fine_code=$((preset_fine / 16))
+  local fine_code=$(((preset_fine + 8) / 16))    # the set-up rounds the preset to the nearest code
   awk -v band="$band" -v code="$fine_code" -v vdd="$vdd" '
     /^\.subckt dco / { inside = 1 }
     inside && /^\.ends/ { inside = 0 }
@@ -252,15 +252,16 @@ fit_preset() {
 # waveform, because every run writes the same registers. The run ends once that divided edge
 # is in, whichever side of the reference edge it falls.
 # The same run gives the ring's frequency in the deck at the code it holds before the first
-# reference edge. Where that puts the target further from the preset than the tolerance (a
-# quarter LSB), the preset moves by the DCO alone's slope and the placement is run again.
+# reference edge, over 16 DCO cycles from 1 ns, since a 2 ns window read 0.7 LSB apart at
+# one code at ff_cold. Where that puts the target further from the preset than the tolerance (a
+# quarter LSB), the preset moves and the placement is run again.
 place_edge() {
   local placed stop pass deck_code shift slope last_code last_freq
   stop=$(calc "$first_ref + 0.6 * $ref_period")
   for ((pass = 1; pass <= placement_passes; pass++)); do
     deck place "$(registers 0 0 0 0)" "$first_ref" "$stop"
     run place "$stop"
-    deck_freq=$("$meas" freq place.txt "v(xnos.ck)" --threshold "$threshold" --from "$(calc "$first_ref - 2e-9")" --to "$first_ref" |
+    deck_freq=$("$meas" freq place.txt "v(xnos.ck)" --threshold "$threshold" --from 1e-9 --to "$first_ref" |
       value freq_hz) || bench_fail "no ring frequency in the placement run"
     static_code=$(awk -v t="$first_ref" -v h="$threshold" '
       NR == 1 { for (i = 1; i <= NF; i++) if ($i ~ /^v\(code[0-7]\)$/) column[i] = substr($i, 7, 1) + 0; next }
@@ -279,7 +280,12 @@ place_edge() {
     echo "placement pass $pass: code $static_code runs $deck_freq Hz in the deck, target at code $deck_code" >&2
     [ "$pass" = 1 ] && deck_shift_lsb=$shift
     awk -v x="$shift" -v t="$preset_tolerance_lsb" 'BEGIN { exit !(x > t || x < -t) }' || break
-    [ "$pass" -lt "$placement_passes" ] || bench_fail "the preset did not settle within $preset_tolerance_lsb LSB of the deck's target ($shift LSB)"
+    # The last pass keeps its own preset, so that its placement holds for the closed run. The
+    # wide gear takes up the rest, and preset_error_lsb reports it.
+    if [ "$pass" -eq "$placement_passes" ]; then
+      echo "# the preset stays $shift LSB from the deck's target after $pass passes" >&2
+      break
+    fi
     preset_fine=$(awk -v c="$deck_code" 'BEGIN { printf "%d", c * 16 + 0.5 }')
     awk -v p="$preset_fine" 'BEGIN { exit !(p >= 64 && p <= 3008) }' || bench_fail "fine level $preset_fine is off the fine range"
   done
