@@ -263,8 +263,6 @@ int run_relock(const Fit& fit, const Keys& keys)
     const auto& history = run.loop().history();
 
     const double released_ps = start(run);
-    if (shift_disable)
-        write_and_step(run, gear_control_register, 1);
 
     // LOCK AT 16, SLOT 0
     const long first = long(history.size());
@@ -292,6 +290,10 @@ int run_relock(const Fit& fit, const Keys& keys)
     }
 
     // HOP 12 TO 16 FROM STORED CODES
+    // The levels are stored in ordinary operation, and shifting is disabled only for the
+    // hop, which then runs in the tracking gear throughout.
+    if (shift_disable)
+        write_and_step(run, gear_control_register, 1);
     const long hop = long(history.size());
     const double hop_ps = run.loop().next_rise_ps();
     write_and_step(run, level_register, level_word(16, 0));

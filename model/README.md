@@ -72,7 +72,7 @@ Figures are printed as `name = value` lines once the run has ended. An error is 
 
 | scenario | run |
 |---|---|
-| `relock` | Reset, lock at N = 16 (slot 0), a level write of N = 12 (slot 1) and its lock, then a write of N = 16 (slot 0), which hops from stored codes. Each lock must settle and hold `lock` for `hold_cycles` before the next write. The locks before the hop take the cold path, or with `preset_start=1` a preset (below). `shift_disable=1` sets the register after reset, so every phase runs with shifting disabled. |
+| `relock` | Reset, lock at N = 16 (slot 0), a level write of N = 12 (slot 1) and its lock, then a write of N = 16 (slot 0), which hops from stored codes. Each lock must settle and hold `lock` for `hold_cycles` before the next write. The locks before the hop take the cold path, or with `preset_start=1` a preset (below). `shift_disable=1` sets the register just before the hop, so the levels are stored in ordinary operation and the hop runs in the tracking gear throughout. |
 | `cold` | Reset and cold lock at N = `n` (written after reset when it is not 16). With `place`, the DCO table is scaled so that the target N x f_ref sits at fine code 192 x `place` of the band whose fine code 96 lies nearest the target (or of `band`). The run ends once it has settled and `lock` has held for 64 cycles. |
 | `step` | Reset and register writes for the keys given and N, with the preset of `band` and `preset_fine` held from the reset release through cycle 0, so no search starts. Cycle 0 gives the filter its first decision. The ring never restarts. It runs from the start at the preset codes, placed so that the divided edge of cycle 0 is `start_error_ps` late, and the logic's codes take over at cycle 0. |
 
