@@ -37,7 +37,7 @@ bbpd_offset=$(figure "$work/bbpd.out" offset_ps)
 bbpd_window=$(figure "$work/bbpd.out" window_ps)
 divider_delay=$(figure "$work/divider.out" delay_ps)
 divider_restart=$(figure "$work/divider.out" restart_count)
-awk -v n="$divider_restart" 'BEGIN { exit !(n == int(n) && n >= 1 && n <= 8) }' ||
+awk -v n="$divider_restart" 'BEGIN { exit !(n == int(n) && n >= 0 && n <= 8) }' ||
   bench_fail "divider restart count $divider_restart is not a small whole number"
 
 # DCO TABLE
@@ -224,7 +224,7 @@ commit=$(git -C "$root" describe --always --dirty 2>/dev/null || echo "(no repos
     "bbpd_offset_ps $bbpd_offset" "divided-edge delay at which the decision flips" \
     "bbpd_window_ps $bbpd_window" "full width bound, the gap between resolved decisions" \
     "divider_delay_ps $divider_delay" "ck rising edge to div rising edge, N = 16 at 4.0 GHz" \
-    "divider_restart_cycles $divider_restart" "div rises on this ck rising edge after restart falls" \
+    "divider_restart_cycles $divider_restart" "the first div rise after restart comes on ck edge N plus this" \
     "dco_start_ps $start_ps" "en to the first ck rising edge, band $start_band fine $start_fine"
   awk '{ f[$1 " " $2] = $3 } END { for (key in f) print "point", key, f[key] }' "$dco/table.txt" |
     sort -n -k2,2 -k3,3
