@@ -8,10 +8,14 @@ start_error=${LOOP_START_ERROR:-10e-12}
 first_ref=5e-9                     # nominal first reference edge; the ring settles within about 1 ns
 preset_tolerance_lsb=${LOOP_PRESET_TOLERANCE:-0.25}
 placement_passes=4
-kp_wide=12
-ki_wide=128
+# The wide gear runs at the gains the logic gives it for the first 64 cycles after its
+# searches (twice KP, four times KI), and the gear shifts on the cycle after lock, so that
+# the run reaches its 32 tracking cycles within the CPU budget.
+kp_wide=24
+ki_wide=512
 kp_track=4
 ki_track=16
+shift_delay=1
 
 meas=$nosmeas
 image=$root/build/cosim/nosgear_cosim
@@ -59,7 +63,7 @@ logic_section() {
 # and moves the start of the ring with it.
 registers() {
   echo "\"+divide_ratio=$divide_ratio\" \"+lock_window=$lock_window\" \"+kp_wide=$1\" \"+ki_wide=$2\"" \
-    "\"+kp_track=$3\" \"+ki_track=$4\" \"+preset_band=$band\" \"+preset_fine=$preset_fine\""
+    "\"+kp_track=$3\" \"+ki_track=$4\" \"+shift_delay=$shift_delay\" \"+preset_band=$band\" \"+preset_fine=$preset_fine\""
 }
 
 # INITIAL PLATE VOLTAGES

@@ -4,13 +4,26 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 
 ## Blocks
 
-- **DCO band overlap under 25 % at tt (13.6 %) and ff_cold (10.4 %), and 24.7 % at ss_hot.** Not fixed yet. The coarse bits are not binary in effect: a least-squares fit of the band ends puts bits 0 to 5 at 1, 1.04 to 1.10, 1.08 to 1.16, 1.09 to 1.18, 1.10 to 1.22 and 1.12 to 1.28 times 2^k of bit 0 over the corners, because the fixed 0.15 fF plate load and the switch junctions take a larger share of the small bits. Ordinary one-LSB band steps overlap by about 33 %, and the widest step falls at the carry into the MSB (band 31 to 32). Trimming the upper bits down would lift the bottom of the range at ff_cold above 2.0 GHz (estimated 2.17 GHz), and trimming the lower bits up would pull the ordinary steps under 25 %. Still to try: the small bits on one node, so that the plate load matters less, and each bit sized from its fitted worth.
+- **DCO band overlap under 25 % at tt (13.6 %) and ff_cold (10.4 %), and 24.7 % at ss_hot.** The coarse bits were not binary in effect, because the fixed 0.15 fF plate wire and the switch junctions took a larger share of the small bits, so every carry into a high bit was 1.04 to 1.39 ordinary steps. Bit k is now 2^k copies of the bit-0 cell, plate wire, switch fins and junctions included, and the range was re-centred for the extra off-state plate capacitance. The attempts, with band-end frequencies (top / bottom of the range):
+  - unit cells of 3.0 fF on two-fin switches, 100-fin dummies: top 3.72 GHz at ss_hot, short of 4.0 GHz;
+  - 3.2 fF, 56-fin dummies: ss_hot 4.115 / 0.763 GHz, ff_cold bottom 1.938 GHz;
+  - 3.2 fF, 44-fin dummies: the band step at ss_hot ran from 74 LSB (band 0) to 130 LSB near 1.4 GHz, because a two-fin switch (5.1 kohm at ss_hot) loads its unit at the top of the range;
+  - six-fin switches: the band step flattened (134 / 131 / 138 LSB in band 0) but the top at ss_hot fell to 3.665 GHz;
+  - four-fin switches, 24-fin dummies: overlap 26.4 % at ff_cold;
+  - four-fin switches, 15-fin dummies, 3.15 fF units and 0.212 fF fine elements: overlap 30.7 / 33.1 / 28.8 % at tt / ss_hot / ff_cold with the range and fine step met (the design now in `spice/dco.sp`).
+- **Carries read too large when a band was measured soon after its switches opened** with the ring running. An opened plate settles toward vdd through its bias resistor with a time constant of about 10 ns, so band 32 at fine 0 read 0.2 % slow 1 to 3 ns after the carry from band 31 (settled, the carry is 1.007 steps). The DCO bench runs each band on its own, from the operating point.
+- **Fine steps at ss_hot read 0.79 to 1.30 MHz** right after the ring started, because the open plates' mean creeps back to vdd over about 10 ns and the frequency rises about 0.2 % in 40 ns. The fine-step points are taken after a 30 ns lead.
+- **"Timestep too small" at ss_hot in band 9 with a 7.3 ps step,** with no code change. The DCO bench caps its step at 4 ps.
 - **The bottom of the range at ff_cold moved 2.5 times from ss_hot with ideal bank capacitors** (ring drive spread 1.87 times the capacitor spread 1.35). The fixed part of each ring node is gate capacitance of dummy inverters, which tracks the drive, and the ring uses SLVT devices. f_low at ff_cold is still only 2.7 % below 2.0 GHz.
 - **MOS capacitors with drain, source and bulk on one rail broke the operating point at tt and ff_cold.** They were replaced by dummy inverters.
-- **"Timestep too small" in the DCO bench when an open bank plate swung to 0.3 V below ground** and its switch clamped it. The switches are high-threshold (sram) devices, the step is at most 3 ps, every code line carries its 1 fF, and a failed run is retried with reltol = 1e-4 and xmu = 0.4 and then with a 20 % shorter step.
+- **"Timestep too small" in the DCO bench when an open bank plate swung to 0.3 V below ground** and its switch clamped it. Every plate now has a DC path to vdd (3 Mohm for a unit, times rspread), so an open plate sits near vdd, and the bench runs without the retries it used to need (reltol = 1e-4 and xmu = 0.4, then a 20 % shorter step).
 - **The kit's inverter cell would not simulate as the DCO's clock load.** The kit netlist names devices M* and gives W=, which the OSDI model rejects. The bench renames them N* and drops W= when it extracts INVx1_ASAP7_75t_L.
 - **The divider's fourth cell counted 24 instead of 16 at N = 16 (tt).** In the TSPC flops the first-stage node floats low while the clock is high and rose about 0.2 V, so the low-threshold device it drives let the next node leak away. That device is high-threshold (nmos_sram) in every flop.
-- **div glitched at restart release, so the restart count read 1 (tt).** A TSPC output that stays high across a clock edge dips briefly. The output flop is a static master-slave, and the mod flops store their level high-true so that it is never high two cycles running.
+- **div glitched at restart release (tt).** A TSPC output that stays high across a clock edge dips briefly. The output flop is a static master-slave, and the mod flops store their level high-true so that it is never high two cycles running.
+- **After an aligned restart the first divided edge came on the third ck edge,** so every search step started with the divided clock two DCO periods and the start delay late (0.6 ns at 4 GHz, 1.1 ns at 2 GHz), and the fine search ended tens of LSB fast at every N. No restart state alone gives a full first count, because with N = 8 the first three cells are a plain counter and sel is high in half of its states. The cells now restart one state past the wrap, and a blank latch, set by restart and cleared by the first rise of mod1, keeps the partial count off div. The first divided edge comes on ck edge N + 1 at every N and corner.
+- **The divider's fmax at N = 16 fell from 9.6 to 8.3 GHz (tt)** when the blank gating was first one-fin, because the output flop's input could no longer settle before out0 rose. The blank device in the output NOR is three fins and the sel device two, which gives 9.6 GHz again.
+- **The output buffer's swing read 103 %,** because it was taken as maximum less minimum and counted overshoot. It is now the settled high less the settled low over the last quarter of each half period, with the DCO's own output stage and the divider on ck.
+- **The detector's metastability bound was given as 0.005 ps,** half of the bisection's last bracket. The bench now prints the bracket itself, 0.0098 ps, as the bound.
 - **The divider's operating point failed at ff_cold,** because the latches have no unique DC state. The transient starts from zero volts (uic) under restart, which sets every state node.
 - **"Timestep too small" on the divider bench's clock driver at 1.5 GHz with 13 ps steps (tt, ff_cold).** The maximum step is capped at 5 ps.
 - **Detector signs all reversed in its first bench.** The bench's div driver had three inverters, so div reached the detector inverted. The driver now has an even number of stages.
@@ -22,7 +35,16 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 
 - **A 40-bit output port hung ngspice under ivlng.** The ivlng shim carries one 32-bit word a port. The wrapper's outputs are split into ports of at most 32 bits.
 - **One 228-bit dac_bridge crashed ngspice 45** (a realloc of -2147483648 bytes). The cause was not found. The outputs are bridged in groups of at most 32 bits.
-- **Logic outputs unknown at 1 ps in the unit bench.** A reset set by a declaration initializer gives no falling edge. The bench drives the reset in an initial block, and so must the later reset test.
+- **Logic outputs unknown at 1 ps in the unit bench, and 13 unknowns in the first reset test.** A reset set by a declaration initializer gives no falling edge. Both benches drive the reset in an initial block.
+- **Icarus 13's `$isunknown` gave wrong answers on wide concatenations.** The benches reduce each output with XOR instead.
+- **The fine search ended 5 to 10 LSB off with 8 steps,** because it could not undo an early decision made wrong by the restart offset. It has 10 overlapping steps.
+- **A 32-edge band count reads "at or above the target" for a DCO up to about 59 ps a cycle slow.** The band search raises its fine code by that much, so that a target between two bands' crossings lands mid-range.
+- **A late run held on fine 0 drove the fine search down wrongly.** Such a run now leaves the search code where it is.
+- **cal_fail from fine rails alone was unreliable,** because the phase wraps when the frequency is far off. A search that ends in band 0 or 63 counts once more at the end code of that band.
+- **A leftover of 2 to 4 LSB after the searches took the wide gear up to 2.8 us to close.** For 64 cycles after the searches the wide gear runs at twice KP and four times KI.
+- **The restart offset taken by the searches was 100 ps, while the model fit gives 270 ps at tt** (ring start 209 ps, divider 87 ps, less the receiver's 26 ps). Cold lock in the model then took 2.3 to 5.2 us at tt, or never settled. The offset is 270 ps, and runs may now be shifted by up to 40 LSB before they are lengthened, which brings cold lock to 1.4 to 1.6 us at tt. A target within about 12 LSB of fine code 0 then ends a few LSB high, which the unit bench lists as a miss.
+- **Verilator found a combinational loop** (block_end to clear to load to cold start to time-out). block_end is no longer gated by clear.
+- **Yosys built a divider for the offset weight.** The run lengths come from a short list with a constant table.
 
 ## Loop bench
 
@@ -32,7 +54,23 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **ngspice's wrdata with an unknown vector name wrote no file and still exited 0.** The benches check the log and the record's end time, and the measurement tool fails on a missing file.
 
 - **Lock was lost 16 cycles after the gear shift** in the first closed loop (transistor receiver, detector and buffer, behavioural DCO and divider, tt). After the shift the tracking gear's 0.25 LSB step let the phase drift one way for about 15 cycles, well inside 3 ps, and the run limit of 8 failed the block, so the loop fell back to the wide gear. The tracking gear now has its own run limit (`run_max_track`, 32 by default), and the count of exactly W edges still catches a slipping loop.
-- **The closed loop at ff_cold stopped with "Timestep too small" at 158.8 ns** (reference cycle 38, just after the phase error crossed zero in the wide gear, before lock). Not fixed yet. The cause is not recorded by ngspice. The DCO bench met the same failure when an open bank plate swung below ground and its switch clamped it, and got past it with reltol = 1e-4 and xmu = 0.4 on a retry. The same closed-loop deck with xmu = 0.4 passed the point (run to 175 ns only). The bench does not use it yet, because the runs at tt and ss_hot were made without it, so the loop at ff_cold stands in `signoff/pending`.
+- **The closed loop at ff_cold stopped with "Timestep too small" at 158.8 ns** (reference cycle 38, just after the phase error crossed zero in the wide gear, before lock). Floating bank plates were the likely cause. With every plate biased to vdd the loop at ff_cold runs past that point to its gear shift with the standard tolerances.
+- **The DCO alone and the whole deck disagreed by 9.8 LSB at the same code (tt).** The DCO bench starts from an operating point and the loop deck from zero volts, so the open plates settle differently. A placement run of the whole deck measures the deck's own frequency and moves the preset, and the open plates start at 0.54 vdd (coarse) and 0.76 vdd (fine), which held the frequency within 0.02 % over 40 ns where a start at vdd crept 0.26 %.
+- **The DCO fit at ff_cold with a 5 ps step stopped with "Timestep too small" at 0.22 ns.** The fit uses the loop's own 2.5 ps step.
+- **The band guess at ff_cold missed the 4.0 GHz band (near band 22).** The coarse pass extrapolates past its last point and moves the band by the fine-code estimate.
+- **With the final DCO the loop locked late at every corner and each run passed the bench's 50-minute limit.** In the first ten cycles at tt the ring ran about 2 ps a cycle fast once the decisions turned, about 2.3 LSB against the placement, and the wide gear's integrator took some 70 cycles to take it up. The first lock block also never passes after a preset, because the edge counter's synchroniser still holds the count it read during the set-up. The transistor loop now runs its wide gear at the gains the logic uses for the 64 cycles after its searches (twice KP, four times KI) and shifts on the cycle after lock. The first-block fault in the lock detector is not mended yet.
+- **The ten-cycle step check fails at 2.5 and 5 ps (tt).** The ring's frequency itself moves with the maximum step, about 0.14 % between 1.25 and 5 ps, so even with each step placed on its own the phase differs by 1.9 ps and one decision in ten. The loop runs at 2.5 ps, because 1.25 ps costs 1.8 times as much.
+- **Editing loop.sh while it ran would have corrupted the running job,** because bash reads a script as it goes. The bench bodies are one function, read whole before the first run.
+
+## Model
+
+- **The model's settling check rescanned the whole history every cycle,** so 100,000 cycles took 13 s. It checks only the run ending at the newest cycle (0.6 s).
+- **The limit cycle read 3.02 ps instead of 3 ps,** because a code change after a count has begun acts on part of a DCO cycle and the pattern creeps about 1 fs a cycle. This is real, so the test takes the peak to peak over one period.
+- **A one-band fit crashed on a DCO scale change,** because the ring started at band 0, which the fit did not hold. Codes are applied before the scale, and the ring starts at the lowest fitted band.
+- **Relock with shifting disabled never reached its hop at ss_hot and ff_cold,** because the scenario disabled shifting from reset, so the levels were acquired in the tracking gear. Shifting is disabled just before the hop.
+- **One ring start delay is wrong away from 4.0 GHz.** ck rests high while en is low, so the first rising edge comes about half a period after the first fall: 209, 274 and 400 ps at the 4, 3 and 2 GHz codes at tt. The fit carries one value, the one at 4.0 GHz, so cold lock at N = 8 and 12 in the model uses a start delay up to 190 ps short. Not mended yet.
+- **The model bench's grouped DCO runs moved later points by about 3 LSB,** because a bank switch opened mid-run. It runs one band at a time with the fine code rising.
+- **A bench line read input without a trailing newline** and, under `set -e`, stopped the model bench silently. It reads with mapfile, and an ERR trap names the line.
 
 ## Measurement
 
@@ -43,3 +81,4 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **One B-source summing all 198 code lines made the behavioural DCO run 1.7 times slower,** because every line's derivative carried the whole denominator. The band and fine lines are summed in separate sources.
 - **d_osc refused a table starting at 0 Hz** ("frequency 0 is not positive"). The table starts at 1e-3 Hz and a stopped ring's control is 1e-12.
 - **The behavioural blocks' edges came 1.5 to 4 ps late at a 1 ps step, and div jittered by about a step at 5 ps,** because XSPICE bridges act only at time points. The views are run at a step of 1 ps or less, and `spice/behavioural/defaults.sp` says so.
+- **`make dco` left only ff_cold for the tuning plot,** because every `signoff sim` empties its run folder and the target called it once a corner. It now runs the three corners in one call.
