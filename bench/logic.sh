@@ -121,13 +121,14 @@ done
 
 # RELOCK 12 TO 16
 # Pass: the hop settles within the specification's 0.5 us with shifting on and 3 us with it
-# off, and ends locked in the tracking gear. With shifting off, the tracking gear is also
-# held in every cycle from the register write on (cycle 4).
+# off, and ends locked in the tracking gear. With shifting off, which the scenario sets just
+# before the hop, the tracking gear is also held in every cycle from the hop on.
 simulate relock relock
 check relock "locked == 1 && lock == 1 && gear == 1 && relock_ns <= 500"
 simulate relock_no_shift relock shift_disable=1
 if holds relock_no_shift "locked == 1 && lock == 1 && gear == 1 && relock_ns <= 3000"; then
-  wide=$(awk '!/^#/ && $1 >= 4 && $8 != 1 { n++ } END { print n + 0 }' relock_no_shift.record)
+  hop=$(value relock_no_shift hop_at_ns)
+  wide=$(awk -v hop="$hop" '!/^#/ && $2 >= hop && $8 != 1 { n++ } END { print n + 0 }' relock_no_shift.record)
   if (( wide == 0 )); then verdict relock_no_shift 1; else verdict relock_no_shift 0 "$wide cycles in the wide gear"; fi
 else
   verdict relock_no_shift 0 "$why"
