@@ -28,18 +28,18 @@ First review
      - The band search counts from an aligned restart (ring held by ``en``, ring and
        divider released on a reference edge), a fine binary search on the detector's
        sign follows, and at most one band move is allowed.
-     - Model cold lock for N = 8 to 16 at every corner with the target swept across a
-       band, and a logic bench case with the target half a band off. Not built yet
-       (``band_search``, ``fine_search``, ``model``).
+     - ``model`` bench: cold lock at N = 8, 12 and 16 at every corner with the target at
+       six places across its band. ``logic`` bench: cold lock at N = 8, 12 and 16, the
+       band found for each, and the fine search started 15 LSB either side at every N.
    * - 2
      - Whole-LSB gains cannot meet either bandwidth row, and the phase step per LSB
        spreads 2.8 times over corners.
      - high
      - The filter works in 1/16 LSB with a first-order sigma-delta on the fine code,
        KP and KI are scaled by the band code, and KP is 0.75 and 0.25 LSB.
-     - Filter arithmetic and sigma-delta in the logic's unit bench (built). Jitter
-       transfer in both gears at three corners and the fault ``fine_unit_doubled``
-       need the model (not built yet).
+     - Filter arithmetic and sigma-delta in the logic's unit bench. Jitter transfer in
+       both gears at three corners and the fault ``fine_unit_doubled`` need the model's
+       noise, which is not built yet.
    * - 3
      - The frequency plan has almost no window at ss_hot. A tuning ratio of 5.4 to 5.7
        with cspread 1.15 gives either a fine step over 2 MHz at 4.0 GHz or an overlap
@@ -56,16 +56,18 @@ First review
      - No restart on a level change while locked. N and the codes are written on one
        reference edge after the divided edge, so the clock never stops and the start
        error is 25 to 40 ps.
-     - Divider bench hops without restart (``bench/divider.sh``). Model relock 12 to
-       16 and back at each corner is not built yet (``model``).
+     - Divider bench hops without restart (``bench/divider.sh``), and the ``model``
+       bench's relock 12 to 16 at every corner. The hop 16 to 12 and a sweep of the DCO
+       phase at the write are not run yet.
    * - 5
      - A slipping loop passes the lock detector. At 8.8 MHz off, runs of 14 early and
        14 late balance every 32-cycle window.
      - high
      - Lock needs exactly W divided edges in a block of W reference cycles, no run of
        more than 8 equal decisions, and no fine rail.
-     - Lock detect cases in the logic's unit bench (built). The logic bench with the
-       DCO model 2 %, 3.5 % and 6 % off is not built yet (``logic_bench``).
+     - Lock detect cases in the logic's unit bench, and the ``logic`` bench's slipping
+       loop 2 %, 3.5 % and 6 % fast and slow with the integrators off. The case that
+       cannot succeed (targets at 6.4 and 1.0 GHz) asserts ``cal_fail`` without lock.
    * - 6
      - The transistor loop run is shorter than its own sequence. From 60 ps the shift
        comes at cycle 53 to 92, leaving few tracking cycles, and 130 cycles cost about
@@ -78,8 +80,7 @@ First review
        a whole-LSB wide gear at ss_hot reaches 9 to 12 ps.
      - medium
      - Formula corrected; the wide gear's KP dt is kept near 1 ps.
-     - Model unit test (1 ps of KP dt gives 3 ps peak to peak with period 6). Not
-       built yet (``model``).
+     - Model unit test: 1 ps of KP dt gives 3 ps peak to peak with period 6.
 
 Second reading
 --------------
@@ -119,7 +120,9 @@ Second reading
      - high
      - A level that does not lock within a set number of blocks after a hop loses its
        valid bit and takes the cold-start search. Stored codes are refreshed in lock.
-     - Not built yet: the sequencer and stored levels come later (``sequencer``).
+     - Unit bench (stale codes cleared after the set number of failed blocks) and the
+       ``logic`` bench's hops with the DCO 1 % off, which recover through the searches
+       but miss the bench's 2 us (listed under ``logic_failures``).
    * - 4
      - The edge counter is sampled just as it changes when the loop is in lock, so the
        per-block count reads W - 1, W or W + 1 at random.
@@ -133,16 +136,17 @@ Second reading
      - high
      - Overlapping search steps, so that later steps can undo the offset error of
        earlier ones.
-     - Not built yet: the fine search comes later (``fine_search``), with cold lock
-       over all N and across the fine range.
+     - ``logic`` bench: the fine search started 15 LSB above and below the target at
+       every N from 8 to 16, and the ``model`` bench's cold lock across the band.
    * - 6
      - A band hop at a fine rail leaves the fine code where it was, which puts the
        output up to 140 LSB off and loses lock.
      - high
      - On a band hop the integrator moves by the band step in fine LSB on the same
        edge.
-     - Band hop both ways in the logic's unit bench. A model case that drifts through
-       both rails is not built yet (``model``).
+     - Band hop both ways in the logic's unit bench, and the ``logic`` bench's slow drift
+       through both rails, which still loses lock at the hop (listed under
+       ``logic_failures``).
 
 Review of the first loop
 ------------------------
