@@ -35,17 +35,9 @@ test-meas: $(MEAS_TOOL) $(MEAS_TESTS)
 -include $(wildcard $(BUILD)/meas/*.d)
 
 # LOOP STEP CHECK
-# signoff sim needs a configuration that names the bench. This one is written under build/ so
-# that the sign-off run never picks it up.
+# The step check is a design bench, kept out of the sign-off configuration.
 LOOP_CORNER ?= tt
-LOOP_STEP_CONFIG := $(BUILD)/loop_step/loop_step.toml
 
 .PHONY: loop-step-check
 loop-step-check: all
-	@mkdir -p $(dir $(LOOP_STEP_CONFIG))
-	@printf '%s\n' 'include = "signoff/nosgear.limits.toml"' 'name = "loop_step"' '' \
-	  '[library]' 'cells = ["refrx", "bbpd", "dco", "divider", "outbuf"]' 'schematic = "spice/{cell}.sp"' '' \
-	  '[models]' 'no_liberty = "the blocks are analog and have no Liberty view"' '' \
-	  '[[bench]]' 'name = "loop_step_check"' 'command = "bench/loop_step_check.sh"' \
-	  'cell = ["refrx", "bbpd", "dco", "divider", "outbuf"]' 'minutes = 60' > $(LOOP_STEP_CONFIG)
-	signoff sim $(LOOP_STEP_CONFIG) loop_step_check --corner $(LOOP_CORNER)
+	signoff sim bench/blocks.toml loop_step_check --corner $(LOOP_CORNER)

@@ -18,49 +18,57 @@ A register bit disables the shift and holds the tracking gear.
 ```
 
 The five analog blocks are hand-written SPICE subcircuits under `spice/`, one a file, with the
-top level in `spice/nosgear.sp`. The logic is SystemVerilog under `rtl/`. In the closed-loop
-bench the logic runs in Icarus Verilog inside ngspice through XSPICE `d_cosim`, while every analog
-block is transistors.
+top level in `spice/nosgear.sp`. The DCO netlist is written by `tools/gen_dco.sh`. The logic is
+SystemVerilog under `rtl/`: the start-up sequencer with its band and fine searches, the two-gear
+filter, lock detection and the registers with eight stored levels. In the closed-loop bench the
+logic runs in Icarus Verilog inside ngspice through XSPICE `d_cosim`, while every analog block is
+transistors. The C++17 loop model under `model/` wraps the same logic, Verilated, and is fitted at
+each corner from the block benches.
 
 ## Results
 
-Figures from the sign-off benches, run with `signoff sim signoff/nosgear.toml BENCH --corner CORNER`
-on 2026-12-20 from the sources of commit e4ca6c8 (later commits changed only documents, plots and
-the pending list). Every figure comes from transistor schematics
-(no block is drawn), with junction areas and estimated wire loads. Nothing here is extracted, and
-no figure comes from a model yet.
+Figures from `signoff sim signoff/nosgear.toml BENCH --corner CORNER` runs on 2026-12-20 and
+2026-12-21, named in the last column. "schematic" means transistor schematics with junction areas
+and estimated wire loads (nothing is drawn or extracted); "model" means the loop model fitted at
+that corner by the `model` bench, with its noise off. Bold figures miss their row.
 
-| row | specification | tt | ss_hot | ff_cold | bench |
+| row | specification | tt | ss_hot | ff_cold | run, source |
 |---|---|---|---|---|---|
-| lowest frequency (GHz) | at most 2.0 | 1.253 | 0.793 | 1.947 | `dco` |
-| highest frequency (GHz) | at least 4.0 | 5.581 | 4.159 | 7.049 | `dco` |
-| least band overlap (%) | at least 25 | **13.6, unmet** | **24.7, unmet** | **10.4, unmet** | `dco` |
-| fine step at 4.0 GHz (MHz) | at most 2.0 | 1.28 | 1.81 | 1.09 | `dco` |
-| reference cycles held within +-10 ps at the end of the run | at least 32 | 97 | 84 | **none, the run stops at 158.8 ns** | `loop` |
-| divided-clock phase error in the tracking gear, noiseless (ps pk-pk) | at most 12 | 2.53 | 2.33 | not measured | `loop` |
-| supply power at 4.0 GHz in lock, analog blocks (mW) | at most 12 at tt | 1.35 | 0.96 | not measured | `loop` |
-| divided periods with a wrong count, hops included | 0 (project row) | 0 | 0 | 0 | `divider` |
-| detector sign errors | 0 (project row) | 0 | 0 | 0 | `bbpd` |
-| detector offset (ps) | within 2 (project row) | -0.50 | -0.54 | -0.50 | `bbpd` |
-| output swing into 20 fF at 4.0 GHz (% of supply) | at least 90 (project row) | 103.1 | 102.1 | 103.9 | `outbuf` |
+| lowest frequency (GHz) | at most 2.0 | 1.230 | 0.763 | 1.968 | `dco`, schematic |
+| highest frequency (GHz) | at least 4.0 | 6.011 | 4.200 | 8.208 | `dco`, schematic |
+| least band overlap (%) | at least 25 | 30.7 | 33.1 | 28.8 | `dco`, schematic |
+| fine step at 4.0 GHz (MHz) | at most 2.0 | 1.25 | 1.82 | 1.00 | `dco`, schematic |
+| relock N = 12 to 16, shifting on (ns) | at most 500 (stretch 250) | 80 | 72 | 52 | `model`, model |
+| relock, shifting disabled (ns) | at most 3000 | 372 | 168 | 272 | `model`, model |
+| cold lock, worst over N = 8, 12, 16 and six places in the band (ns) | at most 2000 | 1581 | **1621, one case never settles** | **1781, one case asserts cal_fail** | `model`, model |
+| reference cycles held within +-10 ps at the end of the run | at least 32 | 65 | see below | see below | `loop`, schematic |
+| divided-clock phase error in the tracking gear, noiseless (ps pk-pk) | at most 12 | 3.11 | see below | see below | `loop`, schematic |
+| supply power at 4.0 GHz in lock, analog blocks (mW) | at most 12 at tt | 0.90 | | | `loop`, schematic |
+| model against the transistor loop, phase step (%) | at most 20 | **90.2** | | | `loop`, schematic and model |
+| logic bench: failed cases, cases, unknown outputs after reset | 0, at least 6, 0 | **4**, 42, 0 | | | `logic`, model around the RTL |
+| divided periods with a wrong count, hops and restarts included | 0 (project row) | 0 | 0 | 0 | `divider`, schematic |
+| detector sign errors, offset (ps) | 0, within 2 (project rows) | 0, -0.50 | 0, -0.54 | 0, -0.50 | `bbpd`, schematic |
+| output swing into 20 fF at 4.0 GHz, settled levels (% of supply) | at least 90 (project row) | 100.0 | 99.96 | 100.0 | `outbuf`, schematic |
 
-The `loop` bench runs the whole loop on transistors with the logic in co-simulation. It fits
-the DCO near 4.0 GHz at its corner, presets the band and fine codes for N = 16, starts in the
-wide gear with the divided edge 30 ps late and W = 16, and runs until 33 cycles after the gear
-shift. At tt lock asserts at reference cycle 65 and the tracking gear follows at cycle 81, and at
-ss_hot at cycles 49 and 65. The run at tt took 57 minutes of CPU (51 for the closed-loop
-transient, 113 reference cycles); ten cycles timed first had taken 5.7 minutes. The phase error
-in the tracking gear comes from a noiseless transient, so it is deterministic jitter and says
-nothing of random jitter. The power figure leaves out the logic, which runs in Icarus.
+The `dco` figures come from the final DCO's runs (three corners in one call). The `model` figures
+are from one three-corner run of the model bench, its cold lock sweep of 18 runs a corner and the
+relock scenarios, with the relock with shifting disabled at ss_hot and ff_cold taken from the
+model on that run's fits after its scenario was corrected to disable shifting only for the hop.
+The `loop` figures at tt come from one whole-transistor run: lock asserts at reference cycle 33,
+the tracking gear follows at 34 and the run ends 32 tracking cycles later. It took 36.6 minutes
+of CPU (30.9 for the closed-loop transient at a 2.5 ps step), over the 30 minutes we budget a
+corner. The phase error in the tracking gear comes from a noiseless transient, so it is
+deterministic jitter and says nothing of random jitter. The power figure leaves out the logic.
 
-The band overlap misses because the coarse bits are not binary in effect, and the loop at
-ff_cold stops on a time-step failure before lock (see `doc/failures.md`). Relock, cold lock, random jitter, the loop bandwidths, the model's agreement
-with the transistor loop, the logic's closed-loop bench and the OpenROAD flow are not built yet.
-`signoff/pending` lists them with every other open row, and `doc/datasheet.md` gives the blocks'
-own figures.
+Not met or not built, each with its figures in `signoff/pending`: cold lock at the range ends at
+ss_hot and ff_cold, the model's agreement with the transistor loop, four logic bench cases (stale
+codes recover in 5.5 us, and a slow drift loses lock at the band hop), the loop's CPU budget,
+random jitter and both bandwidths, the mismatch bench, the OpenROAD flow, and three of the four
+faults. `doc/datasheet.md` gives the blocks' own figures and `doc/failures.md` what failed on the
+way.
 
-The lock transient at tt (`doc/plots/lock_transient_tt.png`) and the DCO tuning curves
-(`doc/plots/dco_tuning.png`) are made by `tools/plots.sh` from the same runs.
+The DCO tuning curves (`doc/plots/dco_tuning.png`) and the lock transient at tt
+(`doc/plots/lock_transient_tt.png`) are made by `tools/plots.sh` from the `dco` and `loop` runs above.
 
 ## Tools
 
@@ -70,29 +78,35 @@ The project needs these tools, all present on the ASAP7 machine image:
 |---|---|
 | `signoff` | the project's sign-off command. It runs every bench at every corner and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off |
 | ngspice 45 with XSPICE and OSDI | every bench, with the kit's BSIM-CMG model |
-| Icarus Verilog 13 | logic unit bench and the co-simulation view |
+| Icarus Verilog 13 | logic unit bench, reset test and the co-simulation view |
+| Verilator 5 | the logic inside the C++ loop model |
 | Yosys with `read_slang` | synthesis check of the logic |
-| g++ (C++17), make | the measurement tool and its tests |
-| gnuplot | the plots in `doc/plots/` (`tools/plots.sh`), not needed by CI |
+| g++ (C++17), make | the measurement tool, the loop model and their tests |
+| gnuplot | the plots in `doc/plots/` (`tools/plots.sh`), not needed by CI; the image lacks it, and `apt-get install gnuplot-nox` brings it |
 
 The ASAP7 kit is read from `$PDK_ROOT/asap7`.
 
 ## Commands
 
-The main job, the closed loop at the typical corner (about 50 minutes of CPU):
+The main job, the loop model at the typical corner: the block benches, the fit and the relock
+and cold-lock runs (about 12 minutes of CPU):
 
 ```
-make loop
+make model
 ```
 
-The tests, which build everything, run the unit tests and then the whole sign-off run:
+The tests, which build everything, run the unit tests and then the whole sign-off run (about 55
+minutes on 8 cores):
 
 ```
 make check
 ```
 
-`.ci/run` installs what the build needs from Debian, runs `make check`, and prints
-`signoff/pending`, the list of rows, cells and faults that are not met or not built yet.
+The unit tests alone (logic, model, measurement tool, behavioural views, a few minutes) are
+`make test`. The whole-transistor loop at tt is `make loop` (about 37 minutes of CPU), and the DCO
+at all three corners `make dco` (about 40). `.ci/run` installs what the build needs from Debian,
+runs `make check`, and prints `signoff/pending`, the list of rows, cells and faults that are not
+met or not built yet.
 
 ## Layout
 
@@ -102,7 +116,8 @@ make check
 | `rtl/` | logic |
 | `bench/` | bench scripts and decks, co-simulation wrapper under `bench/cosim/` |
 | `meas/` | C++17 measurement tool (`nosmeas`) |
+| `model/` | C++17 loop model around the Verilated logic (`nosgear_model`) |
 | `signoff/` | sign-off configuration, the copy of the locked limits, the pending list |
-| `tests/` | unit tests, with the inputs we write in `tests/cases/` |
-| `tools/` | generators of the top netlist and the plots |
+| `tests/` | unit tests, with the inputs we write in `tests/cases/` and the planted faults in `tests/faults/` |
+| `tools/` | generators of the DCO and top netlists, the behavioural DCO table, the typical fit and the plots |
 | `doc/` | datasheet, design review, design failures, plots |

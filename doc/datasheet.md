@@ -26,43 +26,77 @@ loads (0.15 fF on a local net, 1 fF on a net between blocks).
 | `ref`, `div`, `early` | out | receiver output (the logic's clock), divided clock, detector decision |
 | `vdda`, `vssa` | supply | 0.7 V +-5 % |
 
-## Logic registers
+## Logic
 
-See `rtl/README.md` for the register map. The defaults used by every run below are the reset
-values there, with W = 16 in the closed-loop run.
+The logic is clocked by the reference. After reset it runs the cold path at N = 16: a band search
+of six aligned restarts counting divided edges over 32 reference cycles, a fine search of ten
+overlapping steps on the detector's sign, a wide gear that runs at twice its KP and four times its
+KI for its first 64 cycles, lock, and the tracking gear 16 cycles later. A level write (N and a
+slot) while locked hops to the slot's stored codes on one reference edge with no restart. The
+register map, the search schedule and the stale-code and loss rules are in `rtl/README.md`.
+
+| port | direction | description |
+|---|---|---|
+| `reg_write`, `reg_address[5:0]`, `reg_data[15:0]` | in | register write on a reference edge; address 0 is the level change (N and slot) |
+| `lock`, `gear` | out | lock, and 1 for the tracking gear |
+| `cal_fail` | out | the target lies outside the DCO's range; lock never asserts with it |
+| `reg_error` | out | a write was refused (N outside 8 to 16, a band step above 192, and others) |
+| `state[2:0]` | out | sequencer state |
+
+Every register default is one value for every corner. The searches take the restart offset as
+270 ps (the model fit's ring start, divider and receiver delays at tt) and the band step as 129
+fine LSB, and scale the gains by band from a fixed table that follows dt as 1/Ctotal.
 
 ## Results
 
-Every row of the specification, from the sign-off benches run with `signoff sim` on 2026-12-20
-from the sources of commit e4ca6c8. "schematic" means transistor schematics with junction areas
-and estimated wire loads; nothing is extracted and no figure comes from a model yet.
+Figures from `signoff sim` runs on 2026-12-20 and 2026-12-21 with the sources of this release,
+each row naming its bench. "schematic" means transistor schematics with junction areas and
+estimated wire loads; nothing is drawn or extracted. "model" means the loop model fitted at that
+corner by the `model` bench from the block benches run there, with its noise off. Bold figures
+miss their row.
 
 | row | specification | tt | ss_hot | ff_cold | run, source |
 |---|---|---|---|---|---|
-| output range, lowest frequency | at most 2.0 GHz | 1.253 | 0.793 | 1.947 | `dco`, schematic |
-| output range, highest frequency | at least 4.0 GHz | 5.581 | 4.159 | 7.049 | `dco`, schematic |
-| band overlap over 2.0 to 4.0 GHz | at least 25 % | 13.6, unmet | 24.7, unmet | 10.4, unmet | `dco`, schematic |
-| fine step at 4.0 GHz | at most 2.0 MHz | 1.28 | 1.81 | 1.09 | `dco`, schematic |
+| output range, lowest frequency | at most 2.0 GHz | 1.230 | 0.763 | 1.968 | `dco`, schematic |
+| output range, highest frequency | at least 4.0 GHz | 6.011 | 4.200 | 8.208 | `dco`, schematic |
+| band overlap over 2.0 to 4.0 GHz | at least 25 % | 30.7 | 33.1 | 28.8 | `dco`, schematic |
+| fine step at 4.0 GHz | at most 2.0 MHz | 1.25 | 1.82 | 1.00 | `dco`, schematic |
 | band overlap and fine step over mismatch seeds | as above, tt | not built | | | `dco_mismatch` |
-| lock held at the end of the run | at least 32 cycles | 97 | 84 | unmet, the run stops at 158.8 ns | `loop`, schematic |
-| deterministic jitter, tracking gear, N = 16 | at most 12 ps pk-pk | 2.53 | 2.33 | not measured | `loop`, schematic, noiseless |
-| power at 4.0 GHz | at most 12 mW at tt | 1.35 | (0.96) | | `loop`, schematic, analog blocks only |
-| relock with shifting, N = 12 to 16 | at most 0.5 us | not built | | | model |
-| relock with shifting disabled | at most 3 us | not built | | | model |
-| cold lock with band search | at most 2 us | not built | | | model |
+| relock N = 12 to 16 from stored codes, shifting on | at most 500 ns (stretch 250) | 80 | 72 | 52 | `model`, model |
+| relock, shifting disabled | at most 3000 ns | 372 | 168 | 272 | `model`, model |
+| cold lock with the searches, worst of 18 runs | at most 2000 ns | 1581 | **1621 over 17 runs, one never settles** | **1781 over 17 runs, one asserts cal_fail** | `model`, model |
+| lock held at the end of the run | at least 32 cycles | 65 | not measured | not measured | `loop`, schematic |
+| deterministic jitter, tracking gear, N = 16 | at most 12 ps pk-pk | 3.11 | not measured | not measured | `loop`, schematic, noiseless |
+| power at 4.0 GHz | at most 12 mW at tt | 0.90 | | | `loop`, schematic, analog blocks only |
+| model against transistors, phase step | within 20 % | **90.2** | | | `loop` and model |
 | random jitter, 1 to 125 MHz | at most 5 ps rms | not built | | | model estimate |
-| tracking bandwidth | 6.4 to 9.6 MHz at tt | not built | | | model |
-| wide-gear bandwidth | below 25 MHz | not built | | | model |
-| model against transistors, phase step | within 20 % | not built | | | `loop` and model |
-| logic bench failures, cases, reset unknowns | 0, at least 6, 0 | not built | | | `logic` |
+| tracking and wide-gear bandwidths | 6.4 to 9.6 MHz at tt, below 25 MHz | not built | | | model |
+| logic bench failures, cases, reset unknowns | 0, at least 6, 0 | **4**, 42, 0 | | | `logic`, RTL around the model |
 | routing violations, setup and hold slack | 0, at least 0, at least 0 | not built | | | `flow` |
 
-The power figure leaves out the logic, which runs in Icarus in this run; the plan budgets it at
-0.5 mW. The ss_hot power is shown for reference, because the row holds at tt only. The loop's
-sequence was the same at both corners that ran: the wide gear brought the 30 ps start error
-inside 3 ps in about 22 cycles at tt, lock asserted at cycle 65 (49 at ss_hot) and the tracking
-gear followed 16 cycles later. Relock with shifting on and off, and every margin with doubled
-wire loads, need the model and are not given yet.
+Relock is the time from the level write to the first of 32 reference cycles with the phase error
+within 10 ps. Cold lock is the same from the reset release. The cold-lock sweep places the target
+at six points across its band (0, 0.2, ... 1) by scaling the DCO's table, at N = 8, 12 and 16. At
+ss_hot the target at the fast end of band 0 is the top of the DCO's range, and the loop sits on
+fine code 0 with its phase late and never settles; at ff_cold the target at the slow end of band 63
+at N = 8 is the bottom of the range and asserts cal_fail. Every other run settles within 1.41 to
+1.78 us.
+
+The transistor loop at tt starts in the wide gear from preset codes with the divided edge 10 ps
+late, W = 16, the wide gear at the gains the logic gives it after its searches (KP 24/16 LSB, KI
+512/4096 LSB a cycle), and the gear shift on the cycle after lock. Lock asserts at cycle 33, the
+tracking gear follows at 34, and the run holds 32 tracking cycles. The phase settles within 5
+cycles (plot below), but the first lock block after a preset never passes, because the edge
+counter's synchroniser still holds the set-up's count, so lock waits for the second block. The run
+took 36.6 minutes of CPU. The runs at ss_hot and ff_cold were still before their gear shift after
+more than 30 minutes of closed-loop CPU. The power figure leaves out the logic, which runs in
+Icarus in this run; the plan budgets it at 0.5 mW.
+
+The model's phase record differs from the transistor record by 90 % rms over the settling cycles
+(103 % with the fine step doubled), against the 20 % the specification allows. The model takes
+its DCO table from the DCO alone with the codes held, while in the loop the sigma-delta toggles
+fine elements every cycle and the transistor ring ran about 2 LSB faster than the placement run
+predicted. This is not mended yet.
 
 ## Blocks
 
@@ -73,25 +107,25 @@ the sign-off configuration.
 | block | design | figures | bench |
 |---|---|---|---|
 | refrx | four-stage LVT inverter taper (3, 6, 12, 24 fins) | delay 28.2 / 36.0 / 22.6 ps, output edge 8.0 / 12.5 / 5.4 ps, 1.9 / 1.9 / 2.2 uW | `refrx` |
-| bbpd | matched input inverters, StrongARM latch on the ref rising edge, NAND SR latch, static flop on the ref falling edge | offset -0.50 / -0.54 / -0.50 ps, early settled 1.97 ns before the next ref edge, 1.4 / 1.4 / 1.5 uW. Every decision in the offset search resolved, so the metastability window is below the search's last step (about 0.005 ps) | `bbpd` |
-| dco | five SLVT stages of two gates in series (64 fins), 140-fin dummy inverters as fixed load, coarse bank of 2.9 fF x 2^k a node on sram switches, 192 fine elements of 0.21 fF on single-fin sram switches, LVT output buffer | 4.0 GHz in band 8 / 0 / 19, fine gain 1.16 / 1.66 / 0.74 MHz a code (a phase step of 1.16 / 1.66 / 0.74 ps a reference cycle at N = 16), band step 105 / 76 / 138 fine LSB, 1.27 / 0.89 / 1.84 mW near 4.0 GHz | `dco` |
-| divider | four TSPC 2/3 cells, the fourth held in its start-of-count state while bypassed, static output flop | delay 87 / 123 / 63 ps, duty 62.5 % at N = 16 (42.9 % at least over N = 8 to 16), restart to first edge 3 cycles, counts right up to 9.6 / 6.1 / 12.5 GHz, 15.0 / 13.9 / 17.0 uW at 4.0 GHz | `divider` |
-| outbuf | LVT taper of 1, 4, 12 and 40 fins | rail to rail into 20 fF at 4.0 GHz, delay 35 / 51 / 26 ps, 67 / 66 / 70 uW | `outbuf` |
+| bbpd | matched input inverters, StrongARM latch on the ref rising edge, NAND SR latch, static flop on the ref falling edge | offset -0.50 / -0.54 / -0.50 ps, early settled 1.97 ns before the next ref edge, 1.4 / 1.4 / 1.5 uW. No run of the offset search was unresolved at the retiming edge, so the metastability window is narrower than the search's last bracket, 0.0098 ps. The latch regenerates with a time constant of 3.9 / 5.4 / 2.9 ps and its slowest decision took 43 / 59 / 29 ps, about 1.95 ns before the retiming edge | `bbpd` |
+| dco | five SLVT stages of two gates in series (64 fins), 15-fin dummy inverters as fixed load, coarse bit k as 2^k unit cells of 3.15 fF on four-fin sram switches with each cell's plate wire and junctions, 192 fine elements of 0.212 fF on single-fin sram switches, every plate biased to vdd through 3 Mohm a unit, LVT output buffer | 4.0 GHz in band 8 / 0 / 21, fine gain 1.20 / 1.77 / 0.81 MHz a code (a phase step of the same ps a reference cycle at N = 16), band step 126 / 111 / 133 fine LSB at that band (111 to 136 over 2 to 4 GHz), largest carry 1.017 / 1.009 / 1.018 ordinary steps, ring start 143 / 204 / 106 ps, 0.84 / 0.53 / 1.27 mW near 4.0 GHz. The plate bias costs 83 uW with every switch closed at tt and under 0.2 % of a fine step at 4.0 GHz | `dco` |
+| divider | four TSPC 2/3 cells, the fourth held in its start-of-count state while bypassed, static output flop; restart starts the cells one state past the wrap and a blank latch keeps the partial count off div | delay 87 / 123 / 63 ps, duty 62.5 % at N = 16 (42.9 % at least over N = 8 to 16), first divided edge on ck edge N + 1 after restart at every N, counts right up to 9.6 / 6.1 / 12.4 GHz, 15.0 / 14.0 / 17.0 uW at 4.0 GHz | `divider` |
+| outbuf | LVT taper of 1, 4, 12 and 40 fins | driven by the DCO's own output stage with the divider on ck: settled swing 100.0 / 99.96 / 100.0 % of the supply into 20 fF at 4.0 GHz (103.0 / 102.2 / 103.7 % peak to peak with overshoot), delay 33 / 47 / 24 ps, 67 / 65 / 70 uW | `outbuf` |
 
-The DCO's fine gain and band step set the logic's gains and its band-hop compensation. The
-logic's defaults (band step 140 LSB, unity band scale) were set before these figures existed, and
-the band scale table is not yet fitted to them.
+The receiver's bench (`refrx`) and the others are in the sign-off configuration. The block figures
+come from the final design's own runs of each bench (the divider after its restart change, the
+output buffer and detector after their bench changes).
 
 ## Plots
 
 - `plots/dco_tuning.png`: band ends at fine code 0 and 192 at each corner, from the `dco` bench
   (schematic), made by `tools/plots.sh tuning`.
 - `plots/lock_transient_tt.png`: phase error at the detector per reference cycle through the wide
-  gear, the shift and the tracking gear, from the `loop` bench at tt (whole loop on transistors,
-  noiseless), made by `tools/plots.sh lock`.
+  gear, lock, the shift and the tracking gear, from the `loop` bench at tt (whole loop on
+  transistors, noiseless), made by `tools/plots.sh lock`.
 
 ## Not yet characterised
 
-The relock figures (with shifting on and off), cold lock, random jitter, the loop bandwidths and
-the doubled-wire-load margins need the loop model, which is not built yet. They stand in
-`signoff/pending` with the rest of what is not met or not built.
+Random jitter, the loop bandwidths, the mismatch bench, the doubled-wire-load margins, the
+corner crossings and the OpenROAD flow are not built. They stand in `signoff/pending` with every
+row that is not met.
