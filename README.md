@@ -41,10 +41,10 @@ that corner by the `model` bench, with its noise off. Bold figures miss their ro
 | relock N = 12 to 16, shifting on (ns) | at most 500 (stretch 250) | 80 | 72 | 52 | `model`, model |
 | relock, shifting disabled (ns) | at most 3000 | 372 | 168 | 272 | `model`, model |
 | cold lock, worst over N = 8, 12, 16 and six places in the band (ns) | at most 2000 | 1581 | **1621, one case never settles** | **1781, one case asserts cal_fail** | `model`, model |
-| reference cycles held within +-10 ps at the end of the run | at least 32 | 65 | see below | see below | `loop`, schematic |
-| divided-clock phase error in the tracking gear, noiseless (ps pk-pk) | at most 12 | 3.11 | see below | see below | `loop`, schematic |
+| reference cycles held within +-10 ps at the end of the run | at least 32 | 65 | 82 | 82 | `loop`, schematic |
+| divided-clock phase error in the tracking gear, noiseless (ps pk-pk) | at most 12 | 3.11 | 2.84 | 1.72 | `loop`, schematic |
 | supply power at 4.0 GHz in lock, analog blocks (mW) | at most 12 at tt | 0.90 | | | `loop`, schematic |
-| model against the transistor loop, phase step (%) | at most 20 | **90.2** | | | `loop`, schematic and model |
+| model against the transistor loop, phase step (%) | at most 20 | **90.2** | **103.8** | **90.0** | `loop`, schematic and model |
 | logic bench: failed cases, cases, unknown outputs after reset | 0, at least 6, 0 | **4**, 42, 0 | | | `logic`, model around the RTL |
 | divided periods with a wrong count, hops and restarts included | 0 (project row) | 0 | 0 | 0 | `divider`, schematic |
 | detector sign errors, offset (ps) | 0, within 2 (project rows) | 0, -0.50 | 0, -0.54 | 0, -0.50 | `bbpd`, schematic |
@@ -54,10 +54,11 @@ The `dco` figures come from the final DCO's runs (three corners in one call). Th
 are from one three-corner run of the model bench, its cold lock sweep of 18 runs a corner and the
 relock scenarios, with the relock with shifting disabled at ss_hot and ff_cold taken from the
 model on that run's fits after its scenario was corrected to disable shifting only for the hop.
-The `loop` figures at tt come from one whole-transistor run: lock asserts at reference cycle 33,
-the tracking gear follows at 34 and the run ends 32 tracking cycles later. It took 36.6 minutes
-of CPU (30.9 for the closed-loop transient at a 2.5 ps step), over the 30 minutes we budget a
-corner. The phase error in the tracking gear comes from a noiseless transient, so it is
+The `loop` figures come from one whole-transistor run a corner: lock asserts at reference cycle
+33 at tt and 49 at ss_hot and ff_cold, the tracking gear follows one cycle later and the run ends
+32 tracking cycles after that. The runs took 36.6, 42.7 and 49.5 minutes of CPU alone (40.8, 46.5
+and 47.6 in the CI run of 2026-12-21, which gave the same figures), over the 30 minutes we budget
+a corner. The phase error in the tracking gear comes from a noiseless transient, so it is
 deterministic jitter and says nothing of random jitter. The power figure leaves out the logic.
 
 Not met or not built, each with its figures in `signoff/pending`: cold lock at the range ends at
@@ -95,15 +96,15 @@ and cold-lock runs (about 12 minutes of CPU):
 make model
 ```
 
-The tests, which build everything, run the unit tests and then the whole sign-off run (about 55
-minutes on 8 cores):
+The tests, which build everything, run the unit tests and then the whole sign-off run (62
+minutes and 251 CPU-minutes on 8 cores in the CI run of 2026-12-21):
 
 ```
 make check
 ```
 
 The unit tests alone (logic, model, measurement tool, behavioural views, a few minutes) are
-`make test`. The whole-transistor loop at tt is `make loop` (about 37 minutes of CPU), and the DCO
+`make test`. The whole-transistor loop at tt is `make loop` (37 to 41 minutes of CPU), and the DCO
 at all three corners `make dco` (about 40). `.ci/run` installs what the build needs from Debian,
 runs `make check`, and prints `signoff/pending`, the list of rows, cells and faults that are not
 met or not built yet.

@@ -65,10 +65,10 @@ miss their row.
 | relock N = 12 to 16 from stored codes, shifting on | at most 500 ns (stretch 250) | 80 | 72 | 52 | `model`, model |
 | relock, shifting disabled | at most 3000 ns | 372 | 168 | 272 | `model`, model |
 | cold lock with the searches, worst of 18 runs | at most 2000 ns | 1581 | **1621 over 17 runs, one never settles** | **1781 over 17 runs, one asserts cal_fail** | `model`, model |
-| lock held at the end of the run | at least 32 cycles | 65 | not measured | not measured | `loop`, schematic |
-| deterministic jitter, tracking gear, N = 16 | at most 12 ps pk-pk | 3.11 | not measured | not measured | `loop`, schematic, noiseless |
-| power at 4.0 GHz | at most 12 mW at tt | 0.90 | | | `loop`, schematic, analog blocks only |
-| model against transistors, phase step | within 20 % | **90.2** | | | `loop` and model |
+| lock held at the end of the run | at least 32 cycles | 65 | 82 | 82 | `loop`, schematic |
+| deterministic jitter, tracking gear, N = 16 | at most 12 ps pk-pk | 3.11 | 2.84 | 1.72 | `loop`, schematic, noiseless |
+| power at 4.0 GHz | at most 12 mW at tt | 0.90 | (0.61) | (1.34) | `loop`, schematic, analog blocks only |
+| model against transistors, phase step | within 20 % | **90.2** | **103.8** | **90.0** | `loop` and model |
 | random jitter, 1 to 125 MHz | at most 5 ps rms | not built | | | model estimate |
 | tracking and wide-gear bandwidths | 6.4 to 9.6 MHz at tt, below 25 MHz | not built | | | model |
 | logic bench failures, cases, reset unknowns | 0, at least 6, 0 | **4**, 42, 0 | | | `logic`, RTL around the model |
@@ -84,16 +84,18 @@ at N = 8 is the bottom of the range and asserts cal_fail. Every other run settle
 
 The transistor loop at tt starts in the wide gear from preset codes with the divided edge 10 ps
 late, W = 16, the wide gear at the gains the logic gives it after its searches (KP 24/16 LSB, KI
-512/4096 LSB a cycle), and the gear shift on the cycle after lock. Lock asserts at cycle 33, the
-tracking gear follows at 34, and the run holds 32 tracking cycles. The phase settles within 5
+512/4096 LSB a cycle), and the gear shift on the cycle after lock. Lock asserts at cycle 33 (49 at
+ss_hot and ff_cold), the tracking gear follows one cycle later, and the run holds 32 tracking
+cycles. The phase settles within 5
 cycles (plot below), but the first lock block after a preset never passes, because the edge
-counter's synchroniser still holds the set-up's count, so lock waits for the second block. The run
-took 36.6 minutes of CPU. The runs at ss_hot and ff_cold were still before their gear shift after
-more than 30 minutes of closed-loop CPU. The power figure leaves out the logic, which runs in
+counter's synchroniser still holds the set-up's count, so lock waits for the second block. The runs
+took 36.6, 42.7 and 49.5 minutes of CPU alone, and 40.8, 46.5 and 47.6 in the CI run of
+2026-12-21, which gave the same figures. The ss_hot and ff_cold power is shown for reference. The power figure leaves out the logic, which runs in
 Icarus in this run; the plan budgets it at 0.5 mW.
 
-The model's phase record differs from the transistor record by 90 % rms over the settling cycles
-(103 % with the fine step doubled), against the 20 % the specification allows. The model takes
+The model's phase record differs from the transistor record by 90.2, 103.8 and 90.0 % rms over the
+settling cycles (103.4, 114.8 and 92.1 % with the fine step doubled), against the 20 % the
+specification allows. The model takes
 its DCO table from the DCO alone with the codes held, while in the loop the sigma-delta toggles
 fine elements every cycle and the transistor ring ran about 2 LSB faster than the placement run
 predicted. This is not mended yet.
