@@ -21,6 +21,7 @@ module nosgear_lock_detect (
 );
 
   logic [7:0] cycles;
+  logic [1:0] sync_wait;    // edges until the count was sampled after the clear
   logic [7:0] mark;
   logic [7:0] run_length;
   logic       last_early;
@@ -47,7 +48,7 @@ module nosgear_lock_detect (
   assign run_failed_next = run_failed | (run_next > run_limit);
   assign rail_seen_next  = rail_seen | rail;
   assign block_edges     = edge_count - mark;
-  assign block_end       = (cycles + 8'd1 >= lock_window);
+  assign block_end       = (sync_wait == 2'd0) && (cycles + 8'd1 >= lock_window);
   assign block_pass      = (block_edges == lock_window) && !run_failed_next && !rail_seen_next;
   assign failed_next     = (failed_blocks == 8'hff) ? failed_blocks : failed_blocks + 8'd1;
 
@@ -61,9 +62,11 @@ module nosgear_lock_detect (
     end
   end
 
+  // BLOCKS
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       cycles        <= 8'd0;
+      sync_wait     <= 2'd2;
       mark          <= 8'd0;
       run_length    <= 8'd0;
       last_early    <= 1'b0;
@@ -73,6 +76,7 @@ module nosgear_lock_detect (
       lock          <= 1'b0;
     end else if (clear) begin
       cycles        <= 8'd0;
+      sync_wait     <= 2'd2;
       mark          <= edge_count;
       run_length    <= 8'd0;
       last_early    <= early;
@@ -85,7 +89,17 @@ module nosgear_lock_detect (
       last_early <= early;
       lock       <= lock_next;
 
-      if (block_end) begin
+      // The count at a rising edge was sampled on the falling edge 1.5 cycles earlier, so
+      // at a clear it may still hold edges from before it (a held ring, the old level, or
+      // a ring that ran ahead of the first reference edge). The first block counts from a
+      // mark taken on the second edge after the clear. Its run and rail checks start at
+      // the clear, so no decision goes unjudged.
+      if (sync_wait != 2'd0) begin
+        sync_wait  <= sync_wait - 2'd1;
+        mark       <= edge_count;
+        run_failed <= run_failed_next;
+        rail_seen  <= rail_seen_next;
+      end else if (block_end) begin
         cycles        <= 8'd0;
         mark          <= edge_count;
         run_failed    <= 1'b0;

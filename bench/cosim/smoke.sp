@@ -164,8 +164,10 @@ if lock_early > 0.35
   echo "smoke: lock during the early run"
   let failures = failures + 1
 end
-if lock_time < 100n | lock_time > 200n
-  echo "smoke: no lock within two blocks of the first pattern"
+* The first block of W = 16 starts on the third reference edge (9 ns), so the first block
+* wholly inside the pattern runs from 137 ns and lock rises on its last edge at 201 ns.
+if lock_time < 200n | lock_time > 202n
+  echo "smoke: lock not at the end of the first clean block (201 ns)"
   let failures = failures + 1
 end
 if abs(shift_cycles - 16) > 0.1

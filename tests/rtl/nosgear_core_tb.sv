@@ -283,6 +283,34 @@ module nosgear_core_tb;
     #1;
   endtask
 
+  // Presets band 20 at fine 96 with a burst of divided edges between the last falling edge
+  // and the last preset edge, where the synchroniser has not sampled them yet, as when the
+  // ring runs ahead of the first reference edge. The aligned edge at the preset edge is
+  // left out. With restart set, a reset pulse comes first, with the preset held through
+  // its release as the co-simulation wrapper does.
+  task automatic preset_after_burst(input int burst, input bit restart_first);
+    @(posedge clk);
+    #1 div_mode = DIV_OFF;
+    @(negedge clk);
+    preset_load = 1'b1;
+    preset_band = 6'd20;
+    preset_fine = 12'd1536;
+    if (restart_first) begin
+      rst_n = 1'b0;
+      #(PERIOD / 4) rst_n = 1'b1;
+      repeat (2) @(negedge clk);
+    end
+    #1;
+    repeat (burst) begin
+      #(PERIOD / 10) div = 1'b1;
+      #(PERIOD / 20) div = 1'b0;
+    end
+    div_mode = DIV_ALIGNED;
+    @(negedge clk);
+    preset_load = 1'b0;
+    #1;
+  endtask
+
   task automatic decide(input logic value, input int count);
     early = value;
     cycles(count);
@@ -505,11 +533,11 @@ module nosgear_core_tb;
     early_mode = EARLY_PATTERN;
     preset(6'd20, 12'd1536, 1'b1);
     lock_cycle = cycle;
-    cycles(15);
+    cycles(17);
     check(!lock, "no lock before the first block ends");
     cycles(1);
     check(lock, "exact count of W edges passes");
-    check(lock_rise - lock_cycle == 16, "lock after one block of W = 16");
+    check(lock_rise - lock_cycle == 18, "lock after two cycles and one block of W = 16");
     cycles(2);
     check(state == STATE_LOCK, "locked state in the wide gear");
     cycles(14);
@@ -545,7 +573,7 @@ module nosgear_core_tb;
     drop_edges = 0;
     cycles(8);
     drop_edges = 1;
-    cycles(8);
+    cycles(10);
     check(!lock, "W-1 edges block never locks");
 
     // Gear shift delay set to 5
@@ -558,7 +586,7 @@ module nosgear_core_tb;
     // Two blocks to lose lock
     write_register(6'd3, 16'd2);
     preset(6'd20, 12'd1536, 1'b1);
-    cycles(20);
+    cycles(22);
     extra_edges = 1;
     cycles(12);
     check(lock, "one failing block keeps lock with LOSS_BLOCKS = 2");
@@ -569,12 +597,12 @@ module nosgear_core_tb;
 
     // Rail fails a block, the same pattern one band lower locks
     preset(6'd63, 12'd3072, 1'b1);
-    cycles(16);
+    cycles(18);
     check(!lock, "block with a rail at band 63 fails");
     cycles(16);
     check(lock, "next block without a rail passes");
     preset(6'd62, 12'd3072, 1'b1);
-    cycles(16);
+    cycles(18);
     check(lock && band == 6'd63, "hop without a rail passes");
 
     // Shift disabled
@@ -627,6 +655,30 @@ module nosgear_core_tb;
     cycles(31);
     check(lock, "shifting disabled locks on a later clean block");
     write_register(6'd5, 16'd0);
+
+    // First block after a clear
+    preset_after_burst(3, 1'b0);
+    lock_cycle = cycle;
+    cycles(17);
+    check(!lock, "no lock before the first block after a burst at the preset");
+    cycles(1);
+    check(lock && lock_rise - lock_cycle == 18,
+          "first block after a burst at the preset counts only its own edges");
+    preset_after_burst(2, 1'b1);
+    check(state == STATE_ACQUIRE && dut.lock_window == 8'd64, "restart by a reset pulse under a preset");
+    lock_cycle = cycle;
+    cycles(65);
+    check(!lock, "no lock before the first block after a restart");
+    cycles(1);
+    check(lock && lock_rise - lock_cycle == 66,
+          "first block after a restart counts only its own edges");
+    write_register(6'd1, 16'd16);
+    write_register(6'd10, 16'd140);
+    write_register(6'd11, 16'd32);
+    write_register(6'd12, 16'd255);
+    write_register(6'd13, 16'd255);
+    for (int i = 0; i < 8; i++)
+      write_register(6'd16 + 6'(i), 16'd16);
 
     // SLIPPING LOOP
     // The divided clock runs free 2, 3.5 and 6 % off, and the decisions follow its phase.

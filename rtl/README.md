@@ -86,7 +86,7 @@ The cold path reaches the wide gear 342 cycles (1.37 us) after its first edge at
 
 ### Acquisition, lock and level changes
 
-In acquisition the filter runs and the lock detector starts its first block on the entry edge. Only the acquisition that follows the searches starts in the pull-in described above. Lock moves the sequencer to state 4, and the gear shift to state 5. While locked, every passing block stores the current band and the integrator (rounded to whole LSB) in the current slot and sets its valid bit.
+In acquisition the filter runs and the lock detector starts its first block two edges after the entry edge (see the lock detector below). Only the acquisition that follows the searches starts in the pull-in described above. Lock moves the sequencer to state 4, and the gear shift to state 5. While locked, every passing block stores the current band and the integrator (rounded to whole LSB) in the current slot and sets its valid bit.
 
 A loss of lock returns to acquisition in the wide gear. Losses are counted, and the count clears after 1024 cycles held in lock and at every hop or cold path. When the count reaches `loss_limit`, or when acquisition has seen `acquire_blocks` failed blocks without locking, the codes are taken as stale: the slot's valid bit is cleared and the cold path runs. Codes set by a preset are exempt from both rules until the next level write, so a preset run stays in acquisition as long as it takes.
 
@@ -109,7 +109,9 @@ The band scale exists because the phase step of one fine LSB goes as 1/Ctotal, a
 
 ## Lock detect and gear shift
 
-The divided-edge count is sampled on the falling reference edge, half a cycle away from its changes in lock. A block of W reference cycles passes when it holds exactly W divided edges, no run of more than the run limit of equal decisions, and no cycle with `rail`. The run limit is `run_max_track` only while locked in the tracking gear, whose small proportional step holds one sign for longer in an ordinary excursion. Before lock either gear is judged by `run_max`, because a loop slipping 2 to 3.5 % off gives runs of 14 to 25 decisions that the tracking limit would pass. Lock is asserted after a passing block and cleared after `loss_blocks` failing blocks in a row. The tracking gear is selected `shift_delay` cycles after lock is asserted, and loss of lock selects the wide gear on the edge that clears lock. With `shift_disable` set the tracking gear is held at all times.
+The divided-edge count is sampled on the falling reference edge, half a cycle away from its changes in lock, and reaches the rising edges through two flops. At a rising edge it therefore holds the edges up to the falling edge 1.5 cycles earlier. A clear (a preset, a hop, the end of the searches or any edge outside acquisition and lock) would leave that count stale, with edges from before the clear, or none at all for a ring that ran ahead of the first reference edge. The first block after a clear therefore starts on the second edge after it, from a count sampled on the falling edge between, and ends W cycles later. Every block counts the divided edges of exactly its own W cycles, and the first lock comes W + 2 cycles after the clear at the earliest. The run and rail checks of the first block start at the clear, so they span W + 2 decisions.
+
+A block of W reference cycles passes when it holds exactly W divided edges, no run of more than the run limit of equal decisions, and no cycle with `rail`. The run limit is `run_max_track` only while locked in the tracking gear, whose small proportional step holds one sign for longer in an ordinary excursion. Before lock either gear is judged by `run_max`, because a loop slipping 2 to 3.5 % off gives runs of 14 to 25 decisions that the tracking limit would pass. Lock is asserted after a passing block and cleared after `loss_blocks` failing blocks in a row. The tracking gear is selected `shift_delay` cycles after lock is asserted, and loss of lock selects the wide gear on the edge that clears lock. With `shift_disable` set the tracking gear is held at all times.
 
 ## Registers
 
@@ -148,15 +150,15 @@ The offset compensation holds a residual of about (offset error)/(18 dt), a few 
 
 | check | command | result |
 |---|---|---|
-| unit testbench (Icarus) | `make test-rtl` | 152 passed, 0 failed |
+| unit testbench (Icarus) | `make test-rtl` | 157 passed, 0 failed, 1 listed miss |
 | reset testbench (Icarus) | `make test-rtl-reset` | `unknown_outputs = 0` |
 | lint (Verilator 5.046) | `make test-rtl-lint` | no warning with `-Wall` |
-| synthesis (Yosys) | `make test-rtl-synth` | 6046 generic cells, no latch, `p` and `ext` driven by flops only |
+| synthesis (Yosys) | `make test-rtl-synth` | 6178 generic cells, no latch, `p` and `ext` driven by flops only |
 | co-simulation smoke test | `make test-cosim-smoke` | passed |
 
 The unit testbench (`tests/rtl/nosgear_core_tb.sv`) drives the core with three stand-ins for the divided clock. In aligned mode the divided edges land 10 ps before or after the reference edge in a fixed order, so a count sampled on the rising edge fails it. In DCO mode a behavioural ring and divider restarts with `en`, gives its first divided edge a period and 270 ps (or 600 ps) after the release, and sets each period from the band and fine code, with 1 ps a fine LSB and 105 ps a band. In slip mode the divided clock runs free at a fixed period. The detector stand-in gives the period-6 limit cycle of a locked loop, forced runs of set length, or the sign of the nearest divided edge.
 
-The cases cover the cold start and its held cycle, the 36-cycle band steps, refused writes (N of 7 and 17, W of 15 and 129, band steps of 193 and 200, an unmapped address, a stored fine code of 193), the filter's step and ramp in both gears, the band scale, the band hop both ways with its compensation and with a step of 192 LSB, both rails, the sigma-delta and the decoder, the lock detector (W, W - 1 and W + 1 edges, runs of 8, 9, 32 and 33, a rail, `shift_delay`, `loss_blocks`, `shift_disable`), a run of 12 before lock with shifting disabled, and the slipping loop 2, 3.5 and 6 % fast and slow with shifting on and off (no lock in 1000 cycles). The level cases are the refresh of a slot in lock, a hop 16 to 12 and a hop 15 to 16 from stored codes (N and codes on the edge after the write, `en` high throughout, `p` and `ext` changing once on a rising edge), a level without stored codes, stale codes cleared after three failed blocks, the searches after the second loss of lock after a hop, and none after a preset. With the behavioural DCO, whose first divided edge comes a period and 270 ps after the release, the band search finds the target band in six steps of 36 cycles, the fine search ends within 3 LSB of the target in 125 cycles, the wide gear pulls in at twice KP and four times KI for 64 cycles and the loop then locks. With a 600 ps restart offset each fine step moves its search code by its size in the detector's direction (or holds it after a late run on fine 0) and runs below it by the offset weight, a search that ends on a rail runs again one band over, and targets beyond band 63 and band 0 assert `cal_fail` without lock.
+The cases cover the cold start and its held cycle, the 36-cycle band steps, refused writes (N of 7 and 17, W of 15 and 129, band steps of 193 and 200, an unmapped address, a stored fine code of 193), the filter's step and ramp in both gears, the band scale, the band hop both ways with its compensation and with a step of 192 LSB, both rails, the sigma-delta and the decoder, the lock detector (W, W - 1 and W + 1 edges, runs of 8, 9, 32 and 33, a rail, `shift_delay`, `loss_blocks`, `shift_disable`), the first block after a preset and after a reset pulse under a preset, each with divided edges that arrived after the last falling edge before the clear (lock exactly W + 2 cycles after it), a run of 12 before lock with shifting disabled, and the slipping loop 2, 3.5 and 6 % fast and slow with shifting on and off (no lock in 1000 cycles). The level cases are the refresh of a slot in lock, a hop 16 to 12 and a hop 15 to 16 from stored codes (N and codes on the edge after the write, `en` high throughout, `p` and `ext` changing once on a rising edge), a level without stored codes, stale codes cleared after three failed blocks, the searches after the second loss of lock after a hop, and none after a preset. With the behavioural DCO, whose first divided edge comes a period and 270 ps after the release, the band search finds the target band in six steps of 36 cycles, the fine search ends within 3 LSB of the target in 125 cycles, the wide gear pulls in at twice KP and four times KI for 64 cycles and the loop then locks. With a 600 ps restart offset each fine step moves its search code by its size in the detector's direction (or holds it after a late run on fine 0) and runs below it by the offset weight, a search that ends on a rail runs again one band over, and targets beyond band 63 and band 0 assert `cal_fail` without lock.
 
 The reset testbench (`tests/rtl/nosgear_reset_tb.sv`) holds the reset for three cycles and releases it for eight, with the divided clock running. It checks every output of the core for an unknown bit after the reset is applied, after three cycles in reset and on each of the eight cycles after the release, and prints `unknown_outputs = N`, the number of outputs with an unknown bit at any check. It prints no figure and exits non-zero if it does not complete its ten checks. It is built by `make build/rtl/nosgear_reset_tb` and run with `vvp -n build/rtl/nosgear_reset_tb`.
 

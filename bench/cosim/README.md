@@ -34,7 +34,7 @@ Every register plusarg is optional and is written through the register port, so 
 
 ## Timing
 
-The wrapper sets the core up at 1 ps and again whenever `reset` falls. It pulses the core clock twice to release the reset synchroniser and then once a register (2 ps a write, under 70 ps for all of them) while `ref` is low, so `ref` must stay low for the first 100 ps of a run and `reset` must fall at least 100 ps before a rising reference edge. The preset is held from before the reset release to the end of the set-up, so the sequencer never starts a search: the third pulse enters the wide gear with `en` high and `restart` low (7 ps into the run, as before the sequencer was added), and the register writes that follow start nothing. The preset is then held through the first rising reference edge, and the filter takes its first decision on the second. The lock detector's first block starts on that first edge.
+The wrapper sets the core up at 1 ps and again whenever `reset` falls. It pulses the core clock twice to release the reset synchroniser and then once a register (2 ps a write, under 70 ps for all of them) while `ref` is low, so `ref` must stay low for the first 100 ps of a run and `reset` must fall at least 100 ps before a rising reference edge. The preset is held from before the reset release to the end of the set-up, so the sequencer never starts a search: the third pulse enters the wide gear with `en` high and `restart` low (7 ps into the run, as before the sequencer was added), and the register writes that follow start nothing. The preset is then held through the first rising reference edge, and the filter takes its first decision on the second. The ring runs for the few nanoseconds before that edge with no falling reference edge to sample its count, so the lock detector starts its first block on the third rising edge, from a count sampled on the falling edge after the first. The first lock can therefore come W + 2 cycles after the first rising edge.
 
 Codes set by the preset are exempt from the stale-code rules, so a loop that stays unlocked, or loses lock again and again, stays in acquisition and never starts a search.
 
@@ -55,8 +55,8 @@ A single `dac_bridge` carrying all 228 outputs made ngspice 45 fail on a realloc
 | preset fine code | 96 |
 | fine code after 24 early decisions (99 ns) | 98, thermometer count equal |
 | fine code after 3 late decisions (111 ns) | 96 |
-| lock asserted | 193.07 ns, after the first clean block of W = 16 |
-| tracking gear | 257.07 ns, 16.0 cycles after lock |
+| lock asserted | 201.07 ns, at the end of the first clean block of W = 16 (blocks start at 9 ns) |
+| tracking gear | 265.07 ns, 16.0 cycles after lock |
 | after the reset pulse | lock and gear low, fine code 96 |
 
 The run takes about 6 s of CPU. Most of it goes to the 192 bridged fine outputs, because the run takes 1.3 s with only the control and status outputs bridged.
