@@ -13,7 +13,7 @@ all: $(ALL)
 test: $(TESTS)
 
 # SIGN-OFF
-.PHONY: check signoff model loop dco
+.PHONY: check signoff model loop loop-whole dco
 check: all test
 	signoff run signoff/nosgear.toml
 
@@ -25,6 +25,10 @@ model: all
 
 loop: all
 	signoff sim signoff/nosgear.toml loop --corner tt
+
+# The whole-transistor run at the corners where the sign-off run takes the split run.
+loop-whole: all
+	LOOP_SPLIT_CORNERS= signoff sim signoff/nosgear.toml loop --corner ss_hot,ff_cold --out build/signoff/loop_whole
 
 # One call for all three corners, because every signoff sim empties its run folder and the
 # tuning plot reads the three tables from it.

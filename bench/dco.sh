@@ -39,13 +39,10 @@ start_ps=$(awk -v en="$en_rise" 'NR == 1 { printf "%.2f\n", ($1 - en) * 1e12 }' 
 # Every band whose range, estimated from the pilot with the period linear in the code, reaches
 # into 1.7 to 4.6 GHz is measured, and every fourth band besides for the table. Each band runs
 # on its own, fine code 0 and then 192, so that no bank switch opens during the run: an opened
-# plate is kicked below ground and climbs back to vdd through its resistor over several
-# nanoseconds, which would shift the next point by several fine LSB. At the start of a run every
-# open plate is at vdd from the operating point, and the ends read up to 0.2 % slow while the
-# plates creep back after the ring starts (most at the top, where most plates are open). Adjacent
-# bands read alike, so the overlap moves far less. A point measures at least 3.4 cycles after
-# 0.5 ns and 0.6 cycles of settling, at 50 steps a cycle of fine code 0 and never over 4 ps,
-# because a longer step stopped the transient at ss_hot.
+# plate is kicked below ground and climbs back to vdd through its resistor, which would shift
+# the next point. A point measures at least 3.4 cycles after 0.5 ns and 0.6 cycles of settling,
+# at 50 steps a cycle of fine code 0 and never over 3 ps, because a 4 ps step stopped the
+# transient at ff_cold (band 17) and 7.3 ps at ss_hot.
 selected=$(awk -v top="$f_top" -v bottom="$f_bottom" '
   function freq(units) { return 1 / (1 / top + (1 / bottom - 1 / top) * units / 64.5) }
   BEGIN {
@@ -60,7 +57,7 @@ for band in $selected; do
       fast = 1.05 / period(b)
       slow = 0.85 / period(b + 1.5)
       step = 1e12 / (50 * fast)
-      if (step > 4) step = 4
+      if (step > 3) step = 3
       printf "%.3f %.3f %.3f\n", step, 0.5 + 0.6e9 / slow, 3.4e9 / slow
     }')
   read -r step_ps settle_ns window_ns <<< "$timing"
@@ -100,8 +97,8 @@ read -r f_low f_high overlap band_4g <<< "$range"
 # FINE STEPS AT 4.0 GHZ
 # Five adjacent codes around 4.0 GHz in every band that holds it, at 100 points a cycle, and three
 # more codes of band_4g for the tuning table. Each band runs on its own with its codes rising, so
-# a step only closes a switch. The first code runs 30 ns before the points, because the open
-# plates' creep after the start moved the first steps by up to half a step.
+# a step only closes a switch. The first code runs 5 ns before the points, a few of the open
+# plates' 1.4 ns time constants after the start.
 bands=$(awk '{ f[$1, $2] = $3 } END {
   for (b = 0; b < 64; b++) if ((b, 0) in f && f[b, 192] <= 4e9 && f[b, 0] >= 4e9) print b }' ends.txt)
 : > fine.txt
@@ -116,7 +113,7 @@ for band in $bands; do
   (( band == band_4g )) && list="$list 48 96 144"
   codes=()
   for fine in $(tr ' ' '\n' <<< "$list" | sort -n -u); do codes+=("$band" "$fine"); done
-  measure 2.4 --settle 0.5 --window 3 --lead 30 "fine$band" "${codes[@]}" | collect >> fine.txt
+  measure 2.4 --settle 0.5 --window 3 --lead 5 "fine$band" "${codes[@]}" | collect >> fine.txt
   tail -n +2 "fine$band/points.csv" >> fine_points.csv
 done
 

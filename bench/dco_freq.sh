@@ -36,8 +36,8 @@ done
 # CODE SCHEDULE
 # Point k holds its codes from start + k*period, and its first settle_ns is not measured. The
 # first codes run for the lead time (start_ns) before that. The open bank plates start at vdd
-# from the operating point and their mean moves by up to a third of vdd once the ring swings,
-# and it returns to vdd over tens of nanoseconds, so the frequency creeps up by about 0.1 %.
+# from the operating point and their mean moves once the ring swings, and it returns to vdd
+# with a time constant of about 1.4 ns.
 # Every code line is driven through 1 kohm and carries the 1 fF that the top level gives it.
 period_ns=$(awk -v s="$settle_ns" -v w="$window_ns" 'BEGIN { print s + w }')
 count=$(( ${#codes[@]} / 2 ))

@@ -17,55 +17,156 @@ main() {
   fit_preset
   place_edge
   times > fit.cpu_after
+  echo "band = $band"
+  echo "preset_fine_lsb = $(calc "$preset_fine / 16")"
+  echo "fit_top_ghz = $(calc "$f_top / 1e9")"
+  echo "fit_bottom_ghz = $(calc "$f_bottom / 1e9")"
+  echo "deck_shift_lsb = $deck_shift_lsb"
+  echo "preset_error_lsb = $preset_error_lsb"
+  echo "deck_scale = $deck_scale"
+  echo "step_ps = $(calc "$step * 1e12")"
+  echo "fit_cpu_s = $(cpu_of fit.cpu_after)"
 
-  # CLOSED LOOP
+  if [[ " $split_corners " == *" $SIGNOFF_CORNER "* ]]; then
+    split_run
+  else
+    whole_run
+  fi
+  times > all.cpu_after
+  echo "cpu_s = $(cpu_of all.cpu_after)"
+}
+
+# WHOLE RUN
+whole_run() {
+  echo "# whole run: every analog block on transistors"
+  local stop summary rows first_cycle first_time first_error shift_cycle tracking
   stop=$(calc "$ref_delay + ($cycles + 0.5) * $ref_period")
   deck closed "$(registers $kp_wide $ki_wide $kp_track $ki_track)" "$ref_delay" "$stop" shift
   run closed "$stop"
-  stop=$(tail -n 1 closed.txt | awk '{print $1}')
-  summary=$("$meas" loop closed.txt --ref "v(ref)" --div "v(div)" --lock "v(lock)" --gear "v(gear)" \
-    --threshold "$threshold" --window-ps 10 --table loop_table.txt) || bench_fail "the loop summary failed"
+  summary=$(loop_summary closed "")
   echo "$summary"
-  rows=$(grep -vc '^#' loop_table.txt || true)
-  [ "$rows" -ge 2 ] || bench_fail "loop_table.txt holds $rows cycles"
-  read -r first_cycle first_time first_error < <(awk '!/^#/ {print $1, $2, $3; exit}' loop_table.txt)
-  awk -v t="$first_time" -v d="$ref_delay" -v p="$ref_period" 'BEGIN { exit !(t > d && t < d + p / 2) }' ||
-    bench_fail "the table does not start at the first reference edge ($first_time s)"
+  read -r first_cycle first_time first_error < <(awk '!/^#/ {print $1, $2, $3; exit}' closed_table.txt)
   shift_cycle=$(echo "$summary" | value shift_cycle || true)
   if [ -n "$shift_cycle" ]; then
     tracking=$(echo "$summary" | value tracking_cycles)
     [ "$tracking" -eq 32 ] || echo "# $tracking tracking cycles in the record, not 32" >&2
   fi
+  echo "start_error_ps = $first_error"
+  cp closed_table.txt loop_table.txt
 
   # POWER
   # Mean supply power over whole reference cycles: the tracking gear from its first cycle to
   # the last one measured, or the last 32 cycles when the gear never shifted. The logic's own
   # power is not in this deck.
-  last_time=$(awk '!/^#/ {t = $2} END {print t}' loop_table.txt)
+  local last_time from window
+  last_time=$(awk '!/^#/ {t = $2} END {print t}' closed_table.txt)
   if [ -n "$shift_cycle" ]; then
-    from=$(awk -v k="$shift_cycle" '!/^#/ && $1 == k {print $2}' loop_table.txt)
+    from=$(awk -v k="$shift_cycle" '!/^#/ && $1 == k {print $2}' closed_table.txt)
     [ -n "$from" ] || bench_fail "shift cycle $shift_cycle is not in the table"
     window="the tracking gear"
   else
-    from=$(awk -v t="$last_time" -v p="$ref_period" '!/^#/ && $2 >= t - 32 * p - p / 4 {print $2; exit}' loop_table.txt)
+    from=$(awk -v t="$last_time" -v p="$ref_period" '!/^#/ && $2 >= t - 32 * p - p / 4 {print $2; exit}' closed_table.txt)
     window="the last 32 reference cycles or fewer, because the gear never shifted"
   fi
-  power_cycles=$(calc "($last_time - $from) / $ref_period" | awk '{printf "%d", $1 + 0.5}')
-  [ "$power_cycles" -ge 1 ] || bench_fail "no whole reference cycle to average the power over"
-  current=$("$meas" mean closed.txt "i(vdd)" --from "$from" --to "$last_time" | value mean) || bench_fail "no supply current"
-  echo "# power over $window, $power_cycles reference cycles"
-  echo "power_mw = $(calc "-1000 * $current * $vdd")"
-  echo "power_cycles = $power_cycles"
+  power closed "$from" "$last_time" "$window"
+  delays closed
+  hand_over "$first_cycle" "$first_error" 0
+  echo "closed_run_cpu_s = $(calc "$(cpu_of closed.cpu_after) - $(cpu_of closed.cpu_before)")"
+  compare
+}
 
-  # DELAYS FROM THE CLOSED RUN
-  refrx_delay=$("$meas" delay closed.txt "v(ref_in)" "v(ref)" --threshold "$threshold" | value delay_ps) ||
+# SPLIT RUN
+# Ten reference cycles on transistors start near lock, in the tracking gear from the deck's
+# own preset with a phase error of check_start_error. They must hold the right count in every
+# divided period and correct with the right sign. The settling run from the 10 ps start, the
+# lock and the 32 tracking cycles then runs with the behavioural DCO and divider.
+split_run() {
+  echo "# split run: ten transistor cycles near lock, and the settling run with the behavioural DCO and divider"
+  local stop summary first_cycle first_error last_time counted periods signs
+
+  # TEN TRANSISTOR CYCLES
+  ref_delay=$(calc "$first_ref + $placed * 1e-12 - $check_start_error")
+  stop=$(calc "$ref_delay + ($check_cycles + 0.75) * $ref_period")
+  record_levels=1
+  deck check "$(registers $kp_wide $ki_wide $kp_track $ki_track 1)" "$ref_delay" "$stop"
+  record_levels=0
+  run check "$stop"
+  summary=$(loop_summary check --early) || bench_fail "no cycle table from the ten transistor cycles"
+  read -r first_cycle _ first_error < <(awk '!/^#/ {print $1, $2, $3; exit}' check_table.txt)
+  last_time=$(awk '!/^#/ {t = $2} END {print t}' check_table.txt)
+  read -r counted periods < <(count_errors check.txt "$ref_delay") || bench_fail "too few divided periods in the ten cycles"
+  signs=$(sign_errors check_table.txt check.txt "$kp_track") || bench_fail "no correction sign from the ten cycles"
+  echo "check_cycles = $(echo "$summary" | value cycles)"
+  echo "check_start_error_ps = $first_error"
+  echo "check_error_final_ps = $(echo "$summary" | value error_final_ps)"
+  echo "check_pp_ps = $(echo "$summary" | value dj_pp_ps)"
+  echo "check_periods = $periods"
+  echo "check_count_errors = $counted"
+  echo "check_sign_errors = $signs"
+  echo "check_run_cpu_s = $(calc "$(cpu_of check.cpu_after) - $(cpu_of check.cpu_before)")"
+  [ "$counted" -eq 0 ] || bench_fail "$counted divided periods of the ten transistor cycles miss N = $divide_ratio"
+  [ "$signs" -eq 0 ] || bench_fail "$signs decisions of the ten transistor cycles correct with the wrong sign"
+  echo "# power over the ten transistor cycles in the tracking gear"
+  power check "$(awk '!/^#/ {print $2; exit}' check_table.txt)" "$last_time" "the ten transistor cycles"
+  delays check
+  cp check_table.txt loop_table.txt
+  hand_over "$first_cycle" "$first_error" 1
+
+  # SETTLING RUN
+  behavioural_cells "$divider_delay"
+  views=behavioural
+  step=$behavioural_step
+  place_edge place_behavioural
+  stop=$(calc "$ref_delay + ($cycles + 0.5) * $ref_period")
+  deck settle "$(registers $kp_wide $ki_wide $kp_track $ki_track)" "$ref_delay" "$stop" shift
+  run settle "$stop"
+  echo "# lock, settling and tracking figures from the settling run (behavioural DCO and divider, transistor receiver, detector and buffer)"
+  loop_summary settle ""
+  echo "settle_start_error_ps = $(awk '!/^#/ {print $3; exit}' settle_table.txt)"
+  echo "settle_preset_error_lsb = $preset_error_lsb"
+  echo "settle_run_cpu_s = $(calc "$(cpu_of settle.cpu_after) - $(cpu_of settle.cpu_before)")"
+  echo "# model comparison against the ten transistor cycles"
+  compare
+}
+
+# loop_summary NAME [--early]: the lock summary of NAME.txt, with its table in NAME_table.txt
+loop_summary() {
+  local name=$1 summary rows first_time early=()
+  [ "${2:-}" = --early ] && early=(--early "v(early)")
+  summary=$("$meas" loop "$name.txt" --ref "v(ref)" --div "v(div)" --lock "v(lock)" --gear "v(gear)" "${early[@]}" \
+    --threshold "$threshold" --window-ps 10 --table "${name}_table.txt") || bench_fail "the loop summary of $name failed"
+  rows=$(grep -vc '^#' "${name}_table.txt" || true)
+  [ "$rows" -ge 2 ] || bench_fail "${name}_table.txt holds $rows cycles"
+  first_time=$(awk '!/^#/ {print $2; exit}' "${name}_table.txt")
+  awk -v t="$first_time" -v d="$ref_delay" -v p="$ref_period" 'BEGIN { exit !(t > d && t < d + p / 2) }' ||
+    bench_fail "the $name table does not start at the first reference edge ($first_time s)"
+  echo "$summary"
+}
+
+# power NAME FROM TO WINDOW
+power() {
+  local current cycles_in
+  cycles_in=$(calc "($3 - $2) / $ref_period" | awk '{printf "%d", $1 + 0.5}')
+  [ "$cycles_in" -ge 1 ] || bench_fail "no whole reference cycle to average the power over"
+  current=$("$meas" mean "$1.txt" "i(vdd)" --from "$2" --to "$3" | value mean) || bench_fail "no supply current"
+  echo "# power over $4, $cycles_in reference cycles"
+  echo "power_mw = $(calc "-1000 * $current * $vdd")"
+  echo "power_cycles = $cycles_in"
+}
+
+# delays NAME: receiver and divider delays of the run, which the model comparison takes
+delays() {
+  refrx_delay=$("$meas" delay "$1.txt" "v(ref_in)" "v(ref)" --threshold "$threshold" | value delay_ps) ||
     bench_fail "no receiver delay"
-  divider_delay=$("$meas" delay closed.txt "v(xnos.ck)" "v(div)" --threshold "$threshold" --from "$ref_delay" | value delay_ps) ||
+  divider_delay=$("$meas" delay "$1.txt" "v(xnos.ck)" "v(div)" --threshold "$threshold" --from "$ref_delay" | value delay_ps) ||
     bench_fail "no divider delay"
   echo "refrx_delay_ps = $refrx_delay"
   echo "divider_delay_ps = $divider_delay"
+}
 
-  # HAND-OVER TO THE MODEL COMPARISON
+# HAND-OVER TO THE MODEL COMPARISON
+# hand_over FIRST_CYCLE START_ERROR SHIFT_DISABLE
+hand_over() {
   {
     echo "# generated by bench/loop.sh at corner $SIGNOFF_CORNER"
     echo "corner $SIGNOFF_CORNER"
@@ -86,31 +187,18 @@ main() {
     echo "kp_track $kp_track"
     echo "ki_track $ki_track"
     echo "lock_window $lock_window"
-    echo "shift_disable 0"
-    echo "start_error_ps $first_error"
-    echo "first_cycle $first_cycle"
+    echo "shift_disable $3"
+    echo "start_error_ps $2"
+    echo "first_cycle $1"
   } > loop_run.txt
+}
 
-  # FIT AND COST
-  echo "band = $band"
-  echo "preset_fine_lsb = $(calc "$preset_fine / 16")"
-  echo "fit_top_ghz = $(calc "$f_top / 1e9")"
-  echo "fit_bottom_ghz = $(calc "$f_bottom / 1e9")"
-  echo "deck_shift_lsb = $deck_shift_lsb"
-  echo "preset_error_lsb = $preset_error_lsb"
-  echo "deck_scale = $deck_scale"
-  echo "start_error_ps = $first_error"
-  echo "step_ps = $(calc "$step * 1e12")"
-  echo "fit_cpu_s = $(cpu_of fit.cpu_after)"
-  echo "closed_run_cpu_s = $(calc "$(cpu_of closed.cpu_after) - $(cpu_of closed.cpu_before)")"
+compare() {
+  local result
   times > loop.cpu_after
   echo "loop_cpu_s = $(cpu_of loop.cpu_after)"
-
-  # MODEL COMPARISON
-  compare=$("$root/bench/model_compare.sh" "$work") || { times > all.cpu_after; echo "cpu_s = $(cpu_of all.cpu_after)"; bench_fail "the model comparison failed"; }
-  echo "$compare"
-  times > all.cpu_after
-  echo "cpu_s = $(cpu_of all.cpu_after)"
+  result=$("$root/bench/model_compare.sh" "$work") || bench_fail "the model comparison failed"
+  echo "$result"
 }
 
 main "$@"

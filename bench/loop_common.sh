@@ -7,7 +7,17 @@ step=${LOOP_STEP:-2.5e-12}         # see bench/loop_step_check.sh
 start_error=${LOOP_START_ERROR:-10e-12}
 first_ref=5e-9                     # nominal first reference edge; the ring settles within about 1 ns
 preset_tolerance_lsb=${LOOP_PRESET_TOLERANCE:-0.25}
-placement_passes=4
+placement_passes=2                 # the deck's ring repeats to about 0.3 LSB, so more passes chase noise
+views=transistor                   # or behavioural: the settling run of the split
+# Corners whose whole run takes over 30 minutes of CPU (43 and 50 minutes in the CI run of
+# 2026-12-21) take the split run instead: the settling run with the behavioural DCO and
+# divider, and ten transistor cycles started near lock in the tracking gear.
+split_corners=${LOOP_SPLIT_CORNERS-"ss_hot ff_cold"}
+check_start_error=3e-12
+check_cycles=10
+behavioural_step=1e-12             # the views read their inputs at the time points
+record_levels=0                    # 1 adds the filter level to the record
+
 # The wide gear runs at the gains the logic gives it for the first 64 cycles after its
 # searches (twice KP, four times KI), and the gear shifts on the cycle after lock, so that
 # the run reaches its 32 tracking cycles within the CPU budget.
@@ -49,6 +59,7 @@ logic_section() {
   printf 'abridge_control [%s d_en d_p3 d_p2 d_p1 d_p0 d_ext d_restart] [%s drv_en drv_p3 drv_p2 drv_p1 drv_p0 drv_ext drv_restart] bridge_out\n' \
     "$(bits band 5 0 d_)" "$(bits band 5 0 drv_)" | wrap
   printf 'abridge_status [d_lock d_gear d_rail%s] [lock gear rail%s] bridge_out\n' "$(bits code 7 0 d_)" "$(bits code 7 0 '')" | wrap
+  printf 'abridge_level [%s] [%s] bridge_out\n' "$(bits level 11 0 d_)" "$(bits level 11 0 '')" | wrap
   for group in 5 4 3 2 1 0; do
     printf 'abridge_fine%d [%s] [%s] bridge_out\n' "$group" \
       "$(bits fine $((group * 32 + 31)) $((group * 32)) d_)" "$(bits fine $((group * 32 + 31)) $((group * 32)) drv_)" | wrap
@@ -63,7 +74,8 @@ logic_section() {
 # and moves the start of the ring with it.
 registers() {
   echo "\"+divide_ratio=$divide_ratio\" \"+lock_window=$lock_window\" \"+kp_wide=$1\" \"+ki_wide=$2\"" \
-    "\"+kp_track=$3\" \"+ki_track=$4\" \"+shift_delay=$shift_delay\" \"+preset_band=$band\" \"+preset_fine=$preset_fine\""
+    "\"+kp_track=$3\" \"+ki_track=$4\" \"+shift_delay=$shift_delay\" \"+shift_disable=${5:-0}\"" \
+    "\"+preset_band=$band\" \"+preset_fine=$preset_fine\""
 }
 
 # INITIAL PLATE VOLTAGES
@@ -94,11 +106,17 @@ plate_conditions() {
 # END is "shift" to end the run 32 tracking cycles after the gear shift, or empty. REF_DELAY
 # "none" holds the reference low for the whole run.
 deck() {
-  local name=$1 plusargs=$2 ref_delay=$3 stop=$4 end=${5:-} i
+  local name=$1 plusargs=$2 ref_delay=$3 stop=$4 end=${5:-} i levels
   {
     echo "nosgear closed loop ($name)"
     echo ".include $SIGNOFF_HEADER"
-    echo ".include $SIGNOFF_NETLIST"
+    if [ "$views" = behavioural ]; then
+      echo ".include behavioural_cells.spice"
+      echo ".include $root/spice/behavioural/dco.sp"
+      echo ".include $root/spice/behavioural/divider.sp"
+    else
+      echo ".include $SIGNOFF_NETLIST"
+    fi
     echo ".include $root/spice/nosgear.sp"
     echo
     echo "* SUPPLY AND REFERENCE"
@@ -120,8 +138,10 @@ deck() {
       printf ' en p0 p1 p2 p3 ext restart ref div early vdd_macro 0 nosgear\n'
     } | wrap
     echo
-    echo "* INITIAL PLATE VOLTAGES"
-    plate_conditions
+    if [ "$views" = transistor ]; then
+      echo "* INITIAL PLATE VOLTAGES"
+      plate_conditions
+    fi
     echo
     echo "* LOADS"
     echo "* The tile's clock, and the logic's clock tree and flop inputs."
@@ -157,7 +177,9 @@ deck() {
       echo "tran $step $stop 0 $step uic"
     fi
     echo "rusage traniter trantime tranpoints accept rejected"
-    echo "wrdata $name.txt v(ref_in) v(ref) v(div) v(early) v(xnos.ck) v(lock) v(gear)$(bits code 7 0 'v(' | sed 's/\([0-9]\)\( \|$\)/\1)\2/g') i(vdd)"
+    levels=""
+    [ "$record_levels" = 1 ] && levels=$(bits level 11 0 'v(' | sed 's/\([0-9]\)\( \|$\)/\1)\2/g')
+    echo "wrdata $name.txt v(ref_in) v(ref) v(div) v(early) v(xnos.ck) v(lock) v(gear)$(bits code 7 0 'v(' | sed 's/\([0-9]\)\( \|$\)/\1)\2/g')$levels i(vdd)"
     echo ".endc"
     echo ".end"
   } > "$name.sp"
@@ -191,7 +213,7 @@ dco() { "$root/bench/dco_freq.sh" --step "$(calc "$step * 1e12")" "$@"; }
 
 fit_preset() {
   local coarse ends fine_points b candidate
-  coarse=$(dco --settle 1 --window 2 "$SIGNOFF_DIR/dco_coarse" 0 96 5 96 10 96 15 96) || bench_fail "DCO coarse pass failed"
+  coarse=$(dco --settle 1 --window 2 "$SIGNOFF_DIR/dco_coarse" 0 96 20 96) || bench_fail "DCO coarse pass failed"
   echo "$coarse" > dco_coarse.txt
   # Period is near linear in the band code, so the target's band is interpolated between
   # the two coarse points around it, or extrapolated from the last two.
@@ -258,19 +280,19 @@ fit_preset() {
 # The same run gives the ring's frequency in the deck at the code it holds before the first
 # reference edge, over 16 DCO cycles from 1 ns, since a 2 ns window read 0.7 LSB apart at
 # one code at ff_cold. Where that puts the target further from the preset than the tolerance (a
-# quarter LSB), the preset moves and the placement is run again.
+# quarter LSB), the preset moves and the placement is run again, up to placement_passes runs.
 place_edge() {
-  local placed stop pass deck_code shift slope last_code last_freq
+  local name=${1:-place} stop pass deck_code shift slope last_code last_freq last_preset edge_shift=0
   stop=$(calc "$first_ref + 0.6 * $ref_period")
   for ((pass = 1; pass <= placement_passes; pass++)); do
-    deck place "$(registers 0 0 0 0)" "$first_ref" "$stop"
-    run place "$stop"
-    deck_freq=$("$meas" freq place.txt "v(xnos.ck)" --threshold "$threshold" --from 1e-9 --to "$first_ref" |
+    deck "$name" "$(registers 0 0 0 0)" "$first_ref" "$stop"
+    run "$name" "$stop"
+    deck_freq=$("$meas" freq "$name.txt" "v(xnos.ck)" --threshold "$threshold" --from 1e-9 --to "$first_ref" |
       value freq_hz) || bench_fail "no ring frequency in the placement run"
     static_code=$(awk -v t="$first_ref" -v h="$threshold" '
       NR == 1 { for (i = 1; i <= NF; i++) if ($i ~ /^v\(code[0-7]\)$/) column[i] = substr($i, 7, 1) + 0; next }
       $1 <= t { code = 0; for (i in column) if ($i > h) code += 2 ^ column[i] }
-      END { print code }' place.txt)
+      END { print code }' "$name.txt")
     # Period per code: the DCO alone's at first, then the deck's own from the last two passes.
     if [ "$pass" -gt 1 ] && [ "$static_code" != "$last_code" ]; then
       slope=$(awk -v f="$deck_freq" -v g="$last_freq" -v c="$static_code" -v d="$last_code" 'BEGIN { printf "%.10e", (1 / f - 1 / g) / (c - d) }')
@@ -284,19 +306,113 @@ place_edge() {
     echo "placement pass $pass: code $static_code runs $deck_freq Hz in the deck, target at code $deck_code" >&2
     [ "$pass" = 1 ] && deck_shift_lsb=$shift
     awk -v x="$shift" -v t="$preset_tolerance_lsb" 'BEGIN { exit !(x > t || x < -t) }' || break
-    # The last pass keeps its own preset, so that its placement holds for the closed run. The
-    # wide gear takes up the rest, and preset_error_lsb reports it.
-    if [ "$pass" -eq "$placement_passes" ]; then
-      echo "# the preset stays $shift LSB from the deck's target after $pass passes" >&2
-      break
-    fi
+    last_preset=$preset_fine
     preset_fine=$(awk -v c="$deck_code" 'BEGIN { printf "%d", c * 16 + 0.5 }')
     awk -v p="$preset_fine" 'BEGIN { exit !(p >= 64 && p <= 3008) }' || bench_fail "fine level $preset_fine is off the fine range"
+    # The last pass moves the preset without another run. Its divided edge then moves by the
+    # change of the static code's period over the ck cycles before it, which edge_shift holds.
+    # The static code is the sigma-delta's first output, the level plus the residue that the
+    # set-up leaves, and the last run bounds that residue.
+    if [ "$pass" -eq "$placement_passes" ]; then
+      edge_shift=$(awk -v s="$slope" -v f="$deck_freq" -v t="$first_ref" -v c="$static_code" -v p="$preset_fine" -v q="$last_preset" '
+        BEGIN {
+          low = 16 * c - q; high = low + 15
+          if (low < 0) low = 0
+          if (high > 15) high = 15
+          code = int((p + (low + high) / 2) / 16)
+          printf "%.6f", t * f * s * (code - c) * 1e12
+        }')
+      echo "# preset moved to the deck's target after $pass passes; the divided edge moves $edge_shift ps" >&2
+    fi
   done
-  preset_error_lsb=$shift
+  preset_error_lsb=$(calc "$deck_code - $preset_fine / 16")
   deck_scale=$(awk -v a="$code_a" -v b="$code_b" -v fa="$f_a" -v fb="$f_b" -v f="$deck_freq" -v c="$static_code" \
     'BEGIN { printf "%.8f", f * (1 / fa + (c - a) * (1 / fb - 1 / fa) / (b - a)) }')
-  placed=$("$meas" phase place.txt "v(ref)" "v(div)" --threshold "$threshold" | awk 'NF == 3 && $1 == 0 {print $3}')
+  placed=$("$meas" phase "$name.txt" "v(ref)" "v(div)" --threshold "$threshold" | awk 'NF == 3 && $1 == 0 {print $3}')
   [ -n "$placed" ] || bench_fail "no divided edge near the first reference edge in the placement run"
+  placed=$(calc "$placed + $edge_shift")
   ref_delay=$(calc "$first_ref + $placed * 1e-12 - $start_error")
+}
+
+# BEHAVIOURAL VIEWS
+# The settling run of the split keeps the receiver, the detector and the output buffer on
+# transistors and takes the behavioural DCO and divider, fitted at this corner: the band ends
+# measured by the preset (the DCO alone, times the deck's ratio), bands further off extended
+# linearly in period, and the divider delay of the transistor deck.
+behavioural_cells() {
+  local divider_delay_ps=$1
+  {
+    echo "* generated by bench/loop.sh at corner $SIGNOFF_CORNER"
+    awk '/^\.subckt (refrx|bbpd|outbuf) / { keep = 1 } keep { print } /^\.ends/ { keep = 0 }' "$SIGNOFF_NETLIST"
+    echo ".param divider_delay=${divider_delay_ps}p"
+    awk -v s="$deck_scale" '
+      $2 == 0 { top[$1] = 1e9 / ($3 * s) } $2 == 192 { bottom[$1] = 1e9 / ($3 * s) }
+      END {
+        low = 64; high = -1
+        for (b in top) if (b in bottom) { if (b + 0 < low) low = b + 0; if (b + 0 > high) high = b + 0 }
+        if (high <= low) exit 1
+        top_slope = (top[high] - top[low]) / (high - low)
+        bottom_slope = (bottom[high] - bottom[low]) / (high - low)
+        for (b = 0; b < 64; b++) {
+          if (!((b in top) && (b in bottom))) {
+            reference = (b < low) ? low : high
+            top[b] = top[reference] + (b - reference) * top_slope
+            bottom[b] = bottom[reference] + (b - reference) * bottom_slope
+          }
+          printf ".param dco_top_%d=%.7f dco_bottom_%d=%.7f\n", b, top[b], b, bottom[b]
+        }
+      }' dco_ends.txt || bench_fail "the preset measured fewer than two bands for the behavioural DCO"
+  } > behavioural_cells.spice
+  grep -q '^\.subckt bbpd ' behavioural_cells.spice || bench_fail "no detector in $SIGNOFF_NETLIST"
+}
+
+# DIVIDED PERIODS
+# count_errors RECORD FROM: divided periods after FROM that do not hold exactly N ck periods.
+count_errors() {
+  local record=$1 from=$2
+  { "$meas" edges "$record" "v(div)" --threshold "$threshold" --from "$from" | sed 's/^/div /'
+    "$meas" edges "$record" "v(xnos.ck)" --threshold "$threshold" --from "$from" | sed 's/^/ck /'; } |
+    sort -g -k2,2 | awk -v n="$divide_ratio" '
+      $1 == "div" { if (started) { periods++; if (count != n) errors++ } started = 1; count = 0; next }
+      started { count++ }
+      END { if (periods < 2) exit 1; print errors + 0, periods }'
+}
+
+# CORRECTION SIGN
+# sign_errors TABLE RECORD KP: decisions (all but the last cycle's, which may fall past the
+# record's end) that disagree with the sign of the phase
+# error (outside 0.5 ps), and changes of decision after which the filter level did not step
+# by KP the way the decision asks (early raises the level). The detector shows its decision
+# just after the falling reference edge and the level follows within about 100 ps, so both
+# are read a quarter period after it, and the level before the decision a quarter period
+# before it.
+sign_errors() {
+  local table=$1 record=$2 kp=$3
+  awk -v h="$threshold" -v kp="$kp" -v p="$ref_period" '
+    function level_now(   value, i) { value = 0; for (i in column) if ($i > h) value += 2 ^ column[i]; return value }
+    FILENAME == ARGV[1] { if ($0 !~ /^#/ && NF >= 3) { n++; error[n] = $3; before[n] = $2 + p / 4; after[n] = $2 + 3 * p / 4 }; next }
+    FNR == 1 {
+      for (i = 1; i <= NF; i++) {
+        if ($i ~ /^v\(level[0-9]+\)$/) column[i] = substr($i, 8) + 0
+        if ($i == "v(early)") early_column = i
+      }
+      if (!early_column) { print "no v(early) in the record" > "/dev/stderr"; bad = 1; exit }
+      next
+    }
+    {
+      while (b < n && $1 >= before[b + 1]) level_before[++b] = level_now()
+      while (a < n && $1 >= after[a + 1]) { a++; level_after[a] = level_now(); early[a] = ($early_column > h) }
+    }
+    END {
+      if (bad) exit 1
+      if (a < n - 1 || a < 3) { print "the record ends before the decision of cycle " a > "/dev/stderr"; exit 1 }
+      for (i = 1; i <= a; i++) {
+        if ((error[i] > 0.5 && early[i] == 1) || (error[i] < -0.5 && early[i] == 0)) errors++
+        if (i == 1 || early[i] != early[i - 1]) {
+          step = level_after[i] - level_before[i]
+          if ((early[i] == 1 && step < kp) || (early[i] == 0 && step > -kp)) errors++
+        }
+      }
+      print errors + 0
+    }' "$table" "$record"
 }

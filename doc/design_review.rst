@@ -178,7 +178,8 @@ case below has its fix and the test or run that covers it.
        (coarse) below ground and clamped by its switch, and the loop at ff_cold stopped at
        158.8 ns with "Timestep too small".
      - high
-     - Every plate has a DC path to vdd of at least 10/(w Cp) at 4 GHz.
+     - Every plate has a DC path to vdd of at least 10/(w Cp) at 4 GHz, with the same
+       1.4 ns time constant on coarse and fine plates.
      - ``loop`` bench at ff_cold without loosened tolerances, and the ``dco`` bench without
        its retries.
    * - 10
@@ -190,10 +191,12 @@ case below has its fix and the test or run that covers it.
      - The transistor loop cost 50 minutes of CPU a corner (518 devices, 184 k points,
        4.1 Newton iterations, step capped at 2.5 ps).
      - medium
-     - Step chosen from a recorded convergence check at 1.25, 2.5 and 5 ps, lock on an
-       early block boundary, exactly 32 tracking cycles, and the preset from the DCO
-       alone.
-     - ``loop_step_check`` and the ``loop`` bench's CPU at each corner.
+     - Step chosen from a recorded convergence check at 1.25, 2.5 and 5 ps, lock on the
+       first block after the preset, exactly 32 tracking cycles, and the preset from the
+       DCO alone with at most two placement runs. ss_hot and ff_cold take the split run
+       (settling with the behavioural DCO and divider, ten transistor cycles near lock).
+     - ``loop_step_check``, the ``loop`` bench's CPU at each corner, and ``make
+       loop-whole`` for the whole run at ss_hot and ff_cold.
    * - 12
      - With shifting disabled a slipping loop asserts lock, because the tracking run limit
        (32) also judged acquisition.

@@ -13,6 +13,8 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
   - four-fin switches, 15-fin dummies, 3.15 fF units and 0.212 fF fine elements: overlap 30.7 / 33.1 / 28.8 % at tt / ss_hot / ff_cold with the range and fine step met (the design now in `spice/dco.sp`).
 - **Carries read too large when a band was measured soon after its switches opened** with the ring running. An opened plate settles toward vdd through its bias resistor with a time constant of about 10 ns, so band 32 at fine 0 read 0.2 % slow 1 to 3 ns after the carry from band 31 (settled, the carry is 1.007 steps). The DCO bench runs each band on its own, from the operating point.
 - **Fine steps at ss_hot read 0.79 to 1.30 MHz** right after the ring started, because the open plates' mean creeps back to vdd over about 10 ns and the frequency rises about 0.2 % in 40 ns. The fine-step points are taken after a 30 ns lead.
+- **The loop deck started 1.5 LSB slow and crept for tens of nanoseconds (tt), and after the placement the ring in the closed loop still ran about 2 LSB fast.** The coarse units' plates had a 10 ns time constant (3 Mohm a unit), so after any start or band change they stayed pumped below vdd for tens of nanoseconds. A 45 ns open-loop deck at code 40 crept 1.85 MHz, and the DCO alone and the deck differed by 2.4 to 2.9 LSB at each corner. The coarse unit now takes 0.4 Mohm, the fine element's 1.4 ns time constant, and the same deck holds within 0.05 MHz from 3 ns on, where the DCO alone and the deck now agree to 0.004 LSB at tt. It costs 1.2 uW a closed coarse unit, about 55 uW at 4.0 GHz at tt. The fine-step lead went from 30 ns to 5 ns.
+- **"Timestep too small" at node band0 in the band-ends run of band 17 at ff_cold with a 4 ps step,** after the plate resistors were lowered. The code line (1 kohm and 1 fF, a 1 ps time constant) is stiff at that step. The DCO bench caps its step at 3 ps, which ran through.
 - **"Timestep too small" at ss_hot in band 9 with a 7.3 ps step,** with no code change. The DCO bench caps its step at 4 ps.
 - **The bottom of the range at ff_cold moved 2.5 times from ss_hot with ideal bank capacitors** (ring drive spread 1.87 times the capacitor spread 1.35). The fixed part of each ring node is gate capacitance of dummy inverters, which tracks the drive, and the ring uses SLVT devices. f_low at ff_cold is still only 2.7 % below 2.0 GHz.
 - **MOS capacitors with drain, source and bulk on one rail broke the operating point at tt and ff_cold.** They were replaced by dummy inverters.
@@ -58,8 +60,10 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **The DCO alone and the whole deck disagreed by 9.8 LSB at the same code (tt).** The DCO bench starts from an operating point and the loop deck from zero volts, so the open plates settle differently. A placement run of the whole deck measures the deck's own frequency and moves the preset, and the open plates start at 0.54 vdd (coarse) and 0.76 vdd (fine), which held the frequency within 0.02 % over 40 ns where a start at vdd crept 0.26 %.
 - **The DCO fit at ff_cold with a 5 ps step stopped with "Timestep too small" at 0.22 ns.** The fit uses the loop's own 2.5 ps step.
 - **The band guess at ff_cold missed the 4.0 GHz band (near band 22).** The coarse pass extrapolates past its last point and moves the band by the fine-code estimate.
-- **With the final DCO the loop locked late at every corner and each run passed the bench's 50-minute limit.** In the first ten cycles at tt the ring ran about 2 ps a cycle fast once the decisions turned, about 2.3 LSB against the placement, and the wide gear's integrator took some 70 cycles to take it up. The first lock block also never passes after a preset, because the edge counter's synchroniser still holds the count it read during the set-up. The transistor loop now runs its wide gear at the gains the logic uses for the 64 cycles after its searches (twice KP, four times KI) and shifts on the cycle after lock. The first-block fault in the lock detector is not mended yet.
+- **With the final DCO the loop locked late at every corner and each run passed the bench's 50-minute limit.** In the first ten cycles at tt the ring ran about 2 ps a cycle fast once the decisions turned, about 2.3 LSB against the placement, and the wide gear's integrator took some 70 cycles to take it up. The first lock block also never passes after a preset, because the edge counter's synchroniser still holds the count it read during the set-up. The transistor loop now runs its wide gear at the gains the logic uses for the 64 cycles after its searches (twice KP, four times KI) and shifts on the cycle after lock. The first-block fault in the lock detector was mended later: the first block after a clear counts from a mark sampled after the clear.
 - **The ten-cycle step check fails at 2.5 and 5 ps (tt).** The ring's frequency itself moves with the maximum step, about 0.14 % between 1.25 and 5 ps, so even with each step placed on its own the phase differs by 1.9 ps and one decision in ten. The loop runs at 2.5 ps, because 1.25 ps costs 1.8 times as much.
+- **The ten transistor cycles of the split run counted two wrong-sign corrections at ss_hot.** The measurement tool reads EARLY at the falling reference edge, and the detector updates its output just after that edge, so the column holds the decision of the cycle before. The check reads each decision and the filter level a quarter period after the falling edge.
+- **The placement chased its own noise.** Two runs of the deck at the same static code read 0.27 LSB apart at ff_cold, so a quarter-LSB tolerance took up to four placement runs of a minute each. The placement now runs at most twice, and the second time moves the preset to the deck's target without another run, with the first divided edge moved by the predicted change of the static code's period.
 - **Editing loop.sh while it ran would have corrupted the running job,** because bash reads a script as it goes. The bench bodies are one function, read whole before the first run.
 
 ## Model

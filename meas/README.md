@@ -45,7 +45,7 @@ When lock is never asserted, `lock_cycle` is replaced by the line `# lock never 
 | `error_ps` | divided edge minus reference edge |
 | `lock` | LOCK at the reference edge, 0 or 1 |
 | `gear` | GEAR at the reference edge, 1 in the tracking gear |
-| `early` | only with `--early`: EARLY at the next falling REF crossing, where the logic retimes the decision |
+| `early` | only with `--early`: EARLY at the next falling REF crossing. The loop's detector updates its output just after that crossing, so in a loop record the column holds the decision of the cycle before |
 
 A cycle whose decision cannot be read because the record ends before the next falling REF crossing is an error.
 
