@@ -67,6 +67,7 @@ module nosgear_core (
   logic             detect_clear;
   logic             block_end;
   logic             block_pass;
+  logic             slip;
   logic             core_rst_n;
 
   // RESET
@@ -89,14 +90,14 @@ module nosgear_core (
     .clk, .rst_n(core_rst_n), .early, .edge_count,
     .preset_load, .preset_band, .preset_fine(preset_level),
     .divide_ratio, .level_change, .slot_valid, .slot_band, .slot_fine, .band_step, .band_scale,
-    .acquire_blocks, .loss_limit, .lock, .gear, .block_end, .block_pass, .band, .held_level,
+    .acquire_blocks, .loss_limit, .lock, .gear, .block_end, .block_pass, .slip, .band, .held_level,
     .en, .restart, .p, .ext, .filter_run, .pull_in, .filter_load, .load_band, .load_fine, .detect_clear,
     .store_write, .store_band, .store_fine, .store_clear, .cal_fail, .state
   );
 
   // FILTER, SIGMA-DELTA AND DECODER
   nosgear_pi_filter filter (
-    .clk, .rst_n(core_rst_n), .early, .gear, .run(filter_run), .pull_in, .load(filter_load), .load_band,
+    .clk, .rst_n(core_rst_n), .early, .gear, .run(filter_run), .pull_in, .shift_disable, .load(filter_load), .load_band,
     .load_fine, .kp_wide, .ki_wide, .kp_track, .ki_track, .band_step, .band_scale,
     .band, .level, .held_level, .rail
   );
@@ -125,7 +126,7 @@ module nosgear_core (
   nosgear_lock_detect lock_detect (
     .clk, .rst_n(core_rst_n), .clear(detect_clear), .early, .rail, .edge_count,
     .lock_window, .run_max, .run_max_track, .loss_blocks, .shift_delay, .shift_disable,
-    .lock, .gear, .block_end, .block_pass
+    .lock, .gear, .block_end, .block_pass, .slip
   );
 
 endmodule

@@ -17,7 +17,8 @@ module nosgear_lock_detect (
   output logic       lock,
   output logic       gear,         // 1 = tracking
   output logic       block_end,
-  output logic       block_pass
+  output logic       block_pass,
+  output logic       slip          // a divided edge gained or lost in this block so far
 );
 
   logic [7:0] cycles;
@@ -49,6 +50,7 @@ module nosgear_lock_detect (
   assign rail_seen_next  = rail_seen | rail;
   assign block_edges     = edge_count - mark;
   assign block_end       = (sync_wait == 2'd0) && (cycles + 8'd1 >= lock_window);
+  assign slip            = (sync_wait == 2'd0) && (block_edges != cycles + 8'd1);
   assign block_pass      = (block_edges == lock_window) && !run_failed_next && !rail_seen_next;
   assign failed_next     = (failed_blocks == 8'hff) ? failed_blocks : failed_blocks + 8'd1;
 

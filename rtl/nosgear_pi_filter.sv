@@ -6,6 +6,7 @@ module nosgear_pi_filter (
   input  logic             gear,            // 1 = tracking
   input  logic             run,             // 0 holds the codes
   input  logic             pull_in,         // wide gear at twice KP and four times KI
+  input  logic             shift_disable,
   input  logic             load,
   input  logic [5:0]       load_band,
   input  logic [11:0]      load_fine,       // 1/16 LSB, at most 3072
@@ -55,12 +56,20 @@ module nosgear_pi_filter (
 
   logic [7:0]  kp_pull_in;
   logic [11:0] ki_pull_in;
+  logic [6:0]  hop_settle;
+  logic        boost;
+
+  // The band-step register misses the DCO's own step by a few LSB, more than the tracking
+  // gear can take up within its run limit. For HOP_SETTLE_CYCLES after a band hop the
+  // filter therefore runs the pull-in gains, in either gear, unless shifting is disabled.
+  localparam logic [6:0] HOP_SETTLE_CYCLES = 7'd64;
 
   assign kp_pull_in = kp_wide[7]      ? 8'hff   : {kp_wide[6:0], 1'b0};
   assign ki_pull_in = |ki_wide[11:10] ? 12'hfff : {ki_wide[9:0], 2'b00};
 
-  assign kp    = gear ? kp_track : pull_in ? kp_pull_in : kp_wide;
-  assign ki    = gear ? ki_track : pull_in ? ki_pull_in : ki_wide;
+  assign boost = (hop_settle != '0) || (pull_in && !gear);
+  assign kp    = boost ? kp_pull_in : gear ? kp_track : kp_wide;
+  assign ki    = boost ? ki_pull_in : gear ? ki_track : ki_wide;
   assign scale = band_scale[band[5:3]];
 
   assign kp_scaled = kp * scale;
@@ -68,36 +77,43 @@ module nosgear_pi_filter (
   assign kp_step   = $signed({4'd0, kp_scaled, 4'd0});
   assign ki_step   = $signed({8'd0, ki_scaled[19:4]});
 
+  assign integrator_sum = early ? integrator + ki_step : integrator - ki_step;
+
   assign band_offset = $signed({4'd0, band_step, 12'd0});
 
   // INTEGRATOR AND BAND HOP
-  // The compensated integrator is clamped to the fine range as well, so that a band
-  // step near the full fine range cannot leave it past the opposite rail and hop back.
+  // The band hops as soon as this decision's proportional step would be clamped at a fine
+  // rail. Hopping only when the integrator itself crossed the rail left the loop for tens of
+  // cycles with a one-sided proportional path, and a slow drift then ran one sign past the
+  // tracking gear's run limit. The compensated integrator is clamped to the fine range as
+  // well, so that a band step near the full fine range cannot leave it past the opposite
+  // rail.
+  logic hop_up;
+  logic hop_down;
+
+  assign hop_up   = early && (integrator_sum > FINE_TOP - kp_step);
+  assign hop_down = !early && (integrator_sum < kp_step);
+
   always_comb begin
-    integrator_sum  = early ? integrator + ki_step : integrator - ki_step;
     integrator_hop  = integrator_sum;
     integrator_next = integrator_sum;
     band_next       = band;
     rail_next       = 1'b0;
 
-    if (integrator_sum > FINE_TOP) begin
-      if (band == 6'd63) begin
-        integrator_next = FINE_TOP;
-        rail_next       = 1'b1;
-      end else begin
-        integrator_hop  = integrator_sum - band_offset;
-        integrator_next = (integrator_hop < 0) ? '0 : integrator_hop;
-        band_next       = band + 6'd1;
-      end
-    end else if (integrator_sum < 0) begin
-      if (band == 6'd0) begin
-        integrator_next = '0;
-        rail_next       = 1'b1;
-      end else begin
-        integrator_hop  = integrator_sum + band_offset;
-        integrator_next = (integrator_hop > FINE_TOP) ? FINE_TOP : integrator_hop;
-        band_next       = band - 6'd1;
-      end
+    if (band == 6'd63 && integrator_sum > FINE_TOP) begin
+      integrator_next = FINE_TOP;
+      rail_next       = 1'b1;
+    end else if (band == 6'd0 && integrator_sum < 0) begin
+      integrator_next = '0;
+      rail_next       = 1'b1;
+    end else if (hop_up && band != 6'd63) begin
+      integrator_hop  = integrator_sum - band_offset;
+      integrator_next = (integrator_hop < 0) ? '0 : integrator_hop;
+      band_next       = band + 6'd1;
+    end else if (hop_down && band != 6'd0) begin
+      integrator_hop  = integrator_sum + band_offset;
+      integrator_next = (integrator_hop > FINE_TOP) ? FINE_TOP : integrator_hop;
+      band_next       = band - 6'd1;
     end
   end
 
@@ -130,16 +146,22 @@ module nosgear_pi_filter (
       integrator <= FINE_TOP >>> 1;
       band       <= 6'd32;
       rail       <= 1'b0;
+      hop_settle <= '0;
     end else if (load) begin
       integrator <= $signed({4'd0, load_fine, 8'd0});
       band       <= load_band;
       rail       <= 1'b0;
+      hop_settle <= '0;
     end else if (!run) begin
       rail       <= 1'b0;
     end else begin
       integrator <= integrator_next;
       band       <= band_next;
       rail       <= rail_next;
+      if (band_next != band && !shift_disable)
+        hop_settle <= HOP_SETTLE_CYCLES;
+      else if (hop_settle != '0)
+        hop_settle <= hop_settle - 7'd1;
     end
   end
 

@@ -23,6 +23,7 @@ module nosgear_sequencer (
   input  logic        gear,
   input  logic        block_end,
   input  logic        block_pass,
+  input  logic        slip,              // edges counted this block differ from its cycles
   input  logic [5:0]  band,
   input  logic [11:0] held_level,        // filter integrator, 1/16 LSB
 
@@ -295,6 +296,7 @@ module nosgear_sequencer (
   logic running;
   logic timeout;
   logic repeated_loss;
+  logic hop_slip;
   logic hop;
   logic cold_start;
 
@@ -306,10 +308,16 @@ module nosgear_sequencer (
   assign repeated_loss = !preset_codes && (phase == STATE_LOCK) && !lock &&
                          (losses + 8'd1 >= loss_limit);
 
+  // Good stored codes start a hop within a few tens of picoseconds and a fraction of an
+  // LSB, so the divided clock never slips a whole reference cycle before lock. A slip
+  // after a hop means the DCO has moved since the codes were stored, and the codes are
+  // cleared at once instead of after acquire_blocks failed blocks.
+  assign hop_slip      = !preset_codes && (phase == STATE_HOP) && !lock && slip;
+
   // While locked, a level write to a slot with stored codes hops on the next edge with no
   // restart. Any other level write takes the cold path at the new N.
   assign hop        = level_change && running && lock && slot_valid;
-  assign cold_start = !preset_load && (phase == STATE_RESET || timeout || repeated_loss ||
+  assign cold_start = !preset_load && (phase == STATE_RESET || timeout || repeated_loss || hop_slip ||
                                        (level_change && !hop));
 
   // NEXT STATE
@@ -453,7 +461,7 @@ module nosgear_sequencer (
 
     // Codes that failed to lock or lost it again and again are stale.
     if (cold_start) begin
-      store_clear        = timeout || repeated_loss;
+      store_clear        = timeout || repeated_loss || hop_slip;
       preset_codes_next  = 1'b0;
       phase_next         = STATE_BAND;
       step_next          = '0;

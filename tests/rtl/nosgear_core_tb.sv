@@ -464,17 +464,38 @@ module nosgear_core_tb;
     write_register(6'd18, 16'd16);
 
     // BAND HOP AND RAILS
-    preset(6'd20, 12'd3071, 1'b1);
+    // The band hops on the decision whose proportional step would pass a fine rail.
+    preset(6'd20, 12'd3059, 1'b1);
     decide(1'b1, 2);
-    check(band == 6'd20 && dut.filter.integrator == 786432, "integrator at 192 LSB, no hop");
-    check(dut.filter.level == 844, "hop level 52.75 LSB");
+    check(band == 6'd20 && dut.filter.integrator == 783360, "integrator at 192 LSB less KP, no hop");
+    check(dut.filter.level == 832, "hop level 52 LSB");
     decide(1'b1, 1);
-    check(band == 6'd21 && dut.filter.integrator == 213120, "hop up, integrator -140 LSB");
+    check(band == 6'd21 && dut.filter.integrator == 210048, "hop up, integrator -140 LSB");
     check(rail == 1'b0, "no rail on a hop");
+    check(dut.filter.kp == 8'd24 && dut.filter.ki == 12'd512, "pull-in gains after a band hop");
+    held = 1'b1;
+    for (int i = 0; i < 63; i++) begin
+      decide(1'(i % 2), 1);
+      held &= (dut.filter.kp == 8'd24 && band == 6'd21);
+    end
+    check(held, "pull-in gains held for 64 cycles after the hop");
+    decide(1'b0, 1);
+    check(dut.filter.kp == 8'd12 && dut.filter.ki == 12'd128, "wide gains again after 64 cycles");
     preset(6'd20, 12'd0, 1'b0);
     check(dut.filter.level == 2227, "hop down level 139.19 LSB");
     decide(1'b0, 1);
     check(band == 6'd19 && dut.filter.integrator == 573312, "hop down, integrator +140 LSB");
+    preset(6'd20, 12'd13, 1'b0);
+    decide(1'b0, 2);
+    check(band == 6'd20 && dut.filter.integrator == 3072, "integrator at KP above 0, no hop");
+    decide(1'b0, 1);
+    check(band == 6'd19 && dut.filter.integrator == 576384, "hop down once the late step would pass 0");
+    write_register(6'd5, 16'd1);
+    preset(6'd20, 12'd3072, 1'b1);
+    decide(1'b1, 1);
+    check(band == 6'd21 && dut.filter.kp == 8'd4 && dut.filter.ki == 12'd16,
+          "tracking gains kept after a hop with shifting disabled");
+    write_register(6'd5, 16'd0);
     write_register(6'd10, 16'd100);
     preset(6'd20, 12'd3072, 1'b1);
     decide(1'b1, 1);
@@ -774,12 +795,26 @@ module nosgear_core_tb;
     write_level(16, 4);
     cycles(1);
     check(state == STATE_HOP, "hop to slot 4");
-    for (int i = 0; i < 3; i++) begin
-      extra_edges = 1;
-      cycles(16);
-    end
-    cycles(2);
+    forced_run = 60;
+    cycles(33);
+    check(state == STATE_HOP && dut.registers.stored_valid[4], "two failed blocks after a hop keep slot 4");
+    cycles(18);
     check(!dut.registers.stored_valid[4] && state == STATE_BAND, "three failed blocks clear slot 4 and run the searches");
+
+    // Stale codes: a divided edge gained after a hop clears the slot at once. The extra edge
+    // comes a quarter cycle after reference edge 5 of the hop and is counted on edge 7.
+    preset(6'd20, 12'd1536, 1'b1);
+    cycles(40);
+    write_register(6'd28, 16'h8000 | (16'd22 << 8) | 16'd80);
+    write_level(16, 4);
+    cycles(1);
+    check(state == STATE_HOP, "second hop to slot 4");
+    cycles(4);
+    extra_edges = 1;
+    cycles(2);
+    check(state == STATE_HOP && dut.registers.stored_valid[4], "slot 4 kept until the extra edge is counted");
+    cycles(1);
+    check(!dut.registers.stored_valid[4] && state == STATE_BAND, "a slip after a hop clears slot 4 and runs the searches");
 
     // Repeated loss of lock runs the searches, except for codes set by a preset
     preset(6'd20, 12'd1536, 1'b1);
