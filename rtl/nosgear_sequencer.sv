@@ -67,6 +67,7 @@ module nosgear_sequencer (
   localparam int         RESTART_OFFSET_PS = 270;   // model fit at tt: 209 + 87 - 26 ps
   localparam logic [5:0] BAND_WINDOW_OPEN  = 6'd2;
   localparam logic [5:0] BAND_WINDOW_CLOSE = 6'd34;
+  localparam logic [5:0] BAND_SIGN_CYCLE   = 6'd31;   // detector sign after 30 periods
   localparam logic [7:0] SEARCH_EDGES      = 8'd32;
   localparam logic [3:0] BAND_LAST_STEP    = 4'd5;
   localparam logic [3:0] BAND_CHECK_STEP   = 4'd6;
@@ -230,7 +231,19 @@ module nosgear_sequencer (
   // (fine 192 or 0). Still too fast at the slowest code, or too slow at the fastest,
   // means the target is outside the range. The fine search cannot tell this, because
   // its phase wraps when the frequency is far off.
-  assign band_beyond  = (band_trial == 6'd63) ? band_slower : !band_slower;
+  //
+  // A count of exactly 32 leaves the sign open from about 69 ps a cycle fast to 54 ps
+  // slow, which at N = 8 is more than a band at the slow end of the range. Within that
+  // span the phase after 30 periods, offset + 30 dT, stays inside half a reference period,
+  // so the detector's sign decides. Early means faster than the target by more than
+  // offset/30. At band 0 a late sign is also beyond, because a loop that cannot run
+  // faster than the target can never take up the restart's late offset.
+  logic       check_early;
+  logic       count_exact;
+
+  assign count_exact  = (window_edges == SEARCH_EDGES);
+  assign band_beyond  = (band_trial == 6'd63) ? (band_slower && !(count_exact && !check_early)) :
+                                                (!band_slower || (count_exact && !check_early));
 
   logic [7:0]  trial_scale;
   /* verilator lint_off UNUSEDSIGNAL */
@@ -524,6 +537,7 @@ module nosgear_sequencer (
       preset_codes  <= 1'b0;
       run_clamped   <= 1'b0;
       pull_in_count <= '0;
+      check_early   <= 1'b0;
     end else begin
       phase         <= phase_next;
       step          <= step_next;
@@ -541,6 +555,8 @@ module nosgear_sequencer (
       preset_codes  <= preset_codes_next;
       if (filter_load)
         run_clamped <= run_below;
+      if (phase == STATE_BAND && cycle == BAND_SIGN_CYCLE)
+        check_early <= early;
       if (phase == STATE_FINE && phase_next == STATE_ACQUIRE)
         pull_in_count <= PULL_IN_CYCLES;
       else if (phase_next != STATE_ACQUIRE)

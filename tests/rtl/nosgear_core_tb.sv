@@ -928,6 +928,34 @@ module nosgear_core_tb;
     wait_state(STATE_FAIL, 800, waited);
     check(state == STATE_FAIL && cal_fail && band == 6'd0 && fine_code == 8'd0, "target faster than band 0 asserts cal_fail");
 
+    // Ends of the range where the check step counts exactly 32 edges. The detector's sign
+    // after 30 periods decides.
+    dco_target_band = 63;
+    dco_target_fine = 152;
+    write_level(16, 0);
+    wait_state(STATE_ACQUIRE, 800, waited);
+    check(state == STATE_ACQUIRE && !cal_fail && band == 6'd63,
+          $sformatf("slowest code 40 ps a cycle slower than the target is in range (band %0d)", band));
+    wait_state(STATE_LOCK, 400, waited);
+    check(state == STATE_LOCK && !cal_fail, "a target 40 LSB inside the slow end locks");
+    dco_target_fine = 212;
+    write_level(16, 0);
+    wait_state(STATE_FAIL, 800, waited);
+    check(state == STATE_FAIL && cal_fail, "slowest code 20 ps a cycle faster than the target asserts cal_fail");
+    dco_target_band = 0;
+    dco_target_fine = 30;
+    write_level(16, 0);
+    wait_state(STATE_ACQUIRE, 800, waited);
+    check(state == STATE_ACQUIRE && !cal_fail && band == 6'd0,
+          $sformatf("fastest code 30 ps a cycle faster than the target is in range (band %0d)", band));
+    wait_state(STATE_LOCK, 400, waited);
+    check(state == STATE_LOCK && !cal_fail, "a target 30 LSB inside the fast end locks");
+    dco_target_fine = 4;
+    write_level(16, 0);
+    wait_state(STATE_FAIL, 800, waited);
+    check(state == STATE_FAIL && cal_fail,
+          "fastest code only 4 ps a cycle faster than the target asserts cal_fail (late offset cannot be taken up)");
+
     // RESET IN THE MIDDLE OF A RUN
     @(negedge clk) rst_n = 1'b0;
     #1 check(known_outputs() && !lock && !gear && !cal_fail && fine_code == 8'd0 && !en,
