@@ -56,20 +56,25 @@ module nosgear_pi_filter (
 
   logic [7:0]  kp_pull_in;
   logic [11:0] ki_pull_in;
-  logic [6:0]  hop_settle;
+  logic [7:0]  hop_settle;
   logic        boost;
+  logic        hop_wide;
 
   // The band-step register misses the DCO's own step by a few LSB, more than the tracking
-  // gear can take up within its run limit. For HOP_SETTLE_CYCLES after a band hop the
-  // filter therefore runs the pull-in gains, in either gear, unless shifting is disabled.
-  localparam logic [6:0] HOP_SETTLE_CYCLES = 7'd64;
+  // gear can take up within its run limit. After a band hop the filter therefore runs the
+  // pull-in gains for 64 cycles and then the wide gear's for 128, in either gear, unless
+  // shifting is disabled. The wide stage brings the integrator back to within a fraction
+  // of an LSB, which the tracking gear needs to take over without a long run.
+  localparam logic [7:0] HOP_SETTLE_CYCLES = 8'd192;
+  localparam logic [7:0] HOP_WIDE_CYCLES   = 8'd128;
 
   assign kp_pull_in = kp_wide[7]      ? 8'hff   : {kp_wide[6:0], 1'b0};
   assign ki_pull_in = |ki_wide[11:10] ? 12'hfff : {ki_wide[9:0], 2'b00};
 
-  assign boost = (hop_settle != '0) || (pull_in && !gear);
-  assign kp    = boost ? kp_pull_in : gear ? kp_track : kp_wide;
-  assign ki    = boost ? ki_pull_in : gear ? ki_track : ki_wide;
+  assign boost    = (hop_settle > HOP_WIDE_CYCLES) || (pull_in && !gear);
+  assign hop_wide = (hop_settle != '0);
+  assign kp       = boost ? kp_pull_in : (gear && !hop_wide) ? kp_track : kp_wide;
+  assign ki       = boost ? ki_pull_in : (gear && !hop_wide) ? ki_track : ki_wide;
   assign scale = band_scale[band[5:3]];
 
   assign kp_scaled = kp * scale;
@@ -79,7 +84,23 @@ module nosgear_pi_filter (
 
   assign integrator_sum = early ? integrator + ki_step : integrator - ki_step;
 
-  assign band_offset = $signed({4'd0, band_step, 12'd0});
+  // BAND STEP LEARNED IN TRACKING
+  // The DCO's own band step runs from about 111 to 135 fine LSB over bands and corners, so
+  // the register is only the starting value. A hop made in the tracking gear starts a
+  // settle window, and at its end the integrator's move since the hop, which is the error
+  // of the step used, corrects the step for the next hop. A write of the register starts
+  // the estimate again.
+  logic signed [WIDTH-1:0] step_estimate;
+  logic [7:0]              step_seed;
+  logic signed [WIDTH-1:0] hop_integrator;
+  logic                    hop_rising;
+  logic                    hop_learn;
+  logic signed [WIDTH-1:0] step_error;
+  logic signed [WIDTH-1:0] step_learned;
+
+  assign band_offset  = step_estimate;
+  assign step_error   = integrator - hop_integrator;
+  assign step_learned = hop_rising ? step_estimate - step_error : step_estimate + step_error;
 
   // INTEGRATOR AND BAND HOP
   // The band hops as soon as this decision's proportional step would be clamped at a fine
@@ -147,21 +168,49 @@ module nosgear_pi_filter (
       band       <= 6'd32;
       rail       <= 1'b0;
       hop_settle <= '0;
+      hop_learn  <= 1'b0;
+      hop_rising <= 1'b0;
+      hop_integrator <= '0;
     end else if (load) begin
       integrator <= $signed({4'd0, load_fine, 8'd0});
       band       <= load_band;
       rail       <= 1'b0;
       hop_settle <= '0;
+      hop_learn  <= 1'b0;
     end else if (!run) begin
       rail       <= 1'b0;
     end else begin
       integrator <= integrator_next;
       band       <= band_next;
       rail       <= rail_next;
-      if (band_next != band && !shift_disable)
-        hop_settle <= HOP_SETTLE_CYCLES;
-      else if (hop_settle != '0)
-        hop_settle <= hop_settle - 7'd1;
+      if (band_next != band && !shift_disable) begin
+        hop_settle     <= HOP_SETTLE_CYCLES;
+        hop_learn      <= gear;
+        hop_rising     <= (band_next > band);
+        hop_integrator <= integrator_next;
+      end else if (hop_settle != '0) begin
+        hop_settle <= hop_settle - 8'd1;
+      end
+    end
+  end
+
+  // The estimate is corrected on the last edge of the settle window, and only for a hop
+  // made in the tracking gear, where the loop had the frequency before the hop. It stays
+  // within the register's 0 to 192 LSB.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      step_seed     <= 8'd0;
+      step_estimate <= '0;
+    end else if (band_step != step_seed) begin
+      step_seed     <= band_step;
+      step_estimate <= $signed({4'd0, band_step, 12'd0});
+    end else if (run && !load && hop_settle == 8'd1 && hop_learn) begin
+      if (step_learned < 0)
+        step_estimate <= '0;
+      else if (step_learned > FINE_TOP)
+        step_estimate <= FINE_TOP;
+      else
+        step_estimate <= step_learned;
     end
   end
 

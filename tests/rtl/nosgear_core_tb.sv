@@ -701,6 +701,39 @@ module nosgear_core_tb;
     for (int i = 0; i < 8; i++)
       write_register(6'd16 + 6'(i), 16'd16);
 
+    // Band step learned from a hop made in the tracking gear. The integrator is set near the
+    // top rail by a force, the hop edge follows, and the decisions after it move the
+    // integrator by 8 x 512 - 128 units (1/4096 LSB) before the window ends on edge 192.
+    preset(6'd20, 12'd1536, 1'b1);
+    cycles(40);
+    check(lock && gear, "tracking before the learning hop");
+    early_mode = EARLY_HELD;
+    @(negedge clk);
+    early = 1'b1;
+    force dut.filter.integrator = 24'sd786000;
+    #1 release dut.filter.integrator;
+    cycles(1);
+    check(band == 6'd21 && dut.filter.integrator == 212576, "hop in the tracking gear by the register's step");
+    decide(1'b1, 8);
+    for (int i = 0; i < 28; i++) begin
+      decide(1'b0, 1);
+      decide(1'b1, 1);
+    end
+    for (int i = 0; i < 63; i++) begin
+      decide(1'b0, 1);
+      decide(1'b1, 1);
+    end
+    decide(1'b0, 1);
+    check(dut.filter.step_estimate == 573440, "step estimate kept until the window ends");
+    decide(1'b1, 1);
+    check(dut.filter.step_estimate == 569472, "step estimate 140 LSB less the integrator's move");
+    check(band == 6'd21, "no other hop in the window");
+    write_register(6'd10, 16'd141);
+    cycles(1);
+    check(dut.filter.step_estimate == 577536, "a new band step restarts the estimate");
+    write_register(6'd10, 16'd140);
+    early_mode = EARLY_PATTERN;
+
     // SLIPPING LOOP
     // The divided clock runs free 2, 3.5 and 6 % off, and the decisions follow its phase.
     // None may assert lock, with shifting on or off.
