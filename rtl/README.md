@@ -67,6 +67,19 @@ A DCO up to (T/2 - offset)/32, about 59 ps, slow still gives 32 edges. The searc
 
 A step takes 36 cycles: the release edge, 34 edges of counting, and the decision edge, which also holds the ring and loads the next codes. Six steps take 864 ns. If the search ends in band 63 or band 0, one more step counts at fine 192 or fine 0 of that band. Still too fast at the slowest code, or too slow at the fastest, means the target lies outside the range: `cal_fail` is asserted, the sequencer stops in state 7 with the ring running on the end codes, and lock never asserts. The fine search cannot tell this by itself, because its phase wraps when the frequency is far off.
 
+A count of exactly 32 leaves the sign of the error open from about 69 ps a cycle fast to 54 ps slow. At the slow end of the range with N = 8 that is more than a whole band (one band is about 49 ps a cycle at ff_cold), so the count alone would assert `cal_fail` for a target that band 63 holds. The check step therefore also keeps the detector's sign after 30 periods (cycle 31 of the step). Within the open span the phase error then, `offset + 30 dT`, stays more than 100 ps inside half a reference period, so the sign cannot wrap. The check step decides as follows:
+
+| band | count | sign after 30 periods | result |
+|---|---|---|---|
+| 63 (fine 192) | 33 or more | any | `cal_fail` |
+| 63 (fine 192) | 32 | early | `cal_fail` (faster than the target by more than offset/30) |
+| 63 (fine 192) | 32 | late | in range |
+| 0 (fine 0) | 31 or less | any | `cal_fail` |
+| 0 (fine 0) | 32 | late | `cal_fail` |
+| 0 (fine 0) | 32 | early | in range |
+
+At band 0 a late sign also counts as beyond the range, because a loop whose fastest code is not faster than the target by offset/30 (about 9 ps a cycle) can never take up the late offset that every restart leaves. The loop would sit on fine code 0 with its phase late and never lock.
+
 ### Fine search
 
 The fine search keeps a search code, which starts at 96 in the band found. Each step releases the ring, lets M divided periods drift and reads the detector's sign at reference edge M + 1. Early (DCO fast) raises the search code by the step size and late lowers it, clamped to 0 and 192.
@@ -88,7 +101,7 @@ The cold path reaches the wide gear 342 cycles (1.37 us) after its first edge at
 
 In acquisition the filter runs and the lock detector starts its first block two edges after the entry edge (see the lock detector below). Only the acquisition that follows the searches starts in the pull-in described above. Lock moves the sequencer to state 4, and the gear shift to state 5. While locked, every passing block stores the current band and the integrator (rounded to whole LSB) in the current slot and sets its valid bit.
 
-A loss of lock returns to acquisition in the wide gear. Losses are counted, and the count clears after 1024 cycles held in lock and at every hop or cold path. When the count reaches `loss_limit`, or when acquisition has seen `acquire_blocks` failed blocks without locking, the codes are taken as stale: the slot's valid bit is cleared and the cold path runs. Codes set by a preset are exempt from both rules until the next level write, so a preset run stays in acquisition as long as it takes.
+A loss of lock returns to acquisition in the wide gear. Losses are counted, and the count clears after 1024 cycles held in lock and at every hop or cold path. When the count reaches `loss_limit`, or when acquisition has seen `acquire_blocks` failed blocks without locking, the codes are taken as stale: the slot's valid bit is cleared and the cold path runs. A hop is judged sooner. Good stored codes start it within a few tens of picoseconds and a fraction of an LSB, so its divided clock never gains or loses a whole reference cycle. Once the first block after a hop has started, any difference between the divided edges counted since its mark and the cycles since its mark (`slip` from the lock detector) clears the slot and starts the cold path on that edge. A DCO that moved by 1 % since its codes were stored slips within about 50 cycles, where the block rule would take `acquire_blocks` blocks (4 us with the defaults). Codes set by a preset are exempt from both rules until the next level write, so a preset run stays in acquisition as long as it takes.
 
 A write to address 0 sets N and the level slot. While lock is asserted, a slot with a valid stored code hops on the next rising edge, which lies within a few picoseconds of the divided edge in lock. That edge loads N, the stored band and the stored fine code together, with `en` held high and no restart, clears the lock detector and enters state 6. In every other case (not locked, or a slot without a valid code) the write restarts the cold path at the new N. An illegal N is refused, the old N and slot are kept and nothing restarts.
 
@@ -103,15 +116,20 @@ A decision of early raises the fine code, because the DCO slows as the fine code
 
 The integrator and the proportional path are kept in 1/4096 LSB, and the level passes to the sigma-delta in 1/16 LSB (truncated). The integrator is not touched at a gear shift. During the searches and in state 7 the filter holds its codes.
 
-When the integrator would pass 192 LSB, the band rises by one and the integrator falls by the band step on the same edge. At 0 the band falls and the integrator rises by the band step. The compensated integrator is clamped to 0 to 192 LSB. At band 63 or band 0 the integrator stays on the rail and `rail` is asserted for that cycle. A band step above 192 LSB is refused at the register port, because it would leave the integrator past the opposite rail after a hop and the bands would hop back and forth.
+When an early decision would take the level past 192 LSB (integrator + KP s/16 above 192), the band rises by one and the integrator falls by the band step on the same edge. When a late decision would take it below 0 (integrator below KP s/16), the band falls and the integrator rises by the band step. The hop comes as soon as the proportional step would be clamped, because a hop only once the integrator itself crossed the rail left the loop with a one-sided proportional path for tens of cycles, and a slow drift then held one sign past the tracking gear's run limit. The compensated integrator is clamped to 0 to 192 LSB. At band 63 or band 0 the integrator stays on the rail and `rail` is asserted for any cycle in which it would pass it. A band step above 192 LSB is refused at the register port, because it would leave the integrator past the opposite rail after a hop and the bands would hop back and forth. Note that with the rule above a step above 192 LSB less twice KP s/16 can also hop back on the next opposite decision.
 
-The band scale exists because the phase step of one fine LSB goes as 1/Ctotal, and the band found says where in the range the target sits. The defaults hold at every corner, because with the target in a given band dt depends on that band's capacitance and not on the drive. They are 16 x 1.16 ps / dt at the middle band of each group of eight, from the DCO's tuning table at tt (dt = N times the period step of one fine LSB, 1.60 ps in band 0, 1.25 ps in band 8, 0.64 ps in band 32 and 0.39 ps in band 63). The band step default, 129 LSB, is the mean band-to-band distance in the same table (118 to 132). Both sets of defaults are localparams at the top of `nosgear_registers.sv`.
+The DCO's own band step runs from about 111 to 135 fine LSB over the bands and corners (tt 123 to 132, ss_hot 111 to 126, ff_cold 131 to 135 in the model fits), so a hop leaves the integrator a few LSB, and at ss_hot up to 18 LSB, off. The tracking gear alone cannot take that up within its run limit. Two measures follow from this:
+
+- After a hop the filter runs the pull-in gains (twice KP and four times KI of the wide gear) for 64 cycles and then the wide gear's gains for 128 more, whatever the gear, and then returns to the gear selected. The wide stage brings the integrator back to within a fraction of an LSB, which the tracking gear needs to take over without a long run. With `shift_disable` set the tracking gains are kept through a hop.
+- The step used by a hop is an estimate that starts at the `band_step` register and is learned. A hop made in the tracking gear records the compensated integrator, and on the last edge of the 192-cycle window the integrator's move since the hop, which is the error of the step used, corrects the estimate (down for a hop up, up for a hop down), clamped to 0 to 192 LSB. A new value written to `band_step` restarts the estimate. The first hop still has the register's error, so a corner whose step is far from 129 LSB can lose lock at its first hops. In the model with the ss_hot fit, a drift of 100 ppm a microsecond up from band 0 lost lock at the first two of four hops.
+
+The band scale exists because the phase step of one fine LSB goes as 1/Ctotal, and the band found says where in the range the target sits. The defaults hold at every corner, because with the target in a given band dt depends on that band's capacitance and not on the drive. They are 16 x 1.16 ps / dt at the middle band of each group of eight, from the DCO's tuning table at tt (dt = N times the period step of one fine LSB, 1.60 ps in band 0, 1.25 ps in band 8, 0.64 ps in band 32 and 0.39 ps in band 63). The band step default, 129 LSB, is the mean band-to-band distance in the same table at the time (118 to 132), and only the starting value of the learned step. Both sets of defaults are localparams at the top of `nosgear_registers.sv`.
 
 ## Lock detect and gear shift
 
 The divided-edge count is sampled on the falling reference edge, half a cycle away from its changes in lock, and reaches the rising edges through two flops. At a rising edge it therefore holds the edges up to the falling edge 1.5 cycles earlier. A clear (a preset, a hop, the end of the searches or any edge outside acquisition and lock) would leave that count stale, with edges from before the clear, or none at all for a ring that ran ahead of the first reference edge. The first block after a clear therefore starts on the second edge after it, from a count sampled on the falling edge between, and ends W cycles later. Every block counts the divided edges of exactly its own W cycles, and the first lock comes W + 2 cycles after the clear at the earliest. The run and rail checks of the first block start at the clear, so they span W + 2 decisions.
 
-A block of W reference cycles passes when it holds exactly W divided edges, no run of more than the run limit of equal decisions, and no cycle with `rail`. The run limit is `run_max_track` only while locked in the tracking gear, whose small proportional step holds one sign for longer in an ordinary excursion. Before lock either gear is judged by `run_max`, because a loop slipping 2 to 3.5 % off gives runs of 14 to 25 decisions that the tracking limit would pass. Lock is asserted after a passing block and cleared after `loss_blocks` failing blocks in a row. The tracking gear is selected `shift_delay` cycles after lock is asserted, and loss of lock selects the wide gear on the edge that clears lock. With `shift_disable` set the tracking gear is held at all times.
+A block of W reference cycles passes when it holds exactly W divided edges, no run of more than the run limit of equal decisions, and no cycle with `rail`. The run limit is `run_max_track` only while locked in the tracking gear, whose small proportional step holds one sign for longer in an ordinary excursion. Before lock either gear is judged by `run_max`, because a loop slipping 2 to 3.5 % off gives runs of 14 to 25 decisions that the tracking limit would pass. Lock is asserted after a passing block and cleared after `loss_blocks` failing blocks in a row. The tracking gear is selected `shift_delay` cycles after lock is asserted, and loss of lock selects the wide gear on the edge that clears lock. The detector also gives `slip`, which is high on any edge after the first block has started at which the edges counted since the block's mark differ from the cycles since it. The sequencer uses it to judge a hop (see above). With `shift_disable` set the tracking gear is held at all times.
 
 ## Registers
 
@@ -129,7 +147,7 @@ Writes are taken on a rising reference edge with `reg_write` high. A value outsi
 | 7 | KI wide (`ki_wide`) | 12 | 128 (1/32 LSB) | 1/4096 LSB a cycle |
 | 8 | KP tracking (`kp_track`) | 8 | 4 (0.25 LSB) | 1/16 LSB |
 | 9 | KI tracking (`ki_track`) | 12 | 16 (1/256 LSB) | 1/4096 LSB a cycle |
-| 10 | band step (`band_step`) | 8 | 129 | 0 to 192 fine LSB |
+| 10 | band step (`band_step`), the starting value of the learned step | 8 | 129 | 0 to 192 fine LSB |
 | 11 | `run_max_track` | 8 | 32 | decisions, in lock in the tracking gear |
 | 12 | `acquire_blocks` | 8 | 16 | 1 to 255 failed blocks before the codes count as stale |
 | 13 | `loss_limit` | 8 | 3 | 1 to 255 losses of lock before the searches run |
@@ -150,15 +168,15 @@ The offset compensation holds a residual of about (offset error)/(18 dt), a few 
 
 | check | command | result |
 |---|---|---|
-| unit testbench (Icarus) | `make test-rtl` | 157 passed, 0 failed, 1 listed miss |
+| unit testbench (Icarus) | `make test-rtl` | 179 passed, 0 failed, 1 listed miss |
 | reset testbench (Icarus) | `make test-rtl-reset` | `unknown_outputs = 0` |
 | lint (Verilator 5.046) | `make test-rtl-lint` | no warning with `-Wall` |
-| synthesis (Yosys) | `make test-rtl-synth` | 6178 generic cells, no latch, `p` and `ext` driven by flops only |
+| synthesis (Yosys) | `make test-rtl-synth` | 7086 generic cells, no latch, `p` and `ext` driven by flops only |
 | co-simulation smoke test | `make test-cosim-smoke` | passed |
 
 The unit testbench (`tests/rtl/nosgear_core_tb.sv`) drives the core with three stand-ins for the divided clock. In aligned mode the divided edges land 10 ps before or after the reference edge in a fixed order, so a count sampled on the rising edge fails it. In DCO mode a behavioural ring and divider restarts with `en`, gives its first divided edge a period and 270 ps (or 600 ps) after the release, and sets each period from the band and fine code, with 1 ps a fine LSB and 105 ps a band. In slip mode the divided clock runs free at a fixed period. The detector stand-in gives the period-6 limit cycle of a locked loop, forced runs of set length, or the sign of the nearest divided edge.
 
-The cases cover the cold start and its held cycle, the 36-cycle band steps, refused writes (N of 7 and 17, W of 15 and 129, band steps of 193 and 200, an unmapped address, a stored fine code of 193), the filter's step and ramp in both gears, the band scale, the band hop both ways with its compensation and with a step of 192 LSB, both rails, the sigma-delta and the decoder, the lock detector (W, W - 1 and W + 1 edges, runs of 8, 9, 32 and 33, a rail, `shift_delay`, `loss_blocks`, `shift_disable`), the first block after a preset and after a reset pulse under a preset, each with divided edges that arrived after the last falling edge before the clear (lock exactly W + 2 cycles after it), a run of 12 before lock with shifting disabled, and the slipping loop 2, 3.5 and 6 % fast and slow with shifting on and off (no lock in 1000 cycles). The level cases are the refresh of a slot in lock, a hop 16 to 12 and a hop 15 to 16 from stored codes (N and codes on the edge after the write, `en` high throughout, `p` and `ext` changing once on a rising edge), a level without stored codes, stale codes cleared after three failed blocks, the searches after the second loss of lock after a hop, and none after a preset. With the behavioural DCO, whose first divided edge comes a period and 270 ps after the release, the band search finds the target band in six steps of 36 cycles, the fine search ends within 3 LSB of the target in 125 cycles, the wide gear pulls in at twice KP and four times KI for 64 cycles and the loop then locks. With a 600 ps restart offset each fine step moves its search code by its size in the detector's direction (or holds it after a late run on fine 0) and runs below it by the offset weight, a search that ends on a rail runs again one band over, and targets beyond band 63 and band 0 assert `cal_fail` without lock.
+The cases cover the cold start and its held cycle, the 36-cycle band steps, refused writes (N of 7 and 17, W of 15 and 129, band steps of 193 and 200, an unmapped address, a stored fine code of 193), the filter's step and ramp in both gears, the band scale, the band hop both ways with its compensation and with a step of 192 LSB, both rails, the hop as soon as the proportional step would pass a rail (both ways), the pull-in and wide gains of the 192 cycles after a hop and the tracking gains kept with shifting disabled, the step learned from a hop in the tracking gear and restarted by a register write, the sigma-delta and the decoder, the lock detector (W, W - 1 and W + 1 edges, runs of 8, 9, 32 and 33, a rail, `shift_delay`, `loss_blocks`, `shift_disable`), the first block after a preset and after a reset pulse under a preset, each with divided edges that arrived after the last falling edge before the clear (lock exactly W + 2 cycles after it), a run of 12 before lock with shifting disabled, and the slipping loop 2, 3.5 and 6 % fast and slow with shifting on and off (no lock in 1000 cycles). The level cases are the refresh of a slot in lock, a hop 16 to 12 and a hop 15 to 16 from stored codes (N and codes on the edge after the write, `en` high throughout, `p` and `ext` changing once on a rising edge), a level without stored codes, stale codes cleared after three failed blocks (and not after two), stale codes cleared on the edge that counts a divided edge gained after a hop, the searches after the second loss of lock after a hop, and none after a preset. With the behavioural DCO, whose first divided edge comes a period and 270 ps after the release, the band search finds the target band in six steps of 36 cycles, the fine search ends within 3 LSB of the target in 125 cycles, the wide gear pulls in at twice KP and four times KI for 64 cycles and the loop then locks. With a 600 ps restart offset each fine step moves its search code by its size in the detector's direction (or holds it after a late run on fine 0) and runs below it by the offset weight, a search that ends on a rail runs again one band over, and targets beyond band 63 and band 0 assert `cal_fail` without lock. At the ends of the range, where the check step counts exactly 32 edges, a slowest code 40 ps a cycle slower than the target is in range and locks, one 20 ps a cycle faster asserts `cal_fail`, a fastest code 30 ps a cycle faster than the target is in range and locks, and one only 4 ps faster asserts `cal_fail`.
 
 The reset testbench (`tests/rtl/nosgear_reset_tb.sv`) holds the reset for three cycles and releases it for eight, with the divided clock running. It checks every output of the core for an unknown bit after the reset is applied, after three cycles in reset and on each of the eight cycles after the release, and prints `unknown_outputs = N`, the number of outputs with an unknown bit at any check. It prints no figure and exits non-zero if it does not complete its ten checks. It is built by `make build/rtl/nosgear_reset_tb` and run with `vvp -n build/rtl/nosgear_reset_tb`.
 
