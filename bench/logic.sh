@@ -253,6 +253,18 @@ for n in 8 9 10 11 12 13 14 15 16; do
   done
 done
 
+# ENDS OF THE RANGE
+# The DCO table is placed so that the target sits in band 63 (place 0.6) or at the slowest code
+# of band 62 at N = 8, where one band is about as wide as the span that a count of exactly 32
+# edges leaves open, and 10 fine codes inside the fastest code of band 0 at N = 16. Pass: the
+# cold-lock rule above, so no cal_fail for a target that the range holds.
+for end in "8 63 0.6 slow_63" "8 62 1 slow_62" "16 0 0.05 fast_0"; do
+  read -r n band place label <<< "$end"
+  name=range_${label}_$n
+  simulate "$name" cold n="$n" band="$band" place="$place"
+  check "$name" "$cold_rule"
+done
+
 # RESET IN ICARUS
 reset_out=$(vvp -n "$reset_test" 2>&1) || { echo "$reset_out" >&2; fail "the reset test failed to run"; }
 unknown=$(awk '$1 == "unknown_outputs" && $2 == "=" && $3 ~ /^[0-9]+$/ { print $3; found++ } END { exit found != 1 }' <<< "$reset_out") ||

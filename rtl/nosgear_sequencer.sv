@@ -235,15 +235,15 @@ module nosgear_sequencer (
   // A count of exactly 32 leaves the sign open from about 69 ps a cycle fast to 54 ps
   // slow, which at N = 8 is more than a band at the slow end of the range. Within that
   // span the phase after 30 periods, offset + 30 dT, stays inside half a reference period,
-  // so the detector's sign decides. Early means faster than the target by more than
-  // offset/30. At band 0 a late sign is also beyond, because a loop that cannot run
-  // faster than the target can never take up the restart's late offset.
+  // so at band 63 the detector's sign decides: early means faster than the target by more
+  // than offset/30. At band 0 the count alone decides, because a late sign there cannot
+  // tell a slow DCO from a fast one that has not yet taken up the restart's late offset.
   logic       check_early;
   logic       count_exact;
 
   assign count_exact  = (window_edges == SEARCH_EDGES);
   assign band_beyond  = (band_trial == 6'd63) ? (band_slower && !(count_exact && !check_early)) :
-                                                (!band_slower || (count_exact && !check_early));
+                                                !band_slower;
 
   logic [7:0]  trial_scale;
   /* verilator lint_off UNUSEDSIGNAL */

@@ -961,8 +961,8 @@ module nosgear_core_tb;
     wait_state(STATE_FAIL, 800, waited);
     check(state == STATE_FAIL && cal_fail && band == 6'd0 && fine_code == 8'd0, "target faster than band 0 asserts cal_fail");
 
-    // Ends of the range where the check step counts exactly 32 edges. The detector's sign
-    // after 30 periods decides.
+    // Ends of the range where the check step counts exactly 32 edges. At band 63 the
+    // detector's sign after 30 periods decides, at band 0 the count alone.
     dco_target_band = 63;
     dco_target_fine = 152;
     write_level(16, 0);
@@ -985,9 +985,9 @@ module nosgear_core_tb;
     check(state == STATE_LOCK && !cal_fail, "a target 30 LSB inside the fast end locks");
     dco_target_fine = 4;
     write_level(16, 0);
-    wait_state(STATE_FAIL, 800, waited);
-    check(state == STATE_FAIL && cal_fail,
-          "fastest code only 4 ps a cycle faster than the target asserts cal_fail (late offset cannot be taken up)");
+    wait_state(STATE_FINE, 800, waited);
+    check(state == STATE_FINE && !cal_fail && band == 6'd0,
+          "fastest code 4 ps a cycle faster than the target is in range at band 0");
 
     // RESET IN THE MIDDLE OF A RUN
     @(negedge clk) rst_n = 1'b0;

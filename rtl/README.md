@@ -67,18 +67,17 @@ A DCO up to (T/2 - offset)/32, about 59 ps, slow still gives 32 edges. The searc
 
 A step takes 36 cycles: the release edge, 34 edges of counting, and the decision edge, which also holds the ring and loads the next codes. Six steps take 864 ns. If the search ends in band 63 or band 0, one more step counts at fine 192 or fine 0 of that band. Still too fast at the slowest code, or too slow at the fastest, means the target lies outside the range: `cal_fail` is asserted, the sequencer stops in state 7 with the ring running on the end codes, and lock never asserts. The fine search cannot tell this by itself, because its phase wraps when the frequency is far off.
 
-A count of exactly 32 leaves the sign of the error open from about 69 ps a cycle fast to 54 ps slow. At the slow end of the range with N = 8 that is more than a whole band (one band is about 49 ps a cycle at ff_cold), so the count alone would assert `cal_fail` for a target that band 63 holds. The check step therefore also keeps the detector's sign after 30 periods (cycle 31 of the step). Within the open span the phase error then, `offset + 30 dT`, stays more than 100 ps inside half a reference period, so the sign cannot wrap. The check step decides as follows:
+A count of exactly 32 leaves the sign of the error open from about 69 ps a cycle fast to 54 ps slow. At the slow end of the range with N = 8 that is more than a whole band (one band is about 49 ps a cycle at ff_cold), so the count alone would assert `cal_fail` for a target that band 63 holds. The check step at band 63 therefore also keeps the detector's sign after 30 periods (cycle 31 of the step). Within the open span the phase error then, `offset + 30 dT`, stays more than 100 ps inside half a reference period, so the sign cannot wrap. The check step decides as follows:
 
 | band | count | sign after 30 periods | result |
 |---|---|---|---|
 | 63 (fine 192) | 33 or more | any | `cal_fail` |
-| 63 (fine 192) | 32 | early | `cal_fail` (faster than the target by more than offset/30) |
+| 63 (fine 192) | 32 | early | `cal_fail` (faster than the target by more than offset/30, about 9 ps a cycle) |
 | 63 (fine 192) | 32 | late | in range |
 | 0 (fine 0) | 31 or less | any | `cal_fail` |
-| 0 (fine 0) | 32 | late | `cal_fail` |
-| 0 (fine 0) | 32 | early | in range |
+| 0 (fine 0) | 32 or more | any | in range |
 
-At band 0 a late sign also counts as beyond the range, because a loop whose fastest code is not faster than the target by offset/30 (about 9 ps a cycle) can never take up the late offset that every restart leaves. The loop would sit on fine code 0 with its phase late and never lock.
+At band 0 the count alone decides, because a late sign there cannot tell a DCO slower than the target from a faster one that has not yet taken up the late offset of the restart. Note that every restart leaves the divided edge late by the restart offset, and only the margin of the fastest code over the target takes it up. A target within a few LSB of fine code 0 in band 0 is therefore pulled in slowly, and one exactly at the fastest code never locks: the loop sits on fine code 0 with its phase late, its blocks fail on `rail`, and the searches run again after `acquire_blocks` blocks. In the model at tt (N = 16, table placed on band 0), a target 3.8 LSB above fine code 0 settled in 3.3 us and one at fine code 0 never did.
 
 ### Fine search
 
@@ -176,7 +175,7 @@ The offset compensation holds a residual of about (offset error)/(18 dt), a few 
 
 The unit testbench (`tests/rtl/nosgear_core_tb.sv`) drives the core with three stand-ins for the divided clock. In aligned mode the divided edges land 10 ps before or after the reference edge in a fixed order, so a count sampled on the rising edge fails it. In DCO mode a behavioural ring and divider restarts with `en`, gives its first divided edge a period and 270 ps (or 600 ps) after the release, and sets each period from the band and fine code, with 1 ps a fine LSB and 105 ps a band. In slip mode the divided clock runs free at a fixed period. The detector stand-in gives the period-6 limit cycle of a locked loop, forced runs of set length, or the sign of the nearest divided edge.
 
-The cases cover the cold start and its held cycle, the 36-cycle band steps, refused writes (N of 7 and 17, W of 15 and 129, band steps of 193 and 200, an unmapped address, a stored fine code of 193), the filter's step and ramp in both gears, the band scale, the band hop both ways with its compensation and with a step of 192 LSB, both rails, the hop as soon as the proportional step would pass a rail (both ways), the pull-in and wide gains of the 192 cycles after a hop and the tracking gains kept with shifting disabled, the step learned from a hop in the tracking gear and restarted by a register write, the sigma-delta and the decoder, the lock detector (W, W - 1 and W + 1 edges, runs of 8, 9, 32 and 33, a rail, `shift_delay`, `loss_blocks`, `shift_disable`), the first block after a preset and after a reset pulse under a preset, each with divided edges that arrived after the last falling edge before the clear (lock exactly W + 2 cycles after it), a run of 12 before lock with shifting disabled, and the slipping loop 2, 3.5 and 6 % fast and slow with shifting on and off (no lock in 1000 cycles). The level cases are the refresh of a slot in lock, a hop 16 to 12 and a hop 15 to 16 from stored codes (N and codes on the edge after the write, `en` high throughout, `p` and `ext` changing once on a rising edge), a level without stored codes, stale codes cleared after three failed blocks (and not after two), stale codes cleared on the edge that counts a divided edge gained after a hop, the searches after the second loss of lock after a hop, and none after a preset. With the behavioural DCO, whose first divided edge comes a period and 270 ps after the release, the band search finds the target band in six steps of 36 cycles, the fine search ends within 3 LSB of the target in 125 cycles, the wide gear pulls in at twice KP and four times KI for 64 cycles and the loop then locks. With a 600 ps restart offset each fine step moves its search code by its size in the detector's direction (or holds it after a late run on fine 0) and runs below it by the offset weight, a search that ends on a rail runs again one band over, and targets beyond band 63 and band 0 assert `cal_fail` without lock. At the ends of the range, where the check step counts exactly 32 edges, a slowest code 40 ps a cycle slower than the target is in range and locks, one 20 ps a cycle faster asserts `cal_fail`, a fastest code 30 ps a cycle faster than the target is in range and locks, and one only 4 ps faster asserts `cal_fail`.
+The cases cover the cold start and its held cycle, the 36-cycle band steps, refused writes (N of 7 and 17, W of 15 and 129, band steps of 193 and 200, an unmapped address, a stored fine code of 193), the filter's step and ramp in both gears, the band scale, the band hop both ways with its compensation and with a step of 192 LSB, both rails, the hop as soon as the proportional step would pass a rail (both ways), the pull-in and wide gains of the 192 cycles after a hop and the tracking gains kept with shifting disabled, the step learned from a hop in the tracking gear and restarted by a register write, the sigma-delta and the decoder, the lock detector (W, W - 1 and W + 1 edges, runs of 8, 9, 32 and 33, a rail, `shift_delay`, `loss_blocks`, `shift_disable`), the first block after a preset and after a reset pulse under a preset, each with divided edges that arrived after the last falling edge before the clear (lock exactly W + 2 cycles after it), a run of 12 before lock with shifting disabled, and the slipping loop 2, 3.5 and 6 % fast and slow with shifting on and off (no lock in 1000 cycles). The level cases are the refresh of a slot in lock, a hop 16 to 12 and a hop 15 to 16 from stored codes (N and codes on the edge after the write, `en` high throughout, `p` and `ext` changing once on a rising edge), a level without stored codes, stale codes cleared after three failed blocks (and not after two), stale codes cleared on the edge that counts a divided edge gained after a hop, the searches after the second loss of lock after a hop, and none after a preset. With the behavioural DCO, whose first divided edge comes a period and 270 ps after the release, the band search finds the target band in six steps of 36 cycles, the fine search ends within 3 LSB of the target in 125 cycles, the wide gear pulls in at twice KP and four times KI for 64 cycles and the loop then locks. With a 600 ps restart offset each fine step moves its search code by its size in the detector's direction (or holds it after a late run on fine 0) and runs below it by the offset weight, a search that ends on a rail runs again one band over, and targets beyond band 63 and band 0 assert `cal_fail` without lock. At the ends of the range, where the check step counts exactly 32 edges, a slowest code 40 ps a cycle slower than the target is in range and locks, one 20 ps a cycle faster asserts `cal_fail`, a fastest code 30 ps a cycle faster than the target is in range and locks, and one only 4 ps faster is still in range.
 
 The reset testbench (`tests/rtl/nosgear_reset_tb.sv`) holds the reset for three cycles and releases it for eight, with the divided clock running. It checks every output of the core for an unknown bit after the reset is applied, after three cycles in reset and on each of the eight cycles after the release, and prints `unknown_outputs = N`, the number of outputs with an unknown bit at any check. It prints no figure and exits non-zero if it does not complete its ten checks. It is built by `make build/rtl/nosgear_reset_tb` and run with `vvp -n build/rtl/nosgear_reset_tb`.
 
