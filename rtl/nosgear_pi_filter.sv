@@ -75,7 +75,7 @@ module nosgear_pi_filter (
   assign hop_wide = (hop_settle != '0);
   assign kp       = boost ? kp_pull_in : (gear && !hop_wide) ? kp_track : kp_wide;
   assign ki       = boost ? ki_pull_in : (gear && !hop_wide) ? ki_track : ki_wide;
-  assign scale = band_scale[band[5:3]];
+  assign scale    = band_scale[band[5:3]];
 
   assign kp_scaled = kp * scale;
   assign ki_scaled = ki * scale;
@@ -88,7 +88,7 @@ module nosgear_pi_filter (
   // The DCO's own band step runs from about 111 to 135 fine LSB over bands and corners, so
   // the register is only the starting value. A hop made in the tracking gear starts a
   // settle window, and at its end the integrator's move since the hop, which is the error
-  // of the step used, corrects the step for the next hop. A write of the register starts
+  // of the step used, corrects the step for the next hop. A new register value starts
   // the estimate again.
   logic signed [WIDTH-1:0] step_estimate;
   logic [7:0]              step_seed;
@@ -167,9 +167,9 @@ module nosgear_pi_filter (
       integrator <= FINE_TOP >>> 1;
       band       <= 6'd32;
       rail       <= 1'b0;
-      hop_settle <= '0;
-      hop_learn  <= 1'b0;
-      hop_rising <= 1'b0;
+      hop_settle     <= '0;
+      hop_learn      <= 1'b0;
+      hop_rising     <= 1'b0;
       hop_integrator <= '0;
     end else if (load) begin
       integrator <= $signed({4'd0, load_fine, 8'd0});
