@@ -23,6 +23,7 @@ module nosgear_sequencer (
   input  logic        gear,
   input  logic        block_end,
   input  logic        block_pass,
+  input  logic        slip,              // edges counted this block differ from its cycles
   input  logic [5:0]  band,
   input  logic [11:0] held_level,        // filter integrator, 1/16 LSB
 
@@ -66,6 +67,7 @@ module nosgear_sequencer (
   localparam int         RESTART_OFFSET_PS = 270;   // model fit at tt: 209 + 87 - 26 ps
   localparam logic [5:0] BAND_WINDOW_OPEN  = 6'd2;
   localparam logic [5:0] BAND_WINDOW_CLOSE = 6'd34;
+  localparam logic [5:0] BAND_SIGN_CYCLE   = 6'd31;   // detector sign after 30 periods
   localparam logic [7:0] SEARCH_EDGES      = 8'd32;
   localparam logic [3:0] BAND_LAST_STEP    = 4'd5;
   localparam logic [3:0] BAND_CHECK_STEP   = 4'd6;
@@ -229,7 +231,19 @@ module nosgear_sequencer (
   // (fine 192 or 0). Still too fast at the slowest code, or too slow at the fastest,
   // means the target is outside the range. The fine search cannot tell this, because
   // its phase wraps when the frequency is far off.
-  assign band_beyond  = (band_trial == 6'd63) ? band_slower : !band_slower;
+  //
+  // A count of exactly 32 leaves the sign open from about 69 ps a cycle fast to 54 ps
+  // slow, which at N = 8 is more than a band at the slow end of the range. Within that
+  // span the phase after 30 periods, offset + 30 dT, stays inside half a reference period,
+  // so at band 63 the detector's sign decides: early means faster than the target by more
+  // than offset/30. At band 0 the count alone decides, because a late sign there cannot
+  // tell a slow DCO from a fast one that has not yet taken up the restart's late offset.
+  logic       check_early;
+  logic       count_exact;
+
+  assign count_exact  = (window_edges == SEARCH_EDGES);
+  assign band_beyond  = (band_trial == 6'd63) ? (band_slower && !(count_exact && !check_early)) :
+                                                !band_slower;
 
   logic [7:0]  trial_scale;
   /* verilator lint_off UNUSEDSIGNAL */
@@ -295,6 +309,7 @@ module nosgear_sequencer (
   logic running;
   logic timeout;
   logic repeated_loss;
+  logic hop_slip;
   logic hop;
   logic cold_start;
 
@@ -306,10 +321,16 @@ module nosgear_sequencer (
   assign repeated_loss = !preset_codes && (phase == STATE_LOCK) && !lock &&
                          (losses + 8'd1 >= loss_limit);
 
+  // Good stored codes start a hop within a few tens of picoseconds and a fraction of an
+  // LSB, so the divided clock never slips a whole reference cycle before lock. A slip
+  // after a hop means the DCO has moved since the codes were stored, and the codes are
+  // cleared at once instead of after acquire_blocks failed blocks.
+  assign hop_slip      = !preset_codes && (phase == STATE_HOP) && !lock && slip;
+
   // While locked, a level write to a slot with stored codes hops on the next edge with no
   // restart. Any other level write takes the cold path at the new N.
   assign hop        = level_change && running && lock && slot_valid;
-  assign cold_start = !preset_load && (phase == STATE_RESET || timeout || repeated_loss ||
+  assign cold_start = !preset_load && (phase == STATE_RESET || timeout || repeated_loss || hop_slip ||
                                        (level_change && !hop));
 
   // NEXT STATE
@@ -453,7 +474,7 @@ module nosgear_sequencer (
 
     // Codes that failed to lock or lost it again and again are stale.
     if (cold_start) begin
-      store_clear        = timeout || repeated_loss;
+      store_clear        = timeout || repeated_loss || hop_slip;
       preset_codes_next  = 1'b0;
       phase_next         = STATE_BAND;
       step_next          = '0;
@@ -516,6 +537,7 @@ module nosgear_sequencer (
       preset_codes  <= 1'b0;
       run_clamped   <= 1'b0;
       pull_in_count <= '0;
+      check_early   <= 1'b0;
     end else begin
       phase         <= phase_next;
       step          <= step_next;
@@ -533,6 +555,8 @@ module nosgear_sequencer (
       preset_codes  <= preset_codes_next;
       if (filter_load)
         run_clamped <= run_below;
+      if (phase == STATE_BAND && cycle == BAND_SIGN_CYCLE)
+        check_early <= early;
       if (phase == STATE_FINE && phase_next == STATE_ACQUIRE)
         pull_in_count <= PULL_IN_CYCLES;
       else if (phase_next != STATE_ACQUIRE)
