@@ -201,4 +201,4 @@ compare() {
   echo "$result"
 }
 
-main "$@"
+main "$@"; exit

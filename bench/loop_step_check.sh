@@ -88,4 +88,4 @@ main() {
   echo "cpu_s = $(cpu_of all.cpu_after)"
 }
 
-main "$@"
+main "$@"; exit

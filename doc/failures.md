@@ -64,7 +64,7 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **The ten-cycle step check fails at 2.5 and 5 ps (tt).** The ring's frequency itself moves with the maximum step, about 0.14 % between 1.25 and 5 ps, so even with each step placed on its own the phase differs by 1.9 ps and one decision in ten. The loop runs at 2.5 ps, because 1.25 ps costs 1.8 times as much.
 - **The ten transistor cycles of the split run counted two wrong-sign corrections at ss_hot.** The measurement tool reads EARLY at the falling reference edge, and the detector updates its output just after that edge, so the column holds the decision of the cycle before. The check reads each decision and the filter level a quarter period after the falling edge.
 - **The placement chased its own noise.** Two runs of the deck at the same static code read 0.27 LSB apart at ff_cold, so a quarter-LSB tolerance took up to four placement runs of a minute each. The placement now runs at most twice, and the second time moves the preset to the deck's target without another run, with the first divided edge moved by the predicted change of the static code's period.
-- **Editing loop.sh while it ran would have corrupted the running job,** because bash reads a script as it goes. The bench bodies are one function, read whole before the first run.
+- **Editing loop.sh while it ran would have corrupted the running job,** because bash reads a script as it goes. The bench bodies are one function, read whole before the first run, and the call ends with `exit` on its own line, because a run at tt that had printed every figure still ended with a syntax error when bash read on past the call into the edited file.
 
 ## Model
 
