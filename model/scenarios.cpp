@@ -407,7 +407,10 @@ int run_step(const Fit& fit, const Keys& keys)
     // starts a search and the writes start nothing. Cycle 0 gives the filter its first
     // decision. The ring runs at the preset codes from the start, placed so that the divided
     // edge of cycle 0 is start_error_ps late, and the logic's codes take over there.
-    const long zero = 3 + long(setup.size());
+    // One more edge is taken with the preset held after the writes, as the loop bench's set-up
+    // does, because the sigma-delta's residue at cycle 0 depends on the count of edges since
+    // reset and sets the code of the first cycles.
+    const long zero = 4 + long(setup.size());
     run.loop().force_ring(band, preset_fine / 16, n, zero, start_error_ps);
     run.record_from(zero, first_cycle);
 
@@ -422,6 +425,8 @@ int run_step(const Fit& fit, const Keys& keys)
         run.loop().write(address, data);
         run.step();
     }
+    run.loop().preset(band, preset_fine);
+    run.step();
     run.loop().preset(band, preset_fine);
     run.loop().follow_logic();
     for (long k = 0; k < limit; ++k)
