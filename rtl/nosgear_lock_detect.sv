@@ -17,10 +17,12 @@ module nosgear_lock_detect (
   output logic       lock,
   output logic       gear,         // 1 = tracking
   output logic       block_end,
-  output logic       block_pass
+  output logic       block_pass,
+  output logic       slip          // a divided edge gained or lost in this block so far
 );
 
   logic [7:0] cycles;
+  logic [1:0] sync_wait;    // edges until the count was sampled after the clear
   logic [7:0] mark;
   logic [7:0] run_length;
   logic       last_early;
@@ -47,7 +49,8 @@ module nosgear_lock_detect (
   assign run_failed_next = run_failed | (run_next > run_limit);
   assign rail_seen_next  = rail_seen | rail;
   assign block_edges     = edge_count - mark;
-  assign block_end       = (cycles + 8'd1 >= lock_window);
+  assign block_end       = (sync_wait == 2'd0) && (cycles + 8'd1 >= lock_window);
+  assign slip            = (sync_wait == 2'd0) && (block_edges != cycles + 8'd1);
   assign block_pass      = (block_edges == lock_window) && !run_failed_next && !rail_seen_next;
   assign failed_next     = (failed_blocks == 8'hff) ? failed_blocks : failed_blocks + 8'd1;
 
@@ -61,9 +64,11 @@ module nosgear_lock_detect (
     end
   end
 
+  // BLOCKS
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       cycles        <= 8'd0;
+      sync_wait     <= 2'd2;
       mark          <= 8'd0;
       run_length    <= 8'd0;
       last_early    <= 1'b0;
@@ -73,6 +78,7 @@ module nosgear_lock_detect (
       lock          <= 1'b0;
     end else if (clear) begin
       cycles        <= 8'd0;
+      sync_wait     <= 2'd2;
       mark          <= edge_count;
       run_length    <= 8'd0;
       last_early    <= early;
@@ -85,7 +91,17 @@ module nosgear_lock_detect (
       last_early <= early;
       lock       <= lock_next;
 
-      if (block_end) begin
+      // The count at a rising edge was sampled on the falling edge 1.5 cycles earlier, so
+      // at a clear it may still hold edges from before it (a held ring, the old level, or
+      // a ring that ran ahead of the first reference edge). The first block counts from a
+      // mark taken on the second edge after the clear. Its run and rail checks start at
+      // the clear, so no decision goes unjudged.
+      if (sync_wait != 2'd0) begin
+        sync_wait  <= sync_wait - 2'd1;
+        mark       <= edge_count;
+        run_failed <= run_failed_next;
+        rail_seen  <= rail_seen_next;
+      end else if (block_end) begin
         cycles        <= 8'd0;
         mark          <= edge_count;
         run_failed    <= 1'b0;

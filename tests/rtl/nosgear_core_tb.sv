@@ -283,6 +283,34 @@ module nosgear_core_tb;
     #1;
   endtask
 
+  // Presets band 20 at fine 96 with a burst of divided edges between the last falling edge
+  // and the last preset edge, where the synchroniser has not sampled them yet, as when the
+  // ring runs ahead of the first reference edge. The aligned edge at the preset edge is
+  // left out. With restart set, a reset pulse comes first, with the preset held through
+  // its release as the co-simulation wrapper does.
+  task automatic preset_after_burst(input int burst, input bit restart_first);
+    @(posedge clk);
+    #1 div_mode = DIV_OFF;
+    @(negedge clk);
+    preset_load = 1'b1;
+    preset_band = 6'd20;
+    preset_fine = 12'd1536;
+    if (restart_first) begin
+      rst_n = 1'b0;
+      #(PERIOD / 4) rst_n = 1'b1;
+      repeat (2) @(negedge clk);
+    end
+    #1;
+    repeat (burst) begin
+      #(PERIOD / 10) div = 1'b1;
+      #(PERIOD / 20) div = 1'b0;
+    end
+    div_mode = DIV_ALIGNED;
+    @(negedge clk);
+    preset_load = 1'b0;
+    #1;
+  endtask
+
   task automatic decide(input logic value, input int count);
     early = value;
     cycles(count);
@@ -436,17 +464,38 @@ module nosgear_core_tb;
     write_register(6'd18, 16'd16);
 
     // BAND HOP AND RAILS
-    preset(6'd20, 12'd3071, 1'b1);
+    // The band hops on the decision whose proportional step would pass a fine rail.
+    preset(6'd20, 12'd3059, 1'b1);
     decide(1'b1, 2);
-    check(band == 6'd20 && dut.filter.integrator == 786432, "integrator at 192 LSB, no hop");
-    check(dut.filter.level == 844, "hop level 52.75 LSB");
+    check(band == 6'd20 && dut.filter.integrator == 783360, "integrator at 192 LSB less KP, no hop");
+    check(dut.filter.level == 832, "hop level 52 LSB");
     decide(1'b1, 1);
-    check(band == 6'd21 && dut.filter.integrator == 213120, "hop up, integrator -140 LSB");
+    check(band == 6'd21 && dut.filter.integrator == 210048, "hop up, integrator -140 LSB");
     check(rail == 1'b0, "no rail on a hop");
+    check(dut.filter.kp == 8'd24 && dut.filter.ki == 12'd512, "pull-in gains after a band hop");
+    held = 1'b1;
+    for (int i = 0; i < 63; i++) begin
+      decide(1'(i % 2), 1);
+      held &= (dut.filter.kp == 8'd24 && band == 6'd21);
+    end
+    check(held, "pull-in gains held for 64 cycles after the hop");
+    decide(1'b0, 1);
+    check(dut.filter.kp == 8'd12 && dut.filter.ki == 12'd128, "wide gains again after 64 cycles");
     preset(6'd20, 12'd0, 1'b0);
     check(dut.filter.level == 2227, "hop down level 139.19 LSB");
     decide(1'b0, 1);
     check(band == 6'd19 && dut.filter.integrator == 573312, "hop down, integrator +140 LSB");
+    preset(6'd20, 12'd13, 1'b0);
+    decide(1'b0, 2);
+    check(band == 6'd20 && dut.filter.integrator == 3072, "integrator at KP above 0, no hop");
+    decide(1'b0, 1);
+    check(band == 6'd19 && dut.filter.integrator == 576384, "hop down once the late step would pass 0");
+    write_register(6'd5, 16'd1);
+    preset(6'd20, 12'd3072, 1'b1);
+    decide(1'b1, 1);
+    check(band == 6'd21 && dut.filter.kp == 8'd4 && dut.filter.ki == 12'd16,
+          "tracking gains kept after a hop with shifting disabled");
+    write_register(6'd5, 16'd0);
     write_register(6'd10, 16'd100);
     preset(6'd20, 12'd3072, 1'b1);
     decide(1'b1, 1);
@@ -505,11 +554,11 @@ module nosgear_core_tb;
     early_mode = EARLY_PATTERN;
     preset(6'd20, 12'd1536, 1'b1);
     lock_cycle = cycle;
-    cycles(15);
+    cycles(17);
     check(!lock, "no lock before the first block ends");
     cycles(1);
     check(lock, "exact count of W edges passes");
-    check(lock_rise - lock_cycle == 16, "lock after one block of W = 16");
+    check(lock_rise - lock_cycle == 18, "lock after two cycles and one block of W = 16");
     cycles(2);
     check(state == STATE_LOCK, "locked state in the wide gear");
     cycles(14);
@@ -545,7 +594,7 @@ module nosgear_core_tb;
     drop_edges = 0;
     cycles(8);
     drop_edges = 1;
-    cycles(8);
+    cycles(10);
     check(!lock, "W-1 edges block never locks");
 
     // Gear shift delay set to 5
@@ -558,7 +607,7 @@ module nosgear_core_tb;
     // Two blocks to lose lock
     write_register(6'd3, 16'd2);
     preset(6'd20, 12'd1536, 1'b1);
-    cycles(20);
+    cycles(22);
     extra_edges = 1;
     cycles(12);
     check(lock, "one failing block keeps lock with LOSS_BLOCKS = 2");
@@ -569,12 +618,12 @@ module nosgear_core_tb;
 
     // Rail fails a block, the same pattern one band lower locks
     preset(6'd63, 12'd3072, 1'b1);
-    cycles(16);
+    cycles(18);
     check(!lock, "block with a rail at band 63 fails");
     cycles(16);
     check(lock, "next block without a rail passes");
     preset(6'd62, 12'd3072, 1'b1);
-    cycles(16);
+    cycles(18);
     check(lock && band == 6'd63, "hop without a rail passes");
 
     // Shift disabled
@@ -627,6 +676,30 @@ module nosgear_core_tb;
     cycles(31);
     check(lock, "shifting disabled locks on a later clean block");
     write_register(6'd5, 16'd0);
+
+    // First block after a clear
+    preset_after_burst(3, 1'b0);
+    lock_cycle = cycle;
+    cycles(17);
+    check(!lock, "no lock before the first block after a burst at the preset");
+    cycles(1);
+    check(lock && lock_rise - lock_cycle == 18,
+          "first block after a burst at the preset counts only its own edges");
+    preset_after_burst(2, 1'b1);
+    check(state == STATE_ACQUIRE && dut.lock_window == 8'd64, "restart by a reset pulse under a preset");
+    lock_cycle = cycle;
+    cycles(65);
+    check(!lock, "no lock before the first block after a restart");
+    cycles(1);
+    check(lock && lock_rise - lock_cycle == 66,
+          "first block after a restart counts only its own edges");
+    write_register(6'd1, 16'd16);
+    write_register(6'd10, 16'd140);
+    write_register(6'd11, 16'd32);
+    write_register(6'd12, 16'd255);
+    write_register(6'd13, 16'd255);
+    for (int i = 0; i < 8; i++)
+      write_register(6'd16 + 6'(i), 16'd16);
 
     // SLIPPING LOOP
     // The divided clock runs free 2, 3.5 and 6 % off, and the decisions follow its phase.
@@ -722,12 +795,26 @@ module nosgear_core_tb;
     write_level(16, 4);
     cycles(1);
     check(state == STATE_HOP, "hop to slot 4");
-    for (int i = 0; i < 3; i++) begin
-      extra_edges = 1;
-      cycles(16);
-    end
-    cycles(2);
+    forced_run = 60;
+    cycles(33);
+    check(state == STATE_HOP && dut.registers.stored_valid[4], "two failed blocks after a hop keep slot 4");
+    cycles(18);
     check(!dut.registers.stored_valid[4] && state == STATE_BAND, "three failed blocks clear slot 4 and run the searches");
+
+    // Stale codes: a divided edge gained after a hop clears the slot at once. The extra edge
+    // comes a quarter cycle after reference edge 5 of the hop and is counted on edge 7.
+    preset(6'd20, 12'd1536, 1'b1);
+    cycles(40);
+    write_register(6'd28, 16'h8000 | (16'd22 << 8) | 16'd80);
+    write_level(16, 4);
+    cycles(1);
+    check(state == STATE_HOP, "second hop to slot 4");
+    cycles(4);
+    extra_edges = 1;
+    cycles(2);
+    check(state == STATE_HOP && dut.registers.stored_valid[4], "slot 4 kept until the extra edge is counted");
+    cycles(1);
+    check(!dut.registers.stored_valid[4] && state == STATE_BAND, "a slip after a hop clears slot 4 and runs the searches");
 
     // Repeated loss of lock runs the searches, except for codes set by a preset
     preset(6'd20, 12'd1536, 1'b1);
@@ -840,6 +927,34 @@ module nosgear_core_tb;
     check(!cal_fail && state == STATE_BAND, "a level write clears cal_fail and runs the searches");
     wait_state(STATE_FAIL, 800, waited);
     check(state == STATE_FAIL && cal_fail && band == 6'd0 && fine_code == 8'd0, "target faster than band 0 asserts cal_fail");
+
+    // Ends of the range where the check step counts exactly 32 edges. The detector's sign
+    // after 30 periods decides.
+    dco_target_band = 63;
+    dco_target_fine = 152;
+    write_level(16, 0);
+    wait_state(STATE_ACQUIRE, 800, waited);
+    check(state == STATE_ACQUIRE && !cal_fail && band == 6'd63,
+          $sformatf("slowest code 40 ps a cycle slower than the target is in range (band %0d)", band));
+    wait_state(STATE_LOCK, 400, waited);
+    check(state == STATE_LOCK && !cal_fail, "a target 40 LSB inside the slow end locks");
+    dco_target_fine = 212;
+    write_level(16, 0);
+    wait_state(STATE_FAIL, 800, waited);
+    check(state == STATE_FAIL && cal_fail, "slowest code 20 ps a cycle faster than the target asserts cal_fail");
+    dco_target_band = 0;
+    dco_target_fine = 30;
+    write_level(16, 0);
+    wait_state(STATE_ACQUIRE, 800, waited);
+    check(state == STATE_ACQUIRE && !cal_fail && band == 6'd0,
+          $sformatf("fastest code 30 ps a cycle faster than the target is in range (band %0d)", band));
+    wait_state(STATE_LOCK, 400, waited);
+    check(state == STATE_LOCK && !cal_fail, "a target 30 LSB inside the fast end locks");
+    dco_target_fine = 4;
+    write_level(16, 0);
+    wait_state(STATE_FAIL, 800, waited);
+    check(state == STATE_FAIL && cal_fail,
+          "fastest code only 4 ps a cycle faster than the target asserts cal_fail (late offset cannot be taken up)");
 
     // RESET IN THE MIDDLE OF A RUN
     @(negedge clk) rst_n = 1'b0;
