@@ -34,13 +34,38 @@ mkdir -p "$detector"
 offset=$(figure "$detector.out" offset_ps)
 window=$(figure "$detector.out" window_ps)
 
-# The loop bench's fit is completed in place; detector lines from an earlier pass are replaced.
-grep -v '^bbpd_' "$run_dir/loop_fit.txt" > "$run_dir/loop_fit.new"
+# DCO
+# The loop bench's points come from short windows soon after the ring starts, while the bank
+# plates still settle (about 10 ns), so they run slow by up to 0.1 % and their fine step is off.
+# The comparison takes its own points from the DCO alone settled for 56 ns, at the ends and 4
+# codes either side of the preset, and the shortfall after a start like the loop deck's (every
+# node from 0 V, open plates below vdd) from a second run held at the preset.
+band=$(setting band)
+code=$(( ($(setting preset_fine) + 8) / 16 ))
+points=$(printf '%s\n' 0 $((code > 4 ? code - 4 : 1)) $((code < 188 ? code + 4 : 191)) 192 | sort -nu |
+  awk -v b="$band" '{ printf "%d %d ", b, $1 }')
+dco=$run_dir/compare_dco
+(cd "$root" && SIGNOFF_DIR="$dco" bench/dco_freq.sh --lead 56 --settle 1 --window 2.5 "$dco" $points \
+  > "$dco.out" 2> "$dco.err") || { tail -n 5 "$dco.err" >&2; fail "bench/dco_freq.sh failed (see $dco.err)"; }
+awk 'NF != 3 || $1 !~ /^[0-9]+$/ || $2 !~ /^[0-9]+$/ || $3 !~ /^[0-9.eE+-]+$/ { bad = 1 } END { exit bad || NR != 4 }' \
+  "$dco.out" || fail "garbled or missing DCO point in $dco.out"
+creep=$run_dir/compare_creep
+(cd "$root" && SIGNOFF_DIR="$creep" bench/dco_creep.sh "$creep" "$band" "$code" > "$creep.out" 2> "$creep.err") ||
+  { tail -n 5 "$creep.err" >&2; fail "bench/dco_creep.sh failed (see $creep.err)"; }
+creep_ppm=$(figure "$creep.out" creep_ppm)
+creep_ns=$(figure "$creep.out" creep_ns)
+
+# The comparison's fit: the loop bench's delays, the detector and the DCO from the runs above.
+fit=$run_dir/compare_fit.txt
 {
+  echo "# loop bench delays, detector and settled DCO at band $band, from bench/model_compare.sh"
+  grep -Ev '^(#|point|bbpd_|dco_creep_)' "$run_dir/loop_fit.txt"
   echo "bbpd_offset_ps $offset"
   echo "bbpd_window_ps $window"
-} >> "$run_dir/loop_fit.new"
-mv "$run_dir/loop_fit.new" "$run_dir/loop_fit.txt"
+  awk '{ printf "point %d %d %s\n", $1, $2, $3 }' "$dco.out"
+  echo "dco_creep_ppm $creep_ppm"
+  echo "dco_creep_ns $creep_ns"
+} > "$fit"
 
 # TRANSISTOR RECORD
 # From the first decision on, with the detector's offset taken out as the model does.
@@ -52,6 +77,9 @@ awk -v first="$first_cycle" -v offset="$offset" '
   END { exit bad }' "$run_dir/loop_table.txt" > "$run_dir/compare_transistor.txt" ||
   fail "garbled line in loop_table.txt"
 cycles=$(wc -l < "$run_dir/compare_transistor.txt")
+# The deck's ring starts at time 0, so its age at the first decision is that reference edge's time.
+ring_age=$(awk -v first="$first_cycle" '!/^#/ && $1 == first { printf "%.6f", $2 * 1e9; found = 1; exit }
+  END { exit !found }' "$run_dir/loop_table.txt") || fail "no reference edge time at cycle $first_cycle"
 (( cycles >= 8 )) || fail "the transistor record holds $cycles cycles from the first decision"
 
 # MODEL STEP
@@ -63,7 +91,7 @@ step_run() {
     arguments+=("$key=$(setting $key)")
   done
   arguments+=(start_error_ps="$(awk -v e="$(setting start_error_ps)" -v o="$offset" 'BEGIN { printf "%.6f", e - o }')")
-  arguments+=(first_cycle="$first_cycle" cycles="$cycles" record="$2")
+  arguments+=(first_cycle="$first_cycle" cycles="$cycles" ring_age_ns="$ring_age" record="$2")
   "$model" "$1" step "${arguments[@]}" > "$2.out" 2> "$2.err" ||
     { cat "$2.err" >&2; fail "the model's step run failed on $1"; }
 }
@@ -99,7 +127,7 @@ error_pct() {
     }' "$run_dir/compare_transistor.txt" "$1"
 }
 
-step_run "$run_dir/loop_fit.txt" "$run_dir/compare_model.txt"
+step_run "$fit" "$run_dir/compare_model.txt"
 read -r error_pct settle_cycles < <(error_pct "$run_dir/compare_model.txt") || fail "no comparison"
 
 # SENSITIVITY
@@ -122,7 +150,7 @@ awk -v code="$(awk -v p="$(setting preset_fine)" 'BEGIN { print p / 16 }')" -v b
       else
         print line[i]
     }
-  }' "$run_dir/loop_fit.txt" > "$run_dir/compare_fit_fine_doubled.txt" || fail "the preset band has no points about the preset code"
+  }' "$fit" > "$run_dir/compare_fit_fine_doubled.txt" || fail "the preset band has no points about the preset code"
 step_run "$run_dir/compare_fit_fine_doubled.txt" "$run_dir/compare_model_fine_doubled.txt"
 read -r doubled_pct _ < <(error_pct "$run_dir/compare_model_fine_doubled.txt") || fail "no comparison with the doubled step"
 
@@ -130,3 +158,6 @@ echo "model_error_pct = $error_pct"
 echo "model_compare_cycles = $settle_cycles"
 echo "model_error_fine_doubled_pct = $doubled_pct"
 echo "compare_bbpd_offset_ps = $offset"
+echo "compare_dco_creep_ppm = $creep_ppm"
+echo "compare_dco_creep_ns = $creep_ns"
+echo "compare_ring_age_ns = $ring_age"

@@ -49,9 +49,11 @@ One item a line, fields separated by spaces, and `#` starts a comment. Unknown k
 | `divider_delay_ps` | ps | ck rising edge to div rising edge |
 | `divider_restart_cycles` | | the first div rising edge after `restart` falls comes on ck edge N plus this value |
 | `dco_start_ps` | ps | `en` rising to the first ck rising edge |
+| `dco_creep_ppm` | ppm | frequency shortfall below the table at the ring's start |
+| `dco_creep_ns` | ns | time constant of that shortfall |
 | `point B F HZ` | Hz | frequency at band B and fine code F |
 
-`dco_start_ps` and `divider_restart_cycles` are needed only by scenarios that restart the ring (`relock` and `cold`). Within a band the period is linear in the fine code between measured points, and the end segments are extended to fine codes 0 and 192. A band without points between two measured bands is interpolated in period, at the same fine code, by band code. Bands outside the measured ones stop the run with an error. `bands_interpolated` counts the interpolated bands.
+`dco_start_ps` and `divider_restart_cycles` are needed only by scenarios that restart the ring (`relock` and `cold`). `dco_creep_ppm` and `dco_creep_ns` go together, and only a `step` run given `ring_age_ns` uses them (see the comparison below). Within a band the period is linear in the fine code between measured points, and the end segments are extended to fine codes 0 and 192. A band without points between two measured bands is interpolated in period, at the same fine code, by band code. Bands outside the measured ones stop the run with an error. `bands_interpolated` counts the interpolated bands.
 
 ## Command line
 
@@ -74,7 +76,7 @@ Figures are printed as `name = value` lines once the run has ended. An error is 
 |---|---|
 | `relock` | Reset, lock at N = 16 (slot 0), a level write of N = 12 (slot 1) and its lock, then a write of N = 16 (slot 0), which hops from stored codes. Each lock must settle and hold `lock` for `hold_cycles` before the next write. The locks before the hop take the cold path, or with `preset_start=1` a preset (below). `shift_disable=1` sets the register just before the hop, so the levels are stored in ordinary operation and the hop runs in the tracking gear throughout. |
 | `cold` | Reset and cold lock at N = `n` (written after reset when it is not 16). With `place`, the DCO table is scaled so that the target N x f_ref sits at fine code 192 x `place` of the band whose fine code 96 lies nearest the target (or of `band`). The run ends once it has settled and `lock` has held for 64 cycles. |
-| `step` | Reset and register writes for the keys given and N, with the preset of `band` and `preset_fine` held from the reset release through cycle 0, so no search starts. Cycle 0 gives the filter its first decision. The ring never restarts. It runs from the start at the preset codes, placed so that the divided edge of cycle 0 is `start_error_ps` late, and the logic's codes take over at cycle 0. |
+| `step` | Reset and register writes for the keys given and N, with the preset of `band` and `preset_fine` held from the reset release through cycle 0, so no search starts. One more edge with the preset held follows the writes, as in the loop bench's set-up, so the sigma-delta enters cycle 0 in the same phase. Cycle 0 gives the filter its first decision. The ring never restarts. It runs from the start at the preset codes, placed so that the divided edge of cycle 0 is `start_error_ps` late, and the logic's codes take over at cycle 0. |
 
 A preset start in `relock` writes the level with the preset held and places the ring on the preset codes, with the divided edge on the reference edge, two cycles later, where the filter takes over. The preset codes are the band and fine level (1/16 LSB) whose period is nearest the target, in the band that holds it nearest fine code 96. Moving the ring's phase is not physical, so a preset start serves only to reach lock at each level. The hop itself runs as it does after the cold path.
 
@@ -95,6 +97,7 @@ A preset start in `relock` writes the level with the preset held and places the 
 | `band_scale` | reset values | step | written to all eight band scale registers, in 1/16 |
 | `start_error_ps` | 0 | step | phase error placed at cycle 0 |
 | `first_cycle` | 0 | step | number given to cycle 0 in the record and figures |
+| `ring_age_ns` | | step | time from the ring's start to the reference edge of cycle 0, which turns on the fit's start creep |
 | `ref_mhz` | 250 | all | reference frequency, target N x ref_mhz |
 | `ref_step_ps`, `ref_step_at_ns` | 0 | all | reference phase step from a given time |
 | `ref_pm_ps`, `ref_pm_mhz` | 0 | all | sinusoidal reference phase modulation |
@@ -137,12 +140,25 @@ A figure that depends on an event that never came is replaced by a line starting
 
 The record file has one line a cycle: `cycle t_ns error_ps early band fine lock gear n state`, where `fine` is the fine code in force during the cycle, `n` the divider modulus, `state` the sequencer state, and `error_ps` may be `nan`.
 
+## Comparison with the transistor loop
+
+`bench/model_compare.sh` runs at the end of the loop bench. It takes the preset, registers and start error from `loop_run.txt`, and the transistor's phase error of every cycle from `loop_table.txt`. The model's fit for the comparison (`compare_fit.txt`) keeps only the receiver and divider delays of `loop_fit.txt` and takes the rest from block benches run again at the corner:
+
+- the detector bench, for `bbpd_offset_ps` and `bbpd_window_ps`,
+- the DCO alone at the preset band (`bench/dco_freq.sh`), at fine codes 0 and 192 and 4 codes either side of the preset, after 56 ns at code 0 and with the codes rising,
+- the DCO alone started like the loop deck (`bench/dco_creep.sh`), held at the preset code, for `dco_creep_ppm` and `dco_creep_ns`.
+
+The bank plates settle with time constants up to about 10 ns, so a ring measured in its first few nanoseconds runs slow by up to 0.1 % and its fine step reads low. At tt the loop bench's points gave a fine step of 0.060 ps a DCO cycle where the settled ring has 0.077 ps, and they put the ring 1.6 LSB slower than the transistor loop, which matched the settled DCO alone within 0.001 ps at a held code. The loop deck starts every node from 0 V with the open plates below vdd, and the DCO alone started the same way runs 537 ppm slow at its start, decaying with 10.4 ns, at tt. The deck's ring reaches cycle 0 about 5.8 ns after its start, so the first cycles still run slow. `ring_age_ns` is that time, read from the first row of `loop_table.txt`.
+
+`model_error_pct` is the rms of the model's phase error less the transistor's, as a share of the rms transistor error, from the first decision to the cycle from which the transistor's error stays within 3 ps. `model_error_fine_doubled_pct` repeats the run with the fine step doubled about the preset code, which must move the figure well past the specification's limit.
+
 ## Tests
 
 `tests/model/test_model.cpp` checks the blocks directly and the command line through `build/bin/nosgear_model`. Its inputs in `tests/model` are small fits of our own, not measured corners:
 
 - `fit_check.txt` has period = 200 ps + 0.04 ps (140 band + fine) at bands 0, 32 and 63.
 - `fit_linear.txt` has one band whose fine LSB moves the divided edge by 1 ps a cycle at N = 16, with no divider delay.
-- The other files each carry one fault (a garbled number, an unknown key, a band with one point, a missing key, a short point line).
+- `fit_creep.txt` is `fit_linear.txt` with a start creep of 1000 ppm and 4 ns.
+- The other files each carry one fault (a garbled number, an unknown key, a band with one point, a missing key, a short point line, a creep without its time constant).
 
-The known answers are the table's periods within and between bands, the phase integration across a period change, the divider's first edge after restart and its later edges, a modulus change in the count in progress, the detector's sign, offset and window, the rms of the three noise hooks, the reference step and modulation, the codes found for a target period in either of two overlapping bands, the aligned restart's first divided edge in the closed loop, a proportional-only phase step slewing at KP dt a cycle (1 and 2 ps, both signs), and the limit cycle of the proportional-only loop with one cycle of delay, 3 KP dt peak to peak with a period of 6 cycles (3 ps at 1 ps a cycle). The runner ends with `N passed, M failed` and exits non-zero when any test fails.
+The known answers are the table's periods within and between bands, the phase integration across a period change, the divider's first edge after restart and its later edges, a modulus change in the count in progress, the detector's sign, offset and window, the rms of the three noise hooks, the reference step and modulation, the codes found for a target period in either of two overlapping bands, the aligned restart's first divided edge in the closed loop, a proportional-only phase step slewing at KP dt a cycle (1 and 2 ps, both signs), the limit cycle of the proportional-only loop with one cycle of delay, 3 KP dt peak to peak with a period of 6 cycles (3 ps at 1 ps a cycle), the phase slip of each cycle under the start creep and none without `ring_age_ns`, and the sigma-delta's codes 39, 40, 40, 40, 39 from cycle 0 at level 39.75 after the comparison's seven writes. The runner ends with `N passed, M failed` and exits non-zero when any test fails.
