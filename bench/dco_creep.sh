@@ -14,10 +14,12 @@ while [[ $# -gt 0 && $1 == --* ]]; do
   esac
   shift
 done
-[[ $# -eq 3 && $2 =~ ^[0-9]+$ && $3 =~ ^[0-9]+$ ]] || { echo "usage: dco_creep.sh [--step PS] [--run NS] WORKDIR BAND FINE" >&2; exit 2; }
+[[ $# -eq 3 && $2 =~ ^[0-9]+$ && $3 =~ ^[0-9]+$ ]] ||
+  { echo "usage: dco_creep.sh [--step PS] [--run NS] WORKDIR BAND PRESET_FINE" >&2; exit 2; }
 work=$1
 band=$2
-fine=$3
+preset_fine=$3                     # 1/16 LSB, rounded to a code as the logic's set-up does
+fine=$(( (preset_fine + 8) / 16 ))
 (( band <= 63 && fine <= 192 )) || bench_fail "code out of range: $band $fine"
 awk -v r="$run_ns" 'BEGIN { exit !(r >= 40) }' || bench_fail "a run of $run_ns ns is too short to settle"
 mkdir -p "$work"
@@ -42,20 +44,14 @@ keep && /^\.ends/ { keep = 0 }' "$kit" > "$work/clock_load.sp"
 grep -q '^\.subckt INVx1_ASAP7_75t_L ' "$work/clock_load.sp" || bench_fail "INVx1_ASAP7_75t_L not found in $kit"
 
 # INITIAL PLATE VOLTAGES
-# The same start as the closed-loop deck: every node from 0 V, and every open plate below
-# vdd by the share that the loop deck gives it (0.54 vdd coarse, 0.76 vdd fine).
+# The loop deck's own rule, so that this run starts as the deck does.
 plates() {
-  awk -v band="$band" -v code="$fine" -v vdd="$vdd" '
-    /^\.subckt dco / { inside = 1 }
-    inside && /^\.ends/ { inside = 0 }
-    !inside || /^\+/ { next }
-    toupper(substr($1, 1, 1)) == "N" && $2 !~ /^vd|^vs/ {
-      if ($3 ~ /^band[0-5]$/) { closed = int(band / 2 ^ substr($3, 5)) % 2; start = 0.54 }
-      else if ($3 ~ /^fine[0-9]+$/) { closed = (substr($3, 5) + 0 < code); start = 0.76 }
-      else next
-      if (!closed) { printf ".ic v(xdco.%s)=%.4g\n", $2, start * vdd; count++ }
-    }
-    END { if (count == 0) exit 1 }' "$SIGNOFF_NETLIST"
+  (
+    source "$root/bench/loop_common.sh" > /dev/null
+    band=$1
+    preset_fine=$2
+    plate_conditions
+  ) | sed 's/^\.ic v(xnos\.xdco\./.ic v(xdco./'
 }
 
 # DECK
@@ -99,7 +95,7 @@ line() {
   echo "cw_ck ck vss {2f*wlscale*cspread}"
   echo
   echo "* INITIAL PLATE VOLTAGES"
-  plates || bench_fail "no bank plate found in $SIGNOFF_NETLIST"
+  plates "$band" "$preset_fine"
   echo
   echo ".control"
   echo "set wr_singlescale"
@@ -110,6 +106,8 @@ line() {
   echo ".endc"
   echo ".end"
 } > "$work/creep.cir"
+plate_lines=$(grep -c '^\.ic v(xdco\.' "$work/creep.cir" || true)
+(( plate_lines > 0 )) && ! grep -q 'xnos' "$work/creep.cir" || bench_fail "no initial plate voltage from the loop deck's rule"
 spiceinit "$work"
 
 # SIMULATION

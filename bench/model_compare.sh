@@ -37,20 +37,23 @@ window=$(figure "$detector.out" window_ps)
 # DCO
 # The loop bench's points come from short windows soon after the ring starts, while the bank
 # plates still settle (about 10 ns), so they run slow by up to 0.1 % and their fine step is off.
-# The comparison takes its own points from the DCO alone settled for 56 ns, at the ends and 4
-# codes either side of the preset, and the shortfall after a start like the loop deck's (every
+# The comparison takes its own points from the DCO alone settled for 56 ns, at the ends and at
+# every code within 4 of the preset, since the fine elements sit on the five ring nodes in turn
+# and their steps differ, and the shortfall after a start like the loop deck's (every
 # node from 0 V, open plates below vdd) from a second run held at the preset.
 band=$(setting band)
 code=$(( ($(setting preset_fine) + 8) / 16 ))
-points=$(printf '%s\n' 0 $((code > 4 ? code - 4 : 1)) $((code < 188 ? code + 4 : 191)) 192 | sort -nu |
-  awk -v b="$band" '{ printf "%d %d ", b, $1 }')
+points=$(awk -v c="$code" -v b="$band" 'BEGIN {
+  printf "%d 0 ", b
+  for (k = c - 4; k <= c + 4; k++) if (k > 0 && k < 192) printf "%d %d ", b, k
+  printf "%d 192\n", b }')
 dco=$run_dir/compare_dco
 (cd "$root" && SIGNOFF_DIR="$dco" bench/dco_freq.sh --lead 56 --settle 1 --window 2.5 "$dco" $points \
   > "$dco.out" 2> "$dco.err") || { tail -n 5 "$dco.err" >&2; fail "bench/dco_freq.sh failed (see $dco.err)"; }
-awk 'NF != 3 || $1 !~ /^[0-9]+$/ || $2 !~ /^[0-9]+$/ || $3 !~ /^[0-9.eE+-]+$/ { bad = 1 } END { exit bad || NR != 4 }' \
-  "$dco.out" || fail "garbled or missing DCO point in $dco.out"
+awk 'NF != 3 || $1 !~ /^[0-9]+$/ || $2 !~ /^[0-9]+$/ || $3 !~ /^[0-9.eE+-]+$/ { bad = 1 } END { exit bad || NR != n }' \
+  n=$(( $(wc -w <<< "$points") / 2 )) "$dco.out" || fail "garbled or missing DCO point in $dco.out"
 creep=$run_dir/compare_creep
-(cd "$root" && SIGNOFF_DIR="$creep" bench/dco_creep.sh "$creep" "$band" "$code" > "$creep.out" 2> "$creep.err") ||
+(cd "$root" && SIGNOFF_DIR="$creep" bench/dco_creep.sh "$creep" "$band" "$(setting preset_fine)" > "$creep.out" 2> "$creep.err") ||
   { tail -n 5 "$creep.err" >&2; fail "bench/dco_creep.sh failed (see $creep.err)"; }
 creep_ppm=$(figure "$creep.out" creep_ppm)
 creep_ns=$(figure "$creep.out" creep_ns)
