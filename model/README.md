@@ -145,7 +145,7 @@ The record file has one line a cycle: `cycle t_ns error_ps early band fine lock 
 `bench/model_compare.sh` runs at the end of the loop bench. It takes the preset, registers and start error from `loop_run.txt`, and the transistor's phase error of every cycle from `loop_table.txt`. The model's fit for the comparison (`compare_fit.txt`) keeps only the receiver and divider delays of `loop_fit.txt` and takes the rest from block benches run again at the corner:
 
 - the detector bench, for `bbpd_offset_ps` and `bbpd_window_ps`,
-- the DCO alone at the preset band (`bench/dco_freq.sh`), at fine codes 0 and 192 and 4 codes either side of the preset, after 56 ns at code 0 and with the codes rising,
+- the DCO alone at the preset band (`bench/dco_freq.sh`), at fine codes 0 and 192 and at every code within 4 of the preset, after 56 ns at code 0 and with the codes rising, because the fine elements sit on the five ring nodes in turn and their steps differ (from 0.011 to 0.068 ps at ff_cold),
 - the DCO alone started like the loop deck (`bench/dco_creep.sh`), held at the preset code, for `dco_creep_ppm` and `dco_creep_ns`.
 
 The bank plates settle with time constants up to about 10 ns, so a ring measured in its first few nanoseconds runs slow by up to 0.1 % and its fine step reads low. At tt the loop bench's points gave a fine step of 0.060 ps a DCO cycle where the settled ring has 0.077 ps, and they put the ring 1.6 LSB slower than the transistor loop, which matched the settled DCO alone within 0.001 ps at a held code. The loop deck starts every node from 0 V with the open plates below vdd, and the DCO alone started the same way runs 537 ppm slow at its start, decaying with 10.4 ns, at tt. The deck's ring reaches cycle 0 about 5.8 ns after its start, so the first cycles still run slow. `ring_age_ns` is that time, read from the first row of `loop_table.txt`.
