@@ -373,7 +373,7 @@ int run_cold(const Fit& fit, const Keys& keys)
 int run_step(const Fit& fit, const Keys& keys)
 {
     keys.allow_only(with_common({"band", "preset_fine", "kp_wide", "ki_wide", "kp_track", "ki_track", "lock_window",
-                                 "band_scale", "n", "start_error_ps", "first_cycle"}));
+                                 "band_scale", "n", "start_error_ps", "first_cycle", "ring_age_ns"}));
     const DcoTable table(fit.points);
     Run run(fit, table, keys, false);
     const long limit = keys.whole("cycles", 200, 1, 10000000);
@@ -407,7 +407,10 @@ int run_step(const Fit& fit, const Keys& keys)
     // starts a search and the writes start nothing. Cycle 0 gives the filter its first
     // decision. The ring runs at the preset codes from the start, placed so that the divided
     // edge of cycle 0 is start_error_ps late, and the logic's codes take over there.
-    const long zero = 3 + long(setup.size());
+    // One more edge is taken with the preset held after the writes, as the loop bench's set-up
+    // does, because the sigma-delta's residue at cycle 0 depends on the count of edges since
+    // reset and sets the code of the first cycles.
+    const long zero = 4 + long(setup.size());
     run.loop().force_ring(band, preset_fine / 16, n, zero, start_error_ps);
     run.record_from(zero, first_cycle);
 
@@ -423,6 +426,10 @@ int run_step(const Fit& fit, const Keys& keys)
         run.step();
     }
     run.loop().preset(band, preset_fine);
+    run.step();
+    run.loop().preset(band, preset_fine);
+    if (keys.has("ring_age_ns"))
+        run.loop().set_ring_start(run.loop().next_rise_ps() - keys.number("ring_age_ns", 0) * 1e3);
     run.loop().follow_logic();
     for (long k = 0; k < limit; ++k)
         run.step();
