@@ -106,8 +106,7 @@ split_run() {
   echo "check_run_cpu_s = $(calc "$(cpu_of check.cpu_after) - $(cpu_of check.cpu_before)")"
   [ "$counted" -eq 0 ] || bench_fail "$counted divided periods of the ten transistor cycles miss N = $divide_ratio"
   [ "$signs" -eq 0 ] || bench_fail "$signs decisions of the ten transistor cycles correct with the wrong sign"
-  echo "# power over the ten transistor cycles in the tracking gear"
-  power check "$(awk '!/^#/ {print $2; exit}' check_table.txt)" "$last_time" "the ten transistor cycles"
+  power check "$(awk '!/^#/ {print $2; exit}' check_table.txt)" "$last_time" "the ten transistor cycles in the tracking gear"
   delays check
   cp check_table.txt loop_table.txt
   hand_over "$first_cycle" "$first_error" 1
@@ -172,11 +171,8 @@ hand_over() {
     echo "corner $SIGNOFF_CORNER"
     echo "refrx_delay_ps $refrx_delay"
     echo "divider_delay_ps $divider_delay"
-    # The DCO alone and the deck can run apart at one code (the bank plates start from the
-    # operating point in one and from zero volts in the other), so the points are scaled to the
-    # deck's own frequency at the code it held in the placement run.
-    echo "# points from bench/dco_freq.sh times $deck_scale, the deck's ratio at code $static_code"
-    awk -v s="$deck_scale" '{printf "point %d %d %.10e\n", $1, $2, $3 * s}' preset_band_points.txt
+    echo "# points from bench/dco_freq.sh; the deck ran $deck_scale times the DCO alone at code $static_code"
+    awk '{printf "point %d %d %.10e\n", $1, $2, $3}' preset_band_points.txt
   } > loop_fit.txt
   {
     echo "n $divide_ratio"
@@ -187,6 +183,7 @@ hand_over() {
     echo "kp_track $kp_track"
     echo "ki_track $ki_track"
     echo "lock_window $lock_window"
+    echo "shift_delay $shift_delay"
     echo "shift_disable $3"
     echo "start_error_ps $2"
     echo "first_cycle $1"

@@ -13,7 +13,7 @@ views=transistor                   # or behavioural: the settling run of the spl
 # 2026-12-21) take the split run instead: the settling run with the behavioural DCO and
 # divider, and ten transistor cycles started near lock in the tracking gear.
 split_corners=${LOOP_SPLIT_CORNERS-"ss_hot ff_cold"}
-check_start_error=3e-12
+check_start_error=8e-12
 check_cycles=10
 behavioural_step=1e-12             # the views read their inputs at the time points
 record_levels=0                    # 1 adds the filter level to the record
@@ -213,7 +213,7 @@ dco() { "$root/bench/dco_freq.sh" --step "$(calc "$step * 1e12")" "$@"; }
 
 fit_preset() {
   local coarse ends fine_points b candidate
-  coarse=$(dco --settle 1 --window 2 "$SIGNOFF_DIR/dco_coarse" 0 96 20 96) || bench_fail "DCO coarse pass failed"
+  coarse=$(dco --settle 1 --window 2 "$SIGNOFF_DIR/dco_coarse" 0 96 5 96 10 96 15 96) || bench_fail "DCO coarse pass failed"
   echo "$coarse" > dco_coarse.txt
   # Period is near linear in the band code, so the target's band is interpolated between
   # the two coarse points around it, or extrapolated from the last two.
@@ -253,9 +253,13 @@ fit_preset() {
   done
   awk -v c="$fine_guess" 'BEGIN { exit !(c >= 8 && c <= 184) }' || bench_fail "4.0 GHz lies at fine code $fine_guess of band $band, too near a rail"
 
-  code_a=$(awk -v c="$fine_guess" 'BEGIN { printf "%d", c - 3 }')
-  code_b=$((code_a + 6))
-  fine_points=$(dco "$SIGNOFF_DIR/dco_fine" "$band" "$code_a" "$band" "$code_b") || bench_fail "DCO fine points failed"
+  # Every code within 4 of the target, because the fine elements sit on the five ring nodes in
+  # turn and their steps differ, after a lead of a few plate time constants.
+  code_a=$(awk -v c="$fine_guess" 'BEGIN { printf "%d", c - 4 }')
+  code_b=$((code_a + 8))
+  local codes=() code
+  for ((code = code_a; code <= code_b; code++)); do codes+=("$band" "$code"); done
+  fine_points=$(dco --lead 5 "$SIGNOFF_DIR/dco_fine" "${codes[@]}") || bench_fail "DCO fine points failed"
   echo "$fine_points" > dco_fine.txt
   f_a=$(awk -v b="$band" -v c="$code_a" '$1 == b && $2 == c {print $3}' dco_fine.txt)
   f_b=$(awk -v b="$band" -v c="$code_b" '$1 == b && $2 == c {print $3}' dco_fine.txt)

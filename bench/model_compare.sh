@@ -34,40 +34,13 @@ mkdir -p "$detector"
 offset=$(figure "$detector.out" offset_ps)
 window=$(figure "$detector.out" window_ps)
 
-# DCO
-# The loop bench's points come from short windows soon after the ring starts, while the bank
-# plates still settle (about 10 ns), so they run slow by up to 0.1 % and their fine step is off.
-# The comparison takes its own points from the DCO alone settled for 56 ns, at the ends and at
-# every code within 4 of the preset, since the fine elements sit on the five ring nodes in turn
-# and their steps differ, and the shortfall after a start like the loop deck's (every
-# node from 0 V, open plates below vdd) from a second run held at the preset.
-band=$(setting band)
-code=$(( ($(setting preset_fine) + 8) / 16 ))
-points=$(awk -v c="$code" -v b="$band" 'BEGIN {
-  printf "%d 0 ", b
-  for (k = c - 4; k <= c + 4; k++) if (k > 0 && k < 192) printf "%d %d ", b, k
-  printf "%d 192\n", b }')
-dco=$run_dir/compare_dco
-(cd "$root" && SIGNOFF_DIR="$dco" bench/dco_freq.sh --lead 56 --settle 1 --window 2.5 "$dco" $points \
-  > "$dco.out" 2> "$dco.err") || { tail -n 5 "$dco.err" >&2; fail "bench/dco_freq.sh failed (see $dco.err)"; }
-awk 'NF != 3 || $1 !~ /^[0-9]+$/ || $2 !~ /^[0-9]+$/ || $3 !~ /^[0-9.eE+-]+$/ { bad = 1 } END { exit bad || NR != n }' \
-  n=$(( $(wc -w <<< "$points") / 2 )) "$dco.out" || fail "garbled or missing DCO point in $dco.out"
-creep=$run_dir/compare_creep
-(cd "$root" && SIGNOFF_DIR="$creep" bench/dco_creep.sh "$creep" "$band" "$(setting preset_fine)" > "$creep.out" 2> "$creep.err") ||
-  { tail -n 5 "$creep.err" >&2; fail "bench/dco_creep.sh failed (see $creep.err)"; }
-creep_ppm=$(figure "$creep.out" creep_ppm)
-creep_ns=$(figure "$creep.out" creep_ns)
-
-# The comparison's fit: the loop bench's delays, the detector and the DCO from the runs above.
+# The comparison's fit: the loop bench's delays and DCO points, and the detector.
 fit=$run_dir/compare_fit.txt
 {
-  echo "# loop bench delays, detector and settled DCO at band $band, from bench/model_compare.sh"
-  grep -Ev '^(#|point|bbpd_|dco_creep_)' "$run_dir/loop_fit.txt"
+  echo "# loop bench fit and the detector, from bench/model_compare.sh"
+  grep -Ev '^(#|bbpd_)' "$run_dir/loop_fit.txt"
   echo "bbpd_offset_ps $offset"
   echo "bbpd_window_ps $window"
-  awk '{ printf "point %d %d %s\n", $1, $2, $3 }' "$dco.out"
-  echo "dco_creep_ppm $creep_ppm"
-  echo "dco_creep_ns $creep_ns"
 } > "$fit"
 
 # TRANSISTOR RECORD
@@ -80,9 +53,6 @@ awk -v first="$first_cycle" -v offset="$offset" '
   END { exit bad }' "$run_dir/loop_table.txt" > "$run_dir/compare_transistor.txt" ||
   fail "garbled line in loop_table.txt"
 cycles=$(wc -l < "$run_dir/compare_transistor.txt")
-# The deck's ring starts at time 0, so its age at the first decision is that reference edge's time.
-ring_age=$(awk -v first="$first_cycle" '!/^#/ && $1 == first { printf "%.6f", $2 * 1e9; found = 1; exit }
-  END { exit !found }' "$run_dir/loop_table.txt") || fail "no reference edge time at cycle $first_cycle"
 (( cycles >= 8 )) || fail "the transistor record holds $cycles cycles from the first decision"
 
 # MODEL STEP
@@ -90,11 +60,11 @@ ring_age=$(awk -v first="$first_cycle" '!/^#/ && $1 == first { printf "%.6f", $2
 step_run() {
   local arguments=(band="$(setting band)" preset_fine="$(setting preset_fine)" n="$(setting n)")
   local key
-  for key in kp_wide ki_wide kp_track ki_track lock_window shift_disable; do
+  for key in kp_wide ki_wide kp_track ki_track lock_window shift_delay shift_disable; do
     arguments+=("$key=$(setting $key)")
   done
   arguments+=(start_error_ps="$(awk -v e="$(setting start_error_ps)" -v o="$offset" 'BEGIN { printf "%.6f", e - o }')")
-  arguments+=(first_cycle="$first_cycle" cycles="$cycles" ring_age_ns="$ring_age" record="$2")
+  arguments+=(first_cycle="$first_cycle" cycles="$cycles" record="$2")
   "$model" "$1" step "${arguments[@]}" > "$2.out" 2> "$2.err" ||
     { cat "$2.err" >&2; fail "the model's step run failed on $1"; }
 }
@@ -161,6 +131,3 @@ echo "model_error_pct = $error_pct"
 echo "model_compare_cycles = $settle_cycles"
 echo "model_error_fine_doubled_pct = $doubled_pct"
 echo "compare_bbpd_offset_ps = $offset"
-echo "compare_dco_creep_ppm = $creep_ppm"
-echo "compare_dco_creep_ns = $creep_ns"
-echo "compare_ring_age_ns = $ring_age"

@@ -6,6 +6,7 @@ namespace nosgear {
 enum Register {
     level_register = 0,            // N in bits 4:0, level slot in bits 10:8
     lock_window_register = 1,
+    shift_delay_register = 4,
     gear_control_register = 5,     // bit 0: shift_disable
     kp_wide_register = 6,
     ki_wide_register = 7,

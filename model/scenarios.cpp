@@ -373,7 +373,7 @@ int run_cold(const Fit& fit, const Keys& keys)
 int run_step(const Fit& fit, const Keys& keys)
 {
     keys.allow_only(with_common({"band", "preset_fine", "kp_wide", "ki_wide", "kp_track", "ki_track", "lock_window",
-                                 "band_scale", "n", "start_error_ps", "first_cycle", "ring_age_ns"}));
+                                 "band_scale", "n", "start_error_ps", "first_cycle", "ring_age_ns", "shift_delay"}));
     const DcoTable table(fit.points);
     Run run(fit, table, keys, false);
     const long limit = keys.whole("cycles", 200, 1, 10000000);
@@ -390,7 +390,8 @@ int run_step(const Fit& fit, const Keys& keys)
         long high;
     };
     const Write writes[] = {
-        {"lock_window", lock_window_register, 255}, {"kp_wide", kp_wide_register, 255},
+        {"lock_window", lock_window_register, 255}, {"shift_delay", shift_delay_register, 255},
+        {"kp_wide", kp_wide_register, 255},
         {"ki_wide", ki_wide_register, 4095},        {"kp_track", kp_track_register, 255},
         {"ki_track", ki_track_register, 4095},      {"shift_disable", gear_control_register, 1},
     };

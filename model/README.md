@@ -98,6 +98,7 @@ A preset start in `relock` writes the level with the preset held and places the 
 | `start_error_ps` | 0 | step | phase error placed at cycle 0 |
 | `first_cycle` | 0 | step | number given to cycle 0 in the record and figures |
 | `ring_age_ns` | | step | time from the ring's start to the reference edge of cycle 0, which turns on the fit's start creep |
+| `shift_delay` | reset value | step | register 4, written only when given |
 | `ref_mhz` | 250 | all | reference frequency, target N x ref_mhz |
 | `ref_step_ps`, `ref_step_at_ns` | 0 | all | reference phase step from a given time |
 | `ref_pm_ps`, `ref_pm_mhz` | 0 | all | sinusoidal reference phase modulation |
@@ -142,13 +143,9 @@ The record file has one line a cycle: `cycle t_ns error_ps early band fine lock 
 
 ## Comparison with the transistor loop
 
-`bench/model_compare.sh` runs at the end of the loop bench. It takes the preset, registers and start error from `loop_run.txt`, and the transistor's phase error of every cycle from `loop_table.txt`. The model's fit for the comparison (`compare_fit.txt`) keeps only the receiver and divider delays of `loop_fit.txt` and takes the rest from block benches run again at the corner:
+`bench/model_compare.sh` runs at the end of the loop bench. It takes the preset, registers and start error from `loop_run.txt`, the transistor's phase error of every cycle from `loop_table.txt`, and the receiver and divider delays and the DCO points from `loop_fit.txt`. The loop bench measures those points on the DCO alone at its corner: the ends of the preset band, and every code within 4 of the target after a 5 ns lead, because the fine elements sit on the five ring nodes in turn and their steps differ. The detector bench runs again for `bbpd_offset_ps` and `bbpd_window_ps`, and the comparison's fit is written to `compare_fit.txt`.
 
-- the detector bench, for `bbpd_offset_ps` and `bbpd_window_ps`,
-- the DCO alone at the preset band (`bench/dco_freq.sh`), at fine codes 0 and 192 and at every code within 4 of the preset, after 56 ns at code 0 and with the codes rising, because the fine elements sit on the five ring nodes in turn and their steps differ (from 0.011 to 0.068 ps at ff_cold),
-- the DCO alone started like the loop deck (`bench/dco_creep.sh`), held at the preset code, for `dco_creep_ppm` and `dco_creep_ns`.
-
-The bank plates settle with time constants up to about 10 ns, so a ring measured in its first few nanoseconds runs slow by up to 0.1 % and its fine step reads low. At tt the loop bench's points gave a fine step of 0.060 ps a DCO cycle where the settled ring has 0.077 ps, and they put the ring 1.6 LSB slower than the transistor loop, which matched the settled DCO alone within 0.001 ps at a held code. The loop deck starts every node from 0 V with the open plates below vdd, and the DCO alone started the same way runs 537 ppm slow at its start, decaying with 10.4 ns, at tt. The deck's ring reaches cycle 0 about 5.8 ns after its start, so the first cycles still run slow. `ring_age_ns` is that time, read from the first row of `loop_table.txt`.
+The fit's start creep (`dco_creep_ppm`, `dco_creep_ns`) describes a ring that runs slow after its start and speeds up as its bank plates settle. With coarse plates of a 10 ns time constant the loop deck's ring ran 537 ppm slow at its start (tt), decaying with 10.4 ns. The coarse plates now settle with the fine plates' 1.4 ns, the deck holds within 0.05 MHz from 3 ns on, and no bench writes the creep keys.
 
 `model_error_pct` is the rms of the model's phase error less the transistor's, as a share of the rms transistor error, from the first decision to the cycle from which the transistor's error stays within 3 ps. `model_error_fine_doubled_pct` repeats the run with the fine step doubled about the preset code, which must move the figure well past the specification's limit.
 
