@@ -6,12 +6,12 @@ ref_period=4e-9
 step=${LOOP_STEP:-2.5e-12}         # see bench/loop_step_check.sh
 start_error=${LOOP_START_ERROR:-10e-12}
 first_ref=5e-9                     # nominal first reference edge; the ring settles within about 1 ns
-preset_tolerance_lsb=${LOOP_PRESET_TOLERANCE:-0.25}
+preset_tolerance_lsb=${LOOP_PRESET_TOLERANCE:-0.5}
 placement_passes=2                 # the deck's ring repeats to about 0.3 LSB, so more passes chase noise
 views=transistor                   # or behavioural: the settling run of the split
 # Corners whose whole run takes over 30 minutes of CPU (43 and 50 minutes in the CI run of
 # 2026-12-21) take the split run instead: the settling run with the behavioural DCO and
-# divider, and ten transistor cycles started near lock in the tracking gear.
+# divider, and ten transistor cycles started in lock.
 split_corners=${LOOP_SPLIT_CORNERS-"ss_hot ff_cold"}
 check_start_error=8e-12
 check_cycles=10
@@ -253,10 +253,10 @@ fit_preset() {
   done
   awk -v c="$fine_guess" 'BEGIN { exit !(c >= 8 && c <= 184) }' || bench_fail "4.0 GHz lies at fine code $fine_guess of band $band, too near a rail"
 
-  # Every code within 4 of the target, because the fine elements sit on the five ring nodes in
+  # Every code within 3 of the target, because the fine elements sit on the five ring nodes in
   # turn and their steps differ, after a lead of a few plate time constants.
-  code_a=$(awk -v c="$fine_guess" 'BEGIN { printf "%d", c - 4 }')
-  code_b=$((code_a + 8))
+  code_a=$(awk -v c="$fine_guess" 'BEGIN { printf "%d", c - 3 }')
+  code_b=$((code_a + 6))
   local codes=() code
   for ((code = code_a; code <= code_b; code++)); do codes+=("$band" "$code"); done
   fine_points=$(dco --lead 5 "$SIGNOFF_DIR/dco_fine" "${codes[@]}") || bench_fail "DCO fine points failed"
@@ -283,8 +283,8 @@ fit_preset() {
 # is in, whichever side of the reference edge it falls.
 # The same run gives the ring's frequency in the deck at the code it holds before the first
 # reference edge, over 16 DCO cycles from 1 ns, since a 2 ns window read 0.7 LSB apart at
-# one code at ff_cold. Where that puts the target further from the preset than the tolerance (a
-# quarter LSB), the preset moves and the placement is run again, up to placement_passes runs.
+# one code at ff_cold. Where that puts the target further from the preset than the tolerance (half
+# an LSB, since two runs at one code read 0.27 LSB apart), the preset moves and the placement is run again, up to placement_passes runs.
 place_edge() {
   local name=${1:-place} stop pass deck_code shift slope last_code last_freq last_preset edge_shift=0
   stop=$(calc "$first_ref + 0.6 * $ref_period")

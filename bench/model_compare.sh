@@ -74,8 +74,9 @@ step_run() {
 # over the settling part, as a share of the rms transistor error there. The settling part runs
 # from the first decision to the cycle from which the transistor error stays within 3 ps to
 # the end of the record, that cycle included.
+# A run started in lock (the split run's ten transistor cycles) is compared over every cycle.
 error_pct() {
-  awk '
+  awk -v all="$compare_all" '
     FILENAME == ARGV[1] { cycle[++n] = $1; error[$1] = $2; next }
     /^#/ { next }
     NF < 3 { bad = 1; exit }
@@ -88,6 +89,7 @@ error_pct() {
         if (e > 3) { settle = i + 1; break }
       }
       if (settle == 0) settle = 1
+      if (all) settle = n
       if (settle > n) { print "the transistor error never stays within 3 ps" > "/dev/stderr"; exit 1 }
       for (i = 1; i <= settle; i++) {
         k = cycle[i]
@@ -100,6 +102,11 @@ error_pct() {
     }' "$run_dir/compare_transistor.txt" "$1"
 }
 
+case $(awk '$1 == "window" && NF == 2 { print $2 }' "$run_dir/loop_run.txt") in
+  all) compare_all=1 ;;
+  settling) compare_all=0 ;;
+  *) fail "loop_run.txt needs one line 'window all' or 'window settling'" ;;
+esac
 step_run "$fit" "$run_dir/compare_model.txt"
 read -r error_pct settle_cycles < <(error_pct "$run_dir/compare_model.txt") || fail "no comparison"
 

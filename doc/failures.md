@@ -45,6 +45,12 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **cal_fail from fine rails alone was unreliable,** because the phase wraps when the frequency is far off. A search that ends in band 0 or 63 counts once more at the end code of that band.
 - **A leftover of 2 to 4 LSB after the searches took the wide gear up to 2.8 us to close.** For 64 cycles after the searches the wide gear runs at twice KP and four times KI.
 - **The restart offset taken by the searches was 100 ps, while the model fit gives 270 ps at tt** (ring start 209 ps, divider 87 ps, less the receiver's 26 ps). Cold lock in the model then took 2.3 to 5.2 us at tt, or never settled. The offset is 270 ps, and runs may now be shifted by up to 40 LSB before they are lengthened, which brings cold lock to 1.4 to 1.6 us at tt. A target within about 12 LSB of fine code 0 then ends a few LSB high, which the unit bench lists as a miss.
+- **The first lock block after a preset never passed,** because the block's mark was the edge count that the synchroniser still held from before the clear. The first block now takes its mark on the second edge after the clear, from a count sampled after it, so the first lock comes W + 2 cycles after the first reference edge.
+- **Stale codes took 5.5 us to recover after a hop,** because a hop waited 16 failed blocks (acquire_blocks) before it cleared the slot. A hop now clears the slot and takes the cold path on the first slip, where the edges counted since the block's mark differ from the cycles since it. Good stored codes start a hop tens of ps off and never slip; a DCO 1 % off slips within about 50 cycles.
+- **A run of 34 late decisions before a downward band hop,** because the proportional step was clamped at fine code 0 while the integrator crept down. The band now hops as soon as the proportional step would be clamped.
+- **Lock was lost after an upward band hop** (53 decisions of one sign), because the band-step register (129 LSB) missed the DCO's step. After a hop the filter runs the pull-in gains for 64 cycles.
+- **Lock was then lost 87 to 157 cycles after a hop** with the ff_cold fit, because 64 pull-in cycles left the integrator up to about 1 LSB off. The hop is followed by 128 cycles at the wide gains, and a hop made in the tracking gear corrects the band step that the next hop uses.
+- **False cal_fail at the slow end at N = 8 (ff_cold fit),** because a count of exactly 32 leaves the sign open from about 69 ps a cycle fast to 54 ps slow, more than a band there. At band 63 the range check also takes the detector's sign after 30 periods. The same rule at band 0 gave a false cal_fail for a target 3.8 LSB inside the top, so band 0 keeps the count alone.
 - **Verilator found a combinational loop** (block_end to clear to load to cold start to time-out). block_end is no longer gated by clear.
 - **Yosys built a divider for the offset weight.** The run lengths come from a short list with a constant table.
 
@@ -63,7 +69,7 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **With the final DCO the loop locked late at every corner and each run passed the bench's 50-minute limit.** In the first ten cycles at tt the ring ran about 2 ps a cycle fast once the decisions turned, about 2.3 LSB against the placement, and the wide gear's integrator took some 70 cycles to take it up. The first lock block also never passes after a preset, because the edge counter's synchroniser still holds the count it read during the set-up. The transistor loop now runs its wide gear at the gains the logic uses for the 64 cycles after its searches (twice KP, four times KI) and shifts on the cycle after lock. The first-block fault in the lock detector was mended later: the first block after a clear counts from a mark sampled after the clear.
 - **The ten-cycle step check fails at 2.5 and 5 ps (tt).** The ring's frequency itself moves with the maximum step, about 0.14 % between 1.25 and 5 ps, so even with each step placed on its own the phase differs by 1.9 ps and one decision in ten. The loop runs at 2.5 ps, because 1.25 ps costs 1.8 times as much.
 - **The ten transistor cycles of the split run counted two wrong-sign corrections at ss_hot.** The measurement tool reads EARLY at the falling reference edge, and the detector updates its output just after that edge, so the column holds the decision of the cycle before. The check reads each decision and the filter level a quarter period after the falling edge.
-- **The placement chased its own noise.** Two runs of the deck at the same static code read 0.27 LSB apart at ff_cold, so a quarter-LSB tolerance took up to four placement runs of a minute each. The placement now runs at most twice, and the second time moves the preset to the deck's target without another run, with the first divided edge moved by the predicted change of the static code's period.
+- **The placement chased its own noise.** Two runs of the deck at the same static code read 0.27 LSB apart at ff_cold, so a quarter-LSB tolerance took up to four placement runs of a minute each. The tolerance is now half an LSB, the placement runs at most twice, and the second time moves the preset to the deck's target without another run, with the first divided edge moved by the predicted change of the static code's period.
 - **Editing loop.sh while it ran would have corrupted the running job,** because bash reads a script as it goes. The bench bodies are one function, read whole before the first run, and the call ends with `exit` on its own line, because a run at tt that had printed every figure still ended with a syntax error when bash read on past the call into the edited file.
 
 ## Model
@@ -74,6 +80,8 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **Relock with shifting disabled never reached its hop at ss_hot and ff_cold,** because the scenario disabled shifting from reset, so the levels were acquired in the tracking gear. Shifting is disabled just before the hop.
 - **One ring start delay is wrong away from 4.0 GHz.** ck rests high while en is low, so the first rising edge comes about half a period after the first fall: 209, 274 and 400 ps at the 4, 3 and 2 GHz codes at tt. The fit carries one value, the one at 4.0 GHz, so cold lock at N = 8 and 12 in the model uses a start delay up to 190 ps short. Not mended yet.
 - **The model bench's grouped DCO runs moved later points by about 3 LSB,** because a bank switch opened mid-run. It runs one band at a time with the fine code rising.
+- **The model's comparison read 90 to 104 % because its DCO table came from a ring that had not settled.** With the coarse plates' 10 ns time constant the loop bench's fine points (3 ns apart, soon after the start) gave a fine step of 0.060 ps a DCO cycle at tt where the settled ring has 0.077 ps, and the ring 1.6 LSB slow. With the plates mended and the points taken at every code near the target after a 5 ns lead, the figure at tt fell to 47 %.
+- **The model's sigma-delta entered cycle 0 one edge out of phase with the co-simulation,** so its codes in the first cycles were one LSB off (96 against 97). The model's step run writes the same registers as the loop deck (shift_delay included) and takes one more edge with the preset held, as the co-simulation's set-up does. The figure at tt fell to 9.4 % on the same transistor record.
 - **A bench line read input without a trailing newline** and, under `set -e`, stopped the model bench silently. It reads with mapfile, and an ERR trap names the line.
 
 ## Measurement

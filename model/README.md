@@ -143,11 +143,11 @@ The record file has one line a cycle: `cycle t_ns error_ps early band fine lock 
 
 ## Comparison with the transistor loop
 
-`bench/model_compare.sh` runs at the end of the loop bench. It takes the preset, registers and start error from `loop_run.txt`, the transistor's phase error of every cycle from `loop_table.txt`, and the receiver and divider delays and the DCO points from `loop_fit.txt`. The loop bench measures those points on the DCO alone at its corner: the ends of the preset band, and every code within 4 of the target after a 5 ns lead, because the fine elements sit on the five ring nodes in turn and their steps differ. The detector bench runs again for `bbpd_offset_ps` and `bbpd_window_ps`, and the comparison's fit is written to `compare_fit.txt`.
+`bench/model_compare.sh` runs at the end of the loop bench. It takes the preset, registers and start error from `loop_run.txt`, the transistor's phase error of every cycle from `loop_table.txt`, and the receiver and divider delays and the DCO points from `loop_fit.txt`. The loop bench measures those points on the DCO alone at its corner: the ends of the preset band, and every code within 3 of the target after a 5 ns lead, because the fine elements sit on the five ring nodes in turn and their steps differ. The detector bench runs again for `bbpd_offset_ps` and `bbpd_window_ps`, and the comparison's fit is written to `compare_fit.txt`.
 
 The fit's start creep (`dco_creep_ppm`, `dco_creep_ns`) describes a ring that runs slow after its start and speeds up as its bank plates settle. With coarse plates of a 10 ns time constant the loop deck's ring ran 537 ppm slow at its start (tt), decaying with 10.4 ns. The coarse plates now settle with the fine plates' 1.4 ns, the deck holds within 0.05 MHz from 3 ns on, and no bench writes the creep keys.
 
-`model_error_pct` is the rms of the model's phase error less the transistor's, as a share of the rms transistor error, from the first decision to the cycle from which the transistor's error stays within 3 ps. `model_error_fine_doubled_pct` repeats the run with the fine step doubled about the preset code, which must move the figure well past the specification's limit.
+`model_error_pct` is the rms of the model's phase error less the transistor's, as a share of the rms transistor error, from the first decision to the cycle from which the transistor's error stays within 3 ps. Where the loop bench takes its split run, the transistor record is the ten cycles started in lock, and `window all` in `loop_run.txt` compares every cycle of it. `model_error_fine_doubled_pct` repeats the run with the fine step doubled about the preset code, which must move the figure well past the specification's limit.
 
 ## Tests
 
