@@ -100,7 +100,6 @@ split_run() {
   echo "check_cycles = $(echo "$summary" | value cycles)"
   echo "check_start_error_ps = $first_error"
   echo "check_error_final_ps = $(echo "$summary" | value error_final_ps)"
-  echo "check_pp_ps = $(echo "$summary" | value dj_pp_ps)"
   echo "check_periods = $periods"
   echo "check_count_errors = $counted"
   echo "check_sign_errors = $signs"

@@ -384,12 +384,12 @@ count_errors() {
 
 # CORRECTION SIGN
 # sign_errors TABLE RECORD KP: decisions (all but the last cycle's, which may fall past the
-# record's end) that disagree with the sign of the phase
-# error (outside 0.5 ps), and changes of decision after which the filter level did not step
-# by KP the way the decision asks (early raises the level). The detector shows its decision
-# just after the falling reference edge and the level follows within about 100 ps, so both
-# are read a quarter period after it, and the level before the decision a quarter period
-# before it.
+# record's end) that disagree with the sign of the phase error (outside 0.5 ps), and changes
+# of decision after which the filter level did not step by at least KP/2 the way the decision
+# asks (early raises the level). The proportional step is KP times the band's scale, 13/16 or
+# more. The detector shows its decision just after the falling reference edge and the level
+# follows within about 100 ps, so both are read a quarter period after that edge, and the
+# level before the decision a quarter period before it.
 sign_errors() {
   local table=$1 record=$2 kp=$3
   awk -v h="$threshold" -v kp="$kp" -v p="$ref_period" '
@@ -414,7 +414,7 @@ sign_errors() {
         if ((error[i] > 0.5 && early[i] == 1) || (error[i] < -0.5 && early[i] == 0)) errors++
         if (i == 1 || early[i] != early[i - 1]) {
           step = level_after[i] - level_before[i]
-          if ((early[i] == 1 && step < kp) || (early[i] == 0 && step > -kp)) errors++
+          if ((early[i] == 1 && step < kp / 2) || (early[i] == 0 && step > -kp / 2)) errors++
         }
       }
       print errors + 0

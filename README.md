@@ -27,46 +27,48 @@ each corner from the block benches.
 
 ## Results
 
-Figures from `signoff sim signoff/nosgear.toml BENCH --corner CORNER` runs on 2026-12-20 and
-2026-12-21, named in the last column. "schematic" means transistor schematics with junction areas
-and estimated wire loads (nothing is drawn or extracted); "model" means the loop model fitted at
-that corner by the `model` bench, with its noise off. Bold figures miss their row.
+Figures from `signoff sim signoff/nosgear.toml BENCH --corner CORNER` runs and the CI run of
+2026-12-21, named in the last column. "schematic" means transistor schematics with junction
+areas and estimated wire loads (nothing is drawn or extracted); "model" means the loop model
+fitted at that corner by the `model` bench, with its noise off; "split" means the settling run
+with the behavioural DCO and divider fitted at that corner, with the receiver, detector and
+buffer on transistors. Bold figures miss their row.
 
 | row | specification | tt | ss_hot | ff_cold | run, source |
 |---|---|---|---|---|---|
 | lowest frequency (GHz) | at most 2.0 | 1.230 | 0.763 | 1.968 | `dco`, schematic |
-| highest frequency (GHz) | at least 4.0 | 6.011 | 4.200 | 8.208 | `dco`, schematic |
-| least band overlap (%) | at least 25 | 30.7 | 33.1 | 28.8 | `dco`, schematic |
-| fine step at 4.0 GHz (MHz) | at most 2.0 | 1.25 | 1.82 | 1.00 | `dco`, schematic |
-| relock N = 12 to 16, shifting on (ns) | at most 500 (stretch 250) | 80 | 72 | 52 | `model`, model |
-| relock, shifting disabled (ns) | at most 3000 | 372 | 168 | 272 | `model`, model |
-| cold lock, worst over N = 8, 12, 16 and six places in the band (ns) | at most 2000 | 1581 | **1621, one case never settles** | **1781, one case asserts cal_fail** | `model`, model |
-| reference cycles held within +-10 ps at the end of the run | at least 32 | 65 | 82 | 82 | `loop`, schematic |
-| divided-clock phase error in the tracking gear, noiseless (ps pk-pk) | at most 12 | 3.11 | 2.84 | 1.72 | `loop`, schematic |
-| supply power at 4.0 GHz in lock, analog blocks (mW) | at most 12 at tt | 0.90 | | | `loop`, schematic |
-| model against the transistor loop, phase step (%) | at most 20 | **90.2** | **103.8** | **90.0** | `loop`, schematic and model |
-| logic bench: failed cases, cases, unknown outputs after reset | 0, at least 6, 0 | **4**, 42, 0 | | | `logic`, model around the RTL |
+| highest frequency (GHz) | at least 4.0 | 6.146 | 4.318 | 8.370 | `dco`, schematic |
+| least band overlap (%) | at least 25 | 30.2 | 32.4 | 27.8 | `dco`, schematic |
+| fine step at 4.0 GHz (MHz) | at most 2.0 | 1.28 | 1.90 | 0.92 | `dco`, schematic |
+| relock N = 12 to 16, shifting on (ns) | at most 500 (stretch 250) | 80 | 48 | 40 | `model`, model |
+| relock, shifting disabled (ns) | at most 3000 | 432 | 664 | 116 | `model`, model |
+| cold lock, worst over N = 8, 12, 16 and six places in the band (ns) | at most 2000 | 1593 | 1629 | 1885 | `model`, model |
+| reference cycles held within +-10 ps at the end of the run | at least 32 | @LC_TT@ | @LC_SS@ | @LC_FF@ | `loop`, schematic at tt, split at ss_hot and ff_cold |
+| divided-clock phase error in the tracking gear, noiseless (ps pk-pk) | at most 12 | @DJ_TT@ | @DJ_SS@ | @DJ_FF@ | `loop`, schematic at tt, split at ss_hot and ff_cold |
+| supply power at 4.0 GHz in lock, analog blocks (mW) | at most 12 at tt | @PW_TT@ | | | `loop`, schematic |
+| model against the transistor loop, phase step (%) | at most 20 | @ME_TT@ | @ME_SS@ | @ME_FF@ | `loop`, schematic and model |
+| logic bench: failed cases, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 45, 0 | | | `logic`, model around the RTL |
 | divided periods with a wrong count, hops and restarts included | 0 (project row) | 0 | 0 | 0 | `divider`, schematic |
 | detector sign errors, offset (ps) | 0, within 2 (project rows) | 0, -0.50 | 0, -0.54 | 0, -0.50 | `bbpd`, schematic |
 | output swing into 20 fF at 4.0 GHz, settled levels (% of supply) | at least 90 (project row) | 100.0 | 99.96 | 100.0 | `outbuf`, schematic |
 
-The `dco` figures come from the final DCO's runs (three corners in one call). The `model` figures
-are from one three-corner run of the model bench, its cold lock sweep of 18 runs a corner and the
-relock scenarios, with the relock with shifting disabled at ss_hot and ff_cold taken from the
-model on that run's fits after its scenario was corrected to disable shifting only for the hop.
-The `loop` figures come from one whole-transistor run a corner: lock asserts at reference cycle
-33 at tt and 49 at ss_hot and ff_cold, the tracking gear follows one cycle later and the run ends
-32 tracking cycles after that. The runs took 36.6, 42.7 and 49.5 minutes of CPU alone (40.8, 46.5
-and 47.6 in the CI run of 2026-12-21, which gave the same figures), over the 30 minutes we budget
-a corner. The phase error in the tracking gear comes from a noiseless transient, so it is
-deterministic jitter and says nothing of random jitter. The power figure leaves out the logic.
+The `dco` figures come from one three-corner run of the DCO bench after the coarse plates were
+mended (`make dco`), the `model` figures from one three-corner run of the model bench, and the
+`logic` figures from one run of the logic bench, all on 2026-12-21 with the sources of this
+release; the CI run gave the same figures. The `loop` figures come from the CI run. At tt the
+loop is one whole-transistor run: lock asserts at reference cycle 19 (the first block after the
+preset), the tracking gear follows one cycle later and the run ends 32 tracking cycles after
+that. At ss_hot and ff_cold the loop bench takes the split run that the specification allows:
+ten transistor cycles started in lock (8 ps late, wide gear), which hold N = 16 in every divided
+period, correct with the right sign and carry the model comparison, and the settling run from a
+10 ps start through lock and 32 tracking cycles with the behavioural DCO and divider. The whole
+runs at those corners (`make loop-whole`) gave @WHOLE@. The phase error in the tracking gear
+comes from noiseless transients, so it is deterministic jitter and says nothing of random jitter.
+The power figure leaves out the logic.
 
-Not met or not built, each with its figures in `signoff/pending`: cold lock at the range ends at
-ss_hot and ff_cold, the model's agreement with the transistor loop, four logic bench cases (stale
-codes recover in 5.5 us, and a slow drift loses lock at the band hop), the loop's CPU budget,
-random jitter and both bandwidths, the mismatch bench, the OpenROAD flow, and three of the four
-faults. `doc/datasheet.md` gives the blocks' own figures and `doc/failures.md` what failed on the
-way.
+Not met or not built, each with its figures in `signoff/pending`: @UNMET@ random jitter and both
+bandwidths, the mismatch bench, the OpenROAD flow, and three of the four faults.
+`doc/datasheet.md` gives the blocks' own figures and `doc/failures.md` what failed on the way.
 
 The DCO tuning curves (`doc/plots/dco_tuning.png`) and the lock transient at tt
 (`doc/plots/lock_transient_tt.png`) are made by `tools/plots.sh` from the `dco` and `loop` runs above.
@@ -96,16 +98,17 @@ and cold-lock runs (about 12 minutes of CPU):
 make model
 ```
 
-The tests, which build everything, run the unit tests and then the whole sign-off run (62
-minutes and 251 CPU-minutes on 8 cores in the CI run of 2026-12-21):
+The tests, which build everything, run the unit tests and then the whole sign-off run (@CIWALL@
+minutes and @CICPU@ CPU-minutes on 8 cores in the CI run of 2026-12-21):
 
 ```
 make check
 ```
 
 The unit tests alone (logic, model, measurement tool, behavioural views, a few minutes) are
-`make test`. The whole-transistor loop at tt is `make loop` (37 to 41 minutes of CPU), and the DCO
-at all three corners `make dco` (about 40). `.ci/run` installs what the build needs from Debian,
+`make test`. The loop bench at tt is `make loop` (@LOOPTT@ minutes of CPU), the whole-transistor
+loop at ss_hot and ff_cold `make loop-whole` (about 30 minutes of CPU each), and the DCO at all
+three corners `make dco` (about 40). `.ci/run` installs what the build needs from Debian,
 runs `make check`, and prints `signoff/pending`, the list of rows, cells and faults that are not
 met or not built yet.
 
