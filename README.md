@@ -43,10 +43,10 @@ buffer on transistors. Bold figures miss their row.
 | relock N = 12 to 16, shifting on (ns) | at most 500 (stretch 250) | 80 | 48 | 40 | `model`, model |
 | relock, shifting disabled (ns) | at most 3000 | 432 | 664 | 116 | `model`, model |
 | cold lock, worst over N = 8, 12, 16 and six places in the band (ns) | at most 2000 | 1593 | 1629 | 1885 | `model`, model |
-| reference cycles held within +-10 ps at the end of the run | at least 32 | @LC_TT@ | @LC_SS@ | @LC_FF@ | `loop`, schematic at tt, split at ss_hot and ff_cold |
-| divided-clock phase error in the tracking gear, noiseless (ps pk-pk) | at most 12 | @DJ_TT@ | @DJ_SS@ | @DJ_FF@ | `loop`, schematic at tt, split at ss_hot and ff_cold |
-| supply power at 4.0 GHz in lock, analog blocks (mW) | at most 12 at tt | @PW_TT@ | | | `loop`, schematic |
-| model against the transistor loop, phase step (%) | at most 20 | @ME_TT@ | @ME_SS@ | @ME_FF@ | `loop`, schematic and model |
+| reference cycles held within +-10 ps at the end of the run | at least 32 | 52 | 50 | 50 | `loop`, schematic at tt, split at ss_hot and ff_cold |
+| divided-clock phase error in the tracking gear, noiseless (ps pk-pk) | at most 12 | 3.82 | 4.76 | 2.47 | `loop`, schematic at tt, split at ss_hot and ff_cold |
+| supply power at 4.0 GHz in lock, analog blocks (mW) | at most 12 at tt | 0.99 | | | `loop`, schematic |
+| model against the transistor loop, phase step (%) | at most 20 | 6.8 | 1.8 | 7.6 | `loop`, schematic and model |
 | logic bench: failed cases, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 45, 0 | | | `logic`, model around the RTL |
 | divided periods with a wrong count, hops and restarts included | 0 (project row) | 0 | 0 | 0 | `divider`, schematic |
 | detector sign errors, offset (ps) | 0, within 2 (project rows) | 0, -0.50 | 0, -0.54 | 0, -0.50 | `bbpd`, schematic |
@@ -62,11 +62,11 @@ that. At ss_hot and ff_cold the loop bench takes the split run that the specific
 ten transistor cycles started in lock (8 ps late, wide gear), which hold N = 16 in every divided
 period, correct with the right sign and carry the model comparison, and the settling run from a
 10 ps start through lock and 32 tracking cycles with the behavioural DCO and divider. The whole
-runs at those corners (`make loop-whole`) gave @WHOLE@. The phase error in the tracking gear
+runs at those corners (`make loop-whole`) gave lock at cycle 19 and 52 cycles held at both corners, 3.02 and 1.56 ps pk-pk in the tracking gear and 0.65 and 1.53 mW (ss_hot, ff_cold), in 27.0 and 33.0 minutes of CPU before their model comparison, which did not run because the comparison script changed during those runs. The phase error in the tracking gear
 comes from noiseless transients, so it is deterministic jitter and says nothing of random jitter.
 The power figure leaves out the logic.
 
-Not met or not built, each with its figures in `signoff/pending`: @UNMET@ random jitter and both
+Not met or not built, each with its figures in `signoff/pending`: the loop bench's CPU at tt (36 minutes in the CI run against the 30 minutes we budget a corner), random jitter and both
 bandwidths, the mismatch bench, the OpenROAD flow, and three of the four faults.
 `doc/datasheet.md` gives the blocks' own figures and `doc/failures.md` what failed on the way.
 
@@ -98,17 +98,17 @@ and cold-lock runs (about 12 minutes of CPU):
 make model
 ```
 
-The tests, which build everything, run the unit tests and then the whole sign-off run (@CIWALL@
-minutes and @CICPU@ CPU-minutes on 8 cores in the CI run of 2026-12-21):
+The tests, which build everything, run the unit tests and then the whole sign-off run (38
+minutes on 8 cores in the CI run of 2026-12-21, about 203 CPU-minutes of benches):
 
 ```
 make check
 ```
 
 The unit tests alone (logic, model, measurement tool, behavioural views, a few minutes) are
-`make test`. The loop bench at tt is `make loop` (@LOOPTT@ minutes of CPU), the whole-transistor
+`make test`. The loop bench at tt is `make loop` (36.0 minutes of CPU), the whole-transistor
 loop at ss_hot and ff_cold `make loop-whole` (about 30 minutes of CPU each), and the DCO at all
-three corners `make dco` (about 40). `.ci/run` installs what the build needs from Debian,
+three corners `make dco` (about 58). `.ci/run` installs what the build needs from Debian,
 runs `make check`, and prints `signoff/pending`, the list of rows, cells and faults that are not
 met or not built yet.
 

@@ -66,10 +66,10 @@ receiver, detector and buffer on transistors. Bold figures miss their row.
 | relock N = 12 to 16 from stored codes, shifting on | at most 500 ns (stretch 250) | 80 | 48 | 40 | `model`, model |
 | relock, shifting disabled | at most 3000 ns | 432 | 664 | 116 | `model`, model |
 | cold lock with the searches, worst of 18 runs | at most 2000 ns | 1593 | 1629 | 1885 | `model`, model |
-| lock held at the end of the run | at least 32 cycles | @LC_TT@ | @LC_SS@ | @LC_FF@ | `loop`, schematic at tt, split at ss_hot and ff_cold |
-| deterministic jitter, tracking gear, N = 16 | at most 12 ps pk-pk | @DJ_TT@ | @DJ_SS@ | @DJ_FF@ | `loop`, noiseless, schematic at tt, split at ss_hot and ff_cold |
-| power at 4.0 GHz | at most 12 mW at tt | @PW_TT@ | (@PW_SS@) | (@PW_FF@) | `loop`, schematic, analog blocks only |
-| model against transistors, phase step | within 20 % | @ME_TT@ | @ME_SS@ | @ME_FF@ | `loop` and model |
+| lock held at the end of the run | at least 32 cycles | 52 | 50 | 50 | `loop`, schematic at tt, split at ss_hot and ff_cold |
+| deterministic jitter, tracking gear, N = 16 | at most 12 ps pk-pk | 3.82 | 4.76 | 2.47 | `loop`, noiseless, schematic at tt, split at ss_hot and ff_cold |
+| power at 4.0 GHz | at most 12 mW at tt | 0.99 | (0.65) | (1.53) | `loop`, schematic, analog blocks only |
+| model against transistors, phase step | within 20 % | 6.8 | 1.8 | 7.6 | `loop` and model |
 | random jitter, 1 to 125 MHz | at most 5 ps rms | not built | | | model estimate |
 | tracking and wide-gear bandwidths | 6.4 to 9.6 MHz at tt, below 25 MHz | not built | | | model |
 | logic bench failures, cases, reset unknowns | 0, at least 6, 0 | 0, 45, 0 | | | `logic`, RTL around the model |
@@ -85,7 +85,7 @@ The transistor loop at tt starts in the wide gear from preset codes with the div
 late, W = 16, the wide gear at the gains the logic gives it after its searches (KP 24/16 LSB, KI
 512/4096 LSB a cycle), and the gear shift on the cycle after lock. Lock asserts at cycle 19, the
 end of the first block after the preset, the tracking gear follows one cycle later, and the run
-holds 32 tracking cycles. The run took @LOOPTT@ minutes of CPU in the CI run.
+holds 32 tracking cycles. The run took 36.0 minutes of CPU in the CI run.
 
 At ss_hot and ff_cold the CI run takes the split run. Ten reference cycles on transistors start
 at the deck's lock code with the divided edge 8 ps late, in the wide gear. Every divided period
@@ -94,12 +94,12 @@ every change of decision steps the filter level by at least KP the way it asks. 
 then starts 10 ps late as at tt and locks at cycle 19. Lock, the lock held and the deterministic
 jitter at these corners come from the settling run, the power and the model comparison from the
 ten transistor cycles. The whole-transistor runs at these corners (`make loop-whole`, run on
-2026-12-21) gave @WHOLEDS@. The ss_hot and ff_cold power is shown for reference. The power
+2026-12-21) gave lock at cycle 19 and 52 cycles held at both corners, 3.02 and 1.56 ps pk-pk in the tracking gear and 0.65 and 1.53 mW, in 27.0 and 33.0 minutes of CPU before their model comparison, which did not run because the comparison script changed during those runs. Those runs took the logic before its hop and range-check changes, which a preset start does not use. The ss_hot and ff_cold power is shown for reference. The power
 figure leaves out the logic, which runs in Icarus in this run; the plan budgets it at 0.5 mW.
 
-The model's phase record follows the transistor record within @ME_TT@ % rms at tt over the
-settling cycles (@MD_TT@ % with the fine step doubled) and within @ME_SS@ and @ME_FF@ % over the
-ten transistor cycles at ss_hot and ff_cold (@MD_SS@ and @MD_FF@ % doubled). The model takes the
+The model's phase record follows the transistor record within 6.8 % rms at tt over the
+settling cycles (94.7 % with the fine step doubled) and within 1.8 and 7.6 % over the
+ten transistor cycles at ss_hot and ff_cold (119.2 and 79.5 % doubled). The model takes the
 DCO points that the loop bench measures on the DCO alone at its corner (the preset band's ends
 and every code within 3 of the target), and it writes the loop deck's registers, so that its
 sigma-delta enters cycle 0 in the same phase.
@@ -127,8 +127,8 @@ output buffer and detector after their bench changes).
 - `plots/dco_tuning.png`: band ends at fine code 0 and 192 at each corner, from the `dco` bench
   (schematic), made by `tools/plots.sh tuning`.
 - `plots/lock_transient_tt.png`: phase error at the detector per reference cycle through the wide
-  gear, lock, the shift and the tracking gear, from the `loop` bench at tt (whole loop on
-  transistors, noiseless), made by `tools/plots.sh lock`.
+  gear, lock, the shift and the tracking gear, from the `loop` bench at tt in the CI run of
+  2026-12-21 (whole loop on transistors, noiseless), made by `tools/plots.sh lock`.
 
 ## Not yet characterised
 
