@@ -90,7 +90,7 @@ holds 32 tracking cycles. The run took 36.0 minutes of CPU in the CI run.
 At ss_hot and ff_cold the CI run takes the split run. Ten reference cycles on transistors start
 at the deck's lock code with the divided edge 8 ps late, in the wide gear. Every divided period
 holds exactly 16 ck periods, every decision outside 0.5 ps has the sign of the phase error, and
-every change of decision steps the filter level by at least KP the way it asks. The settling run
+every change of decision steps the filter level by at least half of KP the way it asks (the band scale sets the step between 13/16 and 45/16 of KP). The settling run
 then starts 10 ps late as at tt and locks at cycle 19. Lock, the lock held and the deterministic
 jitter at these corners come from the settling run, the power and the model comparison from the
 ten transistor cycles. The whole-transistor runs at these corners (`make loop-whole`, run on
