@@ -66,7 +66,7 @@ runs at those corners (`make loop-whole`) gave lock at cycle 19 and 52 cycles he
 comes from noiseless transients, so it is deterministic jitter and says nothing of random jitter.
 The power figure leaves out the logic.
 
-Not met or not built, each with its figures in `signoff/pending`: the loop bench's CPU at tt (36 minutes in the CI run against the 30 minutes we budget a corner), random jitter and both
+Not met or not built, each with its figures in `signoff/pending`: the loop bench's CPU at tt (36 minutes in the CI run against the 30 minutes we budget a corner), the CI run's benches (about 203 CPU-minutes against 200), random jitter and both
 bandwidths, the mismatch bench, the OpenROAD flow, and three of the four faults.
 `doc/datasheet.md` gives the blocks' own figures and `doc/failures.md` what failed on the way.
 
