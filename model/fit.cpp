@@ -107,10 +107,6 @@ Fit read_fit(const std::string& path)
             fit.divider_restart_cycles = whole_number(value, path, line);
         else if (key == "dco_start_ps")
             fit.dco_start_ps = number(value, path, line);
-        else if (key == "dco_creep_ppm")
-            fit.dco_creep_ppm = number(value, path, line);
-        else if (key == "dco_creep_ns")
-            fit.dco_creep_ns = number(value, path, line);
         else
             throw error_at(path, line, "unknown key '" + key + "'");
     }
@@ -127,10 +123,6 @@ Fit read_fit(const std::string& path)
         throw std::runtime_error(path + ": divider_restart_cycles must be 0 to 8");
     if (fit.dco_start_ps && *fit.dco_start_ps < 0)
         throw std::runtime_error(path + ": dco_start_ps must not be negative");
-    if (seen.count("dco_creep_ppm") != seen.count("dco_creep_ns"))
-        throw std::runtime_error(path + ": dco_creep_ppm and dco_creep_ns go together");
-    if (fit.dco_creep_ns < 0 || (seen.count("dco_creep_ns") && !(fit.dco_creep_ns > 0)))
-        throw std::runtime_error(path + ": dco_creep_ns must be positive");
 
     std::map<int, int> per_band;
     for (const auto& point : fit.points)

@@ -22,8 +22,6 @@ struct Fit {
     double divider_delay_ps = 0;
     std::optional<int> divider_restart_cycles;     // not needed by a run that never restarts the ring
     std::optional<double> dco_start_ps;
-    double dco_creep_ppm = 0;      // frequency below the table as the ring starts
-    double dco_creep_ns = 0;       // time constant of that shortfall
     std::vector<FitPoint> points;
 };
 

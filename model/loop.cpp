@@ -97,14 +97,7 @@ void Loop::take_outputs(double t_ps)
         dco_.set_codes(t_ps, band_, fine_);
     }
 
-    double scale = dco_scale_ * (1 + drift_ppm_per_us_ * 1e-6 * t_ps * 1e-6);
-
-    // Start creep, taken at the middle of the reference cycle because the scale holds for the
-    // whole cycle and the time constant is only two cycles or so.
-    if (ring_start_ps_ && fit_.dco_creep_ppm != 0) {
-        const double age_ps = std::max(0.0, t_ps + reference_.period_ps() / 2 - *ring_start_ps_);
-        scale *= 1 - fit_.dco_creep_ppm * 1e-6 * std::exp(-age_ps / (fit_.dco_creep_ns * 1e3));
-    }
+    const double scale = dco_scale_ * (1 + drift_ppm_per_us_ * 1e-6 * t_ps * 1e-6);
     if (scale != applied_scale_) {
         dco_.set_scale(t_ps, scale);
         applied_scale_ = scale;

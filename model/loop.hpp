@@ -49,7 +49,6 @@ public:
     void set_reset(bool asserted);         // acts a quarter period before the next rising edge
     void set_dco_scale(double scale) { dco_scale_ = scale; }
     void set_drift(double ppm_per_us) { drift_ppm_per_us_ = ppm_per_us; }
-    void set_ring_start(double t_ps) { ring_start_ps_ = t_ps; }    // origin of the fit's creep
 
     // Ring and divider held at fixed codes and modulus, counting, with the divided edge
     // error_ps late at the rising edge of cycle, until follow_logic(). The ring's new edges
@@ -87,7 +86,6 @@ private:
     int fine_ = -1;
     double dco_scale_ = 1;
     double drift_ppm_per_us_ = 0;
-    std::optional<double> ring_start_ps_;
     double applied_scale_ = 1;
 
     std::vector<Cycle> history_;

@@ -373,7 +373,7 @@ int run_cold(const Fit& fit, const Keys& keys)
 int run_step(const Fit& fit, const Keys& keys)
 {
     keys.allow_only(with_common({"band", "preset_fine", "kp_wide", "ki_wide", "kp_track", "ki_track", "lock_window",
-                                 "band_scale", "n", "start_error_ps", "first_cycle", "ring_age_ns", "shift_delay"}));
+                                 "band_scale", "n", "start_error_ps", "first_cycle", "shift_delay"}));
     const DcoTable table(fit.points);
     Run run(fit, table, keys, false);
     const long limit = keys.whole("cycles", 200, 1, 10000000);
@@ -429,8 +429,6 @@ int run_step(const Fit& fit, const Keys& keys)
     run.loop().preset(band, preset_fine);
     run.step();
     run.loop().preset(band, preset_fine);
-    if (keys.has("ring_age_ns"))
-        run.loop().set_ring_start(run.loop().next_rise_ps() - keys.number("ring_age_ns", 0) * 1e3);
     run.loop().follow_logic();
     for (long k = 0; k < limit; ++k)
         run.step();

@@ -223,14 +223,6 @@ int main(int argc, char** argv)
         expect_error([] { read_fit(input("fit_missing_key.txt")); }, "missing bbpd_offset_ps", "missing key");
     });
 
-    run("start creep is read, and one key without the other fails", [] {
-        const Fit fit = read_fit(input("fit_creep.txt"));
-        expect_near(fit.dco_creep_ppm, 1000, 0, "dco_creep_ppm");
-        expect_near(fit.dco_creep_ns, 4, 0, "dco_creep_ns");
-        expect_near(read_fit(input("fit_linear.txt")).dco_creep_ppm, 0, 0, "no creep by default");
-        expect_error([] { read_fit(input("fit_creep_alone.txt")); }, "go together", "creep alone");
-    });
-
     run("short point line fails", [] {
         expect_error([] { read_fit(input("fit_short_point.txt")); }, ":7: point needs", "short point");
     });
@@ -568,27 +560,6 @@ int main(int argc, char** argv)
                 expect_near(slope, wanted, 1e-3, "slope with kp " + std::to_string(kp));
             }
         }
-    });
-
-    // With no gain the ring holds fine code 96 at exactly 250 ps, so each cycle's phase moves
-    // by 16 x 250 ps x 1000 ppm x exp(-age / 4 ns), the age taken mid-cycle from a ring that
-    // started 2 ns before cycle 0. Without ring_age_ns the creep is off.
-    run("start creep slows the ring from its start", [] {
-        const std::string record = scratch + "/creep.txt";
-        const std::string common = " step band=8 preset_fine=1536 n=16 kp_wide=0 ki_wide=0 kp_track=0 ki_track=0"
-                                   " start_error_ps=1 cycles=6 record=" + record;
-        expect(model(input("fit_creep.txt") + common + " ring_age_ns=2").status == 0, "creep run failed");
-        auto rows = read_record(record);
-        expect(rows.size() == 6, "six cycles");
-        for (int k = 0; k + 1 < 6; ++k) {
-            const double factor = 1e-3 * std::exp(-(4.0 * k + 4) / 4);
-            expect_near(rows[k + 1].error_ps - rows[k].error_ps, 4000 * factor / (1 - factor), 2e-3,
-                        "slip in cycle " + std::to_string(k));
-        }
-
-        expect(model(input("fit_creep.txt") + common).status == 0, "run without ring_age_ns failed");
-        rows = read_record(record);
-        expect_near(rows[5].error_ps - rows[0].error_ps, 0, 2e-3, "no slip without ring_age_ns");
     });
 
     // The loop bench's set-up gives the logic two edges out of reset, one a register write and

@@ -49,11 +49,9 @@ One item a line, fields separated by spaces, and `#` starts a comment. Unknown k
 | `divider_delay_ps` | ps | ck rising edge to div rising edge |
 | `divider_restart_cycles` | | the first div rising edge after `restart` falls comes on ck edge N plus this value |
 | `dco_start_ps` | ps | `en` rising to the first ck rising edge |
-| `dco_creep_ppm` | ppm | frequency shortfall below the table at the ring's start |
-| `dco_creep_ns` | ns | time constant of that shortfall |
 | `point B F HZ` | Hz | frequency at band B and fine code F |
 
-`dco_start_ps` and `divider_restart_cycles` are needed only by scenarios that restart the ring (`relock` and `cold`). `dco_creep_ppm` and `dco_creep_ns` go together, and only a `step` run given `ring_age_ns` uses them (see the comparison below). Within a band the period is linear in the fine code between measured points, and the end segments are extended to fine codes 0 and 192. A band without points between two measured bands is interpolated in period, at the same fine code, by band code. Bands outside the measured ones stop the run with an error. `bands_interpolated` counts the interpolated bands.
+`dco_start_ps` and `divider_restart_cycles` are needed only by scenarios that restart the ring (`relock` and `cold`). Within a band the period is linear in the fine code between measured points, and the end segments are extended to fine codes 0 and 192. A band without points between two measured bands is interpolated in period, at the same fine code, by band code. Bands outside the measured ones stop the run with an error. `bands_interpolated` counts the interpolated bands.
 
 ## Command line
 
@@ -97,7 +95,6 @@ A preset start in `relock` writes the level with the preset held and places the 
 | `band_scale` | reset values | step | written to all eight band scale registers, in 1/16 |
 | `start_error_ps` | 0 | step | phase error placed at cycle 0 |
 | `first_cycle` | 0 | step | number given to cycle 0 in the record and figures |
-| `ring_age_ns` | | step | time from the ring's start to the reference edge of cycle 0, which turns on the fit's start creep |
 | `shift_delay` | reset value | step | register 4, written only when given |
 | `ref_mhz` | 250 | all | reference frequency, target N x ref_mhz |
 | `ref_step_ps`, `ref_step_at_ns` | 0 | all | reference phase step from a given time |
@@ -145,8 +142,6 @@ The record file has one line a cycle: `cycle t_ns error_ps early band fine lock 
 
 `bench/model_compare.sh` runs at the end of the loop bench. It takes the preset, registers and start error from `loop_run.txt`, the transistor's phase error of every cycle from `loop_table.txt`, and the receiver and divider delays and the DCO points from `loop_fit.txt`. The loop bench measures those points on the DCO alone at its corner: the ends of the preset band, and every code within 3 of the target after a 5 ns lead, because the fine elements sit on the five ring nodes in turn and their steps differ. The detector bench runs again for `bbpd_offset_ps` and `bbpd_window_ps`, and the comparison's fit is written to `compare_fit.txt`.
 
-The fit's start creep (`dco_creep_ppm`, `dco_creep_ns`) describes a ring that runs slow after its start and speeds up as its bank plates settle. With coarse plates of a 10 ns time constant the loop deck's ring ran 537 ppm slow at its start (tt), decaying with 10.4 ns. The coarse plates now settle with the fine plates' 1.4 ns, the deck holds within 0.05 MHz from 3 ns on, and no bench writes the creep keys.
-
 `model_error_pct` is the rms of the model's phase error less the transistor's, as a share of the rms transistor error, from the first decision to the cycle from which the transistor's error stays within 3 ps. Where the loop bench takes its split run, the transistor record is the ten cycles started in lock, and `window all` in `loop_run.txt` compares every cycle of it. `model_error_fine_doubled_pct` repeats the run with the fine step doubled about the preset code, which must move the figure well past the specification's limit.
 
 ## Tests
@@ -155,7 +150,6 @@ The fit's start creep (`dco_creep_ppm`, `dco_creep_ns`) describes a ring that ru
 
 - `fit_check.txt` has period = 200 ps + 0.04 ps (140 band + fine) at bands 0, 32 and 63.
 - `fit_linear.txt` has one band whose fine LSB moves the divided edge by 1 ps a cycle at N = 16, with no divider delay.
-- `fit_creep.txt` is `fit_linear.txt` with a start creep of 1000 ppm and 4 ns.
-- The other files each carry one fault (a garbled number, an unknown key, a band with one point, a missing key, a short point line, a creep without its time constant).
+- The other files each carry one fault (a garbled number, an unknown key, a band with one point, a missing key, a short point line).
 
-The known answers are the table's periods within and between bands, the phase integration across a period change, the divider's first edge after restart and its later edges, a modulus change in the count in progress, the detector's sign, offset and window, the rms of the three noise hooks, the reference step and modulation, the codes found for a target period in either of two overlapping bands, the aligned restart's first divided edge in the closed loop, a proportional-only phase step slewing at KP dt a cycle (1 and 2 ps, both signs), the limit cycle of the proportional-only loop with one cycle of delay, 3 KP dt peak to peak with a period of 6 cycles (3 ps at 1 ps a cycle), the phase slip of each cycle under the start creep and none without `ring_age_ns`, and the sigma-delta's codes 39, 40, 40, 40, 39 from cycle 0 at level 39.75 after the comparison's seven writes. The runner ends with `N passed, M failed` and exits non-zero when any test fails.
+The known answers are the table's periods within and between bands, the phase integration across a period change, the divider's first edge after restart and its later edges, a modulus change in the count in progress, the detector's sign, offset and window, the rms of the three noise hooks, the reference step and modulation, the codes found for a target period in either of two overlapping bands, the aligned restart's first divided edge in the closed loop, a proportional-only phase step slewing at KP dt a cycle (1 and 2 ps, both signs), the limit cycle of the proportional-only loop with one cycle of delay, 3 KP dt peak to peak with a period of 6 cycles (3 ps at 1 ps a cycle), and the sigma-delta's codes 39, 40, 40, 40, 39 from cycle 0 at level 39.75 after the comparison's seven writes. The runner ends with `N passed, M failed` and exits non-zero when any test fails.
