@@ -71,7 +71,7 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **The ten transistor cycles of the split run counted two wrong-sign corrections at ss_hot.** The measurement tool reads EARLY at the falling reference edge, and the detector updates its output just after that edge, so the column holds the decision of the cycle before. The check reads each decision and the filter level a quarter period after the falling edge.
 - **The ten transistor cycles then counted one wrong-sign correction at ss_hot,** because the check asked for a level step of at least KP while the filter's proportional step is KP times the band's scale, 22/16 LSB there against KP 24/16. The check asks for half of KP, since the scale is never under 13/16.
 - **The model comparison over the ten cycles failed with "the transistor error never stays within 3 ps",** because a run started 8 ps late in the tracking gear had not settled by its tenth cycle. The split run's cycles are compared over every cycle (`window all`).
-- **In the tracking gear the ten-cycle comparison could not tell a doubled fine step** (1.8 % against 18 % at ss_hot), because a 0.25 LSB proportional step moves the phase too little in ten cycles. The ten cycles run in the wide gear, where the doubled step reads 79 to 119 %.
+- **In the tracking gear the ten-cycle comparison could not tell a doubled fine step** (9.6 % against 18.2 % with the fine step doubled at ss_hot), because a 0.25 LSB proportional step moves the phase too little in ten cycles. The ten cycles run in the wide gear, where the doubled step reads 79 to 119 %.
 - **A two-point coarse pass (bands 0 and 20) stopped at ss_hot,** because band 20 runs near 1.8 GHz and a 2 ns window held only two cycles. The pass keeps its four bands.
 - **The placement chased its own noise.** Two runs of the deck at the same static code read 0.27 LSB apart at ff_cold, so a quarter-LSB tolerance took up to four placement runs of a minute each. The tolerance is now half an LSB, the placement runs at most twice, and the second time moves the preset to the deck's target without another run, with the first divided edge moved by the predicted change of the static code's period.
 - **Editing loop.sh while it ran would have corrupted the running job,** because bash reads a script as it goes. The bench bodies are one function, read whole before the first run, and the call ends with `exit` on its own line, because a run at tt that had printed every figure still ended with a syntax error when bash read on past the call into the edited file.
