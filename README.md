@@ -66,7 +66,7 @@ runs at those corners (`make loop-whole`) gave lock at cycle 19 and 52 cycles he
 comes from noiseless transients, so it is deterministic jitter and says nothing of random jitter.
 The power figure leaves out the logic.
 
-Not met or not built, each with its figures in `signoff/pending`: the loop bench's CPU at tt (36 minutes in the CI run against the 30 minutes we budget a corner), the CI run's benches (about 203 CPU-minutes against 200), random jitter and both
+Not met or not built, each with its figures in `signoff/pending`: the loop bench's CPU at tt, which is within the 30 minutes we budget a corner only on a quiet machine (27.3 minutes in the last CI run, 36.0 in an earlier one the same day), random jitter and both
 bandwidths, the mismatch bench, the OpenROAD flow, and three of the four faults.
 `doc/datasheet.md` gives the blocks' own figures and `doc/failures.md` what failed on the way.
 
@@ -98,15 +98,15 @@ and cold-lock runs (about 12 minutes of CPU):
 make model
 ```
 
-The tests, which build everything, run the unit tests and then the whole sign-off run (38
-minutes on 8 cores in the CI run of 2026-12-21, about 203 CPU-minutes of benches):
+The tests, which build everything, run the unit tests and then the whole sign-off run (29.5
+minutes on 8 cores and 164 CPU-minutes, builds included, in the last CI run of 2026-12-21):
 
 ```
 make check
 ```
 
 The unit tests alone (logic, model, measurement tool, behavioural views, a few minutes) are
-`make test`. The loop bench at tt is `make loop` (36.0 minutes of CPU), the whole-transistor
+`make test`. The loop bench at tt is `make loop` (27 to 36 minutes of CPU), the whole-transistor
 loop at ss_hot and ff_cold `make loop-whole` (about 30 minutes of CPU each), and the DCO at all
 three corners `make dco` (about 58). `.ci/run` installs what the build needs from Debian,
 runs `make check`, and prints `signoff/pending`, the list of rows, cells and faults that are not

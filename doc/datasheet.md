@@ -85,7 +85,7 @@ The transistor loop at tt starts in the wide gear from preset codes with the div
 late, W = 16, the wide gear at the gains the logic gives it after its searches (KP 24/16 LSB, KI
 512/4096 LSB a cycle), and the gear shift on the cycle after lock. Lock asserts at cycle 19, the
 end of the first block after the preset, the tracking gear follows one cycle later, and the run
-holds 32 tracking cycles. The run took 36.0 minutes of CPU in the CI run.
+holds 32 tracking cycles. The run took 27.3 minutes of CPU in the last CI run and 36.0 in an earlier one the same day on a busier machine, with the same figures.
 
 At ss_hot and ff_cold the CI run takes the split run. Ten reference cycles on transistors start
 at the deck's lock code with the divided edge 8 ps late, in the wide gear. Every divided period
