@@ -7,14 +7,27 @@
 
 namespace nosgear {
 
+struct DcoNoise {
+    double jitter_ps = 0;          // white period jitter, rms a cycle whatever the period
+    double white_ps = 0;           // white FM, rms period jitter at white_period_ps
+    double white_period_ps = 250;
+    double flicker_hm1 = 0;        // flicker FM, S_y(f) = hm1 / f
+};
+
 // Ring oscillator. Its phase is integrated in cycles, so a period change in the middle of a
 // cycle moves only the part of the cycle that is left.
 class Dco {
 public:
     Dco(const DcoTable& table, double start_ps, double jitter_ps, std::uint64_t seed);
+    Dco(const DcoTable& table, double start_ps, const DcoNoise& noise, std::uint64_t white_seed,
+        std::uint64_t flicker_seed);
 
     void set_codes(double t_ps, int band, int fine);
     void set_scale(double t_ps, double scale);     // multiplies every frequency
+
+    // Flicker FM, drawn anew for each stretch of dt_ps from t_ps
+    bool flicker_on() const { return flicker_.on(); }
+    void step_flicker(double t_ps, double dt_ps);
     void start(double t_ps);                       // en rises
     void stop(double t_ps);                        // en falls, the ring holds still
 
@@ -27,11 +40,15 @@ public:
     double take_edge();                           // returns the time of the edge taken
 
 private:
-    void set_period(double t_ps, double period_ps);
+    void set_period(double t_ps);
 
     const DcoTable& table_;
     double start_ps_;
     WhiteNoise jitter_;
+    double white_ps_ = 0;
+    double white_period_ps_ = 250;
+    FlickerNoise flicker_;
+    double flicker_y_ = 0;         // fractional frequency
 
     int band_ = 0;
     int fine_ = 0;

@@ -1,6 +1,7 @@
 #include "fit.hpp"
 
 #include <algorithm>
+#include <cctype>
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
@@ -87,6 +88,24 @@ Fit read_fit(const std::string& path)
             continue;
         }
 
+        if (key == "dco_noise") {
+            if (values != 3)
+                throw error_at(path, line, "dco_noise needs a group, a white rms in fs and a flicker level");
+            NoiseGroup group{fields[1], number(fields[2], path, line), number(fields[3], path, line)};
+            if (group.name.find_first_not_of("abcdefghijklmnopqrstuvwxyz_0123456789") != std::string::npos ||
+                !std::islower(static_cast<unsigned char>(group.name[0])))
+                throw error_at(path, line, "group '" + group.name + "' is not a lower-case word");
+            if (group.name == "reference" || group.name == "detector")
+                throw error_at(path, line, "group name '" + group.name + "' is kept for another source");
+            if (group.white_fs < 0 || group.hm1 < 0)
+                throw error_at(path, line, "dco_noise levels must not be negative");
+            for (const auto& other : fit.dco_noise)
+                if (other.name == group.name)
+                    throw error_at(path, line, "group " + group.name + " is given twice");
+            fit.dco_noise.push_back(group);
+            continue;
+        }
+
         if (values != 1)
             throw error_at(path, line, key + " needs exactly one value");
         if (!seen.insert(key).second)
@@ -107,6 +126,10 @@ Fit read_fit(const std::string& path)
             fit.divider_restart_cycles = whole_number(value, path, line);
         else if (key == "dco_start_ps")
             fit.dco_start_ps = number(value, path, line);
+        else if (key == "dco_noise_f0_hz")
+            fit.dco_noise_f0_hz = number(value, path, line);
+        else if (key == "bbpd_noise_fs")
+            fit.bbpd_noise_fs = number(value, path, line);
         else
             throw error_at(path, line, "unknown key '" + key + "'");
     }
@@ -123,6 +146,13 @@ Fit read_fit(const std::string& path)
         throw std::runtime_error(path + ": divider_restart_cycles must be 0 to 8");
     if (fit.dco_start_ps && *fit.dco_start_ps < 0)
         throw std::runtime_error(path + ": dco_start_ps must not be negative");
+
+    if (fit.dco_noise_f0_hz && !(*fit.dco_noise_f0_hz > 0))
+        throw std::runtime_error(path + ": dco_noise_f0_hz must be positive");
+    if (fit.dco_noise_f0_hz.has_value() != !fit.dco_noise.empty())
+        throw std::runtime_error(path + ": dco_noise lines and dco_noise_f0_hz go together");
+    if (fit.bbpd_noise_fs && *fit.bbpd_noise_fs < 0)
+        throw std::runtime_error(path + ": bbpd_noise_fs must not be negative");
 
     std::map<int, int> per_band;
     for (const auto& point : fit.points)

@@ -14,6 +14,13 @@ struct FitPoint {
     double freq_hz;
 };
 
+// One source group of the ring's noise, from the DCO noise bench
+struct NoiseGroup {
+    std::string name;
+    double white_fs;               // rms period jitter of one period at dco_noise_f0_hz
+    double hm1;                    // flicker FM, S_y(f) = hm1 / f, one-sided
+};
+
 struct Fit {
     std::string corner;
     double refrx_delay_ps = 0;
@@ -23,6 +30,11 @@ struct Fit {
     std::optional<int> divider_restart_cycles;     // not needed by a run that never restarts the ring
     std::optional<double> dco_start_ps;
     std::vector<FitPoint> points;
+
+    // Noise, needed only by a run with noise from the fit
+    std::optional<double> dco_noise_f0_hz;
+    std::vector<NoiseGroup> dco_noise;
+    std::optional<double> bbpd_noise_fs;
 };
 
 Fit read_fit(const std::string& path);

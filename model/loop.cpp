@@ -9,7 +9,8 @@ namespace nosgear {
 
 namespace {
 
-// Each block gets a seed of its own from the run's seed.
+// Each source gets a seed of its own from the run's seed: reference 0, DCO white 1,
+// detector 2, DCO flicker 3.
 std::uint64_t block_seed(std::uint64_t seed, int block)
 {
     return seed * 4 + std::uint64_t(block);
@@ -20,8 +21,8 @@ std::uint64_t block_seed(std::uint64_t seed, int block)
 Loop::Loop(const Fit& fit, const DcoTable& table, const LoopSettings& settings)
     : fit_(fit),
       reference_(settings.reference, block_seed(settings.seed, 0)),
-      dco_(table, fit.dco_start_ps.value_or(0) + settings.restart_offset_ps, settings.dco_jitter_ps,
-           block_seed(settings.seed, 1)),
+      dco_(table, fit.dco_start_ps.value_or(0) + settings.restart_offset_ps, settings.dco,
+           block_seed(settings.seed, 1), block_seed(settings.seed, 3)),
       divider_(fit.divider_delay_ps, fit.divider_restart_cycles.value_or(1)),
       detector_(fit.bbpd_offset_ps, fit.bbpd_window_ps, settings.bbpd_noise_ps, block_seed(settings.seed, 2))
 {
@@ -91,6 +92,9 @@ void Loop::advance_to(double horizon_ps)
 // Codes, modulus, en and restart act at the logic's clock edge.
 void Loop::take_outputs(double t_ps)
 {
+    if (dco_.flicker_on())
+        dco_.step_flicker(t_ps, period_ps());
+
     if (!forced_ && (logic_.band() != band_ || logic_.fine_code() != fine_)) {
         band_ = logic_.band();
         fine_ = logic_.fine_code();

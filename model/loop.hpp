@@ -16,7 +16,7 @@ namespace nosgear {
 
 struct LoopSettings {
     ReferenceSettings reference;
-    double dco_jitter_ps = 0;      // white period jitter, rms a DCO cycle
+    DcoNoise dco;
     double bbpd_noise_ps = 0;      // detector input noise, rms
     double restart_offset_ps = 0;  // added to the ring's start delay at every aligned restart
     std::uint64_t seed = 1;

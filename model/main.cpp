@@ -18,6 +18,9 @@ FIT is a fit file of the block benches. Scenarios:
   cold    cold lock at n=8..16 with the DCO table placed so that the target
           sits at place=0..1 of its band
   step    preset band and fine level, registers and a start error
+  jitter  phase-noise spectrum and random jitter in lock at n=8..16, noise on
+  transfer  jitter transfer from reference phase modulation, swept in frequency
+  lock_noise  a long run in lock with noise on, with the lock checks' statistics
 
 Figures are printed as name = value lines. Keys and figures are listed in
 model/README.md. Errors go to stderr with exit status 1, usage errors with 2,
@@ -29,7 +32,8 @@ and a relock whose cold locks never settled ends with 3.
 int main(int argc, char** argv)
 {
     const std::map<std::string, int (*)(const Fit&, const Keys&)> scenarios = {
-        {"relock", run_relock}, {"cold", run_cold}, {"step", run_step}};
+        {"relock", run_relock}, {"cold", run_cold}, {"step", run_step},
+        {"jitter", run_jitter}, {"transfer", run_transfer}, {"lock_noise", run_lock_noise}};
 
     if (argc == 2 && (std::string(argv[1]) == "-h" || std::string(argv[1]) == "--help")) {
         std::fputs(usage_text, stdout);

@@ -6,14 +6,25 @@ namespace nosgear {
 enum Register {
     level_register = 0,            // N in bits 4:0, level slot in bits 10:8
     lock_window_register = 1,
+    run_max_register = 2,
+    loss_blocks_register = 3,
     shift_delay_register = 4,
     gear_control_register = 5,     // bit 0: shift_disable
     kp_wide_register = 6,
     ki_wide_register = 7,
     kp_track_register = 8,
     ki_track_register = 9,
+    run_max_track_register = 11,
     band_scale_register = 16,      // 16 to 23, one for each band[5:3]
 };
+
+// Reset values in nosgear_registers.sv that the model needs: the wide gains, which a run in
+// the wide gear copies into the tracking registers, and the lock checks' limits
+constexpr int kp_wide_reset = 12;
+constexpr int ki_wide_reset = 128;
+constexpr int lock_window_reset = 64;
+constexpr int run_max_reset = 8;
+constexpr int run_max_track_reset = 32;
 
 inline int level_word(int n, int slot)
 {

@@ -11,6 +11,9 @@ namespace nosgear {
 int run_relock(const Fit& fit, const Keys& keys);
 int run_cold(const Fit& fit, const Keys& keys);
 int run_step(const Fit& fit, const Keys& keys);
+int run_jitter(const Fit& fit, const Keys& keys);
+int run_transfer(const Fit& fit, const Keys& keys);
+int run_lock_noise(const Fit& fit, const Keys& keys);
 
 std::string take_figures();
 

@@ -4,12 +4,16 @@
 #include "fit.hpp"
 #include "logic.hpp"
 #include "loop.hpp"
+#include "noise.hpp"
 #include "reference.hpp"
+#include "registers.hpp"
+#include "spectrum.hpp"
 
 #include <sys/wait.h>
 
 #include <algorithm>
 #include <cmath>
+#include <complex>
 #include <cstdio>
 #include <fstream>
 #include <functional>
@@ -227,6 +231,24 @@ int main(int argc, char** argv)
         expect_error([] { read_fit(input("fit_short_point.txt")); }, ":7: point needs", "short point");
     });
 
+    run("fit with noise lines read", [] {
+        const Fit fit = read_fit(input("fit_noise.txt"));
+        expect(fit.dco_noise_f0_hz == 4e9, "dco_noise_f0_hz");
+        expect(fit.dco_noise.size() == 2, "two groups");
+        expect(fit.dco_noise[1].name == "ring_b" && fit.dco_noise[1].white_fs == 60 && fit.dco_noise[1].hm1 == 3e-13,
+               "second group");
+        expect(fit.bbpd_noise_fs == 200.0, "bbpd_noise_fs");
+        const Fit plain = check_fit();
+        expect(!plain.dco_noise_f0_hz && plain.dco_noise.empty() && !plain.bbpd_noise_fs, "noise lines optional");
+    });
+
+    run("noise lines with a fault fail", [] {
+        expect_error([] { read_fit(input("fit_noise_twice.txt")); }, ":18: group ring_a is given twice", "twice");
+        expect_error([] { read_fit(input("fit_noise_no_f0.txt")); }, "dco_noise lines and dco_noise_f0_hz go together",
+                     "no f0");
+        expect_error([] { read_fit(input("fit_noise_short.txt")); }, ":17: dco_noise needs", "short line");
+    });
+
     // DCO TABLE
 
     run("period at measured codes and within a band", [] {
@@ -330,6 +352,82 @@ int main(int argc, char** argv)
         expect_near(std::sqrt(squares / 99 - (sum / 99) * (sum / 99)), 0.1, 0.02, "period jitter rms");
         expect(edges(0.1, 7) == edges(0.1, 7), "same seed, same edges");
         expect(edges(0.1, 7) != edges(0.1, 8), "another seed, other edges");
+    });
+
+    // White FM: the variance of a period goes with the period, 0.1 ps at 250 ps.
+    run("ring white FM scales with the period", [] {
+        const DcoTable table(check_fit().points);
+        for (const auto& [band, fine] : {std::make_pair(0, 0), std::make_pair(63, 192)}) {
+            Dco dco(table, 0, DcoNoise{0, 0.1, 250, 0}, 7, 8);
+            dco.set_codes(0, band, fine);
+            dco.place_edge(0);
+            const double period = check_period(band, fine);
+            double last = dco.take_edge();
+            double squares = 0;
+            for (int i = 0; i < 20000; ++i) {
+                const double edge = dco.take_edge();
+                squares += (edge - last - period) * (edge - last - period);
+                last = edge;
+            }
+            expect_near(std::sqrt(squares / 20000), 0.1 * std::sqrt(period / 250), 0.004 * std::sqrt(period / 250),
+                        "period jitter rms at " + std::to_string(period) + " ps");
+        }
+    });
+
+    // S_y = 1e-12 / f, sampled every 4 ns. Between 100 kHz and 10 MHz the level must lie
+    // within 1 dB, and the slope within 1 dB a decade of -10 dB a decade.
+    run("flicker FM has S_y = hm1 / f", [] {
+        FlickerNoise flicker(1e-12, 1e3, 1e8, 2, 11);
+        std::vector<double> y(1 << 19);
+        for (auto& value : y)
+            value = flicker.step(4e-9);
+        const double rate = 250e6;
+        const auto density = welch(y, rate, 8192);
+        const double bin = rate / 8192;
+        auto level_db = [&](double f) {
+            double sum = 0;
+            int bins = 0;
+            for (size_t k = 1; k < density.size(); ++k)
+                if (k * bin >= f / 1.2 && k * bin <= f * 1.2) {
+                    sum += density[k] * k * bin / 1e-12;
+                    ++bins;
+                }
+            return 10 * std::log10(sum / bins);
+        };
+        for (double f : {1e5, 3e5, 1e6, 3e6, 1e7})
+            expect_near(level_db(f), 0, 1, "level at " + std::to_string(f) + " Hz, dB from hm1 / f");
+        expect_near(level_db(1e7) - level_db(1e5), 0, 1, "slope from 100 kHz to 10 MHz");
+        FlickerNoise silent(0, 1e3, 1e8, 2, 11);
+        expect(!silent.on() && silent.step(4e-9) == 0, "no flicker at hm1 = 0");
+    });
+
+    // SPECTRUM
+
+    run("Welch density of white noise integrates to its variance", [] {
+        WhiteNoise noise(2, 5);
+        std::vector<double> x(1 << 16);
+        for (auto& value : x)
+            value = noise.draw();
+        const auto density = welch(x, 1e6, 1024);
+        expect_near(band_power(density, 1e6 / 1024, 0, 5e5), 4, 0.12, "variance");
+        expect_near(density[100], 2 * 4 / 1e6, 2 * 4 / 1e6 * 0.25, "one-sided level 2 sigma^2 / rate");
+    });
+
+    run("FFT and lock-in of a tone", [] {
+        std::vector<std::complex<double>> data(64);
+        for (size_t k = 0; k < data.size(); ++k)
+            data[k] = std::cos(2 * 3.14159265358979323846 * 5 * double(k) / 64);
+        fft(data);
+        expect_near(std::abs(data[5]), 32, 1e-9, "bin 5");
+        expect_near(std::abs(data[59]), 32, 1e-9, "bin 59");
+        expect_near(std::abs(data[6]), 0, 1e-9, "bin 6");
+
+        std::vector<double> tone;
+        for (int k = 0; k < 4000; ++k)
+            tone.push_back(0.5 * std::sin(2 * 3.14159265358979323846 * 3e6 * k / 250e6 + 0.3) + 7);
+        const auto amplitude = lock_in(tone, 3e6, 250e6);
+        expect_near(std::abs(amplitude), 0.5, 1e-9, "amplitude over whole periods, offset rejected");
+        expect_near(std::arg(amplitude), 0.3 - 3.14159265358979323846 / 2, 1e-9, "phase of a sine");
     });
 
     // DIVIDER
@@ -617,6 +715,84 @@ int main(int argc, char** argv)
         expect(result.status == 0, "cold run failed:\n" + result.text);
         expect(figure(result, "locked") == 0, "locked = 0");
         expect(figure(result, "cold_lock_ns") >= 400, "never a small number");
+    });
+
+    // NOISE SCENARIOS
+
+    run("noise sources chosen by key, the reference at -160 dBc/Hz", [] {
+        const std::string base = input("fit_noise.txt") + " jitter cycles=512 settle_cycles=0 segment=256";
+        const auto all = model(base);
+        expect(all.status == 0, "jitter failed:\n" + all.text);
+        expect_near(figure(all, "ref_noise_ps"), 0.10066, 1e-4, "reference rms");
+        expect_near(figure(all, "dco_white_fs"), 100, 1e-9, "80 and 60 fs add in power");
+        expect_near(figure(all, "dco_flicker_hm1"), 4e-13, 1e-20, "flicker levels add");
+        expect_near(figure(all, "bbpd_noise_fs"), 200, 1e-9, "detector");
+        expect(all.figures.count("rj_ps") && !all.figures.count("deterministic_ps"), "rj_ps with noise");
+
+        const auto group = model(base + " noise_only=ring_b");
+        expect(group.status == 0, "noise_only failed:\n" + group.text);
+        expect(figure(group, "ref_noise_ps") == 0 && figure(group, "bbpd_noise_fs") == 0, "other sources off");
+        expect_near(figure(group, "dco_white_fs"), 60, 1e-9, "ring_b alone");
+
+        const auto two = model(base + " noise_only=reference,detector ref_floor_dbc=-140");
+        expect(two.status == 0, "two sources failed:\n" + two.text);
+        expect_near(figure(two, "ref_noise_ps"), 1.0066, 1e-3, "reference at -140 dBc/Hz");
+        expect(figure(two, "dco_white_fs") == 0 && figure(two, "bbpd_noise_fs") == 200, "detector on, ring off");
+
+        const auto quiet = model(base + " noise=0");
+        expect(quiet.status == 0, "noise=0 failed:\n" + quiet.text);
+        expect(figure(quiet, "noise") == 0 && quiet.figures.count("deterministic_ps") && !quiet.figures.count("rj_ps"),
+               "a run without noise gives no random jitter");
+
+        expect(model(base + " noise_only=ring_c").status == 2, "unknown source");
+        expect(model(base + " noise=0 noise_only=ring_a").status == 2, "noise_only with the noise off");
+    });
+
+    run("noise runs need the noise lines, noiseless runs do not", [] {
+        const auto missing = model(input("fit_check.txt") + " jitter cycles=512 settle_cycles=0 segment=256");
+        expect(missing.status == 1 && missing.text.find("needs dco_noise_f0_hz") != std::string::npos,
+               "jitter without noise lines:\n" + missing.text);
+        expect(model(input("fit_check.txt") + " relock noise=1").status == 1, "relock with noise");
+        const auto plain = model(input("fit_check.txt") + " jitter noise=0 cycles=512 settle_cycles=0 segment=256");
+        expect(plain.status == 0 && figure(plain, "locked") == 1, "noiseless jitter run:\n" + plain.text);
+    });
+
+    // A modulation well inside the loop's bandwidth comes through at unity.
+    run("transfer at low frequency is near unity", [] {
+        const auto result = model(input("fit_noise.txt") + " transfer low_mhz=0.5 high_mhz=1 per_decade=4 cycles=4096");
+        expect(result.status == 0, "transfer failed:\n" + result.text);
+        expect_near(figure(result, "low_gain_db"), 0, 1, "gain at 0.5 MHz");
+        expect(figure(result, "sweep_points") == 2, "two points");
+        expect(model(input("fit_noise.txt") + " transfer ref_pm_mhz=3").status == 2, "the sweep sets the frequency");
+        expect(model(input("fit_noise.txt") + " transfer gear=wide kp_track=3").status == 2, "wide gear takes no tracking gains");
+    });
+
+    run("lock under noise gives its run statistics", [] {
+        const auto result = model(input("fit_noise.txt") + " lock_noise cycles=4096 settle_cycles=0");
+        expect(result.status == 0, "lock_noise failed:\n" + result.text);
+        expect(figure(result, "blocks") == 64, "64 blocks of 64 cycles");
+        expect(figure(result, "run_longest") >= 1, "a longest run");
+        expect(figure(result, "blocks_over_run_max") >= figure(result, "blocks_over_run_max_track"),
+               "the tighter limit fails at least as many blocks");
+    });
+
+    // The wide gear's runs copy these into the tracking registers.
+    run("model's register reset values follow the RTL", [] {
+        std::ifstream file(cases + "/../../rtl/nosgear_registers.sv");
+        expect(bool(file), "no rtl/nosgear_registers.sv");
+        std::map<std::string, int> reset;
+        std::string line;
+        while (std::getline(file, line)) {
+            std::istringstream stream(line);
+            std::string name, arrow, value;
+            if (stream >> name >> arrow >> value && arrow == "<=" && value.find("'d") != std::string::npos)
+                reset.emplace(name, std::stoi(value.substr(value.find("'d") + 2)));
+        }
+        expect(reset.count("kp_wide") && reset["kp_wide"] == kp_wide_reset, "kp_wide");
+        expect(reset.count("ki_wide") && reset["ki_wide"] == ki_wide_reset, "ki_wide");
+        expect(reset.count("lock_window") && reset["lock_window"] == lock_window_reset, "lock_window");
+        expect(reset.count("run_max") && reset["run_max"] == run_max_reset, "run_max");
+        expect(reset.count("run_max_track") && reset["run_max_track"] == run_max_track_reset, "run_max_track");
     });
 
     std::printf("%d passed, %d failed\n", passed, failed);
