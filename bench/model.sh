@@ -292,6 +292,65 @@ if (( unlocked == 0 )); then
   echo "cold_lock_ns = $cold_worst"
   echo "# worst cold lock at $cold_case"
 fi
+
+# NOISE RUNS
+# Every source from the fit's noise lines and the reference's white floor, seed 1. A fit
+# without the noise lines cannot give these figures, so the bench stops.
+for key in dco_noise_f0_hz dco_noise bbpd_noise_fs; do
+  grep -q "^$key " "$fit" || bench_fail "the fit has no $key line, so the noise runs cannot run"
+done
+# children FILE: CPU seconds of the children waited for, from a line of `times` that this
+# shell wrote, because a subshell has no children of its own to count
+children() {
+  awk 'NR == 2 { for (i = 1; i <= 2; i++) { split($i, part, /[ms]/); total += part[1] * 60 + part[2] } }
+    END { print total }' "$1"
+}
+# report NAME RUN FIGURE: a figure of model_RUN.out printed as NAME, or the bench stops
+report() {
+  local value
+  value=$(figure "$work/model_$2.out" "$3")
+  echo "$1 = $value"
+}
+times > "$work/cpu_noise_start.txt"
+
+# Random jitter in the tracking gear at N = 16, and the same run without noise, whose
+# jitter is the sigma-delta's and the limit cycle's and not random.
+simulate jitter jitter n=16 seed=1 curve="$work/phase_noise.txt"
+report rj_ps jitter rj_ps
+simulate jitter_noiseless jitter n=16 noise=0
+report deterministic_jitter_ps jitter_noiseless deterministic_ps
+
+# Jitter transfer from 0.5 ps of reference PM, 1 to 100 MHz at six points a decade. The wide
+# gear runs with its gains written into the tracking registers.
+for n in 16 8; do
+  suffix=
+  (( n == 16 )) || suffix=_n$n
+  for gear in track wide; do
+    name=transfer_$gear$suffix
+    simulate "$name" transfer n="$n" gear="$gear" cycles=32768 per_decade=6 low_mhz=1 high_mhz=100 seed=1 \
+      curve="$work/$name.txt"
+    report "bw_$gear${suffix}_mhz" "$name" bw_mhz
+    report "peaking_$gear${suffix}_db" "$name" peaking_db
+    (( n != 16 )) || report "sigma_${gear}_ps" "$name" sigma_ps
+    report "lock_losses_$gear$suffix" "$name" lock_losses
+  done
+done
+
+# Lock under noise: 2^16 reference cycles in lock at N = 16 in each gear. Lock must hold,
+# and the longest runs of equal decisions stand beside run_max (8) and run_max_track (32).
+losses=0
+for gear in track wide; do
+  simulate "lock_noise_$gear" lock_noise n=16 gear="$gear" cycles=65536 seed=1
+  lost=$(figure "$work/model_lock_noise_$gear.out" lock_losses)
+  losses=$((losses + lost))
+  report "run_longest_$gear" "lock_noise_$gear" run_longest
+  if [[ $gear == track ]]; then limit=run_max_track; else limit=run_max; fi
+  report "blocks_failed_$gear" "lock_noise_$gear" "blocks_over_$limit"
+done
+echo "lock_losses = $losses"
+times > "$work/cpu_noise_end.txt"
+echo "noise_cpu_s = $(calc "$(children "$work/cpu_noise_end.txt") - $(children "$work/cpu_noise_start.txt")")"
+
 echo "model_runs = $model_runs"
 
 # CPU

@@ -9,6 +9,7 @@
 #include <complex>
 #include <cstdio>
 #include <limits>
+#include <map>
 #include <memory>
 #include <optional>
 #include <utility>
@@ -885,7 +886,7 @@ int run_transfer(const Fit& fit, const Keys& keys)
 
 int run_lock_noise(const Fit& fit, const Keys& keys)
 {
-    keys.allow_only(with_registers({"n", "gear", "settle_cycles"}));
+    keys.allow_only(with_registers({"n", "gear", "settle_cycles", "curve"}));
     const DcoTable table(fit.points);
     Run run(fit, table, keys, false, RunOptions{true, {}, {}});
     const int n = int(keys.whole("n", 16, 8, 16));
@@ -911,7 +912,10 @@ int run_lock_noise(const Fit& fit, const Keys& keys)
     long over_run_max_track = 0;
     std::vector<bool> block_run_max(size_t(cycles / window_cycles + 1), false);
     std::vector<bool> block_run_max_track(block_run_max.size(), false);
+    std::map<long, long> finished;     // runs by length
     for (long k = 0; k < cycles; ++k) {
+        if (k > 0 && window.early[k] != window.early[k - 1])
+            ++finished[length];
         length = (k > 0 && window.early[k] == window.early[k - 1]) ? length + 1 : 1;
         longest = std::max(longest, length);
         over_run_max += length == run_max + 1;
@@ -927,6 +931,14 @@ int run_lock_noise(const Fit& fit, const Keys& keys)
     for (long b = 0; b < blocks; ++b) {
         failed_run_max += block_run_max[b];
         failed_run_max_track += block_run_max_track[b];
+    }
+
+    if (std::FILE* curve = open_curve(keys)) {
+        std::fprintf(curve, "# length runs (runs of equal decisions in the window, the open one at its end left out)\n");
+        for (const auto& [run_length, count] : finished)
+            if (run_length > 0)
+                std::fprintf(curve, "%ld %ld\n", run_length, count);
+        close_curve(curve, keys);
     }
 
     print("locked", 1);
