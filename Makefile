@@ -13,7 +13,7 @@ all: $(ALL)
 test: $(TESTS)
 
 # SIGN-OFF
-.PHONY: check signoff model loop loop-whole dco
+.PHONY: check signoff model loop loop-whole dco phase-noise
 check: all test
 	signoff run signoff/nosgear.toml
 
@@ -34,3 +34,7 @@ loop-whole: all
 # tuning plot reads the three tables from it.
 dco: all
 	signoff sim signoff/nosgear.toml dco --corner tt,ss_hot,ff_cold
+
+# The model's phase noise at tt by source, from the fit of the last model run at tt, or FIT=file
+phase-noise: all
+	tools/plots.sh phase-noise $(FIT)
