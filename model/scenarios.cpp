@@ -559,7 +559,7 @@ int run_relock(const Fit& fit, const Keys& keys)
 
 int run_cold(const Fit& fit, const Keys& keys)
 {
-    keys.allow_only(with_common({"n", "place", "band"}));
+    keys.allow_only(with_registers({"n", "place", "band"}));
     const int n = int(keys.whole("n", 16, 8, 16));
     const double target_period_ps = 1e6 / keys.number("ref_mhz", 250) / n;
 
@@ -587,6 +587,8 @@ int run_cold(const Fit& fit, const Keys& keys)
     const auto& history = run.loop().history();
 
     const double released_ps = start(run);
+    for (const auto& [address, data] : register_writes(keys))
+        write_and_step(run, address, data);
     if (shift_disable)
         write_and_step(run, gear_control_register, 1);
     if (n != 16)
