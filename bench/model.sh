@@ -333,6 +333,8 @@ for n in 16 8; do
     report "peaking_$gear${suffix}_db" "$name" peaking_db
     (( n != 16 )) || report "sigma_${gear}_ps" "$name" sigma_ps
     report "lock_losses_$gear$suffix" "$name" lock_losses
+    [[ $(figure "$work/model_$name.out" lock_losses) == 0 ]] ||
+      echo "model: lock fell during the $gear transfer at N = $n, so its runs mix the gears" >&2
   done
 done
 

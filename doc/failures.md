@@ -87,6 +87,8 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **The model's comparison read 90 to 104 % because its DCO table came from a ring that had not settled.** With the coarse plates' 10 ns time constant the loop bench's fine points (3 ns apart, soon after the start) gave a fine step of 0.060 ps a DCO cycle at tt where the settled ring has 0.077 ps, and the ring 1.6 LSB slow. With the plates mended and the points taken at every code near the target after a 5 ns lead, the figure at tt fell to 47 %.
 - **The model's sigma-delta entered cycle 0 one edge out of phase with the co-simulation,** so its codes in the first cycles were one LSB off (96 against 97). The model's step run writes the same registers as the loop deck (shift_delay included) and takes one more edge with the preset held, as the co-simulation's set-up does. The figure at tt fell to 9.4 % on the same transistor record.
 - **A bench line read input without a trailing newline** and, under `set -e`, stopped the model bench silently. It reads with mapfile, and an ERR trap names the line.
+- **The model's jitter transfer scattered by up to 0.8 dB from point to point at 16384 cycles a point,** because the loop's own noise at the modulation frequency reached -23 dB of the 0.5 ps modulation in a lock-in sum that short. Each point now takes 32768 cycles (floor -25 to -30 dB), and the run without modulation prints the floor as `lockin_floor_db`.
+- **The flicker test first read 0.8 dB low at 300 kHz,** because it divided the power of a few Welch bins by the nominal width of the band instead of the bins' own. It averages the bins' density.
 
 ## Measurement
 
