@@ -88,7 +88,7 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **The model's sigma-delta entered cycle 0 one edge out of phase with the co-simulation,** so its codes in the first cycles were one LSB off (96 against 97). The model's step run writes the same registers as the loop deck (shift_delay included) and takes one more edge with the preset held, as the co-simulation's set-up does. The figure at tt fell to 9.4 % on the same transistor record.
 - **A bench line read input without a trailing newline** and, under `set -e`, stopped the model bench silently. It reads with mapfile, and an ERR trap names the line.
 - **The model's jitter transfer scattered by up to 0.8 dB from point to point at 16384 cycles a point,** because the loop's own noise at the modulation frequency reached -23 dB of the 0.5 ps modulation in a lock-in sum that short. Each point now takes 32768 cycles (floor -25 to -30 dB), and the run without modulation prints the floor as `lockin_floor_db`.
-- **Lower wide gains slowed the cold lock at N = 16 with the target near fine code 0, from 1.5 us to 4.3 us** (kp_wide 3 and ki_wide 64, model with the tt fit, noise off, `cold n=16 place=0`; 3.6 us at kp_wide 4, 1.8 us at kp_wide 6 and ki_wide 128, against the specification's 2 us). The pull-in after the searches runs at twice KP and four times KI of the wide registers, so it weakens with them, and it is what takes up the searches' error there. Not mended: the wide gains keep their reset values, so the wide gear cannot be narrowed by its registers alone without the pull-in gains getting registers of their own.
+- **Lower wide gains slowed the cold lock at N = 16 with the target near fine code 0, from 1.5 us to 4.3 us** (kp_wide 3 and ki_wide 64, model with the tt fit, noise off, `cold n=16 place=0`; 3.6 us at kp_wide 4 and ki_wide 64, 1.8 us at kp_wide 6 and ki_wide 128, against the specification's 2 us). The pull-in after the searches runs at twice KP and four times KI of the wide registers, so it weakens with them, and it is what takes up the searches' error there. Not mended: the wide gains keep their reset values, so the wide gear cannot be narrowed by its registers alone without the pull-in gains getting registers of their own.
 - **The flicker test first read 0.8 dB low at 300 kHz,** because it divided the power of a few Welch bins by the nominal width of the band instead of the bins' own. It averages the bins' density.
 
 ## Measurement
