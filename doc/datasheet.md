@@ -70,8 +70,8 @@ receiver, detector and buffer on transistors. Bold figures miss their row.
 | deterministic jitter, tracking gear, N = 16 | at most 12 ps pk-pk | 3.82 | 4.76 | 2.47 | `loop`, noiseless, schematic at tt, split at ss_hot and ff_cold |
 | power at 4.0 GHz | at most 12 mW at tt | 0.99 | (0.65) | (1.53) | `loop`, schematic, analog blocks only |
 | model against transistors, phase step | within 20 % | 6.8 | 1.8 | 7.6 | `loop` and model |
-| random jitter, 1 to 125 MHz | at most 5 ps rms | not built | | | model estimate |
-| tracking and wide-gear bandwidths | 6.4 to 9.6 MHz at tt, below 25 MHz | not built | | | model |
+| random jitter, 1 to 125 MHz | at most 5 ps rms | no figure yet | | | `model`, model estimate, noise on |
+| tracking and wide-gear bandwidths | 6.4 to 9.6 MHz at tt, below 25 MHz | no figure yet | | | `model`, model, noise on |
 | logic bench failures, cases, reset unknowns | 0, at least 6, 0 | 0, 45, 0 | | | `logic`, RTL around the model |
 | routing violations, setup and hold slack | 0, at least 0, at least 0 | not built | | | `flow` |
 
@@ -132,6 +132,7 @@ output buffer and detector after their bench changes).
 
 ## Not yet characterised
 
-Random jitter, the loop bandwidths, the mismatch bench, the doubled-wire-load margins, the
-corner crossings and the OpenROAD flow are not built. They stand in `signoff/pending` with every
+The mismatch bench, the doubled-wire-load margins, the corner crossings and the OpenROAD flow
+are not built. The model's jitter and transfer scenarios are built, but give no figure until the
+fit carries the ring's and the detector's noise. They stand in `signoff/pending` with every
 row that is not met.
