@@ -317,6 +317,8 @@ times > "$work/cpu_noise_start.txt"
 # jitter is the sigma-delta's and the limit cycle's and not random.
 simulate jitter jitter n=16 seed=1 curve="$work/phase_noise.txt"
 report rj_ps jitter rj_ps
+[[ $(figure "$work/model_jitter.out" lock_losses) == 0 ]] ||
+  echo "model: lock fell during the jitter run, so it mixes the gears" >&2
 simulate jitter_noiseless jitter n=16 noise=0
 report deterministic_jitter_ps jitter_noiseless deterministic_ps
 
