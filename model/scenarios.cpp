@@ -25,7 +25,7 @@ const std::set<std::string> common_keys = {
     "illegal_n", "illegal_at_ns", "shift_disable", "cycles", "record", "noise", "noise_only", "ref_floor_dbc",
 };
 
-// Registers that relock and the noise scenarios write after reset when a key names them
+// Registers that relock, cold and the noise scenarios write after reset when a key names them
 struct RegisterKey {
     const char* key;
     int address;
@@ -70,7 +70,6 @@ struct NoiseLevels {
     double reference_ps = 0;
     DcoNoise dco;
     double detector_ps = 0;
-    bool from_fit = false;
 };
 
 // rms of white phase noise with a floor of floor_dbc (L, dBc/Hz) from 0 to half the rate
@@ -88,7 +87,6 @@ NoiseLevels noise_levels(const Fit& fit, const Keys& keys, bool noise_default, d
     const bool on = keys.whole("noise", noise_default || only, 0, 1);
     if (only && !on)
         throw UsageError("noise_only needs the noise on");
-    levels.from_fit = on;
 
     const double hook_reference = keys.number("ref_jitter_ps", 0);
     const double hook_dco = keys.number("dco_jitter_ps", 0);
