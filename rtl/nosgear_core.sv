@@ -44,6 +44,8 @@ module nosgear_core (
   logic [7:0][7:0]  band_scale;
   logic [7:0]       acquire_blocks;
   logic [7:0]       loss_limit;
+  logic [7:0]       kp_pull;
+  logic [11:0]      ki_pull;
   logic             slot_valid;
   logic [5:0]       slot_band;
   logic [7:0]       slot_fine;
@@ -79,8 +81,8 @@ module nosgear_core (
     .store_write, .store_band, .store_fine, .store_clear,
     .divide_ratio, .level_change, .lock_window, .run_max, .run_max_track,
     .loss_blocks, .shift_delay, .shift_disable, .kp_wide, .ki_wide, .kp_track, .ki_track,
-    .band_step, .band_scale, .acquire_blocks, .loss_limit, .slot_valid, .slot_band, .slot_fine,
-    .reg_error
+    .band_step, .band_scale, .acquire_blocks, .loss_limit, .kp_pull, .ki_pull,
+    .slot_valid, .slot_band, .slot_fine, .reg_error
   );
 
   // SEQUENCER
@@ -98,7 +100,7 @@ module nosgear_core (
   // FILTER, SIGMA-DELTA AND DECODER
   nosgear_pi_filter filter (
     .clk, .rst_n(core_rst_n), .early, .gear, .run(filter_run), .pull_in, .shift_disable, .load(filter_load), .load_band,
-    .load_fine, .kp_wide, .ki_wide, .kp_track, .ki_track, .band_step, .band_scale,
+    .load_fine, .kp_wide, .ki_wide, .kp_track, .ki_track, .kp_pull, .ki_pull, .band_step, .band_scale,
     .band, .level, .held_level, .rail
   );
 

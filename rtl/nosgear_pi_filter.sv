@@ -5,7 +5,7 @@ module nosgear_pi_filter (
   input  logic             early,           // 1 raises the fine code
   input  logic             gear,            // 1 = tracking
   input  logic             run,             // 0 holds the codes
-  input  logic             pull_in,         // wide gear at twice KP and four times KI
+  input  logic             pull_in,         // wide gear at the pull-in gains
   input  logic             shift_disable,
   input  logic             load,
   input  logic [5:0]       load_band,
@@ -15,6 +15,8 @@ module nosgear_pi_filter (
   input  logic [11:0]      ki_wide,
   input  logic [7:0]       kp_track,
   input  logic [11:0]      ki_track,
+  input  logic [7:0]       kp_pull,
+  input  logic [11:0]      ki_pull,
   input  logic [7:0]       band_step,
   input  logic [7:0][7:0]  band_scale,
 
@@ -54,8 +56,6 @@ module nosgear_pi_filter (
   logic signed [WIDTH-1:0] kp_step;
   logic signed [WIDTH-1:0] ki_step;
 
-  logic [7:0]  kp_pull_in;
-  logic [11:0] ki_pull_in;
   logic [7:0]  hop_settle;
   logic        boost;
   logic        hop_wide;
@@ -68,13 +68,10 @@ module nosgear_pi_filter (
   localparam logic [7:0] HOP_SETTLE_CYCLES = 8'd192;
   localparam logic [7:0] HOP_WIDE_CYCLES   = 8'd128;
 
-  assign kp_pull_in = kp_wide[7]      ? 8'hff   : {kp_wide[6:0], 1'b0};
-  assign ki_pull_in = |ki_wide[11:10] ? 12'hfff : {ki_wide[9:0], 2'b00};
-
   assign boost    = (hop_settle > HOP_WIDE_CYCLES) || (pull_in && !gear);
   assign hop_wide = (hop_settle != '0);
-  assign kp       = boost ? kp_pull_in : (gear && !hop_wide) ? kp_track : kp_wide;
-  assign ki       = boost ? ki_pull_in : (gear && !hop_wide) ? ki_track : ki_wide;
+  assign kp       = boost ? kp_pull : (gear && !hop_wide) ? kp_track : kp_wide;
+  assign ki       = boost ? ki_pull : (gear && !hop_wide) ? ki_track : ki_wide;
   assign scale    = band_scale[band[5:3]];
 
   assign kp_scaled = kp * scale;

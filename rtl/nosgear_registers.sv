@@ -27,6 +27,8 @@ module nosgear_registers (
   output logic [7:0][7:0]  band_scale,        // 1/16, indexed by band[5:3]
   output logic [7:0]       acquire_blocks,    // blocks allowed to lock before the searches run
   output logic [7:0]       loss_limit,        // losses of lock before the searches run
+  output logic [7:0]       kp_pull,           // pull-in after the searches and a band hop
+  output logic [11:0]      ki_pull,
 
   output logic             slot_valid,        // stored codes of the current slot
   output logic [5:0]       slot_band,
@@ -59,6 +61,8 @@ module nosgear_registers (
   localparam logic [5:0] ADDR_RUN_MAX_TRACK  = 6'd11;
   localparam logic [5:0] ADDR_ACQUIRE_BLOCKS = 6'd12;
   localparam logic [5:0] ADDR_LOSS_LIMIT     = 6'd13;
+  localparam logic [5:0] ADDR_KP_PULL        = 6'd14;
+  localparam logic [5:0] ADDR_KI_PULL        = 6'd15;
   localparam logic [2:0] GROUP_BAND_SCALE    = 3'd2;    // 16 to 23
   localparam logic [2:0] GROUP_SLOT          = 3'd3;    // 24 to 31
 
@@ -90,7 +94,7 @@ module nosgear_registers (
       ADDR_LOSS_LIMIT:     accepted = data_short && data_byte != 8'd0;
       ADDR_BAND_STEP:      accepted = reg_data <= 16'd192;
       ADDR_RUN_MAX, ADDR_RUN_MAX_TRACK, ADDR_SHIFT_DELAY, ADDR_KP_WIDE, ADDR_KP_TRACK,
-      ADDR_GEAR_CONTROL, ADDR_KI_WIDE, ADDR_KI_TRACK:
+      ADDR_KP_PULL, ADDR_GEAR_CONTROL, ADDR_KI_WIDE, ADDR_KI_TRACK, ADDR_KI_PULL:
                            accepted = 1'b1;
       default:
         if (address_group == GROUP_BAND_SCALE)
@@ -123,6 +127,8 @@ module nosgear_registers (
       band_scale     <= BAND_SCALE_DEFAULT;
       acquire_blocks <= 8'd16;
       loss_limit     <= 8'd3;
+      kp_pull        <= 8'd24;
+      ki_pull        <= 12'd512;
       reg_error      <= 1'b0;
     end else begin
       level_change <= reg_write && accepted && reg_address == ADDR_LEVEL;
@@ -148,6 +154,8 @@ module nosgear_registers (
             ADDR_BAND_STEP:      band_step      <= reg_data[7:0];
             ADDR_ACQUIRE_BLOCKS: acquire_blocks <= reg_data[7:0];
             ADDR_LOSS_LIMIT:     loss_limit     <= reg_data[7:0];
+            ADDR_KP_PULL:        kp_pull        <= reg_data[7:0];
+            ADDR_KI_PULL:        ki_pull        <= reg_data[11:0];
             default:
               if (address_group == GROUP_BAND_SCALE)
                 band_scale[address_index] <= data_byte;

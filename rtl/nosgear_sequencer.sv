@@ -168,8 +168,8 @@ module nosgear_sequencer (
 
   // The searches leave an error of a few LSB, set mostly by how far the restart offset is
   // from RESTART_OFFSET_PS. The wide gear closes it in about 1 us, and in about a quarter
-  // of that with twice its KP and four times its KI. It runs so for PULL_IN_CYCLES after
-  // the searches, or until lock.
+  // of that at the pull-in gains (by default twice its KP and four times its KI). It runs
+  // so for PULL_IN_CYCLES after the searches, or until lock.
   localparam logic [6:0]  PULL_IN_CYCLES    = 7'd64;
 
   logic [2:0]  phase;

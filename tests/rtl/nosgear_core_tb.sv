@@ -369,6 +369,7 @@ module nosgear_core_tb;
     check(known_outputs(), "outputs defined after reset");
     check(state == STATE_BAND && en == 1'b0 && restart == 1'b1, "cold start holds the ring one cycle");
     check(band == 6'd32 && fine_code == 8'd121, "band search codes loaded while held");
+    check(dut.kp_pull == 8'd24 && dut.ki_pull == 12'd512, "pull-in gains reset to 24 and 512");
     cycles(1);
     check(en == 1'b1 && restart == 1'b0, "ring and divider released on one edge");
     held = 1'b1;
@@ -481,6 +482,27 @@ module nosgear_core_tb;
     check(held, "pull-in gains held for 64 cycles after the hop");
     decide(1'b0, 1);
     check(dut.filter.kp == 8'd12 && dut.filter.ki == 12'd128, "wide gains again after 64 cycles");
+
+    // The pull-in gains come from their own registers, not from the wide gains
+    write_register(6'd14, 16'd40);
+    check(dut.kp_pull == 8'd40 && !reg_error, "KP pull-in of 40 taken");
+    write_register(6'd15, 16'd1000);
+    check(dut.ki_pull == 12'd1000 && !reg_error, "KI pull-in of 1000 taken");
+    write_register(6'd6, 16'd6);
+    write_register(6'd7, 16'd64);
+    preset(6'd20, 12'd3072, 1'b1);
+    decide(1'b1, 1);
+    check(band == 6'd21 && dut.filter.integrator == 213056, "hop at the wide gains of 6 and 64");
+    check(dut.filter.kp == 8'd40 && dut.filter.ki == 12'd1000, "pull-in registers after a band hop");
+    decide(1'b1, 1);
+    check(dut.filter.integrator == 214056 && dut.filter.level == 880, "pull-in step at KP 40 and KI 1000");
+    decide(1'b1, 63);
+    check(dut.filter.kp == 8'd6 && dut.filter.ki == 12'd64, "wide registers after the hop's pull-in");
+    write_register(6'd15, 16'h1200);
+    check(dut.ki_pull == 12'd512 && !reg_error, "KI pull-in keeps bits 11:0 as KI wide does");
+    write_register(6'd14, 16'd24);
+    write_register(6'd6, 16'd12);
+    write_register(6'd7, 16'd128);
     preset(6'd20, 12'd0, 1'b0);
     check(dut.filter.level == 2227, "hop down level 139.19 LSB");
     decide(1'b0, 1);
@@ -988,6 +1010,23 @@ module nosgear_core_tb;
     wait_state(STATE_FINE, 800, waited);
     check(state == STATE_FINE && !cal_fail && band == 6'd0,
           "fastest code 4 ps a cycle faster than the target is in range at band 0");
+
+    // Pull-in after the searches at its own registers, with the wide gains apart
+    dco_target_band = 20;
+    dco_target_fine = 100;
+    write_register(6'd14, 16'd20);
+    write_register(6'd15, 16'd384);
+    write_register(6'd6, 16'd6);
+    write_register(6'd7, 16'd64);
+    write_register(6'd24, 16'd0);
+    write_level(16, 0);
+    wait_state(STATE_ACQUIRE, 800, waited);
+    check(state == STATE_ACQUIRE && dut.filter.kp == 8'd20 && dut.filter.ki == 12'd384,
+          "the pull-in after the searches runs the pull-in registers");
+    cycles(64);
+    check(dut.filter.kp == 8'd6 && dut.filter.ki == 12'd64, "the wide registers after the pull-in");
+    wait_state(STATE_LOCK, 400, waited);
+    check(state == STATE_LOCK, "the loop locks with the pull-in and wide registers apart");
 
     // RESET IN THE MIDDLE OF A RUN
     @(negedge clk) rst_n = 1'b0;

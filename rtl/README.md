@@ -92,7 +92,7 @@ Because of the restart offset, a run at the target reads late, and its sign flip
 
 The last run is not followed by a restart. Its code sat where the phase error returns to zero after M periods, so the search code is loaded and the ring runs on into the wide gear with a phase error near zero. A search that ends on fine 0 or 192 moves the band by one and runs once more (once a cold path). It then asserts `cal_fail` if the band is at the end of the range and the search code on the matching rail, and otherwise hands over to the wide gear, whose own band hop goes on from there.
 
-The search leaves an error of a few LSB, set mostly by how far the real restart offset lies from 270 ps. The wide gear would take about 1 us to close it, so for the first 64 cycles of acquisition after the searches, or until lock, it runs with twice its KP and four times its KI (saturated at the register widths).
+The search leaves an error of a few LSB, set mostly by how far the real restart offset lies from 270 ps. The wide gear would take about 1 us to close it, so for the first 64 cycles of acquisition after the searches, or until lock, the filter runs the pull-in gains (`kp_pull` and `ki_pull`). Their reset values are twice the wide gear's KP and four times its KI. They have registers of their own because they never run in lock, so the wide gains, which set the bandwidth in lock, can be changed without changing the pull-in.
 
 The cold path reaches the wide gear 342 cycles (1.37 us) after its first edge at unity scale, or 1.87 us with a second fine search.
 
@@ -115,11 +115,19 @@ A decision of early raises the fine code, because the DCO slows as the fine code
 
 The integrator and the proportional path are kept in 1/4096 LSB, and the level passes to the sigma-delta in 1/16 LSB (truncated). The integrator is not touched at a gear shift. During the searches and in state 7 the filter holds its codes.
 
+KP and KI come from one of three register pairs:
+
+| gains | registers | when |
+|---|---|---|
+| pull-in | `kp_pull`, `ki_pull` | the first 64 cycles of acquisition after the searches (until lock), and the first 64 cycles after a band hop |
+| wide | `kp_wide`, `ki_wide` | the wide gear after the pull-in, and cycles 65 to 192 after a band hop |
+| tracking | `kp_track`, `ki_track` | the tracking gear outside a hop's 192 cycles, and always with `shift_disable` set |
+
 When an early decision would take the level past 192 LSB (integrator + KP s/16 above 192), the band rises by one and the integrator falls by the band step on the same edge. When a late decision would take it below 0 (integrator below KP s/16), the band falls and the integrator rises by the band step. The hop comes as soon as the proportional step would be clamped, because a hop only once the integrator itself crossed the rail left the loop with a one-sided proportional path for tens of cycles, and a slow drift then held one sign past the tracking gear's run limit. The compensated integrator is clamped to 0 to 192 LSB. At band 63 or band 0 the integrator stays on the rail and `rail` is asserted for any cycle in which it would pass it. A band step above 192 LSB is refused at the register port, because it would leave the integrator past the opposite rail after a hop and the bands would hop back and forth. Note that with the rule above a step above 192 LSB less twice KP s/16 can also hop back on the next opposite decision.
 
 The DCO's own band step runs from about 111 to 135 fine LSB over the bands and corners (tt 123 to 132, ss_hot 111 to 126, ff_cold 131 to 135 in the model fits), so a hop leaves the integrator a few LSB, and at ss_hot up to 18 LSB, off. The tracking gear alone cannot take that up within its run limit. Two measures follow from this:
 
-- After a hop the filter runs the pull-in gains (twice KP and four times KI of the wide gear) for 64 cycles and then the wide gear's gains for 128 more, whatever the gear, and then returns to the gear selected. The wide stage brings the integrator back to within a fraction of an LSB, which the tracking gear needs to take over without a long run. With `shift_disable` set the tracking gains are kept through a hop.
+- After a hop the filter runs the pull-in gains for 64 cycles and then the wide gear's gains for 128 more, whatever the gear, and then returns to the gear selected. The wide stage brings the integrator back to within a fraction of an LSB, which the tracking gear needs to take over without a long run. With `shift_disable` set the tracking gains are kept through a hop.
 - The step used by a hop is an estimate that starts at the `band_step` register and is learned. A hop made in the tracking gear records the compensated integrator, and on the last edge of the 192-cycle window the integrator's move since the hop, which is the error of the step used, corrects the estimate (down for a hop up, up for a hop down), clamped to 0 to 192 LSB. A new value written to `band_step` restarts the estimate. The first hop still has the register's error, so a corner whose step is far from 129 LSB can lose lock at its first hops. In the model with the ss_hot fit, a drift of 100 ppm a microsecond up from band 0 lost lock at the first two of four hops.
 
 The band scale exists because the phase step of one fine LSB goes as 1/Ctotal, and the band found says where in the range the target sits. The defaults hold at every corner, because with the target in a given band dt depends on that band's capacitance and not on the drive. They are 16 x 1.16 ps / dt at the middle band of each group of eight, from the DCO's tuning table at tt (dt = N times the period step of one fine LSB, 1.60 ps in band 0, 1.25 ps in band 8, 0.64 ps in band 32 and 0.39 ps in band 63). The band step default, 129 LSB, is the mean band-to-band distance in the same table at the time (118 to 132), and only the starting value of the learned step. Both sets of defaults are localparams at the top of `nosgear_registers.sv`.
@@ -150,6 +158,8 @@ Writes are taken on a rising reference edge with `reg_write` high. A value outsi
 | 11 | `run_max_track` | 8 | 32 | decisions, in lock in the tracking gear |
 | 12 | `acquire_blocks` | 8 | 16 | 1 to 255 failed blocks before the codes count as stale |
 | 13 | `loss_limit` | 8 | 3 | 1 to 255 losses of lock before the searches run |
+| 14 | KP pull-in (`kp_pull`) | 8 | 24 (1.5 LSB) | 1/16 LSB |
+| 15 | KI pull-in (`ki_pull`) | 12 | 512 (1/8 LSB) | 1/4096 LSB a cycle |
 | 16 to 23 | band scale for `band[5:3]` = 0 to 7 (`band_scale`) | 8 each | 13, 17, 22, 26, 31, 36, 41, 45 | 1/16 |
 | 24 to 31 | slot 0 to 7: valid (bit 15), band (bits 13:8), fine code (bits 7:0) | 15 | not valid | fine 0 to 192 |
 
@@ -167,15 +177,15 @@ The offset compensation holds a residual of about (offset error)/(18 dt), a few 
 
 | check | command | result |
 |---|---|---|
-| unit testbench (Icarus) | `make test-rtl` | 179 passed, 0 failed, 1 listed miss |
+| unit testbench (Icarus) | `make test-rtl` | 190 passed, 0 failed, 1 listed miss |
 | reset testbench (Icarus) | `make test-rtl-reset` | `unknown_outputs = 0` |
 | lint (Verilator 5.046) | `make test-rtl-lint` | no warning with `-Wall` |
-| synthesis (Yosys) | `make test-rtl-synth` | 7072 generic cells, no latch, `p` and `ext` driven by flops only |
+| synthesis (Yosys) | `make test-rtl-synth` | 7095 generic cells, no latch, `p` and `ext` driven by flops only |
 | co-simulation smoke test | `make test-cosim-smoke` | passed |
 
 The unit testbench (`tests/rtl/nosgear_core_tb.sv`) drives the core with three stand-ins for the divided clock. In aligned mode the divided edges land 10 ps before or after the reference edge in a fixed order, so a count sampled on the rising edge fails it. In DCO mode a behavioural ring and divider restarts with `en`, gives its first divided edge a period and 270 ps (or 600 ps) after the release, and sets each period from the band and fine code, with 1 ps a fine LSB and 105 ps a band. In slip mode the divided clock runs free at a fixed period. The detector stand-in gives the period-6 limit cycle of a locked loop, forced runs of set length, or the sign of the nearest divided edge.
 
-The cases cover the cold start and its held cycle, the 36-cycle band steps, refused writes (N of 7 and 17, W of 15 and 129, band steps of 193 and 200, an unmapped address, a stored fine code of 193), the filter's step and ramp in both gears, the band scale, the band hop both ways with its compensation and with a step of 192 LSB, both rails, the hop as soon as the proportional step would pass a rail (both ways), the pull-in and wide gains of the 192 cycles after a hop and the tracking gains kept with shifting disabled, the step learned from a hop in the tracking gear and restarted by a register write, the sigma-delta and the decoder, the lock detector (W, W - 1 and W + 1 edges, runs of 8, 9, 32 and 33, a rail, `shift_delay`, `loss_blocks`, `shift_disable`), the first block after a preset and after a reset pulse under a preset, each with divided edges that arrived after the last falling edge before the clear (lock exactly W + 2 cycles after it), a run of 12 before lock with shifting disabled, and the slipping loop 2, 3.5 and 6 % fast and slow with shifting on and off (no lock in 1000 cycles). The level cases are the refresh of a slot in lock, a hop 16 to 12 and a hop 15 to 16 from stored codes (N and codes on the edge after the write, `en` high throughout, `p` and `ext` changing once on a rising edge), a level without stored codes, stale codes cleared after three failed blocks (and not after two), stale codes cleared on the edge that counts a divided edge gained after a hop, the searches after the second loss of lock after a hop, and none after a preset. With the behavioural DCO, whose first divided edge comes a period and 270 ps after the release, the band search finds the target band in six steps of 36 cycles, the fine search ends within 3 LSB of the target in 125 cycles, the wide gear pulls in at twice KP and four times KI for 64 cycles and the loop then locks. With a 600 ps restart offset each fine step moves its search code by its size in the detector's direction (or holds it after a late run on fine 0) and runs below it by the offset weight, a search that ends on a rail runs again one band over, and targets beyond band 63 and band 0 assert `cal_fail` without lock. At the ends of the range, where the check step counts exactly 32 edges, a slowest code 40 ps a cycle slower than the target is in range and locks, one 20 ps a cycle faster asserts `cal_fail`, a fastest code 30 ps a cycle faster than the target is in range and locks, and one only 4 ps faster is still in range.
+The cases cover the cold start and its held cycle, the 36-cycle band steps, refused writes (N of 7 and 17, W of 15 and 129, band steps of 193 and 200, an unmapped address, a stored fine code of 193), the filter's step and ramp in both gears, the band scale, the band hop both ways with its compensation and with a step of 192 LSB, both rails, the hop as soon as the proportional step would pass a rail (both ways), the pull-in and wide gains of the 192 cycles after a hop and the tracking gains kept with shifting disabled, the reset values of `kp_pull` and `ki_pull`, writes of them and the pull-in step they give after a hop with the wide gains set apart (6 and 64), the step learned from a hop in the tracking gear and restarted by a register write, the sigma-delta and the decoder, the lock detector (W, W - 1 and W + 1 edges, runs of 8, 9, 32 and 33, a rail, `shift_delay`, `loss_blocks`, `shift_disable`), the first block after a preset and after a reset pulse under a preset, each with divided edges that arrived after the last falling edge before the clear (lock exactly W + 2 cycles after it), a run of 12 before lock with shifting disabled, and the slipping loop 2, 3.5 and 6 % fast and slow with shifting on and off (no lock in 1000 cycles). The level cases are the refresh of a slot in lock, a hop 16 to 12 and a hop 15 to 16 from stored codes (N and codes on the edge after the write, `en` high throughout, `p` and `ext` changing once on a rising edge), a level without stored codes, stale codes cleared after three failed blocks (and not after two), stale codes cleared on the edge that counts a divided edge gained after a hop, the searches after the second loss of lock after a hop, and none after a preset. With the behavioural DCO, whose first divided edge comes a period and 270 ps after the release, the band search finds the target band in six steps of 36 cycles, the fine search ends within 3 LSB of the target in 125 cycles, the wide gear pulls in at `kp_pull` and `ki_pull` for 64 cycles and the loop then locks, and it locks again with pull-in gains of 20 and 384 and wide gains of 6 and 64. With a 600 ps restart offset each fine step moves its search code by its size in the detector's direction (or holds it after a late run on fine 0) and runs below it by the offset weight, a search that ends on a rail runs again one band over, and targets beyond band 63 and band 0 assert `cal_fail` without lock. At the ends of the range, where the check step counts exactly 32 edges, a slowest code 40 ps a cycle slower than the target is in range and locks, one 20 ps a cycle faster asserts `cal_fail`, a fastest code 30 ps a cycle faster than the target is in range and locks, and one only 4 ps faster is still in range.
 
 The reset testbench (`tests/rtl/nosgear_reset_tb.sv`) holds the reset for three cycles and releases it for eight, with the divided clock running. It checks every output of the core for an unknown bit after the reset is applied, after three cycles in reset and on each of the eight cycles after the release, and prints `unknown_outputs = N`, the number of outputs with an unknown bit at any check. It prints no figure and exits non-zero if it does not complete its ten checks. It is built by `make build/rtl/nosgear_reset_tb` and run with `vvp -n build/rtl/nosgear_reset_tb`.
 
