@@ -15,13 +15,18 @@ enum Register {
     kp_track_register = 8,
     ki_track_register = 9,
     run_max_track_register = 11,
+    kp_pull_register = 14,
+    ki_pull_register = 15,
     band_scale_register = 16,      // 16 to 23, one for each band[5:3]
 };
 
 // Reset values in nosgear_registers.sv that the model needs: the wide gains, which a run in
-// the wide gear copies into the tracking registers, and the lock checks' limits
+// the wide gear copies into the tracking registers, the pull-in gains, and the lock checks'
+// limits
 constexpr int kp_wide_reset = 12;
 constexpr int ki_wide_reset = 128;
+constexpr int kp_pull_reset = 24;
+constexpr int ki_pull_reset = 512;
 constexpr int lock_window_reset = 64;
 constexpr int run_max_reset = 8;
 constexpr int run_max_track_reset = 32;

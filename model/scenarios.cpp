@@ -37,6 +37,7 @@ const RegisterKey register_keys[] = {
     {"loss_blocks", loss_blocks_register, 1, 255},  {"shift_delay", shift_delay_register, 0, 255},
     {"kp_wide", kp_wide_register, 0, 255},          {"ki_wide", ki_wide_register, 0, 4095},
     {"kp_track", kp_track_register, 0, 255},        {"ki_track", ki_track_register, 0, 4095},
+    {"kp_pull", kp_pull_register, 0, 255},          {"ki_pull", ki_pull_register, 0, 4095},
     {"run_max_track", run_max_track_register, 0, 255},
 };
 
@@ -609,8 +610,9 @@ int run_cold(const Fit& fit, const Keys& keys)
 
 int run_step(const Fit& fit, const Keys& keys)
 {
-    keys.allow_only(with_common({"band", "preset_fine", "kp_wide", "ki_wide", "kp_track", "ki_track", "lock_window",
-                                 "band_scale", "n", "start_error_ps", "first_cycle", "shift_delay"}));
+    keys.allow_only(with_common({"band", "preset_fine", "kp_wide", "ki_wide", "kp_track", "ki_track", "kp_pull",
+                                 "ki_pull", "lock_window", "band_scale", "n", "start_error_ps", "first_cycle",
+                                 "shift_delay"}));
     const DcoTable table(fit.points);
     Run run(fit, table, keys, false);
     const long limit = keys.whole("cycles", 200, 1, 10000000);
@@ -630,7 +632,8 @@ int run_step(const Fit& fit, const Keys& keys)
         {"lock_window", lock_window_register, 255}, {"shift_delay", shift_delay_register, 255},
         {"kp_wide", kp_wide_register, 255},
         {"ki_wide", ki_wide_register, 4095},        {"kp_track", kp_track_register, 255},
-        {"ki_track", ki_track_register, 4095},      {"shift_disable", gear_control_register, 1},
+        {"ki_track", ki_track_register, 4095},      {"kp_pull", kp_pull_register, 255},
+        {"ki_pull", ki_pull_register, 4095},        {"shift_disable", gear_control_register, 1},
     };
     std::vector<std::pair<int, int>> setup;
     for (const auto& write : writes)

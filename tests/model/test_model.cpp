@@ -717,6 +717,16 @@ int main(int argc, char** argv)
         expect(figure(result, "cold_lock_ns") >= 400, "never a small number");
     });
 
+    // Both runs make two register writes, so their cold paths start on the same edge.
+    run("pull-in keys set the gains after the searches", [] {
+        const auto wide = model(input("fit_check.txt") + " cold n=16 place=0.5 kp_wide=12 ki_wide=128");
+        const auto pull = model(input("fit_check.txt") + " cold n=16 place=0.5 kp_pull=24 ki_pull=512");
+        const auto none = model(input("fit_check.txt") + " cold n=16 place=0.5 kp_pull=0 ki_pull=0");
+        expect(wide.status == 0 && pull.status == 0 && none.status == 0, "cold runs failed:\n" + none.text);
+        expect(pull.text == wide.text, "the reset values of the pull-in keys change nothing");
+        expect(figure(none, "cold_lock_ns") > figure(pull, "cold_lock_ns"), "no pull-in locks later");
+    });
+
     // NOISE SCENARIOS
 
     run("noise sources chosen by key, the reference at -160 dBc/Hz", [] {
@@ -790,6 +800,8 @@ int main(int argc, char** argv)
         }
         expect(reset.count("kp_wide") && reset["kp_wide"] == kp_wide_reset, "kp_wide");
         expect(reset.count("ki_wide") && reset["ki_wide"] == ki_wide_reset, "ki_wide");
+        expect(reset.count("kp_pull") && reset["kp_pull"] == kp_pull_reset, "kp_pull");
+        expect(reset.count("ki_pull") && reset["ki_pull"] == ki_pull_reset, "ki_pull");
         expect(reset.count("lock_window") && reset["lock_window"] == lock_window_reset, "lock_window");
         expect(reset.count("run_max") && reset["run_max"] == run_max_reset, "run_max");
         expect(reset.count("run_max_track") && reset["run_max_track"] == run_max_track_reset, "run_max_track");
