@@ -18,9 +18,9 @@ check_cycles=10
 behavioural_step=1e-12             # the views read their inputs at the time points
 record_levels=0                    # 1 adds the filter level to the record
 
-# The wide gear runs at the gains the logic gives it for the first 64 cycles after its
-# searches (twice KP, four times KI), and the gear shifts on the cycle after lock, so that
-# the run reaches its 32 tracking cycles within the CPU budget.
+# The wide gear runs at the reset values of the pull-in registers, the gains the logic uses
+# for the first 64 cycles after its searches, and the gear shifts on the cycle after lock, so
+# that the run reaches its 32 tracking cycles within the CPU budget.
 kp_wide=24
 ki_wide=512
 kp_track=4

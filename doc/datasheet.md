@@ -30,10 +30,11 @@ loads (0.15 fF on a local net, 1 fF on a net between blocks).
 
 The logic is clocked by the reference. After reset it runs the cold path at N = 16: a band search
 of six aligned restarts counting divided edges over 32 reference cycles, a fine search of ten
-overlapping steps on the detector's sign, a wide gear that runs at twice its KP and four times its
-KI for its first 64 cycles, lock, and the tracking gear 16 cycles later. A level write (N and a
-slot) while locked hops to the slot's stored codes on one reference edge with no restart. The
-register map, the search schedule and the stale-code and loss rules are in `rtl/README.md`.
+overlapping steps on the detector's sign, a wide gear that runs at the pull-in gains (registers
+`kp_pull` and `ki_pull`) for its first 64 cycles, lock, and the tracking gear 16 cycles later. A
+level write (N and a slot) while locked hops to the slot's stored codes on one reference edge with
+no restart. The register map, the search schedule and the stale-code and loss rules are in
+`rtl/README.md`.
 
 | port | direction | description |
 |---|---|---|

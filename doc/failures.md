@@ -43,7 +43,7 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **A 32-edge band count reads "at or above the target" for a DCO up to about 59 ps a cycle slow.** The band search raises its fine code by that much, so that a target between two bands' crossings lands mid-range.
 - **A late run held on fine 0 drove the fine search down wrongly.** Such a run now leaves the search code where it is.
 - **cal_fail from fine rails alone was unreliable,** because the phase wraps when the frequency is far off. A search that ends in band 0 or 63 counts once more at the end code of that band.
-- **A leftover of 2 to 4 LSB after the searches took the wide gear up to 2.8 us to close.** For 64 cycles after the searches the wide gear runs at twice KP and four times KI.
+- **A leftover of 2 to 4 LSB after the searches took the wide gear up to 2.8 us to close.** For 64 cycles after the searches the wide gear runs at the pull-in gains (`kp_pull` and `ki_pull`, whose reset values are twice KP and four times KI of the wide gear).
 - **The restart offset taken by the searches was 100 ps, while the model fit gives 270 ps at tt** (ring start 209 ps, divider 87 ps, less the receiver's 26 ps). Cold lock in the model then took 2.3 to 5.2 us at tt, or never settled. The offset is 270 ps, and runs may now be shifted by up to 40 LSB before they are lengthened, which brings cold lock to 1.4 to 1.6 us at tt. A target within about 12 LSB of fine code 0 then ends a few LSB high, which the unit bench lists as a miss.
 - **The first lock block after a preset never passed,** because the block's mark was the edge count that the synchroniser still held from before the clear. The first block now takes its mark on the second edge after the clear, from a count sampled after it, so the first lock comes W + 2 cycles after the first reference edge.
 - **Stale codes took 5.5 us to recover after a hop,** because a hop waited 16 failed blocks (acquire_blocks) before it cleared the slot. A hop now clears the slot and takes the cold path on the first slip, where the edges counted since the block's mark differ from the cycles since it. Good stored codes start a hop tens of ps off and never slip; a DCO 1 % off slips within about 50 cycles.
@@ -66,7 +66,7 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **The DCO alone and the whole deck disagreed by 9.8 LSB at the same code (tt).** The DCO bench starts from an operating point and the loop deck from zero volts, so the open plates settle differently. A placement run of the whole deck measures the deck's own frequency and moves the preset, and the open plates start at 0.54 vdd (coarse) and 0.76 vdd (fine), which held the frequency within 0.02 % over 40 ns where a start at vdd crept 0.26 %.
 - **The DCO fit at ff_cold with a 5 ps step stopped with "Timestep too small" at 0.22 ns.** The fit uses the loop's own 2.5 ps step.
 - **The band guess at ff_cold missed the 4.0 GHz band (near band 22).** The coarse pass extrapolates past its last point and moves the band by the fine-code estimate.
-- **With the final DCO the loop locked late at every corner and each run passed the bench's 50-minute limit.** In the first ten cycles at tt the ring ran about 2 ps a cycle fast once the decisions turned, about 2.3 LSB against the placement, and the wide gear's integrator took some 70 cycles to take it up. The first lock block also never passes after a preset, because the edge counter's synchroniser still holds the count it read during the set-up. The transistor loop now runs its wide gear at the gains the logic uses for the 64 cycles after its searches (twice KP, four times KI) and shifts on the cycle after lock. The first-block fault in the lock detector was mended later: the first block after a clear counts from a mark sampled after the clear.
+- **With the final DCO the loop locked late at every corner and each run passed the bench's 50-minute limit.** In the first ten cycles at tt the ring ran about 2 ps a cycle fast once the decisions turned, about 2.3 LSB against the placement, and the wide gear's integrator took some 70 cycles to take it up. The first lock block also never passes after a preset, because the edge counter's synchroniser still holds the count it read during the set-up. The transistor loop now runs its wide gear at the reset values of the pull-in registers, the gains the logic uses for the 64 cycles after its searches, and shifts on the cycle after lock. The first-block fault in the lock detector was mended later: the first block after a clear counts from a mark sampled after the clear.
 - **The ten-cycle step check fails at 2.5 and 5 ps (tt).** The ring's frequency itself moves with the maximum step, about 0.14 % between 1.25 and 5 ps, so even with each step placed on its own the phase differs by 1.9 ps and one decision in ten. The loop runs at 2.5 ps, because 1.25 ps costs 1.8 times as much.
 - **The ten transistor cycles of the split run counted two wrong-sign corrections at ss_hot.** The measurement tool reads EARLY at the falling reference edge, and the detector updates its output just after that edge, so the column holds the decision of the cycle before. The check reads each decision and the filter level a quarter period after the falling edge.
 - **The ten transistor cycles then counted one wrong-sign correction at ss_hot,** because the check asked for a level step of at least KP while the filter's proportional step is KP times the band's scale, 22/16 LSB there against KP 24/16. The check asks for half of KP, since the scale is never under 13/16.
@@ -88,7 +88,7 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **The model's sigma-delta entered cycle 0 one edge out of phase with the co-simulation,** so its codes in the first cycles were one LSB off (96 against 97). The model's step run writes the same registers as the loop deck (shift_delay included) and takes one more edge with the preset held, as the co-simulation's set-up does. The figure at tt fell to 9.4 % on the same transistor record.
 - **A bench line read input without a trailing newline** and, under `set -e`, stopped the model bench silently. It reads with mapfile, and an ERR trap names the line.
 - **The model's jitter transfer scattered by up to 0.8 dB from point to point at 16384 cycles a point,** because the loop's own noise at the modulation frequency reached -23 dB of the 0.5 ps modulation in a lock-in sum that short. Each point now takes 32768 cycles (floor -25 to -30 dB), and the run without modulation prints the floor as `lockin_floor_db`.
-- **Lower wide gains slowed the cold lock at N = 16 with the target near fine code 0, from 1.5 us to 4.3 us** (kp_wide 3 and ki_wide 64, model with the tt fit, noise off, `cold n=16 place=0`; 3.6 us at kp_wide 4 and ki_wide 64, 1.8 us at kp_wide 6 and ki_wide 128, against the specification's 2 us). The pull-in after the searches runs at twice KP and four times KI of the wide registers, so it weakens with them, and it is what takes up the searches' error there. Not mended: the wide gains keep their reset values, so the wide gear cannot be narrowed by its registers alone without the pull-in gains getting registers of their own.
+- **Lower wide gains slowed the cold lock at N = 16 with the target near fine code 0, from 1.5 us to 4.3 us** (kp_wide 3 and ki_wide 64, model with the tt fit, noise off, `cold n=16 place=0`; 3.6 us at kp_wide 4 and ki_wide 64, 1.8 us at kp_wide 6 and ki_wide 128, against the specification's 2 us). The pull-in after the searches ran at twice KP and four times KI of the wide registers, so it weakened with them, and it is what takes up the searches' error there. The pull-in now has registers of its own (`kp_pull` and `ki_pull`, reset values 24 and 512, the gains it had before), and with them the same run at kp_wide 4 and ki_wide 64 locks in 1.47 us, as at the reset values (3.55 us with the pull-in at 8 and 256, twice and four times those wide gains). The wide gains still keep their reset values.
 - **The flicker test first read 0.8 dB low at 300 kHz,** because it divided the power of a few Welch bins by the nominal width of the band instead of the bins' own. It averages the bins' density.
 
 ## Measurement
