@@ -32,6 +32,7 @@ child() {
 child refrx bench/refrx.sh
 child bbpd bench/bbpd.sh
 child divider bench/divider.sh
+child dco_noise bench/dco_noise.sh
 refrx_delay=$(figure "$work/refrx.out" delay_rise_ps)
 bbpd_offset=$(figure "$work/bbpd.out" offset_ps)
 bbpd_window=$(figure "$work/bbpd.out" window_ps)
@@ -39,6 +40,18 @@ divider_delay=$(figure "$work/divider.out" delay_ps)
 divider_restart=$(figure "$work/divider.out" restart_count)
 awk -v n="$divider_restart" 'BEGIN { exit !(n == int(n) && n >= 0 && n <= 8) }' ||
   bench_fail "divider restart count $divider_restart is not a small whole number"
+noise_f0=$(figure "$work/dco_noise.out" f0_hz)
+noise_band=$(figure "$work/dco_noise.out" band)
+noise_fine=$(figure "$work/dco_noise.out" fine)
+noise_white=$(figure "$work/dco_noise.out" jitter_white_fs)
+noise_hm1=$(figure "$work/dco_noise.out" hm1)
+bbpd_noise=$(figure "$work/dco_noise.out" bbpd_noise_fs)
+# noise groups: GROUP WHITE_FS HM1, one line each
+awk '$2 == "=" && $1 ~ /^white_fs_[a-z_]+$/ { white[substr($1, 10)] = $3 }
+  $2 == "=" && $1 ~ /^hm1_[a-z_]+$/ { hm1[substr($1, 5)] = $3 }
+  END { for (group in white) { if (!(group in hm1)) exit 1; print group, white[group], hm1[group] } }' \
+  "$work/dco_noise.out" | sort > "$work/noise_groups.txt" || bench_fail "a noise group without its flicker figure"
+[[ -s $work/noise_groups.txt ]] || bench_fail "no noise groups in $work/dco_noise.out"
 
 # DCO TABLE
 # Band ends are measured on a coarse grid of bands and on the five bands around each target
@@ -225,7 +238,12 @@ commit=$(git -C "$root" describe --always --dirty 2>/dev/null || echo "(no repos
     "bbpd_window_ps $bbpd_window" "full width bound, the gap between resolved decisions" \
     "divider_delay_ps $divider_delay" "ck rising edge to div rising edge, N = 16 at 4.0 GHz" \
     "divider_restart_cycles $divider_restart" "the first div rise after restart comes on ck edge N plus this" \
-    "dco_start_ps $start_ps" "en to the first ck rising edge, band $start_band fine $start_fine"
+    "dco_start_ps $start_ps" "en to the first ck rising edge, band $start_band fine $start_fine" \
+    "dco_noise_f0_hz $noise_f0" "ring frequency of the noise run, band $noise_band fine $noise_fine" \
+    "bbpd_noise_fs $bbpd_noise" "detector input-referred timing noise, rms, estimate"
+  while read -r group white hm1; do
+    printf '%-48s# %s\n' "dco_noise $group $white $hm1" "white period jitter, fs rms a period, and flicker FM HM1, estimate"
+  done < "$work/noise_groups.txt"
   awk '{ f[$1 " " $2] = $3 } END { for (key in f) print "point", key, f[key] }' "$dco/table.txt" |
     sort -n -k2,2 -k3,3
 } > "$fit"
@@ -236,6 +254,8 @@ echo "bbpd_window_ps = $bbpd_window"
 echo "divider_delay_ps = $divider_delay"
 echo "divider_restart_cycles = $divider_restart"
 echo "dco_start_ps = $start_ps"
+echo "dco_jitter_white_fs = $noise_white"
+echo "dco_hm1 = $noise_hm1"
 echo "dco_points = $(grep -c '^point' "$fit")"
 echo "dco_bands_measured = $(awk '$1 == "point" { b[$2] = 1 } END { print length(b) }' "$fit")"
 
