@@ -122,6 +122,85 @@ The receiver's bench (`refrx`) is in the sign-off configuration but is not run t
 come from the final design's own runs of each bench (the divider after its restart change, the
 output buffer and detector after their bench changes).
 
+## DCO phase noise
+
+Every figure in this section is an estimate of random noise from the transistor schematic. The
+ASAP7 model cards give no noise parameters, so every .noise run uses BSIM-CMG's default flicker
+parameters (NOIA, NOIB, NOIC, EF), and the flicker figures depend on them.
+
+The `dco_noise` bench runs the DCO at the band and fine code nearest 4.0 GHz, found from a pilot
+at band 8 and a check run at the estimated code, and lands within about 4 fine LSB of it. One
+transient at 100 steps a cycle (trap) gives the ring's impulse sensitivity from 40 charge kicks
+of 1 % of a node's swing charge, eight a node at interleaved phases, so that the five nodes
+cover the cycle at 40 phases. The timing shift of each kick comes from a fit of every ring
+node's crossings, both ways, with one common period and a phase offset for each segment between
+kicks. We take the sensitivity as the same for every node against the phase from that node's own
+rising crossing, because the stages are alike. Each device group is then biased again at 24
+points of one cycle with the voltages of the transient, and .noise (default sparse solver) gives
+its short-circuit noise current into its ring node, white at f0 and flicker from a fit of
+S = A/f + B between 1 kHz and 1 MHz. A group's period jitter is the integral over the cycle of
+h^2 S/2, and its flicker FM is HM1 = (H/T0)^2 A, with H the integral of h weighted by the
+flicker's modulation over the cycle.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| ring frequency of the run, band / fine code | 4.0048 GHz, 9 / 93 | 4.0077 GHz, 0 / 160 | 3.9999 GHz, 22 / 104 |
+| white period jitter, ring nMOS stacks | 64.7 fs | 86.9 fs | 46.8 fs |
+| white period jitter, ring pMOS stacks | 60.5 fs | 82.4 fs | 43.3 fs |
+| white period jitter, coarse bank | 19.7 fs | 23.5 fs | 11.6 fs |
+| white period jitter, fine bank | 3.0 fs | 7.9 fs | 1.5 fs |
+| white period jitter, dummies, hold device, buffer input | 1.2 fs | 2.2 fs | 0.7 fs |
+| white period jitter, all groups (rms a period) | 90.8 fs | 122.3 fs | 64.9 fs |
+| flicker FM HM1, ring nMOS / pMOS stacks | 1.26e-11 / 1.15e-11 | 1.25e-11 / 1.22e-11 | 9.8e-12 / 8.9e-12 |
+| flicker FM HM1, all groups | 2.40e-11 | 2.47e-11 | 1.87e-11 |
+| free-running phase noise at 1 MHz | -91.4 dBc/Hz | -89.4 dBc/Hz | -93.8 dBc/Hz |
+| free-running phase noise at 10 MHz | -112.6 dBc/Hz | -110.1 dBc/Hz | -115.5 dBc/Hz |
+| 1/f^3 corner | 364 kHz | 206 kHz | 556 kHz |
+| impulse sensitivity, rms (normalised) | 0.674 | 0.646 | 0.681 |
+| detector input-referred timing noise, rms | 20.8 fs | 38.3 fs | 15.8 fs |
+| CPU of the bench | 133 s | 130 s | 134 s |
+
+The phase noise is L(f) = F^3 sum(WHITE^2)/f^2 + F^2 sum(HM1)/(2 f^3) at the run's frequency F.
+The sensitivity is normalised as Gamma = 2 pi q h/T0, with q the supply charge of one cycle over
+the five nodes. Every figure comes from `bench/dco_noise.sh` at commit 26bed67, run on its own on
+2026-12-21 with the header and cells that `signoff sim signoff/nosgear.toml model --corner C`
+wrote for each corner. The `model` bench runs the same script at each corner.
+
+The stacks' thermal noise sets the jitter, and their flicker sets all of HM1. The coarse bank's
+share is its switches' channel noise reaching the ring node through the bank capacitor. In one
+check of the method at tt, 200 steps a cycle moved every figure by under 0.6 %, kicks of 2 %
+moved them by under 1 %, and in a run without kicks the same fit read a mean shift of 0.4 fs and
+6 fs rms a kick (the kicks move the edges by up to 0.5 ps). The open bank plates settle for tens
+of nanoseconds after the start, so each node's edge shape still drifts after the 4.5 ns lead,
+most at ss_hot (74 fs rms fit residual against 24 fs at tt and 4 fs at ff_cold). The fit weighs
+every node and direction the same in each segment, which takes out a drift that differs between
+nodes, and the kicks alternate in sign by pairs, which takes the common drift out of the mean.
+
+What the method leaves out:
+
+- The bank groups' noise current rises with frequency, since it reaches the ring through a
+  capacitor, and it is taken at f0 for every harmonic of the sensitivity. Their flicker gives no
+  1/f current at the ring node, so their HM1 is 0. A slow change of a closed switch's resistance
+  moves the bank's capacitance and so the frequency, and that is not covered.
+- Each stack is one source, so the flicker of its two devices counts as fully correlated.
+- The output buffer's second stage is left out. Its noise moves the ck edge but does not build
+  up in the ring's phase.
+- The detector figure is the white noise of the StrongARM input pair only, from .noise at the
+  bias of the sampling instant with the divided edge at the flip point (found by bisection),
+  over the noise bandwidth 1/(4 tau) of the regeneration (tau 3.8 / 5.4 / 4.2 ps from the
+  split's growth), divided by the slope of the sampled divided edge. The input inverters and the
+  pair's flicker, which moves the flip point slowly, are left out.
+
+### Fit lines
+
+The `model` bench writes the noise bench's figures into the fit file.
+
+| key | unit | meaning |
+|---|---|---|
+| `dco_noise_f0_hz F` | Hz | ring frequency of the noise run |
+| `dco_noise GROUP WHITE_FS HM1` | fs, 1 | rms period jitter of one period at F from a group's white noise, and its flicker FM as S_y(f) = HM1/f, one line for each of `ring_nmos`, `ring_pmos`, `coarse_bank`, `fine_bank` and `fixed_load`. The variance of a period T is WHITE_FS^2 T F, and the groups add |
+| `bbpd_noise_fs X` | fs | detector input-referred timing noise, rms |
+
 ## Plots
 
 - `plots/dco_tuning.png`: band ends at fine code 0 and 192 at each corner, from the `dco` bench

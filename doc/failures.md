@@ -91,6 +91,9 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 ## Measurement
 
 - **Reference edges at the ends of a run were paired with the wrong divided edge,** giving an error of about one reference period. The divided edge had fallen outside the record. Reference edges whose nearest divided edge may lie outside the record are now dropped, and a test covers it.
+- **The DCO noise bench read phase steps of up to 80 fs a kick in a run without kicks** (tt, band 9). The open bank plates settle for tens of nanoseconds after the start (an open fine plate read 0.61 V at 3 ns and 0.93 V at 14 ns, at nearly the same phase of the cycle), which changes each node's edge shape on its own and the ring's frequency by about 2.5e-5 over 15 ns, and a fit with one offset for each node and direction took both for phase steps. The fit now weighs every node and direction the same in each segment between kicks and starts one cycle before the kicks, and the kicks alternate in sign by pairs. The same run without kicks then read 0.4 fs mean and 6 fs rms a kick, against up to 500 fs from a kick.
+- **"Timestep too small" at node band0 in the noise bench's pilot at ff_cold with a 5 ps step,** at band 0 (8.3 GHz). The pilot now runs at band 8 with a 3 ps step.
+- **The detector's noise bias was taken 0.24 V out of balance** when the divided edge was placed from the skew between the pins read in a separate run, because the reference edge's delay at the pin depends on the latch's state by about 4 ps. The latch then regenerated in large signal and its fitted time constant read 0.46 ps against 3.9 ps from the detector bench. The divided edge is now placed at the flip point by bisection.
 
 ## Behavioural views
 
