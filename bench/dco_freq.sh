@@ -8,19 +8,23 @@ step_ps=2.5
 settle_ns=0.5
 window_ns=2.5
 start_ns=2
+preset=
+crossing=()
 while [[ $# -gt 0 && $1 == --* ]]; do
   case $1 in
     --step) step_ps=$2; shift ;;
     --settle) settle_ns=$2; shift ;;
     --window) window_ns=$2; shift ;;
     --lead) start_ns=$2; shift ;;
+    --preset) preset=$2; shift ;;
+    --cubic) crossing=(--cubic) ;;
     *) echo "dco_freq: unknown option $1" >&2; exit 2 ;;
   esac
   shift
 done
 
 if [[ $# -lt 3 || $(( ($# - 1) % 2 )) -ne 0 ]]; then
-  echo "usage: dco_freq.sh [--step PS] [--settle NS] [--window NS] [--lead NS] WORKDIR BAND FINE ..." >&2
+  echo "usage: dco_freq.sh [--step PS] [--settle NS] [--window NS] [--lead NS] [--preset V] [--cubic] WORKDIR BAND FINE ..." >&2
   exit 2
 fi
 
@@ -76,6 +80,22 @@ BEGIN {
   printf "cw_en en vss {1f*wlscale*cspread}\n"
 }' > "$work/codes.sp"
 
+# RING PRESET
+# With --preset M the ring nodes are held at M in the operating point. With M near the nodes'
+# running mean every bank capacitor then starts with the charge it carries in the running ring,
+# and the open plates start at their running mean. Without it they start up to vdd/2 away and
+# relax with their 1.4 ns time constant once the ring runs: at 4.0 GHz the frequency was still
+# 35 kHz low 5 ns after the start. With the nodes held, the first Newton pass of the operating
+# point once ended on a plate at -5e30 V that ngspice accepted, so it goes straight to gmin
+# stepping (noopiter).
+if [[ -n $preset ]]; then
+  [[ $preset =~ ^[0-9.]+$ ]] || { echo "dco_freq: bad preset $preset" >&2; exit 2; }
+  {
+    echo ".option noopiter"
+    echo ".ic v(xdco.ring0)=$preset v(xdco.ring1)=$preset v(xdco.ring2)=$preset v(xdco.ring3)=$preset v(xdco.ring4)=$preset"
+  } >> "$work/codes.sp"
+fi
+
 # CLOCK LOAD CELL
 # The kit names its devices M* and gives them W, neither of which the OSDI model accepts, so the
 # devices are renamed and W is dropped (nfin sets the width).
@@ -121,7 +141,7 @@ for ((k = 0; k < count; k++)); do
   fine=${codes[2 * k + 1]}
   from=$(awk -v t="$start_ns" -v p="$period_ns" -v s="$settle_ns" -v k="$k" 'BEGIN { printf "%.6e", (t + k * p + s) * 1e-9 }')
   to=$(awk -v t="$start_ns" -v p="$period_ns" -v k="$k" 'BEGIN { printf "%.6e", (t + (k + 1) * p) * 1e-9 }')
-  freq_out=$("$nosmeas" freq "$work/wave.txt" 'v(ck)' --threshold "$threshold" --from "$from" --to "$to")
+  freq_out=$("$nosmeas" freq "$work/wave.txt" 'v(ck)' --threshold "$threshold" --from "$from" --to "$to" "${crossing[@]}")
   freq=$(awk '$1 == "freq_hz" && $2 == "=" { print $3 }' <<< "$freq_out")
   cycles=$(awk '$1 == "cycles" && $2 == "=" { print $3 }' <<< "$freq_out")
   current_out=$("$nosmeas" mean "$work/wave.txt" 'i(vdd)' --from "$from" --to "$to")

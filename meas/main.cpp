@@ -17,8 +17,8 @@ using namespace nosmeas;
 namespace {
 
 const char* const usage_text = R"(usage:
-  nosmeas edges FILE SIGNAL --threshold V [--falling] [--from S] [--to S]
-  nosmeas freq  FILE SIGNAL --threshold V [--from S] [--to S] [--skip K]
+  nosmeas edges FILE SIGNAL --threshold V [--falling] [--from S] [--to S] [--cubic]
+  nosmeas freq  FILE SIGNAL --threshold V [--from S] [--to S] [--skip K] [--cubic]
   nosmeas phase FILE REF DIV --threshold V [--from S] [--to S]
   nosmeas mean  FILE SIGNAL [--from S] [--to S]
   nosmeas delay FILE FROM TO --threshold V [--from S] [--to S]
@@ -29,7 +29,8 @@ const char* const usage_text = R"(usage:
 FILE is ngspice wrdata output written with wr_singlescale and wr_vecnames.
 Signals are picked by their header name, e.g. v(ck). Times are in seconds.
 
-  edges  crossing times, one a line, linear interpolation between samples
+  edges  crossing times, one a line, linear interpolation between samples, or
+         with --cubic the cubic through the two samples either side
   freq   freq_hz = (n-1)/(t_last-t_first) over the rising crossings in the
          window after skipping the first K, and cycles = n-1
   phase  for every rising REF edge the nearest rising DIV edge, printed as
@@ -121,6 +122,11 @@ private:
     std::set<std::string> flags_;
 };
 
+Interpolation interpolation(const Arguments& arguments)
+{
+    return arguments.flag("--cubic") ? Interpolation::cubic : Interpolation::linear;
+}
+
 std::vector<double> rising_edges(const Record& record, const std::string& signal, double threshold,
                                  const Window& window = {})
 {
@@ -135,13 +141,13 @@ std::vector<double> rising_edges(const Record& record, const std::string& signal
 
 int run_edges(int argc, char** argv)
 {
-    const Arguments arguments(argc, argv, {"--threshold", "--from", "--to"}, {"--falling"});
+    const Arguments arguments(argc, argv, {"--threshold", "--from", "--to"}, {"--falling", "--cubic"});
     const auto record = read_record(arguments.positional(2, 0));
     const std::string signal = arguments.positional(2, 1);
     const Edge edge = arguments.flag("--falling") ? Edge::falling : Edge::rising;
 
     const auto edges = crossings(record.time, record.column(signal), arguments.number("--threshold"), edge,
-                                 arguments.window());
+                                 arguments.window(), interpolation(arguments));
     if (edges.empty())
         throw std::runtime_error(record.path + ": no " + (edge == Edge::rising ? "rising" : "falling") +
                                  " crossing of " + signal + " in the window");
@@ -152,7 +158,7 @@ int run_edges(int argc, char** argv)
 
 int run_freq(int argc, char** argv)
 {
-    const Arguments arguments(argc, argv, {"--threshold", "--from", "--to", "--skip"}, {});
+    const Arguments arguments(argc, argv, {"--threshold", "--from", "--to", "--skip"}, {"--cubic"});
     const auto record = read_record(arguments.positional(2, 0));
     const std::string signal = arguments.positional(2, 1);
 
@@ -165,7 +171,7 @@ int run_freq(int argc, char** argv)
     }
 
     const auto edges = crossings(record.time, record.column(signal), arguments.number("--threshold"), Edge::rising,
-                                 arguments.window());
+                                 arguments.window(), interpolation(arguments));
     const auto result = frequency(edges, skip);
     std::printf("freq_hz = %.10e\n", result.hz);
     std::printf("cycles = %d\n", result.cycles);

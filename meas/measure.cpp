@@ -20,12 +20,45 @@ double interpolate(double t0, double v0, double t1, double v1, double t)
     return v0 + (v1 - v0) * (t - t0) / (t1 - t0);
 }
 
+// Lagrange cubic through samples first..first+3, evaluated at t.
+double cubic(const std::vector<double>& time, const std::vector<double>& values, size_t first, double t)
+{
+    double sum = 0;
+    for (size_t j = first; j < first + 4; ++j) {
+        double weight = 1;
+        for (size_t q = first; q < first + 4; ++q)
+            if (q != j)
+                weight *= (t - time[q]) / (time[j] - time[q]);
+        sum += weight * values[j];
+    }
+    return sum;
+}
+
+// Bisection between samples i - 1 and i, where the cubic equals the samples and so brackets the
+// threshold. 80 halvings take any sample gap below a thousandth of an attosecond.
+double cubic_crossing(const std::vector<double>& time, const std::vector<double>& values, size_t i,
+                      double threshold)
+{
+    const bool rising = values[i] >= threshold;
+    double low = time[i - 1];
+    double high = time[i];
+    for (int k = 0; k < 80; ++k) {
+        const double middle = 0.5 * (low + high);
+        const bool above = cubic(time, values, i - 2, middle) >= threshold;
+        if (above == rising)
+            high = middle;
+        else
+            low = middle;
+    }
+    return 0.5 * (low + high);
+}
+
 }
 
 // CROSSINGS
 
 std::vector<double> crossings(const std::vector<double>& time, const std::vector<double>& values,
-                              double threshold, Edge edge, const Window& window)
+                              double threshold, Edge edge, const Window& window, Interpolation interpolation)
 {
     check_samples(time, values);
 
@@ -39,7 +72,9 @@ std::vector<double> crossings(const std::vector<double>& time, const std::vector
         if (edge == Edge::rising ? !rising : !falling)
             continue;
 
-        const double t = time[i - 1] + (threshold - v0) * (time[i] - time[i - 1]) / (v1 - v0);
+        const bool cubic_fits = interpolation == Interpolation::cubic && i >= 2 && i + 1 < time.size();
+        const double t = cubic_fits ? cubic_crossing(time, values, i, threshold)
+                                    : time[i - 1] + (threshold - v0) * (time[i] - time[i - 1]) / (v1 - v0);
         if (window.contains(t))
             result.push_back(t);
     }

@@ -8,6 +8,8 @@ namespace nosmeas {
 
 enum class Edge { rising, falling };
 
+enum class Interpolation { linear, cubic };
+
 struct Window {
     double from = -std::numeric_limits<double>::infinity();
     double to = std::numeric_limits<double>::infinity();
@@ -49,8 +51,12 @@ struct LoopSummary {
     double error_final = 0;
 };
 
+// A cubic crossing is taken on the polynomial through the two samples either side of it, which
+// follows a sampled edge far closer than a chord does. Next to either end of the record it falls
+// back to the chord.
 std::vector<double> crossings(const std::vector<double>& time, const std::vector<double>& values,
-                              double threshold, Edge edge, const Window& window = {});
+                              double threshold, Edge edge, const Window& window = {},
+                              Interpolation interpolation = Interpolation::linear);
 
 Frequency frequency(const std::vector<double>& rising, int skip);
 

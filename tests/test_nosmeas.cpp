@@ -300,6 +300,50 @@ void test_library()
         expect(crossings(time, value, 0.2, Edge::falling).empty(), "a rising ramp has no falling crossing");
     });
 
+    run("cubic crossings of a coarsely sampled sine", [] {
+        // 13 samples a cycle, with the grid sliding against the edges.
+        const double f = 4e9;
+        const double delay = 37e-12;
+        std::vector<double> time;
+        std::vector<double> value;
+        for (int i = 0; i <= 13 * 40; ++i) {
+            time.push_back(i / f / 13.0 * 1.0123);
+            value.push_back(0.35 + 0.35 * std::sin(2 * pi * f * (time.back() - delay)));
+        }
+
+        const auto linear = crossings(time, value, 0.35, Edge::rising);
+        const auto cubic = crossings(time, value, 0.35, Edge::rising, {}, Interpolation::cubic);
+        const auto falling = crossings(time, value, 0.35, Edge::falling, {}, Interpolation::cubic);
+        expect(cubic.size() == linear.size() && cubic.size() > 30, "same edges found");
+        double linear_worst = 0;
+        double cubic_worst = 0;
+        for (size_t k = 0; k < cubic.size(); ++k) {
+            const double exact = delay + k / f;
+            linear_worst = std::max(linear_worst, std::abs(linear[k] - exact));
+            cubic_worst = std::max(cubic_worst, std::abs(cubic[k] - exact));
+        }
+        expect(cubic_worst < 5e-15, "cubic crossings within 5 fs, worst " + std::to_string(cubic_worst * 1e15) + " fs");
+        expect(linear_worst > 10 * cubic_worst, "the chord is the coarser one");
+        expect_near(falling.front(), delay + 0.5 / f, 5e-15, "cubic falling crossing");
+    });
+
+    run("cubic crossings of a ramp and next to the record ends", [] {
+        const std::vector<double> time = {0, 0.3e-9, 1.1e-9, 1.7e-9, 2.6e-9};
+        std::vector<double> value;
+        for (double t : time)
+            value.push_back(0.25e9 * t - 0.1);
+        auto rising = crossings(time, value, 0.2, Edge::rising, {}, Interpolation::cubic);
+        expect(rising.size() == 1, "one rising crossing");
+        expect_near(rising[0], 1.2e-9, 1e-18, "a cubic through a ramp is the ramp");
+
+        // The crossing in the first gap has no sample before it, so it takes the chord.
+        const std::vector<double> short_time = {0, 1, 2, 3};
+        const std::vector<double> short_value = {0, 1, 4, 9};
+        rising = crossings(short_time, short_value, 0.5, Edge::rising, {}, Interpolation::cubic);
+        expect(rising.size() == 1, "one crossing in the first gap");
+        expect_near(rising[0], 0.5, 1e-15, "chord at the record start");
+    });
+
     run("threshold touched by a sample", [] {
         const std::vector<double> time = {0, 1, 2, 3, 4, 5};
         const std::vector<double> value = {0, 0.5, 0, 0.5, 1, 0};
@@ -435,6 +479,19 @@ void test_command_line()
         outcome = call("freq " + path + " 'v(ck)' --threshold 0.35 --skip 3 --to 3e-9");
         expect_near(figure(outcome.output, "freq_hz"), 2.5e9, 2.5e9 * 1e-9, "freq_hz after skip");
         expect(figure(outcome.output, "cycles") == 4, "cycles after skip");
+    });
+
+    run("cli cubic edges and freq", [] {
+        const auto path = write_record("sine.txt", {"v(ck)"},
+                                       {[](double t) { return 0.35 + 0.35 * std::sin(2 * pi * 3e9 * t); }}, 4e-9,
+                                       17e-12);
+        auto outcome = call("freq " + path + " 'v(ck)' --threshold 0.35 --cubic --from 0.1e-9");
+        expect(outcome.status == 0, "freq failed: " + outcome.errors);
+        expect_near(figure(outcome.output, "freq_hz"), 3e9, 3e9 * 1e-6, "cubic freq_hz");
+        outcome = call("edges " + path + " 'v(ck)' --threshold 0.35 --falling --cubic");
+        const auto table = rows(outcome.output);
+        expect(table.size() == 12, "twelve falling edges");
+        expect_near(cell(table, 0, 0), 0.5 / 3e9, 1e-14, "first falling edge");
     });
 
     run("cli reads an ngspice wrdata file", [] {

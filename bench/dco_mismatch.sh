@@ -1,0 +1,124 @@
+#!/bin/bash
+set -euo pipefail
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+source "$root/bench/setup.sh"
+freq=$root/bench/dco_freq.sh
+
+cd "$SIGNOFF_DIR"
+design=$(readlink -f "$SIGNOFF_NETLIST")
+
+# Seeds 1 to 10 unless named on the command line (seed 0 is the design without mismatch).
+seeds=("$@")
+(( ${#seeds[@]} )) || seeds=($(seq 1 10))
+
+# CODES
+# The rows hold at tt only, and these are the tt codes of the DCO bench. Band 9 holds 4.0 GHz
+# (4.120 to 3.886 GHz, 37 and 38 MHz clear of bands 8 and 10), and fine codes 96 and 97 sit
+# within 2 MHz of it. The two codes give the step of element 96 on ring node 1, the largest of
+# the five nodes' steps at tt: 1.232 MHz against 1.209 to 1.217 MHz for elements 95, 97 and 98
+# (a run at 1.2 ps) and 1.213 MHz for element 94 (the DCO bench's settings, cubic crossings).
+#
+# The capacitors are ideal, so mismatch acts through the ring and the switches. The ring is
+# common to both bands of a pair, so a pair's overlap moves with the switches that change state,
+# and 31/32 changes the most (bits 0 to 4 open, bit 5 closes). It also holds the least overlap of
+# every pair in 2.0 to 4.0 GHz at tt (30.2 % in the DCO bench), so it is the pair measured; the
+# other carries (15/16, 23/24 and the three-bit ones) would each add about 40 s a seed.
+band_4g=9
+fine_4g=96
+pair=(31 32)
+
+# RUN SETTINGS
+# Every run starts with its ring nodes held at 0.483 vdd (0.338 V), their mean in a running ring
+# at 4.0 GHz and tt (0.334 to 0.343 V), so the open plates start at their running charge and a
+# run needs no long lead. Crossings are cubic: linear ones moved single 12-cycle windows by up to
+# 35 kHz at 4.0 GHz and 2.4 ps. The fine run keeps the DCO bench's 2.4 ps step (at 3 ps the
+# period wandered by up to 100 fs from cycle to cycle), starts its first window 1.5 ns after the
+# start and measures 7 cycles a code. Without mismatch it read element 96's step 11 kHz below a
+# run at 1.2 ps with 8-cycle windows. A band run measures 4 cycles at 2.0 GHz at each end after
+# 0.3 ns, at the DCO bench's 3 ps.
+preset=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { printf "%.4f", 0.483 * v }')
+fine_options=(--preset "$preset" --cubic --step 2.4 --lead 1.2 --settle 0.3 --window 1.75)
+band_options=(--preset "$preset" --cubic --step 3 --lead 0.3 --settle 0.3 --window 2.0)
+
+# Reads "band fine freq" lines, failing on anything else.
+collect() {
+  awk 'NF != 3 || $3 !~ /^[0-9.eE+-]+$/ || $3 <= 0 { bad = 1 } { print } END { exit bad }'
+}
+
+# SEED
+# Writes seedN/points.txt with the seed's "band fine freq" lines.
+run_seed() {
+  local seed=$1
+  local dir=$SIGNOFF_DIR/seed$seed
+  mkdir -p "$dir"
+  "$root/bench/mismatch.sh" "$seed" "$dir/draws.txt" dco < "$design" > "$dir/netlist.sp"
+  : > "$dir/points.txt"
+  SIGNOFF_NETLIST=$dir/netlist.sp "$freq" "${fine_options[@]}" "$dir/fine" \
+    "$band_4g" "$fine_4g" "$band_4g" $((fine_4g + 1)) | collect >> "$dir/points.txt"
+  for band in "${pair[@]}"; do
+    SIGNOFF_NETLIST=$dir/netlist.sp "$freq" "${band_options[@]}" "$dir/band$band" "$band" 0 "$band" 192 |
+      collect >> "$dir/points.txt"
+  done
+}
+
+# Two workers, each with its own seeds and run folders.
+run_lane() {
+  local seed
+  for seed in "$@"; do run_seed "$seed"; done
+}
+lanes=("" "")
+for ((i = 0; i < ${#seeds[@]}; i++)); do lanes[i % 2]+="${seeds[i]} "; done
+( run_lane ${lanes[0]} ) &
+first=$!
+status=0
+if [[ -n ${lanes[1]} ]]; then
+  ( run_lane ${lanes[1]} ) &
+  wait $! || status=1
+fi
+wait $first || status=1
+(( status == 0 )) || bench_fail "a seed failed, see $SIGNOFF_DIR/seed*/"
+
+# FIGURES A SEED
+# Overlap as in the DCO bench: the pair's overlap as a share of the larger of its two fine ranges,
+# with both bands reaching into 2.0 to 4.0 GHz. The fine step is scaled to 4.0 GHz as (4 GHz /
+# midpoint)^2, and its midpoint must lie within 3.9 to 4.1 GHz.
+echo "seed,overlap_pct,fine_step_mhz,fine_mid_ghz,f${pair[0]}_0_ghz,f${pair[0]}_192_ghz,f${pair[1]}_0_ghz,f${pair[1]}_192_ghz" > mismatch.csv
+for seed in "${seeds[@]}"; do
+  awk -v seed="$seed" -v low="${pair[0]}" -v high="${pair[1]}" -v b4="$band_4g" -v c="$fine_4g" '
+    { f[$1, $2] = $3 }
+    function need(b, k) { if (!((b, k) in f)) { print "seed " seed ": no point at band " b " fine " k > "/dev/stderr"; exit 1 } }
+    END {
+      need(low, 0); need(low, 192); need(high, 0); need(high, 192); need(b4, c); need(b4, c + 1)
+      for (i = 0; i < 2; i++) {
+        b = i ? high : low
+        if (f[b, 192] > 4e9 || f[b, 0] < 2e9) { print "seed " seed ": band " b " does not reach into 2.0 to 4.0 GHz" > "/dev/stderr"; exit 1 }
+      }
+      range = f[low, 0] - f[low, 192]
+      if (f[high, 0] - f[high, 192] > range) range = f[high, 0] - f[high, 192]
+      overlap = 100 * (f[high, 0] - f[low, 192]) / range
+      mid = (f[b4, c] + f[b4, c + 1]) / 2
+      if (mid < 3.9e9 || mid > 4.1e9) { print "seed " seed ": the fine step lies at " mid / 1e9 " GHz" > "/dev/stderr"; exit 1 }
+      step = (f[b4, c] - f[b4, c + 1]) * (4e9 / mid) ^ 2
+      printf "%d,%.3f,%.4f,%.5f,%.6f,%.6f,%.6f,%.6f\n", seed, overlap, step / 1e6, mid / 1e9,
+        f[low, 0] / 1e9, f[low, 192] / 1e9, f[high, 0] / 1e9, f[high, 192] / 1e9
+    }' "seed$seed/points.txt" >> mismatch.csv || bench_fail "seed $seed has no figures"
+done
+
+# WORST OVER THE SEEDS
+awk -F, 'NR > 1 {
+  printf "# seed %d: overlap %.2f %%, fine step %.4f MHz at %.4f GHz\n", $1, $2, $3, $4
+  if (n == 0 || $2 < overlap) overlap = $2
+  if (n == 0 || $3 > step) step = $3
+  if (n == 0 || $3 < step_min) step_min = $3
+  if (n == 0 || $2 > overlap_max) overlap_max = $2
+  n++
+}
+END {
+  if (n == 0) exit 1
+  printf "overlap_min_pct = %.2f\n", overlap
+  printf "overlap_max_pct = %.2f\n", overlap_max
+  printf "fine_step_mhz = %.4f\n", step
+  printf "fine_step_min_mhz = %.4f\n", step_min
+  printf "seeds = %d\n", n
+}' mismatch.csv

@@ -6,15 +6,15 @@ nosmeas measures the waveforms that the benches write with ngspice `wrdata` (wit
 
 | command | prints |
 |---|---|
-| `edges FILE SIGNAL --threshold V [--falling] [--from S] [--to S]` | one crossing time a line, in seconds |
-| `freq FILE SIGNAL --threshold V [--from S] [--to S] [--skip K]` | `freq_hz`, `cycles` |
+| `edges FILE SIGNAL --threshold V [--falling] [--from S] [--to S] [--cubic]` | one crossing time a line, in seconds |
+| `freq FILE SIGNAL --threshold V [--from S] [--to S] [--skip K] [--cubic]` | `freq_hz`, `cycles` |
 | `phase FILE REF DIV --threshold V [--from S] [--to S]` | `k t_ref_s error_ps` a line |
 | `mean FILE SIGNAL [--from S] [--to S]` | `mean` |
 | `delay FILE FROM TO --threshold V [--from S] [--to S]` | `delay_ps`, `delay_min_ps`, `delay_max_ps`, `count` |
 | `pkpk [FILE\|-] [--column C]` | `pkpk` |
 | `loop FILE --ref REF --div DIV --lock LOCK --gear GEAR --threshold V --window-ps W [--early EARLY] [--from S] [--to S] [--table OUT]` | lock summary, below |
 
-Crossings are interpolated linearly between samples. A sample that equals the threshold counts as high, so rising and falling edges always alternate. The frequency is (n - 1)/(t_last - t_first) over the n rising crossings left in the window after the first K are skipped, and `cycles` is n - 1. The mean is time weighted (trapezoids), with the window ends interpolated, and the window must lie inside the record. `pkpk` reads one number a line, or field C of each line, and skips lines that start with `#`.
+Crossings are interpolated linearly between samples, or with `--cubic` on the cubic through the two samples either side of the crossing (the chord next to either end of the record). A ring's edge bends within a few samples, so at 100 samples a cycle the chord moved single crossings by about 20 fs and a 12-cycle frequency by up to 35 kHz at 4.0 GHz, and the cubic about a fifth of that. A sample that equals the threshold counts as high, so rising and falling edges always alternate. The frequency is (n - 1)/(t_last - t_first) over the n rising crossings left in the window after the first K are skipped, and `cycles` is n - 1. The mean is time weighted (trapezoids), with the window ends interpolated, and the window must lie inside the record. `pkpk` reads one number a line, or field C of each line, and skips lines that start with `#`.
 
 `delay` takes every rising edge of TO inside the window and measures the time since the latest rising edge of FROM at or before it. A TO edge with no FROM edge before it is skipped. The delay must be shorter than one period of FROM, or the edge that caused TO is not the latest one (the loop bench uses it for ref_in to ref and for ck to div).
 
