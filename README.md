@@ -40,6 +40,8 @@ buffer on transistors. Bold figures miss their row.
 | highest frequency (GHz) | at least 4.0 | 6.146 | 4.318 | 8.370 | `dco`, schematic |
 | least band overlap (%) | at least 25 | 30.2 | 32.4 | 27.8 | `dco`, schematic |
 | fine step at 4.0 GHz (MHz) | at most 2.0 | 1.28 | 1.90 | 0.92 | `dco`, schematic |
+| least band overlap, worst of 10 mismatch seeds (%) | at least 25 at tt | 30.05 | | | `dco_mismatch`, schematic |
+| fine step at 4.0 GHz, worst of 10 mismatch seeds (MHz) | at most 2.0 at tt | 1.270 | | | `dco_mismatch`, schematic |
 | relock N = 12 to 16, shifting on (ns) | at most 500 (stretch 250) | 80 | 48 | 40 | `model`, model |
 | relock, shifting disabled (ns) | at most 3000 | 432 | 664 | 116 | `model`, model |
 | cold lock, worst over N = 8, 12, 16 and six places in the band (ns) | at most 2000 | 1593 | 1629 | 1885 | `model`, model |
@@ -50,6 +52,7 @@ buffer on transistors. Bold figures miss their row.
 | logic bench: failed cases, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 45, 0 | | | `logic`, model around the RTL |
 | divided periods with a wrong count, hops and restarts included | 0 (project row) | 0 | 0 | 0 | `divider`, schematic |
 | detector sign errors, offset (ps) | 0, within 2 (project rows) | 0, -0.50 | 0, -0.54 | 0, -0.50 | `bbpd`, schematic |
+| detector offset over 10 mismatch seeds, standard deviation (ps) | at most 2 at tt (project row) | 0.57 | | | `bbpd_mismatch`, schematic |
 | output swing into 20 fF at 4.0 GHz, settled levels (% of supply) | at least 90 (project row) | 100.0 | 99.96 | 100.0 | `outbuf`, schematic |
 
 The `dco` figures come from one three-corner run of the DCO bench after the coarse plates were
@@ -67,8 +70,10 @@ comes from noiseless transients, so it is deterministic jitter and says nothing 
 The power figure leaves out the logic.
 
 Not met or not built, each with its figures in `signoff/pending`: the loop bench's CPU at tt, which is within the 30 minutes we budget a corner only on a quiet machine (27.3 minutes in the last CI run, 36.0 in an earlier one the same day), random jitter and both
-bandwidths, the mismatch bench, the OpenROAD flow, and three of the four faults.
-`doc/datasheet.md` gives the blocks' own figures and `doc/failures.md` what failed on the way.
+bandwidths, the OpenROAD flow, and three of the four faults.
+The mismatch figures come from one run of each mismatch bench at tt on 2026-12-21 (10.6 and 3.0
+minutes of CPU), which were not yet part of a CI run. `doc/datasheet.md` gives the seeds'
+figures, the blocks' own figures and `doc/failures.md` what failed on the way.
 
 The DCO tuning curves (`doc/plots/dco_tuning.png`) and the lock transient at tt
 (`doc/plots/lock_transient_tt.png`) are made by `tools/plots.sh` from the `dco` and `loop` runs above.

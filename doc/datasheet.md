@@ -62,7 +62,8 @@ receiver, detector and buffer on transistors. Bold figures miss their row.
 | output range, highest frequency | at least 4.0 GHz | 6.146 | 4.318 | 8.370 | `dco`, schematic |
 | band overlap over 2.0 to 4.0 GHz | at least 25 % | 30.2 | 32.4 | 27.8 | `dco`, schematic |
 | fine step at 4.0 GHz | at most 2.0 MHz | 1.28 | 1.90 | 0.92 | `dco`, schematic |
-| band overlap and fine step over mismatch seeds | as above, tt | not built | | | `dco_mismatch` |
+| band overlap over 2.0 to 4.0 GHz, worst of 10 mismatch seeds | at least 25 % at tt | 30.05 | | | `dco_mismatch`, schematic |
+| fine step at 4.0 GHz, worst of 10 mismatch seeds | at most 2.0 MHz at tt | 1.270 | | | `dco_mismatch`, schematic |
 | relock N = 12 to 16 from stored codes, shifting on | at most 500 ns (stretch 250) | 80 | 48 | 40 | `model`, model |
 | relock, shifting disabled | at most 3000 ns | 432 | 664 | 116 | `model`, model |
 | cold lock with the searches, worst of 18 runs | at most 2000 ns | 1593 | 1629 | 1885 | `model`, model |
@@ -104,6 +105,67 @@ DCO points that the loop bench measures on the DCO alone at its corner (the pres
 and every code within 3 of the target), and it writes the loop deck's registers, so that its
 sigma-delta enters cycle 0 in the same phase.
 
+## Mismatch
+
+ASAP7 has no mismatch models, so two benches give every device of the block under test a
+threshold offset, the BSIM-CMG instance parameter DELVTRAND, drawn with 20 mV sigma for one fin
+over the square root of the device's fin count. `bench/mismatch.sh` writes a copy of the netlist
+for each of the fixed seeds 1 to 10 (seed 0 is the design without mismatch). Its generator
+(Park-Miller with Box-Muller) uses exact double arithmetic, so mawk, gawk and nawk draw the same
+offsets. A positive DELVTRAND lowers |Vt| of either device type, as a one-device operating point
+on the TT cards showed. Both benches run at tt only, with two workers.
+
+The DCO bench (`dco_mismatch`) measures the carry pair 31/32 and the fine step at 4.0 GHz with
+the DCO bench's definitions. The capacitors are ideal and the ring is common to both bands of a
+pair, so a pair's overlap moves with the switches that change state. 31/32 changes the most
+(bits 0 to 4 open and bit 5 closes), and without mismatch it has the least overlap of all pairs
+in 2.0 to 4.0 GHz at tt. The fine step is that of element 96 in band 9, on ring node 1 and within
+2 MHz of 4.0 GHz, whose step is the largest of the five ring nodes' at tt. The other carry pairs
+and the other nodes' elements are not measured, because each would add about 40 s of CPU a seed.
+Each run starts with the ring nodes held at 0.338 V, their running mean, so the open plates start
+at their running charge, and crossings are interpolated by a cubic.
+
+The detector bench (`bbpd_mismatch`) draws offsets for every device of the receiver and the
+detector. It keeps the circuit of the detector bench, but the cycle before the measured one is
+1 ns high and 1 ns low and the decision is read from the SR latch 0.4 ns after the measured ref
+edge. After a first run with the source edges together, seven bisection steps on the divided-edge
+delay at the detector leave a last bracket of 0.07 to 0.18 ps. No run was left unresolved.
+
+| seed | band overlap 31/32 (%) | fine step at 4.0 GHz (MHz) | detector offset (ps) |
+|---|---|---|---|
+| 0, no mismatch | 30.49 | 1.2202 | -0.48 |
+| 1 | 30.46 | 1.2285 | 0.11 |
+| 2 | 30.11 | 1.2457 | -0.89 |
+| 3 | 30.47 | 1.2096 | -0.14 |
+| 4 | 30.73 | 1.2319 | -0.13 |
+| 5 | 30.05 | 1.2698 | -0.17 |
+| 6 | 30.52 | 1.2130 | -0.44 |
+| 7 | 30.30 | 1.1929 | -0.86 |
+| 8 | 30.44 | 1.2069 | -1.49 |
+| 9 | 30.45 | 1.2020 | -1.03 |
+| 10 | 30.31 | 1.2425 | 0.31 |
+| worst of seeds 1 to 10 | 30.05 (seed 5) | 1.2698 (seed 5) | 1.49 in magnitude (seed 8) |
+
+Over seeds 1 to 10 the detector's offset has a mean of -0.48 ps and a standard deviation of
+0.57 ps, which our own row (`bbpd_offset_mismatch`) holds to at most 2 ps. The fine step spreads
+over 1.193 to 1.270 MHz and the overlap over 30.05 to 30.73 %, so the specification's two
+mismatch rows hold with a wide margin.
+
+Without mismatch the DCO bench gives 30.2 % and 1.28 MHz at tt, and the mismatch bench 30.49 %
+and 1.220 MHz. The DCO bench reads its band ends 2.85 ns after a start without the preset, while
+the open plates still relax, and a run at 1.5 ps with 4 ns windows and the preset gave 30.41 %.
+Its fine step is the largest of four steps read with linear crossings. A rerun of its fine points
+with its settings, read with cubic crossings, gives 1.229 MHz for element 96, the largest of the
+four, and a run at 1.2 ps gave 1.231 MHz, so the mismatch bench reads element 96 about 11 kHz
+low without mismatch. Without
+mismatch the detector's offset is -0.48 ps in the mismatch bench (bracket 0.13 ps) and -0.50 ps
+in the detector bench.
+
+The figures come from `signoff sim signoff/nosgear.toml dco_mismatch --corner tt` and
+`signoff sim signoff/nosgear.toml bbpd_mismatch --corner tt` on 2026-12-21, on the schematics.
+They took 10.6 and 3.0 minutes of CPU at a load average of about 6 on 8 cores. Seed 0 is the
+same scripts run with the argument 0 on the netlists of those runs.
+
 ## Blocks
 
 Figures at tt / ss_hot / ff_cold from each block's own bench, run with `signoff sim` on
@@ -132,6 +194,6 @@ output buffer and detector after their bench changes).
 
 ## Not yet characterised
 
-Random jitter, the loop bandwidths, the mismatch bench, the doubled-wire-load margins, the
+Random jitter, the loop bandwidths, the doubled-wire-load margins, the
 corner crossings and the OpenROAD flow are not built. They stand in `signoff/pending` with every
 row that is not met.

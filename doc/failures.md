@@ -91,6 +91,10 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 ## Measurement
 
 - **Reference edges at the ends of a run were paired with the wrong divided edge,** giving an error of about one reference period. The divided edge had fallen outside the record. Reference edges whose nearest divided edge may lie outside the record are now dropped, and a test covers it.
+- **The DCO's fine steps at tt read 1.165 to 1.280 MHz with linear crossings and 1.212 to 1.229 MHz with cubic ones on the same waveform,** a rerun of the DCO bench's fine points at 2.4 ps. At 100 samples a cycle the chord put single crossings up to about 20 fs off, which moved a 12-cycle frequency by up to 35 kHz. `nosmeas` takes `--cubic`, and the mismatch bench uses it. The DCO bench still takes linear crossings, so its 1.28 MHz at tt lies about 50 kHz above the largest step.
+- **At 4.0 GHz the ring crept up by about 1.5 MHz over the first 5 ns after a start, and by 35 kHz more up to 8 ns (tt).** The operating point has the ring parked at the rails, so each open plate's capacitor holds up to vdd/2 more or less than in the running ring, and the plates relax with their 1.4 ns time constant. Holding the ring nodes at vdd/2 in the operating point cut the creep to about 200 kHz, and at 0.338 V, their running mean, the period settled within about 1 fs by 1 ns. Setting the open plates' voltages instead left a creep of 13 fs the other way, because each plate's own capacitance to ground also holds charge, and about 15 fs with coupling shares (0.48 and 0.89) read from a run.
+- **"Timestep too small" at the first time point with the ring nodes held at 0.338 V (band 32, mismatch seed 2).** The first Newton pass of the operating point ended with a closed plate at -5e30 V, and ngspice took it. Runs with the ring held go straight to gmin stepping (noopiter), which found 2.9 mV there and is faster.
+- **At a 3 ps step the fine run's period wandered by 50 to 100 fs from cycle to cycle at 4.0 GHz (tt), in a three-cycle pattern, and at 4 ps four adjacent steps read 0.56 to 1.54 MHz.** At 6 ps band 31 stopped with "Timestep too small" at node band0. The mismatch bench keeps the DCO bench's steps, 2.4 ps for the fine points (the period holds within about 4 fs) and 3 ps for band ends.
 
 ## Behavioural views
 
