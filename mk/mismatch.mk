@@ -1,0 +1,6 @@
+# MISMATCH WRITER TEST
+TESTS += test-mismatch
+
+.PHONY: test-mismatch
+test-mismatch:
+	tests/test_mismatch.sh $(BUILD)/mismatch

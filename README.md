@@ -110,7 +110,7 @@ minutes on 8 cores and 164 CPU-minutes, builds included, in the last CI run of 2
 make check
 ```
 
-The unit tests alone (logic, model, measurement tool, behavioural views, a few minutes) are
+The unit tests alone (logic, model, measurement tool, mismatch writer, behavioural views, a few minutes) are
 `make test`. The loop bench at tt is `make loop` (27 to 36 minutes of CPU), the whole-transistor
 loop at ss_hot and ff_cold `make loop-whole` (about 30 minutes of CPU each), and the DCO at all
 three corners `make dco` (about 58). `.ci/run` installs what the build needs from Debian,
