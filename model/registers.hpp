@@ -23,13 +23,13 @@ enum Register {
 // Reset values in nosgear_registers.sv that the model needs: the wide gains, which a run in
 // the wide gear copies into the tracking registers, the pull-in gains, and the lock checks'
 // limits
-constexpr int kp_wide_reset = 12;
-constexpr int ki_wide_reset = 128;
+constexpr int kp_wide_reset = 4;
+constexpr int ki_wide_reset = 64;
 constexpr int kp_pull_reset = 24;
 constexpr int ki_pull_reset = 512;
 constexpr int lock_window_reset = 64;
 constexpr int run_max_reset = 8;
-constexpr int run_max_track_reset = 32;
+constexpr int run_max_track_reset = 64;
 
 inline int level_word(int n, int slot)
 {

@@ -115,14 +115,17 @@ module nosgear_registers (
       level_change   <= 1'b0;
       lock_window    <= 8'd64;
       run_max        <= 8'd8;
-      run_max_track  <= 8'd32;
       loss_blocks    <= 8'd1;
       shift_delay    <= 8'd16;
       shift_disable  <= 1'b0;
-      kp_wide        <= 8'd12;
-      ki_wide        <= 12'd128;
-      kp_track       <= 8'd4;
-      ki_track       <= 12'd16;
+      // The gains set the bandwidths in the model's jitter transfer with its noise on, at the
+      // tt fit and N = 16 (tracking 7.5 to 7.8 MHz, wide 23.7 MHz). At KP track 2 the longest
+      // run in lock under noise reaches 43, so the tracking run limit is 64.
+      kp_wide        <= 8'd4;
+      ki_wide        <= 12'd64;
+      kp_track       <= 8'd2;
+      ki_track       <= 12'd32;
+      run_max_track  <= 8'd64;
       band_step      <= BAND_STEP_DEFAULT;
       band_scale     <= BAND_SCALE_DEFAULT;
       acquire_blocks <= 8'd16;

@@ -30,9 +30,12 @@ acore [d_ref d_div d_early d_reset] [d_band5 d_band4 d_band3 d_band2 d_band1 d_b
 + d_fine26 d_fine25 d_fine24 d_fine23 d_fine22 d_fine21 d_fine20 d_fine19 d_fine18 d_fine17
 + d_fine16 d_fine15 d_fine14 d_fine13 d_fine12 d_fine11 d_fine10 d_fine9 d_fine8 d_fine7 d_fine6
 + d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0] nosgear_logic
+* The early run of 24 cycles is sized for wide gains of 12/16 LSB and 128/4096 LSB a cycle,
+* which move the fine code past the sigma-delta's dither. At the reset values (4 and 64) the
+* level rises by 0.6 LSB only and a single sample can still read the preset code.
 .model nosgear_logic d_cosim simulation="ivlng" delay=50p
 + sim_args=["nosgear_cosim" "+divide_ratio=16" "+lock_window=16" "+shift_disable=0"
-+ "+preset_band=20" "+preset_fine=1536"]
++ "+kp_wide=12" "+ki_wide=128" "+preset_band=20" "+preset_fine=1536"]
 
 abridge_control [d_band5 d_band4 d_band3 d_band2 d_band1 d_band0 d_en d_p3 d_p2 d_p1 d_p0 d_ext
 + d_restart]

@@ -4,6 +4,7 @@
 module nosgear_core_tb;
 
   localparam int PERIOD = 4000;
+  localparam int KI_WIDE = 64;     // reset value of ki_wide, 1/4096 LSB a cycle
 
   logic          clk = 1'b0;
   logic          rst_n;
@@ -370,6 +371,9 @@ module nosgear_core_tb;
     check(state == STATE_BAND && en == 1'b0 && restart == 1'b1, "cold start holds the ring one cycle");
     check(band == 6'd32 && fine_code == 8'd121, "band search codes loaded while held");
     check(dut.kp_pull == 8'd24 && dut.ki_pull == 12'd512, "pull-in gains reset to 24 and 512");
+    check(dut.kp_wide == 8'd4 && dut.ki_wide == 12'(KI_WIDE) && dut.kp_track == 8'd2 && dut.ki_track == 12'd32,
+          "wide and tracking gains reset to 4, KI wide, 2 and 32");
+    check(dut.run_max == 8'd8 && dut.run_max_track == 8'd64, "run limits reset to 8 and 64");
     cycles(1);
     check(en == 1'b1 && restart == 1'b0, "ring and divider released on one edge");
     held = 1'b1;
@@ -427,51 +431,52 @@ module nosgear_core_tb;
     check(band == 6'd20 && gear == 1'b0, "preset band and wide gear");
 
     // WIDE GEAR STEP AND RAMP
-    check(dut.filter.level == 1548, "wide step +0.75 LSB +1/32");
+    // The expected levels here and in the band scale and hop cases hold for KI wide below 128.
+    check(dut.filter.level == 1540, "wide step +0.25 LSB + KI");
     decide(1'b1, 1);
-    check(dut.filter.integrator == 393344, "wide integrator +1/32 LSB");
-    decide(1'b1, 31);
-    check(dut.filter.integrator == 397312, "wide ramp 32 cycles = 1 LSB");
-    check(dut.filter.level == 1564, "wide ramp level 97.75 LSB");
+    check(dut.filter.integrator == 393216 + KI_WIDE, "wide integrator + KI");
+    decide(1'b1, 4096 / KI_WIDE - 1);
+    check(dut.filter.integrator == 397312, "wide ramp of 4096 / KI cycles = 1 LSB");
+    check(dut.filter.level == 1556, "wide ramp level 97.25 LSB");
     decide(1'b0, 1);
-    check(dut.filter.level == 1539, "wide step down -0.75 LSB");
+    check(dut.filter.level == 1547, "wide step down -0.25 LSB");
 
     // TRACKING GEAR STEP AND RAMP
     write_register(6'd5, 16'd1);
     preset(6'd20, 12'd1536, 1'b1);
     check(gear == 1'b1, "shift_disable holds tracking gear");
-    check(dut.filter.level == 1540, "tracking step +0.25 LSB +1/256");
-    decide(1'b1, 256);
-    check(dut.filter.integrator == 397312, "tracking ramp 256 cycles = 1 LSB");
-    check(dut.filter.level == 1556, "tracking ramp level 97.25 LSB");
+    check(dut.filter.level == 1538, "tracking step +0.125 LSB +1/128");
+    decide(1'b1, 128);
+    check(dut.filter.integrator == 397312, "tracking ramp 128 cycles = 1 LSB");
+    check(dut.filter.level == 1554, "tracking ramp level 97.125 LSB");
     decide(1'b0, 1);
-    check(dut.filter.level == 1547, "tracking step down -0.25 LSB");
+    check(dut.filter.level == 1549, "tracking step down -0.125 LSB");
     write_register(6'd5, 16'd0);
 
     // BAND SCALE
     write_register(6'd18, 16'd32);
     preset(6'd20, 12'd1536, 1'b1);
-    check(dut.filter.level == 1561, "band scale 2 doubles KP and KI");
+    check(dut.filter.level == 1544, "band scale 2 doubles KP and KI");
     decide(1'b1, 1);
-    check(dut.filter.integrator == 393472, "band scale 2 integrator step");
+    check(dut.filter.integrator == 393216 + 2 * KI_WIDE, "band scale 2 integrator step");
     preset(6'd8, 12'd1536, 1'b1);
-    check(dut.filter.level == 1548, "other band at unity scale");
+    check(dut.filter.level == 1540, "other band at unity scale");
     write_register(6'd18, 16'd8);
     write_register(6'd5, 16'd1);
     preset(6'd20, 12'd1536, 1'b1);
     decide(1'b1, 1);
-    check(dut.filter.integrator == 393224, "scale 1/2 keeps 1/512 LSB in tracking");
+    check(dut.filter.integrator == 393232, "scale 1/2 keeps 1/256 LSB in tracking");
     write_register(6'd5, 16'd0);
     write_register(6'd18, 16'd16);
 
     // BAND HOP AND RAILS
     // The band hops on the decision whose proportional step would pass a fine rail.
-    preset(6'd20, 12'd3059, 1'b1);
-    decide(1'b1, 2);
-    check(band == 6'd20 && dut.filter.integrator == 783360, "integrator at 192 LSB less KP, no hop");
+    preset(6'd20, 12'd3067, 1'b1);
+    decide(1'b1, 256 / KI_WIDE);
+    check(band == 6'd20 && dut.filter.integrator == 785408, "integrator at 192 LSB less KP, no hop");
     check(dut.filter.level == 832, "hop level 52 LSB");
     decide(1'b1, 1);
-    check(band == 6'd21 && dut.filter.integrator == 210048, "hop up, integrator -140 LSB");
+    check(band == 6'd21 && dut.filter.integrator == 211968 + KI_WIDE, "hop up, integrator -140 LSB");
     check(rail == 1'b0, "no rail on a hop");
     check(dut.filter.kp == 8'd24 && dut.filter.ki == 12'd512, "pull-in gains after a band hop");
     held = 1'b1;
@@ -481,7 +486,7 @@ module nosgear_core_tb;
     end
     check(held, "pull-in gains held for 64 cycles after the hop");
     decide(1'b0, 1);
-    check(dut.filter.kp == 8'd12 && dut.filter.ki == 12'd128, "wide gains again after 64 cycles");
+    check(dut.filter.kp == 8'd4 && dut.filter.ki == 12'(KI_WIDE), "wide gains again after 64 cycles");
 
     // The pull-in gains come from their own registers, not from the wide gains
     write_register(6'd14, 16'd40);
@@ -489,43 +494,43 @@ module nosgear_core_tb;
     write_register(6'd15, 16'd1000);
     check(dut.ki_pull == 12'd1000 && !reg_error, "KI pull-in of 1000 taken");
     write_register(6'd6, 16'd6);
-    write_register(6'd7, 16'd64);
+    write_register(6'd7, 16'd96);
     preset(6'd20, 12'd3072, 1'b1);
     decide(1'b1, 1);
-    check(band == 6'd21 && dut.filter.integrator == 213056, "hop at the wide gains of 6 and 64");
+    check(band == 6'd21 && dut.filter.integrator == 213088, "hop at the wide gains of 6 and 96");
     check(dut.filter.kp == 8'd40 && dut.filter.ki == 12'd1000, "pull-in registers after a band hop");
     decide(1'b1, 1);
-    check(dut.filter.integrator == 214056 && dut.filter.level == 880, "pull-in step at KP 40 and KI 1000");
+    check(dut.filter.integrator == 214088 && dut.filter.level == 880, "pull-in step at KP 40 and KI 1000");
     decide(1'b1, 63);
-    check(dut.filter.kp == 8'd6 && dut.filter.ki == 12'd64, "wide registers after the hop's pull-in");
+    check(dut.filter.kp == 8'd6 && dut.filter.ki == 12'd96, "wide registers after the hop's pull-in");
     write_register(6'd15, 16'h1200);
     check(dut.ki_pull == 12'd512 && !reg_error, "KI pull-in keeps bits 11:0 as KI wide does");
     write_register(6'd14, 16'd24);
-    write_register(6'd6, 16'd12);
-    write_register(6'd7, 16'd128);
+    write_register(6'd6, 16'd4);
+    write_register(6'd7, 16'(KI_WIDE));
     preset(6'd20, 12'd0, 1'b0);
-    check(dut.filter.level == 2227, "hop down level 139.19 LSB");
+    check(dut.filter.level == 2235, "hop down level 139.69 LSB");
     decide(1'b0, 1);
-    check(band == 6'd19 && dut.filter.integrator == 573312, "hop down, integrator +140 LSB");
-    preset(6'd20, 12'd13, 1'b0);
-    decide(1'b0, 2);
-    check(band == 6'd20 && dut.filter.integrator == 3072, "integrator at KP above 0, no hop");
+    check(band == 6'd19 && dut.filter.integrator == 573440 - KI_WIDE, "hop down, integrator +140 LSB");
+    preset(6'd20, 12'd5, 1'b0);
+    decide(1'b0, 256 / KI_WIDE);
+    check(band == 6'd20 && dut.filter.integrator == 1024, "integrator at KP above 0, no hop");
     decide(1'b0, 1);
-    check(band == 6'd19 && dut.filter.integrator == 576384, "hop down once the late step would pass 0");
+    check(band == 6'd19 && dut.filter.integrator == 574464 - KI_WIDE, "hop down once the late step would pass 0");
     write_register(6'd5, 16'd1);
     preset(6'd20, 12'd3072, 1'b1);
     decide(1'b1, 1);
-    check(band == 6'd21 && dut.filter.kp == 8'd4 && dut.filter.ki == 12'd16,
+    check(band == 6'd21 && dut.filter.kp == 8'd2 && dut.filter.ki == 12'd32,
           "tracking gains kept after a hop with shifting disabled");
     write_register(6'd5, 16'd0);
     write_register(6'd10, 16'd100);
     preset(6'd20, 12'd3072, 1'b1);
     decide(1'b1, 1);
-    check(band == 6'd21 && dut.filter.integrator == 376960, "hop by a band step of 100 LSB");
+    check(band == 6'd21 && dut.filter.integrator == 376832 + KI_WIDE, "hop by a band step of 100 LSB");
     write_register(6'd10, 16'd192);
     preset(6'd20, 12'd3072, 1'b1);
     decide(1'b1, 1);
-    check(band == 6'd21 && dut.filter.integrator == 128, "hop by 192 LSB leaves the integrator in range");
+    check(band == 6'd21 && dut.filter.integrator == KI_WIDE, "hop by 192 LSB leaves the integrator in range");
     decide(1'b1, 4);
     check(band == 6'd21, "no hop back after a hop by 192 LSB");
     write_register(6'd10, 16'd200);
@@ -663,19 +668,19 @@ module nosgear_core_tb;
     check(!lock && held, "shift_disable keeps tracking gear after loss");
     write_register(6'd5, 16'd0);
 
-    // Tracking-gear runs against the default limit of 32
+    // Tracking-gear runs against the default limit of 64
     preset(6'd20, 12'd1536, 1'b1);
-    write_register(6'd11, 16'd32);
+    write_register(6'd11, 16'd64);
     cycles(40);
     check(lock && gear, "lock and shift before the long runs");
     lock_cycle = cycle;
-    forced_run = 32;
-    cycles(70);
-    check(gear && lock && lock_fall < lock_cycle, "run of 32 passes in the tracking gear");
+    forced_run = 64;
+    cycles(100);
+    check(gear && lock && lock_fall < lock_cycle, "run of 64 passes in the tracking gear");
     lock_cycle = cycle;
-    forced_run = 33;
-    cycles(70);
-    check(lock_fall > lock_cycle, "run of 33 loses lock in the tracking gear");
+    forced_run = 65;
+    cycles(100);
+    check(lock_fall > lock_cycle, "run of 65 loses lock in the tracking gear");
 
     // A run of 9 in the wide gear loses lock
     write_register(6'd4, 16'd200);
@@ -717,7 +722,7 @@ module nosgear_core_tb;
           "first block after a restart counts only its own edges");
     write_register(6'd1, 16'd16);
     write_register(6'd10, 16'd140);
-    write_register(6'd11, 16'd32);
+    write_register(6'd11, 16'd64);
     write_register(6'd12, 16'd255);
     write_register(6'd13, 16'd255);
     for (int i = 0; i < 8; i++)
@@ -725,7 +730,7 @@ module nosgear_core_tb;
 
     // Band step learned from a hop made in the tracking gear. The integrator is set near the
     // top rail by a force, the hop edge follows, and the decisions after it move the
-    // integrator by 8 x 512 - 128 units (1/4096 LSB) before the window ends on edge 192.
+    // integrator by 8 x 512 less KI wide (1/4096 LSB) before the window ends on edge 192.
     preset(6'd20, 12'd1536, 1'b1);
     cycles(40);
     check(lock && gear, "tracking before the learning hop");
@@ -735,7 +740,7 @@ module nosgear_core_tb;
     force dut.filter.integrator = 24'sd786000;
     #1 release dut.filter.integrator;
     cycles(1);
-    check(band == 6'd21 && dut.filter.integrator == 212576, "hop in the tracking gear by the register's step");
+    check(band == 6'd21 && dut.filter.integrator == 212592, "hop in the tracking gear by the register's step");
     decide(1'b1, 8);
     for (int i = 0; i < 28; i++) begin
       decide(1'b0, 1);
@@ -748,7 +753,7 @@ module nosgear_core_tb;
     decide(1'b0, 1);
     check(dut.filter.step_estimate == 573440, "step estimate kept until the window ends");
     decide(1'b1, 1);
-    check(dut.filter.step_estimate == 569472, "step estimate 140 LSB less the integrator's move");
+    check(dut.filter.step_estimate == 569344 + KI_WIDE, "step estimate 140 LSB less the integrator's move");
     check(band == 6'd21, "no other hop in the window");
     write_register(6'd10, 16'd141);
     cycles(1);
@@ -919,9 +924,9 @@ module nosgear_core_tb;
           $sformatf("fine search ends within 3 LSB of 100 (%0d)", fine_code));
     check(waited >= 123 && waited <= 127, $sformatf("fine search takes 125 cycles (%0d)", waited));
     check(en, "the wide gear takes over with no restart");
-    check(dut.filter.kp == 8'd24 && dut.filter.ki == 12'd512, "the wide gear pulls in at 2 KP and 4 KI");
+    check(dut.filter.kp == 8'd24 && dut.filter.ki == 12'd512, "the wide gear pulls in at the pull-in gains");
     cycles(64);
-    check(dut.filter.kp == 8'd12 && dut.filter.ki == 12'd128, "the wide gear's own gains after 64 cycles");
+    check(dut.filter.kp == 8'd4 && dut.filter.ki == 12'(KI_WIDE), "the wide gear's own gains after 64 cycles");
     wait_state(STATE_LOCK, 340, waited);
     check(state == STATE_LOCK, "the behavioural loop locks after the searches");
 
@@ -1017,14 +1022,14 @@ module nosgear_core_tb;
     write_register(6'd14, 16'd20);
     write_register(6'd15, 16'd384);
     write_register(6'd6, 16'd6);
-    write_register(6'd7, 16'd64);
+    write_register(6'd7, 16'd96);
     write_register(6'd24, 16'd0);
     write_level(16, 0);
     wait_state(STATE_ACQUIRE, 800, waited);
     check(state == STATE_ACQUIRE && dut.filter.kp == 8'd20 && dut.filter.ki == 12'd384,
           "the pull-in after the searches runs the pull-in registers");
     cycles(64);
-    check(dut.filter.kp == 8'd6 && dut.filter.ki == 12'd64, "the wide registers after the pull-in");
+    check(dut.filter.kp == 8'd6 && dut.filter.ki == 12'd96, "the wide registers after the pull-in");
     wait_state(STATE_LOCK, 400, waited);
     check(state == STATE_LOCK, "the loop locks with the pull-in and wide registers apart");
 
