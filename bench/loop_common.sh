@@ -20,11 +20,12 @@ record_levels=0                    # 1 adds the filter level to the record
 
 # The wide gear runs at the reset values of the pull-in registers, the gains the logic uses
 # for the first 64 cycles after its searches, and the gear shifts on the cycle after lock, so
-# that the run reaches its 32 tracking cycles within the CPU budget.
+# that the run reaches its 32 tracking cycles within the CPU budget. The tracking gear runs at
+# its reset values.
 kp_wide=24
 ki_wide=512
-kp_track=4
-ki_track=16
+kp_track=2
+ki_track=32
 shift_delay=1
 
 meas=$nosmeas

@@ -361,7 +361,7 @@ for n in 16 8; do
 done
 
 # Lock under noise: 2^16 reference cycles in lock at N = 16 in each gear. Lock must hold,
-# and the longest runs of equal decisions stand beside run_max (8) and run_max_track (32).
+# and the longest runs of equal decisions stand beside run_max (8) and run_max_track (64).
 losses=0
 for gear in track wide; do
   simulate "lock_noise_$gear" lock_noise n=16 gear="$gear" cycles=65536 seed=1
