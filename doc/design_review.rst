@@ -36,7 +36,7 @@ First review
        spreads 2.8 times over corners.
      - high
      - The filter works in 1/16 LSB with a first-order sigma-delta on the fine code,
-       KP and KI are scaled by the band code, and KP is 0.75 and 0.25 LSB.
+       KP and KI are scaled by the band code, and KP is 0.25 and 0.125 LSB.
      - Filter arithmetic and sigma-delta in the logic's unit bench. Jitter transfer in
        both gears at three corners and the fault ``fine_unit_doubled`` need the model's
        noise, which is not built yet.
@@ -100,11 +100,11 @@ Second reading
        back to the wide gear again and again.
      - high
      - The run limit is a register for each gear (``run_max`` 8 in the wide gear,
-       ``run_max_track`` 32 in the tracking gear), and the number of failed blocks that
+       ``run_max_track`` 64 in the tracking gear), and the number of failed blocks that
        means loss is a register (``loss_blocks``). The noiseless loop already showed a
        15-cycle run after the shift. The final values must come from noise-on statistics
        in both gears.
-     - Runs of 32 and 33 in the tracking gear in the logic's unit bench, and the
+     - Runs of 64 and 65 in the tracking gear in the logic's unit bench, and the
        transistor loop, which holds the tracking gear. The noise-on case in which lock
        must stay asserted needs the model (``lock_noise``, not built yet).
    * - 2

@@ -100,13 +100,13 @@ Figures are printed as `name = value` lines once the run has ended. An error is 
 
 In the noise scenarios the output phase of a cycle is the divided rising edge less the ideal reference edge (cycle x period, with the receiver delay and the detector offset as a constant), which is the phase of the DCO edge that made it, sampled once a reference cycle. Its constant part is removed. Sampling at the reference rate folds the ring's phase noise above 125 MHz into the band. For white FM in a loop of 8 MHz that adds about 6 % of power.
 
-`gear=wide` measures the wide gear by writing the wide gains (`kp_wide` and `ki_wide`, or their reset values 12 and 128) into the tracking registers, because the sequencer shifts to the tracking gear 16 cycles after lock and no register holds the wide gear. The loop then runs the wide gains in every state, and its lock detector judges the tracking gear's run limit once locked.
+`gear=wide` measures the wide gear by writing the wide gains (`kp_wide` and `ki_wide`, or their reset values) into the tracking registers, because the sequencer shifts to the tracking gear 16 cycles after lock and no register holds the wide gear. The loop then runs the wide gains in every state, and its lock detector judges the tracking gear's run limit once locked.
 
 The spectrum is Welch's, with a Hann window of `segment` cycles (4096, 61 kHz bins at 250 MHz) and half overlap, the mean of each segment removed. `rj_ps` is the square root of the density summed over the bins from `rj_low_mhz` to `rj_high_mhz` (1 and 125 MHz), times the bin width. It takes every part of the output phase in that band, the bang-bang limit cycle and the sigma-delta's quantisation included as the noise leaves them. A run with `noise=0` prints the same sum as `deterministic_ps`, never as random jitter.
 
 In `transfer` the frequencies are `per_decade` a decade from `low_mhz` to `high_mhz`, each rounded to a whole number of periods in `cycles` cycles so that the lock-in sums take whole periods (and reject a constant). The -3 dB frequency is the first frequency above the largest gain at which the gain falls below 1/sqrt(2) of the gain at the lowest frequency. It is interpolated linearly in dB against log f between the two points around the crossing. `peaking_db` is the largest gain over the lowest, and `sigma_ps` the standard deviation of the phase error at the detector in the run without modulation. `lockin_floor_db` is the largest lock-in sum of that run at any of the frequencies, over the modulation's, which bounds the error of a gain from the loop's own noise.
 
-In `lock_noise` a run is a sequence of equal decisions. A block of `lock_window` cycles from the start of the measurement counts against a run limit when a run passes the limit within it, as the lock detector judges it, against `run_max` (8) and against `run_max_track` (32), or the values of those keys.
+In `lock_noise` a run is a sequence of equal decisions. A block of `lock_window` cycles from the start of the measurement counts against a run limit when a run passes the limit within it, as the lock detector judges it, against `run_max` (8) and against `run_max_track` (64), or the values of those keys.
 
 
 A preset start in `relock` writes the level with the preset held and places the ring on the preset codes, with the divided edge on the reference edge, two cycles later, where the filter takes over. The preset codes are the band and fine level (1/16 LSB) whose period is nearest the target, in the band that holds it nearest fine code 96. Moving the ring's phase is not physical, so a preset start serves only to reach lock at each level. The hop itself runs as it does after the cold path.
@@ -208,7 +208,7 @@ After its relock and cold-lock runs, `bench/model.sh` runs the noise scenarios o
 | `sigma_track_ps`, `sigma_wide_ps` | phase error at the detector in the unmodulated run of each transfer at N = 16 |
 | `lock_losses` | falls of lock in `lock_noise`, 2^16 cycles at N = 16, each gear, summed |
 | `run_longest_track`, `run_longest_wide` | the longest runs of equal decisions there |
-| `blocks_failed_track`, `blocks_failed_wide` | blocks that `run_max_track` (32) and `run_max` (8) would fail there |
+| `blocks_failed_track`, `blocks_failed_wide` | blocks that `run_max_track` (64) and `run_max` (8) would fail there |
 | `noise_cpu_s` | CPU of these runs |
 
 `tools/plots.sh phase-noise` (`make phase-noise`) runs `jitter` at tt once for each source alone, once with every source and once without noise, and draws `doc/plots/phase_noise_tt.png`. The loop is nonlinear, so the curves of the sources do not add up to the total.

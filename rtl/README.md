@@ -150,12 +150,12 @@ Writes are taken on a rising reference edge with `reg_write` high. A value outsi
 | 3 | `loss_blocks` | 8 | 1 | 1 to 255 blocks |
 | 4 | `shift_delay` | 8 | 16 | reference cycles |
 | 5 | `shift_disable` (bit 0) | 1 | 0 | |
-| 6 | KP wide (`kp_wide`) | 8 | 12 (0.75 LSB) | 1/16 LSB |
-| 7 | KI wide (`ki_wide`) | 12 | 128 (1/32 LSB) | 1/4096 LSB a cycle |
-| 8 | KP tracking (`kp_track`) | 8 | 4 (0.25 LSB) | 1/16 LSB |
-| 9 | KI tracking (`ki_track`) | 12 | 16 (1/256 LSB) | 1/4096 LSB a cycle |
+| 6 | KP wide (`kp_wide`) | 8 | 4 (0.25 LSB) | 1/16 LSB |
+| 7 | KI wide (`ki_wide`) | 12 | 64 (1/64 LSB) | 1/4096 LSB a cycle |
+| 8 | KP tracking (`kp_track`) | 8 | 2 (0.125 LSB) | 1/16 LSB |
+| 9 | KI tracking (`ki_track`) | 12 | 32 (1/128 LSB) | 1/4096 LSB a cycle |
 | 10 | band step (`band_step`), the starting value of the learned step | 8 | 129 | 0 to 192 fine LSB |
-| 11 | `run_max_track` | 8 | 32 | decisions, in lock in the tracking gear |
+| 11 | `run_max_track` | 8 | 64 | decisions, in lock in the tracking gear |
 | 12 | `acquire_blocks` | 8 | 16 | 1 to 255 failed blocks before the codes count as stale |
 | 13 | `loss_limit` | 8 | 3 | 1 to 255 losses of lock before the searches run |
 | 14 | KP pull-in (`kp_pull`) | 8 | 24 (1.5 LSB) | 1/16 LSB |
