@@ -89,6 +89,8 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **A bench line read input without a trailing newline** and, under `set -e`, stopped the model bench silently. It reads with mapfile, and an ERR trap names the line.
 - **The model's jitter transfer scattered by up to 0.8 dB from point to point at 16384 cycles a point,** because the loop's own noise at the modulation frequency reached -23 dB of the 0.5 ps modulation in a lock-in sum that short. Each point now takes 32768 cycles (floor -25 to -30 dB), and the run without modulation prints the floor as `lockin_floor_db`.
 - **Lower wide gains slowed the cold lock at N = 16 with the target near fine code 0, from 1.5 us to 4.3 us** (kp_wide 3 and ki_wide 64, model with the tt fit, noise off, `cold n=16 place=0`; 3.6 us at kp_wide 4 and ki_wide 64, 1.8 us at kp_wide 6 and ki_wide 128, against the specification's 2 us). The pull-in after the searches ran at twice KP and four times KI of the wide registers, so it weakened with them, and it is what takes up the searches' error there. The pull-in now has registers of its own (`kp_pull` and `ki_pull`, reset values 24 and 512, the gains it had before), and with them the same run at kp_wide 4 and ki_wide 64 locks in 1.47 us, as at the reset values (3.55 us with the pull-in at 8 and 256, twice and four times those wide gains). The wide gains still keep their reset values.
+- **With their first defaults the gears ran at 25 MHz (tracking) and 53 MHz (wide) at tt,** from the jitter transfer of 0.5 ps of reference modulation with the noise of the fit on (model, `transfer`, N = 16). The ring's period jitter of about 90 fs and the reference's 0.1 ps leave the detector 0.8 to 1.0 ps rms, under the plan's 1 to 2 ps, so its gain is higher than planned, and KP 4/16 and 12/16 LSB gave loop gains two and five times too high. The defaults are now kp_track 2 and ki_track 32, and kp_wide 4 and ki_wide 64, one value for every corner, which give 7.5, 6.9 and 7.5 MHz (tracking) and 23.1, 18.3 and 22.3 MHz (wide) at tt, ss_hot and ff_cold. At kp_wide 3 the wide gear fell to 14 MHz, but the transfer run at N = 8 never locked in one of two runs that differed only by one more register write, so kp_wide stays at 4.
+- **At kp_track 2 a locked loop lost lock hundreds of times in 2^15 cycles of the transfer runs,** because noise alone gave runs of up to 43 equal decisions against the tracking run limit of 32. `run_max_track` is now 64, and the runs and losses of the lock_noise case are printed by the model bench.
 - **The flicker test first read 0.8 dB low at 300 kHz,** because it divided the power of a few Welch bins by the nominal width of the band instead of the bins' own. It averages the bins' density.
 
 ## Measurement
@@ -97,7 +99,6 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **The DCO noise bench read phase steps of up to 80 fs a kick in a run without kicks** (tt, band 9). The open bank plates settle for tens of nanoseconds after the start (an open fine plate read 0.61 V at 3 ns and 0.93 V at 14 ns, at nearly the same phase of the cycle), which changes each node's edge shape on its own and the ring's frequency by about 2.5e-5 over 15 ns, and a fit with one offset for each node and direction took both for phase steps. The fit now weighs every node and direction the same in each segment between kicks and starts one cycle before the kicks, and the kicks alternate in sign by pairs. The same run without kicks then read 0.4 fs mean and 6 fs rms a kick, against up to 500 fs from a kick.
 - **"Timestep too small" at node band0 in the noise bench's pilot at ff_cold with a 5 ps step,** at band 0 (8.3 GHz). The pilot now runs at band 8 with a 3 ps step.
 - **The detector's noise bias was taken 0.24 V out of balance** when the divided edge was placed from the skew between the pins read in a separate run, because the reference edge's delay at the pin depends on the latch's state by about 4 ps. The latch then regenerated in large signal and its fitted time constant read 0.46 ps against 3.9 ps from the detector bench. The divided edge is now placed at the flip point by bisection.
-
 - **The DCO's fine steps at tt read 1.165 to 1.280 MHz with linear crossings and 1.212 to 1.229 MHz with cubic ones on the same waveform,** a rerun of the DCO bench's fine points at 2.4 ps. At 100 samples a cycle the chord put single crossings up to about 20 fs off, which moved a 12-cycle frequency by up to 35 kHz. `nosmeas` takes `--cubic`, and the mismatch bench uses it. The DCO bench still takes linear crossings, so its 1.28 MHz at tt lies about 50 kHz above the largest step.
 - **At 4.0 GHz the ring crept up by about 1.5 MHz over the first 5 ns after a start, and by 35 kHz more up to 8 ns (tt).** The operating point has the ring parked at the rails, so each open plate's capacitor holds up to vdd/2 more or less than in the running ring, and the plates relax with their 1.4 ns time constant. Holding the ring nodes at vdd/2 in the operating point cut the creep to about 200 kHz, and at 0.338 V, their running mean, the period settled within about 1 fs by 1 ns. Setting the open plates' voltages instead left a creep of 13 fs the other way, because each plate's own capacitance to ground also holds charge, and about 15 fs with coupling shares (0.48 and 0.89) read from a run.
 - **"Timestep too small" at the first time point with the ring nodes held at 0.338 V (band 32, mismatch seed 2).** The first Newton pass of the operating point ended with a closed plate at -5e30 V, and ngspice took it. Runs with the ring held go straight to gmin stepping (noopiter), which found 2.9 mV there and is faster.
