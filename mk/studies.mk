@@ -1,0 +1,51 @@
+# CORNER CROSSINGS AND DOUBLED WIRE LOADS
+# Studies outside CI. Every recipe is one signoff sim call on one core, so that make -j3 runs
+# three at a time. Each call empties its own --out folder and leaves spec/values.csv there.
+.DEFAULT_GOAL := all
+
+STUDY_CONFIG := signoff/nosgear.toml
+STUDY_RUN := $(BUILD)/signoff
+STUDY_CORNERS := tt ss_hot ff_cold
+
+# CROSSINGS
+# A crossing is a locked corner with its temperature, supply or passives moved to the other
+# end of the range, so the benches keep the corner's name in SIGNOFF_CORNER.
+CROSSING_BENCHES := refrx bbpd divider outbuf dco
+CROSSINGS := slow_cold fast_hot_low_supply slow_passives_low fast_passives_high
+crossing_slow_cold := --corner ss_hot --at temp=-40
+crossing_fast_hot_low_supply := --corner ff_cold --at temp=125 --at vdd=0.665
+crossing_slow_passives_low := --corner ss_hot --at rspread=0.85 --at cspread=0.85
+crossing_fast_passives_high := --corner ff_cold --at rspread=1.15 --at cspread=1.15
+CROSSING_TARGETS := $(addprefix crossing-,$(CROSSINGS))
+
+.PHONY: crossings $(CROSSING_TARGETS)
+crossings: $(CROSSING_TARGETS)
+
+$(CROSSING_TARGETS): crossing-%: all
+	signoff sim $(STUDY_CONFIG) $(CROSSING_BENCHES) $(crossing_$*) -j 1 --out $(STUDY_RUN)/crossing_$*
+
+# WIRE LOADS
+# The long benches run one corner a call and the short ones share a call. The logic bench has
+# no transistor and no corner, so wlscale does not reach it.
+WIRE_LOAD_LONG := loop dco model
+WIRE_LOAD_SHORT := refrx bbpd divider outbuf
+WIRE_LOAD_RUN := $(STUDY_RUN)/wire_loads
+WIRE_LOAD_TARGETS := $(foreach bench,$(WIRE_LOAD_LONG),$(addprefix wire-load-$(bench)-,$(STUDY_CORNERS))) wire-load-short
+WIRE_LOAD_REFERENCE ?= doc/figures_ci_2026-12-21.csv
+
+.PHONY: wire-loads wire-load-table wire-load-runs wire-load-short
+wire-loads: wire-load-table
+
+wire-load-runs: $(WIRE_LOAD_TARGETS)
+
+$(filter-out wire-load-short,$(WIRE_LOAD_TARGETS)): wire-load-%: all
+	signoff sim $(STUDY_CONFIG) $(firstword $(subst -, ,$*)) --corner $(patsubst $(firstword $(subst -, ,$*))-%,%,$*) \
+		--at wlscale=2 -j 1 --out $(WIRE_LOAD_RUN)/$*
+
+wire-load-short: all
+	signoff sim $(STUDY_CONFIG) $(WIRE_LOAD_SHORT) --corner tt,ss_hot,ff_cold \
+		--at wlscale=2 -j 1 --out $(WIRE_LOAD_RUN)/short
+
+wire-load-table: wire-load-runs
+	tools/gen_wire_load_table.sh $(WIRE_LOAD_REFERENCE) $(WIRE_LOAD_RUN)/*/spec/values.csv > $(WIRE_LOAD_RUN)/table.md
+	@echo "wire-load table: $(WIRE_LOAD_RUN)/table.md"
