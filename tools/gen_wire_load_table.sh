@@ -20,7 +20,13 @@ done
 reference=$1
 shift
 
-runs=$(printf '%s\n' "$@" | sed 's#/spec/values\.csv$##' | paste -sd ' ')
+# run folders, as PARENT/{A, B} when they share one
+runs=$(printf '%s\n' "$@" | sed 's#/spec/values\.csv$##' | awk -F/ '
+  { path[NR] = $0; name[NR] = $NF; parent = $0; sub(/\/[^\/]*$/, "", parent); if (NR == 1) common = parent; else if (parent != common) common = "" }
+  END {
+    if (NR > 1 && common != "") { text = common "/{"; for (i = 1; i <= NR; i++) text = text (i > 1 ? ", " : "") name[i]; print text "}" }
+    else { for (i = 1; i <= NR; i++) text = text (i > 1 ? ", " : "") path[i]; print text }
+  }')
 
 awk -v reference="$reference" -v runs="$runs" '
 function fail(message) { print "gen_wire_load_table: " message > "/dev/stderr"; bad = 1; exit 1 }
@@ -36,7 +42,13 @@ function margin(row, value,   low, high) {
   return low < high ? low : high
 }
 
-function shift(value) { return (value < 1e-9 && value > -1e-9) ? "0" : sprintf("%+.3g", value) }
+function decimals(text) { sub(/[eE].*/, "", text); return (text ~ /\./) ? length(text) - index(text, ".") : 0 }
+
+# the shift in margin, to the places of the coarser figure
+function shift(value, places,   text) {
+  text = sprintf("%+." places "f", value)
+  return (text ~ /^[-+]0(\.0*)?$/) ? "0" : text
+}
 
 function limit_text(row) {
   if ((row in lower) && (row in upper)) return lower[row] " to " upper[row]
@@ -93,7 +105,7 @@ FNR == 1 {
   key = row SUBSEP corner SUBSEP side
   if (key in figure && value != "" && figure[key] != value + 0)
     fail("two figures for " row " at " corner " at wlscale = " side)
-  if (value != "") figure[key] = value + 0
+  if (value != "") { figure[key] = value + 0; places[key] = decimals(value) }
   seen[row] = 1
 }
 
@@ -111,11 +123,11 @@ END {
     for (j = 1; j <= n; j++) {
       corner = list[j]
       one = row SUBSEP corner SUBSEP 1; two = row SUBSEP corner SUBSEP 2
-      first = (one in figure) ? sprintf("%.4g", figure[one]) : "no figure"
+      first = (one in figure) ? sprintf("%." places[one] "f", figure[one]) : "no figure"
       second = (two in figure) ? sprintf("%.4g", figure[two]) : "no figure"
       moved = "-"
       if ((one in figure) && (two in figure))
-        moved = shift(margin(row, figure[two]) - margin(row, figure[one]))
+        moved = shift(margin(row, figure[two]) - margin(row, figure[one]), places[one] < places[two] ? places[one] : places[two])
       else missing++
       printf "| %s%s | %s | %s | %s | %s | %s | %s |\n", row, stretch[row] ? " (stretch)" : "", corner,
         limit_text(row), unit[row], first, second, moved
