@@ -34,7 +34,12 @@ WIRE_LOAD_TARGETS := $(foreach bench,$(WIRE_LOAD_LONG),$(addprefix wire-load-$(b
 WIRE_LOAD_REFERENCE ?= doc/figures_ci_2026-12-21.csv
 
 .PHONY: wire-loads wire-load-table wire-load-runs wire-load-short
-wire-loads: wire-load-table
+# A missed row makes its run fail, so the runs go on past failures (-k) and the table is written
+# from whatever they left, with every missing figure named. The target still fails after it.
+wire-loads: all
+	$(MAKE) -k wire-load-runs; runs=$$?; \
+	$(MAKE) wire-load-table; table=$$?; \
+	test $$runs -eq 0 && test $$table -eq 0
 
 wire-load-runs: $(WIRE_LOAD_TARGETS)
 
@@ -46,6 +51,7 @@ wire-load-short: all
 	signoff sim $(STUDY_CONFIG) $(WIRE_LOAD_SHORT) --corner tt,ss_hot,ff_cold \
 		--at wlscale=2 -j 1 --out $(WIRE_LOAD_RUN)/short
 
-wire-load-table: wire-load-runs
-	tools/gen_wire_load_table.sh $(WIRE_LOAD_REFERENCE) $(WIRE_LOAD_RUN)/*/spec/values.csv > $(WIRE_LOAD_RUN)/table.md
-	@echo "wire-load table: $(WIRE_LOAD_RUN)/table.md"
+# From the runs already under $(WIRE_LOAD_RUN), with no run of its own.
+wire-load-table:
+	tools/gen_wire_load_table.sh $(WIRE_LOAD_REFERENCE) $(WIRE_LOAD_RUN)/*/spec/values.csv > $(WIRE_LOAD_RUN)/table.md; \
+		status=$$?; echo "wire-load table: $(WIRE_LOAD_RUN)/table.md"; exit $$status

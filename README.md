@@ -67,7 +67,8 @@ comes from noiseless transients, so it is deterministic jitter and says nothing 
 The power figure leaves out the logic.
 
 Not met or not built, each with its figures in `signoff/pending`: the loop bench's CPU at tt, which is within the 30 minutes we budget a corner only on a quiet machine (27.3 minutes in the last CI run, 36.0 in an earlier one the same day), random jitter and both
-bandwidths, the mismatch bench, the OpenROAD flow, and three of the four faults.
+bandwidths, the mismatch bench, the OpenROAD flow, three of the four faults, and the DCO's band
+overlap and range, the cold start and the model agreement at doubled wire loads.
 `doc/datasheet.md` gives the blocks' own figures and `doc/failures.md` what failed on the way.
 
 The DCO tuning curves (`doc/plots/dco_tuning.png`) and the lock transient at tt
@@ -108,7 +109,11 @@ make check
 The unit tests alone (logic, model, measurement tool, behavioural views, a few minutes) are
 `make test`. The loop bench at tt is `make loop` (27 to 36 minutes of CPU), the whole-transistor
 loop at ss_hot and ff_cold `make loop-whole` (about 30 minutes of CPU each), and the DCO at all
-three corners `make dco` (about 58). `.ci/run` installs what the build needs from Debian,
+three corners `make dco` (about 58). Two studies run outside CI, each one `signoff sim` call a
+core: `make -j3 crossings` runs each block's bench at four corner crossings (about 150 minutes of
+CPU), and `make -j3 wire-loads` runs every transistor bench at doubled wire loads (wlscale = 2,
+about 265) and writes the margin table with `tools/gen_wire_load_table.sh`. The datasheet records
+both. `.ci/run` installs what the build needs from Debian,
 runs `make check`, and prints `signoff/pending`, the list of rows, cells and faults that are not
 met or not built yet.
 

@@ -98,3 +98,9 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **d_osc refused a table starting at 0 Hz** ("frequency 0 is not positive"). The table starts at 1e-3 Hz and a stopped ring's control is 1e-12.
 - **The behavioural blocks' edges came 1.5 to 4 ps late at a 1 ps step, and div jittered by about a step at 5 ps,** because XSPICE bridges act only at time points. The views are run at a step of 1 ps or less, and `spice/behavioural/defaults.sp` says so.
 - **`make dco` left only ff_cold for the tuning plot,** because every `signoff sim` empties its run folder and the target called it once a corner. It now runs the three corners in one call.
+
+## Doubled wire loads
+
+- **The band overlap fell to 9.6 % at tt and 7.0 % at ff_cold with the wire loads doubled,** because an open fine switch leaves the 0.212 fF element in series with its plate wire, and a 0.3 fF wire keeps more of it on the ring. The fine step shrank to 0.70 of its value while the coarse unit, 3.15 fF on the same wire, kept 0.96, so the band step grew to 167 and 174 fine LSB. Not mended: the mend is a change to the DCO, listed as wire_load_dco_overlap.
+- **No band held 4.0 GHz at ss_hot with the wire loads doubled.** The ring topped out at 3.52 GHz, against 4.32 GHz at wlscale = 1, so the DCO, model and loop benches stopped there. Not mended, listed as wire_load_dco_range.
+- **The model's searches failed with the wire loads doubled:** at tt 12 of 18 cold starts never locked, and at ff_cold 5. They meet a band step of 167 to 174 LSB against their 129-LSB default and an overlap under 10 %. Not traced further, listed as wire_load_cold_lock.
