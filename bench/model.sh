@@ -23,15 +23,16 @@ figure() {
 # child NAME SCRIPT: a block bench run from the project root in a sub-folder of its own.
 child() {
   local name=$1 script=$2
+  shift 2
   mkdir -p "$work/$name"
-  (cd "$root" && SIGNOFF_DIR="$work/$name" "$script" > "$work/$name.out" 2> "$work/$name.err") ||
+  (cd "$root" && SIGNOFF_DIR="$work/$name" "$script" "$@" > "$work/$name.out" 2> "$work/$name.err") ||
     { tail -n 5 "$work/$name.err" >&2; bench_fail "$script failed (see $work/$name.err)"; }
 }
 
 # BLOCK BENCHES
 child refrx bench/refrx.sh
 child bbpd bench/bbpd.sh
-child divider bench/divider.sh
+child divider bench/divider.sh --fit
 child dco_noise bench/dco_noise.sh
 refrx_delay=$(figure "$work/refrx.out" delay_rise_ps)
 bbpd_offset=$(figure "$work/bbpd.out" offset_ps)
