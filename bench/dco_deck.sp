@@ -3,6 +3,7 @@ DCO testbench, codes stepped with the ring running
 .include @NETLIST@
 .include clock_load.sp
 .include codes.sp
+.include state.sp
 
 * SUPPLIES
 * The clock load and the code drivers have their own supplies, so i(vdd) is the DCO alone.
@@ -41,8 +42,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=trap
+@SAVE@
 tran @STEP@ @STOP@ 0 @STEP@
 wrdata wave.txt v(ck) i(vdd) v(en)
+@RAW@
 .endc
 
 .end

@@ -8,20 +8,33 @@ step_ps=2.5
 settle_ns=0.5
 window_ns=2.5
 start_ns=2
+state_in=
+state_out=
 while [[ $# -gt 0 && $1 == --* ]]; do
   case $1 in
     --step) step_ps=$2; shift ;;
     --settle) settle_ns=$2; shift ;;
     --window) window_ns=$2; shift ;;
     --lead) start_ns=$2; shift ;;
+    --from-state) state_in=$2; shift ;;
+    --save-state) state_out=$2; shift ;;
     *) echo "dco_freq: unknown option $1" >&2; exit 2 ;;
   esac
   shift
 done
 
 if [[ $# -lt 3 || $(( ($# - 1) % 2 )) -ne 0 ]]; then
-  echo "usage: dco_freq.sh [--step PS] [--settle NS] [--window NS] [--lead NS] WORKDIR BAND FINE ..." >&2
+  echo "usage: dco_freq.sh [--step PS] [--settle NS[,NS...]] [--window NS[,NS...]] [--lead NS]" >&2
+  echo "                   [--from-state FILE | --save-state FILE] WORKDIR BAND FINE ..." >&2
   exit 2
+fi
+if [[ -n $state_out && -n $state_in ]]; then
+  echo "dco_freq: --save-state and --from-state exclude each other" >&2; exit 2
+fi
+state_code="-1 -1"
+if [[ -n $state_in ]]; then
+  state_code=$(awk 'NR == 1 && $1 == "*" && $2 == "state" { print $5, $7 }' "$state_in" 2> /dev/null)
+  [[ $state_code =~ ^[0-9]+\ [0-9]+$ ]] || { echo "dco_freq: no state in $state_in" >&2; exit 2; }
 fi
 
 work=$1
@@ -34,35 +47,59 @@ for value in "${codes[@]}"; do
 done
 
 # CODE SCHEDULE
-# Point k holds its codes from start + k*period, and its first settle_ns is not measured. The
-# first codes run for the lead time (start_ns) before that. The open bank plates start at vdd
-# from the operating point and their mean moves once the ring swings, and it returns to vdd
-# with a time constant of about 1.4 ns.
+# Point k holds its codes from its start, and its first settle time is not measured. The first
+# codes run for the lead time (start_ns) before that. The open bank plates start at vdd from the
+# operating point and their mean moves once the ring swings, and it returns to vdd with a time
+# constant of about 1.4 ns. Settle and window take one value for every point or one a point.
+# A step may only close switches (bits of band and fine codes only added), because an opened
+# plate is kicked below ground and climbs back to vdd through its resistor for several ns.
 # Every code line is driven through 1 kohm and carries the 1 fF that the top level gives it.
-period_ns=$(awk -v s="$settle_ns" -v w="$window_ns" 'BEGIN { print s + w }')
 count=$(( ${#codes[@]} / 2 ))
-stop_ns=$(awk -v t="$start_ns" -v p="$period_ns" -v n="$count" 'BEGIN { printf "%.4f\n", t + n * p + 0.01 }')
-
-awk -v vdd="$SIGNOFF_VDD" -v start="$start_ns" -v period="$period_ns" -v codes="${codes[*]}" '
+awk -v start="$start_ns" -v settle="$settle_ns" -v window="$window_ns" -v n="$count" -v codes="${codes[*]}" \
+    -v state="$state_code" '
+function value(list, k,   part, m) {
+  m = split(list, part, ",")
+  if (m == 1) return part[1]
+  if (m != n) { print "dco_freq: " m " values for " n " points" > "/dev/stderr"; exit 2 }
+  return part[k + 1]
+}
 BEGIN {
-  n = split(codes, list, " ")
-  edge = 0.02
-  for (k = 0; k < n / 2; k++) {
+  split(codes, list, " ")
+  split(state, old, " ")
+  old_band = old[1]; old_fine = old[2]
+  t = start
+  for (k = 0; k < n; k++) {
     band = list[2 * k + 1]; fine = list[2 * k + 2]
     if (band > 63 || fine > 192) { print "dco_freq: code out of range: " band " " fine > "/dev/stderr"; exit 3 }
-    for (b = 0; b < 6; b++) level["band" b, k] = int(band / 2 ^ b) % 2
-    for (f = 0; f < 192; f++) level["fine" f, k] = (f < fine)
+    if (old_band >= 0 && fine < old_fine) bad = 1
+    for (b = 0; b < 6; b++) if (old_band >= 0 && int(old_band / 2 ^ b) % 2 > int(band / 2 ^ b) % 2) bad = 1
+    if (bad) { print "dco_freq: the step to band " band " fine " fine " opens a switch" > "/dev/stderr"; exit 3 }
+    s = value(settle, k); w = value(window, k)
+    if (s !~ /^[0-9.]+$/ || w !~ /^[0-9.]+$/ || w <= 0) { print "dco_freq: bad settle or window" > "/dev/stderr"; exit 2 }
+    printf "%d %d %d %.6f %.6e %.6e %.6f\n", k, band, fine, t, (t + s) * 1e-9, (t + s + w) * 1e-9, t + s + w
+    t += s + w
+    old_band = band; old_fine = fine
   }
+}' > "$work/schedule.txt"
+(( $(wc -l < "$work/schedule.txt") == count )) || { echo "dco_freq: no code schedule" >&2; exit 2; }
+stop_ns=$(awk 'END { printf "%.4f\n", $7 + 0.01 }' "$work/schedule.txt")
+
+awk -v vdd="$SIGNOFF_VDD" -v running="${state_in:+1}" '
+{ k = $1; band = $2; fine = $3; start[k] = $4; n = k + 1
+  for (b = 0; b < 6; b++) level["band" b, k] = int(band / 2 ^ b) % 2
+  for (f = 0; f < 192; f++) level["fine" f, k] = (f < fine) }
+END {
+  edge = 0.02
   for (b = 0; b < 6; b++) line[b] = "band" b
   for (f = 0; f < 192; f++) line[6 + f] = "fine" f
   for (i = 0; i < 198; i++) {
     name = line[i]
     old = level[name, 0]
     pwl = sprintf("0 %g", old * vdd)
-    for (k = 1; k < n / 2; k++) {
+    for (k = 1; k < n; k++) {
       new = level[name, k]
       if (new != old) {
-        t = start + k * period
+        t = start[k]
         pwl = pwl sprintf(" %.4fn %g %.4fn %g", t, old * vdd, t + edge, new * vdd)
         old = new
       }
@@ -71,10 +108,11 @@ BEGIN {
     printf "r%s %s_level %s {1k*rspread}\n", name, name, name
     printf "cw_%s %s vss {1f*wlscale*cspread}\n", name, name
   }
-  printf "ven en_level 0 pwl(0 0 0.1n 0 0.12n %g)\n", vdd
+  if (running) printf "ven en_level 0 %g\n", vdd
+  else printf "ven en_level 0 pwl(0 0 0.1n 0 0.12n %g)\n", vdd
   printf "ren en_level en {1k*rspread}\n"
   printf "cw_en en vss {1f*wlscale*cspread}\n"
-}' > "$work/codes.sp"
+}' "$work/schedule.txt" > "$work/codes.sp"
 
 # CLOCK LOAD CELL
 # The kit names its devices M* and gives them W, neither of which the OSDI model accepts, so the
@@ -94,15 +132,34 @@ keep {
 keep && /^\.ends/ { keep = 0 }' "$kit" > "$work/clock_load.sp"
 grep -q '^\.subckt INVx1_ASAP7_75t_L ' "$work/clock_load.sp" || { echo "dco_freq: INVx1_ASAP7_75t_L not found in $kit" >&2; exit 3; }
 
+# SAVED STATE
+# A run can start from the node voltages that another run saved at its end, with en high and
+# the ring running: .ic holds them through the operating point and lets go at the start. Its
+# first codes may only close switches against the saved codes. From a state saved at band 0
+# fine 0 after the plates settled, the ring runs at its new code within a cycle, so such a run
+# needs no lead. The nodes that the bench drives (code lines, en and supplies) are left to the
+# operating point.
+if [[ -n $state_in ]]; then
+  cp "$state_in" "$work/state.sp"
+else
+  : > "$work/state.sp"
+fi
+save="save v(ck) i(vdd) v(en)"
+raw=
+if [[ -n $state_out ]]; then
+  save="save all"
+  raw="set filetype=binary\nwrite state.raw"
+fi
+
 # DECK
 sed -e "s#@HEADER@#$SIGNOFF_HEADER#" -e "s#@NETLIST@#$SIGNOFF_NETLIST#" \
-    -e "s#@STEP@#${step_ps}p#g" -e "s#@STOP@#${stop_ns}n#" \
+    -e "s#@STEP@#${step_ps}p#g" -e "s#@STOP@#${stop_ns}n#" -e "s#@SAVE@#$save#" -e "s#@RAW@#$raw#" \
     "$root/bench/dco_deck.sp" > "$work/dco.cir"
 spiceinit "$work"
 
 # SIMULATION
 # ngspice can end a failed transient with exit code 0, so the log and the waveform's end are checked too.
-rm -f "$work/wave.txt"
+rm -f "$work/wave.txt" "$work/state.raw"
 if ! (cd "$work" && ngspice -b dco.cir > dco.log 2>&1); then
   echo "dco_freq: ngspice failed, see $work/dco.log" >&2; exit 1
 fi
@@ -113,14 +170,39 @@ fi
 awk -v stop="$stop_ns" 'END { if ($1 < stop * 1e-9 * 0.999) exit 1 }' "$work/wave.txt" ||
   { echo "dco_freq: transient ended before ${stop_ns} ns" >&2; exit 1; }
 
+# STATE AT THE END
+# The last point of the binary output holds every node; the nodes that the bench drives are
+# dropped, and so are the devices' own internal nodes.
+if [[ -n $state_out ]]; then
+  raw_file=$work/state.raw
+  [[ -s $raw_file ]] || { echo "dco_freq: no state written in $work" >&2; exit 1; }
+  variables=$(awk '/^No. Variables:/ { print $3; exit }' "$raw_file")
+  [[ $variables =~ ^[0-9]+$ ]] || { echo "dco_freq: unreadable state in $work" >&2; exit 1; }
+  {
+    awk '/^Variables:/ { inside = 1; next } /^Binary:/ { exit } inside { print $2, $3 }' "$raw_file"
+    tail -c $((variables * 8)) "$raw_file" | od -An -v -t f8 -w8
+  } | awk -v n="$variables" -v stop="$stop_ns" -v code="${codes[*]}" '
+    NR <= n { name[NR - 1] = $1; kind[NR - 1] = $2; next }
+    { value[NR - n - 1] = $1 }
+    END {
+      if (length(value) != n || value[0] < stop * 1e-9 * 0.999) { print "dco_freq: the state is not at the end of the run" > "/dev/stderr"; exit 1 }
+      m = split(code, last, " ")
+      printf "* state at band %d fine %d after %.4g ns\n", last[m - 1], last[m], value[0] * 1e9
+      for (i = 1; i < n; i++) {
+        if (kind[i] != "voltage" || name[i] !~ /^v\(.*\)$/) continue
+        node = substr(name[i], 3, length(name[i]) - 3)
+        if (node ~ /#|_level$|^(band|fine)[0-9]+$|^(en|vss|vdd_dco|vdd_load)$/) continue
+        printf ".ic v(%s)=%s\n", node, value[i]; count++
+      }
+      if (count < 10) { print "dco_freq: too few nodes in the state" > "/dev/stderr"; exit 1 }
+    }' > "$state_out" || exit 1
+  rm -f "$raw_file"
+fi
+
 # MEASUREMENT
 threshold=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 echo "band,fine,from_s,to_s,freq_hz,power_w" > "$work/points.csv"
-for ((k = 0; k < count; k++)); do
-  band=${codes[2 * k]}
-  fine=${codes[2 * k + 1]}
-  from=$(awk -v t="$start_ns" -v p="$period_ns" -v s="$settle_ns" -v k="$k" 'BEGIN { printf "%.6e", (t + k * p + s) * 1e-9 }')
-  to=$(awk -v t="$start_ns" -v p="$period_ns" -v k="$k" 'BEGIN { printf "%.6e", (t + (k + 1) * p) * 1e-9 }')
+while read -r k band fine _ from to _; do
   freq_out=$("$nosmeas" freq "$work/wave.txt" 'v(ck)' --threshold "$threshold" --from "$from" --to "$to")
   freq=$(awk '$1 == "freq_hz" && $2 == "=" { print $3 }' <<< "$freq_out")
   cycles=$(awk '$1 == "cycles" && $2 == "=" { print $3 }' <<< "$freq_out")
@@ -132,4 +214,4 @@ for ((k = 0; k < count; k++)); do
   power=$(awk -v i="$current" -v v="$SIGNOFF_VDD" 'BEGIN { printf "%.6e", -i * v }')
   echo "$band,$fine,$from,$to,$freq,$power" >> "$work/points.csv"
   echo "$band $fine $freq"
-done
+done < "$work/schedule.txt"
