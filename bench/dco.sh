@@ -20,13 +20,15 @@ collect() {
 }
 
 # PILOT
-# Both ends of the range, to size the time step and the windows of the sweep.
-measure 2.5 --settle 0.4 --window 6 pilot 0 0 63 192 | collect > pilot.txt
+# Both ends of the range, to size the time step and the windows of the sweep, and the state
+# from which every run of the sweep starts.
+"$root/bench/dco_pilot.sh" "$PWD" | collect > pilot.txt
 ends=$(awk '{ f[NR] = $3 } END { if (NR != 2) exit 1; print f[1], f[2] }' pilot.txt)
 read -r f_top f_bottom <<< "$ends"
+state=$PWD/state.sp
 
 # START-UP
-# en rising at vdd/2 on the DCO pin to the first rising ck edge, in the pilot run.
+# en rising at vdd/2 on the DCO pin to the first rising ck edge, in the pilot's run at band 0.
 threshold=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 "$nosmeas" edges pilot/wave.txt 'v(en)' --threshold "$threshold" > pilot/en_edges.txt
 en_rise=$(awk 'NR == 1 { print $1 }' pilot/en_edges.txt)
@@ -37,20 +39,18 @@ start_ps=$(awk -v en="$en_rise" 'NR == 1 { printf "%.2f\n", ($1 - en) * 1e12 }' 
 
 # BAND ENDS
 # Every band whose range, estimated from the pilot with the period linear in the code, reaches
-# into 1.7 to 4.6 GHz is measured, and every fourth band besides for the table. Each band runs
-# on its own, fine code 0 and then 192, so that no bank switch opens during the run: an opened
-# plate is kicked below ground and climbs back to vdd through its resistor, which would shift
-# the next point. A point measures at least 3.4 cycles after 0.5 ns and 0.6 cycles of settling,
-# at 50 steps a cycle of fine code 0 and never over 3 ps, because a 4 ps step stopped the
-# transient at ff_cold (band 17) and 7.3 ps at ss_hot.
-selected=$(awk -v top="$f_top" -v bottom="$f_bottom" '
-  function freq(units) { return 1 / (1 / top + (1 / bottom - 1 / top) * units / 64.5) }
-  BEGIN {
-    for (b = 0; b < 64; b++)
-      if (b == 63 || b % 4 == 0 || (freq(b + 1.5) < 4.6e9 && freq(b) > 1.7e9)) printf "%d ", b
-  }')
-: > ends.txt
-for band in $selected; do
+# into 2.0 to 4.0 GHz is measured, and then the block of measured bands grows one band at a time
+# until the band below it ends above 4.0 GHz at fine code 192 and the band above it starts below
+# 2.0 GHz at fine code 0. Bands beyond the block are out of the range because the frequency falls
+# with the band code, which the band steps check over the block.
+# Each band runs on its own from the saved state, fine code 0 and then 192, so that no bank
+# switch opens during the run: an opened plate is kicked below ground and climbs back to vdd
+# through its resistor, which would shift the next point. A point measures at least 3.4 cycles,
+# after 0.6 cycles and 0.3 ns from the start or 0.2 ns from the code step, at 50 steps a cycle
+# of fine code 0 and never over 3 ps, because a 4 ps step stopped the transient at ff_cold
+# (band 17) and 7.3 ps at ss_hot.
+measure_band() {
+  local band=$1 timing step_ps settle_ns window_ns
   timing=$(awk -v top="$f_top" -v bottom="$f_bottom" -v b="$band" '
     function period(units) { return 1 / top + (1 / bottom - 1 / top) * units / 64.5 }
     BEGIN {
@@ -58,20 +58,48 @@ for band in $selected; do
       slow = 0.85 / period(b + 1.5)
       step = 1e12 / (50 * fast)
       if (step > 3) step = 3
-      printf "%.3f %.3f %.3f\n", step, 0.5 + 0.6e9 / slow, 3.4e9 / slow
+      printf "%.3f %.3f,%.3f %.3f\n", step, 0.3 + 0.6e9 / slow, 0.2 + 0.6e9 / slow, 3.4e9 / slow
     }')
   read -r step_ps settle_ns window_ns <<< "$timing"
-  measure "$step_ps" --settle "$settle_ns" --window "$window_ns" "band$band" "$band" 0 "$band" 192 |
-    collect >> ends.txt
+  measure "$step_ps" --from-state "$state" --lead 0 --settle "$settle_ns" --window "$window_ns" \
+    "band$band" "$band" 0 "$band" 192 | collect >> ends.txt
+}
+
+selected=$(awk -v top="$f_top" -v bottom="$f_bottom" '
+  function freq(units) { return 1 / (1 / top + (1 / bottom - 1 / top) * units / 64.5) }
+  BEGIN {
+    for (b = 0; b < 64; b++) if (freq(b + 1.5) < 4e9 && freq(b) > 2e9) printf "%d ", b
+  }')
+[[ -n $selected ]] || bench_fail "no band estimated to reach into 2.0 to 4.0 GHz"
+: > ends.txt
+for band in $selected; do measure_band "$band"; done
+
+# edge: the band to add below or above the block, or nothing when both ends lie outside the range
+edge() {
+  awk '{ f[$1, $2] = $3; if ($2 == 0) measured[$1] = 1 }
+    END {
+      low = 64; high = -1
+      for (b in measured) { if (b + 0 < low) low = b + 0; if (b + 0 > high) high = b + 0 }
+      for (b = low; b <= high; b++) if (!(b in measured)) { print "gap at band " b > "/dev/stderr"; exit 1 }
+      if (low > 0 && f[low, 192] <= 4e9) print low - 1
+      else if (high < 63 && f[high, 0] >= 2e9) print high + 1
+    }' ends.txt
+}
+while next_band=$(edge) && [[ -n $next_band ]]; do
+  measure_band "$next_band"
 done
+edge > /dev/null || bench_fail "the measured bands are not one block"
 
 # RANGE AND OVERLAP
-# Overlap is taken over adjacent bands that both reach into 2.0 to 4.0 GHz, as a share of the
-# larger of the two fine ranges.
+# The range takes the pilot's points with the band ends. Overlap is taken over adjacent
+# bands that both reach into 2.0 to 4.0 GHz, as the frequencies both fine ranges hold, a share of
+# the larger range, so that two ranges apart give a negative share.
 range=$(awk '
+  BEGIN { low = 1e30; high = 0 }
+  FILENAME != "ends.txt" { if ($2 == 0 && $3 > high) high = $3; if ($2 == 192 && $3 < low) low = $3; next }
   { f[$1, $2] = $3 }
   END {
-    low = 1e30; high = 0; overlap = 1e30; band_4g = -1
+    overlap = 1e30; band_4g = -1
     for (b = 0; b < 64; b++) {
       if (!((b, 0) in f)) continue
       if (f[b, 192] < low) low = f[b, 192]
@@ -84,21 +112,26 @@ range=$(awk '
       if (f[b + 1, 192] > 4e9 || f[b + 1, 0] < 2e9) continue
       range = f[b, 0] - f[b, 192]
       if (f[b + 1, 0] - f[b + 1, 192] > range) range = f[b + 1, 0] - f[b + 1, 192]
-      share = 100 * (f[b + 1, 0] - f[b, 192]) / range
+      top = f[b, 0] < f[b + 1, 0] ? f[b, 0] : f[b + 1, 0]
+      bottom = f[b, 192] > f[b + 1, 192] ? f[b, 192] : f[b + 1, 192]
+      share = 100 * (top - bottom) / range
       if (share < overlap) overlap = share
     }
     if (overlap == 1e30) { print "no band pair in 2.0 to 4.0 GHz" > "/dev/stderr"; exit 1 }
     printf "%.6e %.6e %.3f %d\n", low, high, overlap, band_4g
-  }' ends.txt)
+  }' pilot.txt ends.txt)
 read -r f_low f_high overlap band_4g <<< "$range"
 
 (( band_4g >= 0 )) || bench_fail "no band holds 4.0 GHz"
 
 # FINE STEPS AT 4.0 GHZ
-# Five adjacent codes around 4.0 GHz in every band that holds it, at 100 points a cycle, and three
-# more codes of band_4g for the tuning table. Each band runs on its own with its codes rising, so
-# a step only closes a switch. The first code runs 5 ns before the points, a few of the open
-# plates' 1.4 ns time constants after the start.
+# Five adjacent codes around 4.0 GHz in every band that holds it, at 100 points a cycle. Each
+# band runs on its own from the operating point with its codes rising, so a step only closes a
+# switch. The first code runs 5 ns before the points, a few of the open plates' 1.4 ns time
+# constants after the start. A point at this step carries about 50 kHz of numerical error,
+# which depends on everything the deck ran before it, so a single fine step moves by up to 8 %
+# when the codes before it change. band_4g keeps the tuning-table codes 48, 96 and 144 below
+# its five codes for that reason, and leaves out those above, which no figure reads.
 bands=$(awk '{ f[$1, $2] = $3 } END {
   for (b = 0; b < 64; b++) if ((b, 0) in f && f[b, 192] <= 4e9 && f[b, 0] >= 4e9) print b }' ends.txt)
 : > fine.txt
@@ -110,7 +143,9 @@ for band in $bands; do
   (( start < 0 )) && start=0
   (( start > 188 )) && start=188
   list=$(seq "$start" $((start + 4)))
-  (( band == band_4g )) && list="$list 48 96 144"
+  if (( band == band_4g )); then
+    for fine in 48 96 144; do (( fine < start )) && list="$list $fine"; done
+  fi
   codes=()
   for fine in $(tr ' ' '\n' <<< "$list" | sort -n -u); do codes+=("$band" "$fine"); done
   measure 2.4 --settle 0.5 --window 3 --lead 5 "fine$band" "${codes[@]}" | collect >> fine.txt
@@ -179,7 +214,7 @@ read -r carry_max carry_band <<< "$carry"
 # TUNING TABLE
 {
   echo "band,fine,freq_hz"
-  awk '{ f[$1 "," $2] = $3 } END { for (key in f) print key "," f[key] }' ends.txt fine.txt |
+  awk '{ f[$1 "," $2] = $3 } END { for (key in f) print key "," f[key] }' pilot.txt ends.txt fine.txt |
     sort -t, -n -k1,1 -k2,2
 } > tuning.csv
 
