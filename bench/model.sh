@@ -45,28 +45,32 @@ awk -v n="$divider_restart" 'BEGIN { exit !(n == int(n) && n >= 0 && n <= 8) }' 
 # of the model runs (2.0, 3.0 and 4.0 GHz). The model's reader interpolates every other band
 # in period by band code. Each band runs on its own with its fine code rising, as in the DCO
 # bench, because a bank switch that opens mid-run leaves its plate below ground for several
-# nanoseconds and shifts the next point.
+# nanoseconds and shifts the next point. Every band run starts from the state that the pilot
+# saved, with the ring running, so it needs no operating point and no lead.
 dco=$work/dco
 mkdir -p "$dco"
-# measure NAME STEP SETTLE WINDOW BAND FINE...: one run of dco_freq.sh, its lines in table.txt
+# measure NAME STEP SETTLE WINDOW BAND FINE...: one run of dco_freq.sh from the saved state
 measure() {
   local name=$1 step=$2 settle=$3 window=$4
   shift 4
-  "$root/bench/dco_freq.sh" --step "$step" --settle "$settle" --window "$window" "$dco/$name" "$@" \
-    > "$dco/$name.out" 2> "$dco/$name.err" ||
+  "$root/bench/dco_freq.sh" --step "$step" --settle "$settle" --window "$window" \
+    --from-state "$dco/state.sp" --lead 0 "$dco/$name" "$@" > "$dco/$name.out" 2> "$dco/$name.err" ||
     { tail -n 3 "$dco/$name.err" >&2; bench_fail "DCO run $name failed"; }
   awk 'NF != 3 || $1 !~ /^[0-9]+$/ || $2 !~ /^[0-9]+$/ || $3 !~ /^[0-9.eE+-]+$/ || $3 <= 0 { bad = 1 }
     END { exit bad || NR != n }' n=$(($# / 2)) "$dco/$name.out" || bench_fail "DCO run $name gave a garbled line"
 }
 
-# Pilot at both ends of the range, only to size the steps and windows.
-measure pilot 2.5 0.4 6 0 0 63 192
-read -r f_top f_bottom < <(awk 'NR == 1 { a = $3 } NR == 2 { b = $3 } END { print a, b }' "$dco/pilot.out")
+# Pilot at both ends of the range, only to size the steps and windows, and the saved state.
+"$root/bench/dco_pilot.sh" "$dco" > "$dco/pilot.out" 2> "$dco/pilot.err" ||
+  { tail -n 3 "$dco/pilot.err" >&2; bench_fail "DCO pilot failed"; }
+read -r f_top f_bottom < <(awk 'NR == 1 { a = $3 } NR == 2 { b = $3 } END { if (NR == 2) print a, b }' "$dco/pilot.out")
+[[ -n ${f_bottom:-} ]] || bench_fail "the DCO pilot gave no two points"
 
 # measure_bands BAND[:96]...: band ends, and fine 96 where marked, at 50 steps a cycle of fine
-# code 0 (never over 4 ps) and 3.4 cycles of fine code 192 after 0.5 ns and 0.6 cycles
+# code 0 (never over 4 ps) and 3.4 cycles of fine code 192, after 0.6 cycles and 0.3 ns from
+# the start or 0.2 ns from a code step
 measure_bands() {
-  local item band timing step settle window codes
+  local item band timing step first later window codes settle
   for item in "$@"; do
     band=${item%%:*}
     timing=$(awk -v top="$f_top" -v bottom="$f_bottom" -v b="$band" '
@@ -76,12 +80,14 @@ measure_bands() {
         slow = 0.85 / period(b + 1.5)
         step = 1e12 / (50 * fast)
         if (step > 4) step = 4
-        printf "%.3f %.3f %.3f\n", step, 0.5 + 0.6e9 / slow, 3.4e9 / slow
+        printf "%.3f %.3f %.3f %.3f\n", step, 0.3 + 0.6e9 / slow, 0.2 + 0.6e9 / slow, 3.4e9 / slow
       }')
-    read -r step settle window <<< "$timing"
+    read -r step first later window <<< "$timing"
     codes=("$band" 0)
-    [[ $item == *:96 ]] && codes+=("$band" 96)
+    settle=$first
+    [[ $item == *:96 ]] && { codes+=("$band" 96); settle=$settle,$later; }
     codes+=("$band" 192)
+    settle=$settle,$later
     measure "band$band" "$step" "$settle" "$window" "${codes[@]}"
     cat "$dco/band$band.out" >> "$dco/table.txt"
   done
