@@ -27,8 +27,8 @@ single() {
 f_top=$(awk '{ print $3 }' "$work/top.txt")
 
 # BOTTOM OF THE RANGE
-# Band 63 fine 192 lies between 0.17 and 0.24 f_top at every corner, so its window takes 3.4
-# cycles at 0.85 of 0.17 f_top.
+# Band 63 fine 192 runs above 0.17 f_top at every corner (0.18 at ss_hot), so its window takes
+# 3.4 cycles at 0.85 of 0.17 f_top.
 timing=$(awk -v top="$f_top" 'BEGIN { slow = 0.85 * 0.17 * top; printf "%.3f %.3f\n", 0.3 + 0.6e9 / slow, 3.4e9 / slow }')
 read -r settle_ns window_ns <<< "$timing"
 "$freq" --step 3 --from-state "$work/state.sp" --lead 0 --settle "$settle_ns" --window "$window_ns" \
