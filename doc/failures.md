@@ -32,6 +32,11 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **Detector offset of -4.5 ps at tt.** div and ref went straight into the StrongARM input pair, whose two sides then saw unequal slopes and drivers. Each input now passes through a matched inverter pair first.
 - **Detector offset moved from -0.14 ps to -1.19 ps (tt) and -1.94 ps (ss_hot) when the receiver's edge was sharpened to 5.6 ps.** The delay of the detector's first buffer depends on its input edge rate, so ref and div no longer matched. That buffer became an SLVT n3 over RVT p1 stage and the receiver's last stage was cut to 24 fins (8 ps edge), which gives about -0.5 ps at every corner.
 - **"Timestep too small" at ref_in.** 50 ohm driving about 0.2 fF of gate with a 20 ps maximum step. The receiver bench now uses a 2 ps maximum step, and ref_in carries its 1 fF of wire.
+- **The DCO bench took about 19 CPU-minutes a corner.** Each band run spent about 12 of its 25 to 35 s on the operating point (about 600 iterations) and the 2 ns lead, and about half of the 46 bands run at tt lay outside 2.0 to 4.0 GHz, where no figure but the range ends reads them. The pilot now saves every node of the ring 6 ns after its start at band 0 fine 0, when the open plates have settled, and each band run starts from that state with en high and its codes only closing switches. A restarted run at band 20 (tt) read the settled frequency from its second cycle on, so it needs no lead. Only the bands that reach into 2.0 to 4.0 GHz are run, with one band beyond each end. The bench took 9.5 CPU-minutes at tt (signoff sim, 2026-12-21).
+- **Band ends taken from the operating point read up to 0.05 % slow** at 1.8 ns after en, because the ring's first swings kick the open plates, which then settle with their 1.4 ns time constant. At the first point of the earlier band runs this left about 0.01 % (band 20 at tt). The runs from the saved state read the settled frequency, which moved the least overlap at tt from 30.23 to 30.31 %.
+- **The band overlap read two fine ranges that do not meet as a large overlap,** because it took the top of band b+1 less the bottom of band b, which holds only if band b+1 runs lower. With the coarse bank's top bit at 16 unit cells (fault `coarse_msb_halved`) band 32 runs above band 31. The overlap is now the part of the two ranges that both hold, as a share of the larger range, and is negative when they lie apart.
+- **A fine step read 1.256 MHz against 1.280 MHz for the same codes (band 9, tt)** in a run started from the saved state instead of the operating point. Each point at the 2.4 ps step carries about 50 kHz of numerical error that depends on the whole deck before it, so a single step moves by up to 8 %. The fine-step runs still start from the operating point with the same codes before the five measured ones, so the figure repeats, but its error against a finer step has not been measured.
+- **The band step at band 9 (tt) read 127.38 LSB in one bench and 125.81 LSB in the next,** while 8 ns windows at the same 3 ps step give 126.53 LSB. A 4-cycle window near 4 GHz carries about 0.01 % of numerical error at a 3 ps step, which is about 0.7 % of one band step. Not mended: the band step has no limit, and longer windows near 4 GHz would cost about a minute a corner.
 
 ## Logic and co-simulation
 
@@ -87,6 +92,7 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **The model's comparison read 90 to 104 % because its DCO table came from a ring that had not settled.** With the coarse plates' 10 ns time constant the loop bench's fine points (3 ns apart, soon after the start) gave a fine step of 0.060 ps a DCO cycle at tt where the settled ring has 0.077 ps, and the ring 1.6 LSB slow. With the plates mended and the points taken at every code near the target after a 5 ns lead, the figure at tt fell to 47 %.
 - **The model's sigma-delta entered cycle 0 one edge out of phase with the co-simulation,** so its codes in the first cycles were one LSB off (96 against 97). The model's step run writes the same registers as the loop deck (shift_delay included) and takes one more edge with the preset held, as the co-simulation's set-up does. The figure at tt fell to 9.4 % on the same transistor record.
 - **A bench line read input without a trailing newline** and, under `set -e`, stopped the model bench silently. It reads with mapfile, and an ERR trap names the line.
+- **The relock times at tt moved from 80 and 432 ns to 64 and 312 ns (shifting on and off) when the DCO table's band runs started from the pilot's saved state,** while cold lock moved from 1593 to 1597 ns. The relock runs are that sensitive to the table: moving every point of the new table by a random amount within 0.01 % (six fixed seeds) gave 44 to 84 ns with shifting on and 64 to 528 ns with it off, and a worst cold lock of 1593 to 1601 ns. The table's points carry about 0.01 to 0.04 % of numerical error at a 3 or 4 ps step. Not mended: every relock time seen is within its limit, but one run's relock figure does not repeat to better than about 30 % with shifting on, and far worse with it off.
 
 ## Measurement
 
