@@ -37,9 +37,9 @@ buffer on transistors. Bold figures miss their row.
 | row | specification | tt | ss_hot | ff_cold | run, source |
 |---|---|---|---|---|---|
 | lowest frequency (GHz) | at most 2.0 | 1.230 | 0.763 | 1.968 | `dco`, schematic |
-| highest frequency (GHz) | at least 4.0 | 6.146 | 4.318 | 8.370 | `dco`, schematic |
-| least band overlap (%) | at least 25 | 30.2 | 32.4 | 27.8 | `dco`, schematic |
-| fine step at 4.0 GHz (MHz) | at most 2.0 | 1.28 | 1.90 | 0.92 | `dco`, schematic |
+| highest frequency (GHz) | at least 4.0 | 6.153 | 4.320 | 8.365 | `dco`, schematic |
+| least band overlap (%) | at least 25 | 30.3 | 32.6 | 27.7 | `dco`, schematic |
+| fine step at 4.0 GHz (MHz) | at most 2.0 | 1.28 | 1.94 | 0.88 | `dco`, schematic |
 | relock N = 12 to 16, shifting on (ns) | at most 500 (stretch 250) | 80 | 48 | 40 | `model`, model |
 | relock, shifting disabled (ns) | at most 3000 | 432 | 664 | 116 | `model`, model |
 | cold lock, worst over N = 8, 12, 16 and six places in the band (ns) | at most 2000 | 1593 | 1629 | 1885 | `model`, model |
@@ -52,10 +52,13 @@ buffer on transistors. Bold figures miss their row.
 | detector sign errors, offset (ps) | 0, within 2 (project rows) | 0, -0.50 | 0, -0.54 | 0, -0.50 | `bbpd`, schematic |
 | output swing into 20 fF at 4.0 GHz, settled levels (% of supply) | at least 90 (project row) | 100.0 | 99.96 | 100.0 | `outbuf`, schematic |
 
-The `dco` figures come from one three-corner run of the DCO bench after the coarse plates were
-mended (`make dco`), the `model` figures from one three-corner run of the model bench, and the
-`logic` figures from one run of the logic bench, all on 2026-12-21 with the sources of this
-release; the CI run gave the same figures. The `loop` figures come from the CI run. At tt the
+The `dco` figures come from one run a corner of the DCO bench (`signoff sim ... dco --corner`),
+the `model` figures from one three-corner run of the model bench before its DCO table started
+from a saved ring state, and the `logic` figures from one run of the logic bench, all on
+2026-12-21. The CI run gave the same `model` and `logic` figures, and the earlier form of the DCO
+bench gave the same `dco` figures within 0.13 % and 0.2 percentage point, except the fine step
+(1.90 MHz at ss_hot, 0.92 MHz at ff_cold; see `doc/failures.md`). At tt the model bench with the
+new table gave 64 and 312 ns of relock and 1597 ns of cold lock. The `loop` figures come from the CI run. At tt the
 loop is one whole-transistor run: lock asserts at reference cycle 19 (the first block after the
 preset), the tracking gear follows one cycle later and the run ends 32 tracking cycles after
 that. At ss_hot and ff_cold the loop bench takes the split run that the specification allows:
@@ -67,7 +70,7 @@ comes from noiseless transients, so it is deterministic jitter and says nothing 
 The power figure leaves out the logic.
 
 Not met or not built, each with its figures in `signoff/pending`: the loop bench's CPU at tt, which is within the 30 minutes we budget a corner only on a quiet machine (27.3 minutes in the last CI run, 36.0 in an earlier one the same day), random jitter and both
-bandwidths, the mismatch bench, the OpenROAD flow, and three of the four faults.
+bandwidths, the mismatch bench, the OpenROAD flow, and two of the four faults.
 `doc/datasheet.md` gives the blocks' own figures and `doc/failures.md` what failed on the way.
 
 The DCO tuning curves (`doc/plots/dco_tuning.png`) and the lock transient at tt
@@ -108,7 +111,8 @@ make check
 The unit tests alone (logic, model, measurement tool, behavioural views, a few minutes) are
 `make test`. The loop bench at tt is `make loop` (27 to 36 minutes of CPU), the whole-transistor
 loop at ss_hot and ff_cold `make loop-whole` (about 30 minutes of CPU each), and the DCO at all
-three corners `make dco` (about 58). `.ci/run` installs what the build needs from Debian,
+three corners `make dco` (37 minutes of CPU on a busy machine, where the earlier form of the
+bench took 30 at tt alone). `.ci/run` installs what the build needs from Debian,
 runs `make check`, and prints `signoff/pending`, the list of rows, cells and faults that are not
 met or not built yet.
 

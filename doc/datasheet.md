@@ -59,9 +59,9 @@ receiver, detector and buffer on transistors. Bold figures miss their row.
 | row | specification | tt | ss_hot | ff_cold | run, source |
 |---|---|---|---|---|---|
 | output range, lowest frequency | at most 2.0 GHz | 1.230 | 0.763 | 1.968 | `dco`, schematic |
-| output range, highest frequency | at least 4.0 GHz | 6.146 | 4.318 | 8.370 | `dco`, schematic |
-| band overlap over 2.0 to 4.0 GHz | at least 25 % | 30.2 | 32.4 | 27.8 | `dco`, schematic |
-| fine step at 4.0 GHz | at most 2.0 MHz | 1.28 | 1.90 | 0.92 | `dco`, schematic |
+| output range, highest frequency | at least 4.0 GHz | 6.153 | 4.320 | 8.365 | `dco`, schematic |
+| band overlap over 2.0 to 4.0 GHz | at least 25 % | 30.3 | 32.6 | 27.7 | `dco`, schematic |
+| fine step at 4.0 GHz | at most 2.0 MHz | 1.28 | 1.94 | 0.88 | `dco`, schematic |
 | band overlap and fine step over mismatch seeds | as above, tt | not built | | | `dco_mismatch` |
 | relock N = 12 to 16 from stored codes, shifting on | at most 500 ns (stretch 250) | 80 | 48 | 40 | `model`, model |
 | relock, shifting disabled | at most 3000 ns | 432 | 664 | 116 | `model`, model |
@@ -76,7 +76,11 @@ receiver, detector and buffer on transistors. Bold figures miss their row.
 | routing violations, setup and hold slack | 0, at least 0, at least 0 | not built | | | `flow` |
 
 Relock is the time from the level write to the first of 32 reference cycles with the phase error
-within 10 ps. Cold lock is the same from the reset release. The cold-lock sweep places the target
+within 10 ps. Cold lock is the same from the reset release. The relock times depend on the DCO
+table to well below its numerical error: at tt, moving every table point by up to 0.01 % gave 44
+to 84 ns with shifting and 64 to 528 ns without, while the worst cold lock stayed within 1593 to
+1601 ns. The figures above come from the model bench before its DCO table started from a saved
+ring state; with it, tt gave 64, 312 and 1597 ns. The cold-lock sweep places the target
 at six points across its band (0, 0.2, ... 1) by scaling the DCO's table, at N = 8, 12 and 16.
 The worst runs are N = 8 at place 0.6 (tt), N = 12 at place 0 (ss_hot) and N = 8 at place 1
 (ff_cold), where the range check at band 63 takes the detector's sign after its count.
@@ -114,7 +118,7 @@ the sign-off configuration.
 |---|---|---|---|
 | refrx | four-stage LVT inverter taper (3, 6, 12, 24 fins) | delay 28.2 / 36.0 / 22.6 ps, output edge 8.0 / 12.5 / 5.4 ps, 1.9 / 1.9 / 2.2 uW | `refrx` |
 | bbpd | matched input inverters, StrongARM latch on the ref rising edge, NAND SR latch, static flop on the ref falling edge | offset -0.50 / -0.54 / -0.50 ps, early settled 1.97 ns before the next ref edge, 1.4 / 1.4 / 1.5 uW. No run of the offset search was unresolved at the retiming edge, so the metastability window is narrower than the search's last bracket, 0.0098 ps. The latch regenerates with a time constant of 3.9 / 5.4 / 2.9 ps and its slowest decision took 43 / 59 / 29 ps, about 1.95 ns before the retiming edge | `bbpd` |
-| dco | five SLVT stages of two gates in series (64 fins), 15-fin dummy inverters as fixed load, coarse bit k as 2^k unit cells of 3.15 fF on four-fin sram switches with each cell's plate wire and junctions, 192 fine elements of 0.212 fF on single-fin sram switches, every plate biased to vdd (3 Mohm a fine element, 0.4 Mohm a coarse unit, a 1.4 ns time constant on both), LVT output buffer | 4.0 GHz in band 9 / 0 / 22, fine gain 1.22 / 1.85 / 0.71 MHz a code (a phase step of the same ps a reference cycle at N = 16), band step 127 / 111 / 134 fine LSB at that band (111 to 138 over 2 to 4 GHz), largest carry 1.011 / 1.006 / 1.018 ordinary steps, ring start 143 / 203 / 105 ps, 0.91 / 0.57 / 1.45 mW near 4.0 GHz. The plate bias costs 1.2 uW a closed coarse unit and 0.16 uW a closed fine element (0.42 mW with every switch closed) and under 0.2 % of a fine step at 4.0 GHz | `dco` |
+| dco | five SLVT stages of two gates in series (64 fins), 15-fin dummy inverters as fixed load, coarse bit k as 2^k unit cells of 3.15 fF on four-fin sram switches with each cell's plate wire and junctions, 192 fine elements of 0.212 fF on single-fin sram switches, every plate biased to vdd (3 Mohm a fine element, 0.4 Mohm a coarse unit, a 1.4 ns time constant on both), LVT output buffer | 4.0 GHz in band 9 / 0 / 22, fine gain 1.22 / 1.85 / 0.72 MHz a code (a phase step of the same ps a reference cycle at N = 16), band step 126 / 111 / 133 fine LSB at that band (111 to 138 over 2 to 4 GHz), largest carry 1.004 / 1.004 / 1.016 ordinary steps, ring start 143 / 203 / 105 ps, 0.91 / 0.57 / 1.44 mW near 4.0 GHz. The plate bias costs 1.2 uW a closed coarse unit and 0.16 uW a closed fine element (0.42 mW with every switch closed) and under 0.2 % of a fine step at 4.0 GHz | `dco` |
 | divider | four TSPC 2/3 cells, the fourth held in its start-of-count state while bypassed, static output flop; restart starts the cells one state past the wrap and a blank latch keeps the partial count off div | delay 87 / 123 / 63 ps, duty 62.5 % at N = 16 (42.9 % at least over N = 8 to 16), first divided edge on ck edge N + 1 after restart at every N, counts right up to 9.6 / 6.1 / 12.4 GHz, 15.0 / 14.0 / 17.0 uW at 4.0 GHz | `divider` |
 | outbuf | LVT taper of 1, 4, 12 and 40 fins | driven by the DCO's own output stage with the divider on ck: settled swing 100.0 / 99.96 / 100.0 % of the supply into 20 fF at 4.0 GHz (103.0 / 102.2 / 103.7 % peak to peak with overshoot), delay 33 / 47 / 24 ps, 67 / 65 / 70 uW | `outbuf` |
 
@@ -124,7 +128,8 @@ output buffer and detector after their bench changes).
 
 ## Plots
 
-- `plots/dco_tuning.png`: band ends at fine code 0 and 192 at each corner, from the `dco` bench
+- `plots/dco_tuning.png`: band ends at fine code 0 and 192 at each corner over the bands that reach
+  into 2.0 to 4.0 GHz, and the top of the range, from the `dco` bench
   (schematic), made by `tools/plots.sh tuning`.
 - `plots/lock_transient_tt.png`: phase error at the detector per reference cycle through the wide
   gear, lock, the shift and the tracking gear, from the `loop` bench at tt in the CI run of
