@@ -48,21 +48,36 @@ start_ps=$(awk -v en="$en_rise" 'NR == 1 { printf "%.2f\n", ($1 - en) * 1e12 }' 
 # through its resistor, which would shift the next point. A point measures at least 3.4 cycles,
 # after 0.6 cycles and 0.3 ns from the start or 0.2 ns from the code step, at 50 steps a cycle
 # of fine code 0 and never over 3 ps, because a 4 ps step stopped the transient at ff_cold
-# (band 17) and 7.3 ps at ss_hot.
+# (band 17) and 7.3 ps at ss_hot. The cycle is the longer of the pilot's estimate and the period
+# at fine code 192 of the band below, plus its last step, once two bands below are measured. A
+# band whose window still held under 3 cycles runs once more with windows half as long again.
 measure_band() {
-  local band=$1 timing step_ps settle_ns window_ns
-  timing=$(awk -v top="$f_top" -v bottom="$f_bottom" -v b="$band" '
-    function period(units) { return 1 / top + (1 / bottom - 1 / top) * units / 64.5 }
-    BEGIN {
-      fast = 1.05 / period(b)
-      slow = 0.85 / period(b + 1.5)
-      step = 1e12 / (50 * fast)
-      if (step > 3) step = 3
-      printf "%.3f %.3f,%.3f %.3f\n", step, 0.3 + 0.6e9 / slow, 0.2 + 0.6e9 / slow, 3.4e9 / slow
-    }')
-  read -r step_ps settle_ns window_ns <<< "$timing"
-  measure "$step_ps" --from-state "$state" --lead 0 --settle "$settle_ns" --window "$window_ns" \
-    "band$band" "$band" 0 "$band" 192 | collect >> ends.txt
+  local band=$1 timing step_ps settle_ns window_ns scale status
+  for scale in 1 1.5; do
+    timing=$(awk -v top="$f_top" -v bottom="$f_bottom" -v b="$band" -v scale="$scale" '
+      function period(units) { return 1 / top + (1 / bottom - 1 / top) * units / 64.5 }
+      { p[$1, $2] = 1 / $3 }
+      END {
+        fast = 1.05 / period(b)
+        cycle = period(b + 1.5)
+        if ((b - 1, 192) in p && (b - 2, 192) in p) {
+          rise = p[b - 1, 192] - p[b - 2, 192]
+          if (rise < 0) rise = -rise
+          if (p[b - 1, 192] + rise > cycle) cycle = p[b - 1, 192] + rise
+        }
+        slow = 0.85 / (cycle * scale)
+        step = 1e12 / (50 * fast)
+        if (step > 3) step = 3
+        printf "%.3f %.3f,%.3f %.3f\n", step, 0.3 + 0.6e9 / slow, 0.2 + 0.6e9 / slow, 3.4e9 / slow
+      }' ends.txt)
+    read -r step_ps settle_ns window_ns <<< "$timing"
+    status=0
+    measure "$step_ps" --from-state "$state" --lead 0 --settle "$settle_ns" --window "$window_ns" \
+      "band$band" "$band" 0 "$band" 192 > "band$band.txt" || status=$?
+    (( status == 4 )) || break
+  done
+  (( status == 0 )) || bench_fail "band $band failed (status $status)"
+  collect < "band$band.txt" >> ends.txt
 }
 
 selected=$(awk -v top="$f_top" -v bottom="$f_bottom" '

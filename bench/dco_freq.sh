@@ -208,8 +208,12 @@ while read -r k band fine _ from to _; do
   cycles=$(awk '$1 == "cycles" && $2 == "=" { print $3 }' <<< "$freq_out")
   current_out=$("$nosmeas" mean "$work/wave.txt" 'i(vdd)' --from "$from" --to "$to")
   current=$(awk '$1 == "mean" && $2 == "=" { print $3 }' <<< "$current_out")
-  if [[ -z $freq || -z $cycles || -z $current ]] || (( cycles < 3 )); then
+  if [[ -z $freq || -z $cycles || -z $current ]]; then
     echo "dco_freq: no frequency for band $band fine $fine ($freq_out)" >&2; exit 1
+  fi
+  # A window that held fewer than 3 cycles exits with status 4, so that a caller can size it again.
+  if (( cycles < 3 )); then
+    echo "dco_freq: only $cycles cycles for band $band fine $fine at $freq Hz" >&2; exit 4
   fi
   power=$(awk -v i="$current" -v v="$SIGNOFF_VDD" 'BEGIN { printf "%.6e", -i * v }')
   echo "$band,$fine,$from,$to,$freq,$power" >> "$work/points.csv"
