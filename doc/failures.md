@@ -34,7 +34,8 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **"Timestep too small" at ref_in.** 50 ohm driving about 0.2 fF of gate with a 20 ps maximum step. The receiver bench now uses a 2 ps maximum step, and ref_in carries its 1 fF of wire.
 - **The DCO bench took about 19 CPU-minutes a corner.** Each band run spent about 12 of its 25 to 35 s on the operating point (about 600 iterations) and the 2 ns lead, and about half of the 46 bands run at tt lay outside 2.0 to 4.0 GHz, where no figure but the range ends reads them. The pilot now saves every node of the ring 6 ns after its start at band 0 fine 0, when the open plates have settled, and each band run starts from that state with en high and its codes only closing switches. A restarted run at band 20 (tt) read the settled frequency from its second cycle on, so it needs no lead. Only the bands that reach into 2.0 to 4.0 GHz are run, with one band beyond each end. The bench took 9.5 CPU-minutes at tt (signoff sim, 2026-12-21).
 - **Band ends taken from the operating point read up to 0.05 % slow** at 1.8 ns after en, because the ring's first swings kick the open plates, which then settle with their 1.4 ns time constant. At the first point of the earlier band runs this left about 0.01 % (band 20 at tt). The runs from the saved state read the settled frequency, which moved the least overlap at tt from 30.23 to 30.31 %.
-- **The band overlap read two fine ranges that do not meet as a large overlap,** because it took the top of band b+1 less the bottom of band b, which holds only if band b+1 runs lower. With the coarse bank's top bit at 16 unit cells (fault `coarse_msb_halved`) band 32 runs above band 31. The overlap is now the part of the two ranges that both hold, as a share of the larger range, and is negative when they lie apart.
+- **The band overlap read two fine ranges that do not meet as a large overlap,** because it took the top of band b+1 less the bottom of band b, which holds only if band b+1 runs lower. With the coarse bank's top bit at 16 unit cells (fault `coarse_msb_halved`) band 32 runs above band 31. The overlap is now the part of the two ranges that both hold, as a share of the larger range, and is negative when they lie apart. With that fault the DCO bench at tt reads -610.52 % (signoff sim, 2026-12-21).
+- **With the coarse bank's top bit halved, the DCO bench stopped at band 13 (tt) with 2 cycles in a window.** Band 63 then holds 47 units instead of 63, so the pilot's estimate, linear in the band code between band 0 and band 63, put the middle bands about 13 % too fast, more than the windows' 15 % margin less their spare cycle. A band's cycle is now also taken from the two bands below it once they are measured, and a band whose window held under 3 cycles runs once more with windows half as long again. The faulty run at tt then needed that second run at bands 13 and 14 only.
 - **A fine step read 1.256 MHz against 1.280 MHz for the same codes (band 9, tt)** in a run started from the saved state instead of the operating point. Each point at the 2.4 ps step carries about 50 kHz of numerical error that depends on the whole deck before it, so a single step moves by up to 8 %. The fine-step runs still start from the operating point with the same codes before the five measured ones, so the figure repeats for the same five codes. Those codes follow the band ends (0.05 % on the top of a band moves its centre code by about 1.5 codes), so with the band ends now read from the saved state the figure moved from 1.90 to 1.94 MHz at ss_hot and from 0.92 to 0.88 MHz at ff_cold, where the four steps read 0.51 to 0.88 MHz. Not mended: at ss_hot the figure lies 3 % under its limit, about its own numerical error, and its error against a finer step has not been measured.
 - **The band step at band 9 (tt) read 127.38 LSB in one bench and 125.81 LSB in the next,** while 8 ns windows at the same 3 ps step give 126.53 LSB. A 4-cycle window near 4 GHz carries about 0.01 % of numerical error at a 3 ps step, which is about 0.7 % of one band step. Not mended: the band step has no limit, and longer windows near 4 GHz would cost about a minute a corner.
 
