@@ -64,12 +64,19 @@ awk '$2 == "=" && $1 ~ /^white_fs_[a-z_]+$/ { white[substr($1, 10)] = $3 }
 dco=$work/dco
 mkdir -p "$dco"
 # measure NAME STEP SETTLE WINDOW BAND FINE...: one run of dco_freq.sh from the saved state
+# A window that held under 3 cycles (status 4) runs once more at twice its length, because the
+# pilot's estimate of a band's slow end is only linear in the band code.
 measure() {
-  local name=$1 step=$2 settle=$3 window=$4
+  local name=$1 step=$2 settle=$3 window=$4 status
   shift 4
-  "$root/bench/dco_freq.sh" --step "$step" --settle "$settle" --window "$window" \
-    --from-state "$dco/state.sp" --lead 0 "$dco/$name" "$@" > "$dco/$name.out" 2> "$dco/$name.err" ||
-    { tail -n 3 "$dco/$name.err" >&2; bench_fail "DCO run $name failed"; }
+  for scale in 1 2; do
+    status=0
+    "$root/bench/dco_freq.sh" --step "$step" --settle "$settle" \
+      --window "$(awk -v w="$window" -v s="$scale" 'BEGIN { printf "%.3f", w * s }')" \
+      --from-state "$dco/state.sp" --lead 0 "$dco/$name" "$@" > "$dco/$name.out" 2> "$dco/$name.err" || status=$?
+    (( status == 4 )) || break
+  done
+  (( status == 0 )) || { tail -n 3 "$dco/$name.err" >&2; bench_fail "DCO run $name failed"; }
   awk 'NF != 3 || $1 !~ /^[0-9]+$/ || $2 !~ /^[0-9]+$/ || $3 !~ /^[0-9.eE+-]+$/ || $3 <= 0 { bad = 1 }
     END { exit bad || NR != n }' n=$(($# / 2)) "$dco/$name.out" || bench_fail "DCO run $name gave a garbled line"
 }
