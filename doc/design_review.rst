@@ -37,9 +37,11 @@ First review
      - high
      - The filter works in 1/16 LSB with a first-order sigma-delta on the fine code,
        KP and KI are scaled by the band code, and KP is 0.25 and 0.125 LSB.
-     - Filter arithmetic and sigma-delta in the logic's unit bench. Jitter transfer in
-       both gears at three corners and the fault ``fine_unit_doubled`` need the model's
-       noise, which is not built yet.
+     - Filter arithmetic and sigma-delta in the logic's unit bench. The ``model`` bench's
+       jitter transfer from 0.5 ps of reference modulation with every noise source on, in
+       both gears at every corner and at N = 16 and 8, with the detector's rms phase error
+       printed beside each bandwidth. The fault ``fine_unit_doubled`` (fine element entered
+       at twice its capacitor) against the tracking bandwidth.
    * - 3
      - The frequency plan has almost no window at ss_hot. A tuning ratio of 5.4 to 5.7
        with cspread 1.15 gives either a fine step over 2 MHz at 4.0 GHz or an overlap
@@ -102,11 +104,13 @@ Second reading
      - The run limit is a register for each gear (``run_max`` 8 in the wide gear,
        ``run_max_track`` 64 in the tracking gear), and the number of failed blocks that
        means loss is a register (``loss_blocks``). The noiseless loop already showed a
-       15-cycle run after the shift. The final values must come from noise-on statistics
-       in both gears.
+       15-cycle run after the shift. With the noise of the fit on, the tracking gear's
+       longest run in 2^16 locked cycles is 43 at tt, so ``run_max_track`` stays at 64.
      - Runs of 64 and 65 in the tracking gear in the logic's unit bench, and the
-       transistor loop, which holds the tracking gear. The noise-on case in which lock
-       must stay asserted needs the model (``lock_noise``, not built yet).
+       transistor loop, which holds the tracking gear. The ``model`` bench's
+       ``lock_noise`` case: 2^16 reference cycles in lock with noise on, in the tracking
+       gear and with the wide gains, must give no loss of lock, and prints the longest
+       runs and the blocks that would fail ``run_max``.
    * - 2
      - A hop from N = 12 to 16 starts the fourth divider cell in an undefined state,
        and the first divided edge can be 8 DCO cycles wrong.
@@ -171,8 +175,9 @@ case below has its fix and the test or run that covers it.
      - high
      - Bit k is 2^k copies of the bit-0 cell, plate wire, switch fins and junctions
        included, and the range is re-centred.
-     - ``dco`` bench at tt, ss_hot and ff_cold (band overlap, largest carry). The fault
-       ``coarse_msb_halved`` is not built yet.
+     - ``dco`` bench at tt, ss_hot and ff_cold (band overlap, largest carry), and the
+       ``dco_mismatch`` bench's carry 31 to 32 over ten seeds at tt. The fault
+       ``coarse_msb_halved`` (bit 5 at 16 unit cells) against the band overlap.
    * - 9
      - Open bank plates float. An opened plate is kicked 0.35 V (fine) to 0.65 V
        (coarse) below ground and clamped by its switch, and the loop at ff_cold stopped at
