@@ -58,8 +58,10 @@ done
 # codes run for the lead time (start_ns) before that. The open bank plates start at vdd from the
 # operating point and their mean moves once the ring swings, and it returns to vdd with a time
 # constant of about 1.4 ns. Settle and window take one value for every point or one a point.
-# A step may only close switches (bits of band and fine codes only added), because an opened
-# plate is kicked below ground and climbs back to vdd through its resistor for several ns.
+# The first codes of a run from a saved state may only close switches against the saved codes
+# (bits of band and fine codes only added), because an opened plate is kicked below ground and
+# climbs back to vdd through its resistor for several ns. Later steps are the caller's choice:
+# the loop bench's coarse pass steps across bands on purpose.
 # Every code line is driven through 1 kohm and carries the 1 fF that the top level gives it.
 count=$(( ${#codes[@]} / 2 ))
 awk -v start="$start_ns" -v settle="$settle_ns" -v window="$window_ns" -v n="$count" -v codes="${codes[*]}" \
@@ -78,8 +80,8 @@ BEGIN {
   for (k = 0; k < n; k++) {
     band = list[2 * k + 1]; fine = list[2 * k + 2]
     if (band > 63 || fine > 192) { print "dco_freq: code out of range: " band " " fine > "/dev/stderr"; exit 3 }
-    if (old_band >= 0 && fine < old_fine) bad = 1
-    for (b = 0; b < 6; b++) if (old_band >= 0 && int(old_band / 2 ^ b) % 2 > int(band / 2 ^ b) % 2) bad = 1
+    if (k == 0 && old_band >= 0 && fine < old_fine) bad = 1
+    for (b = 0; b < 6; b++) if (k == 0 && old_band >= 0 && int(old_band / 2 ^ b) % 2 > int(band / 2 ^ b) % 2) bad = 1
     if (bad) { print "dco_freq: the step to band " band " fine " fine " opens a switch" > "/dev/stderr"; exit 3 }
     s = value(settle, k); w = value(window, k)
     if (s !~ /^[0-9.]+$/ || w !~ /^[0-9.]+$/ || w <= 0) { print "dco_freq: bad settle or window" > "/dev/stderr"; exit 2 }

@@ -71,8 +71,10 @@ receiver, detector and buffer on transistors. Bold figures miss their row.
 | deterministic jitter, tracking gear, N = 16 | at most 12 ps pk-pk | 3.82 | 4.76 | 2.47 | `loop`, noiseless, schematic at tt, split at ss_hot and ff_cold |
 | power at 4.0 GHz | at most 12 mW at tt | 0.99 | (0.65) | (1.53) | `loop`, schematic, analog blocks only |
 | model against transistors, phase step | within 20 % | 6.8 | 1.8 | 7.6 | `loop` and model |
-| random jitter, 1 to 125 MHz | at most 5 ps rms | no figure yet | | | `model`, model estimate, noise on |
-| tracking and wide-gear bandwidths | 6.4 to 9.6 MHz at tt, below 25 MHz | no figure yet | | | `model`, model, noise on |
+| random jitter, 1 to 125 MHz at 4.0 GHz, tracking gear | at most 5 ps rms (stretch 4) | 0.98 | 1.48 | 0.67 | `model`, model estimate, noise on |
+| tracking-gear bandwidth, N = 16 | 6.4 to 9.6 MHz at tt (stretch: every corner) | 7.49 | **6.15** (stretch) | 7.62 | `model`, model estimate, noise on |
+| wide-gear bandwidth, N = 16 | below 25 MHz | 22.04 | 19.05 | 21.24 | `model`, model estimate, noise on |
+| falls of lock in 2^16 locked cycles with noise, both gears | 0 (project row) | 0 | 0 | 0 | `model`, model estimate, noise on |
 | logic bench failures, cases, reset unknowns | 0, at least 6, 0 | 0, 45, 0 | | | `logic`, RTL around the model |
 | routing violations, setup and hold slack | 0, at least 0, at least 0 | not built | | | `flow` |
 
@@ -108,6 +110,53 @@ ten transistor cycles at ss_hot and ff_cold (119.2 and 79.5 % doubled). The mode
 DCO points that the loop bench measures on the DCO alone at its corner (the preset band's ends
 and every code within 3 of the target), and it writes the loop deck's registers, so that its
 sigma-delta enters cycle 0 in the same phase.
+
+## Loop noise and bandwidth
+
+With its noise on, the model draws the ring's white and flicker FM of every device group from the
+fit's noise lines (the `dco_noise` figures below), the detector's input noise, and the white phase
+noise of a 250 MHz reference whose floor of -160 dBc/Hz gives 0.10 ps rms from 0 to 125 MHz. Every
+source has a seeded generator of its own (seed 1 in every run here). Random jitter is the output's
+phase noise, from Welch spectra of the DCO's edge times once a reference cycle over 2^15 cycles in
+the tracking gear at N = 16, integrated from 1 to 125 MHz. The bandwidth is the -3 dB point of the
+jitter transfer from 0.5 ps of sinusoidal reference phase modulation, measured by lock-in over
+whole modulation periods at six points a decade from 1 to 100 MHz and 32768 cycles a point. The
+wide gear's transfer is taken with its gains written into the tracking registers, because no
+register holds the wide gear in lock. Sigma is the rms phase error at the detector in the same run.
+Every figure is a model estimate, from `signoff sim signoff/nosgear.toml model --corner C` on
+2026-12-21 (commit 8d69c94, one run a corner, 9.1 to 9.5 minutes of CPU each with the noise bench
+and 20 to 24 s of noise runs).
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| random jitter, 1 to 125 MHz (ps rms) | 0.98 | 1.48 | 0.67 |
+| the same run without noise, sigma-delta and limit cycle (ps rms, deterministic) | 0.41 | 0.84 | 0.22 |
+| tracking gear at N = 16: bandwidth (MHz), peaking (dB), sigma (ps) | 7.49, 1.34, 0.99 | 6.15, 1.50, 1.49 | 7.62, 1.54, 0.68 |
+| wide gear at N = 16: bandwidth (MHz), peaking (dB), sigma (ps) | 22.04, 1.51, 0.86 | 19.05, 1.26, 1.25 | 21.24, 1.16, 0.59 |
+| tracking gear at N = 8, bandwidth (MHz) | 6.63 | 6.07 | 8.00 |
+| wide gear at N = 8, bandwidth (MHz) | 23.09 | 20.60 | **25.04** |
+| longest run of equal decisions in 2^16 locked cycles, tracking gear / wide gains | 47 / 22 | 53 / 22 | 41 / 21 |
+| falls of lock in those runs | 0 | 0 | 0 |
+
+The register defaults, one value for every corner, were set from these runs: KP 2/16 LSB and KI
+32/4096 LSB a cycle in the tracking gear, KP 4/16 and KI 64/4096 in the wide gear, and a tracking
+run limit of 64. The first defaults (KP 4/16 and 12/16) put the gears at 25 and 53 MHz at tt, and
+a tracking run limit of 32 lost lock hundreds of times in the transfer runs at the new gains. KP
+is set in sixteenths of an LSB, and one sixteenth more in the tracking gear (3) gives 11 to 13 MHz
+at tt, so the tracking gear sits at 6.15 MHz at ss_hot, under the stretch row's 6.4 MHz, and the
+wide gear at N = 8 and ff_cold reaches 25.04 MHz, over the specification's 25 MHz. The rows are
+judged at N = 16 (4.0 GHz), where the random jitter is defined, and both misses stand in
+`signoff/pending`. With the wide gains the longest runs reach 21 to 22 against the wide gear's run
+limit of 8. The wide gear runs in lock only for the 16 cycles after lock and the 128 cycles of a
+hop's settle, and no loss of lock was seen in any model run, but that limit is not yet changed for
+a locked loop.
+
+The model bench's relock and cold-lock figures at the new defaults are 152, 124 and 104 ns of
+relock, 292, 212 and 180 ns with shifting disabled, and 1597, 1577 and 1893 ns of cold lock at tt,
+ss_hot and ff_cold, from the same runs (model, noise off). The planted fault `fine_unit_doubled`
+(every fine element at twice its capacitor) moved the tracking bandwidth at tt to 13.48 MHz and
+the wide gear's to 31.93 MHz, and its relock and cold-lock runs never settled (same bench on a
+patched copy, 2026-12-21).
 
 ## Mismatch
 
@@ -408,27 +457,26 @@ The doubled loads break the DCO, and the loop's cold start with it:
   4.53 GHz at ss_hot (7.15 at tt, 10.73 at ff_cold), so a mended DCO that runs above that at
   ss_hot would also need a faster divider. The detector offset moves by up to 0.40 ps.
 
-These misses stand in `signoff/pending`. Random jitter, the bandwidths and the mismatch rows are
-not built yet, so their figures at wlscale = 2 are not run.
+These misses stand in `signoff/pending`. The random jitter, bandwidth, lock_noise and mismatch
+rows, and the new gain defaults, came after these runs, so those rows have no figure at
+wlscale = 2 and the loop and model figures above are those of the earlier defaults.
 
 ## Plots
 
 - `plots/dco_tuning.png`: band ends at fine code 0 and 192 at each corner over the bands that reach
   into 2.0 to 4.0 GHz, and the top of the range, from the `dco` bench
   (schematic), made by `tools/plots.sh tuning`.
+- `plots/phase_noise_tt.png`: phase noise of the 4.0 GHz output in the tracking gear at tt from the
+  model with each noise source alone, every source together and no noise (the sigma-delta's and
+  the limit cycle's deterministic part), from the fit of `signoff sim signoff/nosgear.toml model
+  --corner tt` of 2026-12-21 (commit 8d69c94), made by `tools/plots.sh phase-noise` (`make
+  phase-noise`). Every curve is a model estimate.
 - `plots/lock_transient_tt.png`: phase error at the detector per reference cycle through the wide
   gear, lock, the shift and the tracking gear, from the `loop` bench at tt in the CI run of
   2026-12-21 (whole loop on transistors, noiseless), made by `tools/plots.sh lock`.
 
 ## Not yet characterised
 
-The mismatch bench, the doubled-wire-load margins, the corner crossings and the OpenROAD flow
-are not built. The model's jitter and transfer scenarios are built, but give no figure until the
-fit carries the ring's and the detector's noise. They stand in `signoff/pending` with every
-
-Random jitter, the loop bandwidths, the doubled-wire-load margins, the
-corner crossings and the OpenROAD flow are not built. They stand in `signoff/pending` with every
-row that is not met.
-
-Random jitter, the loop bandwidths, the mismatch bench and the OpenROAD flow are not built. They
-stand in `signoff/pending` with every row that is not met.
+The OpenROAD flow and the sequencer's standby state are not built, and the doubled wire loads
+break the DCO's band overlap and its range at ss_hot. They stand in `signoff/pending` with every
+other row, case and fault that is not met or not built.
