@@ -42,11 +42,15 @@ buffer on transistors. Bold figures miss their row.
 | fine step at 4.0 GHz (MHz) | at most 2.0 | 1.28 | 1.94 | 0.88 | `dco`, schematic |
 | least band overlap, worst of 10 mismatch seeds (%) | at least 25 at tt | 30.05 | | | `dco_mismatch`, schematic |
 | fine step at 4.0 GHz, worst of 10 mismatch seeds (MHz) | at most 2.0 at tt | 1.270 | | | `dco_mismatch`, schematic |
-| relock N = 12 to 16, shifting on (ns) | at most 500 (stretch 250) | 80 | 48 | 40 | `model`, model |
-| relock, shifting disabled (ns) | at most 3000 | 432 | 664 | 116 | `model`, model |
-| cold lock, worst over N = 8, 12, 16 and six places in the band (ns) | at most 2000 | 1593 | 1629 | 1885 | `model`, model |
+| relock N = 12 to 16, shifting on (ns) | at most 500 (stretch 250) | 152 | 124 | 104 | `model`, model |
+| relock, shifting disabled (ns) | at most 3000 | 292 | 212 | 180 | `model`, model |
+| cold lock, worst over N = 8, 12, 16 and six places in the band (ns) | at most 2000 | 1597 | 1577 | 1893 | `model`, model |
+| random jitter, 1 to 125 MHz at 4.0 GHz, tracking gear (ps rms) | at most 5 (stretch 4) | 0.98 | 1.48 | 0.67 | `model`, model estimate, noise on |
+| tracking-gear bandwidth at N = 16 (MHz) | 6.4 to 9.6 at tt (stretch: every corner) | 7.49 | **6.15** (stretch) | 7.62 | `model`, model estimate, noise on |
+| wide-gear bandwidth at N = 16 (MHz) | below 25 | 22.04 | 19.05 | 21.24 | `model`, model estimate, noise on |
+| falls of lock in 2^16 locked cycles with noise, both gears | 0 (project row) | 0 | 0 | 0 | `model`, model estimate, noise on |
 | reference cycles held within +-10 ps at the end of the run | at least 32 | 52 | 50 | 50 | `loop`, schematic at tt, split at ss_hot and ff_cold |
-| divided-clock phase error in the tracking gear, noiseless (ps pk-pk) | at most 12 | 3.82 | 4.76 | 2.47 | `loop`, schematic at tt, split at ss_hot and ff_cold |
+| divided-clock phase error in the tracking gear, noiseless (ps pk-pk) | at most 12 | 3.60 | 5.02 | 2.81 | `loop`, schematic at tt, split at ss_hot and ff_cold |
 | supply power at 4.0 GHz in lock, analog blocks (mW) | at most 12 at tt | 0.99 | | | `loop`, schematic |
 | model against the transistor loop, phase step (%) | at most 20 | 6.8 | 1.8 | 7.6 | `loop`, schematic and model |
 | logic bench: failed cases, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 45, 0 | | | `logic`, model around the RTL |
@@ -55,32 +59,34 @@ buffer on transistors. Bold figures miss their row.
 | detector offset over 10 mismatch seeds, standard deviation (ps) | at most 2 at tt (project row) | 0.57 | | | `bbpd_mismatch`, schematic |
 | output swing into 20 fF at 4.0 GHz, settled levels (% of supply) | at least 90 (project row) | 100.0 | 99.96 | 100.0 | `outbuf`, schematic |
 
-The `dco` figures come from one run a corner of the DCO bench (`signoff sim ... dco --corner`),
-the `model` figures from one three-corner run of the model bench before its DCO table started
-from a saved ring state, and the `logic` figures from one run of the logic bench, all on
-2026-12-21. The CI run gave the same `model` and `logic` figures, and the earlier form of the DCO
-bench gave the same `dco` figures within 0.13 % and 0.2 percentage point, except the fine step
-(1.90 MHz at ss_hot, 0.92 MHz at ff_cold; see `doc/failures.md`). At tt the model bench with the
-new table gave 64 and 312 ns of relock and 1597 ns of cold lock. The `loop` figures come from the CI run. At tt the
-loop is one whole-transistor run: lock asserts at reference cycle 19 (the first block after the
-preset), the tracking gear follows one cycle later and the run ends 32 tracking cycles after
-that. At ss_hot and ff_cold the loop bench takes the split run that the specification allows:
-ten transistor cycles started in lock (8 ps late, wide gear), which hold N = 16 in every divided
-period, correct with the right sign and carry the model comparison, and the settling run from a
-10 ps start through lock and 32 tracking cycles with the behavioural DCO and divider. The whole
-runs at those corners (`make loop-whole`) gave lock at cycle 19 and 52 cycles held at both corners, 3.02 and 1.56 ps pk-pk in the tracking gear and 0.65 and 1.53 mW (ss_hot, ff_cold), in 27.0 and 33.0 minutes of CPU before their model comparison, which did not run because the comparison script changed during those runs. The phase error in the tracking gear
-comes from noiseless transients, so it is deterministic jitter and says nothing of random jitter.
-The power figure leaves out the logic.
+Every figure in the table comes from the CI run of 2026-12-21 at commit e0978ef, and the same
+figures came from one `signoff sim` run of each bench that day. The `model` rows with noise on are
+estimates: the model draws the ring's white and flicker FM from the DCO noise bench (impulse
+sensitivity from charge kicks and .noise at the cycle's bias points, with BSIM-CMG's default
+flicker parameters), the detector's input noise and a reference with a white floor of -160 dBc/Hz
+(0.10 ps rms). The relock and cold-lock rows have the noise off. At tt the loop is one
+whole-transistor run: lock asserts at reference cycle 19 (the first block after the preset), the
+tracking gear follows one cycle later and the run ends 32 tracking cycles after that. At ss_hot
+and ff_cold the loop bench takes the split run that the specification allows: ten transistor
+cycles started in lock (8 ps late, wide gear), which hold N = 16 in every divided period, correct
+with the right sign and carry the model comparison, and the settling run from a 10 ps start
+through lock and 32 tracking cycles with the behavioural DCO and divider. The whole runs at those
+corners (`make loop-whole`, before the present gains) gave lock at cycle 19 and 52 cycles held at
+both corners. The phase error in the tracking gear comes from noiseless transients, so it is
+deterministic jitter and says nothing of random jitter. The power figure leaves out the logic.
 
-Not met or not built, each with its figures in `signoff/pending`: the loop bench's CPU at tt, which is within the 30 minutes we budget a corner only on a quiet machine (27.3 minutes in the last CI run, 36.0 in an earlier one the same day), random jitter and both
-bandwidths, the OpenROAD flow, three of the four faults, and the DCO's band overlap and range,
-the cold start and the model agreement at doubled wire loads.
-The mismatch figures come from one run of each mismatch bench at tt on 2026-12-21 (10.6 and 3.0
-minutes of CPU), which were not yet part of a CI run. `doc/datasheet.md` gives the seeds'
-figures, the blocks' own figures and `doc/failures.md` what failed on the way.
+Not met or not built, each with its figures in `signoff/pending`: the loop bench's CPU at tt (41.1
+minutes against the 30 we budget a corner, since the tracking gear's smaller gains), the tracking
+bandwidth's stretch row at ss_hot (6.15 MHz), the wide gear at N = 8 and ff_cold (25.04 MHz) and
+its run limit in lock, the OpenROAD flow and its hold fault, the sequencer's standby state, and
+the DCO's band overlap and range, the cold start and the model agreement at doubled wire loads.
+`doc/datasheet.md` gives the noise, mismatch, crossing and wire-load studies and the blocks' own
+figures, and `doc/failures.md` what failed on the way.
 
-The DCO tuning curves (`doc/plots/dco_tuning.png`) and the lock transient at tt
-(`doc/plots/lock_transient_tt.png`) are made by `tools/plots.sh` from the `dco` and `loop` runs above.
+The DCO tuning curves (`doc/plots/dco_tuning.png`), the lock transient at tt
+(`doc/plots/lock_transient_tt.png`) and the phase noise by source at tt
+(`doc/plots/phase_noise_tt.png`, model estimate) are made by `tools/plots.sh` from the `dco`,
+`loop` and `model` runs.
 
 ## Tools
 
@@ -100,8 +106,8 @@ The ASAP7 kit is read from `$PDK_ROOT/asap7`.
 
 ## Commands
 
-The main job, the loop model at the typical corner: the block benches, the fit and the relock
-and cold-lock runs (about 12 minutes of CPU):
+The main job, the loop model at the typical corner: the block benches, the DCO noise bench, the
+fit, the relock and cold-lock runs and the noise runs (about 10 minutes of CPU):
 
 ```
 make model
@@ -115,7 +121,7 @@ make check
 ```
 
 The unit tests alone (logic, model, measurement tool, mismatch writer, behavioural views, a few minutes) are
-`make test`. The loop bench at tt is `make loop` (27 to 36 minutes of CPU), the whole-transistor
+`make test`. `make phase-noise` redraws the phase-noise plot from a model fit. The loop bench at tt is `make loop` (41 minutes of CPU in the last CI run), the whole-transistor
 loop at ss_hot and ff_cold `make loop-whole` (about 30 minutes of CPU each), and the DCO at all
 three corners `make dco` (37 minutes of CPU on a busy machine, where the earlier form of the
 bench took 30 at tt alone). Two studies run outside CI, each one `signoff sim` call a

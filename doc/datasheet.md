@@ -49,7 +49,7 @@ fine LSB, and scale the gains by band from a fixed table that follows dt as 1/Ct
 
 ## Results
 
-Figures from `signoff sim` runs and the CI run of 2026-12-21 with the sources of this release,
+Figures from `signoff sim` runs and the CI run of 2026-12-21 (commit e0978ef) with the sources of this release,
 each row naming its bench. "schematic" means transistor schematics with junction areas and
 estimated wire loads; nothing is drawn or extracted. "model" means the loop model fitted at that
 corner by the `model` bench from the block benches run there, with its noise off. "split" means
@@ -64,11 +64,11 @@ receiver, detector and buffer on transistors. Bold figures miss their row.
 | fine step at 4.0 GHz | at most 2.0 MHz | 1.28 | 1.94 | 0.88 | `dco`, schematic |
 | band overlap over 2.0 to 4.0 GHz, worst of 10 mismatch seeds | at least 25 % at tt | 30.05 | | | `dco_mismatch`, schematic |
 | fine step at 4.0 GHz, worst of 10 mismatch seeds | at most 2.0 MHz at tt | 1.270 | | | `dco_mismatch`, schematic |
-| relock N = 12 to 16 from stored codes, shifting on | at most 500 ns (stretch 250) | 80 | 48 | 40 | `model`, model |
-| relock, shifting disabled | at most 3000 ns | 432 | 664 | 116 | `model`, model |
-| cold lock with the searches, worst of 18 runs | at most 2000 ns | 1593 | 1629 | 1885 | `model`, model |
+| relock N = 12 to 16 from stored codes, shifting on | at most 500 ns (stretch 250) | 152 | 124 | 104 | `model`, model |
+| relock, shifting disabled | at most 3000 ns | 292 | 212 | 180 | `model`, model |
+| cold lock with the searches, worst of 18 runs | at most 2000 ns | 1597 | 1577 | 1893 | `model`, model |
 | lock held at the end of the run | at least 32 cycles | 52 | 50 | 50 | `loop`, schematic at tt, split at ss_hot and ff_cold |
-| deterministic jitter, tracking gear, N = 16 | at most 12 ps pk-pk | 3.82 | 4.76 | 2.47 | `loop`, noiseless, schematic at tt, split at ss_hot and ff_cold |
+| deterministic jitter, tracking gear, N = 16 | at most 12 ps pk-pk | 3.60 | 5.02 | 2.81 | `loop`, noiseless, schematic at tt, split at ss_hot and ff_cold |
 | power at 4.0 GHz | at most 12 mW at tt | 0.99 | (0.65) | (1.53) | `loop`, schematic, analog blocks only |
 | model against transistors, phase step | within 20 % | 6.8 | 1.8 | 7.6 | `loop` and model |
 | random jitter, 1 to 125 MHz at 4.0 GHz, tracking gear | at most 5 ps rms (stretch 4) | 0.98 | 1.48 | 0.67 | `model`, model estimate, noise on |
@@ -85,14 +85,17 @@ to 84 ns with shifting and 64 to 528 ns without, while the worst cold lock staye
 1601 ns. The figures above come from the model bench before its DCO table started from a saved
 ring state; with it, tt gave 64, 312 and 1597 ns. The cold-lock sweep places the target
 at six points across its band (0, 0.2, ... 1) by scaling the DCO's table, at N = 8, 12 and 16.
-The worst runs are N = 8 at place 0.6 (tt), N = 12 at place 0 (ss_hot) and N = 8 at place 1
+The worst runs are N = 8 at place 0.8 (tt), N = 16 at place 0 (ss_hot) and N = 8 at place 1
 (ff_cold), where the range check at band 63 takes the detector's sign after its count.
 
 The transistor loop at tt starts in the wide gear from preset codes with the divided edge 10 ps
 late, W = 16, the wide gear at the gains the logic gives it after its searches (KP 24/16 LSB, KI
 512/4096 LSB a cycle), and the gear shift on the cycle after lock. Lock asserts at cycle 19, the
 end of the first block after the preset, the tracking gear follows one cycle later, and the run
-holds 32 tracking cycles. The run took 27.3 minutes of CPU in the last CI run and 36.0 in an earlier one the same day on a busier machine, with the same figures.
+holds 32 tracking cycles. The run took 41.1 minutes of CPU in the CI run of 2026-12-21 at commit
+e0978ef (34.5 in the closed run), against 27.3 in the CI run before the tracking gear's gains went
+from KP 4/16 and KI 16/4096 to 2/16 and 32/4096. That is over the 30 minutes we budget a corner,
+and it stands in `signoff/pending` (loop_cpu).
 
 At ss_hot and ff_cold the CI run takes the split run. Ten reference cycles on transistors start
 at the deck's lock code with the divided edge 8 ps late, in the wide gear. Every divided period
@@ -473,7 +476,7 @@ wlscale = 2 and the loop and model figures above are those of the earlier defaul
   phase-noise`). Every curve is a model estimate.
 - `plots/lock_transient_tt.png`: phase error at the detector per reference cycle through the wide
   gear, lock, the shift and the tracking gear, from the `loop` bench at tt in the CI run of
-  2026-12-21 (whole loop on transistors, noiseless), made by `tools/plots.sh lock`.
+  2026-12-21 at commit e0978ef (whole loop on transistors, noiseless), made by `tools/plots.sh lock`.
 
 ## Not yet characterised
 

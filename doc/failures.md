@@ -82,6 +82,8 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **The placement chased its own noise.** Two runs of the deck at the same static code read 0.27 LSB apart at ff_cold, so a quarter-LSB tolerance took up to four placement runs of a minute each. The tolerance is now half an LSB, the placement runs at most twice, and the second time moves the preset to the deck's target without another run, with the first divided edge moved by the predicted change of the static code's period.
 - **Editing loop.sh while it ran would have corrupted the running job,** because bash reads a script as it goes. The bench bodies are one function, read whole before the first run, and the call ends with `exit` on its own line, because a run at tt that had printed every figure still ended with a syntax error when bash read on past the call into the edited file.
 
+- **The loop bench stopped at every corner in a CI run with "the step to band 10 fine 96 opens a switch"** (2026-12-21, commit b507b68). The DCO frequency runs had gained a check that every code step only closes switches, which the band runs from a saved ring state need, but the loop bench's coarse pass steps across bands in one run on purpose. The check now holds only the first codes of a run that starts from a saved state, and the coarse pass gives the same four frequencies as before the check.
+
 ## Model
 
 - **The model's settling check rescanned the whole history every cycle,** so 100,000 cycles took 13 s. It checks only the run ending at the newest cycle (0.6 s).
