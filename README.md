@@ -113,8 +113,9 @@ fit, the relock and cold-lock runs and the noise runs (about 10 minutes of CPU):
 make model
 ```
 
-The tests, which build everything, run the unit tests and then the whole sign-off run (29.5
-minutes on 8 cores and 164 CPU-minutes, builds included, in the last CI run of 2026-12-21):
+The tests, which build everything, run the unit tests and then the whole sign-off run (72.1
+minutes on 8 cores and 257 CPU-minutes, builds included, in the last CI run of 2026-12-21, over
+the 60 minutes and 200 CPU-minutes we allow CI; see `signoff/pending`):
 
 ```
 make check

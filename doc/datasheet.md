@@ -282,7 +282,8 @@ The phase noise is L(f) = F^3 sum(WHITE^2)/f^2 + F^2 sum(HM1)/(2 f^3) at the run
 The sensitivity is normalised as Gamma = 2 pi q h/T0, with q the supply charge of one cycle over
 the five nodes. Every figure comes from `bench/dco_noise.sh` at commit 26bed67, run on its own on
 2026-12-21 with the header and cells that `signoff sim signoff/nosgear.toml model --corner C`
-wrote for each corner. The `model` bench runs the same script at each corner.
+wrote for each corner. The `model` bench runs the same script at each corner, and in the CI
+run of 2026-12-21 at commit e0978ef it gave the same figures.
 
 The stacks' thermal noise sets the jitter, and their flicker sets all of HM1. The coarse bank's
 share is its switches' channel noise reaching the ring node through the bank capacitor. In one
