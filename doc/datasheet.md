@@ -121,7 +121,9 @@ fit's noise lines (the `dco_noise` figures below), the detector's input noise, a
 noise of a 250 MHz reference whose floor of -160 dBc/Hz gives 0.10 ps rms from 0 to 125 MHz. Every
 source has a seeded generator of its own (seed 1 in every run here). Random jitter is the output's
 phase noise, from Welch spectra of the DCO's edge times once a reference cycle over 2^15 cycles in
-the tracking gear at N = 16, integrated from 1 to 125 MHz. The bandwidth is the -3 dB point of the
+the tracking gear at N = 16, integrated from 1 to 125 MHz. That run also holds the sigma-delta's
+and the limit cycle's deterministic part (the noiseless row of the table below), so the figure
+is taken whole and not reduced by it. The bandwidth is the -3 dB point of the
 jitter transfer from 0.5 ps of sinusoidal reference phase modulation, measured by lock-in over
 whole modulation periods at six points a decade from 1 to 100 MHz and 32768 cycles a point. The
 wide gear's transfer is taken with its gains written into the tracking registers, because no

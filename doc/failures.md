@@ -102,6 +102,8 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **The flicker test first read 0.8 dB low at 300 kHz,** because it divided the power of a few Welch bins by the nominal width of the band instead of the bins' own. It averages the bins' density.
 - **The relock times at tt moved from 80 and 432 ns to 64 and 312 ns (shifting on and off) when the DCO table's band runs started from the pilot's saved state,** while cold lock moved from 1593 to 1597 ns. The relock runs are that sensitive to the table: moving every point of the new table by a random amount within 0.01 % (six fixed seeds) gave 44 to 84 ns with shifting on and 64 to 528 ns with it off, and a worst cold lock of 1593 to 1601 ns. The table's points carry about 0.01 to 0.04 % of numerical error at a 3 or 4 ps step. Not mended: every relock time seen is within its limit, but one run's relock figure does not repeat to better than about 30 % with shifting on, and far worse with it off.
 
+- **With the fine element at twice its capacitor (the planted fault), the model bench stopped at band 16 (tt) with 2 cycles in a window,** so the fault's run gave no bandwidth and could not be caught. The windows are sized from the pilot with the period linear in the band code, which a fine range 2.6 times wider breaks. A DCO table run whose window held under 3 cycles now runs once more at twice the window, and the fault's run then printed a tracking bandwidth of 13.48 MHz.
+
 ## Measurement
 
 - **Reference edges at the ends of a run were paired with the wrong divided edge,** giving an error of about one reference period. The divided edge had fallen outside the record. Reference edges whose nearest divided edge may lie outside the record are now dropped, and a test covers it.
