@@ -85,4 +85,5 @@ awk -v ir="$in_rise" -v if_="$in_fall" -v or="$out_rise" -v of="$out_fall" \
     printf "edge_rise_ps = %.3f\n", up
     printf "edge_fall_ps = %.3f\n", down
     printf "power_uw = %.3f\n", -i * v * 1e6
+    printf "duty_pct = %.3f\n", 100 * (of - or) / 4e-9
 }'
