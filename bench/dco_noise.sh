@@ -36,9 +36,15 @@ sense_ohm=1
 calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
 
 # check_run NAME LOG: ngspice can end a failed run with exit code 0.
+# The varactors, with source, drain and body on one net, leave singular internal nodes in the
+# first Newton passes of an operating point. gmin stepping clears them, so a singular matrix
+# fails the run only when no stepping completed after it.
 check_run() {
-  if grep -qiE 'error|timestep too small|aborted|simulation interrupted|singular' "$2"; then
+  if grep -qiE 'error|timestep too small|aborted|simulation interrupted' "$2"; then
     bench_fail "ngspice reported a failure in $1 (see $2)"
+  fi
+  if awk 'tolower($0) ~ /singular/ { open = 1 } /stepping completed/ { open = 0 } END { exit !open }' "$2"; then
+    bench_fail "ngspice met a singular matrix in $1 (see $2)"
   fi
 }
 
@@ -171,15 +177,16 @@ wrap() { fold -w 100 -s | sed '2,$s/^/+ /'; }
   echo ".control"
   echo "set wr_singlescale"
   echo "set wr_vecnames"
-  echo "option method=trap"
+  # The same solver settings as the DCO bench's deck, for the varactors' internal nodes.
+  echo "option method=trap rshunt=1e9 klu"
   echo "tran ${step_ps}p ${stop_ns}n 0 ${step_ps}p"
   {
     printf 'wrdata wave.txt i(vdd)'
     for node in 0 1 2 3 4; do printf ' v(xdco.ring%d)' "$node"; done
-    for node in 0 1 2 3 4; do printf ' v(xdco.stage%d_n) v(xdco.stage%d_p) v(xdco.dummy%d)' "$node" "$node" "$node"; done
+    printf ' v(xdco.stage0_n)'
+    for node in 0 1 2 3 4; do printf ' v(xdco.dummy%d)' "$node"; done
     printf ' v(xdco.ck_bar)'
     for ((bit = 0; bit < 6; bit++)); do for node in 0 1 2 3 4; do printf ' v(xdco.bank_band%d_%d)' "$bit" "$node"; done; done
-    awk '{ printf " v(xdco.bank_fine%d)", $3 }' "$work/fine_classes.txt"
     echo
   } | wrap
   echo ".endc"
@@ -339,22 +346,26 @@ awk -v points="$bias_points" -v fit_file="$work/fit_phase.txt" -v kicks_file="$k
 # A unit is one group of devices on one ring node. Its output is that node, held at its bias
 # through a noiseless 1 ohm resistor, and its noise current is the noise voltage across that
 # resistor. Its other ring nodes, supply and code lines are DC sources. Its inner nodes (stack
-# middle, bank plate, dummy drain) are set through 1 GH inductors, so that they sit at the
+# middle of stage 0, bank plate, dummy drain) are set through 1 GH inductors, so that they sit at the
 # voltages of the transient but keep their own impedance at every frequency of the runs.
 # Identical fine elements (same node and state) are one unit with a count. The output buffer
 # is taken from ck_bar back to ring2 only through its first stage, and the hold device, which
 # is off while en is high, is taken with the dummies of ring0.
 {
   for node in 0 1 2 3 4; do
-    echo "nmos$node ring_nmos $node 1 Nstage${node}_n_upper Nstage${node}_n_lower cw_stage${node}_n"
-    echo "pmos$node ring_pmos $node 1 Nstage${node}_p_upper Nstage${node}_p_lower cw_stage${node}_p"
+    if (( node == 0 )); then
+      echo "nmos0 ring_nmos 0 1 Nstage0_n Nstage0_en cw_stage0_n"
+    else
+      echo "nmos$node ring_nmos $node 1 Nstage${node}_n"
+    fi
+    echo "pmos$node ring_pmos $node 1 Nstage${node}_p"
   done
   while read -r node state element count; do
-    echo "fine_$state$node fine_bank $node $count cfine$element Nfine$element rfine$element cw_bank_fine$element"
+    echo "fine_$state$node fine_bank $node $count Nfine$element"
   done < "$work/fine_classes.txt"
   for ((bit = 0; bit < 6; bit++)); do
     for node in 0 1 2 3 4; do
-      echo "band${bit}_$node coarse_bank $node 1 cband${bit}_$node Nband${bit}_$node rband${bit}_$node cw_bank_band${bit}_$node"
+      echo "band${bit}_$node coarse_bank $node 1 cband${bit}_$node Nband${bit}_$node rband${bit}_${node}_up rband${bit}_${node}_down cw_bank_band${bit}_$node"
     done
   done
   for node in 0 1 2 3 4; do

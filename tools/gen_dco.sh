@@ -67,7 +67,7 @@ BEGIN {
   print "* Gate capacitance rather than an ideal capacitor, because it tracks the drive over corners"
   print "* and so narrows the spread of the top of the range."
   for (s = 0; s < 5; s++) {
-    tail = s == 0 ? " $ puts the top of the range about 5 % above 4.0 GHz at ss_hot" : ""
+    tail = s == 0 ? " $ puts the top of the range just above 4.0 GHz at ss_hot with doubled wire loads" : ""
     printf "Ndummy%d_n dummy%d ring%d vss vss nmos_slvt l=20n nfin=%d %s%s\n", s, s, s, dummy, junctions(dummy, 1), tail
     printf "Ndummy%d_p dummy%d ring%d vdd vdd pmos_slvt l=20n nfin=%d %s\n", s, s, s, dummy, junctions(dummy, 1)
   }

@@ -1,0 +1,14 @@
+# DCO NETLIST
+# build/spice/dco.sp is compared with the committed spice/dco.sp, so the two must stay equal.
+ALL += $(BUILD)/spice/dco.sp
+
+$(BUILD)/spice/dco.sp: tools/gen_dco.sh
+	@mkdir -p $(@D)
+	tools/gen_dco.sh > $@.tmp
+	mv $@.tmp $@
+
+# Writes spice/dco.sp from the generator, for a fault that patches the generator.
+.PHONY: dco-netlist
+dco-netlist:
+	tools/gen_dco.sh > spice/dco.sp.tmp
+	mv spice/dco.sp.tmp spice/dco.sp
