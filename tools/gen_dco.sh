@@ -4,10 +4,10 @@
 set -euo pipefail
 
 stage_fins=32      # ring inverter, each device
-dummy_fins=50      # fixed-load inverter, each device
+dummy_fins=76      # fixed-load inverter, each device
 varactor_fins=4    # fine element
 unit_ff=3.15       # coarse unit capacitor
-switch_fins=4      # coarse unit switch
+switch_fins=2      # coarse unit switch
 plate_mohm=2       # each leg of one coarse unit's plate divider
 while [[ $# -gt 0 ]]; do
   case $1 in
@@ -89,7 +89,7 @@ BEGIN {
       plate_net = "bank_band" k "_" s
       tail = k == 0 && s == 0 ? " $ sets the band step against the varactor" : ""
       printf "cband%d_%d ring%d %s {%.4gf*cspread}%s\n", k, s, s, plate_net, unit * units, tail
-      tail = k == 0 && s == 0 ? " $ with two fins the band step grew 43 % from the top of the range to 2 GHz at ss_hot" : ""
+      tail = k == 0 && s == 0 ? " $ LVT, under 10 % of the stage delay with the unit" : ""
       printf "Nband%d_%d %s band%d vss vss nmos_lvt l=20n nfin=%d %s%s\n", k, s, plate_net, k, switch * units, junctions(switch, units), tail
       printf "rband%d_%d_up %s vdd {%.4gmeg*rspread}\n", k, s, plate_net, plate / units
       printf "rband%d_%d_down %s vss {%.4gmeg*rspread}\n", k, s, plate_net, plate / units
