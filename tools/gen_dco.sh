@@ -89,7 +89,7 @@ BEGIN {
       plate_net = "bank_band" k "_" s
       tail = k == 0 && s == 0 ? " $ sets the band step against the varactor" : ""
       printf "cband%d_%d ring%d %s {%.4gf*cspread}%s\n", k, s, s, plate_net, unit * units, tail
-      tail = k == 0 && s == 0 ? " $ LVT, under 10 % of the stage delay with the unit" : ""
+      tail = k == 0 && s == 0 ? " $ more fins load every open plate and narrow the range" : ""
       printf "Nband%d_%d %s band%d vss vss nmos_lvt l=20n nfin=%d %s%s\n", k, s, plate_net, k, switch * units, junctions(switch, units), tail
       printf "rband%d_%d_up %s vdd {%.4gmeg*rspread}\n", k, s, plate_net, plate / units
       printf "rband%d_%d_down %s vss {%.4gmeg*rspread}\n", k, s, plate_net, plate / units
