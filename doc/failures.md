@@ -38,6 +38,23 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **With the coarse bank's top bit halved, the DCO bench stopped at band 13 (tt) with 2 cycles in a window.** Band 63 then holds 47 units instead of 63, so the pilot's estimate, linear in the band code between band 0 and band 63, put the middle bands about 13 % too fast, more than the windows' 15 % margin less their spare cycle. A band's cycle is now also taken from the two bands below it once they are measured, and a band whose window held under 3 cycles runs once more with windows half as long again. The faulty run at tt then needed that second run at bands 13 and 14 only.
 - **A fine step read 1.256 MHz against 1.280 MHz for the same codes (band 9, tt)** in a run started from the saved state instead of the operating point. Each point at the 2.4 ps step carries about 50 kHz of numerical error that depends on the whole deck before it, so a single step moves by up to 8 %. The fine-step runs still start from the operating point with the same codes before the five measured ones, so the figure repeats for the same five codes. Those codes follow the band ends (0.05 % on the top of a band moves its centre code by about 1.5 codes), so with the band ends now read from the saved state the figure moved from 1.90 to 1.94 MHz at ss_hot and from 0.92 to 0.88 MHz at ff_cold, where the four steps read 0.51 to 0.88 MHz. Not mended: at ss_hot the figure lies 3 % under its limit, about its own numerical error, and its error against a finer step has not been measured.
 - **The band step at band 9 (tt) read 127.38 LSB in one bench and 125.81 LSB in the next,** while 8 ns windows at the same 3 ps step give 126.53 LSB. A 4-cycle window near 4 GHz carries about 0.01 % of numerical error at a 3 ps step, which is about 0.7 % of one band step. Not mended: the band step has no limit, and longer windows near 4 GHz would cost about a minute a corner.
+- **With doubled wire loads the switched-capacitor fine bank lost both its overlap and the top of the range.** The DCO was rebuilt with single-gate SLVT ring stages, a fine bank of pMOS varactors whose source, drain and body sit on the code line, two-fin LVT coarse switches and coarse plates held at vdd/2 by a divider on each plate. The attempts below are band ends from short runs of `bench/dco_freq.sh` on the schematic (2026-12-21) unless a bench is named:
+  - 24-fin stages, 4-fin dummies, 4-fin varactors, 2.2 fF units on 2-fin switches: ss_hot band 0 ran 5.490 to 4.729 GHz, a fine LSB of 0.154 ps (about 2.4 MHz at 4.0 GHz), and band 63 ended at 0.830 GHz;
+  - the varactor body on the code line instead of vdd gave the same frequencies to five digits, and the operating point then converged in 0.65 s instead of 27 s of source stepping;
+  - the same DCO at wlscale 2 topped out at 4.094 GHz at ss_hot instead of 5.490 GHz, because each node's 63 open plates add about 10 fF of doubled wire through their capacitors. ff_cold ran 11.50 to 2.114 GHz;
+  - 32-fin stages, 80-fin dummies, 2.85 fF units: ss_hot 5.118 / 4.595 GHz (wlscale 1) and 4.082 / 3.743 GHz (wlscale 2), band 15 to 16 at 122 LSB, but ff_cold ended at 2.088 GHz;
+  - 76-fin dummies, 3.15 fF units (committed): the `dco` bench met every row at tt, ff_cold and ss_hot at wlscale 2 (overlap 30.97 %, fine step 1.895 MHz), but at ss_hot with wlscale 1 the fine step read 2.077 MHz and the overlap 26.78 % (see the next note).
+- **Fine step of 2.077 MHz at ss_hot with wlscale 1** (`dco` bench, schematic, 2026-12-21), with 2-fin LVT coarse switches. The switch's on-resistance decouples a closed unit at the top of the range, so from band 2 to band 18 the band step grew from 12.6 to 18.1 ps (102 to 139 LSB) and the fine LSB from 0.124 to 0.134 ps. With wlscale 1, 4.0 GHz lies in bands 3 and 4, where the LSB is already 11 % above that of band 0 (which holds 4.0 GHz with wlscale 2). Lowering the whole fine step would raise the band step in LSB, and the overlap at ss_hot had no room for it. Attempts with a larger switch:
+  - six LVT fins, 3.0 fF, 60-fin dummies, 34-fin stages: the LSB was flat (0.1112 ps in band 3, 0.1126 ps in band 18);
+  - six fins with 32-fin stages and 2.8 fF: the top at ss_hot with wlscale 2 fell to 3.718 GHz and ff_cold ended at 2.094 GHz, because the larger switch drain loads every open plate and narrows the tuning ratio;
+  - two SLVT fins, 3.0 fF: LSB 0.1261 ps in band 3 (about 2.02 MHz), ff_cold ending at 2.005 GHz;
+  - four LVT fins, 3.0 fF, 50-fin dummies: ss_hot top 4.065 GHz at wlscale 2, LSB 0.1203 ps in band 3 at wlscale 1, ff_cold ending at 2.008 GHz;
+  - four LVT fins, 3.15 fF, 50-fin dummies: ss_hot top 4.049 GHz at wlscale 2, LSB 0.1206 ps in band 3 at wlscale 1 (about 1.93 MHz), ff_cold ending at 1.925 GHz. The `dco` bench at ss_hot then read a fine step of 2.039 MHz and an overlap of 22.91 % with wlscale 1 (4.0 GHz moved up to band 2, and the band step reached 146 LSB near 2 GHz), and 1.842 MHz and 26.25 % with wlscale 2.
+
+  Not mended. The two-fin design stays, with its fine step 4 % over the limit at ss_hot with wlscale 1. The fine step at ss_hot, the overlap at ss_hot and the bottom of the range at ff_cold leave no common window for this topology at these sizes: a larger switch flattens the fine LSB but its drain loads every open plate, which costs the range at ff_cold and, once the range is restored with larger units, the overlap at ss_hot.
+- **The varactor bank stalled Newton at ff_cold.** A 2 ns run took 137 s of CPU against 10 s at ss_hot, and every operating point printed singular matrices at the varactors' internal nodes. A 1 Gohm shunt from every node to ground (`rshunt`) cured ff_cold but slowed ss_hot sevenfold. With KLU as well, both corners ran the same 2 ns in about 6 s. The DCO bench's deck and the noise bench's kick run take `rshunt=1e9 klu`. The noise decks keep the default solver, because KLU breaks `.noise`.
+- **The noise bench would have failed on every run of the new DCO,** because it treated any "singular matrix" line in a log as a failure, and the varactors print one in the first Newton passes of each operating point before gmin stepping clears it. A singular matrix now fails a run only when no stepping completed after it.
+- **With the coarse bank's top bit halved, the mismatch bench stopped on the fine step instead of reading the overlap.** The fault removes 16 open plates from every node, so band 11 ran at 4.28 GHz instead of 4.00 GHz. The seed still fails the row, and its message now gives the overlap of bands 31 and 32 (-434.50 % for seed 1 at tt on the committed two-fin DCO, schematic, 2026-12-21).
 
 ## Logic and co-simulation
 
