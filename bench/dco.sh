@@ -196,7 +196,9 @@ read -r fine_step kdco power <<< "$steps"
 # LINE BOUNCE
 # The varactor's channel charge (about 0.1 fC a cycle) bounces its code line through the
 # decoder cell's 1 kohm. The five codes of band_4g run again with every line driven through
-# 10 ohm, and the mean step is compared.
+# 10 ohm, and the mean step is compared. The two read -0.4 to +1.4 % apart at every corner and
+# wire load but one, about the numerical error of a single step, and -6.0 % at ff_cold with
+# wlscale 1, which a single run cannot tell from that error.
 mean_step() {
   awk -v b="$band_4g" '$1 == b { f[$2] = $3 } END {
     for (c in f) if ((c + 1) in f) { mid = (f[c] + f[c + 1]) / 2; sum += (f[c] - f[c + 1]) * (4e9 / mid) ^ 2; n++ }
