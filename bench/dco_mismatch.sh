@@ -32,10 +32,10 @@ pair=(31 32)
 # Crossings are cubic: linear ones moved single 12-cycle windows by up to 35 kHz at 4.0 GHz and
 # 2.4 ps. The fine run keeps the DCO bench's 2.4 ps step, starts its first window 1.5 ns after
 # the start and measures 7 cycles a code. A band run measures 4 cycles at 2.0 GHz at each end
-# after 0.3 ns, at the DCO bench's 3 ps.
+# after 0.3 ns at 2.4 ps, because seed 4 stopped at 3 ps with "Timestep too small" on band0.
 preset=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { printf "%.4f", 0.483 * v }')
 fine_options=(--preset "$preset" --cubic --step 2.4 --lead 1.2 --settle 0.3 --window 1.75)
-band_options=(--preset "$preset" --cubic --step 3 --lead 0.3 --settle 0.3 --window 2.0)
+band_options=(--preset "$preset" --cubic --step 2.4 --lead 0.3 --settle 0.3 --window 2.0)
 
 # Reads "band fine freq" lines, failing on anything else.
 collect() {

@@ -55,6 +55,7 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **The varactor bank stalled Newton at ff_cold.** A 2 ns run took 137 s of CPU against 10 s at ss_hot, and every operating point printed singular matrices at the varactors' internal nodes. A 1 Gohm shunt from every node to ground (`rshunt`) cured ff_cold but slowed ss_hot sevenfold. With KLU as well, both corners ran the same 2 ns in about 6 s. The DCO bench's deck and the noise bench's kick run take `rshunt=1e9 klu`. The noise decks keep the default solver, because KLU breaks `.noise`.
 - **The noise bench would have failed on every run of the new DCO,** because it treated any "singular matrix" line in a log as a failure, and the varactors print one in the first Newton passes of each operating point before gmin stepping clears it. A singular matrix now fails a run only when no stepping completed after it.
 - **With the coarse bank's top bit halved, the mismatch bench stopped on the fine step instead of reading the overlap.** The fault removes 16 open plates from every node, so band 11 ran at 4.28 GHz instead of 4.00 GHz. The seed still fails the row, and its message now gives the overlap of bands 31 and 32 (-434.50 % for seed 1 at tt on the committed two-fin DCO, schematic, 2026-12-21).
+- **The mismatch bench stopped at seed 4 (tt) with "Timestep too small" on band0** in the band 32 run at a 3 ps step, on the rebuilt DCO. The band runs now take 2.4 ps, and all ten seeds ran (overlap of bands 31 and 32 at least 42.37 %, fine step at most 1.827 MHz, `dco_mismatch` at tt, schematic, 2026-12-21).
 
 ## Logic and co-simulation
 
