@@ -265,6 +265,41 @@ for end in "8 63 0.6 slow_63" "8 62 1 slow_62" "16 0 0.05 fast_0"; do
   check "$name" "$cold_rule"
 done
 
+# BAND STEP OVER CORNERS
+# DCO fits whose band step is about 70 and about 136 fine LSB (tests/cases/band_step_fit.sh
+# rescales the coarse unit of the tt fit). Each locks from cold at N = 16 while the DCO drifts
+# by 100 ppm a microsecond, and runs on until the fine code has crossed a rail. Pass: the
+# cold-lock rule above, at least one band hop, and the step calibrated at lock and the step
+# at the end within 12 % of the fit's own step between the bands the loop ended in.
+for fitted in "step70 100" "step136 100"; do
+  read -r label drift <<< "$fitted"
+  name=band_$label
+  step_fit=$root/tests/cases/fit_$label.txt
+  [[ -e $step_fit ]] || fail "$step_fit is missing"
+  run_status=0
+  "$model" "$step_fit" cold n=16 drift_ppm_per_us="$drift" run_on=90000 record="$name.record" \
+    > "$name.out" 2> "$name.err" || run_status=$?
+  (( run_status == 0 )) || sed "s/^/logic: $name: /" "$name.err" >&2
+  last_band=$(value "$name" band)
+  fit_step=$(awk -v b="${last_band:-0}" '
+    $1 == "point" { p[$2, $3] = 1 / $4; measured[$2] = 1 }
+    function period(band, code,   low, high) {
+      if ((band, code) in p) return p[band, code]
+      for (low = band; low >= 0 && !(low in measured); low--);
+      for (high = band; high < 64 && !(high in measured); high++);
+      return p[low, code] + (p[high, code] - p[low, code]) * (band - low) / (high - low)
+    }
+    END {
+      lower = (b > 0) ? b - 1 : b
+      slope = (period(lower, 192) - period(lower, 0)) / 192
+      printf "%.1f\n", (period(lower + 1, 0) - period(lower, 0)) / slope
+    }' "$step_fit")
+  echo "# $name: band step of the fit $fit_step LSB"
+  check "$name" "$cold_rule && band_moves >= 1 && \
+    band_step_calibrated > 0.88 * $fit_step && band_step_calibrated < 1.12 * $fit_step && \
+    band_step > 0.88 * $fit_step && band_step < 1.12 * $fit_step"
+done
+
 # RESET IN ICARUS
 reset_out=$(vvp -n "$reset_test" 2>&1) || { echo "$reset_out" >&2; fail "the reset test failed to run"; }
 unknown=$(awk '$1 == "unknown_outputs" && $2 == "=" && $3 ~ /^[0-9]+$/ { print $3; found++ } END { exit found != 1 }' <<< "$reset_out") ||

@@ -14,7 +14,10 @@ module nosgear_sequencer (
   input  logic        slot_valid,
   input  logic [5:0]  slot_band,
   input  logic [7:0]  slot_fine,         // whole LSB
-  input  logic [7:0]  band_step,
+  input  logic [7:0]  band_step,         // present estimate, fine LSB
+  input  logic [13:0] scale_fixed,
+  input  logic        scale_table,
+  input  logic        measure_disable,
   input  logic [63:0] band_scale,        // eight scales in 1/16, by band[5:3]
   input  logic [7:0]  acquire_blocks,
   input  logic [7:0]  loss_limit,
@@ -43,6 +46,9 @@ module nosgear_sequencer (
   output logic [5:0]  store_band,
   output logic [7:0]  store_fine,
   output logic        store_clear,
+
+  output logic        step_calibrate,
+  output logic [7:0]  step_calibrated,
 
   output logic        cal_fail,
   output logic [2:0]  state
@@ -218,14 +224,14 @@ module nosgear_sequencer (
   logic [5:0] band_kept;
   logic [7:0] search_fine;
   logic [5:0] next_trial;
-  logic [2:0] search_group;
+  logic [5:0] search_band;
 
   assign window_edges = edge_count - window_mark;
   assign band_slower  = (window_edges >= SEARCH_EDGES);   // at or above the target, keep the slower band
   assign band_bit     = (step > BAND_LAST_STEP) ? 6'd0 : 6'b100000 >> step;
   assign band_kept    = band_slower ? band_trial : (band_trial & ~band_bit);
   assign next_trial   = band_kept | (band_bit >> 1);
-  assign search_group = (phase == STATE_BAND) ? next_trial[5:3] : 3'd4;
+  assign search_band  = (phase == STATE_BAND) ? next_trial : 6'd32;
 
   // A search that ends in band 63 or 0 counts once more at the end code of that band
   // (fine 192 or 0). Still too fast at the slowest code, or too slow at the fastest,
@@ -252,7 +258,10 @@ module nosgear_sequencer (
   logic [11:0] search_lead;
   logic [12:0] search_sum;
 
-  assign trial_scale  = band_scale[{search_group, 3'd0} +: 8];
+  nosgear_band_scale trial_band_scale (
+    .band(search_band), .band_step, .scale_fixed, .scale_table, .band_scale, .scale(trial_scale)
+  );
+
   assign lead_product = trial_scale * BAND_LEAD_WEIGHT;
   assign search_lead  = lead_product[19:8];
   assign search_sum   = {5'd0, (8'd192 - band_step) >> 1} + {1'b0, search_lead};
@@ -273,6 +282,84 @@ module nosgear_sequencer (
   assign fine_top    = (fine_moved == FINE_TOP);
   assign fine_bottom = (fine_moved == 8'd0);
 
+  // STEP MEASUREMENT
+  // After step MEASURE_AFTER_STEP the search code lies within about 10 LSB of the target.
+  // The search then moves to the neighbouring band on the side where the target should lie
+  // in both bands, searches there from MEASURE_START_STEP away with steps
+  // MEASURE_FIRST_STEP to MEASURE_LAST_STEP, and goes on with the remaining steps in
+  // whichever band holds the target farther from its rails. The first estimate of the band
+  // step, from the coarse code, already sets dt for those steps, and the final code gives
+  // the second. A target in only one band drives the neighbour's search to its rail, which
+  // bounds the step from below, and the estimate is kept unless the bound exceeds it. A
+  // second search, or a search in band 0 or 63, which the range check has already
+  // lengthened, measures nothing.
+  localparam logic [3:0] MEASURE_AFTER_STEP = 4'd4;
+  localparam logic [3:0] MEASURE_FIRST_STEP = 4'd2;
+  localparam logic [3:0] MEASURE_LAST_STEP  = 4'd6;
+  localparam logic [7:0] MEASURE_START_STEP = 8'd104;
+  localparam logic [7:0] MEASURE_MARGIN     = 8'd3;
+  // Runs below their offset shift sit on fine 0 and cannot reach a target near code 0, so
+  // the slower neighbour is taken only for a code well above the middle.
+  localparam logic [7:0] MEASURE_UP_CODE    = 8'd112;
+
+  logic       measuring;
+  logic       measured;
+  logic       measure_up;               // the neighbour is the next slower band
+  logic [5:0] home_band;
+  logic [7:0] home_code;
+  logic       measuring_next;
+  logic       measured_next;
+
+  logic       measure_start;
+  logic       measure_end;
+  logic       neighbour_up;
+  logic [5:0] neighbour_band;
+  logic [7:0] neighbour_code;
+  logic [8:0] neighbour_sum;
+  logic [7:0] measured_step;
+  logic       measured_rail;
+  logic       neighbour_rail;
+  logic       home_rail;
+  logic       stay_neighbour;
+  logic [7:0] home_margin;
+  logic [7:0] neighbour_margin;
+  logic [5:0] last_band;
+  logic [7:0] last_code;
+  logic [7:0] other_code;               // the target's code in the other band
+  logic       measure_exact;            // neither search ended on a rail
+  logic [7:0] final_step;
+  logic       final_calibrate;
+
+  assign measure_start  = (phase == STATE_FINE) && step == MEASURE_AFTER_STEP && !measure_disable &&
+                          !measuring && !measured && !second_search && band != 6'd0 && band != 6'd63;
+  assign measure_end    = (phase == STATE_FINE) && measuring && step == MEASURE_LAST_STEP;
+
+  assign neighbour_up   = (band == 6'd0) || (band != 6'd63 && fine_moved >= MEASURE_UP_CODE);
+  assign neighbour_band = neighbour_up ? band + 6'd1 : band - 6'd1;
+  assign neighbour_sum  = neighbour_up ? {1'b0, fine_moved} - {1'b0, MEASURE_START_STEP} :
+                                         {1'b0, fine_moved} + {1'b0, MEASURE_START_STEP};
+  assign neighbour_code = (neighbour_up && neighbour_sum[8]) ? 8'd0 :
+                          (neighbour_sum > {1'b0, FINE_TOP}) ? FINE_TOP : neighbour_sum[7:0];
+
+  assign measured_step  = measure_up ? ((fine_moved < home_code) ? home_code - fine_moved : 8'd0) :
+                                       ((fine_moved > home_code) ? fine_moved - home_code : 8'd0);
+  // A run held at fine 0 below its search code cannot reach the target, so it counts as
+  // the rail.
+  assign neighbour_rail = measure_up ? (run_clamped || fine_moved <= MEASURE_MARGIN) :
+                                       (fine_moved >= FINE_TOP - MEASURE_MARGIN);
+  assign home_rail      = home_code <= MEASURE_MARGIN || home_code >= FINE_TOP - MEASURE_MARGIN;
+  assign measured_rail  = neighbour_rail || home_rail;
+  assign final_calibrate = measured && measure_exact && !second_search;
+  assign final_step      = (fine_moved > other_code) ? fine_moved - other_code : other_code - fine_moved;
+  assign step_calibrated = !measure_end ? final_step :
+                           (measured_rail && measured_step < band_step) ? band_step : measured_step;
+
+  assign home_margin      = (home_code < FINE_START) ? home_code : FINE_TOP - home_code;
+  assign neighbour_margin = (fine_moved < FINE_START) ? fine_moved : FINE_TOP - fine_moved;
+  assign stay_neighbour   = !neighbour_rail && neighbour_margin > home_margin;
+  assign last_band        = stay_neighbour ? band : home_band;
+  assign last_code        = stay_neighbour ? fine_moved : home_code;
+
   // FINE RUN CODE
   logic [7:0]  current_scale;
   logic [5:0]  current_periods;
@@ -280,6 +367,7 @@ module nosgear_sequencer (
   logic [7:0]  run_search;
   logic [3:0]  run_step;
   logic [7:0]  run_scale;
+  logic [7:0]  run_step_estimate;
   /* verilator lint_off UNUSEDSIGNAL */
   logic [19:0] run_product;
   /* verilator lint_on UNUSEDSIGNAL */
@@ -287,15 +375,29 @@ module nosgear_sequencer (
   logic        run_below;
   logic [7:0]  run_fine;
 
-  assign run_step    = (phase == STATE_FINE && step != FINE_LAST_STEP) ? step + 4'd1 : 4'd0;
-  assign run_search  = (phase == STATE_FINE && step != FINE_LAST_STEP) ? fine_moved : FINE_START;
+  assign run_step    = measure_start ? MEASURE_FIRST_STEP :
+                       measure_end   ? MEASURE_AFTER_STEP + 4'd1 :
+                       (phase == STATE_FINE && step != FINE_LAST_STEP) ? step + 4'd1 : 4'd0;
+  assign run_search  = measure_start ? neighbour_code :
+                       measure_end   ? last_code :
+                       (phase == STATE_FINE && step != FINE_LAST_STEP) ? fine_moved : FINE_START;
   assign run_band    = (phase == STATE_BAND) ? band_kept :
+                       measure_start ? neighbour_band :
+                       measure_end   ? last_band :
                        (phase == STATE_FINE && step == FINE_LAST_STEP) ? (fine_top ? band + 6'd1 : band - 6'd1) :
                        band;
-  assign current_scale   = band_scale[{band[5:3], 3'd0} +: 8];
   assign current_periods = run_periods(step, current_scale);
 
-  assign run_scale   = band_scale[{run_band[5:3], 3'd0} +: 8];
+  nosgear_band_scale current_band_scale (
+    .band, .band_step, .scale_fixed, .scale_table, .band_scale, .scale(current_scale)
+  );
+  // The run after a measurement already takes the measured step.
+  assign run_step_estimate = measure_end ? step_calibrated : band_step;
+
+  nosgear_band_scale run_band_scale (
+    .band(run_band), .band_step(run_step_estimate), .scale_fixed, .scale_table, .band_scale, .scale(run_scale)
+  );
+
   assign run_product = run_scale * offset_weight(run_periods(run_step, run_scale));
   assign run_shift   = run_product[19:8];
   assign run_below   = ({4'd0, run_search} < run_shift);
@@ -350,6 +452,9 @@ module nosgear_sequencer (
     ratio_load         = 1'b0;
     cal_fail_next      = cal_fail;
     preset_codes_next  = preset_codes;
+    measuring_next     = measuring;
+    measured_next      = measured;
+    step_calibrate     = 1'b0;
 
     filter_run   = running;
     filter_load  = 1'b0;
@@ -409,7 +514,25 @@ module nosgear_sequencer (
           if (cycle == current_periods + 6'd1) begin
             filter_load = 1'b1;
             load_fine   = {fine_moved, 4'd0};
-            if (step != FINE_LAST_STEP) begin
+            if (measure_start) begin
+              en_next         = 1'b0;
+              restart_next    = 1'b1;
+              step_next       = MEASURE_FIRST_STEP;
+              fine_trial_next = neighbour_code;
+              measuring_next  = 1'b1;
+              load_band       = run_band;
+              load_fine       = {run_fine, 4'd0};
+            end else if (measure_end) begin
+              en_next         = 1'b0;
+              restart_next    = 1'b1;
+              step_next       = MEASURE_AFTER_STEP + 4'd1;
+              fine_trial_next = last_code;
+              measuring_next  = 1'b0;
+              measured_next   = 1'b1;
+              step_calibrate  = 1'b1;
+              load_band       = run_band;
+              load_fine       = {run_fine, 4'd0};
+            end else if (step != FINE_LAST_STEP) begin
               en_next         = 1'b0;
               restart_next    = 1'b1;
               step_next       = step + 4'd1;
@@ -429,8 +552,9 @@ module nosgear_sequencer (
               load_fine          = {run_fine, 4'd0};
             end else begin
               // The last run goes on into the wide gear without a restart.
-              phase_next  = STATE_ACQUIRE;
-              blocks_next = '0;
+              phase_next     = STATE_ACQUIRE;
+              blocks_next    = '0;
+              step_calibrate = final_calibrate;
             end
           end
         end
@@ -462,6 +586,7 @@ module nosgear_sequencer (
 
     if (hop) begin
       phase_next        = STATE_HOP;
+      measuring_next    = 1'b0;
       preset_codes_next = 1'b0;
       losses_next       = '0;
       ratio_load  = 1'b1;
@@ -480,6 +605,8 @@ module nosgear_sequencer (
       step_next          = '0;
       band_trial_next    = 6'd32;
       second_search_next = 1'b0;
+      measuring_next     = 1'b0;
+      measured_next      = 1'b0;
       losses_next        = '0;
       en_next            = 1'b0;
       restart_next       = 1'b1;
@@ -494,6 +621,7 @@ module nosgear_sequencer (
     if (preset_load) begin
       phase_next    = STATE_ACQUIRE;
       preset_codes_next = 1'b1;
+      measuring_next    = 1'b0;
       blocks_next   = '0;
       losses_next   = '0;
       en_next       = 1'b1;
@@ -538,6 +666,13 @@ module nosgear_sequencer (
       run_clamped   <= 1'b0;
       pull_in_count <= '0;
       check_early   <= 1'b0;
+      measuring     <= 1'b0;
+      measured      <= 1'b0;
+      measure_up    <= 1'b0;
+      home_band     <= '0;
+      home_code     <= '0;
+      other_code    <= '0;
+      measure_exact <= 1'b0;
     end else begin
       phase         <= phase_next;
       step          <= step_next;
@@ -553,6 +688,17 @@ module nosgear_sequencer (
       restart       <= restart_next;
       cal_fail      <= cal_fail_next;
       preset_codes  <= preset_codes_next;
+      measuring     <= measuring_next;
+      measured      <= measured_next;
+      if (measure_start && filter_load) begin
+        measure_up <= neighbour_up;
+        home_band  <= band;
+        home_code  <= fine_moved;
+      end
+      if (measure_end && filter_load) begin
+        other_code    <= stay_neighbour ? home_code : fine_moved;
+        measure_exact <= !measured_rail;
+      end
       if (filter_load)
         run_clamped <= run_below;
       if (phase == STATE_BAND && cycle == BAND_SIGN_CYCLE)

@@ -369,7 +369,7 @@ module nosgear_core_tb;
     cycles(2);
     check(known_outputs(), "outputs defined after reset");
     check(state == STATE_BAND && en == 1'b0 && restart == 1'b1, "cold start holds the ring one cycle");
-    check(band == 6'd32 && fine_code == 8'd121, "band search codes loaded while held");
+    check(band == 6'd32 && fine_code == 8'd115, "band search codes loaded while held");
     check(dut.kp_pull == 8'd24 && dut.ki_pull == 12'd512, "pull-in gains reset to 24 and 512");
     check(dut.kp_wide == 8'd4 && dut.ki_wide == 12'(KI_WIDE) && dut.kp_track == 8'd2 && dut.ki_track == 12'd32,
           "wide and tracking gains reset to 4, KI wide, 2 and 32");
@@ -422,6 +422,7 @@ module nosgear_core_tb;
     // Unity band scale and the earlier band step for the filter cases
     for (int i = 0; i < 8; i++)
       write_register(6'd16 + 6'(i), 16'd16);
+    write_register(6'd32, 16'h8000 | 16'd2150);
     write_register(6'd10, 16'd140);
 
     // PRESET
@@ -727,6 +728,7 @@ module nosgear_core_tb;
     write_register(6'd13, 16'd255);
     for (int i = 0; i < 8; i++)
       write_register(6'd16 + 6'(i), 16'd16);
+    write_register(6'd32, 16'h8000 | 16'd2150);
 
     // Band step learned from a hop made in the tracking gear. The integrator is set near the
     // top rail by a force, the hop edge follows, and the decisions after it move the
@@ -913,6 +915,7 @@ module nosgear_core_tb;
     early_mode = EARLY_PHASE;
     for (int i = 0; i < 8; i++)
       write_register(6'd16 + 6'(i), 16'd16);
+    write_register(6'd32, 16'hc000 | 16'd2150);
     write_register(6'd10, 16'd105);
     write_level(16, 0);
     wait_state(STATE_FINE, 300, waited);
@@ -929,6 +932,25 @@ module nosgear_core_tb;
     check(dut.filter.kp == 8'd4 && dut.filter.ki == 12'(KI_WIDE), "the wide gear's own gains after 64 cycles");
     wait_state(STATE_LOCK, 340, waited);
     check(state == STATE_LOCK, "the behavioural loop locks after the searches");
+
+    // Band step measured in the neighbouring band. The target sits at fine 150, so band 21
+    // holds it at fine 45, and the behavioural DCO's step is 105 LSB. The written step of 80
+    // is only the seed.
+    dco_target_fine = 150;
+    write_register(6'd32, 16'h8000 | 16'd2150);
+    write_register(6'd10, 16'd80);
+    write_level(16, 0);
+    wait_state(STATE_FINE, 300, waited);
+    wait_state(STATE_ACQUIRE, 400, waited);
+    check(state == STATE_ACQUIRE && band == 6'd20 && fine_code >= 147 && fine_code <= 153,
+          $sformatf("fine search with the measurement ends within 3 LSB of 150 (%0d)", fine_code));
+    check(dut.step_estimate >= 8'd101 && dut.step_estimate <= 8'd109,
+          $sformatf("band step measured within 4 LSB of 105 (%0d)", dut.step_estimate));
+    wait_state(STATE_LOCK, 340, waited);
+    check(state == STATE_LOCK, "the behavioural loop locks after the measurement");
+    dco_target_fine = 100;
+    write_register(6'd32, 16'hc000 | 16'd2150);
+    write_register(6'd10, 16'd105);
 
     // Each step moves the search code by its size in the detector's direction, except a
     // late run held on fine 0, and the next run goes below it by the offset weight. The

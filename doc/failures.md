@@ -59,6 +59,12 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **False cal_fail at the slow end at N = 8 (ff_cold fit),** because a count of exactly 32 leaves the sign open from about 69 ps a cycle fast to 54 ps slow, more than a band there. At band 63 the range check also takes the detector's sign after 30 periods. The same rule at band 0 gave a false cal_fail for a target 3.8 LSB inside the top, so band 0 keeps the count alone.
 - **Verilator found a combinational loop** (block_end to clear to load to cold start to time-out). block_end is no longer gated by clear.
 - **Yosys built a divider for the offset weight.** The run lengths come from a short list with a constant table.
+- **A band step far from the register's 129 LSB broke cold lock and hops.** With the coarse unit of the tt fit rescaled to a band step of about 70 and about 136 LSB (`tests/cases/fit_step70.txt`, `fit_step136.txt`), the earlier logic took 2.79 us and 7.19 us to lock from cold at N = 8, because the scale table and the search code assumed a fixed step. The fine search now measures the step in a neighbouring band, the band scale is computed from the fixed capacitance and the measured step, and a hop in either gear refines the step (model, tt delays, the runs of 2026-12-21).
+- **The first measurement after the fine search's last step cost 95 cycles at N = 8 and left 65 to 100 ps at the hand-over** (cold lock 2.1 to 8 us with the 70 LSB fit), because the last step alone could not correct a search code found with a scale 40 % off. The measurement now follows step 5, and steps 6 to 10 run with the first estimate.
+- **The measurement read the seed instead of the step when the slower neighbour held the target below its offset shift** (tt at N = 8, target at fine 14 of band 34). Runs held on fine 0 now count as the rail, and the slower neighbour is taken only from code 112 up.
+- **The first band search after reset used a step of 0,** because the estimate was seeded on the same edge as the cold start. The estimate now resets to the register's default.
+- **The computed scale lowered the transfer test's gain at 0.5 MHz to -2.1 dB,** because `fit_check.txt` holds a fixed capacitance of 5000 fine LSB against the default 2150. The test writes the fit's own `scale_fixed` and `band_step`.
+- **A hop whose step estimate is 5 LSB or more off still loses lock for about one block** (tt fit calibrated at 130 to 132 LSB against 126 to 128 between bands 8 and 9, and the 136 LSB fit, where the measurement keeps the seed of 129). The step is then not learned, because learning needs lock held through the window. This is open.
 
 ## Loop bench
 
