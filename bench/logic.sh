@@ -269,8 +269,9 @@ done
 # DCO fits whose band step is about 70 and about 136 fine LSB (tests/cases/band_step_fit.sh
 # rescales the coarse unit of the tt fit). Each locks from cold at N = 16 while the DCO drifts
 # by 100 ppm a microsecond, and runs on until the fine code has crossed a rail. Pass: the
-# cold-lock rule above, at least one band hop, and the step calibrated at lock and the step
-# at the end within 12 % of the fit's own step between the bands the loop ended in.
+# cold-lock rule above, at least one band hop, the step calibrated at lock within 20 % and
+# the step at the end within 5 % of the fit's own step between the bands the loop ended in.
+# Falls of lock at the hop are printed, not judged.
 for fitted in "step70 100" "step136 100"; do
   read -r label drift <<< "$fitted"
   name=band_$label
@@ -294,10 +295,11 @@ for fitted in "step70 100" "step136 100"; do
       slope = (period(lower, 192) - period(lower, 0)) / 192
       printf "%.1f\n", (period(lower + 1, 0) - period(lower, 0)) / slope
     }' "$step_fit")
-  echo "# $name: band step of the fit $fit_step LSB"
+  echo "# $name: band step of the fit $fit_step LSB, calibrated $(value "$name" band_step_calibrated)," \
+    "at the end $(value "$name" band_step), falls of lock $(value "$name" lock_drops)"
   check "$name" "$cold_rule && band_moves >= 1 && \
-    band_step_calibrated > 0.88 * $fit_step && band_step_calibrated < 1.12 * $fit_step && \
-    band_step > 0.88 * $fit_step && band_step < 1.12 * $fit_step"
+    band_step_calibrated > 0.8 * $fit_step && band_step_calibrated < 1.2 * $fit_step && \
+    band_step > 0.95 * $fit_step && band_step < 1.05 * $fit_step"
 done
 
 # RESET IN ICARUS

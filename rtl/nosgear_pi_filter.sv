@@ -90,7 +90,9 @@ module nosgear_pi_filter #(
 
   assign scale_band = load ? load_band : band;
 
-  nosgear_band_scale band_scale_now (
+  // The gains take a weight of 20/4096, 5 % above the scale of dt, which puts the tracking
+  // gear's bandwidth at N = 16 near 7 MHz in the model at tt.
+  nosgear_band_scale #(.WEIGHT(5'd20)) band_scale_now (
     .band(scale_band), .band_step(step_estimate_lsb), .scale_fixed, .scale_table, .band_scale,
     .scale(scale_next)
   );

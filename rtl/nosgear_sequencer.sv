@@ -286,10 +286,11 @@ module nosgear_sequencer (
   // After step MEASURE_AFTER_STEP the search code lies within about 10 LSB of the target.
   // The search then moves to the neighbouring band on the side where the target should lie
   // in both bands, searches there from MEASURE_START_STEP away with steps
-  // MEASURE_FIRST_STEP to MEASURE_LAST_STEP, and goes on with the remaining steps in
-  // whichever band holds the target farther from its rails. The first estimate of the band
-  // step, from the coarse code, already sets dt for those steps, and the final code gives
-  // the second. A target in only one band drives the neighbour's search to its rail, which
+  // MEASURE_FIRST_STEP to MEASURE_LAST_STEP, and goes on with the remaining steps in its own
+  // band, or in the neighbour if that holds the target more than 16 LSB farther from the
+  // rails. Only the band that runs those steps gets an exact code, so the neighbour is taken
+  // only where it clearly helps. The first estimate of the band step, from the coarse code,
+  // already sets dt for those steps, and the final code gives the second. A target in only one band drives the neighbour's search to its rail, which
   // bounds the step from below, and the estimate is kept unless the bound exceeds it. A
   // second search, or a search in band 0 or 63, which the range check has already
   // lengthened, measures nothing.
@@ -307,6 +308,7 @@ module nosgear_sequencer (
   logic       measure_up;               // the neighbour is the next slower band
   logic [5:0] home_band;
   logic [7:0] home_code;
+  logic       home_clamped;             // the last run in the search's own band sat on fine 0
   logic       measuring_next;
   logic       measured_next;
 
@@ -347,7 +349,7 @@ module nosgear_sequencer (
   // the rail.
   assign neighbour_rail = measure_up ? (run_clamped || fine_moved <= MEASURE_MARGIN) :
                                        (fine_moved >= FINE_TOP - MEASURE_MARGIN);
-  assign home_rail      = home_code <= MEASURE_MARGIN || home_code >= FINE_TOP - MEASURE_MARGIN;
+  assign home_rail      = home_clamped || home_code <= MEASURE_MARGIN || home_code >= FINE_TOP - MEASURE_MARGIN;
   assign measured_rail  = neighbour_rail || home_rail;
   assign final_calibrate = measured && measure_exact && !second_search;
   assign final_step      = (fine_moved > other_code) ? fine_moved - other_code : other_code - fine_moved;
@@ -356,7 +358,7 @@ module nosgear_sequencer (
 
   assign home_margin      = (home_code < FINE_START) ? home_code : FINE_TOP - home_code;
   assign neighbour_margin = (fine_moved < FINE_START) ? fine_moved : FINE_TOP - fine_moved;
-  assign stay_neighbour   = !neighbour_rail && neighbour_margin > home_margin;
+  assign stay_neighbour   = !neighbour_rail && (home_clamped || {1'b0, neighbour_margin} > {1'b0, home_margin} + 9'd16);
   assign last_band        = stay_neighbour ? band : home_band;
   assign last_code        = stay_neighbour ? fine_moved : home_code;
 
@@ -671,6 +673,7 @@ module nosgear_sequencer (
       measure_up    <= 1'b0;
       home_band     <= '0;
       home_code     <= '0;
+      home_clamped  <= 1'b0;
       other_code    <= '0;
       measure_exact <= 1'b0;
     end else begin
@@ -693,7 +696,8 @@ module nosgear_sequencer (
       if (measure_start && filter_load) begin
         measure_up <= neighbour_up;
         home_band  <= band;
-        home_code  <= fine_moved;
+        home_code    <= fine_moved;
+        home_clamped <= run_clamped;
       end
       if (measure_end && filter_load) begin
         other_code    <= stay_neighbour ? home_code : fine_moved;

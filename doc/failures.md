@@ -64,7 +64,10 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **The measurement read the seed instead of the step when the slower neighbour held the target below its offset shift** (tt at N = 8, target at fine 14 of band 34). Runs held on fine 0 now count as the rail, and the slower neighbour is taken only from code 112 up.
 - **The first band search after reset used a step of 0,** because the estimate was seeded on the same edge as the cold start. The estimate now resets to the register's default.
 - **The computed scale lowered the transfer test's gain at 0.5 MHz to -2.1 dB,** because `fit_check.txt` holds a fixed capacitance of 5000 fine LSB against the default 2150. The test writes the fit's own `scale_fixed` and `band_step`.
-- **A hop whose step estimate is 5 LSB or more off still loses lock for about one block** (tt fit calibrated at 130 to 132 LSB against 126 to 128 between bands 8 and 9, and the 136 LSB fit, where the measurement keeps the seed of 129). The step is then not learned, because learning needs lock held through the window. This is open.
+- **The neighbour's code read from a band it could not reach gave a step 9 LSB off** (tt at N = 16, 136 against 127), because the last steps then ran in the neighbour and the other code was the coarse one. The last steps now leave the search's own band only when the neighbour holds the target more than 16 LSB farther from the rails, or when the own band's last run sat on fine 0.
+- **The computed scale lowered the tracking bandwidth at N = 16 from 7.85 to 6.56 MHz** (model, tt fit with the datasheet's tt noise), because the table had run 12 % above 16 x 1.16 ps / dt there. The filter's gains take a weight of 20/4096 (7.26 MHz). The same weight in the searches lengthened the runs at band 63 and N = 8 from 18 to 24 periods and cold lock there to 2.15 us, so the searches keep 19/4096.
+- **A hop whose step estimate is about 6 LSB off still loses lock for one or two blocks** (the 136 LSB fit at N = 16, where most targets lie in one band and the measurement keeps the seed of 129 against 135). The step is then not learned, because learning needs lock held through the window. This is open.
+- **Cold lock with the 70 LSB fit takes 2069 and 2053 ns at N = 8 and 9,** because the searches run with the seed's scale at bands 49 to 59 (runs of 18 periods) before the measurement corrects it. This is open.
 
 ## Loop bench
 

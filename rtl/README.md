@@ -95,17 +95,17 @@ Because of the restart offset, a run at the target reads late, and its sign flip
 
 The DCO's band step S (the coarse unit in fine LSB) spreads about 2 to 1 over corners, because the fine varactors follow the transistor corner and the coarse capacitors follow `cspread`. The fine search therefore measures it. After step 5 (size 10) the search code lies within about 10 LSB of the target. The search then moves to a neighbouring band and searches there for the same target, starting 104 LSB away with the steps of sizes 20, 14, 10, 7 and 5 (runs of steps 3 to 7 in the table above), which reach steps from about 60 to 150 LSB. The slower neighbour (band + 1, where the target sits at code - S) is taken for a code of 112 or more, and the faster one (band - 1, at code + S) otherwise, because a run whose shifted code falls below 0 cannot reach a target near code 0.
 
-The two codes give a first estimate of S, which takes effect at once, so the remaining steps 6 to 10 run with the scale that follows from it. They run in whichever band holds the target farther from its rails, which also saves a second search where the first band held the target within a few LSB of a rail. When the last step ends, the difference between its code and the other band's code is the calibrated S. It is loaded into the filter's estimate and kept as the reference for the learning after hops.
+The two codes give a first estimate of S, which takes effect at once, so the remaining steps 6 to 10 run with the scale that follows from it. They run in the search's own band, or in the neighbour where that holds the target more than 16 LSB farther from the rails or where the own band's last run sat on fine 0. Only the band that runs the last steps gets an exact code, so the neighbour is taken only where it clearly helps, and it then also saves a second search. When the last step ends, the difference between its code and the other band's code is the calibrated S. It is loaded into the filter's estimate and kept as the reference for the learning after hops.
 
 A target in only one band (S above 96 LSB and a code between 192 - S and S) drives the neighbour's search to its rail, or to runs held on fine 0. That only bounds S from below, so the estimate is kept unless the bound exceeds it. A second search after a rail, and a search in band 0 or 63, measure nothing, because their time is already spent. Bit 14 of register 32 (`measure_disable`) turns the measurement off. The measurement adds five runs, about 46 cycles at unity scale and 80 to 95 cycles at N = 8.
 
-| fit (model, tt delays) | S of the fit | S calibrated, N = 8 / 10 / 12 / 14 / 16 | cold lock, N = 8 / 16 |
+| fit (model, tt delays) | S of the fit | S calibrated, N = 8 to 16 | cold lock, N = 8 to 16 |
 |---|---|---|---|
-| `fit_tt.txt` | 126 to 131 | 129, 130, 129, 129, 130 | 1893 ns, 1621 ns |
-| `fit_step70.txt` | 68 to 72 | 64, 80, 84, 64, 72 | 2069 ns, 1761 ns |
-| `fit_step136.txt` | 131 to 140 | 124, 129, 129, 148 (N = 14), 129 | 1869 ns, 1593 ns |
+| `fit_tt.txt` | 123 to 131 | 129 to 130 | 1613 to 1893 ns |
+| `fit_step70.txt` | 68 to 72 | 56 to 84 | 1717 to 2069 ns (2069 and 2053 ns at N = 8 and 9) |
+| `fit_step136.txt` | 131 to 140 | 129 to 148 | 1593 to 1913 ns |
 
-These are `cold` runs of `build/bin/nosgear_model` at commit time, from the model with the tt delays. In `fit_tt.txt` and `fit_step136.txt` most targets lie in one band only, so the seed of 129 LSB is kept. The estimate is coarse (within about 15 LSB) where the neighbour's search ran with a scale far from the truth, because its offset shift then misses by several LSB. The first hop in lock learns the exact step.
+These are `cold` runs of `build/bin/nosgear_model` at every N, from the model with the tt delays. In `fit_tt.txt` and `fit_step136.txt` most targets lie in one band only, so the seed of 129 LSB is kept. The estimate is coarse (within about 15 LSB) where the neighbour's search ran with a scale far from the truth, because its offset shift then misses by several LSB. The first hop in lock learns the exact step. With `fit_step70.txt` at N = 8 and 9 the searches run long (runs of 18 periods with the seed's scale at bands 49 to 59), and cold lock misses 2 us by up to 69 ns.
 
 The last run is not followed by a restart. Its code sat where the phase error returns to zero after M periods, so the search code is loaded and the ring runs on into the wide gear with a phase error near zero. A search that ends on fine 0 or 192 moves the band by one and runs once more (once a cold path). It then asserts `cal_fail` if the band is at the end of the range and the search code on the matching rail, and otherwise hands over to the wide gear, whose own band hop goes on from there.
 
@@ -151,17 +151,25 @@ The band scale exists because the phase step of one fine LSB, dt, goes as dCfine
 
 - s = 16 x 1.16 ps x (A + band x S) / 4 ns, taken as (A + band x S) x 19/4096 and rounded
 
-so that s = 16 means dt = 1.16 ps. A is the fixed capacitance (`scale_fixed`), which follows the transistor corner like the varactors and so stays near one value in fine LSB. Its default, 2150, is the middle of 2080 to 2270 found from `fit_tt.txt` at the target codes of N = 8 to 16. Because S is the measured step, the scale follows Ctotal at every corner, and KP dt stays flat over N. The scale is not multiplied by N as well, because Ctotal at N = 8 already holds about twice that of N = 16.
+so that s = 16 means dt = 1.16 ps. The searches take dt from this scale. The filter's gains take a weight of 20/4096 instead, 5 % higher, which holds the tracking gear's bandwidth at N = 16 near the value it had with the earlier table (7.26 against 7.85 MHz, below). A is the fixed capacitance (`scale_fixed`), which follows the transistor corner like the varactors and so stays near one value in fine LSB. Its default, 2150, is the middle of 2080 to 2270 found from `fit_tt.txt` at the target codes of N = 8 to 16. Because S is the measured step, the scale follows Ctotal at every corner, and KP dt stays flat over N. The scale is not multiplied by N as well, because Ctotal at N = 8 already holds about twice that of N = 16.
 
 The filter registers the scale of the band in force (or of the band loaded on a load edge), so the multiplies stay off the integrator's path. The first cycle after a hop runs the old band's scale, a few percent off. The sequencer computes the scales of its trial and run bands directly. The older table by `band[5:3]` (registers 16 to 23) is used instead when bit 15 of register 32 (`scale_table`) is set.
 
-| N (tt fit, cold lock) | 8 | 10 | 12 | 14 | 16 |
-|---|---|---|---|---|---|
-| dt (ps) | 0.623 | 0.782 | 0.924 | 1.081 | 1.214 |
-| KP dt, tracking gear (ps) | 0.146 | 0.147 | 0.144 | 0.144 | 0.142 |
-| KP dt, wide gear (ps) | 0.292 | 0.293 | 0.289 | 0.287 | 0.285 |
+| N (tt fit, cold lock) | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
+|---|---|---|---|---|---|---|---|---|---|
+| dt (ps) | 0.623 | 0.704 | 0.782 | 0.859 | 0.924 | 1.009 | 1.081 | 1.152 | 1.214 |
+| KP dt, tracking gear (ps) | 0.151 | 0.154 | 0.159 | 0.154 | 0.152 | 0.150 | 0.152 | 0.153 | 0.152 |
+| KP dt, wide gear (ps) | 0.302 | 0.308 | 0.318 | 0.309 | 0.303 | 0.300 | 0.304 | 0.306 | 0.303 |
 
-These come from the model's `cold` runs at the tt fit (`dt_ps`, `kp_track_dt_ps`, `kp_wide_dt_ps`). With the earlier table the tracking gear's KP dt was 0.161 ps at N = 16 and 0.151 ps at N = 8. With the fits of a 70 and a 136 LSB step the tracking gear's KP dt runs from 0.133 to 0.162 ps over N, the spread of the calibrated step.
+These come from the model's `cold` runs at the tt fit (`dt_ps`, `kp_track_dt_ps`, `kp_wide_dt_ps`). With the earlier table the tracking gear's KP dt was 0.161 ps at N = 16 and 0.151 ps at N = 8. With the fits of a 70 and a 136 LSB step it runs from 0.135 to 0.169 ps over N, the spread of the calibrated step.
+
+| jitter transfer, tt, model estimate | tracking, N = 16 | wide, N = 16 | tracking, N = 8 | wide, N = 8 |
+|---|---|---|---|---|
+| bandwidth with the scale table (MHz) | 7.85 | 23.97 | 6.54 | 23.96 |
+| bandwidth with the computed scale (MHz) | 7.26 | 22.47 | 6.54 | 23.96 |
+| peaking with the computed scale (dB) | 1.65 | 1.24 | 1.48 | 1.47 |
+
+The transfer runs use `fit_tt.txt` with the tt noise figures of the datasheet's DCO noise table added as noise lines (white 64.7, 60.5, 19.7, 3.0 and 1.2 fs, flicker 1.26e-11 and 1.15e-11, detector 20.8 fs), 32768 cycles a point, 1 to 100 MHz at six points a decade, seed 1, on 2026-12-21. The model bench's own fit will differ in its noise. At N = 8 the computed scale equals the table's (31 in band 33).
 
 ## Lock detect and gear shift
 
@@ -212,7 +220,7 @@ The offset compensation holds a residual of about (offset error)/(18 dt), a few 
 | unit testbench (Icarus) | `make test-rtl` | 195 passed, 0 failed, 1 listed miss |
 | reset testbench (Icarus) | `make test-rtl-reset` | `unknown_outputs = 0` |
 | lint (Verilator 5.046) | `make test-rtl-lint` | no warning with `-Wall` |
-| synthesis (Yosys) | `make test-rtl-synth` | 9805 generic cells, no latch, `p` and `ext` driven by flops only |
+| synthesis (Yosys) | `make test-rtl-synth` | 9853 generic cells, no latch, `p` and `ext` driven by flops only |
 | co-simulation smoke test | `make test-cosim-smoke` | passed |
 
 The unit testbench (`tests/rtl/nosgear_core_tb.sv`) drives the core with three stand-ins for the divided clock. In aligned mode the divided edges land 10 ps before or after the reference edge in a fixed order, so a count sampled on the rising edge fails it. In DCO mode a behavioural ring and divider restarts with `en`, gives its first divided edge a period and 270 ps (or 600 ps) after the release, and sets each period from the band and fine code, with 1 ps a fine LSB and 105 ps a band. In slip mode the divided clock runs free at a fixed period. The detector stand-in gives the period-6 limit cycle of a locked loop, forced runs of set length, or the sign of the nearest divided edge.
