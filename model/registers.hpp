@@ -27,10 +27,10 @@ enum Register {
 // limits
 constexpr int kp_wide_reset = 4;
 constexpr int ki_wide_reset = 64;
-constexpr int kp_pull_reset = 24;
+constexpr int kp_pull_reset = 48;
 constexpr int kp_track_reset = 2;
 constexpr int scale_fixed_reset = 2150;
-constexpr int ki_pull_reset = 512;
+constexpr int ki_pull_reset = 768;
 constexpr int lock_window_reset = 64;
 constexpr int run_max_reset = 8;
 constexpr int run_max_track_reset = 64;

@@ -108,9 +108,11 @@ module nosgear_pi_filter #(
   // The DCO's band step spreads about 2 to 1 over corners. The register seeds the estimate,
   // calibration replaces it with the measured step, and a hop made in lock refines it: the
   // integrator's move over the hop's settle window is the error of the step used. A hop
-  // counts only if lock held through the whole window and the result stays within
-  // STEP_LEARN_RANGE of the calibrated step, so that a phase step that drives a hop cannot
-  // teach a wrong step.
+  // counts only if it was made in lock and the result stays within STEP_LEARN_RANGE of the
+  // calibrated step, so that a phase step that drives a hop cannot teach a wrong step. A
+  // step error of more than a few LSB drops lock at the hop. The move is then taken on the
+  // first locked cycle after the window, when the integrator has settled in the new band,
+  // because otherwise the step that lost lock would never be corrected.
   localparam logic signed [WIDTH-1:0] STEP_LEARN_RANGE = 24'sd163840;  // 40 LSB
 
   logic signed [WIDTH-1:0] step_estimate;
@@ -118,6 +120,7 @@ module nosgear_pi_filter #(
   logic signed [WIDTH-1:0] hop_integrator;
   logic                    hop_rising;
   logic                    hop_learn;
+  logic                    hop_pending;      // hop made in lock, not yet learned
   logic signed [WIDTH-1:0] step_error;
   logic signed [WIDTH-1:0] step_learned;
   logic signed [WIDTH-1:0] step_distance;
@@ -200,6 +203,7 @@ module nosgear_pi_filter #(
       rail       <= 1'b0;
       hop_settle     <= '0;
       hop_learn      <= 1'b0;
+      hop_pending    <= 1'b0;
       hop_rising     <= 1'b0;
       hop_integrator <= '0;
     end else if (load) begin
@@ -208,6 +212,7 @@ module nosgear_pi_filter #(
       rail       <= 1'b0;
       hop_settle <= '0;
       hop_learn  <= 1'b0;
+      hop_pending <= 1'b0;
     end else if (!run) begin
       rail       <= 1'b0;
     end else begin
@@ -217,12 +222,15 @@ module nosgear_pi_filter #(
       if (band_next != band && !shift_disable) begin
         hop_settle     <= HOP_SETTLE_CYCLES;
         hop_learn      <= lock;
+        hop_pending    <= lock;
         hop_rising     <= (band_next > band);
         hop_integrator <= integrator_next;
       end else if (hop_settle != '0) begin
         hop_settle <= hop_settle - 8'd1;
         if (!lock)
           hop_learn <= 1'b0;
+      end else if (lock) begin
+        hop_pending <= 1'b0;
       end
     end
   end
@@ -236,7 +244,9 @@ module nosgear_pi_filter #(
 
   // STEP UPDATE
   logic step_accepted;
+  logic step_relearn;
 
+  assign step_relearn  = run && !load && hop_settle == '0 && hop_pending && !hop_learn && lock;
   assign step_accepted = step_learned >= 0 && step_learned <= FINE_TOP &&
                          step_distance <= STEP_LEARN_RANGE && step_distance >= -STEP_LEARN_RANGE;
 
@@ -251,6 +261,8 @@ module nosgear_pi_filter #(
       step_estimate  <= $signed({4'd0, step_calibrated, 12'd0});
       step_reference <= $signed({4'd0, step_calibrated, 12'd0});
     end else if (run && !load && hop_settle == 8'd1 && hop_learn && lock && step_accepted) begin
+      step_estimate <= step_learned;
+    end else if (step_relearn && step_accepted) begin
       step_estimate <= step_learned;
     end
   end

@@ -142,8 +142,8 @@ module nosgear_registers #(
       band_step_written <= 1'b0;
       acquire_blocks <= 8'd16;
       loss_limit     <= 8'd3;
-      kp_pull        <= 8'd24;
-      ki_pull        <= 12'd512;
+      kp_pull        <= 8'd48;
+      ki_pull        <= 12'd768;
       reg_error      <= 1'b0;
     end else begin
       level_change      <= reg_write && accepted && reg_address == ADDR_LEVEL;

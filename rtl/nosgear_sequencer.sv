@@ -166,16 +166,16 @@ module nosgear_sequencer (
     run_periods = (length > fine_cycles(index)) ? length : fine_cycles(index);
   endfunction
 
-  localparam logic [3:0] FINE_LAST_STEP = 4'd9;
+  localparam logic [3:0] FINE_LAST_STEP = 4'd8;
   localparam logic [7:0] FINE_START     = 8'd96;
   localparam logic [7:0] FINE_TOP       = 8'd192;
 
   localparam logic [10:0] LOSS_CLEAR_CYCLES = 11'd1024;
 
   // The searches leave an error of a few LSB, set mostly by how far the restart offset is
-  // from RESTART_OFFSET_PS. The wide gear closes it in about 1 us, and in about a quarter
-  // of that at the pull-in gains (by default twice its KP and four times its KI). It runs
-  // so for PULL_IN_CYCLES after the searches, or until lock.
+  // from RESTART_OFFSET_PS and by the error of the scale. The wide gear closes it in about
+  // 1 us, and in a few tens of cycles at the pull-in gains (by default 12 times its own). It
+  // runs so for PULL_IN_CYCLES after the searches, or until lock.
   localparam logic [6:0]  PULL_IN_CYCLES    = 7'd64;
 
   logic [2:0]  phase;
@@ -218,7 +218,9 @@ module nosgear_sequencer (
 
   // BAND DECISION
   logic [7:0] window_edges;
+  logic [7:0] window_cycles;
   logic       band_slower;
+  logic       band_decided;
   logic       band_beyond;
   logic [5:0] band_bit;
   logic [5:0] band_kept;
@@ -226,12 +228,22 @@ module nosgear_sequencer (
   logic [5:0] next_trial;
   logic [5:0] search_band;
 
-  assign window_edges = edge_count - window_mark;
-  assign band_slower  = (window_edges >= SEARCH_EDGES);   // at or above the target, keep the slower band
+  assign window_edges  = edge_count - window_mark;
+  assign window_cycles = {2'd0, cycle - BAND_WINDOW_OPEN};
+  assign band_slower   = (window_edges >= window_cycles);   // at or above the target, keep the slower band
   assign band_bit     = (step > BAND_LAST_STEP) ? 6'd0 : 6'b100000 >> step;
   assign band_kept    = band_slower ? band_trial : (band_trial & ~band_bit);
   assign next_trial   = band_kept | (band_bit >> 1);
   assign search_band  = (phase == STATE_BAND) ? next_trial : 6'd32;
+
+  // Over k periods the count is k r rounded either way, whatever the phase at the mark.
+  // A count above k therefore proves the ring fast, and one at k - 2 or below proves it
+  // slow by more than 1/k, which the full window would also have found. The window closes
+  // on such a count, which cuts the steps far from the target to a few periods. The range
+  // check takes the full window, because it needs the detector's sign as well.
+  assign band_decided = (cycle == BAND_WINDOW_CLOSE) ||
+                        (step != BAND_CHECK_STEP && cycle > BAND_WINDOW_OPEN && cycle < BAND_WINDOW_CLOSE &&
+                         (window_edges > window_cycles || window_edges + 8'd2 <= window_cycles));
 
   // A search that ends in band 63 or 0 counts once more at the end code of that band
   // (fine 192 or 0). Still too fast at the slowest code, or too slow at the fastest,
@@ -290,13 +302,12 @@ module nosgear_sequencer (
   // band, or in the neighbour if that holds the target more than 16 LSB farther from the
   // rails. Only the band that runs those steps gets an exact code, so the neighbour is taken
   // only where it clearly helps. The first estimate of the band step, from the coarse code,
-  // already sets dt for those steps, and the final code gives the second. A target in only one band drives the neighbour's search to its rail, which
-  // bounds the step from below, and the estimate is kept unless the bound exceeds it. A
-  // second search, or a search in band 0 or 63, which the range check has already
-  // lengthened, measures nothing.
+  // already sets dt for those steps, and the final code gives the second. A second search,
+  // or a search in band 0 or 63, which the range check has already lengthened, measures
+  // nothing.
   localparam logic [3:0] MEASURE_AFTER_STEP = 4'd4;
-  localparam logic [3:0] MEASURE_FIRST_STEP = 4'd2;
-  localparam logic [3:0] MEASURE_LAST_STEP  = 4'd6;
+  localparam logic [3:0] MEASURE_FIRST_STEP = 4'd3;
+  localparam logic [3:0] MEASURE_LAST_STEP  = 4'd5;
   localparam logic [7:0] MEASURE_START_STEP = 8'd104;
   localparam logic [7:0] MEASURE_MARGIN     = 8'd3;
   // Runs below their offset shift sit on fine 0 and cannot reach a target near code 0, so
@@ -319,16 +330,14 @@ module nosgear_sequencer (
   logic [7:0] neighbour_code;
   logic [8:0] neighbour_sum;
   logic [7:0] measured_step;
-  logic       measured_rail;
   logic       neighbour_rail;
-  logic       home_rail;
   logic       stay_neighbour;
   logic [7:0] home_margin;
   logic [7:0] neighbour_margin;
   logic [5:0] last_band;
   logic [7:0] last_code;
   logic [7:0] other_code;               // the target's code in the other band
-  logic       measure_exact;            // neither search ended on a rail
+  logic       measure_bounded;          // the neighbour search ended on its rail
   logic [7:0] final_step;
   logic       final_calibrate;
 
@@ -349,12 +358,27 @@ module nosgear_sequencer (
   // the rail.
   assign neighbour_rail = measure_up ? (run_clamped || fine_moved <= MEASURE_MARGIN) :
                                        (fine_moved >= FINE_TOP - MEASURE_MARGIN);
-  assign home_rail      = home_clamped || home_code <= MEASURE_MARGIN || home_code >= FINE_TOP - MEASURE_MARGIN;
-  assign measured_rail  = neighbour_rail || home_rail;
-  assign final_calibrate = measured && measure_exact && !second_search;
+  assign final_calibrate = measured && !second_search;
   assign final_step      = (fine_moved > other_code) ? fine_moved - other_code : other_code - fine_moved;
-  assign step_calibrated = !measure_end ? final_step :
-                           (measured_rail && measured_step < band_step) ? band_step : measured_step;
+
+  // A neighbour search that ended on its rail, or on fine 0 below its shift, gives only a
+  // lower bound on the step, often far below it. The estimate is then taken halfway from the
+  // bound to RAIL_CEILING, the largest step expected, because the bound alone would leave the
+  // first hop short by tens of LSB. A home code on its rail leaves the distance within a few
+  // LSB of the step, and the distance is taken.
+  localparam logic [8:0] RAIL_CEILING = 9'd150;
+
+  logic [7:0] rail_bound;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [8:0] rail_sum;
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic [7:0] rail_estimate;
+
+  assign rail_bound      = measure_end ? measured_step : final_step;
+  assign rail_sum        = {1'b0, rail_bound} + RAIL_CEILING;
+  assign rail_estimate   = ({1'b0, rail_bound} >= RAIL_CEILING) ? rail_bound : rail_sum[8:1];
+  assign step_calibrated = measure_end ? (neighbour_rail ? rail_estimate : measured_step) :
+                                         (measure_bounded ? rail_estimate : final_step);
 
   assign home_margin      = (home_code < FINE_START) ? home_code : FINE_TOP - home_code;
   assign neighbour_margin = (fine_moved < FINE_START) ? fine_moved : FINE_TOP - fine_moved;
@@ -363,8 +387,8 @@ module nosgear_sequencer (
   assign last_code        = stay_neighbour ? fine_moved : home_code;
 
   // FINE RUN CODE
-  logic [7:0]  current_scale;
-  logic [5:0]  current_periods;
+  logic [5:0]  current_periods;          // length of the run in progress
+  logic [5:0]  run_length;
   logic [5:0]  run_band;
   logic [7:0]  run_search;
   logic [3:0]  run_step;
@@ -388,11 +412,7 @@ module nosgear_sequencer (
                        measure_end   ? last_band :
                        (phase == STATE_FINE && step == FINE_LAST_STEP) ? (fine_top ? band + 6'd1 : band - 6'd1) :
                        band;
-  assign current_periods = run_periods(step, current_scale);
 
-  nosgear_band_scale current_band_scale (
-    .band, .band_step, .scale_fixed, .scale_table, .band_scale, .scale(current_scale)
-  );
   // The run after a measurement already takes the measured step.
   assign run_step_estimate = measure_end ? step_calibrated : band_step;
 
@@ -400,7 +420,8 @@ module nosgear_sequencer (
     .band(run_band), .band_step(run_step_estimate), .scale_fixed, .scale_table, .band_scale, .scale(run_scale)
   );
 
-  assign run_product = run_scale * offset_weight(run_periods(run_step, run_scale));
+  assign run_length  = run_periods(run_step, run_scale);
+  assign run_product = run_scale * offset_weight(run_length);
   assign run_shift   = run_product[19:8];
   assign run_below   = ({4'd0, run_search} < run_shift);
   assign run_fine    = run_below ? 8'd0 : 8'({4'd0, run_search} - run_shift);
@@ -475,7 +496,7 @@ module nosgear_sequencer (
           cycle_next = cycle + 6'd1;
           if (cycle == BAND_WINDOW_OPEN)
             window_mark_next = edge_count;
-          if (cycle == BAND_WINDOW_CLOSE) begin
+          if (band_decided) begin
             en_next      = 1'b0;
             restart_next = 1'b1;
             filter_load  = 1'b1;
@@ -666,6 +687,7 @@ module nosgear_sequencer (
       cal_fail      <= 1'b0;
       preset_codes  <= 1'b0;
       run_clamped   <= 1'b0;
+      current_periods <= '0;
       pull_in_count <= '0;
       check_early   <= 1'b0;
       measuring     <= 1'b0;
@@ -675,7 +697,7 @@ module nosgear_sequencer (
       home_code     <= '0;
       home_clamped  <= 1'b0;
       other_code    <= '0;
-      measure_exact <= 1'b0;
+      measure_bounded <= 1'b0;
     end else begin
       phase         <= phase_next;
       step          <= step_next;
@@ -701,10 +723,12 @@ module nosgear_sequencer (
       end
       if (measure_end && filter_load) begin
         other_code    <= stay_neighbour ? home_code : fine_moved;
-        measure_exact <= !measured_rail;
+        measure_bounded <= neighbour_rail;
       end
-      if (filter_load)
-        run_clamped <= run_below;
+      if (filter_load) begin
+        run_clamped     <= run_below;
+        current_periods <= run_length;
+      end
       if (phase == STATE_BAND && cycle == BAND_SIGN_CYCLE)
         check_early <= early;
       if (phase == STATE_FINE && phase_next == STATE_ACQUIRE)

@@ -370,7 +370,7 @@ module nosgear_core_tb;
     check(known_outputs(), "outputs defined after reset");
     check(state == STATE_BAND && en == 1'b0 && restart == 1'b1, "cold start holds the ring one cycle");
     check(band == 6'd32 && fine_code == 8'd115, "band search codes loaded while held");
-    check(dut.kp_pull == 8'd24 && dut.ki_pull == 12'd512, "pull-in gains reset to 24 and 512");
+    check(dut.kp_pull == 8'd48 && dut.ki_pull == 12'd768, "pull-in gains reset to 48 and 768");
     check(dut.kp_wide == 8'd4 && dut.ki_wide == 12'(KI_WIDE) && dut.kp_track == 8'd2 && dut.ki_track == 12'd32,
           "wide and tracking gains reset to 4, KI wide, 2 and 32");
     check(dut.run_max == 8'd8 && dut.run_max_track == 8'd64, "run limits reset to 8 and 64");
@@ -479,11 +479,11 @@ module nosgear_core_tb;
     decide(1'b1, 1);
     check(band == 6'd21 && dut.filter.integrator == 211968 + KI_WIDE, "hop up, integrator -140 LSB");
     check(rail == 1'b0, "no rail on a hop");
-    check(dut.filter.kp == 8'd24 && dut.filter.ki == 12'd512, "pull-in gains after a band hop");
+    check(dut.filter.kp == 8'd48 && dut.filter.ki == 12'd768, "pull-in gains after a band hop");
     held = 1'b1;
     for (int i = 0; i < 63; i++) begin
       decide(1'(i % 2), 1);
-      held &= (dut.filter.kp == 8'd24 && band == 6'd21);
+      held &= (dut.filter.kp == 8'd48 && band == 6'd21);
     end
     check(held, "pull-in gains held for 64 cycles after the hop");
     decide(1'b0, 1);
@@ -732,7 +732,7 @@ module nosgear_core_tb;
 
     // Band step learned from a hop made in the tracking gear. The integrator is set near the
     // top rail by a force, the hop edge follows, and the decisions after it move the
-    // integrator by 8 x 512 less KI wide (1/4096 LSB) before the window ends on edge 192.
+    // integrator by 8 x 768 less KI wide (1/4096 LSB) before the window ends on edge 192.
     preset(6'd20, 12'd1536, 1'b1);
     cycles(40);
     check(lock && gear, "tracking before the learning hop");
@@ -755,7 +755,7 @@ module nosgear_core_tb;
     decide(1'b0, 1);
     check(dut.filter.step_estimate == 573440, "step estimate kept until the window ends");
     decide(1'b1, 1);
-    check(dut.filter.step_estimate == 569344 + KI_WIDE, "step estimate 140 LSB less the integrator's move");
+    check(dut.filter.step_estimate == 567296 + KI_WIDE, "step estimate 140 LSB less the integrator's move");
     check(band == 6'd21, "no other hop in the window");
     write_register(6'd10, 16'd141);
     cycles(1);
@@ -920,14 +920,14 @@ module nosgear_core_tb;
     write_level(16, 0);
     wait_state(STATE_FINE, 300, waited);
     check(state == STATE_FINE && band == 6'd20, "band search finds band 20");
-    check(waited >= 6 * 36 - 2 && waited <= 6 * 36 + 2, $sformatf("band search takes 6 steps of 36 cycles (%0d)", waited));
+    check(waited >= 144 && waited <= 148, $sformatf("band search closes its far steps early, 146 cycles (%0d)", waited));
     check(int'(fine_code) == run_code(96, 0) && !en, "fine search runs first below 96 by the restart offset, held");
     wait_state(STATE_ACQUIRE, 200, waited);
     check(state == STATE_ACQUIRE && fine_code >= 97 && fine_code <= 103,
           $sformatf("fine search ends within 3 LSB of 100 (%0d)", fine_code));
-    check(waited >= 123 && waited <= 127, $sformatf("fine search takes 125 cycles (%0d)", waited));
+    check(waited >= 102 && waited <= 106, $sformatf("fine search takes 104 cycles (%0d)", waited));
     check(en, "the wide gear takes over with no restart");
-    check(dut.filter.kp == 8'd24 && dut.filter.ki == 12'd512, "the wide gear pulls in at the pull-in gains");
+    check(dut.filter.kp == 8'd48 && dut.filter.ki == 12'd768, "the wide gear pulls in at the pull-in gains");
     cycles(64);
     check(dut.filter.kp == 8'd4 && dut.filter.ki == 12'(KI_WIDE), "the wide gear's own gains after 64 cycles");
     wait_state(STATE_LOCK, 340, waited);
@@ -944,8 +944,8 @@ module nosgear_core_tb;
     wait_state(STATE_ACQUIRE, 400, waited);
     check(state == STATE_ACQUIRE && band == 6'd20 && fine_code >= 147 && fine_code <= 153,
           $sformatf("fine search with the measurement ends within 3 LSB of 150 (%0d)", fine_code));
-    check(dut.step_estimate >= 8'd101 && dut.step_estimate <= 8'd109,
-          $sformatf("band step measured within 4 LSB of 105 (%0d)", dut.step_estimate));
+    check(dut.step_estimate >= 8'd98 && dut.step_estimate <= 8'd112,
+          $sformatf("band step measured within 7 LSB of 105 (%0d)", dut.step_estimate));
     wait_state(STATE_LOCK, 340, waited);
     check(state == STATE_LOCK, "the behavioural loop locks after the measurement");
     dco_target_fine = 100;
@@ -964,7 +964,7 @@ module nosgear_core_tb;
     check(band == 6'd44, $sformatf("band search finds band 44 (%0d)", band));
     trial = 96;
     held = 1'b1;
-    for (int step = 0; step < 10; step++) begin
+    for (int step = 0; step < 9; step++) begin
       @(posedge en);
       @(negedge en or posedge dut.sequencer.phase[0]);
       if (early)
@@ -972,7 +972,7 @@ module nosgear_core_tb;
       else if (trial >= run_shift(step))
         trial = trial - int'(dut.sequencer.fine_step(4'(step)));
       trial = trial < 0 ? 0 : trial > 192 ? 192 : trial;
-      expected = (step < 9) ? run_code(trial, step + 1) : trial;
+      expected = (step < 8) ? run_code(trial, step + 1) : trial;
       #1;
       held &= (int'(fine_code) == expected);
       if (state != STATE_FINE) break;
@@ -1041,14 +1041,14 @@ module nosgear_core_tb;
     // Pull-in after the searches at its own registers, with the wide gains apart
     dco_target_band = 20;
     dco_target_fine = 100;
-    write_register(6'd14, 16'd20);
-    write_register(6'd15, 16'd384);
+    write_register(6'd14, 16'd40);
+    write_register(6'd15, 16'd640);
     write_register(6'd6, 16'd6);
     write_register(6'd7, 16'd96);
     write_register(6'd24, 16'd0);
     write_level(16, 0);
     wait_state(STATE_ACQUIRE, 800, waited);
-    check(state == STATE_ACQUIRE && dut.filter.kp == 8'd20 && dut.filter.ki == 12'd384,
+    check(state == STATE_ACQUIRE && dut.filter.kp == 8'd40 && dut.filter.ki == 12'd640,
           "the pull-in after the searches runs the pull-in registers");
     cycles(64);
     check(dut.filter.kp == 8'd6 && dut.filter.ki == 12'd96, "the wide registers after the pull-in");

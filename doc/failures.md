@@ -68,6 +68,13 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **The computed scale lowered the tracking bandwidth at N = 16 from 7.85 to 6.56 MHz** (model, tt fit with the datasheet's tt noise), because the table had run 12 % above 16 x 1.16 ps / dt there. The filter's gains take a weight of 20/4096 (7.26 MHz). The same weight in the searches lengthened the runs at band 63 and N = 8 from 18 to 24 periods and cold lock there to 2.15 us, so the searches keep 19/4096.
 - **A hop whose step estimate is about 6 LSB off still loses lock for one or two blocks** (the 136 LSB fit at N = 16, where most targets lie in one band and the measurement keeps the seed of 129 against 135). The step is then not learned, because learning needs lock held through the window. This is open.
 - **Cold lock with the 70 LSB fit takes 2069 and 2053 ns at N = 8 and 9,** because the searches run with the seed's scale at bands 49 to 59 (runs of 18 periods) before the measurement corrects it. This is open.
+- **The band search's fixed windows took 864 ns of the 2 us cold lock,** six steps of 36 cycles whatever the distance to the target. A window now closes as soon as its count proves the sign (above k edges after k periods, or k - 2 or fewer), which gives the same decision as the full window. The band search takes 130 to 170 cycles in the model, and cold lock at the tt fit fell from 1929 to 1665 ns at N = 8 with no other change.
+- **A search that ended 4 LSB off rang for several hundred cycles at the pull-in gains of 24 and 512** (the 136 LSB fit at N = 16, `place` 0.6, 1.2 to 4.4 us). Moving `scale_fixed` by 5 to 10 % changed that case between 1.2 and 4.4 us. The pull-in defaults are now 48 and 768. 64 and 1024 overshot and lengthened the worst cases by 200 to 500 ns.
+- **A seed of 100 LSB for the step estimate broke the logic bench's drift cases,** which lock from a preset on the tt fit (step 128 to 131) with no calibration, so their first hop ran 30 LSB off and lost lock. A seed of 115 failed in the same way. The seed stays 129 until the tt fit holds the rebuilt DCO.
+- **A 64 LSB allowance for the offset shift in the first five fine steps** (runs of fewer periods at N = 8) sped most cold locks by 100 to 200 ns, but four of 162 runs then took 2.9 to 6.7 us. The allowance stays 40 LSB.
+- **Two other estimates for a neighbour search on its rail read worse than the midpoint** between the distance and 150 LSB. The larger of h and 192 - h (h the own code) gave up to 155 LSB where the slower neighbour's runs sat on fine 0 (rms error 10.7 LSB over 162 runs, against 9.3). Half the neighbour's search code added to the distance gave an rms error of 13.1 LSB.
+- **With the 136 LSB fit the first hop still loses lock** (the logic bench's `band_step136`, 121 LSB calibrated against 135, two falls). The target at N = 16 lies in one band only, so only a bound is known. The loss of lock after the hop then runs into `loss_limit`, and the searches run again and calibrate 142 LSB. The step is now learned on the first locked cycle after a hop that lost lock (the 70 LSB case ends at 69 LSB after one fall), but here the searches come first. This is open.
+- **Cold lock with the 70 LSB fit at N = 8 and 9** (the open note above) is 1633 and 1577 ns after the early close of the band windows, the shorter neighbour search (steps of 14, 10 and 7 LSB) and the fine search's last step of 2 LSB.
 
 ## Loop bench
 
