@@ -73,7 +73,7 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **A seed of 100 LSB for the step estimate broke the logic bench's drift cases,** which lock from a preset on the tt fit (step 128 to 131) with no calibration, so their first hop ran 30 LSB off and lost lock. A seed of 115 failed in the same way. The seed stays 129 until the tt fit holds the rebuilt DCO.
 - **A 64 LSB allowance for the offset shift in the first five fine steps** (runs of fewer periods at N = 8) sped most cold locks by 100 to 200 ns, but four of 162 runs then took 2.9 to 6.7 us. The allowance stays 40 LSB.
 - **Two other estimates for a neighbour search on its rail read worse than the midpoint** between the distance and 150 LSB. The larger of h and 192 - h (h the own code) gave up to 155 LSB where the slower neighbour's runs sat on fine 0 (rms error 10.7 LSB over 162 runs, against 9.3). Half the neighbour's search code added to the distance gave an rms error of 13.1 LSB.
-- **With the 136 LSB fit the first hop still loses lock** (the logic bench's `band_step136`, 121 LSB calibrated against 135, two falls). The target at N = 16 lies in one band only, so only a bound is known. The loss of lock after the hop then runs into `loss_limit`, and the searches run again and calibrate 142 LSB. The step is now learned on the first locked cycle after a hop that lost lock (the 70 LSB case ends at 69 LSB after one fall), but here the searches come first. This is open.
+- **With the 136 LSB fit the first hop still loses lock** (the logic bench's `band_step136`, 121 LSB calibrated against 135, two falls). The target at N = 16 lies in one band only, so only a bound is known. The loss of lock after the hop then runs into `loss_limit`, and the searches run again and calibrate 142 LSB. The step is now learned on the first locked cycle after a hop that lost lock (the 70 LSB case ends at 69 LSB after one fall), but here the searches come first. After the hop the wide gear rings with 470 to 700 ps of phase error for over 1000 cycles, so `acquire_blocks` runs out. Pull-in gains for 64 cycles after each loss of lock did not damp it. This is open.
 - **Cold lock with the 70 LSB fit at N = 8 and 9** (the open note above) is 1633 and 1577 ns after the early close of the band windows, the shorter neighbour search (steps of 14, 10 and 7 LSB) and the fine search's last step of 2 LSB.
 
 ## Loop bench
