@@ -12,3 +12,11 @@ $(BUILD)/spice/dco.sp: tools/gen_dco.sh
 dco-netlist:
 	tools/gen_dco.sh > spice/dco.sp.tmp
 	mv spice/dco.sp.tmp spice/dco.sp
+
+# TOP NETLIST
+ALL += $(BUILD)/spice/nosgear.sp
+
+$(BUILD)/spice/nosgear.sp: tools/gen_top.sh
+	@mkdir -p $(@D)
+	tools/gen_top.sh > $@.tmp
+	mv $@.tmp $@
