@@ -26,9 +26,9 @@ model: all
 loop: all
 	signoff sim signoff/nosgear.toml loop --corner tt
 
-# The whole-transistor run at the corners where the sign-off run takes the split run.
+# The whole-transistor run at every corner, whichever corners the sign-off run splits.
 loop-whole: all
-	LOOP_SPLIT_CORNERS= signoff sim signoff/nosgear.toml loop --corner ss_hot,ff_cold --out build/signoff/loop_whole
+	LOOP_SPLIT_CORNERS= signoff sim signoff/nosgear.toml loop --corner tt,ss_hot,ff_cold --out build/signoff/loop_whole
 
 # One call for all three corners, because every signoff sim empties its run folder and the
 # tuning plot reads the three tables from it.

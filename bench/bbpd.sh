@@ -2,6 +2,8 @@
 set -euo pipefail
 
 source "$(dirname "$0")/setup.sh"
+fit_only=0
+[[ ${1:-} == --fit ]] && fit_only=1
 cd "$SIGNOFF_DIR"
 spiceinit .
 
@@ -135,11 +137,15 @@ record() { echo "$1 $decision $resolved ${decision_ps:--} $dt_ps" >> points.txt;
 
 # SIGN CHECKS
 # The first placement, 1 ns early, also gives the skew from source to detector. A run whose
-# early output is not a logic level counts as an error.
+# early output is not a logic level counts as an error. With --fit only the +-20 ps cases run,
+# which bracket the offset search, and the first of them gives the skew.
 sign_errors=0
 margin_min=""
 skew_ps=""
-for target in -1000 -200 -20 20 200; do
+power_uw=""
+targets="-1000 -200 -20 20 200"
+(( fit_only )) && targets="-20 20"
+for target in $targets; do
     if [ -z "$skew_ps" ]; then shift_ps=$target; else shift_ps=$(calc "$target - $skew_ps"); fi
     name=sign_${target/-/m}
     run "$name" "$shift_ps"
@@ -218,8 +224,10 @@ window_estimate=$(awk -v f="$flip" -v t="$regeneration_ps" -v m="$resolve_margin
     END { if (t <= 0 || x <= 0) exit 1; printf "%.1f\n", log(2 * x) / log(10) - m / t / log(10) }' points.txt) || window_estimate=""
 skew_spread_ps=$(awk '{ k = $5 - $1; if (NR == 1 || k < a) a = k; if (NR == 1 || k > b) b = k } END { printf "%.4f\n", b - a }' points.txt)
 
+(( fit_only == 0 || sign_errors == 0 )) || bench_fail "$sign_errors wrong decisions at +-20 ps, so the offset search has no bracket"
+
 echo "offset_ps = $offset_ps"
-echo "sign_errors = $sign_errors"
+(( fit_only )) || echo "sign_errors = $sign_errors"
 echo "window_ps = $window_ps"
 echo "window_unresolved = $unresolved"
 echo "skew_spread_ps = $skew_spread_ps"
@@ -231,6 +239,8 @@ if [ "$fit_points" -ge 3 ] && awk -v t="$regeneration_ps" 'BEGIN { exit !(t > 0)
 else
     echo "bbpd: regeneration not fitted, $fit_points runs in range" >&2
 fi
-echo "power_uw = $power_uw"
-echo "early_margin_ps = $margin_min"
+if (( fit_only == 0 )); then
+    echo "power_uw = $power_uw"
+    echo "early_margin_ps = $margin_min"
+fi
 [ "$sign_errors" = 0 ] || exit 1

@@ -6,6 +6,7 @@ fit_only=0
 [[ ${1:-} == --fit ]] && fit_only=1
 cd "$SIGNOFF_DIR"
 spiceinit .
+: > runs.cost
 
 vdd=$SIGNOFF_VDD
 half=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", v / 2 }')
@@ -16,6 +17,16 @@ half=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", v / 2 }')
 restart_offset=1
 
 calc() { awk "BEGIN { printf \"%.6f\", $1 }"; }
+
+# cpu_seconds FILE: CPU seconds of the children waited for, from a line of `times` that this
+# shell wrote, because a subshell has no children of its own to count
+cpu_seconds() { awk 'NR == 2 { for (i = 1; i <= 2; i++) { split($i, part, /[ms]/); total += part[1] * 60 + part[2] } } END { printf "%.2f", total }' "$1"; }
+
+# The summed time points, Newton iterations and CPU seconds of every run
+cost_figures() {
+    awk '{ points += $2; iterations += $3; cpu += $4; printf "# run %s: %d points, %d iterations, %.1f s\n", $1, $2, $3, $4 }
+        END { printf "time_points = %d\nnewton_iterations = %d\nspice_cpu_s = %.1f\n", points, iterations, cpu }' runs.cost
+}
 
 # STIMULUS
 # A program is a list of tokens:
@@ -140,6 +151,7 @@ cwire_div div 0 {1f*wlscale*cspread}
 set wr_singlescale
 set wr_vecnames
 tran 1p $stop 0 $tmax uic
+rusage traniter tranpoints
 wrdata $name.txt v(ck) v(div) v(restart) v(p0) v(p1) v(p2) v(p3) v(ext) i(vdut)
 .endc
 .end
@@ -152,15 +164,21 @@ DECK
 simulate() {
     local name=$1
     write_deck "$name"
+    times > "$name.cpu_before"
     if ! ngspice -b "$name.sp" > "$name.log" 2>&1; then
         bench_fail "ngspice failed in $name"
     fi
+    times > "$name.cpu_after"
     if grep -qiE "too small|aborted|error|failed" "$name.log"; then
         bench_fail "$name did not complete, see $SIGNOFF_DIR/$name.log"
     fi
     [ -s "$name.txt" ] || bench_fail "no waveform from $name"
     awk -v stop="$(cut -d' ' -f1 "$name.times")" 'NR > 1 { t = $1 } END { exit !(t >= stop * 0.999) }' "$name.txt" \
         || bench_fail "the record of $name ends early"
+    awk -v name="$name" -v cpu="$(calc "$(cpu_seconds "$name.cpu_after") - $(cpu_seconds "$name.cpu_before")")" '
+        /^Transient timepoints = / { points = $4 } /^Transient iterations = / { iterations = $4 }
+        END { if (points == "" || iterations == "") exit 1; print name, points, iterations, cpu }' "$name.log" >> runs.cost \
+        || bench_fail "no time points or iterations in $name.log"
     "$nosmeas" edges "$name.txt" "v(ck)" --threshold "$half" > "$name.ck"
     "$nosmeas" edges "$name.txt" "v(div)" --threshold "$half" > "$name.rise"
     "$nosmeas" edges "$name.txt" "v(div)" --threshold "$half" --falling > "$name.fall"
@@ -253,6 +271,7 @@ if (( fit_only )); then
     echo "count_errors = $(wrong probe.periods fit.periods)"
     echo "restart_count = $restart_count"
     echo "delay_ps = $delay"
+    cost_figures
     exit 0
 fi
 
@@ -280,20 +299,24 @@ count_periods slow
 # The clock sweeps from the DCO's estimated top frequency at the corner to 1.8
 # times it while N hops between 15 and 16 every period. fmax is the clock
 # frequency over the last period counted right before the first wrong one.
-case ${SIGNOFF_CORNER:-} in
-    tt) dco_top=6.0 ;;
-    ss_hot) dco_top=4.4 ;;
-    ff_cold) dco_top=9.0 ;;
-    *) bench_fail "no DCO top frequency for corner ${SIGNOFF_CORNER:-(unset)}" ;;
-esac
-make_stimulus sweep "$dco_top" "$(calc "$dco_top * 1.8")" "$lag_ps" "r15 @20 15/1 16/1 15/1 16/1 15/1 16/1 15/1 16/1"
-simulate sweep
-count_periods sweep
-read -r fmax_ghz fmax_limit_found < <(awk -v offset="$restart_offset" '
-    $1 == "restart" && $3 != $2 + offset { bad = 1; exit }
-    $1 == "period" { if ($3 != $2) { bad = 1; exit } f = $2 / ($5 - $4) / 1e9 }
-    END { printf "%.2f %d\n", f, bad }' sweep.periods)
-[ -n "$fmax_ghz" ] || bench_fail "no period counted in the sweep run"
+# No row judges it, so it runs only with DIVIDER_FMAX=1, to keep a fifth of
+# the bench's CPU out of every sign-off run.
+if [[ ${DIVIDER_FMAX:-0} == 1 ]]; then
+    case ${SIGNOFF_CORNER:-} in
+        tt) dco_top=6.0 ;;
+        ss_hot) dco_top=4.4 ;;
+        ff_cold) dco_top=9.0 ;;
+        *) bench_fail "no DCO top frequency for corner ${SIGNOFF_CORNER:-(unset)}" ;;
+    esac
+    make_stimulus sweep "$dco_top" "$(calc "$dco_top * 1.8")" "$lag_ps" "r15 @20 15/1 16/1 15/1 16/1 15/1 16/1 15/1 16/1"
+    simulate sweep
+    count_periods sweep
+    read -r fmax_ghz fmax_limit_found < <(awk -v offset="$restart_offset" '
+        $1 == "restart" && $3 != $2 + offset { bad = 1; exit }
+        $1 == "period" { if ($3 != $2) { bad = 1; exit } f = $2 / ($5 - $4) / 1e9 }
+        END { printf "%.2f %d\n", f, bad }' sweep.periods)
+    [ -n "$fmax_ghz" ] || bench_fail "no period counted in the sweep run"
+fi
 
 # FIGURES
 count_errors=$(wrong probe.periods main.periods restarts.periods slow.periods)
@@ -324,5 +347,8 @@ echo "duty_min_pct = $duty_min"
 echo "power_uw = $power_uw"
 echo "write_min_ps = $write_min"
 echo "write_max_ps = $write_max"
-echo "fmax_ghz = $fmax_ghz"
-echo "fmax_limit_found = $fmax_limit_found"
+if [[ ${DIVIDER_FMAX:-0} == 1 ]]; then
+    echo "fmax_ghz = $fmax_ghz"
+    echo "fmax_limit_found = $fmax_limit_found"
+fi
+cost_figures

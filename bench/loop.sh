@@ -15,6 +15,7 @@ main() {
 
   # PRESET AND PLACEMENT
   fit_preset
+  times > dco.cpu_after
   place_edge
   times > fit.cpu_after
   echo "band = $band"
@@ -25,13 +26,24 @@ main() {
   echo "preset_error_lsb = $preset_error_lsb"
   echo "deck_scale = $deck_scale"
   echo "step_ps = $(calc "$step * 1e12")"
+  echo "coarse_plate_start = $coarse_plate_start"
+  echo "dco_fit_cpu_s = $(cpu_of dco.cpu_after)"
+  echo "placement_runs = ${#placement_runs[@]}"
+  cost_figures placement_ "${placement_runs[@]}"
   echo "fit_cpu_s = $(cpu_of fit.cpu_after)"
+
+  # REGISTERS
+  # The deck writes these through the logic's set-up before its first decision.
+  echo "# registers: divide_ratio $divide_ratio, lock_window $lock_window, kp_wide $kp_wide, ki_wide $ki_wide" \
+    "(the pull-in gains), kp_track $kp_track, ki_track $ki_track, shift_delay $shift_delay," \
+    "preset_band $band, preset_fine $preset_fine"
 
   if [[ " $split_corners " == *" $SIGNOFF_CORNER "* ]]; then
     split_run
   else
     whole_run
   fi
+  cost_figures "" "${placement_runs[@]}" "${deck_runs[@]}"
   times > all.cpu_after
   echo "cpu_s = $(cpu_of all.cpu_after)"
 }
@@ -43,6 +55,8 @@ whole_run() {
   stop=$(calc "$ref_delay + ($cycles + 0.5) * $ref_period")
   deck closed "$(registers $kp_wide $ki_wide $kp_track $ki_track)" "$ref_delay" "$stop" shift
   run closed "$stop"
+  deck_runs=(closed)
+  cost_figures closed_ closed
   summary=$(loop_summary closed "")
   echo "$summary"
   read -r first_cycle first_time first_error < <(awk '!/^#/ {print $1, $2, $3; exit}' closed_table.txt)
@@ -52,7 +66,11 @@ whole_run() {
     [ "$tracking" -eq 32 ] || echo "# $tracking tracking cycles in the record, not 32" >&2
   fi
   echo "start_error_ps = $first_error"
+  held_from_lock closed_table.txt
   cp closed_table.txt loop_table.txt
+
+  # The deterministic jitter (dj_pp_ps) is taken over the tracking cycles, which begin at the
+  # shift one cycle after lock, so its window holds the hand-over from the pull-in gains.
 
   # POWER
   # Mean supply power over whole reference cycles: the tracking gear from its first cycle to
@@ -71,7 +89,6 @@ whole_run() {
   power closed "$from" "$last_time" "$window"
   delays closed
   hand_over "$first_cycle" "$first_error" 0 settling
-  echo "closed_run_cpu_s = $(calc "$(cpu_of closed.cpu_after) - $(cpu_of closed.cpu_before)")"
   compare
 }
 
@@ -79,7 +96,7 @@ whole_run() {
 # Ten reference cycles on transistors start in lock, in the wide gear from the deck's own
 # preset with a phase error of check_start_error. They must hold the right count in every
 # divided period and correct with the right sign, and the model is compared with them. The
-# settling run from the 10 ps start, the lock and the 32 tracking cycles then runs with the
+# settling run from the deck's start error, the lock and the 32 tracking cycles then run with the
 # behavioural DCO and divider.
 split_run() {
   echo "# split run: ten transistor cycles in lock, and the settling run with the behavioural DCO and divider"
@@ -92,6 +109,8 @@ split_run() {
   deck check "$(registers $kp_wide $ki_wide $kp_track $ki_track)" "$ref_delay" "$stop"
   record_levels=0
   run check "$stop"
+  deck_runs=(check)
+  cost_figures check_ check
   summary=$(loop_summary check --early) || bench_fail "no cycle table from the ten transistor cycles"
   read -r first_cycle _ first_error < <(awk '!/^#/ {print $1, $2, $3; exit}' check_table.txt)
   last_time=$(awk '!/^#/ {t = $2} END {print t}' check_table.txt)
@@ -103,7 +122,6 @@ split_run() {
   echo "check_periods = $periods"
   echo "check_count_errors = $counted"
   echo "check_sign_errors = $signs"
-  echo "check_run_cpu_s = $(calc "$(cpu_of check.cpu_after) - $(cpu_of check.cpu_before)")"
   [ "$counted" -eq 0 ] || bench_fail "$counted divided periods of the ten transistor cycles miss N = $divide_ratio"
   [ "$signs" -eq 0 ] || bench_fail "$signs decisions of the ten transistor cycles correct with the wrong sign"
   power check "$(awk '!/^#/ {print $2; exit}' check_table.txt)" "$last_time" "the ten transistor cycles in the wide gear"
@@ -112,20 +130,38 @@ split_run() {
   hand_over "$first_cycle" "$first_error" 0 all
 
   # SETTLING RUN
+  # The behavioural DCO extends the band ends linearly, so it needs the ends of a second band.
+  local neighbour=$((band > 0 ? band - 1 : band + 1))
+  if ! grep -q "^$neighbour 0 " dco_ends.txt; then
+    dco --settle 1 --window 1.5 "$SIGNOFF_DIR/dco_neighbour" "$neighbour" 0 "$neighbour" 192 >> dco_ends.txt ||
+      bench_fail "DCO band ends of band $neighbour failed"
+  fi
   behavioural_cells "$divider_delay"
   views=behavioural
   step=$behavioural_step
+  local transistor_placements=("${placement_runs[@]}")
   place_edge place_behavioural
+  deck_runs+=("${placement_runs[@]}")
+  placement_runs=("${transistor_placements[@]}")
   stop=$(calc "$ref_delay + ($cycles + 0.5) * $ref_period")
   deck settle "$(registers $kp_wide $ki_wide $kp_track $ki_track)" "$ref_delay" "$stop" shift
   run settle "$stop"
+  deck_runs+=(settle)
+  cost_figures settle_ settle
   echo "# lock, settling and tracking figures from the settling run (behavioural DCO and divider, transistor receiver, detector and buffer)"
   loop_summary settle ""
   echo "settle_start_error_ps = $(awk '!/^#/ {print $3; exit}' settle_table.txt)"
   echo "settle_preset_error_lsb = $preset_error_lsb"
-  echo "settle_run_cpu_s = $(calc "$(cpu_of settle.cpu_after) - $(cpu_of settle.cpu_before)")"
   echo "# model comparison against the ten transistor cycles"
   compare
+}
+
+# held_from_lock TABLE: cycles from the lock cycle to the end of the record, and how many of
+# them had lock low
+held_from_lock() {
+  awk '!/^#/ && NF >= 4 { if ($4 == 1 && first == "") first = $1; if (first != "") { held++; if ($4 != 1) lost++ } }
+    END { if (first == "") { print "# lock never asserted, no cycles held"; exit }
+      printf "held_cycles = %d\nheld_cycles_unlocked = %d\n", held, lost + 0 }' "$1"
 }
 
 # loop_summary NAME [--early]: the lock summary of NAME.txt, with its table in NAME_table.txt

@@ -3,16 +3,19 @@ target_hz=4.0e9
 divide_ratio=16
 lock_window=16
 ref_period=4e-9
-step=${LOOP_STEP:-2.5e-12}         # see bench/loop_step_check.sh
-start_error=${LOOP_START_ERROR:-10e-12}
+step=${LOOP_STEP:-3e-12}           # see bench/loop_step_check.sh and doc/failures.md
+# The start lies outside the +-10 ps window, and the pull-in gains must close it within W/2
+# cycles so that lock asserts with the first block. At ff_cold the slew is about 2 ps a cycle,
+# and a 14 ps start made a first run of nine late decisions and lock came a block later.
+start_error=${LOOP_START_ERROR:-12e-12}
 first_ref=5e-9                     # nominal first reference edge; the ring settles within about 1 ns
 preset_tolerance_lsb=${LOOP_PRESET_TOLERANCE:-0.5}
 placement_passes=2                 # the deck's ring repeats to about 0.3 LSB, so more passes chase noise
 views=transistor                   # or behavioural: the settling run of the split
-# Corners whose whole run takes over 30 minutes of CPU (43 and 50 minutes in the CI run of
-# 2026-12-21) take the split run instead: the settling run with the behavioural DCO and
-# divider, and ten transistor cycles started in lock.
-split_corners=${LOOP_SPLIT_CORNERS-"ss_hot ff_cold"}
+# A corner whose whole run takes over 30 quiet CPU-minutes would take the split run: the
+# settling run with the behavioural DCO and divider, and ten transistor cycles started in
+# lock. No corner needs it at the present step and run length.
+split_corners=${LOOP_SPLIT_CORNERS-""}
 check_start_error=8e-12
 check_cycles=10
 behavioural_step=1e-12             # the views read their inputs at the time points
@@ -81,25 +84,32 @@ registers() {
 
 # INITIAL PLATE VOLTAGES
 # The run starts from zero volts (uic), because the divider's latches have no unique operating
-# point. An open bank plate is held at vdd through a resistor with a time constant of up to
-# 10 ns, and its mean sits at vdd once the ring swings. Coupled to a ring node that starts at
-# 0 V, it must start below vdd by half the node's mean swing times its coupling to the node:
+# point. An open bank plate is held at its bias through a resistor, and its mean sits there once
+# the ring swings. Coupled to a ring node that starts at 0 V, it must start below its bias by
+# half the node's mean swing times its coupling to the node. With plates biased at vdd that is
 # 0.54 vdd for a coarse plate (from vdd the ring crept 0.26 % over the first 40 ns at tt, from
-# 0.54 vdd it held within 0.02 %) and 0.76 vdd for a fine one. Plates are found in the netlist
-# as the drains of the switches that a band or fine line gates.
+# 0.54 vdd it held within 0.02 %) and 0.76 vdd for a fine one. The coarse level must follow the
+# plate bias of the DCO in use, so it is one setting (LOOP_COARSE_PLATE_START, a share of vdd).
+coarse_plate_start=${LOOP_COARSE_PLATE_START:-0.54}
+fine_plate_start=0.76
+
+# Plates are the drains of the switches that a band or fine line gates in the DCO subcircuit.
+# A fine bank of varactors driven by the code lines has no such switch and gets no .ic, and
+# the counts are printed so that a rebuilt DCO whose switches sit in subcircuits is noticed.
 plate_conditions() {
   local fine_code=$(((preset_fine + 8) / 16))    # the set-up rounds the preset to the nearest code
-  awk -v band="$band" -v code="$fine_code" -v vdd="$vdd" '
+  awk -v band="$band" -v code="$fine_code" -v vdd="$vdd" -v coarse="$coarse_plate_start" -v fine="$fine_plate_start" '
     /^\.subckt dco / { inside = 1 }
     inside && /^\.ends/ { inside = 0 }
     !inside { next }
     /^\+/ { next }
     toupper(substr($1, 1, 1)) == "N" && $2 !~ /^vd|^vs/ {
-      if ($3 ~ /^band[0-5]$/) { closed = int(band / 2 ^ substr($3, 5)) % 2; start = 0.54 }
-      else if ($3 ~ /^fine[0-9]+$/) { closed = (substr($3, 5) + 0 < code); start = 0.76 }
+      if ($3 ~ /^band[0-5]$/) { closed = int(band / 2 ^ substr($3, 5)) % 2; start = coarse; kind = "coarse" }
+      else if ($3 ~ /^fine[0-9]+$/) { closed = (substr($3, 5) + 0 < code); start = fine; kind = "fine" }
       else next
-      if (!closed) printf ".ic v(xnos.xdco.%s)=%.4g\n", $2, start * vdd
-    }' "$SIGNOFF_NETLIST"
+      if (!closed) { printf ".ic v(xnos.xdco.%s)=%.4g\n", $2, start * vdd; count[kind]++ }
+    }
+    END { printf "* open plates set: %d coarse, %d fine\n", count["coarse"], count["fine"] }' "$SIGNOFF_NETLIST"
 }
 
 # DECK
@@ -198,12 +208,36 @@ run() {
     bench_fail "ngspice reported a failure on $name"
   fi
   [ -s "$name.txt" ] || bench_fail "no waveform from $name"
+  run_cost "$name" > "$name.cost" || bench_fail "no time points or iterations in $name.log"
   if grep -q '^run_end = ' "$name.log"; then
     stop=$(awk '$1 == "run_end" {print $3}' "$name.log")
   fi
   last=$(tail -n 1 "$name.txt" | awk '{print $1}')
   awk -v last="$last" -v stop="$stop" 'BEGIN { exit !(last >= 0.999 * stop) }' || bench_fail "$name stopped at $last s of $stop s"
-  echo "$name: $(calc "$(cpu_of "$name.cpu_after") - $(cpu_of "$name.cpu_before")") s of CPU" >&2
+  echo "$name: $(calc "$(cpu_of "$name.cpu_after") - $(cpu_of "$name.cpu_before")") s of CPU, $(cat "$name.cost") points and iterations" >&2
+}
+
+# RUN COST
+# run_cost NAME: time points and Newton iterations of a run, from rusage at the end of its
+# deck. They do not move with the machine's load, as its CPU time does.
+run_cost() {
+  awk '/^Transient timepoints = / { points = $4 } /^Transient iterations = / { iterations = $4 }
+    END { if (points == "" || iterations == "") exit 1; print points, iterations }' "$1.log"
+}
+
+# cost_figures PREFIX NAME...: the summed points, iterations and CPU seconds of runs, as figures
+cost_figures() {
+  local prefix=$1 name points=0 iterations=0 cpu=0 p i
+  shift
+  for name in "$@"; do
+    read -r p i < "$name.cost"
+    points=$((points + p))
+    iterations=$((iterations + i))
+    cpu=$(calc "$cpu + $(cpu_of "$name.cpu_after") - $(cpu_of "$name.cpu_before")")
+  done
+  echo "${prefix}time_points = $points"
+  echo "${prefix}newton_iterations = $iterations"
+  echo "${prefix:-spice_}cpu_s = $cpu"
 }
 
 # DCO FIT
@@ -228,15 +262,15 @@ fit_preset() {
       printf "%d", (b > 63 ? 63 : b + 0.5)
     }' dco_coarse.txt)
 
+  # The interpolated band's ends first, and a neighbour only where it would hold the target
+  # nearer its middle code, at about 135 fine codes a band step.
+  : > dco_ends.txt
   for attempt in 1 2 3; do
-    local codes=()
-    for candidate in $((b - 1)) $b $((b + 1)); do
-      ((candidate >= 0 && candidate <= 63)) && codes+=("$candidate" 0 "$candidate" 192)
-    done
-    ends=$(dco --settle 1 --window 1.5 "$SIGNOFF_DIR/dco_ends$attempt" "${codes[@]}") || bench_fail "DCO band ends failed"
+    grep -q "^$b 0 " dco_ends.txt && break
+    ends=$(dco --settle 1 --window 1.5 "$SIGNOFF_DIR/dco_ends$attempt" "$b" 0 "$b" 192) || bench_fail "DCO band ends failed"
     echo "$ends" >> dco_ends.txt
     # Fine code of the target in each band, with the period linear in the code.
-    read -r band fine_guess < <(echo "$ends" | awk -v t="$target_hz" '
+    read -r band fine_guess < <(awk -v t="$target_hz" '
       $2 == 0 { top[$1] = 1 / $3 } $2 == 192 { bottom[$1] = 1 / $3 }
       END {
         best = 1e9
@@ -246,11 +280,12 @@ fit_preset() {
           if (d < best) { best = d; pick = b; code = c }
         }
         print pick, code
-      }')
+      }' dco_ends.txt)
     [ -n "$band" ] || bench_fail "DCO band ends gave no band"
-    awk -v c="$fine_guess" 'BEGIN { exit !(c >= 8 && c <= 184) }' && break
-    # Outside every band measured: move by the guess, at about 144 fine codes a band.
-    b=$(awk -v b="$band" -v c="$fine_guess" 'BEGIN { n = b + int((c - 96) / 144 + (c > 96 ? 0.5 : -0.5)); print (n < 0 ? 0 : (n > 63 ? 63 : n)) }')
+    awk -v c="$fine_guess" 'BEGIN { exit !(c >= 30 && c <= 162) }' && break
+    b=$(awk -v b="$band" -v c="$fine_guess" 'BEGIN {
+      n = int((c - 96) / 135 + (c > 96 ? 0.5 : -0.5)); if (n == 0) n = (c > 96) ? 1 : -1
+      n += b; print (n < 0 ? 0 : (n > 63 ? 63 : n)) }')
   done
   awk -v c="$fine_guess" 'BEGIN { exit !(c >= 8 && c <= 184) }' || bench_fail "4.0 GHz lies at fine code $fine_guess of band $band, too near a rail"
 
@@ -287,9 +322,12 @@ fit_preset() {
 # one code at ff_cold. Where that puts the target further from the preset than the tolerance (half
 # an LSB, since two runs at one code read 0.27 LSB apart), the preset moves and the placement is run again, up to placement_passes runs.
 place_edge() {
-  local name=${1:-place} stop pass deck_code shift slope last_code last_freq last_preset edge_shift=0
+  local base=${1:-place} name stop pass deck_code shift slope last_code last_freq last_preset edge_shift=0
   stop=$(calc "$first_ref + 0.6 * $ref_period")
+  placement_runs=()
   for ((pass = 1; pass <= placement_passes; pass++)); do
+    name=${base}$pass
+    placement_runs+=("$name")
     deck "$name" "$(registers 0 0 0 0)" "$first_ref" "$stop"
     run "$name" "$stop"
     deck_freq=$("$meas" freq "$name.txt" "v(xnos.ck)" --threshold "$threshold" --from 1e-9 --to "$first_ref" |

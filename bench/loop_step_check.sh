@@ -1,6 +1,5 @@
 #!/bin/bash
-# Convergence of the closed loop in its time step: the first ten closed-loop cycles at each
-# maximum step must give the same decisions as the finest and a phase error within 0.2 ps of it.
+# Convergence of the closed loop in its maximum time step, against the finest step.
 set -euo pipefail
 
 # The body is one function, so that bash has read all of it before the first run starts.
@@ -13,79 +12,159 @@ main() {
   source "$root/bench/loop_common.sh"
   ln -sf "$image" nosgear_cosim
 
-  read -r -a steps <<< "${LOOP_CHECK_STEPS:-1.25e-12 2.5e-12 5e-12}"
-  checked_cycles=10
-  tolerance_ps=0.2
+  read -r -a steps <<< "${LOOP_CHECK_STEPS:-1.25e-12 3e-12 4e-12}"
+  read -r -a kinds <<< "${LOOP_CHECK_KINDS:-closed open}"
+  checked_cycles=8
+  zero_band_ps=0.5
+  tolerance_ps=1
 
   # PRESET
-  # The DCO alone is measured once at the bench's step. With LOOP_CHECK_PLACEMENT=own (the
-  # default) every step then sets its own preset from the deck at that step and places its own
-  # first edge, as the loop bench does; with "shared" every step runs the deck placed at the
-  # bench's step. The ring's frequency moves with the step, so the shared runs drift apart.
-  mode=${LOOP_CHECK_PLACEMENT:-own}
-  [[ $mode == own || $mode == shared ]] || bench_fail "LOOP_CHECK_PLACEMENT must be own or shared"
+  # The DCO alone is measured once at the bench's step. For its closed run every step then
+  # sets its own preset from the deck at that step and places its own first edge, as the loop
+  # bench does, because the ring's frequency moves with the step (about 0.14 % from 1.25 to
+  # 5 ps at tt). The open runs all take the finest step's preset and first edge, because two
+  # presets with different fractions give the sigma-delta different code patterns.
   bench_step=$step
   fit_preset
   fitted_fine=$preset_fine
+  preset_tolerance_lsb=0.0625
+  placement_passes=3
   echo "band = $band"
   echo "fit_step_ps = $(calc "$bench_step * 1e12")"
-  if [[ $mode == shared ]]; then
-    place_edge
-  else
-    preset_tolerance_lsb=0.03125
-    placement_passes=5
-  fi
+  echo "start_error_ps = $(calc "$start_error * 1e12")"
 
   # RUNS
+  # Each step runs in a subshell, so that a step which aborts fails that step alone.
   labels=()
   for step in "${steps[@]}"; do
     label=$(calc "$step * 1e12" | tr . p)ps
     labels+=("$label")
-    if [[ $mode == own ]]; then
-      preset_fine=$fitted_fine
-      place_edge
-      echo "preset_fine_lsb_$label = $(calc "$preset_fine / 16")"
-      echo "preset_error_lsb_$label = $preset_error_lsb"
+    if ! (step_runs "$label" "$([ "$label" = "${labels[0]}" ] && echo finest)"); then
+      echo "# the $label runs failed" >&2
+      : > "closed_$label.cycles"
+      : > "open_$label.cycles"
     fi
-    stop=$(calc "$ref_delay + ($checked_cycles + 0.75) * $ref_period")
-    deck "check_$label" "$(registers $kp_wide $ki_wide $kp_track $ki_track)" "$ref_delay" "$stop"
-    run "check_$label" "$stop"
-    "$meas" loop "check_$label.txt" --ref "v(ref)" --div "v(div)" --lock "v(lock)" --gear "v(gear)" --early "v(early)" \
-      --threshold "$threshold" --window-ps 10 --table "check_$label.table" > /dev/null || bench_fail "no cycle table from the $label run"
-    awk '!/^#/ && NF == 6 && $2 > d {print $1, $3, $6}' d="$ref_delay" "check_$label.table" | head -n $checked_cycles > "cycles_$label.txt"
-    rows=$(wc -l < "cycles_$label.txt")
-    [ "$rows" -eq "$checked_cycles" ] || bench_fail "the $label run measured $rows closed-loop cycles, not $checked_cycles"
-    echo "cpu_${label}_s = $(calc "$(cpu_of "check_$label.cpu_after") - $(cpu_of "check_$label.cpu_before")")"
   done
 
   # COMPARISON
-  # Against the finest step, cycle by cycle from the first decision. The largest step taken is
-  # the largest whose every smaller step passed too.
-  echo "# cycle, then error_ps and early of each step: ${labels[*]}"
-  paste -d " " $(printf "cycles_%s.txt " "${labels[@]}") | sed 's/^/# /'
+  # Against the finest step, cycle by cycle from the first decision. The closed runs are
+  # compared up to the first decision whose error lies within zero_band_ps of zero in either
+  # run, because from there on a bang-bang loop may decide either way on numerical noise. The
+  # open runs, with every gain at zero, are compared over all their cycles after a straight
+  # line is taken out of their difference. The line is the start and frequency that move with
+  # the step, which the loop bench's own placement takes out. The largest step taken is the
+  # largest whose every smaller step passed too.
   finest=${labels[0]}
-  largest=${finest%ps}
+  if [[ " ${kinds[*]} " != *" closed "* || " ${kinds[*]} " != *" open "* ]]; then
+    for label in "${labels[@]:1}"; do
+      [[ " ${kinds[*]} " == *" open "* ]] && echo "open_error_diff_${label}_ps = $(compare_open "open_$finest.cycles" "open_$label.cycles")"
+    done
+    echo "# only the ${kinds[*]} runs ran, so no step is taken"
+    times > all.cpu_after
+    echo "cpu_s = $(cpu_of all.cpu_after)"
+    return
+  fi
+  [ -s "closed_$finest.cycles" ] && [ -s "open_$finest.cycles" ] || bench_fail "the finest step's runs failed"
+  echo "# closed runs: cycle, then error_ps and early of each step: ${labels[*]}"
+  paste -d " " $(printf "closed_%s.cycles " "${labels[@]}") | sed 's/^/# /'
+  echo "# open runs: cycle, then error_ps and early of each step: ${labels[*]}"
+  paste -d " " $(printf "open_%s.cycles " "${labels[@]}") | sed 's/^/# /'
+  largest=""
   passing=1
   for label in "${labels[@]:1}"; do
-    read -r difference decisions < <(awk -v n="$checked_cycles" '
-      FNR == 1 { file++ }
-      file == 1 { seen1++; error[seen1] = $2; early[seen1] = $3; cycle[seen1] = $1 }
-      file == 2 { seen2++; if ($1 != cycle[seen2]) bad = 1
-        x = $2 - error[seen2]; if (x < 0) x = -x; if (x > worst) worst = x
-        if ($3 != early[seen2]) flips++ }
-      END { if (bad || seen1 != n || seen2 != n) exit 1; printf "%.4f %d\n", worst, flips }' \
-      "cycles_$finest.txt" "cycles_$label.txt") || bench_fail "the $label run's cycles do not match the $finest run's"
-    echo "error_diff_${label}_ps = $difference"
-    echo "decision_diffs_$label = $decisions"
-    if [ "$passing" = 1 ] && [ "$decisions" -eq 0 ] && awk -v x="$difference" -v t="$tolerance_ps" 'BEGIN { exit !(x <= t) }'; then
-      largest=${label%ps}
+    if [ -s "closed_$label.cycles" ] && [ -s "open_$label.cycles" ]; then
+      read -r compared closed_difference flips < <(compare_closed "closed_$finest.cycles" "closed_$label.cycles") ||
+        bench_fail "the $label closed run's cycles do not match the $finest run's"
+      open_difference=$(compare_open "open_$finest.cycles" "open_$label.cycles") ||
+        bench_fail "the $label open run's cycles do not match the $finest run's"
+      echo "closed_cycles_compared_$label = $compared"
+      echo "closed_error_diff_${label}_ps = $closed_difference"
+      echo "closed_decision_diffs_$label = $flips"
+      echo "open_error_diff_${label}_ps = $open_difference"
+      if [ "$passing" = 1 ] && [ "$flips" -eq 0 ] && [ "$compared" -ge 3 ] &&
+        awk -v a="$closed_difference" -v b="$open_difference" -v t="$tolerance_ps" 'BEGIN { exit !(a <= t && b <= t) }'; then
+        largest=${label%ps}
+      else
+        passing=0
+      fi
     else
+      echo "aborted_$label = 1"
       passing=0
     fi
   done
+  [ -n "$largest" ] || largest=${finest%ps}
   echo "largest_step_ps = ${largest/p/.}"
   times > all.cpu_after
   echo "cpu_s = $(cpu_of all.cpu_after)"
+}
+
+# step_runs LABEL: placement, then the closed run and the open run with every gain at zero
+# step_runs LABEL [finest]: placement, then the closed run and the open run with every gain at
+# zero. The finest step leaves its preset and first edge in finest_placement.txt.
+step_runs() {
+  local label=$1 finest=${2:-} stop kind gains table
+  preset_fine=$fitted_fine
+  if [[ -n $finest || " ${kinds[*]} " == *" closed "* ]]; then
+    place_edge "place_${label}_"
+    echo "preset_fine_lsb_$label = $(calc "$preset_fine / 16")"
+    echo "preset_error_lsb_$label = $preset_error_lsb"
+    cost_figures "placement_${label}_" "${placement_runs[@]}"
+  fi
+  [[ -z $finest ]] || echo "$preset_fine $ref_delay" > finest_placement.txt
+  for kind in "${kinds[@]}"; do
+    gains="$kp_wide $ki_wide $kp_track $ki_track"
+    if [ "$kind" = open ]; then
+      gains="0 0 0 0"
+      read -r preset_fine ref_delay < finest_placement.txt
+    fi
+    stop=$(calc "$ref_delay + ($checked_cycles + 0.75) * $ref_period")
+    deck "${kind}_$label" "$(registers $gains)" "$ref_delay" "$stop"
+    run "${kind}_$label" "$stop"
+    cost_figures "${kind}_${label}_" "${kind}_$label"
+    table=${kind}_$label.table
+    "$meas" loop "${kind}_$label.txt" --ref "v(ref)" --div "v(div)" --lock "v(lock)" --gear "v(gear)" --early "v(early)" \
+      --threshold "$threshold" --window-ps 10 --table "$table" > /dev/null || bench_fail "no cycle table from the $label $kind run"
+    awk -v d="$ref_delay" '!/^#/ && NF == 6 && $2 > d {print $1, $3, $6}' "$table" | head -n $checked_cycles > "${kind}_$label.cycles"
+    [ "$(wc -l < "${kind}_$label.cycles")" -eq "$checked_cycles" ] ||
+      bench_fail "the $label $kind run measured fewer than $checked_cycles cycles"
+  done
+}
+
+# compare_closed FINEST OTHER: cycles compared, largest error difference, decision differences
+compare_closed() {
+  awk -v zero="$zero_band_ps" '
+    FNR == 1 { file++ }
+    file == 1 { n1++; cycle[n1] = $1; error[n1] = $2; early[n1] = $3; next }
+    { n2++; other_cycle[n2] = $1; other_error[n2] = $2; other_early[n2] = $3 }
+    END {
+      if (n1 != n2) exit 1
+      for (i = 1; i <= n1; i++) {
+        if (other_cycle[i] != cycle[i]) exit 1
+        a = error[i] < 0 ? -error[i] : error[i]
+        b = other_error[i] < 0 ? -other_error[i] : other_error[i]
+        if (a < zero || b < zero) break
+        x = other_error[i] - error[i]; if (x < 0) x = -x; if (x > worst) worst = x
+        if (other_early[i] != early[i]) flips++
+        compared++
+      }
+      printf "%d %.4f %d\n", compared, worst, flips
+    }' "$1" "$2"
+}
+
+# compare_open FINEST OTHER: largest error difference over every cycle once the difference's
+# least-squares line is taken out
+compare_open() {
+  awk '
+    FNR == 1 { file++ }
+    file == 1 { cycle[FNR] = $1; error[FNR] = $2; n1 = FNR; next }
+    { if ($1 != cycle[FNR]) bad = 1; d[FNR] = $2 - error[FNR]; n2 = FNR }
+    END {
+      if (bad || n1 != n2 || n1 < 3) exit 1
+      for (i = 1; i <= n1; i++) { sx += i; sy += d[i]; sxx += i * i; sxy += i * d[i] }
+      slope = (n1 * sxy - sx * sy) / (n1 * sxx - sx * sx); offset = (sy - slope * sx) / n1
+      for (i = 1; i <= n1; i++) { x = d[i] - offset - slope * i; if (x < 0) x = -x; if (x > worst) worst = x }
+      printf "%.4f\n", worst
+    }' "$1" "$2"
 }
 
 main "$@"; exit

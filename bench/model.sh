@@ -29,11 +29,19 @@ child() {
     { tail -n 5 "$work/$name.err" >&2; bench_fail "$script failed (see $work/$name.err)"; }
 }
 
+# children FILE: CPU seconds of the children waited for, from a line of `times` that this
+# shell wrote, because a subshell has no children of its own to count
+children() {
+  awk 'NR == 2 { for (i = 1; i <= 2; i++) { split($i, part, /[ms]/); total += part[1] * 60 + part[2] } }
+    END { print total }' "$1"
+}
+
 # BLOCK BENCHES
 child refrx bench/refrx.sh
-child bbpd bench/bbpd.sh
+child bbpd bench/bbpd.sh --fit
 child divider bench/divider.sh --fit
 child dco_noise bench/dco_noise.sh
+times > "$work/cpu_blocks.txt"
 refrx_delay=$(figure "$work/refrx.out" delay_rise_ps)
 bbpd_offset=$(figure "$work/bbpd.out" offset_ps)
 bbpd_window=$(figure "$work/bbpd.out" window_ps)
@@ -55,8 +63,9 @@ awk '$2 == "=" && $1 ~ /^white_fs_[a-z_]+$/ { white[substr($1, 10)] = $3 }
 [[ -s $work/noise_groups.txt ]] || bench_fail "no noise groups in $work/dco_noise.out"
 
 # DCO TABLE
-# Band ends are measured on a coarse grid of bands and on the five bands around each target
-# of the model runs (2.0, 3.0 and 4.0 GHz). The model's reader interpolates every other band
+# Band ends are measured on a coarse grid of bands and on the three bands around each target
+# of the model runs (2.0, 3.0 and 4.0 GHz), which hold the target wherever the cold-lock runs
+# place it across the middle band. The model's reader interpolates every other band
 # in period by band code. Each band runs on its own with its fine code rising, as in the DCO
 # bench, because a bank switch that opens mid-run leaves its plate below ground for several
 # nanoseconds and shifts the next point. Every band run starts from the state that the pilot
@@ -144,7 +153,7 @@ centre_bands() {
 mapfile -t centres < <(centre_bands)
 (( ${#centres[@]} == 3 )) || bench_fail "no band estimate for the targets"
 cluster=$(for centre in "${centres[@]}"; do
-  for ((band = centre - 2; band <= centre + 2; band++)); do
+  for ((band = centre - 1; band <= centre + 1; band++)); do
     (( band >= 0 && band <= 63 )) || continue
     if (( band == centre )); then echo "$band:96"; else echo "$band"; fi
   done
@@ -165,6 +174,8 @@ awk -v targets="$targets" '
     }
     exit bad
   }' "$dco/table.txt" || bench_fail "the DCO table misses a target"
+
+times > "$work/cpu_dco.txt"
 
 # RING START
 # en rises through 1 kohm with the codes for 4.0 GHz, and the first ck rising edge is timed
@@ -271,6 +282,8 @@ echo "dco_start_ps = $start_ps"
 echo "dco_jitter_white_fs = $noise_white"
 echo "dco_hm1 = $noise_hm1"
 echo "dco_points = $(grep -c '^point' "$fit")"
+echo "blocks_cpu_s = $(children "$work/cpu_blocks.txt")"
+echo "dco_table_cpu_s = $(calc "$(children "$work/cpu_dco.txt") - $(children "$work/cpu_blocks.txt")")"
 echo "dco_bands_measured = $(awk '$1 == "point" { b[$2] = 1 } END { print length(b) }' "$fit")"
 
 # MODEL RUNS
@@ -333,12 +346,6 @@ fi
 for key in dco_noise_f0_hz dco_noise bbpd_noise_fs; do
   grep -q "^$key " "$fit" || bench_fail "the fit has no $key line, so the noise runs cannot run"
 done
-# children FILE: CPU seconds of the children waited for, from a line of `times` that this
-# shell wrote, because a subshell has no children of its own to count
-children() {
-  awk 'NR == 2 { for (i = 1; i <= 2; i++) { split($i, part, /[ms]/); total += part[1] * 60 + part[2] } }
-    END { print total }' "$1"
-}
 # report NAME RUN FIGURE: a figure of model_RUN.out printed as NAME, or the bench stops
 report() {
   local value

@@ -26,10 +26,10 @@ setting() {
 }
 
 # DETECTOR
-# The detector bench runs again in a sub-folder of this run, because benches share no results.
+# The detector's fit runs again in a sub-folder of this run, because benches share no results.
 detector=$run_dir/compare_bbpd
 mkdir -p "$detector"
-(cd "$root" && SIGNOFF_DIR="$detector" bench/bbpd.sh > "$detector.out" 2> "$detector.err") ||
+(cd "$root" && SIGNOFF_DIR="$detector" bench/bbpd.sh --fit > "$detector.out" 2> "$detector.err") ||
   { tail -n 5 "$detector.err" >&2; fail "bench/bbpd.sh failed (see $detector.err)"; }
 offset=$(figure "$detector.out" offset_ps)
 window=$(figure "$detector.out" window_ps)
@@ -75,8 +75,11 @@ step_run() {
 # from the first decision to the cycle from which the transistor error stays within 3 ps to
 # the end of the record, that cycle included.
 # A run started in lock (the split run's ten transistor cycles) is compared over every cycle.
+# With "zero" as its second argument the part ends before the first cycle whose error lies
+# within 0.5 ps of zero in either record, because a bang-bang loop may decide either way there
+# and each decision that differs moves the wide gear's integrator by KI.
 error_pct() {
-  awk -v all="$compare_all" '
+  awk -v all="$compare_all" -v zero="${2:-}" '
     FILENAME == ARGV[1] { cycle[++n] = $1; error[$1] = $2; next }
     /^#/ { next }
     NF < 3 { bad = 1; exit }
@@ -90,6 +93,15 @@ error_pct() {
       }
       if (settle == 0) settle = 1
       if (all) settle = n
+      if (zero) {
+        for (i = 1; i <= n; i++) {
+          k = cycle[i]; e = error[k]; if (e < 0) e = -e
+          m = (k in model) ? model[k] : 0; if (m < 0) m = -m
+          if (e < 0.5 || m < 0.5) break
+        }
+        settle = i - 1
+        if (settle < 1) { print "the first cycle already lies within 0.5 ps of zero" > "/dev/stderr"; exit 1 }
+      }
       if (settle > n) { print "the transistor error never stays within 3 ps" > "/dev/stderr"; exit 1 }
       for (i = 1; i <= settle; i++) {
         k = cycle[i]
@@ -109,6 +121,7 @@ case $(awk '$1 == "window" && NF == 2 { print $2 }' "$run_dir/loop_run.txt") in
 esac
 step_run "$fit" "$run_dir/compare_model.txt"
 read -r error_pct settle_cycles < <(error_pct "$run_dir/compare_model.txt") || fail "no comparison"
+read -r zero_pct zero_cycles < <(error_pct "$run_dir/compare_model.txt" zero) || fail "no comparison before the first zero"
 
 # SENSITIVITY
 # The same comparison with the fine step doubled about the preset code, which must move the
@@ -133,8 +146,13 @@ awk -v code="$(awk -v p="$(setting preset_fine)" 'BEGIN { print p / 16 }')" -v b
   }' "$fit" > "$run_dir/compare_fit_fine_doubled.txt" || fail "the preset band has no points about the preset code"
 step_run "$run_dir/compare_fit_fine_doubled.txt" "$run_dir/compare_model_fine_doubled.txt"
 read -r doubled_pct _ < <(error_pct "$run_dir/compare_model_fine_doubled.txt") || fail "no comparison with the doubled step"
+read -r zero_doubled_pct _ < <(error_pct "$run_dir/compare_model_fine_doubled.txt" zero) ||
+  fail "no comparison before the first zero with the doubled step"
 
 echo "model_error_pct = $error_pct"
 echo "model_compare_cycles = $settle_cycles"
 echo "model_error_fine_doubled_pct = $doubled_pct"
+echo "model_error_before_zero_pct = $zero_pct"
+echo "model_compare_before_zero_cycles = $zero_cycles"
+echo "model_error_before_zero_fine_doubled_pct = $zero_doubled_pct"
 echo "compare_bbpd_offset_ps = $offset"
