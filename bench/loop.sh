@@ -227,12 +227,14 @@ hand_over() {
   } > loop_run.txt
 }
 
+# A failed comparison leaves its own figures out, so that its row alone is not measured.
 compare() {
-  local result
+  local result status=0
   times > loop.cpu_after
   echo "loop_cpu_s = $(cpu_of loop.cpu_after)"
-  result=$("$root/bench/model_compare.sh" "$work") || bench_fail "the model comparison failed"
+  result=$("$root/bench/model_compare.sh" "$work") || status=$?
   echo "$result"
+  (( status == 0 )) || echo "loop: the model comparison failed, so model_error_pct is missing" >&2
 }
 
 main "$@"; exit

@@ -119,8 +119,11 @@ case $(awk '$1 == "window" && NF == 2 { print $2 }' "$run_dir/loop_run.txt") in
   settling) compare_all=0 ;;
   *) fail "loop_run.txt needs one line 'window all' or 'window settling'" ;;
 esac
+# A record that never settles gives no model_error_pct, and the figures before the first
+# zero are still printed before the script fails.
 step_run "$fit" "$run_dir/compare_model.txt"
-read -r error_pct settle_cycles < <(error_pct "$run_dir/compare_model.txt") || fail "no comparison"
+settled=1
+read -r error_pct settle_cycles < <(error_pct "$run_dir/compare_model.txt") || settled=0
 read -r zero_pct zero_cycles < <(error_pct "$run_dir/compare_model.txt" zero) || fail "no comparison before the first zero"
 
 # SENSITIVITY
@@ -145,14 +148,19 @@ awk -v code="$(awk -v p="$(setting preset_fine)" 'BEGIN { print p / 16 }')" -v b
     }
   }' "$fit" > "$run_dir/compare_fit_fine_doubled.txt" || fail "the preset band has no points about the preset code"
 step_run "$run_dir/compare_fit_fine_doubled.txt" "$run_dir/compare_model_fine_doubled.txt"
-read -r doubled_pct _ < <(error_pct "$run_dir/compare_model_fine_doubled.txt") || fail "no comparison with the doubled step"
+doubled_pct=""
+(( settled == 0 )) || read -r doubled_pct _ < <(error_pct "$run_dir/compare_model_fine_doubled.txt") ||
+  fail "no comparison with the doubled step"
 read -r zero_doubled_pct _ < <(error_pct "$run_dir/compare_model_fine_doubled.txt" zero) ||
   fail "no comparison before the first zero with the doubled step"
 
-echo "model_error_pct = $error_pct"
-echo "model_compare_cycles = $settle_cycles"
-echo "model_error_fine_doubled_pct = $doubled_pct"
+if (( settled )); then
+  echo "model_error_pct = $error_pct"
+  echo "model_compare_cycles = $settle_cycles"
+  echo "model_error_fine_doubled_pct = $doubled_pct"
+fi
 echo "model_error_before_zero_pct = $zero_pct"
 echo "model_compare_before_zero_cycles = $zero_cycles"
 echo "model_error_before_zero_fine_doubled_pct = $zero_doubled_pct"
 echo "compare_bbpd_offset_ps = $offset"
+(( settled )) || fail "the transistor error never stays within 3 ps, so there is no model_error_pct"
