@@ -96,7 +96,7 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
   - the model bench measures the three bands around each target instead of five, 13 bands at tt;
   - the divider bench runs its frequency sweep only with DIVIDER_FMAX=1, because no row reads fmax and the sweep took 63 of its 344 CPU-seconds at tt.
 
-  The whole loop took 27.5, 26.4 and 29.7 CPU-minutes at tt, ss_hot and ff_cold at loads of 3 to 8 (signoff sim, 2026-12-21, schematic), with 76,913, 73,940 and 84,259 time points and 291,251, 270,119 and 326,782 Newton iterations. The model bench took 5.3 CPU-minutes at tt (2.6 in the block benches, 2.3 for the DCO table). Its relock at tt moved from 80 to 152 ns with the smaller DCO table, which is within the sensitivity to the table noted under Model.
+  The whole loop took 27.5, 26.4 and 29.7 CPU-minutes at tt, ss_hot and ff_cold at loads of 3 to 8 (signoff sim, 2026-12-21, schematic), with 76,913, 73,940 and 84,259 time points and 291,251, 270,119 and 326,782 Newton iterations. The model bench took 5.3 CPU-minutes at tt (2.6 in the block benches, 2.3 for the DCO table). With the smaller DCO table its relock at tt moved from 80 to 152 ns (292 ns with shifting off, 432 before) and cold lock from 1593 to 1597 ns. The relock move is larger than the 44 to 84 ns spread noted under Model for a table moved by 0.01 %, and still within the 250 ns of the stretch row. Not traced further.
 
 ## Model
 
