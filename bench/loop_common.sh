@@ -3,7 +3,7 @@ target_hz=4.0e9
 divide_ratio=16
 lock_window=16
 ref_period=4e-9
-step=${LOOP_STEP:-3e-12}           # see bench/loop_step_check.sh and doc/failures.md
+step=${LOOP_STEP:-3e-12}           # largest step bench/loop_step_check.sh shows safe at tt
 # The start lies outside the +-10 ps window, and the pull-in gains must close it within W/2
 # cycles so that lock asserts with the first block. At ff_cold the slew is about 2 ps a cycle,
 # and a 14 ps start made a first run of nine late decisions and lock came a block later.
