@@ -84,7 +84,7 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 
 - **The loop bench stopped at every corner in a CI run with "the step to band 10 fine 96 opens a switch"** (2026-12-21, commit b507b68). The DCO frequency runs had gained a check that every code step only closes switches, which the band runs from a saved ring state need, but the loop bench's coarse pass steps across bands in one run on purpose. The check now holds only the first codes of a run that starts from a saved state, and the coarse pass gives the same four frequencies as before the check.
 
-- **The step check's rule could not pass for a bang-bang loop.** Asking for the same decisions within 0.2 ps over ten cycles fails whenever an error sits within numerical noise of zero, where the loop may decide either way. The check now compares each step's closed run with the finest up to the first decision whose error lies within 0.5 ps of zero in either run, and an open run with every gain at zero over all its cycles, both within 1 ps. At tt (signoff sim of the step check, 2026-12-21, schematic, 14 ps start, each step placed on its own) the closed runs agreed over the six cycles before that decision, within 0.78 ps at 3 ps and 2.17 ps at 4 ps with no decision changed, and the open runs differed by 1.05 ps at 3 ps and 2.86 ps at 4 ps. So only 1.25 ps passed. The 4 ps run's own placement put its first edge 2.1 ps early. At 3 ps the open runs differed because their presets had different fractions (98.375 and 95.8125 LSB), so the sigma-delta gave each a different code pattern and the 1.25 ps record zigzagged by about 0.5 ps a cycle. The open runs now take the finest step's preset and first edge, and the straight line of their difference (start and frequency, which the loop bench's own placement takes out) is removed before the comparison. Rerun with open runs alone at 1.25 and 3 ps (`LOOP_CHECK_KINDS=open`, same day), the 3 ps open run differed from the finest by 0.091 ps once the line was taken out, so with the closed runs above 3 ps is the largest step shown safe and the loop runs there. The 4 ps step was not run again, because its closed run already missed. The first check cost 50.8 CPU-minutes at a load of 5 to 7, of which 1.25 ps took 25.1 (32,832 points and 102,261 iterations for eight closed cycles), 3 ps 13.1 and 4 ps 10.4. The rerun cost 19.7 CPU-minutes at a load of 3 to 5 (open runs of 32,825 points and 102,242 iterations at 1.25 ps, 14,249 and 54,016 at 3 ps).
+- **The step check's rule could not pass for a bang-bang loop.** Asking for the same decisions within 0.2 ps over ten cycles fails whenever an error sits within numerical noise of zero, where the loop may decide either way. The check now compares each step's closed run with the finest up to the first decision whose error lies within 0.5 ps of zero in either run, and an open run with every gain at zero over all its cycles, both within 1 ps. At tt (signoff sim of the step check, 2026-12-21, schematic, 14 ps start, each step placed on its own) the closed runs agreed over the six cycles before that decision, within 0.78 ps at 3 ps and 2.17 ps at 4 ps with no decision changed, and the open runs differed by 1.05 ps at 3 ps and 2.86 ps at 4 ps. So only 1.25 ps passed. The 4 ps run's own placement put its first edge 2.1 ps early. At 3 ps the open runs differed because their presets had different fractions (98.375 and 95.8125 LSB), so the sigma-delta gave each a different code pattern and the 1.25 ps record zigzagged by about 0.5 ps a cycle. The open runs now take the finest step's preset and first edge, and the straight line of their difference (start and frequency, which the loop bench's own placement takes out) is removed before the comparison. Rerun with open runs alone at 1.25 and 3 ps (`LOOP_CHECK_KINDS=open`, same day), the 3 ps open run differed from the finest by 0.091 ps once the line was taken out, so with the closed runs above 3 ps is the largest step shown safe and the loop runs there. The 4 ps step was not run again, because its closed run already missed. The first check cost 50.8 CPU-minutes at a load of 5 to 7, of which 1.25 ps took 25.1 (32,832 points and 102,261 iterations for eight closed cycles), 3 ps 13.1 and 4 ps 10.4. The rerun cost 19.7 CPU-minutes at a load of 2 to 5 (open runs of 32,825 points and 102,242 iterations at 1.25 ps, 14,249 and 54,016 at 3 ps).
 - **A 14 ps start locked a block late at ff_cold** (loop bench, 2026-12-21, schematic). The pull-in slews about 2 ps a cycle there, so the first run held nine late decisions against W/2 = 8, lock came at cycle 35 instead of 19 and the run grew from 52 to 68 cycles (105,833 points against 71,421 at ss_hot). The model with that corner's comparison fit locked on the first block from 11 to 13 ps and a block late from 14 ps. The deck now starts 12 ps late, and its first two decisions lie outside the +-10 ps window. At 12 ps every corner locked on the first block at cycle 19 and ran 52 cycles with exactly 32 tracking cycles.
 - **The model comparison of the whole run read 195.5 % at ss_hot and 49.4 % at ff_cold** (14 ps start, 2026-12-21, schematic). At ss_hot the transistor error at cycle 6 was -0.11 ps and the model's +0.15 ps, so the two decided differently there, and each decision that differs moves the wide gear's integrator by KI (1/8 LSB). The model then shifted with its level about 0.25 LSB lower and drifted to -19 ps in the slow tracking gear while the transistors held -3 ps. The settling window never closed because the tracking gear's error passes 3 ps at ss_hot (dj_pp 3.66 ps), so all 52 cycles were compared. The comparison now also prints the figure up to the first decision within 0.5 ps of zero (`model_error_before_zero_pct`), which read 0.82 % over six cycles at ss_hot (57.5 % with the fine step doubled) and 20.05 % over 16 cycles at ff_cold. The row still judges `model_error_pct`. Not mended.
 - **From the 12 ps start the comparison read 29.8 % at tt and gave no figure at ff_cold** (loop bench, 2026-12-21, schematic). At tt the model slewed about 0.3 ps a cycle slower than the transistors from the second cycle, stood about 1 ps later by cycle 5, and decided the other way at cycle 12 (-0.70 ps on transistors, +1.36 ps in the model). Before the first decision within 0.5 ps of zero it read 5.4 % over six cycles (43.2 % with the fine step doubled). At ff_cold the tracking gear ended at -6.8 ps, inside the lock window, so the settling window never closed and the comparison stopped, which also took the lock, jitter and power figures of the run with it. The comparison now leaves only its own figure out when it fails, and at ff_cold it read 10.5 % over 12 cycles before the first zero (82.4 % with the fine step doubled). Not mended.
