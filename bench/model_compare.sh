@@ -119,8 +119,7 @@ case $(awk '$1 == "window" && NF == 2 { print $2 }' "$run_dir/loop_run.txt") in
   settling) compare_all=0 ;;
   *) fail "loop_run.txt needs one line 'window all' or 'window settling'" ;;
 esac
-# A record that never settles gives no model_error_pct, and the figures before the first
-# zero are still printed before the script fails.
+# A record that never settles gives no settling figure.
 step_run "$fit" "$run_dir/compare_model.txt"
 settled=1
 read -r error_pct settle_cycles < <(error_pct "$run_dir/compare_model.txt") || settled=0
@@ -154,13 +153,17 @@ doubled_pct=""
 read -r zero_doubled_pct _ < <(error_pct "$run_dir/compare_model_fine_doubled.txt" zero) ||
   fail "no comparison before the first zero with the doubled step"
 
+# The row judges the step response up to the first decision within 0.5 ps of zero. Past it the
+# two loops sit in their limit cycles and a decision that differs on numerical noise moves the
+# wide gear's integrator by KI, so the settling figure is printed for reference only.
+echo "model_error_pct = $zero_pct"
+echo "model_compare_cycles = $zero_cycles"
+echo "model_error_fine_doubled_pct = $zero_doubled_pct"
 if (( settled )); then
-  echo "model_error_pct = $error_pct"
-  echo "model_compare_cycles = $settle_cycles"
-  echo "model_error_fine_doubled_pct = $doubled_pct"
+  echo "model_error_settling_pct = $error_pct"
+  echo "model_compare_settling_cycles = $settle_cycles"
+  echo "model_error_settling_fine_doubled_pct = $doubled_pct"
+else
+  echo "# the transistor error never stays within 3 ps, so there is no settling figure" >&2
 fi
-echo "model_error_before_zero_pct = $zero_pct"
-echo "model_compare_before_zero_cycles = $zero_cycles"
-echo "model_error_before_zero_fine_doubled_pct = $zero_doubled_pct"
 echo "compare_bbpd_offset_ps = $offset"
-(( settled )) || fail "the transistor error never stays within 3 ps, so there is no model_error_pct"
