@@ -5,7 +5,9 @@
 #   tools/plots.sh phase-noise [FIT [PNG]]       the model's phase noise at tt by source, from the model bench's fit
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
-out=$root/doc/plots
+# Plots go to build/plots unless PLOTS_OUT names another folder (doc/plots replaces the
+# committed ones).
+out=${PLOTS_OUT:-$root/build/plots}
 mkdir -p "$out"
 
 # tuning [TT_CSV SS_HOT_CSV FF_COLD_CSV]: tuning.csv of the dco bench at each corner

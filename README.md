@@ -25,6 +25,22 @@ logic runs in Icarus Verilog inside ngspice through XSPICE `d_cosim`, while ever
 transistors. The C++17 loop model under `model/` wraps the same logic, Verilated, and is fitted at
 each corner from the block benches.
 
+## Using the block
+
+The tile sets its level with one register write: address 0 takes N in bits 4 to 0 (8 to 16, so
+2.0 to 4.0 GHz from the 250 MHz reference) and the level slot in bits 10 to 8 (0 to 7). While the
+loop is locked, a slot that holds codes stored in lock hops to them on the next reference edge
+without stopping the clock. Any other write (unlocked, or a slot with no stored codes) starts the
+cold path: band search, fine search with the band-step calibration, acquisition in the wide gear
+and the shift to the tracking gear. `lock` and `gear` report the state, and `cal_fail` a target
+outside the DCO's range. Every register, its reset value and its range are in `rtl/README.md`,
+and the loop model's scenarios and figures in `model/README.md`.
+
+`make model` runs the model bench at tt. Its figures are printed at the end and land with the
+fit and every run in `build/signoff/nosgear.sim.model/spec/model/tt/` (`fit.txt` is the fitted
+model). `tools/plots.sh` redraws the plots from those runs into `build/plots/`; with
+`PLOTS_OUT=doc/plots` it replaces the committed ones.
+
 ## Results
 
 Figures from `signoff sim signoff/nosgear.toml BENCH --corner CORNER` runs and the CI run of
