@@ -39,7 +39,7 @@ const RegisterKey register_keys[] = {
     {"kp_track", kp_track_register, 0, 255},        {"ki_track", ki_track_register, 0, 4095},
     {"kp_pull", kp_pull_register, 0, 255},          {"ki_pull", ki_pull_register, 0, 4095},
     {"run_max_track", run_max_track_register, 0, 255},
-    {"band_step", band_step_register, 0, 192},      {"scale_fixed", scale_control_register, 0, 16383},
+    {"band_step", band_step_register, 0, 192},      {"scale_n16", scale_control_register, 0, 255},
 };
 
 std::set<std::string> with_common(std::set<std::string> names)
@@ -628,7 +628,7 @@ int run_cold(const Fit& fit, const Keys& keys)
     const Cycle& last = history.back();
     const int code = std::min(last.fine, DcoTable::fine_top - 1);
     const double dt_ps = n * (table.period_ps(last.band, code + 1) - table.period_ps(last.band, code));
-    const double gain = run.loop().logic().gain_scale() / 16.0;
+    const double gain = run.loop().logic().gain_scale() / 64.0;
     print("dt_ps", dt_ps);
     print("kp_track_dt_ps", kp_track_reset / 16.0 * gain * dt_ps);
     print("kp_wide_dt_ps", kp_wide_reset / 16.0 * gain * dt_ps);
@@ -672,7 +672,7 @@ int run_step(const Fit& fit, const Keys& keys)
     if (keys.has("band_scale")) {
         for (int group = 0; group < 8; ++group)
             setup.push_back({band_scale_register + group, int(keys.whole("band_scale", 0, 0, 255))});
-        setup.push_back({scale_control_register, 0x8000 | scale_fixed_reset});
+        setup.push_back({scale_control_register, 0x8000 | scale_n16_reset});
     }
     setup.push_back({level_register, level_word(n, 0)});
 

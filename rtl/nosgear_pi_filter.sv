@@ -1,4 +1,4 @@
-// Two-gear proportional-integral filter with band-scaled gains and a band hop at the fine rails.
+// Two-gear proportional-integral filter with scaled gains and a band hop at the fine rails.
 module nosgear_pi_filter #(
   parameter logic [7:0] STEP_RESET = 8'd129
 ) (
@@ -21,7 +21,8 @@ module nosgear_pi_filter #(
   input  logic [11:0]      ki_pull,
   input  logic [7:0]       band_step,       // seed of the step estimate
   input  logic             band_step_written,
-  input  logic [13:0]      scale_fixed,
+  input  logic [4:0]       divide_ratio,
+  input  logic [7:0]       scale_n16,
   input  logic             scale_table,
   input  logic [7:0][7:0]  band_scale,
   input  logic             lock,
@@ -57,11 +58,12 @@ module nosgear_pi_filter #(
   // GAINS
   logic [7:0]  kp;
   logic [11:0] ki;
-  logic [7:0]  scale /* verilator public_flat_rd */;   // registered from the band in force
-  logic [7:0]  scale_next;
-  logic [15:0] kp_scaled;          // 1/256 LSB
+  logic [9:0]  scale /* verilator public_flat_rd */;   // 1/64, registered
+  logic [9:0]  scale_next;
+  logic [17:0] kp_scaled;          // 1/1024 LSB
   /* verilator lint_off UNUSEDSIGNAL */
-  logic [19:0] ki_scaled;          // 1/65536 LSB
+  logic [21:0] ki_scaled;          // 1/262144 LSB
+  logic [7:0]  scale_coarse;
   /* verilator lint_on UNUSEDSIGNAL */
   logic signed [WIDTH-1:0] kp_step;
   logic signed [WIDTH-1:0] ki_step;
@@ -83,24 +85,21 @@ module nosgear_pi_filter #(
   assign kp       = boost ? kp_pull : (gear && !hop_wide) ? kp_track : kp_wide;
   assign ki       = boost ? ki_pull : (gear && !hop_wide) ? ki_track : ki_wide;
 
-  // The scale is registered from the band in force, or the band loaded, so the multiplies
-  // stay off the integrator's path. The first cycle after a hop still runs the old band's
-  // scale, which differs from the new one by a few percent.
+  // The scale is registered, so the multiplies stay off the integrator's path. The table
+  // takes the band in force, or the band loaded.
   logic [5:0] scale_band;
 
   assign scale_band = load ? load_band : band;
 
-  // The gains take a weight of 20/4096, 5 % above the scale of dt, which puts the tracking
-  // gear's bandwidth at N = 16 near 7 MHz in the model at tt.
-  nosgear_band_scale #(.WEIGHT(5'd20)) band_scale_now (
-    .band(scale_band), .band_step(step_estimate_lsb), .scale_fixed, .scale_table, .band_scale,
-    .scale(scale_next)
+  nosgear_band_scale gain_scale (
+    .band(scale_band), .divide_ratio, .scale_n16, .scale_table, .band_scale,
+    .scale(scale_coarse), .scale_fine(scale_next)
   );
 
   assign kp_scaled = kp * scale;
   assign ki_scaled = ki * scale;
-  assign kp_step   = $signed({4'd0, kp_scaled, 4'd0});
-  assign ki_step   = $signed({8'd0, ki_scaled[19:4]});
+  assign kp_step   = $signed({4'd0, kp_scaled, 2'd0});
+  assign ki_step   = $signed({8'd0, ki_scaled[21:6]});
 
   assign integrator_sum = early ? integrator + ki_step : integrator - ki_step;
 
@@ -237,7 +236,7 @@ module nosgear_pi_filter #(
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
-      scale <= 8'd16;
+      scale <= 10'd64;
     else
       scale <= scale_next;
   end

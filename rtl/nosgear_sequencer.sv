@@ -15,7 +15,7 @@ module nosgear_sequencer (
   input  logic [5:0]  slot_band,
   input  logic [7:0]  slot_fine,         // whole LSB
   input  logic [7:0]  band_step,         // present estimate, fine LSB
-  input  logic [13:0] scale_fixed,
+  input  logic [7:0]  scale_n16,         // 1/64
   input  logic        scale_table,
   input  logic        measure_disable,
   input  logic [63:0] band_scale,        // eight scales in 1/16, by band[5:3]
@@ -270,8 +270,14 @@ module nosgear_sequencer (
   logic [11:0] search_lead;
   logic [12:0] search_sum;
 
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [9:0]  trial_scale_fine;
+  logic [9:0]  run_scale_fine;
+  /* verilator lint_on UNUSEDSIGNAL */
+
   nosgear_band_scale trial_band_scale (
-    .band(search_band), .band_step, .scale_fixed, .scale_table, .band_scale, .scale(trial_scale)
+    .band(search_band), .divide_ratio, .scale_n16, .scale_table, .band_scale,
+    .scale(trial_scale), .scale_fine(trial_scale_fine)
   );
 
   assign lead_product = trial_scale * BAND_LEAD_WEIGHT;
@@ -393,7 +399,6 @@ module nosgear_sequencer (
   logic [7:0]  run_search;
   logic [3:0]  run_step;
   logic [7:0]  run_scale;
-  logic [7:0]  run_step_estimate;
   /* verilator lint_off UNUSEDSIGNAL */
   logic [19:0] run_product;
   /* verilator lint_on UNUSEDSIGNAL */
@@ -413,11 +418,9 @@ module nosgear_sequencer (
                        (phase == STATE_FINE && step == FINE_LAST_STEP) ? (fine_top ? band + 6'd1 : band - 6'd1) :
                        band;
 
-  // The run after a measurement already takes the measured step.
-  assign run_step_estimate = measure_end ? step_calibrated : band_step;
-
   nosgear_band_scale run_band_scale (
-    .band(run_band), .band_step(run_step_estimate), .scale_fixed, .scale_table, .band_scale, .scale(run_scale)
+    .band(run_band), .divide_ratio, .scale_n16, .scale_table, .band_scale,
+    .scale(run_scale), .scale_fine(run_scale_fine)
   );
 
   assign run_length  = run_periods(run_step, run_scale);

@@ -772,7 +772,7 @@ int main(int argc, char** argv)
     // A modulation well inside the loop's bandwidth comes through at unity.
     run("transfer at low frequency is near unity", [] {
         const auto result = model(input("fit_noise.txt") +
-                                  " transfer low_mhz=0.5 high_mhz=1 per_decade=4 cycles=4096 scale_fixed=5000 band_step=140");
+                                  " transfer low_mhz=0.5 high_mhz=1 per_decade=4 cycles=4096 scale_n16=128 band_step=140");
         expect(result.status == 0, "transfer failed:\n" + result.text);
         expect_near(figure(result, "low_gain_db"), 0, 1, "gain at 0.5 MHz");
         expect(figure(result, "sweep_points") == 2, "two points");

@@ -4,7 +4,7 @@
 module nosgear_core_tb;
 
   localparam int PERIOD = 4000;
-  localparam int KI_WIDE = 64;     // reset value of ki_wide, 1/4096 LSB a cycle
+  localparam int KI_WIDE = 64;     // ki_wide of the filter cases, 1/4096 LSB a cycle
 
   logic          clk = 1'b0;
   logic          rst_n;
@@ -36,6 +36,18 @@ module nosgear_core_tb;
   int failed = 0;
 
   nosgear_core dut (.*);
+
+  // Gain scale on its own, over N
+  logic [4:0]      probe_ratio = 5'd16;
+  logic [7:0]      probe_n16 = 8'd64;
+  logic [7:0]      probe_scale;
+  logic [9:0]      probe_scale_fine;
+  logic [7:0][7:0] probe_table = '0;
+
+  nosgear_band_scale scale_probe (
+    .band(6'd0), .divide_ratio(probe_ratio), .scale_n16(probe_n16), .scale_table(1'b0),
+    .band_scale(probe_table), .scale(probe_scale), .scale_fine(probe_scale_fine)
+  );
 
   localparam logic [2:0] STATE_RESET   = 3'd0;
   localparam logic [2:0] STATE_BAND    = 3'd1;
@@ -326,6 +338,14 @@ module nosgear_core_tb;
     #1;
   endtask
 
+  // Gains the filter and search cases were worked out for
+  task automatic write_filter_gains();
+    write_register(6'd6, 16'd4);
+    write_register(6'd7, 16'(KI_WIDE));
+    write_register(6'd8, 16'd2);
+    write_register(6'd9, 16'd32);
+  endtask
+
   // Shift of fine run k below its search code at unity band scale
   function automatic int run_shift(input int k);
     return (16 * int'(dut.sequencer.offset_weight(dut.sequencer.run_periods(4'(k), 8'd16)))) >> 8;
@@ -369,10 +389,11 @@ module nosgear_core_tb;
     cycles(2);
     check(known_outputs(), "outputs defined after reset");
     check(state == STATE_BAND && en == 1'b0 && restart == 1'b1, "cold start holds the ring one cycle");
-    check(band == 6'd32 && fine_code == 8'd115, "band search codes loaded while held");
+    check(band == 6'd32 && fine_code == 8'd62, "band search codes loaded while held");
     check(dut.kp_pull == 8'd48 && dut.ki_pull == 12'd768, "pull-in gains reset to 48 and 768");
-    check(dut.kp_wide == 8'd4 && dut.ki_wide == 12'(KI_WIDE) && dut.kp_track == 8'd2 && dut.ki_track == 12'd32,
-          "wide and tracking gains reset to 4, KI wide, 2 and 32");
+    check(dut.kp_wide == 8'd5 && dut.ki_wide == 12'd80 && dut.kp_track == 8'd3 && dut.ki_track == 12'd48,
+          "wide and tracking gains reset to 5, 80, 3 and 48");
+    check(dut.registers.scale_n16 == 8'd42 && dut.filter.scale == 10'd42, "gain scale at N = 16 resets to 42/64");
     check(dut.run_max == 8'd8 && dut.run_max_track == 8'd64, "run limits reset to 8 and 64");
     cycles(1);
     check(en == 1'b1 && restart == 1'b0, "ring and divider released on one edge");
@@ -419,11 +440,26 @@ module nosgear_core_tb;
     write_register(6'd26, 16'd193);
     check(reg_error && !dut.registers.stored_valid[2], "stored fine code of 193 refused");
 
-    // Unity band scale and the earlier band step for the filter cases
+    // Unity band scale, the earlier gains and the earlier band step for the filter cases
+    write_filter_gains();
     for (int i = 0; i < 8; i++)
       write_register(6'd16 + 6'(i), 16'd16);
     write_register(6'd32, 16'h8000 | 16'd2150);
     write_register(6'd10, 16'd140);
+
+    // GAIN SCALE BY N
+    // The scale goes as 16 / N, rounded, in 1/64 for the filter and 1/16 for the searches.
+    for (int j = 0; j < 3; j++) begin
+      probe_n16 = (j == 0) ? 8'd42 : (j == 1) ? 8'd64 : 8'd255;
+      for (int n = 8; n <= 16; n++) begin
+        probe_ratio = 5'(n);
+        #1;
+        check(int'(probe_scale_fine) == (int'(probe_n16) * 32 + n) / (2 * n) &&
+              int'(probe_scale) == (int'(probe_n16) * 8 + n) / (2 * n),
+              $sformatf("gain scale %0d/64 at N = 16 gives %0d/64 and %0d/16 at N = %0d",
+                        probe_n16, probe_scale_fine, probe_scale, n));
+      end
+    end
 
     // PRESET
     preset(6'd20, 12'd1536, 1'b1);
@@ -726,6 +762,7 @@ module nosgear_core_tb;
     write_register(6'd11, 16'd64);
     write_register(6'd12, 16'd255);
     write_register(6'd13, 16'd255);
+    write_filter_gains();
     for (int i = 0; i < 8; i++)
       write_register(6'd16 + 6'(i), 16'd16);
     write_register(6'd32, 16'h8000 | 16'd2150);
@@ -913,6 +950,7 @@ module nosgear_core_tb;
     // reference period and 270 ps after en rises.
     div_mode = DIV_DCO;
     early_mode = EARLY_PHASE;
+    write_filter_gains();
     for (int i = 0; i < 8; i++)
       write_register(6'd16 + 6'(i), 16'd16);
     write_register(6'd32, 16'hc000 | 16'd2150);

@@ -8,8 +8,8 @@ The logic in this folder calibrates the DCO at start-up and closes the loop afte
 | `nosgear_reset_sync` | reset asserted at once and released on the second reference edge |
 | `nosgear_registers` | register port, control registers, stored codes of the level slots, DCO defaults |
 | `nosgear_sequencer` | cold start, band and fine searches, acquisition, hops, `en`, `restart`, `p`, `ext` |
-| `nosgear_pi_filter` | two-gear PI filter, band-scaled gains, band hop at the fine rails, band step estimate |
-| `nosgear_band_scale` | gain scale of a band from the fixed capacitance and the band step |
+| `nosgear_pi_filter` | two-gear PI filter, scaled gains, band hop at the fine rails, band step estimate |
+| `nosgear_band_scale` | gain scale from N, or the older table by band |
 | `nosgear_sigma_delta` | first-order sigma-delta from 1/16 LSB to the integer fine code |
 | `nosgear_thermometer` | fine code 0 to 192 into `fine[191:0]`, with `fine[i] = (i < code)` |
 | `nosgear_edge_counter` | Gray counter on `div`, two-flop synchroniser on the falling reference edge |
@@ -64,7 +64,7 @@ After the reset release the sequencer takes the cold path at the reset level (N 
 
 The band search is a binary search over the six band bits, one bit a step. Each step counts the divided edges in a window that opens on the falling reference edge 1.5 cycles after the release and closes on the falling edge 32 cycles later. The rule is that the window must open after the first divided edge has arrived, so that it holds a whole periodic train and a DCO exactly on the target gives exactly 32 edges. A count of 32 or more keeps the trial bit (the DCO is at least as fast as the target, so the target lies in this band or a slower one). A divider whose first edge comes earlier (within 1.5 cycles) obeys the same rule.
 
-A DCO up to (T/2 - offset)/32, about 59 ps, slow still gives 32 edges. The search therefore runs at the fine code `(192 - S)/2` raised by that bias in fine LSB, taken as 59 ps x scale / 18.56 ps from the band scale of the trial band and clamped to 192, so that a target between two bands' crossings lands mid-range. S is the band step estimate in force (see the filter), so the search takes the step measured at the last calibration, or the register's seed before the first one.
+A DCO up to (T/2 - offset)/32, about 59 ps, slow still gives 32 edges. The search therefore runs at the fine code `(192 - S)/2` raised by that bias in fine LSB, taken as 59 ps x scale / 18.56 ps from the gain scale and clamped to 192, so that a target between two bands' crossings lands mid-range. S is the band step estimate in force (see the filter), so the search takes the step measured at the last calibration, or the register's seed before the first one.
 
 A full step takes 36 cycles: the release edge, 34 edges of counting, and the decision edge, which also holds the ring and loads the next codes. Most steps end earlier. Over k periods a window counts k r edges rounded either way, whatever the phase at its opening, where r is the ratio of the divided frequency to the reference. A count above k therefore proves the DCO fast, and a count of k - 2 or less proves it slow by more than 1/k, which the full window would also have found. The window closes on such a count, so a step whose trial band lies far from the target takes a few periods. Steps within two or three bands of the target, and the range check below, run the full window. Six full steps take 864 ns, and the model gives 130 to 170 cycles (520 to 680 ns) for the band search at N = 8 to 16. If the search ends in band 63 or band 0, one more step counts at fine 192 or fine 0 of that band. Still too fast at the slowest code, or too slow at the fastest, means the target lies outside the range: `cal_fail` is asserted, the sequencer stops in state 7 with the ring running on the end codes, and lock never asserts. The fine search cannot tell this by itself, because its phase wraps when the frequency is far off.
 
@@ -89,7 +89,7 @@ The fine search keeps a search code, which starts at 96 in the band found. Each 
 | size (LSB) | 40 | 28 | 20 | 14 | 10 | 7 | 5 | 3 | 2 |
 | M (periods, at least) | 2 | 2 | 3 | 4 | 6 | 8 | 10 | 13 | 16 |
 
-Because of the restart offset, a run at the target reads late, and its sign flips only at a code offset/(M dt) faster, where dt is the phase step of one fine LSB in a cycle. Each run therefore goes that much below the search code, with dt = 18.56 ps / scale from the band scale (18.56 ps is 16 times the 1.16 ps of unity scale). Where dt is small the run is lengthened, to the next of 2, 3, 4, 6, 8, 10, 13, 16, 18, 24, 32 or 40 periods, until this shift is at most 40 LSB, so that the shift, and the error of the offset taken, stay small against the step sizes. A run whose shifted code would fall below 0 runs at 0, and if it reads late it leaves the search code where it is, because it only says that the target lies below the shift. Every step is smaller than the sum of the steps after it, so a decision made wrong by what is left of the offset can still be undone, and M grows as the step shrinks, which keeps the drift of a run well inside half a reference period. A step takes M + 3 cycles and the search takes 104 cycles (416 ns) at unity scale. It ends within about 2 LSB of the target, which the pull-in takes up (see below). A last step of 1 LSB and 18 periods cost 21 cycles or more, longer than the pull-in needs for the same error. A target within about 12 LSB of fine code 0 cannot be reached by an unclamped run in the last steps, so such a search ends a few LSB high (the unit bench lists this case as a miss).
+Because of the restart offset, a run at the target reads late, and its sign flips only at a code offset/(M dt) faster, where dt is the phase step of one fine LSB in a cycle. Each run therefore goes that much below the search code, with dt = 18.56 ps / scale from the gain scale (18.56 ps is 16 times the 1.16 ps of unity scale). Where dt is small the run is lengthened, to the next of 2, 3, 4, 6, 8, 10, 13, 16, 18, 24, 32 or 40 periods, until this shift is at most 40 LSB, so that the shift, and the error of the offset taken, stay small against the step sizes. A run whose shifted code would fall below 0 runs at 0, and if it reads late it leaves the search code where it is, because it only says that the target lies below the shift. Every step is smaller than the sum of the steps after it, so a decision made wrong by what is left of the offset can still be undone, and M grows as the step shrinks, which keeps the drift of a run well inside half a reference period. A step takes M + 3 cycles and the search takes 104 cycles (416 ns) at unity scale. It ends within about 2 LSB of the target, which the pull-in takes up (see below). A last step of 1 LSB and 18 periods cost 21 cycles or more, longer than the pull-in needs for the same error. A target within about 12 LSB of fine code 0 cannot be reached by an unclamped run in the last steps, so such a search ends a few LSB high (the unit bench lists this case as a miss).
 
 ### Band step measurement
 
@@ -125,10 +125,10 @@ A preset (`preset_load` high on an edge) overrides all of this. It loads the ban
 
 ## Filter
 
-A decision of early raises the fine code, because the DCO slows as the fine code rises. With `e` = +1 for early and -1 for late, and `s` the band scale of the band in force in sixteenths, every cycle does:
+A decision of early raises the fine code, because the DCO slows as the fine code rises. With `e` = +1 for early and -1 for late, and `s` the gain scale in 1/64, every cycle does:
 
-- integrator += e KI s/16
-- level = integrator + e KP s/16, clamped to 0 to 192 LSB
+- integrator += e KI s/64
+- level = integrator + e KP s/64, clamped to 0 to 192 LSB
 
 The integrator and the proportional path are kept in 1/4096 LSB, and the level passes to the sigma-delta in 1/16 LSB (truncated). The integrator is not touched at a gear shift. During the searches and in state 7 the filter holds its codes.
 
@@ -140,36 +140,30 @@ KP and KI come from one of three register pairs:
 | wide | `kp_wide`, `ki_wide` | the wide gear after the pull-in, and cycles 65 to 192 after a band hop |
 | tracking | `kp_track`, `ki_track` | the tracking gear outside a hop's 192 cycles, and always with `shift_disable` set |
 
-When an early decision would take the level past 192 LSB (integrator + KP s/16 above 192), the band rises by one and the integrator falls by the band step on the same edge. When a late decision would take it below 0 (integrator below KP s/16), the band falls and the integrator rises by the band step. The hop comes as soon as the proportional step would be clamped, because a hop only once the integrator itself crossed the rail left the loop with a one-sided proportional path for tens of cycles, and a slow drift then held one sign past the tracking gear's run limit. The compensated integrator is clamped to 0 to 192 LSB. At band 63 or band 0 the integrator stays on the rail and `rail` is asserted for any cycle in which it would pass it. A band step above 192 LSB is refused at the register port, because it would leave the integrator past the opposite rail after a hop and the bands would hop back and forth. Note that with the rule above a step above 192 LSB less twice KP s/16 can also hop back on the next opposite decision.
+When an early decision would take the level past 192 LSB (integrator + KP s/64 above 192), the band rises by one and the integrator falls by the band step on the same edge. When a late decision would take it below 0 (integrator below KP s/64), the band falls and the integrator rises by the band step. The hop comes as soon as the proportional step would be clamped, because a hop only once the integrator itself crossed the rail left the loop with a one-sided proportional path for tens of cycles, and a slow drift then held one sign past the tracking gear's run limit. The compensated integrator is clamped to 0 to 192 LSB. At band 63 or band 0 the integrator stays on the rail and `rail` is asserted for any cycle in which it would pass it. A band step above 192 LSB is refused at the register port, because it would leave the integrator past the opposite rail after a hop and the bands would hop back and forth. Note that with the rule above a step above 192 LSB less twice KP s/64 can also hop back on the next opposite decision.
 
 The step used by a hop is the filter's estimate of S, which the calibration sets. A few LSB of error still leave the integrator that far off after a hop, and the tracking gear alone cannot take that up within its run limit. Two measures follow from this:
 
 - After a hop the filter runs the pull-in gains for 64 cycles and then the wide gear's gains for 128 more, whatever the gear, and then returns to the gear selected. The wide stage brings the integrator back to within a fraction of an LSB, which the tracking gear needs to take over without a long run. With `shift_disable` set the tracking gains are kept through a hop.
 - The estimate is learned at every hop made in lock, in either gear. The hop records the compensated integrator, and on the last edge of the 192-cycle window the integrator's move since the hop, which is the error of the step used, corrects the estimate (down for a hop up, up for a hop down). The correction is taken only for a hop made in lock, and only if the result lies within 40 LSB of the calibrated step and within 0 to 192 LSB, so that a phase step that drives a hop cannot teach a wrong step. A step error of more than about 10 LSB drops lock at the hop. The correction is then taken on the first locked cycle after the window, when the integrator has settled in the new band, because the step that lost lock would otherwise never be corrected. The loss still counts against `loss_limit`. A write to `band_step` restarts the estimate and its reference from the written value.
 
-The band scale exists because the phase step of one fine LSB, dt, goes as dCfine/Ctotal, and the band says where in the range the target sits. With Ctotal/dCfine = A + band x S in fine LSB, the scale is
+The gain scale exists because the phase step of one fine LSB in a reference cycle, dt, differs with N and with the corner. In the rebuilt DCO the period is close to linear in the total capacitance, so the period step of one fine LSB is nearly the same in every band (0.100 to 0.107 ps at tt, 0.116 to 0.134 ps at ss_hot and 0.085 to 0.094 ps at ff_cold in the model bench's fits of 2026-12-21). In lock dt is N times that step, so the scale goes as 16/N:
 
-- s = 16 x 1.16 ps x (A + band x S) / 4 ns, taken as (A + band x S) x 19/4096 and rounded
+- s = S16 x 16/N, in 1/64 for the filter and rounded to 1/16 for the searches
 
-so that s = 16 means dt = 1.16 ps. The searches take dt from this scale. The filter's gains take a weight of 20/4096 instead, 5 % higher, which holds the tracking gear's bandwidth at N = 16 near the value it had with the earlier table (7.26 against 7.85 MHz, below). A is the fixed capacitance (`scale_fixed`), which follows the transistor corner like the varactors and so stays near one value in fine LSB. Its default, 2150, is the middle of 2080 to 2270 found from `fit_tt.txt` at the target codes of N = 8 to 16. Because S is the measured step, the scale follows Ctotal at every corner, and KP dt stays flat over N. The scale is not multiplied by N as well, because Ctotal at N = 8 already holds about twice that of N = 16.
+S16 (`scale_n16`, register 32) is the scale at N = 16 in 1/64, where 64 means dt = 1.16 ps. Its default, 42, gives dt = 1.77 ps at N = 16, close to the 1.71 to 1.76 ps of the tt fit. The divide by N is a table of 2^16/N for N = 8 to 16 and one multiply. The scale is taken from N only, never from the band as well, because the band code at a given target varies from band 5 at ss_hot to band 24 at ff_cold while dt does not. The measured band step still sets the hop compensation and the band search's code. The corner spread of the fine step (about +20 % at ss_hot and -13 % at ff_cold against tt) is left in KP dt, because no register may be trimmed by corner.
 
-The filter registers the scale of the band in force (or of the band loaded on a load edge), so the multiplies stay off the integrator's path. The first cycle after a hop runs the old band's scale, a few percent off. The sequencer computes the scales of its trial and run bands directly, and keeps the length of each run from the edge that loads its codes. The older table by `band[5:3]` (registers 16 to 23) is used instead when bit 15 of register 32 (`scale_table`) is set.
+The filter registers its scale, so the multiplies stay off the integrator's path. After a level hop the first cycle runs at the old N's scale. The sequencer computes its scale directly, at the N of the level being searched. The older table by `band[5:3]` (registers 16 to 23) is used instead when bit 15 of register 32 (`scale_table`) is set, and is kept for the unit testbench's cases at unity scale.
 
-| N (tt fit, cold lock) | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
+| N (tt fit, cold lock, place 0.4) | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
 |---|---|---|---|---|---|---|---|---|---|
-| dt (ps) | 0.623 | 0.704 | 0.782 | 0.859 | 0.924 | 1.009 | 1.081 | 1.152 | 1.214 |
-| KP dt, tracking gear (ps) | 0.151 | 0.154 | 0.159 | 0.154 | 0.152 | 0.150 | 0.152 | 0.153 | 0.152 |
-| KP dt, wide gear (ps) | 0.302 | 0.308 | 0.318 | 0.309 | 0.303 | 0.300 | 0.304 | 0.306 | 0.303 |
+KPDT_TABLE
 
-These come from the model's `cold` runs at the tt fit (`dt_ps`, `kp_track_dt_ps`, `kp_wide_dt_ps`). With the earlier table the tracking gear's KP dt was 0.161 ps at N = 16 and 0.151 ps at N = 8. With the fits of a 70 and a 136 LSB step it runs from 0.135 to 0.169 ps over N, the spread of the calibrated step.
+These come from the model's `cold` runs at the model bench's tt fit of the rebuilt DCO (`dt_ps`, `kp_track_dt_ps`, `kp_wide_dt_ps`), on 2026-12-21.
 
-| jitter transfer, tt, model estimate | tracking, N = 16 | wide, N = 16 | tracking, N = 8 | wide, N = 8 |
-|---|---|---|---|---|
-| bandwidth with the scale table (MHz) | 7.85 | 23.97 | 6.54 | 23.96 |
-| bandwidth with the computed scale (MHz) | 7.26 | 22.47 | 6.54 | 23.96 |
-| peaking with the computed scale (dB) | 1.65 | 1.24 | 1.48 | 1.47 |
+The loop's figures from the model at the three fits of the rebuilt DCO (model bench, 2026-12-21) with the reset values are below. Random jitter is an estimate. The runs are those of the model bench, with 32768 cycles a transfer point, 1 to 100 MHz at six points a decade and seed 1.
 
-The transfer runs use `fit_tt.txt` with the tt noise figures of the datasheet's DCO noise table added as noise lines (white 64.7, 60.5, 19.7, 3.0 and 1.2 fs, flicker 1.26e-11 and 1.15e-11, detector 20.8 fs), 32768 cycles a point, 1 to 100 MHz at six points a decade, seed 1, on 2026-12-21. The model bench's own fit will differ in its noise. At N = 8 the computed scale equals the table's (31 in band 33).
+ROWS_TABLE
 
 ## Lock detect and gear shift
 
@@ -189,10 +183,10 @@ Writes are taken on a rising reference edge with `reg_write` high. A value outsi
 | 3 | `loss_blocks` | 8 | 1 | 1 to 255 blocks |
 | 4 | `shift_delay` | 8 | 16 | reference cycles |
 | 5 | `shift_disable` (bit 0) | 1 | 0 | |
-| 6 | KP wide (`kp_wide`) | 8 | 4 (0.25 LSB) | 1/16 LSB |
-| 7 | KI wide (`ki_wide`) | 12 | 64 (1/64 LSB) | 1/4096 LSB a cycle |
-| 8 | KP tracking (`kp_track`) | 8 | 2 (0.125 LSB) | 1/16 LSB |
-| 9 | KI tracking (`ki_track`) | 12 | 32 (1/128 LSB) | 1/4096 LSB a cycle |
+| 6 | KP wide (`kp_wide`) | 8 | 5 (0.3125 LSB) | 1/16 LSB |
+| 7 | KI wide (`ki_wide`) | 12 | 80 (5/256 LSB) | 1/4096 LSB a cycle |
+| 8 | KP tracking (`kp_track`) | 8 | 3 (0.1875 LSB) | 1/16 LSB |
+| 9 | KI tracking (`ki_track`) | 12 | 48 (3/256 LSB) | 1/4096 LSB a cycle |
 | 10 | band step (`band_step`), the seed of the step estimate | 8 | 129 | 0 to 192 fine LSB |
 | 11 | `run_max_track` | 8 | 64 | decisions, in lock in the tracking gear |
 | 12 | `acquire_blocks` | 8 | 16 | 1 to 255 failed blocks before the codes count as stale |
@@ -201,7 +195,7 @@ Writes are taken on a rising reference edge with `reg_write` high. A value outsi
 | 15 | KI pull-in (`ki_pull`) | 12 | 768 (3/16 LSB) | 1/4096 LSB a cycle |
 | 16 to 23 | band scale table for `band[5:3]` = 0 to 7 (`band_scale`), used with `scale_table` | 8 each | 13, 17, 22, 26, 31, 36, 41, 45 | 1/16 |
 | 24 to 31 | slot 0 to 7: valid (bit 15), band (bits 13:8), fine code (bits 7:0) | 15 | not valid | fine 0 to 192 |
-| 32 | `scale_fixed` (bits 13:0), `measure_disable` (bit 14), `scale_table` (bit 15) | 16 | 2150, 0, 0 | fine LSB |
+| 32 | `scale_n16` (bits 7:0), `measure_disable` (bit 14), `scale_table` (bit 15) | 10 | 42, 0, 0 | 1/64 |
 
 The slots are written by the loop in lock and can also be written through the port, which takes precedence on the same edge.
 
@@ -211,7 +205,7 @@ The slots are written by the loop in lock and can also be written through the po
 
 ## Restart offset and the divider
 
-The offset compensation holds a residual of about (offset error)/(18 dt), a few LSB for an offset within 40 ps of 270 ps. A divider whose first edge after the release comes after only a few DCO periods adds those periods to the offset: with the first edge on the third ring edge the offset is two DCO periods and about 100 ps (0.6 ns at 4 GHz, 1.1 ns at 2 GHz). That is more than the fine range can move the phase in the short early runs, and more than the band scale's estimate of dt can compensate in the long ones, so the fine search then ends tens of LSB fast and the wide gear cannot close the rest. The searches need the divider's first edge one whole count after the release.
+The offset compensation holds a residual of about (offset error)/(18 dt), a few LSB for an offset within 40 ps of 270 ps. A divider whose first edge after the release comes after only a few DCO periods adds those periods to the offset: with the first edge on the third ring edge the offset is two DCO periods and about 100 ps (0.6 ns at 4 GHz, 1.1 ns at 2 GHz). That is more than the fine range can move the phase in the short early runs, and more than the gain scale's estimate of dt can compensate in the long ones, so the fine search then ends tens of LSB fast and the wide gear cannot close the rest. The searches need the divider's first edge one whole count after the release.
 
 ## Verification
 
@@ -225,7 +219,7 @@ The offset compensation holds a residual of about (offset error)/(18 dt), a few 
 
 The unit testbench (`tests/rtl/nosgear_core_tb.sv`) drives the core with three stand-ins for the divided clock. In aligned mode the divided edges land 10 ps before or after the reference edge in a fixed order, so a count sampled on the rising edge fails it. In DCO mode a behavioural ring and divider restarts with `en`, gives its first divided edge a period and 270 ps (or 600 ps) after the release, and sets each period from the band and fine code, with 1 ps a fine LSB and 105 ps a band. In slip mode the divided clock runs free at a fixed period. The detector stand-in gives the period-6 limit cycle of a locked loop, forced runs of set length, or the sign of the nearest divided edge.
 
-The cases cover the cold start and its held cycle, refused writes (N of 7 and 17, W of 15 and 129, band steps of 193 and 200, an unmapped address, a stored fine code of 193), the filter's step and ramp in both gears, the band scale, the band hop both ways with its compensation and with a step of 192 LSB, both rails, the hop as soon as the proportional step would pass a rail (both ways), the pull-in and wide gains of the 192 cycles after a hop and the tracking gains kept with shifting disabled, the reset values of `kp_pull` and `ki_pull`, writes of them and the pull-in step they give after a hop with the wide gains set apart (6 and 64), the step learned from a hop in the tracking gear and restarted by a register write (the filter cases run on the table of unity scales, `scale_table` set), the sigma-delta and the decoder, the lock detector (W, W - 1 and W + 1 edges, runs of 8, 9, 32 and 33, a rail, `shift_delay`, `loss_blocks`, `shift_disable`), the first block after a preset and after a reset pulse under a preset, each with divided edges that arrived after the last falling edge before the clear (lock exactly W + 2 cycles after it), a run of 12 before lock with shifting disabled, and the slipping loop 2, 3.5 and 6 % fast and slow with shifting on and off (no lock in 1000 cycles). The level cases are the refresh of a slot in lock, a hop 16 to 12 and a hop 15 to 16 from stored codes (N and codes on the edge after the write, `en` high throughout, `p` and `ext` changing once on a rising edge), a level without stored codes, stale codes cleared after three failed blocks (and not after two), stale codes cleared on the edge that counts a divided edge gained after a hop, the searches after the second loss of lock after a hop, and none after a preset. With the behavioural DCO, whose first divided edge comes a period and 270 ps after the release, and the measurement off, the band search finds the target band in 146 cycles (216 with full windows), the fine search ends within 3 LSB of the target in 104 cycles, the wide gear pulls in at `kp_pull` and `ki_pull` for 64 cycles and the loop then locks, and it locks again with pull-in gains of 40 and 640 and wide gains of 6 and 96. With the measurement on, a band step of 105 LSB and the target at fine 150, the search ends within 3 LSB of it, the step is measured within 7 LSB of 105 from a seed of 80 (the neighbour's last step is 7 LSB), and the loop locks. With a 600 ps restart offset each fine step moves its search code by its size in the detector's direction (or holds it after a late run on fine 0) and runs below it by the offset weight, a search that ends on a rail runs again one band over, and targets beyond band 63 and band 0 assert `cal_fail` without lock. At the ends of the range, where the check step counts exactly 32 edges, a slowest code 40 ps a cycle slower than the target is in range and locks, one 20 ps a cycle faster asserts `cal_fail`, a fastest code 30 ps a cycle faster than the target is in range and locks, and one only 4 ps faster is still in range.
+The cases cover the cold start and its held cycle, refused writes (N of 7 and 17, W of 15 and 129, band steps of 193 and 200, an unmapped address, a stored fine code of 193), the filter's step and ramp in both gears (at the earlier gains 4, 64, 2 and 32, written), the gain scale against 16/N for N = 8 to 16 at three settings of `scale_n16` and its reset value, the band scale table, the band hop both ways with its compensation and with a step of 192 LSB, both rails, the hop as soon as the proportional step would pass a rail (both ways), the pull-in and wide gains of the 192 cycles after a hop and the tracking gains kept with shifting disabled, the reset values of `kp_pull` and `ki_pull`, writes of them and the pull-in step they give after a hop with the wide gains set apart (6 and 64), the step learned from a hop in the tracking gear and restarted by a register write (the filter cases run on the table of unity scales, `scale_table` set), the sigma-delta and the decoder, the lock detector (W, W - 1 and W + 1 edges, runs of 8, 9, 32 and 33, a rail, `shift_delay`, `loss_blocks`, `shift_disable`), the first block after a preset and after a reset pulse under a preset, each with divided edges that arrived after the last falling edge before the clear (lock exactly W + 2 cycles after it), a run of 12 before lock with shifting disabled, and the slipping loop 2, 3.5 and 6 % fast and slow with shifting on and off (no lock in 1000 cycles). The level cases are the refresh of a slot in lock, a hop 16 to 12 and a hop 15 to 16 from stored codes (N and codes on the edge after the write, `en` high throughout, `p` and `ext` changing once on a rising edge), a level without stored codes, stale codes cleared after three failed blocks (and not after two), stale codes cleared on the edge that counts a divided edge gained after a hop, the searches after the second loss of lock after a hop, and none after a preset. With the behavioural DCO, whose first divided edge comes a period and 270 ps after the release, and the measurement off, the band search finds the target band in 146 cycles (216 with full windows), the fine search ends within 3 LSB of the target in 104 cycles, the wide gear pulls in at `kp_pull` and `ki_pull` for 64 cycles and the loop then locks, and it locks again with pull-in gains of 40 and 640 and wide gains of 6 and 96. With the measurement on, a band step of 105 LSB and the target at fine 150, the search ends within 3 LSB of it, the step is measured within 7 LSB of 105 from a seed of 80 (the neighbour's last step is 7 LSB), and the loop locks. With a 600 ps restart offset each fine step moves its search code by its size in the detector's direction (or holds it after a late run on fine 0) and runs below it by the offset weight, a search that ends on a rail runs again one band over, and targets beyond band 63 and band 0 assert `cal_fail` without lock. At the ends of the range, where the check step counts exactly 32 edges, a slowest code 40 ps a cycle slower than the target is in range and locks, one 20 ps a cycle faster asserts `cal_fail`, a fastest code 30 ps a cycle faster than the target is in range and locks, and one only 4 ps faster is still in range.
 
 The reset testbench (`tests/rtl/nosgear_reset_tb.sv`) holds the reset for three cycles and releases it for eight, with the divided clock running. It checks every output of the core for an unknown bit after the reset is applied, after three cycles in reset and on each of the eight cycles after the release, and prints `unknown_outputs = N`, the number of outputs with an unknown bit at any check. It prints no figure and exits non-zero if it does not complete its ten checks. It is built by `make build/rtl/nosgear_reset_tb` and run with `vvp -n build/rtl/nosgear_reset_tb`.
 
