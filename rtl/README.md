@@ -109,7 +109,7 @@ These are `cold` runs of `build/bin/nosgear_model` at N = 8 to 16 and `place` 0,
 
 The last run is not followed by a restart. Its code sat where the phase error returns to zero after M periods, so the search code is loaded and the ring runs on into the wide gear with a phase error near zero. A search that ends on fine 0 or 192 moves the band by one and runs once more (once a cold path). It then asserts `cal_fail` if the band is at the end of the range and the search code on the matching rail, and otherwise hands over to the wide gear, whose own band hop goes on from there.
 
-The search leaves an error of a few LSB, set mostly by how far the real restart offset lies from 270 ps and by the error of the scale. The wide gear would take about 1 us to close it, so for the first 64 cycles of acquisition after the searches, or until lock, the filter runs the pull-in gains (`kp_pull` and `ki_pull`). Their reset values are 12 times the wide gear's KP and KI. At half these values (the older reset values) a search that ends 4 LSB off rings for several hundred cycles in the model, and a 12 % change of the scale moved the cold lock of one case from 1.3 to 4.4 us. They have registers of their own because they never run in lock, so the wide gains, which set the bandwidth in lock, can be changed without changing the pull-in.
+The search leaves an error of a few LSB, set mostly by how far the real restart offset lies from 270 ps and by the error of the scale. The wide gear would take about 1 us to close it, so for the first 64 cycles of acquisition after the searches, or until lock, the filter runs the pull-in gains (`kp_pull` and `ki_pull`). Their reset values are about 10 times the wide gear's KP and KI. At half these values (the older reset values) a search that ends 4 LSB off rings for several hundred cycles in the model, and a 12 % change of the scale moved the cold lock of one case from 1.3 to 4.4 us. They have registers of their own because they never run in lock, so the wide gains, which set the bandwidth in lock, can be changed without changing the pull-in.
 
 At N = 8 the slow end of the band search and the long runs of the fine search dominate. In the model the cold path reaches the wide gear about 390 cycles (1.56 us) after its first edge in the slowest case (`fit_step70.txt`, N = 8).
 
@@ -157,13 +157,28 @@ The filter registers its scale, so the multiplies stay off the integrator's path
 
 | N (tt fit, cold lock, place 0.4) | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
 |---|---|---|---|---|---|---|---|---|---|
-KPDT_TABLE
+| dt (ps) | 0.836 | 0.947 | 1.059 | 1.162 | 1.301 | 1.381 | 1.493 | 1.624 | 1.757 |
+| KP dt, tracking gear (ps) | 0.206 | 0.208 | 0.208 | 0.208 | 0.213 | 0.210 | 0.210 | 0.214 | 0.216 |
+| KP dt, wide gear (ps) | 0.343 | 0.347 | 0.347 | 0.346 | 0.356 | 0.351 | 0.350 | 0.357 | 0.360 |
 
 These come from the model's `cold` runs at the model bench's tt fit of the rebuilt DCO (`dt_ps`, `kp_track_dt_ps`, `kp_wide_dt_ps`), on 2026-12-21.
 
 The loop's figures from the model at the three fits of the rebuilt DCO (model bench, 2026-12-21) with the reset values are below. Random jitter is an estimate. The runs are those of the model bench, with 32768 cycles a transfer point, 1 to 100 MHz at six points a decade and seed 1.
 
-ROWS_TABLE
+| model, reset values | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| worst cold lock over N = 8, 12, 16 and six places (ns) | 1245 | 1141 | 1209 |
+| relock 12 to 16, shifting on (ns) | 328 | 88 | 132 |
+| relock 12 to 16, shifting off (ns) | 524 | 416 | 220 |
+| tracking bandwidth, N = 16 (MHz) | 7.41 | 6.97 | 9.27 |
+| wide bandwidth, N = 16 (MHz) | 15.85 | 13.61 | 18.61 |
+| tracking bandwidth, N = 8 (MHz) | 6.78 | 6.39 | 10.03 |
+| wide bandwidth, N = 8 (MHz) | 21.27 | 20.96 | 24.99 |
+| lock losses in `lock_noise`, both gears, 2^16 cycles | 0 | 0 | 0 |
+| longest run in lock, tracking and wide gear | 44, 25 | 48, 31 | 40, 24 |
+| random jitter, N = 16 (ps rms, estimate) | 1.25 | 1.79 | 0.87 |
+
+Lock fell in some transfer runs, so those runs mix the gears: the tracking gear at N = 16 at ss_hot (3 losses), and the wide gear at N = 8 at tt (6), ss_hot (3) and ff_cold (1). The transfer starts from a preset, so its hops use the register's seed of 129 LSB rather than a calibrated step. With the earlier band formula the same fits gave a tracking bandwidth of 19.2 MHz and a wide bandwidth of 42.8 MHz at ff_cold, and no cold lock at N = 16, place 0.2.
 
 ## Lock detect and gear shift
 
@@ -211,10 +226,10 @@ The offset compensation holds a residual of about (offset error)/(18 dt), a few 
 
 | check | command | result |
 |---|---|---|
-| unit testbench (Icarus) | `make test-rtl` | 195 passed, 0 failed, 1 listed miss |
+| unit testbench (Icarus) | `make test-rtl` | 223 passed, 0 failed, 1 listed miss |
 | reset testbench (Icarus) | `make test-rtl-reset` | `unknown_outputs = 0` |
 | lint (Verilator 5.046) | `make test-rtl-lint` | no warning with `-Wall` |
-| synthesis (Yosys) | `make test-rtl-synth` | 9175 generic cells, no latch, `p` and `ext` driven by flops only |
+| synthesis (Yosys) | `make test-rtl-synth` | 8783 generic cells, no latch, `p` and `ext` driven by flops only |
 | co-simulation smoke test | `make test-cosim-smoke` | passed |
 
 The unit testbench (`tests/rtl/nosgear_core_tb.sv`) drives the core with three stand-ins for the divided clock. In aligned mode the divided edges land 10 ps before or after the reference edge in a fixed order, so a count sampled on the rising edge fails it. In DCO mode a behavioural ring and divider restarts with `en`, gives its first divided edge a period and 270 ps (or 600 ps) after the release, and sets each period from the band and fine code, with 1 ps a fine LSB and 105 ps a band. In slip mode the divided clock runs free at a fixed period. The detector stand-in gives the period-6 limit cycle of a locked loop, forced runs of set length, or the sign of the nearest divided edge.
