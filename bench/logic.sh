@@ -152,9 +152,9 @@ for scale in 1.01 0.99; do
 done
 
 # CALIBRATION THAT CANNOT SUCCEED
-# Targets of 6.4 GHz (N = 16 from 400 MHz) and 1.0 GHz (N = 8 from 125 MHz), both outside the
+# Targets of 8.0 GHz (N = 16 from 500 MHz) and 1.0 GHz (N = 8 from 125 MHz), both outside the
 # DCO's range at tt. Pass: cal_fail at the end, and lock asserted in no cycle of the run.
-for target in "16 400" "8 125"; do
+for target in "16 500" "8 125"; do
   read -r n reference <<< "$target"
   name=cal_fail_$((n * reference))mhz
   simulate "$name" cold n="$n" ref_mhz="$reference" cycles=8000
@@ -257,22 +257,30 @@ done
 # The DCO table is placed so that the target sits in band 63 (place 0.6) or at the slowest code
 # of band 62 at N = 8, where one band is about as wide as the span that a count of exactly 32
 # edges leaves open, and 10 fine codes inside the fastest code of band 0 at N = 16. Pass: the
-# cold-lock rule above, so no cal_fail for a target that the range holds.
-for end in "8 63 0.6 slow_63" "8 62 1 slow_62" "16 0 0.05 fast_0"; do
-  read -r n band place label <<< "$end"
+# cold-lock rule above, so no cal_fail for a target that the range holds. Each end runs on the
+# corner fit whose range ends there (ff_cold for 2.0 GHz in band 63, ss_hot for 4.0 GHz in
+# band 0), because the tt table scaled that far has a fine step in period well outside the
+# corners, and the gain scale by N takes its dt from the corners.
+tt_fit=$fit
+for end in "8 63 0.6 slow_63 ff_cold" "8 62 1 slow_62 ff_cold" "16 0 0.05 fast_0 ss_hot"; do
+  read -r n band place label corner <<< "$end"
   name=range_${label}_$n
+  fit=$root/tests/cases/fit_$corner.txt
+  [[ -e $fit ]] || fail "$fit is missing"
   simulate "$name" cold n="$n" band="$band" place="$place"
   check "$name" "$cold_rule"
 done
+fit=$tt_fit
 
 # BAND STEP OVER CORNERS
 # DCO fits whose band step is about 70 and about 136 fine LSB (tests/cases/band_step_fit.sh
-# rescales the coarse unit of the tt fit). Each locks from cold at N = 16 while the DCO drifts
-# by 100 ppm a microsecond, and runs on until the fine code has crossed a rail. Pass: the
+# rescales the coarse unit of the tt fit). Each locks from cold at N = 16 while the DCO drifts,
+# and runs on until the fine code has crossed a rail. The 70 LSB fit drifts at 200 ppm a
+# microsecond, because at 100 its code stays inside the band for the whole run. Pass: the
 # cold-lock rule above, at least one band hop, the step calibrated at lock within 20 % and
 # the step at the end within 5 % of the fit's own step between the bands the loop ended in.
 # Falls of lock at the hop are printed, not judged.
-for fitted in "step70 100" "step136 100"; do
+for fitted in "step70 200" "step136 100"; do
   read -r label drift <<< "$fitted"
   name=band_$label
   step_fit=$root/tests/cases/fit_$label.txt

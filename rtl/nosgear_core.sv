@@ -83,7 +83,7 @@ module nosgear_core (
   nosgear_reset_sync reset_sync (.clk, .rst_n, .sync_rst_n(core_rst_n));
 
   // REGISTERS
-  localparam logic [7:0] BAND_STEP_DEFAULT = 8'd129;   // fine LSB, seed of the step estimate
+  localparam logic [7:0] BAND_STEP_DEFAULT = 8'd100;   // fine LSB, seed of the step estimate
 
   nosgear_registers #(.BAND_STEP_DEFAULT(BAND_STEP_DEFAULT)) registers (
     .clk, .rst_n(core_rst_n), .reg_write, .reg_address, .reg_data,

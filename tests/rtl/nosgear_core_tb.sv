@@ -389,7 +389,7 @@ module nosgear_core_tb;
     cycles(2);
     check(known_outputs(), "outputs defined after reset");
     check(state == STATE_BAND && en == 1'b0 && restart == 1'b1, "cold start holds the ring one cycle");
-    check(band == 6'd32 && fine_code == 8'd62, "band search codes loaded while held");
+    check(band == 6'd32 && fine_code == 8'd77, "band search codes loaded while held");
     check(dut.kp_pull == 8'd48 && dut.ki_pull == 12'd768, "pull-in gains reset to 48 and 768");
     check(dut.kp_wide == 8'd5 && dut.ki_wide == 12'd80 && dut.kp_track == 8'd3 && dut.ki_track == 12'd48,
           "wide and tracking gains reset to 5, 80, 3 and 48");
@@ -432,7 +432,7 @@ module nosgear_core_tb;
     write_register(6'd1, 16'd129);
     check(dut.lock_window == 8'd64 && reg_error, "W of 129 refused");
     write_register(6'd10, 16'd193);
-    check(dut.band_step == 8'd129 && reg_error, "band step of 193 refused");
+    check(dut.band_step == 8'd100 && reg_error, "band step of 193 refused");
     write_register(6'd10, 16'd192);
     check(dut.band_step == 8'd192 && !reg_error, "band step of 192 taken");
     write_register(6'd40, 16'd1);
