@@ -93,6 +93,10 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **Two other estimates for a neighbour search on its rail read worse than the midpoint** between the distance and 150 LSB. The larger of h and 192 - h (h the own code) gave up to 155 LSB where the slower neighbour's runs sat on fine 0 (rms error 10.7 LSB over 162 runs, against 9.3). Half the neighbour's search code added to the distance gave an rms error of 13.1 LSB.
 - **With the 136 LSB fit the first hop still loses lock** (the logic bench's `band_step136`, 121 LSB calibrated against 135, two falls). The target at N = 16 lies in one band only, so only a bound is known. The loss of lock after the hop then runs into `loss_limit`, and the searches run again and calibrate 142 LSB. The step is now learned on the first locked cycle after a hop that lost lock (the 70 LSB case ends at 69 LSB after one fall), but here the searches come first. After the hop the wide gear rings with 470 to 700 ps of phase error for over 1000 cycles, so `acquire_blocks` runs out. Pull-in gains for 64 cycles after each loss of lock did not damp it. This is open.
 - **Cold lock with the 70 LSB fit at N = 8 and 9** (the open note above) is 1633 and 1577 ns after the early close of the band windows, the shorter neighbour search (steps of 14, 10 and 7 LSB) and the fine search's last step of 2 LSB.
+- **The band formula for the gain scale did not follow the rebuilt DCO over corners** (model bench, merged logic, 2026-12-21). At ff_cold it gave a tracking bandwidth of 19.2 MHz and a wide one of 42.8 MHz, no cold lock at N = 16 `place` 0.2 in 16 us and 6785 ns at N = 12 `place` 0.6. The rebuilt DCO's period is close to linear in its capacitance, so the fine step in period is nearly one value over bands (0.100 to 0.107 ps at tt, 0.116 to 0.134 at ss_hot, 0.085 to 0.094 at ff_cold) and dt goes as N. The band code at 4.0 GHz runs from 5 at ss_hot to 24 at ff_cold, and the measured step scattered from 56 to 129 LSB at ff_cold, so the scale by band overestimated Ctotal there. The scale is now S16 x 16/N (`scale_n16`, 1/64). On the same fits ff_cold then gives 9.27 and 18.6 MHz, and every cold lock within 1229 ns.
+- **Sizing the gains for the scale by N** (model, the three fits, N = 16, 2026-12-21). With `scale_n16` = 42 and the earlier gains (KP/KI wide 4/64, tracking 2/32) the tracking bandwidth was 4.29 MHz at tt and 5.45 at ff_cold, and `lock_noise` lost lock 9 and 6 times in the tracking gear (longest runs 76 and 70). Tracking 3/48 with wide 6/96 gave 7.90 and 21.9 MHz at tt, but a wide bandwidth of 23.8 MHz at ff_cold (31.7 at N = 8). Wide 5/80 gave 16.2 and 18.8 MHz at tt and ff_cold and is kept. Wide 5/64 lowered the wide bandwidth by about 1 MHz but lost lock in the tracking transfer at tt and ss_hot, so it was dropped.
+- **The logic bench on the rebuilt DCO's tt fit failed 8 of 47 cases** after the earlier fit (old DCO, 22 failures under the scale by N) was replaced. The drift cases lost lock at the first hop with the seed of 129 LSB against a step of about 98, so the seed is now 100. The cal_fail case at 6.4 GHz lay inside the rebuilt DCO's range (band 0 reaches 7.25 GHz at tt) and now asks for 8.0 GHz. The 70 LSB fit never reached a rail at 100 ppm a microsecond and now drifts at 200. The range-end cases scaled the tt table by 1.65 and 0.55, which gives a fine step in period far outside any corner, and one never locked. They now run on the ff_cold and ss_hot fits, whose ranges end at those targets (1141, 1089 and 957 ns).
+- **Some jitter transfer runs still lose lock** (model, reset values): the tracking gear at N = 16 at ss_hot (3 losses), and the wide gear at N = 8 at tt (6), ss_hot (3) and ff_cold (1). `lock_noise` holds at every corner. The wide bandwidth at N = 8 at ff_cold is 24.99 MHz, and the tracking bandwidth at N = 8 at ss_hot is 6.39 MHz. These are open.
 
 ## Loop bench
 

@@ -99,13 +99,13 @@ The two codes give a first estimate of S, which takes effect at once, so the rem
 
 A target in only one band (S above 96 LSB and a code between 192 - S and S) drives the neighbour's search to its rail, or to runs held on fine 0. The distance then only bounds S from below, often by tens of LSB. The estimate is taken halfway from the bound to 150 LSB, the largest step expected, both when the neighbour's search ends and again with the last code of the own band. The bound alone would leave the first hop short by tens of LSB. Where the own band's code sat on its rail instead, the distance is within a few LSB of S and is taken as it is. A second search after a rail, and a search in band 0 or 63, measure nothing, because their time is already spent. Bit 14 of register 32 (`measure_disable`) turns the measurement off. The measurement adds three runs, about 27 cycles at unity scale and about 57 cycles at N = 8.
 
-| fit (model, tt delays) | S of the fit | S calibrated | worst cold lock | worst at N |
+| fit (model, rebuilt DCO at tt) | S of the fit | S calibrated | worst cold lock | worst at N |
 |---|---|---|---|---|
-| `fit_tt.txt` | 123 to 131 | 118 to 140 | 1449 ns | 8 |
-| `fit_step70.txt` | 68 to 72 | 56 to 90 | 1633 ns | 8 |
-| `fit_step136.txt` | 131 to 140 | 112 to 142 | 1377 ns | 8 |
+| `fit_tt.txt` | 94 to 110 | 90 to 132 | 1245 ns | 8 |
+| `fit_step70.txt` | 67 to 78 | 66 to 123 | 1309 ns | 9 |
+| `fit_step136.txt` | 130 to 152 | 100 to 146 | 1205 ns | 8 |
 
-These are `cold` runs of `build/bin/nosgear_model` at N = 8 to 16 and `place` 0, 0.2, 0.4, 0.6, 0.8 and 1, the cases of the model bench, from the model with the tt delays (2026-12-21). The worst cold lock is taken over all 54 runs of a fit. The estimate is coarse (rms error 9 LSB over the 162 runs) where the neighbour's search ran with a scale far from the truth, because its offset shift then misses by several LSB, and where a target in one band only leaves a bound. The first hop in lock learns the exact step.
+These are `cold` runs of `build/bin/nosgear_model` at N = 8 to 16 and `place` 0, 0.2, 0.4, 0.6, 0.8 and 1, the cases of the model bench, from the model on the rebuilt DCO's tt fit and the two fits derived from it by `tests/cases/band_step_fit.sh` (2026-12-21). The worst cold lock is taken over all 54 runs of a fit. The estimate is coarse (up to 123 LSB for the 70 LSB fit) where the neighbour's search ran with a scale far from the truth, because its offset shift then misses by several LSB, and where a target in one band only leaves a bound. The first hop in lock learns the exact step.
 
 The last run is not followed by a restart. Its code sat where the phase error returns to zero after M periods, so the search code is loaded and the ring runs on into the wide gear with a phase error near zero. A search that ends on fine 0 or 192 moves the band by one and runs once more (once a cold path). It then asserts `cal_fail` if the band is at the end of the range and the search code on the matching rail, and otherwise hands over to the wide gear, whose own band hop goes on from there.
 
@@ -167,9 +167,9 @@ The loop's figures from the model at the three fits of the rebuilt DCO (model be
 
 | model, reset values | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| worst cold lock over N = 8, 12, 16 and six places (ns) | 1245 | 1141 | 1209 |
-| relock 12 to 16, shifting on (ns) | 328 | 88 | 132 |
-| relock 12 to 16, shifting off (ns) | 524 | 416 | 220 |
+| worst cold lock over N = 8, 12, 16 and six places (ns) | 1245 | 1137 | 1229 |
+| relock 12 to 16, shifting on (ns) | 60 | 88 | 132 |
+| relock 12 to 16, shifting off (ns) | 432 | 416 | 220 |
 | tracking bandwidth, N = 16 (MHz) | 7.41 | 6.97 | 9.27 |
 | wide bandwidth, N = 16 (MHz) | 15.85 | 13.61 | 18.61 |
 | tracking bandwidth, N = 8 (MHz) | 6.78 | 6.39 | 10.03 |
@@ -178,7 +178,7 @@ The loop's figures from the model at the three fits of the rebuilt DCO (model be
 | longest run in lock, tracking and wide gear | 44, 25 | 48, 31 | 40, 24 |
 | random jitter, N = 16 (ps rms, estimate) | 1.25 | 1.79 | 0.87 |
 
-Lock fell in some transfer runs, so those runs mix the gears: the tracking gear at N = 16 at ss_hot (3 losses), and the wide gear at N = 8 at tt (6), ss_hot (3) and ff_cold (1). The transfer starts from a preset, so its hops use the register's seed of 129 LSB rather than a calibrated step. With the earlier band formula the same fits gave a tracking bandwidth of 19.2 MHz and a wide bandwidth of 42.8 MHz at ff_cold, and no cold lock at N = 16, place 0.2.
+Lock fell in some transfer runs, so those runs mix the gears: the tracking gear at N = 16 at ss_hot (3 losses), and the wide gear at N = 8 at tt (6), ss_hot (3) and ff_cold (1). The transfer starts from a preset, so a hop in it uses the register's seed of 100 LSB rather than a calibrated step. We have not traced these losses further. With the earlier band formula the same fits gave a tracking bandwidth of 19.2 MHz and a wide bandwidth of 42.8 MHz at ff_cold, and no cold lock at N = 16, place 0.2.
 
 ## Lock detect and gear shift
 
@@ -202,7 +202,7 @@ Writes are taken on a rising reference edge with `reg_write` high. A value outsi
 | 7 | KI wide (`ki_wide`) | 12 | 80 (5/256 LSB) | 1/4096 LSB a cycle |
 | 8 | KP tracking (`kp_track`) | 8 | 3 (0.1875 LSB) | 1/16 LSB |
 | 9 | KI tracking (`ki_track`) | 12 | 48 (3/256 LSB) | 1/4096 LSB a cycle |
-| 10 | band step (`band_step`), the seed of the step estimate | 8 | 129 | 0 to 192 fine LSB |
+| 10 | band step (`band_step`), the seed of the step estimate | 8 | 100 | 0 to 192 fine LSB |
 | 11 | `run_max_track` | 8 | 64 | decisions, in lock in the tracking gear |
 | 12 | `acquire_blocks` | 8 | 16 | 1 to 255 failed blocks before the codes count as stale |
 | 13 | `loss_limit` | 8 | 3 | 1 to 255 losses of lock before the searches run |
