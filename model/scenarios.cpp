@@ -623,7 +623,7 @@ int run_cold(const Fit& fit, const Keys& keys)
     print("target_band", band);
     print("table_scale", scale);
 
-    // KP dt of both gears at the reset gains, from the logic's band scale and the table's
+    // KP dt of both gears at the reset gains, from the logic's gain scale and the table's
     // phase step of one fine LSB at the codes in force
     const Cycle& last = history.back();
     const int code = std::min(last.fine, DcoTable::fine_top - 1);

@@ -37,7 +37,7 @@ module nosgear_pi_filter #(
 );
 
   // The integrator and the proportional path are kept in 1/4096 LSB so that
-  // the tracking gear's 1/128 LSB a cycle survives a band scale below unity.
+  // the tracking gear's 1/128 LSB a cycle survives a gain scale below unity.
   localparam int WIDTH = 24;
   localparam logic signed [WIDTH-1:0] FINE_TOP = 24'sd786432;   // 192 LSB
 

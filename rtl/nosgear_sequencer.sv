@@ -121,7 +121,7 @@ module nosgear_sequencer (
 
   // A run at the target reads late because of the restart offset, and flips early only at
   // a code offset/(M dt) faster. Each run therefore goes that much below the search code,
-  // with dt = 18.56 ps / scale from the band scale. The weight is 256 x offset / (18.56 ps
+  // with dt = 18.56 ps / scale from the gain scale. The weight is 256 x offset / (18.56 ps
   // x M). Where dt is small the run is lengthened, to the next of the lengths listed here,
   // until the shift is at most RUN_SHIFT_LSB, so that the shift, and the error of the
   // offset taken, stay small against the steps.
