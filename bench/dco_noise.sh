@@ -49,11 +49,10 @@ check_run() {
 }
 
 # CODE FOR 4.0 GHZ
-# A position u = band + fine/128 counts band steps, since the fine range spans about 1.5 of
+# A position u = band + fine/128 counts band steps, the fine range spanning about 1.5 to 2 of
 # them. A pilot at band 8 and an assumed slope of 4 % of the period a band step give a first
-# code, and a check run there gives a second point. The code for 4.0 GHz is taken on the line
-# through both points, or with the assumed slope when they lie within one band step. The
-# check runs at the step of the kick run, because the period moves with the step, and the
+# code, and check runs there step along the secant until one lies within 0.5 % of 4.0 GHz.
+# The check runs at the step of the kick run, because the period moves with the step, and the
 # pilot at 3 ps, because 5 ps failed to converge at ff_cold on the fastest bands.
 freq_run() {
   local name=$1 step=$2 window=$3
@@ -67,28 +66,40 @@ code_at() { awk -v u="$1" 'BEGIN {
   fine = int((u - band) * 128 + 0.5); if (fine < 0) fine = 0; if (fine > 192) fine = 192
   print band, fine }'; }
 target_ps=$(calc "1e12 / $target_hz")
+check_at() {
+  freq_run check "$(calc "$target_ps / $steps_per_cycle")" 1.2 "$1" "$2"
+  check_ps=$(awk -F, 'NR == 2 { printf "%.6f", 1e12 / $5 }' "$work/check/points.csv")
+  [[ -n $check_ps ]] || bench_fail "the check run gave no frequency"
+}
 if [[ -z $code ]]; then
   freq_run pilot 3 1.4 8 0
   pilot_ps=$(awk 'NF == 3 { printf "%.6f", 1e12 / $3 }' "$work/pilot.out")
   [[ -n $pilot_ps ]] || bench_fail "the pilot run gave no period"
-  read -r band fine < <(code_at "$(calc "8 + ($target_ps - $pilot_ps) / (0.04 * $pilot_ps)")")
-else
-  read -r band fine <<< "$code"
-fi
-freq_run check "$(calc "$target_ps / $steps_per_cycle")" 1.2 "$band" "$fine"
-check_ps=$(awk -F, 'NR == 2 { printf "%.6f", 1e12 / $5 }' "$work/check/points.csv")
-[[ -n $check_ps ]] || bench_fail "the check run gave no frequency"
-if [[ -z $code ]]; then
-  read -r band fine < <(awk -v pilot="$pilot_ps" -v check="$check_ps" -v target="$target_ps" -v u="$(calc "$band + $fine / 128")" '
-    BEGIN {
-      slope = (u - 8 >= 1 || 8 - u >= 1) ? (check - pilot) / (u - 8) : 0.04 * check
-      printf "%.6f\n", u + (target - check) / slope
-    }' | { read -r position; code_at "$position"; })
-  period_ps=$target_ps
+
+  # Secant steps from the pilot, at most three check runs. A fine range that spans more or
+  # fewer band steps than assumed (a DCO with other bank sizes) takes the extra runs.
+  last_u=8
+  last_ps=$pilot_ps
+  position=$(calc "8 + ($target_ps - $pilot_ps) / (0.04 * $pilot_ps)")
+  for attempt in 1 2 3; do
+    read -r band fine < <(code_at "$position")
+    check_at "$band" "$fine"
+    awk -v p="$check_ps" -v t="$target_ps" 'BEGIN { exit !(p < 1.005 * t && p > 0.995 * t) }' && break
+    (( attempt < 3 )) || break
+    u=$(calc "$band + $fine / 128")
+    position=$(awk -v u="$u" -v p="$check_ps" -v lu="$last_u" -v lp="$last_ps" -v t="$target_ps" 'BEGIN {
+      slope = (u - lu >= 0.1 || lu - u >= 0.1) ? (p - lp) / (u - lu) : 0.04 * p
+      if (slope <= 0) slope = 0.04 * p
+      printf "%.6f\n", u + (t - p) / slope }')
+    last_u=$u
+    last_ps=$check_ps
+  done
   searched=1
 else
-  period_ps=$check_ps
+  read -r band fine <<< "$code"
+  check_at "$band" "$fine"
 fi
+period_ps=$check_ps
 # Supply charge a cycle over the five nodes, only to size the kicks.
 swing_fc=$(awk -F, -v vdd="$vdd" 'NR == 2 { printf "%.5g", $6 / vdd / $5 / 5 * 1e15 }' "$work/check/points.csv")
 

@@ -27,8 +27,8 @@ record_levels=0                    # 1 adds the filter level to the record
 # its reset values.
 kp_wide=48
 ki_wide=768
-kp_track=2
-ki_track=32
+kp_track=3
+ki_track=48
 shift_delay=1
 
 meas=$nosmeas
