@@ -51,7 +51,7 @@ check_run() {
 # CODE FOR 4.0 GHZ
 # A position u = band + fine/128 counts band steps, the fine range spanning about 1.5 to 2 of
 # them. A pilot at band 8 and an assumed slope of 4 % of the period a band step give a first
-# code, and check runs there step along the secant until one lies within 0.5 % of 4.0 GHz.
+# code, and check runs then step along the fine code until one lies within 0.5 % of 4.0 GHz.
 # The check runs at the step of the kick run, because the period moves with the step, and the
 # pilot at 3 ps, because 5 ps failed to converge at ff_cold on the fastest bands.
 freq_run() {
@@ -75,24 +75,31 @@ if [[ -z $code ]]; then
   freq_run pilot 3 1.4 8 0
   pilot_ps=$(awk 'NF == 3 { printf "%.6f", 1e12 / $3 }' "$work/pilot.out")
   [[ -n $pilot_ps ]] || bench_fail "the pilot run gave no period"
+  read -r band fine < <(code_at "$(calc "8 + ($target_ps - $pilot_ps) / (0.04 * $pilot_ps)")")
 
-  # Secant steps from the pilot, at most three check runs. A fine range that spans more or
-  # fewer band steps than assumed (a DCO with other bank sizes) takes the extra runs.
-  last_u=8
-  last_ps=$pilot_ps
-  position=$(calc "8 + ($target_ps - $pilot_ps) / (0.04 * $pilot_ps)")
-  for attempt in 1 2 3; do
-    read -r band fine < <(code_at "$position")
+  # Secant steps on the fine code within the band, at most five check runs. The first step
+  # takes the assumed slope, so a fine range that spans more or fewer band steps than assumed
+  # only costs a run. A code past a rail moves the band by one and starts again at mid-range.
+  last_fine=""
+  for attempt in 1 2 3 4 5; do
     check_at "$band" "$fine"
     awk -v p="$check_ps" -v t="$target_ps" 'BEGIN { exit !(p < 1.005 * t && p > 0.995 * t) }' && break
-    (( attempt < 3 )) || break
-    u=$(calc "$band + $fine / 128")
-    position=$(awk -v u="$u" -v p="$check_ps" -v lu="$last_u" -v lp="$last_ps" -v t="$target_ps" 'BEGIN {
-      slope = (u - lu >= 0.1 || lu - u >= 0.1) ? (p - lp) / (u - lu) : 0.04 * p
-      if (slope <= 0) slope = 0.04 * p
-      printf "%.6f\n", u + (t - p) / slope }')
-    last_u=$u
+    (( attempt < 5 )) || break
+    next_fine=$(awk -v f="$fine" -v p="$check_ps" -v lf="$last_fine" -v lp="${last_ps:-0}" -v t="$target_ps" 'BEGIN {
+      slope = 0.04 * p / 128
+      if (lf != "" && (f - lf >= 2 || lf - f >= 2) && (p - lp) / (f - lf) > 0) slope = (p - lp) / (f - lf)
+      printf "%d\n", f + (t - p) / slope + (t > p ? 0.5 : -0.5) }')
+    last_fine=$fine
     last_ps=$check_ps
+    if (( next_fine < 0 )); then
+      (( band > 0 )) || bench_fail "4.0 GHz lies above band 0 fine 0"
+      band=$((band - 1)); fine=96; last_fine=""
+    elif (( next_fine > 192 )); then
+      (( band < 63 )) || bench_fail "4.0 GHz lies below band 63 fine 192"
+      band=$((band + 1)); fine=96; last_fine=""
+    else
+      fine=$next_fine
+    fi
   done
   searched=1
 else
