@@ -136,6 +136,8 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 
   The whole loop took 27.5, 26.4 and 29.7 CPU-minutes at tt, ss_hot and ff_cold at loads of 3 to 8 (signoff sim, 2026-12-21, schematic), with 76,913, 73,940 and 84,259 time points and 291,251, 270,119 and 326,782 Newton iterations. The model bench took 5.3 CPU-minutes at tt (2.6 in the block benches, 2.3 for the DCO table). With the smaller DCO table its relock at tt moved from 80 to 152 ns (292 ns with shifting off, 432 before) and cold lock from 1593 to 1597 ns. The relock move is larger than the 44 to 84 ns spread noted under Model for a table moved by 0.01 %, and still within the 250 ns of the stretch row. Not traced further.
 
+- **The first loop runs on the rebuilt DCO compared the transistors with another logic** (2026-12-21, schematic). The model comparison runs `build/bin/nosgear_model` at the end of the loop bench, and the model was rebuilt with the scale by N while the three loops still ran with the band formula, so the model slewed 4.4 ps a cycle against the transistors' 6.3 ps at tt and the figure read 35.8 / 38.2 / 94.2 %. Nothing in a run folder records which logic the model was built from, so the build tree must not change while a loop bench runs. The same runs locked at cycle 19 at every corner and held 34 and 36 cycles at tt and ff_cold, while at ss_hot the tracking gear, then at KP 2/16 and KI 32/4096 on the band formula's scale, drifted to -13 ps by the end of the run (0 cycles held). That run was not traced further.
+
 ## Model
 
 - **The model's settling check rescanned the whole history every cycle,** so 100,000 cycles took 13 s. It checks only the run ending at the newest cycle (0.6 s).
@@ -166,6 +168,9 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **At 4.0 GHz the ring crept up by about 1.5 MHz over the first 5 ns after a start, and by 35 kHz more up to 8 ns (tt).** The operating point has the ring parked at the rails, so each open plate's capacitor holds up to vdd/2 more or less than in the running ring, and the plates relax with their 1.4 ns time constant. Holding the ring nodes at vdd/2 in the operating point cut the creep to about 200 kHz, and at 0.338 V, their running mean, the period settled within about 1 fs by 1 ns. Setting the open plates' voltages instead left a creep of 13 fs the other way, because each plate's own capacitance to ground also holds charge, and about 15 fs with coupling shares (0.48 and 0.89) read from a run.
 - **"Timestep too small" at the first time point with the ring nodes held at 0.338 V (band 32, mismatch seed 2).** The first Newton pass of the operating point ended with a closed plate at -5e30 V, and ngspice took it. Runs with the ring held go straight to gmin stepping (noopiter), which found 2.9 mV there and is faster.
 - **At a 3 ps step the fine run's period wandered by 50 to 100 fs from cycle to cycle at 4.0 GHz (tt), in a three-cycle pattern, and at 4 ps four adjacent steps read 0.56 to 1.54 MHz.** At 6 ps band 31 stopped with "Timestep too small" at node band0. The mismatch bench keeps the DCO bench's steps, 2.4 ps for the fine points (the period holds within about 4 fs) and 3 ps for band ends.
+
+- **The noise bench stopped under the fine_unit_doubled fault** ("the ring ran at 3.957 GHz at band 10 fine 62, more than 1 % from 4.0 GHz"), because its code search assumed that the fine range spans about 1.5 band steps, and with doubled varactors it spans about four. A secant on band plus fine/128 then wandered to 3.83 GHz. The search now steps along the fine code within one band from the assumed slope and then the secant, moving the band only past a rail, and stops within 0.5 % (at most five check runs). Under the fault it found band 9 fine 96 at 4.0026 GHz and the model bench gave a tracking bandwidth of 14.34 MHz, which fails its row as the fault must.
+- **The DCO mismatch bench stopped under the coarse_msb_halved fault,** because the halved MSB lightens every open plate's load and band 11's fine points moved to 4.28 GHz, outside the 3.9 to 4.1 GHz its fine step needs. The bench now gives the overlap of every seed and leaves out only the fine step of a seed whose points moved (-436.95 % at worst under the fault, tt).
 
 ## Behavioural views
 
