@@ -38,24 +38,6 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **With the coarse bank's top bit halved, the DCO bench stopped at band 13 (tt) with 2 cycles in a window.** Band 63 then holds 47 units instead of 63, so the pilot's estimate, linear in the band code between band 0 and band 63, put the middle bands about 13 % too fast, more than the windows' 15 % margin less their spare cycle. A band's cycle is now also taken from the two bands below it once they are measured, and a band whose window held under 3 cycles runs once more with windows half as long again. The faulty run at tt then needed that second run at bands 13 and 14 only.
 - **A fine step read 1.256 MHz against 1.280 MHz for the same codes (band 9, tt)** in a run started from the saved state instead of the operating point. Each point at the 2.4 ps step carries about 50 kHz of numerical error that depends on the whole deck before it, so a single step moves by up to 8 %. The fine-step runs still start from the operating point with the same codes before the five measured ones, so the figure repeats for the same five codes. Those codes follow the band ends (0.05 % on the top of a band moves its centre code by about 1.5 codes), so with the band ends now read from the saved state the figure moved from 1.90 to 1.94 MHz at ss_hot and from 0.92 to 0.88 MHz at ff_cold, where the four steps read 0.51 to 0.88 MHz. Not mended: at ss_hot the figure lies 3 % under its limit, about its own numerical error, and its error against a finer step has not been measured.
 - **The band step at band 9 (tt) read 127.38 LSB in one bench and 125.81 LSB in the next,** while 8 ns windows at the same 3 ps step give 126.53 LSB. A 4-cycle window near 4 GHz carries about 0.01 % of numerical error at a 3 ps step, which is about 0.7 % of one band step. Not mended: the band step has no limit, and longer windows near 4 GHz would cost about a minute a corner.
-- **With doubled wire loads the switched-capacitor fine bank lost both its overlap and the top of the range.** The DCO was rebuilt with single-gate SLVT ring stages, a fine bank of pMOS varactors whose source, drain and body sit on the code line, two-fin LVT coarse switches and coarse plates held at vdd/2 by a divider on each plate. The attempts below are band ends from short runs of `bench/dco_freq.sh` on the schematic (2026-12-21) unless a bench is named:
-  - 24-fin stages, 4-fin dummies, 4-fin varactors, 2.2 fF units on 2-fin switches: ss_hot band 0 ran 5.490 to 4.729 GHz, a fine LSB of 0.154 ps (about 2.4 MHz at 4.0 GHz), and band 63 ended at 0.830 GHz;
-  - the varactor body on the code line instead of vdd gave the same frequencies to five digits, and the operating point then converged in 0.65 s instead of 27 s of source stepping;
-  - the same DCO at wlscale 2 topped out at 4.094 GHz at ss_hot instead of 5.490 GHz, because each node's 63 open plates add about 10 fF of doubled wire through their capacitors. ff_cold ran 11.50 to 2.114 GHz;
-  - 32-fin stages, 80-fin dummies, 2.85 fF units: ss_hot 5.118 / 4.595 GHz (wlscale 1) and 4.082 / 3.743 GHz (wlscale 2), band 15 to 16 at 122 LSB, but ff_cold ended at 2.088 GHz;
-  - 76-fin dummies, 3.15 fF units (committed): the `dco` bench met every row at tt, ff_cold and ss_hot at wlscale 2 (overlap 30.97 %, fine step 1.895 MHz), but at ss_hot with wlscale 1 the fine step read 2.077 MHz and the overlap 26.78 % (see the next note).
-- **Fine step of 2.077 MHz at ss_hot with wlscale 1** (`dco` bench, schematic, 2026-12-21), with 2-fin LVT coarse switches. The switch's on-resistance decouples a closed unit at the top of the range, so from band 2 to band 18 the band step grew from 12.6 to 18.1 ps (102 to 139 LSB) and the fine LSB from 0.124 to 0.134 ps. With wlscale 1, 4.0 GHz lies in bands 3 and 4, where the LSB is already 11 % above that of band 0 (which holds 4.0 GHz with wlscale 2). Lowering the whole fine step would raise the band step in LSB, and the overlap at ss_hot had no room for it. Attempts with a larger switch:
-  - six LVT fins, 3.0 fF, 60-fin dummies, 34-fin stages: the LSB was flat (0.1112 ps in band 3, 0.1126 ps in band 18);
-  - six fins with 32-fin stages and 2.8 fF: the top at ss_hot with wlscale 2 fell to 3.718 GHz and ff_cold ended at 2.094 GHz, because the larger switch drain loads every open plate and narrows the tuning ratio;
-  - two SLVT fins, 3.0 fF: LSB 0.1261 ps in band 3 (about 2.02 MHz), ff_cold ending at 2.005 GHz;
-  - four LVT fins, 3.0 fF, 50-fin dummies: ss_hot top 4.065 GHz at wlscale 2, LSB 0.1203 ps in band 3 at wlscale 1, ff_cold ending at 2.008 GHz;
-  - four LVT fins, 3.15 fF, 50-fin dummies: ss_hot top 4.049 GHz at wlscale 2, LSB 0.1206 ps in band 3 at wlscale 1 (about 1.93 MHz), ff_cold ending at 1.925 GHz. The `dco` bench at ss_hot then read a fine step of 2.039 MHz and an overlap of 22.91 % with wlscale 1 (4.0 GHz moved up to band 2, and the band step reached 146 LSB near 2 GHz), and 1.842 MHz and 26.25 % with wlscale 2.
-
-  Not mended. The two-fin design stays, with its fine step 4 % over the limit at ss_hot with wlscale 1. The fine step at ss_hot, the overlap at ss_hot and the bottom of the range at ff_cold leave no common window for this topology at these sizes: a larger switch flattens the fine LSB but its drain loads every open plate, which costs the range at ff_cold and, once the range is restored with larger units, the overlap at ss_hot.
-- **The varactor bank stalled Newton at ff_cold.** A 2 ns run took 137 s of CPU against 10 s at ss_hot, and every operating point printed singular matrices at the varactors' internal nodes. A 1 Gohm shunt from every node to ground (`rshunt`) cured ff_cold but slowed ss_hot sevenfold. With KLU as well, both corners ran the same 2 ns in about 6 s. The DCO bench's deck and the noise bench's kick run take `rshunt=1e9 klu`. The noise decks keep the default solver, because KLU breaks `.noise`.
-- **The noise bench would have failed on every run of the new DCO,** because it treated any "singular matrix" line in a log as a failure, and the varactors print one in the first Newton passes of each operating point before gmin stepping clears it. A singular matrix now fails a run only when no stepping completed after it.
-- **With the coarse bank's top bit halved, the mismatch bench stopped on the fine step instead of reading the overlap.** The fault removes 16 open plates from every node, so band 11 ran at 4.28 GHz instead of 4.00 GHz. The seed still fails the row, and its message now gives the overlap of bands 31 and 32 (-434.50 % for seed 1 at tt on the committed two-fin DCO, schematic, 2026-12-21).
-- **The mismatch bench stopped at seed 4 (tt) with "Timestep too small" on band0** in the band 32 run at a 3 ps step, on the rebuilt DCO. The band runs now take 2.4 ps, and all ten seeds ran (overlap of bands 31 and 32 at least 42.37 %, fine step at most 1.827 MHz, `dco_mismatch` at tt, schematic, 2026-12-21).
 
 ## Logic and co-simulation
 
@@ -77,26 +59,6 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **False cal_fail at the slow end at N = 8 (ff_cold fit),** because a count of exactly 32 leaves the sign open from about 69 ps a cycle fast to 54 ps slow, more than a band there. At band 63 the range check also takes the detector's sign after 30 periods. The same rule at band 0 gave a false cal_fail for a target 3.8 LSB inside the top, so band 0 keeps the count alone.
 - **Verilator found a combinational loop** (block_end to clear to load to cold start to time-out). block_end is no longer gated by clear.
 - **Yosys built a divider for the offset weight.** The run lengths come from a short list with a constant table.
-- **A band step far from the register's 129 LSB broke cold lock and hops.** With the coarse unit of the tt fit rescaled to a band step of about 70 and about 136 LSB (`tests/cases/fit_step70.txt`, `fit_step136.txt`), the earlier logic took 2.79 us and 7.19 us to lock from cold at N = 8, because the scale table and the search code assumed a fixed step. The fine search now measures the step in a neighbouring band, the band scale is computed from the fixed capacitance and the measured step, and a hop in either gear refines the step (model, tt delays, the runs of 2026-12-21).
-- **The first measurement after the fine search's last step cost 95 cycles at N = 8 and left 65 to 100 ps at the hand-over** (cold lock 2.1 to 8 us with the 70 LSB fit), because the last step alone could not correct a search code found with a scale 40 % off. The measurement now follows step 5, and steps 6 to 10 run with the first estimate.
-- **The measurement read the seed instead of the step when the slower neighbour held the target below its offset shift** (tt at N = 8, target at fine 14 of band 34). Runs held on fine 0 now count as the rail, and the slower neighbour is taken only from code 112 up.
-- **The first band search after reset used a step of 0,** because the estimate was seeded on the same edge as the cold start. The estimate now resets to the register's default.
-- **The computed scale lowered the transfer test's gain at 0.5 MHz to -2.1 dB,** because `fit_check.txt` holds a fixed capacitance of 5000 fine LSB against the default 2150. The test writes the fit's own `scale_fixed` and `band_step`.
-- **The neighbour's code read from a band it could not reach gave a step 9 LSB off** (tt at N = 16, 136 against 127), because the last steps then ran in the neighbour and the other code was the coarse one. The last steps now leave the search's own band only when the neighbour holds the target more than 16 LSB farther from the rails, or when the own band's last run sat on fine 0.
-- **The computed scale lowered the tracking bandwidth at N = 16 from 7.85 to 6.56 MHz** (model, tt fit with the datasheet's tt noise), because the table had run 12 % above 16 x 1.16 ps / dt there. The filter's gains take a weight of 20/4096 (7.26 MHz). The same weight in the searches lengthened the runs at band 63 and N = 8 from 18 to 24 periods and cold lock there to 2.15 us, so the searches keep 19/4096.
-- **A hop whose step estimate is about 6 LSB off still loses lock for one or two blocks** (the 136 LSB fit at N = 16, where most targets lie in one band and the measurement keeps the seed of 129 against 135). The step is then not learned, because learning needs lock held through the window. This is open.
-- **Cold lock with the 70 LSB fit takes 2069 and 2053 ns at N = 8 and 9,** because the searches run with the seed's scale at bands 49 to 59 (runs of 18 periods) before the measurement corrects it. This is open.
-- **The band search's fixed windows took 864 ns of the 2 us cold lock,** six steps of 36 cycles whatever the distance to the target. A window now closes as soon as its count proves the sign (above k edges after k periods, or k - 2 or fewer), which gives the same decision as the full window. The band search takes 130 to 170 cycles in the model, and cold lock at the tt fit fell from 1929 to 1665 ns at N = 8 with no other change.
-- **A search that ended 4 LSB off rang for several hundred cycles at the pull-in gains of 24 and 512** (the 136 LSB fit at N = 16, `place` 0.6, 1.2 to 4.4 us). Moving `scale_fixed` by 5 to 10 % changed that case between 1.2 and 4.4 us. The pull-in defaults are now 48 and 768. 64 and 1024 overshot and lengthened the worst cases by 200 to 500 ns.
-- **A seed of 100 LSB for the step estimate broke the logic bench's drift cases,** which lock from a preset on the tt fit (step 128 to 131) with no calibration, so their first hop ran 30 LSB off and lost lock. A seed of 115 failed in the same way. The seed stays 129 until the tt fit holds the rebuilt DCO.
-- **A 64 LSB allowance for the offset shift in the first five fine steps** (runs of fewer periods at N = 8) sped most cold locks by 100 to 200 ns, but four of 162 runs then took 2.9 to 6.7 us. The allowance stays 40 LSB.
-- **Two other estimates for a neighbour search on its rail read worse than the midpoint** between the distance and 150 LSB. The larger of h and 192 - h (h the own code) gave up to 155 LSB where the slower neighbour's runs sat on fine 0 (rms error 10.7 LSB over 162 runs, against 9.3). Half the neighbour's search code added to the distance gave an rms error of 13.1 LSB.
-- **With the 136 LSB fit the first hop still loses lock** (the logic bench's `band_step136`, 121 LSB calibrated against 135, two falls). The target at N = 16 lies in one band only, so only a bound is known. The loss of lock after the hop then runs into `loss_limit`, and the searches run again and calibrate 142 LSB. The step is now learned on the first locked cycle after a hop that lost lock (the 70 LSB case ends at 69 LSB after one fall), but here the searches come first. After the hop the wide gear rings with 470 to 700 ps of phase error for over 1000 cycles, so `acquire_blocks` runs out. Pull-in gains for 64 cycles after each loss of lock did not damp it. This is open.
-- **Cold lock with the 70 LSB fit at N = 8 and 9** (the open note above) is 1633 and 1577 ns after the early close of the band windows, the shorter neighbour search (steps of 14, 10 and 7 LSB) and the fine search's last step of 2 LSB.
-- **The band formula for the gain scale did not follow the rebuilt DCO over corners** (model bench, merged logic, 2026-12-21). At ff_cold it gave a tracking bandwidth of 19.2 MHz and a wide one of 42.8 MHz, no cold lock at N = 16 `place` 0.2 in 16 us and 6785 ns at N = 12 `place` 0.6. The rebuilt DCO's period is close to linear in its capacitance, so the fine step in period is nearly one value over bands (0.100 to 0.107 ps at tt, 0.116 to 0.134 at ss_hot, 0.085 to 0.094 at ff_cold) and dt goes as N. The band code at 4.0 GHz runs from 5 at ss_hot to 24 at ff_cold, and the measured step scattered from 56 to 129 LSB at ff_cold, so the scale by band overestimated Ctotal there. The scale is now S16 x 16/N (`scale_n16`, 1/64). On the same fits ff_cold then gives 9.27 and 18.6 MHz, and every cold lock within 1229 ns.
-- **Sizing the gains for the scale by N** (model, the three fits, N = 16, 2026-12-21). With `scale_n16` = 42 and the earlier gains (KP/KI wide 4/64, tracking 2/32) the tracking bandwidth was 4.29 MHz at tt and 5.45 at ff_cold, and `lock_noise` lost lock 9 and 6 times in the tracking gear (longest runs 76 and 70). Tracking 3/48 with wide 6/96 gave 7.90 and 21.9 MHz at tt, but a wide bandwidth of 23.8 MHz at ff_cold (31.7 at N = 8). Wide 5/80 gave 16.2 and 18.8 MHz at tt and ff_cold and is kept. Wide 5/64 lowered the wide bandwidth by about 1 MHz but lost lock in the tracking transfer at tt and ss_hot, so it was dropped.
-- **The logic bench on the rebuilt DCO's tt fit failed 8 of 47 cases** after the earlier fit (old DCO, 22 failures under the scale by N) was replaced. The drift cases lost lock at the first hop with the seed of 129 LSB against a step of about 98, so the seed is now 100. The cal_fail case at 6.4 GHz lay inside the rebuilt DCO's range (band 0 reaches 7.25 GHz at tt) and now asks for 8.0 GHz. The 70 LSB fit never reached a rail at 100 ppm a microsecond and now drifts at 200. The range-end cases scaled the tt table by 1.65 and 0.55, which gives a fine step in period far outside any corner, and one never locked. They now run on the ff_cold and ss_hot fits, whose ranges end at those targets (1141, 1089 and 957 ns).
-- **Some jitter transfer runs still lose lock** (model, reset values): the tracking gear at N = 16 at ss_hot (3 losses), and the wide gear at N = 8 at tt (6), ss_hot (3) and ff_cold (1). `lock_noise` holds at every corner. The wide bandwidth at N = 8 at ff_cold is 24.99 MHz, and the tracking bandwidth at N = 8 at ss_hot is 6.39 MHz. These are open.
 
 ## Loop bench
 
@@ -136,7 +98,6 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 
   The whole loop took 27.5, 26.4 and 29.7 CPU-minutes at tt, ss_hot and ff_cold at loads of 3 to 8 (signoff sim, 2026-12-21, schematic), with 76,913, 73,940 and 84,259 time points and 291,251, 270,119 and 326,782 Newton iterations. The model bench took 5.3 CPU-minutes at tt (2.6 in the block benches, 2.3 for the DCO table). With the smaller DCO table its relock at tt moved from 80 to 152 ns (292 ns with shifting off, 432 before) and cold lock from 1593 to 1597 ns. The relock move is larger than the 44 to 84 ns spread noted under Model for a table moved by 0.01 %, and still within the 250 ns of the stretch row. Not traced further.
 
-- **The first loop runs on the rebuilt DCO compared the transistors with another logic** (2026-12-21, schematic). The model comparison runs `build/bin/nosgear_model` at the end of the loop bench, and the model was rebuilt with the scale by N while the three loops still ran with the band formula, so the model slewed 4.4 ps a cycle against the transistors' 6.3 ps at tt and the figure read 35.8 / 38.2 / 94.2 %. Nothing in a run folder records which logic the model was built from, so the build tree must not change while a loop bench runs. The same runs locked at cycle 19 at every corner and held 34 and 36 cycles at tt and ff_cold, while at ss_hot the tracking gear, then at KP 2/16 and KI 32/4096 on the band formula's scale, drifted to -13 ps by the end of the run (0 cycles held). That run was not traced further.
 
 ## Model
 
@@ -169,8 +130,6 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **"Timestep too small" at the first time point with the ring nodes held at 0.338 V (band 32, mismatch seed 2).** The first Newton pass of the operating point ended with a closed plate at -5e30 V, and ngspice took it. Runs with the ring held go straight to gmin stepping (noopiter), which found 2.9 mV there and is faster.
 - **At a 3 ps step the fine run's period wandered by 50 to 100 fs from cycle to cycle at 4.0 GHz (tt), in a three-cycle pattern, and at 4 ps four adjacent steps read 0.56 to 1.54 MHz.** At 6 ps band 31 stopped with "Timestep too small" at node band0. The mismatch bench keeps the DCO bench's steps, 2.4 ps for the fine points (the period holds within about 4 fs) and 3 ps for band ends.
 
-- **The noise bench stopped under the fine_unit_doubled fault** ("the ring ran at 3.957 GHz at band 10 fine 62, more than 1 % from 4.0 GHz"), because its code search assumed that the fine range spans about 1.5 band steps, and with doubled varactors it spans about four. A secant on band plus fine/128 then wandered to 3.83 GHz. The search now steps along the fine code within one band from the assumed slope and then the secant, moving the band only past a rail, and stops within 0.5 % (at most five check runs). Under the fault it found band 9 fine 96 at 4.0026 GHz and the model bench gave a tracking bandwidth of 14.34 MHz, which fails its row as the fault must.
-- **The DCO mismatch bench stopped under the coarse_msb_halved fault,** because the halved MSB lightens every open plate's load and band 11's fine points moved to 4.28 GHz, outside the 3.9 to 4.1 GHz its fine step needs. The bench now gives the overlap of every seed and leaves out only the fine step of a seed whose points moved (-436.95 % at worst under the fault, tt).
 
 ## Behavioural views
 
@@ -184,3 +143,51 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **The band overlap fell to 9.6 % at tt and 7.0 % at ff_cold with the wire loads doubled,** because an open fine switch leaves the 0.212 fF element in series with its plate wire, and a 0.3 fF wire keeps more of it on the ring. The fine step shrank to 0.70 of its value while the coarse unit, 3.15 fF on the same wire, kept 0.96, so the band step grew to 167 and 174 fine LSB. Not mended: the mend is a change to the DCO, listed as wire_load_dco_overlap.
 - **No band held 4.0 GHz at ss_hot with the wire loads doubled.** The ring topped out at 3.52 GHz, against 4.32 GHz at wlscale = 1, so the DCO, model and loop benches stopped there. Not mended, listed as wire_load_dco_range.
 - **The model's searches failed with the wire loads doubled:** at tt 12 of 18 cold starts never locked, and at ff_cold 5. They meet a band step of 167 to 174 LSB against their 129-LSB default and an overlap under 10 %. Not traced further, listed as wire_load_cold_lock.
+
+## Rebuilt DCO (tried, not in this release)
+
+A DCO for doubled wire loads was built and run on 2026-12-21: single-gate ring stages, a fine bank of pMOS varactors driven by the code lines, two-fin LVT coarse switches and coarse plates held at vdd/2. It met band overlap and range at every corner with wlscale 1 and 2, and the fine step everywhere but ss_hot with wlscale 1. The logic gained a band-step measurement in the fine search and a gain scale by N for it. In a CI run of that state (commit f914c46, stopped during its faults) every model row was met at every corner, but the transistor loop did not hold the +-10 ps window through its 32 tracking cycles at tt (-10.5 ps at the end) and ff_cold (-18.4 ps), and the model comparison read 36.9 % at ss_hot and 28.4 % at ff_cold. In the tracking gear the transistor phase drifted steadily (0.24 ps a cycle at tt, 0.6 at ff_cold) while the model, with the same registers and the DCO table, held near zero, so the ring ran 0.14 to 0.42 fine LSB away from its table once the code activity fell from the wide gear's to the tracking gear's. A frequency that moves with the code activity points at the code lines' transitions kicking the ring through the varactors, which the static line-bounce check of the DCO bench cannot see. That was not proven in the time left, so the release keeps the earlier DCO and logic, and the notes below stay with the attempt. The sources are in the history up to commit f914c46.
+
+- **With doubled wire loads the switched-capacitor fine bank lost both its overlap and the top of the range.** The DCO was rebuilt with single-gate SLVT ring stages, a fine bank of pMOS varactors whose source, drain and body sit on the code line, two-fin LVT coarse switches and coarse plates held at vdd/2 by a divider on each plate. The attempts below are band ends from short runs of `bench/dco_freq.sh` on the schematic (2026-12-21) unless a bench is named:
+  - 24-fin stages, 4-fin dummies, 4-fin varactors, 2.2 fF units on 2-fin switches: ss_hot band 0 ran 5.490 to 4.729 GHz, a fine LSB of 0.154 ps (about 2.4 MHz at 4.0 GHz), and band 63 ended at 0.830 GHz;
+  - the varactor body on the code line instead of vdd gave the same frequencies to five digits, and the operating point then converged in 0.65 s instead of 27 s of source stepping;
+  - the same DCO at wlscale 2 topped out at 4.094 GHz at ss_hot instead of 5.490 GHz, because each node's 63 open plates add about 10 fF of doubled wire through their capacitors. ff_cold ran 11.50 to 2.114 GHz;
+  - 32-fin stages, 80-fin dummies, 2.85 fF units: ss_hot 5.118 / 4.595 GHz (wlscale 1) and 4.082 / 3.743 GHz (wlscale 2), band 15 to 16 at 122 LSB, but ff_cold ended at 2.088 GHz;
+  - 76-fin dummies, 3.15 fF units (committed): the `dco` bench met every row at tt, ff_cold and ss_hot at wlscale 2 (overlap 30.97 %, fine step 1.895 MHz), but at ss_hot with wlscale 1 the fine step read 2.077 MHz and the overlap 26.78 % (see the next note).
+- **Fine step of 2.077 MHz at ss_hot with wlscale 1** (`dco` bench, schematic, 2026-12-21), with 2-fin LVT coarse switches. The switch's on-resistance decouples a closed unit at the top of the range, so from band 2 to band 18 the band step grew from 12.6 to 18.1 ps (102 to 139 LSB) and the fine LSB from 0.124 to 0.134 ps. With wlscale 1, 4.0 GHz lies in bands 3 and 4, where the LSB is already 11 % above that of band 0 (which holds 4.0 GHz with wlscale 2). Lowering the whole fine step would raise the band step in LSB, and the overlap at ss_hot had no room for it. Attempts with a larger switch:
+  - six LVT fins, 3.0 fF, 60-fin dummies, 34-fin stages: the LSB was flat (0.1112 ps in band 3, 0.1126 ps in band 18);
+  - six fins with 32-fin stages and 2.8 fF: the top at ss_hot with wlscale 2 fell to 3.718 GHz and ff_cold ended at 2.094 GHz, because the larger switch drain loads every open plate and narrows the tuning ratio;
+  - two SLVT fins, 3.0 fF: LSB 0.1261 ps in band 3 (about 2.02 MHz), ff_cold ending at 2.005 GHz;
+  - four LVT fins, 3.0 fF, 50-fin dummies: ss_hot top 4.065 GHz at wlscale 2, LSB 0.1203 ps in band 3 at wlscale 1, ff_cold ending at 2.008 GHz;
+  - four LVT fins, 3.15 fF, 50-fin dummies: ss_hot top 4.049 GHz at wlscale 2, LSB 0.1206 ps in band 3 at wlscale 1 (about 1.93 MHz), ff_cold ending at 1.925 GHz. The `dco` bench at ss_hot then read a fine step of 2.039 MHz and an overlap of 22.91 % with wlscale 1 (4.0 GHz moved up to band 2, and the band step reached 146 LSB near 2 GHz), and 1.842 MHz and 26.25 % with wlscale 2.
+
+  Not mended. The two-fin design stays, with its fine step 4 % over the limit at ss_hot with wlscale 1. The fine step at ss_hot, the overlap at ss_hot and the bottom of the range at ff_cold leave no common window for this topology at these sizes: a larger switch flattens the fine LSB but its drain loads every open plate, which costs the range at ff_cold and, once the range is restored with larger units, the overlap at ss_hot.
+- **The varactor bank stalled Newton at ff_cold.** A 2 ns run took 137 s of CPU against 10 s at ss_hot, and every operating point printed singular matrices at the varactors' internal nodes. A 1 Gohm shunt from every node to ground (`rshunt`) cured ff_cold but slowed ss_hot sevenfold. With KLU as well, both corners ran the same 2 ns in about 6 s. The DCO bench's deck and the noise bench's kick run take `rshunt=1e9 klu`. The noise decks keep the default solver, because KLU breaks `.noise`.
+- **The noise bench would have failed on every run of the new DCO,** because it treated any "singular matrix" line in a log as a failure, and the varactors print one in the first Newton passes of each operating point before gmin stepping clears it. A singular matrix now fails a run only when no stepping completed after it.
+- **With the coarse bank's top bit halved, the mismatch bench stopped on the fine step instead of reading the overlap.** The fault removes 16 open plates from every node, so band 11 ran at 4.28 GHz instead of 4.00 GHz. The seed still fails the row, and its message now gives the overlap of bands 31 and 32 (-434.50 % for seed 1 at tt on the committed two-fin DCO, schematic, 2026-12-21).
+- **The mismatch bench stopped at seed 4 (tt) with "Timestep too small" on band0** in the band 32 run at a 3 ps step, on the rebuilt DCO. The band runs now take 2.4 ps, and all ten seeds ran (overlap of bands 31 and 32 at least 42.37 %, fine step at most 1.827 MHz, `dco_mismatch` at tt, schematic, 2026-12-21).
+
+- **A band step far from the register's 129 LSB broke cold lock and hops.** With the coarse unit of the tt fit rescaled to a band step of about 70 and about 136 LSB (`tests/cases/fit_step70.txt`, `fit_step136.txt`), the earlier logic took 2.79 us and 7.19 us to lock from cold at N = 8, because the scale table and the search code assumed a fixed step. The fine search now measures the step in a neighbouring band, the band scale is computed from the fixed capacitance and the measured step, and a hop in either gear refines the step (model, tt delays, the runs of 2026-12-21).
+- **The first measurement after the fine search's last step cost 95 cycles at N = 8 and left 65 to 100 ps at the hand-over** (cold lock 2.1 to 8 us with the 70 LSB fit), because the last step alone could not correct a search code found with a scale 40 % off. The measurement now follows step 5, and steps 6 to 10 run with the first estimate.
+- **The measurement read the seed instead of the step when the slower neighbour held the target below its offset shift** (tt at N = 8, target at fine 14 of band 34). Runs held on fine 0 now count as the rail, and the slower neighbour is taken only from code 112 up.
+- **The first band search after reset used a step of 0,** because the estimate was seeded on the same edge as the cold start. The estimate now resets to the register's default.
+- **The computed scale lowered the transfer test's gain at 0.5 MHz to -2.1 dB,** because `fit_check.txt` holds a fixed capacitance of 5000 fine LSB against the default 2150. The test writes the fit's own `scale_fixed` and `band_step`.
+- **The neighbour's code read from a band it could not reach gave a step 9 LSB off** (tt at N = 16, 136 against 127), because the last steps then ran in the neighbour and the other code was the coarse one. The last steps now leave the search's own band only when the neighbour holds the target more than 16 LSB farther from the rails, or when the own band's last run sat on fine 0.
+- **The computed scale lowered the tracking bandwidth at N = 16 from 7.85 to 6.56 MHz** (model, tt fit with the datasheet's tt noise), because the table had run 12 % above 16 x 1.16 ps / dt there. The filter's gains take a weight of 20/4096 (7.26 MHz). The same weight in the searches lengthened the runs at band 63 and N = 8 from 18 to 24 periods and cold lock there to 2.15 us, so the searches keep 19/4096.
+- **A hop whose step estimate is about 6 LSB off still loses lock for one or two blocks** (the 136 LSB fit at N = 16, where most targets lie in one band and the measurement keeps the seed of 129 against 135). The step is then not learned, because learning needs lock held through the window. This is open.
+- **Cold lock with the 70 LSB fit takes 2069 and 2053 ns at N = 8 and 9,** because the searches run with the seed's scale at bands 49 to 59 (runs of 18 periods) before the measurement corrects it. This is open.
+- **The band search's fixed windows took 864 ns of the 2 us cold lock,** six steps of 36 cycles whatever the distance to the target. A window now closes as soon as its count proves the sign (above k edges after k periods, or k - 2 or fewer), which gives the same decision as the full window. The band search takes 130 to 170 cycles in the model, and cold lock at the tt fit fell from 1929 to 1665 ns at N = 8 with no other change.
+- **A search that ended 4 LSB off rang for several hundred cycles at the pull-in gains of 24 and 512** (the 136 LSB fit at N = 16, `place` 0.6, 1.2 to 4.4 us). Moving `scale_fixed` by 5 to 10 % changed that case between 1.2 and 4.4 us. The pull-in defaults are now 48 and 768. 64 and 1024 overshot and lengthened the worst cases by 200 to 500 ns.
+- **A seed of 100 LSB for the step estimate broke the logic bench's drift cases,** which lock from a preset on the tt fit (step 128 to 131) with no calibration, so their first hop ran 30 LSB off and lost lock. A seed of 115 failed in the same way. The seed stays 129 until the tt fit holds the rebuilt DCO.
+- **A 64 LSB allowance for the offset shift in the first five fine steps** (runs of fewer periods at N = 8) sped most cold locks by 100 to 200 ns, but four of 162 runs then took 2.9 to 6.7 us. The allowance stays 40 LSB.
+- **Two other estimates for a neighbour search on its rail read worse than the midpoint** between the distance and 150 LSB. The larger of h and 192 - h (h the own code) gave up to 155 LSB where the slower neighbour's runs sat on fine 0 (rms error 10.7 LSB over 162 runs, against 9.3). Half the neighbour's search code added to the distance gave an rms error of 13.1 LSB.
+- **With the 136 LSB fit the first hop still loses lock** (the logic bench's `band_step136`, 121 LSB calibrated against 135, two falls). The target at N = 16 lies in one band only, so only a bound is known. The loss of lock after the hop then runs into `loss_limit`, and the searches run again and calibrate 142 LSB. The step is now learned on the first locked cycle after a hop that lost lock (the 70 LSB case ends at 69 LSB after one fall), but here the searches come first. After the hop the wide gear rings with 470 to 700 ps of phase error for over 1000 cycles, so `acquire_blocks` runs out. Pull-in gains for 64 cycles after each loss of lock did not damp it. This is open.
+- **Cold lock with the 70 LSB fit at N = 8 and 9** (the open note above) is 1633 and 1577 ns after the early close of the band windows, the shorter neighbour search (steps of 14, 10 and 7 LSB) and the fine search's last step of 2 LSB.
+- **The band formula for the gain scale did not follow the rebuilt DCO over corners** (model bench, merged logic, 2026-12-21). At ff_cold it gave a tracking bandwidth of 19.2 MHz and a wide one of 42.8 MHz, no cold lock at N = 16 `place` 0.2 in 16 us and 6785 ns at N = 12 `place` 0.6. The rebuilt DCO's period is close to linear in its capacitance, so the fine step in period is nearly one value over bands (0.100 to 0.107 ps at tt, 0.116 to 0.134 at ss_hot, 0.085 to 0.094 at ff_cold) and dt goes as N. The band code at 4.0 GHz runs from 5 at ss_hot to 24 at ff_cold, and the measured step scattered from 56 to 129 LSB at ff_cold, so the scale by band overestimated Ctotal there. The scale is now S16 x 16/N (`scale_n16`, 1/64). On the same fits ff_cold then gives 9.27 and 18.6 MHz, and every cold lock within 1229 ns.
+- **Sizing the gains for the scale by N** (model, the three fits, N = 16, 2026-12-21). With `scale_n16` = 42 and the earlier gains (KP/KI wide 4/64, tracking 2/32) the tracking bandwidth was 4.29 MHz at tt and 5.45 at ff_cold, and `lock_noise` lost lock 9 and 6 times in the tracking gear (longest runs 76 and 70). Tracking 3/48 with wide 6/96 gave 7.90 and 21.9 MHz at tt, but a wide bandwidth of 23.8 MHz at ff_cold (31.7 at N = 8). Wide 5/80 gave 16.2 and 18.8 MHz at tt and ff_cold and is kept. Wide 5/64 lowered the wide bandwidth by about 1 MHz but lost lock in the tracking transfer at tt and ss_hot, so it was dropped.
+- **The logic bench on the rebuilt DCO's tt fit failed 8 of 47 cases** after the earlier fit (old DCO, 22 failures under the scale by N) was replaced. The drift cases lost lock at the first hop with the seed of 129 LSB against a step of about 98, so the seed is now 100. The cal_fail case at 6.4 GHz lay inside the rebuilt DCO's range (band 0 reaches 7.25 GHz at tt) and now asks for 8.0 GHz. The 70 LSB fit never reached a rail at 100 ppm a microsecond and now drifts at 200. The range-end cases scaled the tt table by 1.65 and 0.55, which gives a fine step in period far outside any corner, and one never locked. They now run on the ff_cold and ss_hot fits, whose ranges end at those targets (1141, 1089 and 957 ns).
+- **Some jitter transfer runs still lose lock** (model, reset values): the tracking gear at N = 16 at ss_hot (3 losses), and the wide gear at N = 8 at tt (6), ss_hot (3) and ff_cold (1). `lock_noise` holds at every corner. The wide bandwidth at N = 8 at ff_cold is 24.99 MHz, and the tracking bandwidth at N = 8 at ss_hot is 6.39 MHz. These are open.
+
+- **The first loop runs on the rebuilt DCO compared the transistors with another logic** (2026-12-21, schematic). The model comparison runs `build/bin/nosgear_model` at the end of the loop bench, and the model was rebuilt with the scale by N while the three loops still ran with the band formula, so the model slewed 4.4 ps a cycle against the transistors' 6.3 ps at tt and the figure read 35.8 / 38.2 / 94.2 %. Nothing in a run folder records which logic the model was built from, so the build tree must not change while a loop bench runs. The same runs locked at cycle 19 at every corner and held 34 and 36 cycles at tt and ff_cold, while at ss_hot the tracking gear, then at KP 2/16 and KI 32/4096 on the band formula's scale, drifted to -13 ps by the end of the run (0 cycles held). That run was not traced further.
+- **The noise bench stopped under the fine_unit_doubled fault** ("the ring ran at 3.957 GHz at band 10 fine 62, more than 1 % from 4.0 GHz"), because its code search assumed that the fine range spans about 1.5 band steps, and with doubled varactors it spans about four. A secant on band plus fine/128 then wandered to 3.83 GHz. The search now steps along the fine code within one band from the assumed slope and then the secant, moving the band only past a rail, and stops within 0.5 % (at most five check runs). Under the fault it found band 9 fine 96 at 4.0026 GHz and the model bench gave a tracking bandwidth of 14.34 MHz, which fails its row as the fault must.
+- **The DCO mismatch bench stopped under the coarse_msb_halved fault,** because the halved MSB lightens every open plate's load and band 11's fine points moved to 4.28 GHz, outside the 3.9 to 4.1 GHz its fine step needs. The bench now gives the overlap of every seed and leaves out only the fine step of a seed whose points moved (-436.95 % at worst under the fault, tt).
