@@ -288,7 +288,8 @@ The third landing was read with its DCO netlist and generator, its benches, the 
 and the plots. Short trial decks of varactors, switches and bare rings were run outside the
 project, and the model was driven with its own tt fit through hops, steps and range ends that the
 project's benches did not run. Findings 37 to 46 came from a reading of the plan's fixes. Where a
-part is not built yet, the case stands in ``signoff/pending`` under the key given.
+part is not built yet, or was built and not kept, the case stands in ``signoff/pending`` under
+the key given.
 
 .. list-table::
    :header-rows: 1
@@ -300,31 +301,31 @@ part is not built yet, the case stands in ``signoff/pending`` under the key give
      - Fix
      - Covered by
    * - 21
-     - The fine bank's step depended on its plate wire. At wlscale = 2 the fine step fell
-       from 1.28 to 0.90 MHz, the band step grew from 127 to 167 LSB and the overlap fell
-       to 9.6 % (tt) and 7.0 % (ff_cold), and the open coarse plates topped ss_hot out at
-       3.52 GHz.
+     - The fine bank's step depends on its plate wire. At wlscale = 2 the fine step falls from
+       1.28 to 0.90 MHz, the band step grows from 127 to 167 LSB and the overlap falls to 9.6 %
+       (tt) and 7.0 % (ff_cold), and the open coarse plates top ss_hot out at 3.52 GHz.
      - high
-     - Fine elements are pMOS varactors whose source, drain and body are the code line,
-       ring stages are single gates, and the range is re-centred.
-     - ``dco`` bench at tt, ss_hot and ff_cold at wlscale 1 and 2 (``make wire-loads``).
-       The fine step at ss_hot with wlscale 1 still misses (``nosgear:spec:fine_step``).
+     - Fine elements as MOS varactors driven at source and drain by the code, single-gate ring
+       stages, the range re-centred. A DCO built so met overlap and range at wlscale 1 and 2
+       but not the transistor loop's window, so it is not in this release (``doc/failures.md``,
+       rebuilt DCO).
+     - ``dco`` bench at wlscale 2 (``make wire-loads``). Open (``wire_load_dco_overlap``,
+       ``wire_load_dco_range``).
    * - 22
-     - The sram coarse switch was too slow at ss_hot (9.3 ps against a 25 ps stage delay).
+     - The sram coarse switch is too slow at ss_hot (9.3 ps against a 25 ps stage delay).
      - medium
-     - Two-fin LVT coarse switches. Larger switches flatten the band step but load every
-       open plate, so two fins were kept (every size tried is in ``doc/failures.md``).
-     - ``dco`` bench figures ``band_step_min_lsb`` and ``band_step_max_lsb`` at every corner.
+     - Low-threshold coarse switches, tried with the rebuilt DCO.
+     - Open (``wire_load_dco_overlap``); the ``dco`` bench prints the band step's spread over
+       bands.
    * - 23
-     - Open coarse plates biased at vdd reached 1.02 to 1.07 V, and dithered fine plates
-       settled in 4 to 7 ns against a 4 ns reference period.
+     - Open coarse plates biased at vdd reach 1.02 to 1.07 V, and dithered fine plates settle
+       in 4 to 7 ns against a 4 ns reference period.
      - medium
-     - No fine plates. Each open coarse plate is held at vdd/2 by a divider of two 2 Mohm
-       legs (39 uW with every switch open, 77 uW with every switch closed).
-     - ``dco`` bench figures ``plate_max_v`` and ``plate_min_v`` at every corner.
+     - Varactor fine bank and coarse plates held at vdd/2, tried with the rebuilt DCO.
+     - Open (``plate_overstress``).
    * - 24
-     - The restart offset is one number, while the ring starts in 209 ps at 4.0 GHz and
-       400 ps at 2.0 GHz.
+     - The restart offset is one number, while the ring starts in 209 ps at 4.0 GHz and 400 ps
+       at 2.0 GHz.
      - high
      - Offset by N, with the divider and receiver part measured at calibration.
      - Not built yet (``start_delay_by_band``).
@@ -332,17 +333,17 @@ part is not built yet, the case stands in ``signoff/pending`` under the key give
      - ``cal_fail`` is dead just beyond the fastest code.
      - high
      - A rail test that accepts a code within the last search step of a rail.
-     - Logic bench cases just beyond both ends of the range.
+     - Not built yet (``rail_cal_fail``).
    * - 26
-     - Only the 12 to 16 hop was fast. 16 to 8 settled in 1152 ns.
+     - Only the 12 to 16 hop is fast. 16 to 8 settles in 1152 ns.
      - high
      - Cancel the known error at the hop or slew it in the pull-in gear.
      - Not built yet (``hops_all_levels``).
    * - 27
      - Large errors wind up the integrator and cost the codes.
      - high
-     - Bounded integrator change within a run, pull-in gains after a loss, codes cleared
-       only on slips.
+     - Bounded integrator change within a run, pull-in gains after a loss, codes cleared only
+       on slips.
      - Not built yet (``large_errors``).
    * - 28
      - The wide gear's run limit of 8 is tighter than its window.
@@ -355,52 +356,57 @@ part is not built yet, the case stands in ``signoff/pending`` under the key give
      - Gains that hold over 3 and 6 dB more white noise and ten times the flicker.
      - Not built yet (``noise_cases``).
    * - 30
-     - Bandwidth was read inside the peaking.
+     - Bandwidth is read inside the peaking.
      - medium
      - -3 dB against the low-frequency gain of a sweep from 0.1 MHz.
      - Not built yet (``bandwidth_reference``). The sweep still starts at 1 MHz.
    * - 31
-     - The ring's supply sensitivity was not known.
+     - The ring's supply sensitivity is not known.
      - medium
      - The DCO bench measures it, and the datasheet gives the supply noise for 1 ps rms.
-     - ``dco`` bench figure ``supply_sensitivity_mhz_per_mv`` at every corner.
+     - Built with the rebuilt DCO's bench only (5.3 to 6.1 MHz/mV there). Not built for this
+       release (``supply_sensitivity``).
    * - 32
-     - The mismatch overlap used f(32, fine 0) - f(31, fine 192), which reads a reversed
-       carry as a large overlap.
+     - The mismatch overlap uses f(32, fine 0) - f(31, fine 192), which reads a reversed carry
+       as a large overlap.
      - medium
-     - The DCO bench's form, the lower top less the higher bottom.
-     - The fault ``coarse_msb_halved`` against ``band_overlap_mismatch`` at tt.
+     - The DCO bench's form, the lower top less the higher bottom, with ``coarse_msb_halved``
+       aimed at the mismatch row.
+     - Built with the rebuilt DCO's bench only. Not built for this release
+       (``mismatch_overlap_form``).
    * - 33
-     - The loop bench started inside its window, so it showed no settling.
+     - The loop bench starts inside its window, so it shows no settling.
      - medium
-     - A 12 ps start that the pull-in gains close within the first block, cycles counted
-       from lock, registers and windows printed.
+     - A 12 ps start that the pull-in gains close within the first block, cycles counted from
+       lock, registers and windows printed.
      - ``loop`` bench at every corner.
    * - 34
-     - The loop's cost was judged in load-dependent minutes, and the step check's rule
-       could not pass for a bang-bang loop.
+     - The loop's cost is judged in load-dependent minutes, and the step check's rule cannot
+       pass for a bang-bang loop.
      - medium
-     - Time points and Newton iterations with every CPU figure. The step check compares
-       up to the first decision within 0.5 ps of zero and an open run within 1 ps, and
-       the model comparison is judged on the same part of the response.
-     - ``loop_step_check`` (3 ps taken), the ``loop`` bench's points and iterations.
+     - Time points and Newton iterations with every CPU figure. The step check compares up to
+       the first decision within 0.5 ps of zero and an open run within 1 ps, and the model
+       comparison is judged on the same part of the response.
+     - ``loop_step_check`` (3 ps taken at tt), the ``loop`` bench's points and iterations,
+       ``model_agreement``.
    * - 35
-     - The learned band step could absorb a transient.
+     - The learned band step can absorb a transient.
      - medium
-     - Learned only while lock holds through the window, within 40 LSB of the calibrated
-       step.
-     - Logic bench cases ``band_step70`` and ``band_step136``.
+     - Learn only while lock holds through the window, within a range of the calibrated step.
+     - Not built yet (``large_errors``).
    * - 36
-     - Circuit faults were patches of a generated netlist, and nothing checked the netlist
-       against its generator.
+     - Circuit faults are patches to generated netlists, and nothing checks the netlist against
+       its generator.
      - medium
-     - Faults patch ``tools/gen_dco.sh`` with a build step, and the committed DCO and top
-       netlists are compared with their generators' output.
-     - Both circuit faults in CI, and sign-off's ``rebuilt`` check.
+     - Faults patch ``tools/gen_dco.sh`` with a build step, and the committed netlists are
+       compared with their generators' output.
+     - Sign-off's ``rebuilt`` check on ``spice/dco.sp`` and ``spice/nosgear.sp``. The faults as
+       generator patches came with the rebuilt DCO and are not in this release
+       (``faults_as_generator_patches``).
    * - 37
      - Holding the integrator during long runs strands a frequency error.
      - high
-     - No plain hold; the rule shown in the model on a phase step and a 2 LSB start.
+     - No plain hold, the rule shown in the model on a phase step and a 2 LSB start.
      - Not built yet (``large_errors``).
    * - 38
      - A restart offset by band code is right at one corner only.
@@ -410,36 +416,36 @@ part is not built yet, the case stands in ``signoff/pending`` under the key give
    * - 39
      - Run limits from the window alone bring back the slipping lock.
      - high
-     - Lock asserts with runs of at most W/2 and the exact count; the hold limit only keeps
+     - Lock asserts with runs of at most W/2 and the exact count, and the hold limit only keeps
        a lock already asserted.
      - Not built yet (``wide_gear_run_limit``). The slip cases stay in the unit bench.
    * - 40
      - Scaling the gains by N as well as by band counts 1/N twice.
      - high
      - One scale by Ctotal, and KP dt checked flat over N in the model.
-     - ``rtl/README.md`` table of KP dt over N, and the bandwidth rows at N = 16 (N = 8
-       printed).
+     - Built with the rebuilt DCO (a scale by N alone) and not in this release
+       (``band_step_measured``). The release keeps the band table.
    * - 41
      - A varactor driver per element would add 384 devices to the loop deck.
      - medium
-     - The code line drives the varactor, and the DCO bench shows the line's bounce does
-       not move the fine step.
-     - ``dco`` bench figure ``fine_step_bounce_pct``, and the ``loop`` bench's CPU.
+     - The code line drives the varactor.
+     - Applies to a varactor bank, which this release does not have. The ``loop`` bench's
+       points and CPU cover the deck's cost.
    * - 42
      - Look-ahead alone leaves a 4.2 ns state loop in the logic.
      - high
      - Shorten the path first, else a flop ahead of the decoder carried into the model.
      - Not built yet (the flow rows).
    * - 43
-     - The wide gear at N = 8 still missed 25 MHz at ff_cold.
+     - The wide gear at N = 8 still misses 25 MHz at ff_cold.
      - high
      - A wide gain that holds both N.
-     - ``model`` bench figure ``bw_wide_n8_mhz`` (``bandwidth_wide_n8``).
+     - ``model`` bench figure ``bw_wide_n8_mhz``. Open (``bandwidth_wide_n8``).
    * - 44
      - Faults and the flow push CI past its cap.
      - high
-     - Faults counted inside 150 quiet CPU-minutes, aimed at short benches or one-corner
-       rows, the loop deck near 20 minutes a corner.
+     - Faults counted inside 150 quiet CPU-minutes, aimed at short benches or one-corner rows,
+       the loop deck near 20 minutes a corner.
      - CI's summed CPU (``ci_budget``).
    * - 45
      - One integral step a run, or KI/4, fails the 2 LSB handoff.
@@ -449,7 +455,7 @@ part is not built yet, the case stands in ``signoff/pending`` under the key give
    * - 46
      - The W/2 rule does not fit the cold-lock budget or the loop deck.
      - medium
-     - The loop deck's start is closed within W/2 cycles. The fine search's last step is
-       not lengthened yet.
-     - ``loop`` bench lock cycle at every corner; the fine search's handoff is not built
-       yet (``large_errors``).
+     - The loop deck's start closed within W/2 cycles, and the fine search's last step long
+       enough to hand over within 1 LSB.
+     - ``loop`` bench lock cycle at every corner. The fine search's hand-over is not built yet
+       (``large_errors``).
