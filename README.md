@@ -31,7 +31,7 @@ The tile sets its level with one register write: address 0 takes N in bits 4 to 
 2.0 to 4.0 GHz from the 250 MHz reference) and the level slot in bits 10 to 8 (0 to 7). While the
 loop is locked, a slot that holds codes stored in lock hops to them on the next reference edge
 without stopping the clock. Any other write (unlocked, or a slot with no stored codes) starts the
-cold path: band search, fine search with the band-step calibration, acquisition in the wide gear
+cold path: band search, fine search, acquisition in the wide gear
 and the shift to the tracking gear. `lock` and `gear` report the state, and `cal_fail` a target
 outside the DCO's range. Every register, its reset value and its range are in `rtl/README.md`,
 and the loop model's scenarios and figures in `model/README.md`.
