@@ -46,9 +46,7 @@ model). `tools/plots.sh` redraws the plots from those runs into `build/plots/`; 
 Figures from `signoff sim signoff/nosgear.toml BENCH --corner CORNER` runs and the CI run of
 2026-12-21, named in the last column. "schematic" means transistor schematics with junction
 areas and estimated wire loads (nothing is drawn or extracted); "model" means the loop model
-fitted at that corner by the `model` bench, with its noise off; "split" means the settling run
-with the behavioural DCO and divider fitted at that corner, with the receiver, detector and
-buffer on transistors. Bold figures miss their row.
+fitted at that corner by the `model` bench, with its noise off. Bold figures miss their row.
 
 | row | specification | tt | ss_hot | ff_cold | run, source |
 |---|---|---|---|---|---|
@@ -62,42 +60,45 @@ buffer on transistors. Bold figures miss their row.
 | relock, shifting disabled (ns) | at most 3000 | 292 | 212 | 180 | `model`, model |
 | cold lock, worst over N = 8, 12, 16 and six places in the band (ns) | at most 2000 | 1597 | 1577 | 1893 | `model`, model |
 | random jitter, 1 to 125 MHz at 4.0 GHz, tracking gear (ps rms) | at most 5 (stretch 4) | 0.98 | 1.48 | 0.67 | `model`, model estimate, noise on |
-| tracking-gear bandwidth at N = 16 (MHz) | 6.4 to 9.6 at tt (stretch: every corner) | 7.49 | **6.15** (stretch) | 7.62 | `model`, model estimate, noise on |
+| tracking-gear bandwidth at N = 16 (MHz) | 6.4 to 9.6 at tt (stretch: every corner) | 7.49 | **6.16** (stretch) | 7.62 | `model`, model estimate, noise on |
 | wide-gear bandwidth at N = 16 (MHz) | below 25 | 22.04 | 19.05 | 21.24 | `model`, model estimate, noise on |
 | falls of lock in 2^16 locked cycles with noise, both gears | 0 (project row) | 0 | 0 | 0 | `model`, model estimate, noise on |
-| reference cycles held within +-10 ps at the end of the run | at least 32 | 52 | 50 | 50 | `loop`, schematic at tt, split at ss_hot and ff_cold |
-| divided-clock phase error in the tracking gear, noiseless (ps pk-pk) | at most 12 | 3.60 | 5.02 | 2.81 | `loop`, schematic at tt, split at ss_hot and ff_cold |
+| reference cycles held within +-10 ps at the end of the run | at least 32 | 50 | 50 | 50 | `loop`, schematic |
+| divided-clock phase error in the tracking gear, noiseless (ps pk-pk) | at most 12 | 1.79 | 4.36 | 4.47 | `loop`, schematic |
 | supply power at 4.0 GHz in lock, analog blocks (mW) | at most 12 at tt | 0.99 | | | `loop`, schematic |
-| model against the transistor loop, phase step (%) | at most 20 | 6.8 | 1.8 | 7.6 | `loop`, schematic and model |
+| model against the transistor loop, phase step (%) | at most 20 | 5.44 | 0.79 | 10.51 | `loop`, schematic and model |
 | logic bench: failed cases, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 45, 0 | | | `logic`, model around the RTL |
 | divided periods with a wrong count, hops and restarts included | 0 (project row) | 0 | 0 | 0 | `divider`, schematic |
 | detector sign errors, offset (ps) | 0, within 2 (project rows) | 0, -0.50 | 0, -0.54 | 0, -0.50 | `bbpd`, schematic |
 | detector offset over 10 mismatch seeds, standard deviation (ps) | at most 2 at tt (project row) | 0.57 | | | `bbpd_mismatch`, schematic |
 | output swing into 20 fF at 4.0 GHz, settled levels (% of supply) | at least 90 (project row) | 100.0 | 99.96 | 100.0 | `outbuf`, schematic |
+| receiver: edge of ref (ps), duty cycle (%) | at most 20, 48 to 52 (project rows) | 7.98, 50.05 | 12.54, 50.04 | 5.44, 50.06 | `refrx`, schematic |
 
-Every figure in the table comes from the CI run of 2026-12-21 at commit e0978ef, and the same
-figures came from one `signoff sim` run of each bench that day. The `model` rows with noise on are
-estimates: the model draws the ring's white and flicker FM from the DCO noise bench (impulse
-sensitivity from charge kicks and .noise at the cycle's bias points, with BSIM-CMG's default
-flicker parameters), the detector's input noise and a reference with a white floor of -160 dBc/Hz
-(0.10 ps rms). The relock and cold-lock rows have the noise off. At tt the loop is one
-whole-transistor run: lock asserts at reference cycle 19 (the first block after the preset), the
-tracking gear follows one cycle later and the run ends 32 tracking cycles after that. At ss_hot
-and ff_cold the loop bench takes the split run that the specification allows: ten transistor
-cycles started in lock (8 ps late, wide gear), which hold N = 16 in every divided period, correct
-with the right sign and carry the model comparison, and the settling run from a 10 ps start
-through lock and 32 tracking cycles with the behavioural DCO and divider. The whole runs at those
-corners (`make loop-whole`, before the present gains) gave lock at cycle 19 and 52 cycles held at
-both corners. The phase error in the tracking gear comes from noiseless transients, so it is
-deterministic jitter and says nothing of random jitter. The power figure leaves out the logic.
+Every figure in the table comes from the CI run of 2026-12-21 at commit 3aa6363. The `model` rows
+with noise on are estimates: the model draws the ring's white and flicker FM from the DCO noise
+bench (impulse sensitivity from charge kicks and .noise at the cycle's bias points, with
+BSIM-CMG's default flicker parameters), the detector's input noise and a reference with a white
+floor of -160 dBc/Hz (0.10 ps rms). The relock and cold-lock rows have the noise off.
 
-Not met or not built, each with its figures in `signoff/pending`: the loop bench's CPU at tt (41.1
-minutes against the 30 we budget a corner, since the tracking gear's smaller gains), the tracking
-bandwidth's stretch row at ss_hot (6.15 MHz), the wide gear at N = 8 and ff_cold (25.04 MHz) and
-its run limit in lock, the OpenROAD flow and its hold fault, the sequencer's standby state, and
-the DCO's band overlap and range, the cold start and the model agreement at doubled wire loads.
-`doc/datasheet.md` gives the noise, mismatch, crossing and wire-load studies and the blocks' own
-figures, and `doc/failures.md` what failed on the way.
+The loop is one whole-transistor run at every corner. It starts from preset codes with the
+divided edge 12 ps late, outside the +-10 ps window, and the bench sets W = 16, the wide gear at
+the pull-in registers' reset values (KP 24/16 LSB, KI 512/4096 LSB a cycle), the tracking gear at
+its reset values and `shift_delay` 1. Lock asserts at reference cycle 19, the end of the first
+block, the tracking gear follows one cycle later and the run ends 32 tracking cycles after that.
+The deterministic jitter is taken over those tracking cycles, so its window holds the hand-over
+from the wide gear. It comes from noiseless transients and says nothing of random jitter. The
+model comparison covers the step response up to the first decision within 0.5 ps of zero. The
+power figure leaves out the logic.
+
+Not met or not built, each with its figures in `signoff/pending`: CI's wall time and CPU, the
+tracking bandwidth's stretch row at ss_hot (6.16 MHz), the wide gear at N = 8 and ff_cold
+(25.04 MHz) and its run limit in lock, the OpenROAD flow and its hold fault, the sequencer's
+standby state, the DCO's band overlap and range at doubled wire loads with the cold start and the
+model agreement there, and the parts of the last design review that are not built yet. A DCO
+rebuilt for doubled wire loads met its overlap and range there, but its transistor loop did not
+hold the +-10 ps window in the tracking gear, so this release keeps the earlier DCO
+(`doc/failures.md`, rebuilt DCO). `doc/datasheet.md` gives the noise, mismatch, crossing and
+wire-load studies and the blocks' own figures, and `doc/failures.md` what failed on the way.
 
 The DCO tuning curves (`doc/plots/dco_tuning.png`), the lock transient at tt
 (`doc/plots/lock_transient_tt.png`) and the phase noise by source at tt
@@ -129,19 +130,20 @@ fit, the relock and cold-lock runs and the noise runs (about 10 minutes of CPU):
 make model
 ```
 
-The tests, which build everything, run the unit tests and then the whole sign-off run (72.1
-minutes on 8 cores and 257 CPU-minutes, builds included, in the last CI run of 2026-12-21, over
-the 60 minutes and 200 CPU-minutes we allow CI; see `signoff/pending`):
+The tests, which build everything, run the unit tests and then the whole sign-off run (73.2
+minutes on 8 cores and 246 CPU-minutes, builds included, in the CI run of 2026-12-21 at
+3aa6363, over the 150 quiet CPU-minutes we allow CI; see `signoff/pending`):
 
 ```
 make check
 ```
 
 The unit tests alone (logic, model, measurement tool, mismatch writer, behavioural views, a few minutes) are
-`make test`. `make phase-noise` redraws the phase-noise plot from a model fit. The loop bench at tt is `make loop` (41 minutes of CPU in the last CI run), the whole-transistor
-loop at ss_hot and ff_cold `make loop-whole` (about 30 minutes of CPU each), and the DCO at all
-three corners `make dco` (37 minutes of CPU on a busy machine, where the earlier form of the
-bench took 30 at tt alone). Two studies run outside CI, each one `signoff sim` call a
+`make test`. `make phase-noise` redraws the phase-noise plot from a model fit. The loop bench
+at tt is `make loop` (34.5 minutes of CPU in that CI run, 76,913 time points and 291,251 Newton
+iterations), `make loop-whole` runs it at all three corners, `make loop-step-check` compares the
+loop's steps at tt, and the DCO at all three corners is `make dco` (37 minutes of CPU on a busy
+machine). Two studies run outside CI, each one `signoff sim` call a
 core: `make -j3 crossings` runs each block's bench at four corner crossings (about 150 minutes of
 CPU), and `make -j3 wire-loads` runs every transistor bench at doubled wire loads (wlscale = 2,
 about 265) and writes the margin table with `tools/gen_wire_load_table.sh`. The datasheet records

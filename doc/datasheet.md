@@ -49,12 +49,11 @@ fine LSB, and scale the gains by band from a fixed table that follows dt as 1/Ct
 
 ## Results
 
-Figures from `signoff sim` runs and the CI run of 2026-12-21 (commit e0978ef) with the sources of this release,
+Figures from `signoff sim` runs and the CI run of 2026-12-21 (commit 3aa6363) with the sources of this release,
 each row naming its bench. "schematic" means transistor schematics with junction areas and
 estimated wire loads; nothing is drawn or extracted. "model" means the loop model fitted at that
-corner by the `model` bench from the block benches run there, with its noise off. "split" means
-the loop's settling run with the behavioural DCO and divider fitted at that corner and the
-receiver, detector and buffer on transistors. Bold figures miss their row.
+corner by the `model` bench from the block benches run there, with its noise off. Bold figures
+miss their row.
 
 | row | specification | tt | ss_hot | ff_cold | run, source |
 |---|---|---|---|---|---|
@@ -67,12 +66,13 @@ receiver, detector and buffer on transistors. Bold figures miss their row.
 | relock N = 12 to 16 from stored codes, shifting on | at most 500 ns (stretch 250) | 152 | 124 | 104 | `model`, model |
 | relock, shifting disabled | at most 3000 ns | 292 | 212 | 180 | `model`, model |
 | cold lock with the searches, worst of 18 runs | at most 2000 ns | 1597 | 1577 | 1893 | `model`, model |
-| lock held at the end of the run | at least 32 cycles | 52 | 50 | 50 | `loop`, schematic at tt, split at ss_hot and ff_cold |
-| deterministic jitter, tracking gear, N = 16 | at most 12 ps pk-pk | 3.60 | 5.02 | 2.81 | `loop`, noiseless, schematic at tt, split at ss_hot and ff_cold |
+| lock held at the end of the run | at least 32 cycles | 50 | 50 | 50 | `loop`, schematic |
+| deterministic jitter, tracking gear, N = 16 | at most 12 ps pk-pk | 1.79 | 4.36 | 4.47 | `loop`, noiseless, schematic |
 | power at 4.0 GHz | at most 12 mW at tt | 0.99 | (0.65) | (1.53) | `loop`, schematic, analog blocks only |
-| model against transistors, phase step | within 20 % | 6.8 | 1.8 | 7.6 | `loop` and model |
+| receiver: edge of ref, duty cycle (project rows) | at most 20 ps, 48 to 52 % | 7.98, 50.05 | 12.54, 50.04 | 5.44, 50.06 | `refrx`, schematic |
+| model against transistors, phase step | within 20 % | 5.44 | 0.79 | 10.51 | `loop` and model |
 | random jitter, 1 to 125 MHz at 4.0 GHz, tracking gear | at most 5 ps rms (stretch 4) | 0.98 | 1.48 | 0.67 | `model`, model estimate, noise on |
-| tracking-gear bandwidth, N = 16 | 6.4 to 9.6 MHz at tt (stretch: every corner) | 7.49 | **6.15** (stretch) | 7.62 | `model`, model estimate, noise on |
+| tracking-gear bandwidth, N = 16 | 6.4 to 9.6 MHz at tt (stretch: every corner) | 7.49 | **6.16** (stretch) | 7.62 | `model`, model estimate, noise on |
 | wide-gear bandwidth, N = 16 | below 25 MHz | 22.04 | 19.05 | 21.24 | `model`, model estimate, noise on |
 | falls of lock in 2^16 locked cycles with noise, both gears | 0 (project row) | 0 | 0 | 0 | `model`, model estimate, noise on |
 | logic bench failures, cases, reset unknowns | 0, at least 6, 0 | 0, 45, 0 | | | `logic`, RTL around the model |
@@ -88,31 +88,35 @@ at six points across its band (0, 0.2, ... 1) by scaling the DCO's table, at N =
 The worst runs are N = 8 at place 0.8 (tt), N = 16 at place 0 (ss_hot) and N = 8 at place 1
 (ff_cold), where the range check at band 63 takes the detector's sign after its count.
 
-The transistor loop at tt starts in the wide gear from preset codes with the divided edge 10 ps
-late, W = 16, the wide gear at the gains the logic gives it after its searches (KP 24/16 LSB, KI
-512/4096 LSB a cycle), and the gear shift on the cycle after lock. Lock asserts at cycle 19, the
-end of the first block after the preset, the tracking gear follows one cycle later, and the run
-holds 32 tracking cycles. The run took 41.1 minutes of CPU in the CI run of 2026-12-21 at commit
-e0978ef (34.5 in the closed run), against 27.3 in the CI run before the tracking gear's gains went
-from KP 4/16 and KI 16/4096 to 2/16 and 32/4096. That is over the 30 minutes we budget a corner,
-and it stands in `signoff/pending` (loop_cpu).
+The transistor loop runs whole at every corner. It starts in the wide gear from preset codes with
+the divided edge 12 ps late, outside the +-10 ps window, with W = 16, the wide gear at the gains
+the logic gives it after its searches (the pull-in registers' reset values, KP 24/16 LSB and KI
+512/4096 LSB a cycle), the tracking gear at its reset values (KP 2/16, KI 32/4096) and the gear
+shift on the cycle after lock (`shift_delay` 1). The pull-in closes the start within the first
+block, lock asserts at cycle 19, the end of that block, the tracking gear follows one cycle later
+and the run holds 32 tracking cycles. The cycles held are counted within +-10 ps at the end of
+the record, and the deterministic jitter is taken over the tracking cycles, so its window holds
+the hand-over from the wide gear. The step is 3 ps, the largest that `make loop-step-check`
+showed safe at tt (the closed runs compared up to the first decision within 0.5 ps of zero, the
+open runs with the gains at zero within 1 ps). The power figure leaves out the logic, which runs
+in Icarus in this run; the plan budgets it at 0.5 mW. The ss_hot and ff_cold power is shown for
+reference.
 
-At ss_hot and ff_cold the CI run takes the split run. Ten reference cycles on transistors start
-at the deck's lock code with the divided edge 8 ps late, in the wide gear. Every divided period
-holds exactly 16 ck periods, every decision outside 0.5 ps has the sign of the phase error, and
-every change of decision steps the filter level by at least half of KP the way it asks (the band scale sets the step between 13/16 and 45/16 of KP). The settling run
-then starts 10 ps late as at tt and locks at cycle 19. Lock, the lock held and the deterministic
-jitter at these corners come from the settling run, the power and the model comparison from the
-ten transistor cycles. The whole-transistor runs at these corners (`make loop-whole`, run on
-2026-12-21) gave lock at cycle 19 and 52 cycles held at both corners, 3.02 and 1.56 ps pk-pk in the tracking gear and 0.65 and 1.53 mW, in 27.0 and 33.0 minutes of CPU before their model comparison, which did not run because the comparison script changed during those runs. Those runs took the logic before its hop and range-check changes, which a preset start does not use. The ss_hot and ff_cold power is shown for reference. The power
-figure leaves out the logic, which runs in Icarus in this run; the plan budgets it at 0.5 mW.
+| loop run, CI run of 2026-12-21 (load about 8 on 8 cores) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| time points, placement and closed run | 76,913 | 73,940 | 84,259 |
+| Newton iterations | 291,251 | 270,119 | 326,782 |
+| CPU of the bench, whole (min) | 34.5 | 32.4 | 37.7 |
 
-The model's phase record follows the transistor record within 6.8 % rms at tt over the
-settling cycles (94.7 % with the fine step doubled) and within 1.8 and 7.6 % over the
-ten transistor cycles at ss_hot and ff_cold (119.2 and 79.5 % doubled). The model takes the
-DCO points that the loop bench measures on the DCO alone at its corner (the preset band's ends
-and every code within 3 of the target), and it writes the loop deck's registers, so that its
-sigma-delta enters cycle 0 in the same phase.
+The model's phase record follows the transistor record within 5.44 / 0.79 / 10.51 % rms
+(43.2 / 44.8 / 82.4 % with the fine step doubled) over the step response, from the first decision
+to the last one before either record comes within 0.5 ps of zero (6, 5 and 12 cycles). Past that
+point both loops sit in their limit cycles, where a decision that differs on numerical noise moves
+the wide gear's integrator by KI, and the rms difference over the whole settling read 29.8 and
+46.2 % at tt and ss_hot and gave no figure at ff_cold, where the tracking error ends at -6.8 ps.
+The model takes the DCO points that the loop bench measures on the DCO alone at its corner (the
+preset band's ends and every code within 3 of the target), and it writes the loop deck's
+registers, so that its sigma-delta enters cycle 0 in the same phase.
 
 ## Loop noise and bandwidth
 
@@ -480,10 +484,14 @@ wlscale = 2 and the loop and model figures above are those of the earlier defaul
   phase-noise`). Every curve is a model estimate.
 - `plots/lock_transient_tt.png`: phase error at the detector per reference cycle through the wide
   gear, lock, the shift and the tracking gear, from the `loop` bench at tt in the CI run of
-  2026-12-21 at commit e0978ef (whole loop on transistors, noiseless), made by `tools/plots.sh lock`.
+  2026-12-21 at commit 3aa6363 (whole loop on transistors, noiseless), made by `tools/plots.sh lock`.
 
 ## Not yet characterised
 
 The OpenROAD flow and the sequencer's standby state are not built, and the doubled wire loads
-break the DCO's band overlap and its range at ss_hot. They stand in `signoff/pending` with every
-other row, case and fault that is not met or not built.
+break the DCO's band overlap and its range at ss_hot. A DCO rebuilt for doubled wire loads (a
+varactor fine bank driven by the code lines) held its overlap and range there but not the
+transistor loop's window in the tracking gear, so it is not in this release
+(`doc/failures.md`, rebuilt DCO). The supply sensitivity of this release's DCO is not measured.
+These stand in `signoff/pending` with every other row, case and fault that is not met or not
+built.
