@@ -88,6 +88,7 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **A 14 ps start locked a block late at ff_cold** (loop bench, 2026-12-21, schematic). The pull-in slews about 2 ps a cycle there, so the first run held nine late decisions against W/2 = 8, lock came at cycle 35 instead of 19 and the run grew from 52 to 68 cycles (105,833 points against 71,421 at ss_hot). The model with that corner's comparison fit locked on the first block from 11 to 13 ps and a block late from 14 ps. The deck now starts 12 ps late, and its first two decisions lie outside the +-10 ps window. At 12 ps every corner locked on the first block at cycle 19 and ran 52 cycles with exactly 32 tracking cycles.
 - **The model comparison of the whole run read 195.5 % at ss_hot and 49.4 % at ff_cold** (14 ps start, 2026-12-21, schematic). At ss_hot the transistor error at cycle 6 was -0.11 ps and the model's +0.15 ps, so the two decided differently there, and each decision that differs moves the wide gear's integrator by KI (1/8 LSB). The model then shifted with its level about 0.25 LSB lower and drifted to -19 ps in the slow tracking gear while the transistors held -3 ps. The settling window never closed because the tracking gear's error passes 3 ps at ss_hot (dj_pp 3.66 ps), so all 52 cycles were compared. The comparison now also prints the figure up to the first decision within 0.5 ps of zero (`model_error_before_zero_pct`), which read 0.82 % over six cycles at ss_hot (57.5 % with the fine step doubled) and 20.05 % over 16 cycles at ff_cold. The row still judges `model_error_pct`. Not mended.
 - **From the 12 ps start the comparison read 29.8 % at tt and gave no figure at ff_cold** (loop bench, 2026-12-21, schematic). At tt the model slewed about 0.3 ps a cycle slower than the transistors from the second cycle, stood about 1 ps later by cycle 5, and decided the other way at cycle 12 (-0.70 ps on transistors, +1.36 ps in the model). Before the first decision within 0.5 ps of zero it read 5.4 % over six cycles (43.2 % with the fine step doubled). At ff_cold the tracking gear ended at -6.8 ps, inside the lock window, so the settling window never closed and the comparison stopped, which also took the lock, jitter and power figures of the run with it. The comparison now leaves only its own figure out when it fails, and at ff_cold it read 10.5 % over 12 cycles before the first zero (82.4 % with the fine step doubled). Not mended.
+- **The model comparison over the whole settling judged numerical noise,** as the step check's old rule did: past the first decision within 0.5 ps of zero the two loops decide either way, and each differing decision moves the wide gear's integrator by KI. `model_error_pct` now covers the step response up to that decision, and the settling figure is printed beside it for reference. In the CI run of 2026-12-21 at 3aa6363 it read 5.44 / 0.79 / 10.51 % over 6, 5 and 12 cycles (43.2 / 44.8 / 82.4 % with the fine step doubled, so the figure still tells a doubled fine step), against 29.8 / 46.2 % and no figure for the whole settling.
 
 - **The loop bench took 41.1 CPU-minutes at tt and the benches around it pushed CI over its budget** (CI run of 2026-12-21). We now measure each bench's cost in time points and Newton iterations, which do not move with the machine's load, beside its CPU. The changes:
   - the deck runs at a 3 ps step (2.5 ps before) and locks on the first block from a 12 ps start, so the whole run is 52 cycles at every corner;
