@@ -44,8 +44,8 @@ start_ps=$(awk -v en="$en_rise" 'NR == 1 { printf "%.2f\n", ($1 - en) * 1e12 }' 
 # 2.0 GHz at fine code 0. Bands beyond the block are out of the range because the frequency falls
 # with the band code, which the band steps check over the block.
 # Each band runs on its own from the saved state, fine code 0 and then 192, so that no bank
-# switch opens during the run: an opened plate is kicked below ground and climbs back to vdd
-# through its resistor, which would shift the next point. A point measures at least 3.4 cycles,
+# switch opens during the run: an opened plate is kicked toward ground and climbs back to its
+# bias in a few ns, which would shift the next point. A point measures at least 3.4 cycles,
 # after 0.6 cycles and 0.3 ns from the start or 0.2 ns from the code step, at 50 steps a cycle
 # of fine code 0 and never over 3 ps, because a 4 ps step stopped the transient at ff_cold
 # (band 17) and 7.3 ps at ss_hot. The cycle is the longer of the pilot's estimate and the period
@@ -72,12 +72,13 @@ measure_band() {
       }' ends.txt)
     read -r step_ps settle_ns window_ns <<< "$timing"
     status=0
-    measure "$step_ps" --from-state "$state" --lead 0 --settle "$settle_ns" --window "$window_ns" \
+    measure "$step_ps" --from-state "$state" --lead 0 --settle "$settle_ns" --window "$window_ns" --plates \
       "band$band" "$band" 0 "$band" 192 > "band$band.txt" || status=$?
     (( status == 4 )) || break
   done
   (( status == 0 )) || bench_fail "band $band failed (status $status)"
   collect < "band$band.txt" >> ends.txt
+  tail -n +2 "band$band/plates.csv" >> plates.csv
 }
 
 selected=$(awk -v top="$f_top" -v bottom="$f_bottom" '
@@ -87,6 +88,7 @@ selected=$(awk -v top="$f_top" -v bottom="$f_bottom" '
   }')
 [[ -n $selected ]] || bench_fail "no band estimated to reach into 2.0 to 4.0 GHz"
 : > ends.txt
+: > plates.csv
 for band in $selected; do measure_band "$band"; done
 
 # edge: the band to add below or above the block, or nothing when both ends lie outside the range
@@ -141,9 +143,9 @@ read -r f_low f_high overlap band_4g <<< "$range"
 
 # FINE STEPS AT 4.0 GHZ
 # Five adjacent codes around 4.0 GHz in every band that holds it, at 100 points a cycle. Each
-# band runs on its own from the operating point with its codes rising, so a step only closes a
-# switch. The first code runs 5 ns before the points, a few of the open plates' 1.4 ns time
-# constants after the start. A point at this step carries about 50 kHz of numerical error,
+# band runs on its own from the saved state with its codes rising, so a step only closes a
+# switch and the open plates stay at their settled level. A point at this step carries about
+# 50 kHz of numerical error,
 # which depends on everything the deck ran before it, so a single fine step moves by up to 8 %
 # when the codes before it change. band_4g keeps the tuning-table codes 48, 96 and 144 below
 # its five codes for that reason, and leaves out those above, which no figure reads.
@@ -163,7 +165,7 @@ for band in $bands; do
   fi
   codes=()
   for fine in $(tr ' ' '\n' <<< "$list" | sort -n -u); do codes+=("$band" "$fine"); done
-  measure 2.4 --settle 0.5 --window 3 --lead 5 "fine$band" "${codes[@]}" | collect >> fine.txt
+  measure 2.4 --from-state "$state" --lead 0 --settle 0.5 --window 3 "fine$band" "${codes[@]}" | collect >> fine.txt
   tail -n +2 "fine$band/points.csv" >> fine_points.csv
 done
 
@@ -190,6 +192,43 @@ steps=$(awk -v list="$bands" -v b4="$band_4g" '
     printf "%.6e %.6e %.6e\n", worst, sum / steps, watts / count
   }' fine.txt fine_points.csv)
 read -r fine_step kdco power <<< "$steps"
+
+# LINE BOUNCE
+# The varactor's channel charge (about 0.1 fC a cycle) bounces its code line through the
+# decoder cell's 1 kohm. The five codes of band_4g run again with every line driven through
+# 10 ohm, and the mean step is compared. The two read -0.4 to +1.4 % apart at every corner and
+# wire load but one, about the numerical error of a single step, and -6.0 % at ff_cold with
+# wlscale 1, which a single run cannot tell from that error.
+mean_step() {
+  awk -v b="$band_4g" '$1 == b { f[$2] = $3 } END {
+    for (c in f) if ((c + 1) in f) { mid = (f[c] + f[c + 1]) / 2; sum += (f[c] - f[c + 1]) * (4e9 / mid) ^ 2; n++ }
+    if (n == 0) exit 1
+    printf "%.6e\n", sum / n }' "$1"
+}
+codes=()
+for fine in $(awk -v b="$band_4g" '$1 == b { print $2 }' fine.txt | sort -n | tail -n 5); do codes+=("$band_4g" "$fine"); done
+awk -v b="$band_4g" '$1 == b' fine.txt | sort -k2,2n | tail -n 5 > bounce_driven.txt
+measure 2.4 --from-state "$state" --lead 0 --settle 0.5 --window 3 --line-ohms 10 "stiff" "${codes[@]}" | collect > bounce_stiff.txt
+bounce=$(paste <(mean_step bounce_driven.txt) <(mean_step bounce_stiff.txt) |
+  awk 'NF == 2 && $2 > 0 { printf "%.3f\n", 100 * ($1 - $2) / $2 }')
+[[ -n $bounce ]] || bench_fail "no fine step for the line-bounce comparison"
+
+# SUPPLY SENSITIVITY
+# The code of band_4g nearest 4.0 GHz at vdd +-10 mV on the DCO supply alone, the code lines
+# staying at vdd.
+nearest=$(awk -v b="$band_4g" '$1 == b { d = $3 - 4e9; if (d < 0) d = -d; if (best == "" || d < best) { best = d; code = $2 } }
+  END { print code }' fine.txt)
+for offset in 0.01 -0.01; do
+  measure 2.4 --from-state "$state" --lead 0 --settle 0.5 --window 3 --supply-offset "$offset" \
+    "supply$offset" "$band_4g" "$nearest" | collect > "supply$offset.txt"
+done
+supply=$(paste supply0.01.txt supply-0.01.txt | awk 'NF == 6 { printf "%.4f\n", ($3 - $6) / 0.02 / 1e9 }')
+[[ -n $supply ]] || bench_fail "no supply sensitivity"
+
+# OPEN PLATES
+plate_levels=$(awk -F, 'NF == 4 { if (n == 0 || $3 > high) high = $3; if (n == 0 || $4 < low) low = $4; n++ }
+  END { if (n == 0) exit 1; printf "%.4f %.4f\n", high, low }' plates.csv) || bench_fail "no open-plate voltage"
+read -r plate_max plate_min <<< "$plate_levels"
 
 # BAND STEP IN FINE LSB
 # Measured at band_4g from its ends, in period, where both banks add linearly.
@@ -236,7 +275,8 @@ read -r carry_max carry_band <<< "$carry"
 awk -v low="$f_low" -v high="$f_high" -v overlap="$overlap" -v step="$fine_step" \
     -v band="$band_4g" -v kdco="$kdco" -v power="$power" -v band_step="$band_step" \
     -v carry="$carry_max" -v carry_band="$carry_band" -v start="$start_ps" \
-    -v band_step_min="$band_step_min" -v band_step_max="$band_step_max" 'BEGIN {
+    -v band_step_min="$band_step_min" -v band_step_max="$band_step_max" -v bounce="$bounce" \
+    -v supply="$supply" -v plate_max="$plate_max" -v plate_min="$plate_min" 'BEGIN {
   printf "f_low_ghz = %.4f\n", low / 1e9
   printf "f_high_ghz = %.4f\n", high / 1e9
   printf "overlap_min_pct = %.2f\n", overlap
@@ -251,4 +291,8 @@ awk -v low="$f_low" -v high="$f_high" -v overlap="$overlap" -v step="$fine_step"
   printf "carry_max_band = %d\n", carry_band
   printf "power_mw = %.4f\n", power * 1e3
   printf "start_ps = %.2f\n", start
+  printf "supply_sensitivity_mhz_per_mv = %.4f\n", supply
+  printf "plate_max_v = %.4f\n", plate_max
+  printf "plate_min_v = %.4f\n", plate_min
+  printf "fine_step_bounce_pct = %.3f\n", bounce
 }'

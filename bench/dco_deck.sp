@@ -9,7 +9,7 @@ DCO testbench, codes stepped with the ring running
 * The clock load and the code drivers have their own supplies, so i(vdd) is the DCO alone.
 * The DCO supply net is not named vdd because ngspice disconnects a node that shares its name
 * with a .param when it stands past the 100th node of an instance line.
-vdd vdd_dco 0 {vdd}
+vdd vdd_dco 0 {vdd+supply_offset}
 vss vss 0 0
 vload vdd_load 0 {vdd}
 
@@ -41,10 +41,14 @@ cw_ck ck vss {2f*wlscale*cspread}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=trap
+* The varactors' internal nodes stall Newton at ff_cold (137 s of CPU for 2 ns), which 1 Gohm from
+* every node to ground cures. That shunt slows the default solver sevenfold at ss_hot, and KLU
+* runs both corners in about 6 s. The shunt draws under 1 nA a node, which no figure can see.
+option method=trap rshunt=1e9 klu
 @SAVE@
 tran @STEP@ @STOP@ 0 @STEP@
 wrdata wave.txt v(ck) i(vdd) v(en)
+@PLATES@
 @RAW@
 .endc
 

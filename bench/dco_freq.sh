@@ -12,6 +12,9 @@ preset=
 crossing=()
 state_in=
 state_out=
+line_ohms=1k
+supply_offset=0
+plates=
 while [[ $# -gt 0 && $1 == --* ]]; do
   case $1 in
     --step) step_ps=$2; shift ;;
@@ -22,6 +25,9 @@ while [[ $# -gt 0 && $1 == --* ]]; do
     --cubic) crossing=(--cubic) ;;
     --from-state) state_in=$2; shift ;;
     --save-state) state_out=$2; shift ;;
+    --line-ohms) line_ohms=$2; shift ;;
+    --supply-offset) supply_offset=$2; shift ;;
+    --plates) plates=1 ;;
     *) echo "dco_freq: unknown option $1" >&2; exit 2 ;;
   esac
   shift
@@ -29,7 +35,8 @@ done
 
 if [[ $# -lt 3 || $(( ($# - 1) % 2 )) -ne 0 ]]; then
   echo "usage: dco_freq.sh [--step PS] [--settle NS[,NS...]] [--window NS[,NS...]] [--lead NS]" >&2
-  echo "                   [--preset V] [--cubic] [--from-state FILE | --save-state FILE] WORKDIR BAND FINE ..." >&2
+  echo "                   [--preset V] [--cubic] [--from-state FILE | --save-state FILE]" >&2
+  echo "                   [--line-ohms R] [--supply-offset V] [--plates] WORKDIR BAND FINE ..." >&2
   exit 2
 fi
 if [[ -n $state_out && -n $state_in ]]; then
@@ -38,6 +45,8 @@ fi
 if [[ -n $preset && -n $state_in ]]; then
   echo "dco_freq: --preset and --from-state exclude each other" >&2; exit 2
 fi
+[[ $line_ohms =~ ^[0-9.]+[kKmM]?$ ]] || { echo "dco_freq: bad line resistance $line_ohms" >&2; exit 2; }
+[[ $supply_offset =~ ^-?[0-9.]+(e-?[0-9]+)?$ ]] || { echo "dco_freq: bad supply offset $supply_offset" >&2; exit 2; }
 state_code="-1 -1"
 if [[ -n $state_in ]]; then
   state_code=$(awk 'NR == 1 && $1 == "*" && $2 == "state" { print $5, $7 }' "$state_in" 2> /dev/null)
@@ -62,7 +71,8 @@ done
 # (bits of band and fine codes only added), because an opened plate is kicked below ground and
 # climbs back to vdd through its resistor for several ns. Later steps are the caller's choice:
 # the loop bench's coarse pass steps across bands on purpose.
-# Every code line is driven through 1 kohm and carries the 1 fF that the top level gives it.
+# Every code line is driven through the decoder cell's 1 kohm (--line-ohms) and carries the 1 fF
+# that the top level gives it.
 count=$(( ${#codes[@]} / 2 ))
 awk -v start="$start_ns" -v settle="$settle_ns" -v window="$window_ns" -v n="$count" -v codes="${codes[*]}" \
     -v state="$state_code" '
@@ -93,7 +103,7 @@ BEGIN {
 (( $(wc -l < "$work/schedule.txt") == count )) || { echo "dco_freq: no code schedule" >&2; exit 2; }
 stop_ns=$(awk 'END { printf "%.4f\n", $7 + 0.01 }' "$work/schedule.txt")
 
-awk -v vdd="$SIGNOFF_VDD" -v running="${state_in:+1}" '
+awk -v vdd="$SIGNOFF_VDD" -v running="${state_in:+1}" -v drive="$line_ohms" -v offset="$supply_offset" '
 { k = $1; band = $2; fine = $3; start[k] = $4; n = k + 1
   for (b = 0; b < 6; b++) level["band" b, k] = int(band / 2 ^ b) % 2
   for (f = 0; f < 192; f++) level["fine" f, k] = (f < fine) }
@@ -114,13 +124,14 @@ END {
       }
     }
     printf "v%s %s_level 0 pwl(%s)\n", name, name, pwl
-    printf "r%s %s_level %s {1k*rspread}\n", name, name, name
+    printf "r%s %s_level %s {%s*rspread}\n", name, name, name, drive
     printf "cw_%s %s vss {1f*wlscale*cspread}\n", name, name
   }
   if (running) printf "ven en_level 0 %g\n", vdd
   else printf "ven en_level 0 pwl(0 0 0.1n 0 0.12n %g)\n", vdd
   printf "ren en_level en {1k*rspread}\n"
   printf "cw_en en vss {1f*wlscale*cspread}\n"
+  printf ".param supply_offset=%s\n", offset
 }' "$work/schedule.txt" > "$work/codes.sp"
 
 # RING PRESET
@@ -170,6 +181,11 @@ else
   : > "$work/state.sp"
 fi
 save="save v(ck) i(vdd) v(en)"
+plate_vectors=
+if [[ -n $plates ]]; then
+  for k in 0 1 2 3 4 5; do for s in 0 1 2 3 4; do plate_vectors="$plate_vectors v(xdco.bank_band${k}_$s)"; done; done
+  save="$save$plate_vectors"
+fi
 raw=
 if [[ -n $state_out ]]; then
   save="save all"
@@ -178,7 +194,7 @@ fi
 
 # DECK
 sed -e "s#@HEADER@#$SIGNOFF_HEADER#" -e "s#@NETLIST@#$SIGNOFF_NETLIST#" \
-    -e "s#@STEP@#${step_ps}p#g" -e "s#@STOP@#${stop_ns}n#" -e "s#@SAVE@#$save#" -e "s#@RAW@#$raw#" \
+    -e "s#@STEP@#${step_ps}p#g" -e "s#@STOP@#${stop_ns}n#" -e "s#@SAVE@#$save#" -e "s#@RAW@#$raw#" -e "s#@PLATES@#${plate_vectors:+wrdata plates.txt$plate_vectors}#" \
     "$root/bench/dco_deck.sp" > "$work/dco.cir"
 spiceinit "$work"
 
@@ -244,3 +260,28 @@ while read -r k band fine _ from to _; do
   echo "$band,$fine,$from,$to,$freq,$power" >> "$work/points.csv"
   echo "$band $fine $freq"
 done < "$work/schedule.txt"
+
+# OPEN PLATES
+# Highest and lowest voltage of the plates whose switch is open, over each point's window.
+if [[ -n $plates ]]; then
+  [[ -s $work/plates.txt ]] || { echo "dco_freq: no plate waveform in $work" >&2; exit 1; }
+  awk 'FILENAME == ARGV[1] { band[$1] = $2; fine[$1] = $3; from[$1] = $5; to[$1] = $6; n = $1 + 1; next }
+    FNR == 1 { next }
+    {
+      for (k = 0; k < n; k++) {
+        if ($1 < from[k] || $1 > to[k]) continue
+        for (bit = 0; bit < 6; bit++) {
+          if (int(band[k] / 2 ^ bit) % 2) continue
+          for (node = 0; node < 5; node++) {
+            v = $(2 + 5 * bit + node)
+            if (!((k) in high) || v > high[k]) high[k] = v
+            if (!((k) in low) || v < low[k]) low[k] = v
+          }
+        }
+      }
+    }
+    END {
+      print "band,fine,plate_max_v,plate_min_v"
+      for (k = 0; k < n; k++) if (k in high) printf "%d,%d,%.5f,%.5f\n", band[k], fine[k], high[k], low[k]
+    }' "$work/schedule.txt" "$work/plates.txt" > "$work/plates.csv"
+fi

@@ -36,18 +36,23 @@ sense_ohm=1
 calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
 
 # check_run NAME LOG: ngspice can end a failed run with exit code 0.
+# The varactors, with source, drain and body on one net, leave singular internal nodes in the
+# first Newton passes of an operating point. gmin stepping clears them, so a singular matrix
+# fails the run only when no stepping completed after it.
 check_run() {
-  if grep -qiE 'error|timestep too small|aborted|simulation interrupted|singular' "$2"; then
+  if grep -qiE 'error|timestep too small|aborted|simulation interrupted' "$2"; then
     bench_fail "ngspice reported a failure in $1 (see $2)"
+  fi
+  if awk 'tolower($0) ~ /singular/ { open = 1 } /stepping completed/ { open = 0 } END { exit !open }' "$2"; then
+    bench_fail "ngspice met a singular matrix in $1 (see $2)"
   fi
 }
 
 # CODE FOR 4.0 GHZ
-# A position u = band + fine/128 counts band steps, since the fine range spans about 1.5 of
+# A position u = band + fine/128 counts band steps, the fine range spanning about 1.5 to 2 of
 # them. A pilot at band 8 and an assumed slope of 4 % of the period a band step give a first
-# code, and a check run there gives a second point. The code for 4.0 GHz is taken on the line
-# through both points, or with the assumed slope when they lie within one band step. The
-# check runs at the step of the kick run, because the period moves with the step, and the
+# code, and check runs then step along the fine code until one lies within 0.5 % of 4.0 GHz.
+# The check runs at the step of the kick run, because the period moves with the step, and the
 # pilot at 3 ps, because 5 ps failed to converge at ff_cold on the fastest bands.
 freq_run() {
   local name=$1 step=$2 window=$3
@@ -61,28 +66,47 @@ code_at() { awk -v u="$1" 'BEGIN {
   fine = int((u - band) * 128 + 0.5); if (fine < 0) fine = 0; if (fine > 192) fine = 192
   print band, fine }'; }
 target_ps=$(calc "1e12 / $target_hz")
+check_at() {
+  freq_run check "$(calc "$target_ps / $steps_per_cycle")" 1.2 "$1" "$2"
+  check_ps=$(awk -F, 'NR == 2 { printf "%.6f", 1e12 / $5 }' "$work/check/points.csv")
+  [[ -n $check_ps ]] || bench_fail "the check run gave no frequency"
+}
 if [[ -z $code ]]; then
   freq_run pilot 3 1.4 8 0
   pilot_ps=$(awk 'NF == 3 { printf "%.6f", 1e12 / $3 }' "$work/pilot.out")
   [[ -n $pilot_ps ]] || bench_fail "the pilot run gave no period"
   read -r band fine < <(code_at "$(calc "8 + ($target_ps - $pilot_ps) / (0.04 * $pilot_ps)")")
-else
-  read -r band fine <<< "$code"
-fi
-freq_run check "$(calc "$target_ps / $steps_per_cycle")" 1.2 "$band" "$fine"
-check_ps=$(awk -F, 'NR == 2 { printf "%.6f", 1e12 / $5 }' "$work/check/points.csv")
-[[ -n $check_ps ]] || bench_fail "the check run gave no frequency"
-if [[ -z $code ]]; then
-  read -r band fine < <(awk -v pilot="$pilot_ps" -v check="$check_ps" -v target="$target_ps" -v u="$(calc "$band + $fine / 128")" '
-    BEGIN {
-      slope = (u - 8 >= 1 || 8 - u >= 1) ? (check - pilot) / (u - 8) : 0.04 * check
-      printf "%.6f\n", u + (target - check) / slope
-    }' | { read -r position; code_at "$position"; })
-  period_ps=$target_ps
+
+  # Secant steps on the fine code within the band, at most five check runs. The first step
+  # takes the assumed slope, so a fine range that spans more or fewer band steps than assumed
+  # only costs a run. A code past a rail moves the band by one and starts again at mid-range.
+  last_fine=""
+  for attempt in 1 2 3 4 5; do
+    check_at "$band" "$fine"
+    awk -v p="$check_ps" -v t="$target_ps" 'BEGIN { exit !(p < 1.005 * t && p > 0.995 * t) }' && break
+    (( attempt < 5 )) || break
+    next_fine=$(awk -v f="$fine" -v p="$check_ps" -v lf="$last_fine" -v lp="${last_ps:-0}" -v t="$target_ps" 'BEGIN {
+      slope = 0.04 * p / 128
+      if (lf != "" && (f - lf >= 2 || lf - f >= 2) && (p - lp) / (f - lf) > 0) slope = (p - lp) / (f - lf)
+      printf "%d\n", f + (t - p) / slope + (t > p ? 0.5 : -0.5) }')
+    last_fine=$fine
+    last_ps=$check_ps
+    if (( next_fine < 0 )); then
+      (( band > 0 )) || bench_fail "4.0 GHz lies above band 0 fine 0"
+      band=$((band - 1)); fine=96; last_fine=""
+    elif (( next_fine > 192 )); then
+      (( band < 63 )) || bench_fail "4.0 GHz lies below band 63 fine 192"
+      band=$((band + 1)); fine=96; last_fine=""
+    else
+      fine=$next_fine
+    fi
+  done
   searched=1
 else
-  period_ps=$check_ps
+  read -r band fine <<< "$code"
+  check_at "$band" "$fine"
 fi
+period_ps=$check_ps
 # Supply charge a cycle over the five nodes, only to size the kicks.
 swing_fc=$(awk -F, -v vdd="$vdd" 'NR == 2 { printf "%.5g", $6 / vdd / $5 / 5 * 1e15 }' "$work/check/points.csv")
 
@@ -171,15 +195,16 @@ wrap() { fold -w 100 -s | sed '2,$s/^/+ /'; }
   echo ".control"
   echo "set wr_singlescale"
   echo "set wr_vecnames"
-  echo "option method=trap"
+  # The same solver settings as the DCO bench's deck, for the varactors' internal nodes.
+  echo "option method=trap rshunt=1e9 klu"
   echo "tran ${step_ps}p ${stop_ns}n 0 ${step_ps}p"
   {
     printf 'wrdata wave.txt i(vdd)'
     for node in 0 1 2 3 4; do printf ' v(xdco.ring%d)' "$node"; done
-    for node in 0 1 2 3 4; do printf ' v(xdco.stage%d_n) v(xdco.stage%d_p) v(xdco.dummy%d)' "$node" "$node" "$node"; done
+    printf ' v(xdco.stage0_n)'
+    for node in 0 1 2 3 4; do printf ' v(xdco.dummy%d)' "$node"; done
     printf ' v(xdco.ck_bar)'
     for ((bit = 0; bit < 6; bit++)); do for node in 0 1 2 3 4; do printf ' v(xdco.bank_band%d_%d)' "$bit" "$node"; done; done
-    awk '{ printf " v(xdco.bank_fine%d)", $3 }' "$work/fine_classes.txt"
     echo
   } | wrap
   echo ".endc"
@@ -339,22 +364,26 @@ awk -v points="$bias_points" -v fit_file="$work/fit_phase.txt" -v kicks_file="$k
 # A unit is one group of devices on one ring node. Its output is that node, held at its bias
 # through a noiseless 1 ohm resistor, and its noise current is the noise voltage across that
 # resistor. Its other ring nodes, supply and code lines are DC sources. Its inner nodes (stack
-# middle, bank plate, dummy drain) are set through 1 GH inductors, so that they sit at the
+# middle of stage 0, bank plate, dummy drain) are set through 1 GH inductors, so that they sit at the
 # voltages of the transient but keep their own impedance at every frequency of the runs.
 # Identical fine elements (same node and state) are one unit with a count. The output buffer
 # is taken from ck_bar back to ring2 only through its first stage, and the hold device, which
 # is off while en is high, is taken with the dummies of ring0.
 {
   for node in 0 1 2 3 4; do
-    echo "nmos$node ring_nmos $node 1 Nstage${node}_n_upper Nstage${node}_n_lower cw_stage${node}_n"
-    echo "pmos$node ring_pmos $node 1 Nstage${node}_p_upper Nstage${node}_p_lower cw_stage${node}_p"
+    if (( node == 0 )); then
+      echo "nmos0 ring_nmos 0 1 Nstage0_n Nstage0_en cw_stage0_n"
+    else
+      echo "nmos$node ring_nmos $node 1 Nstage${node}_n"
+    fi
+    echo "pmos$node ring_pmos $node 1 Nstage${node}_p"
   done
   while read -r node state element count; do
-    echo "fine_$state$node fine_bank $node $count cfine$element Nfine$element rfine$element cw_bank_fine$element"
+    echo "fine_$state$node fine_bank $node $count Nfine$element"
   done < "$work/fine_classes.txt"
   for ((bit = 0; bit < 6; bit++)); do
     for node in 0 1 2 3 4; do
-      echo "band${bit}_$node coarse_bank $node 1 cband${bit}_$node Nband${bit}_$node rband${bit}_$node cw_bank_band${bit}_$node"
+      echo "band${bit}_$node coarse_bank $node 1 cband${bit}_$node Nband${bit}_$node rband${bit}_${node}_up rband${bit}_${node}_down cw_bank_band${bit}_$node"
     done
   done
   for node in 0 1 2 3 4; do

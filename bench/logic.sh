@@ -152,9 +152,9 @@ for scale in 1.01 0.99; do
 done
 
 # CALIBRATION THAT CANNOT SUCCEED
-# Targets of 6.4 GHz (N = 16 from 400 MHz) and 1.0 GHz (N = 8 from 125 MHz), both outside the
+# Targets of 8.0 GHz (N = 16 from 500 MHz) and 1.0 GHz (N = 8 from 125 MHz), both outside the
 # DCO's range at tt. Pass: cal_fail at the end, and lock asserted in no cycle of the run.
-for target in "16 400" "8 125"; do
+for target in "16 500" "8 125"; do
   read -r n reference <<< "$target"
   name=cal_fail_$((n * reference))mhz
   simulate "$name" cold n="$n" ref_mhz="$reference" cycles=8000
@@ -257,12 +257,57 @@ done
 # The DCO table is placed so that the target sits in band 63 (place 0.6) or at the slowest code
 # of band 62 at N = 8, where one band is about as wide as the span that a count of exactly 32
 # edges leaves open, and 10 fine codes inside the fastest code of band 0 at N = 16. Pass: the
-# cold-lock rule above, so no cal_fail for a target that the range holds.
-for end in "8 63 0.6 slow_63" "8 62 1 slow_62" "16 0 0.05 fast_0"; do
-  read -r n band place label <<< "$end"
+# cold-lock rule above, so no cal_fail for a target that the range holds. Each end runs on the
+# corner fit whose range ends there (ff_cold for 2.0 GHz in band 63, ss_hot for 4.0 GHz in
+# band 0), because the tt table scaled that far has a fine step in period well outside the
+# corners, and the gain scale by N takes its dt from the corners.
+tt_fit=$fit
+for end in "8 63 0.6 slow_63 ff_cold" "8 62 1 slow_62 ff_cold" "16 0 0.05 fast_0 ss_hot"; do
+  read -r n band place label corner <<< "$end"
   name=range_${label}_$n
+  fit=$root/tests/cases/fit_$corner.txt
+  [[ -e $fit ]] || fail "$fit is missing"
   simulate "$name" cold n="$n" band="$band" place="$place"
   check "$name" "$cold_rule"
+done
+fit=$tt_fit
+
+# BAND STEP OVER CORNERS
+# DCO fits whose band step is about 70 and about 136 fine LSB (tests/cases/band_step_fit.sh
+# rescales the coarse unit of the tt fit). Each locks from cold at N = 16 while the DCO drifts,
+# and runs on until the fine code has crossed a rail. The 70 LSB fit drifts at 200 ppm a
+# microsecond, because at 100 its code stays inside the band for the whole run. Pass: the
+# cold-lock rule above, at least one band hop, the step calibrated at lock within 20 % and
+# the step at the end within 5 % of the fit's own step between the bands the loop ended in.
+# Falls of lock at the hop are printed, not judged.
+for fitted in "step70 200" "step136 100"; do
+  read -r label drift <<< "$fitted"
+  name=band_$label
+  step_fit=$root/tests/cases/fit_$label.txt
+  [[ -e $step_fit ]] || fail "$step_fit is missing"
+  run_status=0
+  "$model" "$step_fit" cold n=16 drift_ppm_per_us="$drift" run_on=90000 record="$name.record" \
+    > "$name.out" 2> "$name.err" || run_status=$?
+  (( run_status == 0 )) || sed "s/^/logic: $name: /" "$name.err" >&2
+  last_band=$(value "$name" band)
+  fit_step=$(awk -v b="${last_band:-0}" '
+    $1 == "point" { p[$2, $3] = 1 / $4; measured[$2] = 1 }
+    function period(band, code,   low, high) {
+      if ((band, code) in p) return p[band, code]
+      for (low = band; low >= 0 && !(low in measured); low--);
+      for (high = band; high < 64 && !(high in measured); high++);
+      return p[low, code] + (p[high, code] - p[low, code]) * (band - low) / (high - low)
+    }
+    END {
+      lower = (b > 0) ? b - 1 : b
+      slope = (period(lower, 192) - period(lower, 0)) / 192
+      printf "%.1f\n", (period(lower + 1, 0) - period(lower, 0)) / slope
+    }' "$step_fit")
+  echo "# $name: band step of the fit $fit_step LSB, calibrated $(value "$name" band_step_calibrated)," \
+    "at the end $(value "$name" band_step), falls of lock $(value "$name" lock_drops)"
+  check "$name" "$cold_rule && band_moves >= 1 && \
+    band_step_calibrated > 0.8 * $fit_step && band_step_calibrated < 1.2 * $fit_step && \
+    band_step > 0.95 * $fit_step && band_step < 1.05 * $fit_step"
 done
 
 # RESET IN ICARUS

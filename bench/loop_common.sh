@@ -25,10 +25,10 @@ record_levels=0                    # 1 adds the filter level to the record
 # for the first 64 cycles after its searches, and the gear shifts on the cycle after lock, so
 # that the run reaches its 32 tracking cycles within the CPU budget. The tracking gear runs at
 # its reset values.
-kp_wide=24
-ki_wide=512
-kp_track=2
-ki_track=32
+kp_wide=48
+ki_wide=768
+kp_track=3
+ki_track=48
 shift_delay=1
 
 meas=$nosmeas
@@ -86,11 +86,11 @@ registers() {
 # The run starts from zero volts (uic), because the divider's latches have no unique operating
 # point. An open bank plate is held at its bias through a resistor, and its mean sits there once
 # the ring swings. Coupled to a ring node that starts at 0 V, it must start below its bias by
-# half the node's mean swing times its coupling to the node. With plates biased at vdd that is
-# 0.54 vdd for a coarse plate (from vdd the ring crept 0.26 % over the first 40 ns at tt, from
-# 0.54 vdd it held within 0.02 %) and 0.76 vdd for a fine one. The coarse level must follow the
-# plate bias of the DCO in use, so it is one setting (LOOP_COARSE_PLATE_START, a share of vdd).
-coarse_plate_start=${LOOP_COARSE_PLATE_START:-0.54}
+# half the node's mean swing times its coupling to the node, about 0.46 vdd for a coarse plate.
+# The DCO biases its open coarse plates at vdd/2, so they start at 0.04 vdd. With plates at vdd
+# the same rule gave 0.54 vdd, from which the ring held within 0.02 % over its first 40 ns
+# (from vdd it crept 0.26 %). LOOP_COARSE_PLATE_START overrides it, as a share of vdd.
+coarse_plate_start=${LOOP_COARSE_PLATE_START:-0.04}
 fine_plate_start=0.76
 
 # Plates are the drains of the switches that a band or fine line gates in the DCO subcircuit.
@@ -167,7 +167,9 @@ deck() {
     echo ".control"
     echo "set wr_singlescale"
     echo "set wr_vecnames"
-    echo "option method=trap"
+    # The varactors stalled Newton at ff_cold in the DCO bench until a shunt was added, and KLU
+    # gave back the time the shunt cost at ss_hot.
+    echo "option method=trap rshunt=1e9 klu"
     if [ "$end" = shift ]; then
       # The run pauses at the gear shift and goes on for 32.5 reference cycles, so the table
       # holds exactly 32 tracking cycles with their divided edges.

@@ -7,6 +7,12 @@ $(BUILD)/spice/dco.sp: tools/gen_dco.sh
 	tools/gen_dco.sh > $@.tmp
 	mv $@.tmp $@
 
+# Writes spice/dco.sp from the generator, for a fault that patches the generator.
+.PHONY: dco-netlist
+dco-netlist:
+	tools/gen_dco.sh > spice/dco.sp.tmp
+	mv spice/dco.sp.tmp spice/dco.sp
+
 # TOP NETLIST
 ALL += $(BUILD)/spice/nosgear.sp
 

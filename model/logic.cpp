@@ -1,6 +1,7 @@
 #include "logic.hpp"
 
 #include "Vnosgear_core.h"
+#include "Vnosgear_core___024root.h"
 #include "verilated.h"
 
 namespace nosgear {
@@ -99,5 +100,7 @@ int Logic::modulus() const
 bool Logic::cal_fail() const { return core_->cal_fail; }
 bool Logic::reg_error() const { return core_->reg_error; }
 int Logic::state() const { return core_->state; }
+int Logic::band_step() const { return core_->rootp->nosgear_core__DOT__step_estimate; }
+int Logic::gain_scale() const { return core_->rootp->nosgear_core__DOT__filter__DOT__scale; }
 
 }

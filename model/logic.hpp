@@ -36,6 +36,8 @@ public:
     bool cal_fail() const;
     bool reg_error() const;
     int state() const;
+    int band_step() const;         // band step estimate of the filter
+    int gain_scale() const;        // the filter's gain scale in force, 1/64
 
 private:
     void eval();

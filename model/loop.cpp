@@ -151,7 +151,8 @@ const Cycle& Loop::step()
     divided_.forget_before(edge.rise_ps - 2 * period_ps());
 
     history_.push_back({edge.cycle, edge.rise_ps, error_ps, early, band_, fine_, divider_.modulus(), logic_.lock(),
-                        logic_.gear(), logic_.rail(), logic_.cal_fail(), logic_.reg_error(), logic_.state()});
+                        logic_.gear(), logic_.rail(), logic_.cal_fail(), logic_.reg_error(), logic_.state(),
+                        logic_.band_step()});
     return history_.back();
 }
 

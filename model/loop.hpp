@@ -36,6 +36,7 @@ struct Cycle {
     bool cal_fail;
     bool reg_error;
     int state;
+    int band_step;                 // the logic's band step estimate, fine LSB
 };
 
 // The closed loop, advanced one reference cycle at a time.

@@ -39,6 +39,7 @@ const RegisterKey register_keys[] = {
     {"kp_track", kp_track_register, 0, 255},        {"ki_track", ki_track_register, 0, 4095},
     {"kp_pull", kp_pull_register, 0, 255},          {"ki_pull", ki_pull_register, 0, 4095},
     {"run_max_track", run_max_track_register, 0, 255},
+    {"band_step", band_step_register, 0, 192},      {"scale_n16", scale_control_register, 0, 255},
 };
 
 std::set<std::string> with_common(std::set<std::string> names)
@@ -332,6 +333,7 @@ void print_common(Run& run, const DcoTable& table)
     print("gear", last.gear);
     print("cal_fail", last.cal_fail);
     print("state", last.state);
+    print("band_step", last.band_step);
     print("reg_error", run.reg_error_seen());
     print("metastable_cycles", double(run.loop().metastable_cycles()));
     print("bands_interpolated", table.interpolated_bands());
@@ -558,7 +560,7 @@ int run_relock(const Fit& fit, const Keys& keys)
 
 int run_cold(const Fit& fit, const Keys& keys)
 {
-    keys.allow_only(with_registers({"n", "place", "band"}));
+    keys.allow_only(with_registers({"n", "place", "band", "run_on"}));
     const int n = int(keys.whole("n", 16, 8, 16));
     const double target_period_ps = 1e6 / keys.number("ref_mhz", 250) / n;
 
@@ -596,12 +598,40 @@ int run_cold(const Fit& fit, const Keys& keys)
 
     print("cold_lock_ns", settle_ns(run, settled, released_ps));
     print("locked", settled.has_value());
-    if (const auto lock = first_lock(history, 0))
+    const auto lock = first_lock(history, 0);
+    if (lock) {
         print("lock_ns", (history[*lock].t_ps - released_ps) * 1e-3);
-    else
+        print("band_step_calibrated", history[*lock].band_step);
+    } else {
         note("lock never asserted");
+    }
+
+    // RUN ON
+    // Cycles after settling, for a drift through a rail. Lock that falls after it was first
+    // asserted is counted.
+    const long run_on = keys.whole("run_on", 0, 0, 10000000);
+    const long run_on_from = long(history.size());
+    for (long k = 0; k < run_on; ++k)
+        run.step();
+    if (run_on > 0 && lock) {
+        long drops = 0;
+        for (long k = *lock + 1; k < long(history.size()); ++k)
+            drops += history[k - 1].lock && !history[k].lock;
+        print("lock_drops", double(drops));
+        print("band_moves", double(std::abs(history.back().band - history[run_on_from - 1].band)));
+    }
     print("target_band", band);
     print("table_scale", scale);
+
+    // KP dt of both gears at the reset gains, from the logic's gain scale and the table's
+    // phase step of one fine LSB at the codes in force
+    const Cycle& last = history.back();
+    const int code = std::min(last.fine, DcoTable::fine_top - 1);
+    const double dt_ps = n * (table.period_ps(last.band, code + 1) - table.period_ps(last.band, code));
+    const double gain = run.loop().logic().gain_scale() / 64.0;
+    print("dt_ps", dt_ps);
+    print("kp_track_dt_ps", kp_track_reset / 16.0 * gain * dt_ps);
+    print("kp_wide_dt_ps", kp_wide_reset / 16.0 * gain * dt_ps);
     print_common(run, table);
     return 0;
 }
@@ -639,9 +669,11 @@ int run_step(const Fit& fit, const Keys& keys)
     for (const auto& write : writes)
         if (keys.has(write.key))
             setup.push_back({write.address, int(keys.whole(write.key, 0, 0, write.high))});
-    if (keys.has("band_scale"))
+    if (keys.has("band_scale")) {
         for (int group = 0; group < 8; ++group)
             setup.push_back({band_scale_register + group, int(keys.whole("band_scale", 0, 0, 255))});
+        setup.push_back({scale_control_register, 0x8000 | scale_n16_reset});
+    }
     setup.push_back({level_register, level_word(n, 0)});
 
     // The preset is held from the reset release through cycle 0, so the sequencer never

@@ -42,6 +42,13 @@ module nosgear_core (
   logic [11:0]      ki_track;
   logic [7:0]       band_step;
   logic [7:0][7:0]  band_scale;
+  logic [7:0]       scale_n16;
+  logic             scale_table;
+  logic             measure_disable;
+  logic             band_step_written;
+  logic [7:0]       step_estimate /* verilator public_flat_rd */;
+  logic             step_calibrate;
+  logic [7:0]       step_calibrated;
   logic [7:0]       acquire_blocks;
   logic [7:0]       loss_limit;
   logic [7:0]       kp_pull;
@@ -76,12 +83,15 @@ module nosgear_core (
   nosgear_reset_sync reset_sync (.clk, .rst_n, .sync_rst_n(core_rst_n));
 
   // REGISTERS
-  nosgear_registers registers (
+  localparam logic [7:0] BAND_STEP_DEFAULT = 8'd100;   // fine LSB, seed of the step estimate
+
+  nosgear_registers #(.BAND_STEP_DEFAULT(BAND_STEP_DEFAULT)) registers (
     .clk, .rst_n(core_rst_n), .reg_write, .reg_address, .reg_data,
     .store_write, .store_band, .store_fine, .store_clear,
     .divide_ratio, .level_change, .lock_window, .run_max, .run_max_track,
     .loss_blocks, .shift_delay, .shift_disable, .kp_wide, .ki_wide, .kp_track, .ki_track,
-    .band_step, .band_scale, .acquire_blocks, .loss_limit, .kp_pull, .ki_pull,
+    .band_step, .band_step_written, .band_scale, .scale_n16, .scale_table, .measure_disable,
+    .acquire_blocks, .loss_limit, .kp_pull, .ki_pull,
     .slot_valid, .slot_band, .slot_fine, .reg_error
   );
 
@@ -91,17 +101,20 @@ module nosgear_core (
   nosgear_sequencer sequencer (
     .clk, .rst_n(core_rst_n), .early, .edge_count,
     .preset_load, .preset_band, .preset_fine(preset_level),
-    .divide_ratio, .level_change, .slot_valid, .slot_band, .slot_fine, .band_step, .band_scale,
+    .divide_ratio, .level_change, .slot_valid, .slot_band, .slot_fine,
+    .band_step(step_estimate), .scale_n16, .scale_table, .measure_disable, .band_scale,
     .acquire_blocks, .loss_limit, .lock, .gear, .block_end, .block_pass, .slip, .band, .held_level,
     .en, .restart, .p, .ext, .filter_run, .pull_in, .filter_load, .load_band, .load_fine, .detect_clear,
-    .store_write, .store_band, .store_fine, .store_clear, .cal_fail, .state
+    .store_write, .store_band, .store_fine, .store_clear, .step_calibrate, .step_calibrated,
+    .cal_fail, .state
   );
 
   // FILTER, SIGMA-DELTA AND DECODER
-  nosgear_pi_filter filter (
+  nosgear_pi_filter #(.STEP_RESET(BAND_STEP_DEFAULT)) filter (
     .clk, .rst_n(core_rst_n), .early, .gear, .run(filter_run), .pull_in, .shift_disable, .load(filter_load), .load_band,
-    .load_fine, .kp_wide, .ki_wide, .kp_track, .ki_track, .kp_pull, .ki_pull, .band_step, .band_scale,
-    .band, .level, .held_level, .rail
+    .load_fine, .kp_wide, .ki_wide, .kp_track, .ki_track, .kp_pull, .ki_pull, .band_step, .band_step_written, .divide_ratio,
+    .scale_n16, .scale_table, .band_scale, .lock, .step_calibrate, .step_calibrated,
+    .band, .level, .held_level, .rail, .step_estimate_lsb(step_estimate)
   );
 
   nosgear_sigma_delta sigma_delta (

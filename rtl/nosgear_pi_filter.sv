@@ -1,5 +1,7 @@
-// Two-gear proportional-integral filter with band-scaled gains and a band hop at the fine rails.
-module nosgear_pi_filter (
+// Two-gear proportional-integral filter with scaled gains and a band hop at the fine rails.
+module nosgear_pi_filter #(
+  parameter logic [7:0] STEP_RESET = 8'd129
+) (
   input  logic             clk,
   input  logic             rst_n,
   input  logic             early,           // 1 raises the fine code
@@ -17,17 +19,25 @@ module nosgear_pi_filter (
   input  logic [11:0]      ki_track,
   input  logic [7:0]       kp_pull,
   input  logic [11:0]      ki_pull,
-  input  logic [7:0]       band_step,
+  input  logic [7:0]       band_step,       // seed of the step estimate
+  input  logic             band_step_written,
+  input  logic [4:0]       divide_ratio,
+  input  logic [7:0]       scale_n16,
+  input  logic             scale_table,
   input  logic [7:0][7:0]  band_scale,
+  input  logic             lock,
+  input  logic             step_calibrate,  // calibration measured the step
+  input  logic [7:0]       step_calibrated,
 
   output logic [5:0]       band,
   output logic [11:0]      level,           // to the sigma-delta, 1/16 LSB
   output logic [11:0]      held_level,      // integrator alone, 1/16 LSB
-  output logic             rail
+  output logic             rail,
+  output logic [7:0]       step_estimate_lsb
 );
 
   // The integrator and the proportional path are kept in 1/4096 LSB so that
-  // the tracking gear's 1/128 LSB a cycle survives a band scale below unity.
+  // the tracking gear's 1/128 LSB a cycle survives a gain scale below unity.
   localparam int WIDTH = 24;
   localparam logic signed [WIDTH-1:0] FINE_TOP = 24'sd786432;   // 192 LSB
 
@@ -48,10 +58,12 @@ module nosgear_pi_filter (
   // GAINS
   logic [7:0]  kp;
   logic [11:0] ki;
-  logic [7:0]  scale;
-  logic [15:0] kp_scaled;          // 1/256 LSB
+  logic [9:0]  scale /* verilator public_flat_rd */;   // 1/64, registered
+  logic [9:0]  scale_next;
+  logic [17:0] kp_scaled;          // 1/1024 LSB
   /* verilator lint_off UNUSEDSIGNAL */
-  logic [19:0] ki_scaled;          // 1/65536 LSB
+  logic [21:0] ki_scaled;          // 1/262144 LSB
+  logic [7:0]  scale_coarse;
   /* verilator lint_on UNUSEDSIGNAL */
   logic signed [WIDTH-1:0] kp_step;
   logic signed [WIDTH-1:0] ki_step;
@@ -60,8 +72,8 @@ module nosgear_pi_filter (
   logic        boost;
   logic        hop_wide;
 
-  // The band-step register misses the DCO's own step by a few LSB, more than the tracking
-  // gear can take up within its run limit. After a band hop the filter therefore runs the
+  // The step estimate can miss the DCO's own step by a few LSB, more than the tracking gear
+  // can take up within its run limit. After a band hop the filter therefore runs the
   // pull-in gains for 64 cycles and then the wide gear's for 128, in either gear, unless
   // shifting is disabled. The wide stage brings the integrator back to within a fraction
   // of an LSB, which the tracking gear needs to take over without a long run.
@@ -72,32 +84,56 @@ module nosgear_pi_filter (
   assign hop_wide = (hop_settle != '0);
   assign kp       = boost ? kp_pull : (gear && !hop_wide) ? kp_track : kp_wide;
   assign ki       = boost ? ki_pull : (gear && !hop_wide) ? ki_track : ki_wide;
-  assign scale    = band_scale[band[5:3]];
+
+  // The scale is registered, so the multiplies stay off the integrator's path. The table
+  // takes the band in force, or the band loaded.
+  logic [5:0] scale_band;
+
+  assign scale_band = load ? load_band : band;
+
+  nosgear_band_scale gain_scale (
+    .band(scale_band), .divide_ratio, .scale_n16, .scale_table, .band_scale,
+    .scale(scale_coarse), .scale_fine(scale_next)
+  );
 
   assign kp_scaled = kp * scale;
   assign ki_scaled = ki * scale;
-  assign kp_step   = $signed({4'd0, kp_scaled, 4'd0});
-  assign ki_step   = $signed({8'd0, ki_scaled[19:4]});
+  assign kp_step   = $signed({4'd0, kp_scaled, 2'd0});
+  assign ki_step   = $signed({8'd0, ki_scaled[21:6]});
 
   assign integrator_sum = early ? integrator + ki_step : integrator - ki_step;
 
-  // BAND STEP LEARNED IN TRACKING
-  // The DCO's own band step runs from about 111 to 135 fine LSB over bands and corners, so
-  // the register is only the starting value. A hop made in the tracking gear starts a
-  // settle window, and at its end the integrator's move since the hop, which is the error
-  // of the step used, corrects the step for the next hop. A new register value starts
-  // the estimate again.
+  // BAND STEP ESTIMATE
+  // The DCO's band step spreads about 2 to 1 over corners. The register seeds the estimate,
+  // calibration replaces it with the measured step, and a hop made in lock refines it: the
+  // integrator's move over the hop's settle window is the error of the step used. A hop
+  // counts only if it was made in lock and the result stays within STEP_LEARN_RANGE of the
+  // calibrated step, so that a phase step that drives a hop cannot teach a wrong step. A
+  // step error of more than a few LSB drops lock at the hop. The move is then taken on the
+  // first locked cycle after the window, when the integrator has settled in the new band,
+  // because otherwise the step that lost lock would never be corrected.
+  localparam logic signed [WIDTH-1:0] STEP_LEARN_RANGE = 24'sd163840;  // 40 LSB
+
   logic signed [WIDTH-1:0] step_estimate;
-  logic [7:0]              step_seed;
+  logic signed [WIDTH-1:0] step_reference;   // calibrated or written step
   logic signed [WIDTH-1:0] hop_integrator;
   logic                    hop_rising;
   logic                    hop_learn;
+  logic                    hop_pending;      // hop made in lock, not yet learned
   logic signed [WIDTH-1:0] step_error;
   logic signed [WIDTH-1:0] step_learned;
+  logic signed [WIDTH-1:0] step_distance;
+  // Only the whole-LSB bits of the rounded estimate go on.
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [WIDTH-1:0]        step_rounded;
+  /* verilator lint_on UNUSEDSIGNAL */
 
-  assign band_offset  = step_estimate;
-  assign step_error   = integrator - hop_integrator;
-  assign step_learned = hop_rising ? step_estimate - step_error : step_estimate + step_error;
+  assign band_offset   = step_estimate;
+  assign step_error    = integrator - hop_integrator;
+  assign step_learned  = hop_rising ? step_estimate - step_error : step_estimate + step_error;
+  assign step_distance = step_learned - step_reference;
+  assign step_rounded  = step_estimate + 24'sd2048;
+  assign step_estimate_lsb = step_rounded[19:12];
 
   // INTEGRATOR AND BAND HOP
   // The band hops as soon as this decision's proportional step would be clamped at a fine
@@ -166,6 +202,7 @@ module nosgear_pi_filter (
       rail       <= 1'b0;
       hop_settle     <= '0;
       hop_learn      <= 1'b0;
+      hop_pending    <= 1'b0;
       hop_rising     <= 1'b0;
       hop_integrator <= '0;
     end else if (load) begin
@@ -174,6 +211,7 @@ module nosgear_pi_filter (
       rail       <= 1'b0;
       hop_settle <= '0;
       hop_learn  <= 1'b0;
+      hop_pending <= 1'b0;
     end else if (!run) begin
       rail       <= 1'b0;
     end else begin
@@ -182,32 +220,49 @@ module nosgear_pi_filter (
       rail       <= rail_next;
       if (band_next != band && !shift_disable) begin
         hop_settle     <= HOP_SETTLE_CYCLES;
-        hop_learn      <= gear;
+        hop_learn      <= lock;
+        hop_pending    <= lock;
         hop_rising     <= (band_next > band);
         hop_integrator <= integrator_next;
       end else if (hop_settle != '0) begin
         hop_settle <= hop_settle - 8'd1;
+        if (!lock)
+          hop_learn <= 1'b0;
+      end else if (lock) begin
+        hop_pending <= 1'b0;
       end
     end
   end
 
-  // The estimate is corrected on the last edge of the settle window, and only for a hop
-  // made in the tracking gear, where the loop had the frequency before the hop. It stays
-  // within the register's 0 to 192 LSB.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      scale <= 10'd64;
+    else
+      scale <= scale_next;
+  end
+
+  // STEP UPDATE
+  logic step_accepted;
+  logic step_relearn;
+
+  assign step_relearn  = run && !load && hop_settle == '0 && hop_pending && !hop_learn && lock;
+  assign step_accepted = step_learned >= 0 && step_learned <= FINE_TOP &&
+                         step_distance <= STEP_LEARN_RANGE && step_distance >= -STEP_LEARN_RANGE;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      step_seed     <= 8'd0;
-      step_estimate <= '0;
-    end else if (band_step != step_seed) begin
-      step_seed     <= band_step;
-      step_estimate <= $signed({4'd0, band_step, 12'd0});
-    end else if (run && !load && hop_settle == 8'd1 && hop_learn) begin
-      if (step_learned < 0)
-        step_estimate <= '0;
-      else if (step_learned > FINE_TOP)
-        step_estimate <= FINE_TOP;
-      else
-        step_estimate <= step_learned;
+      step_estimate  <= $signed({4'd0, STEP_RESET, 12'd0});
+      step_reference <= $signed({4'd0, STEP_RESET, 12'd0});
+    end else if (band_step_written) begin
+      step_estimate  <= $signed({4'd0, band_step, 12'd0});
+      step_reference <= $signed({4'd0, band_step, 12'd0});
+    end else if (step_calibrate) begin
+      step_estimate  <= $signed({4'd0, step_calibrated, 12'd0});
+      step_reference <= $signed({4'd0, step_calibrated, 12'd0});
+    end else if (run && !load && hop_settle == 8'd1 && hop_learn && lock && step_accepted) begin
+      step_estimate <= step_learned;
+    end else if (step_relearn && step_accepted) begin
+      step_estimate <= step_learned;
     end
   end
 

@@ -1,5 +1,7 @@
 // Control registers and the stored codes of the eight level slots.
-module nosgear_registers (
+module nosgear_registers #(
+  parameter logic [7:0] BAND_STEP_DEFAULT = 8'd129
+) (
   input  logic             clk,
   input  logic             rst_n,
   input  logic             reg_write,
@@ -24,7 +26,11 @@ module nosgear_registers (
   output logic [7:0]       kp_track,
   output logic [11:0]      ki_track,
   output logic [7:0]       band_step,         // fine LSB
+  output logic             band_step_written, // restarts the step estimate
   output logic [7:0][7:0]  band_scale,        // 1/16, indexed by band[5:3]
+  output logic [7:0]       scale_n16,         // 1/64, gain scale at N = 16
+  output logic             scale_table,       // 1 = band_scale instead of the scale by N
+  output logic             measure_disable,   // 1 = no band step measurement in the searches
   output logic [7:0]       acquire_blocks,    // blocks allowed to lock before the searches run
   output logic [7:0]       loss_limit,        // losses of lock before the searches run
   output logic [7:0]       kp_pull,           // pull-in after the searches and a band hop
@@ -38,13 +44,13 @@ module nosgear_registers (
 );
 
   // DCO DEFAULTS
-  // The band step and the band scale hold at every corner. The step is the band-to-band
-  // distance in fine LSB. The scale is 16 x 1.16 ps / dt for the middle band of each group
-  // of eight, where dt is the phase step of one fine LSB in a reference cycle with the
-  // target in that band. dt goes as 1/Ctotal, so it follows the band and not the corner.
-  localparam logic [7:0]  BAND_STEP_DEFAULT  = 8'd129;
-  localparam logic [63:0] BAND_SCALE_DEFAULT = {8'd45, 8'd41, 8'd36, 8'd31,
-                                               8'd26, 8'd22, 8'd17, 8'd13};
+  // The band step (a parameter, because the filter's estimate resets to it as well) seeds
+  // the estimate that calibration replaces with the measured step. The gain scale at N = 16
+  // is 18.56 ps / dt in 1/16, with dt = 16 x 0.11 ps from the fine step in period at tt. The
+  // table is the older scale by band[5:3], used only when selected.
+  localparam logic [7:0]  SCALE_N16_DEFAULT   = 8'd42;
+  localparam logic [63:0] BAND_SCALE_DEFAULT  = {8'd45, 8'd41, 8'd36, 8'd31,
+                                                8'd26, 8'd22, 8'd17, 8'd13};
 
   // ADDRESS MAP
   localparam logic [5:0] ADDR_LEVEL          = 6'd0;
@@ -65,6 +71,7 @@ module nosgear_registers (
   localparam logic [5:0] ADDR_KI_PULL        = 6'd15;
   localparam logic [2:0] GROUP_BAND_SCALE    = 3'd2;    // 16 to 23
   localparam logic [2:0] GROUP_SLOT          = 3'd3;    // 24 to 31
+  localparam logic [5:0] ADDR_SCALE_CONTROL  = 6'd32;   // scale at N = 16 7:0, measure_disable 14, table 15
 
   logic [7:0] stored_valid;
   logic [7:0][5:0] stored_band;
@@ -94,7 +101,8 @@ module nosgear_registers (
       ADDR_LOSS_LIMIT:     accepted = data_short && data_byte != 8'd0;
       ADDR_BAND_STEP:      accepted = reg_data <= 16'd192;
       ADDR_RUN_MAX, ADDR_RUN_MAX_TRACK, ADDR_SHIFT_DELAY, ADDR_KP_WIDE, ADDR_KP_TRACK,
-      ADDR_KP_PULL, ADDR_GEAR_CONTROL, ADDR_KI_WIDE, ADDR_KI_TRACK, ADDR_KI_PULL:
+      ADDR_KP_PULL, ADDR_GEAR_CONTROL, ADDR_KI_WIDE, ADDR_KI_TRACK, ADDR_KI_PULL,
+      ADDR_SCALE_CONTROL:
                            accepted = 1'b1;
       default:
         if (address_group == GROUP_BAND_SCALE)
@@ -119,22 +127,27 @@ module nosgear_registers (
       shift_delay    <= 8'd16;
       shift_disable  <= 1'b0;
       // The gains set the bandwidths in the model's jitter transfer with its noise on, at the
-      // tt fit and N = 16 (tracking 7.5 to 7.8 MHz, wide 23.7 MHz). At KP track 2 the longest
-      // run in lock under noise reaches 43, so the tracking run limit is 64.
-      kp_wide        <= 8'd4;
-      ki_wide        <= 12'd64;
-      kp_track       <= 8'd2;
-      ki_track       <= 12'd32;
+      // rebuilt DCO's tt fit and N = 16 (tracking 7.7 MHz, wide 16.2 MHz). At KP track 3 the
+      // longest run in lock under noise reaches 49, so the tracking run limit is 64.
+      kp_wide        <= 8'd5;
+      ki_wide        <= 12'd80;
+      kp_track       <= 8'd3;
+      ki_track       <= 12'd48;
       run_max_track  <= 8'd64;
       band_step      <= BAND_STEP_DEFAULT;
       band_scale     <= BAND_SCALE_DEFAULT;
+      scale_n16      <= SCALE_N16_DEFAULT;
+      scale_table    <= 1'b0;
+      measure_disable <= 1'b0;
+      band_step_written <= 1'b0;
       acquire_blocks <= 8'd16;
       loss_limit     <= 8'd3;
-      kp_pull        <= 8'd24;
-      ki_pull        <= 12'd512;
+      kp_pull        <= 8'd48;
+      ki_pull        <= 12'd768;
       reg_error      <= 1'b0;
     end else begin
-      level_change <= reg_write && accepted && reg_address == ADDR_LEVEL;
+      level_change      <= reg_write && accepted && reg_address == ADDR_LEVEL;
+      band_step_written <= reg_write && accepted && reg_address == ADDR_BAND_STEP;
 
       if (reg_write) begin
         reg_error <= !accepted;
@@ -159,6 +172,11 @@ module nosgear_registers (
             ADDR_LOSS_LIMIT:     loss_limit     <= reg_data[7:0];
             ADDR_KP_PULL:        kp_pull        <= reg_data[7:0];
             ADDR_KI_PULL:        ki_pull        <= reg_data[11:0];
+            ADDR_SCALE_CONTROL: begin
+              scale_n16       <= reg_data[7:0];
+              measure_disable <= reg_data[14];
+              scale_table     <= reg_data[15];
+            end
             default:
               if (address_group == GROUP_BAND_SCALE)
                 band_scale[address_index] <= data_byte;

@@ -14,7 +14,10 @@ module nosgear_sequencer (
   input  logic        slot_valid,
   input  logic [5:0]  slot_band,
   input  logic [7:0]  slot_fine,         // whole LSB
-  input  logic [7:0]  band_step,
+  input  logic [7:0]  band_step,         // present estimate, fine LSB
+  input  logic [7:0]  scale_n16,         // 1/64
+  input  logic        scale_table,
+  input  logic        measure_disable,
   input  logic [63:0] band_scale,        // eight scales in 1/16, by band[5:3]
   input  logic [7:0]  acquire_blocks,
   input  logic [7:0]  loss_limit,
@@ -43,6 +46,9 @@ module nosgear_sequencer (
   output logic [5:0]  store_band,
   output logic [7:0]  store_fine,
   output logic        store_clear,
+
+  output logic        step_calibrate,
+  output logic [7:0]  step_calibrated,
 
   output logic        cal_fail,
   output logic [2:0]  state
@@ -115,7 +121,7 @@ module nosgear_sequencer (
 
   // A run at the target reads late because of the restart offset, and flips early only at
   // a code offset/(M dt) faster. Each run therefore goes that much below the search code,
-  // with dt = 18.56 ps / scale from the band scale. The weight is 256 x offset / (18.56 ps
+  // with dt = 18.56 ps / scale from the gain scale. The weight is 256 x offset / (18.56 ps
   // x M). Where dt is small the run is lengthened, to the next of the lengths listed here,
   // until the shift is at most RUN_SHIFT_LSB, so that the shift, and the error of the
   // offset taken, stay small against the steps.
@@ -160,16 +166,16 @@ module nosgear_sequencer (
     run_periods = (length > fine_cycles(index)) ? length : fine_cycles(index);
   endfunction
 
-  localparam logic [3:0] FINE_LAST_STEP = 4'd9;
+  localparam logic [3:0] FINE_LAST_STEP = 4'd8;
   localparam logic [7:0] FINE_START     = 8'd96;
   localparam logic [7:0] FINE_TOP       = 8'd192;
 
   localparam logic [10:0] LOSS_CLEAR_CYCLES = 11'd1024;
 
   // The searches leave an error of a few LSB, set mostly by how far the restart offset is
-  // from RESTART_OFFSET_PS. The wide gear closes it in about 1 us, and in about a quarter
-  // of that at the pull-in gains (by default twice its KP and four times its KI). It runs
-  // so for PULL_IN_CYCLES after the searches, or until lock.
+  // from RESTART_OFFSET_PS and by the error of the scale. The wide gear closes it in about
+  // 1 us, and in a few tens of cycles at the pull-in gains (by default 12 times its own). It
+  // runs so for PULL_IN_CYCLES after the searches, or until lock.
   localparam logic [6:0]  PULL_IN_CYCLES    = 7'd64;
 
   logic [2:0]  phase;
@@ -212,20 +218,32 @@ module nosgear_sequencer (
 
   // BAND DECISION
   logic [7:0] window_edges;
+  logic [7:0] window_cycles;
   logic       band_slower;
+  logic       band_decided;
   logic       band_beyond;
   logic [5:0] band_bit;
   logic [5:0] band_kept;
   logic [7:0] search_fine;
   logic [5:0] next_trial;
-  logic [2:0] search_group;
+  logic [5:0] search_band;
 
-  assign window_edges = edge_count - window_mark;
-  assign band_slower  = (window_edges >= SEARCH_EDGES);   // at or above the target, keep the slower band
+  assign window_edges  = edge_count - window_mark;
+  assign window_cycles = {2'd0, cycle - BAND_WINDOW_OPEN};
+  assign band_slower   = (window_edges >= window_cycles);   // at or above the target, keep the slower band
   assign band_bit     = (step > BAND_LAST_STEP) ? 6'd0 : 6'b100000 >> step;
   assign band_kept    = band_slower ? band_trial : (band_trial & ~band_bit);
   assign next_trial   = band_kept | (band_bit >> 1);
-  assign search_group = (phase == STATE_BAND) ? next_trial[5:3] : 3'd4;
+  assign search_band  = (phase == STATE_BAND) ? next_trial : 6'd32;
+
+  // Over k periods the count is k r rounded either way, whatever the phase at the mark.
+  // A count above k therefore proves the ring fast, and one at k - 2 or below proves it
+  // slow by more than 1/k, which the full window would also have found. The window closes
+  // on such a count, which cuts the steps far from the target to a few periods. The range
+  // check takes the full window, because it needs the detector's sign as well.
+  assign band_decided = (cycle == BAND_WINDOW_CLOSE) ||
+                        (step != BAND_CHECK_STEP && cycle > BAND_WINDOW_OPEN && cycle < BAND_WINDOW_CLOSE &&
+                         (window_edges > window_cycles || window_edges + 8'd2 <= window_cycles));
 
   // A search that ends in band 63 or 0 counts once more at the end code of that band
   // (fine 192 or 0). Still too fast at the slowest code, or too slow at the fastest,
@@ -252,7 +270,16 @@ module nosgear_sequencer (
   logic [11:0] search_lead;
   logic [12:0] search_sum;
 
-  assign trial_scale  = band_scale[{search_group, 3'd0} +: 8];
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [9:0]  trial_scale_fine;
+  logic [9:0]  run_scale_fine;
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  nosgear_band_scale trial_band_scale (
+    .band(search_band), .divide_ratio, .scale_n16, .scale_table, .band_scale,
+    .scale(trial_scale), .scale_fine(trial_scale_fine)
+  );
+
   assign lead_product = trial_scale * BAND_LEAD_WEIGHT;
   assign search_lead  = lead_product[19:8];
   assign search_sum   = {5'd0, (8'd192 - band_step) >> 1} + {1'b0, search_lead};
@@ -273,9 +300,101 @@ module nosgear_sequencer (
   assign fine_top    = (fine_moved == FINE_TOP);
   assign fine_bottom = (fine_moved == 8'd0);
 
+  // STEP MEASUREMENT
+  // After step MEASURE_AFTER_STEP the search code lies within about 10 LSB of the target.
+  // The search then moves to the neighbouring band on the side where the target should lie
+  // in both bands, searches there from MEASURE_START_STEP away with steps
+  // MEASURE_FIRST_STEP to MEASURE_LAST_STEP, and goes on with the remaining steps in its own
+  // band, or in the neighbour if that holds the target more than 16 LSB farther from the
+  // rails. Only the band that runs those steps gets an exact code, so the neighbour is taken
+  // only where it clearly helps. The first estimate of the band step, from the coarse code,
+  // already sets dt for those steps, and the final code gives the second. A second search,
+  // or a search in band 0 or 63, which the range check has already lengthened, measures
+  // nothing.
+  localparam logic [3:0] MEASURE_AFTER_STEP = 4'd4;
+  localparam logic [3:0] MEASURE_FIRST_STEP = 4'd3;
+  localparam logic [3:0] MEASURE_LAST_STEP  = 4'd5;
+  localparam logic [7:0] MEASURE_START_STEP = 8'd104;
+  localparam logic [7:0] MEASURE_MARGIN     = 8'd3;
+  // Runs below their offset shift sit on fine 0 and cannot reach a target near code 0, so
+  // the slower neighbour is taken only for a code well above the middle.
+  localparam logic [7:0] MEASURE_UP_CODE    = 8'd112;
+
+  logic       measuring;
+  logic       measured;
+  logic       measure_up;               // the neighbour is the next slower band
+  logic [5:0] home_band;
+  logic [7:0] home_code;
+  logic       home_clamped;             // the last run in the search's own band sat on fine 0
+  logic       measuring_next;
+  logic       measured_next;
+
+  logic       measure_start;
+  logic       measure_end;
+  logic       neighbour_up;
+  logic [5:0] neighbour_band;
+  logic [7:0] neighbour_code;
+  logic [8:0] neighbour_sum;
+  logic [7:0] measured_step;
+  logic       neighbour_rail;
+  logic       stay_neighbour;
+  logic [7:0] home_margin;
+  logic [7:0] neighbour_margin;
+  logic [5:0] last_band;
+  logic [7:0] last_code;
+  logic [7:0] other_code;               // the target's code in the other band
+  logic       measure_bounded;          // the neighbour search ended on its rail
+  logic [7:0] final_step;
+  logic       final_calibrate;
+
+  assign measure_start  = (phase == STATE_FINE) && step == MEASURE_AFTER_STEP && !measure_disable &&
+                          !measuring && !measured && !second_search && band != 6'd0 && band != 6'd63;
+  assign measure_end    = (phase == STATE_FINE) && measuring && step == MEASURE_LAST_STEP;
+
+  assign neighbour_up   = (band == 6'd0) || (band != 6'd63 && fine_moved >= MEASURE_UP_CODE);
+  assign neighbour_band = neighbour_up ? band + 6'd1 : band - 6'd1;
+  assign neighbour_sum  = neighbour_up ? {1'b0, fine_moved} - {1'b0, MEASURE_START_STEP} :
+                                         {1'b0, fine_moved} + {1'b0, MEASURE_START_STEP};
+  assign neighbour_code = (neighbour_up && neighbour_sum[8]) ? 8'd0 :
+                          (neighbour_sum > {1'b0, FINE_TOP}) ? FINE_TOP : neighbour_sum[7:0];
+
+  assign measured_step  = measure_up ? ((fine_moved < home_code) ? home_code - fine_moved : 8'd0) :
+                                       ((fine_moved > home_code) ? fine_moved - home_code : 8'd0);
+  // A run held at fine 0 below its search code cannot reach the target, so it counts as
+  // the rail.
+  assign neighbour_rail = measure_up ? (run_clamped || fine_moved <= MEASURE_MARGIN) :
+                                       (fine_moved >= FINE_TOP - MEASURE_MARGIN);
+  assign final_calibrate = measured && !second_search;
+  assign final_step      = (fine_moved > other_code) ? fine_moved - other_code : other_code - fine_moved;
+
+  // A neighbour search that ended on its rail, or on fine 0 below its shift, gives only a
+  // lower bound on the step, often far below it. The estimate is then taken halfway from the
+  // bound to RAIL_CEILING, the largest step expected, because the bound alone would leave the
+  // first hop short by tens of LSB. A home code on its rail leaves the distance within a few
+  // LSB of the step, and the distance is taken.
+  localparam logic [8:0] RAIL_CEILING = 9'd150;
+
+  logic [7:0] rail_bound;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [8:0] rail_sum;
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic [7:0] rail_estimate;
+
+  assign rail_bound      = measure_end ? measured_step : final_step;
+  assign rail_sum        = {1'b0, rail_bound} + RAIL_CEILING;
+  assign rail_estimate   = ({1'b0, rail_bound} >= RAIL_CEILING) ? rail_bound : rail_sum[8:1];
+  assign step_calibrated = measure_end ? (neighbour_rail ? rail_estimate : measured_step) :
+                                         (measure_bounded ? rail_estimate : final_step);
+
+  assign home_margin      = (home_code < FINE_START) ? home_code : FINE_TOP - home_code;
+  assign neighbour_margin = (fine_moved < FINE_START) ? fine_moved : FINE_TOP - fine_moved;
+  assign stay_neighbour   = !neighbour_rail && (home_clamped || {1'b0, neighbour_margin} > {1'b0, home_margin} + 9'd16);
+  assign last_band        = stay_neighbour ? band : home_band;
+  assign last_code        = stay_neighbour ? fine_moved : home_code;
+
   // FINE RUN CODE
-  logic [7:0]  current_scale;
-  logic [5:0]  current_periods;
+  logic [5:0]  current_periods;          // length of the run in progress
+  logic [5:0]  run_length;
   logic [5:0]  run_band;
   logic [7:0]  run_search;
   logic [3:0]  run_step;
@@ -287,16 +406,25 @@ module nosgear_sequencer (
   logic        run_below;
   logic [7:0]  run_fine;
 
-  assign run_step    = (phase == STATE_FINE && step != FINE_LAST_STEP) ? step + 4'd1 : 4'd0;
-  assign run_search  = (phase == STATE_FINE && step != FINE_LAST_STEP) ? fine_moved : FINE_START;
+  assign run_step    = measure_start ? MEASURE_FIRST_STEP :
+                       measure_end   ? MEASURE_AFTER_STEP + 4'd1 :
+                       (phase == STATE_FINE && step != FINE_LAST_STEP) ? step + 4'd1 : 4'd0;
+  assign run_search  = measure_start ? neighbour_code :
+                       measure_end   ? last_code :
+                       (phase == STATE_FINE && step != FINE_LAST_STEP) ? fine_moved : FINE_START;
   assign run_band    = (phase == STATE_BAND) ? band_kept :
+                       measure_start ? neighbour_band :
+                       measure_end   ? last_band :
                        (phase == STATE_FINE && step == FINE_LAST_STEP) ? (fine_top ? band + 6'd1 : band - 6'd1) :
                        band;
-  assign current_scale   = band_scale[{band[5:3], 3'd0} +: 8];
-  assign current_periods = run_periods(step, current_scale);
 
-  assign run_scale   = band_scale[{run_band[5:3], 3'd0} +: 8];
-  assign run_product = run_scale * offset_weight(run_periods(run_step, run_scale));
+  nosgear_band_scale run_band_scale (
+    .band(run_band), .divide_ratio, .scale_n16, .scale_table, .band_scale,
+    .scale(run_scale), .scale_fine(run_scale_fine)
+  );
+
+  assign run_length  = run_periods(run_step, run_scale);
+  assign run_product = run_scale * offset_weight(run_length);
   assign run_shift   = run_product[19:8];
   assign run_below   = ({4'd0, run_search} < run_shift);
   assign run_fine    = run_below ? 8'd0 : 8'({4'd0, run_search} - run_shift);
@@ -350,6 +478,9 @@ module nosgear_sequencer (
     ratio_load         = 1'b0;
     cal_fail_next      = cal_fail;
     preset_codes_next  = preset_codes;
+    measuring_next     = measuring;
+    measured_next      = measured;
+    step_calibrate     = 1'b0;
 
     filter_run   = running;
     filter_load  = 1'b0;
@@ -368,7 +499,7 @@ module nosgear_sequencer (
           cycle_next = cycle + 6'd1;
           if (cycle == BAND_WINDOW_OPEN)
             window_mark_next = edge_count;
-          if (cycle == BAND_WINDOW_CLOSE) begin
+          if (band_decided) begin
             en_next      = 1'b0;
             restart_next = 1'b1;
             filter_load  = 1'b1;
@@ -409,7 +540,25 @@ module nosgear_sequencer (
           if (cycle == current_periods + 6'd1) begin
             filter_load = 1'b1;
             load_fine   = {fine_moved, 4'd0};
-            if (step != FINE_LAST_STEP) begin
+            if (measure_start) begin
+              en_next         = 1'b0;
+              restart_next    = 1'b1;
+              step_next       = MEASURE_FIRST_STEP;
+              fine_trial_next = neighbour_code;
+              measuring_next  = 1'b1;
+              load_band       = run_band;
+              load_fine       = {run_fine, 4'd0};
+            end else if (measure_end) begin
+              en_next         = 1'b0;
+              restart_next    = 1'b1;
+              step_next       = MEASURE_AFTER_STEP + 4'd1;
+              fine_trial_next = last_code;
+              measuring_next  = 1'b0;
+              measured_next   = 1'b1;
+              step_calibrate  = 1'b1;
+              load_band       = run_band;
+              load_fine       = {run_fine, 4'd0};
+            end else if (step != FINE_LAST_STEP) begin
               en_next         = 1'b0;
               restart_next    = 1'b1;
               step_next       = step + 4'd1;
@@ -429,8 +578,9 @@ module nosgear_sequencer (
               load_fine          = {run_fine, 4'd0};
             end else begin
               // The last run goes on into the wide gear without a restart.
-              phase_next  = STATE_ACQUIRE;
-              blocks_next = '0;
+              phase_next     = STATE_ACQUIRE;
+              blocks_next    = '0;
+              step_calibrate = final_calibrate;
             end
           end
         end
@@ -462,6 +612,7 @@ module nosgear_sequencer (
 
     if (hop) begin
       phase_next        = STATE_HOP;
+      measuring_next    = 1'b0;
       preset_codes_next = 1'b0;
       losses_next       = '0;
       ratio_load  = 1'b1;
@@ -480,6 +631,8 @@ module nosgear_sequencer (
       step_next          = '0;
       band_trial_next    = 6'd32;
       second_search_next = 1'b0;
+      measuring_next     = 1'b0;
+      measured_next      = 1'b0;
       losses_next        = '0;
       en_next            = 1'b0;
       restart_next       = 1'b1;
@@ -494,6 +647,7 @@ module nosgear_sequencer (
     if (preset_load) begin
       phase_next    = STATE_ACQUIRE;
       preset_codes_next = 1'b1;
+      measuring_next    = 1'b0;
       blocks_next   = '0;
       losses_next   = '0;
       en_next       = 1'b1;
@@ -536,8 +690,17 @@ module nosgear_sequencer (
       cal_fail      <= 1'b0;
       preset_codes  <= 1'b0;
       run_clamped   <= 1'b0;
+      current_periods <= '0;
       pull_in_count <= '0;
       check_early   <= 1'b0;
+      measuring     <= 1'b0;
+      measured      <= 1'b0;
+      measure_up    <= 1'b0;
+      home_band     <= '0;
+      home_code     <= '0;
+      home_clamped  <= 1'b0;
+      other_code    <= '0;
+      measure_bounded <= 1'b0;
     end else begin
       phase         <= phase_next;
       step          <= step_next;
@@ -553,8 +716,22 @@ module nosgear_sequencer (
       restart       <= restart_next;
       cal_fail      <= cal_fail_next;
       preset_codes  <= preset_codes_next;
-      if (filter_load)
-        run_clamped <= run_below;
+      measuring     <= measuring_next;
+      measured      <= measured_next;
+      if (measure_start && filter_load) begin
+        measure_up <= neighbour_up;
+        home_band  <= band;
+        home_code    <= fine_moved;
+        home_clamped <= run_clamped;
+      end
+      if (measure_end && filter_load) begin
+        other_code    <= stay_neighbour ? home_code : fine_moved;
+        measure_bounded <= neighbour_rail;
+      end
+      if (filter_load) begin
+        run_clamped     <= run_below;
+        current_periods <= run_length;
+      end
       if (phase == STATE_BAND && cycle == BAND_SIGN_CYCLE)
         check_early <= early;
       if (phase == STATE_FINE && phase_next == STATE_ACQUIRE)

@@ -721,7 +721,8 @@ int main(int argc, char** argv)
     run("pull-in keys set the gains after the searches", [] {
         const auto wide = model(input("fit_check.txt") + " cold n=16 place=0.5 kp_wide=" + std::to_string(kp_wide_reset) +
                                 " ki_wide=" + std::to_string(ki_wide_reset));
-        const auto pull = model(input("fit_check.txt") + " cold n=16 place=0.5 kp_pull=24 ki_pull=512");
+        const auto pull = model(input("fit_check.txt") + " cold n=16 place=0.5 kp_pull=" + std::to_string(kp_pull_reset) +
+                                " ki_pull=" + std::to_string(ki_pull_reset));
         const auto none = model(input("fit_check.txt") + " cold n=16 place=0.5 kp_pull=0 ki_pull=0");
         expect(wide.status == 0 && pull.status == 0 && none.status == 0, "cold runs failed:\n" + none.text);
         expect(pull.text == wide.text, "the reset values of the pull-in keys change nothing");
@@ -770,7 +771,8 @@ int main(int argc, char** argv)
 
     // A modulation well inside the loop's bandwidth comes through at unity.
     run("transfer at low frequency is near unity", [] {
-        const auto result = model(input("fit_noise.txt") + " transfer low_mhz=0.5 high_mhz=1 per_decade=4 cycles=4096");
+        const auto result = model(input("fit_noise.txt") +
+                                  " transfer low_mhz=0.5 high_mhz=1 per_decade=4 cycles=4096 scale_n16=128 band_step=140");
         expect(result.status == 0, "transfer failed:\n" + result.text);
         expect_near(figure(result, "low_gain_db"), 0, 1, "gain at 0.5 MHz");
         expect(figure(result, "sweep_points") == 2, "two points");

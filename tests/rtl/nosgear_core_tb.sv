@@ -4,7 +4,7 @@
 module nosgear_core_tb;
 
   localparam int PERIOD = 4000;
-  localparam int KI_WIDE = 64;     // reset value of ki_wide, 1/4096 LSB a cycle
+  localparam int KI_WIDE = 64;     // ki_wide of the filter cases, 1/4096 LSB a cycle
 
   logic          clk = 1'b0;
   logic          rst_n;
@@ -36,6 +36,18 @@ module nosgear_core_tb;
   int failed = 0;
 
   nosgear_core dut (.*);
+
+  // Gain scale on its own, over N
+  logic [4:0]      probe_ratio = 5'd16;
+  logic [7:0]      probe_n16 = 8'd64;
+  logic [7:0]      probe_scale;
+  logic [9:0]      probe_scale_fine;
+  logic [7:0][7:0] probe_table = '0;
+
+  nosgear_band_scale scale_probe (
+    .band(6'd0), .divide_ratio(probe_ratio), .scale_n16(probe_n16), .scale_table(1'b0),
+    .band_scale(probe_table), .scale(probe_scale), .scale_fine(probe_scale_fine)
+  );
 
   localparam logic [2:0] STATE_RESET   = 3'd0;
   localparam logic [2:0] STATE_BAND    = 3'd1;
@@ -326,6 +338,14 @@ module nosgear_core_tb;
     #1;
   endtask
 
+  // Gains the filter and search cases were worked out for
+  task automatic write_filter_gains();
+    write_register(6'd6, 16'd4);
+    write_register(6'd7, 16'(KI_WIDE));
+    write_register(6'd8, 16'd2);
+    write_register(6'd9, 16'd32);
+  endtask
+
   // Shift of fine run k below its search code at unity band scale
   function automatic int run_shift(input int k);
     return (16 * int'(dut.sequencer.offset_weight(dut.sequencer.run_periods(4'(k), 8'd16)))) >> 8;
@@ -369,10 +389,11 @@ module nosgear_core_tb;
     cycles(2);
     check(known_outputs(), "outputs defined after reset");
     check(state == STATE_BAND && en == 1'b0 && restart == 1'b1, "cold start holds the ring one cycle");
-    check(band == 6'd32 && fine_code == 8'd121, "band search codes loaded while held");
-    check(dut.kp_pull == 8'd24 && dut.ki_pull == 12'd512, "pull-in gains reset to 24 and 512");
-    check(dut.kp_wide == 8'd4 && dut.ki_wide == 12'(KI_WIDE) && dut.kp_track == 8'd2 && dut.ki_track == 12'd32,
-          "wide and tracking gains reset to 4, KI wide, 2 and 32");
+    check(band == 6'd32 && fine_code == 8'd77, "band search codes loaded while held");
+    check(dut.kp_pull == 8'd48 && dut.ki_pull == 12'd768, "pull-in gains reset to 48 and 768");
+    check(dut.kp_wide == 8'd5 && dut.ki_wide == 12'd80 && dut.kp_track == 8'd3 && dut.ki_track == 12'd48,
+          "wide and tracking gains reset to 5, 80, 3 and 48");
+    check(dut.registers.scale_n16 == 8'd42 && dut.filter.scale == 10'd42, "gain scale at N = 16 resets to 42/64");
     check(dut.run_max == 8'd8 && dut.run_max_track == 8'd64, "run limits reset to 8 and 64");
     cycles(1);
     check(en == 1'b1 && restart == 1'b0, "ring and divider released on one edge");
@@ -411,7 +432,7 @@ module nosgear_core_tb;
     write_register(6'd1, 16'd129);
     check(dut.lock_window == 8'd64 && reg_error, "W of 129 refused");
     write_register(6'd10, 16'd193);
-    check(dut.band_step == 8'd129 && reg_error, "band step of 193 refused");
+    check(dut.band_step == 8'd100 && reg_error, "band step of 193 refused");
     write_register(6'd10, 16'd192);
     check(dut.band_step == 8'd192 && !reg_error, "band step of 192 taken");
     write_register(6'd40, 16'd1);
@@ -419,10 +440,26 @@ module nosgear_core_tb;
     write_register(6'd26, 16'd193);
     check(reg_error && !dut.registers.stored_valid[2], "stored fine code of 193 refused");
 
-    // Unity band scale and the earlier band step for the filter cases
+    // Unity band scale, the earlier gains and the earlier band step for the filter cases
+    write_filter_gains();
     for (int i = 0; i < 8; i++)
       write_register(6'd16 + 6'(i), 16'd16);
+    write_register(6'd32, 16'h8000 | 16'd2150);
     write_register(6'd10, 16'd140);
+
+    // GAIN SCALE BY N
+    // The scale goes as 16 / N, rounded, in 1/64 for the filter and 1/16 for the searches.
+    for (int j = 0; j < 3; j++) begin
+      probe_n16 = (j == 0) ? 8'd42 : (j == 1) ? 8'd64 : 8'd255;
+      for (int n = 8; n <= 16; n++) begin
+        probe_ratio = 5'(n);
+        #1;
+        check(int'(probe_scale_fine) == (int'(probe_n16) * 32 + n) / (2 * n) &&
+              int'(probe_scale) == (int'(probe_n16) * 8 + n) / (2 * n),
+              $sformatf("gain scale %0d/64 at N = 16 gives %0d/64 and %0d/16 at N = %0d",
+                        probe_n16, probe_scale_fine, probe_scale, n));
+      end
+    end
 
     // PRESET
     preset(6'd20, 12'd1536, 1'b1);
@@ -478,11 +515,11 @@ module nosgear_core_tb;
     decide(1'b1, 1);
     check(band == 6'd21 && dut.filter.integrator == 211968 + KI_WIDE, "hop up, integrator -140 LSB");
     check(rail == 1'b0, "no rail on a hop");
-    check(dut.filter.kp == 8'd24 && dut.filter.ki == 12'd512, "pull-in gains after a band hop");
+    check(dut.filter.kp == 8'd48 && dut.filter.ki == 12'd768, "pull-in gains after a band hop");
     held = 1'b1;
     for (int i = 0; i < 63; i++) begin
       decide(1'(i % 2), 1);
-      held &= (dut.filter.kp == 8'd24 && band == 6'd21);
+      held &= (dut.filter.kp == 8'd48 && band == 6'd21);
     end
     check(held, "pull-in gains held for 64 cycles after the hop");
     decide(1'b0, 1);
@@ -725,12 +762,14 @@ module nosgear_core_tb;
     write_register(6'd11, 16'd64);
     write_register(6'd12, 16'd255);
     write_register(6'd13, 16'd255);
+    write_filter_gains();
     for (int i = 0; i < 8; i++)
       write_register(6'd16 + 6'(i), 16'd16);
+    write_register(6'd32, 16'h8000 | 16'd2150);
 
     // Band step learned from a hop made in the tracking gear. The integrator is set near the
     // top rail by a force, the hop edge follows, and the decisions after it move the
-    // integrator by 8 x 512 less KI wide (1/4096 LSB) before the window ends on edge 192.
+    // integrator by 8 x 768 less KI wide (1/4096 LSB) before the window ends on edge 192.
     preset(6'd20, 12'd1536, 1'b1);
     cycles(40);
     check(lock && gear, "tracking before the learning hop");
@@ -753,7 +792,7 @@ module nosgear_core_tb;
     decide(1'b0, 1);
     check(dut.filter.step_estimate == 573440, "step estimate kept until the window ends");
     decide(1'b1, 1);
-    check(dut.filter.step_estimate == 569344 + KI_WIDE, "step estimate 140 LSB less the integrator's move");
+    check(dut.filter.step_estimate == 567296 + KI_WIDE, "step estimate 140 LSB less the integrator's move");
     check(band == 6'd21, "no other hop in the window");
     write_register(6'd10, 16'd141);
     cycles(1);
@@ -911,24 +950,45 @@ module nosgear_core_tb;
     // reference period and 270 ps after en rises.
     div_mode = DIV_DCO;
     early_mode = EARLY_PHASE;
+    write_filter_gains();
     for (int i = 0; i < 8; i++)
       write_register(6'd16 + 6'(i), 16'd16);
+    write_register(6'd32, 16'hc000 | 16'd2150);
     write_register(6'd10, 16'd105);
     write_level(16, 0);
     wait_state(STATE_FINE, 300, waited);
     check(state == STATE_FINE && band == 6'd20, "band search finds band 20");
-    check(waited >= 6 * 36 - 2 && waited <= 6 * 36 + 2, $sformatf("band search takes 6 steps of 36 cycles (%0d)", waited));
+    check(waited >= 144 && waited <= 148, $sformatf("band search closes its far steps early, 146 cycles (%0d)", waited));
     check(int'(fine_code) == run_code(96, 0) && !en, "fine search runs first below 96 by the restart offset, held");
     wait_state(STATE_ACQUIRE, 200, waited);
     check(state == STATE_ACQUIRE && fine_code >= 97 && fine_code <= 103,
           $sformatf("fine search ends within 3 LSB of 100 (%0d)", fine_code));
-    check(waited >= 123 && waited <= 127, $sformatf("fine search takes 125 cycles (%0d)", waited));
+    check(waited >= 102 && waited <= 106, $sformatf("fine search takes 104 cycles (%0d)", waited));
     check(en, "the wide gear takes over with no restart");
-    check(dut.filter.kp == 8'd24 && dut.filter.ki == 12'd512, "the wide gear pulls in at the pull-in gains");
+    check(dut.filter.kp == 8'd48 && dut.filter.ki == 12'd768, "the wide gear pulls in at the pull-in gains");
     cycles(64);
     check(dut.filter.kp == 8'd4 && dut.filter.ki == 12'(KI_WIDE), "the wide gear's own gains after 64 cycles");
     wait_state(STATE_LOCK, 340, waited);
     check(state == STATE_LOCK, "the behavioural loop locks after the searches");
+
+    // Band step measured in the neighbouring band. The target sits at fine 150, so band 21
+    // holds it at fine 45, and the behavioural DCO's step is 105 LSB. The written step of 80
+    // is only the seed.
+    dco_target_fine = 150;
+    write_register(6'd32, 16'h8000 | 16'd2150);
+    write_register(6'd10, 16'd80);
+    write_level(16, 0);
+    wait_state(STATE_FINE, 300, waited);
+    wait_state(STATE_ACQUIRE, 400, waited);
+    check(state == STATE_ACQUIRE && band == 6'd20 && fine_code >= 147 && fine_code <= 153,
+          $sformatf("fine search with the measurement ends within 3 LSB of 150 (%0d)", fine_code));
+    check(dut.step_estimate >= 8'd98 && dut.step_estimate <= 8'd112,
+          $sformatf("band step measured within 7 LSB of 105 (%0d)", dut.step_estimate));
+    wait_state(STATE_LOCK, 340, waited);
+    check(state == STATE_LOCK, "the behavioural loop locks after the measurement");
+    dco_target_fine = 100;
+    write_register(6'd32, 16'hc000 | 16'd2150);
+    write_register(6'd10, 16'd105);
 
     // Each step moves the search code by its size in the detector's direction, except a
     // late run held on fine 0, and the next run goes below it by the offset weight. The
@@ -942,7 +1002,7 @@ module nosgear_core_tb;
     check(band == 6'd44, $sformatf("band search finds band 44 (%0d)", band));
     trial = 96;
     held = 1'b1;
-    for (int step = 0; step < 10; step++) begin
+    for (int step = 0; step < 9; step++) begin
       @(posedge en);
       @(negedge en or posedge dut.sequencer.phase[0]);
       if (early)
@@ -950,7 +1010,7 @@ module nosgear_core_tb;
       else if (trial >= run_shift(step))
         trial = trial - int'(dut.sequencer.fine_step(4'(step)));
       trial = trial < 0 ? 0 : trial > 192 ? 192 : trial;
-      expected = (step < 9) ? run_code(trial, step + 1) : trial;
+      expected = (step < 8) ? run_code(trial, step + 1) : trial;
       #1;
       held &= (int'(fine_code) == expected);
       if (state != STATE_FINE) break;
@@ -1019,14 +1079,14 @@ module nosgear_core_tb;
     // Pull-in after the searches at its own registers, with the wide gains apart
     dco_target_band = 20;
     dco_target_fine = 100;
-    write_register(6'd14, 16'd20);
-    write_register(6'd15, 16'd384);
+    write_register(6'd14, 16'd40);
+    write_register(6'd15, 16'd640);
     write_register(6'd6, 16'd6);
     write_register(6'd7, 16'd96);
     write_register(6'd24, 16'd0);
     write_level(16, 0);
     wait_state(STATE_ACQUIRE, 800, waited);
-    check(state == STATE_ACQUIRE && dut.filter.kp == 8'd20 && dut.filter.ki == 12'd384,
+    check(state == STATE_ACQUIRE && dut.filter.kp == 8'd40 && dut.filter.ki == 12'd640,
           "the pull-in after the searches runs the pull-in registers");
     cycles(64);
     check(dut.filter.kp == 8'd6 && dut.filter.ki == 12'd96, "the wide registers after the pull-in");

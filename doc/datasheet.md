@@ -28,12 +28,13 @@ loads (0.15 fF on a local net, 1 fF on a net between blocks).
 ## Logic
 
 The logic is clocked by the reference. After reset it runs the cold path at N = 16: a band search
-of six aligned restarts counting divided edges over 32 reference cycles, a fine search of ten
-overlapping steps on the detector's sign, a wide gear that runs at the pull-in gains (registers
-`kp_pull` and `ki_pull`) for its first 64 cycles, lock, and the tracking gear 16 cycles later. A
-level write (N and a slot) while locked hops to the slot's stored codes on one reference edge with
-no restart. The register map, the search schedule and the stale-code and loss rules are in
-`rtl/README.md`.
+of six aligned restarts, each counting divided edges over a window of up to 32 reference cycles
+that closes as soon as the count has decided, a fine search on the detector's sign that also
+finds the target in a neighbouring band to measure the band step in fine LSB, a wide gear that
+runs at the pull-in gains (registers `kp_pull` and `ki_pull`) for its first 64 cycles, lock, and
+the tracking gear 16 cycles later. A level write (N and a slot) while locked hops to the slot's
+stored codes on one reference edge with no restart. The register map, the search schedule and
+the stale-code and loss rules are in `rtl/README.md`.
 
 | port | direction | description |
 |---|---|---|
@@ -44,8 +45,12 @@ no restart. The register map, the search schedule and the stale-code and loss ru
 | `state[2:0]` | out | sequencer state |
 
 Every register default is one value for every corner. The searches take the restart offset as
-270 ps (the model fit's ring start, divider and receiver delays at tt) and the band step as 129
-fine LSB, and scale the gains by band from a fixed table that follows dt as 1/Ctotal.
+270 ps (the model fit's ring start, divider and receiver delays at tt). The band step, which the
+rebuilt DCO spreads from about 70 fine LSB at ff_cold to about 106 at ss_hot because its
+varactors follow the transistor corner and its coarse capacitors the passive spread, is measured
+in the fine search from a seed of 100 LSB and learned again at each band hop made in lock. The
+gains are scaled by 16/N, because the fine LSB moves the period by nearly the same amount in
+every band and the phase step a reference cycle, dt, is N times that.
 
 ## Results
 
@@ -238,12 +243,11 @@ the sign-off configuration.
 |---|---|---|---|
 | refrx | four-stage LVT inverter taper (3, 6, 12, 24 fins) | delay 28.2 / 36.0 / 22.6 ps, output edge 8.0 / 12.5 / 5.4 ps, 1.9 / 1.9 / 2.2 uW | `refrx` |
 | bbpd | matched input inverters, StrongARM latch on the ref rising edge, NAND SR latch, static flop on the ref falling edge | offset -0.50 / -0.54 / -0.50 ps, early settled 1.97 ns before the next ref edge, 1.4 / 1.4 / 1.5 uW. No run of the offset search was unresolved at the retiming edge, so the metastability window is narrower than the search's last bracket, 0.0098 ps. The latch regenerates with a time constant of 3.9 / 5.4 / 2.9 ps and its slowest decision took 43 / 59 / 29 ps, about 1.95 ns before the retiming edge | `bbpd` |
-| dco | five SLVT stages of two gates in series (64 fins), 15-fin dummy inverters as fixed load, coarse bit k as 2^k unit cells of 3.15 fF on four-fin sram switches with each cell's plate wire and junctions, 192 fine elements of 0.212 fF on single-fin sram switches, every plate biased to vdd (3 Mohm a fine element, 0.4 Mohm a coarse unit, a 1.4 ns time constant on both), LVT output buffer | 4.0 GHz in band 9 / 0 / 22, fine gain 1.22 / 1.85 / 0.72 MHz a code (a phase step of the same ps a reference cycle at N = 16), band step 126 / 111 / 133 fine LSB at that band (111 to 138 over 2 to 4 GHz), largest carry 1.004 / 1.004 / 1.016 ordinary steps, ring start 143 / 203 / 105 ps, 0.91 / 0.57 / 1.44 mW near 4.0 GHz. The plate bias costs 1.2 uW a closed coarse unit and 0.16 uW a closed fine element (0.42 mW with every switch closed) and under 0.2 % of a fine step at 4.0 GHz | `dco` |
+| dco | five single-gate SLVT stages (32 fins, stage 0 a NAND with en), 76-fin SLVT inverters as fixed load, coarse bit k as 2^k unit cells of 3.15 fF on two-fin LVT switches with each cell's plate wire and junctions and each open plate held at vdd/2 by a divider of two 2 Mohm legs, 192 fine elements of 4-fin SLVT pMOS varactors whose source, drain and body are the code line, LVT output buffer | see the DCO table below | `dco` |
 | divider | four TSPC 2/3 cells, the fourth held in its start-of-count state while bypassed, static output flop; restart starts the cells one state past the wrap and a blank latch keeps the partial count off div | delay 87 / 123 / 63 ps, duty 62.5 % at N = 16 (42.9 % at least over N = 8 to 16), first divided edge on ck edge N + 1 after restart at every N, counts right up to 9.6 / 6.1 / 12.4 GHz, 15.0 / 14.0 / 17.0 uW at 4.0 GHz | `divider` |
 | outbuf | LVT taper of 1, 4, 12 and 40 fins | driven by the DCO's own output stage with the divider on ck: settled swing 100.0 / 99.96 / 100.0 % of the supply into 20 fF at 4.0 GHz (103.0 / 102.2 / 103.7 % peak to peak with overshoot), delay 33 / 47 / 24 ps, 67 / 65 / 70 uW | `outbuf` |
 
-The receiver's bench (`refrx`) runs in the sign-off configuration under two rows of our own, the
-edge of ref (at most 20 ps) and its duty cycle (48 to 52 %). The block figures
+The receiver's bench (`refrx`) is in the sign-off configuration but is not run there, because no row judges its figures yet. The block figures
 come from the final design's own runs of each bench (the divider after its restart change, the
 output buffer and detector after their bench changes).
 

@@ -125,7 +125,7 @@ A preset start in `relock` writes the level with the preset held and places the 
 | `band` | nearest | cold | band that `place` refers to |
 | `band`, `preset_fine` | 32, 1536 | step | preset band, and preset fine level in 1/16 LSB |
 | `kp_wide`, `ki_wide`, `kp_track`, `ki_track`, `kp_pull`, `ki_pull`, `lock_window` | reset values | step | registers, written only when given |
-| `band_scale` | reset values | step | written to all eight band scale registers, in 1/16 |
+| `band_scale` | reset values | step | written to all eight band scale registers, in 1/16, with `scale_table` set |
 | `start_error_ps` | 0 | step | phase error placed at cycle 0 |
 | `first_cycle` | 0 | step | number given to cycle 0 in the record and figures |
 | `shift_delay` | reset value | step | register 4, written only when given |
@@ -143,7 +143,8 @@ A preset start in `relock` writes the level with the preset held and places the 
 | `noise` | 0 (noise scenarios 1) | all | 1 takes every noise source from the fit and the reference floor |
 | `noise_only` | | all | a comma list of the sources to take: groups of the fit, `reference`, `detector` |
 | `ref_floor_dbc` | -160 | all | reference phase-noise floor, dBc/Hz, when the reference source is on |
-| `kp_wide`, `ki_wide`, `kp_track`, `ki_track`, `kp_pull`, `ki_pull`, `lock_window`, `run_max`, `run_max_track`, `loss_blocks`, `shift_delay` | reset values | relock, cold, noise scenarios | registers, written after the reset release only when given |
+| `kp_wide`, `ki_wide`, `kp_track`, `ki_track`, `kp_pull`, `ki_pull`, `lock_window`, `run_max`, `run_max_track`, `loss_blocks`, `shift_delay`, `band_step`, `scale_n16` | reset values | relock, cold, noise scenarios | registers, written after the reset release only when given (`scale_n16` writes register 32 with the table and the measurement bits clear) |
+| `run_on` | 0 | cold | cycles run after the cold lock has settled, for a drift through a rail |
 | `n` | 16 | jitter, transfer, lock_noise | divide ratio |
 | `gear` | track | jitter, transfer, lock_noise | `wide` writes the wide gains into the tracking registers |
 | `cycles` | 32768, 16384, 65536 | jitter, transfer, lock_noise | cycles measured (in `transfer`, in each run) |
@@ -174,6 +175,10 @@ A target outside the DCO range is set with `cold` without `place`, by `dco_scale
 | `lock_cycle`, `shift_cycle`, `settle_cycle` | step | first cycle with `lock`, with the tracking gear, and of settling |
 | `error_final_ps` | step | phase error of the last cycle |
 | `band`, `fine`, `n`, `lock`, `gear`, `cal_fail`, `state` | all | logic outputs at the last cycle |
+| `band_step` | all | the filter's band step estimate at the last cycle, fine LSB |
+| `band_step_calibrated` | cold | the estimate at the first cycle with `lock` |
+| `dt_ps`, `kp_track_dt_ps`, `kp_wide_dt_ps` | cold | at the last cycle: N times the table's period step of one fine LSB at the codes in force, and KP dt of each gear at the reset gains with the logic's gain scale |
+| `lock_drops`, `band_moves` | cold with `run_on` | falls of lock after the first lock, and the bands moved during `run_on` |
 | `reg_error` | all | 1 when `reg_error` was asserted in any cycle |
 | `metastable_cycles` | all | cycles in the detector's window |
 | `bands_interpolated` | all | bands of the table interpolated between measured bands |
@@ -228,4 +233,4 @@ After its relock and cold-lock runs, `bench/model.sh` runs the noise scenarios o
 - `fit_noise.txt` is `fit_check.txt` with two ring noise groups (80 and 60 fs, 1e-13 and 3e-13) and 200 fs of detector noise.
 - The other files each carry one fault (a garbled number, an unknown key, a band with one point, a missing key, a short point line, a noise group given twice, noise groups without `dco_noise_f0_hz`, a noise group without its flicker level).
 
-The known answers are the table's periods within and between bands, the phase integration across a period change, the divider's first edge after restart and its later edges, a modulus change in the count in progress, the detector's sign, offset and window, the rms of the three noise hooks, the reference step and modulation, the codes found for a target period in either of two overlapping bands, the aligned restart's first divided edge in the closed loop, a proportional-only phase step slewing at KP dt a cycle (1 and 2 ps, both signs), the limit cycle of the proportional-only loop with one cycle of delay, 3 KP dt peak to peak with a period of 6 cycles (3 ps at 1 ps a cycle), and the sigma-delta's codes 39, 40, 40, 40, 39 from cycle 0 at level 39.75 after the comparison's seven writes. For the noise they are the period jitter of white FM at two periods (0.1 ps at 250 ps, scaled by the square root of the period), the flicker process's density against HM1/f from 100 kHz to 10 MHz within 1 dB and its slope within 1 dB a decade, the Welch density of white noise against its variance and its level 2 sigma^2 / rate, an FFT and a lock-in sum of a tone, the noise levels chosen by `noise`, `noise_only` and `ref_floor_dbc` (0.1007 ps at -160 dBc/Hz), the exit status of a noise run on a fit without noise lines, a transfer within 1 dB of unity at 0.5 MHz, the block counts of `lock_noise`, a cold run with `kp_pull` and `ki_pull` at their reset values against one with the wide gains' reset values written (the same output) and one with zero pull-in gains (later lock), and the model's copies of the register reset values against `rtl/nosgear_registers.sv`. The runner ends with `N passed, M failed` and exits non-zero when any test fails.
+The known answers are the table's periods within and between bands, the phase integration across a period change, the divider's first edge after restart and its later edges, a modulus change in the count in progress, the detector's sign, offset and window, the rms of the three noise hooks, the reference step and modulation, the codes found for a target period in either of two overlapping bands, the aligned restart's first divided edge in the closed loop, a proportional-only phase step slewing at KP dt a cycle (1 and 2 ps, both signs), the limit cycle of the proportional-only loop with one cycle of delay, 3 KP dt peak to peak with a period of 6 cycles (3 ps at 1 ps a cycle), and the sigma-delta's codes 39, 40, 40, 40, 39 from cycle 0 at level 39.75 after the comparison's seven writes. For the noise they are the period jitter of white FM at two periods (0.1 ps at 250 ps, scaled by the square root of the period), the flicker process's density against HM1/f from 100 kHz to 10 MHz within 1 dB and its slope within 1 dB a decade, the Welch density of white noise against its variance and its level 2 sigma^2 / rate, an FFT and a lock-in sum of a tone, the noise levels chosen by `noise`, `noise_only` and `ref_floor_dbc` (0.1007 ps at -160 dBc/Hz), the exit status of a noise run on a fit without noise lines, a transfer within 1 dB of unity at 0.5 MHz (with `scale_n16` = 128, twice the unity scale at N = 16, and `band_step` = 140), the block counts of `lock_noise`, a cold run with `kp_pull` and `ki_pull` at their reset values against one with the wide gains' reset values written (the same output) and one with zero pull-in gains (later lock), and the model's copies of the register reset values against `rtl/nosgear_registers.sv`. The runner ends with `N passed, M failed` and exits non-zero when any test fails.

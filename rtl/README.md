@@ -8,7 +8,8 @@ The logic in this folder calibrates the DCO at start-up and closes the loop afte
 | `nosgear_reset_sync` | reset asserted at once and released on the second reference edge |
 | `nosgear_registers` | register port, control registers, stored codes of the level slots, DCO defaults |
 | `nosgear_sequencer` | cold start, band and fine searches, acquisition, hops, `en`, `restart`, `p`, `ext` |
-| `nosgear_pi_filter` | two-gear PI filter, band-scaled gains, band hop at the fine rails |
+| `nosgear_pi_filter` | two-gear PI filter, scaled gains, band hop at the fine rails, band step estimate |
+| `nosgear_band_scale` | gain scale from N, or the older table by band |
 | `nosgear_sigma_delta` | first-order sigma-delta from 1/16 LSB to the integer fine code |
 | `nosgear_thermometer` | fine code 0 to 192 into `fine[191:0]`, with `fine[i] = (i < code)` |
 | `nosgear_edge_counter` | Gray counter on `div`, two-flop synchroniser on the falling reference edge |
@@ -63,9 +64,9 @@ After the reset release the sequencer takes the cold path at the reset level (N 
 
 The band search is a binary search over the six band bits, one bit a step. Each step counts the divided edges in a window that opens on the falling reference edge 1.5 cycles after the release and closes on the falling edge 32 cycles later. The rule is that the window must open after the first divided edge has arrived, so that it holds a whole periodic train and a DCO exactly on the target gives exactly 32 edges. A count of 32 or more keeps the trial bit (the DCO is at least as fast as the target, so the target lies in this band or a slower one). A divider whose first edge comes earlier (within 1.5 cycles) obeys the same rule.
 
-A DCO up to (T/2 - offset)/32, about 59 ps, slow still gives 32 edges. The search therefore runs at the fine code `(192 - band_step)/2` raised by that bias in fine LSB, taken as 59 ps x scale / 18.56 ps from the band scale of the trial band and clamped to 192, so that a target between two bands' crossings lands mid-range.
+A DCO up to (T/2 - offset)/32, about 59 ps, slow still gives 32 edges. The search therefore runs at the fine code `(192 - S)/2` raised by that bias in fine LSB, taken as 59 ps x scale / 18.56 ps from the gain scale and clamped to 192, so that a target between two bands' crossings lands mid-range. S is the band step estimate in force (see the filter), so the search takes the step measured at the last calibration, or the register's seed before the first one.
 
-A step takes 36 cycles: the release edge, 34 edges of counting, and the decision edge, which also holds the ring and loads the next codes. Six steps take 864 ns. If the search ends in band 63 or band 0, one more step counts at fine 192 or fine 0 of that band. Still too fast at the slowest code, or too slow at the fastest, means the target lies outside the range: `cal_fail` is asserted, the sequencer stops in state 7 with the ring running on the end codes, and lock never asserts. The fine search cannot tell this by itself, because its phase wraps when the frequency is far off.
+A full step takes 36 cycles: the release edge, 34 edges of counting, and the decision edge, which also holds the ring and loads the next codes. Most steps end earlier. Over k periods a window counts k r edges rounded either way, whatever the phase at its opening, where r is the ratio of the divided frequency to the reference. A count above k therefore proves the DCO fast, and a count of k - 2 or less proves it slow by more than 1/k, which the full window would also have found. The window closes on such a count, so a step whose trial band lies far from the target takes a few periods. Steps within two or three bands of the target, and the range check below, run the full window. Six full steps take 864 ns, and the model gives 130 to 170 cycles (520 to 680 ns) for the band search at N = 8 to 16. If the search ends in band 63 or band 0, one more step counts at fine 192 or fine 0 of that band. Still too fast at the slowest code, or too slow at the fastest, means the target lies outside the range: `cal_fail` is asserted, the sequencer stops in state 7 with the ring running on the end codes, and lock never asserts. The fine search cannot tell this by itself, because its phase wraps when the frequency is far off.
 
 A count of exactly 32 leaves the sign of the error open from about 69 ps a cycle fast to 54 ps slow. At the slow end of the range with N = 8 that is more than a whole band (one band is about 49 ps a cycle at ff_cold), so the count alone would assert `cal_fail` for a target that band 63 holds. The check step at band 63 therefore also keeps the detector's sign after 30 periods (cycle 31 of the step). Within the open span the phase error then, `offset + 30 dT`, stays more than 100 ps inside half a reference period, so the sign cannot wrap. The check step decides as follows:
 
@@ -83,18 +84,34 @@ At band 0 the count alone decides, because a late sign there cannot tell a DCO s
 
 The fine search keeps a search code, which starts at 96 in the band found. Each step releases the ring, lets M divided periods drift and reads the detector's sign at reference edge M + 1. Early (DCO fast) raises the search code by the step size and late lowers it, clamped to 0 and 192.
 
-| step | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 |
-|---|---|---|---|---|---|---|---|---|---|---|
-| size (LSB) | 40 | 28 | 20 | 14 | 10 | 7 | 5 | 3 | 2 | 1 |
-| M (periods, at least) | 2 | 2 | 3 | 4 | 6 | 8 | 10 | 13 | 16 | 18 |
+| step | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 |
+|---|---|---|---|---|---|---|---|---|---|
+| size (LSB) | 40 | 28 | 20 | 14 | 10 | 7 | 5 | 3 | 2 |
+| M (periods, at least) | 2 | 2 | 3 | 4 | 6 | 8 | 10 | 13 | 16 |
 
-Because of the restart offset, a run at the target reads late, and its sign flips only at a code offset/(M dt) faster, where dt is the phase step of one fine LSB in a cycle. Each run therefore goes that much below the search code, with dt = 18.56 ps / scale from the band scale (18.56 ps is 16 times the 1.16 ps of unity scale). Where dt is small the run is lengthened, to the next of 2, 3, 4, 6, 8, 10, 13, 16, 18, 24, 32 or 40 periods, until this shift is at most 40 LSB, so that the shift, and the error of the offset taken, stay small against the step sizes. A run whose shifted code would fall below 0 runs at 0, and if it reads late it leaves the search code where it is, because it only says that the target lies below the shift. Every step is smaller than the sum of the steps after it, so a decision made wrong by what is left of the offset can still be undone, and M grows as the step shrinks, which keeps the drift of a run well inside half a reference period. A step takes M + 3 cycles and the search takes 125 cycles (500 ns) at unity scale. A target within about 12 LSB of fine code 0 cannot be reached by an unclamped run in the last steps, so such a search ends a few LSB high (the unit bench lists this case as a miss).
+Because of the restart offset, a run at the target reads late, and its sign flips only at a code offset/(M dt) faster, where dt is the phase step of one fine LSB in a cycle. Each run therefore goes that much below the search code, with dt = 18.56 ps / scale from the gain scale (18.56 ps is 16 times the 1.16 ps of unity scale). Where dt is small the run is lengthened, to the next of 2, 3, 4, 6, 8, 10, 13, 16, 18, 24, 32 or 40 periods, until this shift is at most 40 LSB, so that the shift, and the error of the offset taken, stay small against the step sizes. A run whose shifted code would fall below 0 runs at 0, and if it reads late it leaves the search code where it is, because it only says that the target lies below the shift. Every step is smaller than the sum of the steps after it, so a decision made wrong by what is left of the offset can still be undone, and M grows as the step shrinks, which keeps the drift of a run well inside half a reference period. A step takes M + 3 cycles and the search takes 104 cycles (416 ns) at unity scale. It ends within about 2 LSB of the target, which the pull-in takes up (see below). A last step of 1 LSB and 18 periods cost 21 cycles or more, longer than the pull-in needs for the same error. A target within about 12 LSB of fine code 0 cannot be reached by an unclamped run in the last steps, so such a search ends a few LSB high (the unit bench lists this case as a miss).
+
+### Band step measurement
+
+The DCO's band step S (the coarse unit in fine LSB) spreads about 2 to 1 over corners, because the fine varactors follow the transistor corner and the coarse capacitors follow `cspread`. The fine search therefore measures it. After step 5 (size 10) the search code lies within about 10 LSB of the target. The search then moves to a neighbouring band and searches there for the same target, starting 104 LSB away with the steps of sizes 14, 10 and 7 (runs of steps 4 to 6 in the table above), which reach steps from about 70 to 135 LSB. The slower neighbour (band + 1, where the target sits at code - S) is taken for a code of 112 or more, and the faster one (band - 1, at code + S) otherwise, because a run whose shifted code falls below 0 cannot reach a target near code 0.
+
+The two codes give a first estimate of S, which takes effect at once, so the remaining steps 6 to 9 run with the scale that follows from it. They run in the search's own band, or in the neighbour where that holds the target more than 16 LSB farther from the rails or where the own band's last run sat on fine 0. Only the band that runs the last steps gets an exact code, so the neighbour is taken only where it clearly helps, and it then also saves a second search. When the last step ends, the difference between its code and the other band's code is the calibrated S. It is loaded into the filter's estimate and kept as the reference for the learning after hops.
+
+A target in only one band (S above 96 LSB and a code between 192 - S and S) drives the neighbour's search to its rail, or to runs held on fine 0. The distance then only bounds S from below, often by tens of LSB. The estimate is taken halfway from the bound to 150 LSB, the largest step expected, both when the neighbour's search ends and again with the last code of the own band. The bound alone would leave the first hop short by tens of LSB. Where the own band's code sat on its rail instead, the distance is within a few LSB of S and is taken as it is. A second search after a rail, and a search in band 0 or 63, measure nothing, because their time is already spent. Bit 14 of register 32 (`measure_disable`) turns the measurement off. The measurement adds three runs, about 27 cycles at unity scale and about 57 cycles at N = 8.
+
+| fit (model, rebuilt DCO at tt) | S of the fit | S calibrated | worst cold lock | worst at N |
+|---|---|---|---|---|
+| `fit_tt.txt` | 94 to 110 | 90 to 132 | 1245 ns | 8 |
+| `fit_step70.txt` | 67 to 78 | 66 to 123 | 1309 ns | 9 |
+| `fit_step136.txt` | 130 to 152 | 100 to 146 | 1205 ns | 8 |
+
+These are `cold` runs of `build/bin/nosgear_model` at N = 8 to 16 and `place` 0, 0.2, 0.4, 0.6, 0.8 and 1, the cases of the model bench, from the model on the rebuilt DCO's tt fit and the two fits derived from it by `tests/cases/band_step_fit.sh` (2026-12-21). The worst cold lock is taken over all 54 runs of a fit. The estimate is coarse (up to 123 LSB for the 70 LSB fit) where the neighbour's search ran with a scale far from the truth, because its offset shift then misses by several LSB, and where a target in one band only leaves a bound. The first hop in lock learns the exact step.
 
 The last run is not followed by a restart. Its code sat where the phase error returns to zero after M periods, so the search code is loaded and the ring runs on into the wide gear with a phase error near zero. A search that ends on fine 0 or 192 moves the band by one and runs once more (once a cold path). It then asserts `cal_fail` if the band is at the end of the range and the search code on the matching rail, and otherwise hands over to the wide gear, whose own band hop goes on from there.
 
-The search leaves an error of a few LSB, set mostly by how far the real restart offset lies from 270 ps. The wide gear would take about 1 us to close it, so for the first 64 cycles of acquisition after the searches, or until lock, the filter runs the pull-in gains (`kp_pull` and `ki_pull`). Their reset values are twice the wide gear's KP and four times its KI. They have registers of their own because they never run in lock, so the wide gains, which set the bandwidth in lock, can be changed without changing the pull-in.
+The search leaves an error of a few LSB, set mostly by how far the real restart offset lies from 270 ps and by the error of the scale. The wide gear would take about 1 us to close it, so for the first 64 cycles of acquisition after the searches, or until lock, the filter runs the pull-in gains (`kp_pull` and `ki_pull`). Their reset values are about 10 times the wide gear's KP and KI. At half these values (the older reset values) a search that ends 4 LSB off rings for several hundred cycles in the model, and a 12 % change of the scale moved the cold lock of one case from 1.3 to 4.4 us. They have registers of their own because they never run in lock, so the wide gains, which set the bandwidth in lock, can be changed without changing the pull-in.
 
-The cold path reaches the wide gear 342 cycles (1.37 us) after its first edge at unity scale, or 1.87 us with a second fine search.
+At N = 8 the slow end of the band search and the long runs of the fine search dominate. In the model the cold path reaches the wide gear about 390 cycles (1.56 us) after its first edge in the slowest case (`fit_step70.txt`, N = 8).
 
 ### Acquisition, lock and level changes
 
@@ -108,10 +125,10 @@ A preset (`preset_load` high on an edge) overrides all of this. It loads the ban
 
 ## Filter
 
-A decision of early raises the fine code, because the DCO slows as the fine code rises. With `e` = +1 for early and -1 for late, and `s` the band scale of `band[5:3]` in sixteenths, every cycle does:
+A decision of early raises the fine code, because the DCO slows as the fine code rises. With `e` = +1 for early and -1 for late, and `s` the gain scale in 1/64, every cycle does:
 
-- integrator += e KI s/16
-- level = integrator + e KP s/16, clamped to 0 to 192 LSB
+- integrator += e KI s/64
+- level = integrator + e KP s/64, clamped to 0 to 192 LSB
 
 The integrator and the proportional path are kept in 1/4096 LSB, and the level passes to the sigma-delta in 1/16 LSB (truncated). The integrator is not touched at a gear shift. During the searches and in state 7 the filter holds its codes.
 
@@ -123,14 +140,45 @@ KP and KI come from one of three register pairs:
 | wide | `kp_wide`, `ki_wide` | the wide gear after the pull-in, and cycles 65 to 192 after a band hop |
 | tracking | `kp_track`, `ki_track` | the tracking gear outside a hop's 192 cycles, and always with `shift_disable` set |
 
-When an early decision would take the level past 192 LSB (integrator + KP s/16 above 192), the band rises by one and the integrator falls by the band step on the same edge. When a late decision would take it below 0 (integrator below KP s/16), the band falls and the integrator rises by the band step. The hop comes as soon as the proportional step would be clamped, because a hop only once the integrator itself crossed the rail left the loop with a one-sided proportional path for tens of cycles, and a slow drift then held one sign past the tracking gear's run limit. The compensated integrator is clamped to 0 to 192 LSB. At band 63 or band 0 the integrator stays on the rail and `rail` is asserted for any cycle in which it would pass it. A band step above 192 LSB is refused at the register port, because it would leave the integrator past the opposite rail after a hop and the bands would hop back and forth. Note that with the rule above a step above 192 LSB less twice KP s/16 can also hop back on the next opposite decision.
+When an early decision would take the level past 192 LSB (integrator + KP s/64 above 192), the band rises by one and the integrator falls by the band step on the same edge. When a late decision would take it below 0 (integrator below KP s/64), the band falls and the integrator rises by the band step. The hop comes as soon as the proportional step would be clamped, because a hop only once the integrator itself crossed the rail left the loop with a one-sided proportional path for tens of cycles, and a slow drift then held one sign past the tracking gear's run limit. The compensated integrator is clamped to 0 to 192 LSB. At band 63 or band 0 the integrator stays on the rail and `rail` is asserted for any cycle in which it would pass it. A band step above 192 LSB is refused at the register port, because it would leave the integrator past the opposite rail after a hop and the bands would hop back and forth. Note that with the rule above a step above 192 LSB less twice KP s/64 can also hop back on the next opposite decision.
 
-The DCO's own band step runs from about 111 to 135 fine LSB over the bands and corners (tt 123 to 132, ss_hot 111 to 126, ff_cold 131 to 135 in the model fits), so a hop leaves the integrator a few LSB, and at ss_hot up to 18 LSB, off. The tracking gear alone cannot take that up within its run limit. Two measures follow from this:
+The step used by a hop is the filter's estimate of S, which the calibration sets. A few LSB of error still leave the integrator that far off after a hop, and the tracking gear alone cannot take that up within its run limit. Two measures follow from this:
 
 - After a hop the filter runs the pull-in gains for 64 cycles and then the wide gear's gains for 128 more, whatever the gear, and then returns to the gear selected. The wide stage brings the integrator back to within a fraction of an LSB, which the tracking gear needs to take over without a long run. With `shift_disable` set the tracking gains are kept through a hop.
-- The step used by a hop is an estimate that starts at the `band_step` register and is learned. A hop made in the tracking gear records the compensated integrator, and on the last edge of the 192-cycle window the integrator's move since the hop, which is the error of the step used, corrects the estimate (down for a hop up, up for a hop down), clamped to 0 to 192 LSB. A new value written to `band_step` restarts the estimate. The first hop still has the register's error, so a corner whose step is far from 129 LSB can lose lock at its first hops. In the model with the ss_hot fit, a drift of 100 ppm a microsecond up from band 0 lost lock at the first two of four hops.
+- The estimate is learned at every hop made in lock, in either gear. The hop records the compensated integrator, and on the last edge of the 192-cycle window the integrator's move since the hop, which is the error of the step used, corrects the estimate (down for a hop up, up for a hop down). The correction is taken only for a hop made in lock, and only if the result lies within 40 LSB of the calibrated step and within 0 to 192 LSB, so that a phase step that drives a hop cannot teach a wrong step. A step error of more than about 10 LSB drops lock at the hop. The correction is then taken on the first locked cycle after the window, when the integrator has settled in the new band, because the step that lost lock would otherwise never be corrected. The loss still counts against `loss_limit`. A write to `band_step` restarts the estimate and its reference from the written value.
 
-The band scale exists because the phase step of one fine LSB goes as 1/Ctotal, and the band found says where in the range the target sits. The defaults hold at every corner, because with the target in a given band dt depends on that band's capacitance and not on the drive. They are 16 x 1.16 ps / dt at the middle band of each group of eight, from the DCO's tuning table at tt (dt = N times the period step of one fine LSB, 1.60 ps in band 0, 1.25 ps in band 8, 0.64 ps in band 32 and 0.39 ps in band 63). The band step default, 129 LSB, is the mean band-to-band distance in the same table at the time (118 to 132), and only the starting value of the learned step. Both sets of defaults are localparams at the top of `nosgear_registers.sv`.
+The gain scale exists because the phase step of one fine LSB in a reference cycle, dt, differs with N and with the corner. In the rebuilt DCO the period is close to linear in the total capacitance, so the period step of one fine LSB is nearly the same in every band (0.100 to 0.107 ps at tt, 0.116 to 0.134 ps at ss_hot and 0.085 to 0.094 ps at ff_cold in the model bench's fits of 2026-12-21). In lock dt is N times that step, so the scale goes as 16/N:
+
+- s = S16 x 16/N, in 1/64 for the filter and rounded to 1/16 for the searches
+
+S16 (`scale_n16`, register 32) is the scale at N = 16 in 1/64, where 64 means dt = 1.16 ps. Its default, 42, gives dt = 1.77 ps at N = 16, close to the 1.71 to 1.76 ps of the tt fit. The divide by N is a table of 2^16/N for N = 8 to 16 and one multiply. The scale is taken from N only, never from the band as well, because the band code at a given target varies from band 5 at ss_hot to band 24 at ff_cold while dt does not. The measured band step still sets the hop compensation and the band search's code. The corner spread of the fine step (about +20 % at ss_hot and -13 % at ff_cold against tt) is left in KP dt, because no register may be trimmed by corner.
+
+The filter registers its scale, so the multiplies stay off the integrator's path. After a level hop the first cycle runs at the old N's scale. The sequencer computes its scale directly, at the N of the level being searched. The older table by `band[5:3]` (registers 16 to 23) is used instead when bit 15 of register 32 (`scale_table`) is set, and is kept for the unit testbench's cases at unity scale.
+
+| N (tt fit, cold lock, place 0.4) | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
+|---|---|---|---|---|---|---|---|---|---|
+| dt (ps) | 0.836 | 0.947 | 1.059 | 1.162 | 1.301 | 1.381 | 1.493 | 1.624 | 1.757 |
+| KP dt, tracking gear (ps) | 0.206 | 0.208 | 0.208 | 0.208 | 0.213 | 0.210 | 0.210 | 0.214 | 0.216 |
+| KP dt, wide gear (ps) | 0.343 | 0.347 | 0.347 | 0.346 | 0.356 | 0.351 | 0.350 | 0.357 | 0.360 |
+
+These come from the model's `cold` runs at the model bench's tt fit of the rebuilt DCO (`dt_ps`, `kp_track_dt_ps`, `kp_wide_dt_ps`), on 2026-12-21.
+
+The loop's figures from the model at the three fits of the rebuilt DCO (model bench, 2026-12-21) with the reset values are below. Random jitter is an estimate. The runs are those of the model bench, with 32768 cycles a transfer point, 1 to 100 MHz at six points a decade and seed 1.
+
+| model, reset values | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| worst cold lock over N = 8, 12, 16 and six places (ns) | 1245 | 1137 | 1229 |
+| relock 12 to 16, shifting on (ns) | 60 | 88 | 132 |
+| relock 12 to 16, shifting off (ns) | 432 | 416 | 220 |
+| tracking bandwidth, N = 16 (MHz) | 7.41 | 6.97 | 9.27 |
+| wide bandwidth, N = 16 (MHz) | 15.85 | 13.61 | 18.61 |
+| tracking bandwidth, N = 8 (MHz) | 6.78 | 6.39 | 10.03 |
+| wide bandwidth, N = 8 (MHz) | 21.27 | 20.96 | 24.99 |
+| lock losses in `lock_noise`, both gears, 2^16 cycles | 0 | 0 | 0 |
+| longest run in lock, tracking and wide gear | 44, 25 | 48, 31 | 40, 24 |
+| random jitter, N = 16 (ps rms, estimate) | 1.25 | 1.79 | 0.87 |
+
+Lock fell in some transfer runs, so those runs mix the gears: the tracking gear at N = 16 at ss_hot (3 losses), and the wide gear at N = 8 at tt (6), ss_hot (3) and ff_cold (1). The transfer starts from a preset, so a hop in it uses the register's seed of 100 LSB rather than a calibrated step. We have not traced these losses further. With the earlier band formula the same fits gave a tracking bandwidth of 19.2 MHz and a wide bandwidth of 42.8 MHz at ff_cold, and no cold lock at N = 16, place 0.2.
 
 ## Lock detect and gear shift
 
@@ -150,18 +198,19 @@ Writes are taken on a rising reference edge with `reg_write` high. A value outsi
 | 3 | `loss_blocks` | 8 | 1 | 1 to 255 blocks |
 | 4 | `shift_delay` | 8 | 16 | reference cycles |
 | 5 | `shift_disable` (bit 0) | 1 | 0 | |
-| 6 | KP wide (`kp_wide`) | 8 | 4 (0.25 LSB) | 1/16 LSB |
-| 7 | KI wide (`ki_wide`) | 12 | 64 (1/64 LSB) | 1/4096 LSB a cycle |
-| 8 | KP tracking (`kp_track`) | 8 | 2 (0.125 LSB) | 1/16 LSB |
-| 9 | KI tracking (`ki_track`) | 12 | 32 (1/128 LSB) | 1/4096 LSB a cycle |
-| 10 | band step (`band_step`), the starting value of the learned step | 8 | 129 | 0 to 192 fine LSB |
+| 6 | KP wide (`kp_wide`) | 8 | 5 (0.3125 LSB) | 1/16 LSB |
+| 7 | KI wide (`ki_wide`) | 12 | 80 (5/256 LSB) | 1/4096 LSB a cycle |
+| 8 | KP tracking (`kp_track`) | 8 | 3 (0.1875 LSB) | 1/16 LSB |
+| 9 | KI tracking (`ki_track`) | 12 | 48 (3/256 LSB) | 1/4096 LSB a cycle |
+| 10 | band step (`band_step`), the seed of the step estimate | 8 | 100 | 0 to 192 fine LSB |
 | 11 | `run_max_track` | 8 | 64 | decisions, in lock in the tracking gear |
 | 12 | `acquire_blocks` | 8 | 16 | 1 to 255 failed blocks before the codes count as stale |
 | 13 | `loss_limit` | 8 | 3 | 1 to 255 losses of lock before the searches run |
-| 14 | KP pull-in (`kp_pull`) | 8 | 24 (1.5 LSB) | 1/16 LSB |
-| 15 | KI pull-in (`ki_pull`) | 12 | 512 (1/8 LSB) | 1/4096 LSB a cycle |
-| 16 to 23 | band scale for `band[5:3]` = 0 to 7 (`band_scale`) | 8 each | 13, 17, 22, 26, 31, 36, 41, 45 | 1/16 |
+| 14 | KP pull-in (`kp_pull`) | 8 | 48 (3 LSB) | 1/16 LSB |
+| 15 | KI pull-in (`ki_pull`) | 12 | 768 (3/16 LSB) | 1/4096 LSB a cycle |
+| 16 to 23 | band scale table for `band[5:3]` = 0 to 7 (`band_scale`), used with `scale_table` | 8 each | 13, 17, 22, 26, 31, 36, 41, 45 | 1/16 |
 | 24 to 31 | slot 0 to 7: valid (bit 15), band (bits 13:8), fine code (bits 7:0) | 15 | not valid | fine 0 to 192 |
+| 32 | `scale_n16` (bits 7:0), `measure_disable` (bit 14), `scale_table` (bit 15) | 10 | 42, 0, 0 | 1/64 |
 
 The slots are written by the loop in lock and can also be written through the port, which takes precedence on the same edge.
 
@@ -171,21 +220,21 @@ The slots are written by the loop in lock and can also be written through the po
 
 ## Restart offset and the divider
 
-The offset compensation holds a residual of about (offset error)/(18 dt), a few LSB for an offset within 40 ps of 270 ps. A divider whose first edge after the release comes after only a few DCO periods adds those periods to the offset: with the first edge on the third ring edge the offset is two DCO periods and about 100 ps (0.6 ns at 4 GHz, 1.1 ns at 2 GHz). That is more than the fine range can move the phase in the short early runs, and more than the band scale's estimate of dt can compensate in the long ones, so the fine search then ends tens of LSB fast and the wide gear cannot close the rest. The searches need the divider's first edge one whole count after the release.
+The offset compensation holds a residual of about (offset error)/(18 dt), a few LSB for an offset within 40 ps of 270 ps. A divider whose first edge after the release comes after only a few DCO periods adds those periods to the offset: with the first edge on the third ring edge the offset is two DCO periods and about 100 ps (0.6 ns at 4 GHz, 1.1 ns at 2 GHz). That is more than the fine range can move the phase in the short early runs, and more than the gain scale's estimate of dt can compensate in the long ones, so the fine search then ends tens of LSB fast and the wide gear cannot close the rest. The searches need the divider's first edge one whole count after the release.
 
 ## Verification
 
 | check | command | result |
 |---|---|---|
-| unit testbench (Icarus) | `make test-rtl` | 190 passed, 0 failed, 1 listed miss |
+| unit testbench (Icarus) | `make test-rtl` | 223 passed, 0 failed, 1 listed miss |
 | reset testbench (Icarus) | `make test-rtl-reset` | `unknown_outputs = 0` |
 | lint (Verilator 5.046) | `make test-rtl-lint` | no warning with `-Wall` |
-| synthesis (Yosys) | `make test-rtl-synth` | 7095 generic cells, no latch, `p` and `ext` driven by flops only |
+| synthesis (Yosys) | `make test-rtl-synth` | 8783 generic cells, no latch, `p` and `ext` driven by flops only |
 | co-simulation smoke test | `make test-cosim-smoke` | passed |
 
 The unit testbench (`tests/rtl/nosgear_core_tb.sv`) drives the core with three stand-ins for the divided clock. In aligned mode the divided edges land 10 ps before or after the reference edge in a fixed order, so a count sampled on the rising edge fails it. In DCO mode a behavioural ring and divider restarts with `en`, gives its first divided edge a period and 270 ps (or 600 ps) after the release, and sets each period from the band and fine code, with 1 ps a fine LSB and 105 ps a band. In slip mode the divided clock runs free at a fixed period. The detector stand-in gives the period-6 limit cycle of a locked loop, forced runs of set length, or the sign of the nearest divided edge.
 
-The cases cover the cold start and its held cycle, the 36-cycle band steps, refused writes (N of 7 and 17, W of 15 and 129, band steps of 193 and 200, an unmapped address, a stored fine code of 193), the filter's step and ramp in both gears, the band scale, the band hop both ways with its compensation and with a step of 192 LSB, both rails, the hop as soon as the proportional step would pass a rail (both ways), the pull-in and wide gains of the 192 cycles after a hop and the tracking gains kept with shifting disabled, the reset values of `kp_pull` and `ki_pull`, writes of them and the pull-in step they give after a hop with the wide gains set apart (6 and 64), the step learned from a hop in the tracking gear and restarted by a register write, the sigma-delta and the decoder, the lock detector (W, W - 1 and W + 1 edges, runs of 8, 9, 32 and 33, a rail, `shift_delay`, `loss_blocks`, `shift_disable`), the first block after a preset and after a reset pulse under a preset, each with divided edges that arrived after the last falling edge before the clear (lock exactly W + 2 cycles after it), a run of 12 before lock with shifting disabled, and the slipping loop 2, 3.5 and 6 % fast and slow with shifting on and off (no lock in 1000 cycles). The level cases are the refresh of a slot in lock, a hop 16 to 12 and a hop 15 to 16 from stored codes (N and codes on the edge after the write, `en` high throughout, `p` and `ext` changing once on a rising edge), a level without stored codes, stale codes cleared after three failed blocks (and not after two), stale codes cleared on the edge that counts a divided edge gained after a hop, the searches after the second loss of lock after a hop, and none after a preset. With the behavioural DCO, whose first divided edge comes a period and 270 ps after the release, the band search finds the target band in six steps of 36 cycles, the fine search ends within 3 LSB of the target in 125 cycles, the wide gear pulls in at `kp_pull` and `ki_pull` for 64 cycles and the loop then locks, and it locks again with pull-in gains of 20 and 384 and wide gains of 6 and 64. With a 600 ps restart offset each fine step moves its search code by its size in the detector's direction (or holds it after a late run on fine 0) and runs below it by the offset weight, a search that ends on a rail runs again one band over, and targets beyond band 63 and band 0 assert `cal_fail` without lock. At the ends of the range, where the check step counts exactly 32 edges, a slowest code 40 ps a cycle slower than the target is in range and locks, one 20 ps a cycle faster asserts `cal_fail`, a fastest code 30 ps a cycle faster than the target is in range and locks, and one only 4 ps faster is still in range.
+The cases cover the cold start and its held cycle, refused writes (N of 7 and 17, W of 15 and 129, band steps of 193 and 200, an unmapped address, a stored fine code of 193), the filter's step and ramp in both gears (at the earlier gains 4, 64, 2 and 32, written), the gain scale against 16/N for N = 8 to 16 at three settings of `scale_n16` and its reset value, the band scale table, the band hop both ways with its compensation and with a step of 192 LSB, both rails, the hop as soon as the proportional step would pass a rail (both ways), the pull-in and wide gains of the 192 cycles after a hop and the tracking gains kept with shifting disabled, the reset values of `kp_pull` and `ki_pull`, writes of them and the pull-in step they give after a hop with the wide gains set apart (6 and 64), the step learned from a hop in the tracking gear and restarted by a register write (the filter cases run on the table of unity scales, `scale_table` set), the sigma-delta and the decoder, the lock detector (W, W - 1 and W + 1 edges, runs of 8, 9, 32 and 33, a rail, `shift_delay`, `loss_blocks`, `shift_disable`), the first block after a preset and after a reset pulse under a preset, each with divided edges that arrived after the last falling edge before the clear (lock exactly W + 2 cycles after it), a run of 12 before lock with shifting disabled, and the slipping loop 2, 3.5 and 6 % fast and slow with shifting on and off (no lock in 1000 cycles). The level cases are the refresh of a slot in lock, a hop 16 to 12 and a hop 15 to 16 from stored codes (N and codes on the edge after the write, `en` high throughout, `p` and `ext` changing once on a rising edge), a level without stored codes, stale codes cleared after three failed blocks (and not after two), stale codes cleared on the edge that counts a divided edge gained after a hop, the searches after the second loss of lock after a hop, and none after a preset. With the behavioural DCO, whose first divided edge comes a period and 270 ps after the release, and the measurement off, the band search finds the target band in 146 cycles (216 with full windows), the fine search ends within 3 LSB of the target in 104 cycles, the wide gear pulls in at `kp_pull` and `ki_pull` for 64 cycles and the loop then locks, and it locks again with pull-in gains of 40 and 640 and wide gains of 6 and 96. With the measurement on, a band step of 105 LSB and the target at fine 150, the search ends within 3 LSB of it, the step is measured within 7 LSB of 105 from a seed of 80 (the neighbour's last step is 7 LSB), and the loop locks. With a 600 ps restart offset each fine step moves its search code by its size in the detector's direction (or holds it after a late run on fine 0) and runs below it by the offset weight, a search that ends on a rail runs again one band over, and targets beyond band 63 and band 0 assert `cal_fail` without lock. At the ends of the range, where the check step counts exactly 32 edges, a slowest code 40 ps a cycle slower than the target is in range and locks, one 20 ps a cycle faster asserts `cal_fail`, a fastest code 30 ps a cycle faster than the target is in range and locks, and one only 4 ps faster is still in range.
 
 The reset testbench (`tests/rtl/nosgear_reset_tb.sv`) holds the reset for three cycles and releases it for eight, with the divided clock running. It checks every output of the core for an unknown bit after the reset is applied, after three cycles in reset and on each of the eight cycles after the release, and prints `unknown_outputs = N`, the number of outputs with an unknown bit at any check. It prints no figure and exits non-zero if it does not complete its ten checks. It is built by `make build/rtl/nosgear_reset_tb` and run with `vvp -n build/rtl/nosgear_reset_tb`.
 
