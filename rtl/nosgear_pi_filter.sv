@@ -58,6 +58,8 @@ module nosgear_pi_filter #(
   // GAINS
   logic [7:0]  kp;
   logic [11:0] ki;
+  logic [7:0]  kp_select;
+  logic [11:0] ki_select;
   logic [9:0]  scale /* verilator public_flat_rd */;   // 1/64, registered
   logic [9:0]  scale_next;
   logic [17:0] kp_scaled;          // 1/1024 LSB
@@ -82,8 +84,44 @@ module nosgear_pi_filter #(
 
   assign boost    = (hop_settle > HOP_WIDE_CYCLES) || (pull_in && !gear);
   assign hop_wide = (hop_settle != '0);
-  assign kp       = boost ? kp_pull : (gear && !hop_wide) ? kp_track : kp_wide;
-  assign ki       = boost ? ki_pull : (gear && !hop_wide) ? ki_track : ki_wide;
+  assign kp_select = boost ? kp_pull : (gear && !hop_wide) ? kp_track : kp_wide;
+  assign ki_select = boost ? ki_pull : (gear && !hop_wide) ? ki_track : ki_wide;
+
+  // GAIN TAPER
+  // A fall in the selected gains is taken in halving stages of TAPER_CYCLES cycles each,
+  // from half the gains left. Each stage's proportional step covers what the stage before it
+  // leaves in the integrator and in the phase. One step from the pull-in gains straight to
+  // the tracking gear's left the integrator a few pull-in steps off, more than the tracking
+  // proportional step, and the phase ran out of the window before the tracking integrator
+  // caught up. A rise in the gains acts at once.
+  localparam int TAPER_CYCLES = 8;
+
+  logic [7:0]  kp_floor;
+  logic [11:0] ki_floor;
+  logic [$clog2(TAPER_CYCLES)-1:0] taper_count;
+  logic        tapering;
+
+  assign tapering = (kp_select < kp_floor) || (ki_select < ki_floor);
+  assign kp       = (kp_floor > kp_select) ? kp_floor : kp_select;
+  assign ki       = (ki_floor > ki_select) ? ki_floor : ki_select;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      kp_floor    <= '0;
+      ki_floor    <= '0;
+      taper_count <= '0;
+    end else if (load || !tapering) begin
+      kp_floor    <= load ? '0 : kp_select >> 1;
+      ki_floor    <= load ? '0 : ki_select >> 1;
+      taper_count <= '0;
+    end else begin
+      taper_count <= taper_count + 1'b1;
+      if (taper_count == '1) begin
+        kp_floor <= kp_floor >> 1;
+        ki_floor <= ki_floor >> 1;
+      end
+    end
+  end
 
   // The scale is registered, so the multiplies stay off the integrator's path. The table
   // takes the band in force, or the band loaded.

@@ -490,6 +490,28 @@ module nosgear_core_tb;
     check(dut.filter.level == 1549, "tracking step down -0.125 LSB");
     write_register(6'd5, 16'd0);
 
+    // GAIN TAPER
+    // A shift from wide gains of 48 and 768 to the tracking gains of 2 and 32 halves the
+    // gains in force every 8 cycles.
+    write_register(6'd6, 16'd48);
+    write_register(6'd7, 16'd768);
+    preset(6'd20, 12'd1536, 1'b1);
+    check(dut.filter.kp == 8'd48 && dut.filter.ki == 12'd768, "wide gains of 48 and 768 after a preset");
+    decide(1'b1, 2);
+    decide(1'b0, 2);
+    write_register(6'd5, 16'd1);
+    cycles(1);
+    check(gear && dut.filter.kp == 8'd24 && dut.filter.ki == 12'd384, "tracking gear starts at half the wide gains");
+    decide(1'b1, 8);
+    check(dut.filter.kp == 8'd12 && dut.filter.ki == 12'd192, "a quarter 8 cycles later");
+    decide(1'b0, 24);
+    check(dut.filter.kp == 8'd2 && dut.filter.ki == 12'd32, "tracking gains after four halving stages");
+    preset(6'd20, 12'd1536, 1'b1);
+    check(dut.filter.kp == 8'd2 && dut.filter.ki == 12'd32, "a preset clears the taper");
+    write_register(6'd5, 16'd0);
+    write_register(6'd6, 16'd4);
+    write_register(6'd7, 16'(KI_WIDE));
+
     // BAND SCALE
     write_register(6'd18, 16'd32);
     preset(6'd20, 12'd1536, 1'b1);
@@ -523,7 +545,13 @@ module nosgear_core_tb;
     end
     check(held, "pull-in gains held for 64 cycles after the hop");
     decide(1'b0, 1);
-    check(dut.filter.kp == 8'd4 && dut.filter.ki == 12'(KI_WIDE), "wide gains again after 64 cycles");
+    check(dut.filter.kp == 8'd24 && dut.filter.ki == 12'd384, "half the pull-in gains after 64 cycles");
+    decide(1'b1, 8);
+    check(dut.filter.kp == 8'd12 && dut.filter.ki == 12'd192, "a quarter of the pull-in gains 8 cycles later");
+    decide(1'b0, 8);
+    check(dut.filter.kp == 8'd6 && dut.filter.ki == 12'd96, "an eighth 8 cycles later");
+    decide(1'b1, 8);
+    check(dut.filter.kp == 8'd4 && dut.filter.ki == 12'(KI_WIDE), "wide gains after three halving stages");
 
     // The pull-in gains come from their own registers, not from the wide gains
     write_register(6'd14, 16'd40);
@@ -539,7 +567,11 @@ module nosgear_core_tb;
     decide(1'b1, 1);
     check(dut.filter.integrator == 214088 && dut.filter.level == 880, "pull-in step at KP 40 and KI 1000");
     decide(1'b1, 63);
-    check(dut.filter.kp == 8'd6 && dut.filter.ki == 12'd96, "wide registers after the hop's pull-in");
+    check(dut.filter.kp == 8'd20 && dut.filter.ki == 12'd500, "half the pull-in registers after the hop's pull-in");
+    decide(1'b0, 16);
+    check(dut.filter.kp == 8'd6 && dut.filter.ki == 12'd125, "KP at the wide register while KI still halves");
+    decide(1'b1, 8);
+    check(dut.filter.kp == 8'd6 && dut.filter.ki == 12'd96, "wide registers after the hop's pull-in and taper");
     write_register(6'd15, 16'h1200);
     check(dut.ki_pull == 12'd512 && !reg_error, "KI pull-in keeps bits 11:0 as KI wide does");
     write_register(6'd14, 16'd24);
@@ -967,7 +999,9 @@ module nosgear_core_tb;
     check(en, "the wide gear takes over with no restart");
     check(dut.filter.kp == 8'd48 && dut.filter.ki == 12'd768, "the wide gear pulls in at the pull-in gains");
     cycles(64);
-    check(dut.filter.kp == 8'd4 && dut.filter.ki == 12'(KI_WIDE), "the wide gear's own gains after 64 cycles");
+    check(dut.filter.kp == 8'd24 && dut.filter.ki == 12'd384, "half the pull-in gains after 64 cycles");
+    cycles(24);
+    check(dut.filter.kp == 8'd4 && dut.filter.ki == 12'(KI_WIDE), "the wide gear's own gains after the taper");
     wait_state(STATE_LOCK, 340, waited);
     check(state == STATE_LOCK, "the behavioural loop locks after the searches");
 
@@ -1089,7 +1123,9 @@ module nosgear_core_tb;
     check(state == STATE_ACQUIRE && dut.filter.kp == 8'd40 && dut.filter.ki == 12'd640,
           "the pull-in after the searches runs the pull-in registers");
     cycles(64);
-    check(dut.filter.kp == 8'd6 && dut.filter.ki == 12'd96, "the wide registers after the pull-in");
+    check(dut.filter.kp == 8'd20 && dut.filter.ki == 12'd320, "half the pull-in registers after the pull-in");
+    cycles(16);
+    check(dut.filter.kp == 8'd6 && dut.filter.ki == 12'd96, "the wide registers after the pull-in and taper");
     wait_state(STATE_LOCK, 400, waited);
     check(state == STATE_LOCK, "the loop locks with the pull-in and wide registers apart");
 
