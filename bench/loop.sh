@@ -70,7 +70,8 @@ whole_run() {
   cp closed_table.txt loop_table.txt
 
   # The deterministic jitter (dj_pp_ps) is taken over the tracking cycles, which begin at the
-  # shift one cycle after lock, so its window holds the hand-over from the pull-in gains.
+  # shift one cycle after lock, so its window holds the hand-over from the pull-in gains and
+  # the filter's three halving stages down to the tracking gains.
 
   # POWER
   # Mean supply power over whole reference cycles: the tracking gear from its first cycle to
@@ -207,8 +208,10 @@ hand_over() {
     echo "corner $SIGNOFF_CORNER"
     echo "refrx_delay_ps $refrx_delay"
     echo "divider_delay_ps $divider_delay"
-    echo "# points from bench/dco_freq.sh; the deck ran $deck_scale times the DCO alone at code $static_code"
-    awk '{printf "point %d %d %.10e\n", $1, $2, $3}' preset_band_points.txt
+    # The DCO alone and the whole deck differ by up to a third of an LSB at ff_cold, so the
+    # model takes the points times the deck's own ratio, as the behavioural DCO does.
+    echo "# points from bench/dco_freq.sh times $deck_scale, the deck's ratio to the DCO alone at code $static_code"
+    awk -v s="$deck_scale" '{printf "point %d %d %.10e\n", $1, $2, $3 * s}' preset_band_points.txt
   } > loop_fit.txt
   {
     echo "n $divide_ratio"

@@ -24,7 +24,8 @@ record_levels=0                    # 1 adds the filter level to the record
 # The wide gear runs at the reset values of the pull-in registers, the gains the logic uses
 # for the first 64 cycles after its searches, and the gear shifts on the cycle after lock, so
 # that the run reaches its 32 tracking cycles within the CPU budget. The tracking gear runs at
-# its reset values.
+# its reset values. The filter takes that fall of the gains in three halving stages of 8
+# cycles, so only the last 8 of the 32 tracking cycles run at the tracking gains themselves.
 kp_wide=48
 ki_wide=768
 kp_track=3

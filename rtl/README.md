@@ -130,7 +130,7 @@ A decision of early raises the fine code, because the DCO slows as the fine code
 - integrator += e KI s/64
 - level = integrator + e KP s/64, clamped to 0 to 192 LSB
 
-The integrator and the proportional path are kept in 1/4096 LSB, and the level passes to the sigma-delta in 1/16 LSB (truncated). The integrator is not touched at a gear shift. During the searches and in state 7 the filter holds its codes.
+The integrator and the proportional path are kept in 1/4096 LSB, and the level passes to the sigma-delta in 1/16 LSB (truncated). The integrator is not touched at a gear shift or a stage of the gain taper below. During the searches and in state 7 the filter holds its codes.
 
 KP and KI come from one of three register pairs:
 
@@ -139,6 +139,10 @@ KP and KI come from one of three register pairs:
 | pull-in | `kp_pull`, `ki_pull` | the first 64 cycles of acquisition after the searches (until lock), and the first 64 cycles after a band hop |
 | wide | `kp_wide`, `ki_wide` | the wide gear after the pull-in, and cycles 65 to 192 after a band hop |
 | tracking | `kp_track`, `ki_track` | the tracking gear outside a hop's 192 cycles, and always with `shift_disable` set |
+
+A rise in the selected gains acts on the next edge, but a fall is taken in stages. While the selection lies below the gains in force, the gains in force are halved every 8 cycles, starting from half of those left, and each of KP and KI is the larger of its stage value and its selection. The pull-in gains of 48 and 768 thus reach the wide gear's 5 and 80 after three stages of 8 cycles (24 and 384, 12 and 192, 6 and 96) and the tracking gear's 3 and 48 after the same three stages. A fall of less than half, as from the wide gear to the tracking gear at the reset values, takes no stage.
+
+The stages exist because a bang-bang integrator swings by a few of its own steps about the right level, and a gear with much smaller gains cannot hold what it is handed. In the loop bench, which runs the pull-in gains as its wide gear and shifts one cycle after lock, a single step from 48 and 768 to 3 and 48 left the integrator 0.1 to 0.25 LSB from the level that holds the phase, above the tracking gear's proportional step of about 0.12 LSB at N = 16. Every decision then had one sign, and the phase ran out of the +-10 ps window before the tracking integrator (about 0.008 LSB a cycle) took the error up. In the model's step runs with the loop bench's registers, a preset 0 to 0.3 LSB off and a start of 6 to 15 ps (52 runs at each of the model bench's three fits of the rebuilt DCO and at N = 8 and 16, 2026-12-21), 4 to 10 runs of each fit left the window without the stages and none with them. Each stage's proportional step is twice the next one's, so it covers the integrator swing and the phase of the stage before it.
 
 When an early decision would take the level past 192 LSB (integrator + KP s/64 above 192), the band rises by one and the integrator falls by the band step on the same edge. When a late decision would take it below 0 (integrator below KP s/64), the band falls and the integrator rises by the band step. The hop comes as soon as the proportional step would be clamped, because a hop only once the integrator itself crossed the rail left the loop with a one-sided proportional path for tens of cycles, and a slow drift then held one sign past the tracking gear's run limit. The compensated integrator is clamped to 0 to 192 LSB. At band 63 or band 0 the integrator stays on the rail and `rail` is asserted for any cycle in which it would pass it. A band step above 192 LSB is refused at the register port, because it would leave the integrator past the opposite rail after a hop and the bands would hop back and forth. Note that with the rule above a step above 192 LSB less twice KP s/64 can also hop back on the next opposite decision.
 
@@ -184,7 +188,7 @@ Lock fell in some transfer runs, so those runs mix the gears: the tracking gear 
 
 The divided-edge count is sampled on the falling reference edge, half a cycle away from its changes in lock, and reaches the rising edges through two flops. At a rising edge it therefore holds the edges up to the falling edge 1.5 cycles earlier. A clear (a preset, a hop, the end of the searches or any edge outside acquisition and lock) would leave that count stale, with edges from before the clear, or none at all for a ring that ran ahead of the first reference edge. The first block after a clear therefore starts on the second edge after it, from a count sampled on the falling edge between, and ends W cycles later. Every block counts the divided edges of exactly its own W cycles, and the first lock comes W + 2 cycles after the clear at the earliest. The run and rail checks of the first block start at the clear, so they span W + 2 decisions.
 
-A block of W reference cycles passes when it holds exactly W divided edges, no run of more than the run limit of equal decisions, and no cycle with `rail`. The run limit is `run_max_track` only while locked in the tracking gear, whose small proportional step holds one sign for longer in an ordinary excursion. Before lock either gear is judged by `run_max`, because a loop slipping 2 to 3.5 % off gives runs of 14 to 25 decisions that the tracking limit would pass. Lock is asserted after a passing block and cleared after `loss_blocks` failing blocks in a row. The tracking gear is selected `shift_delay` cycles after lock is asserted, and loss of lock selects the wide gear on the edge that clears lock. The detector also gives `slip`, which is high on any edge after the first block has started at which the edges counted since the block's mark differ from the cycles since it. The sequencer uses it to judge a hop (see above). With `shift_disable` set the tracking gear is held at all times.
+A block of W reference cycles passes when it holds exactly W divided edges, no run of more than the run limit of equal decisions, and no cycle with `rail`. The run limit is `run_max_track` only while locked in the tracking gear, whose small proportional step holds one sign for longer in an ordinary excursion. Before lock either gear is judged by `run_max`, because a loop slipping 2 to 3.5 % off gives runs of 14 to 25 decisions that the tracking limit would pass. Lock is asserted after a passing block and cleared after `loss_blocks` failing blocks in a row. The tracking gear is selected `shift_delay` cycles after lock is asserted, and the filter's gains then fall to the tracking gains in the stages described under the filter. Loss of lock selects the wide gear on the edge that clears lock. The detector also gives `slip`, which is high on any edge after the first block has started at which the edges counted since the block's mark differ from the cycles since it. The sequencer uses it to judge a hop (see above). With `shift_disable` set the tracking gear is held at all times.
 
 ## Registers
 
@@ -226,15 +230,15 @@ The offset compensation holds a residual of about (offset error)/(18 dt), a few 
 
 | check | command | result |
 |---|---|---|
-| unit testbench (Icarus) | `make test-rtl` | 223 passed, 0 failed, 1 listed miss |
+| unit testbench (Icarus) | `make test-rtl` | 235 passed, 0 failed, 1 listed miss |
 | reset testbench (Icarus) | `make test-rtl-reset` | `unknown_outputs = 0` |
 | lint (Verilator 5.046) | `make test-rtl-lint` | no warning with `-Wall` |
-| synthesis (Yosys) | `make test-rtl-synth` | 8783 generic cells, no latch, `p` and `ext` driven by flops only |
+| synthesis (Yosys) | `make test-rtl-synth` | 9003 generic cells, no latch, `p` and `ext` driven by flops only |
 | co-simulation smoke test | `make test-cosim-smoke` | passed |
 
 The unit testbench (`tests/rtl/nosgear_core_tb.sv`) drives the core with three stand-ins for the divided clock. In aligned mode the divided edges land 10 ps before or after the reference edge in a fixed order, so a count sampled on the rising edge fails it. In DCO mode a behavioural ring and divider restarts with `en`, gives its first divided edge a period and 270 ps (or 600 ps) after the release, and sets each period from the band and fine code, with 1 ps a fine LSB and 105 ps a band. In slip mode the divided clock runs free at a fixed period. The detector stand-in gives the period-6 limit cycle of a locked loop, forced runs of set length, or the sign of the nearest divided edge.
 
-The cases cover the cold start and its held cycle, refused writes (N of 7 and 17, W of 15 and 129, band steps of 193 and 200, an unmapped address, a stored fine code of 193), the filter's step and ramp in both gears (at the earlier gains 4, 64, 2 and 32, written), the gain scale against 16/N for N = 8 to 16 at three settings of `scale_n16` and its reset value, the band scale table, the band hop both ways with its compensation and with a step of 192 LSB, both rails, the hop as soon as the proportional step would pass a rail (both ways), the pull-in and wide gains of the 192 cycles after a hop and the tracking gains kept with shifting disabled, the reset values of `kp_pull` and `ki_pull`, writes of them and the pull-in step they give after a hop with the wide gains set apart (6 and 64), the step learned from a hop in the tracking gear and restarted by a register write (the filter cases run on the table of unity scales, `scale_table` set), the sigma-delta and the decoder, the lock detector (W, W - 1 and W + 1 edges, runs of 8, 9, 32 and 33, a rail, `shift_delay`, `loss_blocks`, `shift_disable`), the first block after a preset and after a reset pulse under a preset, each with divided edges that arrived after the last falling edge before the clear (lock exactly W + 2 cycles after it), a run of 12 before lock with shifting disabled, and the slipping loop 2, 3.5 and 6 % fast and slow with shifting on and off (no lock in 1000 cycles). The level cases are the refresh of a slot in lock, a hop 16 to 12 and a hop 15 to 16 from stored codes (N and codes on the edge after the write, `en` high throughout, `p` and `ext` changing once on a rising edge), a level without stored codes, stale codes cleared after three failed blocks (and not after two), stale codes cleared on the edge that counts a divided edge gained after a hop, the searches after the second loss of lock after a hop, and none after a preset. With the behavioural DCO, whose first divided edge comes a period and 270 ps after the release, and the measurement off, the band search finds the target band in 146 cycles (216 with full windows), the fine search ends within 3 LSB of the target in 104 cycles, the wide gear pulls in at `kp_pull` and `ki_pull` for 64 cycles and the loop then locks, and it locks again with pull-in gains of 40 and 640 and wide gains of 6 and 96. With the measurement on, a band step of 105 LSB and the target at fine 150, the search ends within 3 LSB of it, the step is measured within 7 LSB of 105 from a seed of 80 (the neighbour's last step is 7 LSB), and the loop locks. With a 600 ps restart offset each fine step moves its search code by its size in the detector's direction (or holds it after a late run on fine 0) and runs below it by the offset weight, a search that ends on a rail runs again one band over, and targets beyond band 63 and band 0 assert `cal_fail` without lock. At the ends of the range, where the check step counts exactly 32 edges, a slowest code 40 ps a cycle slower than the target is in range and locks, one 20 ps a cycle faster asserts `cal_fail`, a fastest code 30 ps a cycle faster than the target is in range and locks, and one only 4 ps faster is still in range.
+The cases cover the cold start and its held cycle, refused writes (N of 7 and 17, W of 15 and 129, band steps of 193 and 200, an unmapped address, a stored fine code of 193), the filter's step and ramp in both gears (at the earlier gains 4, 64, 2 and 32, written), the gain scale against 16/N for N = 8 to 16 at three settings of `scale_n16` and its reset value, the band scale table, the band hop both ways with its compensation and with a step of 192 LSB, both rails, the hop as soon as the proportional step would pass a rail (both ways), the pull-in and wide gains of the 192 cycles after a hop with the three halving stages between them and the tracking gains kept with shifting disabled, the gain taper from wide gains of 48 and 768 to tracking gains of 2 and 32 in four stages of 8 cycles and its clearing by a preset, the reset values of `kp_pull` and `ki_pull`, writes of them and the pull-in step they give after a hop with the wide gains set apart (6 and 64), the step learned from a hop in the tracking gear and restarted by a register write (the filter cases run on the table of unity scales, `scale_table` set), the sigma-delta and the decoder, the lock detector (W, W - 1 and W + 1 edges, runs of 8, 9, 32 and 33, a rail, `shift_delay`, `loss_blocks`, `shift_disable`), the first block after a preset and after a reset pulse under a preset, each with divided edges that arrived after the last falling edge before the clear (lock exactly W + 2 cycles after it), a run of 12 before lock with shifting disabled, and the slipping loop 2, 3.5 and 6 % fast and slow with shifting on and off (no lock in 1000 cycles). The level cases are the refresh of a slot in lock, a hop 16 to 12 and a hop 15 to 16 from stored codes (N and codes on the edge after the write, `en` high throughout, `p` and `ext` changing once on a rising edge), a level without stored codes, stale codes cleared after three failed blocks (and not after two), stale codes cleared on the edge that counts a divided edge gained after a hop, the searches after the second loss of lock after a hop, and none after a preset. With the behavioural DCO, whose first divided edge comes a period and 270 ps after the release, and the measurement off, the band search finds the target band in 146 cycles (216 with full windows), the fine search ends within 3 LSB of the target in 104 cycles, the wide gear pulls in at `kp_pull` and `ki_pull` for 64 cycles, reaches its own gains after three stages of 8 cycles, and the loop then locks, and it locks again with pull-in gains of 40 and 640 and wide gains of 6 and 96. With the measurement on, a band step of 105 LSB and the target at fine 150, the search ends within 3 LSB of it, the step is measured within 7 LSB of 105 from a seed of 80 (the neighbour's last step is 7 LSB), and the loop locks. With a 600 ps restart offset each fine step moves its search code by its size in the detector's direction (or holds it after a late run on fine 0) and runs below it by the offset weight, a search that ends on a rail runs again one band over, and targets beyond band 63 and band 0 assert `cal_fail` without lock. At the ends of the range, where the check step counts exactly 32 edges, a slowest code 40 ps a cycle slower than the target is in range and locks, one 20 ps a cycle faster asserts `cal_fail`, a fastest code 30 ps a cycle faster than the target is in range and locks, and one only 4 ps faster is still in range.
 
 The reset testbench (`tests/rtl/nosgear_reset_tb.sv`) holds the reset for three cycles and releases it for eight, with the divided clock running. It checks every output of the core for an unknown bit after the reset is applied, after three cycles in reset and on each of the eight cycles after the release, and prints `unknown_outputs = N`, the number of outputs with an unknown bit at any check. It prints no figure and exits non-zero if it does not complete its ten checks. It is built by `make build/rtl/nosgear_reset_tb` and run with `vvp -n build/rtl/nosgear_reset_tb`.
 
