@@ -192,3 +192,23 @@ A DCO for doubled wire loads was built and run on 2026-12-21: single-gate ring s
 - **The first loop runs on the rebuilt DCO compared the transistors with another logic** (2026-12-21, schematic). The model comparison runs `build/bin/nosgear_model` at the end of the loop bench, and the model was rebuilt with the scale by N while the three loops still ran with the band formula, so the model slewed 4.4 ps a cycle against the transistors' 6.3 ps at tt and the figure read 35.8 / 38.2 / 94.2 %. Nothing in a run folder records which logic the model was built from, so the build tree must not change while a loop bench runs. The same runs locked at cycle 19 at every corner and held 34 and 36 cycles at tt and ff_cold, while at ss_hot the tracking gear, then at KP 2/16 and KI 32/4096 on the band formula's scale, drifted to -13 ps by the end of the run (0 cycles held). That run was not traced further.
 - **The noise bench stopped under the fine_unit_doubled fault** ("the ring ran at 3.957 GHz at band 10 fine 62, more than 1 % from 4.0 GHz"), because its code search assumed that the fine range spans about 1.5 band steps, and with doubled varactors it spans about four. A secant on band plus fine/128 then wandered to 3.83 GHz. The search now steps along the fine code within one band from the assumed slope and then the secant, moving the band only past a rail, and stops within 0.5 % (at most five check runs). Under the fault it found band 9 fine 96 at 4.0026 GHz and the model bench gave a tracking bandwidth of 14.34 MHz, which fails its row as the fault must.
 - **The DCO mismatch bench stopped under the coarse_msb_halved fault,** because the halved MSB lightens every open plate's load and band 11's fine points moved to 4.28 GHz, outside the 3.9 to 4.1 GHz its fine step needs. The bench now gives the overlap of every seed and leaves out only the fine step of a seed whose points moved (-436.95 % at worst under the fault, tt).
+- **The tracking gear's drift on the transistor loop came from the hand-over of the pull-in integrator, with a placement offset at ff_cold, and not from the code lines.** The loop bench on the rebuilt DCO and the logic of commit 1b2521d (signoff sim, schematic, 2026-12-21) ended its 32 tracking cycles at -10.53 ps at tt and -18.43 ps at ff_cold with no cycle held in the window, and its model comparison read 1.75 and 28.35 %, as in the CI run. We took the ring period of every reference cycle from the ck edges of `closed.txt`, the code in force from the code lines, and compared them with the bench's DCO-alone points of the preset band:
+  - The ring's offset from the table follows the code, not the gear or the code activity. At tt the tracking codes 139 and 140 ran within 0.12 LSB of the table in both gears and at the static preset before the first decision. At ff_cold every code ran 0.36 to 0.46 LSB fast from cycle 0 on, 0.46 LSB at the static code 86 and 0.36 to 0.40 LSB at the same code in the tracking gear. The earlier runs on the same DCO (the logic before the gain scale by N) gave the same picture at all three corners, and at ss_hot the tracking codes sat within 0.09 LSB of the table. The pull-in moves the code by 4 to 6 LSB every cycle and the tracking gear by one code every few cycles, and the offset at a given code moved by less than 0.1 LSB between them, against the 0.14 to 0.42 LSB that the drift needed. We therefore ran no deck with toggling code lines.
+  - At ff_cold the bench's own placement run had found the deck's ring 0.30 LSB (114 ppm) faster than the DCO alone, and left the preset there because that lies within its half-LSB tolerance. The model ran on the DCO-alone points, so it started on target while the transistors started about 0.4 LSB fast, which made the 28.35 %. With the points times the deck's ratio, the same comparison of the same record reads 5.98 % (0.80 % at tt). The loop bench now hands the model the scaled points.
+  - In the tracking gear every decision had one sign. At tt the sigma-delta gave a mean code of 139.61 over the 31 tracking cycles and the phase fell about 0.25 ps a cycle, and the model did the same from +3.7 ps at the shift where the transistors stood at -3.3 ps. The bench runs the pull-in gains (48 and 768) as its wide gear and shifts one cycle after lock, so the tracking gear (3 and 48, a proportional step of about 0.12 LSB and an integral step of about 0.008 LSB a cycle at N = 16) took over an integrator that swings by a few pull-in steps of 0.12 LSB. After the fix below the same run settled on a mean code of 139.81 at tt and 86.58 at ff_cold, against 139.61 and 86.19 before.
+  - The model with the bench's registers left the window as well (`step` runs on the model bench's three fits of the rebuilt DCO at N = 8 and 16, starts of 6, 9, 12 and 15 ps and a preset frequency error of -0.3 to +0.3 LSB in steps of 0.05): 4 to 10 of the 52 runs of each fit and N left it, by up to 20.4 ps. At the bench's 12 ps start with 0, +-0.1, +-0.2 and +-0.3 LSB, 4 of 42 runs left it. The model held in the CI run only because its preset sat on its own table's target.
+
+  The filter now takes a fall of the selected gains in halving stages of 8 cycles (see `rtl/README.md`, filter). The same 312 model runs then all stay in the window, and so do 144 more with a preset 0.4 to 0.6 LSB off either way. The worst is 9.84 ps at ss_hot, N = 16, in the first tracking cycle, which the pull-in's last step sets. The logic bench stayed at 0 failures in 47 cases, and the model bench at tt met every row (relock 64 ns, relock with shifting off 412 ns, cold lock 1245 ns, random jitter 1.29 ps, tracking bandwidth 7.60 MHz, wide bandwidth 15.98 MHz, no loss of lock; 11.8 CPU-minutes). The transistor loop bench then held the window through all 32 tracking cycles at every corner (signoff sim, schematic, 2026-12-21):
+
+| corner | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| cycles held in the window from lock (`lock_cycles`) | 50 | 50 | 50 |
+| worst phase error in the tracking cycles (ps) | -6.3 | -4.7 | -5.4 |
+| phase error at the end (ps) | -0.43 | -0.92 | -1.09 |
+| model agreement (%) | 0.80 | 10.73 | 5.98 |
+| the same with the fine step doubled (%) | 70.0 | 110.5 | 11.8 |
+| deterministic jitter (ps pk-pk) | 9.35 | 8.46 | 6.70 |
+| time points, Newton iterations (whole bench) | 77,003, 289,472 | 74,014, 269,723 | 84,284, 326,336 |
+| CPU (minutes, three benches in parallel on a shared machine) | 25.4 | 24.4 | 30.0 |
+
+  The comparison at ff_cold spans only the 4 cycles before the first decision within 0.5 ps of zero, and there the doubled fine step moves it only to 11.8 %, so at that corner the figure does not show that it could tell a wrong fine step. With the model bench's fits the model's relock 12 to 16 at ss_hot took 260 ns against 88 ns, above the 250 ns stretch row. No gain falls during that relock, but the cold locks before it end in another state, and the wide gear's overshoot after the hop's 31 ps start reaches -11.4 ps instead of -9.6 ps.

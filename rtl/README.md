@@ -142,7 +142,7 @@ KP and KI come from one of three register pairs:
 
 A rise in the selected gains acts on the next edge, but a fall is taken in stages. While the selection lies below the gains in force, the gains in force are halved every 8 cycles, starting from half of those left, and each of KP and KI is the larger of its stage value and its selection. The pull-in gains of 48 and 768 thus reach the wide gear's 5 and 80 after three stages of 8 cycles (24 and 384, 12 and 192, 6 and 96) and the tracking gear's 3 and 48 after the same three stages. A fall of less than half, as from the wide gear to the tracking gear at the reset values, takes no stage.
 
-The stages exist because a bang-bang integrator swings by a few of its own steps about the right level, and a gear with much smaller gains cannot hold what it is handed. In the loop bench, which runs the pull-in gains as its wide gear and shifts one cycle after lock, a single step from 48 and 768 to 3 and 48 left the integrator 0.1 to 0.25 LSB from the level that holds the phase, above the tracking gear's proportional step of about 0.12 LSB at N = 16. Every decision then had one sign, and the phase ran out of the +-10 ps window before the tracking integrator (about 0.008 LSB a cycle) took the error up. In the model's step runs with the loop bench's registers, a preset 0 to 0.3 LSB off and a start of 6 to 15 ps (52 runs at each of the model bench's three fits of the rebuilt DCO and at N = 8 and 16, 2026-12-21), 4 to 10 runs of each fit left the window without the stages and none with them. Each stage's proportional step is twice the next one's, so it covers the integrator swing and the phase of the stage before it.
+The stages exist because a bang-bang integrator swings by a few of its own steps about the right level, and a gear with much smaller gains cannot hold what it is handed. In the loop bench, which runs the pull-in gains as its wide gear and shifts one cycle after lock, a single step from 48 and 768 to 3 and 48 left the integrator 0.1 to 0.25 LSB from the level that holds the phase, above the tracking gear's proportional step of about 0.12 LSB at N = 16. Every decision then had one sign, and the phase ran out of the +-10 ps window before the tracking integrator (about 0.008 LSB a cycle) took the error up. In the model's step runs with the loop bench's registers, a preset up to 0.3 LSB off either way and a start of 6 to 15 ps (52 runs at each of the model bench's three fits of the rebuilt DCO and at N = 8 and 16, 2026-12-21), 4 to 10 runs of each fit and N left the window without the stages and none with them, nor with a preset 0.4 to 0.6 LSB off. Each stage's proportional step is twice the next one's, so it covers the integrator swing and the phase of the stage before it. With the stages the transistor loop bench held the window through its 32 tracking cycles at tt, ss_hot and ff_cold (worst -6.3, -4.7 and -5.4 ps, schematic, 2026-12-21), where it had ended at -10.5 and -18.4 ps at tt and ff_cold before.
 
 When an early decision would take the level past 192 LSB (integrator + KP s/64 above 192), the band rises by one and the integrator falls by the band step on the same edge. When a late decision would take it below 0 (integrator below KP s/64), the band falls and the integrator rises by the band step. The hop comes as soon as the proportional step would be clamped, because a hop only once the integrator itself crossed the rail left the loop with a one-sided proportional path for tens of cycles, and a slow drift then held one sign past the tracking gear's run limit. The compensated integrator is clamped to 0 to 192 LSB. At band 63 or band 0 the integrator stays on the rail and `rail` is asserted for any cycle in which it would pass it. A band step above 192 LSB is refused at the register port, because it would leave the integrator past the opposite rail after a hop and the bands would hop back and forth. Note that with the rule above a step above 192 LSB less twice KP s/64 can also hop back on the next opposite decision.
 
