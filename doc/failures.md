@@ -198,7 +198,7 @@ A DCO for doubled wire loads was built and run on 2026-12-21: single-gate ring s
   - In the tracking gear every decision had one sign. At tt the sigma-delta gave a mean code of 139.61 over the 31 tracking cycles and the phase fell about 0.25 ps a cycle, and the model did the same from +3.7 ps at the shift where the transistors stood at -3.3 ps. The bench runs the pull-in gains (48 and 768) as its wide gear and shifts one cycle after lock, so the tracking gear (3 and 48, a proportional step of about 0.12 LSB and an integral step of about 0.008 LSB a cycle at N = 16) took over an integrator that swings by a few pull-in steps of 0.12 LSB. After the fix below the same run settled on a mean code of 139.81 at tt and 86.58 at ff_cold, against 139.61 and 86.19 before.
   - The model with the bench's registers left the window as well (`step` runs on the model bench's three fits of the rebuilt DCO at N = 8 and 16, starts of 6, 9, 12 and 15 ps and a preset frequency error of -0.3 to +0.3 LSB in steps of 0.05): 4 to 10 of the 52 runs of each fit and N left it, by up to 20.4 ps. At the bench's 12 ps start with 0, +-0.1, +-0.2 and +-0.3 LSB, 4 of 42 runs left it. The model held in the CI run only because its preset sat on its own table's target.
 
-  The filter now takes a fall of the selected gains in halving stages of 8 cycles (see `rtl/README.md`, filter). The same 312 model runs then all stay in the window, and so do 144 more with a preset 0.4 to 0.6 LSB off either way. The worst is 9.98 ps at ss_hot, N = 16, in the first tracking cycle, which the pull-in's last step sets, and from the third tracking cycle on it is 8.59 ps. The logic bench stayed at 0 failures in 47 cases, and the model bench at tt met every row (relock 64 ns, relock with shifting off 412 ns, cold lock 1245 ns, random jitter 1.29 ps, tracking bandwidth 7.60 MHz, wide bandwidth 15.98 MHz, no loss of lock; 11.8 CPU-minutes). The transistor loop bench then held the window through all 32 tracking cycles at every corner (signoff sim, schematic, 2026-12-21):
+  The filter now takes a fall of the selected gains in halving stages of 8 cycles (see `rtl/README.md`, filter). The same 312 model runs then all stay in the window, and so do 144 more with a preset 0.4 to 0.6 LSB off either way. The worst is 9.98 ps at ss_hot, N = 16, in the first two tracking cycles, which the pull-in's last steps set, and from the third tracking cycle on it is 8.59 ps. The logic bench stayed at 0 failures in 47 cases, and the model bench at tt met every row (relock 64 ns, relock with shifting off 412 ns, cold lock 1245 ns, random jitter 1.29 ps, tracking bandwidth 7.60 MHz, wide bandwidth 15.98 MHz, no loss of lock; 11.8 CPU-minutes). The transistor loop bench then held the window through all 32 tracking cycles at every corner (signoff sim, schematic, 2026-12-21):
 
 | corner | tt | ss_hot | ff_cold |
 |---|---|---|---|
