@@ -172,8 +172,8 @@ The loop's figures from the model at the three fits of the rebuilt DCO (model be
 | model, reset values | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | worst cold lock over N = 8, 12, 16 and six places (ns) | 1245 | 1137 | 1229 |
-| relock 12 to 16, shifting on (ns) | 60 | 88 | 132 |
-| relock 12 to 16, shifting off (ns) | 432 | 416 | 220 |
+| relock 12 to 16, shifting on (ns) | 64 | 260 | 132 |
+| relock 12 to 16, shifting off (ns) | 412 | 412 | 220 |
 | tracking bandwidth, N = 16 (MHz) | 7.41 | 6.97 | 9.27 |
 | wide bandwidth, N = 16 (MHz) | 15.85 | 13.61 | 18.61 |
 | tracking bandwidth, N = 8 (MHz) | 6.78 | 6.39 | 10.03 |
@@ -182,7 +182,7 @@ The loop's figures from the model at the three fits of the rebuilt DCO (model be
 | longest run in lock, tracking and wide gear | 44, 25 | 48, 31 | 40, 24 |
 | random jitter, N = 16 (ps rms, estimate) | 1.25 | 1.79 | 0.87 |
 
-Lock fell in some transfer runs, so those runs mix the gears: the tracking gear at N = 16 at ss_hot (3 losses), and the wide gear at N = 8 at tt (6), ss_hot (3) and ff_cold (1). The transfer starts from a preset, so a hop in it uses the register's seed of 100 LSB rather than a calibrated step. We have not traced these losses further. With the earlier band formula the same fits gave a tracking bandwidth of 19.2 MHz and a wide bandwidth of 42.8 MHz at ff_cold, and no cold lock at N = 16, place 0.2.
+Lock fell in some transfer runs, so those runs mix the gears: the tracking gear at N = 16 at ss_hot (3 losses), and the wide gear at N = 8 at tt (6), ss_hot (3) and ff_cold (1). The transfer starts from a preset, so a hop in it uses the register's seed of 100 LSB rather than a calibrated step. We have not traced these losses further. The relock rows come from the same fits with the gain taper (below). Every other figure of the table came out the same with it. The relock with shifting on is bimodal at tt and ss_hot. With the DCO table scaled by 0.99996 to 1.00004 in nine steps, it took 60 to 110 ns or 236 to 308 ns, with the taper and without it alike (4 of 9 runs over 250 ns at ss_hot without the taper, 6 with it), depending on how far the wide gear overshoots after the hop's start error of about 31 ps. With the earlier band formula the same fits gave a tracking bandwidth of 19.2 MHz and a wide bandwidth of 42.8 MHz at ff_cold, and no cold lock at N = 16, place 0.2.
 
 ## Lock detect and gear shift
 
