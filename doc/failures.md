@@ -211,4 +211,4 @@ A DCO for doubled wire loads was built and run on 2026-12-21: single-gate ring s
 | time points, Newton iterations (whole bench) | 77,003, 289,472 | 74,014, 269,723 | 84,284, 326,336 |
 | CPU (minutes, three benches in parallel on a shared machine) | 25.4 | 24.4 | 30.0 |
 
-  The comparison at ff_cold spans only the 4 cycles before the first decision within 0.5 ps of zero, and there the doubled fine step moves it only to 11.8 %, so at that corner the figure does not show that it could tell a wrong fine step. With the model bench's fits the model's relock 12 to 16 at ss_hot took 260 ns against 88 ns, above the 250 ns stretch row. No gain falls during that relock, but the cold locks before it end in another state, and the wide gear's overshoot after the hop's 31 ps start reaches -11.4 ps instead of -9.6 ps.
+  The comparison at ff_cold spans only the 4 cycles before the first decision within 0.5 ps of zero, and there the doubled fine step moves it only to 11.8 %, so at that corner the figure does not show that it could tell a wrong fine step. With the model bench's fits the model's relock 12 to 16 at ss_hot took 260 ns against 88 ns, above the 250 ns stretch row. No gain falls during that relock, but the cold locks before it end in another state, and the wide gear's overshoot after the hop's 31 ps start reaches -11.4 ps instead of -9.6 ps. The model bench at ss_hot with the taper measured the same 260 ns (relock row met, stretch row missed; every other row met, 6.8 CPU-minutes, and every row met at ff_cold). The relock is bimodal in either logic: with the fits' DCO table scaled by 0.99996 to 1.00004 in nine steps it took 60 to 110 ns or 236 to 308 ns at tt and ss_hot, and 4 of the 9 runs at ss_hot passed 250 ns without the taper, 6 with it. We have not traced which state before the hop selects the slow branch.
