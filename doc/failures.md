@@ -145,9 +145,9 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **No band held 4.0 GHz at ss_hot with the wire loads doubled.** The ring topped out at 3.52 GHz, against 4.32 GHz at wlscale = 1, so the DCO, model and loop benches stopped there. Not mended, listed as wire_load_dco_range.
 - **The model's searches failed with the wire loads doubled:** at tt 12 of 18 cold starts never locked, and at ff_cold 5. They meet a band step of 167 to 174 LSB against their 129-LSB default and an overlap under 10 %. Not traced further, listed as wire_load_cold_lock.
 
-## Rebuilt DCO (tried, not in this release)
+## Rebuilt DCO
 
-A DCO for doubled wire loads was built and run on 2026-12-21: single-gate ring stages, a fine bank of pMOS varactors driven by the code lines, two-fin LVT coarse switches and coarse plates held at vdd/2. It met band overlap and range at every corner with wlscale 1 and 2, and the fine step everywhere but ss_hot with wlscale 1. The logic gained a band-step measurement in the fine search and a gain scale by N for it. In a CI run of that state (commit f914c46, stopped during its faults) every model row was met at every corner, but the transistor loop did not hold the +-10 ps window through its 32 tracking cycles at tt (-10.5 ps at the end) and ff_cold (-18.4 ps), and the model comparison read 36.9 % at ss_hot and 28.4 % at ff_cold. In the tracking gear the transistor phase drifted steadily (0.24 ps a cycle at tt, 0.6 at ff_cold) while the model, with the same registers and the DCO table, held near zero, so the ring ran 0.14 to 0.42 fine LSB away from its table once the code activity fell from the wide gear's to the tracking gear's. A frequency that moves with the code activity points at the code lines' transitions kicking the ring through the varactors, which the static line-bounce check of the DCO bench cannot see. That was not proven in the time left, so the release keeps the earlier DCO and logic, and the notes below stay with the attempt. The sources are in the history up to commit f914c46.
+The DCO was rebuilt for doubled wire loads on 2026-12-21: single-gate ring stages, a fine bank of pMOS varactors driven by the code lines, two-fin LVT coarse switches and coarse plates held at vdd/2. It met band overlap and range at every corner with wlscale 1 and 2, and the fine step everywhere but ss_hot with wlscale 1. The logic gained a band-step measurement in the fine search and a gain scale by N for it. In a CI run of that state (commit f914c46, stopped during its faults) every model row was met at every corner, but the transistor loop did not hold the +-10 ps window through its 32 tracking cycles at tt (-10.5 ps at the end) and ff_cold (-18.4 ps), and the model comparison read 36.9 % at ss_hot and 28.4 % at ff_cold. We first suspected the code lines' transitions kicking the ring through the varactors, and the release of that day kept the earlier DCO. The last notes of this section trace the drift to the tracking gear taking over the pull-in integrator's swing, with a placement offset at ff_cold that the model did not see. The filter now tapers a fall in its gains, and the rebuilt DCO is in the release.
 
 - **With doubled wire loads the switched-capacitor fine bank lost both its overlap and the top of the range.** The DCO was rebuilt with single-gate SLVT ring stages, a fine bank of pMOS varactors whose source, drain and body sit on the code line, two-fin LVT coarse switches and coarse plates held at vdd/2 by a divider on each plate. The attempts below are band ends from short runs of `bench/dco_freq.sh` on the schematic (2026-12-21) unless a bench is named:
   - 24-fin stages, 4-fin dummies, 4-fin varactors, 2.2 fF units on 2-fin switches: ss_hot band 0 ran 5.490 to 4.729 GHz, a fine LSB of 0.154 ps (about 2.4 MHz at 4.0 GHz), and band 63 ended at 0.830 GHz;
