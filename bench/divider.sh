@@ -248,19 +248,12 @@ write_offsets() {
     }' "$name.writes"
 }
 
-# PROBE
-# A short restart at N = 16 gives the lag from the source edge to div that times the writes.
-make_stimulus probe 4.0 4.0 0 "r16 16/1"
-simulate probe
-count_periods probe
-lag_ps=$(awk -v first=$((16 + restart_offset)) 'NR == FNR { edge[FNR] = $1; next } { printf "%.1f", ($1 - edge[first]) * 1e12; found = 1; exit } END { exit !found }' probe.edges probe.rise) \
-    || bench_fail "no div edge in the probe run"
-
 # FIT FIGURES ONLY
 # The model bench needs only the delay and the restart count, from a restart at N = 16 and
-# three periods after it. The counts, hops and limits stay with the divider's own bench.
+# the two periods after it. The run writes no N, so it needs no probe for the write lag. The
+# counts, hops and limits stay with the divider's own bench.
 if (( fit_only )); then
-    make_stimulus fit 4.0 4.0 "$lag_ps" "r16 16/3"
+    make_stimulus fit 4.0 4.0 0 "r16 16/2"
     simulate fit
     count_periods fit
     restart_count=$(awk '$1 == "restart" { print ($3 < 0) ? -1 : $3 - $2; exit }' fit.periods)
@@ -268,12 +261,20 @@ if (( fit_only )); then
     delay=$(awk '$1 == "period" && $2 == 16 && $3 == 16 { n++; d += $6; if (n == 2) exit }
         END { if (n < 2) exit 1; printf "%.2f", d / n * 1e12 }' fit.periods) \
         || bench_fail "no clean N = 16 periods in the fit run"
-    echo "count_errors = $(wrong probe.periods fit.periods)"
+    echo "count_errors = $(wrong fit.periods)"
     echo "restart_count = $restart_count"
     echo "delay_ps = $delay"
     cost_figures
     exit 0
 fi
+
+# PROBE
+# A short restart at N = 16 gives the lag from the source edge to div that times the writes.
+make_stimulus probe 4.0 4.0 0 "r16 16/1"
+simulate probe
+count_periods probe
+lag_ps=$(awk -v first=$((16 + restart_offset)) 'NR == FNR { edge[FNR] = $1; next } { printf "%.1f", ($1 - edge[first]) * 1e12; found = 1; exit } END { exit !found }' probe.edges probe.rise) \
+    || bench_fail "no div edge in the probe run"
 
 # COUNTS AND HOPS AT 4.0 GHZ
 # Every N from 8 to 16, the four level hops written 300 ps and 100 ps after

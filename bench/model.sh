@@ -234,8 +234,11 @@ wrap() { fold -w 100 -s | sed '2,$s/^/+ /'; }
   echo ".control"
   echo "set wr_singlescale"
   echo "set wr_vecnames"
-  echo "option method=trap"
+  # The DCO deck's solver settings: with the default solver the varactors' internal nodes
+  # stalled Newton, and this deck took about 400 s of CPU at tt instead of 8 s.
+  echo "option method=trap rshunt=1e9 klu"
   echo "tran 1p 1.5n 0 1p"
+  echo "rusage traniter tranpoints"
   echo "wrdata start.txt v(en) v(ck)"
   echo ".endc"
   echo ".end"
@@ -250,6 +253,9 @@ en_edge=$("$nosmeas" edges "$start/start.txt" 'v(en)' --threshold "$half" | head
 ck_edge=$("$nosmeas" edges "$start/start.txt" 'v(ck)' --threshold "$half" --from "$en_edge" | head -n 1)
 [[ -n $en_edge && -n $ck_edge ]] || bench_fail "no en or ck edge in the start deck"
 start_ps=$(calc "($ck_edge - $en_edge) * 1e12")
+start_cost=$(awk '/^Transient timepoints = / { points = $4 } /^Transient iterations = / { iterations = $4 }
+  END { if (points == "" || iterations == "") exit 1; print points " points, " iterations " iterations" }' "$start/start.log") ||
+  bench_fail "no time points or iterations in $start/start.log"
 
 # FIT FILE
 fit=$work/fit.txt
@@ -279,6 +285,7 @@ echo "bbpd_window_ps = $bbpd_window"
 echo "divider_delay_ps = $divider_delay"
 echo "divider_restart_cycles = $divider_restart"
 echo "dco_start_ps = $start_ps"
+echo "# start deck: $start_cost"
 echo "dco_jitter_white_fs = $noise_white"
 echo "dco_hm1 = $noise_hm1"
 echo "dco_points = $(grep -c '^point' "$fit")"
