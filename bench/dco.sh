@@ -199,19 +199,24 @@ read -r fine_step kdco power <<< "$steps"
 # 10 ohm, and the mean step is compared. The two read -0.4 to +1.4 % apart at every corner and
 # wire load but one, about the numerical error of a single step, and -6.0 % at ff_cold with
 # wlscale 1, which a single run cannot tell from that error.
-mean_step() {
-  awk -v b="$band_4g" '$1 == b { f[$2] = $3 } END {
-    for (c in f) if ((c + 1) in f) { mid = (f[c] + f[c + 1]) / 2; sum += (f[c] - f[c + 1]) * (4e9 / mid) ^ 2; n++ }
-    if (n == 0) exit 1
-    printf "%.6e\n", sum / n }' "$1"
-}
-codes=()
-for fine in $(awk -v b="$band_4g" '$1 == b { print $2 }' fine.txt | sort -n | tail -n 5); do codes+=("$band_4g" "$fine"); done
-awk -v b="$band_4g" '$1 == b' fine.txt | sort -k2,2n | tail -n 5 > bounce_driven.txt
-measure 2.4 --from-state "$state" --lead 0 --settle 0.5 --window 3 --line-ohms 10 "stiff" "${codes[@]}" | collect > bounce_stiff.txt
-bounce=$(paste <(mean_step bounce_driven.txt) <(mean_step bounce_stiff.txt) |
-  awk 'NF == 2 && $2 > 0 { printf "%.3f\n", 100 * ($1 - $2) / $2 }')
-[[ -n $bounce ]] || bench_fail "no fine step for the line-bounce comparison"
+# No row reads it, so it runs only with DCO_BOUNCE=1 (make dco-bounce), which keeps a tenth of
+# the bench's time points out of every sign-off run.
+bounce=
+if [[ ${DCO_BOUNCE:-0} == 1 ]]; then
+  mean_step() {
+    awk -v b="$band_4g" '$1 == b { f[$2] = $3 } END {
+      for (c in f) if ((c + 1) in f) { mid = (f[c] + f[c + 1]) / 2; sum += (f[c] - f[c + 1]) * (4e9 / mid) ^ 2; n++ }
+      if (n == 0) exit 1
+      printf "%.6e\n", sum / n }' "$1"
+  }
+  codes=()
+  for fine in $(awk -v b="$band_4g" '$1 == b { print $2 }' fine.txt | sort -n | tail -n 5); do codes+=("$band_4g" "$fine"); done
+  awk -v b="$band_4g" '$1 == b' fine.txt | sort -k2,2n | tail -n 5 > bounce_driven.txt
+  measure 2.4 --from-state "$state" --lead 0 --settle 0.5 --window 3 --line-ohms 10 "stiff" "${codes[@]}" | collect > bounce_stiff.txt
+  bounce=$(paste <(mean_step bounce_driven.txt) <(mean_step bounce_stiff.txt) |
+    awk 'NF == 2 && $2 > 0 { printf "%.3f\n", 100 * ($1 - $2) / $2 }')
+  [[ -n $bounce ]] || bench_fail "no fine step for the line-bounce comparison"
+fi
 
 # SUPPLY SENSITIVITY
 # The code of band_4g nearest 4.0 GHz at vdd +-10 mV on the DCO supply alone, the code lines
@@ -294,5 +299,14 @@ awk -v low="$f_low" -v high="$f_high" -v overlap="$overlap" -v step="$fine_step"
   printf "supply_sensitivity_mhz_per_mv = %.4f\n", supply
   printf "plate_max_v = %.4f\n", plate_max
   printf "plate_min_v = %.4f\n", plate_min
-  printf "fine_step_bounce_pct = %.3f\n", bounce
+  if (bounce != "") printf "fine_step_bounce_pct = %.3f\n", bounce
 }'
+
+# COST
+# Summed over every ngspice run of this bench, with the CPU of this shell and its children.
+cat ./*/cost.txt | awk 'NF != 2 { bad = 1 } { points += $1; iterations += $2; runs++ }
+  END { if (bad || runs == 0) exit 1; printf "spice_runs = %d\ntime_points = %d\nnewton_iterations = %d\n", runs, points, iterations }' ||
+  bench_fail "a run left no time points or iterations"
+times > cpu.txt
+awk '{ for (i = 1; i <= 2; i++) { split($i, part, /[ms]/); total += part[1] * 60 + part[2] } }
+  END { printf "cpu_s = %.1f\n", total }' cpu.txt

@@ -47,6 +47,7 @@ set wr_vecnames
 option method=trap rshunt=1e9 klu
 @SAVE@
 tran @STEP@ @STOP@ 0 @STEP@
+rusage traniter tranpoints
 wrdata wave.txt v(ck) i(vdd) v(en)
 @PLATES@
 @RAW@

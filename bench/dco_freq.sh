@@ -210,6 +210,9 @@ fi
 [[ -s $work/wave.txt ]] || { echo "dco_freq: no waveform in $work" >&2; exit 1; }
 awk -v stop="$stop_ns" 'END { if ($1 < stop * 1e-9 * 0.999) exit 1 }' "$work/wave.txt" ||
   { echo "dco_freq: transient ended before ${stop_ns} ns" >&2; exit 1; }
+awk '/^Transient timepoints = / { points = $4 } /^Transient iterations = / { iterations = $4 }
+  END { if (points == "" || iterations == "") exit 1; print points, iterations }' "$work/dco.log" > "$work/cost.txt" ||
+  { echo "dco_freq: no time points or iterations in $work/dco.log" >&2; exit 1; }
 
 # STATE AT THE END
 # The last point of the binary output holds every node; the nodes that the bench drives are

@@ -20,3 +20,9 @@ $(BUILD)/spice/nosgear.sp: tools/gen_top.sh
 	@mkdir -p $(@D)
 	tools/gen_top.sh > $@.tmp
 	mv $@.tmp $@
+
+# LINE BOUNCE
+# The DCO bench with its code-line bounce comparison, which no row reads and CI leaves out.
+.PHONY: dco-bounce
+dco-bounce: all
+	DCO_BOUNCE=1 signoff sim signoff/nosgear.toml dco --corner tt,ss_hot,ff_cold -j 1 --out $(BUILD)/signoff/dco_bounce
