@@ -6,6 +6,7 @@ fit_only=0
 [[ ${1:-} == --fit ]] && fit_only=1
 cd "$SIGNOFF_DIR"
 spiceinit .
+: > runs.cost
 
 vdd=$SIGNOFF_VDD
 half=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", v / 2 }')
@@ -16,8 +17,24 @@ calc() { awk "BEGIN { printf \"%.6f\", $1 }"; }
 # DECK
 # The reference source rises at 0.2 ns and 4.2 ns. In the first cycle div rises
 # 1.2 ns late, so the latch always enters the measured cycle holding "late".
+# A search run stops at 4.8 ns, 0.6 ns after the measured ref edge, and its decision is read
+# from the SR latch, which the retiming flop only copies. Up to then it is the full deck, step
+# for step, so it decides as the full deck would.
 write_deck() {
-    local name=$1 shift_ps=$2
+    local name=$1 shift_ps=$2 stop=$3 measures
+    if [[ $stop == 7n ]]; then
+        measures="meas tran level find v(early) at=6.9n
+meas tran set_n find v(xdut.set_n) when v(ref)=$half fall=2
+meas tran reset_n find v(xdut.reset_n) when v(ref)=$half fall=2
+meas tran early_held find v(xdut.early_held) when v(ref)=$half fall=2
+meas tran late_held find v(xdut.late_held) when v(ref)=$half fall=2
+meas tran current avg i(vdet) from=2.35n to=6.35n"
+    else
+        measures="meas tran set_n find v(xdut.set_n) at=4.78n
+meas tran reset_n find v(xdut.reset_n) at=4.78n
+meas tran early_held find v(xdut.early_held) at=4.78n
+meas tran late_held find v(xdut.late_held) at=4.78n"
+    fi
     cat > "$name.sp" <<DECK
 bbpd testbench $name
 .include $SIGNOFF_HEADER
@@ -58,15 +75,11 @@ xlogic early logic_in vdd 0 bench_inverter fins=2
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p 7n 0 2p
+tran 1p $stop 0 2p
+rusage traniter tranpoints
 let split = abs(v(xdut.set_n) - v(xdut.reset_n))
 wrdata $name.txt v(ref) v(div) v(early) split
-meas tran level find v(early) at=6.9n
-meas tran set_n find v(xdut.set_n) when v(ref)=$half fall=2
-meas tran reset_n find v(xdut.reset_n) when v(ref)=$half fall=2
-meas tran early_held find v(xdut.early_held) when v(ref)=$half fall=2
-meas tran late_held find v(xdut.late_held) when v(ref)=$half fall=2
-meas tran current avg i(vdet) from=2.35n to=6.35n
+$measures
 .endc
 .end
 DECK
@@ -76,15 +89,18 @@ DECK
 # ngspice can stop on a too-small time step and still exit 0, so every run is judged by its
 # log and the end of its record.
 run() {
-    local name=$1 shift_ps=$2
-    write_deck "$name" "$shift_ps"
+    local name=$1 shift_ps=$2 stop=${3:-7n}
+    write_deck "$name" "$shift_ps" "$stop"
     ngspice -b "$name.sp" > "$name.log" 2>&1 || bench_fail "ngspice failed in $name"
     if grep -qiE "too small|aborted|error|failed" "$name.log"; then
         bench_fail "$name did not complete, see $SIGNOFF_DIR/$name.log"
     fi
     [ -s "$name.txt" ] || bench_fail "no waveform from $name"
-    awk 'NR > 1 { t = $1 } END { exit !(t >= 7e-9 * 0.999) }' "$name.txt" \
-        || bench_fail "the record of $name ends before 7 ns"
+    awk -v stop="${stop%n}e-9" 'NR > 1 { t = $1 } END { exit !(t >= stop * 0.999) }' "$name.txt" \
+        || bench_fail "the record of $name ends before $stop"
+    awk -v name="$name" '/^Transient timepoints = / { points = $4 } /^Transient iterations = / { iterations = $4 }
+        END { if (points == "" || iterations == "") exit 1; print name, points, iterations }' "$name.log" >> runs.cost \
+        || bench_fail "no time points or iterations in $name.log"
 }
 
 measured() {
@@ -104,20 +120,18 @@ edge() {
 # not a logic level at the end of the run), leaning (the SR latch's side at the retiming
 # edge), resolved (latch split by 0.8 vdd and the SR latch outputs 0.8 vdd apart at the ref
 # falling edge), decision_ps (ref rising to the latch split reaching vdd/2) and, when early
-# rises, margin_ps from early settling to the next ref rising edge.
+# rises, margin_ps from early settling to the next ref rising edge. A search run ends before
+# the retiming edge, so its decision is the SR latch's side once resolved, and it sets no
+# half_ps or margin_ps.
 evaluate() {
-    local name=$1 level set_n reset_n held lost ref_rise div_rise ref_fall early_edge split_edge
-    level=$(measured "$name" level)
+    local name=$1 short=${2:-0} level set_n reset_n held lost ref_rise div_rise ref_fall early_edge split_edge
     set_n=$(measured "$name" set_n)
     reset_n=$(measured "$name" reset_n)
     held=$(measured "$name" early_held)
     lost=$(measured "$name" late_held)
     ref_rise=$(edge "$name" "v(ref)" 2)
     div_rise=$(edge "$name" "v(div)" 2)
-    ref_fall=$(edge "$name" "v(ref)" 2 --falling)
     dt_ps=$(calc "($div_rise - $ref_rise) * 1e12")
-    half_ps=$(calc "($ref_fall - $ref_rise) * 1e12")
-    decision=$(awk -v l="$level" -v v="$vdd" 'BEGIN { print (l > 0.8 * v) ? 1 : (l < 0.2 * v) ? 0 : -1 }')
     leaning=$(awk -v a="$held" -v b="$lost" 'BEGIN { print (a > b) ? 1 : 0 }')
     resolved=$(awk -v a="$set_n" -v b="$reset_n" -v c="$held" -v d="$lost" -v v="$vdd" \
         'BEGIN { x = a - b; y = c - d; if (x < 0) x = -x; if (y < 0) y = -y; print (x > 0.8 * v && y > 0.8 * v) ? 1 : 0 }')
@@ -125,6 +139,15 @@ evaluate() {
     decision_ps=""
     [ -z "$split_edge" ] || decision_ps=$(calc "($split_edge - $ref_rise) * 1e12")
     margin_ps=""
+    if (( short )); then
+        decision=-1
+        (( resolved == 0 )) || decision=$leaning
+        return 0
+    fi
+    level=$(measured "$name" level)
+    ref_fall=$(edge "$name" "v(ref)" 2 --falling)
+    half_ps=$(calc "($ref_fall - $ref_rise) * 1e12")
+    decision=$(awk -v l="$level" -v v="$vdd" 'BEGIN { print (l > 0.8 * v) ? 1 : (l < 0.2 * v) ? 0 : -1 }')
     [ "$decision" = 1 ] || return 0
     early_edge=$("$nosmeas" edges "$name.txt" "v(early)" --threshold "$half" | awk -v t="$ref_fall" '$1 > t { print; exit }')
     [ -n "$early_edge" ] || bench_fail "early never rises in $name"
@@ -174,8 +197,8 @@ low_dt=""; high_dt=""
 for step in $(seq 1 12); do
     middle=$(calc "($low + $high) / 2")
     name=search_$step
-    run "$name" "$middle"
-    evaluate "$name"
+    run "$name" "$middle" 4.8n
+    evaluate "$name" 1
     record "$middle"
     side=$decision
     [ "$side" != -1 ] || side=$leaning
@@ -243,4 +266,5 @@ if (( fit_only == 0 )); then
     echo "power_uw = $power_uw"
     echo "early_margin_ps = $margin_min"
 fi
+awk '{ points += $2; iterations += $3 } END { printf "spice_runs = %d\ntime_points = %d\nnewton_iterations = %d\n", NR, points, iterations }' runs.cost
 [ "$sign_errors" = 0 ] || exit 1
