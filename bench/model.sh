@@ -176,6 +176,8 @@ awk -v targets="$targets" '
   }' "$dco/table.txt" || bench_fail "the DCO table misses a target"
 
 times > "$work/cpu_dco.txt"
+dco_cost=$(cat "$dco"/*/cost.txt | awk 'NF != 2 { bad = 1 } { points += $1; iterations += $2; runs++ }
+  END { if (bad || runs == 0) exit 1; print points, iterations }') || bench_fail "a DCO run left no time points or iterations"
 
 # RING START
 # en rises through 1 kohm with the codes for 4.0 GHz, and the first ck rising edge is timed
@@ -291,6 +293,8 @@ echo "dco_hm1 = $noise_hm1"
 echo "dco_points = $(grep -c '^point' "$fit")"
 echo "blocks_cpu_s = $(children "$work/cpu_blocks.txt")"
 echo "dco_table_cpu_s = $(calc "$(children "$work/cpu_dco.txt") - $(children "$work/cpu_blocks.txt")")"
+echo "dco_table_time_points = ${dco_cost% *}"
+echo "dco_table_newton_iterations = ${dco_cost#* }"
 echo "dco_bands_measured = $(awk '$1 == "point" { b[$2] = 1 } END { print length(b) }' "$fit")"
 
 # MODEL RUNS
