@@ -42,46 +42,14 @@ collect() {
   awk 'NF != 3 || $3 !~ /^[0-9.eE+-]+$/ || $3 <= 0 { bad = 1 } { print } END { exit bad }'
 }
 
-# SEED
-# Writes seedN/points.txt with the seed's "band fine freq" lines.
-run_seed() {
-  local seed=$1
-  local dir=$SIGNOFF_DIR/seed$seed
-  mkdir -p "$dir"
-  "$root/bench/mismatch.sh" "$seed" "$dir/draws.txt" dco < "$design" > "$dir/netlist.sp"
-  : > "$dir/points.txt"
-  SIGNOFF_NETLIST=$dir/netlist.sp "$freq" "${fine_options[@]}" "$dir/fine" \
-    "$band_4g" "$fine_4g" "$band_4g" $((fine_4g + 1)) | collect >> "$dir/points.txt"
-  for band in "${pair[@]}"; do
-    SIGNOFF_NETLIST=$dir/netlist.sp "$freq" "${band_options[@]}" "$dir/band$band" "$band" 0 "$band" 192 |
-      collect >> "$dir/points.txt"
-  done
-}
-
-# Two workers, each with its own seeds and run folders.
-run_lane() {
-  local seed
-  for seed in "$@"; do run_seed "$seed"; done
-}
-lanes=("" "")
-for ((i = 0; i < ${#seeds[@]}; i++)); do lanes[i % 2]+="${seeds[i]} "; done
-( run_lane ${lanes[0]} ) &
-first=$!
-status=0
-if [[ -n ${lanes[1]} ]]; then
-  ( run_lane ${lanes[1]} ) &
-  wait $! || status=1
-fi
-wait $first || status=1
-(( status == 0 )) || bench_fail "a seed failed, see $SIGNOFF_DIR/seed*/"
-
 # FIGURES A SEED
-# Overlap as in the DCO bench: the frequencies that both fine ranges of the pair hold, as a share
-# of the larger range, with both bands reaching into 2.0 to 4.0 GHz. Two ranges apart give a
-# negative share, so a carry that runs the wrong way cannot read as a large overlap. The fine step is scaled to 4.0 GHz as (4 GHz /
-# midpoint)^2, and its midpoint must lie within 3.9 to 4.1 GHz.
-echo "seed,overlap_pct,fine_step_mhz,fine_mid_ghz,f${pair[0]}_0_ghz,f${pair[0]}_192_ghz,f${pair[1]}_0_ghz,f${pair[1]}_192_ghz" > mismatch.csv
-for seed in "${seeds[@]}"; do
+# seed_figures SEED prints the seed's line of mismatch.csv. Overlap as in the DCO bench: the
+# frequencies that both fine ranges of the pair hold, as a share of the larger range, with both
+# bands reaching into 2.0 to 4.0 GHz. Two ranges apart give a negative share, so a carry that
+# runs the wrong way cannot read as a large overlap. The fine step is scaled to 4.0 GHz as
+# (4 GHz / midpoint)^2, and its midpoint must lie within 3.9 to 4.1 GHz.
+seed_figures() {
+  local seed=$1
   awk -v seed="$seed" -v low="${pair[0]}" -v high="${pair[1]}" -v b4="$band_4g" -v c="$fine_4g" '
     { f[$1, $2] = $3 }
     function need(b, k) { if (!((b, k) in f)) { print "seed " seed ": no point at band " b " fine " k > "/dev/stderr"; exit 1 } }
@@ -104,13 +72,70 @@ for seed in "${seeds[@]}"; do
         step = sprintf("%.4f", (f[b4, c] - f[b4, c + 1]) * (4e9 / mid) ^ 2 / 1e6)
       printf "%d,%.3f,%s,%.5f,%.6f,%.6f,%.6f,%.6f\n", seed, overlap, step, mid / 1e9,
         f[low, 0] / 1e9, f[low, 192] / 1e9, f[high, 0] / 1e9, f[high, 192] / 1e9
-    }' "seed$seed/points.txt" >> mismatch.csv || bench_fail "seed $seed has no figures"
+    }' "$SIGNOFF_DIR/seed$seed/points.txt"
+}
+
+# SEED
+# Writes seedN/points.txt with the seed's "band fine freq" lines and seedN/figures.csv with its
+# line of mismatch.csv.
+run_seed() {
+  local seed=$1
+  local dir=$SIGNOFF_DIR/seed$seed
+  mkdir -p "$dir"
+  "$root/bench/mismatch.sh" "$seed" "$dir/draws.txt" dco < "$design" > "$dir/netlist.sp"
+  : > "$dir/points.txt"
+  SIGNOFF_NETLIST=$dir/netlist.sp "$freq" "${fine_options[@]}" "$dir/fine" \
+    "$band_4g" "$fine_4g" "$band_4g" $((fine_4g + 1)) | collect >> "$dir/points.txt"
+  for band in "${pair[@]}"; do
+    SIGNOFF_NETLIST=$dir/netlist.sp "$freq" "${band_options[@]}" "$dir/band$band" "$band" 0 "$band" 192 |
+      collect >> "$dir/points.txt"
+  done
+  seed_figures "$seed" > "$dir/figures.csv" || bench_fail "seed $seed has no figures"
+}
+
+# Two workers, each with its own seeds and run folders. A seed whose pair of fine ranges lies
+# apart (negative overlap) fails the overlap row whatever the other seeds give, so neither
+# worker starts another seed after it, and the figures below say so.
+run_lane() {
+  local seed
+  for seed in "$@"; do
+    [[ -e $SIGNOFF_DIR/apart ]] && break
+    run_seed "$seed"
+    if awk -F, '$2 < 0 { found = 1 } END { exit !found }' "$SIGNOFF_DIR/seed$seed/figures.csv"; then
+      echo "$seed" >> "$SIGNOFF_DIR/apart"
+    fi
+  done
+}
+rm -f "$SIGNOFF_DIR/apart"
+lanes=("" "")
+for ((i = 0; i < ${#seeds[@]}; i++)); do lanes[i % 2]+="${seeds[i]} "; done
+( run_lane ${lanes[0]} ) &
+first=$!
+status=0
+if [[ -n ${lanes[1]} ]]; then
+  ( run_lane ${lanes[1]} ) &
+  wait $! || status=1
+fi
+wait $first || status=1
+(( status == 0 )) || bench_fail "a seed failed, see $SIGNOFF_DIR/seed*/"
+
+echo "seed,overlap_pct,fine_step_mhz,fine_mid_ghz,f${pair[0]}_0_ghz,f${pair[0]}_192_ghz,f${pair[1]}_0_ghz,f${pair[1]}_192_ghz" > mismatch.csv
+for seed in "${seeds[@]}"; do
+  if [[ -s seed$seed/figures.csv ]]; then
+    cat "seed$seed/figures.csv" >> mismatch.csv
+  elif [[ ! -e apart ]]; then
+    bench_fail "seed $seed has no figures"
+  fi
 done
 
 # WORST OVER THE SEEDS
 # A seed whose fine points moved off 4.0 GHz gives its overlap only, and the fine-step figures
-# are left out when no seed gives one, so that row is not measured.
-awk -F, 'NR > 1 {
+# are left out when no seed gives one, so that row is not measured. After a stop on ranges
+# apart, the overlap is the worst of the seeds run, which already fails, and the fine step is
+# left out because the other seeds were not run.
+stopped=0
+[[ -e apart ]] && stopped=1
+awk -F, -v stopped="$stopped" 'NR > 1 {
   printf "# seed %d: overlap %.2f %%, fine step %s MHz at %.4f GHz\n", $1, $2, ($3 == "" ? "(none)" : $3), $4
   if (n == 0 || $2 < overlap) overlap = $2
   if (n == 0 || $2 > overlap_max) overlap_max = $2
@@ -122,9 +147,10 @@ awk -F, 'NR > 1 {
 }
 END {
   if (n == 0) exit 1
+  if (stopped) printf "# stopped after %d seeds, on fine ranges of the pair that lie apart\n", n
   printf "overlap_min_pct = %.2f\n", overlap
   printf "overlap_max_pct = %.2f\n", overlap_max
-  if (steps > 0) {
+  if (steps > 0 && !stopped) {
     printf "fine_step_mhz = %.4f\n", step
     printf "fine_step_min_mhz = %.4f\n", step_min
   }

@@ -131,6 +131,15 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **"Timestep too small" at the first time point with the ring nodes held at 0.338 V (band 32, mismatch seed 2).** The first Newton pass of the operating point ended with a closed plate at -5e30 V, and ngspice took it. Runs with the ring held go straight to gmin stepping (noopiter), which found 2.9 mV there and is faster.
 - **At a 3 ps step the fine run's period wandered by 50 to 100 fs from cycle to cycle at 4.0 GHz (tt), in a three-cycle pattern, and at 4 ps four adjacent steps read 0.56 to 1.54 MHz.** At 6 ps band 31 stopped with "Timestep too small" at node band0. The mismatch bench keeps the DCO bench's steps, 2.4 ps for the fine points (the period holds within about 4 fs) and 3 ps for band ends.
 
+- **The model bench's ring-start deck took about 400 s of CPU for 1.5 ns at tt,** more than the bench's whole DCO table (178 s), on the rebuilt DCO (model bench, schematic, signoff sim of 2026-12-21 at a load of about 8). The deck still ran the default solver, on which the varactors' internal nodes stall Newton. It now takes the DCO deck's `rshunt=1e9 klu` and runs in 7.6 s (1514 time points, 4300 Newton iterations). The start delay moved from 205.855 to 205.854 ps and every other figure of the model bench at tt stayed the same. The bench took 306 CPU-seconds instead of 870 (loads of 3 to 6 against about 8).
+- **On the rebuilt DCO the benches around the loop would have kept CI over its budget** (one bench at one corner at a time, signoff sim of 2026-12-21, schematic). At tt the model bench took 870 CPU-seconds and the DCO bench 669 at a load of about 8, the mismatch bench 401 and the fault coarse_msb_halved's rerun of it 533 at loads of 6 to 7. Each bench now runs only what its rows and the model's fit read:
+  - the model bench's start deck, above;
+  - the divider's fit mode runs its restart and two periods (3225 time points) without the probe run and the third period (6479 before), because the probe only times writes that the fit run does not make. Delay and restart count at tt are unchanged (86.95 ps, 1);
+  - the detector bench's twelve search runs stop 0.6 ns after the measured edge and read the SR latch (2445 time points each instead of 3557). Every figure of the bench at tt, and the fit's offset at tt and ss_hot (-0.50727 and -0.544477 ps), came out unchanged;
+  - the DCO bench's line-bounce comparison, which no row reads, runs only with `DCO_BOUNCE=1` (`make dco-bounce`). The bench at tt took 64,453 time points instead of 71,780, with every other figure unchanged;
+  - the mismatch bench starts no further seed once a seed's pair of fine ranges lies apart, because the overlap row then fails whatever the other seeds give. It prints the worst overlap of the seeds run, with a note and the seed count, and no fine step. Under coarse_msb_halved it stopped after seeds 1 and 2 at -434.55 % (78 and 90 CPU-seconds in two runs, against 533 for all ten seeds at -436.95 %).
+
+  Every DCO, divider and detector run now records its time points and Newton iterations.
 
 ## Behavioural views
 
