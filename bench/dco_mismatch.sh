@@ -156,3 +156,8 @@ END {
   }
   printf "seeds = %d\n", n
 }' mismatch.csv
+
+# COST
+cat seed*/*/cost.txt | awk 'NF != 2 { bad = 1 } { points += $1; iterations += $2; runs++ }
+  END { if (bad || runs == 0) exit 1; printf "spice_runs = %d\ntime_points = %d\nnewton_iterations = %d\n", runs, points, iterations }' ||
+  bench_fail "a run left no time points or iterations"
