@@ -236,8 +236,8 @@ wrap() { fold -w 100 -s | sed '2,$s/^/+ /'; }
   echo ".control"
   echo "set wr_singlescale"
   echo "set wr_vecnames"
-  # The DCO deck's solver settings: with the default solver the varactors' internal nodes
-  # stalled Newton, and this deck took about 400 s of CPU at tt instead of 8 s.
+  # The DCO deck's solver settings. The default solver took 375 s of CPU on this deck at tt
+  # against 8 s, for the same time points and Newton iterations.
   echo "option method=trap rshunt=1e9 klu"
   echo "tran 1p 1.5n 0 1p"
   echo "rusage traniter tranpoints"
