@@ -131,7 +131,7 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **"Timestep too small" at the first time point with the ring nodes held at 0.338 V (band 32, mismatch seed 2).** The first Newton pass of the operating point ended with a closed plate at -5e30 V, and ngspice took it. Runs with the ring held go straight to gmin stepping (noopiter), which found 2.9 mV there and is faster.
 - **At a 3 ps step the fine run's period wandered by 50 to 100 fs from cycle to cycle at 4.0 GHz (tt), in a three-cycle pattern, and at 4 ps four adjacent steps read 0.56 to 1.54 MHz.** At 6 ps band 31 stopped with "Timestep too small" at node band0. The mismatch bench keeps the DCO bench's steps, 2.4 ps for the fine points (the period holds within about 4 fs) and 3 ps for band ends.
 
-- **The model bench's ring-start deck took 375 s of CPU for 1.5 ns at tt,** more than the bench's whole DCO table (178 s), on the rebuilt DCO (model bench, schematic, 2026-12-21, the deck alone at a load of about 5). It still ran the default solver, which spent about 87 ms on each of its 4297 Newton iterations (1514 time points) against the varactors' nearly singular internal nodes. It now takes the DCO deck's `rshunt=1e9 klu` and runs the same 1514 time points in 4300 iterations and 7.6 s. The start delay moved from 205.855 to 205.854 ps at tt, and every other figure of the model bench at tt stayed the same. At ff_cold the old deck took 48 s and the new one 8.7 s, with 202.032 and 202.028 ps. The model bench at tt took 306 CPU-seconds instead of 870 (loads of 3 to 6 against about 8).
+- **The model bench's ring-start deck took 375 s of CPU for 1.5 ns at tt,** more than the bench's whole DCO table (178 s), on the rebuilt DCO (model bench, schematic, 2026-12-21, the deck alone at a load of about 5). It still ran the default solver, which spent about 87 ms on each of its 4297 Newton iterations (1514 time points) against the varactors' nearly singular internal nodes. It now takes the DCO deck's `rshunt=1e9 klu` and runs the same 1514 time points in 4300 iterations and 7.6 s. The start delay moved from 205.855 to 205.854 ps at tt, and every other figure of the model bench at tt stayed the same. At ss_hot and ff_cold the old deck took 16 and 48 s and the new one about 8 and 8.7 s, with start delays of 210.920 and 210.919 ps and of 202.032 and 202.028 ps. The model bench at tt took 306 CPU-seconds instead of 870 (loads of 3 to 6 against about 8).
 - **On the rebuilt DCO the benches around the loop would have kept CI over its budget** (one bench at one corner at a time, signoff sim of 2026-12-21, schematic). At tt the model bench took 870 CPU-seconds and the DCO bench 669 at a load of about 8, the mismatch bench 401 and the fault coarse_msb_halved's rerun of it 533 at loads of 6 to 7. Each bench now runs only what its rows and the model's fit read:
   - the model bench's start deck, above;
   - the divider's fit mode runs its restart and two periods (3225 time points) without the probe run and the third period (6479 before), because the probe only times writes that the fit run does not make. Delay and restart count at tt are unchanged (86.95 ps, 1);
