@@ -176,6 +176,8 @@ awk -v targets="$targets" '
   }' "$dco/table.txt" || bench_fail "the DCO table misses a target"
 
 times > "$work/cpu_dco.txt"
+dco_cost=$(cat "$dco"/*/cost.txt | awk 'NF != 2 { bad = 1 } { points += $1; iterations += $2; runs++ }
+  END { if (bad || runs == 0) exit 1; print points, iterations }') || bench_fail "a DCO run left no time points or iterations"
 
 # RING START
 # en rises through 1 kohm with the codes for 4.0 GHz, and the first ck rising edge is timed
@@ -234,8 +236,11 @@ wrap() { fold -w 100 -s | sed '2,$s/^/+ /'; }
   echo ".control"
   echo "set wr_singlescale"
   echo "set wr_vecnames"
-  echo "option method=trap"
+  # The DCO deck's solver settings. The default solver took 375 s of CPU on this deck at tt
+  # against 8 s, for the same time points and Newton iterations.
+  echo "option method=trap rshunt=1e9 klu"
   echo "tran 1p 1.5n 0 1p"
+  echo "rusage traniter tranpoints"
   echo "wrdata start.txt v(en) v(ck)"
   echo ".endc"
   echo ".end"
@@ -250,6 +255,9 @@ en_edge=$("$nosmeas" edges "$start/start.txt" 'v(en)' --threshold "$half" | head
 ck_edge=$("$nosmeas" edges "$start/start.txt" 'v(ck)' --threshold "$half" --from "$en_edge" | head -n 1)
 [[ -n $en_edge && -n $ck_edge ]] || bench_fail "no en or ck edge in the start deck"
 start_ps=$(calc "($ck_edge - $en_edge) * 1e12")
+start_cost=$(awk '/^Transient timepoints = / { points = $4 } /^Transient iterations = / { iterations = $4 }
+  END { if (points == "" || iterations == "") exit 1; print points " points, " iterations " iterations" }' "$start/start.log") ||
+  bench_fail "no time points or iterations in $start/start.log"
 
 # FIT FILE
 fit=$work/fit.txt
@@ -279,11 +287,14 @@ echo "bbpd_window_ps = $bbpd_window"
 echo "divider_delay_ps = $divider_delay"
 echo "divider_restart_cycles = $divider_restart"
 echo "dco_start_ps = $start_ps"
+echo "# start deck: $start_cost"
 echo "dco_jitter_white_fs = $noise_white"
 echo "dco_hm1 = $noise_hm1"
 echo "dco_points = $(grep -c '^point' "$fit")"
 echo "blocks_cpu_s = $(children "$work/cpu_blocks.txt")"
 echo "dco_table_cpu_s = $(calc "$(children "$work/cpu_dco.txt") - $(children "$work/cpu_blocks.txt")")"
+echo "dco_table_time_points = ${dco_cost% *}"
+echo "dco_table_newton_iterations = ${dco_cost#* }"
 echo "dco_bands_measured = $(awk '$1 == "point" { b[$2] = 1 } END { print length(b) }' "$fit")"
 
 # MODEL RUNS
