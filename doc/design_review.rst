@@ -305,24 +305,25 @@ the key given.
        1.28 to 0.90 MHz, the band step grows from 127 to 167 LSB and the overlap falls to 9.6 %
        (tt) and 7.0 % (ff_cold), and the open coarse plates top ss_hot out at 3.52 GHz.
      - high
-     - Fine elements as MOS varactors driven at source and drain by the code, single-gate ring
-       stages, the range re-centred. A DCO built so met overlap and range at wlscale 1 and 2
-       but not the transistor loop's window, so it is not in this release (``doc/failures.md``,
-       rebuilt DCO).
-     - ``dco`` bench at wlscale 2 (``make wire-loads``). Open (``wire_load_dco_overlap``,
-       ``wire_load_dco_range``).
+     - Fine elements are pMOS varactors with source, drain and body on the code line, ring
+       stages are single gates, and the range is re-centred (``tools/gen_dco.sh``).
+     - ``dco`` bench at every corner, and at wlscale 2 (``make wire-loads``). The fine step at
+       ss_hot with wlscale 1 stays open (``nosgear:spec:fine_step``).
    * - 22
      - The sram coarse switch is too slow at ss_hot (9.3 ps against a 25 ps stage delay).
      - medium
-     - Low-threshold coarse switches, tried with the rebuilt DCO.
-     - Open (``wire_load_dco_overlap``); the ``dco`` bench prints the band step's spread over
-       bands.
+     - Two-fin LVT coarse switches. Larger switches were tried and load every open plate
+       (``doc/failures.md``, rebuilt DCO).
+     - ``dco`` bench (band overlap and fine step at every corner). The fine LSB still grows
+       about 11 % from band 0 to band 4 at ss_hot, which leaves the fine step there open
+       (``nosgear:spec:fine_step``).
    * - 23
      - Open coarse plates biased at vdd reach 1.02 to 1.07 V, and dithered fine plates settle
        in 4 to 7 ns against a 4 ns reference period.
      - medium
-     - Varactor fine bank and coarse plates held at vdd/2, tried with the rebuilt DCO.
-     - Open (``plate_overstress``).
+     - Varactor fine bank with no plates, and coarse plates held at vdd/2 by a divider on
+       each plate.
+     - ``dco`` bench, which prints the open coarse plates' lowest and highest levels.
    * - 24
      - The restart offset is one number, while the ring starts in 209 ps at 4.0 GHz and 400 ps
        at 2.0 GHz.
@@ -364,16 +365,16 @@ the key given.
      - The ring's supply sensitivity is not known.
      - medium
      - The DCO bench measures it, and the datasheet gives the supply noise for 1 ps rms.
-     - Built with the rebuilt DCO's bench only (5.3 to 6.1 MHz/mV there). Not built for this
-       release (``supply_sensitivity``).
+     - ``dco`` bench figure ``supply_sensitivity_mhz_per_mv`` at every corner, and the supply
+       noise for 1 ps rms in the datasheet's DCO section.
    * - 32
      - The mismatch overlap uses f(32, fine 0) - f(31, fine 192), which reads a reversed carry
        as a large overlap.
      - medium
      - The DCO bench's form, the lower top less the higher bottom, with ``coarse_msb_halved``
        aimed at the mismatch row.
-     - Built with the rebuilt DCO's bench only. Not built for this release
-       (``mismatch_overlap_form``).
+     - ``dco_mismatch`` bench (``band_overlap_mismatch`` at tt), and the fault
+       ``coarse_msb_halved`` aimed at it.
    * - 33
      - The loop bench starts inside its window, so it shows no settling.
      - medium
@@ -400,9 +401,9 @@ the key given.
      - medium
      - Faults patch ``tools/gen_dco.sh`` with a build step, and the committed netlists are
        compared with their generators' output.
-     - Sign-off's ``rebuilt`` check on ``spice/dco.sp`` and ``spice/nosgear.sp``. The faults as
-       generator patches came with the rebuilt DCO and are not in this release
-       (``faults_as_generator_patches``).
+     - Sign-off's ``rebuilt`` check on ``spice/dco.sp`` and ``spice/nosgear.sp``, and both
+       circuit faults as patches to ``tools/gen_dco.sh`` with the build step
+       ``make dco-netlist all``.
    * - 37
      - Holding the integrator during long runs strands a frequency error.
      - high
@@ -423,14 +424,16 @@ the key given.
      - Scaling the gains by N as well as by band counts 1/N twice.
      - high
      - One scale by Ctotal, and KP dt checked flat over N in the model.
-     - Built with the rebuilt DCO (a scale by N alone) and not in this release
-       (``band_step_measured``). The release keeps the band table.
+     - The band step is measured in the fine search and the gains are scaled by 16/N alone
+       (``scale_n16``). The model bench's tracking and wide bandwidths at N = 8 and 16 at every
+       corner.
    * - 41
      - A varactor driver per element would add 384 devices to the loop deck.
      - medium
      - The code line drives the varactor.
-     - Applies to a varactor bank, which this release does not have. The ``loop`` bench's
-       points and CPU cover the deck's cost.
+     - ``make dco-bounce``: the fine step with the code lines driven through the decoder
+       cell's 1 kohm against the same lines driven through 10 ohm, recorded in the datasheet. The
+       ``loop`` bench's points and CPU cover the deck's cost.
    * - 42
      - Look-ahead alone leaves a 4.2 ns state loop in the logic.
      - high
