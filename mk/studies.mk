@@ -31,7 +31,7 @@ WIRE_LOAD_LONG := loop dco model
 WIRE_LOAD_SHORT := refrx bbpd divider outbuf
 WIRE_LOAD_RUN := $(STUDY_RUN)/wire_loads
 WIRE_LOAD_TARGETS := $(foreach bench,$(WIRE_LOAD_LONG),$(addprefix wire-load-$(bench)-,$(STUDY_CORNERS))) wire-load-short
-WIRE_LOAD_REFERENCE ?= doc/figures_ci_2026-12-21.csv
+WIRE_LOAD_REFERENCE ?= doc/figures_rebuilt_dco_2026-12-21.csv
 
 .PHONY: wire-loads wire-load-table wire-load-runs wire-load-short
 # A missed row makes its run fail, so the runs go on past failures (-k) and the table is written
@@ -55,3 +55,31 @@ wire-load-short: all
 wire-load-table:
 	tools/gen_wire_load_table.sh $(WIRE_LOAD_REFERENCE) $(WIRE_LOAD_RUN)/*/spec/values.csv > $(WIRE_LOAD_RUN)/table.md; \
 		status=$$?; echo "wire-load table: $(WIRE_LOAD_RUN)/table.md"; exit $$status
+
+# REFERENCE AT WLSCALE 1
+# The DCO and the short benches at wlscale = 1 from the same sources, for a design that no CI run
+# has measured. wire-load-reference-csv writes their figures as the table's reference. As with
+# wire-loads, the runs go on past a missed row and the target still fails after the file.
+REFERENCE_RUN := $(STUDY_RUN)/wire_load_reference
+REFERENCE_TARGETS := $(addprefix wire-load-reference-dco-,$(STUDY_CORNERS)) wire-load-reference-short
+
+.PHONY: wire-load-reference wire-load-reference-runs wire-load-reference-csv $(REFERENCE_TARGETS)
+wire-load-reference: all
+	$(MAKE) -k wire-load-reference-runs; runs=$$?; \
+	$(MAKE) wire-load-reference-csv; written=$$?; \
+	test $$runs -eq 0 && test $$written -eq 0
+
+wire-load-reference-runs: $(REFERENCE_TARGETS)
+
+$(addprefix wire-load-reference-dco-,$(STUDY_CORNERS)): wire-load-reference-dco-%: all
+	signoff sim $(STUDY_CONFIG) dco --corner $* -j 1 --out $(REFERENCE_RUN)/dco-$*
+
+wire-load-reference-short: all
+	signoff sim $(STUDY_CONFIG) $(WIRE_LOAD_SHORT) --corner tt,ss_hot,ff_cold -j 1 --out $(REFERENCE_RUN)/short
+
+# Every run must have left its figures, or the reference would silently lose rows.
+wire-load-reference-csv:
+	set -e; files="$(foreach corner,$(STUDY_CORNERS),$(REFERENCE_RUN)/dco-$(corner)/spec/values.csv) $(REFERENCE_RUN)/short/spec/values.csv"; \
+	for file in $$files; do test -s $$file || { echo "missing $$file" >&2; exit 1; }; done; \
+	{ echo "row,where,value,unit,netlist"; for file in $$files; do tail -n +2 $$file; done; } > $(WIRE_LOAD_REFERENCE).tmp; \
+	mv $(WIRE_LOAD_REFERENCE).tmp $(WIRE_LOAD_REFERENCE)

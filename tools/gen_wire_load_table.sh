@@ -79,6 +79,7 @@ FILENAME ~ /\.toml$/ {
   else if (key == "min") lower[name] = text + 0
   else if (key == "max") upper[name] = text + 0
   else if (key == "unit") unit[name] = unquote(text)
+  else if (key == "figure") { text = unquote(text); sub(/\..*/, "", text); bench[name] = text }
   else if (key == "stretch") stretch[name] = (text ~ /true/)
   else if (key == "corners") { gsub(/[\[\]",]/, " ", text); gsub(/  +/, " ", text); gsub(/^ | $/, "", text); corners[name] = text }
   next
@@ -133,8 +134,19 @@ END {
         limit_text(row), unit[row], first, second, moved
     }
   }
-  idle = ""
-  for (i = 1; i <= rows; i++) if (!(order[i] in seen)) idle = idle (idle == "" ? "" : ", ") order[i]
-  if (idle != "") { print ""; print "Rows with no figure at either load: " idle "." }
+  # idle rows by bench, benches in the order of their first row
+  groups = 0
+  for (i = 1; i <= rows; i++) {
+    row = order[i]
+    if (row in seen) continue
+    name = (row in bench) ? bench[row] : "no bench"
+    if (!(name in idle)) { group[++groups] = name; idle[name] = row }
+    else idle[name] = idle[name] ", " row
+  }
+  if (groups) {
+    text = ""
+    for (i = 1; i <= groups; i++) text = text (i > 1 ? "; " : "") "`" group[i] "` (" idle[group[i]] ")"
+    print ""; print "Rows with no figure at either load, by bench: " text "."
+  }
   if (missing) { print "gen_wire_load_table: " missing " figures missing" > "/dev/stderr"; exit 1 }
 }' "${limits[@]}" "$reference" "$@"

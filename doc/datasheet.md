@@ -336,11 +336,14 @@ The `model` bench writes the noise bench's figures into the fit file.
 The locked corners pair slow transistors with low supply, high temperature and high passives, and fast
 transistors with the opposite. We ran each block's shortest bench (for the DCO, its only bench)
 once at four crossings that the ranges of process, supply, temperature and passives allow, with
-`make -j3 crossings`. Each crossing is a locked corner with some settings moved by `signoff sim
---at`, so each bench keeps the corner's name (the divider's frequency sweep starts from that
-corner's value). The runs used commit 454c6ac, whose design and benches are those of the CI run of
-2026-12-21, and ran on 2026-12-21 on the transistor schematics. They took 151 CPU-minutes (DCO 23
-to 32 minutes a crossing, divider 8 to 11, the rest under 2).
+`make crossing-slow_cold` and the like, two at a time. Each crossing is a locked corner with some
+settings moved by `signoff sim --at`, so each bench keeps the corner's name. The runs used commit
+1b2521d (the rebuilt DCO with its varactor fine bank) and ran on 2026-12-21 on the transistor
+schematics. They took 61.8 CPU-minutes (16.3, 18.6, 12.6 and 14.3 a crossing in the order of the
+table below). The DCO took 7 to 11 minutes of each, the divider 3.8 to 5.3 (42,500 to 42,700 time
+points and 145,000 to 148,000 Newton iterations), the detector about 1 and the others under 0.5.
+Only the divider bench prints its own CPU, points and iterations, so the other benches' shares
+come from the times of their files.
 
 | crossing | process | supply | temperature | passives | from the corner | run folder |
 |---|---|---|---|---|---|---|
@@ -349,19 +352,19 @@ to 32 minutes a crossing, divider 8 to 11, the rest under 2).
 | slow transistors, low passives | ss | 0.665 V | 125 C | 0.85 | ss_hot, rspread = cspread = 0.85 | `crossing_slow_passives_low` |
 | fast transistors, high passives | ff | 0.735 V | -40 C | 1.15 | ff_cold, rspread = cspread = 1.15 | `crossing_fast_passives_high` |
 
-Every row was met at every crossing, and no block stopped working. The divider counted right well
-above the DCO's top frequency at the same crossing.
+No block stopped working at any crossing. The DCO missed a row at three of them (bold), and every
+other block met its rows.
 
 | block | crossing | figures | rows |
 |---|---|---|---|
-| dco | slow and cold | 0.891 to 5.136 GHz, overlap 31.77 %, fine step 1.806 MHz, 4.0 GHz in band 4, band step 118 to 129 LSB, start 173 ps | met |
-| dco | fast and hot, low supply | 1.536 to 6.499 GHz, overlap 28.37 %, fine step 1.010 MHz, band 13, band step 131 to 137 LSB, start 134 ps | met |
-| dco | slow, low passives | 1.001 to 4.762 GHz, overlap 29.44 %, fine step 1.418 MHz, band 3, band step 125 to 134 LSB, start 186 ps | met |
-| dco | fast, high passives | 1.511 to 7.686 GHz, overlap 30.79 %, fine step 1.240 MHz, band 15, band step 128 to 132 LSB, start 114 ps | met |
-| divider | slow and cold | 0 wrong counts, delay 108 ps, counts right up to 7.03 GHz | met |
-| divider | fast and hot, low supply | 0 wrong counts, delay 81 ps, up to 10.75 GHz | met |
-| divider | slow, low passives | 0 wrong counts, delay 114 ps, up to 7.04 GHz | met |
-| divider | fast, high passives | 0 wrong counts, delay 68 ps, up to 12.43 GHz | met |
+| dco | slow and cold | 0.865 to 6.026 GHz, overlap **16.07 %**, fine step 1.748 MHz, 4.0 GHz in band 6, band step 132 to 160 LSB, start 138 ps, 7.78 MHz/mV, open plates 0.030 to 0.644 V | overlap missed |
+| dco | fast and hot, low supply | 1.529 to 7.881 GHz, overlap 61.3 %, fine step **2.0825 MHz** (mean 1.886 MHz in band 15), band 15, band step 66 to 72 LSB, start 104 ps, 5.92 MHz/mV, open plates 0.030 to 0.632 V | fine step missed |
+| dco | slow, low passives | 0.978 to 5.637 GHz, overlap 43.57 %, fine step **2.128 MHz** (mean 1.997 MHz in band 5), band 5, band step 89 to 106 LSB, start 147 ps, 6.07 MHz/mV, open plates 0.035 to 0.638 V | fine step missed |
+| dco | fast, high passives | 1.491 to 9.124 GHz, overlap 46.85 %, fine step 1.758 MHz, band 17, band step 90 to 100 LSB, start 90 ps, 5.55 MHz/mV, open plates 0.032 to 0.714 V | met |
+| divider | slow and cold | 0 wrong counts, delay 108 ps | met |
+| divider | fast and hot, low supply | 0 wrong counts, delay 81 ps | met |
+| divider | slow, low passives | 0 wrong counts, delay 114 ps | met |
+| divider | fast, high passives | 0 wrong counts, delay 68 ps | met |
 | bbpd | slow and cold | 0 sign errors, offset -0.85 ps, regeneration 4.9 ps, slowest decision 67 ps | met |
 | bbpd | fast and hot, low supply | 0 sign errors, offset -0.39 ps, regeneration 3.8 ps, slowest decision 50 ps | met |
 | bbpd | slow, low passives | 0 sign errors, offset -0.53 ps, regeneration 5.2 ps, slowest decision 63 ps | met |
@@ -370,111 +373,125 @@ above the DCO's top frequency at the same crossing.
 | outbuf | fast and hot, low supply | swing 99.99 %, delay 31 ps | met |
 | outbuf | slow, low passives | swing 99.99 %, delay 43 ps | met |
 | outbuf | fast, high passives | swing 100.0 %, delay 26 ps | met |
-| refrx | slow and cold | delay 33.7 ps, edge 9.6 ps | no row |
-| refrx | fast and hot, low supply | delay 26.6 ps, edge 7.5 ps | no row |
-| refrx | slow, low passives | delay 34.6 ps, edge 10.9 ps | no row |
-| refrx | fast, high passives | delay 23.4 ps, edge 6.2 ps | no row |
+| refrx | slow and cold | edge 9.55 ps, duty cycle 50.05 %, delay 33.7 ps | met |
+| refrx | fast and hot, low supply | edge 7.47 ps, duty cycle 50.04 %, delay 26.6 ps | met |
+| refrx | slow, low passives | edge 10.92 ps, duty cycle 50.04 %, delay 34.6 ps | met |
+| refrx | fast, high passives | edge 6.15 ps, duty cycle 50.05 %, delay 23.4 ps | met |
 
-The loop and model benches were not run at the crossings.
+The MHz/mV figure is the DCO's supply sensitivity at 4.0 GHz, and the open plates are the
+coarse plates' lowest and highest level over the measured bands. The largest carry from one band to
+the next was 1.002 to 1.012 ordinary band steps.
+
+The divider bench no longer sweeps the input frequency, so these runs give no top frequency. Its
+netlist is the one that counted right up to 7.03, 10.75, 7.04 and 12.43 GHz at the same four
+crossings in the runs of commit 454c6ac (2026-12-21), above the DCO's band 0 at each of them
+(6.03, 7.88, 5.64 and 9.12 GHz).
+
+The misses:
+
+- At slow and cold the band step grows from 132 fine LSB at 4.2 GHz to 160 LSB near 2.0 GHz,
+  and the overlap falls below 25 % from the pair of bands 9 and 10 (3.5 GHz) down to the pair
+  22 and 23 (16.07 %). The band step in LSB is the coarse unit over the varactor's capacitance
+  swing, and at ss_hot the same DCO steps 106 to 139 LSB (overlap 26.78 %), so the varactor
+  swings 15 to 20 % less at -40 C, while the coarse unit is an ideal capacitor that does not
+  follow temperature.
+- At fast, hot and low supply the worst single fine step reads 2.0825 MHz (band 15, code 143 to
+  144) beside 1.80 to 1.84 MHz for its neighbours, and the band ends give 1.925 MHz at 4.0 GHz.
+  The same five codes run alone from the crossing run's saved state read 1.82 to 2.01 MHz at the
+  bench's 2.4 ps step and 3 ns window, and 1.88 to 1.93 MHz at 1.2 ps and 6 ns. The miss is the
+  numerical error of a single step, which the bench puts at up to 8 %, and the fine step there
+  lies near 1.9 MHz.
+- With slow transistors and low passives the band ends give 2.02 MHz at 4.0 GHz in band 5, and
+  band 5's codes run alone at 1.2 ps and 6 ns read 1.95 to 2.02 MHz, so this miss is real. It is
+  the ss_hot miss (2.077 MHz, a pending row), set by the transistors. The lower passives move
+  4.0 GHz from bands 3 and 4 to bands 5 and 6 and leave the step about where it was.
+
+Nothing in the DCO was changed for these runs. The band step spans 66 to 160 fine LSB over the
+crossings, where 25 % overlap allows at most 144, so the coarse unit and the varactor must track
+each other more closely than an ideal capacitor and a MOS varactor do. Building part of each
+coarse unit from the fine bank's varactor would make them track over process and temperature.
+This is a change to the DCO generator and is not done. The fine step at ss_hot and at slow
+transistors with low passives has its own open note in the failure notes. The loop and model
+benches were not run at the crossings.
 
 ## Doubled wire loads
 
-No analog block is drawn on ASAP7, so doubled wire loads stand in for layout. `make -j3
-wire-loads` runs every bench whose rows bear on transistors at wlscale = 2 at each of the three
-corners (the logic bench has no transistors). The runs used commit 454c6ac and ran on 2026-12-21,
-with 263 CPU-minutes in all (loop 57 minutes at tt and 34 at ff_cold, DCO 20 to 34 minutes a
-corner, model 16 to 20, the short benches 30 for the three corners). The wlscale = 1 figures are
-those of the CI run of 2026-12-21 (commit f6353a7, the same design), as this datasheet gives them.
-A margin moved is the change of the distance to the nearer limit, so a negative figure is margin
-lost.
+No analog block is drawn on ASAP7, so doubled wire loads stand in for layout. `make
+wire-load-short` and `make wire-load-dco-tt` (and `-ss_hot`, `-ff_cold`) run the block benches
+whose rows bear on transistors at wlscale = 2 at the three corners. The reference at wlscale = 1
+comes from the same benches and sources, run with `make wire-load-reference`, which writes
+`doc/figures_rebuilt_dco_2026-12-21.csv` from its runs, because no CI run has measured the rebuilt
+DCO. Every run used commit 1b2521d and ran on 2026-12-21 on the transistor schematics. A margin
+moved is the change of the distance to the nearer limit, so a negative figure is margin lost.
 
-Generated by tools/gen_wire_load_table.sh from doc/figures_ci_2026-12-21.csv (wlscale = 1) and build/signoff/wire_loads/{dco-ff_cold, dco-ss_hot, dco-tt, loop-ff_cold, loop-ss_hot, loop-tt, model-ff_cold, model-ss_hot, model-tt, short} (wlscale = 2).
+| runs (CPU-minutes) | wlscale = 1 | wlscale = 2 |
+|---|---|---|
+| dco at tt / ss_hot / ff_cold | 7.8 / 6.8 / 11.8 | 8.3 / 6.2 / 11.8 |
+| refrx, bbpd, divider, outbuf at the three corners | 18.3 | 17.4 |
+
+Generated by tools/gen_wire_load_table.sh from doc/figures_rebuilt_dco_2026-12-21.csv (wlscale = 1) and build/signoff/wire_loads/{dco-ff_cold, dco-ss_hot, dco-tt, short} (wlscale = 2).
 
 | row | corner | limit | unit | wlscale = 1 | wlscale = 2 | margin moved |
 |---|---|---|---|---|---|---|
-| range_low | tt | at most 2 | GHz | 1.230 | 1.23 | 0 |
-| range_low | ss_hot | at most 2 | GHz | 0.763 | no figure | - |
-| range_low | ff_cold | at most 2 | GHz | 1.968 | 1.967 | +0.001 |
-| range_high | tt | at least 4 | GHz | 6.146 | 5.157 | -0.989 |
-| range_high | ss_hot | at least 4 | GHz | 4.318 | no figure | - |
-| range_high | ff_cold | at least 4 | GHz | 8.370 | 7.241 | -1.129 |
-| band_overlap | tt | at least 25 | % | 30.2 | 9.59 | -20.6 |
-| band_overlap | ss_hot | at least 25 | % | 32.4 | no figure | - |
-| band_overlap | ff_cold | at least 25 | % | 27.8 | 7.03 | -20.8 |
-| fine_step | tt | at most 2 | MHz | 1.28 | 0.8971 | +0.38 |
-| fine_step | ss_hot | at most 2 | MHz | 1.90 | no figure | - |
-| fine_step | ff_cold | at most 2 | MHz | 0.92 | 0.6433 | +0.28 |
-| relock | tt | at most 500 | ns | 80 | no figure | - |
-| relock | ss_hot | at most 500 | ns | 48 | no figure | - |
-| relock | ff_cold | at most 500 | ns | 40 | 64 | -24 |
-| relock_stretch (stretch) | tt | at most 250 | ns | 80 | no figure | - |
-| relock_stretch (stretch) | ss_hot | at most 250 | ns | 48 | no figure | - |
-| relock_stretch (stretch) | ff_cold | at most 250 | ns | 40 | 64 | -24 |
-| relock_no_shift | tt | at most 3000 | ns | 432 | no figure | - |
-| relock_no_shift | ss_hot | at most 3000 | ns | 664 | no figure | - |
-| relock_no_shift | ff_cold | at most 3000 | ns | 116 | 164 | -48 |
-| cold_lock | tt | at most 2000 | ns | 1593 | no figure | - |
-| cold_lock | ss_hot | at most 2000 | ns | 1629 | no figure | - |
-| cold_lock | ff_cold | at most 2000 | ns | 1885 | no figure | - |
-| lock_tt | tt | at least 32 | cycles | 52 | 68 | +16 |
-| lock_all | tt | at least 32 | cycles | 52 | 68 | +16 |
-| lock_all | ss_hot | at least 32 | cycles | 50 | no figure | - |
-| lock_all | ff_cold | at least 32 | cycles | 50 | 66 | +16 |
-| deterministic_jitter | tt | at most 12 | ps pk-pk | 3.82 | 2.141 | +1.68 |
-| deterministic_jitter | ss_hot | at most 12 | ps pk-pk | 4.76 | no figure | - |
-| deterministic_jitter | ff_cold | at most 12 | ps pk-pk | 2.47 | 2.38 | +0.09 |
-| power | tt | at most 12 | mW | 0.99 | 0.974 | +0.02 |
-| model_agreement | tt | at most 20 | % | 6.8 | 1.667 | +5.1 |
-| model_agreement | ss_hot | at most 20 | % | 1.8 | no figure | - |
-| model_agreement | ff_cold | at most 20 | % | 7.6 | 20.21 | -12.6 |
-| divider_hop_count | tt | at most 0 | periods | 0 | 0 | 0 |
-| divider_hop_count | ss_hot | at most 0 | periods | 0 | 0 | 0 |
-| divider_hop_count | ff_cold | at most 0 | periods | 0 | 0 | 0 |
-| bbpd_sign | tt | at most 0 | cases | 0 | 0 | 0 |
-| bbpd_sign | ss_hot | at most 0 | cases | 0 | 0 | 0 |
-| bbpd_sign | ff_cold | at most 0 | cases | 0 | 0 | 0 |
-| bbpd_offset | tt | -2 to 2 | ps | -0.50 | -0.8668 | -0.37 |
-| bbpd_offset | ss_hot | -2 to 2 | ps | -0.54 | -0.9351 | -0.40 |
-| bbpd_offset | ff_cold | -2 to 2 | ps | -0.50 | -0.6377 | -0.14 |
+| range_low | tt | at most 2 | GHz | 1.2023 | 1.202 | +0.0006 |
+| range_low | ss_hot | at most 2 | GHz | 0.7481 | 0.7478 | +0.0003 |
+| range_low | ff_cold | at most 2 | GHz | 1.9293 | 1.929 | +0.0007 |
+| range_high | tt | at least 4 | GHz | 7.2566 | 5.942 | -1.3149 |
+| range_high | ss_hot | at least 4 | GHz | 5.167 | 4.098 | -1.069 |
+| range_high | ff_cold | at least 4 | GHz | 9.8281 | 8.347 | -1.4812 |
+| band_overlap | tt | at least 25 | % | 42.3 | 45.07 | +2.8 |
+| band_overlap | ss_hot | at least 25 | % | 26.78 | 30.97 | +4.19 |
+| band_overlap | ff_cold | at least 25 | % | 59.66 | 61.9 | +2.2 |
+| fine_step | tt | at most 2 | MHz | 1.765 | 1.746 | +0.019 |
+| fine_step | ss_hot | at most 2 | MHz | 2.0773 | 1.895 | +0.1821 |
+| fine_step | ff_cold | at most 2 | MHz | 1.7305 | 1.591 | +0.1393 |
+| divider_hop_count | tt | at most 0 | periods | 0.0 | 0 | 0 |
+| divider_hop_count | ss_hot | at most 0 | periods | 0.0 | 0 | 0 |
+| divider_hop_count | ff_cold | at most 0 | periods | 0.0 | 0 | 0 |
+| bbpd_sign | tt | at most 0 | cases | 0.0 | 0 | 0 |
+| bbpd_sign | ss_hot | at most 0 | cases | 0.0 | 0 | 0 |
+| bbpd_sign | ff_cold | at most 0 | cases | 0.0 | 0 | 0 |
+| bbpd_offset | tt | -2 to 2 | ps | -0.502528 | -0.8668 | -0.364249 |
+| bbpd_offset | ss_hot | -2 to 2 | ps | -0.54369 | -0.9351 | -0.39138 |
+| bbpd_offset | ff_cold | -2 to 2 | ps | -0.499909 | -0.6377 | -0.137766 |
 | outbuf_swing | tt | at least 90 | % | 100.0 | 100 | 0 |
 | outbuf_swing | ss_hot | at least 90 | % | 99.96 | 99.9 | -0.1 |
 | outbuf_swing | ff_cold | at least 90 | % | 100.0 | 100 | 0 |
+| refrx_edge | tt | at most 20 | ps | 7.983 | 8.881 | -0.898 |
+| refrx_edge | ss_hot | at most 20 | ps | 12.543 | 14.15 | -1.609 |
+| refrx_edge | ff_cold | at most 20 | ps | 5.443 | 5.923 | -0.480 |
+| refrx_duty | tt | 48 to 52 | % | 50.048 | 50.05 | +0.001 |
+| refrx_duty | ss_hot | 48 to 52 | % | 50.037 | 50.04 | 0 |
+| refrx_duty | ff_cold | 48 to 52 | % | 50.055 | 50.05 | +0.001 |
 
-Rows with no figure at either load: band_overlap_mismatch, fine_step_mismatch, random_jitter, random_jitter_stretch, bandwidth_tracking, bandwidth_tracking_corners, bandwidth_wide, logic_failures, logic_cases, logic_reset_unknowns, flow_route_violations, flow_setup_slack, flow_hold_slack.
+Rows with no figure at either load, by bench: `dco_mismatch` (band_overlap_mismatch, fine_step_mismatch); `model` (relock, relock_stretch, relock_no_shift, cold_lock, random_jitter, random_jitter_stretch, bandwidth_tracking, bandwidth_tracking_corners, bandwidth_wide, lock_noise); `loop` (lock_tt, lock_all, deterministic_jitter, power, model_agreement); `logic` (logic_failures, logic_cases, logic_reset_unknowns); `flow` (flow_route_violations, flow_setup_slack, flow_hold_slack); `bbpd_mismatch` (bbpd_offset_mismatch).
 
-The doubled loads break the DCO, and the loop's cold start with it:
+Every row of the DCO and block benches is met with doubled wire loads at every corner:
 
-- Each fine element's plate carries a 0.15 fF wire against its 0.212 fF capacitor, and an open
-  switch leaves the two in series on the ring. Doubling the wire raises that residual, so the
-  fine step shrinks (1.28 to 0.90 MHz at tt) and the band step grows from 127 to 167 fine LSB at
-  tt and to 174 at ff_cold. The series estimate, junctions left out, keeps 0.71 of the switched
-  fine capacitance and 0.96 of the coarse unit's (3.15 fF on its own 0.15 fF wire), so the band
-  step in LSB grows 1.35 times, where the bench gives 0.70 of the fine step and 1.31 of the band
-  step. Against the fine range of 192 LSB, the least overlap of adjacent bands falls to 9.6 % at
-  tt and 7.0 % at ff_cold, below the specification's 25 %.
-- At ss_hot the ring tops out at 3.52 GHz (band 0, fine code 0, against 4.32 GHz at wlscale = 1),
-  so no band holds 4.0 GHz. The DCO bench stops there with no figure, and so do the model bench
-  (its DCO table misses 4.0 GHz) and the loop bench (4.0 GHz would need fine code -412 of band 0).
-- In the model at tt, 12 of the 18 cold starts never lock within 16 us, and the other six take
-  1853 to 4073 ns. The relock case cannot run, because its first two locks never settle. At
-  ff_cold 5 of 18 cold starts never lock and the rest take 2277 to 4081 ns, while relock takes
-  64 ns (164 ns with shifting disabled). The searches assume a band step of 129 LSB (a register
-  default), where the DCO now steps 167 to 174 LSB with under 10 % overlap. Which step of the
-  searches fails was not traced.
-- The transistor loop still locks from its preset at tt (whole run) and ff_cold (split run), but
-  one block later, at cycle 35 instead of 19. At tt the first block holds two runs of 9 equal
-  decisions (the pull-in from 10 ps late and its overshoot), one more than the run limit of 8.
-  The run is a block longer, so the lock rows read 16 cycles more. The deterministic jitter
-  falls to 2.14 and 2.38 ps. The model agrees within 1.7 % at tt but 20.2 % at ff_cold, just
-  over the 20 % limit. The whole-transistor run at tt took 56.9 minutes of CPU against 27.3 at
-  wlscale = 1.
-- The divider, detector and output buffer meet their rows. The divider counts right up to only
-  4.53 GHz at ss_hot (7.15 at tt, 10.73 at ff_cold), so a mended DCO that runs above that at
-  ss_hot would also need a faster divider. The detector offset moves by up to 0.40 ps.
+- The wires cost the top of the range most. Each ring node carries its open coarse plates'
+  doubled wire through their unit capacitors, so the top falls by 15 to 21 %. At the bottom every
+  switch is closed and holds its plate and wire at ground, so the bottom moves by under 0.1 %. At ss_hot the top is 4.098 GHz, 98 MHz above 4.0 GHz,
+  the smallest margin in the table.
+- The fine step at ss_hot, missed at wlscale = 1 (2.077 MHz, a pending row), reads 1.895 MHz,
+  because 4.0 GHz moves from band 3 to band 0, where the coarse switches' resistance does not
+  yet enlarge the fine LSB.
+- The band step falls a little (96 to 109 fine LSB at tt with wlscale = 1, 90 to 104 with
+  wlscale = 2, and 106 to 139 against 99 to 130 at ss_hot), so the overlap grows by 2 to 4
+  points. The switched-capacitor fine bank of the last release lost its overlap to the plate wire
+  here (9.6 % at tt), and the varactor fine bank has no such plate.
+- The supply sensitivity at 4.0 GHz is 6.07 / 6.13 / 5.29 MHz/mV at tt / ss_hot / ff_cold with
+  wlscale = 1 and 5.85 / 5.23 / 5.24 MHz/mV with wlscale = 2. The open coarse plates stay within
+  0.029 to 0.714 V at both loads.
+- The detector offset moves by up to 0.39 ps (-0.94 ps at ss_hot), the receiver's edge slows by
+  0.5 to 1.6 ps (14.2 ps at ss_hot), and the divider's delay grows from 87 / 123 / 63 ps to
+  108 / 158 / 76 ps. The divider bench no longer sweeps its input frequency. With the same
+  netlist at wlscale = 2 it counted right up to 7.15 / 4.53 / 10.73 GHz in the runs of commit
+  454c6ac (2026-12-21), above the rebuilt DCO's top at each corner (5.94 / 4.10 / 8.35 GHz).
 
-These misses stand in `signoff/pending`. The random jitter, bandwidth, lock_noise and mismatch
-rows, and the new gain defaults, came after these runs, so those rows have no figure at
-wlscale = 2 and the loop and model figures above are those of the earlier defaults.
+The rows of the `model` and `loop` benches listed above have no figure at wlscale = 2 yet. These
+benches run the logic, and they wait for a change to it, so the relock, cold-lock, jitter,
+bandwidth, lock, power and model-agreement margins under doubled wire loads are still open. The
+mismatch benches were not run at wlscale = 2, and the logic and flow rows have no transistors.
 
 ## Plots
 

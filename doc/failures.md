@@ -192,3 +192,11 @@ A DCO for doubled wire loads was built and run on 2026-12-21: single-gate ring s
 - **The first loop runs on the rebuilt DCO compared the transistors with another logic** (2026-12-21, schematic). The model comparison runs `build/bin/nosgear_model` at the end of the loop bench, and the model was rebuilt with the scale by N while the three loops still ran with the band formula, so the model slewed 4.4 ps a cycle against the transistors' 6.3 ps at tt and the figure read 35.8 / 38.2 / 94.2 %. Nothing in a run folder records which logic the model was built from, so the build tree must not change while a loop bench runs. The same runs locked at cycle 19 at every corner and held 34 and 36 cycles at tt and ff_cold, while at ss_hot the tracking gear, then at KP 2/16 and KI 32/4096 on the band formula's scale, drifted to -13 ps by the end of the run (0 cycles held). That run was not traced further.
 - **The noise bench stopped under the fine_unit_doubled fault** ("the ring ran at 3.957 GHz at band 10 fine 62, more than 1 % from 4.0 GHz"), because its code search assumed that the fine range spans about 1.5 band steps, and with doubled varactors it spans about four. A secant on band plus fine/128 then wandered to 3.83 GHz. The search now steps along the fine code within one band from the assumed slope and then the secant, moving the band only past a rail, and stops within 0.5 % (at most five check runs). Under the fault it found band 9 fine 96 at 4.0026 GHz and the model bench gave a tracking bandwidth of 14.34 MHz, which fails its row as the fault must.
 - **The DCO mismatch bench stopped under the coarse_msb_halved fault,** because the halved MSB lightens every open plate's load and band 11's fine points moved to 4.28 GHz, outside the 3.9 to 4.1 GHz its fine step needs. The bench now gives the overlap of every seed and leaves out only the fine step of a seed whose points moved (-436.95 % at worst under the fault, tt).
+
+## Corner crossings
+
+The runs below are the block benches at the crossings of 2026-12-21 on the rebuilt DCO (commit 1b2521d, schematic), with `make crossing-NAME`. The check runs repeat five fine codes with `bench/dco_freq.sh` from the crossing run's own saved state.
+
+- **Band overlap of 16.07 % at slow and cold** (`crossing_slow_cold`, ss_hot at -40 C, `dco` bench). The band step grew from 132 fine LSB between bands 6 and 7 (4.2 GHz) to 160 LSB between bands 22 and 23 (2.0 GHz), so every pair from bands 9 and 10 (3.5 GHz) down fell below 25 %. At ss_hot the same DCO gives 26.78 % with a band step of 106 to 139 LSB (`wire_load_reference/dco-ss_hot`). The band step in LSB is the coarse unit over the varactor's capacitance swing, whatever the drive, so the varactor swings 15 to 20 % less at -40 C than at 125 C, while the coarse unit is an ideal capacitor that does not follow temperature. Not mended, because it is a change to the DCO: coarse units built partly from the fine bank's varactor would track it over process and temperature.
+- **Fine step of 2.0825 MHz at fast and hot with low supply** (`crossing_fast_hot_low_supply`, ff_cold at 125 C and 0.665 V, `dco` bench). The worst single step (band 15, code 143 to 144) read 2.0825 MHz beside 1.80 to 1.84 MHz for its neighbours, and the band ends give 0.1203 ps a code, 1.925 MHz at 4.0 GHz. The same five codes run alone read 1.82 to 2.01 MHz at the bench's 2.4 ps step and 3 ns window (0.8 CPU-minutes) and 1.88 to 1.93 MHz at 1.2 ps and 6 ns (2.9 CPU-minutes). The miss is the bench's numerical error on a single step, which its own comment puts at up to 8 %, against a margin of 4 %. Not mended: the bench would need a smaller step or a longer window for its fine points, and the bench is outside these studies.
+- **Fine step of 2.128 MHz with slow transistors and low passives** (`crossing_slow_passives_low`, ss_hot with rspread and cspread 0.85, `dco` bench). The band ends give 0.1262 ps a code in band 5 and 0.1272 ps in band 6 (2.02 and 2.04 MHz at 4.0 GHz), and the five codes of band 5 run alone at 1.2 ps and 6 ns read 1.95 to 2.02 MHz (2.5 CPU-minutes), so the row is missed in fact. It is the ss_hot miss of the pending list (2.077 MHz, 0.1274 and 0.1298 ps a code in bands 3 and 4): the lower passives move 4.0 GHz to bands 5 and 6 and leave the step about where it was. Not mended, for the reasons given under the rebuilt DCO's fine step at ss_hot.
