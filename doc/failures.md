@@ -221,3 +221,11 @@ The DCO was rebuilt for doubled wire loads on 2026-12-21: single-gate ring stage
 | CPU (minutes, three benches in parallel on a shared machine) | 25.4 | 24.4 | 30.0 |
 
   The comparison at ff_cold spans only the 4 cycles before the first decision within 0.5 ps of zero, and there the doubled fine step moves it only to 11.8 %, so at that corner the figure does not show that it could tell a wrong fine step. With the model bench's fits the model's relock 12 to 16 at ss_hot took 260 ns against 88 ns, above the 250 ns stretch row. No gain falls during that relock, but the cold locks before it end in another state, and the wide gear's overshoot after the hop's 31 ps start reaches -11.4 ps instead of -9.6 ps. The model bench at ss_hot with the taper measured the same 260 ns (relock row met, stretch row missed; every other row met, 6.8 CPU-minutes, and every row met at ff_cold). The relock is bimodal in either logic: with the fits' DCO table scaled by 0.99996 to 1.00004 in nine steps it took 60 to 110 ns or 236 to 308 ns at tt and ss_hot, and 4 of the 9 runs at ss_hot passed 250 ns without the taper, 6 with it. We have not traced which state before the hop selects the slow branch.
+
+## Corner crossings
+
+The runs below are the block benches at the crossings of 2026-12-21 on the rebuilt DCO (commit 1b2521d, schematic), with `make crossing-NAME`. The check runs repeat five fine codes with `bench/dco_freq.sh` from the crossing run's own saved state.
+
+- **Band overlap of 16.07 % at slow and cold** (`crossing_slow_cold`, ss_hot at -40 C, `dco` bench). The band step grew from 132 fine LSB between bands 6 and 7 (4.2 GHz) to 160 LSB between bands 22 and 23 (2.0 GHz), so every pair from bands 9 and 10 (3.5 GHz) down fell below 25 %. At ss_hot the same DCO gives 26.78 % with a band step of 106 to 139 LSB (`wire_load_reference/dco-ss_hot`). The band step in LSB is the coarse unit over the varactor's capacitance swing, whatever the drive, so the varactor swings 15 to 20 % less at -40 C than at 125 C, while the coarse unit is an ideal capacitor that does not follow temperature. Not mended, because it is a change to the DCO: coarse units built partly from the fine bank's varactor would track it over process and temperature.
+- **Fine step of 2.0825 MHz at fast and hot with low supply** (`crossing_fast_hot_low_supply`, ff_cold at 125 C and 0.665 V, `dco` bench). The worst single step (band 15, code 143 to 144) read 2.0825 MHz beside 1.80 to 1.84 MHz for its neighbours, and the band ends give 0.1203 ps a code, 1.925 MHz at 4.0 GHz. The same five codes run alone read 1.82 to 2.01 MHz at the bench's 2.4 ps step and 3 ns window (0.8 CPU-minutes) and 1.88 to 1.93 MHz at 1.2 ps and 6 ns (2.9 CPU-minutes). The miss is the bench's numerical error on a single step, which its own comment puts at up to 8 %, against a margin of 4 %. Not mended: the bench would need a smaller step or a longer window for its fine points, and the bench is outside these studies.
+- **Fine step of 2.128 MHz with slow transistors and low passives** (`crossing_slow_passives_low`, ss_hot with rspread and cspread 0.85, `dco` bench). The band ends give 0.1262 ps a code in band 5 and 0.1272 ps in band 6 (2.02 and 2.04 MHz at 4.0 GHz), and the five codes of band 5 run alone at 1.2 ps and 6 ns read 1.95 to 2.02 MHz (2.5 CPU-minutes), so the row is missed in fact. It is the ss_hot miss of the pending list (2.077 MHz, 0.1274 and 0.1298 ps a code in bands 3 and 4): the lower passives move 4.0 GHz to bands 5 and 6 and leave the step about where it was. Not mended, for the reasons given under the rebuilt DCO's fine step at ss_hot.
