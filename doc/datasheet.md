@@ -27,14 +27,24 @@ loads (0.15 fF on a local net, 1 fF on a net between blocks).
 
 ## Logic
 
-The logic is clocked by the reference. After reset it runs the cold path at N = 16: a band search
-of six aligned restarts, each counting divided edges over a window of up to 32 reference cycles
-that closes as soon as the count has decided, a fine search on the detector's sign that also
-finds the target in a neighbouring band to measure the band step in fine LSB, a wide gear that
-runs at the pull-in gains (registers `kp_pull` and `ki_pull`) for its first 64 cycles, lock, and
-the tracking gear 16 cycles later. A level write (N and a slot) while locked hops to the slot's
-stored codes on one reference edge with no restart. The register map, the search schedule and
-the stale-code and loss rules are in `rtl/README.md`.
+The logic is clocked by the reference. After reset, or after a level write that finds no stored
+codes, it runs the cold path:
+
+- a held cycle with the ring stopped and the divider in its start state
+- a band search of six aligned restarts, each counting divided edges over a window of up to 32
+  reference cycles that closes as soon as the count has decided, and a range check at band 63 or
+  band 0 that asserts `cal_fail` for a target outside the DCO's range
+- a fine search on the detector's sign, which after its fifth step searches the same target in a
+  neighbouring band and so measures the band step in fine LSB
+- acquisition at the pull-in gains for 64 cycles or until lock, then the wide gear
+- lock after a block of W reference cycles with exactly W divided edges, no run of equal
+  decisions longer than `run_max` and no cycle on a rail, and the tracking gear `shift_delay`
+  cycles later
+
+A level write (N and a slot) while locked hops to the slot's stored codes on one reference edge
+with no restart. A band hop at a fine rail runs the pull-in gains for 64 cycles and the wide
+gains for 128 more before it returns to the gear selected. The register map, the search schedule
+and the stale-code and loss rules are in `rtl/README.md`.
 
 | port | direction | description |
 |---|---|---|
@@ -44,13 +54,45 @@ the stale-code and loss rules are in `rtl/README.md`.
 | `reg_error` | out | a write was refused (N outside 8 to 16, a band step above 192, and others) |
 | `state[2:0]` | out | sequencer state |
 
-Every register default is one value for every corner. The searches take the restart offset as
-270 ps (the model fit's ring start, divider and receiver delays at tt). The band step, which the
-rebuilt DCO spreads from about 70 fine LSB at ff_cold to about 106 at ss_hot because its
-varactors follow the transistor corner and its coarse capacitors the passive spread, is measured
-in the fine search from a seed of 100 LSB and learned again at each band hop made in lock. The
-gains are scaled by 16/N, because the fine LSB moves the period by nearly the same amount in
-every band and the phase step a reference cycle, dt, is N times that.
+Every register default is one value for every corner, and no register is trimmed by corner.
+
+| register | reset value | unit |
+|---|---|---|
+| `kp_pull`, `ki_pull` | 48, 768 | 1/16 LSB, 1/4096 LSB a cycle |
+| `kp_wide`, `ki_wide` | 5, 80 | 1/16 LSB, 1/4096 LSB a cycle |
+| `kp_track`, `ki_track` | 3, 48 | 1/16 LSB, 1/4096 LSB a cycle |
+| `scale_n16` | 42 | 1/64, where 64 means dt = 1.16 ps at N = 16 |
+| `band_step` | 100 | fine LSB, the seed of the measured step |
+| `lock_window`, `run_max`, `run_max_track` | 64, 8, 64 | reference cycles, decisions |
+| `shift_delay`, `loss_blocks` | 16, 1 | reference cycles, blocks |
+
+The gains are scaled by s = `scale_n16` x 16/N (in 1/64). The rebuilt DCO's period is close to
+linear in its capacitance, so one fine LSB moves the period by nearly the same amount in every
+band, and the phase step of one LSB in a reference cycle, dt, is N times that. The default gives
+dt = 1.77 ps at N = 16, and the `dco` bench measures 1.70 / 2.01 / 1.43 ps at tt / ss_hot /
+ff_cold (schematic, 2026-12-21, commit 1b2521d). That spread stays in the loop gain KP dt.
+
+The band step is measured in the fine search from the seed and learned again at each band hop
+made in lock, because the varactors follow the transistor corner while the coarse capacitors
+follow the passive spread. Over 2.0 to 4.0 GHz it spans 96 to 109 fine LSB at tt, 106 to 139 at
+ss_hot and 69 to 76 at ff_cold (same `dco` runs). The searches take the restart offset as a fixed
+270 ps. The model bench's fits put it at 266 / 299 / 245 ps at tt / ss_hot / ff_cold, the ring
+start of 206 / 211 / 202 ps and the divider's 87 / 123 / 63 ps less the receiver's 26 / 35 /
+20 ps (model bench, 2026-12-21, commit 93e4752). The constant is within 30 ps of every corner.
+
+A rise in the selected gains acts on the next edge, but a fall is taken in halving stages of 8
+cycles. Each of KP and KI is the larger of its stage value and its selection, so the pull-in gains
+of 48 and 768 reach the wide gear's 5 and 80 after three stages (24 and 384, 12 and 192, 6 and
+96). The fall from the wide gear to the tracking gear at the reset values is less than half and
+takes no stage. The taper is there because a bang-bang integrator swings by a few of its own steps
+about the right level, and a gear with much smaller gains cannot hold the level it is handed.
+Without it the transistor loop bench, which runs the pull-in gains as its wide gear and shifts one
+cycle after lock, ended its tracking cycles at -10.5 ps at tt and -18.4 ps at ff_cold, outside the
++-10 ps window (`loop` bench, schematic, 2026-12-21, commit 1b2521d). With it the bench held the
+window through all 32 tracking cycles at every corner and ended at -0.43 / -0.92 / -1.09 ps
+(`loop` bench, tt / ss_hot / ff_cold, schematic, 2026-12-21, logic of commit 93e4752 and bench of
+commit 2e7cbbb). In the model the worst cold lock over N = 8, 12 and 16 and six places in the band
+is 1245 / 1137 / 1229 ns with the taper (model bench, same runs as above, noise off).
 
 ## Results
 
@@ -132,45 +174,60 @@ source has a seeded generator of its own (seed 1 in every run here). Random jitt
 phase noise, from Welch spectra of the DCO's edge times once a reference cycle over 2^15 cycles in
 the tracking gear at N = 16, integrated from 1 to 125 MHz. That run also holds the sigma-delta's
 and the limit cycle's deterministic part (the noiseless row of the table below), so the figure
-is taken whole and not reduced by it. The bandwidth is the -3 dB point of the
-jitter transfer from 0.5 ps of sinusoidal reference phase modulation, measured by lock-in over
-whole modulation periods at six points a decade from 1 to 100 MHz and 32768 cycles a point. The
-wide gear's transfer is taken with its gains written into the tracking registers, because no
-register holds the wide gear in lock. Sigma is the rms phase error at the detector in the same run.
+is taken whole and not reduced by it. The bandwidth is the -3 dB point of the jitter transfer
+from 0.5 ps of sinusoidal reference phase modulation, measured by lock-in over whole modulation
+periods at six points a decade from 1 to 100 MHz and 32768 cycles a point. The wide gear's
+transfer is taken with its gains written into the tracking registers, because no register holds
+the wide gear in lock. Sigma is the rms phase error at the detector in the same run.
+
 Every figure is a model estimate, from `signoff sim signoff/nosgear.toml model --corner C` on
-2026-12-21 (commit 8d69c94, one run a corner, 9.1 to 9.5 minutes of CPU each with the noise bench
-and 20 to 24 s of noise runs).
+2026-12-21 at commit 93e4752 (the rebuilt DCO and the logic of this release with its gain
+taper), one run a corner. The bench took 11.8 / 6.8 / 6.8 CPU-minutes at tt / ss_hot / ff_cold,
+of which the DCO noise bench took 84 to 91 s and the model's noise runs 16 to 18 s. Most of the
+difference at tt is the ring-start deck, which still ran the default solver at that commit
+(`doc/failures.md`, measurement).
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| random jitter, 1 to 125 MHz (ps rms) | 0.98 | 1.48 | 0.67 |
-| the same run without noise, sigma-delta and limit cycle (ps rms, deterministic) | 0.41 | 0.84 | 0.22 |
-| tracking gear at N = 16: bandwidth (MHz), peaking (dB), sigma (ps) | 7.49, 1.34, 0.99 | 6.15, 1.50, 1.49 | 7.62, 1.54, 0.68 |
-| wide gear at N = 16: bandwidth (MHz), peaking (dB), sigma (ps) | 22.04, 1.51, 0.86 | 19.05, 1.26, 1.25 | 21.24, 1.16, 0.59 |
-| tracking gear at N = 8, bandwidth (MHz) | 6.63 | 6.07 | 8.00 |
-| wide gear at N = 8, bandwidth (MHz) | 23.09 | 20.60 | **25.04** |
-| longest run of equal decisions in 2^16 locked cycles, tracking gear / wide gains | 47 / 22 | 53 / 22 | 41 / 21 |
+| random jitter, 1 to 125 MHz (ps rms) | 1.29 | 1.82 | 0.90 |
+| the same run without noise, sigma-delta and limit cycle (ps rms, deterministic) | 0.48 | 0.59 | 0.45 |
+| tracking gear at N = 16: bandwidth (MHz), peaking (dB), sigma (ps) | 7.60, 1.79, 1.30 | 6.60, 2.26, 1.82 | 9.30, 1.56, 0.91 |
+| wide gear at N = 16: bandwidth (MHz), peaking (dB), sigma (ps) | 15.98, 1.36, 1.08 | 13.68, 1.12, 1.48 | 18.43, 1.25, 0.81 |
+| tracking gear at N = 8: bandwidth (MHz), peaking (dB) | 6.77, 1.38 | 6.73, 2.01 | 10.10, 1.47 |
+| wide gear at N = 8: bandwidth (MHz), peaking (dB) | 20.42, 1.71 | 21.65, 2.39 | 24.62, 1.56 |
+| falls of lock in the four transfer runs | 1 (tracking, N = 16) | 0 | 0 |
+| longest run of equal decisions in 2^16 locked cycles, tracking gear / wide gains | 49 / 25 | 51 / 29 | 42 / 23 |
+| blocks of 64 cycles over `run_max` with the wide gains, of 1024 | 765 | 844 | 582 |
 | falls of lock in those runs | 0 | 0 | 0 |
 
-The register defaults, one value for every corner, were set from these runs: KP 2/16 LSB and KI
-32/4096 LSB a cycle in the tracking gear, KP 4/16 and KI 64/4096 in the wide gear, and a tracking
-run limit of 64. The first defaults (KP 4/16 and 12/16) put the gears at 25 and 53 MHz at tt, and
-a tracking run limit of 32 lost lock hundreds of times in the transfer runs at the new gains. KP
-is set in sixteenths of an LSB, and one sixteenth more in the tracking gear (3) gives 11 to 13 MHz
-at tt, so the tracking gear sits at 6.15 MHz at ss_hot, under the stretch row's 6.4 MHz, and the
-wide gear at N = 8 and ff_cold reaches 25.04 MHz, over the specification's 25 MHz. The rows are
-judged at N = 16 (4.0 GHz), where the random jitter is defined, and both misses stand in
-`signoff/pending`. With the wide gains the longest runs reach 21 to 22 against the wide gear's run
-limit of 8. The wide gear runs in lock only for the 16 cycles after lock and the 128 cycles of a
-hop's settle, and no loss of lock was seen in any model run, but that limit is not yet changed for
-a locked loop.
+The tracking bandwidth lies within 6.4 to 9.6 MHz at every corner, so the stretch row is met as
+well, and the wide gear stays below 25 MHz. The rows are judged at N = 16, where the random
+jitter is defined. At N = 8 the tracking gear reaches 10.10 MHz and the wide gear 24.62 MHz at
+ff_cold. Lock fell once in the tracking gear's transfer at tt, so that transfer mixes the gears.
+The cause is not found, and the row stands in `signoff/pending`.
 
-The model bench's relock and cold-lock figures at the new defaults are 152, 124 and 104 ns of
-relock, 292, 212 and 180 ns with shifting disabled, and 1597, 1577 and 1893 ns of cold lock at tt,
-ss_hot and ff_cold, from the same runs (model, noise off). The planted fault `fine_unit_doubled`
-(every fine element at twice its capacitor) moved the tracking bandwidth at tt to 13.48 MHz and
-the wide gear's to 31.93 MHz, and its relock and cold-lock runs never settled (same bench on a
-patched copy, 2026-12-21).
+The gain defaults were sized with the model on the bench's three fits of the rebuilt DCO at
+N = 16 (`doc/failures.md`, rebuilt DCO). With the scale by N and the earlier gains (wide 4 and
+64, tracking 2 and 32) the tracking bandwidth was 4.29 MHz at tt, and the tracking gear lost lock
+9 times under noise there. Tracking 3 and 48 with wide 6 and 96 put the wide gear at 23.8 MHz at
+ff_cold (31.7 MHz at N = 8). Wide 5 and 80 was kept. Wide 5 and 64 lowered the wide bandwidth
+by about 1 MHz but lost lock in the tracking transfer at tt and ss_hot.
+
+Under noise the tracking gear's longest run (42 to 51) stays under `run_max_track` (64). With the
+wide gains held in lock the runs reach 23 to 29 against `run_max` of 8, so most blocks would fail
+if the wide gear were held in lock. In operation the wide gear runs in lock only for the 16
+cycles before the shift and the 128 wide cycles after a band hop, and no model run lost lock
+there, but the run limit of a locked loop in the wide gear is not yet changed.
+
+Relock from 12 to 16 takes 64 / 260 / 132 ns with shifting on and 412 / 412 / 224 ns with
+shifting disabled in the same runs (model, noise off). The 260 ns at ss_hot misses the stretch
+row's 250 ns. Relock there has two outcomes, which the wide gear's overshoot after the hop's
+start error of about 31 ps decides. With the fits' DCO table scaled by 0.99996 to 1.00004 in
+nine steps it took 60 to 110 ns or 236 to 308 ns at tt and ss_hot (model, 2026-12-21).
+
+Under the planted fault `fine_unit_doubled` (every varactor doubled) the noise bench found band
+9, fine code 96 at 4.0026 GHz, and the model bench gave a tracking bandwidth of 14.34 MHz at tt,
+which fails its row (same bench on a patched copy, 2026-12-21, before the gain taper).
 
 ## Mismatch
 
@@ -182,15 +239,18 @@ for each of the fixed seeds 1 to 10 (seed 0 is the design without mismatch). Its
 offsets. A positive DELVTRAND lowers |Vt| of either device type, as a one-device operating point
 on the TT cards showed. Both benches run at tt only, with two workers.
 
-The DCO bench (`dco_mismatch`) measures the carry pair 31/32 and the fine step at 4.0 GHz with
-the DCO bench's definitions. The capacitors are ideal and the ring is common to both bands of a
-pair, so a pair's overlap moves with the switches that change state. 31/32 changes the most
-(bits 0 to 4 open and bit 5 closes), and without mismatch it has the least overlap of all pairs
-in 2.0 to 4.0 GHz at tt. The fine step is that of element 96 in band 9, on ring node 1 and within
-2 MHz of 4.0 GHz, whose step is the largest of the five ring nodes' at tt. The other carry pairs
-and the other nodes' elements are not measured, because each would add about 40 s of CPU a seed.
-Each run starts with the ring nodes held at 0.338 V, their running mean, so the open plates start
-at their running charge, and crossings are interpolated by a cubic.
+The DCO bench (`dco_mismatch`) measures the carry pair 31/32 and the step of fine element 139
+(ring node 4) between codes 139 and 140 of band 11, the `dco` bench's codes nearest 4.0 GHz at
+tt. The capacitors are ideal, so mismatch acts through the ring, the varactors and the switches.
+The ring is common to both bands of a pair, so a pair's overlap moves with the switches that
+change state, and 31/32 changes the most (bits 0 to 4 open and bit 5 closes). Without mismatch
+the `dco` bench at tt gives this pair 42.52 %, 0.22 points above the least pair (34/35), and
+element 139 a step of 1.754 MHz, the largest of the four steps it reads around 4.0 GHz in band
+11 (its 1.765 MHz lies in band 12). The other carry pairs and elements are not measured. Each run
+starts with the ring nodes held at 0.338 V (0.483 vdd), near their running mean, so the bank
+capacitors start near their running charge. The fine run keeps the `dco` bench's 2.4 ps step and
+measures 7 cycles a code, and crossings are interpolated by a cubic. The fine step is scaled to
+4.0 GHz as (4 GHz / midpoint)^2.
 
 The detector bench (`bbpd_mismatch`) draws offsets for every device of the receiver and the
 detector. It keeps the circuit of the detector bench, but the cycle before the measured one is
@@ -198,126 +258,189 @@ detector. It keeps the circuit of the detector bench, but the cycle before the m
 edge. After a first run with the source edges together, seven bisection steps on the divided-edge
 delay at the detector leave a last bracket of 0.07 to 0.18 ps. No run was left unresolved.
 
-| seed | band overlap 31/32 (%) | fine step at 4.0 GHz (MHz) | detector offset (ps) |
-|---|---|---|---|
-| 0, no mismatch | 30.49 | 1.2202 | -0.48 |
-| 1 | 30.46 | 1.2285 | 0.11 |
-| 2 | 30.11 | 1.2457 | -0.89 |
-| 3 | 30.47 | 1.2096 | -0.14 |
-| 4 | 30.73 | 1.2319 | -0.13 |
-| 5 | 30.05 | 1.2698 | -0.17 |
-| 6 | 30.52 | 1.2130 | -0.44 |
-| 7 | 30.30 | 1.1929 | -0.86 |
-| 8 | 30.44 | 1.2069 | -1.49 |
-| 9 | 30.45 | 1.2020 | -1.03 |
-| 10 | 30.31 | 1.2425 | 0.31 |
-| worst of seeds 1 to 10 | 30.05 (seed 5) | 1.2698 (seed 5) | 1.49 in magnitude (seed 8) |
+| seed | band overlap 31/32 (%) | fine step of element 139 (MHz) | its midpoint (GHz) | detector offset (ps) |
+|---|---|---|---|---|
+| 0, no mismatch | not run | not run | not run | not run |
+| 1 | 42.58 | 1.7002 | 4.0095 | 0.11 |
+| 2 | 42.37 | 1.6784 | 4.0114 | -0.89 |
+| 3 | 42.85 | 1.7255 | 4.0129 | -0.14 |
+| 4 | 42.83 | 1.8268 | 4.0157 | -0.13 |
+| 5 | 42.52 | 1.7278 | 4.0034 | -0.17 |
+| 6 | 42.51 | 1.7611 | 4.0033 | -0.44 |
+| 7 | 42.77 | 1.7346 | 3.9906 | -0.86 |
+| 8 | 42.91 | 1.7766 | 3.9830 | -1.49 |
+| 9 | 42.78 | 1.7219 | 3.9987 | -1.03 |
+| 10 | 42.95 | 1.7059 | 3.9834 | 0.31 |
+| worst of seeds 1 to 10 | 42.37 (seed 2) | 1.8268 (seed 4) | | 1.49 in magnitude (seed 8) |
 
-Over seeds 1 to 10 the detector's offset has a mean of -0.48 ps and a standard deviation of
-0.57 ps, which our own row (`bbpd_offset_mismatch`) holds to at most 2 ps. The fine step spreads
-over 1.193 to 1.270 MHz and the overlap over 30.05 to 30.73 %, so the specification's two
-mismatch rows hold with a wide margin.
+The overlap spreads over 42.37 to 42.95 % and the fine step over 1.678 to 1.827 MHz, so the
+specification's two mismatch rows (at least 25 % and at most 2.0 MHz at tt) hold with 17 points
+and 0.17 MHz to spare. Over seeds 1 to 10 the detector's offset has a mean of -0.48 ps and a
+standard deviation of 0.57 ps, which our own row (`bbpd_offset_mismatch`) holds to at most 2 ps.
+The detector bench without mismatch reads -0.50 ps at tt.
 
-Without mismatch the DCO bench gives 30.2 % and 1.28 MHz at tt, and the mismatch bench 30.49 %
-and 1.220 MHz. The DCO bench reads its band ends 2.85 ns after a start without the preset, while
-the open plates still relax, and a run at 1.5 ps with 4 ns windows and the preset gave 30.41 %.
-Its fine step is the largest of four steps read with linear crossings. A rerun of its fine points
-with its settings, read with cubic crossings, gives 1.229 MHz for element 96, the largest of the
-four, and a run at 1.2 ps gave 1.231 MHz, so the mismatch bench reads element 96 about 11 kHz
-low without mismatch. Without
-mismatch the detector's offset is -0.48 ps in the mismatch bench (bracket 0.13 ps) and -0.50 ps
-in the detector bench.
-
-The figures come from `signoff sim signoff/nosgear.toml dco_mismatch --corner tt` and
-`signoff sim signoff/nosgear.toml bbpd_mismatch --corner tt` on 2026-12-21, on the schematics.
-They took 10.6 and 3.0 minutes of CPU at a load average of about 6 on 8 cores. Seed 0 is the
-same scripts run with the argument 0 on the netlists of those runs.
+The seeds' figures come from `signoff sim signoff/nosgear.toml dco_mismatch --corner tt` at
+commit dad17f1 and `signoff sim signoff/nosgear.toml bbpd_mismatch --corner tt` at commit
+1b2521d, both on 2026-12-21 on the schematics. The DCO run made 30 ngspice runs with 63,620 time
+points and 210,471 Newton iterations in 4.6 minutes of wall time, and the detector run took about
+70 s of wall time. Neither bench prints its CPU. Seed 0 was not run on these sources.
 
 ## Blocks
 
 Figures at tt / ss_hot / ff_cold from each block's own bench, run with `signoff sim` on
-2026-12-20, the DCO's on 2026-12-21 (transistor schematics). The receiver's bench is in `bench/blocks.toml`, the others in
-the sign-off configuration.
+2026-12-21 at commit 1b2521d with wlscale = 1 (`make wire-load-reference`), on the transistor
+schematics. No block's circuit has changed since that commit. Every bench is in the sign-off
+configuration.
 
 | block | design | figures | bench |
 |---|---|---|---|
-| refrx | four-stage LVT inverter taper (3, 6, 12, 24 fins) | delay 28.2 / 36.0 / 22.6 ps, output edge 8.0 / 12.5 / 5.4 ps, 1.9 / 1.9 / 2.2 uW | `refrx` |
-| bbpd | matched input inverters, StrongARM latch on the ref rising edge, NAND SR latch, static flop on the ref falling edge | offset -0.50 / -0.54 / -0.50 ps, early settled 1.97 ns before the next ref edge, 1.4 / 1.4 / 1.5 uW. No run of the offset search was unresolved at the retiming edge, so the metastability window is narrower than the search's last bracket, 0.0098 ps. The latch regenerates with a time constant of 3.9 / 5.4 / 2.9 ps and its slowest decision took 43 / 59 / 29 ps, about 1.95 ns before the retiming edge | `bbpd` |
-| dco | five single-gate SLVT stages (32 fins, stage 0 a NAND with en), 76-fin SLVT inverters as fixed load, coarse bit k as 2^k unit cells of 3.15 fF on two-fin LVT switches with each cell's plate wire and junctions and each open plate held at vdd/2 by a divider of two 2 Mohm legs, 192 fine elements of 4-fin SLVT pMOS varactors whose source, drain and body are the code line, LVT output buffer | see the DCO table below | `dco` |
-| divider | four TSPC 2/3 cells, the fourth held in its start-of-count state while bypassed, static output flop; restart starts the cells one state past the wrap and a blank latch keeps the partial count off div | delay 87 / 123 / 63 ps, duty 62.5 % at N = 16 (42.9 % at least over N = 8 to 16), first divided edge on ck edge N + 1 after restart at every N, counts right up to 9.6 / 6.1 / 12.4 GHz, 15.0 / 14.0 / 17.0 uW at 4.0 GHz | `divider` |
+| refrx | four-stage LVT inverter taper (3, 6, 12, 24 fins) | delay 28.2 / 36.0 / 22.6 ps, output edge 8.0 / 12.5 / 5.4 ps, duty cycle 50.05 / 50.04 / 50.06 %, 1.9 / 1.9 / 2.2 uW | `refrx` |
+| bbpd | matched input inverters, StrongARM latch on the ref rising edge, NAND SR latch, static flop on the ref falling edge | no sign errors, offset -0.50 / -0.54 / -0.50 ps, early settled 1.98 / 1.97 / 1.98 ns before the next ref edge, 1.4 / 1.4 / 1.5 uW. No run of the offset search was unresolved at the retiming edge, so the metastability window is narrower than the search's last bracket, 0.0098 ps. The latch regenerates with a time constant of 3.9 / 5.4 / 2.9 ps and its slowest decision took 43 / 59 / 29 ps, about 1.96 / 1.94 / 1.97 ns before the retiming edge | `bbpd` |
+| dco | five single-gate SLVT stages of 32 fins (stage 0 a NAND with en), 76-fin SLVT inverters as fixed load, coarse bit k as 2^k unit cells of 3.15 fF on two-fin LVT switches with each cell's plate wire and junctions and each open plate held at vdd/2 by a divider of two 2 Mohm legs, 192 fine elements of 4-fin SLVT pMOS varactors whose source, drain and body are the code line, LVT output buffer of 8 and 16 fins | see the DCO table below | `dco` |
+| divider | four TSPC 2/3 cells, the fourth held in its start-of-count state while bypassed, static output flop; restart starts the cells one state past the wrap and a blank latch keeps the partial count off div | no wrong count, delay 87 / 123 / 63 ps, duty 62.5 % at N = 16 (42.9 % at least over N = 8 to 16), first divided edge on ck edge N + 1 after restart at every N, 15.0 / 14.0 / 17.0 uW at 4.0 GHz. Top input frequency not run (the bench sweeps it only with `DIVIDER_FMAX=1`) | `divider` |
 | outbuf | LVT taper of 1, 4, 12 and 40 fins | driven by the DCO's own output stage with the divider on ck: settled swing 100.0 / 99.96 / 100.0 % of the supply into 20 fF at 4.0 GHz (103.0 / 102.2 / 103.7 % peak to peak with overshoot), delay 33 / 47 / 24 ps, 67 / 65 / 70 uW | `outbuf` |
 
-The receiver's bench (`refrx`) is in the sign-off configuration but is not run there, because no row judges its figures yet. The block figures
-come from the final design's own runs of each bench (the divider after its restart change, the
-output buffer and detector after their bench changes).
+The short benches took 18.3 CPU-minutes over the three corners. The divider bench, the only one
+of them that prints its cost, took 42,491 to 42,759 time points, 147,015 to 148,009 Newton
+iterations and 237 to 297 s of ngspice CPU a corner.
+
+### DCO
+
+The `dco` bench measures the ends of every band that reaches into 2.0 to 4.0 GHz, five adjacent
+fine codes around 4.0 GHz in every band that holds it, and the supply sensitivity at the code
+nearest 4.0 GHz. The wlscale = 2 column comes from `make wire-load-dco-tt` (and `-ss_hot`,
+`-ff_cold`) at the same commit and date. The runs took 7.8 / 6.8 / 11.8 CPU-minutes at
+wlscale = 1 and 8.3 / 6.2 / 11.8 at wlscale = 2, and predate the bench's print of time points and
+iterations. Bold figures miss their row.
+
+| figure | tt | ss_hot | ff_cold | wlscale = 2, tt / ss_hot / ff_cold |
+|---|---|---|---|---|
+| lowest frequency, band 63 at fine 192 (GHz) | 1.202 | 0.748 | 1.929 | 1.202 / 0.748 / 1.929 |
+| highest frequency, band 0 at fine 0 (GHz) | 7.257 | 5.167 | 9.828 | 5.942 / 4.098 / 8.347 |
+| least band overlap over 2.0 to 4.0 GHz (%) | 42.30 | 26.78 | 59.66 | 45.07 / 30.97 / 61.90 |
+| band holding 4.0 GHz, fine code nearest to it | 11, 140 | 3, 168 | 23, 157 | 8, 150 / 0, 52 / 21, 156 |
+| fine step at 4.0 GHz, largest in every band that holds it (MHz) | 1.765 | **2.077** | 1.731 | 1.746 / 1.895 / 1.591 |
+| mean fine step in the 4.0 GHz band (MHz) | 1.699 | 2.009 | 1.434 | 1.653 / 1.839 / 1.481 |
+| band step at 4.0 GHz (fine LSB) | 96.4 | 106.3 | 69.6 | 90.0 / 99.2 / 65.8 |
+| band step over 2.0 to 4.0 GHz (fine LSB) | 96.4 to 108.9 | 106.3 to 138.7 | 69.3 to 75.8 | 90.0 to 103.5 / 99.2 to 130.4 / 65.8 to 71.6 |
+| largest carry (ordinary band steps), bands | 1.004, 21 to 22 | 1.004, 5 to 6 | 1.030, 61 to 62 | 1.004 / 1.004 / 1.014 |
+| ring start, en to the first ck edge at band 0 (ps) | 114.0 | 160.5 | 83.6 | 138.9 / 201.9 / 98.5 |
+| open coarse plates, lowest and highest level (V) | 0.034, 0.679 | 0.030, 0.638 | 0.035, 0.714 | 0.046, 0.665 / 0.040, 0.627 / 0.050, 0.699 |
+| supply sensitivity at 4.0 GHz (MHz/mV) | 6.07 | 6.13 | 5.29 | 5.85 / 5.23 / 5.24 |
+| DCO supply power near 4.0 GHz (mW) | 1.093 | 0.773 | 1.601 | 1.067 / 0.729 / 1.591 |
+| line bounce, mean fine step with 1 kohm code lines against 10 ohm (%) | +0.41 | -0.23 | -6.02 | +0.26 / +1.44 / -0.40 |
+
+The fine steps are read at 100 points a cycle (2.4 ps) with linear crossings, each code from the
+saved running state with the codes rising, and scaled to 4.0 GHz as (4 GHz / midpoint)^2. The
+bench puts the numerical error of a single step at up to 8 %. The band step is the coarse unit in
+fine LSB, taken in period, where both banks add linearly. A carry is the band step at fine code 0
+where the code carries into bit 1 or higher, over the mean of the ordinary steps on either side.
+The supply sensitivity moves the DCO's own supply by +-10 mV with the code lines held at the
+corner's supply, and the power is the DCO supply's mean over the codes within 3.9 to 4.1 GHz.
+The line bounce runs the five codes of the 4.0 GHz band again with every code line driven through
+10 ohm instead of the decoder's 1 kohm. Every run reads under 1.5 % but the one at ff_cold with
+wlscale = 1, whose -6.02 % a single run cannot tell from the numerical error of its steps.
+
+The fine step at ss_hot misses its row by 4 % with wlscale = 1. The two-fin coarse switches load
+a closed unit resistively at the top of the range, so the fine LSB in period grows by 11 % from
+band 0 to bands 3 and 4, where 4.0 GHz lies at ss_hot. Seven sizings of the switch, the units and
+the fixed load are recorded in `doc/failures.md` (rebuilt DCO), and none met the fine step at
+ss_hot, the overlap at ss_hot and the bottom of the range at ff_cold together.
+
+The supply sensitivity K, 6.07 / 6.13 / 5.29 GHz/V at 4.0 GHz, gives the supply noise that alone
+makes 1 ps rms of jitter. For white supply noise S_v seen by the ring, inside a loop of tracking
+bandwidth fc, sigma_t^2 = K^2 S_v pi / (2 f0^2 fc) with K in Hz/V and f0 = 4.0 GHz. With fc the
+tracking gear's bandwidth at N = 16 from the model (7.60 / 6.60 / 9.30 MHz), 1 ps rms needs S_v
+below 2.1e-18 / 1.8e-18 / 3.4e-18 V^2/Hz, or 1.45 / 1.34 / 1.84 nV/sqrt(Hz), at tt / ss_hot /
+ff_cold. A supply tone of amplitude A at fm above fc gives 1 ps rms at A = sqrt(2) 2 pi fm f0
+sigma_t / K, which is 0.59 / 0.58 / 0.67 mV at fm = 100 MHz. With wlscale = 2 the sensitivity is
+1 to 15 % lower, which loosens these limits for the same fc (A in proportion, S_v with the
+square). These are first-order estimates from the ring's static sensitivity. No run has put noise
+or a tone on the supply, and noise on the decoder's supply, which drives the code lines, would
+move the varactors as well.
 
 ## DCO phase noise
 
 Every figure in this section is an estimate of random noise from the transistor schematic. The
-ASAP7 model cards give no noise parameters, so every .noise run uses BSIM-CMG's default flicker
-parameters (NOIA, NOIB, NOIC, EF), and the flicker figures depend on them.
+ASAP7 model cards give no noise parameters, so every .noise run uses BSIM-CMG's defaults for the
+thermal noise and the flicker (NOIA, NOIB, NOIC, EF), and the flicker figures depend on them.
 
-The `dco_noise` bench runs the DCO at the band and fine code nearest 4.0 GHz, found from a pilot
-at band 8 and a check run at the estimated code, and lands within about 4 fine LSB of it. One
-transient at 100 steps a cycle (trap) gives the ring's impulse sensitivity from 40 charge kicks
-of 1 % of a node's swing charge, eight a node at interleaved phases, so that the five nodes
-cover the cycle at 40 phases. The timing shift of each kick comes from a fit of every ring
-node's crossings, both ways, with one common period and a phase offset for each segment between
-kicks. We take the sensitivity as the same for every node against the phase from that node's own
-rising crossing, because the stages are alike. Each device group is then biased again at 24
-points of one cycle with the voltages of the transient, and .noise (default sparse solver) gives
-its short-circuit noise current into its ring node, white at f0 and flicker from a fit of
-S = A/f + B between 1 kHz and 1 MHz. A group's period jitter is the integral over the cycle of
-h^2 S/2, and its flicker FM is HM1 = (H/T0)^2 A, with H the integral of h weighted by the
-flicker's modulation over the cycle.
+The `dco_noise` bench runs the DCO at a code near 4.0 GHz. A pilot at band 8 and an assumed slope
+give a first code, and at most five check runs step along the fine code within the band until one
+lies within about 0.5 % of 4.0 GHz. One transient at 100 steps a cycle (trap) gives the ring's
+impulse sensitivity from 40 charge kicks of 1 % of a node's swing charge, eight a node at
+interleaved phases, so that the five nodes cover the cycle at 40 phases. The timing shift of each
+kick comes from a fit of every ring node's crossings, both ways, with one common period and a
+phase offset for each segment between kicks. We take the sensitivity as the same for every node
+against the phase from that node's own rising crossing, because the stages are alike. Each device
+group is then biased again at 24 points of one cycle with the voltages of the transient, and
+.noise (default sparse solver, because KLU breaks .noise) gives its short-circuit noise current
+into its ring node, white at f0 and flicker from a fit of S = A/f + B between 1 kHz and 1 MHz. A
+group's period jitter is the integral over the cycle of h^2 S/2, and its flicker FM is
+HM1 = (H/T0)^2 A, with H the integral of h weighted by the flicker's modulation over the cycle.
+
+| group | devices |
+|---|---|
+| `ring_nmos` | the pull-down of every stage, with stage 0's NAND stack (its ring4 and en devices and the wire of their middle node) |
+| `ring_pmos` | the pull-up of every stage |
+| `coarse_bank` | every unit capacitor, switch, plate divider and plate wire |
+| `fine_bank` | the 192 varactors, identical elements on one node and in one state taken once with a count |
+| `fixed_load` | the fixed-load inverters with their wire, the hold device on ring0, and the output buffer's first stage with its wire on ring2 |
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| ring frequency of the run, band / fine code | 4.0048 GHz, 9 / 93 | 4.0077 GHz, 0 / 160 | 3.9999 GHz, 22 / 104 |
-| white period jitter, ring nMOS stacks | 64.7 fs | 86.9 fs | 46.8 fs |
-| white period jitter, ring pMOS stacks | 60.5 fs | 82.4 fs | 43.3 fs |
-| white period jitter, coarse bank | 19.7 fs | 23.5 fs | 11.6 fs |
-| white period jitter, fine bank | 3.0 fs | 7.9 fs | 1.5 fs |
-| white period jitter, dummies, hold device, buffer input | 1.2 fs | 2.2 fs | 0.7 fs |
-| white period jitter, all groups (rms a period) | 90.8 fs | 122.3 fs | 64.9 fs |
-| flicker FM HM1, ring nMOS / pMOS stacks | 1.26e-11 / 1.15e-11 | 1.25e-11 / 1.22e-11 | 9.8e-12 / 8.9e-12 |
-| flicker FM HM1, all groups | 2.40e-11 | 2.47e-11 | 1.87e-11 |
-| free-running phase noise at 1 MHz | -91.4 dBc/Hz | -89.4 dBc/Hz | -93.8 dBc/Hz |
-| free-running phase noise at 10 MHz | -112.6 dBc/Hz | -110.1 dBc/Hz | -115.5 dBc/Hz |
-| 1/f^3 corner | 364 kHz | 206 kHz | 556 kHz |
-| impulse sensitivity, rms (normalised) | 0.674 | 0.646 | 0.681 |
+| ring frequency of the run, band / fine code | 4.0015 GHz, 12 / 43 | 3.9988 GHz, 4 / 61 | 4.0216 GHz, 25 / 3 |
+| white period jitter, ring nMOS | 78.5 fs | 107.8 fs | 56.0 fs |
+| white period jitter, ring pMOS | 70.6 fs | 100.6 fs | 49.6 fs |
+| white period jitter, coarse bank | 26.5 fs | 39.1 fs | 15.4 fs |
+| white period jitter, fine bank | 0.03 fs | 0.08 fs | 0.01 fs |
+| white period jitter, fixed load | 3.2 fs | 5.2 fs | 1.8 fs |
+| white period jitter, all groups (rms a period) | 108.9 fs | 152.7 fs | 76.4 fs |
+| flicker FM HM1, ring nMOS / pMOS | 5.64e-11 / 5.44e-11 | 5.87e-11 / 6.46e-11 | 4.22e-11 / 4.00e-11 |
+| flicker FM HM1, all groups | 1.107e-10 | 1.233e-10 | 8.22e-11 |
+| free-running phase noise at 1 MHz | -87.8 dBc/Hz | -86.1 dBc/Hz | -89.8 dBc/Hz |
+| free-running phase noise at 10 MHz | -110.7 dBc/Hz | -108.0 dBc/Hz | -113.5 dBc/Hz |
+| 1/f^3 corner | 1.17 MHz | 0.66 MHz | 1.75 MHz |
+| impulse sensitivity, rms (normalised) | 0.955 | 1.081 | 0.877 |
+| kick charge, largest edge shift of a kick | 0.79 fC, 0.73 ps | 0.59 fC, 0.85 ps | 1.09 fC, 0.66 ps |
+| phase fit residual, rms | 68 fs | 122 fs | 25 fs |
 | detector input-referred timing noise, rms | 20.8 fs | 38.3 fs | 15.8 fs |
-| CPU of the bench | 133 s | 130 s | 134 s |
+| CPU of the bench | 84 s | 88 s | 91 s |
 
-The phase noise is L(f) = F^3 sum(WHITE^2)/f^2 + F^2 sum(HM1)/(2 f^3) at the run's frequency F.
-The sensitivity is normalised as Gamma = 2 pi q h/T0, with q the supply charge of one cycle over
-the five nodes. Every figure comes from `bench/dco_noise.sh` at commit 26bed67, run on its own on
-2026-12-21 with the header and cells that `signoff sim signoff/nosgear.toml model --corner C`
-wrote for each corner. The `model` bench runs the same script at each corner, and in the CI
-run of 2026-12-21 at commit e0978ef it gave the same figures.
+The phase noise is L(f) = F^3 sum(WHITE^2)/f^2 + F^2 sum(HM1)/(2 f^3) at the run's frequency F,
+and the 1/f^3 corner is where the two terms meet. The sensitivity is normalised as
+Gamma = 2 pi q h/T0, with q the supply charge of one cycle over the five nodes. Every figure
+comes from `bench/dco_noise.sh` as the `model` bench ran it in the runs of the loop noise section
+(`signoff sim signoff/nosgear.toml model --corner C`, 2026-12-21, commit 93e4752), and the same
+figures are the fit lines that the model's noise runs read.
 
-The stacks' thermal noise sets the jitter, and their flicker sets all of HM1. The coarse bank's
-share is its switches' channel noise reaching the ring node through the bank capacitor. In one
-check of the method at tt, 200 steps a cycle moved every figure by under 0.6 %, kicks of 2 %
-moved them by under 1 %, and in a run without kicks the same fit read a mean shift of 0.4 fs and
-6 fs rms a kick (the kicks move the edges by up to 0.5 ps). The open bank plates settle for tens
-of nanoseconds after the start, so each node's edge shape still drifts after the 4.5 ns lead,
-most at ss_hot (74 fs rms fit residual against 24 fs at tt and 4 fs at ff_cold). The fit weighs
-every node and direction the same in each segment, which takes out a drift that differs between
-nodes, and the kicks alternate in sign by pairs, which takes the common drift out of the mean.
+The ring's own devices set the jitter and nearly all of HM1. The coarse bank's share is the noise
+of its switches and plate dividers reaching the ring node through the unit capacitors, and the
+varactors add under 0.1 fs. Against the earlier DCO with two-gate stacks (90.8 fs and an HM1 of
+2.40e-11 at tt, `dco_noise` at commit 26bed67, 2026-12-21) the white jitter is 20 % higher and the
+flicker FM 4.6 times, so the 1/f^3 corner has moved from 364 kHz to 1.17 MHz at tt.
+
+The checks of the method were made on the earlier DCO at tt and have not been repeated on the
+rebuilt one. There, 200 steps a cycle moved every figure by under 0.6 %, kicks of 2 % moved them
+by under 1 %, and a run without kicks read a mean shift of 0.4 fs and 6 fs rms a kick. Open bank
+plates that still settle after the 4.5 ns lead change each node's edge shape on their own. The
+fit weighs every node and direction the same in each segment, which takes out a drift
+that differs between nodes, and the kicks alternate in sign by pairs, which takes the common drift
+out of the mean. The run at ff_cold sits at fine code 3, within 0.54 % of 4.0 GHz.
 
 What the method leaves out:
 
 - The bank groups' noise current rises with frequency, since it reaches the ring through a
   capacitor, and it is taken at f0 for every harmonic of the sensitivity. Their flicker gives no
   1/f current at the ring node, so their HM1 is 0. A slow change of a closed switch's resistance
-  moves the bank's capacitance and so the frequency, and that is not covered.
-- Each stack is one source, so the flicker of its two devices counts as fully correlated.
+  or of a code line's level moves the banks' capacitance and so the frequency, and that is not
+  covered.
+- Stage 0's NAND stack is one source, so the flicker of its two nMOS counts as fully correlated.
 - The output buffer's second stage is left out. Its noise moves the ck edge but does not build
   up in the ring's phase.
 - The detector figure is the white noise of the StrongARM input pair only, from .noise at the
   bias of the sampling instant with the divided edge at the flip point (found by bisection),
-  over the noise bandwidth 1/(4 tau) of the regeneration (tau 3.8 / 5.4 / 4.2 ps from the
+  over the noise bandwidth 1/(4 tau) of the regeneration (tau 3.76 / 5.42 / 4.22 ps from the
   split's growth), divided by the slope of the sampled divided edge. The input inverters and the
   pair's flicker, which moves the flip point slowly, are left out.
 
@@ -509,10 +632,30 @@ mismatch benches were not run at wlscale = 2, and the logic and flow rows have n
 
 ## Not yet characterised
 
-The OpenROAD flow and the sequencer's standby state are not built, and the doubled wire loads
-break the DCO's band overlap and its range at ss_hot. A DCO rebuilt for doubled wire loads (a
-varactor fine bank driven by the code lines) held its overlap and range there but not the
-transistor loop's window in the tracking gear, so it is not in this release
-(`doc/failures.md`, rebuilt DCO). The supply sensitivity of this release's DCO is not measured.
 These stand in `signoff/pending` with every other row, case and fault that is not met or not
-built.
+built:
+
+- The OpenROAD flow, with its routing and slack rows and its hold fault, and the sequencer's
+  standby state are not built.
+- The fine step at 4.0 GHz misses at ss_hot with wlscale = 1 (2.077 MHz), and relock with
+  shifting on misses the stretch row at ss_hot (260 ns).
+- With doubled wire loads one of the 18 cold starts at ss_hot never locks, and the model's step
+  response misses the transistor loop's by 20.9 / 34.1 / 28.7 %. The mismatch rows have no
+  figure at wlscale = 2.
+- At the corner crossings the DCO's overlap falls to 16.07 % at slow and cold, and its fine step
+  misses with slow transistors and low passives. The model and loop benches were not run there.
+- The run limit of a locked loop in the wide gear is not changed, and the cause of the tracking
+  gear's one fall of lock in the transfer at tt is not found.
+- The ring's start delay is measured at band 0 by the `dco` bench and at the 4.0 GHz code by the
+  model bench, which takes that one figure for every band.
+- Only the hop from 12 to 16 is held to its row. The cases of the other hops, of large phase and
+  frequency errors, of a reference tone and of 3 and 6 dB more ring noise are not built, and the
+  jitter transfer does not yet start below 1 MHz.
+- A target just above band 0 at fine code 0 repeats the searches without `cal_fail`, and the
+  logic's unit bench lists one miss of a second fine search near fine code 0.
+- The loop bench's CPU has no figure from a quiet machine, and CI is over its wall-time and CPU
+  budget.
+
+Besides these, the supply sensitivity gives no measured supply-noise or supply-tone response, only
+the estimates under Blocks. Seed 0 of the mismatch benches, the divider's top input frequency and
+the checks of the noise bench's method were not run on these sources.
