@@ -5,7 +5,7 @@ nosgear is an integer-N bang-bang digital PLL that makes 2.0 to 4.0 GHz in 250 M
 192-element thermometer fine bank is divided by N = 8 to 16 and compared with the reference by a
 StrongARM bang-bang detector. Logic clocked by the reference turns one early/late bit a cycle into
 bank codes through a proportional-integral filter with two gears. The wide gear acquires, and the
-tracking gear, at half the wide gear's proportional gain, holds lock.
+tracking gear, at lower gains (KP 3 against 5 by default), holds lock.
 
 Every figure below names the run that made it and says what it comes from. All are pre-layout:
 no analog block is drawn on ASAP7, and the schematics carry junction areas and estimated wire
