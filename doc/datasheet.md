@@ -619,16 +619,18 @@ mismatch benches were not run at wlscale = 2, and the logic and flow rows have n
 ## Plots
 
 - `plots/dco_tuning.png`: band ends at fine code 0 and 192 at each corner over the bands that reach
-  into 2.0 to 4.0 GHz, and the top of the range, from the `dco` bench
-  (schematic), made by `tools/plots.sh tuning`.
+  into 2.0 to 4.0 GHz, and the top of the range, from the `dco` bench runs of
+  `make wire-load-reference` at commit 1b2521d on 2026-12-21 (schematic, wlscale 1), made by
+  `tools/plots.sh tuning`.
 - `plots/phase_noise_tt.png`: phase noise of the 4.0 GHz output in the tracking gear at tt from the
   model with each noise source alone, every source together and no noise (the sigma-delta's and
   the limit cycle's deterministic part), from the fit of `signoff sim signoff/nosgear.toml model
-  --corner tt` of 2026-12-21 (commit 8d69c94), made by `tools/plots.sh phase-noise` (`make
-  phase-noise`). Every curve is a model estimate.
-- `plots/lock_transient_tt.png`: phase error at the detector per reference cycle through the wide
-  gear, lock, the shift and the tracking gear, from the `loop` bench at tt in the CI run of
-  2026-12-21 at commit 3aa6363 (whole loop on transistors, noiseless), made by `tools/plots.sh lock`.
+  --corner tt` at commit 93e4752 on 2026-12-21 (the logic with the gain taper), made by
+  `tools/plots.sh phase-noise` (`make phase-noise`). Every curve is a model estimate.
+- `plots/lock_transient_tt.png`: phase error at the detector per reference cycle through the
+  pull-in, lock, the shift and the taper into the tracking gear, from the `loop` bench at tt,
+  `signoff sim` at commit fa07784 on 2026-12-21 (whole loop on transistors, noiseless), made by
+  `tools/plots.sh lock`.
 
 ## Not yet characterised
 
