@@ -30,10 +30,10 @@ $(CROSSING_TARGETS): crossing-%: all
 WIRE_LOAD_LONG := loop dco model
 WIRE_LOAD_SHORT := refrx bbpd divider outbuf
 WIRE_LOAD_RUN := $(STUDY_RUN)/wire_loads
-WIRE_LOAD_TARGETS := $(foreach bench,$(WIRE_LOAD_LONG),$(addprefix wire-load-$(bench)-,$(STUDY_CORNERS))) wire-load-short
-WIRE_LOAD_REFERENCE ?= doc/figures_rebuilt_dco_2026-12-21.csv
+WIRE_LOAD_TARGETS := $(foreach bench,$(WIRE_LOAD_LONG),$(addprefix wire-load-$(bench)-,$(STUDY_CORNERS))) wire-load-short wire-load-mismatch
+WIRE_LOAD_REFERENCE ?= doc/figures_signoff.csv
 
-.PHONY: wire-loads wire-load-table wire-load-runs wire-load-short
+.PHONY: wire-loads wire-load-table wire-load-runs wire-load-short wire-load-mismatch wire-load-reference-signoff
 # A missed row makes its run fail, so the runs go on past failures (-k) and the table is written
 # from whatever they left, with every missing figure named. The target still fails after it.
 wire-loads: all
@@ -50,6 +50,16 @@ $(filter-out wire-load-short,$(WIRE_LOAD_TARGETS)): wire-load-%: all
 wire-load-short: all
 	signoff sim $(STUDY_CONFIG) $(WIRE_LOAD_SHORT) --corner tt,ss_hot,ff_cold \
 		--at wlscale=2 -j 1 --out $(WIRE_LOAD_RUN)/short
+
+# The mismatch rows are judged at tt alone.
+wire-load-mismatch: all
+	signoff sim $(STUDY_CONFIG) dco_mismatch bbpd_mismatch --corner tt \
+		--at wlscale=2 -j 1 --out $(WIRE_LOAD_RUN)/mismatch-tt
+
+# The wlscale = 1 reference from the figures of the last whole sign-off run (make check).
+wire-load-reference-signoff:
+	test -s $(STUDY_RUN)/nosgear/spec/values.csv
+	cp $(STUDY_RUN)/nosgear/spec/values.csv $(WIRE_LOAD_REFERENCE)
 
 # From the runs already under $(WIRE_LOAD_RUN), with no run of its own.
 wire-load-table:

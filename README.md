@@ -43,67 +43,73 @@ model). `tools/plots.sh` redraws the plots from those runs into `build/plots/`; 
 
 ## Results
 
-Figures from `signoff sim signoff/nosgear.toml BENCH --corner CORNER` runs and the CI run of
-2026-12-21, named in the last column. "schematic" means transistor schematics with junction
-areas and estimated wire loads (nothing is drawn or extracted); "model" means the loop model
-fitted at that corner by the `model` bench, with its noise off. Bold figures miss their row.
+Figures from the CI run of 2026-12-21 at commit 9f8ff86 (clean clone, `.ci/run`), each row
+naming its bench. "schematic" means transistor schematics with junction areas and estimated wire
+loads (nothing is drawn or extracted); "model" means the loop model fitted at that corner by the
+`model` bench, with its noise off. Bold figures miss their row.
 
 | row | specification | tt | ss_hot | ff_cold | run, source |
 |---|---|---|---|---|---|
-| lowest frequency (GHz) | at most 2.0 | 1.230 | 0.763 | 1.968 | `dco`, schematic |
-| highest frequency (GHz) | at least 4.0 | 6.153 | 4.320 | 8.365 | `dco`, schematic |
-| least band overlap (%) | at least 25 | 30.3 | 32.6 | 27.7 | `dco`, schematic |
-| fine step at 4.0 GHz (MHz) | at most 2.0 | 1.28 | 1.94 | 0.88 | `dco`, schematic |
-| least band overlap, worst of 10 mismatch seeds (%) | at least 25 at tt | 30.05 | | | `dco_mismatch`, schematic |
-| fine step at 4.0 GHz, worst of 10 mismatch seeds (MHz) | at most 2.0 at tt | 1.270 | | | `dco_mismatch`, schematic |
-| relock N = 12 to 16, shifting on (ns) | at most 500 (stretch 250) | 152 | 124 | 104 | `model`, model |
-| relock, shifting disabled (ns) | at most 3000 | 292 | 212 | 180 | `model`, model |
-| cold lock, worst over N = 8, 12, 16 and six places in the band (ns) | at most 2000 | 1597 | 1577 | 1893 | `model`, model |
-| random jitter, 1 to 125 MHz at 4.0 GHz, tracking gear (ps rms) | at most 5 (stretch 4) | 0.98 | 1.48 | 0.67 | `model`, model estimate, noise on |
-| tracking-gear bandwidth at N = 16 (MHz) | 6.4 to 9.6 at tt (stretch: every corner) | 7.49 | **6.16** (stretch) | 7.62 | `model`, model estimate, noise on |
-| wide-gear bandwidth at N = 16 (MHz) | below 25 | 22.04 | 19.05 | 21.24 | `model`, model estimate, noise on |
-| falls of lock in 2^16 locked cycles with noise, both gears | 0 (project row) | 0 | 0 | 0 | `model`, model estimate, noise on |
-| reference cycles held within +-10 ps at the end of the run | at least 32 | 50 | 50 | 50 | `loop`, schematic |
-| divided-clock phase error in the tracking gear, noiseless (ps pk-pk) | at most 12 | 1.79 | 4.36 | 4.47 | `loop`, schematic |
-| supply power at 4.0 GHz in lock, analog blocks (mW) | at most 12 at tt | 0.99 | | | `loop`, schematic |
-| model against the transistor loop, phase step (%) | at most 20 | 5.44 | 0.79 | 10.51 | `loop`, schematic and model |
-| logic bench: failed cases, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 45, 0 | | | `logic`, model around the RTL |
-| divided periods with a wrong count, hops and restarts included | 0 (project row) | 0 | 0 | 0 | `divider`, schematic |
-| detector sign errors, offset (ps) | 0, within 2 (project rows) | 0, -0.50 | 0, -0.54 | 0, -0.50 | `bbpd`, schematic |
-| detector offset over 10 mismatch seeds, standard deviation (ps) | at most 2 at tt (project row) | 0.57 | | | `bbpd_mismatch`, schematic |
-| output swing into 20 fF at 4.0 GHz, settled levels (% of supply) | at least 90 (project row) | 100.0 | 99.96 | 100.0 | `outbuf`, schematic |
-| receiver: edge of ref (ps), duty cycle (%) | at most 20, 48 to 52 (project rows) | 7.98, 50.05 | 12.54, 50.04 | 5.44, 50.06 | `refrx`, schematic |
+| lowest frequency (GHz) | at most 2.0 | @range_low_tt@ | @range_low_ss_hot@ | @range_low_ff_cold@ | `dco`, schematic |
+| highest frequency (GHz) | at least 4.0 | @range_high_tt@ | @range_high_ss_hot@ | @range_high_ff_cold@ | `dco`, schematic |
+| least band overlap (%) | at least 25 | @band_overlap_tt@ | @band_overlap_ss_hot@ | @band_overlap_ff_cold@ | `dco`, schematic |
+| fine step at 4.0 GHz (MHz) | at most 2.0 | @fine_step_tt@ | **@fine_step_ss_hot@** | @fine_step_ff_cold@ | `dco`, schematic |
+| least band overlap of bands 31 and 32, worst of 10 mismatch seeds (%) | at least 25 at tt | @band_overlap_mismatch_tt@ | | | `dco_mismatch`, schematic |
+| fine step at 4.0 GHz, worst of 10 mismatch seeds (MHz) | at most 2.0 at tt | @fine_step_mismatch_tt@ | | | `dco_mismatch`, schematic |
+| relock N = 12 to 16, shifting on (ns) | at most 500 (stretch 250) | @relock_tt@ | @relock_ss_hot@ (stretch missed) | @relock_ff_cold@ | `model`, model |
+| relock, shifting disabled (ns) | at most 3000 | @relock_no_shift_tt@ | @relock_no_shift_ss_hot@ | @relock_no_shift_ff_cold@ | `model`, model |
+| cold lock, worst over N = 8, 12, 16 and six places in the band (ns) | at most 2000 | @cold_lock_tt@ | @cold_lock_ss_hot@ | @cold_lock_ff_cold@ | `model`, model |
+| random jitter, 1 to 125 MHz at 4.0 GHz, tracking gear (ps rms) | at most 5 (stretch 4) | @random_jitter_tt@ | @random_jitter_ss_hot@ | @random_jitter_ff_cold@ | `model`, model estimate, noise on |
+| tracking-gear bandwidth at N = 16 (MHz) | 6.4 to 9.6 at tt (stretch: every corner) | @bandwidth_tracking_tt@ | @bandwidth_tracking_ss_hot@ | @bandwidth_tracking_ff_cold@ | `model`, model estimate, noise on |
+| wide-gear bandwidth at N = 16 (MHz) | below 25 | @bandwidth_wide_tt@ | @bandwidth_wide_ss_hot@ | @bandwidth_wide_ff_cold@ | `model`, model estimate, noise on |
+| falls of lock in 2^16 locked cycles with noise, both gears | 0 (project row) | @lock_noise_tt@ | @lock_noise_ss_hot@ | @lock_noise_ff_cold@ | `model`, model estimate, noise on |
+| reference cycles held within +-10 ps at the end of the run | at least 32 | @lock_all_tt@ | @lock_all_ss_hot@ | @lock_all_ff_cold@ | `loop`, schematic |
+| divided-clock phase error in the tracking gear, noiseless (ps pk-pk) | at most 12 | @deterministic_jitter_tt@ | @deterministic_jitter_ss_hot@ | @deterministic_jitter_ff_cold@ | `loop`, schematic |
+| supply power at 4.0 GHz in lock, analog blocks (mW) | at most 12 at tt | @power_tt@ | | | `loop`, schematic |
+| model against the transistor loop, phase step (%) | at most 20 | @model_agreement_tt@ | @model_agreement_ss_hot@ | @model_agreement_ff_cold@ | `loop`, schematic and model |
+| logic bench: failed cases, cases, unknown outputs after reset | 0, at least 6, 0 | @logic_failures_tt@, @logic_cases_tt@, @logic_reset_unknowns_tt@ | | | `logic`, model around the RTL |
+| divided periods with a wrong count, hops and restarts included | 0 (project row) | @divider_hop_count_tt@ | @divider_hop_count_ss_hot@ | @divider_hop_count_ff_cold@ | `divider`, schematic |
+| detector sign errors, offset (ps) | 0, within 2 (project rows) | @bbpd_sign_tt@, @bbpd_offset_tt@ | @bbpd_sign_ss_hot@, @bbpd_offset_ss_hot@ | @bbpd_sign_ff_cold@, @bbpd_offset_ff_cold@ | `bbpd`, schematic |
+| detector offset over 10 mismatch seeds, standard deviation (ps) | at most 2 at tt (project row) | @bbpd_offset_mismatch_tt@ | | | `bbpd_mismatch`, schematic |
+| output swing into 20 fF at 4.0 GHz, settled levels (% of supply) | at least 90 (project row) | @outbuf_swing_tt@ | @outbuf_swing_ss_hot@ | @outbuf_swing_ff_cold@ | `outbuf`, schematic |
+| receiver: edge of ref (ps), duty cycle (%) | at most 20, 48 to 52 (project rows) | @refrx_edge_tt@, @refrx_duty_tt@ | @refrx_edge_ss_hot@, @refrx_duty_ss_hot@ | @refrx_edge_ff_cold@, @refrx_duty_ff_cold@ | `refrx`, schematic |
 
-Every figure in the table comes from the CI run of 2026-12-21 at commit 3aa6363. The `model` rows
-with noise on are estimates: the model draws the ring's white and flicker FM from the DCO noise
-bench (impulse sensitivity from charge kicks and .noise at the cycle's bias points, with
-BSIM-CMG's default flicker parameters), the detector's input noise and a reference with a white
-floor of -160 dBc/Hz (0.10 ps rms). The relock and cold-lock rows have the noise off.
+The `model` rows with noise on are estimates: the model draws the ring's white and flicker FM
+from the DCO noise bench (impulse sensitivity from charge kicks and .noise at the cycle's bias
+points, with BSIM-CMG's default flicker parameters), the detector's input noise and a reference
+with a white floor of -160 dBc/Hz (0.10 ps rms). The relock and cold-lock rows have the noise off.
+Relock at ss_hot has two outcomes that the wide gear's overshoot after the hop decides, 60 to 110
+ns or 236 to 308 ns when the DCO table is scaled by a few parts in 10^5, and this run took the
+slow one, over the stretch row's 250 ns.
 
 The loop is one whole-transistor run at every corner. It starts from preset codes with the
-divided edge 12 ps late, outside the +-10 ps window, and the bench sets W = 16, the wide gear at
-the pull-in registers' reset values (KP 24/16 LSB, KI 512/4096 LSB a cycle), the tracking gear at
-its reset values and `shift_delay` 1. Lock asserts at reference cycle 19, the end of the first
-block, the tracking gear follows one cycle later and the run ends 32 tracking cycles after that.
-The deterministic jitter is taken over those tracking cycles, so its window holds the hand-over
-from the wide gear. It comes from noiseless transients and says nothing of random jitter. The
-model comparison covers the step response up to the first decision within 0.5 ps of zero. The
-power figure leaves out the logic.
+divided edge 12 ps late, outside the +-10 ps window. The bench sets W = 16, the wide gear at the
+pull-in registers' reset values (KP 48/16 LSB, KI 768/4096 LSB a cycle), the tracking gear at its
+reset values (KP 3/16, KI 48/4096), both scaled by 42/64 at N = 16, and `shift_delay` 1. Lock
+asserts at reference cycle 19, the end of the first block, and the tracking gear follows one
+cycle later. The filter then takes the fall from the pull-in gains in halving stages of 8 cycles
+(24/384, 12/192, 6/96), so the tracking gains themselves run the last 8 of the 32 tracking
+cycles. The deterministic jitter is taken over those 32 cycles, so its window holds the shift and
+the taper. It comes from noiseless transients and says nothing of random jitter. The model
+comparison covers the step response up to the first decision within 0.5 ps of zero. The power
+figure leaves out the logic. On an otherwise idle machine the bench took 23.8 / 22.7 / 26.5
+CPU-minutes at tt / ss_hot / ff_cold, of which the closed run took 74,336 / 71,475 / 81,406 time
+points and 279,519 / 260,506 / 315,210 Newton iterations (`signoff sim` at commit fa07784).
 
-Not met or not built, each with its figures in `signoff/pending`: CI's wall time and CPU, the
-tracking bandwidth's stretch row at ss_hot (6.16 MHz), the wide gear at N = 8 and ff_cold
-(25.04 MHz) and its run limit in lock, the OpenROAD flow and its hold fault, the sequencer's
-standby state, the DCO's band overlap and range at doubled wire loads with the cold start and the
-model agreement there, and the parts of the last design review that are not built yet. A DCO
-rebuilt for doubled wire loads met its overlap and range there, but its transistor loop did not
-hold the +-10 ps window in the tracking gear, so this release keeps the earlier DCO
-(`doc/failures.md`, rebuilt DCO). `doc/datasheet.md` gives the noise, mismatch, crossing and
-wire-load studies and the blocks' own figures, and `doc/failures.md` what failed on the way.
+The DCO misses its fine step at ss_hot (2.08 MHz against 2.0), because the LVT coarse switches'
+on-resistance makes the fine LSB 11 % larger in the bands that hold 4.0 GHz there than in band 0.
+Seven sizings were tried (`doc/failures.md`, rebuilt DCO), and the row stands in
+`signoff/pending`. Also open there, each with its figures: the flow and its hold fault, the
+sequencer's standby state, the wide gear's run limit in lock, the stretch relock at ss_hot, the
+model agreement and one cold start at doubled wire loads, the DCO mismatch bench at doubled wire
+loads, the overlap and fine step at three corner crossings, and the parts of the last design
+review that are not built yet. `doc/datasheet.md` gives the blocks, the noise, mismatch,
+crossing and wire-load studies, and `doc/failures.md` what failed on the way.
 
 The DCO tuning curves (`doc/plots/dco_tuning.png`), the lock transient at tt
 (`doc/plots/lock_transient_tt.png`) and the phase noise by source at tt
 (`doc/plots/phase_noise_tt.png`, model estimate) are made by `tools/plots.sh` from the `dco`,
-`loop` and `model` runs.
+`loop` and `model` runs that the datasheet names.
 
 ## Tools
 
@@ -124,32 +130,34 @@ The ASAP7 kit is read from `$PDK_ROOT/asap7`.
 ## Commands
 
 The main job, the loop model at the typical corner: the block benches, the DCO noise bench, the
-fit, the relock and cold-lock runs and the noise runs (about 10 minutes of CPU):
+fit, the relock and cold-lock runs and the noise runs (@MODEL_TT_CPU@ minutes of CPU at tt in the
+CI run of 2026-12-21 at 9f8ff86):
 
 ```
 make model
 ```
 
-The tests, which build everything, run the unit tests and then the whole sign-off run (73.2
-minutes on 8 cores and 246 CPU-minutes, builds included, in the CI run of 2026-12-21 at
-3aa6363, over the 150 quiet CPU-minutes we allow CI; see `signoff/pending`):
+The tests, which build everything, run the unit tests and then the whole sign-off run with its
+three planted faults (@CI_WALL@ minutes on 8 cores and @CI_CPU@ CPU-minutes, builds included, in
+that CI run; see `ci_budget` in `signoff/pending`):
 
 ```
 make check
 ```
 
-The unit tests alone (logic, model, measurement tool, mismatch writer, behavioural views, a few minutes) are
-`make test`. `make phase-noise` redraws the phase-noise plot from a model fit. The loop bench
-at tt is `make loop` (34.5 minutes of CPU in that CI run, 76,913 time points and 291,251 Newton
-iterations), `make loop-whole` runs it at all three corners, `make loop-step-check` compares the
-loop's steps at tt, and the DCO at all three corners is `make dco` (37 minutes of CPU on a busy
-machine). Two studies run outside CI, each one `signoff sim` call a
-core: `make -j3 crossings` runs each block's bench at four corner crossings (about 150 minutes of
-CPU), and `make -j3 wire-loads` runs every transistor bench at doubled wire loads (wlscale = 2,
-about 265) and writes the margin table with `tools/gen_wire_load_table.sh`. The datasheet records
-both. `.ci/run` installs what the build needs from Debian,
-runs `make check`, and prints `signoff/pending`, the list of rows, cells and faults that are not
-met or not built yet.
+The unit tests alone (logic, model, measurement tool, mismatch writer, behavioural views, a few
+minutes) are `make test`. `make phase-noise` redraws the phase-noise plot from a model fit. The
+loop bench at tt is `make loop` (23.8 minutes of CPU on an otherwise idle machine, `signoff sim`
+at commit fa07784), `make loop-whole` runs it at all three corners, `make loop-step-check`
+compares the loop's steps at tt, and the DCO at all three corners is `make dco` (26.4 minutes of
+CPU in the runs of `make wire-load-reference` at commit 1b2521d). `make dco-bounce` runs the DCO
+bench with the code lines' bounce check, which sign-off leaves out. Two studies run outside CI,
+each one `signoff sim` call a core: `make -j3 crossings` runs each block's bench at four corner
+crossings (61.8 minutes of CPU at commit 1b2521d), and `make -j3 wire-loads` runs every
+transistor bench at doubled wire loads (wlscale = 2, about 156 minutes of CPU) and writes the
+margin table with `tools/gen_wire_load_table.sh`. The datasheet records both. `.ci/run` installs
+what the build needs from Debian, runs `make check`, and prints `signoff/pending`, the list of
+rows, cells and faults that are not met or not built yet.
 
 ## Layout
 

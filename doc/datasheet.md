@@ -96,74 +96,76 @@ is 1245 / 1137 / 1229 ns with the taper (model bench, same runs as above, noise 
 
 ## Results
 
-Figures from `signoff sim` runs and the CI run of 2026-12-21 (commit 3aa6363) with the sources of this release,
-each row naming its bench. "schematic" means transistor schematics with junction areas and
-estimated wire loads; nothing is drawn or extracted. "model" means the loop model fitted at that
-corner by the `model` bench from the block benches run there, with its noise off. Bold figures
-miss their row.
+Figures from the CI run of 2026-12-21 at commit 9f8ff86 (clean clone, `.ci/run`), each row
+naming its bench. "schematic" means transistor schematics with junction areas and estimated wire
+loads; nothing is drawn or extracted. "model" means the loop model fitted at that corner by the
+`model` bench from the block benches run there, with its noise off. Bold figures miss their row.
 
 | row | specification | tt | ss_hot | ff_cold | run, source |
 |---|---|---|---|---|---|
-| output range, lowest frequency | at most 2.0 GHz | 1.230 | 0.763 | 1.968 | `dco`, schematic |
-| output range, highest frequency | at least 4.0 GHz | 6.153 | 4.320 | 8.365 | `dco`, schematic |
-| band overlap over 2.0 to 4.0 GHz | at least 25 % | 30.3 | 32.6 | 27.7 | `dco`, schematic |
-| fine step at 4.0 GHz | at most 2.0 MHz | 1.28 | 1.94 | 0.88 | `dco`, schematic |
-| band overlap over 2.0 to 4.0 GHz, worst of 10 mismatch seeds | at least 25 % at tt | 30.05 | | | `dco_mismatch`, schematic |
-| fine step at 4.0 GHz, worst of 10 mismatch seeds | at most 2.0 MHz at tt | 1.270 | | | `dco_mismatch`, schematic |
-| relock N = 12 to 16 from stored codes, shifting on | at most 500 ns (stretch 250) | 152 | 124 | 104 | `model`, model |
-| relock, shifting disabled | at most 3000 ns | 292 | 212 | 180 | `model`, model |
-| cold lock with the searches, worst of 18 runs | at most 2000 ns | 1597 | 1577 | 1893 | `model`, model |
-| lock held at the end of the run | at least 32 cycles | 50 | 50 | 50 | `loop`, schematic |
-| deterministic jitter, tracking gear, N = 16 | at most 12 ps pk-pk | 1.79 | 4.36 | 4.47 | `loop`, noiseless, schematic |
-| power at 4.0 GHz | at most 12 mW at tt | 0.99 | (0.65) | (1.53) | `loop`, schematic, analog blocks only |
-| receiver: edge of ref, duty cycle (project rows) | at most 20 ps, 48 to 52 % | 7.98, 50.05 | 12.54, 50.04 | 5.44, 50.06 | `refrx`, schematic |
-| model against transistors, phase step | within 20 % | 5.44 | 0.79 | 10.51 | `loop` and model |
-| random jitter, 1 to 125 MHz at 4.0 GHz, tracking gear | at most 5 ps rms (stretch 4) | 0.98 | 1.48 | 0.67 | `model`, model estimate, noise on |
-| tracking-gear bandwidth, N = 16 | 6.4 to 9.6 MHz at tt (stretch: every corner) | 7.49 | **6.16** (stretch) | 7.62 | `model`, model estimate, noise on |
-| wide-gear bandwidth, N = 16 | below 25 MHz | 22.04 | 19.05 | 21.24 | `model`, model estimate, noise on |
-| falls of lock in 2^16 locked cycles with noise, both gears | 0 (project row) | 0 | 0 | 0 | `model`, model estimate, noise on |
-| logic bench failures, cases, reset unknowns | 0, at least 6, 0 | 0, 45, 0 | | | `logic`, RTL around the model |
+| output range, lowest frequency | at most 2.0 GHz | @range_low_tt@ | @range_low_ss_hot@ | @range_low_ff_cold@ | `dco`, schematic |
+| output range, highest frequency | at least 4.0 GHz | @range_high_tt@ | @range_high_ss_hot@ | @range_high_ff_cold@ | `dco`, schematic |
+| band overlap over 2.0 to 4.0 GHz | at least 25 % | @band_overlap_tt@ | @band_overlap_ss_hot@ | @band_overlap_ff_cold@ | `dco`, schematic |
+| fine step at 4.0 GHz | at most 2.0 MHz | @fine_step_tt@ | **@fine_step_ss_hot@** | @fine_step_ff_cold@ | `dco`, schematic |
+| band overlap of bands 31 and 32, worst of 10 mismatch seeds | at least 25 % at tt | @band_overlap_mismatch_tt@ | | | `dco_mismatch`, schematic |
+| fine step at 4.0 GHz, worst of 10 mismatch seeds | at most 2.0 MHz at tt | @fine_step_mismatch_tt@ | | | `dco_mismatch`, schematic |
+| relock N = 12 to 16 from stored codes, shifting on | at most 500 ns (stretch 250) | @relock_tt@ | @relock_ss_hot@ (stretch missed) | @relock_ff_cold@ | `model`, model |
+| relock, shifting disabled | at most 3000 ns | @relock_no_shift_tt@ | @relock_no_shift_ss_hot@ | @relock_no_shift_ff_cold@ | `model`, model |
+| cold lock with the searches, worst of 18 runs | at most 2000 ns | @cold_lock_tt@ | @cold_lock_ss_hot@ | @cold_lock_ff_cold@ | `model`, model |
+| lock held at the end of the run | at least 32 cycles | @lock_all_tt@ | @lock_all_ss_hot@ | @lock_all_ff_cold@ | `loop`, schematic |
+| deterministic jitter, tracking gear, N = 16 | at most 12 ps pk-pk | @deterministic_jitter_tt@ | @deterministic_jitter_ss_hot@ | @deterministic_jitter_ff_cold@ | `loop`, noiseless, schematic |
+| power at 4.0 GHz | at most 12 mW at tt | @power_tt@ | (@power_ss_hot@) | (@power_ff_cold@) | `loop`, schematic, analog blocks only |
+| receiver: edge of ref, duty cycle (project rows) | at most 20 ps, 48 to 52 % | @refrx_edge_tt@, @refrx_duty_tt@ | @refrx_edge_ss_hot@, @refrx_duty_ss_hot@ | @refrx_edge_ff_cold@, @refrx_duty_ff_cold@ | `refrx`, schematic |
+| model against transistors, phase step | within 20 % | @model_agreement_tt@ | @model_agreement_ss_hot@ | @model_agreement_ff_cold@ | `loop` and model |
+| random jitter, 1 to 125 MHz at 4.0 GHz, tracking gear | at most 5 ps rms (stretch 4) | @random_jitter_tt@ | @random_jitter_ss_hot@ | @random_jitter_ff_cold@ | `model`, model estimate, noise on |
+| tracking-gear bandwidth, N = 16 | 6.4 to 9.6 MHz at tt (stretch: every corner) | @bandwidth_tracking_tt@ | @bandwidth_tracking_ss_hot@ | @bandwidth_tracking_ff_cold@ | `model`, model estimate, noise on |
+| wide-gear bandwidth, N = 16 | below 25 MHz | @bandwidth_wide_tt@ | @bandwidth_wide_ss_hot@ | @bandwidth_wide_ff_cold@ | `model`, model estimate, noise on |
+| falls of lock in 2^16 locked cycles with noise, both gears | 0 (project row) | @lock_noise_tt@ | @lock_noise_ss_hot@ | @lock_noise_ff_cold@ | `model`, model estimate, noise on |
+| logic bench failures, cases, reset unknowns | 0, at least 6, 0 | @logic_failures_tt@, @logic_cases_tt@, @logic_reset_unknowns_tt@ | | | `logic`, RTL around the model |
 | routing violations, setup and hold slack | 0, at least 0, at least 0 | not built | | | `flow` |
 
 Relock is the time from the level write to the first of 32 reference cycles with the phase error
-within 10 ps. Cold lock is the same from the reset release. The relock times depend on the DCO
-table to well below its numerical error: at tt, moving every table point by up to 0.01 % gave 44
-to 84 ns with shifting and 64 to 528 ns without, while the worst cold lock stayed within 1593 to
-1601 ns. The figures above come from the model bench before its DCO table started from a saved
-ring state; with it, tt gave 64, 312 and 1597 ns. The cold-lock sweep places the target
+within 10 ps. Cold lock is the same from the reset release. The cold-lock sweep places the target
 at six points across its band (0, 0.2, ... 1) by scaling the DCO's table, at N = 8, 12 and 16.
-The worst runs are N = 8 at place 0.8 (tt), N = 16 at place 0 (ss_hot) and N = 8 at place 1
-(ff_cold), where the range check at band 63 takes the detector's sign after its count.
+Relock with shifting on has two outcomes at tt and ss_hot, set by how far the wide gear overshoots
+after the hop's start error of about 31 ps: with the DCO table scaled by 0.99996 to 1.00004 in
+nine steps it took 60 to 110 ns or 236 to 308 ns (model bench fits of 2026-12-21 at commit
+93e4752), and at ss_hot the CI run took the slow one, over the stretch row's 250 ns.
 
 The transistor loop runs whole at every corner. It starts in the wide gear from preset codes with
-the divided edge 12 ps late, outside the +-10 ps window, with W = 16, the wide gear at the gains
-the logic gives it after its searches (the pull-in registers' reset values, KP 24/16 LSB and KI
-512/4096 LSB a cycle), the tracking gear at its reset values (KP 2/16, KI 32/4096) and the gear
-shift on the cycle after lock (`shift_delay` 1). The pull-in closes the start within the first
-block, lock asserts at cycle 19, the end of that block, the tracking gear follows one cycle later
-and the run holds 32 tracking cycles. The cycles held are counted within +-10 ps at the end of
-the record, and the deterministic jitter is taken over the tracking cycles, so its window holds
-the hand-over from the wide gear. The step is 3 ps, the largest that `make loop-step-check`
-showed safe at tt (the closed runs compared up to the first decision within 0.5 ps of zero, the
-open runs with the gains at zero within 1 ps). The power figure leaves out the logic, which runs
-in Icarus in this run; the plan budgets it at 0.5 mW. The ss_hot and ff_cold power is shown for
-reference.
+the divided edge 12 ps late, outside the +-10 ps window, with W = 16, the wide gear at the
+pull-in registers' reset values (KP 48/16 LSB, KI 768/4096 LSB a cycle), the tracking gear at its
+reset values (KP 3/16, KI 48/4096), both scaled by `scale_n16` x 16/N = 42/64 at N = 16, and the
+gear shift on the cycle after lock (`shift_delay` 1). The pull-in closes the start within the
+first block, lock asserts at cycle 19, the end of that block, and the tracking gear follows one
+cycle later. The filter takes the fall from the pull-in gains in three halving stages of 8
+cycles, so the last 8 of the run's 32 tracking cycles run at the tracking gains themselves. The
+cycles held are counted within +-10 ps at the end of the record, and the deterministic jitter is
+taken over the 32 tracking cycles, so its window holds the shift and the taper. The step is 3 ps,
+the largest that `make loop-step-check` showed safe at tt on the earlier DCO (the closed runs
+compared up to the first decision within 0.5 ps of zero, the open runs with the gains at zero
+within 1 ps, after a least-squares line is taken out of their difference, which hides a ring
+frequency that moves with the step); it was not repeated on the rebuilt DCO. The power figure
+leaves out the logic, which runs in Icarus in this run; the plan budgets it at 0.5 mW. The
+ss_hot and ff_cold power is shown for reference.
 
-| loop run, CI run of 2026-12-21 (load about 8 on 8 cores) | tt | ss_hot | ff_cold |
+| loop bench, `signoff sim` at commit fa07784, the three corners at once on an otherwise idle machine (load 3 on 8 cores) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| time points, placement and closed run | 76,913 | 73,940 | 84,259 |
-| Newton iterations | 291,251 | 270,119 | 326,782 |
-| CPU of the bench, whole (min) | 34.5 | 32.4 | 37.7 |
+| time points of the closed run | 74,336 | 71,475 | 81,406 |
+| Newton iterations of the closed run | 279,519 | 260,506 | 315,210 |
+| CPU of the closed run (min) | 20.9 | 19.9 | 23.3 |
+| CPU of the bench, whole (min) | 23.8 | 22.7 | 26.5 |
 
-The model's phase record follows the transistor record within 5.44 / 0.79 / 10.51 % rms
-(43.2 / 44.8 / 82.4 % with the fine step doubled) over the step response, from the first decision
-to the last one before either record comes within 0.5 ps of zero (6, 5 and 12 cycles). Past that
-point both loops sit in their limit cycles, where a decision that differs on numerical noise moves
-the wide gear's integrator by KI, and the rms difference over the whole settling read 29.8 and
-46.2 % at tt and ss_hot and gave no figure at ff_cold, where the tracking error ends at -6.8 ps.
-The model takes the DCO points that the loop bench measures on the DCO alone at its corner (the
-preset band's ends and every code within 3 of the target), and it writes the loop deck's
-registers, so that its sigma-delta enters cycle 0 in the same phase.
+The model's phase record follows the transistor record within @model_agreement_tt@ /
+@model_agreement_ss_hot@ / @model_agreement_ff_cold@ % rms (@doubled_tt@ / @doubled_ss_hot@ /
+@doubled_ff_cold@ % with the fine step doubled) over the step response, from the first decision
+to the last one before either record comes within 0.5 ps of zero. Past that point both loops sit
+in their limit cycles, where a decision that differs on numerical noise moves the wide gear's
+integrator by KI. At ff_cold that part spans only 4 cycles, and there the doubled fine step moves
+the figure far less than at the other corners. The model takes the DCO points that the loop bench
+measures on the DCO alone at its corner (the preset band's ends and every code within 3 of the
+target) times the deck's own ratio to the DCO alone at the preset code, and it writes the loop
+deck's registers, so that its sigma-delta enters cycle 0 in the same phase.
 
 ## Loop noise and bandwidth
 
