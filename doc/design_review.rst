@@ -388,7 +388,7 @@ the key given.
      - Time points and Newton iterations with every CPU figure. The step check compares up to
        the first decision within 0.5 ps of zero and an open run within 1 ps, and the model
        comparison is judged on the same part of the response.
-     - ``loop_step_check`` (3 ps taken at tt), the ``loop`` bench's points and iterations,
+     - ``loop_step_check`` (3 ps taken at tt on the earlier DCO, not repeated on the rebuilt one), the ``loop`` bench's points and iterations,
        ``model_agreement``.
    * - 35
      - The learned band step can absorb a transient.

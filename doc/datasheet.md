@@ -644,8 +644,8 @@ built:
 - The fine step at 4.0 GHz misses at ss_hot with wlscale = 1 (2.077 MHz), and relock with
   shifting on misses the stretch row at ss_hot (260 ns).
 - With doubled wire loads one of the 18 cold starts at ss_hot never locks, and the model's step
-  response misses the transistor loop's by 20.9 / 34.1 / 28.7 %. The mismatch rows have no
-  figure at wlscale = 2.
+  response misses the transistor loop's by 20.9 / 34.1 / 28.7 %. The DCO mismatch bench stops at
+  wlscale = 2 (its fine-step codes are those of wlscale 1), so that row has no figure there.
 - At the corner crossings the DCO's overlap falls to 16.07 % at slow and cold, and its fine step
   misses with slow transistors and low passives. The model and loop benches were not run there.
 - The run limit of a locked loop in the wide gear is not changed, and the cause of the tracking
@@ -657,8 +657,8 @@ built:
   jitter transfer does not yet start below 1 MHz.
 - A target just above band 0 at fine code 0 repeats the searches without `cal_fail`, and the
   logic's unit bench lists one miss of a second fine search near fine code 0.
-- The loop bench's CPU has no figure from a quiet machine, and CI is over its wall-time and CPU
-  budget.
+- The loop bench takes 23 to 27 CPU-minutes a corner on an idle machine, over the 20 we aim at,
+  and CI leaves no room for the flow's 30 CPU-minutes within its 150.
 
 Besides these, the supply sensitivity gives no measured supply-noise or supply-tone response, only
 the estimates under Blocks. Seed 0 of the mismatch benches, the divider's top input frequency and
