@@ -50,29 +50,29 @@ loads (nothing is drawn or extracted); "model" means the loop model fitted at th
 
 | row | specification | tt | ss_hot | ff_cold | run, source |
 |---|---|---|---|---|---|
-| lowest frequency (GHz) | at most 2.0 | @range_low_tt@ | @range_low_ss_hot@ | @range_low_ff_cold@ | `dco`, schematic |
-| highest frequency (GHz) | at least 4.0 | @range_high_tt@ | @range_high_ss_hot@ | @range_high_ff_cold@ | `dco`, schematic |
-| least band overlap (%) | at least 25 | @band_overlap_tt@ | @band_overlap_ss_hot@ | @band_overlap_ff_cold@ | `dco`, schematic |
-| fine step at 4.0 GHz (MHz) | at most 2.0 | @fine_step_tt@ | **@fine_step_ss_hot@** | @fine_step_ff_cold@ | `dco`, schematic |
-| least band overlap of bands 31 and 32, worst of 10 mismatch seeds (%) | at least 25 at tt | @band_overlap_mismatch_tt@ | | | `dco_mismatch`, schematic |
-| fine step at 4.0 GHz, worst of 10 mismatch seeds (MHz) | at most 2.0 at tt | @fine_step_mismatch_tt@ | | | `dco_mismatch`, schematic |
-| relock N = 12 to 16, shifting on (ns) | at most 500 (stretch 250) | @relock_tt@ | @relock_ss_hot@ (stretch missed) | @relock_ff_cold@ | `model`, model |
-| relock, shifting disabled (ns) | at most 3000 | @relock_no_shift_tt@ | @relock_no_shift_ss_hot@ | @relock_no_shift_ff_cold@ | `model`, model |
-| cold lock, worst over N = 8, 12, 16 and six places in the band (ns) | at most 2000 | @cold_lock_tt@ | @cold_lock_ss_hot@ | @cold_lock_ff_cold@ | `model`, model |
-| random jitter, 1 to 125 MHz at 4.0 GHz, tracking gear (ps rms) | at most 5 (stretch 4) | @random_jitter_tt@ | @random_jitter_ss_hot@ | @random_jitter_ff_cold@ | `model`, model estimate, noise on |
-| tracking-gear bandwidth at N = 16 (MHz) | 6.4 to 9.6 at tt (stretch: every corner) | @bandwidth_tracking_tt@ | @bandwidth_tracking_ss_hot@ | @bandwidth_tracking_ff_cold@ | `model`, model estimate, noise on |
-| wide-gear bandwidth at N = 16 (MHz) | below 25 | @bandwidth_wide_tt@ | @bandwidth_wide_ss_hot@ | @bandwidth_wide_ff_cold@ | `model`, model estimate, noise on |
-| falls of lock in 2^16 locked cycles with noise, both gears | 0 (project row) | @lock_noise_tt@ | @lock_noise_ss_hot@ | @lock_noise_ff_cold@ | `model`, model estimate, noise on |
-| reference cycles held within +-10 ps at the end of the run | at least 32 | @lock_all_tt@ | @lock_all_ss_hot@ | @lock_all_ff_cold@ | `loop`, schematic |
-| divided-clock phase error in the tracking gear, noiseless (ps pk-pk) | at most 12 | @deterministic_jitter_tt@ | @deterministic_jitter_ss_hot@ | @deterministic_jitter_ff_cold@ | `loop`, schematic |
-| supply power at 4.0 GHz in lock, analog blocks (mW) | at most 12 at tt | @power_tt@ | | | `loop`, schematic |
-| model against the transistor loop, phase step (%) | at most 20 | @model_agreement_tt@ | @model_agreement_ss_hot@ | @model_agreement_ff_cold@ | `loop`, schematic and model |
-| logic bench: failed cases, cases, unknown outputs after reset | 0, at least 6, 0 | @logic_failures_tt@, @logic_cases_tt@, @logic_reset_unknowns_tt@ | | | `logic`, model around the RTL |
-| divided periods with a wrong count, hops and restarts included | 0 (project row) | @divider_hop_count_tt@ | @divider_hop_count_ss_hot@ | @divider_hop_count_ff_cold@ | `divider`, schematic |
-| detector sign errors, offset (ps) | 0, within 2 (project rows) | @bbpd_sign_tt@, @bbpd_offset_tt@ | @bbpd_sign_ss_hot@, @bbpd_offset_ss_hot@ | @bbpd_sign_ff_cold@, @bbpd_offset_ff_cold@ | `bbpd`, schematic |
-| detector offset over 10 mismatch seeds, standard deviation (ps) | at most 2 at tt (project row) | @bbpd_offset_mismatch_tt@ | | | `bbpd_mismatch`, schematic |
-| output swing into 20 fF at 4.0 GHz, settled levels (% of supply) | at least 90 (project row) | @outbuf_swing_tt@ | @outbuf_swing_ss_hot@ | @outbuf_swing_ff_cold@ | `outbuf`, schematic |
-| receiver: edge of ref (ps), duty cycle (%) | at most 20, 48 to 52 (project rows) | @refrx_edge_tt@, @refrx_duty_tt@ | @refrx_edge_ss_hot@, @refrx_duty_ss_hot@ | @refrx_edge_ff_cold@, @refrx_duty_ff_cold@ | `refrx`, schematic |
+| lowest frequency (GHz) | at most 2.0 | 1.202 | 0.748 | 1.929 | `dco`, schematic |
+| highest frequency (GHz) | at least 4.0 | 7.257 | 5.167 | 9.828 | `dco`, schematic |
+| least band overlap (%) | at least 25 | 42.30 | 26.78 | 59.66 | `dco`, schematic |
+| fine step at 4.0 GHz (MHz) | at most 2.0 | 1.765 | **2.077** | 1.730 | `dco`, schematic |
+| least band overlap of bands 31 and 32, worst of 10 mismatch seeds (%) | at least 25 at tt | 42.37 | | | `dco_mismatch`, schematic |
+| fine step at 4.0 GHz, worst of 10 mismatch seeds (MHz) | at most 2.0 at tt | 1.827 | | | `dco_mismatch`, schematic |
+| relock N = 12 to 16, shifting on (ns) | at most 500 (stretch 250) | 64 | 260 (stretch missed) | 132 | `model`, model |
+| relock, shifting disabled (ns) | at most 3000 | 412 | 412 | 220 | `model`, model |
+| cold lock, worst over N = 8, 12, 16 and six places in the band (ns) | at most 2000 | 1245 | 1137 | 1229 | `model`, model |
+| random jitter, 1 to 125 MHz at 4.0 GHz, tracking gear (ps rms) | at most 5 (stretch 4) | 1.29 | 1.82 | 0.90 | `model`, model estimate, noise on |
+| tracking-gear bandwidth at N = 16 (MHz) | 6.4 to 9.6 at tt (stretch: every corner) | 7.60 | 6.60 | 9.30 | `model`, model estimate, noise on |
+| wide-gear bandwidth at N = 16 (MHz) | below 25 | 15.98 | 13.68 | 18.43 | `model`, model estimate, noise on |
+| falls of lock in 2^16 locked cycles with noise, both gears | 0 (project row) | 0 | 0 | 0 | `model`, model estimate, noise on |
+| reference cycles held within +-10 ps at the end of the run | at least 32 | 50 | 50 | 50 | `loop`, schematic |
+| divided-clock phase error in the tracking gear, noiseless (ps pk-pk) | at most 12 | 9.35 | 8.46 | 6.70 | `loop`, schematic |
+| supply power at 4.0 GHz in lock, analog blocks (mW) | at most 12 at tt | 1.18 | | | `loop`, schematic |
+| model against the transistor loop, phase step (%) | at most 20 | 0.80 | 10.73 | 5.98 | `loop`, schematic and model |
+| logic bench: failed cases, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 47, 0 | | | `logic`, model around the RTL |
+| divided periods with a wrong count, hops and restarts included | 0 (project row) | 0 | 0 | 0 | `divider`, schematic |
+| detector sign errors, offset (ps) | 0, within 2 (project rows) | 0, -0.50 | 0, -0.54 | 0, -0.50 | `bbpd`, schematic |
+| detector offset over 10 mismatch seeds, standard deviation (ps) | at most 2 at tt (project row) | 0.57 | | | `bbpd_mismatch`, schematic |
+| output swing into 20 fF at 4.0 GHz, settled levels (% of supply) | at least 90 (project row) | 100.00 | 99.96 | 100.00 | `outbuf`, schematic |
+| receiver: edge of ref (ps), duty cycle (%) | at most 20, 48 to 52 (project rows) | 7.98, 50.05 | 12.54, 50.04 | 5.44, 50.05 | `refrx`, schematic |
 
 The `model` rows with noise on are estimates: the model draws the ring's white and flicker FM
 from the DCO noise bench (impulse sensitivity from charge kicks and .noise at the cycle's bias
@@ -130,7 +130,7 @@ The ASAP7 kit is read from `$PDK_ROOT/asap7`.
 ## Commands
 
 The main job, the loop model at the typical corner: the block benches, the DCO noise bench, the
-fit, the relock and cold-lock runs and the noise runs (@MODEL_TT_CPU@ minutes of CPU at tt in the
+fit, the relock and cold-lock runs and the noise runs (5.7 minutes of CPU at tt in the
 CI run of 2026-12-21 at 9f8ff86):
 
 ```
@@ -138,7 +138,7 @@ make model
 ```
 
 The tests, which build everything, run the unit tests and then the whole sign-off run with its
-three planted faults (@CI_WALL@ minutes on 8 cores and @CI_CPU@ CPU-minutes, builds included, in
+three planted faults (38.9 minutes on 8 cores and 151.6 CPU-minutes, builds included, in
 that CI run; see `ci_budget` in `signoff/pending`):
 
 ```

@@ -103,25 +103,25 @@ loads; nothing is drawn or extracted. "model" means the loop model fitted at tha
 
 | row | specification | tt | ss_hot | ff_cold | run, source |
 |---|---|---|---|---|---|
-| output range, lowest frequency | at most 2.0 GHz | @range_low_tt@ | @range_low_ss_hot@ | @range_low_ff_cold@ | `dco`, schematic |
-| output range, highest frequency | at least 4.0 GHz | @range_high_tt@ | @range_high_ss_hot@ | @range_high_ff_cold@ | `dco`, schematic |
-| band overlap over 2.0 to 4.0 GHz | at least 25 % | @band_overlap_tt@ | @band_overlap_ss_hot@ | @band_overlap_ff_cold@ | `dco`, schematic |
-| fine step at 4.0 GHz | at most 2.0 MHz | @fine_step_tt@ | **@fine_step_ss_hot@** | @fine_step_ff_cold@ | `dco`, schematic |
-| band overlap of bands 31 and 32, worst of 10 mismatch seeds | at least 25 % at tt | @band_overlap_mismatch_tt@ | | | `dco_mismatch`, schematic |
-| fine step at 4.0 GHz, worst of 10 mismatch seeds | at most 2.0 MHz at tt | @fine_step_mismatch_tt@ | | | `dco_mismatch`, schematic |
-| relock N = 12 to 16 from stored codes, shifting on | at most 500 ns (stretch 250) | @relock_tt@ | @relock_ss_hot@ (stretch missed) | @relock_ff_cold@ | `model`, model |
-| relock, shifting disabled | at most 3000 ns | @relock_no_shift_tt@ | @relock_no_shift_ss_hot@ | @relock_no_shift_ff_cold@ | `model`, model |
-| cold lock with the searches, worst of 18 runs | at most 2000 ns | @cold_lock_tt@ | @cold_lock_ss_hot@ | @cold_lock_ff_cold@ | `model`, model |
-| lock held at the end of the run | at least 32 cycles | @lock_all_tt@ | @lock_all_ss_hot@ | @lock_all_ff_cold@ | `loop`, schematic |
-| deterministic jitter, tracking gear, N = 16 | at most 12 ps pk-pk | @deterministic_jitter_tt@ | @deterministic_jitter_ss_hot@ | @deterministic_jitter_ff_cold@ | `loop`, noiseless, schematic |
-| power at 4.0 GHz | at most 12 mW at tt | @power_tt@ | (@power_ss_hot@) | (@power_ff_cold@) | `loop`, schematic, analog blocks only |
-| receiver: edge of ref, duty cycle (project rows) | at most 20 ps, 48 to 52 % | @refrx_edge_tt@, @refrx_duty_tt@ | @refrx_edge_ss_hot@, @refrx_duty_ss_hot@ | @refrx_edge_ff_cold@, @refrx_duty_ff_cold@ | `refrx`, schematic |
-| model against transistors, phase step | within 20 % | @model_agreement_tt@ | @model_agreement_ss_hot@ | @model_agreement_ff_cold@ | `loop` and model |
-| random jitter, 1 to 125 MHz at 4.0 GHz, tracking gear | at most 5 ps rms (stretch 4) | @random_jitter_tt@ | @random_jitter_ss_hot@ | @random_jitter_ff_cold@ | `model`, model estimate, noise on |
-| tracking-gear bandwidth, N = 16 | 6.4 to 9.6 MHz at tt (stretch: every corner) | @bandwidth_tracking_tt@ | @bandwidth_tracking_ss_hot@ | @bandwidth_tracking_ff_cold@ | `model`, model estimate, noise on |
-| wide-gear bandwidth, N = 16 | below 25 MHz | @bandwidth_wide_tt@ | @bandwidth_wide_ss_hot@ | @bandwidth_wide_ff_cold@ | `model`, model estimate, noise on |
-| falls of lock in 2^16 locked cycles with noise, both gears | 0 (project row) | @lock_noise_tt@ | @lock_noise_ss_hot@ | @lock_noise_ff_cold@ | `model`, model estimate, noise on |
-| logic bench failures, cases, reset unknowns | 0, at least 6, 0 | @logic_failures_tt@, @logic_cases_tt@, @logic_reset_unknowns_tt@ | | | `logic`, RTL around the model |
+| output range, lowest frequency | at most 2.0 GHz | 1.202 | 0.748 | 1.929 | `dco`, schematic |
+| output range, highest frequency | at least 4.0 GHz | 7.257 | 5.167 | 9.828 | `dco`, schematic |
+| band overlap over 2.0 to 4.0 GHz | at least 25 % | 42.30 | 26.78 | 59.66 | `dco`, schematic |
+| fine step at 4.0 GHz | at most 2.0 MHz | 1.765 | **2.077** | 1.730 | `dco`, schematic |
+| band overlap of bands 31 and 32, worst of 10 mismatch seeds | at least 25 % at tt | 42.37 | | | `dco_mismatch`, schematic |
+| fine step at 4.0 GHz, worst of 10 mismatch seeds | at most 2.0 MHz at tt | 1.827 | | | `dco_mismatch`, schematic |
+| relock N = 12 to 16 from stored codes, shifting on | at most 500 ns (stretch 250) | 64 | 260 (stretch missed) | 132 | `model`, model |
+| relock, shifting disabled | at most 3000 ns | 412 | 412 | 220 | `model`, model |
+| cold lock with the searches, worst of 18 runs | at most 2000 ns | 1245 | 1137 | 1229 | `model`, model |
+| lock held at the end of the run | at least 32 cycles | 50 | 50 | 50 | `loop`, schematic |
+| deterministic jitter, tracking gear, N = 16 | at most 12 ps pk-pk | 9.35 | 8.46 | 6.70 | `loop`, noiseless, schematic |
+| power at 4.0 GHz | at most 12 mW at tt | 1.18 | (0.87) | (1.69) | `loop`, schematic, analog blocks only |
+| receiver: edge of ref, duty cycle (project rows) | at most 20 ps, 48 to 52 % | 7.98, 50.05 | 12.54, 50.04 | 5.44, 50.05 | `refrx`, schematic |
+| model against transistors, phase step | within 20 % | 0.80 | 10.73 | 5.98 | `loop` and model |
+| random jitter, 1 to 125 MHz at 4.0 GHz, tracking gear | at most 5 ps rms (stretch 4) | 1.29 | 1.82 | 0.90 | `model`, model estimate, noise on |
+| tracking-gear bandwidth, N = 16 | 6.4 to 9.6 MHz at tt (stretch: every corner) | 7.60 | 6.60 | 9.30 | `model`, model estimate, noise on |
+| wide-gear bandwidth, N = 16 | below 25 MHz | 15.98 | 13.68 | 18.43 | `model`, model estimate, noise on |
+| falls of lock in 2^16 locked cycles with noise, both gears | 0 (project row) | 0 | 0 | 0 | `model`, model estimate, noise on |
+| logic bench failures, cases, reset unknowns | 0, at least 6, 0 | 0, 47, 0 | | | `logic`, RTL around the model |
 | routing violations, setup and hold slack | 0, at least 0, at least 0 | not built | | | `flow` |
 
 Relock is the time from the level write to the first of 32 reference cycles with the phase error
@@ -156,9 +156,9 @@ ss_hot and ff_cold power is shown for reference.
 | CPU of the closed run (min) | 20.9 | 19.9 | 23.3 |
 | CPU of the bench, whole (min) | 23.8 | 22.7 | 26.5 |
 
-The model's phase record follows the transistor record within @model_agreement_tt@ /
-@model_agreement_ss_hot@ / @model_agreement_ff_cold@ % rms (@doubled_tt@ / @doubled_ss_hot@ /
-@doubled_ff_cold@ % with the fine step doubled) over the step response, from the first decision
+The model's phase record follows the transistor record within 0.80 /
+10.73 / 5.98 % rms (70.0 / 110.5 /
+11.8 % with the fine step doubled) over the step response, from the first decision
 to the last one before either record comes within 0.5 ps of zero. Past that point both loops sit
 in their limit cycles, where a decision that differs on numerical noise moves the wide gear's
 integrator by KI. At ff_cold that part spans only 4 cycles, and there the doubled fine step moves
@@ -541,20 +541,24 @@ benches were not run at the crossings.
 
 ## Doubled wire loads
 
-No analog block is drawn on ASAP7, so doubled wire loads stand in for layout. `make
-wire-load-short` and `make wire-load-dco-tt` (and `-ss_hot`, `-ff_cold`) run the block benches
-whose rows bear on transistors at wlscale = 2 at the three corners. The reference at wlscale = 1
-comes from the same benches and sources, run with `make wire-load-reference`, which writes
-`doc/figures_rebuilt_dco_2026-12-21.csv` from its runs, because no CI run has measured the rebuilt
-DCO. Every run used commit 1b2521d and ran on 2026-12-21 on the transistor schematics. A margin
-moved is the change of the distance to the nearer limit, so a negative figure is margin lost.
+No analog block is drawn on ASAP7, so doubled wire loads stand in for layout. `make -j3
+wire-loads` runs every bench whose rows bear on transistors at wlscale = 2 at the three corners,
+the mismatch benches at tt. The reference at wlscale = 1 is the CI run of 2026-12-21 at commit
+9f8ff86 (`doc/figures_signoff.csv`, written by `make wire-load-reference-signoff` from that run's
+figures). The DCO and short benches at wlscale = 2 ran at commit 1b2521d, the model and loop
+benches at e1ca8f8 (the logic with its gain taper) and the mismatch benches at fa07784, all on
+2026-12-21 on the transistor schematics, with the same DCO and block netlists as the reference.
+A margin moved is the change of the distance to the nearer limit, so a negative figure is margin
+lost.
 
-| runs (CPU-minutes) | wlscale = 1 | wlscale = 2 |
-|---|---|---|
-| dco at tt / ss_hot / ff_cold | 7.8 / 6.8 / 11.8 | 8.3 / 6.2 / 11.8 |
-| refrx, bbpd, divider, outbuf at the three corners | 18.3 | 17.4 |
+| runs at wlscale = 2 (CPU-minutes) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| dco | 8.3 | 6.2 | 11.8 |
+| refrx, bbpd, divider, outbuf | 17.4 for the three corners | | |
+| model | 18.4 (a loaded machine) | 6.6 | 6.9 |
+| loop | 26.3 | 24.7 | 29.1 |
 
-Generated by tools/gen_wire_load_table.sh from doc/figures_rebuilt_dco_2026-12-21.csv (wlscale = 1) and build/signoff/wire_loads/{dco-ff_cold, dco-ss_hot, dco-tt, short} (wlscale = 2).
+Generated by tools/gen_wire_load_table.sh from doc/figures_signoff.csv (wlscale = 1) and build/signoff/wire_loads/{dco-ff_cold, dco-ss_hot, dco-tt, loop-ff_cold, loop-ss_hot, loop-tt, mismatch-tt, model-ff_cold, model-ss_hot, model-tt, short} (wlscale = 2).
 
 | row | corner | limit | unit | wlscale = 1 | wlscale = 2 | margin moved |
 |---|---|---|---|---|---|---|
@@ -570,6 +574,47 @@ Generated by tools/gen_wire_load_table.sh from doc/figures_rebuilt_dco_2026-12-2
 | fine_step | tt | at most 2 | MHz | 1.765 | 1.746 | +0.019 |
 | fine_step | ss_hot | at most 2 | MHz | 2.0773 | 1.895 | +0.1821 |
 | fine_step | ff_cold | at most 2 | MHz | 1.7305 | 1.591 | +0.1393 |
+| band_overlap_mismatch | tt | at least 25 | % | 42.37 | no figure | - |
+| fine_step_mismatch | tt | at most 2 | MHz | 1.8268 | no figure | - |
+| relock | tt | at most 500 | ns | 64.0 | 112 | -48.0 |
+| relock | ss_hot | at most 500 | ns | 260.0 | 484 | -224.0 |
+| relock | ff_cold | at most 500 | ns | 132.0 | 68 | +64.0 |
+| relock_stretch (stretch) | tt | at most 250 | ns | 64.0 | 112 | -48.0 |
+| relock_stretch (stretch) | ss_hot | at most 250 | ns | 260.0 | 484 | -224.0 |
+| relock_stretch (stretch) | ff_cold | at most 250 | ns | 132.0 | 68 | +64.0 |
+| relock_no_shift | tt | at most 3000 | ns | 412.0 | 156 | +256.0 |
+| relock_no_shift | ss_hot | at most 3000 | ns | 412.0 | 896 | -484.0 |
+| relock_no_shift | ff_cold | at most 3000 | ns | 220.0 | 72 | +148.0 |
+| cold_lock | tt | at most 2000 | ns | 1245.0 | 1341 | -96.0 |
+| cold_lock | ss_hot | at most 2000 | ns | 1137.0 | no figure | - |
+| cold_lock | ff_cold | at most 2000 | ns | 1229.0 | 1369 | -140.0 |
+| random_jitter | tt | at most 5 | ps rms | 1.2906391 | 1.266 | +0.0246692 |
+| random_jitter | ss_hot | at most 5 | ps rms | 1.8216764 | 1.473 | +0.3486569 |
+| random_jitter | ff_cold | at most 5 | ps rms | 0.89750271 | 0.8915 | +0.00599602 |
+| random_jitter_stretch (stretch) | tt | at most 4 | ps rms | 1.2906391 | 1.266 | +0.0246692 |
+| random_jitter_stretch (stretch) | ss_hot | at most 4 | ps rms | 1.8216764 | 1.473 | +0.3486569 |
+| random_jitter_stretch (stretch) | ff_cold | at most 4 | ps rms | 0.89750271 | 0.8915 | +0.00599602 |
+| bandwidth_tracking | tt | 6.4 to 9.6 | MHz | 7.5999899 | 7.618 | +0.0181857 |
+| bandwidth_tracking_corners (stretch) | tt | 6.4 to 9.6 | MHz | 7.5999899 | 7.618 | +0.0181857 |
+| bandwidth_tracking_corners (stretch) | ss_hot | 6.4 to 9.6 | MHz | 6.597504 | 7.467 | +0.869735 |
+| bandwidth_tracking_corners (stretch) | ff_cold | 6.4 to 9.6 | MHz | 9.3036539 | 8.744 | +0.5595515 |
+| bandwidth_wide | tt | at most 25 | MHz | 15.984794 | 15.65 | +0.335359 |
+| bandwidth_wide | ss_hot | at most 25 | MHz | 13.676621 | 16.76 | -3.082537 |
+| bandwidth_wide | ff_cold | at most 25 | MHz | 18.43474 | 19.66 | -1.22320 |
+| lock_tt | tt | at least 32 | cycles | 50.0 | 50 | 0 |
+| lock_all | tt | at least 32 | cycles | 50.0 | 50 | 0 |
+| lock_all | ss_hot | at least 32 | cycles | 50.0 | 50 | 0 |
+| lock_all | ff_cold | at least 32 | cycles | 50.0 | 50 | 0 |
+| deterministic_jitter | tt | at most 12 | ps pk-pk | 9.34647 | 6.876 | +2.47037 |
+| deterministic_jitter | ss_hot | at most 12 | ps pk-pk | 8.455712 | 8.274 | +0.18158 |
+| deterministic_jitter | ff_cold | at most 12 | ps pk-pk | 6.696439 | 5.399 | +1.297875 |
+| power | tt | at most 12 | mW | 1.17537410109 | 1.163 | +0.01193205097 |
+| model_agreement | tt | at most 20 | % | 0.804 | 20.88 | -20.077 |
+| model_agreement | ss_hot | at most 20 | % | 10.729 | 34.12 | -23.394 |
+| model_agreement | ff_cold | at most 20 | % | 5.977 | 28.66 | -22.679 |
+| logic_failures | tt | at most 0 | cases | 0.0 | no figure | - |
+| logic_cases | tt | at least 6 | cases | 47.0 | no figure | - |
+| logic_reset_unknowns | tt | at most 0 | outputs | 0.0 | no figure | - |
 | divider_hop_count | tt | at most 0 | periods | 0.0 | 0 | 0 |
 | divider_hop_count | ss_hot | at most 0 | periods | 0.0 | 0 | 0 |
 | divider_hop_count | ff_cold | at most 0 | periods | 0.0 | 0 | 0 |
@@ -579,6 +624,7 @@ Generated by tools/gen_wire_load_table.sh from doc/figures_rebuilt_dco_2026-12-2
 | bbpd_offset | tt | -2 to 2 | ps | -0.502528 | -0.8668 | -0.364249 |
 | bbpd_offset | ss_hot | -2 to 2 | ps | -0.54369 | -0.9351 | -0.39138 |
 | bbpd_offset | ff_cold | -2 to 2 | ps | -0.499909 | -0.6377 | -0.137766 |
+| bbpd_offset_mismatch | tt | at most 2 | ps | 0.573 | 0.727 | -0.154 |
 | outbuf_swing | tt | at least 90 | % | 100.0 | 100 | 0 |
 | outbuf_swing | ss_hot | at least 90 | % | 99.96 | 99.9 | -0.1 |
 | outbuf_swing | ff_cold | at least 90 | % | 100.0 | 100 | 0 |
@@ -588,10 +634,16 @@ Generated by tools/gen_wire_load_table.sh from doc/figures_rebuilt_dco_2026-12-2
 | refrx_duty | tt | 48 to 52 | % | 50.048 | 50.05 | +0.001 |
 | refrx_duty | ss_hot | 48 to 52 | % | 50.037 | 50.04 | 0 |
 | refrx_duty | ff_cold | 48 to 52 | % | 50.055 | 50.05 | +0.001 |
+| lock_noise | tt | at most 0 | losses | 0.0 | 0 | 0 |
+| lock_noise | ss_hot | at most 0 | losses | 0.0 | 0 | 0 |
+| lock_noise | ff_cold | at most 0 | losses | 0.0 | 0 | 0 |
 
-Rows with no figure at either load, by bench: `dco_mismatch` (band_overlap_mismatch, fine_step_mismatch); `model` (relock, relock_stretch, relock_no_shift, cold_lock, random_jitter, random_jitter_stretch, bandwidth_tracking, bandwidth_tracking_corners, bandwidth_wide, lock_noise); `loop` (lock_tt, lock_all, deterministic_jitter, power, model_agreement); `logic` (logic_failures, logic_cases, logic_reset_unknowns); `flow` (flow_route_violations, flow_setup_slack, flow_hold_slack); `bbpd_mismatch` (bbpd_offset_mismatch).
+Rows with no figure at either load, by bench: `flow` (flow_route_violations, flow_setup_slack, flow_hold_slack).
 
-Every row of the DCO and block benches is met with doubled wire loads at every corner:
+The logic bench has no transistors and no corner, so wlscale does not reach it. The flow is not
+built.
+
+The DCO and block rows hold with doubled wire loads at every corner:
 
 - The wires cost the top of the range most. Each ring node carries its open coarse plates'
   doubled wire through their unit capacitors, so the top falls by 15 to 21 %. At the bottom every
@@ -613,10 +665,23 @@ Every row of the DCO and block benches is met with doubled wire loads at every c
   netlist at wlscale = 2 it counted right up to 7.15 / 4.53 / 10.73 GHz in the runs of commit
   454c6ac (2026-12-21), above the rebuilt DCO's top at each corner (5.94 / 4.10 / 8.35 GHz).
 
-The rows of the `model` and `loop` benches listed above have no figure at wlscale = 2 yet. These
-benches run the logic, and they wait for a change to it, so the relock, cold-lock, jitter,
-bandwidth, lock, power and model-agreement margins under doubled wire loads are still open. The
-mismatch benches were not run at wlscale = 2, and the logic and flow rows have no transistors.
+The loop and model rows:
+
+- The transistor loop locks at cycle 19 and holds 50 cycles within +-10 ps at every corner, with
+  a deterministic jitter of 6.88 / 8.27 / 5.40 ps pk-pk.
+- The model's step response misses the transistor loop's by 20.9 / 34.1 / 28.7 % against 20 %
+  (a pending row). With the same codes in both records, the model's phase falls 0.3 to 0.6 ps a
+  cycle more slowly from the first cycle on, a ring in the deck about 0.2 to 0.35 fine LSB faster
+  than the model's points times the deck's ratio. The ratio is read over the first 5 ns after the
+  ring starts, while the open coarse plates still settle, and doubled wire slows that settling.
+  This is not traced further.
+- At ss_hot one of the 18 cold starts never locks (N = 16 with the target at place 0 of its band,
+  next to the range's fast rail, a pending row). The other 17 take 977 to 1269 ns. Relock with
+  shifting on takes 484 ns there, inside its 500 ns row and over the stretch row.
+- The DCO mismatch bench stops at wlscale = 2, because its codes for the fine step are those of
+  wlscale 1 and run at 3.61 GHz there, and one seed's run at 1.99 GHz held only 2 cycles in its
+  window. The nine seeds that finished read overlaps of 44.86 to 45.37 % for bands 31 and 32. The
+  detector's offset over 10 seeds has a standard deviation of 0.727 ps.
 
 ## Plots
 

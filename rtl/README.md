@@ -58,7 +58,7 @@ Every output except `state` comes straight from a flop. The divider modulus is `
 | 6 | hop | acquisition after a hop to stored codes |
 | 7 | calibration failed | `cal_fail` high, codes held at the end of the range |
 
-After the reset release the sequencer takes the cold path at the reset level (N = 16, slot 0). The cold path holds the ring for one cycle (`en` low, `restart` high), loads the modulus and the first band-search codes, and releases ring and divider together on the next edge (`en` high and `restart` low). Every search step starts with the same aligned restart. The searches are built for a divider whose first divided edge after the release comes one reference period later plus a short restart offset (the ring's start delay and the divider delay, less the receiver delay), so that reference edge k + 1 of a run sees the phase error `offset + k dT`, where dT is the error of the divided period. The offset is taken as 270 ps (`RESTART_OFFSET_PS`), the model fit's value at tt (ring start 209 ps, divider 87 ps, less the receiver's 26 ps). The divider gives its first divided edge on ck edge N + 1 after `restart` falls.
+After the reset release the sequencer takes the cold path at the reset level (N = 16, slot 0). The cold path holds the ring for one cycle (`en` low, `restart` high), loads the modulus and the first band-search codes, and releases ring and divider together on the next edge (`en` high and `restart` low). Every search step starts with the same aligned restart. The searches are built for a divider whose first divided edge after the release comes one reference period later plus a short restart offset (the ring's start delay and the divider delay, less the receiver delay), so that reference edge k + 1 of a run sees the phase error `offset + k dT`, where dT is the error of the divided period. The offset is taken as 270 ps (`RESTART_OFFSET_PS`), the earlier DCO's tt fit (ring start 209 ps, divider 87 ps, less the receiver's 26 ps). The rebuilt DCO's fits give 266, 299 and 245 ps at tt, ss_hot and ff_cold, within the 40 ps that the offset compensation allows. The divider gives its first divided edge on ck edge N + 1 after `restart` falls.
 
 ### Band search
 
@@ -167,22 +167,22 @@ The filter registers its scale, so the multiplies stay off the integrator's path
 
 These come from the model's `cold` runs at the model bench's tt fit of the rebuilt DCO (`dt_ps`, `kp_track_dt_ps`, `kp_wide_dt_ps`), on 2026-12-21.
 
-The loop's figures from the model at the three fits of the rebuilt DCO (model bench, 2026-12-21) with the reset values are below. Random jitter is an estimate. The runs are those of the model bench, with 32768 cycles a transfer point, 1 to 100 MHz at six points a decade and seed 1.
+The loop's figures from the model at the three fits of the rebuilt DCO with the reset values are below, from the model bench in the CI run of 2026-12-21 at commit 9f8ff86. Random jitter is an estimate. The runs are those of the model bench, with 32768 cycles a transfer point, 1 to 100 MHz at six points a decade and seed 1.
 
 | model, reset values | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | worst cold lock over N = 8, 12, 16 and six places (ns) | 1245 | 1137 | 1229 |
 | relock 12 to 16, shifting on (ns) | 64 | 260 | 132 |
 | relock 12 to 16, shifting off (ns) | 412 | 412 | 220 |
-| tracking bandwidth, N = 16 (MHz) | 7.41 | 6.97 | 9.27 |
-| wide bandwidth, N = 16 (MHz) | 15.85 | 13.61 | 18.61 |
-| tracking bandwidth, N = 8 (MHz) | 6.78 | 6.39 | 10.03 |
-| wide bandwidth, N = 8 (MHz) | 21.27 | 20.96 | 24.99 |
+| tracking bandwidth, N = 16 (MHz) | 7.60 | 6.60 | 9.30 |
+| wide bandwidth, N = 16 (MHz) | 15.98 | 13.68 | 18.43 |
+| tracking bandwidth, N = 8 (MHz) | 6.77 | 6.73 | 10.10 |
+| wide bandwidth, N = 8 (MHz) | 20.42 | 21.65 | 24.62 |
 | lock losses in `lock_noise`, both gears, 2^16 cycles | 0 | 0 | 0 |
-| longest run in lock, tracking and wide gear | 44, 25 | 48, 31 | 40, 24 |
-| random jitter, N = 16 (ps rms, estimate) | 1.25 | 1.79 | 0.87 |
+| longest run in lock, tracking and wide gear | 49, 25 | 51, 29 | 42, 23 |
+| random jitter, N = 16 (ps rms, estimate) | 1.29 | 1.82 | 0.90 |
 
-Lock fell in some transfer runs, so those runs mix the gears: the tracking gear at N = 16 at ss_hot (3 losses), and the wide gear at N = 8 at tt (6), ss_hot (3) and ff_cold (1). The transfer starts from a preset, so a hop in it uses the register's seed of 100 LSB rather than a calibrated step. We have not traced these losses further. The relock rows come from the same fits with the gain taper (below). Every other figure of the table came out the same with it. The relock with shifting on is bimodal at tt and ss_hot. With the DCO table scaled by 0.99996 to 1.00004 in nine steps, it took 60 to 110 ns or 236 to 308 ns, with the taper and without it alike (4 of 9 runs over 250 ns at ss_hot without the taper, 6 with it), depending on how far the wide gear overshoots after the hop's start error of about 31 ps. With the earlier band formula the same fits gave a tracking bandwidth of 19.2 MHz and a wide bandwidth of 42.8 MHz at ff_cold, and no cold lock at N = 16, place 0.2.
+Lock fell once in the tracking gear's transfer runs at N = 16 at tt, so that bandwidth mixes the gears; no other transfer run lost lock. The transfer starts from a preset, so a hop in it uses the register's seed of 100 LSB rather than a calibrated step. We have not traced that loss. The relock with shifting on is bimodal at tt and ss_hot. With the DCO table scaled by 0.99996 to 1.00004 in nine steps, it took 60 to 110 ns or 236 to 308 ns, with the taper and without it alike (4 of 9 runs over 250 ns at ss_hot without the taper, 6 with it), depending on how far the wide gear overshoots after the hop's start error of about 31 ps. With the earlier band formula the same fits gave a tracking bandwidth of 19.2 MHz and a wide bandwidth of 42.8 MHz at ff_cold, and no cold lock at N = 16, place 0.2.
 
 ## Lock detect and gear shift
 
