@@ -18,7 +18,7 @@ A register bit disables the shift and holds the tracking gear.
 ```
 
 The five analog blocks are hand-written SPICE subcircuits under `spice/`, one a file, with the
-top level in `spice/nosgear.sp`. The DCO netlist is written by `tools/gen_dco.sh`. The logic is
+top level in `spice/nosgear.sp`. The DCO, a five-stage single-gate ring with a 6-bit binary coarse bank and 192 pMOS varactors driven by the fine code lines, is written by `tools/gen_dco.sh`. The logic is
 SystemVerilog under `rtl/`: the start-up sequencer with its band and fine searches, the two-gear
 filter, lock detection and the registers with eight stored levels. In the closed-loop bench the
 logic runs in Icarus Verilog inside ngspice through XSPICE `d_cosim`, while every analog block is
@@ -99,7 +99,8 @@ points and 279,519 / 260,506 / 315,210 Newton iterations (`signoff sim` at commi
 The DCO misses its fine step at ss_hot (2.08 MHz against 2.0), because the LVT coarse switches'
 on-resistance makes the fine LSB 11 % larger in the bands that hold 4.0 GHz there than in band 0.
 Seven sizings were tried (`doc/failures.md`, rebuilt DCO), and the row stands in
-`signoff/pending`. Also open there, each with its figures: the flow and its hold fault, the
+`signoff/pending`. Also open there, each with its figures: CI's CPU budget, which leaves no room
+for the flow, the flow and its hold fault, the
 sequencer's standby state, the wide gear's run limit in lock, the stretch relock at ss_hot, the
 model agreement and one cold start at doubled wire loads, the DCO mismatch bench at doubled wire
 loads, the overlap and fine step at three corner crossings, and the parts of the last design
