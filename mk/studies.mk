@@ -43,7 +43,7 @@ wire-loads: all
 
 wire-load-runs: $(WIRE_LOAD_TARGETS)
 
-$(filter-out wire-load-short,$(WIRE_LOAD_TARGETS)): wire-load-%: all
+$(filter-out wire-load-short wire-load-mismatch,$(WIRE_LOAD_TARGETS)): wire-load-%: all
 	signoff sim $(STUDY_CONFIG) $(firstword $(subst -, ,$*)) --corner $(patsubst $(firstword $(subst -, ,$*))-%,%,$*) \
 		--at wlscale=2 -j 1 --out $(WIRE_LOAD_RUN)/$*
 
