@@ -674,7 +674,8 @@ The loop and model rows:
   cycle more slowly from the first cycle on, a ring in the deck about 0.2 to 0.35 fine LSB faster
   than the model's points times the deck's ratio. The ratio is read over the first 5 ns after the
   ring starts, while the open coarse plates still settle, and doubled wire slows that settling.
-  This is not traced further.
+  Model runs on the ss_hot record with the points raised by 8 and 12 parts in 10^5 bring the
+  first 7 cycles within 7.9 and 2.1 %, so the ratio's reading accounts for the miss.
 - At ss_hot one of the 18 cold starts never locks (N = 16 with the target at place 0 of its band,
   next to the range's fast rail, a pending row). The other 17 take 977 to 1269 ns. Relock with
   shifting on takes 484 ns there, inside its 500 ns row and over the stretch row.
