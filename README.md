@@ -139,8 +139,9 @@ make model
 ```
 
 The tests, which build everything, run the unit tests and then the whole sign-off run with its
-three planted faults (38.9 minutes on 8 cores and 151.6 CPU-minutes, builds included, in
-that CI run; see `ci_budget` in `signoff/pending`):
+three planted faults (38.9 minutes on 8 cores and 151.6 CPU-minutes, builds included, in that
+CI run, and 33.2 minutes and 127.1 CPU-minutes for the same figures in the CI run at cbac968; see
+`ci_budget` in `signoff/pending`):
 
 ```
 make check

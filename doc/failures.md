@@ -100,7 +100,7 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
   The whole loop took 27.5, 26.4 and 29.7 CPU-minutes at tt, ss_hot and ff_cold at loads of 3 to 8 (signoff sim, 2026-12-21, schematic), with 76,913, 73,940 and 84,259 time points and 291,251, 270,119 and 326,782 Newton iterations. The model bench took 5.3 CPU-minutes at tt (2.6 in the block benches, 2.3 for the DCO table). With the smaller DCO table its relock at tt moved from 80 to 152 ns (292 ns with shifting off, 432 before) and cold lock from 1593 to 1597 ns. The relock move is larger than the 44 to 84 ns spread noted under Model for a table moved by 0.01 %, and still within the 250 ns of the stretch row. Not traced further.
 
 
-- **The loop bench's cost had been judged 1.6 times lower on a quiet machine than in CI, and it is not.** On the rebuilt DCO the three corners run at once on an otherwise idle machine took 23.8 / 22.7 / 26.5 CPU-minutes (signoff sim at commit fa07784, load 3 on 8 cores), and the same benches in the CI run at 9f8ff86, with every core loaded, took 23.5 / 21.9 / 26.0 for the same 74,336 / 71,475 / 81,406 time points. The factor of 1.6 came from runs with other CI runs or helpers on the machine as well. CI's 151.6 CPU-minutes are therefore about its quiet figure, and `ci_budget` stays open.
+- **The loop bench's cost had been judged 1.6 times lower on a quiet machine than in CI, and it is not.** On the rebuilt DCO the three corners run at once on an otherwise idle machine took 23.8 / 22.7 / 26.5 CPU-minutes (signoff sim at commit fa07784, load 3 on 8 cores), and the same benches in the CI run at 9f8ff86, with every core loaded, took 23.5 / 21.9 / 26.0 for the same 74,336 / 71,475 / 81,406 time points. The factor of 1.6 came from runs with other CI runs or helpers on the machine as well. CI's 151.6 CPU-minutes are therefore about its quiet figure. A second CI run of the same design (commit cbac968, same day, same figures) then took 127.1 CPU-minutes, with every bench 15 to 20 % cheaper for the same time points, so the machine's speed moves by that much between runs whatever our own load. `ci_budget` stays open.
 
 ## Model
 
