@@ -723,8 +723,9 @@ built:
   jitter transfer does not yet start below 1 MHz.
 - A target just above band 0 at fine code 0 repeats the searches without `cal_fail`, and the
   logic's unit bench lists one miss of a second fine search near fine code 0.
-- The loop bench takes 23 to 27 CPU-minutes a corner on an idle machine, over the 20 we aim at,
-  and CI leaves no room for the flow's 30 CPU-minutes within its 150.
+- The loop bench takes 18.5 to 26.5 CPU-minutes a corner over the runs of 2026-12-21, over the
+  20 we aim at, and CI (127.1 and 151.6 CPU-minutes in two runs) leaves no room for the flow's 30
+  CPU-minutes within its 150.
 
 Besides these, the supply sensitivity gives no measured supply-noise or supply-tone response, only
 the estimates under Blocks. Seed 0 of the mismatch benches, the divider's top input frequency and
