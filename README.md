@@ -79,8 +79,9 @@ from the DCO noise bench (impulse sensitivity from charge kicks and .noise at th
 points, with BSIM-CMG's default flicker parameters), the detector's input noise and a reference
 with a white floor of -160 dBc/Hz (0.10 ps rms). The relock and cold-lock rows have the noise off.
 Relock at ss_hot has two outcomes that the wide gear's overshoot after the hop decides, 60 to 110
-ns or 236 to 308 ns when the DCO table is scaled by a few parts in 10^5, and this run took the
-slow one, over the stretch row's 250 ns.
+ns or 236 to 308 ns when the DCO table is scaled by a few parts in 10^5 (model runs on the model
+bench's fits of 2026-12-21 at commit 93e4752), and the CI run took the slow one, over the stretch
+row's 250 ns.
 
 The loop is one whole-transistor run at every corner. It starts from preset codes with the
 divided edge 12 ps late, outside the +-10 ps window. The bench sets W = 16, the wide gear at the
@@ -97,7 +98,8 @@ CPU-minutes at tt / ss_hot / ff_cold, of which the closed run took 74,336 / 71,4
 points and 279,519 / 260,506 / 315,210 Newton iterations (`signoff sim` at commit fa07784).
 
 The DCO misses its fine step at ss_hot (2.08 MHz against 2.0), because the LVT coarse switches'
-on-resistance makes the fine LSB 11 % larger in the bands that hold 4.0 GHz there than in band 0.
+on-resistance makes the fine LSB 11 % larger in the bands that hold 4.0 GHz there than in band 0
+(`dco_freq.sh` band runs at ss_hot, schematic, 2026-12-21).
 Seven sizings were tried (`doc/failures.md`, rebuilt DCO), and the row stands in
 `signoff/pending`. Also open there, each with its figures: CI's CPU budget, which leaves no room
 for the flow, the flow and its hold fault, the
