@@ -99,7 +99,7 @@ points and 279,519 / 260,506 / 315,210 Newton iterations (`signoff sim` at commi
 
 The DCO misses its fine step at ss_hot (2.08 MHz against 2.0), because the LVT coarse switches'
 on-resistance makes the fine LSB 11 % larger in the bands that hold 4.0 GHz there than in band 0
-(`dco_freq.sh` band runs at ss_hot, schematic, 2026-12-21).
+(`dco` bench at ss_hot, schematic, 2026-12-21).
 Seven sizings were tried (`doc/failures.md`, rebuilt DCO), and the row stands in
 `signoff/pending`. Also open there, each with its figures: CI's CPU budget, which leaves no room
 for the flow, the flow and its hold fault, the
