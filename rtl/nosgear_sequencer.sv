@@ -70,7 +70,7 @@ module nosgear_sequencer (
   // cycles after the release, after that edge, and closes 32 cycles later. The count of
   // a falling edge reaches the rising edges through the two-flop synchroniser, so the
   // window is read at cycles 2 and 34 of the run.
-  localparam int         RESTART_OFFSET_PS = 270;   // model fit at tt: 209 + 87 - 26 ps
+  localparam int         RESTART_OFFSET_PS = 270;   // model fit at tt: 206 + 87 - 26 ps
   localparam logic [5:0] BAND_WINDOW_OPEN  = 6'd2;
   localparam logic [5:0] BAND_WINDOW_CLOSE = 6'd34;
   localparam logic [5:0] BAND_SIGN_CYCLE   = 6'd31;   // detector sign after 30 periods
