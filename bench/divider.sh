@@ -150,6 +150,7 @@ cwire_div div 0 {1f*wlscale*cspread}
 .control
 set wr_singlescale
 set wr_vecnames
+save v(ck) v(div) v(restart) v(p0) v(p1) v(p2) v(p3) v(ext) i(vdut)
 tran 1p $stop 0 $tmax uic
 rusage traniter tranpoints
 wrdata $name.txt v(ck) v(div) v(restart) v(p0) v(p1) v(p2) v(p3) v(ext) i(vdut)
