@@ -78,6 +78,7 @@ make_stimulus() {
                 tnext = t + 0.3e-9 + edge / 2 + period() / 2
                 print "restart", n > (out ".expected")
                 divedge = count + n + restart_offset; if (count == 0) ramp_from = divedge; run_to(divedge); current = n
+                printf "%d %.9e\n", n, edges[divedge] > (out ".starts")
                 continue
             }
 
@@ -182,7 +183,7 @@ simulate() {
         || bench_fail "no time points or iterations in $name.log"
     "$nosmeas" edges "$name.txt" "v(ck)" --threshold "$half" > "$name.ck"
     "$nosmeas" edges "$name.txt" "v(div)" --threshold "$half" > "$name.rise"
-    "$nosmeas" edges "$name.txt" "v(div)" --threshold "$half" --falling > "$name.fall"
+    crossings "$name" div --falling > "$name.fall"
     "$nosmeas" edges "$name.txt" "v(restart)" --threshold "$half" --falling > "$name.release"
 }
 
@@ -269,28 +270,33 @@ if (( fit_only )); then
     exit 0
 fi
 
-# PROBE
-# A short restart at N = 16 gives the lag from the source edge to div that times the writes.
-make_stimulus probe 4.0 4.0 0 "r16 16/1"
-simulate probe
-count_periods probe
-lag_ps=$(awk -v first=$((16 + restart_offset)) 'NR == FNR { edge[FNR] = $1; next } { printf "%.1f", ($1 - edge[first]) * 1e12; found = 1; exit } END { exit !found }' probe.edges probe.rise) \
-    || bench_fail "no div edge in the probe run"
-
-# COUNTS AND HOPS AT 4.0 GHZ
-# Every N from 8 to 16, the four level hops written 300 ps and 100 ps after
-# the div edge, and a restart in each range.
-make_stimulus main 4.0 4.0 "$lag_ps" \
-    "r16 16/2 @300 12/1 16/1 8/1 16/1 @100 12/1 16/1 8/1 16/1 @200 9/1 10/1 11/1 13/1 14/1 15/1 8/1 r8 8/1 @300 16/1"
-simulate main
-count_periods main
-
 # RESTART AT EVERY N
-# The main run restarts at 16 and 8. These cover the other N, both ways
-# across the range boundary, each followed by one full period.
-make_stimulus restarts 4.0 4.0 "$lag_ps" "r9 9/1 r16 16/1 r12 12/1 r15 15/1 r10 10/1 r11 11/1 r13 13/1 r14 14/1"
+# Each restart runs up to its first div edge, both ways across the range boundary. The run makes
+# no writes, so it needs no lag, and its restart at 16 gives the lag from the source edge to div
+# that times the writes of the later runs.
+make_stimulus restarts 4.0 4.0 0 "r9 r16 r12 r15 r10 r11 r13 r14"
 simulate restarts
 count_periods restarts
+lag_ps=$(awk 'FILENAME ~ /starts$/ { n[FNR] = $1; edge[FNR] = $2; next }
+    FILENAME ~ /release$/ { release[FNR] = $1; next }
+    { rise[++count] = $1 }
+    END {
+        for (s = 1; s in n && n[s] != 16; s++) ;
+        if (!(s in release)) exit 1
+        for (i = 1; i <= count && rise[i] <= release[s]; i++) ;
+        if (i > count) exit 1
+        printf "%.1f", (rise[i] - edge[s]) * 1e12
+    }' restarts.starts restarts.release restarts.rise) \
+    || bench_fail "no div edge after the restart at 16"
+
+# COUNTS AND HOPS AT 4.0 GHZ
+# Every N from 8 to 16, the four level hops written 300 ps and 100 ps after the div edge, and
+# the restarts at 16 and 8 with a full period after them. The other restarts stop at their first
+# div edge, because a period after it counts as any other and the writes count every N.
+make_stimulus main 4.0 4.0 "$lag_ps" \
+    "r16 16/2 @300 12/1 16/1 8/1 16/1 @100 12/1 16/1 8/1 16/1 @200 9/1 10/1 11/1 13/1 14/1 15/1 8/1 r8 8/1"
+simulate main
+count_periods main
 
 # LOW END OF THE DCO RANGE
 make_stimulus slow 1.5 1.5 "$lag_ps" "r16 16/1 @300 15/1 @100 8/1"
@@ -321,8 +327,8 @@ if [[ ${DIVIDER_FMAX:-0} == 1 ]]; then
 fi
 
 # FIGURES
-count_errors=$(wrong probe.periods main.periods restarts.periods slow.periods)
-restart_errors=$(wrong_restarts probe.periods main.periods restarts.periods slow.periods)
+count_errors=$(wrong restarts.periods main.periods slow.periods)
+restart_errors=$(wrong_restarts restarts.periods main.periods slow.periods)
 # restart_count is the first div edge less N, from the main run's restart at 16
 restart_count=$(awk '$1 == "restart" { print ($3 < 0) ? -1 : $3 - $2; exit }' main.periods)
 [ -n "$restart_count" ] || bench_fail "no restart in the main run"
