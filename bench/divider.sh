@@ -272,9 +272,10 @@ fi
 
 # RESTART AT EVERY N
 # Each restart runs up to its first div edge, both ways across the range boundary. The run makes
-# no writes, so it needs no lag, and its restart at 16 gives the lag from the source edge to div
-# that times the writes of the later runs.
-make_stimulus restarts 4.0 4.0 0 "r9 r16 r12 r15 r10 r11 r13 r14"
+# no writes, and its restart at 16 gives the lag from the source edge to div that times the
+# writes of the later runs. Its restarts are placed for a lag of 200 ps, above the 153 ps at
+# ss_hot, so each still comes well after the div edge it follows.
+make_stimulus restarts 4.0 4.0 200 "r9 r16 r12 r15 r10 r11 r13 r14"
 simulate restarts
 count_periods restarts
 lag_ps=$(awk 'FILENAME ~ /starts$/ { n[FNR] = $1; edge[FNR] = $2; next }
@@ -288,6 +289,9 @@ lag_ps=$(awk 'FILENAME ~ /starts$/ { n[FNR] = $1; edge[FNR] = $2; next }
         printf "%.1f", (rise[i] - edge[s]) * 1e12
     }' restarts.starts restarts.release restarts.rise) \
     || bench_fail "no div edge after the restart at 16"
+
+awk -v lag="$lag_ps" 'BEGIN { exit !(lag < 400) }' \
+    || bench_fail "div lags its source edge by $lag_ps ps, too close to the restarts 500 ps after it"
 
 # COUNTS AND HOPS AT 4.0 GHZ
 # Every N from 8 to 16, the four level hops written 300 ps and 100 ps after the div edge, and
