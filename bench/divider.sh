@@ -183,7 +183,7 @@ simulate() {
         || bench_fail "no time points or iterations in $name.log"
     "$nosmeas" edges "$name.txt" "v(ck)" --threshold "$half" > "$name.ck"
     "$nosmeas" edges "$name.txt" "v(div)" --threshold "$half" > "$name.rise"
-    crossings "$name" div --falling > "$name.fall"
+    "$nosmeas" edges "$name.txt" "v(div)" --threshold "$half" --falling > "$name.fall"
     "$nosmeas" edges "$name.txt" "v(restart)" --threshold "$half" --falling > "$name.release"
 }
 
