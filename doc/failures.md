@@ -145,7 +145,7 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 
 - **A 10 ps step in the divider bench put every div edge 1.9 ps late and stopped the slow run at ff_cold** (the bench's own decks rerun alone, 2026-12-22, schematic). At tt the main run took 9,939 time points and 42,521 Newton iterations at 10 ps against 17,068 and 62,197 at 5 ps (55.8 and 82.6 CPU-seconds at loads of 4.5 to 6.6). Every count stayed right, but the delay read 88.72 ps against 86.95, and writes timed from the 5 ps lag landed 1.9 to 2.0 ps closer to the div edge. The slow run at 1.5 GHz stopped with "Timestep too small" on clock_mid at 10.55 ns at ff_cold with a 10 ps step, and at tt and ff_cold with 13.3 ps. The step record shows why the error follows the step. After each corner of a source ngspice restarts at a tenth of the step and doubles it (0.5, 1, 2, 4 and 5 ps at a 5 ps cap), whatever the transistors do, so the flat steps fall across the divider's own edges. The bench keeps its 5 ps cap.
 - **At a 2.5 ps step the divider's delay read 85.84 ps against 86.95 ps at 5 ps (tt),** with every div edge 1.0 ps earlier (main run alone, 30,786 time points, 101,960 iterations, 133.5 CPU-seconds at a load of 3.4 to 6.6, 2026-12-22, schematic). Writes timed from the 5 ps lag landed 1.0 to 1.1 ps further from the div edge. The bench's delay and the fit's delay both come from 5 ps, so they agree with each other and carry about 1 ps of step error. Not mended: the delay has no row.
-- **The divider bench still takes about 150 CPU-seconds a corner against the 100 wanted** (signoff sim, 2026-12-22, schematic, commit cc96084). The restarts now stop at their first div edge, the restart run gives the lag that the probe gave, and the decks keep only the vectors the bench reads. At tt, ss_hot and ff_cold the bench took 33,358, 33,400 and 33,331 time points and 114,130, 113,471 and 114,048 Newton iterations (42,650, 42,759 and 42,491 points and 148,009, 147,015 and 147,566 iterations in the CI run at 1a80c72), and 147.7, 149.1 and 150.3 CPU-seconds at loads of 4.4 to 7.3. Every figure came out unchanged. At the 5 ps step a 4.0 GHz cycle costs about 64 time points and a 1.5 GHz cycle about 150. The cases left take 49 cycles for the delay, duty and power, 104 for the four hops at two write times, 80 for the writes to every N, 125 for the restarts at every N and 56 at 1.5 GHz, with a 0.9 ns hold in each restart (about 16 % of the restart run). A larger step is ruled out above, so a further cut needs fewer cases or a shorter hold.
+- **The divider bench still takes about 150 CPU-seconds a corner against the 100 wanted** (signoff sim, 2026-12-22, schematic, commit cc96084). The restarts now stop at their first div edge, the restart run gives the lag that the probe gave, and the decks keep only the vectors the bench reads. At tt, ss_hot and ff_cold the bench took 33,358, 33,400 and 33,331 time points and 114,130, 113,471 and 114,048 Newton iterations (42,650, 42,759 and 42,491 points and 148,009, 147,015 and 147,566 iterations in the CI run at 1a80c72), and 147.7, 149.1 and 150.3 CPU-seconds at loads of 4.4 to 7.3. Every figure came out unchanged. At the 5 ps step a 4.0 GHz cycle costs about 64 time points and a 1.5 GHz cycle about 150. The cases left take 49 cycles for the delay, duty and power, 104 for the four hops at two write times, 80 for the writes to every N, 125 for the restarts at every N and 56 at 1.5 GHz, with a 0.9 ns hold in each restart (15 % of the restart run's time points). A larger step is ruled out above, so a further cut needs fewer cases or a shorter hold.
 
 ## Behavioural views
 
