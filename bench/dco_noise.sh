@@ -7,12 +7,14 @@ trap 'echo "dco_noise: stopped at line $LINENO" >&2' ERR
 steps_per_cycle=100
 kick_share=0.01
 code=""
+saved_state=""
 while [[ $# -gt 0 ]]; do
   case $1 in
     --steps) steps_per_cycle=$2; shift ;;
     --kick) kick_share=$2; shift ;;
     --code) code="$2 $3"; shift 2 ;;
-    *) echo "usage: dco_noise.sh [--steps N] [--kick SHARE] [--code BAND FINE]" >&2; exit 2 ;;
+    --state) saved_state=$2; shift ;;
+    *) echo "usage: dco_noise.sh [--steps N] [--kick SHARE] [--code BAND FINE] [--state FILE]" >&2; exit 2 ;;
   esac
   shift
 done
@@ -29,11 +31,20 @@ kicks_per_node=8
 spacing_cycles=1.275   # kick to kick
 guard_cycles=0.25      # crossings left out after each kick
 lead_ns=4.5
+lead_from_state_ns=1.2
 tail_ns=1.0
 bias_points=24
 sense_ohm=1
 
 calc() { awk "BEGIN { printf \"%.6g\", $1 }"; }
+
+# log_cost NAME LOG: a transient's time points and Newton iterations, from its rusage lines
+: > "$work/runs.cost"
+log_cost() {
+  awk -v name="$1" '/^Transient timepoints = / { points = $4 } /^Transient iterations = / { iterations = $4 }
+    END { if (points == "" || iterations == "") exit 1; print name, points, iterations }' "$2" >> "$work/runs.cost" ||
+    bench_fail "no time points or iterations in $2"
+}
 
 # check_run NAME LOG: ngspice can end a failed run with exit code 0.
 # The varactors, with source, drain and body on one net, leave singular internal nodes in the
@@ -53,12 +64,16 @@ check_run() {
 # them. A pilot at band 8 and an assumed slope of 4 % of the period a band step give a first
 # code, and check runs then step along the fine code until one lies within 0.5 % of 4.0 GHz.
 # The check runs at the step of the kick run, because the period moves with the step, and the
-# pilot at 3 ps, because 5 ps failed to converge at ff_cold on the fastest bands.
+# pilot at 3 ps, because 5 ps failed to converge at ff_cold on the fastest bands. With --state
+# the check starts from the saved state with no lead, and dco_freq.sh refuses a code that would
+# open a switch against it, which holds for the kick run as well.
 freq_run() {
-  local name=$1 step=$2 window=$3
+  local name=$1 step=$2 window=$3 start=(--lead 0.3)
   shift 3
-  "$root/bench/dco_freq.sh" --step "$step" --settle 0.4 --window "$window" --lead 0.3 "$work/$name" "$@" \
+  [[ -z $saved_state || $name == pilot ]] || start=(--from-state "$saved_state" --lead 0)
+  "$root/bench/dco_freq.sh" --step "$step" --settle 0.4 --window "$window" "${start[@]}" "$work/$name" "$@" \
     > "$work/$name.out" 2> "$work/$name.err" || { tail -n 3 "$work/$name.err" >&2; bench_fail "$name run failed"; }
+  log_cost "$name" "$work/$name/dco.log"
 }
 # position U: the band and fine code nearest to u, with the fine code as near mid-range as the band allows
 code_at() { awk -v u="$1" 'BEGIN {
@@ -101,7 +116,6 @@ if [[ -z $code ]]; then
       fine=$next_fine
     fi
   done
-  searched=1
 else
   read -r band fine <<< "$code"
   check_at "$band" "$fine"
@@ -124,6 +138,14 @@ kick=$work/kick
 mkdir -p "$kick"
 spiceinit "$kick"
 cp "$work/check/clock_load.sp" "$kick/" || bench_fail "no clock load from the check run"
+# From a saved state the ring runs with en high and its plates near their running bias, so
+# the kicks need only a short lead and the ring drifts far less while they come.
+if [[ -n $saved_state ]]; then
+  cp "$saved_state" "$kick/state.sp" || bench_fail "no saved state in $saved_state"
+  lead_ns=$lead_from_state_ns
+else
+  : > "$kick/state.sp"
+fi
 kicks=$((5 * kicks_per_node))
 step_ps=$(calc "$period_ps / $steps_per_cycle")
 kick_fc=$(calc "$swing_fc * $kick_share")
@@ -162,6 +184,7 @@ wrap() { fold -w 100 -s | sed '2,$s/^/+ /'; }
   echo ".include $SIGNOFF_NETLIST"
   echo ".include clock_load.sp"
   echo ".include kicks.sp"
+  echo ".include state.sp"
   echo
   echo "* SUPPLIES"
   echo "vdd vdd_dco 0 {vdd}"
@@ -177,7 +200,7 @@ wrap() { fold -w 100 -s | sed '2,$s/^/+ /'; }
     if (( bit < fine )); then level=$vdd; else level=0; fi
     echo "vfine$bit fine${bit}_level 0 $level"
   done
-  echo "ven en_level 0 pwl(0 0 0.1n 0 0.12n $vdd)"
+  if [[ -n $saved_state ]]; then echo "ven en_level 0 $vdd"; else echo "ven en_level 0 pwl(0 0 0.1n 0 0.12n $vdd)"; fi
   for line in en band{0..5} fine{0..191}; do
     echo "r$line ${line}_level $line {1k*rspread}"
     echo "cw_$line $line vss {1f*wlscale*cspread}"
@@ -198,6 +221,7 @@ wrap() { fold -w 100 -s | sed '2,$s/^/+ /'; }
   # The same solver settings as the DCO bench's deck, for the varactors' internal nodes.
   echo "option method=trap rshunt=1e9 klu"
   echo "tran ${step_ps}p ${stop_ns}n 0 ${step_ps}p"
+  echo "rusage traniter tranpoints"
   {
     printf 'wrdata wave.txt i(vdd)'
     for node in 0 1 2 3 4; do printf ' v(xdco.ring%d)' "$node"; done
@@ -212,6 +236,7 @@ wrap() { fold -w 100 -s | sed '2,$s/^/+ /'; }
 } > "$kick/kick.sp"
 (cd "$kick" && ngspice -b kick.sp > kick.log 2>&1) || bench_fail "ngspice failed on the kick run (see $kick/kick.log)"
 check_run "the kick run" "$kick/kick.log"
+log_cost kick "$kick/kick.log"
 [[ -s $kick/wave.txt ]] && awk -v stop="$stop_ns" 'END { exit !($1 >= stop * 1e-9 * 0.999) }' "$kick/wave.txt" ||
   bench_fail "the kick run ended early"
 
@@ -398,7 +423,7 @@ noise=$work/noise
 mkdir -p "$noise"
 spiceinit "$noise"
 f0_hz=$(awk '$1 == "period_ps" { printf "%.6e", 1e12 / $2 }' "$work/fit_phase.txt")
-if [[ -n ${searched:-} ]] && awk -v f="$f0_hz" -v t="$target_hz" 'BEGIN { exit !(f > 1.01 * t || f < 0.99 * t) }'; then
+if awk -v f="$f0_hz" -v t="$target_hz" 'BEGIN { exit !(f > 1.01 * t || f < 0.99 * t) }'; then
   bench_fail "the ring ran at $f0_hz Hz at band $band fine $fine, more than 1 % from 4.0 GHz"
 fi
 awk -v dir="$noise" -v header="$SIGNOFF_HEADER" -v vdd="$vdd" -v band="$band" -v fine="$fine" \
@@ -601,12 +626,14 @@ set wr_singlescale
 set wr_vecnames
 option method=trap
 tran ${step_ps}p ${stop_ns}n 0 ${step_ps}p
+rusage traniter tranpoints
 wrdata $name.txt v(ref) v(div) v(xdut.div_sample) v(xdut.ref_sample) v(xdut.tail) v(xdut.left) v(xdut.right) v(xdut.set_n) v(xdut.reset_n)
 .endc
 .end
 DECK
   (cd "$detector" && ngspice -b "$name.sp" > "$name.log" 2>&1) || bench_fail "ngspice failed on the detector run $name"
   check_run "the detector run $name" "$detector/$name.log"
+  log_cost "detector_$name" "$detector/$name.log"
   [[ -s $detector/$name.txt ]] && awk -v stop="$stop_ns" 'END { exit !($1 >= stop * 1e-9 * 0.999) }' "$detector/$name.txt" ||
     bench_fail "the detector run $name ended early"
 }
@@ -713,6 +740,9 @@ cat "$work/totals.txt"
 sort "$work/groups.txt" | awk '{ printf "white_fs_%s = %.4g\nhm1_%s = %.4g\n", $1, $2, $1, $3 }'
 echo "bbpd_noise_fs = $bbpd_noise_fs"
 echo "bbpd_regeneration_ps = $(calc "$tau_s * 1e12")"
+awk '$1 == "kick" { printf "kick_time_points = %d\nkick_newton_iterations = %d\n", $2, $3 }
+  { points += $2; iterations += $3 }
+  END { printf "spice_runs = %d\ntime_points = %d\nnewton_iterations = %d\n", NR, points, iterations }' "$work/runs.cost"
 
 # CPU
 # The shell's own counters: this script and every child it waited for.

@@ -40,7 +40,6 @@ children() {
 child refrx bench/refrx.sh
 child bbpd bench/bbpd.sh --fit
 child divider bench/divider.sh --fit
-child dco_noise bench/dco_noise.sh
 times > "$work/cpu_blocks.txt"
 refrx_delay=$(figure "$work/refrx.out" delay_rise_ps)
 bbpd_offset=$(figure "$work/bbpd.out" offset_ps)
@@ -49,18 +48,6 @@ divider_delay=$(figure "$work/divider.out" delay_ps)
 divider_restart=$(figure "$work/divider.out" restart_count)
 awk -v n="$divider_restart" 'BEGIN { exit !(n == int(n) && n >= 0 && n <= 8) }' ||
   bench_fail "divider restart count $divider_restart is not a small whole number"
-noise_f0=$(figure "$work/dco_noise.out" f0_hz)
-noise_band=$(figure "$work/dco_noise.out" band)
-noise_fine=$(figure "$work/dco_noise.out" fine)
-noise_white=$(figure "$work/dco_noise.out" jitter_white_fs)
-noise_hm1=$(figure "$work/dco_noise.out" hm1)
-bbpd_noise=$(figure "$work/dco_noise.out" bbpd_noise_fs)
-# noise groups: GROUP WHITE_FS HM1, one line each
-awk '$2 == "=" && $1 ~ /^white_fs_[a-z_]+$/ { white[substr($1, 10)] = $3 }
-  $2 == "=" && $1 ~ /^hm1_[a-z_]+$/ { hm1[substr($1, 5)] = $3 }
-  END { for (group in white) { if (!(group in hm1)) exit 1; print group, white[group], hm1[group] } }' \
-  "$work/dco_noise.out" | sort > "$work/noise_groups.txt" || bench_fail "a noise group without its flicker figure"
-[[ -s $work/noise_groups.txt ]] || bench_fail "no noise groups in $work/dco_noise.out"
 
 # DCO TABLE
 # Band ends are measured on a coarse grid of bands and on the three bands around each target
@@ -258,6 +245,40 @@ start_ps=$(calc "($ck_edge - $en_edge) * 1e12")
 start_cost=$(awk '/^Transient timepoints = / { points = $4 } /^Transient iterations = / { iterations = $4 }
   END { if (points == "" || iterations == "") exit 1; print points " points, " iterations " iterations" }' "$start/start.log") ||
   bench_fail "no time points or iterations in $start/start.log"
+times > "$work/cpu_start.txt"
+
+# RING NOISE
+# The noise bench takes its 4.0 GHz code from the table and starts from the pilot's saved
+# state, so it runs no search and no lead from the operating point. The code is the one its
+# own search lands near: the slowest band that holds 4.0 GHz, with the fine code read off
+# that band's points in period.
+read -r noise_band noise_fine < <(awk '
+  { period[$1, $2] = 1e12 / $3; codes[$1] = codes[$1] " " $2 }
+  END {
+    target = 250
+    for (b = 63; b >= 0; b--) {
+      if (!((b, 0) in period) || period[b, 0] > target || period[b, 192] < target) continue
+      n = split(codes[b], code, " ")
+      for (i = 1; i < n; i++) for (j = i + 1; j <= n; j++) if (code[j] + 0 < code[i] + 0) { x = code[i]; code[i] = code[j]; code[j] = x }
+      for (i = 2; i <= n; i++) {
+        low = period[b, code[i - 1]]; high = period[b, code[i]]
+        if (target <= high) { print b, int(code[i - 1] + (code[i] - code[i - 1]) * (target - low) / (high - low) + 0.5); exit }
+      }
+    }
+    exit 1
+  }' "$dco/table.txt") || bench_fail "no band holds 4.0 GHz for the noise bench"
+child dco_noise bench/dco_noise.sh --code "$noise_band" "$noise_fine" --state "$dco/state.sp"
+times > "$work/cpu_noise_bench.txt"
+noise_f0=$(figure "$work/dco_noise.out" f0_hz)
+noise_white=$(figure "$work/dco_noise.out" jitter_white_fs)
+noise_hm1=$(figure "$work/dco_noise.out" hm1)
+bbpd_noise=$(figure "$work/dco_noise.out" bbpd_noise_fs)
+# noise groups: GROUP WHITE_FS HM1, one line each
+awk '$2 == "=" && $1 ~ /^white_fs_[a-z_]+$/ { white[substr($1, 10)] = $3 }
+  $2 == "=" && $1 ~ /^hm1_[a-z_]+$/ { hm1[substr($1, 5)] = $3 }
+  END { for (group in white) { if (!(group in hm1)) exit 1; print group, white[group], hm1[group] } }' \
+  "$work/dco_noise.out" | sort > "$work/noise_groups.txt" || bench_fail "a noise group without its flicker figure"
+[[ -s $work/noise_groups.txt ]] || bench_fail "no noise groups in $work/dco_noise.out"
 
 # FIT FILE
 fit=$work/fit.txt
@@ -293,6 +314,10 @@ echo "dco_hm1 = $noise_hm1"
 echo "dco_points = $(grep -c '^point' "$fit")"
 echo "blocks_cpu_s = $(children "$work/cpu_blocks.txt")"
 echo "dco_table_cpu_s = $(calc "$(children "$work/cpu_dco.txt") - $(children "$work/cpu_blocks.txt")")"
+echo "start_cpu_s = $(calc "$(children "$work/cpu_start.txt") - $(children "$work/cpu_dco.txt")")"
+echo "dco_noise_cpu_s = $(calc "$(children "$work/cpu_noise_bench.txt") - $(children "$work/cpu_start.txt")")"
+echo "dco_noise_time_points = $(figure "$work/dco_noise.out" time_points)"
+echo "dco_noise_newton_iterations = $(figure "$work/dco_noise.out" newton_iterations)"
 echo "dco_table_time_points = ${dco_cost% *}"
 echo "dco_table_newton_iterations = ${dco_cost#* }"
 echo "dco_bands_measured = $(awk '$1 == "point" { b[$2] = 1 } END { print length(b) }' "$fit")"
