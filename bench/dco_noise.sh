@@ -26,9 +26,10 @@ target_hz=4.0e9
 
 # SETTINGS
 # At tt, 200 steps a cycle moved every figure by under 0.6 % against 100, and kicks of 2 %
-# of the swing charge moved them by under 1 % against 1 %.
-kicks_per_node=8
-spacing_cycles=1.275   # kick to kick
+# of the swing charge moved them by under 1 % against 1 %. Six kicks a node moved them by
+# under 1 % against eight, and four by up to 1.1 %.
+kicks_per_node=6
+spacing_cycles=1.3666667   # kick to kick, 41/30
 guard_cycles=0.25      # crossings left out after each kick
 lead_ns=4.5
 lead_from_state_ns=1.2
@@ -126,9 +127,9 @@ swing_fc=$(awk -F, -v vdd="$vdd" 'NR == 2 { printf "%.5g", $6 / vdd / $5 / 5 * 1
 
 # KICK RUN
 # One transient at that code. After the lead, the last cycle before the kicks gives the bias
-# points of the noise runs, and then every ring node takes 8 current kicks in turn. Kicks are
-# 1.25 + 1/40 cycles apart, so that the kicks on a node fall at 8 phases and the five nodes
-# interleave them into 40 phases (node k runs 0.6 k cycles behind ring0). The ring's swing
+# points of the noise runs, and then every ring node takes 6 current kicks in turn. Kicks are
+# 41/30 cycles apart, so that the kicks on a node fall at 6 phases and the five nodes
+# interleave them into 30 phases (node k runs 0.6 k cycles behind ring0). The ring's swing
 # recovers within 0.2 cycles of a kick (the sensitivity moved by 0.4 % of its rms between
 # guards of 0.2 and 0.5 cycles at tt), so a quarter cycle after each kick is left out and
 # the rest of the spacing still holds a crossing of every node both ways. The signs go
@@ -504,7 +505,7 @@ while read -r unit rest; do
 done < "$work/units.txt"
 
 # COMBINATION
-# The sensitivity h of every node is the pooled one of all 40 kicks against the phase from
+# The sensitivity h of every node is the pooled one of all 30 kicks against the phase from
 # that node's own rising crossing, because the five stages are alike. Between samples h, the
 # white noise S and the flicker coefficient A (S = A/f + B fitted from 1 kHz to 1 MHz) are
 # taken linearly in phase, and each unit's period variance is the integral over the cycle of
