@@ -249,9 +249,9 @@ times > "$work/cpu_start.txt"
 
 # RING NOISE
 # The noise bench takes its 4.0 GHz code from the table and starts from the pilot's saved
-# state, so it runs no search and no lead from the operating point. The code is the one its
-# own search lands near: the slowest band that holds 4.0 GHz, with the fine code read off
-# that band's points in period.
+# state, so it runs no search and no lead from the operating point. The band is the slowest
+# that holds 4.0 GHz, the one the bench's own search ended in at every corner, and the fine
+# code is read off that band's points in period.
 read -r noise_band noise_fine < <(awk '
   { period[$1, $2] = 1e12 / $3; codes[$1] = codes[$1] " " $2 }
   END {
