@@ -123,13 +123,13 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **With the fine element at twice its capacitor (the planted fault), the model bench stopped at band 16 (tt) with 2 cycles in a window,** so the fault's run gave no bandwidth and could not be caught. The windows are sized from the pilot with the period linear in the band code, which a fine range 2.6 times wider breaks. A DCO table run whose window held under 3 cycles now runs once more at twice the window, and the fault's run then printed a tracking bandwidth of 13.48 MHz.
 - **No band run of the model bench's DCO table is measured and left unread.** Taking any one of the 14 band runs (13 at ff_cold) out of the fits of the CI run at 1a80c72 moved at least one of the 18 cold-lock runs by a reference cycle or more, and taking out band 11 or 19 (tt), 4 or 9 (ss_hot), or 24 or 37 (ff_cold) moved the relock figure, from 64 to 296 or 56 ns at tt, from 260 to 196 or 280 ns at ss_hot and from 132 to 188 or 128 ns at ff_cold (model runs on those fits, 2026-12-22). The grid bands 16, 32 and 48 left every row as it was at every corner, but the periods interpolated across them miss the measured ones by 0.03 to 0.25 %, and by 2.1 % for band 16 at ff_cold, well beyond the points' own 0.01 to 0.04 %. The table keeps every band run.
 - **The relock runs move with the ring's start delay and the divider's delay too, not only with the table** (model runs on the same fits, 2026-12-22). At tt a start delay 0.01 ps longer gave 60 ns instead of 64 and one 0.1 ps longer gave 236 ns. A divider delay 0.01 ps or 0.1 ps longer gave 60 and 236 ns, and a detector offset 0.01 ps earlier gave 60 ns. At ss_hot a start delay or divider delay 0.1 ps shorter gave 88 ns instead of 260, and at ff_cold none of these moved it from 132 ns. So a cut that changes the start deck, the divider or detector fit or a table point by numerical noise can move the relock row fourfold at tt and ss_hot. The model bench's cost cuts leave those decks as they were, and their figures came out bit for bit the same. Not mended.
-- **The model bench took 305, 319 and 294 CPU-seconds at tt, ss_hot and ff_cold in the CI run at 1a80c72 (2026-12-22),** of which its noise bench took 78.6, 77.7 and 79.2. The noise bench searched for its 4.0 GHz code with a pilot and up to five check runs, started its kick run from the operating point after a 4.5 ns lead and took 40 kicks. It now runs after the DCO table, at a code read off the table, from the pilot's saved state, with 30 kicks (see the notes on the noise bench under Measurement). At tt it ran 8,596 time points and 27,064 Newton iterations in 39.2 CPU-seconds, against 14,239 and 46,332 in 73.5 for the earlier bench on the same netlist at a load of about 6, and the model bench took 233.2 CPU-seconds at a load of 5 to 7 (signoff sim, schematic, 2026-12-22). At ss_hot and ff_cold the model bench took 248.6 and 223.9 at loads of 5 to 7, with the noise bench at 39.1 and 41.7 (8,597 and 8,607 time points). The table, the start deck and the block fits came out bit for bit as in the CI run, and so did the relock and cold-lock rows. The noise fit moved by -0.1, -2.0 and -1.3 % in white jitter (108.8, 149.6 and 75.45 fs) and by -0.8, -2.8 and -4.6 % in HM1 (1.098e-10, 1.199e-10 and 7.846e-11), mostly the start-up drift that the earlier kick run carried. The noise rows of one run are single draws (see the next note), so they were compared as means over noise seeds 1 to 6 on the CI run's fits and on the new ones:
+- **The model bench took 305, 319 and 294 CPU-seconds at tt, ss_hot and ff_cold in the CI run at 1a80c72 (2026-12-22),** of which its noise bench took 78.6, 77.7 and 79.2. The noise bench searched for its 4.0 GHz code with a pilot and up to five check runs, started its kick run from the operating point after a 4.5 ns lead and took 40 kicks. It now runs after the DCO table, at a code read off the table, from the pilot's saved state, with 30 kicks (see the notes on the noise bench under Measurement). At tt it ran 8,596 time points and 27,064 Newton iterations in 39.2 CPU-seconds, against 14,239 and 46,332 in 73.5 for the earlier bench on the same netlist at a load of about 6, and the model bench took 233.2 CPU-seconds at a load of 5 to 7 (signoff sim, schematic, 2026-12-22). At ss_hot and ff_cold the model bench took 248.6 and 223.9 at loads of 5 to 7, with the noise bench at 39.1 and 41.7 (8,597 and 8,607 time points). The table, the start deck and the block fits came out bit for bit as in the CI run, and so did the relock and cold-lock rows. The noise fit moved by -0.1, -2.0 and -1.3 % in white jitter (108.8, 149.6 and 75.45 fs) and by -0.8, -2.8 and -4.6 % in HM1 (1.098e-10, 1.199e-10 and 7.846e-11), from the start-up drift that the earlier kick run carried, from the code at ff_cold and from the kick count. The noise rows of one run are single draws (see the next note), so they were compared as means over noise seeds 1 to 6 on the CI run's fits and on the new ones:
   - random jitter 1.276, 1.799 and 0.891 ps on the CI run's fits and 1.264, 1.743 and 0.879 on the new ones (standard deviations 0.010 to 0.025 ps), which follows the noise fit;
   - tracking bandwidth 7.52, 6.85 and 9.04 MHz, and 7.67, 7.05 and 9.21 (0.28 to 0.59 MHz);
   - wide bandwidth 17.23, 16.27 and 19.72 MHz, and 17.37, 16.68 and 19.65 (0.62 to 1.73 MHz).
 
   The run's own figures were 1.250, 1.749 and 0.875 ps, 8.14, 7.50 and 9.10 MHz and 15.65, 13.55 and 18.85 MHz, against 1.291, 1.822 and 0.898 ps, 7.60, 6.60 and 9.30 MHz and 15.98, 13.68 and 18.43 MHz in the CI run, with no loss of lock in the lock_noise case. Under fine_unit_doubled the tracking bandwidth read 13.24 MHz at tt (14.34 in the CI run) and the bench took 225.1 CPU-seconds (252.8), so the fault is still caught.
-- **The noise rows of one model bench run do not repeat when the noise fit moves by a few parts in a thousand.** On the CI run's fit at tt, HM1 scaled by 0.99, 1.001 and 1.003 gave random jitter of 1.254, 1.287 and 1.265 ps against 1.291, and every white jitter scaled by 0.99 gave 1.261 ps, while the ring nMOS group's white jitter scaled by up to two parts in 10^5 left it within 0.005 ps (model, seed 1, 2026-12-22). Each such change redraws the loop's noise, so one run's figure carries the spread of the draws: over noise seeds 1 to 6 the random jitter has a standard deviation of 0.014, 0.025 and 0.009 ps at tt, ss_hot and ff_cold, the tracking bandwidth 0.28, 0.46 and 0.39 MHz and the wide bandwidth 1.05, 1.56 and 0.88 MHz. Not mended: the rows take one draw at seed 1.
+- **The noise rows of one model bench run do not repeat when the noise fit moves by a few parts in a thousand.** On the CI run's fit at tt, HM1 scaled by 0.99, 1.001 and 1.003 gave random jitter of 1.254, 1.287 and 1.265 ps against 1.291, and every group's white jitter scaled by 0.99 gave 1.261 ps, while the ring nMOS group's white jitter scaled by up to two parts in 10^5 left it within 0.005 ps (model, seed 1, 2026-12-22). Each such change redraws the loop's noise, so one run's figure carries the spread of the draws: over noise seeds 1 to 6 the random jitter has a standard deviation of 0.014, 0.025 and 0.009 ps at tt, ss_hot and ff_cold, the tracking bandwidth 0.28, 0.46 and 0.39 MHz and the wide bandwidth 1.05, 1.56 and 0.88 MHz. Not mended: the rows take one draw at seed 1.
 
 ## Measurement
 
