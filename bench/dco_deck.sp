@@ -48,7 +48,7 @@ option method=trap rshunt=1e9 klu
 @SAVE@
 tran @STEP@ @STOP@ 0 @STEP@
 rusage traniter tranpoints
-wrdata wave.txt v(ck) i(vdd) v(en)
+wrdata wave.txt v(ck) i(vdd) v(en)@WAVE@
 @PLATES@
 @RAW@
 .endc

@@ -15,6 +15,7 @@ state_out=
 line_ohms=1k
 supply_offset=0
 plates=
+ring=
 while [[ $# -gt 0 && $1 == --* ]]; do
   case $1 in
     --step) step_ps=$2; shift ;;
@@ -28,6 +29,7 @@ while [[ $# -gt 0 && $1 == --* ]]; do
     --line-ohms) line_ohms=$2; shift ;;
     --supply-offset) supply_offset=$2; shift ;;
     --plates) plates=1 ;;
+    --ring) ring=1 ;;
     *) echo "dco_freq: unknown option $1" >&2; exit 2 ;;
   esac
   shift
@@ -36,7 +38,7 @@ done
 if [[ $# -lt 3 || $(( ($# - 1) % 2 )) -ne 0 ]]; then
   echo "usage: dco_freq.sh [--step PS] [--settle NS[,NS...]] [--window NS[,NS...]] [--lead NS]" >&2
   echo "                   [--preset V] [--cubic] [--from-state FILE | --save-state FILE]" >&2
-  echo "                   [--line-ohms R] [--supply-offset V] [--plates] WORKDIR BAND FINE ..." >&2
+  echo "                   [--line-ohms R] [--supply-offset V] [--plates] [--ring] WORKDIR BAND FINE ..." >&2
   exit 2
 fi
 if [[ -n $state_out && -n $state_in ]]; then
@@ -186,6 +188,11 @@ if [[ -n $plates ]]; then
   for k in 0 1 2 3 4 5; do for s in 0 1 2 3 4; do plate_vectors="$plate_vectors v(xdco.bank_band${k}_$s)"; done; done
   save="$save$plate_vectors"
 fi
+ring_vectors=
+if [[ -n $ring ]]; then
+  for k in 0 1 2 3 4; do ring_vectors="$ring_vectors v(xdco.ring$k)"; done
+  save="$save$ring_vectors"
+fi
 raw=
 if [[ -n $state_out ]]; then
   save="save all"
@@ -194,7 +201,7 @@ fi
 
 # DECK
 sed -e "s#@HEADER@#$SIGNOFF_HEADER#" -e "s#@NETLIST@#$SIGNOFF_NETLIST#" \
-    -e "s#@STEP@#${step_ps}p#g" -e "s#@STOP@#${stop_ns}n#" -e "s#@SAVE@#$save#" -e "s#@RAW@#$raw#" -e "s#@PLATES@#${plate_vectors:+wrdata plates.txt$plate_vectors}#" \
+    -e "s#@STEP@#${step_ps}p#g" -e "s#@STOP@#${stop_ns}n#" -e "s#@SAVE@#$save#" -e "s#@WAVE@#$ring_vectors#" -e "s#@RAW@#$raw#" -e "s#@PLATES@#${plate_vectors:+wrdata plates.txt$plate_vectors}#" \
     "$root/bench/dco_deck.sp" > "$work/dco.cir"
 spiceinit "$work"
 
@@ -246,23 +253,86 @@ fi
 # MEASUREMENT
 threshold=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 echo "band,fine,from_s,to_s,freq_hz,power_w" > "$work/points.csv"
-while read -r k band fine _ from to _; do
-  freq_out=$("$nosmeas" freq "$work/wave.txt" 'v(ck)' --threshold "$threshold" --from "$from" --to "$to" "${crossing[@]}")
-  freq=$(awk '$1 == "freq_hz" && $2 == "=" { print $3 }' <<< "$freq_out")
-  cycles=$(awk '$1 == "cycles" && $2 == "=" { print $3 }' <<< "$freq_out")
-  current_out=$("$nosmeas" mean "$work/wave.txt" 'i(vdd)' --from "$from" --to "$to")
-  current=$(awk '$1 == "mean" && $2 == "=" { print $3 }' <<< "$current_out")
-  if [[ -z $freq || -z $cycles || -z $current ]]; then
-    echo "dco_freq: no frequency for band $band fine $fine ($freq_out)" >&2; exit 1
-  fi
-  # A window that held fewer than 3 cycles exits with status 4, so that a caller can size it again.
-  if (( cycles < 3 )); then
-    echo "dco_freq: only $cycles cycles for band $band fine $fine at $freq Hz" >&2; exit 4
-  fi
-  power=$(awk -v i="$current" -v v="$SIGNOFF_VDD" 'BEGIN { printf "%.6e", -i * v }')
-  echo "$band,$fine,$from,$to,$freq,$power" >> "$work/points.csv"
-  echo "$band $fine $freq"
-done < "$work/schedule.txt"
+if [[ -z $ring ]]; then
+  while read -r k band fine _ from to _; do
+    freq_out=$("$nosmeas" freq "$work/wave.txt" 'v(ck)' --threshold "$threshold" --from "$from" --to "$to" "${crossing[@]}")
+    freq=$(awk '$1 == "freq_hz" && $2 == "=" { print $3 }' <<< "$freq_out")
+    cycles=$(awk '$1 == "cycles" && $2 == "=" { print $3 }' <<< "$freq_out")
+    current_out=$("$nosmeas" mean "$work/wave.txt" 'i(vdd)' --from "$from" --to "$to")
+    current=$(awk '$1 == "mean" && $2 == "=" { print $3 }' <<< "$current_out")
+    if [[ -z $freq || -z $cycles || -z $current ]]; then
+      echo "dco_freq: no frequency for band $band fine $fine ($freq_out)" >&2; exit 1
+    fi
+    # A window that held fewer than 3 cycles exits with status 4, so that a caller can size it again.
+    if (( cycles < 3 )); then
+      echo "dco_freq: only $cycles cycles for band $band fine $fine at $freq Hz" >&2; exit 4
+    fi
+    power=$(awk -v i="$current" -v v="$SIGNOFF_VDD" 'BEGIN { printf "%.6e", -i * v }')
+    echo "$band,$fine,$from,$to,$freq,$power" >> "$work/points.csv"
+    echo "$band $fine $freq"
+  done < "$work/schedule.txt"
+else
+  # RING NODES
+  # ck's sharp edge meets the time grid at a phase that moves from cycle to cycle, so its single
+  # periods scatter by up to 6e-4 at ff_cold with a 3 ps step. A ring node's slower edge holds
+  # within about 1e-4 there and within 2e-5 at tt and ss_hot (cubic crossings). The rising and
+  # falling crossings of the five nodes give ten streams of one edge a period, and a point's
+  # frequency is their whole periods in the window over their summed spans, so a window of 1.5
+  # periods already holds about five. The supply current is averaged over the whole periods of
+  # the stream with the longest span.
+  : > "$work/crossings.txt"
+  for node in 0 1 2 3 4; do
+    for edge in rising falling; do
+      direction=()
+      [[ $edge == falling ]] && direction=(--falling)
+      "$nosmeas" edges "$work/wave.txt" "v(xdco.ring$node)" --threshold "$threshold" --cubic "${direction[@]}" > "$work/edges.txt" ||
+        { echo "dco_freq: no crossings of ring node $node" >&2; exit 1; }
+      awk -v stream="$node$edge" '{ print stream, $1 }' "$work/edges.txt" >> "$work/crossings.txt"
+    done
+  done
+  rm -f "$work/edges.txt"
+
+  awk 'FILENAME == ARGV[1] { band[$1] = $2; fine[$1] = $3; from[$1] = $5; to[$1] = $6; n = $1 + 1; next }
+    {
+      streams[$1] = 1
+      for (k = 0; k < n; k++) {
+        if ($2 < from[k] || $2 > to[k]) continue
+        key = k SUBSEP $1
+        if (!(key in first)) first[key] = $2
+        last[key] = $2
+        count[key]++
+      }
+    }
+    END {
+      for (k = 0; k < n; k++) {
+        periods = 0; span = 0; longest = 0; low = 0; high = 0
+        for (s in streams) {
+          key = k SUBSEP s
+          if (count[key] < 2) continue
+          periods += count[key] - 1
+          span += last[key] - first[key]
+          if (last[key] - first[key] > longest) { longest = last[key] - first[key]; low = first[key]; high = last[key] }
+        }
+        printf "%d %d %d %d %.12e %.12e %.12e\n", k, band[k], fine[k], periods, (span > 0 ? periods / span : 0), low, high
+      }
+    }' "$work/schedule.txt" "$work/crossings.txt" > "$work/ring_points.txt"
+
+  while read -r k band fine periods freq low high; do
+    # A window that held fewer than 3 periods over all streams exits with status 4, as above.
+    if (( periods < 3 )); then
+      echo "dco_freq: only $periods ring periods for band $band fine $fine" >&2; exit 4
+    fi
+    from=$(awk -v k="$k" '$1 == k { print $5 }' "$work/schedule.txt")
+    to=$(awk -v k="$k" '$1 == k { print $6 }' "$work/schedule.txt")
+    current_out=$("$nosmeas" mean "$work/wave.txt" 'i(vdd)' --from "$low" --to "$high")
+    current=$(awk '$1 == "mean" && $2 == "=" { print $3 }' <<< "$current_out")
+    [[ -n $current ]] || { echo "dco_freq: no supply current for band $band fine $fine" >&2; exit 1; }
+    power=$(awk -v i="$current" -v v="$SIGNOFF_VDD" 'BEGIN { printf "%.6e", -i * v }')
+    freq=$(awk -v f="$freq" 'BEGIN { printf "%.10e", f }')
+    echo "$band,$fine,$from,$to,$freq,$power" >> "$work/points.csv"
+    echo "$band $fine $freq"
+  done < "$work/ring_points.txt"
+fi
 
 # OPEN PLATES
 # Highest and lowest voltage of the plates whose switch is open, over each point's window.
