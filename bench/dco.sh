@@ -45,34 +45,40 @@ start_ps=$(awk -v en="$en_rise" 'NR == 1 { printf "%.2f\n", ($1 - en) * 1e12 }' 
 # with the band code, which the band steps check over the block.
 # Each band runs on its own from the saved state, fine code 0 and then 192, so that no bank
 # switch opens during the run: an opened plate is kicked toward ground and climbs back to its
-# bias in a few ns, which would shift the next point. A point measures at least 3.4 cycles,
-# after 0.6 cycles and 0.3 ns from the start or 0.2 ns from the code step, at 50 steps a cycle
-# of fine code 0 and never over 3 ps, because a 4 ps step stopped the transient at ff_cold
-# (band 17) and 7.3 ps at ss_hot. The cycle is the longer of the pilot's estimate and the period
-# at fine code 192 of the band below, plus its last step, once two bands below are measured. A
-# band whose window still held under 3 cycles runs once more with windows half as long again.
+# bias in a few ns, which would shift the next point. The step is 50 points a cycle of fine code
+# 0 and never over 3 ps, because a 4 ps step stopped the transient at ff_cold (band 17) and
+# 7.3 ps at ss_hot. Both points are read on the ring nodes (dco_freq.sh --ring).
+# Closing the band's switches from the saved state kicks the ring. In band 20 at ss_hot single
+# periods read 4e-3 short at 0.19 ns and came within 1e-5 only from 0.44 ns, about eight stage
+# delays, so the first point settles 0.3 ns and 0.7 cycles. The step to fine code 192 kicks less
+# and settles 0.05 ns and 0.6 cycles. Each window is 1.5 cycles. A cycle is the pilot's estimate over 0.85 until two
+# bands on one side are measured, and then the period extrapolated from them plus 5 %. A band
+# whose windows still held under 3 periods runs once more with its cycles half as long again.
 measure_band() {
   local band=$1 timing step_ps settle_ns window_ns scale status
   for scale in 1 1.5; do
     timing=$(awk -v top="$f_top" -v bottom="$f_bottom" -v b="$band" -v scale="$scale" '
       function period(units) { return 1 / top + (1 / bottom - 1 / top) * units / 64.5 }
+      function extrapolated(fine) {
+        if ((b - 1, fine) in p && (b - 2, fine) in p) return 2 * p[b - 1, fine] - p[b - 2, fine]
+        if ((b + 1, fine) in p && (b + 2, fine) in p) return 2 * p[b + 1, fine] - p[b + 2, fine]
+        return 0
+      }
       { p[$1, $2] = 1 / $3 }
       END {
-        fast = 1.05 / period(b)
-        cycle = period(b + 1.5)
-        if ((b - 1, 192) in p && (b - 2, 192) in p) {
-          rise = p[b - 1, 192] - p[b - 2, 192]
-          if (rise < 0) rise = -rise
-          if (p[b - 1, 192] + rise > cycle) cycle = p[b - 1, 192] + rise
-        }
-        slow = 0.85 / (cycle * scale)
-        step = 1e12 / (50 * fast)
+        step = 1e12 / (50 * 1.05 / period(b))
         if (step > 3) step = 3
-        printf "%.3f %.3f,%.3f %.3f\n", step, 0.3 + 0.6e9 / slow, 0.2 + 0.6e9 / slow, 3.4e9 / slow
+        cycle_top = 1.05 * extrapolated(0)
+        cycle_bottom = 1.05 * extrapolated(192)
+        if (cycle_top <= 0 || cycle_bottom <= 0) cycle_top = cycle_bottom = period(b + 1.5) / 0.85
+        cycle_top *= scale * 1e9
+        cycle_bottom *= scale * 1e9
+        printf "%.3f %.3f,%.3f %.3f,%.3f\n", step, 0.3 + 0.7 * cycle_top, 0.05 + 0.6 * cycle_bottom,
+          1.5 * cycle_top, 1.5 * cycle_bottom
       }' ends.txt)
     read -r step_ps settle_ns window_ns <<< "$timing"
     status=0
-    measure "$step_ps" --from-state "$state" --lead 0 --settle "$settle_ns" --window "$window_ns" --plates \
+    measure "$step_ps" --ring --from-state "$state" --lead 0 --settle "$settle_ns" --window "$window_ns" --plates \
       "band$band" "$band" 0 "$band" 192 > "band$band.txt" || status=$?
     (( status == 4 )) || break
   done
