@@ -148,15 +148,36 @@ read -r f_low f_high overlap band_4g <<< "$range"
 (( band_4g >= 0 )) || bench_fail "no band holds 4.0 GHz"
 
 # FINE STEPS AT 4.0 GHZ
-# Five adjacent codes around 4.0 GHz in every band that holds it, at 100 points a cycle. Each
-# band runs on its own from the saved state with its codes rising, so a step only closes a
-# switch and the open plates stay at their settled level. A point at this step carries about
-# 50 kHz of numerical error,
-# which depends on everything the deck ran before it, so a single fine step moves by up to 8 %
-# when the codes before it change. band_4g keeps the tuning-table codes 48, 96 and 144 below
-# its five codes for that reason, and leaves out those above, which no figure reads.
+# Five adjacent codes around 4.0 GHz in every band that holds it, at 1.2 ps, read on the ring
+# nodes over windows of 3 cycles. Each band runs on its own from the saved state with its codes
+# rising. A point at 2.4 ps still scattered by up to 75 kHz from window to window at ff_cold, 5 %
+# of a step, and by 15 kHz at 1.2 ps. Read on ck at 2.4 ps over 3 ns, a single step had moved by
+# up to 8 % at tt and 20 % at ff_cold. The first point settles as a band's first point does, and
+# every later one 0.05 ns and 0.6 cycles, a cycle being the band ends' period at the code, linear
+# in the code, plus 5 %.
+# The open plates still creep toward their level at the new band after the start, and the ring
+# speeds up by about 40 kHz a ns over the first few ns at ss_hot, so each step reads about 2 %
+# small there. The points are as close in time as the settling allows for that reason.
 bands=$(awk '{ f[$1, $2] = $3 } END {
   for (b = 0; b < 64; b++) if ((b, 0) in f && f[b, 192] <= 4e9 && f[b, 0] >= 4e9) print b }' ends.txt)
+
+# point_timing BAND FINE...: the settle and window lists of dco_freq.sh for these codes of BAND
+window_cycles=3
+point_timing() {
+  awk -v b="$1" -v codes="${*:2}" -v window_cycles="$window_cycles" '
+    $1 == b && $2 == 0 { p0 = 1 / $3 }
+    $1 == b && $2 == 192 { p1 = 1 / $3 }
+    END {
+      n = split(codes, code, " ")
+      for (i = 1; i <= n; i++) {
+        cycle = 1.05e9 * (p0 + (p1 - p0) * code[i] / 192)
+        settle = settle (i > 1 ? "," : "") sprintf("%.3f", i == 1 ? 0.3 + 0.7 * cycle : 0.05 + 0.6 * cycle)
+        window = window (i > 1 ? "," : "") sprintf("%.3f", window_cycles * cycle)
+      }
+      print settle, window
+    }' ends.txt
+}
+
 : > fine.txt
 : > fine_points.csv
 for band in $bands; do
@@ -165,13 +186,11 @@ for band in $bands; do
   start=$((center - 2))
   (( start < 0 )) && start=0
   (( start > 188 )) && start=188
-  list=$(seq "$start" $((start + 4)))
-  if (( band == band_4g )); then
-    for fine in 48 96 144; do (( fine < start )) && list="$list $fine"; done
-  fi
   codes=()
-  for fine in $(tr ' ' '\n' <<< "$list" | sort -n -u); do codes+=("$band" "$fine"); done
-  measure 2.4 --from-state "$state" --lead 0 --settle 0.5 --window 3 "fine$band" "${codes[@]}" | collect >> fine.txt
+  for fine in $(seq "$start" $((start + 4))); do codes+=("$band" "$fine"); done
+  read -r settle_ns window_ns <<< "$(point_timing "$band" $(seq "$start" $((start + 4))))"
+  measure 1.2 --ring --from-state "$state" --lead 0 --settle "$settle_ns" --window "$window_ns" "fine$band" "${codes[@]}" |
+    collect >> fine.txt
   tail -n +2 "fine$band/points.csv" >> fine_points.csv
 done
 
@@ -202,11 +221,11 @@ read -r fine_step kdco power <<< "$steps"
 # LINE BOUNCE
 # The varactor's channel charge (about 0.1 fC a cycle) bounces its code line through the
 # decoder cell's 1 kohm. The five codes of band_4g run again with every line driven through
-# 10 ohm, and the mean step is compared. The two read -0.4 to +1.4 % apart at every corner and
-# wire load but one, about the numerical error of a single step, and -6.0 % at ff_cold with
-# wlscale 1, which a single run cannot tell from that error.
-# No row reads it, so it runs only with DCO_BOUNCE=1 (make dco-bounce), which keeps a tenth of
-# the bench's time points out of every sign-off run.
+# 10 ohm, and the mean step is compared. Read on ck, the two came -0.4 to +1.4 % apart at every
+# corner and wire load but one, about the numerical error of a single step there, and -6.0 % at
+# ff_cold with wlscale 1, which a single run could not tell from that error.
+# No row reads it, so it runs only with DCO_BOUNCE=1 (make dco-bounce), which keeps its time
+# points out of every sign-off run.
 bounce=
 if [[ ${DCO_BOUNCE:-0} == 1 ]]; then
   mean_step() {
@@ -215,10 +234,13 @@ if [[ ${DCO_BOUNCE:-0} == 1 ]]; then
       if (n == 0) exit 1
       printf "%.6e\n", sum / n }' "$1"
   }
-  codes=()
-  for fine in $(awk -v b="$band_4g" '$1 == b { print $2 }' fine.txt | sort -n | tail -n 5); do codes+=("$band_4g" "$fine"); done
   awk -v b="$band_4g" '$1 == b' fine.txt | sort -k2,2n | tail -n 5 > bounce_driven.txt
-  measure 2.4 --from-state "$state" --lead 0 --settle 0.5 --window 3 --line-ohms 10 "stiff" "${codes[@]}" | collect > bounce_stiff.txt
+  read -r -a fines <<< "$(awk '{ printf "%s ", $2 }' bounce_driven.txt)"
+  codes=()
+  for fine in "${fines[@]}"; do codes+=("$band_4g" "$fine"); done
+  read -r settle_ns window_ns <<< "$(point_timing "$band_4g" "${fines[@]}")"
+  measure 1.2 --ring --from-state "$state" --lead 0 --settle "$settle_ns" --window "$window_ns" --line-ohms 10 \
+    "stiff" "${codes[@]}" | collect > bounce_stiff.txt
   bounce=$(paste <(mean_step bounce_driven.txt) <(mean_step bounce_stiff.txt) |
     awk 'NF == 2 && $2 > 0 { printf "%.3f\n", 100 * ($1 - $2) / $2 }')
   [[ -n $bounce ]] || bench_fail "no fine step for the line-bounce comparison"
@@ -226,11 +248,14 @@ fi
 
 # SUPPLY SENSITIVITY
 # The code of band_4g nearest 4.0 GHz at vdd +-10 mV on the DCO supply alone, the code lines
-# staying at vdd.
+# staying at vdd. Both runs start from the state saved at the nominal supply, and both
+# frequencies creep up by about 20 kHz a ns over the first 4 ns (tt) while the open plates
+# settle, which cancels in the difference.
 nearest=$(awk -v b="$band_4g" '$1 == b { d = $3 - 4e9; if (d < 0) d = -d; if (best == "" || d < best) { best = d; code = $2 } }
   END { print code }' fine.txt)
+read -r settle_ns window_ns <<< "$(point_timing "$band_4g" "$nearest")"
 for offset in 0.01 -0.01; do
-  measure 2.4 --from-state "$state" --lead 0 --settle 0.5 --window 3 --supply-offset "$offset" \
+  measure 2.4 --ring --from-state "$state" --lead 0 --settle "$settle_ns" --window "$window_ns" --supply-offset "$offset" \
     "supply$offset" "$band_4g" "$nearest" | collect > "supply$offset.txt"
 done
 supply=$(paste supply0.01.txt supply-0.01.txt | awk 'NF == 6 { printf "%.4f\n", ($3 - $6) / 0.02 / 1e9 }')
