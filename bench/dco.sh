@@ -223,7 +223,8 @@ read -r fine_step kdco power <<< "$steps"
 # decoder cell's 1 kohm. The five codes of band_4g run again with every line driven through
 # 10 ohm, and the mean step is compared. Read on ck, the two came -0.4 to +1.4 % apart at every
 # corner and wire load but one, about the numerical error of a single step there, and -6.0 % at
-# ff_cold with wlscale 1, which a single run could not tell from that error.
+# ff_cold with wlscale 1, which a single run could not tell from that error. Read on the ring
+# nodes at 1.2 ps, ff_cold with wlscale 1 gives -0.45 %.
 # No row reads it, so it runs only with DCO_BOUNCE=1 (make dco-bounce), which keeps its time
 # points out of every sign-off run.
 bounce=

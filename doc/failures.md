@@ -38,6 +38,33 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **With the coarse bank's top bit halved, the DCO bench stopped at band 13 (tt) with 2 cycles in a window.** Band 63 then holds 47 units instead of 63, so the pilot's estimate, linear in the band code between band 0 and band 63, put the middle bands about 13 % too fast, more than the windows' 15 % margin less their spare cycle. A band's cycle is now also taken from the two bands below it once they are measured, and a band whose window held under 3 cycles runs once more with windows half as long again. The faulty run at tt then needed that second run at bands 13 and 14 only.
 - **A fine step read 1.256 MHz against 1.280 MHz for the same codes (band 9, tt)** in a run started from the saved state instead of the operating point. Each point at the 2.4 ps step carries about 50 kHz of numerical error that depends on the whole deck before it, so a single step moves by up to 8 %. The fine-step runs still start from the operating point with the same codes before the five measured ones, so the figure repeats for the same five codes. Those codes follow the band ends (0.05 % on the top of a band moves its centre code by about 1.5 codes), so with the band ends now read from the saved state the figure moved from 1.90 to 1.94 MHz at ss_hot and from 0.92 to 0.88 MHz at ff_cold, where the four steps read 0.51 to 0.88 MHz. Not mended: at ss_hot the figure lies 3 % under its limit, about its own numerical error, and its error against a finer step has not been measured.
 - **The band step at band 9 (tt) read 127.38 LSB in one bench and 125.81 LSB in the next,** while 8 ns windows at the same 3 ps step give 126.53 LSB. A 4-cycle window near 4 GHz carries about 0.01 % of numerical error at a 3 ps step, which is about 0.7 % of one band step. Not mended: the band step has no limit, and longer windows near 4 GHz would cost about a minute a corner.
+- **The DCO bench cost 364, 302 and 534 CPU-seconds at tt, ss_hot and ff_cold** (the CI run of commit 1a80c72, schematic, 2026-12-22), and its figures carried more numerical error than its comments gave. The band runs took 62 to 64 % of the Newton iterations and the fine points 27 to 35 %. A run from the saved state spends about 0.2 s on its operating point and state load, so the cost lies in the time points, most of which went to windows of about four cycles on ck and to fixed settling. Carrying several bands in one run would save only that start, because each band change kicks the ring as the start does, so each band still runs alone. The points are now read on the ring nodes (`dco_freq.sh --ring`) over short windows, with the steps unchanged for the band ends (3 ps) and halved for the fine points (1.2 ps). The pilot is unchanged, because its 6 ns run saves the state that every other run starts from.
+  - ck is the output stage's sharp edge into the clock load, and it meets the time grid at a phase that moves from cycle to cycle. Single periods of band 22 at ff_cold scatter by 0.15 ps (6e-4) at 3 ps and by 0.10 ps at 2.4 ps, with cubic crossings too, and by 0.005 ps at 1.2 ps. The ring nodes' slower edges hold within about 1e-4 at ff_cold and 2e-5 at tt and ss_hot at 3 ps. The band ends on ck carried up to about 2e-4 of this error. Read on the ten ring streams over 1.5 cycles, they come within 3e-5 of runs of several nanoseconds at the same step (band 20 at tt, bands 4 and 20 at ss_hot, bands 22 and 63 at ff_cold). The least overlap at ss_hot, between bands 18 and 19, reads 26.79 % against 26.78 % before and 26.80 % from about 30 ring periods a point at 3 ps.
+  - The first period on ck that starts 0.1 ns after a run's start read 2.7 % short at band 20 (ss_hot). Closing the band's switches from the saved state kicks the ring, and single periods on the ring nodes read 4e-3 short at 0.19 ns and come within 1e-5 only from 0.44 ns there, about eight stage delays. The first point therefore settles 0.3 ns and 0.7 cycles, and a fine-code step 0.05 ns and 0.6 cycles.
+  - Band ends at 2.4 ps would have moved every end by 1.5e-4 (tt) to 4e-4 (ss_hot) toward the value at 1.2 ps, which is the step's own error and cancels in the overlap. They stay at 3 ps, so the ends move only by the old error.
+  - Fine points on the ring nodes at 2.4 ps over 3 cycles alternated by 75 kHz from window to window at ff_cold (band 24, code 87), 5 % of a step. At 1.2 ps the same windows hold within 15 kHz.
+  - The line-bounce check (`DCO_BOUNCE=1`), which had read -6.0 % at ff_cold with wlscale 1 on ck, reads -0.45 % there on the ring nodes at 1.2 ps, within the error of a mean step, so the code line's bounce does not move the fine step measurably at that corner either.
+  - The fine step at ff_cold read 1.7305 MHz from one step of band 25 (code 17) that reads 1.4987 MHz in the new bench and 1.5092 MHz over ten cycles at 1.2 ps. On ck the steps of bands 23 to 25 spread from 1.17 to 1.73 MHz, so the old figure was good to about 20 % there, not the 8 % its comment gave. At ss_hot the old 2.0773 MHz came from code 60 of band 4, which reads 2.0009 MHz over ten cycles at 1.2 ps, while code 61 reads 2.0992 MHz there and 2.0928 MHz in the new bench. The fine step row at ss_hot stays missed, by about 5 %.
+  - Not mended: after a start from the saved state the open plates still relax, and the ring speeds up by about 40 kHz a ns over the first 4 ns at ss_hot (band 4, code 60, twelve windows of 0.8 ns at 1.2 ps from 2735 to 2949 kHz above 4.0 GHz), by about 20 kHz a ns at tt (band 11, code 140) and by under 10 kHz a ns at ff_cold. Each fine step at ss_hot therefore reads up to about 2 % small, against about 4 % with the old points 3.5 ns apart. A state saved later in the pilot would remove it, but the model bench shares the pilot.
+
+  The same bench before and after (dco bench, signoff sim, schematic; before from the CI run, after from runs of 2026-12-22 at a load of 5 to 8 on 8 cores):
+
+| figure | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|---|
+| f_low_ghz | 1.2023 | 1.2023 | 0.7481 | 0.7481 | 1.9293 | 1.9293 |
+| f_high_ghz | 7.2566 | 7.2566 | 5.1670 | 5.1670 | 9.8281 | 9.8281 |
+| overlap_min_pct | 42.30 | 42.30 | 26.78 | 26.79 | 59.66 | 60.22 |
+| fine_step_mhz | 1.7650 | 1.7220 | 2.0773 | 2.0928 | 1.7305 | 1.5175 |
+| kdco_mhz | 1.6986 | 1.6884 | 2.0092 | 2.0069 | 1.4337 | 1.4774 |
+| band_step_lsb (min, max) | 96.41 (96.41, 108.91) | 96.42 (96.42, 108.92) | 106.26 (106.26, 138.65) | 106.23 (106.23, 138.61) | 69.58 (69.25, 75.84) | 69.60 (69.60, 74.78) |
+| carry_max_steps (band) | 1.0037 (21) | 1.0011 (15) | 1.0037 (5) | 1.0035 (5) | 1.0304 (61) | 1.0035 (47) |
+| power_mw | 1.0927 | 1.0917 | 0.7733 | 0.7728 | 1.6006 | 1.5987 |
+| start_ps | 113.97 | 113.97 | 160.47 | 160.47 | 83.64 | 83.64 |
+| supply_sensitivity_mhz_per_mv | 6.0738 | 6.0717 | 6.1288 | 6.1293 | 5.2892 | 5.2873 |
+| plate_max_v, plate_min_v | 0.6790, 0.0337 | 0.6790, 0.0337 | 0.6379, 0.0295 | 0.6374, 0.0291 | 0.7140, 0.0351 | 0.7140, 0.0351 |
+| time points | 64,453 | 33,386 | 54,792 | 27,788 | 91,602 | 47,351 |
+| Newton iterations | 224,286 | 113,083 | 183,725 | 90,125 | 332,138 | 167,218 |
+| CPU (s, the bench's own) | 364.0 | 183.5 | 301.7 | 152.7 | 533.7 | 285.2 |
 
 ## Logic and co-simulation
 
