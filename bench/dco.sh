@@ -51,18 +51,22 @@ start_ps=$(awk -v en="$en_rise" 'NR == 1 { printf "%.2f\n", ($1 - en) * 1e12 }' 
 # Closing the band's switches from the saved state kicks the ring. In band 20 at ss_hot single
 # periods read 4e-3 short at 0.19 ns and came within 1e-5 only from 0.44 ns, about eight stage
 # delays, so the first point settles 0.3 ns and 0.7 cycles. The step to fine code 192 kicks less
-# and settles 0.05 ns and 0.6 cycles. Each window is 1.5 cycles. A cycle is the pilot's estimate over 0.85 until two
-# bands on one side are measured, and then the period extrapolated from them plus 5 %. A band
-# whose windows still held under 3 periods runs once more with its cycles half as long again.
+# and settles 0.05 ns and 0.6 cycles. Each window is 1.5 cycles.
+# A cycle is the pilot's estimate over 0.85 until two bands on one side are measured, and then
+# the nearer band's period plus the step between the two, taken as positive, plus 5 %. The step
+# counts as positive so that a band below the block, or a carry that runs the wrong way
+# (coarse_msb_halved), cannot shorten the estimate. A band whose windows still held under 3
+# periods runs once more with its cycles half as long again.
 measure_band() {
   local band=$1 timing step_ps settle_ns window_ns scale status
   for scale in 1 1.5; do
     timing=$(awk -v top="$f_top" -v bottom="$f_bottom" -v b="$band" -v scale="$scale" '
       function period(units) { return 1 / top + (1 / bottom - 1 / top) * units / 64.5 }
-      function extrapolated(fine) {
-        if ((b - 1, fine) in p && (b - 2, fine) in p) return 2 * p[b - 1, fine] - p[b - 2, fine]
-        if ((b + 1, fine) in p && (b + 2, fine) in p) return 2 * p[b + 1, fine] - p[b + 2, fine]
-        return 0
+      function extrapolated(fine,   near, far) {
+        if ((b - 1, fine) in p && (b - 2, fine) in p) { near = p[b - 1, fine]; far = p[b - 2, fine] }
+        else if ((b + 1, fine) in p && (b + 2, fine) in p) { near = p[b + 1, fine]; far = p[b + 2, fine] }
+        else return 0
+        return near + (near > far ? near - far : far - near)
       }
       { p[$1, $2] = 1 / $3 }
       END {

@@ -43,6 +43,7 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
   - The first period on ck that starts 0.1 ns after a run's start read 2.7 % short at band 20 (ss_hot). Closing the band's switches from the saved state kicks the ring, and single periods on the ring nodes read 4e-3 short at 0.19 ns and come within 1e-5 only from 0.44 ns there, about eight stage delays. The first point therefore settles 0.3 ns and 0.7 cycles, and a fine-code step 0.05 ns and 0.6 cycles.
   - Band ends at 2.4 ps would have moved every end by 1.5e-4 (tt) to 4e-4 (ss_hot) toward the value at 1.2 ps, which is the step's own error and cancels in the overlap. They stay at 3 ps, so the ends move only by the old error.
   - Fine points on the ring nodes at 2.4 ps over 3 cycles alternated by 75 kHz from window to window at ff_cold (band 24, code 87), 5 % of a step. At 1.2 ps the same windows hold within 15 kHz.
+  - A band's cycle comes from the two nearest measured bands, with the step between them taken as positive, so that a carry that runs the wrong way cannot shorten it. With the coarse_msb_halved patch applied to a copy, the bench at tt runs bands 11 to 53 without a second run and reads an overlap of -434.82 % (44,000 time points).
   - The line-bounce check (`DCO_BOUNCE=1`), which had read -6.0 % at ff_cold with wlscale 1 on ck, reads -0.45 % there on the ring nodes at 1.2 ps, within the error of a mean step, so the code line's bounce does not move the fine step measurably at that corner either.
   - The fine step at ff_cold read 1.7305 MHz from one step of band 25 (code 17) that reads 1.4987 MHz in the new bench and 1.5092 MHz over ten cycles at 1.2 ps. On ck the steps of bands 23 to 25 spread from 1.17 to 1.73 MHz, so the old figure was good to about 20 % there, not the 8 % its comment gave. At ss_hot the old 2.0773 MHz came from code 60 of band 4, which reads 2.0009 MHz over ten cycles at 1.2 ps, while code 61 reads 2.0992 MHz there and 2.0928 MHz in the new bench. The fine step row at ss_hot stays missed, by about 5 %.
   - Not mended: after a start from the saved state the open plates still relax, and the ring speeds up by about 40 kHz a ns over the first 4 ns at ss_hot (band 4, code 60, twelve windows of 0.8 ns at 1.2 ps from 2735 to 2949 kHz above 4.0 GHz), by about 20 kHz a ns at tt (band 11, code 140) and by under 10 kHz a ns at ff_cold. Each fine step at ss_hot therefore reads up to about 2 % small, against about 4 % with the old points 3.5 ns apart. A state saved later in the pilot would remove it, but the model bench shares the pilot.
