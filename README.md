@@ -52,8 +52,8 @@ loads (nothing is drawn or extracted); "model" means the loop model fitted at th
 |---|---|---|---|---|---|
 | lowest frequency (GHz) | at most 2.0 | 1.202 | 0.748 | 1.929 | `dco`, schematic |
 | highest frequency (GHz) | at least 4.0 | 7.257 | 5.167 | 9.828 | `dco`, schematic |
-| least band overlap (%) | at least 25 | 42.30 | 26.78 | 59.66 | `dco`, schematic |
-| fine step at 4.0 GHz (MHz) | at most 2.0 | 1.765 | **2.077** | 1.730 | `dco`, schematic |
+| least band overlap (%) | at least 25 | 42.30 | 26.79 | 60.22 | `dco`, schematic |
+| fine step at 4.0 GHz (MHz) | at most 2.0 | 1.722 | **2.093** | 1.518 | `dco`, schematic |
 | least band overlap of bands 31 and 32, worst of 10 mismatch seeds (%) | at least 25 at tt | 42.37 | | | `dco_mismatch`, schematic |
 | fine step at 4.0 GHz, worst of 10 mismatch seeds (MHz) | at most 2.0 at tt | 1.827 | | | `dco_mismatch`, schematic |
 | relock N = 12 to 16, shifting on (ns) | at most 500 (stretch 250) | 64 | 260 (stretch missed) | 132 | `model`, model |
@@ -154,7 +154,7 @@ minutes) are `make test`. `make phase-noise` redraws the phase-noise plot from a
 loop bench at tt is `make loop` (23.8 minutes of CPU on an otherwise idle machine, `signoff sim`
 at commit fa07784), `make loop-whole` runs it at all three corners, `make loop-step-check`
 compares the loop's steps at tt, and the DCO at all three corners is `make dco` (26.4 minutes of
-CPU in the runs of `make wire-load-reference` at commit 1b2521d). `make dco-bounce` runs the DCO
+CPU, 10.2 minutes at tt / ss_hot / ff_cold together at a load of 4 to 8, signoff sim at commit c3e2359). `make dco-bounce` runs the DCO
 bench with the code lines' bounce check, which sign-off leaves out. Two studies run outside CI,
 each one `signoff sim` call a core: `make -j3 crossings` runs each block's bench at four corner
 crossings (61.8 minutes of CPU at commit 1b2521d), and `make -j3 wire-loads` runs every

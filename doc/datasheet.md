@@ -69,13 +69,13 @@ Every register default is one value for every corner, and no register is trimmed
 The gains are scaled by s = `scale_n16` x 16/N (in 1/64). The rebuilt DCO's period is close to
 linear in its capacitance, so one fine LSB moves the period by nearly the same amount in every
 band, and the phase step of one LSB in a reference cycle, dt, is N times that. The default gives
-dt = 1.77 ps at N = 16, and the `dco` bench measures 1.70 / 2.01 / 1.43 ps at tt / ss_hot /
-ff_cold (schematic, 2026-12-21, commit 1b2521d). That spread stays in the loop gain KP dt.
+dt = 1.77 ps at N = 16, and the `dco` bench measures 1.69 / 2.01 / 1.48 ps at tt / ss_hot /
+ff_cold (schematic, 2026-12-22, commit c3e2359). That spread stays in the loop gain KP dt.
 
 The band step is measured in the fine search from the seed and learned again at each band hop
 made in lock, because the varactors follow the transistor corner while the coarse capacitors
 follow the passive spread. Over 2.0 to 4.0 GHz it spans 96 to 109 fine LSB at tt, 106 to 139 at
-ss_hot and 69 to 76 at ff_cold (same `dco` runs). The searches take the restart offset as a fixed
+ss_hot and 70 to 75 at ff_cold (same `dco` runs). The searches take the restart offset as a fixed
 270 ps. The model bench's fits put it at 266 / 299 / 245 ps at tt / ss_hot / ff_cold, the ring
 start of 206 / 211 / 202 ps and the divider's 87 / 123 / 63 ps less the receiver's 26 / 35 /
 20 ps (model bench, 2026-12-21, commit 93e4752). The constant is within 30 ps of every corner.
@@ -105,8 +105,8 @@ loads; nothing is drawn or extracted. "model" means the loop model fitted at tha
 |---|---|---|---|---|---|
 | output range, lowest frequency | at most 2.0 GHz | 1.202 | 0.748 | 1.929 | `dco`, schematic |
 | output range, highest frequency | at least 4.0 GHz | 7.257 | 5.167 | 9.828 | `dco`, schematic |
-| band overlap over 2.0 to 4.0 GHz | at least 25 % | 42.30 | 26.78 | 59.66 | `dco`, schematic |
-| fine step at 4.0 GHz | at most 2.0 MHz | 1.765 | **2.077** | 1.730 | `dco`, schematic |
+| band overlap over 2.0 to 4.0 GHz | at least 25 % | 42.30 | 26.79 | 60.22 | `dco`, schematic |
+| fine step at 4.0 GHz | at most 2.0 MHz | 1.722 | **2.093** | 1.518 | `dco`, schematic |
 | band overlap of bands 31 and 32, worst of 10 mismatch seeds | at least 25 % at tt | 42.37 | | | `dco_mismatch`, schematic |
 | fine step at 4.0 GHz, worst of 10 mismatch seeds | at most 2.0 MHz at tt | 1.827 | | | `dco_mismatch`, schematic |
 | relock N = 12 to 16 from stored codes, shifting on | at most 500 ns (stretch 250) | 64 | 260 (stretch missed) | 132 | `model`, model |
@@ -248,10 +248,10 @@ The ring is common to both bands of a pair, so a pair's overlap moves with the s
 change state, and 31/32 changes the most (bits 0 to 4 open and bit 5 closes). Without mismatch
 the `dco` bench at tt gives this pair 42.52 %, 0.22 points above the least pair (34/35), and
 element 139 a step of 1.754 MHz, the largest of the four steps it reads around 4.0 GHz in band
-11 (its 1.765 MHz lies in band 12). The other carry pairs and elements are not measured. Each run
+11 (the `dco` bench at commit 1b2521d read 1.765 MHz in band 12). The other carry pairs and elements are not measured. Each run
 starts with the ring nodes held at 0.338 V (0.483 vdd), near their running mean, so the bank
-capacitors start near their running charge. The fine run keeps the `dco` bench's 2.4 ps step and
-measures 7 cycles a code, and crossings are interpolated by a cubic. The fine step is scaled to
+capacitors start near their running charge. The fine run takes a 2.4 ps step on ck, as the `dco`
+bench did before its points moved to the ring nodes, and measures 7 cycles a code, and crossings are interpolated by a cubic. The fine step is scaled to
 4.0 GHz as (4 GHz / midpoint)^2.
 
 The detector bench (`bbpd_mismatch`) draws offsets for every device of the receiver and the
@@ -310,40 +310,47 @@ iterations and 237 to 297 s of ngspice CPU a corner.
 
 The `dco` bench measures the ends of every band that reaches into 2.0 to 4.0 GHz, five adjacent
 fine codes around 4.0 GHz in every band that holds it, and the supply sensitivity at the code
-nearest 4.0 GHz. The wlscale = 2 column comes from `make wire-load-dco-tt` (and `-ss_hot`,
-`-ff_cold`) at the same commit and date. The runs took 7.8 / 6.8 / 11.8 CPU-minutes at
-wlscale = 1 and 8.3 / 6.2 / 11.8 at wlscale = 2, and predate the bench's print of time points and
-iterations. Bold figures miss their row.
+nearest 4.0 GHz. The figures come from `signoff sim signoff/nosgear.toml dco` at each corner on
+2026-12-22 (schematic): the wlscale = 1 columns at commit c3e2359, the wlscale = 2 column with
+`--at wlscale=2` and `DCO_BOUNCE=1` on the merged bench of the same date. At wlscale = 1 the bench
+took 33,386 / 27,788 / 47,351 time points and 113,083 / 90,125 / 167,218 Newton iterations at tt /
+ss_hot / ff_cold (178 / 153 / 281 CPU-seconds at a load of 4 to 8), half of what it took before
+its points moved to the ring nodes (`doc/failures.md`, blocks). Bold figures miss their row.
 
 | figure | tt | ss_hot | ff_cold | wlscale = 2, tt / ss_hot / ff_cold |
 |---|---|---|---|---|
 | lowest frequency, band 63 at fine 192 (GHz) | 1.202 | 0.748 | 1.929 | 1.202 / 0.748 / 1.929 |
 | highest frequency, band 0 at fine 0 (GHz) | 7.257 | 5.167 | 9.828 | 5.942 / 4.098 / 8.347 |
-| least band overlap over 2.0 to 4.0 GHz (%) | 42.30 | 26.78 | 59.66 | 45.07 / 30.97 / 61.90 |
+| least band overlap over 2.0 to 4.0 GHz (%) | 42.30 | 26.79 | 60.22 | 45.02 / 30.93 / 61.98 |
 | band holding 4.0 GHz, fine code nearest to it | 11, 140 | 3, 168 | 23, 157 | 8, 150 / 0, 52 / 21, 156 |
-| fine step at 4.0 GHz, largest in every band that holds it (MHz) | 1.765 | **2.077** | 1.731 | 1.746 / 1.895 / 1.591 |
-| mean fine step in the 4.0 GHz band (MHz) | 1.699 | 2.009 | 1.434 | 1.653 / 1.839 / 1.481 |
-| band step at 4.0 GHz (fine LSB) | 96.4 | 106.3 | 69.6 | 90.0 / 99.2 / 65.8 |
-| band step over 2.0 to 4.0 GHz (fine LSB) | 96.4 to 108.9 | 106.3 to 138.7 | 69.3 to 75.8 | 90.0 to 103.5 / 99.2 to 130.4 / 65.8 to 71.6 |
-| largest carry (ordinary band steps), bands | 1.004, 21 to 22 | 1.004, 5 to 6 | 1.030, 61 to 62 | 1.004 / 1.004 / 1.014 |
+| fine step at 4.0 GHz, largest in every band that holds it (MHz) | 1.722 | **2.093** | 1.518 | 1.679 / 1.853 / 1.542 |
+| mean fine step in the 4.0 GHz band (MHz) | 1.688 | 2.007 | 1.477 | 1.638 / 1.826 / 1.472 |
+| band step at 4.0 GHz (fine LSB) | 96.4 | 106.2 | 69.6 | 90.0 / 99.3 / 66.0 |
+| band step over 2.0 to 4.0 GHz (fine LSB) | 96.4 to 108.9 | 106.2 to 138.6 | 69.6 to 74.8 | 90.0 to 103.7 / 99.3 to 130.5 / 66.0 to 71.4 |
+| largest carry (ordinary band steps), bands | 1.001, 15 to 16 | 1.004, 5 to 6 | 1.004, 47 to 48 | 1.001 / 1.002 / 1.003 |
 | ring start, en to the first ck edge at band 0 (ps) | 114.0 | 160.5 | 83.6 | 138.9 / 201.9 / 98.5 |
-| open coarse plates, lowest and highest level (V) | 0.034, 0.679 | 0.030, 0.638 | 0.035, 0.714 | 0.046, 0.665 / 0.040, 0.627 / 0.050, 0.699 |
+| open coarse plates, lowest and highest level (V) | 0.034, 0.679 | 0.029, 0.637 | 0.035, 0.714 | 0.046, 0.665 / 0.040, 0.627 / 0.050, 0.699 |
 | supply sensitivity at 4.0 GHz (MHz/mV) | 6.07 | 6.13 | 5.29 | 5.85 / 5.23 / 5.24 |
-| DCO supply power near 4.0 GHz (mW) | 1.093 | 0.773 | 1.601 | 1.067 / 0.729 / 1.591 |
-| line bounce, mean fine step with 1 kohm code lines against 10 ohm (%) | +0.41 | -0.23 | -6.02 | +0.26 / +1.44 / -0.40 |
+| DCO supply power near 4.0 GHz (mW) | 1.092 | 0.773 | 1.599 | 1.066 / 0.728 / 1.589 |
+| line bounce, mean fine step with 1 kohm code lines against 10 ohm (%) | -0.19 | -0.35 | -0.45 | -0.28 / -0.58 / -0.45 |
 
-The fine steps are read at 100 points a cycle (2.4 ps) with linear crossings, each code from the
-saved running state with the codes rising, and scaled to 4.0 GHz as (4 GHz / midpoint)^2. The
-bench puts the numerical error of a single step at up to 8 %. The band step is the coarse unit in
+Every point is read on the five ring nodes, both edges, rather than on ck, whose sharp edge lands
+on the time grid at a phase that moves each cycle (single periods on ck scattered by 6e-4 at
+ff_cold). The band ends run at 3 ps over 1.5 cycles after 0.7 cycles and 0.3 ns of settling. The
+fine steps run at 1.2 ps over 3 cycles a code, each band from the saved running state with its
+codes rising, and are scaled to 4.0 GHz as (4 GHz / midpoint)^2. A single step then holds within
+about 2 % at ss_hot, where the open plates still settle after the start. Read on ck at 2.4 ps, the
+steps at ff_cold spread from 1.17 to 1.73 MHz, so the earlier figures there (1.731 MHz, a 59.66 %
+overlap and a 1.030 carry) were that scatter. The band step is the coarse unit in
 fine LSB, taken in period, where both banks add linearly. A carry is the band step at fine code 0
 where the code carries into bit 1 or higher, over the mean of the ordinary steps on either side.
 The supply sensitivity moves the DCO's own supply by +-10 mV with the code lines held at the
 corner's supply, and the power is the DCO supply's mean over the codes within 3.9 to 4.1 GHz.
 The line bounce runs the five codes of the 4.0 GHz band again with every code line driven through
-10 ohm instead of the decoder's 1 kohm. Every run reads under 1.5 % but the one at ff_cold with
-wlscale = 1, whose -6.02 % a single run cannot tell from the numerical error of its steps.
+10 ohm instead of the decoder's 1 kohm. Every run reads within 0.6 %, so the bounce does not
+move the fine step.
 
-The fine step at ss_hot misses its row by 4 % with wlscale = 1. The two-fin coarse switches load
+The fine step at ss_hot misses its row by 5 % with wlscale = 1. The two-fin coarse switches load
 a closed unit resistively at the top of the range, so the fine LSB in period grows by 11 % from
 band 0 to bands 3 and 4, where 4.0 GHz lies at ss_hot. Seven sizings of the switch, the units and
 the fixed load are recorded in `doc/failures.md` (rebuilt DCO), and none met the fine step at
@@ -352,8 +359,8 @@ ss_hot, the overlap at ss_hot and the bottom of the range at ff_cold together.
 The supply sensitivity K, 6.07 / 6.13 / 5.29 GHz/V at 4.0 GHz, gives the supply noise that alone
 makes 1 ps rms of jitter. For white supply noise S_v seen by the ring, inside a loop of tracking
 bandwidth fc, sigma_t^2 = K^2 S_v pi / (2 f0^2 fc) with K in Hz/V and f0 = 4.0 GHz. With fc the
-tracking gear's bandwidth at N = 16 from the model (7.60 / 6.60 / 9.30 MHz), 1 ps rms needs S_v
-below 2.1e-18 / 1.8e-18 / 3.4e-18 V^2/Hz, or 1.45 / 1.34 / 1.84 nV/sqrt(Hz), at tt / ss_hot /
+tracking gear's bandwidth at N = 16 from the model (8.14 / 7.50 / 9.10 MHz), 1 ps rms needs S_v
+below 2.2e-18 / 2.0e-18 / 3.3e-18 V^2/Hz, or 1.50 / 1.43 / 1.82 nV/sqrt(Hz), at tt / ss_hot /
 ff_cold. A supply tone of amplitude A at fm above fc gives 1 ps rms at A = sqrt(2) 2 pi fm f0
 sigma_t / K, which is 0.59 / 0.58 / 0.67 mV at fm = 100 MHz. With wlscale = 2 the sensitivity is
 1 to 15 % lower, which loosens these limits for the same fc (A in proportion, S_v with the
