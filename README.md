@@ -153,8 +153,8 @@ The unit tests alone (logic, model, measurement tool, mismatch writer, behaviour
 minutes) are `make test`. `make phase-noise` redraws the phase-noise plot from a model fit. The
 loop bench at tt is `make loop` (23.8 minutes of CPU on an otherwise idle machine, `signoff sim`
 at commit fa07784), `make loop-whole` runs it at all three corners, `make loop-step-check`
-compares the loop's steps at tt, and the DCO at all three corners is `make dco` (26.4 minutes of
-CPU, 10.2 minutes at tt / ss_hot / ff_cold together at a load of 4 to 8, signoff sim at commit c3e2359). `make dco-bounce` runs the DCO
+compares the loop's steps at tt, and the DCO at all three corners is `make dco` (10.2 minutes of
+CPU over the three corners at a load of 4 to 8, `signoff sim` at commit c3e2359). `make dco-bounce` runs the DCO
 bench with the code lines' bounce check, which sign-off leaves out. Two studies run outside CI,
 each one `signoff sim` call a core: `make -j3 crossings` runs each block's bench at four corner
 crossings (61.8 minutes of CPU at commit 1b2521d), and `make -j3 wire-loads` runs every
