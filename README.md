@@ -59,9 +59,9 @@ loads (nothing is drawn or extracted); "model" means the loop model fitted at th
 | relock N = 12 to 16, shifting on (ns) | at most 500 (stretch 250) | 64 | 260 (stretch missed) | 132 | `model`, model |
 | relock, shifting disabled (ns) | at most 3000 | 412 | 412 | 220 | `model`, model |
 | cold lock, worst over N = 8, 12, 16 and six places in the band (ns) | at most 2000 | 1245 | 1137 | 1229 | `model`, model |
-| random jitter, 1 to 125 MHz at 4.0 GHz, tracking gear (ps rms) | at most 5 (stretch 4) | 1.29 | 1.82 | 0.90 | `model`, model estimate, noise on |
-| tracking-gear bandwidth at N = 16 (MHz) | 6.4 to 9.6 at tt (stretch: every corner) | 7.60 | 6.60 | 9.30 | `model`, model estimate, noise on |
-| wide-gear bandwidth at N = 16 (MHz) | below 25 | 15.98 | 13.68 | 18.43 | `model`, model estimate, noise on |
+| random jitter, 1 to 125 MHz at 4.0 GHz, tracking gear (ps rms) | at most 5 (stretch 4) | 1.25 | 1.75 | 0.87 | `model`, model estimate, noise on |
+| tracking-gear bandwidth at N = 16 (MHz) | 6.4 to 9.6 at tt (stretch: every corner) | 8.14 | 7.50 | 9.10 | `model`, model estimate, noise on |
+| wide-gear bandwidth at N = 16 (MHz) | below 25 | 15.65 | 13.55 | 18.85 | `model`, model estimate, noise on |
 | falls of lock in 2^16 locked cycles with noise, both gears | 0 (project row) | 0 | 0 | 0 | `model`, model estimate, noise on |
 | reference cycles held within +-10 ps at the end of the run | at least 32 | 50 | 50 | 50 | `loop`, schematic |
 | divided-clock phase error in the tracking gear, noiseless (ps pk-pk) | at most 12 | 9.35 | 8.46 | 6.70 | `loop`, schematic |

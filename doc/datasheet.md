@@ -117,9 +117,9 @@ loads; nothing is drawn or extracted. "model" means the loop model fitted at tha
 | power at 4.0 GHz | at most 12 mW at tt | 1.18 | (0.87) | (1.69) | `loop`, schematic, analog blocks only |
 | receiver: edge of ref, duty cycle (project rows) | at most 20 ps, 48 to 52 % | 7.98, 50.05 | 12.54, 50.04 | 5.44, 50.05 | `refrx`, schematic |
 | model against transistors, phase step | within 20 % | 0.80 | 10.73 | 5.98 | `loop` and model |
-| random jitter, 1 to 125 MHz at 4.0 GHz, tracking gear | at most 5 ps rms (stretch 4) | 1.29 | 1.82 | 0.90 | `model`, model estimate, noise on |
-| tracking-gear bandwidth, N = 16 | 6.4 to 9.6 MHz at tt (stretch: every corner) | 7.60 | 6.60 | 9.30 | `model`, model estimate, noise on |
-| wide-gear bandwidth, N = 16 | below 25 MHz | 15.98 | 13.68 | 18.43 | `model`, model estimate, noise on |
+| random jitter, 1 to 125 MHz at 4.0 GHz, tracking gear | at most 5 ps rms (stretch 4) | 1.25 | 1.75 | 0.87 | `model`, model estimate, noise on |
+| tracking-gear bandwidth, N = 16 | 6.4 to 9.6 MHz at tt (stretch: every corner) | 8.14 | 7.50 | 9.10 | `model`, model estimate, noise on |
+| wide-gear bandwidth, N = 16 | below 25 MHz | 15.65 | 13.55 | 18.85 | `model`, model estimate, noise on |
 | falls of lock in 2^16 locked cycles with noise, both gears | 0 (project row) | 0 | 0 | 0 | `model`, model estimate, noise on |
 | logic bench failures, cases, reset unknowns | 0, at least 6, 0 | 0, 47, 0 | | | `logic`, RTL around the model |
 | routing violations, setup and hold slack | 0, at least 0, at least 0 | not built | | | `flow` |
@@ -183,30 +183,34 @@ transfer is taken with its gains written into the tracking registers, because no
 the wide gear in lock. Sigma is the rms phase error at the detector in the same run.
 
 Every figure is a model estimate, from `signoff sim signoff/nosgear.toml model --corner C` on
-2026-12-21 at commit 93e4752 (the rebuilt DCO and the logic of this release with its gain
-taper), one run a corner. The bench took 11.8 / 6.8 / 6.8 CPU-minutes at tt / ss_hot / ff_cold,
-of which the DCO noise bench took 84 to 91 s and the model's noise runs 16 to 18 s. Most of the
-difference at tt is the ring-start deck, which still ran the default solver at that commit
-(`doc/failures.md`, measurement).
+2026-12-22 at commit 2040f59 (the rebuilt DCO, the logic of this release with its gain taper and
+the noise bench of this release), one run a corner with noise seed 1. The bench took 233 / 249 /
+224 CPU-seconds at tt / ss_hot / ff_cold at a load of 4.5 to 7.2, of which the DCO noise bench
+took 39 to 42 s and the model's noise runs 14 s. Each figure is one noise draw. Over seeds 1 to 6
+on the same fits the means were 1.26 / 1.74 / 0.88 ps of random jitter, 7.67 / 7.05 / 9.21 MHz of
+tracking bandwidth and 17.37 / 16.68 / 19.65 MHz of wide bandwidth, and the wide bandwidth of a
+single draw spread by 0.6 to 1.7 MHz (standard deviation, `doc/failures.md`, measurement).
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| random jitter, 1 to 125 MHz (ps rms) | 1.29 | 1.82 | 0.90 |
+| random jitter, 1 to 125 MHz (ps rms) | 1.25 | 1.75 | 0.87 |
 | the same run without noise, sigma-delta and limit cycle (ps rms, deterministic) | 0.48 | 0.59 | 0.45 |
-| tracking gear at N = 16: bandwidth (MHz), peaking (dB), sigma (ps) | 7.60, 1.79, 1.30 | 6.60, 2.26, 1.82 | 9.30, 1.56, 0.91 |
-| wide gear at N = 16: bandwidth (MHz), peaking (dB), sigma (ps) | 15.98, 1.36, 1.08 | 13.68, 1.12, 1.48 | 18.43, 1.25, 0.81 |
-| tracking gear at N = 8: bandwidth (MHz), peaking (dB) | 6.77, 1.38 | 6.73, 2.01 | 10.10, 1.47 |
-| wide gear at N = 8: bandwidth (MHz), peaking (dB) | 20.42, 1.71 | 21.65, 2.39 | 24.62, 1.56 |
-| falls of lock in the four transfer runs | 1 (tracking, N = 16) | 0 | 0 |
-| longest run of equal decisions in 2^16 locked cycles, tracking gear / wide gains | 49 / 25 | 51 / 29 | 42 / 23 |
-| blocks of 64 cycles over `run_max` with the wide gains, of 1024 | 765 | 844 | 582 |
+| tracking gear at N = 16: bandwidth (MHz), peaking (dB), sigma (ps) | 8.14, 2.08, 1.26 | 7.50, 2.08, 1.76 | 9.10, 1.55, 0.89 |
+| wide gear at N = 16: bandwidth (MHz), peaking (dB), sigma (ps) | 15.65, 1.16, 1.07 | 13.55, 1.00, 1.45 | 18.85, 1.35, 0.80 |
+| tracking gear at N = 8: bandwidth (MHz), peaking (dB) | 6.80, 1.29 | 6.69, 1.53 | 10.23, 1.46 |
+| wide gear at N = 8: bandwidth (MHz), peaking (dB) | 21.16, 1.80 | 20.81, 1.56 | **25.17**, 1.55 |
+| falls of lock in the four transfer runs | 0 | 4 (tracking, N = 16) | 0 |
+| longest run of equal decisions in 2^16 locked cycles, tracking gear / wide gains | 47 / 26 | 45 / 27 | 40 / 21 |
+| blocks of 64 cycles over `run_max` with the wide gains, of 1024 | 770 | 863 | 583 |
 | falls of lock in those runs | 0 | 0 | 0 |
 
 The tracking bandwidth lies within 6.4 to 9.6 MHz at every corner, so the stretch row is met as
 well, and the wide gear stays below 25 MHz. The rows are judged at N = 16, where the random
-jitter is defined. At N = 8 the tracking gear reaches 10.10 MHz and the wide gear 24.62 MHz at
-ff_cold. Lock fell once in the tracking gear's transfer at tt, so that transfer mixes the gears.
-The cause is not found, and the row stands in `signoff/pending`.
+jitter is defined. At N = 8 the tracking gear reaches 10.23 MHz and the wide gear 25.17 MHz at
+ff_cold, over 25 MHz (24.62 MHz in the draw of the earlier noise fit), so the wide gain does not
+yet hold both N with margin (`bandwidth_wide_n8` in `signoff/pending`). Lock fell 4 times in the
+tracking gear's transfer at ss_hot, so that transfer mixes the gears and its 7.50 MHz reads
+high against the seeds' mean. The cause is not found, and the row stands in `signoff/pending`.
 
 The gain defaults were sized with the model on the bench's three fits of the rebuilt DCO at
 N = 16 (`doc/failures.md`, rebuilt DCO). With the scale by N and the earlier gains (wide 4 and
@@ -215,21 +219,21 @@ N = 16 (`doc/failures.md`, rebuilt DCO). With the scale by N and the earlier gai
 ff_cold (31.7 MHz at N = 8). Wide 5 and 80 was kept. Wide 5 and 64 lowered the wide bandwidth
 by about 1 MHz but lost lock in the tracking transfer at tt and ss_hot.
 
-Under noise the tracking gear's longest run (42 to 51) stays under `run_max_track` (64). With the
-wide gains held in lock the runs reach 23 to 29 against `run_max` of 8, so most blocks would fail
+Under noise the tracking gear's longest run (40 to 47) stays under `run_max_track` (64). With the
+wide gains held in lock the runs reach 21 to 27 against `run_max` of 8, so most blocks would fail
 if the wide gear were held in lock. In operation the wide gear runs in lock only for the 16
 cycles before the shift and the 128 wide cycles after a band hop, and no model run lost lock
 there, but the run limit of a locked loop in the wide gear is not yet changed.
 
-Relock from 12 to 16 takes 64 / 260 / 132 ns with shifting on and 412 / 412 / 224 ns with
+Relock from 12 to 16 takes 64 / 260 / 132 ns with shifting on and 412 / 412 / 220 ns with
 shifting disabled in the same runs (model, noise off). The 260 ns at ss_hot misses the stretch
 row's 250 ns. Relock there has two outcomes, which the wide gear's overshoot after the hop's
 start error of about 31 ps decides. With the fits' DCO table scaled by 0.99996 to 1.00004 in
 nine steps it took 60 to 110 ns or 236 to 308 ns at tt and ss_hot (model, 2026-12-21).
 
-Under the planted fault `fine_unit_doubled` (every varactor doubled) the noise bench found band
-9, fine code 96 at 4.0026 GHz, and the model bench gave a tracking bandwidth of 14.34 MHz at tt,
-which fails its row (same bench on a patched copy, 2026-12-21, before the gain taper).
+Under the planted fault `fine_unit_doubled` (every varactor doubled) the model bench gave a
+tracking bandwidth of 13.24 MHz and a wide one of 29.10 MHz at tt, which fail their rows (same
+bench on a patched copy, 2026-12-22, commit 2040f59).
 
 ## Mismatch
 
@@ -374,11 +378,11 @@ Every figure in this section is an estimate of random noise from the transistor 
 ASAP7 model cards give no noise parameters, so every .noise run uses BSIM-CMG's defaults for the
 thermal noise and the flicker (NOIA, NOIB, NOIC, EF), and the flicker figures depend on them.
 
-The `dco_noise` bench runs the DCO at a code near 4.0 GHz. A pilot at band 8 and an assumed slope
-give a first code, and at most five check runs step along the fine code within the band until one
-lies within about 0.5 % of 4.0 GHz. One transient at 100 steps a cycle (trap) gives the ring's
-impulse sensitivity from 40 charge kicks of 1 % of a node's swing charge, eight a node at
-interleaved phases, so that the five nodes cover the cycle at 40 phases. The timing shift of each
+The `dco_noise` bench runs the DCO at the code that the model bench's DCO table puts nearest
+4.0 GHz in the slowest measured band that holds it, from the DCO pilot's saved running state, and
+a check run holds it within 1 % of 4.0 GHz. One transient at 100 steps a cycle (trap) gives the
+ring's impulse sensitivity from 30 charge kicks of 1 % of a node's swing charge, six a node at
+interleaved phases 41/30 cycles apart, so that the five nodes cover the cycle at 30 phases. The timing shift of each
 kick comes from a fit of every ring node's crossings, both ways, with one common period and a
 phase offset for each segment between kicks. We take the sensitivity as the same for every node
 against the phase from that node's own rising crossing, because the stages are alike. Each device
@@ -398,44 +402,47 @@ HM1 = (H/T0)^2 A, with H the integral of h weighted by the flicker's modulation 
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| ring frequency of the run, band / fine code | 4.0015 GHz, 12 / 43 | 3.9988 GHz, 4 / 61 | 4.0216 GHz, 25 / 3 |
-| white period jitter, ring nMOS | 78.5 fs | 107.8 fs | 56.0 fs |
-| white period jitter, ring pMOS | 70.6 fs | 100.6 fs | 49.6 fs |
-| white period jitter, coarse bank | 26.5 fs | 39.1 fs | 15.4 fs |
-| white period jitter, fine bank | 0.03 fs | 0.08 fs | 0.01 fs |
-| white period jitter, fixed load | 3.2 fs | 5.2 fs | 1.8 fs |
-| white period jitter, all groups (rms a period) | 108.9 fs | 152.7 fs | 76.4 fs |
-| flicker FM HM1, ring nMOS / pMOS | 5.64e-11 / 5.44e-11 | 5.87e-11 / 6.46e-11 | 4.22e-11 / 4.00e-11 |
-| flicker FM HM1, all groups | 1.107e-10 | 1.233e-10 | 8.22e-11 |
-| free-running phase noise at 1 MHz | -87.8 dBc/Hz | -86.1 dBc/Hz | -89.8 dBc/Hz |
-| free-running phase noise at 10 MHz | -110.7 dBc/Hz | -108.0 dBc/Hz | -113.5 dBc/Hz |
-| 1/f^3 corner | 1.17 MHz | 0.66 MHz | 1.75 MHz |
-| impulse sensitivity, rms (normalised) | 0.955 | 1.081 | 0.877 |
-| kick charge, largest edge shift of a kick | 0.79 fC, 0.73 ps | 0.59 fC, 0.85 ps | 1.09 fC, 0.66 ps |
-| phase fit residual, rms | 68 fs | 122 fs | 25 fs |
+| ring frequency of the run, band / fine code | 4.0033 GHz, 12 / 42 | 4.0030 GHz, 4 / 59 | 4.0035 GHz, 25 / 15 |
+| white period jitter, ring nMOS | 78.0 fs | 106.9 fs | 54.6 fs |
+| white period jitter, ring pMOS | 71.0 fs | 97.3 fs | 49.9 fs |
+| white period jitter, coarse bank | 26.4 fs | 38.2 fs | 15.1 fs |
+| white period jitter, fine bank | 0.03 fs | 0.07 fs | 0.01 fs |
+| white period jitter, fixed load | 3.3 fs | 5.2 fs | 1.7 fs |
+| white period jitter, all groups (rms a period) | 108.8 fs | 149.6 fs | 75.5 fs |
+| flicker FM HM1, ring nMOS / pMOS | 5.54e-11 / 5.44e-11 | 5.92e-11 / 6.07e-11 | 3.93e-11 / 3.91e-11 |
+| flicker FM HM1, all groups | 1.098e-10 | 1.199e-10 | 7.85e-11 |
+| free-running phase noise at 1 MHz | -87.9 dBc/Hz | -86.2 dBc/Hz | -90.0 dBc/Hz |
+| free-running phase noise at 10 MHz | -110.7 dBc/Hz | -108.2 dBc/Hz | -113.7 dBc/Hz |
+| 1/f^3 corner | 1.16 MHz | 0.67 MHz | 1.72 MHz |
+| impulse sensitivity, rms (normalised) | 0.959 | 1.048 | 0.855 |
+| kick charge, largest edge shift of a kick | 0.79 fC, 0.73 ps | 0.59 fC, 0.84 ps | 1.10 fC, 0.64 ps |
+| phase fit residual, rms | 2.9 fs | 3.9 fs | 4.4 fs |
 | detector input-referred timing noise, rms | 20.8 fs | 38.3 fs | 15.8 fs |
-| CPU of the bench | 84 s | 88 s | 91 s |
+| CPU of the bench, time points | 39 s, 8,596 | 39 s, 8,597 | 42 s, 8,607 |
 
 The phase noise is L(f) = F^3 sum(WHITE^2)/f^2 + F^2 sum(HM1)/(2 f^3) at the run's frequency F,
 and the 1/f^3 corner is where the two terms meet. The sensitivity is normalised as
 Gamma = 2 pi q h/T0, with q the supply charge of one cycle over the five nodes. Every figure
 comes from `bench/dco_noise.sh` as the `model` bench ran it in the runs of the loop noise section
-(`signoff sim signoff/nosgear.toml model --corner C`, 2026-12-21, commit 93e4752), and the same
+(`signoff sim signoff/nosgear.toml model --corner C`, 2026-12-22, commit 2040f59), and the same
 figures are the fit lines that the model's noise runs read.
 
 The ring's own devices set the jitter and nearly all of HM1. The coarse bank's share is the noise
 of its switches and plate dividers reaching the ring node through the unit capacitors, and the
 varactors add under 0.1 fs. Against the earlier DCO with two-gate stacks (90.8 fs and an HM1 of
 2.40e-11 at tt, `dco_noise` at commit 26bed67, 2026-12-21) the white jitter is 20 % higher and the
-flicker FM 4.6 times, so the 1/f^3 corner has moved from 364 kHz to 1.17 MHz at tt.
+flicker FM 4.6 times, so the 1/f^3 corner has moved from 364 kHz to 1.16 MHz at tt.
 
-The checks of the method were made on the earlier DCO at tt and have not been repeated on the
-rebuilt one. There, 200 steps a cycle moved every figure by under 0.6 %, kicks of 2 % moved them
-by under 1 %, and a run without kicks read a mean shift of 0.4 fs and 6 fs rms a kick. Open bank
-plates that still settle after the 4.5 ns lead change each node's edge shape on their own. The
+The checks of the step and the kick size were made on the earlier DCO at tt and have not been
+repeated on the rebuilt one. There, 200 steps a cycle moved every figure by under 0.6 %, kicks of
+2 % moved them by under 1 %, and a run without kicks read a mean shift of 0.4 fs and 6 fs rms a
+kick. On the rebuilt DCO at tt, six kicks a node against eight moved the fit by at most 0.9 %,
+and starting from the saved running state instead of an operating point cut the fit's residual
+from 68 / 122 / 25 fs to 12 / 17 / 15 fs (`doc/failures.md`, measurement). Open bank plates that
+still settle after the 1.2 ns lead change each node's edge shape on their own. The
 fit weighs every node and direction the same in each segment, which takes out a drift
 that differs between nodes, and the kicks alternate in sign by pairs, which takes the common drift
-out of the mean. The run at ff_cold sits at fine code 3, within 0.54 % of 4.0 GHz.
+out of the mean. Every run lies within 0.09 % of 4.0 GHz.
 
 What the method leaves out:
 

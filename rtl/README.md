@@ -167,22 +167,22 @@ The filter registers its scale, so the multiplies stay off the integrator's path
 
 These come from the model's `cold` runs at the model bench's tt fit of the rebuilt DCO (`dt_ps`, `kp_track_dt_ps`, `kp_wide_dt_ps`), on 2026-12-21.
 
-The loop's figures from the model at the three fits of the rebuilt DCO with the reset values are below, from the model bench in the CI run of 2026-12-21 at commit 9f8ff86. Random jitter is an estimate. The runs are those of the model bench, with 32768 cycles a transfer point, 1 to 100 MHz at six points a decade and seed 1.
+The loop's figures from the model at the three fits of the rebuilt DCO with the reset values are below, from the model bench runs of 2026-12-22 at commit 2040f59 (`signoff sim`, one a corner). Random jitter is an estimate. The runs are those of the model bench, with 32768 cycles a transfer point, 1 to 100 MHz at six points a decade and seed 1.
 
 | model, reset values | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | worst cold lock over N = 8, 12, 16 and six places (ns) | 1245 | 1137 | 1229 |
 | relock 12 to 16, shifting on (ns) | 64 | 260 | 132 |
 | relock 12 to 16, shifting off (ns) | 412 | 412 | 220 |
-| tracking bandwidth, N = 16 (MHz) | 7.60 | 6.60 | 9.30 |
-| wide bandwidth, N = 16 (MHz) | 15.98 | 13.68 | 18.43 |
-| tracking bandwidth, N = 8 (MHz) | 6.77 | 6.73 | 10.10 |
-| wide bandwidth, N = 8 (MHz) | 20.42 | 21.65 | 24.62 |
+| tracking bandwidth, N = 16 (MHz) | 8.14 | 7.50 | 9.10 |
+| wide bandwidth, N = 16 (MHz) | 15.65 | 13.55 | 18.85 |
+| tracking bandwidth, N = 8 (MHz) | 6.80 | 6.69 | 10.23 |
+| wide bandwidth, N = 8 (MHz) | 21.16 | 20.81 | **25.17** |
 | lock losses in `lock_noise`, both gears, 2^16 cycles | 0 | 0 | 0 |
-| longest run in lock, tracking and wide gear | 49, 25 | 51, 29 | 42, 23 |
-| random jitter, N = 16 (ps rms, estimate) | 1.29 | 1.82 | 0.90 |
+| longest run in lock, tracking and wide gear | 47, 26 | 45, 27 | 40, 21 |
+| random jitter, N = 16 (ps rms, estimate) | 1.25 | 1.75 | 0.87 |
 
-Lock fell once in the tracking gear's transfer runs at N = 16 at tt, so that bandwidth mixes the gears; no other transfer run lost lock. The transfer starts from a preset, so a hop in it uses the register's seed of 100 LSB rather than a calibrated step. We have not traced that loss. The relock with shifting on is bimodal at tt and ss_hot. With the DCO table scaled by 0.99996 to 1.00004 in nine steps, it took 60 to 110 ns or 236 to 308 ns, with the taper and without it alike (4 of 9 runs over 250 ns at ss_hot without the taper, 6 with it), depending on how far the wide gear overshoots after the hop's start error of about 31 ps. With the earlier band formula the same fits gave a tracking bandwidth of 19.2 MHz and a wide bandwidth of 42.8 MHz at ff_cold, and no cold lock at N = 16, place 0.2.
+Lock fell 4 times in the tracking gear's transfer runs at N = 16 at ss_hot, so that bandwidth mixes the gears; no other transfer run lost lock (with the earlier noise fit of commit 9f8ff86 the one fall was at tt). The wide bandwidth at N = 8 at ff_cold is over 25 MHz in this draw (24.62 MHz with the earlier noise fit), a pending row. Each bandwidth is one noise draw, and the wide one spreads by 0.6 to 1.7 MHz over seeds. The transfer starts from a preset, so a hop in it uses the register's seed of 100 LSB rather than a calibrated step. We have not traced that loss. The relock with shifting on is bimodal at tt and ss_hot. With the DCO table scaled by 0.99996 to 1.00004 in nine steps, it took 60 to 110 ns or 236 to 308 ns, with the taper and without it alike (4 of 9 runs over 250 ns at ss_hot without the taper, 6 with it), depending on how far the wide gear overshoots after the hop's start error of about 31 ps. With the earlier band formula the same fits gave a tracking bandwidth of 19.2 MHz and a wide bandwidth of 42.8 MHz at ff_cold, and no cold lock at N = 16, place 0.2.
 
 ## Lock detect and gear shift
 
