@@ -245,18 +245,22 @@ for each of the fixed seeds 1 to 10 (seed 0 is the design without mismatch). Its
 offsets. A positive DELVTRAND lowers |Vt| of either device type, as a one-device operating point
 on the TT cards showed. Both benches run at tt only, with two workers.
 
-The DCO bench (`dco_mismatch`) measures the carry pair 31/32 and the step of fine element 139
-(ring node 4) between codes 139 and 140 of band 11, the `dco` bench's codes nearest 4.0 GHz at
-tt. The capacitors are ideal, so mismatch acts through the ring, the varactors and the switches.
+The DCO bench (`dco_mismatch`) measures the carry pair 31/32 and the step of one fine element
+near 4.0 GHz. It finds that element on the design without mismatch, under the run's own corner
+and wire load: the lowest band whose fine range holds 4.0 GHz, and of the five codes around
+4.0 GHz there, read on the ring nodes, the element with the largest step scaled to 4.0 GHz. At
+tt with wlscale = 1 that is element 139 (ring node 4) between codes 139 and 140 of band 11. The
+elements on nodes 1, 3 and 4 there read within about 1 % of each other, about the reading's own
+scatter, so a small change to the design may move the pick among them. The capacitors are ideal, so mismatch acts through the ring, the varactors and the switches.
 The ring is common to both bands of a pair, so a pair's overlap moves with the switches that
 change state, and 31/32 changes the most (bits 0 to 4 open and bit 5 closes). Without mismatch
-the `dco` bench at tt gives this pair 42.52 %, 0.22 points above the least pair (34/35), and
-element 139 a step of 1.754 MHz, the largest of the four steps it reads around 4.0 GHz in band
-11 (the `dco` bench at commit 1b2521d read 1.765 MHz in band 12). The other carry pairs and elements are not measured. Each run
+the `dco` bench at tt gives this pair 42.52 %, 0.22 points above the least pair (34/35). The
+other carry pairs and elements are not measured. Each run
 starts with the ring nodes held at 0.338 V (0.483 vdd), near their running mean, so the bank
 capacitors start near their running charge. The fine run takes a 2.4 ps step on ck, as the `dco`
-bench did before its points moved to the ring nodes, and measures 7 cycles a code, and crossings are interpolated by a cubic. The fine step is scaled to
-4.0 GHz as (4 GHz / midpoint)^2.
+bench did before its points moved to the ring nodes, and measures 7 cycles a code, and crossings
+are interpolated by a cubic. The fine step is scaled to 4.0 GHz as (4 GHz / midpoint)^2. Band 32's
+window holds at least 4 periods of a bound taken from the same seed's band 31.
 
 The detector bench (`bbpd_mismatch`) draws offsets for every device of the receiver and the
 detector. It keeps the circuit of the detector bench, but the cycle before the measured one is
@@ -289,7 +293,9 @@ The seeds' figures come from `signoff sim signoff/nosgear.toml dco_mismatch --co
 commit dad17f1 and `signoff sim signoff/nosgear.toml bbpd_mismatch --corner tt` at commit
 1b2521d, both on 2026-12-21 on the schematics. The DCO run made 30 ngspice runs with 63,620 time
 points and 210,471 Newton iterations in 4.6 minutes of wall time, and the detector run took about
-70 s of wall time. Neither bench prints its CPU. Seed 0 was not run on these sources.
+70 s of wall time. The DCO bench that finds its own element (commit ad9381c, 2026-12-22) picked
+element 139 again and gave every seed's figures to the digit, with 3 more runs of seed 0 (70,662
+time points and 234,936 iterations in all).
 
 ## Blocks
 
@@ -693,10 +699,11 @@ The loop and model rows:
 - At ss_hot one of the 18 cold starts never locks (N = 16 with the target at place 0 of its band,
   next to the range's fast rail, a pending row). The other 17 take 977 to 1269 ns. Relock with
   shifting on takes 484 ns there, inside its 500 ns row and over the stretch row.
-- The DCO mismatch bench stops at wlscale = 2, because its codes for the fine step are those of
-  wlscale 1 and run at 3.61 GHz there, and one seed's run at 1.99 GHz held only 2 cycles in its
-  window. The nine seeds that finished read overlaps of 44.86 to 45.37 % for bands 31 and 32. The
-  detector's offset over 10 seeds has a standard deviation of 0.727 ps.
+- The DCO mismatch bench now finds its element under the run's own wire load (commit ad9381c,
+  2026-12-22). At wlscale = 2 it takes element 149 of band 8, and over the 10 seeds the overlap of
+  bands 31 and 32 is at least 44.86 % and the fine step at most 1.815 MHz, both rows met. In the
+  run of commit fa07784 the bench took the codes of wlscale 1, which ran at 3.61 GHz, and stopped.
+  The detector's offset over 10 seeds has a standard deviation of 0.727 ps.
 
 ## Plots
 
@@ -721,11 +728,10 @@ built:
 
 - The OpenROAD flow, with its routing and slack rows and its hold fault, and the sequencer's
   standby state are not built.
-- The fine step at 4.0 GHz misses at ss_hot with wlscale = 1 (2.077 MHz), and relock with
+- The fine step at 4.0 GHz misses at ss_hot with wlscale = 1 (2.093 MHz), and relock with
   shifting on misses the stretch row at ss_hot (260 ns).
 - With doubled wire loads one of the 18 cold starts at ss_hot never locks, and the model's step
-  response misses the transistor loop's by 20.9 / 34.1 / 28.7 %. The DCO mismatch bench stops at
-  wlscale = 2 (its fine-step codes are those of wlscale 1), so that row has no figure there.
+  response misses the transistor loop's by 20.9 / 34.1 / 28.7 %.
 - At the corner crossings the DCO's overlap falls to 16.07 % at slow and cold, and its fine step
   misses with slow transistors and low passives. The model and loop benches were not run there.
 - The run limit of a locked loop in the wide gear is not changed, and the cause of the tracking
