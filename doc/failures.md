@@ -205,7 +205,7 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 
 - **With the rebuilt DCO and the wire loads doubled, the model's step response missed the transistor loop's by 20.9 / 34.1 / 28.7 %** at tt / ss_hot / ff_cold (`make wire-loads`, loop bench, schematic, commit e1ca8f8, 2026-12-21), against 0.80 / 10.73 / 5.98 % at wlscale = 1. Both records apply the same codes cycle by cycle, and the model's phase falls 0.3 to 0.6 ps a cycle more slowly from the first cycle on, so the ring in the deck runs about 0.2 to 0.35 fine LSB faster than the model's points times the deck's ratio. The ratio is read from the placement run between 1 ns and the first reference edge, while the open coarse plates still settle toward their level under the ring's swing, and doubled wire slows that settling. Model step runs on the ss_hot record with the loop bench's points raised by 4, 8 and 12 parts in 10^5 bring the rms difference over the first 7 cycles from 23.8 % to 24.3, 7.9 and 2.1 %, so a table about 1e-4 slow accounts for the miss. Not mended: the ratio must be read once the plates have settled, or from the closed run's own cycles. Listed as wire_load_model_agreement.
 - **One cold start at ss_hot with the wire loads doubled never locked** (N = 16, target at place 0 of its band, model bench, `make wire-loads`, 2026-12-21). Band 0 there ends 98 MHz above 4.0 GHz, so the target lies next to the range's fast rail, and the wide gear failed 744 blocks. The other 17 cold starts took 977 to 1269 ns. Not traced, listed as wire_load_cold_lock.
-- **The DCO mismatch bench stopped with the wire loads doubled** (`signoff sim` of dco_mismatch and bbpd_mismatch at tt with wlscale 2, commit fa07784, 2026-12-21, the run that `make wire-load-mismatch` now makes). Its band and fine code for the fine step are the tt design's at wlscale 1, which run at 3.61 GHz at wlscale 2, so no seed gave a fine step, and seed 8's run of band 32 at fine 192 (1.99 GHz) held only 2 cycles in its window. The nine seeds that finished read overlaps of 44.86 to 45.37 %. The detector's mismatch run met its row (0.727 ps). Listed as wire_load_mismatch.
+- **The DCO mismatch bench stopped with the wire loads doubled** (`signoff sim` of dco_mismatch and bbpd_mismatch at tt with wlscale 2, commit fa07784, 2026-12-21, the run that `make wire-load-mismatch` now makes). Its band and fine code for the fine step are the tt design's at wlscale 1, which run at 3.61 GHz at wlscale 2, so no seed gave a fine step, and seed 8's run of band 32 at fine 192 (1.99 GHz) held only 2 cycles in its window. The nine seeds that finished read overlaps of 44.86 to 45.37 %. The detector's mismatch run met its row (0.727 ps). Mended on 2026-12-22: the bench finds its element on the design without mismatch under the run's own wire load (notes below).
 
 - **The DCO mismatch bench's 2-cycle window was a 2.0 ns window at 1.994 GHz** (seed 8, band 32 at fine code 192, tt with wlscale 2, rerun alone on 2026-12-22). It spanned 3.99 periods, and the rising ck edges fell 0.5 ps before its start and 5.6 ps after its end, so it held 3 edges and 2 whole cycles. The bench now finds the codes of its fine step from the design without mismatch at the run's own corner and wire load, and sizes the window of band 32 from the seed's own band 31. That window spans at least 4 periods of a bound on band 32's slowest point, which is band 31's period at fine code 192 plus 1.05 times band 31's fine range. With the wire loads doubled (`signoff sim` of dco_mismatch at tt with wlscale 2, 2026-12-22, schematic) the design without mismatch gives band 8 and element 149 (ring node 4), whose step of 1.6846 MHz leads 1.6219 to 1.6786 MHz for elements 150 to 152. Band 32's windows came to 2.031 to 2.047 ns, and no run needed a second try. Over seeds 1 to 10 the overlap of bands 31 and 32 reads 44.86 to 45.44 % and the fine step 1.6215 to 1.8152 MHz (seed 6), so both rows are met at wlscale 2. The bench made 36 ngspice runs, 74,648 time points and 246,003 Newton iterations, and took 618 CPU-seconds at a load of 3.2 to 4.7. Its nominal search took 6 of those runs, with 10,713 time points and 36,766 iterations.
 
