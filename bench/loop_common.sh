@@ -187,6 +187,14 @@ deck() {
       echo "end"
       echo "let run_end = time[length(time) - 1]"
       echo "echo run_end = \$&run_end"
+    elif [ "$end" = edge ]; then
+      # The placement reads the first reference edge and the divided edge nearest it, so the
+      # run ends on the first time point with both high, or at STOP_TIME. It pauses once and
+      # never resumes, because a resumed run takes other time steps.
+      echo "stop when v(ref) > $threshold when v(div) > $threshold"
+      echo "tran $step $stop 0 $step uic"
+      echo "let run_end = time[length(time) - 1]"
+      echo "echo run_end = \$&run_end"
     else
       echo "tran $step $stop 0 $step uic"
     fi
@@ -250,8 +258,17 @@ cost_figures() {
 dco() { "$root/bench/dco_freq.sh" --step "$(calc "$step * 1e12")" "$@"; }
 
 fit_preset() {
-  local coarse ends fine_points b candidate
-  coarse=$(dco --settle 1 --window 2 "$SIGNOFF_DIR/dco_coarse" 0 96 5 96 10 96 15 96) || bench_fail "DCO coarse pass failed"
+  local coarse ends fine_points b candidate status=0
+  # The coarse pass only picks a band, so its windows are short: each holds about four periods
+  # of its band at ss_hot with doubled wire loads. A window that still holds fewer than three
+  # cycles makes dco_freq.sh exit with status 4, and the pass then runs again with windows
+  # twice as long.
+  coarse=$(dco --lead 1 --settle 0.4 --window 1.1,1.4,1.75,2.1 "$SIGNOFF_DIR/dco_coarse" 0 96 5 96 10 96 15 96) || status=$?
+  if (( status == 4 )); then
+    status=0
+    coarse=$(dco --lead 1 --settle 0.4 --window 2.2,2.8,3.5,4.2 "$SIGNOFF_DIR/dco_coarse_long" 0 96 5 96 10 96 15 96) || status=$?
+  fi
+  (( status == 0 )) || bench_fail "DCO coarse pass failed"
   echo "$coarse" > dco_coarse.txt
   # Period is near linear in the band code, so the target's band is interpolated between
   # the two coarse points around it, or extrapolated from the last two.
@@ -331,7 +348,7 @@ place_edge() {
   for ((pass = 1; pass <= placement_passes; pass++)); do
     name=${base}$pass
     placement_runs+=("$name")
-    deck "$name" "$(registers 0 0 0 0)" "$first_ref" "$stop"
+    deck "$name" "$(registers 0 0 0 0)" "$first_ref" "$stop" edge
     run "$name" "$stop"
     deck_freq=$("$meas" freq "$name.txt" "v(xnos.ck)" --threshold "$threshold" --from 1e-9 --to "$first_ref" |
       value freq_hz) || bench_fail "no ring frequency in the placement run"
@@ -376,6 +393,16 @@ place_edge() {
     'BEGIN { printf "%.8f", f * (1 / fa + (c - a) * (1 / fb - 1 / fa) / (b - a)) }')
   placed=$("$meas" phase "$name.txt" "v(ref)" "v(div)" --threshold "$threshold" | awk 'NF == 3 && $1 == 0 {print $3}')
   [ -n "$placed" ] || bench_fail "no divided edge near the first reference edge in the placement run"
+  # A divided pulse that rose over half a period before the reference edge and is still high at
+  # it ends the run before the nearer edge that follows, so the run is then made to STOP_TIME.
+  if awk -v x="$placed" -v p="$ref_period" 'BEGIN { exit !(x < -0.5e12 * p) }'; then
+    name=${name}_whole
+    placement_runs+=("$name")
+    deck "$name" "$(registers 0 0 0 0)" "$first_ref" "$stop"
+    run "$name" "$stop"
+    placed=$("$meas" phase "$name.txt" "v(ref)" "v(div)" --threshold "$threshold" | awk 'NF == 3 && $1 == 0 {print $3}')
+    [ -n "$placed" ] || bench_fail "no divided edge near the first reference edge in the placement run"
+  fi
   placed=$(calc "$placed + $edge_shift")
   ref_delay=$(calc "$first_ref + $placed * 1e-12 - $start_error")
 }
