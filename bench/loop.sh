@@ -24,7 +24,6 @@ main() {
   echo "fit_bottom_ghz = $(calc "$f_bottom / 1e9")"
   echo "deck_shift_lsb = $deck_shift_lsb"
   echo "preset_error_lsb = $preset_error_lsb"
-  echo "deck_scale = $deck_scale"
   echo "step_ps = $(calc "$step * 1e12")"
   echo "coarse_plate_start = $coarse_plate_start"
   echo "dco_fit_cpu_s = $(cpu_of dco.cpu_after)"
@@ -88,6 +87,7 @@ whole_run() {
     window="the last 32 reference cycles or fewer, because the gear never shifted"
   fi
   power closed "$from" "$last_time" "$window"
+  deck_scale_from closed "$from" "$last_time" "$window"
   delays closed
   hand_over "$first_cycle" "$first_error" 0 settling
   compare
@@ -126,6 +126,7 @@ split_run() {
   [ "$counted" -eq 0 ] || bench_fail "$counted divided periods of the ten transistor cycles miss N = $divide_ratio"
   [ "$signs" -eq 0 ] || bench_fail "$signs decisions of the ten transistor cycles correct with the wrong sign"
   power check "$(awk '!/^#/ {print $2; exit}' check_table.txt)" "$last_time" "the ten transistor cycles in the wide gear"
+  deck_scale_from check "$(awk '!/^#/ {print $2; exit}' check_table.txt)" "$last_time" "the ten transistor cycles"
   delays check
   cp check_table.txt loop_table.txt
   hand_over "$first_cycle" "$first_error" 0 all
@@ -190,6 +191,16 @@ power() {
   echo "power_cycles = $cycles_in"
 }
 
+# deck_scale_from NAME FROM TO WINDOW: the deck's ratio to the DCO alone over the cycles of
+# the run that the power is taken over, which the model and the behavioural DCO take
+deck_scale_from() {
+  read -r deck_scale ratio_cycles < <(deck_ratio "$1.txt" "$2" "$3") ||
+    bench_fail "no ratio of the deck to the DCO alone from $1"
+  ratio_window=$4
+  echo "deck_scale = $deck_scale"
+  echo "deck_scale_cycles = $ratio_cycles"
+}
+
 # delays NAME: receiver and divider delays of the run, which the model comparison takes
 delays() {
   refrx_delay=$("$meas" delay "$1.txt" "v(ref_in)" "v(ref)" --threshold "$threshold" | value delay_ps) ||
@@ -210,7 +221,7 @@ hand_over() {
     echo "divider_delay_ps $divider_delay"
     # The DCO alone and the whole deck differ by up to a third of an LSB at ff_cold, so the
     # model takes the points times the deck's own ratio, as the behavioural DCO does.
-    echo "# points from bench/dco_freq.sh times $deck_scale, the deck's ratio to the DCO alone at code $static_code"
+    echo "# points from bench/dco_freq.sh times $deck_scale, the deck's ratio to the DCO alone over $ratio_window"
     awk -v s="$deck_scale" '{printf "point %d %d %.10e\n", $1, $2, $3 * s}' preset_band_points.txt
   } > loop_fit.txt
   {

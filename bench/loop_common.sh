@@ -389,8 +389,6 @@ place_edge() {
     fi
   done
   preset_error_lsb=$(calc "$deck_code - $preset_fine / 16")
-  deck_scale=$(awk -v a="$code_a" -v b="$code_b" -v fa="$f_a" -v fb="$f_b" -v f="$deck_freq" -v c="$static_code" \
-    'BEGIN { printf "%.8f", f * (1 / fa + (c - a) * (1 / fb - 1 / fa) / (b - a)) }')
   placed=$("$meas" phase "$name.txt" "v(ref)" "v(div)" --threshold "$threshold" | awk 'NF == 3 && $1 == 0 {print $3}')
   [ -n "$placed" ] || bench_fail "no divided edge near the first reference edge in the placement run"
   # A divided pulse that rose over half a period before the reference edge and is still high at
@@ -405,6 +403,63 @@ place_edge() {
   fi
   placed=$(calc "$placed + $edge_shift")
   ref_delay=$(calc "$first_ref + $placed * 1e-12 - $start_error")
+}
+
+# DECK RATIO
+# deck_ratio RECORD FROM TO: the ring's frequency in the deck over the DCO alone's at the same
+# codes, read from the rising ck edges between FROM and TO. The cycles counted between the
+# first and the last edge are divided by the cycles that the preset band's points give for the
+# code the record holds at each time point, with the period linear in the code between points.
+# The placement run cannot give it, because the open coarse plates still settle in its first
+# 5 ns, and with doubled wire loads it read the deck about 1e-4 slow.
+deck_ratio() {
+  local record=$1 from=$2 to=$3
+  sort -k2,2n preset_band_points.txt | awk -v h="$threshold" -v from="$from" -v to="$to" '
+    function code_now(   value, i) { value = 0; for (i in column) if ($i > h) value += 2 ^ column[i]; return value }
+    NR == FNR { code[++points] = $2; period[points] = 1 / $3; next }
+    FNR == 1 {
+      pass++
+      for (i = 1; i <= NF; i++) {
+        if ($i == "v(xnos.ck)") ck = i
+        if ($i ~ /^v\(code[0-7]\)$/) { column[i] = substr($i, 7, 1) + 0; lines++ }
+      }
+      if (!ck || lines != 8 * pass) { bad = 1; exit }
+      last_time = ""
+      next
+    }
+
+    # FIRST PASS
+    pass == 1 {
+      high = ($ck > h)
+      if (high && last_time != "" && !was_high) {
+        crossing = last_time + ($1 - last_time) * (h - last_value) / ($ck - last_value)
+        if (crossing >= from && crossing <= to) { if (first == "") first = crossing; last = crossing; edges++ }
+      }
+      was_high = high; last_time = $1; last_value = $ck
+      next
+    }
+
+    # SECOND PASS
+    {
+      if (last_time != "") {
+        start = (last_time > first) ? last_time : first
+        stop = ($1 < last) ? $1 : last
+        if (stop > start) expected += (stop - start) * rate(held)
+      }
+      held = code_now(); last_time = $1
+    }
+
+    function rate(c,   j) {
+      if (c in rates) return rates[c]
+      for (j = 1; j < points - 1 && code[j + 1] < c; j++) {}
+      rates[c] = 1 / (period[j] + (period[j + 1] - period[j]) * (c - code[j]) / (code[j + 1] - code[j]))
+      return rates[c]
+    }
+
+    END {
+      if (bad || points < 2 || edges < 100 || expected <= 0) exit 1
+      printf "%.8f %d\n", (edges - 1) / expected, edges - 1
+    }' - "$record" "$record"
 }
 
 # BEHAVIOURAL VIEWS
