@@ -49,11 +49,16 @@ main() {
   # COMPARISON
   # Against the finest step, cycle by cycle from the first decision. The closed runs are
   # compared up to the first decision whose error lies within zero_band_ps of zero in either
-  # run, because from there on a bang-bang loop may decide either way on numerical noise. The
-  # open runs, with every gain at zero, are compared over all their cycles after a straight
-  # line is taken out of their difference. The line is the start and frequency that move with
-  # the step, which the loop bench's own placement takes out. The largest step taken is the
-  # largest whose every smaller step passed too.
+  # run, because from there on a bang-bang loop may decide either way on numerical noise. Each
+  # closed run has its own preset, and the sigma-delta rounds the same filter levels to another
+  # code pattern for each fraction of the preset. One code held for a reference cycle moves the
+  # divided edge by about 1.6 ps at tt, whatever the step. That phase is known from the
+  # record's code lines and the preset, and is taken out before the closed runs are compared.
+  # The raw difference is printed beside it. The open runs, with every gain at zero,
+  # are compared over all their cycles after a straight line is taken out of their difference.
+  # The line is the start and frequency that move with the step, which the loop bench's own
+  # placement takes out. The largest step taken is the largest whose every smaller step passed
+  # too.
   finest=${labels[0]}
   if [[ " ${kinds[*]} " != *" closed "* || " ${kinds[*]} " != *" open "* ]]; then
     for label in "${labels[@]:1}"; do
@@ -65,7 +70,7 @@ main() {
     return
   fi
   [ -s "closed_$finest.cycles" ] && [ -s "open_$finest.cycles" ] || bench_fail "the finest step's runs failed"
-  echo "# closed runs: cycle, then error_ps and early of each step: ${labels[*]}"
+  echo "# closed runs: cycle, then error_ps, early and the sigma-delta's phase in ps of each step: ${labels[*]}"
   paste -d " " $(printf "closed_%s.cycles " "${labels[@]}") | sed 's/^/# /'
   echo "# open runs: cycle, then error_ps and early of each step: ${labels[*]}"
   paste -d " " $(printf "open_%s.cycles " "${labels[@]}") | sed 's/^/# /'
@@ -73,12 +78,13 @@ main() {
   passing=1
   for label in "${labels[@]:1}"; do
     if [ -s "closed_$label.cycles" ] && [ -s "open_$label.cycles" ]; then
-      read -r compared closed_difference flips < <(compare_closed "closed_$finest.cycles" "closed_$label.cycles") ||
+      read -r compared closed_difference flips raw_difference < <(compare_closed "closed_$finest.cycles" "closed_$label.cycles") ||
         bench_fail "the $label closed run's cycles do not match the $finest run's"
       open_difference=$(compare_open "open_$finest.cycles" "open_$label.cycles") ||
         bench_fail "the $label open run's cycles do not match the $finest run's"
       echo "closed_cycles_compared_$label = $compared"
       echo "closed_error_diff_${label}_ps = $closed_difference"
+      echo "closed_raw_error_diff_${label}_ps = $raw_difference"
       echo "closed_decision_diffs_$label = $flips"
       echo "open_error_diff_${label}_ps = $open_difference"
       if [ "$passing" = 1 ] && [ "$flips" -eq 0 ] && [ "$compared" -ge 3 ] &&
@@ -124,18 +130,55 @@ step_runs() {
     table=${kind}_$label.table
     "$meas" loop "${kind}_$label.txt" --ref "v(ref)" --div "v(div)" --lock "v(lock)" --gear "v(gear)" --early "v(early)" \
       --threshold "$threshold" --window-ps 10 --table "$table" > /dev/null || bench_fail "no cycle table from the $label $kind run"
-    awk -v d="$ref_delay" '!/^#/ && NF == 6 && $2 > d {print $1, $3, $6}' "$table" | head -n $checked_cycles > "${kind}_$label.cycles"
+    awk -v d="$ref_delay" '!/^#/ && NF == 6 && $2 > d {print $1, $2, $3, $6}' "$table" | head -n $checked_cycles |
+      sigma_delta_phase "${kind}_$label.txt" > "${kind}_$label.cycles" || bench_fail "no code pattern in the $label $kind run"
     [ "$(wc -l < "${kind}_$label.cycles")" -eq "$checked_cycles" ] ||
       bench_fail "the $label $kind run measured fewer than $checked_cycles cycles"
   done
 }
 
-# compare_closed FINEST OTHER: cycles compared, largest error difference, decision differences
+# SIGMA-DELTA PHASE
+# sigma_delta_phase RECORD: reads "cycle t_ref error early" lines and adds the phase in ps that
+# the code in force has put on the divided edge since the first of them, against the preset
+# level: the code less the preset, times the fine step in period at the preset band's points
+# (code_a to code_b), over every ring period at the target frequency.
+sigma_delta_phase() {
+  local step_s
+  step_s=$(awk -v a="$code_a" -v b="$code_b" -v fa="$f_a" -v fb="$f_b" 'BEGIN { printf "%.6e", (1 / fb - 1 / fa) / (b - a) }')
+  awk -v h="$threshold" -v preset="$(calc "$preset_fine / 16")" -v step="$step_s" -v ring="$(calc "1 / $target_hz")" '
+    function code_now(   value, i) { value = 0; for (i in column) if ($i > h) value += 2 ^ column[i]; return value }
+    NR == FNR { n++; cycle[n] = $1; edge[n] = $2; error[n] = $3; early[n] = $4; next }
+    FNR == 1 {
+      for (i = 1; i <= NF; i++) if ($i ~ /^v\(code[0-7]\)$/) { column[i] = substr($i, 7, 1) + 0; lines++ }
+      if (lines != 8 || n < 2) { bad = 1; exit }
+      k = 1
+      next
+    }
+    {
+      if (last_time != "") {
+        from = last_time
+        while (k <= n && edge[k] <= $1) {
+          if (k > 1 && edge[k] > from) phase += (edge[k] - from) * (held - preset)
+          if (edge[k] > from) from = edge[k]
+          moved[k++] = phase
+        }
+        if (k > 1 && k <= n && $1 > from) phase += ($1 - from) * (held - preset)
+      }
+      held = code_now(); last_time = $1
+    }
+    END {
+      if (bad || k <= n) exit 1
+      for (i = 1; i <= n; i++) printf "%d %.6f %d %.6f\n", cycle[i], error[i], early[i], moved[i] * step / ring * 1e12
+    }' - "$1"
+}
+
+# compare_closed FINEST OTHER: cycles compared, largest error difference once each run's
+# sigma-delta phase is taken out, decision differences, and the largest raw difference
 compare_closed() {
   awk -v zero="$zero_band_ps" '
     FNR == 1 { file++ }
-    file == 1 { n1++; cycle[n1] = $1; error[n1] = $2; early[n1] = $3; next }
-    { n2++; other_cycle[n2] = $1; other_error[n2] = $2; other_early[n2] = $3 }
+    file == 1 { n1++; cycle[n1] = $1; error[n1] = $2; early[n1] = $3; pattern[n1] = $4; next }
+    { n2++; other_cycle[n2] = $1; other_error[n2] = $2; other_early[n2] = $3; other_pattern[n2] = $4 }
     END {
       if (n1 != n2) exit 1
       for (i = 1; i <= n1; i++) {
@@ -143,11 +186,12 @@ compare_closed() {
         a = error[i] < 0 ? -error[i] : error[i]
         b = other_error[i] < 0 ? -other_error[i] : other_error[i]
         if (a < zero || b < zero) break
-        x = other_error[i] - error[i]; if (x < 0) x = -x; if (x > worst) worst = x
+        x = (other_error[i] - other_pattern[i]) - (error[i] - pattern[i]); if (x < 0) x = -x; if (x > worst) worst = x
+        y = other_error[i] - error[i]; if (y < 0) y = -y; if (y > raw) raw = y
         if (other_early[i] != early[i]) flips++
         compared++
       }
-      printf "%d %.4f %d\n", compared, worst, flips
+      printf "%d %.4f %d %.4f\n", compared, worst, flips, raw
     }' "$1" "$2"
 }
 

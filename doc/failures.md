@@ -101,6 +101,34 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 
 
 - **The loop bench's cost had been judged 1.6 times lower on a quiet machine than in CI, and it is not.** On the rebuilt DCO the three corners run at once on an otherwise idle machine took 23.8 / 22.7 / 26.5 CPU-minutes (signoff sim at commit fa07784, load 3 on 8 cores), and the same benches in the CI run at 9f8ff86, with every core loaded, took 23.5 / 21.9 / 26.0 for the same 74,336 / 71,475 / 81,406 time points. The factor of 1.6 came from runs with other CI runs or helpers on the machine as well. CI's 151.6 CPU-minutes are therefore about its quiet figure. A second CI run of the same design (commit cbac968, same day, same figures) then took 127.1 CPU-minutes, with every bench 15 to 20 % cheaper for the same time points, so the machine's speed moves by that much between runs whatever our own load. `ci_budget` stays open.
+- **A placement run paused on time took other time steps from the pause on** (loop bench at tt, schematic, 2026-12-22). To end the placement run on its divided edge we first paused it at 3 ns with `stop when time`, but ngspice puts a breakpoint at that time and restarts small steps after it, so the deck's ring read 3.9993857964 GHz instead of 3.9993840381 GHz. Resuming after a pause on a node changed the record from its 14th digit on, and with doubled wire loads at tt that moved the placement from 1298.739303 to 1298.739304 ps, enough to change the closed run's deck. The placement run now pauses once, on the first time point with `v(ref)` and `v(div)` both high, and never resumes. Its record is then the start of the uninterrupted run digit for digit, and the placement is unchanged at every corner with wlscale 1 and 2.
+- **The fit and placement could not come down from about 140 to 90 CPU-seconds a corner with the same preset** (loop bench, signoff sim, schematic, 2026-12-22). In the CI run of 1a80c72 they took 18,451 time points at tt: 4,704 in the coarse pass, 2,358 for the band ends, 8,722 for the seven fine points and 2,667 in the placement run. The fine points set the preset, which at tt rounds from 2233.42 sixteenths of an LSB, 0.005 LSB from the next level (947.45 at tt with doubled wire loads). Each point carries about 50 kHz of numerical error that depends on the whole run before it, about 0.03 LSB, so a fine run from a saved state or with a shorter lead would move the preset and with it the whole closed run. The band ends pick the seven fine codes in the same way: at tt the target's code from the ends lies 0.18 codes from the next choice, and 0.04 % on a band end moves it by about one code. Both runs therefore stay as they were. The coarse pass now runs short windows and the placement run ends on its divided edge:
+
+| corner | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| coarse pass, points (before, after) | 4,704, 3,020 | 4,704, 3,020 | 4,710, 3,032 |
+| placement run, points (before, after) | 2,667, 2,119 | 2,539, 2,028 | 2,878, 2,262 |
+| fit and placement, points and Newton iterations (before) | 18,451, 68,824 | 18,323, 64,381 | 18,681, 74,834 |
+| fit and placement, points and Newton iterations (after) | 16,219, 60,086 | 16,128, 56,540 | 16,387, 65,200 |
+| fit and placement, CPU-seconds (before, after) | 141.8, 122.6 | 121.5, 114.6 | 141.6, 117.9 |
+
+  The CPU before is the CI run's, with every core loaded, and after is ours at a load of 6 to 7 on 8 cores. The band, the fine codes, the band ends, the preset and the first reference edge came out to the last printed digit at every corner with wlscale 1 and 2, and the closed runs repeated the CI run's 74,336 / 71,475 / 81,406 time points and 279,519 / 260,506 / 315,210 Newton iterations, with lock at cycle 19, 33 cycles held, a deterministic jitter of 9.35 / 8.46 / 6.70 ps and a power of 1.175 / 0.869 / 1.693 mW. The cut is about 2,200 points and 10 to 25 CPU-seconds a corner, not the 70 we aimed at. Going further needs a fine run that no longer repeats the CI run's points, and a closed run checked again at every corner with its new preset.
+- **The step check on the rebuilt DCO passed only 1.25 ps at tt, because each closed run's sigma-delta rounded its own preset differently** (`loop_step_check`, signoff sim of bench/blocks.toml, schematic, 2026-12-22, 12 ps start). The closed runs agreed with no decision changed over the four cycles before the first one within 0.5 ps of zero, but the 3 ps run differed from the 1.25 ps run by 1.19 ps and the 4 ps run by 0.66 ps, and the open runs by 0.12 and 0.29 ps. Each step places its own preset (141.3125, 139.625 and 138.5 LSB), and the same filter levels then became other codes: in the second reference cycle the 3 ps run held code 137 for a preset of 139.625 while the 1.25 ps run held 139 for 141.3125, 0.31 LSB more below its preset for 16 ring periods, which is 0.52 ps at 0.103 ps a code. The check now takes each closed run's sigma-delta phase out before it compares them: the code in force less the preset, times the fine step in period at the preset band's points, over every ring period since the first decision. The raw difference is printed beside it. On the same records the closed runs at tt then differ by 0.16 ps at 3 ps and 0.26 ps at 4 ps.
+
+  With that change the check ran at every corner:
+
+| corner | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| closed cycles compared (3 ps, 4 ps) | 4, 4 | 8, 8 | 8, 4 |
+| closed difference at 3 ps (ps, sigma-delta phase out, raw) | 0.16, 1.19 | 1.40, 2.32 | 0.38, 1.25 |
+| closed difference at 4 ps (ps, sigma-delta phase out, raw) | 0.26, 0.66 | 2.52, 2.60 | 1.22, 1.09 |
+| open difference at 3 ps and 4 ps (ps) | 0.12, 0.29 | 0.08, 0.14 | 0.19, 0.39 |
+| largest step shown safe (ps) | 4 | 1.25 | 3 |
+| CPU-seconds (load at start and end) | 2197 (4.4, 1.0) | 2066 (4.6, 3.8) | 2455 (4.6, 3.5) |
+| time points of the closed runs (1.25, 3, 4 ps) | 32,861, 14,370, 12,233 | 32,913, 13,801, 10,432 | 32,789, 15,701, 15,188 |
+| Newton iterations of the closed runs (1.25, 3, 4 ps) | 102,856, 53,892, 48,325 | 100,046, 50,276, 40,708 | 107,006, 60,689, 60,647 |
+
+  The rerun at tt repeated the first run's records to the last digit (the first run took 2026 CPU-seconds at a load of 2.7 to 6.2). At ss_hot the closed runs at 3 and 4 ps drift from the 1.25 ps run along a straight line, 0.21 and 0.34 ps a cycle with 0.11 and 0.13 ps about it, so the loop's response agrees and the ring runs 0.1 to 0.17 LSB apart at the same preset from one step to the next. The placement reads the deck's frequency before the open plates settle, so it does not take that offset out. Not mended: by the check's rule the 3 ps step of the loop bench is shown safe at tt and ff_cold but not at ss_hot, where 1.25 ps would cost about 2.4 times the closed run's time points. At ff_cold the 4 ps runs take about as many time points as the 3 ps runs, so a larger step would buy little there.
 
 ## Model
 
@@ -159,6 +187,20 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **With the rebuilt DCO and the wire loads doubled, the model's step response missed the transistor loop's by 20.9 / 34.1 / 28.7 %** at tt / ss_hot / ff_cold (`make wire-loads`, loop bench, schematic, commit e1ca8f8, 2026-12-21), against 0.80 / 10.73 / 5.98 % at wlscale = 1. Both records apply the same codes cycle by cycle, and the model's phase falls 0.3 to 0.6 ps a cycle more slowly from the first cycle on, so the ring in the deck runs about 0.2 to 0.35 fine LSB faster than the model's points times the deck's ratio. The ratio is read from the placement run between 1 ns and the first reference edge, while the open coarse plates still settle toward their level under the ring's swing, and doubled wire slows that settling. Model step runs on the ss_hot record with the loop bench's points raised by 4, 8 and 12 parts in 10^5 bring the rms difference over the first 7 cycles from 23.8 % to 24.3, 7.9 and 2.1 %, so a table about 1e-4 slow accounts for the miss. Not mended: the ratio must be read once the plates have settled, or from the closed run's own cycles. Listed as wire_load_model_agreement.
 - **One cold start at ss_hot with the wire loads doubled never locked** (N = 16, target at place 0 of its band, model bench, `make wire-loads`, 2026-12-21). Band 0 there ends 98 MHz above 4.0 GHz, so the target lies next to the range's fast rail, and the wide gear failed 744 blocks. The other 17 cold starts took 977 to 1269 ns. Not traced, listed as wire_load_cold_lock.
 - **The DCO mismatch bench stopped with the wire loads doubled** (`signoff sim` of dco_mismatch and bbpd_mismatch at tt with wlscale 2, commit fa07784, 2026-12-21, the run that `make wire-load-mismatch` now makes). Its band and fine code for the fine step are the tt design's at wlscale 1, which run at 3.61 GHz at wlscale 2, so no seed gave a fine step, and seed 8's run of band 32 at fine 192 (1.99 GHz) held only 2 cycles in its window. The nine seeds that finished read overlaps of 44.86 to 45.37 %. The detector's mismatch run met its row (0.727 ps). Listed as wire_load_mismatch.
+- **The deck's ratio to the DCO alone is now read from the closed run's own tracking cycles** (loop bench, signoff sim, schematic, 2026-12-22). The placement run read it between 1 ns and the first reference edge, while the open coarse plates still settled, and with doubled wire loads it came out 0.9 to 1.3 parts in 10^4 below what the same deck shows over its tracking cycles. The bench now counts the ring's cycles over the closed run's 31 tracking cycles (495 ring cycles) and divides them by the cycles that the preset band's DCO-alone points give for the code held at each time point. The closed runs did not change (the same time points, iterations, lock, jitter and power as before), so both columns compare the model with the same transistor records. Before is the CI run of 1a80c72 with wlscale 1 and the `make wire-loads` run of e1ca8f8 (2026-12-21) with wlscale 2.
+
+| | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| ratio, wlscale 1 (placement run, tracking cycles) | 1.00001605, 1.00002520 | 1.00000368, 1.00002071 | 1.00011379, 1.00015054 |
+| model agreement, wlscale 1 (%, before, after) | 0.80, 0.78 | 10.73, 2.87 | 5.98, 3.15 |
+| cycles compared, wlscale 1 (before, after) | 4, 4 | 15, 19 | 4, 4 |
+| with the fine step doubled, wlscale 1 (%, before, after) | 70.0, 71.1 | 110.5, 116.9 | 11.8, 60.3 |
+| ratio, wlscale 2 (placement run, tracking cycles) | 0.99993138, 1.00001406 | 0.99989148, 1.00002019 | 0.99999291, 1.00011874 |
+| model agreement, wlscale 2 (%, before, after) | 20.88, 6.15 | 34.12, 3.47 | 28.66, 10.56 |
+| cycles compared, wlscale 2 (before, after) | 8, 9 | 8, 23 | 10, 9 |
+| with the fine step doubled, wlscale 2 (%, before, after) | 122.1, 92.9 | 91.3, 95.2 | 110.6, 83.3 |
+
+  Every figure now lies within the 20 % row, and the doubled fine step still reads far past it. At ff_cold with wlscale 1 the doubled step now reads 60.3 % instead of 11.8 %, so the figure there tells a wrong fine step as well. `wire_load_model_agreement` can leave the pending list.
 
 ## Rebuilt DCO
 
