@@ -388,7 +388,9 @@ the key given.
      - Time points and Newton iterations with every CPU figure. The step check compares up to
        the first decision within 0.5 ps of zero and an open run within 1 ps, and the model
        comparison is judged on the same part of the response.
-     - ``loop_step_check`` (3 ps taken at tt on the earlier DCO, not repeated on the rebuilt one), the ``loop`` bench's points and iterations,
+     - ``loop_step_check`` at every corner on the rebuilt DCO (4 ps safe at tt, 3 ps at ff_cold,
+       only 1.25 ps at ss_hot, where the 3 ps run drifts from it along a line; 3 ps kept and
+       listed as ``loop_step_ss_hot``), the ``loop`` bench's points and iterations,
        ``model_agreement``.
    * - 35
      - The learned band step can absorb a transient.

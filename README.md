@@ -44,7 +44,9 @@ model). `tools/plots.sh` redraws the plots from those runs into `build/plots/`; 
 ## Results
 
 Figures from the CI run of 2026-12-21 at commit 9f8ff86 (clean clone, `.ci/run`), each row
-naming its bench. "schematic" means transistor schematics with junction areas and estimated wire
+naming its bench, except the rows of the `dco`, `model` and `loop` benches, which changed on
+2026-12-22 and come from their `signoff sim` runs at each corner that day (commits c3e2359,
+2040f59 and b0dcd38). "schematic" means transistor schematics with junction areas and estimated wire
 loads (nothing is drawn or extracted); "model" means the loop model fitted at that corner by the
 `model` bench, with its noise off. Bold figures miss their row.
 
@@ -66,7 +68,7 @@ loads (nothing is drawn or extracted); "model" means the loop model fitted at th
 | reference cycles held within +-10 ps at the end of the run | at least 32 | 50 | 50 | 50 | `loop`, schematic |
 | divided-clock phase error in the tracking gear, noiseless (ps pk-pk) | at most 12 | 9.35 | 8.46 | 6.70 | `loop`, schematic |
 | supply power at 4.0 GHz in lock, analog blocks (mW) | at most 12 at tt | 1.18 | | | `loop`, schematic |
-| model against the transistor loop, phase step (%) | at most 20 | 0.80 | 10.73 | 5.98 | `loop`, schematic and model |
+| model against the transistor loop, phase step (%) | at most 20 | 0.78 | 2.87 | 3.15 | `loop`, schematic and model |
 | logic bench: failed cases, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 47, 0 | | | `logic`, model around the RTL |
 | divided periods with a wrong count, hops and restarts included | 0 (project row) | 0 | 0 | 0 | `divider`, schematic |
 | detector sign errors, offset (ps) | 0, within 2 (project rows) | 0, -0.50 | 0, -0.54 | 0, -0.50 | `bbpd`, schematic |
@@ -97,15 +99,14 @@ figure leaves out the logic. On an otherwise idle machine the bench took 23.8 / 
 CPU-minutes at tt / ss_hot / ff_cold, of which the closed run took 74,336 / 71,475 / 81,406 time
 points and 279,519 / 260,506 / 315,210 Newton iterations (`signoff sim` at commit fa07784).
 
-The DCO misses its fine step at ss_hot (2.08 MHz against 2.0), because the LVT coarse switches'
+The DCO misses its fine step at ss_hot (2.09 MHz against 2.0), because the LVT coarse switches'
 on-resistance makes the fine LSB 11 % larger in the bands that hold 4.0 GHz there than in band 0
-(`dco` bench at ss_hot, schematic, 2026-12-21).
+(`dco` bench at ss_hot, schematic, 2026-12-22).
 Seven sizings were tried (`doc/failures.md`, rebuilt DCO), and the row stands in
-`signoff/pending`. Also open there, each with its figures: CI's CPU budget, which leaves no room
-for the flow, the flow and its hold fault, the
-sequencer's standby state, the wide gear's run limit in lock, the stretch relock at ss_hot, the
-model agreement and one cold start at doubled wire loads, the DCO mismatch bench at doubled wire
-loads, the overlap and fine step at three corner crossings, and the parts of the last design
+`signoff/pending`. Also open there, each with its figures: the flow and its hold fault, the
+sequencer's standby state, the wide gear's run limit in lock and its bandwidth at N = 8 at
+ff_cold, the stretch relock at ss_hot, one cold start at doubled wire loads, the loop's step at
+ss_hot, the overlap and fine step at three corner crossings, and the parts of the last design
 review that are not built yet. `doc/datasheet.md` gives the blocks, the noise, mismatch,
 crossing and wire-load studies, and `doc/failures.md` what failed on the way.
 
@@ -133,17 +134,18 @@ The ASAP7 kit is read from `$PDK_ROOT/asap7`.
 ## Commands
 
 The main job, the loop model at the typical corner: the block benches, the DCO noise bench, the
-fit, the relock and cold-lock runs and the noise runs (5.7 minutes of CPU at tt in the
-CI run of 2026-12-21 at 9f8ff86):
+fit, the relock and cold-lock runs and the noise runs (3.9 minutes of CPU at tt at a load of 4.5
+to 7, `signoff sim` at commit 2040f59 on 2026-12-22):
 
 ```
 make model
 ```
 
 The tests, which build everything, run the unit tests and then the whole sign-off run with its
-three planted faults (38.9 minutes on 8 cores and 151.6 CPU-minutes, builds included, in that
-CI run, and 33.2 minutes and 127.1 CPU-minutes for the same figures in the CI run at cbac968; see
-`ci_budget` in `signoff/pending`):
+three planted faults. In three CI runs of 2026-12-21 and 2026-12-22 it took 32 to 39 minutes on
+8 cores and 122 to 152 CPU-minutes with builds, the span being the machine's speed. The cuts of
+2026-12-22 in the dco, model, divider and loop benches take out about 19 of those CPU-minutes
+(`doc/failures.md`):
 
 ```
 make check

@@ -97,7 +97,9 @@ is 1245 / 1137 / 1229 ns with the taper (model bench, same runs as above, noise 
 ## Results
 
 Figures from the CI run of 2026-12-21 at commit 9f8ff86 (clean clone, `.ci/run`), each row
-naming its bench. "schematic" means transistor schematics with junction areas and estimated wire
+naming its bench, except the rows of the `dco`, `model` and `loop` benches, which changed on
+2026-12-22 and come from their `signoff sim` runs at each corner that day (commits c3e2359,
+2040f59 and b0dcd38). "schematic" means transistor schematics with junction areas and estimated wire
 loads; nothing is drawn or extracted. "model" means the loop model fitted at that corner by the
 `model` bench from the block benches run there, with its noise off. Bold figures miss their row.
 
@@ -116,7 +118,7 @@ loads; nothing is drawn or extracted. "model" means the loop model fitted at tha
 | deterministic jitter, tracking gear, N = 16 | at most 12 ps pk-pk | 9.35 | 8.46 | 6.70 | `loop`, noiseless, schematic |
 | power at 4.0 GHz | at most 12 mW at tt | 1.18 | (0.87) | (1.69) | `loop`, schematic, analog blocks only |
 | receiver: edge of ref, duty cycle (project rows) | at most 20 ps, 48 to 52 % | 7.98, 50.05 | 12.54, 50.04 | 5.44, 50.05 | `refrx`, schematic |
-| model against transistors, phase step | within 20 % | 0.80 | 10.73 | 5.98 | `loop` and model |
+| model against transistors, phase step | within 20 % | 0.78 | 2.87 | 3.15 | `loop` and model |
 | random jitter, 1 to 125 MHz at 4.0 GHz, tracking gear | at most 5 ps rms (stretch 4) | 1.25 | 1.75 | 0.87 | `model`, model estimate, noise on |
 | tracking-gear bandwidth, N = 16 | 6.4 to 9.6 MHz at tt (stretch: every corner) | 8.14 | 7.50 | 9.10 | `model`, model estimate, noise on |
 | wide-gear bandwidth, N = 16 | below 25 MHz | 15.65 | 13.55 | 18.85 | `model`, model estimate, noise on |
@@ -141,11 +143,16 @@ first block, lock asserts at cycle 19, the end of that block, and the tracking g
 cycle later. The filter takes the fall from the pull-in gains in three halving stages of 8
 cycles, so the last 8 of the run's 32 tracking cycles run at the tracking gains themselves. The
 cycles held are counted within +-10 ps at the end of the record, and the deterministic jitter is
-taken over the 32 tracking cycles, so its window holds the shift and the taper. The step is 3 ps,
-the largest that `make loop-step-check` showed safe at tt on the earlier DCO (the closed runs
-compared up to the first decision within 0.5 ps of zero, the open runs with the gains at zero
-within 1 ps, after a least-squares line is taken out of their difference, which hides a ring
-frequency that moves with the step); it was not repeated on the rebuilt DCO. The power figure
+taken over the 32 tracking cycles, so its window holds the shift and the taper. The step is 3 ps. `make loop-step-check` on the rebuilt DCO (2026-12-22,
+schematic) compares the closed runs at 1.25, 3 and 4 ps up to the first decision within 0.5 ps
+of zero, with each run's sigma-delta phase taken out, and the open runs with the gains at zero
+within 1 ps after a least-squares line is taken out of their difference. It shows 4 ps safe at
+tt and 3 ps at ff_cold. At ss_hot only 1.25 ps passes: the 3 and 4 ps closed runs drift from the
+1.25 ps run along a straight line (0.21 and 0.34 ps a cycle, with 0.11 to 0.13 ps of scatter
+about it), a ring that runs 0.1 to 0.17 LSB apart at the same preset, and the loop takes that up
+as it takes up any frequency error. A 1.25 ps run at ss_hot would take about 2.4 times the closed
+run's points, over the 30 minutes a corner, so the bench keeps 3 ps there, and the point stands
+in `signoff/pending` (`loop_step_ss_hot`). The power figure
 leaves out the logic, which runs in Icarus in this run; the plan budgets it at 0.5 mW. The
 ss_hot and ff_cold power is shown for reference.
 
@@ -156,15 +163,24 @@ ss_hot and ff_cold power is shown for reference.
 | CPU of the closed run (min) | 20.9 | 19.9 | 23.3 |
 | CPU of the bench, whole (min) | 23.8 | 22.7 | 26.5 |
 
-The model's phase record follows the transistor record within 0.80 /
-10.73 / 5.98 % rms (70.0 / 110.5 /
-11.8 % with the fine step doubled) over the step response, from the first decision
+Since then the fit and placement run shorter windows and stop the placement run on its divided
+edge, with the same preset and the same closed run: 16,219 / 16,128 / 16,387 time points at tt /
+ss_hot / ff_cold against 18,451 / 18,323 / 18,681, and 118 / 115 / 118 CPU-seconds at a load of
+5 to 7 against 142 / 122 / 142 in the CI run at 1a80c72 (`loop` bench, commit bf73f3a,
+2026-12-22).
+
+The model's phase record follows the transistor record within 0.78 / 2.87 / 3.15 % rms (71.1 /
+116.9 / 60.3 % with the fine step doubled; `loop` bench, commit b0dcd38, 2026-12-22) over the
+step response, from the first decision
 to the last one before either record comes within 0.5 ps of zero. Past that point both loops sit
 in their limit cycles, where a decision that differs on numerical noise moves the wide gear's
-integrator by KI. At ff_cold that part spans only 4 cycles, and there the doubled fine step moves
-the figure far less than at the other corners. The model takes the DCO points that the loop bench
-measures on the DCO alone at its corner (the preset band's ends and every code within 3 of the
-target) times the deck's own ratio to the DCO alone at the preset code, and it writes the loop
+integrator by KI. That part spans 4 / 19 / 4 cycles. The model takes the DCO points that the loop
+bench measures on the DCO alone at its corner (the preset band's ends and every code within 3 of
+the target) times the deck's own ratio to the DCO alone. The ratio counts the ring's cycles over
+the closed run's 32 tracking cycles (495 ring cycles) against the cycles that the points give for
+the codes held there. Read from the placement run instead, while the open coarse plates still
+settle, it put the model 10.73 / 5.98 % off at ss_hot / ff_cold and 20.9 to 34.1 % with the wire
+loads doubled. The model writes the loop
 deck's registers, so that its sigma-delta enters cycle 0 in the same phase.
 
 ## Loop noise and bandwidth
@@ -689,13 +705,13 @@ The loop and model rows:
 
 - The transistor loop locks at cycle 19 and holds 50 cycles within +-10 ps at every corner, with
   a deterministic jitter of 6.88 / 8.27 / 5.40 ps pk-pk.
-- The model's step response misses the transistor loop's by 20.9 / 34.1 / 28.7 % against 20 %
-  (a pending row). With the same codes in both records, the model's phase falls 0.3 to 0.6 ps a
-  cycle more slowly from the first cycle on, a ring in the deck about 0.2 to 0.35 fine LSB faster
-  than the model's points times the deck's ratio. The ratio is read over the first 5 ns after the
-  ring starts, while the open coarse plates still settle, and doubled wire slows that settling.
-  Model runs on the ss_hot record with the points raised by 8 and 12 parts in 10^5 bring the
-  first 7 cycles within 7.9 and 2.1 %, so the ratio's reading accounts for the miss.
+- The model's step response follows the transistor loop's within 6.15 / 3.47 / 10.56 % (92.9 /
+  95.2 / 83.3 % with the fine step doubled; `loop` bench at wlscale = 2, commit b0dcd38,
+  2026-12-22), with the same closed runs as the runs of e1ca8f8 above. In those runs it missed by
+  20.9 / 34.1 / 28.7 %, because the deck's ratio to the DCO alone was read over the first 5 ns
+  after the ring starts, while the open coarse plates still settle, and doubled wire slows that
+  settling. The ratio now counts the closed run's tracking cycles, and the margin table above
+  still shows the runs of e1ca8f8.
 - At ss_hot one of the 18 cold starts never locks (N = 16 with the target at place 0 of its band,
   next to the range's fast rail, a pending row). The other 17 take 977 to 1269 ns. Relock with
   shifting on takes 484 ns there, inside its 500 ns row and over the stretch row.
@@ -730,8 +746,7 @@ built:
   standby state are not built.
 - The fine step at 4.0 GHz misses at ss_hot with wlscale = 1 (2.093 MHz), and relock with
   shifting on misses the stretch row at ss_hot (260 ns).
-- With doubled wire loads one of the 18 cold starts at ss_hot never locks, and the model's step
-  response misses the transistor loop's by 20.9 / 34.1 / 28.7 %.
+- With doubled wire loads one of the 18 cold starts at ss_hot never locks.
 - At the corner crossings the DCO's overlap falls to 16.07 % at slow and cold, and its fine step
   misses with slow transistors and low passives. The model and loop benches were not run there.
 - The run limit of a locked loop in the wide gear is not changed, and the cause of the tracking
@@ -744,8 +759,7 @@ built:
 - A target just above band 0 at fine code 0 repeats the searches without `cal_fail`, and the
   logic's unit bench lists one miss of a second fine search near fine code 0.
 - The loop bench takes 18.5 to 26.5 CPU-minutes a corner over the runs of 2026-12-21, over the
-  20 we aim at, and CI (127.1 and 151.6 CPU-minutes in two runs) leaves no room for the flow's 30
-  CPU-minutes within its 150.
+  20 we aim at. Its step check shows 3 ps safe at tt and ff_cold but only 1.25 ps at ss_hot.
 
 Besides these, the supply sensitivity gives no measured supply-noise or supply-tone response, only
 the estimates under Blocks. Seed 0 of the mismatch benches, the divider's top input frequency and

@@ -231,7 +231,7 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **No band held 4.0 GHz at ss_hot with the wire loads doubled.** The ring topped out at 3.52 GHz, against 4.32 GHz at wlscale = 1, so the DCO, model and loop benches stopped there. The rebuilt DCO reaches 4.098 GHz there.
 - **The model's searches failed with the wire loads doubled:** at tt 12 of 18 cold starts never locked, and at ff_cold 5. They meet a band step of 167 to 174 LSB against their 129-LSB default and an overlap under 10 %. Not traced further. The rebuilt DCO (below) mended these three.
 
-- **With the rebuilt DCO and the wire loads doubled, the model's step response missed the transistor loop's by 20.9 / 34.1 / 28.7 %** at tt / ss_hot / ff_cold (`make wire-loads`, loop bench, schematic, commit e1ca8f8, 2026-12-21), against 0.80 / 10.73 / 5.98 % at wlscale = 1. Both records apply the same codes cycle by cycle, and the model's phase falls 0.3 to 0.6 ps a cycle more slowly from the first cycle on, so the ring in the deck runs about 0.2 to 0.35 fine LSB faster than the model's points times the deck's ratio. The ratio is read from the placement run between 1 ns and the first reference edge, while the open coarse plates still settle toward their level under the ring's swing, and doubled wire slows that settling. Model step runs on the ss_hot record with the loop bench's points raised by 4, 8 and 12 parts in 10^5 bring the rms difference over the first 7 cycles from 23.8 % to 24.3, 7.9 and 2.1 %, so a table about 1e-4 slow accounts for the miss. Not mended: the ratio must be read once the plates have settled, or from the closed run's own cycles. Listed as wire_load_model_agreement.
+- **With the rebuilt DCO and the wire loads doubled, the model's step response missed the transistor loop's by 20.9 / 34.1 / 28.7 %** at tt / ss_hot / ff_cold (`make wire-loads`, loop bench, schematic, commit e1ca8f8, 2026-12-21), against 0.80 / 10.73 / 5.98 % at wlscale = 1. Both records apply the same codes cycle by cycle, and the model's phase falls 0.3 to 0.6 ps a cycle more slowly from the first cycle on, so the ring in the deck runs about 0.2 to 0.35 fine LSB faster than the model's points times the deck's ratio. The ratio is read from the placement run between 1 ns and the first reference edge, while the open coarse plates still settle toward their level under the ring's swing, and doubled wire slows that settling. Model step runs on the ss_hot record with the loop bench's points raised by 4, 8 and 12 parts in 10^5 bring the rms difference over the first 7 cycles from 23.8 % to 24.3, 7.9 and 2.1 %, so a table about 1e-4 slow accounts for the miss. Mended on 2026-12-22: the ratio is read from the closed run's own tracking cycles (the note below).
 - **One cold start at ss_hot with the wire loads doubled never locked** (N = 16, target at place 0 of its band, model bench, `make wire-loads`, 2026-12-21). Band 0 there ends 98 MHz above 4.0 GHz, so the target lies next to the range's fast rail, and the wide gear failed 744 blocks. The other 17 cold starts took 977 to 1269 ns. Not traced, listed as wire_load_cold_lock.
 - **The DCO mismatch bench stopped with the wire loads doubled** (`signoff sim` of dco_mismatch and bbpd_mismatch at tt with wlscale 2, commit fa07784, 2026-12-21, the run that `make wire-load-mismatch` now makes). Its band and fine code for the fine step are the tt design's at wlscale 1, which run at 3.61 GHz at wlscale 2, so no seed gave a fine step, and seed 8's run of band 32 at fine 192 (1.99 GHz) held only 2 cycles in its window. The nine seeds that finished read overlaps of 44.86 to 45.37 %. The detector's mismatch run met its row (0.727 ps). Mended on 2026-12-22: the bench finds its element on the design without mismatch under the run's own wire load (notes below).
 
@@ -249,7 +249,7 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 | cycles compared, wlscale 2 (before, after) | 8, 9 | 8, 23 | 10, 9 |
 | with the fine step doubled, wlscale 2 (%, before, after) | 122.1, 92.9 | 91.3, 95.2 | 110.6, 83.3 |
 
-  Every figure now lies within the 20 % row, and the doubled fine step still reads far past it. At ff_cold with wlscale 1 the doubled step now reads 60.3 % instead of 11.8 %, so the figure there tells a wrong fine step as well. `wire_load_model_agreement` can leave the pending list.
+  Every figure now lies within the 20 % row, and the doubled fine step still reads far past it. At ff_cold with wlscale 1 the doubled step now reads 60.3 % instead of 11.8 %, so the figure there tells a wrong fine step as well.
 
 ## Rebuilt DCO
 

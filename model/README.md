@@ -220,7 +220,7 @@ After its relock and cold-lock runs, `bench/model.sh` runs the noise scenarios o
 
 ## Comparison with the transistor loop
 
-`bench/model_compare.sh` runs at the end of the loop bench. It takes the preset, registers and start error from `loop_run.txt`, the transistor's phase error of every cycle from `loop_table.txt`, and the receiver and divider delays and the DCO points from `loop_fit.txt`. The loop bench measures those points on the DCO alone at its corner: the ends of the preset band, and every code within 3 of the target after a 5 ns lead, because the fine elements sit on the five ring nodes in turn and their steps differ. It multiplies them by the ratio of the whole deck's ring to the DCO alone at the preset code, from its placement run, because the two differ by up to a third of an LSB (0.30 LSB, or 114 ppm, at ff_cold on the rebuilt DCO) and the comparison must see the deck's ring. The detector bench runs again for `bbpd_offset_ps` and `bbpd_window_ps`, and the comparison's fit is written to `compare_fit.txt`.
+`bench/model_compare.sh` runs at the end of the loop bench. It takes the preset, registers and start error from `loop_run.txt`, the transistor's phase error of every cycle from `loop_table.txt`, and the receiver and divider delays and the DCO points from `loop_fit.txt`. The loop bench measures those points on the DCO alone at its corner: the ends of the preset band, and every code within 3 of the target after a 5 ns lead, because the fine elements sit on the five ring nodes in turn and their steps differ. It multiplies them by the ratio of the whole deck's ring to the DCO alone, because the two differ by up to a third of an LSB (0.30 LSB, or 114 ppm, at ff_cold on the rebuilt DCO) and the comparison must see the deck's ring. The ratio counts the ring's cycles over the closed run's tracking cycles against the cycles that the points give for the codes held there. The placement run, read while the open coarse plates still settle, put the deck up to 1.3 parts in 10^4 slow with the wire loads doubled. The detector bench runs again for `bbpd_offset_ps` and `bbpd_window_ps`, and the comparison's fit is written to `compare_fit.txt`.
 
 `model_error_pct` is the rms of the model's phase error less the transistor's, as a share of the rms transistor error, from the first decision to the cycle from which the transistor's error stays within 3 ps. Where the loop bench takes its split run, the transistor record is the ten cycles started in lock, and `window all` in `loop_run.txt` compares every cycle of it. `model_error_fine_doubled_pct` repeats the run with the fine step doubled about the preset code, which must move the figure well past the specification's limit.
 
