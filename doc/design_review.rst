@@ -451,7 +451,9 @@ the key given.
      - high
      - Faults counted inside 150 quiet CPU-minutes, aimed at short benches or one-corner rows,
        the loop deck near 20 minutes a corner.
-     - CI's summed CPU (``ci_budget``).
+     - CI's summed CPU, taken with ``/usr/bin/time`` around ``.ci/run`` on a clean clone, and each
+       bench's time points and iterations. The cuts of 2026-12-22 in the dco, model, divider and
+       loop benches leave room for the flow's 30 CPU-minutes.
    * - 45
      - One integral step a run, or KI/4, fails the 2 LSB handoff.
      - high
