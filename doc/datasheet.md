@@ -749,8 +749,9 @@ built:
 - With doubled wire loads one of the 18 cold starts at ss_hot never locks.
 - At the corner crossings the DCO's overlap falls to 16.07 % at slow and cold, and its fine step
   misses with slow transistors and low passives. The model and loop benches were not run there.
-- The run limit of a locked loop in the wide gear is not changed, and the cause of the tracking
-  gear's one fall of lock in the transfer at tt is not found.
+- The run limit of a locked loop in the wide gear is not changed, the cause of the tracking
+  gear's falls of lock in the transfer (4 at ss_hot) is not found, and the wide gear's bandwidth
+  at N = 8 reads 25.17 MHz at ff_cold, over 25 MHz.
 - The ring's start delay is measured at band 0 by the `dco` bench and at the 4.0 GHz code by the
   model bench, which takes that one figure for every band.
 - Only the hop from 12 to 16 is held to its row. The cases of the other hops, of large phase and
