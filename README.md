@@ -142,10 +142,12 @@ make model
 ```
 
 The tests, which build everything, run the unit tests and then the whole sign-off run with its
-three planted faults. In three CI runs of 2026-12-21 and 2026-12-22 it took 32 to 39 minutes on
-8 cores and 122 to 152 CPU-minutes with builds, the span being the machine's speed. The cuts of
-2026-12-22 in the dco, model, divider and loop benches take out about 19 of those CPU-minutes
-(`doc/failures.md`):
+three planted faults. The CI run of 2026-12-22 at commit bd730e7 (clean clone) took 38.3 minutes
+on 8 cores and 147.3 CPU-minutes with builds. Its loop bench ran the same closed runs, with the
+same time points and iterations, 1.29 times slower than the CI run at 1a80c72, which took 121.7
+CPU-minutes before the cuts of 2026-12-22 in the dco, model, divider and loop benches
+(`doc/failures.md`). At that run's speed the sources of bd730e7 would take about 115 (see
+`ci_budget` in `signoff/pending`):
 
 ```
 make check
