@@ -452,8 +452,10 @@ the key given.
      - Faults counted inside 150 quiet CPU-minutes, aimed at short benches or one-corner rows,
        the loop deck near 20 minutes a corner.
      - CI's summed CPU, taken with ``/usr/bin/time`` around ``.ci/run`` on a clean clone, and each
-       bench's time points and iterations. The cuts of 2026-12-22 in the dco, model, divider and
-       loop benches leave room for the flow's 30 CPU-minutes.
+       bench's time points and iterations. After the cuts of 2026-12-22 in the dco, model, divider
+       and loop benches CI took 147.3 CPU-minutes on a machine 1.29 times slower than the run
+       before them (about 115 at that run's speed), so the flow's 30 fit only when the machine
+       runs fast. Open (``ci_budget``).
    * - 45
      - One integral step a run, or KI/4, fails the 2 LSB handoff.
      - high

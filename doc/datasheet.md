@@ -759,8 +759,9 @@ built:
   jitter transfer does not yet start below 1 MHz.
 - A target just above band 0 at fine code 0 repeats the searches without `cal_fail`, and the
   logic's unit bench lists one miss of a second fine search near fine code 0.
-- The loop bench takes 18.5 to 26.5 CPU-minutes a corner over the runs of 2026-12-21, over the
-  20 we aim at. Its step check shows 3 ps safe at tt and ff_cold but only 1.25 ps at ss_hot.
+- The loop bench takes 18.5 to 27.1 CPU-minutes a corner over the runs of 2026-12-21 and
+  2026-12-22, over the 20 we aim at, and CI (147.3 CPU-minutes in the run at bd730e7 on a slow
+  machine) leaves room for the flow's 30 only when the machine runs fast (`ci_budget`). Its step check shows 3 ps safe at tt and ff_cold but only 1.25 ps at ss_hot.
 
 Besides these, the supply sensitivity gives no measured supply-noise or supply-tone response, only
 the estimates under Blocks. Seed 0 of the mismatch benches, the divider's top input frequency and
