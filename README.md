@@ -101,7 +101,7 @@ points and 279,519 / 260,506 / 315,210 Newton iterations (`signoff sim` at commi
 
 The DCO misses its fine step at ss_hot (2.09 MHz against 2.0), because the LVT coarse switches'
 on-resistance makes the fine LSB 11 % larger in the bands that hold 4.0 GHz there than in band 0
-(`dco` bench at ss_hot, schematic, 2026-12-22).
+(`dco` bench at ss_hot, schematic, `signoff sim` at commit c3e2359 on 2026-12-22).
 Seven sizings were tried (`doc/failures.md`, rebuilt DCO), and the row stands in
 `signoff/pending`. Also open there, each with its figures: the flow and its hold fault, the
 sequencer's standby state, the wide gear's run limit in lock and its bandwidth at N = 8 at

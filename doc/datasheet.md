@@ -337,8 +337,9 @@ iterations and 237 to 297 s of ngspice CPU a corner.
 The `dco` bench measures the ends of every band that reaches into 2.0 to 4.0 GHz, five adjacent
 fine codes around 4.0 GHz in every band that holds it, and the supply sensitivity at the code
 nearest 4.0 GHz. The figures come from `signoff sim signoff/nosgear.toml dco` at each corner on
-2026-12-22 (schematic): the wlscale = 1 columns at commit c3e2359, the wlscale = 2 column with
-`--at wlscale=2` and `DCO_BOUNCE=1` on the merged bench of the same date. At wlscale = 1 the bench
+2026-12-22 (schematic): the wlscale = 1 columns at commit c3e2359, except the line bounce at tt
+and ss_hot, which ran with `DCO_BOUNCE=1` at commit e28b56a (the same `dco` bench), and the
+wlscale = 2 column with `--at wlscale=2` and `DCO_BOUNCE=1` at commit e28b56a. At wlscale = 1 the bench
 took 33,386 / 27,788 / 47,351 time points and 113,083 / 90,125 / 167,218 Newton iterations at tt /
 ss_hot / ff_cold (178 / 153 / 281 CPU-seconds at a load of 4 to 8), half of what it took before
 its points moved to the ring nodes (`doc/failures.md`, blocks). Bold figures miss their row.
