@@ -13,15 +13,13 @@ constexpr int flicker_per_decade = 2;
 
 }
 
-Dco::Dco(const DcoTable& table, double start_ps, double jitter_ps, std::uint64_t seed)
-    : Dco(table, start_ps, DcoNoise{jitter_ps, 0, 250, 0}, seed, 0)
+Dco::Dco(const DcoTable& table, double jitter_ps, std::uint64_t seed)
+    : Dco(table, DcoNoise{jitter_ps, 0, 250, 0}, seed, 0)
 {
 }
 
-Dco::Dco(const DcoTable& table, double start_ps, const DcoNoise& noise, std::uint64_t white_seed,
-         std::uint64_t flicker_seed)
+Dco::Dco(const DcoTable& table, const DcoNoise& noise, std::uint64_t white_seed, std::uint64_t flicker_seed)
     : table_(table),
-      start_ps_(start_ps),
       jitter_(noise.jitter_ps, white_seed),
       white_ps_(noise.white_ps),
       white_period_ps_(noise.white_period_ps),
@@ -60,9 +58,9 @@ void Dco::step_flicker(double t_ps, double dt_ps)
     set_period(t_ps);
 }
 
-void Dco::start(double t_ps)
+void Dco::start(double t_ps, double delay_ps)
 {
-    place_edge(t_ps + start_ps_);
+    place_edge(t_ps + delay_ps);
 }
 
 void Dco::place_edge(double t_edge_ps)

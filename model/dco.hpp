@@ -18,9 +18,8 @@ struct DcoNoise {
 // cycle moves only the part of the cycle that is left.
 class Dco {
 public:
-    Dco(const DcoTable& table, double start_ps, double jitter_ps, std::uint64_t seed);
-    Dco(const DcoTable& table, double start_ps, const DcoNoise& noise, std::uint64_t white_seed,
-        std::uint64_t flicker_seed);
+    Dco(const DcoTable& table, double jitter_ps, std::uint64_t seed);
+    Dco(const DcoTable& table, const DcoNoise& noise, std::uint64_t white_seed, std::uint64_t flicker_seed);
 
     void set_codes(double t_ps, int band, int fine);
     void set_scale(double t_ps, double scale);     // multiplies every frequency
@@ -28,7 +27,7 @@ public:
     // Flicker FM, drawn anew for each stretch of dt_ps from t_ps
     bool flicker_on() const { return flicker_.on(); }
     void step_flicker(double t_ps, double dt_ps);
-    void start(double t_ps);                       // en rises
+    void start(double t_ps, double delay_ps);      // en rises, first edge delay_ps later
     void stop(double t_ps);                        // en falls, the ring holds still
 
     // Runs the ring with its next rising edge at t_edge_ps, for a start already in progress.
@@ -43,7 +42,6 @@ private:
     void set_period(double t_ps);
 
     const DcoTable& table_;
-    double start_ps_;
     WhiteNoise jitter_;
     double white_ps_ = 0;
     double white_period_ps_ = 250;

@@ -88,6 +88,21 @@ Fit read_fit(const std::string& path)
             continue;
         }
 
+        if (key == "dco_start") {
+            if (values != 2)
+                throw error_at(path, line, "dco_start needs a frequency in Hz and a start delay in ps");
+            const StartPoint point{number(fields[1], path, line), number(fields[2], path, line)};
+            if (!(point.freq_hz > 0))
+                throw error_at(path, line, "dco_start frequency must be positive");
+            if (point.start_ps < 0)
+                throw error_at(path, line, "dco_start delay must not be negative");
+            for (const auto& other : fit.dco_start)
+                if (other.freq_hz == point.freq_hz)
+                    throw error_at(path, line, "dco_start at " + fields[1] + " Hz is given twice");
+            fit.dco_start.push_back(point);
+            continue;
+        }
+
         if (key == "dco_noise") {
             if (values != 3)
                 throw error_at(path, line, "dco_noise needs a group, a white rms in fs and a flicker level");
@@ -124,8 +139,6 @@ Fit read_fit(const std::string& path)
             fit.divider_delay_ps = number(value, path, line);
         else if (key == "divider_restart_cycles")
             fit.divider_restart_cycles = whole_number(value, path, line);
-        else if (key == "dco_start_ps")
-            fit.dco_start_ps = number(value, path, line);
         else if (key == "dco_noise_f0_hz")
             fit.dco_noise_f0_hz = number(value, path, line);
         else if (key == "bbpd_noise_fs")
@@ -144,8 +157,6 @@ Fit read_fit(const std::string& path)
         throw std::runtime_error(path + ": bbpd_window_ps must not be negative");
     if (fit.divider_restart_cycles && (*fit.divider_restart_cycles < 0 || *fit.divider_restart_cycles > 8))
         throw std::runtime_error(path + ": divider_restart_cycles must be 0 to 8");
-    if (fit.dco_start_ps && *fit.dco_start_ps < 0)
-        throw std::runtime_error(path + ": dco_start_ps must not be negative");
 
     if (fit.dco_noise_f0_hz && !(*fit.dco_noise_f0_hz > 0))
         throw std::runtime_error(path + ": dco_noise_f0_hz must be positive");
@@ -162,6 +173,35 @@ Fit read_fit(const std::string& path)
             throw std::runtime_error(path + ": band " + std::to_string(band) + " has " + std::to_string(count) +
                                      " point, at least two are needed");
     return fit;
+}
+
+// START DELAY
+
+StartTable::StartTable(const std::vector<StartPoint>& points)
+{
+    std::map<double, double> sorted;
+    for (const auto& point : points)
+        if (!sorted.emplace(1e12 / point.freq_hz, point.start_ps).second)
+            throw std::runtime_error("two ring start points share a period");
+    for (const auto& [period, start] : sorted) {
+        period_ps_.push_back(period);
+        start_ps_.push_back(start);
+    }
+}
+
+double StartTable::start_ps(double period_ps) const
+{
+    if (empty())
+        throw std::runtime_error("the ring starts, but the fit has no dco_start lines");
+    if (period_ps_.size() == 1)
+        return start_ps_[0];
+
+    size_t upper = 1;
+    while (upper + 1 < period_ps_.size() && period_ps_[upper] < period_ps)
+        ++upper;
+    const size_t lower = upper - 1;
+    const double share = (period_ps - period_ps_[lower]) / (period_ps_[upper] - period_ps_[lower]);
+    return start_ps_[lower] + share * (start_ps_[upper] - start_ps_[lower]);
 }
 
 // TABLE

@@ -14,6 +14,11 @@ struct FitPoint {
     double freq_hz;
 };
 
+struct StartPoint {
+    double freq_hz;
+    double start_ps;               // en rising to the first ck rising edge
+};
+
 // One source group of the ring's noise, from the DCO noise bench
 struct NoiseGroup {
     std::string name;
@@ -28,7 +33,7 @@ struct Fit {
     double bbpd_window_ps = 0;
     double divider_delay_ps = 0;
     std::optional<int> divider_restart_cycles;     // not needed by a run that never restarts the ring
-    std::optional<double> dco_start_ps;
+    std::vector<StartPoint> dco_start;             // not needed by a run that never restarts the ring
     std::vector<FitPoint> points;
 
     // Noise, needed only by a run with noise from the fit
@@ -38,6 +43,20 @@ struct Fit {
 };
 
 Fit read_fit(const std::string& path);
+
+// Ring start delay against the period in force when en rises. It is linear in period between
+// the points and along the end segments beyond them, and a single point holds at every period.
+class StartTable {
+public:
+    explicit StartTable(const std::vector<StartPoint>& points);
+
+    bool empty() const { return period_ps_.empty(); }
+    double start_ps(double period_ps) const;
+
+private:
+    std::vector<double> period_ps_;
+    std::vector<double> start_ps_;
+};
 
 // DCO period against band and fine code, from the fitted points.
 class DcoTable {

@@ -4,6 +4,7 @@
 #include <cmath>
 #include <limits>
 #include <stdexcept>
+#include <string>
 
 namespace nosgear {
 
@@ -20,12 +21,19 @@ std::uint64_t block_seed(std::uint64_t seed, int block)
 
 Loop::Loop(const Fit& fit, const DcoTable& table, const LoopSettings& settings)
     : fit_(fit),
+      start_(fit.dco_start),
+      restart_offset_ps_(settings.restart_offset_ps),
+      logic_delay_ps_(settings.logic_delay_ps),
       reference_(settings.reference, block_seed(settings.seed, 0)),
-      dco_(table, fit.dco_start_ps.value_or(0) + settings.restart_offset_ps, settings.dco,
-           block_seed(settings.seed, 1), block_seed(settings.seed, 3)),
+      dco_(table, settings.dco, block_seed(settings.seed, 1), block_seed(settings.seed, 3)),
       divider_(fit.divider_delay_ps, fit.divider_restart_cycles.value_or(1)),
       detector_(fit.bbpd_offset_ps, fit.bbpd_window_ps, settings.bbpd_noise_ps, block_seed(settings.seed, 2))
 {
+    // The outputs must settle before the falling edge, where the detector hands over.
+    if (!(logic_delay_ps_ >= 0 && logic_delay_ps_ < period_ps() / 2))
+        throw std::runtime_error("logic_delay_ps must be at least 0 and below half the reference period (" +
+                                 std::to_string(period_ps() / 2) + " ps)");
+
     next_edge_ = reference_.next();
     now_ps_ = next_edge_.rise_ps - period_ps();
     logic_.set_reset(true);
@@ -89,22 +97,27 @@ void Loop::advance_to(double horizon_ps)
     now_ps_ = std::max(now_ps_, horizon_ps);
 }
 
-// Codes, modulus, en and restart act at the logic's clock edge.
-void Loop::take_outputs(double t_ps)
+// Flicker, DCO scale and drift act at the rising edge, whatever the logic's delay.
+void Loop::take_ring_scale(double t_ps)
 {
     if (dco_.flicker_on())
         dco_.step_flicker(t_ps, period_ps());
-
-    if (!forced_ && (logic_.band() != band_ || logic_.fine_code() != fine_)) {
-        band_ = logic_.band();
-        fine_ = logic_.fine_code();
-        dco_.set_codes(t_ps, band_, fine_);
-    }
 
     const double scale = dco_scale_ * (1 + drift_ppm_per_us_ * 1e-6 * t_ps * 1e-6);
     if (scale != applied_scale_) {
         dco_.set_scale(t_ps, scale);
         applied_scale_ = scale;
+    }
+}
+
+// Codes, modulus, en and restart act at t_ps, the logic's clock edge plus its delay. The
+// start delay is taken at the period that the new codes give.
+void Loop::take_outputs(double t_ps)
+{
+    if (!forced_ && (logic_.band() != band_ || logic_.fine_code() != fine_)) {
+        band_ = logic_.band();
+        fine_ = logic_.fine_code();
+        dco_.set_codes(t_ps, band_, fine_);
     }
 
     if (forced_)
@@ -112,7 +125,7 @@ void Loop::take_outputs(double t_ps)
     divider_.set_modulus(logic_.modulus());
 
     if (logic_.en() && !dco_.running())
-        dco_.start(t_ps);
+        dco_.start(t_ps, start_.start_ps(dco_.period_ps()) + restart_offset_ps_);
     else if (!logic_.en() && dco_.running())
         dco_.stop(t_ps);
 
@@ -136,7 +149,11 @@ const Cycle& Loop::step()
 
     advance_to(edge.rise_ps);
     logic_.rise();
-    take_outputs(edge.rise_ps);
+    take_ring_scale(edge.rise_ps);
+
+    const double outputs_ps = edge.rise_ps + logic_delay_ps_;
+    advance_to(outputs_ps);
+    take_outputs(outputs_ps);
 
     advance_to(edge.fall_ps);
     const bool early = detector_.decide(edge.rise_ps, divided_);

@@ -19,6 +19,7 @@ struct LoopSettings {
     DcoNoise dco;
     double bbpd_noise_ps = 0;      // detector input noise, rms
     double restart_offset_ps = 0;  // added to the ring's start delay at every aligned restart
+    double logic_delay_ps = 0;     // logic clock edge to its outputs at the ring and divider
     std::uint64_t seed = 1;
 };
 
@@ -48,7 +49,7 @@ public:
     void write(int address, int data) { logic_.write(address, data); }
     void preset(int band, int fine_sixteenths) { logic_.preset(band, fine_sixteenths); }
     void set_reset(bool asserted);         // acts a quarter period before the next rising edge
-    void set_dco_scale(double scale) { dco_scale_ = scale; }
+    void set_dco_scale(double scale) { dco_scale_ = scale; }    // acts at the next rising edge
     void set_drift(double ppm_per_us) { drift_ppm_per_us_ = ppm_per_us; }
 
     // Ring and divider held at fixed codes and modulus, counting, with the divided edge
@@ -69,9 +70,13 @@ public:
 private:
     void advance_to(double horizon_ps);
     void apply(const Transition& transition);
+    void take_ring_scale(double t_ps);
     void take_outputs(double t_ps);
 
     const Fit& fit_;
+    StartTable start_;
+    double restart_offset_ps_;
+    double logic_delay_ps_;
     Reference reference_;
     Dco dco_;
     Divider divider_;

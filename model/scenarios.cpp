@@ -22,7 +22,8 @@ namespace {
 const std::set<std::string> common_keys = {
     "seed", "dco_jitter_ps", "ref_jitter_ps", "bbpd_noise_ps", "ref_mhz", "ref_step_ps", "ref_step_at_ns",
     "ref_pm_ps", "ref_pm_mhz", "dco_scale", "dco_scale_at_ns", "drift_ppm_per_us", "restart_offset_ps",
-    "illegal_n", "illegal_at_ns", "shift_disable", "cycles", "record", "noise", "noise_only", "ref_floor_dbc",
+    "logic_delay_ps", "illegal_n", "illegal_at_ns", "shift_disable", "cycles", "record", "noise", "noise_only",
+    "ref_floor_dbc",
 };
 
 // Registers that relock, cold and the noise scenarios write after reset when a key names them
@@ -166,9 +167,10 @@ public:
     Run(const Fit& fit, const DcoTable& table, const Keys& keys, bool restarts, const RunOptions& options = {})
         : fit_(fit), table_(table)
     {
-        if (restarts && !(fit.dco_start_ps && fit.divider_restart_cycles))
-            throw std::runtime_error("this scenario restarts the ring and needs dco_start_ps and "
-                                     "divider_restart_cycles in the fit");
+        if (restarts && fit.dco_start.empty())
+            throw std::runtime_error("this scenario restarts the ring and needs dco_start lines in the fit");
+        if (restarts && !fit.divider_restart_cycles)
+            throw std::runtime_error("this scenario restarts the ring and needs divider_restart_cycles in the fit");
 
         LoopSettings settings;
         settings.reference.period_ps = 1e6 / keys.number("ref_mhz", 250);
@@ -180,6 +182,11 @@ public:
         settings.reference.modulation_ps = options.modulation_ps.value_or(keys.number("ref_pm_ps", 0));
         settings.reference.modulation_hz = options.modulation_hz.value_or(keys.number("ref_pm_mhz", 0) * 1e6);
         settings.restart_offset_ps = keys.number("restart_offset_ps", 0);
+        settings.logic_delay_ps = keys.number("logic_delay_ps", 0);
+        if (!(settings.logic_delay_ps >= 0 && settings.logic_delay_ps <= 1000))
+            throw UsageError("logic_delay_ps runs from 0 to 1000");
+        if (settings.logic_delay_ps >= settings.reference.period_ps / 2)
+            throw UsageError("logic_delay_ps must be below half the reference period");
         settings.seed = std::uint64_t(keys.whole("seed", 1, 0, std::numeric_limits<int>::max()));
 
         levels_ = noise_levels(fit, keys, options.noise_default, 1e12 / settings.reference.period_ps);

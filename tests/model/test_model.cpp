@@ -173,6 +173,24 @@ double check_period(int band, double fine)
     return 200 + 0.04 * (140 * band + fine);
 }
 
+// First cycle after the reset release whose divided edge lies within a reference period
+Cycle first_divided_cycle(double offset_ps, double logic_delay_ps)
+{
+    const Fit fit = check_fit();
+    const DcoTable table(fit.points);
+    LoopSettings settings;
+    settings.reference.delay_ps = fit.refrx_delay_ps;
+    settings.restart_offset_ps = offset_ps;
+    settings.logic_delay_ps = logic_delay_ps;
+    Loop loop(fit, table, settings);
+    loop.step();
+    loop.set_reset(false);
+    for (int k = 1; k <= 10; ++k)
+        if (std::isfinite(loop.step().error_ps))
+            return loop.history()[k];
+    throw Failure{"no divided edge within ten cycles of the release"};
+}
+
 }
 
 int main(int argc, char** argv)
@@ -198,13 +216,15 @@ int main(int argc, char** argv)
         expect_near(fit.bbpd_offset_ps, -0.5, 0, "bbpd_offset_ps");
         expect_near(fit.divider_delay_ps, 87, 0, "divider_delay_ps");
         expect(fit.divider_restart_cycles == 1, "divider_restart_cycles");
-        expect(fit.dco_start_ps && *fit.dco_start_ps == 35, "dco_start_ps");
+        expect(fit.dco_start.size() == 2 && fit.dco_start[0].freq_hz == 5e9 && fit.dco_start[0].start_ps == 35 &&
+                   fit.dco_start[1].freq_hz == 2.5e9 && fit.dco_start[1].start_ps == 85,
+               "dco_start lines");
         expect(fit.points.size() == 6, "six points");
     });
 
     run("fit without restart keys is read", [] {
         const Fit fit = read_fit(input("fit_linear.txt"));
-        expect(!fit.dco_start_ps && !fit.divider_restart_cycles, "optional keys absent");
+        expect(fit.dco_start.empty() && !fit.divider_restart_cycles, "optional keys absent");
     });
 
     run("missing fit file fails", [] {
@@ -229,6 +249,19 @@ int main(int argc, char** argv)
 
     run("short point line fails", [] {
         expect_error([] { read_fit(input("fit_short_point.txt")); }, ":7: point needs", "short point");
+    });
+
+    run("dco_start lines with a fault fail", [] {
+        expect_error([] { read_fit(input("fit_start_short.txt")); }, ":7: dco_start needs", "one value");
+        expect_error([] { read_fit(input("fit_start_long.txt")); }, ":7: dco_start needs", "three values");
+        expect_error([] { read_fit(input("fit_start_garbled.txt")); }, ":7: '2o5' is not a number", "garbled");
+        expect_error([] { read_fit(input("fit_start_zero.txt")); }, ":7: dco_start frequency must be positive",
+                     "zero frequency");
+        expect_error([] { read_fit(input("fit_start_negative.txt")); }, ":7: dco_start delay must not be negative",
+                     "negative start");
+        expect_error([] { read_fit(input("fit_start_twice.txt")); }, ":8: dco_start at 4e9 Hz is given twice",
+                     "frequency twice");
+        expect_error([] { read_fit(input("fit_start_old_key.txt")); }, ":7: unknown key 'dco_start_ps'", "old key");
     });
 
     run("fit with noise lines read", [] {
@@ -299,14 +332,41 @@ int main(int argc, char** argv)
         expect_near(table.period_ps(0, 0), 100, 1e-9, "half the period");
     });
 
+    // RING START DELAY
+    // At 4.0 GHz (250 ps) 205 ps and at 2.0 GHz (500 ps) 398 ps, 0.772 ps a ps of period.
+
+    run("start delay linear in period between two points and beyond them", [] {
+        const std::vector<StartPoint> forward = {{4e9, 205}, {2e9, 398}};
+        const std::vector<StartPoint> backward(forward.rbegin(), forward.rend());
+        for (const auto& points : {forward, backward}) {
+            const StartTable start(points);
+            expect_near(start.start_ps(250), 205, 1e-9, "at 4.0 GHz");
+            expect_near(start.start_ps(500), 398, 1e-9, "at 2.0 GHz");
+            expect_near(start.start_ps(375), 301.5, 1e-9, "between, linear in period");
+            expect_near(start.start_ps(200), 166.4, 1e-9, "shorter period than both");
+            expect_near(start.start_ps(600), 475.2, 1e-9, "longer period than both");
+        }
+    });
+
+    run("start delay through a middle point, and from one point", [] {
+        const StartTable three({{2e9, 398}, {4e9, 205}, {3e9, 280}});
+        expect_near(three.start_ps(300), 250, 1e-9, "first segment");
+        expect_near(three.start_ps(400), 327.2, 1e-9, "second segment");
+        const StartTable one({{3e9, 300}});
+        for (double period : {100.0, 333.0, 1000.0})
+            expect_near(one.start_ps(period), 300, 0, "one point at " + std::to_string(period) + " ps");
+        const StartTable none({});
+        expect_error([&] { none.start_ps(250); }, "no dco_start lines", "no points");
+    });
+
     // DCO
 
     run("ring start and steady edges", [] {
         const DcoTable table(read_fit(input("fit_linear.txt")).points);
-        Dco dco(table, 35, 0, 1);
+        Dco dco(table, 0, 1);
         dco.set_codes(0, 8, 96);
         expect(!dco.running() && std::isinf(dco.next_edge_ps()), "held ring has no edge");
-        dco.start(1000);
+        dco.start(1000, 35);
         expect_near(dco.take_edge(), 1035, 1e-9, "first edge after the start delay");
         expect_near(dco.take_edge(), 1285, 1e-9, "second edge one period later");
         dco.set_scale(1285, 2);
@@ -317,7 +377,7 @@ int main(int argc, char** argv)
 
     run("period change integrates phase", [] {
         const DcoTable table(read_fit(input("fit_linear.txt")).points);
-        Dco dco(table, 0, 0, 1);
+        Dco dco(table, 0, 1);
         dco.set_codes(0, 8, 0);                    // 244 ps
         dco.place_edge(0);
         expect_near(dco.take_edge(), 0, 1e-9, "edge 0");
@@ -330,7 +390,7 @@ int main(int argc, char** argv)
     run("ring jitter is off by default and seeded when on", [] {
         const DcoTable table(read_fit(input("fit_linear.txt")).points);
         auto edges = [&](double jitter, std::uint64_t seed) {
-            Dco dco(table, 0, jitter, seed);
+            Dco dco(table, jitter, seed);
             dco.set_codes(0, 8, 96);
             dco.place_edge(0);
             std::vector<double> times;
@@ -358,7 +418,7 @@ int main(int argc, char** argv)
     run("ring white FM scales with the period", [] {
         const DcoTable table(check_fit().points);
         for (const auto& [band, fine] : {std::make_pair(0, 0), std::make_pair(63, 192)}) {
-            Dco dco(table, 0, DcoNoise{0, 0.1, 250, 0}, 7, 8);
+            Dco dco(table, DcoNoise{0, 0.1, 250, 0}, 7, 8);
             dco.set_codes(0, band, fine);
             dco.place_edge(0);
             const double period = check_period(band, fine);
@@ -619,34 +679,60 @@ int main(int argc, char** argv)
 
     // CLOSED LOOP
 
-    // The ring's first edge follows the release by 35 ps, the divider's first rise comes on
-    // ck edge N + 1 (N = 16 after reset) and 87 ps on, one reference period after the release,
-    // and the detector's offset is -0.5 ps.
+    // The ring's first edge follows the release by 35 ps + 0.25 (period - 200 ps), the divider's
+    // first rise comes on ck edge N + 1 (N = 16 after reset) and 87 ps on, one reference period
+    // after the release, and the detector's offset is -0.5 ps.
     run("aligned restart timing", [] {
+        for (double offset : {0.0, 10.0}) {
+            const Cycle cycle = first_divided_cycle(offset, 0);
+            const double ck_ps = check_period(cycle.band, cycle.fine);
+            const double start_ps = 35 + 0.25 * (ck_ps - 200);
+            expect_near(cycle.error_ps, start_ps + offset + 16 * ck_ps + 87 + 0.5 - 4000, 1e-6, "first divided edge");
+        }
+    });
+
+    // en, restart and the codes all act the logic's delay after its clock edge.
+    run("logic delay moves the first divided edge after a restart by the delay", [] {
+        const Cycle prompt = first_divided_cycle(0, 0);
+        const double ck_ps = check_period(prompt.band, prompt.fine);
+        const double prompt_ps = 35 + 0.25 * (ck_ps - 200) + 16 * ck_ps + 87 + 0.5 - 4000;
+        for (double delay : {0.0, 250.0, 1500.0}) {
+            const Cycle late = first_divided_cycle(0, delay);
+            expect(late.cycle == prompt.cycle && late.band == prompt.band && late.fine == prompt.fine,
+                   "same cycle and codes with a delay of " + std::to_string(delay) + " ps");
+            expect_near(late.error_ps, prompt_ps + delay, 1e-6, "first divided edge");
+        }
+    });
+
+    run("logic delay of half the reference period or more is refused", [] {
         const Fit fit = check_fit();
         const DcoTable table(fit.points);
-        for (double offset : {0.0, 10.0}) {
+        for (double delay : {2000.0, 2500.0, -1.0}) {
             LoopSettings settings;
-            settings.reference.delay_ps = fit.refrx_delay_ps;
-            settings.restart_offset_ps = offset;
-            Loop loop(fit, table, settings);
-            loop.step();
-            loop.set_reset(false);
-            long first = -1;
-            for (int k = 1; k <= 10 && first < 0; ++k)
-                if (std::isfinite(loop.step().error_ps))
-                    first = k;
-            expect(first > 0, "a divided edge within ten cycles of the release");
-            const Cycle& cycle = loop.history()[first];
-            const double ck_ps = check_period(cycle.band, cycle.fine);
-            expect_near(cycle.error_ps, 35 + offset + 16 * ck_ps + 87 + 0.5 - 4000, 1e-6, "first divided edge");
+            settings.logic_delay_ps = delay;
+            expect_error([&] { Loop loop(fit, table, settings); }, "below half the reference period",
+                         "delay of " + std::to_string(delay) + " ps");
         }
+        LoopSettings settings;
+        settings.logic_delay_ps = 1999;
+        Loop loop(fit, table, settings);
+
+        const auto fast = model(input("fit_check.txt") + " step ref_mhz=600 logic_delay_ps=900 cycles=10");
+        expect(fast.status == 2 && fast.text.find("below half the reference period") != std::string::npos,
+               "900 ps at 600 MHz:\n" + fast.text);
+        expect(model(input("fit_check.txt") + " step logic_delay_ps=1001 cycles=10").status == 2, "above 1000 ps");
+        expect(model(input("fit_check.txt") + " step logic_delay_ps=-1 cycles=10").status == 2, "negative");
+        expect(model(input("fit_check.txt") + " step logic_delay_ps=5ps cycles=10").status == 2, "garbled");
     });
 
     run("start error is placed at cycle 0", [] {
         const auto result = model(input("fit_check.txt") + " step band=8 preset_fine=2080 start_error_ps=30 cycles=10");
         expect(result.status == 0, "step failed:\n" + result.text);
         expect_near(figure(result, "error_start_ps"), 30, 1e-6, "error at cycle 0");
+        const auto late = model(input("fit_check.txt") +
+                                " step band=8 preset_fine=2080 start_error_ps=30 logic_delay_ps=1000 cycles=10");
+        expect(late.status == 0, "step with a logic delay failed:\n" + late.text);
+        expect_near(figure(late, "error_start_ps"), 30, 1e-6, "error at cycle 0 with a logic delay");
     });
 
     run("phase step slews at KP dt a cycle, both signs", [] {
@@ -706,6 +792,12 @@ int main(int argc, char** argv)
         expect(model(input("fit_check.txt") + " step cycles=ten").status == 2, "garbled key value");
         expect(model(input("fit_check.txt") + " hover").status == 2, "unknown scenario");
         expect(model(input("fit_linear.txt") + " cold").status == 1, "cold needs the restart keys");
+        const auto no_start = model(input("fit_no_start.txt") + " cold");
+        expect(no_start.status == 1 && no_start.text.find("needs dco_start lines") != std::string::npos,
+               "cold without dco_start lines:\n" + no_start.text);
+        const auto no_count = model(input("fit_no_restart_cycles.txt") + " relock");
+        expect(no_count.status == 1 && no_count.text.find("needs divider_restart_cycles") != std::string::npos,
+               "relock without divider_restart_cycles:\n" + no_count.text);
         const auto failed = model(input("fit_garbled.txt") + " step");
         expect(failed.figures.empty(), "no figure printed on failure");
     });

@@ -19,11 +19,11 @@ The loop model is an event-driven C++17 program built around the Verilated logic
 
 Reference edges are taken at the receiver output, so every reference time below already includes `refrx_delay_ps`. The logic and the detector are both clocked there.
 
-- Rising edge k: the logic updates, and its band and fine codes, modulus, `en` and `restart` act from that instant.
+- Rising edge k: the logic updates, and its band and fine codes, modulus, `en` and `restart` act `logic_delay_ps` later (0 by default). The logic's own sampling, its register writes and the reset are not delayed, and the DCO scale, drift and flicker act at the edge itself. The delay must be below half the reference period, so the outputs have acted before the detector hands over on the falling edge.
 - The detector samples the divided clock at the rising edge plus `bbpd_offset_ps`. A divided clock already high there reads early (1). The flop hands the decision to the logic on the falling edge, and the logic uses it on the next rising edge, so the loop has one cycle of delay.
 - The DCO period is the table's period at the current band and fine code. The DCO phase is integrated in cycles, so a code change in the middle of a DCO cycle acts only on the rest of that cycle.
 - The divider counts DCO rising edges (ck). A count of N ends with a div rising edge `divider_delay_ps` after its last ck edge, and div falls after N/2 further ck edges. A new modulus is taken by the count in progress, because the logic writes it just after a divided edge.
-- Aligned restart: `en` and `restart` change on a rising edge. The first ck edge comes `dco_start_ps` after `en` rises, and the first div rising edge comes on ck edge N + `divider_restart_cycles` after `restart` falls (the first ck edge after the fall is edge 1), plus `divider_delay_ps`. Later ones follow every N ck edges. `en` low stops the ring, and `restart` high pulls div low at once and holds the count.
+- Aligned restart: `en` and `restart` change on a rising edge. The first ck edge comes the start delay after `en` rises, taken from the `dco_start` lines at the ring's period in force then, plus `restart_offset_ps`, and the first div rising edge comes on ck edge N + `divider_restart_cycles` after `restart` falls (the first ck edge after the fall is edge 1), plus `divider_delay_ps`. Later ones follow every N ck edges. `en` low stops the ring, and `restart` high pulls div low at once and holds the count.
 - div is driven into the logic at its own edge times, so the Gray edge counter and its synchroniser see real divided edges.
 
 The phase error of cycle k is the nearest divided rising edge minus the reference edge, less `bbpd_offset_ps`, in ps. A positive error means the divided edge is late. When no divided edge lies within one reference period the error is NaN, and it counts as outside every window.
@@ -50,14 +50,15 @@ One item a line, fields separated by spaces, and `#` starts a comment. Unknown k
 | `bbpd_window_ps` | ps | full width of the metastability window |
 | `divider_delay_ps` | ps | ck rising edge to div rising edge |
 | `divider_restart_cycles` | | the first div rising edge after `restart` falls comes on ck edge N plus this value |
-| `dco_start_ps` | ps | `en` rising to the first ck rising edge |
+| `dco_start HZ PS` | Hz, ps | `en` rising to the first ck rising edge, with the ring running at HZ |
 | `point B F HZ` | Hz | frequency at band B and fine code F |
-
 | `dco_noise_f0_hz` | Hz | ring frequency of the noise fit |
 | `dco_noise GROUP WHITE_FS HM1` | fs, 1 | one source group of the ring: rms period jitter of one period at `dco_noise_f0_hz` from white noise, and flicker FM as S_y(f) = HM1/f (one-sided) |
 | `bbpd_noise_fs` | fs | detector input-referred timing noise, rms |
 
-`dco_start_ps` and `divider_restart_cycles` are needed only by scenarios that restart the ring (`relock` and `cold`). The three noise keys are needed only by a run with noise from the fit, and `dco_noise_f0_hz` and the `dco_noise` lines go together. A group name is a lower-case word other than `reference` and `detector`, and each group is given once. Within a band the period is linear in the fine code between measured points, and the end segments are extended to fine codes 0 and 192. A band without points between two measured bands is interpolated in period, at the same fine code, by band code. Bands outside the measured ones stop the run with an error. `bands_interpolated` counts the interpolated bands.
+The ring's start follows its period, so the start delay is given at each measured frequency, one `dco_start` line a frequency. The model takes it at the period in force when `en` rises, linear in period between the points sorted by period and along the end segments beyond them. A single point holds at every period. A `dco_start` line needs a positive frequency and a start delay of zero or more, each frequency is given once, and the former key `dco_start_ps` is an unknown key.
+
+`relock` and `cold` restart the ring and refuse a fit without `dco_start` lines or `divider_restart_cycles`. The noise scenarios start the ring in the search before their preset, so a noise run on a fit without `dco_start` lines stops with exit status 1 when the ring starts. The three noise keys are needed only by a run with noise from the fit, and `dco_noise_f0_hz` and the `dco_noise` lines go together. A group name is a lower-case word other than `reference` and `detector`, and each group is given once. Within a band the period is linear in the fine code between measured points, and the end segments are extended to fine codes 0 and 192. A band without points between two measured bands is interpolated in period, at the same fine code, by band code. Bands outside the measured ones stop the run with an error. `bands_interpolated` counts the interpolated bands.
 
 ## Noise
 
@@ -135,7 +136,8 @@ A preset start in `relock` writes the level with the preset held and places the 
 | `dco_scale`, `dco_scale_at_ns` | 1, 0 | all | every DCO frequency multiplied from the first rising edge at or after the time |
 | `drift_ppm_per_us` | 0 | all | DCO frequency drift from time 0, applied at each rising edge |
 | `illegal_n`, `illegal_at_ns` | | all | a write of that N to address 0 (slot 0) at the first rising edge at or after the time |
-| `restart_offset_ps` | 0 | all | added to `dco_start_ps` at every aligned restart, which offsets every search step |
+| `restart_offset_ps` | 0 | all | added to the start delay at every aligned restart, which offsets every search step |
+| `logic_delay_ps` | 0 | all | rising edge to the logic's outputs at the ring and divider, 0 to 1000 ps and below half the reference period |
 | `dco_jitter_ps` | 0 | all | white DCO period jitter, rms a cycle |
 | `ref_jitter_ps` | 0 | all | white reference phase noise, rms |
 | `bbpd_noise_ps` | 0 | all | detector input noise, rms |
@@ -228,9 +230,9 @@ After its relock and cold-lock runs, `bench/model.sh` runs the noise scenarios o
 
 `tests/model/test_model.cpp` checks the blocks directly and the command line through `build/bin/nosgear_model`. Its inputs in `tests/model` are small fits of our own, not measured corners:
 
-- `fit_check.txt` has period = 200 ps + 0.04 ps (140 band + fine) at bands 0, 32 and 63.
+- `fit_check.txt` has period = 200 ps + 0.04 ps (140 band + fine) at bands 0, 32 and 63, and a start delay of 35 ps + 0.25 (period - 200 ps).
 - `fit_linear.txt` has one band whose fine LSB moves the divided edge by 1 ps a cycle at N = 16, with no divider delay.
 - `fit_noise.txt` is `fit_check.txt` with two ring noise groups (80 and 60 fs, 1e-13 and 3e-13) and 200 fs of detector noise.
-- The other files each carry one fault (a garbled number, an unknown key, a band with one point, a missing key, a short point line, a noise group given twice, noise groups without `dco_noise_f0_hz`, a noise group without its flicker level).
+- The other files each carry one fault (a garbled number, an unknown key, a band with one point, a missing key, a short point line, a noise group given twice, noise groups without `dco_noise_f0_hz`, a noise group without its flicker level). The `fit_start_*.txt` files each carry one fault of a `dco_start` line (one value, three values, a garbled delay, a zero frequency, a negative delay, a frequency given twice, the former key `dco_start_ps`), and `fit_no_start.txt` and `fit_no_restart_cycles.txt` each lack one of the restart keys.
 
-The known answers are the table's periods within and between bands, the phase integration across a period change, the divider's first edge after restart and its later edges, a modulus change in the count in progress, the detector's sign, offset and window, the rms of the three noise hooks, the reference step and modulation, the codes found for a target period in either of two overlapping bands, the aligned restart's first divided edge in the closed loop, a proportional-only phase step slewing at KP dt a cycle (1 and 2 ps, both signs), the limit cycle of the proportional-only loop with one cycle of delay, 3 KP dt peak to peak with a period of 6 cycles (3 ps at 1 ps a cycle), and the sigma-delta's codes 39, 40, 40, 40, 39 from cycle 0 at level 39.75 after the comparison's seven writes. For the noise they are the period jitter of white FM at two periods (0.1 ps at 250 ps, scaled by the square root of the period), the flicker process's density against HM1/f from 100 kHz to 10 MHz within 1 dB and its slope within 1 dB a decade, the Welch density of white noise against its variance and its level 2 sigma^2 / rate, an FFT and a lock-in sum of a tone, the noise levels chosen by `noise`, `noise_only` and `ref_floor_dbc` (0.1007 ps at -160 dBc/Hz), the exit status of a noise run on a fit without noise lines, a transfer within 1 dB of unity at 0.5 MHz (with `scale_n16` = 128, twice the unity scale at N = 16, and `band_step` = 140), the block counts of `lock_noise`, a cold run with `kp_pull` and `ki_pull` at their reset values against one with the wide gains' reset values written (the same output) and one with zero pull-in gains (later lock), and the model's copies of the register reset values against `rtl/nosgear_registers.sv`. The runner ends with `N passed, M failed` and exits non-zero when any test fails.
+The known answers are the table's periods within and between bands, the phase integration across a period change, the divider's first edge after restart and its later edges, a modulus change in the count in progress, the detector's sign, offset and window, the rms of the three noise hooks, the reference step and modulation, the codes found for a target period in either of two overlapping bands, the start delay against the period (205 ps at 250 ps and 398 ps at 500 ps give 301.5 ps at 375 ps, 166.4 ps at 200 ps and 475.2 ps at 600 ps, with a middle point and with one point), the aligned restart's first divided edge in the closed loop, the same edge moved by exactly the logic delay (0, 250 and 1500 ps) and the refusal of a delay of half the reference period or more, a proportional-only phase step slewing at KP dt a cycle (1 and 2 ps, both signs), the limit cycle of the proportional-only loop with one cycle of delay, 3 KP dt peak to peak with a period of 6 cycles (3 ps at 1 ps a cycle), and the sigma-delta's codes 39, 40, 40, 40, 39 from cycle 0 at level 39.75 after the comparison's seven writes. For the noise they are the period jitter of white FM at two periods (0.1 ps at 250 ps, scaled by the square root of the period), the flicker process's density against HM1/f from 100 kHz to 10 MHz within 1 dB and its slope within 1 dB a decade, the Welch density of white noise against its variance and its level 2 sigma^2 / rate, an FFT and a lock-in sum of a tone, the noise levels chosen by `noise`, `noise_only` and `ref_floor_dbc` (0.1007 ps at -160 dBc/Hz), the exit status of a noise run on a fit without noise lines, a transfer within 1 dB of unity at 0.5 MHz (with `scale_n16` = 128, twice the unity scale at N = 16, and `band_step` = 140), the block counts of `lock_noise`, a cold run with `kp_pull` and `ki_pull` at their reset values against one with the wide gains' reset values written (the same output) and one with zero pull-in gains (later lock), and the model's copies of the register reset values against `rtl/nosgear_registers.sv`. The runner ends with `N passed, M failed` and exits non-zero when any test fails.
