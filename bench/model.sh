@@ -36,18 +36,18 @@ children() {
     END { print total }' "$1"
 }
 
+# The logic's outputs (codes, modulus, en and restart) reach the blocks this long after the
+# reference edge at the receiver output. The searches' restart offset holds it, and every model
+# run here takes it.
+logic_delay=50
+
 # BLOCK BENCHES
 child refrx bench/refrx.sh
 child bbpd bench/bbpd.sh --fit
-child divider bench/divider.sh --fit
 times > "$work/cpu_blocks.txt"
 refrx_delay=$(figure "$work/refrx.out" delay_rise_ps)
 bbpd_offset=$(figure "$work/bbpd.out" offset_ps)
 bbpd_window=$(figure "$work/bbpd.out" window_ps)
-divider_delay=$(figure "$work/divider.out" delay_ps)
-divider_restart=$(figure "$work/divider.out" restart_count)
-awk -v n="$divider_restart" 'BEGIN { exit !(n == int(n) && n >= 0 && n <= 8) }' ||
-  bench_fail "divider restart count $divider_restart is not a small whole number"
 
 # DCO TABLE
 # Band ends are measured on a coarse grid of bands and on the three bands around each target
@@ -166,86 +166,44 @@ times > "$work/cpu_dco.txt"
 dco_cost=$(cat "$dco"/*/cost.txt | awk 'NF != 2 { bad = 1 } { points += $1; iterations += $2; runs++ }
   END { if (bad || runs == 0) exit 1; print points, iterations }') || bench_fail "a DCO run left no time points or iterations"
 
-# RING START
-# en rises through 1 kohm with the codes for 4.0 GHz, and the first ck rising edge is timed
-# from en at half supply. The clock load is the one of the frequency runs.
-read -r start_band start_fine < <(awk '
+# RESTART
+# The DCO drives the divider as the top level wires them, and en and restart are released on
+# one edge at the codes nearest 4.0, 3.0 and 2.0 GHz for N = 16, 12 and 8, so the runs give the
+# first divided edge's count, the ring's start delay by frequency and the divider delay. The
+# codes are taken linear in period between each band's ends, in the band that holds the target
+# nearest fine code 96.
+mapfile -t restart_cases < <(awk '
   { f[$1, $2] = $3 }
   END {
-    for (b = 0; b < 64; b++) {
-      if (!((b, 0) in f) || f[b, 192] > 4e9 || f[b, 0] < 4e9) continue
-      c = 192 * (0.25e-9 - 1 / f[b, 0]) / (1 / f[b, 192] - 1 / f[b, 0])
-      d = (c - 96 < 0) ? 96 - c : c - 96
-      if (best == "" || d < distance) { best = b; code = int(c + 0.5); distance = d }
+    split("16 12 8", ratio, " ")
+    for (i = 1; i <= 3; i++) {
+      target = 250e6 * ratio[i]; best = ""
+      for (b = 0; b < 64; b++) {
+        if (!((b, 0) in f) || !((b, 192) in f) || f[b, 192] > target || f[b, 0] < target) continue
+        c = 192 * (1 / target - 1 / f[b, 0]) / (1 / f[b, 192] - 1 / f[b, 0])
+        d = (c - 96 < 0) ? 96 - c : c - 96
+        if (best == "" || d < distance) { best = b; code = int(c + 0.5); distance = d }
+      }
+      if (best == "") exit 1
+      print ratio[i] ":" best ":" code
     }
-    if (best == "") exit 1
-    print best, code
-  }' "$dco/table.txt") || bench_fail "no band holds 4.0 GHz"
-start=$work/start
-spiceinit "$start"
-cp "$dco/pilot/clock_load.sp" "$start/" || bench_fail "no clock load from the frequency runs"
-wrap() { fold -w 100 -s | sed '2,$s/^/+ /'; }
-{
-  echo "DCO start from en"
-  echo ".include $SIGNOFF_HEADER"
-  echo ".include $SIGNOFF_NETLIST"
-  echo ".include clock_load.sp"
-  echo
-  echo "* SUPPLIES"
-  echo "vdd vdd_dco 0 {vdd}"
-  echo "vss vss 0 0"
-  echo "vload vdd_load 0 {vdd}"
-  echo
-  echo "* CODES AND ENABLE"
-  for ((bit = 0; bit < 6; bit++)); do
-    if (( (start_band >> bit) & 1 )); then level=$vdd; else level=0; fi
-    echo "vband$bit band${bit}_level 0 $level"
-  done
-  for ((bit = 0; bit < 192; bit++)); do
-    if (( bit < start_fine )); then level=$vdd; else level=0; fi
-    echo "vfine$bit fine${bit}_level 0 $level"
-  done
-  echo "ven en_level 0 pwl(0 0 0.3n 0 0.32n $vdd)"
-  for line in en band{0..5} fine{0..191}; do
-    echo "r$line ${line}_level $line {1k*rspread}"
-    echo "cw_$line $line vss {1f*wlscale*cspread}"
-  done
-  echo
-  echo "* DCO AND ITS CLOCK LOAD"
-  {
-    printf 'xdco band0 band1 band2 band3 band4 band5'
-    for ((bit = 0; bit < 192; bit++)); do printf ' fine%d' "$bit"; done
-    printf ' en ck vdd_dco vss dco\n'
-  } | wrap
-  echo "xload vss vdd_load ck ck_load INVx1_ASAP7_75t_L"
-  echo "cw_ck ck vss {2f*wlscale*cspread}"
-  echo
-  echo ".control"
-  echo "set wr_singlescale"
-  echo "set wr_vecnames"
-  # The DCO deck's solver settings. The default solver took 375 s of CPU on this deck at tt
-  # against 8 s, for the same time points and Newton iterations.
-  echo "option method=trap rshunt=1e9 klu"
-  echo "tran 1p 1.5n 0 1p"
-  echo "rusage traniter tranpoints"
-  echo "wrdata start.txt v(en) v(ck)"
-  echo ".endc"
-  echo ".end"
-} > "$start/start.sp"
-(cd "$start" && ngspice -b start.sp > start.log 2>&1) || bench_fail "ngspice failed on the start deck (see $start/start.log)"
-if grep -qiE 'error|timestep too small|aborted|simulation interrupted' "$start/start.log"; then
-  bench_fail "ngspice reported a failure on the start deck (see $start/start.log)"
-fi
-[[ -s $start/start.txt ]] && awk 'END { exit !($1 >= 1.5e-9 * 0.999) }' "$start/start.txt" ||
-  bench_fail "the start deck ended early"
-en_edge=$("$nosmeas" edges "$start/start.txt" 'v(en)' --threshold "$half" | head -n 1)
-ck_edge=$("$nosmeas" edges "$start/start.txt" 'v(ck)' --threshold "$half" --from "$en_edge" | head -n 1)
-[[ -n $en_edge && -n $ck_edge ]] || bench_fail "no en or ck edge in the start deck"
-start_ps=$(calc "($ck_edge - $en_edge) * 1e12")
-start_cost=$(awk '/^Transient timepoints = / { points = $4 } /^Transient iterations = / { iterations = $4 }
-  END { if (points == "" || iterations == "") exit 1; print points " points, " iterations " iterations" }' "$start/start.log") ||
-  bench_fail "no time points or iterations in $start/start.log"
-times > "$work/cpu_start.txt"
+  }' "$dco/table.txt")
+(( ${#restart_cases[@]} == 3 )) || bench_fail "no band holds 4.0, 3.0 and 2.0 GHz for the restart runs"
+child restart bench/restart.sh "${restart_cases[@]}"
+times > "$work/cpu_restart.txt"
+restart_count=
+restart_count_errors=0
+for n in 16 12 8; do
+  count=$(figure "$work/restart.out" "count_$n")
+  [[ -z $restart_count ]] && restart_count=$count
+  # The first divided edge comes on ck rising edge N after the release.
+  (( count == 0 )) || restart_count_errors=$((restart_count_errors + 1))
+  (( count == restart_count )) ||
+    bench_fail "the first divided edge's count differs by N ($restart_count at N = 16, $count at N = $n), which the model cannot take"
+done
+awk -v n="$restart_count" 'BEGIN { exit !(n == int(n) && n >= 0 && n <= 8) }' ||
+  bench_fail "the restart count $restart_count is not a small whole number"
+divider_delay=$(figure "$work/restart.out" delay_ps_16)
 
 # RING NOISE
 # The noise bench takes its 4.0 GHz code from the table and starts from the pilot's saved
@@ -290,11 +248,15 @@ commit=$(git -C "$root" describe --always --dirty 2>/dev/null || echo "(no repos
     "refrx_delay_ps $refrx_delay" "ref_in 50 % to ref 50 %, rising edge" \
     "bbpd_offset_ps $bbpd_offset" "divided-edge delay at which the decision flips" \
     "bbpd_window_ps $bbpd_window" "full width bound, the gap between resolved decisions" \
-    "divider_delay_ps $divider_delay" "ck rising edge to div rising edge, N = 16 at 4.0 GHz" \
-    "divider_restart_cycles $divider_restart" "the first div rise after restart comes on ck edge N plus this" \
-    "dco_start_ps $start_ps" "en to the first ck rising edge, band $start_band fine $start_fine" \
+    "divider_delay_ps $divider_delay" "ck rising edge to div rising edge, N = 16 at 4.0 GHz, restart run" \
+    "divider_restart_cycles $restart_count" "the first div rise after restart comes on ck edge N plus this" \
     "dco_noise_f0_hz $noise_f0" "ring frequency of the noise run, band $noise_band fine $noise_fine" \
     "bbpd_noise_fs $bbpd_noise" "detector input-referred timing noise, rms, estimate"
+  for item in "${restart_cases[@]}"; do
+    n=${item%%:*}
+    printf '%-32s# %s\n' "dco_start $(figure "$work/restart.out" "freq_hz_$n") $(figure "$work/restart.out" "start_ps_$n")" \
+      "en to the first ck rising edge, band $(cut -d: -f2 <<< "$item") fine $(cut -d: -f3 <<< "$item")"
+  done
   while read -r group white hm1; do
     printf '%-48s# %s\n' "dco_noise $group $white $hm1" "white period jitter, fs rms a period, and flicker FM HM1, estimate"
   done < "$work/noise_groups.txt"
@@ -306,16 +268,19 @@ echo "refrx_delay_ps = $refrx_delay"
 echo "bbpd_offset_ps = $bbpd_offset"
 echo "bbpd_window_ps = $bbpd_window"
 echo "divider_delay_ps = $divider_delay"
-echo "divider_restart_cycles = $divider_restart"
-echo "dco_start_ps = $start_ps"
-echo "# start deck: $start_cost"
+echo "restart_count_errors = $restart_count_errors"
+for n in 16 12 8; do
+  echo "dco_start_ps_$n = $(figure "$work/restart.out" "start_ps_$n")"
+done
+echo "restart_time_points = $(figure "$work/restart.out" time_points)"
+echo "restart_newton_iterations = $(figure "$work/restart.out" newton_iterations)"
 echo "dco_jitter_white_fs = $noise_white"
 echo "dco_hm1 = $noise_hm1"
 echo "dco_points = $(grep -c '^point' "$fit")"
 echo "blocks_cpu_s = $(children "$work/cpu_blocks.txt")"
 echo "dco_table_cpu_s = $(calc "$(children "$work/cpu_dco.txt") - $(children "$work/cpu_blocks.txt")")"
-echo "start_cpu_s = $(calc "$(children "$work/cpu_start.txt") - $(children "$work/cpu_dco.txt")")"
-echo "dco_noise_cpu_s = $(calc "$(children "$work/cpu_noise_bench.txt") - $(children "$work/cpu_start.txt")")"
+echo "restart_cpu_s = $(calc "$(children "$work/cpu_restart.txt") - $(children "$work/cpu_dco.txt")")"
+echo "dco_noise_cpu_s = $(calc "$(children "$work/cpu_noise_bench.txt") - $(children "$work/cpu_restart.txt")")"
 echo "dco_noise_time_points = $(figure "$work/dco_noise.out" time_points)"
 echo "dco_noise_newton_iterations = $(figure "$work/dco_noise.out" newton_iterations)"
 echo "dco_table_time_points = ${dco_cost% *}"
@@ -331,7 +296,7 @@ simulate() {
   shift
   model_runs=$((model_runs + 1))
   status=0
-  "$model" "$fit" "$@" > "$work/model_$name.out" 2> "$work/model_$name.err" || status=$?
+  "$model" "$fit" "$@" logic_delay_ps="$logic_delay" > "$work/model_$name.out" 2> "$work/model_$name.err" || status=$?
   if (( status != 0 )) && ! [[ $status == 3 && $1 == relock ]]; then
     cat "$work/model_$name.err" >&2
     bench_fail "model run $name ($*) failed"
@@ -370,6 +335,20 @@ for n in 8 12 16; do
   done
 done
 echo "cold_unlocked = $unlocked"
+
+# RESTART OFFSET
+# The transistor offset of each restart run, with the logic delay and the detector's offset
+# added as the model adds them, against the offset that the searches take at that N.
+worst_offset=
+for n in 16 12 8; do
+  taken=$(figure "$work/model_cold_${n}_0.out" restart_offset_taken_ps)
+  error=$(calc "$(figure "$work/restart.out" "offset_ps_$n") + $logic_delay - ($bbpd_offset) - $taken")
+  echo "restart_offset_error_ps_$n = $error"
+  if [[ -z $worst_offset ]] || awk -v a="$error" -v b="$worst_offset" 'BEGIN { exit !(a * a > b * b) }'; then
+    worst_offset=$error
+  fi
+done
+echo "restart_offset_error_ps = $worst_offset"
 if (( unlocked == 0 )); then
   read -r cold_worst cold_case < <(worst < "$work/cold.txt")
   echo "cold_lock_ns = $cold_worst"

@@ -102,5 +102,6 @@ bool Logic::reg_error() const { return core_->reg_error; }
 int Logic::state() const { return core_->state; }
 int Logic::band_step() const { return core_->rootp->nosgear_core__DOT__step_estimate; }
 int Logic::gain_scale() const { return core_->rootp->nosgear_core__DOT__filter__DOT__scale; }
+int Logic::restart_offset_ps() const { return core_->rootp->nosgear_core__DOT__sequencer__DOT__restart_offset; }
 
 }

@@ -38,6 +38,7 @@ public:
     int state() const;
     int band_step() const;         // band step estimate of the filter
     int gain_scale() const;        // the filter's gain scale in force, 1/64
+    int restart_offset_ps() const; // the searches' restart offset at the N in force
 
 private:
     void eval();

@@ -629,6 +629,7 @@ int run_cold(const Fit& fit, const Keys& keys)
     }
     print("target_band", band);
     print("table_scale", scale);
+    print("restart_offset_taken_ps", run.loop().logic().restart_offset_ps());
 
     // KP dt of both gears at the reset gains, from the logic's gain scale and the table's
     // phase step of one fine LSB at the codes in force

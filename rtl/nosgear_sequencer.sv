@@ -78,6 +78,13 @@ module nosgear_sequencer (
   localparam logic [3:0] BAND_LAST_STEP    = 4'd5;
   localparam logic [3:0] BAND_CHECK_STEP   = 4'd6;
 
+  // The offset taken at this N, for the loop model's comparison with the restart bench
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [9:0] restart_offset /* verilator public_flat_rd */;   // ps
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  assign restart_offset = 10'(RESTART_OFFSET_PS);
+
   // A DCO up to (T/2 - offset)/32 slow still gives 32 edges. The band search code is
   // raised by that much in fine LSB, with dt = 18.56 ps / scale, so that a target between
   // two bands' crossings lands mid-range. The weight is 256 x bias / 18.56 ps.

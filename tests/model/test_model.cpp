@@ -215,9 +215,9 @@ int main(int argc, char** argv)
         expect_near(fit.refrx_delay_ps, 28, 0, "refrx_delay_ps");
         expect_near(fit.bbpd_offset_ps, -0.5, 0, "bbpd_offset_ps");
         expect_near(fit.divider_delay_ps, 87, 0, "divider_delay_ps");
-        expect(fit.divider_restart_cycles == 1, "divider_restart_cycles");
-        expect(fit.dco_start.size() == 2 && fit.dco_start[0].freq_hz == 5e9 && fit.dco_start[0].start_ps == 35 &&
-                   fit.dco_start[1].freq_hz == 2.5e9 && fit.dco_start[1].start_ps == 85,
+        expect(fit.divider_restart_cycles == 0, "divider_restart_cycles");
+        expect(fit.dco_start.size() == 2 && fit.dco_start[0].freq_hz == 5e9 && fit.dco_start[0].start_ps == 166 &&
+                   fit.dco_start[1].freq_hz == 2.5e9 && fit.dco_start[1].start_ps == 320,
                "dco_start lines");
         expect(fit.points.size() == 6, "six points");
     });
@@ -679,15 +679,15 @@ int main(int argc, char** argv)
 
     // CLOSED LOOP
 
-    // The ring's first edge follows the release by 35 ps + 0.25 (period - 200 ps), the divider's
-    // first rise comes on ck edge N + 1 (N = 16 after reset) and 87 ps on, one reference period
+    // The ring's first edge follows the release by 12 ps + 0.77 of its period, the divider's
+    // first rise comes on ck edge N (N = 16 after reset) and 87 ps on, one reference period
     // after the release, and the detector's offset is -0.5 ps.
     run("aligned restart timing", [] {
         for (double offset : {0.0, 10.0}) {
             const Cycle cycle = first_divided_cycle(offset, 0);
             const double ck_ps = check_period(cycle.band, cycle.fine);
-            const double start_ps = 35 + 0.25 * (ck_ps - 200);
-            expect_near(cycle.error_ps, start_ps + offset + 16 * ck_ps + 87 + 0.5 - 4000, 1e-6, "first divided edge");
+            const double start_ps = 12 + 0.77 * ck_ps;
+            expect_near(cycle.error_ps, start_ps + offset + 15 * ck_ps + 87 + 0.5 - 4000, 1e-6, "first divided edge");
         }
     });
 
@@ -695,7 +695,7 @@ int main(int argc, char** argv)
     run("logic delay moves the first divided edge after a restart by the delay", [] {
         const Cycle prompt = first_divided_cycle(0, 0);
         const double ck_ps = check_period(prompt.band, prompt.fine);
-        const double prompt_ps = 35 + 0.25 * (ck_ps - 200) + 16 * ck_ps + 87 + 0.5 - 4000;
+        const double prompt_ps = 12 + 0.77 * ck_ps + 15 * ck_ps + 87 + 0.5 - 4000;
         for (double delay : {0.0, 250.0, 1500.0}) {
             const Cycle late = first_divided_cycle(0, delay);
             expect(late.cycle == prompt.cycle && late.band == prompt.band && late.fine == prompt.fine,
