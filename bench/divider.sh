@@ -31,6 +31,8 @@ cost_figures() {
 # STIMULUS
 # A program is a list of tokens:
 #   rN    hold restart with ck stopped low, load N, release
+#   hN    the same with ck stopped high, as the held DCO leaves it. ck falls half a period
+#         after the release and rises a period after it.
 #   N/k   write N after the div rising edge that opens its first period, expect k periods
 #   @ps   later writes land this long after the div rising edge
 # The clock runs at f0 GHz up to the first div edge and then sweeps to f1 GHz over the
@@ -52,6 +54,7 @@ make_stimulus() {
     function period(   c) { c = cycle - ramp_from; return (c < 0) ? t0 : (c < cycles) ? t0 * exp(-log(f1 / f0) * c / cycles) : t0 / (f1 / f0) }
     function rise(   p) { p = period(); edges[++count] = tnext; ck = ck sprintf("\n+ %.5e 0\n+ %.5e %.4g\n+ %.5e %.4g\n+ %.5e 0", tnext, tnext + edge, vdd, tnext + p / 2, vdd, tnext + p / 2 + edge); print tnext > (out ".edges"); tnext += p; cycle++ }
     function run_to(k) { while (count < k) rise() }
+    function ck_level(t, v) { ck = ck sprintf("\n+ %.5e %.4g\n+ %.5e %.4g", t, (1 - v) * vdd, t + edge, v * vdd) }
     BEGIN {
         t0 = 1e-9 / f0; edge = 25e-12
         lines[0] = "p0"; lines[1] = "p1"; lines[2] = "p2"; lines[3] = "p3"; lines[4] = "ext"; lines[5] = "restart"
@@ -64,19 +67,22 @@ make_stimulus() {
             tk = token[i]
             if (tk ~ /^@/) { offset = substr(tk, 2) * 1e-12; continue }
 
-            if (tk ~ /^r/) {
-                n = substr(tk, 2) + 0
+            if (tk ~ /^[rh]/) {
+                n = substr(tk, 2) + 0; high = (tk ~ /^h/)
                 if (count == 0) {
                     setn(n); last["restart"] = 1; pwl["restart"] = sprintf("\n+ 0 %.4g", vdd)
                     for (j = 0; j <= 4; j++) { last[lines[j]] = bit[j]; pwl[lines[j]] = sprintf("\n+ 0 %.4g", bit[j] * vdd) }
+                    if (high) ck_level(t, 1)
                 } else {
                     t = edges[divedge] + lag + 0.3e-9
                     while (tnext + period() * 0.625 < t) rise()
-                    level("restart", t, 1); write(t + 0.3e-9, n); t += 0.6e-9
+                    level("restart", t, 1); if (high) ck_level(t + 0.1e-9, 1)
+                    write(t + 0.3e-9, n); t += 0.6e-9
                 }
                 level("restart", t + 0.3e-9, 0)
                 tnext = t + 0.3e-9 + edge / 2 + period() / 2
-                print "restart", n > (out ".expected")
+                if (high) { ck_level(tnext, 0); tnext += period() / 2 }
+                print "restart", n, high ? "high" : "low" > (out ".expected")
                 divedge = count + n + restart_offset; if (count == 0) ramp_from = divedge; run_to(divedge); current = n
                 printf "%d %.9e\n", n, edges[divedge] > (out ".starts")
                 continue
@@ -189,8 +195,9 @@ simulate() {
 
 # Walks the expected list against the edges. Each period is printed as
 #   period N count start_s end_s delay_s high_s
-# and each restart as "restart N edge", where edge is the ck rising edge after
-# the release that raised div. A missing div edge is a count or edge of -1.
+# and each restart as "restart N edge level", where edge is the ck rising edge
+# after the release that raised div and level is where ck rested under restart.
+# A missing div edge is a count or edge of -1.
 count_periods() {
     local name=$1
     awk -v name="$name" '
@@ -204,11 +211,11 @@ count_periods() {
             split(line, word, " ")
             if (word[1] == "restart") {
                 s++; n = word[2]
-                if (s > nrel) { print "restart", n, -1; broken = 1; continue }
+                if (s > nrel) { print "restart", n, -1, word[3]; broken = 1; continue }
                 d = after(rise, ndiv, release[s]); limit = (s < nrel) ? release[s + 1] : 1e9
-                if (!d || rise[d] > limit) { print "restart", n, -1; broken = 1; continue }
+                if (!d || rise[d] > limit) { print "restart", n, -1, word[3]; broken = 1; continue }
                 broken = 0
-                print "restart", n, between(release[s], rise[d])
+                print "restart", n, between(release[s], rise[d]), word[3]
                 e = after(ck, nck, release[s]) + n
                 continue
             }
@@ -274,8 +281,9 @@ fi
 # Each restart runs up to its first div edge, both ways across the range boundary. The run makes
 # no writes, and its restart at 16 gives the lag from the source edge to div that times the
 # writes of the later runs. Its restarts are placed for a lag of 200 ps, above the 153 ps at
-# ss_hot, so each still comes well after the div edge it follows.
-make_stimulus restarts 4.0 4.0 200 "r9 r16 r12 r15 r10 r11 r13 r14"
+# ss_hot, so each still comes well after the div edge it follows. The last three hold ck high
+# under restart, where the DCO parks it, and must count the same as the others.
+make_stimulus restarts 4.0 4.0 200 "r9 r16 r12 r15 r10 r11 r13 r14 h16 h8 h12"
 simulate restarts
 count_periods restarts
 lag_ps=$(awk 'FILENAME ~ /starts$/ { n[FNR] = $1; edge[FNR] = $2; next }

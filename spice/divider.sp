@@ -16,11 +16,25 @@ Npext_out ext_buffered ext_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.
 * count (count0 low, count1 to count3 high, mod low), the same for every p and
 * ext. It also sets the blank latch, which holds div low for that partial count,
 * so the first div rising edge comes on ck rising edge N + 1 after restart
-* falls. ck is expected low while restart is high.
-Nnclock_gatea clock_n ck clock_n_stack vss nmos_lvt l=20n nfin=2 asej=0 adej=2.16e-15 psej=0 pdej=188e-9 $ 4 fins of load on ck, the ring buffer
-Nnclock_gateb clock_n_stack restart_n vss vss nmos_lvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=188e-9 pdej=188e-9
+* falls, whether ck rests high or low under restart.
+* The held DCO parks ck high, and a release that reached the gate then would
+* clock cell 0 at once. clock_enable is cleared by restart and set only while
+* ck is low, then holds through every later ck edge. clock_enable_n falls
+* about 50 ps after ck (ss_hot), inside ck's low phase. If ck rests low,
+* restart must fall about 80 ps (ss_hot) before the next ck rising edge.
+* clock_enable = not(restart_buffered + ck.clock_enable_n)
+Npenable_clock clock_enable_up ck vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9 $ one fin for the least load on ck, at the supply so that ck couples only into held nodes
+Npenable_hold clock_enable_up clock_enable_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9 $ one fin, holds a static node
+Npenable_restart clock_enable restart_buffered clock_enable_up vdd pmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9 $ one fin, clock_enable moves only at a release
+Nnenable_restart clock_enable restart_buffered vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9 $ one fin, restart is held for many ck cycles
+Nnenable_hold clock_enable clock_enable_n clock_enable_down vss nmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9 $ one fin, holds a static node
+Nnenable_clock clock_enable_down ck vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9 $ one fin for the least load on ck, at the supply as above
+Nnenable_n clock_enable_n clock_enable vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9 $ one fin, drives two gates of one fin
+Npenable_n clock_enable_n clock_enable vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9 $ one fin, drives two gates of one fin
+Nnclock_gatea clock_n ck clock_n_stack vss nmos_lvt l=20n nfin=2 asej=0 adej=2.16e-15 psej=0 pdej=188e-9 $ with the enable gate 6 fins of load on ck, the ring buffer
+Nnclock_gateb clock_n_stack clock_enable vss vss nmos_lvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=188e-9 pdej=188e-9
 Npclock_gatea clock_n ck vdd vdd pmos_lvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=188e-9 pdej=188e-9
-Npclock_gateb clock_n restart_n vdd vdd pmos_lvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=188e-9 pdej=188e-9
+Npclock_gateb clock_n clock_enable vdd vdd pmos_lvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=188e-9 pdej=188e-9
 Nnclock_buffer clock clock_n vss vss nmos_lvt l=20n nfin=3 asej=3.24e-15 adej=3.24e-15 psej=242e-9 pdej=242e-9 $ drives the 16 clock fins of cell 0
 Npclock_buffer clock clock_n vdd vdd pmos_lvt l=20n nfin=3 asej=3.24e-15 adej=3.24e-15 psej=242e-9 pdej=242e-9
 
@@ -284,6 +298,10 @@ c_clock clock vss {0.15f*wlscale*cspread}
 c_clock3 clock3 vss {0.15f*wlscale*cspread}
 c_clock3_n clock3_n vss {0.15f*wlscale*cspread}
 c_clock3_n_stack clock3_n_stack vss {0.15f*wlscale*cspread}
+c_clock_enable clock_enable vss {0.15f*wlscale*cspread}
+c_clock_enable_down clock_enable_down vss {0.15f*wlscale*cspread}
+c_clock_enable_n clock_enable_n vss {0.15f*wlscale*cspread}
+c_clock_enable_up clock_enable_up vss {0.15f*wlscale*cspread}
 c_clock_n clock_n vss {0.15f*wlscale*cspread}
 c_clock_n_stack clock_n_stack vss {0.15f*wlscale*cspread}
 c_count0 count0 vss {0.15f*wlscale*cspread}
