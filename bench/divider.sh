@@ -2,8 +2,6 @@
 set -euo pipefail
 
 source "$(dirname "$0")/setup.sh"
-fit_only=0
-[[ ${1:-} == --fit ]] && fit_only=1
 cd "$SIGNOFF_DIR"
 spiceinit .
 : > runs.cost
@@ -12,9 +10,8 @@ vdd=$SIGNOFF_VDD
 half=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", v / 2 }')
 
 # The divider takes its first ck rising edge after restart falls as edge 1
-# and raises div on edge N + 1, a full count after the edge that would have
-# opened it.
-restart_offset=1
+# and raises div on edge N.
+restart_offset=0
 
 calc() { awk "BEGIN { printf \"%.6f\", $1 }"; }
 
@@ -200,7 +197,7 @@ simulate() {
 # A missing div edge is a count or edge of -1.
 count_periods() {
     local name=$1
-    awk -v name="$name" '
+    awk -v name="$name" -v offset="$restart_offset" '
     function load(file, list,   n, x) { n = 0; while ((getline x < file) > 0) list[++n] = x + 0; close(file); return n }
     function after(list, n, t,   i) { for (i = 1; i <= n; i++) if (list[i] > t) return i; return 0 }
     function between(a, b,   i, c) { c = 0; for (i = 1; i <= nck; i++) if (ck[i] > a && ck[i] <= b) c++; return c }
@@ -216,7 +213,7 @@ count_periods() {
                 if (!d || rise[d] > limit) { print "restart", n, -1, word[3]; broken = 1; continue }
                 broken = 0
                 print "restart", n, between(release[s], rise[d]), word[3]
-                e = after(ck, nck, release[s]) + n
+                e = after(ck, nck, release[s]) + n + offset - 1
                 continue
             }
             n = word[2]
@@ -256,26 +253,6 @@ write_offsets() {
         printf "%.1f\n", (t - before(rise, nr, t)) * 1e12
     }' "$name.writes"
 }
-
-# FIT FIGURES ONLY
-# The model bench needs only the delay and the restart count, from a restart at N = 16 and
-# the two periods after it. The run writes no N, so it needs no probe for the write lag. The
-# counts, hops and limits stay with the divider's own bench.
-if (( fit_only )); then
-    make_stimulus fit 4.0 4.0 0 "r16 16/2"
-    simulate fit
-    count_periods fit
-    restart_count=$(awk '$1 == "restart" { print ($3 < 0) ? -1 : $3 - $2; exit }' fit.periods)
-    [ -n "$restart_count" ] || bench_fail "no restart in the fit run"
-    delay=$(awk '$1 == "period" && $2 == 16 && $3 == 16 { n++; d += $6; if (n == 2) exit }
-        END { if (n < 2) exit 1; printf "%.2f", d / n * 1e12 }' fit.periods) \
-        || bench_fail "no clean N = 16 periods in the fit run"
-    echo "count_errors = $(wrong fit.periods)"
-    echo "restart_count = $restart_count"
-    echo "delay_ps = $delay"
-    cost_figures
-    exit 0
-fi
 
 # RESTART AT EVERY N
 # Each restart runs up to its first div edge, both ways across the range boundary. The run makes

@@ -12,11 +12,13 @@ Nnext_out ext_buffered ext_n vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.
 Npext_out ext_buffered ext_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 
 * CLOCK INPUT
-* restart stops the cell-0 clock and sets the cells to the second state of a
-* count (count0 low, count1 to count3 high, mod low), the same for every p and
-* ext. It also sets the blank latch, which holds div low for that partial count,
-* so the first div rising edge comes on ck rising edge N + 1 after restart
-* falls, whether ck rests high or low under restart.
+* restart stops the cell-0 clock and sets the cells to the state that a div
+* rising edge leaves them in (count0, count2 and count3 high, count1 low, mod
+* low, sampled high), the same for every p and ext. It also sets the blank
+* latch, which holds div low for that first count, so the first div rising edge
+* comes on ck rising edge N after restart falls, whether ck rests high or low
+* under restart. out0 is high under restart, so cell 1, sampled and the output
+* flop are set with their clock high.
 * The held DCO parks ck high, and a release that reached the gate then would
 * clock cell 0 at once. clock_enable is cleared by restart and set only while
 * ck is low, then holds through every later ck edge. clock_enable_n falls
@@ -59,7 +61,7 @@ Ncount0nyc count0_y_stack clock vss vss nmos_lvt l=20n nfin=2 asej=2.16e-15 adej
 Ncount0pz count0 count0_y vdd vdd pmos_lvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=188e-9 pdej=188e-9
 Ncount0nz count0 clock count0_stack vss nmos_lvt l=20n nfin=2 asej=0 adej=2.16e-15 psej=0 pdej=188e-9
 Ncount0nzy count0_stack count0_y vss vss nmos_lvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=188e-9 pdej=188e-9
-Ncount0nr count0 restart_buffered vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
+Ncount0pr count0 restart_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9 $ one fin, count0 floats while its clock is stopped low
 Nnout0_n out0_n count0 vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Npout0_n out0_n count0 vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 * mod is stored high-true. A TSPC output that stays high across a clock edge
@@ -93,7 +95,8 @@ Ncount1nyc count1_y_stack out0 vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=
 Ncount1pz count1 count1_y vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Ncount1nz count1 out0 count1_stack vss nmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
 Ncount1nzy count1_stack count1_y vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
-Ncount1pr count1 restart_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9 $ restart sets count1 high, its clock out0 is low
+Ncount1nx count1_x restart_buffered vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9 $ one fin, x has no pull-up while out0 is high
+Ncount1py_reset count1_y restart_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9 $ one fin, count1 is set low through y with x held low
 Nnout1_n out1_n count1 vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Npout1_n out1_n count1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nmod1pi mod1_up1 mod2_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
@@ -108,6 +111,7 @@ Nmod1pz mod1 mod1_y vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 ps
 Nmod1nz mod1 out0 mod1_stack vss nmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
 Nmod1nzy mod1_stack mod1_y vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nmod1nr mod1 restart_buffered vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
+Nmod1py_reset mod1_y restart_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9 $ one fin, mod1 is set low through y, and mod2_n holds x low
 Nnmod1_n mod1_n mod1 vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Npmod1_n mod1_n mod1 vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nnout1 out1 out1_n vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
@@ -127,7 +131,7 @@ Ncount2nyc count2_y_stack out1 vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=
 Ncount2pz count2 count2_y vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Ncount2nz count2 out1 count2_stack vss nmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
 Ncount2nzy count2_stack count2_y vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
-Ncount2nr count2_y restart_buffered vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9 $ out1 is high under restart, so count2 is set high through y
+Ncount2pr count2 restart_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9 $ one fin, count2 floats while its clock out1 is low
 Nnout2_n out2_n count2 vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Npout2_n out2_n count2 vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nmod2pi mod2_up1 mod2_in_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
@@ -142,8 +146,6 @@ Nmod2pz mod2 mod2_y vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 ps
 Nmod2nz mod2 out1 mod2_stack vss nmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
 Nmod2nzy mod2_stack mod2_y vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nmod2nr mod2 restart_buffered vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
-Nmod2nx mod2_x restart_buffered vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9 $ with y below, keeps mod2 low while out1 is high
-Nmod2py_reset mod2_y restart_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9 $ mod2 is set low through y
 Nnmod2_n mod2_n mod2 vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Npmod2_n mod2_n mod2 vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nnout2 out2 out2_n vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
@@ -234,10 +236,9 @@ Npsc sel_up ext_buffered vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-
 Nnsel sel sel_n vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Npsel sel sel_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 * BLANK LATCH
-* restart sets blank, and the first rise of mod1 clears it. The cells start
-* one state past the wrap, so sel is high for the first part of the count
-* and blank keeps it off div. mod1 rises after sel and sampled have dropped
-* and before the wrap, for every N.
+* restart sets blank, and the first rise of mod1 clears it. sel and sampled
+* are high at the release, and blank keeps them off div. mod1 rises after
+* both have dropped and before the first div edge, for every N.
 * blank = not(restart_n.(blank_n + mod1))
 Nnbr blank restart_n blank_stack vss nmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
 Nnbb blank_stack blank_n vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
@@ -257,7 +258,7 @@ Nsamplednyc sampled_y_stack out0 vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 ade
 Nsampledpz sampled sampled_y vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nsamplednz sampled out0 sampled_stack vss nmos_lvt l=20n nfin=1 asej=0 adej=1.08e-15 psej=0 pdej=134e-9
 Nsamplednzy sampled_stack sampled_y vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
-Nsamplednr sampled restart_buffered vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
+Nsamplednr sampled_y restart_buffered vss vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9 $ one fin, sampled is set high through y, whose precharge is off while out0 is high
 * The output flop is static, because a TSPC dip would show on div.
 * stretch_d = not((sel + sampled).blank_n)
 * The blank device is three fins and the sel device two. With one fin each
@@ -286,6 +287,7 @@ Npslave_keep slave_keep div_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1
 Nntl slave out0_n slave_keep vss nmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nptl slave out0 slave_keep vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9
 Nnsr slave restart_buffered vss vss nmos_lvt l=20n nfin=2 asej=2.16e-15 adej=2.16e-15 psej=188e-9 pdej=188e-9 $ overrides the slave keeper
+Npmr master restart_n vdd vdd pmos_lvt l=20n nfin=1 asej=1.08e-15 adej=1.08e-15 psej=134e-9 pdej=134e-9 $ one fin overrides the master keeper, two stacked fins
 Nndiv div div_n vss vss nmos_lvt l=20n nfin=3 asej=3.24e-15 adej=3.24e-15 psej=242e-9 pdej=242e-9 $ drives the detector pair, the edge counter and 1 fF
 Npdiv div div_n vdd vdd pmos_lvt l=20n nfin=3 asej=3.24e-15 adej=3.24e-15 psej=242e-9 pdej=242e-9
 
