@@ -14,6 +14,9 @@ done
 mkdir -p "$work"
 cd "$work"
 
+# The logic's outputs act at the blocks 50 ps after its clock edge, as in the model bench.
+logic_delay=50
+
 failures=0
 cases=0
 failed=()
@@ -35,7 +38,7 @@ simulate() {
   local name=$1
   shift
   run_status=0
-  "$model" "$fit" "$@" record="$name.record" > "$name.out" 2> "$name.err" || run_status=$?
+  "$model" "$fit" "$@" logic_delay_ps="$logic_delay" record="$name.record" > "$name.out" 2> "$name.err" || run_status=$?
   (( run_status == 0 )) || sed "s/^/logic: $name: /" "$name.err" >&2
 }
 
@@ -286,7 +289,7 @@ for fitted in "step70 200" "step136 100"; do
   step_fit=$root/tests/cases/fit_$label.txt
   [[ -e $step_fit ]] || fail "$step_fit is missing"
   run_status=0
-  "$model" "$step_fit" cold n=16 drift_ppm_per_us="$drift" run_on=90000 record="$name.record" \
+  "$model" "$step_fit" cold n=16 drift_ppm_per_us="$drift" run_on=90000 logic_delay_ps="$logic_delay" record="$name.record" \
     > "$name.out" 2> "$name.err" || run_status=$?
   (( run_status == 0 )) || sed "s/^/logic: $name: /" "$name.err" >&2
   last_band=$(value "$name" band)

@@ -65,12 +65,11 @@ module nosgear_sequencer (
   localparam logic [2:0] STATE_FAIL    = 3'd7;
 
   // SEARCH SCHEDULE
-  // The first divided edge of a run comes a whole number of reference periods and
-  // RESTART_OFFSET_PS after the release. The band window opens on the falling edge 1.5
-  // cycles after the release, after that edge, and closes 32 cycles later. The count of
-  // a falling edge reaches the rising edges through the two-flop synchroniser, so the
-  // window is read at cycles 2 and 34 of the run.
-  localparam int         RESTART_OFFSET_PS = 270;   // model fit at tt: 206 + 87 - 26 ps
+  // The first divided edge of a run comes one reference period and a restart offset after
+  // the release. The band window opens on the falling edge 1.5 cycles after the release,
+  // after that edge, and closes 32 cycles later. The count of a falling edge reaches the
+  // rising edges through the two-flop synchroniser, so the window is read at cycles 2 and 34
+  // of the run.
   localparam logic [5:0] BAND_WINDOW_OPEN  = 6'd2;
   localparam logic [5:0] BAND_WINDOW_CLOSE = 6'd34;
   localparam logic [5:0] BAND_SIGN_CYCLE   = 6'd31;   // detector sign after 30 periods
@@ -78,18 +77,48 @@ module nosgear_sequencer (
   localparam logic [3:0] BAND_LAST_STEP    = 4'd5;
   localparam logic [3:0] BAND_CHECK_STEP   = 4'd6;
 
+  // RESTART OFFSET
+  // The first divided edge comes on the ring's rising edge N after the release, so the
+  // offset is the logic's output delay, the ring's start less one ring period, and the
+  // divider delay. The ring starts after about eight stage delays, 0.77 of its period plus
+  // about 12 ps at every corner, so the offset is taken by N from the target period: 97 ps
+  // at N = 16 and 40 ps at N = 8. The fixed part holds the 50 ps from the reference edge to
+  // the outputs at the blocks, and the divider delay at the middle of its corner spread (61
+  // to 121 ps), which leaves about 30 ps either way.
+  localparam int RESTART_FIXED_PS   = 154;
+  localparam int RESTART_RING_SHARE = -229;           // start less a period, thousandths of it
+
+  function automatic int restart_offset_ps(input int ratio);
+    return (RESTART_FIXED_PS * 1000 + RESTART_RING_SHARE * 4000 / ratio + 500) / 1000;
+  endfunction
+
+  // The searches' weights are in 1/256 LSB at unity scale, where one fine LSB moves the
+  // divided edge 18.56 ps / 16 a period.
+  function automatic int offset_weight_at(input int ratio);
+    return (restart_offset_ps(ratio) * 25600) / 1856;
+  endfunction
+
   // The offset taken at this N, for the loop model's comparison with the restart bench
   /* verilator lint_off UNUSEDSIGNAL */
   logic [9:0] restart_offset /* verilator public_flat_rd */;   // ps
   /* verilator lint_on UNUSEDSIGNAL */
 
-  assign restart_offset = 10'(RESTART_OFFSET_PS);
+  always_comb begin
+    restart_offset = '0;
+    for (int n = 8; n <= 16; n++)
+      if (divide_ratio == 5'(n))
+        restart_offset = 10'(restart_offset_ps(n));
+  end
 
   // A DCO up to (T/2 - offset)/32 slow still gives 32 edges. The band search code is
   // raised by that much in fine LSB, with dt = 18.56 ps / scale, so that a target between
-  // two bands' crossings lands mid-range. The weight is 256 x bias / 18.56 ps.
-  localparam int         BAND_COUNT_BIAS_PS = (2000 - RESTART_OFFSET_PS) / 32;
-  localparam logic [11:0] BAND_LEAD_WEIGHT  = 12'((BAND_COUNT_BIAS_PS * 25600) / 1856);
+  // two bands' crossings lands mid-range.
+  function automatic logic [11:0] band_lead_weight(input logic [4:0] ratio);
+    band_lead_weight = '0;
+    for (int n = 8; n <= 16; n++)
+      if (ratio == 5'(n))
+        band_lead_weight = 12'((((2000 - restart_offset_ps(n)) / 32) * 25600) / 1856);
+  endfunction
 
   // Each fine step is smaller than the sum of the steps after it, so a decision made wrong
   // by the restart offset can still be undone. A run takes the detector's sign after M
@@ -128,36 +157,44 @@ module nosgear_sequencer (
 
   // A run at the target reads late because of the restart offset, and flips early only at
   // a code offset/(M dt) faster. Each run therefore goes that much below the search code,
-  // with dt = 18.56 ps / scale from the gain scale. The weight is 256 x offset / (18.56 ps
-  // x M). Where dt is small the run is lengthened, to the next of the lengths listed here,
-  // until the shift is at most RUN_SHIFT_LSB, so that the shift, and the error of the
-  // offset taken, stay small against the steps.
-  localparam int OFFSET_WEIGHT = (RESTART_OFFSET_PS * 25600) / 1856;
-
-  function automatic logic [11:0] offset_weight(input logic [5:0] periods);
-    case (periods)
-      6'd2:    offset_weight = 12'(OFFSET_WEIGHT / 2);
-      6'd3:    offset_weight = 12'(OFFSET_WEIGHT / 3);
-      6'd4:    offset_weight = 12'(OFFSET_WEIGHT / 4);
-      6'd6:    offset_weight = 12'(OFFSET_WEIGHT / 6);
-      6'd8:    offset_weight = 12'(OFFSET_WEIGHT / 8);
-      6'd10:   offset_weight = 12'(OFFSET_WEIGHT / 10);
-      6'd13:   offset_weight = 12'(OFFSET_WEIGHT / 13);
-      6'd16:   offset_weight = 12'(OFFSET_WEIGHT / 16);
-      6'd18:   offset_weight = 12'(OFFSET_WEIGHT / 18);
-      6'd24:   offset_weight = 12'(OFFSET_WEIGHT / 24);
-      6'd32:   offset_weight = 12'(OFFSET_WEIGHT / 32);
-      default: offset_weight = 12'(OFFSET_WEIGHT / 40);
-    endcase
+  // with dt = 18.56 ps / scale from the gain scale. Where dt is small the run is lengthened,
+  // to the next of the lengths listed here, until the shift is at most RUN_SHIFT_LSB, so that
+  // the shift, and the error of the offset taken, stay small against the steps. The loop
+  // over N unrolls into a table of constants.
+  function automatic logic [11:0] offset_weight(input logic [5:0] periods, input logic [4:0] ratio);
+    offset_weight = '0;
+    for (int n = 8; n <= 16; n++)
+      if (ratio == 5'(n))
+        case (periods)
+          6'd2:    offset_weight = 12'(offset_weight_at(n) / 2);
+          6'd3:    offset_weight = 12'(offset_weight_at(n) / 3);
+          6'd4:    offset_weight = 12'(offset_weight_at(n) / 4);
+          6'd6:    offset_weight = 12'(offset_weight_at(n) / 6);
+          6'd8:    offset_weight = 12'(offset_weight_at(n) / 8);
+          6'd10:   offset_weight = 12'(offset_weight_at(n) / 10);
+          6'd13:   offset_weight = 12'(offset_weight_at(n) / 13);
+          6'd16:   offset_weight = 12'(offset_weight_at(n) / 16);
+          6'd18:   offset_weight = 12'(offset_weight_at(n) / 18);
+          6'd24:   offset_weight = 12'(offset_weight_at(n) / 24);
+          6'd32:   offset_weight = 12'(offset_weight_at(n) / 32);
+          default: offset_weight = 12'(offset_weight_at(n) / 40);
+        endcase
   endfunction
 
-  localparam int          RUN_SHIFT_LSB      = 40;
-  localparam logic [15:0] RUN_PERIODS_WEIGHT = 16'(OFFSET_WEIGHT / RUN_SHIFT_LSB);
+  localparam int RUN_SHIFT_LSB = 40;
 
-  function automatic logic [5:0] run_periods(input logic [3:0] index, input logic [7:0] scale);
+  function automatic logic [15:0] run_weight(input logic [4:0] ratio);
+    run_weight = '0;
+    for (int n = 8; n <= 16; n++)
+      if (ratio == 5'(n))
+        run_weight = 16'(offset_weight_at(n) / RUN_SHIFT_LSB);
+  endfunction
+
+  function automatic logic [5:0] run_periods(input logic [3:0] index, input logic [7:0] scale,
+                                             input logic [4:0] ratio);
     logic [15:0] least;
     logic [5:0]  length;
-    least = (scale * RUN_PERIODS_WEIGHT + 16'd255) >> 8;
+    least = (scale * run_weight(ratio) + 16'd255) >> 8;
     if (least <= 16'd2)       length = 6'd2;
     else if (least <= 16'd3)  length = 6'd3;
     else if (least <= 16'd4)  length = 6'd4;
@@ -180,7 +217,7 @@ module nosgear_sequencer (
   localparam logic [10:0] LOSS_CLEAR_CYCLES = 11'd1024;
 
   // The searches leave an error of a few LSB, set mostly by how far the restart offset is
-  // from RESTART_OFFSET_PS and by the error of the scale. The wide gear closes it in about
+  // from the one taken and by the error of the scale. The wide gear closes it in about
   // 1 us, and in a few tens of cycles at the pull-in gains (by default 12 times its own). It
   // runs so for PULL_IN_CYCLES after the searches, or until lock.
   localparam logic [6:0]  PULL_IN_CYCLES    = 7'd64;
@@ -287,7 +324,7 @@ module nosgear_sequencer (
     .scale(trial_scale), .scale_fine(trial_scale_fine)
   );
 
-  assign lead_product = trial_scale * BAND_LEAD_WEIGHT;
+  assign lead_product = trial_scale * band_lead_weight(divide_ratio);
   assign search_lead  = lead_product[19:8];
   assign search_sum   = {5'd0, (8'd192 - band_step) >> 1} + {1'b0, search_lead};
   assign search_fine  = (search_sum > 13'd192) ? FINE_TOP : search_sum[7:0];
@@ -430,8 +467,8 @@ module nosgear_sequencer (
     .scale(run_scale), .scale_fine(run_scale_fine)
   );
 
-  assign run_length  = run_periods(run_step, run_scale);
-  assign run_product = run_scale * offset_weight(run_length);
+  assign run_length  = run_periods(run_step, run_scale, divide_ratio);
+  assign run_product = run_scale * offset_weight(run_length, divide_ratio);
   assign run_shift   = run_product[19:8];
   assign run_below   = ({4'd0, run_search} < run_shift);
   assign run_fine    = run_below ? 8'd0 : 8'({4'd0, run_search} - run_shift);

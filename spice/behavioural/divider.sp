@@ -26,26 +26,19 @@ aload1 [last n1] load1 divider_and
 aload2 [last n2] load2 divider_and
 aload3 [last n3] load3 divider_and
 aload4 [last n4] load4 divider_and
-astall0 [first count0] stall0 divider_and
-astall1 [first count1] stall1 divider_and
-astall2 [first count2] stall2 divider_and
-astall3 [first count3] stall3 divider_and
-astall4 [first count4] stall4 divider_and
-akeep0 [~last ~first count_bar0] keep0 divider_and
-akeep1 [~last ~first down1] keep1 divider_and
-akeep2 [~last ~first down2] keep2 divider_and
-akeep3 [~last ~first down3] keep3 divider_and
-akeep4 [~last ~first down4] keep4 divider_and
-anext0 [load0 keep0 stall0] next0 divider_or
-anext1 [load1 keep1 stall1] next1 divider_or
-anext2 [load2 keep2 stall2] next2 divider_or
-anext3 [load3 keep3 stall3] next3 divider_or
-anext4 [load4 keep4 stall4] next4 divider_or
+akeep0 [~last count_bar0] keep0 divider_and
+akeep1 [~last down1] keep1 divider_and
+akeep2 [~last down2] keep2 divider_and
+akeep3 [~last down3] keep3 divider_and
+akeep4 [~last down4] keep4 divider_and
+anext0 [load0 keep0] next0 divider_or
+anext1 [load1 keep1] next1 divider_or
+anext2 [load2 keep2] next2 divider_or
+anext3 [load3 keep3] next3 divider_or
+anext4 [load4 keep4] next4 divider_or
 
-* restart loads N at once, because ck is usually stopped while it is high. The count then
-* stands still for one ck edge, so the first div rising edge comes on edge N + 1 after the
+* restart loads N at once, so the first div rising edge comes on ck edge N after the
 * release, as in the transistor divider.
-afirst hold clock hold null first null divider_flop
 aset0 [hold n0] set0 divider_and
 aset1 [hold n1] set1 divider_and
 aset2 [hold n2] set2 divider_and

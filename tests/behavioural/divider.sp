@@ -35,7 +35,7 @@ let passed = 0
 let failed = 0
 let period = 250p
 
-* div rises at 4.30, 6.30, 8.30, 10.30, 13.30, 16.30, 20.30, 24.30, 28.30 and 32.30 ns
+* div rises at 4.05, 6.05, 8.05, 10.05, 13.05, 16.05, 20.05, 24.05, 28.05 and 32.05 ns
 let rises = vector(10)
 let found = 0
 let index = 0
@@ -89,28 +89,28 @@ else
   echo "FAIL: $&found of 10 div rising edges found"
 end
 
-* first div after a release comes on ck edge N + 1, with the output delay plus the few ps
+* first div after a release comes on ck edge N, with the output delay plus the few ps
 * that the bridges lose to the simulator's time points
 let edge = -1
 meas tran edge when v(div)=0.35 rise=1
-let error = edge - (0.5075n + 15*period) - 40p
+let error = edge - (0.5075n + 14*period) - 40p
 if (error > 0) & (error < 5p)
   let passed = passed + 1
-  echo "pass: first div at the 9th ck edge, delay error $&error s"
+  echo "pass: first div at the 8th ck edge, delay error $&error s"
 else
   let failed = failed + 1
-  echo "FAIL: first div at the 9th ck edge, delay error $&error s"
+  echo "FAIL: first div at the 8th ck edge, delay error $&error s"
 end
 
 let edge = -1
 meas tran edge when v(div)=0.35 rise=1 td=35.1n
-let error = edge - (0.5075n + 155*period) - 40p
+let error = edge - (0.5075n + 154*period) - 40p
 if (error > 0) & (error < 5p)
   let passed = passed + 1
-  echo "pass: first div at the 17th ck edge after a second restart, delay error $&error s"
+  echo "pass: first div at the 16th ck edge after a second restart, delay error $&error s"
 else
   let failed = failed + 1
-  echo "FAIL: first div at the 17th ck edge after a second restart, delay error $&error s"
+  echo "FAIL: first div at the 16th ck edge after a second restart, delay error $&error s"
 end
 
 * restart holds div low

@@ -32,7 +32,6 @@ module nosgear_core_tb;
   logic [2:0]    state;
 
   int passed = 0;
-  int listed_misses = 0;
   int failed = 0;
 
   nosgear_core dut (.*);
@@ -106,7 +105,7 @@ module nosgear_core_tb;
     end
   end
 
-  realtime dco_offset = PERIOD + 270;   // en rising to the first divided edge
+  realtime dco_offset = PERIOD + 97;    // en rising to the first divided edge, the offset at N = 16
   real     dco_lsb = 1.0;          // divided period per fine LSB, ps
   real     dco_band_step = 105.0;  // divided period per band, ps
   real     dco_target_band = 20.0;
@@ -253,17 +252,6 @@ module nosgear_core_tb;
     end
   endtask
 
-  // A listed miss is a case the design does not meet yet. It stays in the bench and is
-  // printed, and the pending list names it, but it does not fail the run.
-  task automatic check_listed(input bit condition, input string name);
-    if (condition) begin
-      passed++;
-    end else begin
-      listed_misses++;
-      $display("LISTED MISS %s (t = %0t)", name, $time);
-    end
-  endtask
-
   // Checks follow a falling edge by 1 ps so that the combinational level has settled.
   task automatic cycles(input int count);
     repeat (count) @(negedge clk);
@@ -348,7 +336,7 @@ module nosgear_core_tb;
 
   // Shift of fine run k below its search code at unity band scale
   function automatic int run_shift(input int k);
-    return (16 * int'(dut.sequencer.offset_weight(dut.sequencer.run_periods(4'(k), 8'd16)))) >> 8;
+    return (16 * int'(dut.sequencer.offset_weight(dut.sequencer.run_periods(4'(k), 8'd16, 5'd16), 5'd16))) >> 8;
   endfunction
 
   function automatic int run_code(input int x, input int k);
@@ -389,7 +377,7 @@ module nosgear_core_tb;
     cycles(2);
     check(known_outputs(), "outputs defined after reset");
     check(state == STATE_BAND && en == 1'b0 && restart == 1'b1, "cold start holds the ring one cycle");
-    check(band == 6'd32 && fine_code == 8'd77, "band search codes loaded while held");
+    check(band == 6'd32 && fine_code == 8'd80, "band search codes loaded while held");
     check(dut.kp_pull == 8'd48 && dut.ki_pull == 12'd768, "pull-in gains reset to 48 and 768");
     check(dut.kp_wide == 8'd5 && dut.ki_wide == 12'd80 && dut.kp_track == 8'd3 && dut.ki_track == 12'd48,
           "wide and tracking gains reset to 5, 80, 3 and 48");
@@ -979,7 +967,8 @@ module nosgear_core_tb;
 
     // BAND AND FINE SEARCH
     // The behavioural DCO sits at band 20 and fine 100. Its first divided edge comes a
-    // reference period and 270 ps after en rises.
+    // reference period and 97 ps after en rises, the restart offset at N = 16 with the
+    // logic's 50 ps output delay.
     div_mode = DIV_DCO;
     early_mode = EARLY_PHASE;
     write_filter_gains();
@@ -995,7 +984,7 @@ module nosgear_core_tb;
     wait_state(STATE_ACQUIRE, 200, waited);
     check(state == STATE_ACQUIRE && fine_code >= 97 && fine_code <= 103,
           $sformatf("fine search ends within 3 LSB of 100 (%0d)", fine_code));
-    check(waited >= 102 && waited <= 106, $sformatf("fine search takes 104 cycles (%0d)", waited));
+    check(waited >= 91 && waited <= 95, $sformatf("fine search takes 93 cycles (%0d)", waited));
     check(en, "the wide gear takes over with no restart");
     check(dut.filter.kp == 8'd48 && dut.filter.ki == 12'd768, "the wide gear pulls in at the pull-in gains");
     cycles(64);
@@ -1052,7 +1041,7 @@ module nosgear_core_tb;
     check(held, "each fine step moves by its step in the detector's direction");
 
     // A rail moves the band by one and the fine search runs again
-    dco_offset = PERIOD + 270;
+    dco_offset = PERIOD + 97;
     dco_band_step = 190;
     dco_target_band = 30;
     dco_target_fine = 10;
@@ -1062,9 +1051,9 @@ module nosgear_core_tb;
     check(band == 6'd29, $sformatf("band search one band fast of the target (%0d)", band));
     wait_state(STATE_ACQUIRE, 400, waited);
     check(band == 6'd30, $sformatf("second fine search moves to band 30 (%0d)", band));
-    check_listed(fine_code >= 7 && fine_code <= 13,
-                 $sformatf("second fine search ends within 3 LSB of 10 in band 30 (%0d)", fine_code));
-    check(waited > 200, "two fine searches ran");
+    check(fine_code >= 7 && fine_code <= 13,
+          $sformatf("second fine search ends within 3 LSB of 10 in band 30 (%0d)", fine_code));
+    check(dut.sequencer.second_search, "two fine searches ran");
 
     // CALIBRATION THAT CANNOT SUCCEED
     dco_band_step = 105;
@@ -1135,7 +1124,6 @@ module nosgear_core_tb;
              "asynchronous reset clears outputs");
     early_mode = EARLY_HELD;
 
-    $display("%0d listed misses", listed_misses);
     $display("%0d passed, %0d failed", passed, failed);
     $finish_and_return(failed != 0);
   end

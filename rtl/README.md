@@ -58,22 +58,22 @@ Every output except `state` comes straight from a flop. The divider modulus is `
 | 6 | hop | acquisition after a hop to stored codes |
 | 7 | calibration failed | `cal_fail` high, codes held at the end of the range |
 
-After the reset release the sequencer takes the cold path at the reset level (N = 16, slot 0). The cold path holds the ring for one cycle (`en` low, `restart` high), loads the modulus and the first band-search codes, and releases ring and divider together on the next edge (`en` high and `restart` low). Every search step starts with the same aligned restart. The searches are built for a divider whose first divided edge after the release comes one reference period later plus a short restart offset (the ring's start delay and the divider delay, less the receiver delay), so that reference edge k + 1 of a run sees the phase error `offset + k dT`, where dT is the error of the divided period. The offset is taken as 270 ps (`RESTART_OFFSET_PS`), the earlier DCO's tt fit (ring start 209 ps, divider 87 ps, less the receiver's 26 ps). The rebuilt DCO's fits give 266, 299 and 245 ps at tt, ss_hot and ff_cold, within the 40 ps that the offset compensation allows. The divider gives its first divided edge on ck edge N + 1 after `restart` falls.
+After the reset release the sequencer takes the cold path at the reset level (N = 16, slot 0). The cold path holds the ring for one cycle (`en` low, `restart` high), loads the modulus and the first band-search codes, and releases ring and divider together on the next edge (`en` high and `restart` low). Every search step starts with the same aligned restart. The divider gives its first divided edge on the ring's rising edge N after the release, so reference edge k + 1 of a run sees the phase error `offset + k dT`, where dT is the error of the divided period and the restart offset is the logic's output delay, the ring's start less one ring period, and the divider delay. The ring starts after about eight stage delays, 0.77 of its period plus about 12 ps at every corner, so the searches take the offset by N from the target period, as `154 - 0.229 x 4000 / N` ps (97 ps at N = 16, 78 ps at N = 12 and 40 ps at N = 8). The 154 ps hold the 50 ps of output delay for which the datasheet's rows are given, and the divider delay at the middle of its corner spread.
 
 ### Band search
 
 The band search is a binary search over the six band bits, one bit a step. Each step counts the divided edges in a window that opens on the falling reference edge 1.5 cycles after the release and closes on the falling edge 32 cycles later. The rule is that the window must open after the first divided edge has arrived, so that it holds a whole periodic train and a DCO exactly on the target gives exactly 32 edges. A count of 32 or more keeps the trial bit (the DCO is at least as fast as the target, so the target lies in this band or a slower one). A divider whose first edge comes earlier (within 1.5 cycles) obeys the same rule.
 
-A DCO up to (T/2 - offset)/32, about 59 ps, slow still gives 32 edges. The search therefore runs at the fine code `(192 - S)/2` raised by that bias in fine LSB, taken as 59 ps x scale / 18.56 ps from the gain scale and clamped to 192, so that a target between two bands' crossings lands mid-range. S is the band step estimate in force (see the filter), so the search takes the step measured at the last calibration, or the register's seed before the first one.
+A DCO up to (T/2 - offset)/32, 59 to 61 ps, slow still gives 32 edges. The search therefore runs at the fine code `(192 - S)/2` raised by that bias in fine LSB, taken as the bias x scale / 18.56 ps from the gain scale at the N searched and clamped to 192, so that a target between two bands' crossings lands mid-range. S is the band step estimate in force (see the filter), so the search takes the step measured at the last calibration, or the register's seed before the first one.
 
 A full step takes 36 cycles: the release edge, 34 edges of counting, and the decision edge, which also holds the ring and loads the next codes. Most steps end earlier. Over k periods a window counts k r edges rounded either way, whatever the phase at its opening, where r is the ratio of the divided frequency to the reference. A count above k therefore proves the DCO fast, and a count of k - 2 or less proves it slow by more than 1/k, which the full window would also have found. The window closes on such a count, so a step whose trial band lies far from the target takes a few periods. Steps within two or three bands of the target, and the range check below, run the full window. Six full steps take 864 ns, and the model gives 130 to 170 cycles (520 to 680 ns) for the band search at N = 8 to 16. If the search ends in band 63 or band 0, one more step counts at fine 192 or fine 0 of that band. Still too fast at the slowest code, or too slow at the fastest, means the target lies outside the range: `cal_fail` is asserted, the sequencer stops in state 7 with the ring running on the end codes, and lock never asserts. The fine search cannot tell this by itself, because its phase wraps when the frequency is far off.
 
-A count of exactly 32 leaves the sign of the error open from about 69 ps a cycle fast to 54 ps slow. At the slow end of the range with N = 8 that is more than a whole band (one band is about 49 ps a cycle at ff_cold), so the count alone would assert `cal_fail` for a target that band 63 holds. The check step at band 63 therefore also keeps the detector's sign after 30 periods (cycle 31 of the step). Within the open span the phase error then, `offset + 30 dT`, stays more than 100 ps inside half a reference period, so the sign cannot wrap. The check step decides as follows:
+A count of exactly 32 leaves the sign of the error open from about 64 ps a cycle fast to 60 ps slow. At the slow end of the range with N = 8 that is more than a whole band (one band is about 49 ps a cycle at ff_cold), so the count alone would assert `cal_fail` for a target that band 63 holds. The check step at band 63 therefore also keeps the detector's sign after 30 periods (cycle 31 of the step). Within the open span the phase error then, `offset + 30 dT`, stays more than 100 ps inside half a reference period, so the sign cannot wrap. The check step decides as follows:
 
 | band | count | sign after 30 periods | result |
 |---|---|---|---|
 | 63 (fine 192) | 33 or more | any | `cal_fail` |
-| 63 (fine 192) | 32 | early | `cal_fail` (faster than the target by more than offset/30, about 9 ps a cycle) |
+| 63 (fine 192) | 32 | early | `cal_fail` (faster than the target by more than offset/30, 1.3 to 3.2 ps a cycle) |
 | 63 (fine 192) | 32 | late | in range |
 | 0 (fine 0) | 31 or less | any | `cal_fail` |
 | 0 (fine 0) | 32 or more | any | in range |
@@ -89,7 +89,7 @@ The fine search keeps a search code, which starts at 96 in the band found. Each 
 | size (LSB) | 40 | 28 | 20 | 14 | 10 | 7 | 5 | 3 | 2 |
 | M (periods, at least) | 2 | 2 | 3 | 4 | 6 | 8 | 10 | 13 | 16 |
 
-Because of the restart offset, a run at the target reads late, and its sign flips only at a code offset/(M dt) faster, where dt is the phase step of one fine LSB in a cycle. Each run therefore goes that much below the search code, with dt = 18.56 ps / scale from the gain scale (18.56 ps is 16 times the 1.16 ps of unity scale). Where dt is small the run is lengthened, to the next of 2, 3, 4, 6, 8, 10, 13, 16, 18, 24, 32 or 40 periods, until this shift is at most 40 LSB, so that the shift, and the error of the offset taken, stay small against the step sizes. A run whose shifted code would fall below 0 runs at 0, and if it reads late it leaves the search code where it is, because it only says that the target lies below the shift. Every step is smaller than the sum of the steps after it, so a decision made wrong by what is left of the offset can still be undone, and M grows as the step shrinks, which keeps the drift of a run well inside half a reference period. A step takes M + 3 cycles and the search takes 104 cycles (416 ns) at unity scale. It ends within about 2 LSB of the target, which the pull-in takes up (see below). A last step of 1 LSB and 18 periods cost 21 cycles or more, longer than the pull-in needs for the same error. A target within about 12 LSB of fine code 0 cannot be reached by an unclamped run in the last steps, so such a search ends a few LSB high (the unit bench lists this case as a miss).
+Because of the restart offset, a run at the target reads late, and its sign flips only at a code offset/(M dt) faster, where dt is the phase step of one fine LSB in a cycle. Each run therefore goes that much below the search code, with dt = 18.56 ps / scale from the gain scale (18.56 ps is 16 times the 1.16 ps of unity scale). Where dt is small the run is lengthened, to the next of 2, 3, 4, 6, 8, 10, 13, 16, 18, 24, 32 or 40 periods, until this shift is at most 40 LSB, so that the shift, and the error of the offset taken, stay small against the step sizes. A run whose shifted code would fall below 0 runs at 0, and if it reads late it leaves the search code where it is, because it only says that the target lies below the shift. Every step is smaller than the sum of the steps after it, so a decision made wrong by what is left of the offset can still be undone, and M grows as the step shrinks, which keeps the drift of a run well inside half a reference period. A step takes M + 3 cycles and the search takes 93 cycles (372 ns) at unity scale. It ends within about 2 LSB of the target, which the pull-in takes up (see below). A last step of 1 LSB and 18 periods cost 21 cycles or more, longer than the pull-in needs for the same error.
 
 ### Band step measurement
 
@@ -109,7 +109,7 @@ These are `cold` runs of `build/bin/nosgear_model` at N = 8 to 16 and `place` 0,
 
 The last run is not followed by a restart. Its code sat where the phase error returns to zero after M periods, so the search code is loaded and the ring runs on into the wide gear with a phase error near zero. A search that ends on fine 0 or 192 moves the band by one and runs once more (once a cold path). It then asserts `cal_fail` if the band is at the end of the range and the search code on the matching rail, and otherwise hands over to the wide gear, whose own band hop goes on from there.
 
-The search leaves an error of a few LSB, set mostly by how far the real restart offset lies from 270 ps and by the error of the scale. The wide gear would take about 1 us to close it, so for the first 64 cycles of acquisition after the searches, or until lock, the filter runs the pull-in gains (`kp_pull` and `ki_pull`). Their reset values are about 10 times the wide gear's KP and KI. At half these values (the older reset values) a search that ends 4 LSB off rings for several hundred cycles in the model, and a 12 % change of the scale moved the cold lock of one case from 1.3 to 4.4 us. They have registers of their own because they never run in lock, so the wide gains, which set the bandwidth in lock, can be changed without changing the pull-in.
+The search leaves an error of a few LSB, set mostly by how far the real restart offset lies from the one taken and by the error of the scale. The wide gear would take about 1 us to close it, so for the first 64 cycles of acquisition after the searches, or until lock, the filter runs the pull-in gains (`kp_pull` and `ki_pull`). Their reset values are about 10 times the wide gear's KP and KI. At half these values (the older reset values) a search that ends 4 LSB off rings for several hundred cycles in the model, and a 12 % change of the scale moved the cold lock of one case from 1.3 to 4.4 us. They have registers of their own because they never run in lock, so the wide gains, which set the bandwidth in lock, can be changed without changing the pull-in.
 
 At N = 8 the slow end of the band search and the long runs of the fine search dominate. In the model the cold path reaches the wide gear about 390 cycles (1.56 us) after its first edge in the slowest case (`fit_step70.txt`, N = 8).
 
@@ -224,21 +224,21 @@ The slots are written by the loop in lock and can also be written through the po
 
 ## Restart offset and the divider
 
-The offset compensation holds a residual of about (offset error)/(18 dt), a few LSB for an offset within 40 ps of 270 ps. A divider whose first edge after the release comes after only a few DCO periods adds those periods to the offset: with the first edge on the third ring edge the offset is two DCO periods and about 100 ps (0.6 ns at 4 GHz, 1.1 ns at 2 GHz). That is more than the fine range can move the phase in the short early runs, and more than the gain scale's estimate of dt can compensate in the long ones, so the fine search then ends tens of LSB fast and the wide gear cannot close the rest. The searches need the divider's first edge one whole count after the release.
+The offset compensation leaves a residual of about (offset error)/(M dt) LSB, a few LSB for an offset within 40 ps of the one taken. The model bench compares the two at N = 16, 12 and 8 at every corner, from aligned restarts of the transistor DCO and divider wired as the top level wires them: the `restart_offset` row holds the difference within 40 ps, and the `restart_count` row requires the first divided edge on ck edge N. A divider whose first edge came one ring period later, or the release itself counted as an edge, would move the offset by a whole ring period (250 to 500 ps), and the fine search would then end tens of LSB off, which the wide gear cannot close. Because the offset is small, the last three runs of the fine search shift by at most 6 LSB at the reset value of `scale_n16`, so a target a few LSB above fine code 0 is still reached.
 
 ## Verification
 
 | check | command | result |
 |---|---|---|
-| unit testbench (Icarus) | `make test-rtl` | 235 passed, 0 failed, 1 listed miss |
+| unit testbench (Icarus) | `make test-rtl` | 236 passed, 0 failed |
 | reset testbench (Icarus) | `make test-rtl-reset` | `unknown_outputs = 0` |
 | lint (Verilator 5.046) | `make test-rtl-lint` | no warning with `-Wall` |
-| synthesis (Yosys) | `make test-rtl-synth` | 9003 generic cells, no latch, `p` and `ext` driven by flops only |
+| synthesis (Yosys) | `make test-rtl-synth` | 9409 generic cells, no latch, `p` and `ext` driven by flops only |
 | co-simulation smoke test | `make test-cosim-smoke` | passed |
 
-The unit testbench (`tests/rtl/nosgear_core_tb.sv`) drives the core with three stand-ins for the divided clock. In aligned mode the divided edges land 10 ps before or after the reference edge in a fixed order, so a count sampled on the rising edge fails it. In DCO mode a behavioural ring and divider restarts with `en`, gives its first divided edge a period and 270 ps (or 600 ps) after the release, and sets each period from the band and fine code, with 1 ps a fine LSB and 105 ps a band. In slip mode the divided clock runs free at a fixed period. The detector stand-in gives the period-6 limit cycle of a locked loop, forced runs of set length, or the sign of the nearest divided edge.
+The unit testbench (`tests/rtl/nosgear_core_tb.sv`) drives the core with three stand-ins for the divided clock. In aligned mode the divided edges land 10 ps before or after the reference edge in a fixed order, so a count sampled on the rising edge fails it. In DCO mode a behavioural ring and divider restarts with `en`, gives its first divided edge a period and 97 ps (the restart offset at N = 16 with the 50 ps output delay) or 600 ps after the release, and sets each period from the band and fine code, with 1 ps a fine LSB and 105 ps a band. In slip mode the divided clock runs free at a fixed period. The detector stand-in gives the period-6 limit cycle of a locked loop, forced runs of set length, or the sign of the nearest divided edge.
 
-The cases cover the cold start and its held cycle, refused writes (N of 7 and 17, W of 15 and 129, band steps of 193 and 200, an unmapped address, a stored fine code of 193), the filter's step and ramp in both gears (at the earlier gains 4, 64, 2 and 32, written), the gain scale against 16/N for N = 8 to 16 at three settings of `scale_n16` and its reset value, the band scale table, the band hop both ways with its compensation and with a step of 192 LSB, both rails, the hop as soon as the proportional step would pass a rail (both ways), the pull-in and wide gains of the 192 cycles after a hop with the three halving stages between them and the tracking gains kept with shifting disabled, the gain taper from wide gains of 48 and 768 to tracking gains of 2 and 32 in four stages of 8 cycles and its clearing by a preset, the reset values of `kp_pull` and `ki_pull`, writes of them and the pull-in step they give after a hop with the wide gains set apart (6 and 64), the step learned from a hop in the tracking gear and restarted by a register write (the filter cases run on the table of unity scales, `scale_table` set), the sigma-delta and the decoder, the lock detector (W, W - 1 and W + 1 edges, runs of 8, 9, 32 and 33, a rail, `shift_delay`, `loss_blocks`, `shift_disable`), the first block after a preset and after a reset pulse under a preset, each with divided edges that arrived after the last falling edge before the clear (lock exactly W + 2 cycles after it), a run of 12 before lock with shifting disabled, and the slipping loop 2, 3.5 and 6 % fast and slow with shifting on and off (no lock in 1000 cycles). The level cases are the refresh of a slot in lock, a hop 16 to 12 and a hop 15 to 16 from stored codes (N and codes on the edge after the write, `en` high throughout, `p` and `ext` changing once on a rising edge), a level without stored codes, stale codes cleared after three failed blocks (and not after two), stale codes cleared on the edge that counts a divided edge gained after a hop, the searches after the second loss of lock after a hop, and none after a preset. With the behavioural DCO, whose first divided edge comes a period and 270 ps after the release, and the measurement off, the band search finds the target band in 146 cycles (216 with full windows), the fine search ends within 3 LSB of the target in 104 cycles, the wide gear pulls in at `kp_pull` and `ki_pull` for 64 cycles, reaches its own gains after three stages of 8 cycles, and the loop then locks, and it locks again with pull-in gains of 40 and 640 and wide gains of 6 and 96. With the measurement on, a band step of 105 LSB and the target at fine 150, the search ends within 3 LSB of it, the step is measured within 7 LSB of 105 from a seed of 80 (the neighbour's last step is 7 LSB), and the loop locks. With a 600 ps restart offset each fine step moves its search code by its size in the detector's direction (or holds it after a late run on fine 0) and runs below it by the offset weight, a search that ends on a rail runs again one band over, and targets beyond band 63 and band 0 assert `cal_fail` without lock. At the ends of the range, where the check step counts exactly 32 edges, a slowest code 40 ps a cycle slower than the target is in range and locks, one 20 ps a cycle faster asserts `cal_fail`, a fastest code 30 ps a cycle faster than the target is in range and locks, and one only 4 ps faster is still in range.
+The cases cover the cold start and its held cycle, refused writes (N of 7 and 17, W of 15 and 129, band steps of 193 and 200, an unmapped address, a stored fine code of 193), the filter's step and ramp in both gears (at the earlier gains 4, 64, 2 and 32, written), the gain scale against 16/N for N = 8 to 16 at three settings of `scale_n16` and its reset value, the band scale table, the band hop both ways with its compensation and with a step of 192 LSB, both rails, the hop as soon as the proportional step would pass a rail (both ways), the pull-in and wide gains of the 192 cycles after a hop with the three halving stages between them and the tracking gains kept with shifting disabled, the gain taper from wide gains of 48 and 768 to tracking gains of 2 and 32 in four stages of 8 cycles and its clearing by a preset, the reset values of `kp_pull` and `ki_pull`, writes of them and the pull-in step they give after a hop with the wide gains set apart (6 and 64), the step learned from a hop in the tracking gear and restarted by a register write (the filter cases run on the table of unity scales, `scale_table` set), the sigma-delta and the decoder, the lock detector (W, W - 1 and W + 1 edges, runs of 8, 9, 32 and 33, a rail, `shift_delay`, `loss_blocks`, `shift_disable`), the first block after a preset and after a reset pulse under a preset, each with divided edges that arrived after the last falling edge before the clear (lock exactly W + 2 cycles after it), a run of 12 before lock with shifting disabled, and the slipping loop 2, 3.5 and 6 % fast and slow with shifting on and off (no lock in 1000 cycles). The level cases are the refresh of a slot in lock, a hop 16 to 12 and a hop 15 to 16 from stored codes (N and codes on the edge after the write, `en` high throughout, `p` and `ext` changing once on a rising edge), a level without stored codes, stale codes cleared after three failed blocks (and not after two), stale codes cleared on the edge that counts a divided edge gained after a hop, the searches after the second loss of lock after a hop, and none after a preset. With the behavioural DCO, whose first divided edge comes a period and 97 ps after the release, and the measurement off, the band search finds the target band in 146 cycles (216 with full windows), the fine search ends within 3 LSB of the target in 93 cycles, the wide gear pulls in at `kp_pull` and `ki_pull` for 64 cycles, reaches its own gains after three stages of 8 cycles, and the loop then locks, and it locks again with pull-in gains of 40 and 640 and wide gains of 6 and 96. With the measurement on, a band step of 105 LSB and the target at fine 150, the search ends within 3 LSB of it, the step is measured within 7 LSB of 105 from a seed of 80 (the neighbour's last step is 7 LSB), and the loop locks. With a 600 ps restart offset each fine step moves its search code by its size in the detector's direction (or holds it after a late run on fine 0) and runs below it by the offset weight, a search that ends on a rail runs again one band over and ends within 3 LSB of a target 10 LSB above fine code 0 there, and targets beyond band 63 and band 0 assert `cal_fail` without lock. At the ends of the range, where the check step counts exactly 32 edges, a slowest code 40 ps a cycle slower than the target is in range and locks, one 20 ps a cycle faster asserts `cal_fail`, a fastest code 30 ps a cycle faster than the target is in range and locks, and one only 4 ps faster is still in range.
 
 The reset testbench (`tests/rtl/nosgear_reset_tb.sv`) holds the reset for three cycles and releases it for eight, with the divided clock running. It checks every output of the core for an unknown bit after the reset is applied, after three cycles in reset and on each of the eight cycles after the release, and prints `unknown_outputs = N`, the number of outputs with an unknown bit at any check. It prints no figure and exits non-zero if it does not complete its ten checks. It is built by `make build/rtl/nosgear_reset_tb` and run with `vvp -n build/rtl/nosgear_reset_tb`.
 
