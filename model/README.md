@@ -180,6 +180,7 @@ A target outside the DCO range is set with `cold` without `place`, by `dco_scale
 | `band_step` | all | the filter's band step estimate at the last cycle, fine LSB |
 | `band_step_calibrated` | cold | the estimate at the first cycle with `lock` |
 | `dt_ps`, `kp_track_dt_ps`, `kp_wide_dt_ps` | cold | at the last cycle: N times the table's period step of one fine LSB at the codes in force, and KP dt of each gear at the reset gains with the logic's gain scale |
+| `restart_offset_taken_ps` | cold | the restart offset that the logic's searches take at this N, ps |
 | `lock_drops`, `band_moves` | cold with `run_on` | falls of lock after the first lock, and the bands moved during `run_on` |
 | `reg_error` | all | 1 when `reg_error` was asserted in any cycle |
 | `metastable_cycles` | all | cycles in the detector's window |
