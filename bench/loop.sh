@@ -62,15 +62,15 @@ whole_run() {
   shift_cycle=$(echo "$summary" | value shift_cycle || true)
   if [ -n "$shift_cycle" ]; then
     tracking=$(echo "$summary" | value tracking_cycles)
-    [ "$tracking" -eq 32 ] || echo "# $tracking tracking cycles in the record, not 32" >&2
+    [ "$tracking" -eq "$tracking_cycles" ] || echo "# $tracking tracking cycles in the record, not $tracking_cycles" >&2
   fi
   echo "start_error_ps = $first_error"
   held_from_lock closed_table.txt
   cp closed_table.txt loop_table.txt
 
-  # The deterministic jitter (dj_pp_ps) is taken over the tracking cycles, which begin at the
-  # shift one cycle after lock, so its window holds the hand-over from the pull-in gains and
-  # the filter's three halving stages down to the tracking gains.
+  # The deterministic jitter (dj_pp_ps) is taken over the tracking cycles after the hand-over,
+  # where the tracking gains run on their own. The hand-over from the pull-in gains through the
+  # filter's halving stages has its own peak to peak (hand_over_pp_ps).
 
   # POWER
   # Mean supply power over whole reference cycles: the tracking gear from its first cycle to
@@ -97,7 +97,7 @@ whole_run() {
 # Ten reference cycles on transistors start in lock, in the wide gear from the deck's own
 # preset with a phase error of check_start_error. They must hold the right count in every
 # divided period and correct with the right sign, and the model is compared with them. The
-# settling run from the deck's start error, the lock and the 32 tracking cycles then run with the
+# settling run from the deck's start error, the lock and the tracking cycles then run with the
 # behavioural DCO and divider.
 split_run() {
   echo "# split run: ten transistor cycles in lock, and the settling run with the behavioural DCO and divider"
@@ -171,7 +171,8 @@ loop_summary() {
   local name=$1 summary rows first_time early=()
   [ "${2:-}" = --early ] && early=(--early "v(early)")
   summary=$("$meas" loop "$name.txt" --ref "v(ref)" --div "v(div)" --lock "v(lock)" --gear "v(gear)" "${early[@]}" \
-    --threshold "$threshold" --window-ps 10 --table "${name}_table.txt") || bench_fail "the loop summary of $name failed"
+    --threshold "$threshold" --window-ps 10 --hand-over "$hand_over_cycles" --table "${name}_table.txt") ||
+    bench_fail "the loop summary of $name failed"
   rows=$(grep -vc '^#' "${name}_table.txt" || true)
   [ "$rows" -ge 2 ] || bench_fail "${name}_table.txt holds $rows cycles"
   first_time=$(awk '!/^#/ {print $2; exit}' "${name}_table.txt")

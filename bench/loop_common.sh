@@ -23,14 +23,19 @@ record_levels=0                    # 1 adds the filter level to the record
 
 # The wide gear runs at the reset values of the pull-in registers, the gains the logic uses
 # for the first 64 cycles after its searches, and the gear shifts on the cycle after lock, so
-# that the run reaches its 32 tracking cycles within the CPU budget. The tracking gear runs at
-# its reset values. The filter takes that fall of the gains in three halving stages of 8
-# cycles, so only the last 8 of the 32 tracking cycles run at the tracking gains themselves.
+# that the run reaches the tracking gear within the CPU budget. The tracking gear runs at its
+# reset values. The filter takes that fall of the gains in halving stages of 8 cycles, and those
+# first tracking cycles are the hand-over. The deterministic jitter is taken over the
+# jitter_cycles after it, where the tracking gains run on their own.
 kp_wide=48
 ki_wide=768
 kp_track=3
 ki_track=48
 shift_delay=1
+hand_over_cycles=$(awk -v kp="$kp_wide" -v ki="$ki_wide" -v kt="$kp_track" -v it="$ki_track" '
+  BEGIN { while (kp / 2 > kt || ki / 2 > it) { kp /= 2; ki /= 2; stages++ } print 8 * stages }')
+jitter_cycles=24
+tracking_cycles=$((hand_over_cycles + jitter_cycles))
 
 meas=$nosmeas
 image=$root/build/cosim/nosgear_cosim
@@ -115,7 +120,7 @@ plate_conditions() {
 
 # DECK
 # deck NAME PLUSARGS REF_DELAY STOP_TIME [END]
-# END is "shift" to end the run 32 tracking cycles after the gear shift, or empty. REF_DELAY
+# END is "shift" to end the run tracking_cycles after the gear shift, or empty. REF_DELAY
 # "none" holds the reference low for the whole run.
 deck() {
   local name=$1 plusargs=$2 ref_delay=$3 stop=$4 end=${5:-} i levels
@@ -172,13 +177,13 @@ deck() {
     # gave back the time the shunt cost at ss_hot.
     echo "option method=trap rshunt=1e9 klu"
     if [ "$end" = shift ]; then
-      # The run pauses at the gear shift and goes on for 32.5 reference cycles, so the table
-      # holds exactly 32 tracking cycles with their divided edges.
+      # The run pauses at the gear shift and goes on for tracking_cycles and half a reference
+      # cycle, so the table holds exactly tracking_cycles with their divided edges.
       echo "stop when v(gear) > $threshold"
       echo "tran $step $stop 0 $step uic"
       echo "let shift_time = time[length(time) - 1]"
       echo "if shift_time < $(calc "$stop - 2 * $step")"
-      echo "  let end_time = shift_time + $(calc "32.5 * $ref_period")"
+      echo "  let end_time = shift_time + $(calc "($tracking_cycles + 0.5) * $ref_period")"
       echo "  echo shift_time = \$&shift_time"
       echo "  delete all"
       echo "  stop when time > \$&end_time"

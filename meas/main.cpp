@@ -24,7 +24,8 @@ const char* const usage_text = R"(usage:
   nosmeas delay FILE FROM TO --threshold V [--from S] [--to S]
   nosmeas pkpk  [FILE|-] [--column C]
   nosmeas loop  FILE --ref REF --div DIV --lock LOCK --gear GEAR --threshold V
-                --window-ps W [--early EARLY] [--from S] [--to S] [--table OUT]
+                --window-ps W [--hand-over K] [--early EARLY] [--from S] [--to S]
+                [--table OUT]
 
 FILE is ngspice wrdata output written with wr_singlescale and wr_vecnames.
 Signals are picked by their header name, e.g. v(ck). Times are in seconds.
@@ -44,7 +45,9 @@ Signals are picked by their header name, e.g. v(ck). Times are in seconds.
          (high above the threshold, GEAR high in the tracking gear),
          sampled at each rising REF edge. A figure that depends on a lock or
          shift that never happened is replaced by a line starting with '#'.
-         --early samples the detector's decision at the falling REF edge
+         dj_pp_ps is the peak to peak over the tracking cycles after the
+         first K (--hand-over, 0 by default), and hand_over_pp_ps over
+         those K. --early samples the detector's decision at the falling REF edge
          after each rising one and adds it to the table.
 
 Errors go to stderr with exit status 1, usage errors with exit status 2.
@@ -248,13 +251,20 @@ int run_loop(int argc, char** argv)
 {
     const Arguments arguments(argc, argv,
                               {"--ref", "--div", "--lock", "--gear", "--threshold", "--window-ps", "--from", "--to",
-                               "--table", "--early"},
+                               "--table", "--early", "--hand-over"},
                               {});
     const auto record = read_record(arguments.positional(1, 0));
     const double threshold = arguments.number("--threshold");
     const double window = arguments.number("--window-ps") * 1e-12;
     if (!(window > 0))
         throw UsageError("--window-ps must be positive");
+    int hand_over = 0;
+    if (arguments.has("--hand-over")) {
+        const double value = arguments.number("--hand-over");
+        if (value < 0 || value != std::floor(value) || value > 1e6)
+            throw UsageError("--hand-over needs a whole number of cycles");
+        hand_over = int(value);
+    }
 
     const auto& lock = record.column(arguments.text("--lock"));
     const auto& gear = record.column(arguments.text("--gear"));
@@ -279,7 +289,7 @@ int run_loop(int argc, char** argv)
             cycle.early = sample_at(record.time, early, *next) > threshold;
         }
     }
-    const auto summary = summarize(cycles, window);
+    const auto summary = summarize(cycles, window, hand_over);
 
     // TABLE
     if (arguments.has("--table")) {
@@ -313,10 +323,16 @@ int run_loop(int argc, char** argv)
         std::printf("# gear never shifted to tracking\n");
     }
     std::printf("lock_cycles = %d\n", summary.lock_cycles);
+    if (summary.shift_cycle)
+        std::printf("dj_cycles = %d\n", summary.dj_cycles);
     if (summary.dj_pp)
         std::printf("dj_pp_ps = %.6f\n", *summary.dj_pp * 1e12);
     else if (summary.shift_cycle)
-        std::printf("# fewer than 2 tracking cycles, no dj_pp_ps\n");
+        std::printf("# fewer than 2 tracking cycles after the hand-over, no dj_pp_ps\n");
+    if (summary.hand_over_pp)
+        std::printf("hand_over_pp_ps = %.6f\n", *summary.hand_over_pp * 1e12);
+    else if (summary.shift_cycle && hand_over > 0)
+        std::printf("# fewer than 2 hand-over cycles, no hand_over_pp_ps\n");
     std::printf("error_final_ps = %.6f\n", summary.error_final * 1e12);
     return 0;
 }

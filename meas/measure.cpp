@@ -216,10 +216,12 @@ double peak_to_peak(const std::vector<double>& values)
 
 // LOOP SUMMARY
 
-LoopSummary summarize(const std::vector<LoopCycle>& cycles, double window)
+LoopSummary summarize(const std::vector<LoopCycle>& cycles, double window, int hand_over)
 {
     if (cycles.empty())
         throw std::runtime_error("no reference cycle measured");
+    if (hand_over < 0)
+        throw std::runtime_error("the hand-over cannot be negative");
 
     LoopSummary summary;
     summary.cycles = int(cycles.size());
@@ -239,13 +241,22 @@ LoopSummary summarize(const std::vector<LoopCycle>& cycles, double window)
     }
 
     if (summary.shift_cycle) {
+        std::vector<double> settling;
         std::vector<double> tracking;
-        for (const auto& cycle : cycles)
-            if (cycle.phase.k >= *summary.shift_cycle)
+        for (const auto& cycle : cycles) {
+            if (cycle.phase.k < *summary.shift_cycle)
+                continue;
+            if (int(settling.size()) < hand_over)
+                settling.push_back(cycle.phase.error);
+            else
                 tracking.push_back(cycle.phase.error);
-        summary.tracking_cycles = int(tracking.size());
+        }
+        summary.tracking_cycles = int(settling.size() + tracking.size());
+        summary.dj_cycles = int(tracking.size());
         if (tracking.size() >= 2)
             summary.dj_pp = peak_to_peak(tracking);
+        if (settling.size() >= 2)
+            summary.hand_over_pp = peak_to_peak(settling);
     }
     return summary;
 }

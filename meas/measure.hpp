@@ -47,7 +47,9 @@ struct LoopSummary {
     std::optional<int> shift_cycle;
     int tracking_cycles = 0;
     int lock_cycles = 0;
+    int dj_cycles = 0;                     // tracking cycles after the hand-over
     std::optional<double> dj_pp;
+    std::optional<double> hand_over_pp;    // over the hand-over's own cycles
     double error_final = 0;
 };
 
@@ -74,6 +76,8 @@ double mean(const std::vector<double>& time, const std::vector<double>& values, 
 
 double peak_to_peak(const std::vector<double>& values);
 
-LoopSummary summarize(const std::vector<LoopCycle>& cycles, double window);
+// The first hand_over tracking cycles, while the filter's gains still fall to the tracking gains,
+// are kept out of dj_pp and given their own peak to peak.
+LoopSummary summarize(const std::vector<LoopCycle>& cycles, double window, int hand_over = 0);
 
 }

@@ -453,6 +453,31 @@ void test_library()
         expect(summary.dj_pp.has_value(), "dj_pp present");
         expect_near(*summary.dj_pp, 21e-12, 1e-18, "dj_pp");
         expect_near(summary.error_final, -2.5e-12, 1e-18, "final error");
+        expect(!summary.hand_over_pp.has_value() && summary.dj_cycles == 25, "no hand-over by default");
+    });
+
+    // Cycles 15 to 19 (-4, 4, 9, -6, -12) are the hand-over, and the 20 after it run from -5 to 6.
+    run("loop summary keeps the hand-over out of dj_pp", [] {
+        std::vector<LoopCycle> cycles;
+        for (size_t k = 0; k < loop_errors_ps.size(); ++k)
+            cycles.push_back({{int(k), k * 4e-9, loop_errors_ps[k] * 1e-12}, k >= 12, k >= 15, std::nullopt});
+        auto summary = summarize(cycles, 10e-12, 5);
+        expect(summary.tracking_cycles == 25 && summary.dj_cycles == 20, "25 tracking cycles, 20 after the hand-over");
+        expect(summary.dj_pp && summary.hand_over_pp, "both figures present");
+        expect_near(*summary.dj_pp, 11e-12, 1e-18, "dj_pp after the hand-over");
+        expect_near(*summary.hand_over_pp, 21e-12, 1e-18, "hand-over peak to peak");
+
+        summary = summarize(cycles, 10e-12, 24);
+        expect(summary.dj_cycles == 1 && !summary.dj_pp, "one cycle after the hand-over gives no dj_pp");
+        expect(summary.hand_over_pp && std::abs(*summary.hand_over_pp - 21e-12) < 1e-18, "hand-over of 24 cycles");
+
+        bool thrown = false;
+        try {
+            summarize(cycles, 10e-12, -1);
+        } catch (const std::exception&) {
+            thrown = true;
+        }
+        expect(thrown, "a negative hand-over must fail");
     });
 }
 
@@ -638,6 +663,25 @@ void test_command_line()
             expect_near(cell(table, 1, 2), sign * 30, 1e-3, "first error in table");
             expect(cell(table, 12, 3) == 0 && cell(table, 13, 3) == 1, "lock column");
             expect(cell(table, 15, 4) == 0 && cell(table, 16, 4) == 1, "gear column");
+        }
+    });
+
+    run("cli loop hand-over", [] {
+        for (const double sign : {1.0, -1.0}) {
+            const auto path = write_loop_record("loop_hand_over.txt", sign, true, true);
+            const std::string base = "loop " + path +
+                                     " --ref 'v(ref)' --div 'v(div)' --lock 'v(lock)' --gear 'v(gear)'"
+                                     " --threshold 0.35 --window-ps 10";
+            const auto outcome = call(base + " --hand-over 5");
+            expect(outcome.status == 0, "loop failed: " + outcome.errors);
+            expect(figure(outcome.output, "tracking_cycles") == 25, "tracking_cycles");
+            expect(figure(outcome.output, "dj_cycles") == 20, "dj_cycles");
+            expect_near(figure(outcome.output, "dj_pp_ps"), 11, 1e-3, "dj_pp_ps after the hand-over");
+            expect_near(figure(outcome.output, "hand_over_pp_ps"), 21, 1e-3, "hand_over_pp_ps");
+            for (const char* bad : {" --hand-over 2.5", " --hand-over -1", " --hand-over five"}) {
+                const auto refused = call(base + bad);
+                expect(refused.status == 2 && refused.output.empty(), std::string("refused:") + bad);
+            }
         }
     });
 

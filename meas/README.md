@@ -12,7 +12,7 @@ nosmeas measures the waveforms that the benches write with ngspice `wrdata` (wit
 | `mean FILE SIGNAL [--from S] [--to S]` | `mean` |
 | `delay FILE FROM TO --threshold V [--from S] [--to S]` | `delay_ps`, `delay_min_ps`, `delay_max_ps`, `count` |
 | `pkpk [FILE\|-] [--column C]` | `pkpk` |
-| `loop FILE --ref REF --div DIV --lock LOCK --gear GEAR --threshold V --window-ps W [--early EARLY] [--from S] [--to S] [--table OUT]` | lock summary, below |
+| `loop FILE --ref REF --div DIV --lock LOCK --gear GEAR --threshold V --window-ps W [--hand-over K] [--early EARLY] [--from S] [--to S] [--table OUT]` | lock summary, below |
 
 Crossings are interpolated linearly between samples, or with `--cubic` on the cubic through the two samples either side of the crossing (the chord next to either end of the record). A ring's edge bends within a few samples, so at 100 samples a cycle the chord moved single crossings by about 20 fs and a 12-cycle frequency by up to 35 kHz at 4.0 GHz, and the cubic about a fifth of that. A sample that equals the threshold counts as high, so rising and falling edges always alternate. The frequency is (n - 1)/(t_last - t_first) over the n rising crossings left in the window after the first K are skipped, and `cycles` is n - 1. The mean is time weighted (trapezoids), with the window ends interpolated, and the window must lie inside the record. `pkpk` reads one number a line, or field C of each line, and skips lines that start with `#`.
 
@@ -33,10 +33,12 @@ For every rising edge of REF the nearest rising edge of DIV is taken, and the er
 | `shift_cycle` | first cycle with GEAR high |
 | `tracking_cycles` | cycles from the shift to the end of the run |
 | `lock_cycles` | cycles at the end of the run whose \|error\| is within the window, counted back to the first one outside it |
-| `dj_pp_ps` | peak to peak error over the tracking cycles |
+| `dj_cycles` | tracking cycles after the first K (`--hand-over K`, 0 by default) |
+| `dj_pp_ps` | peak to peak error over those cycles |
+| `hand_over_pp_ps` | peak to peak error over the first K tracking cycles, with K of at least 2 |
 | `error_final_ps` | error of the last cycle |
 
-When lock is never asserted, `lock_cycle` is replaced by the line `# lock never asserted`. When the gear never shifts, `shift_cycle`, `tracking_cycles` and `dj_pp_ps` are replaced by `# gear never shifted to tracking`. The exit status stays 0 in both cases because the record itself was valid, so the missing figures are left for sign-off to fail. `--table OUT` writes the per-cycle table for plots and for the model comparison:
+When lock is never asserted, `lock_cycle` is replaced by the line `# lock never asserted`. When the gear never shifts, `shift_cycle`, `tracking_cycles`, `dj_cycles`, `dj_pp_ps` and `hand_over_pp_ps` are replaced by `# gear never shifted to tracking`, and a figure with fewer than 2 cycles behind it is replaced by a line starting with `#`. The exit status stays 0 in both cases because the record itself was valid, so the missing figures are left for sign-off to fail. `--table OUT` writes the per-cycle table for plots and for the model comparison:
 
 | column | meaning |
 |---|---|
