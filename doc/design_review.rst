@@ -329,7 +329,9 @@ the key given.
        at 2.0 GHz.
      - high
      - Offset by N, with the divider and receiver part measured at calibration.
-     - Not built yet (``start_delay_by_band``).
+     - The offset is taken by N from the target period, with the divider part fixed at the
+       middle of its corner spread. ``model`` bench restart runs at N = 16, 12 and 8, row
+       ``restart_offset``.
    * - 25
      - ``cal_fail`` is dead just beyond the fastest code.
      - high
@@ -380,7 +382,8 @@ the key given.
      - medium
      - A 12 ps start that the pull-in gains close within the first block, cycles counted from
        lock, registers and windows printed.
-     - ``loop`` bench at every corner.
+     - ``loop`` bench at every corner, with the deterministic jitter taken over the 24 cycles
+       after the gear's hand-over and the hand-over given on its own (``hand_over_jitter``).
    * - 34
      - The loop's cost is judged in load-dependent minutes, and the step check's rule cannot
        pass for a bang-bang loop.
@@ -415,7 +418,8 @@ the key given.
      - A restart offset by band code is right at one corner only.
      - high
      - Offset by N, measured at calibration.
-     - Not built yet (``start_delay_by_band``).
+     - The offset is taken by N, not by band. ``model`` bench restart runs and cold lock at every
+       corner, rows ``restart_offset`` and ``cold_lock``.
    * - 39
      - Run limits from the window alone bring back the slipping lock.
      - high
@@ -468,3 +472,25 @@ the key given.
        enough to hand over within 1 LSB.
      - ``loop`` bench lock cycle at every corner. The fine search's hand-over is not built yet
        (``large_errors``).
+
+Review of the rebuilt DCO's landing
+-----------------------------------
+
+Finding 54 is built in this release. The other findings of this review, and those of the review
+of the fourth DCO's plan (47 to 53), are not yet listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 54
+     - Cold lock fails on the ring's real start, and the model hides it.
+     - high
+     - Glitch-free divider clock, first divided edge on ck edge N at either rest level, offset
+       by N.
+     - ``model`` bench restart runs, rows ``restart_count``, ``restart_offset``, ``cold_lock``.

@@ -45,8 +45,9 @@ model). `tools/plots.sh` redraws the plots from those runs into `build/plots/`; 
 
 Figures from the CI run of 2026-12-21 at commit 9f8ff86 (clean clone, `.ci/run`), each row
 naming its bench, except the rows of the `dco`, `model` and `loop` benches, which changed on
-2026-12-22 and come from their `signoff sim` runs at each corner that day (commits c3e2359,
-2040f59 and b0dcd38). "schematic" means transistor schematics with junction areas and estimated wire
+2026-12-22 and come from their `signoff sim` runs at each corner that day (`dco` at commit
+c3e2359, `model` at commit 885c9e4 with the 50 ps logic delay that the datasheet names, and
+`loop` at commit 6183ce6). "schematic" means transistor schematics with junction areas and estimated wire
 loads (nothing is drawn or extracted); "model" means the loop model fitted at that corner by the
 `model` bench, with its noise off. Bold figures miss their row.
 
@@ -58,17 +59,19 @@ loads (nothing is drawn or extracted); "model" means the loop model fitted at th
 | fine step at 4.0 GHz (MHz) | at most 2.0 | 1.722 | **2.093** | 1.518 | `dco`, schematic |
 | least band overlap of bands 31 and 32, worst of 10 mismatch seeds (%) | at least 25 at tt | 42.37 | | | `dco_mismatch`, schematic |
 | fine step at 4.0 GHz, worst of 10 mismatch seeds (MHz) | at most 2.0 at tt | 1.827 | | | `dco_mismatch`, schematic |
-| relock N = 12 to 16, shifting on (ns) | at most 500 (stretch 250) | 64 | 260 (stretch missed) | 132 | `model`, model |
-| relock, shifting disabled (ns) | at most 3000 | 412 | 412 | 220 | `model`, model |
-| cold lock, worst over N = 8, 12, 16 and six places in the band (ns) | at most 2000 | 1245 | 1137 | 1229 | `model`, model |
-| random jitter, 1 to 125 MHz at 4.0 GHz, tracking gear (ps rms) | at most 5 (stretch 4) | 1.25 | 1.75 | 0.87 | `model`, model estimate, noise on |
-| tracking-gear bandwidth at N = 16 (MHz) | 6.4 to 9.6 at tt (stretch: every corner) | 8.14 | 7.50 | 9.10 | `model`, model estimate, noise on |
-| wide-gear bandwidth at N = 16 (MHz) | below 25 | 15.65 | 13.55 | 18.85 | `model`, model estimate, noise on |
+| relock N = 12 to 16, shifting on (ns) | at most 500 (stretch 250) | 352 (stretch missed) | 372 (stretch missed) | 204 | `model`, model |
+| relock, shifting disabled (ns) | at most 3000 | 560 | 572 | 304 | `model`, model |
+| cold lock, worst over N = 8, 12, 16 and six places in the band (ns) | at most 2000 | 1097 | 1033 | 1145 | `model`, model |
+| restarts at N = 16, 12, 8 whose first divided edge misses ck edge N | 0 (project row) | 0 | 0 | 0 | `model` restart runs, schematic |
+| restart offset against the one the searches take, worst of N = 16, 12, 8 (ps) | within 40 (project row) | -7.0 | 33.7 | -34.2 | `model` restart runs, schematic |
+| random jitter, 1 to 125 MHz at 4.0 GHz, tracking gear (ps rms) | at most 5 (stretch 4) | 1.27 | 1.75 | 0.87 | `model`, model estimate, noise on |
+| tracking-gear bandwidth at N = 16 (MHz) | 6.4 to 9.6 at tt (stretch: every corner) | 8.00 | 7.12 | 8.89 | `model`, model estimate, noise on |
+| wide-gear bandwidth at N = 16 (MHz) | below 25 | 15.77 | 14.19 | 18.93 | `model`, model estimate, noise on |
 | falls of lock in 2^16 locked cycles with noise, both gears | 0 (project row) | 0 | 0 | 0 | `model`, model estimate, noise on |
-| reference cycles held within +-10 ps at the end of the run | at least 32 | 50 | 50 | 50 | `loop`, schematic |
-| divided-clock phase error in the tracking gear, noiseless (ps pk-pk) | at most 12 | 9.35 | 8.46 | 6.70 | `loop`, schematic |
+| reference cycles held within +-10 ps at the end of the run | at least 32 | 66 | 66 | 66 | `loop`, schematic |
+| divided-clock phase error in the tracking gear after the hand-over, noiseless (ps pk-pk) | at most 12 | 2.20 | 3.47 | 2.27 | `loop`, schematic |
 | supply power at 4.0 GHz in lock, analog blocks (mW) | at most 12 at tt | 1.18 | | | `loop`, schematic |
-| model against the transistor loop, phase step (%) | at most 20 | 0.78 | 2.87 | 3.15 | `loop`, schematic and model |
+| model against the transistor loop, phase step (%) | at most 20 | 0.85 | 2.09 | 2.46 | `loop`, schematic and model |
 | logic bench: failed cases, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 47, 0 | | | `logic`, model around the RTL |
 | divided periods with a wrong count, hops and restarts included | 0 (project row) | 0 | 0 | 0 | `divider`, schematic |
 | detector sign errors, offset (ps) | 0, within 2 (project rows) | 0, -0.50 | 0, -0.54 | 0, -0.50 | `bbpd`, schematic |
@@ -80,10 +83,11 @@ The `model` rows with noise on are estimates: the model draws the ring's white a
 from the DCO noise bench (impulse sensitivity from charge kicks and .noise at the cycle's bias
 points, with BSIM-CMG's default flicker parameters), the detector's input noise and a reference
 with a white floor of -160 dBc/Hz (0.10 ps rms). The relock and cold-lock rows have the noise off.
-Relock at ss_hot has two outcomes that the wide gear's overshoot after the hop decides, 60 to 110
-ns or 236 to 308 ns when the DCO table is scaled by a few parts in 10^5 (model runs on the model
-bench's fits of 2026-12-21 at commit 93e4752), and the CI run took the slow one, over the stretch
-row's 250 ns.
+Every model row is given with the logic's outputs acting 50 ps after the reference edge. That
+delay adds about 12 ps to a hop's start error, so relock takes 352 / 372 / 204 ns against 52 /
+92 / 120 ns with none, over the stretch row's 250 ns at tt and ss_hot, and with the DCO table
+scaled by up to 4 parts in 10^4 it reaches 544 ns at ss_hot (`relock_logic_delay` in
+`signoff/pending`). Cold lock holds at every corner for delays from 25 to 100 ps.
 
 The loop is one whole-transistor run at every corner. It starts from preset codes with the
 divided edge 12 ps late, outside the +-10 ps window. The bench sets W = 16, the wide gear at the
@@ -91,13 +95,16 @@ pull-in registers' reset values (KP 48/16 LSB, KI 768/4096 LSB a cycle), the tra
 reset values (KP 3/16, KI 48/4096), both scaled by 42/64 at N = 16, and `shift_delay` 1. Lock
 asserts at reference cycle 19, the end of the first block, and the tracking gear follows one
 cycle later. The filter then takes the fall from the pull-in gains in halving stages of 8 cycles
-(24/384, 12/192, 6/96), so the tracking gains themselves run the last 8 of the 32 tracking
-cycles. The deterministic jitter is taken over those 32 cycles, so its window holds the shift and
-the taper. It comes from noiseless transients and says nothing of random jitter. The model
-comparison covers the step response up to the first decision within 0.5 ps of zero. The power
-figure leaves out the logic. On an otherwise idle machine the bench took 23.8 / 22.7 / 26.5
-CPU-minutes at tt / ss_hot / ff_cold, of which the closed run took 74,336 / 71,475 / 81,406 time
-points and 279,519 / 260,506 / 315,210 Newton iterations (`signoff sim` at commit fa07784).
+(24/384, 12/192, 6/96), the hand-over, and the run goes on for 24 cycles at the tracking gains
+themselves, 68 cycles in all. The deterministic jitter is taken over those 24 cycles. It comes
+from noiseless transients and says nothing of random jitter. Over the hand-over the phase reaches
+9.27 / 13.01 / 9.62 ps pk-pk, a figure that single decisions near the detector's threshold decide
+(`hand_over_jitter` in `signoff/pending`). The model comparison covers the step response up to
+the first decision within 0.5 ps of zero. The power figure leaves out the logic. With the three
+corners at once (load 3 on 8 cores) the bench took 19.7 / 18.3 / 21.6 CPU-minutes at tt / ss_hot /
+ff_cold, of which the closed run took 96,786 / 93,040 / 105,861 time points and 363,716 / 339,694 /
+407,213 Newton iterations (`signoff sim` at commit 6183ce6 on 2026-12-22). Machines here have run
+the same points 1.7 to 1.9 times slower.
 
 The DCO misses its fine step at ss_hot (2.09 MHz against 2.0), because the LVT coarse switches'
 on-resistance makes the fine LSB 11 % larger in the bands that hold 4.0 GHz there than in band 0
@@ -105,7 +112,8 @@ on-resistance makes the fine LSB 11 % larger in the bands that hold 4.0 GHz ther
 Seven sizings were tried (`doc/failures.md`, rebuilt DCO), and the row stands in
 `signoff/pending`. Also open there, each with its figures: the flow and its hold fault, the
 sequencer's standby state, the wide gear's run limit in lock and its bandwidth at N = 8 at
-ff_cold, the stretch relock at ss_hot, one cold start at doubled wire loads, the loop's step at
+ff_cold, the stretch relock at tt and ss_hot, relock with the table scaled, the jitter over the
+gear's hand-over, one cold start at doubled wire loads, the loop's step at
 ss_hot, the overlap and fine step at three corner crossings, and the parts of the last design
 review that are not built yet. `doc/datasheet.md` gives the blocks, the noise, mismatch,
 crossing and wire-load studies, and `doc/failures.md` what failed on the way.
@@ -134,8 +142,8 @@ The ASAP7 kit is read from `$PDK_ROOT/asap7`.
 ## Commands
 
 The main job, the loop model at the typical corner: the block benches, the DCO noise bench, the
-fit, the relock and cold-lock runs and the noise runs (3.9 minutes of CPU at tt at a load of 4.5
-to 7, `signoff sim` at commit 2040f59 on 2026-12-22):
+fit, the restart runs of the DCO and divider, the relock and cold-lock runs and the noise runs
+(3.2 minutes of CPU at tt at a load of 3 to 4, `signoff sim` at commit 885c9e4 on 2026-12-22):
 
 ```
 make model
@@ -155,8 +163,8 @@ make check
 
 The unit tests alone (logic, model, measurement tool, mismatch writer, behavioural views, a few
 minutes) are `make test`. `make phase-noise` redraws the phase-noise plot from a model fit. The
-loop bench at tt is `make loop` (23.8 minutes of CPU on an otherwise idle machine, `signoff sim`
-at commit fa07784), `make loop-whole` runs it at all three corners, `make loop-step-check`
+loop bench at tt is `make loop` (19.7 minutes of CPU at a load of 3, `signoff sim` at commit
+6183ce6), `make loop-whole` runs it at all three corners, `make loop-step-check`
 compares the loop's steps at tt, and the DCO at all three corners is `make dco` (10.2 minutes of
 CPU over the three corners at a load of 4 to 8, `signoff sim` at commit c3e2359). `make dco-bounce` runs the DCO
 bench with the code lines' bounce check, which sign-off leaves out. Two studies run outside CI,

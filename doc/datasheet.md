@@ -75,10 +75,27 @@ ff_cold (schematic, 2026-12-22, commit c3e2359). That spread stays in the loop g
 The band step is measured in the fine search from the seed and learned again at each band hop
 made in lock, because the varactors follow the transistor corner while the coarse capacitors
 follow the passive spread. Over 2.0 to 4.0 GHz it spans 96 to 109 fine LSB at tt, 106 to 139 at
-ss_hot and 70 to 75 at ff_cold (same `dco` runs). The searches take the restart offset as a fixed
-270 ps. The model bench's fits put it at 266 / 299 / 245 ps at tt / ss_hot / ff_cold, the ring
-start of 206 / 211 / 202 ps and the divider's 87 / 123 / 63 ps less the receiver's 26 / 35 /
-20 ps (model bench, 2026-12-21, commit 93e4752). The constant is within 30 ps of every corner.
+ss_hot and 70 to 75 at ff_cold (same `dco` runs).
+
+Every search step starts from an aligned restart, and the divider gives its first divided edge on
+the ring's rising edge N after the release, whether ck rests high or low. The restart offset is
+then the logic's output delay, the ring's start less one ring period, and the divider delay. The
+ring's start follows its period (205 / 270 / 398 ps at 4.0 / 3.0 / 2.0 GHz at tt, and within
+about 5 ps of that at ss_hot and ff_cold), so the searches take the offset by N, as
+154 - 0.229 x 4000/N ps (97 ps at N = 16, 40 ps at N = 8). The model bench releases the DCO and
+divider together on transistors at N = 16, 12 and 8, and finds the offset -7 / +34 / -34 ps from
+the one taken at tt / ss_hot / ff_cold, the same at every N within 1.2 ps. The spread is mostly
+the divider delay's (85 / 121 / 62 ps), and the `restart_offset` row holds it within 40 ps
+(`model` bench restart runs, schematic, 2026-12-22, commit 885c9e4).
+
+The logic's outputs (`band`, `fine`, `p`, `ext`, `en` and `restart`) must reach the blocks
+50 ps after the rising edge of `ref` at the receiver output, and every model figure below is
+given at that delay. The searches' offset holds the 50 ps, so cold lock holds for 25 to 100 ps:
+over N = 8 to 16 and six places in the band the worst cold lock is within 1249 ns at every corner
+from 25 to 100 ps, while at 0 ps one start at ff_cold never settles (model, the model bench's
+fits of 2026-12-22, noise off). A hop has no restart, but its start error grows by the delay
+times (1 - N_old/N_new), about 12 ps at 50 ps from 12 to 16, which slows relock (see Results).
+The flow that would hold the logic to 50 ps is not built yet.
 
 A rise in the selected gains acts on the next edge, but a fall is taken in halving stages of 8
 cycles. Each of KP and KI is the larger of its stage value and its selection, so the pull-in gains
@@ -92,14 +109,14 @@ cycle after lock, ended its tracking cycles at -10.5 ps at tt and -18.4 ps at ff
 window through all 32 tracking cycles at every corner and ended at -0.43 / -0.92 / -1.09 ps
 (`loop` bench, tt / ss_hot / ff_cold, schematic, 2026-12-21, logic of commit 93e4752 and bench of
 commit 2e7cbbb). In the model the worst cold lock over N = 8, 12 and 16 and six places in the band
-is 1245 / 1137 / 1229 ns with the taper (model bench, same runs as above, noise off).
+is 1097 / 1033 / 1145 ns with the taper (model bench, 2026-12-22, commit 885c9e4, noise off).
 
 ## Results
 
 Figures from the CI run of 2026-12-21 at commit 9f8ff86 (clean clone, `.ci/run`), each row
 naming its bench, except the rows of the `dco`, `model` and `loop` benches, which changed on
-2026-12-22 and come from their `signoff sim` runs at each corner that day (commits c3e2359,
-2040f59 and b0dcd38). "schematic" means transistor schematics with junction areas and estimated wire
+2026-12-22 and come from their `signoff sim` runs at each corner that day (`dco` at commit
+c3e2359, `model` at commit 885c9e4 with the 50 ps logic delay, and `loop` at commit 6183ce6). "schematic" means transistor schematics with junction areas and estimated wire
 loads; nothing is drawn or extracted. "model" means the loop model fitted at that corner by the
 `model` bench from the block benches run there, with its noise off. Bold figures miss their row.
 
@@ -111,17 +128,19 @@ loads; nothing is drawn or extracted. "model" means the loop model fitted at tha
 | fine step at 4.0 GHz | at most 2.0 MHz | 1.722 | **2.093** | 1.518 | `dco`, schematic |
 | band overlap of bands 31 and 32, worst of 10 mismatch seeds | at least 25 % at tt | 42.37 | | | `dco_mismatch`, schematic |
 | fine step at 4.0 GHz, worst of 10 mismatch seeds | at most 2.0 MHz at tt | 1.827 | | | `dco_mismatch`, schematic |
-| relock N = 12 to 16 from stored codes, shifting on | at most 500 ns (stretch 250) | 64 | 260 (stretch missed) | 132 | `model`, model |
-| relock, shifting disabled | at most 3000 ns | 412 | 412 | 220 | `model`, model |
-| cold lock with the searches, worst of 18 runs | at most 2000 ns | 1245 | 1137 | 1229 | `model`, model |
-| lock held at the end of the run | at least 32 cycles | 50 | 50 | 50 | `loop`, schematic |
-| deterministic jitter, tracking gear, N = 16 | at most 12 ps pk-pk | 9.35 | 8.46 | 6.70 | `loop`, noiseless, schematic |
+| relock N = 12 to 16 from stored codes, shifting on | at most 500 ns (stretch 250) | 352 (stretch missed) | 372 (stretch missed) | 204 | `model`, model |
+| relock, shifting disabled | at most 3000 ns | 560 | 572 | 304 | `model`, model |
+| cold lock with the searches, worst of 18 runs | at most 2000 ns | 1097 | 1033 | 1145 | `model`, model |
+| restarts at N = 16, 12 and 8 whose first divided edge misses ck edge N (project row) | 0 | 0 | 0 | 0 | `model` restart runs, schematic |
+| restart offset against the one the searches take, worst of N = 16, 12 and 8 (project row) | within 40 ps | -7.0 | 33.7 | -34.2 | `model` restart runs, schematic |
+| lock held at the end of the run | at least 32 cycles | 66 | 66 | 66 | `loop`, schematic |
+| deterministic jitter, tracking gear, N = 16 | at most 12 ps pk-pk | 2.20 | 3.47 | 2.27 | `loop`, noiseless, schematic |
 | power at 4.0 GHz | at most 12 mW at tt | 1.18 | (0.87) | (1.69) | `loop`, schematic, analog blocks only |
 | receiver: edge of ref, duty cycle (project rows) | at most 20 ps, 48 to 52 % | 7.98, 50.05 | 12.54, 50.04 | 5.44, 50.05 | `refrx`, schematic |
-| model against transistors, phase step | within 20 % | 0.78 | 2.87 | 3.15 | `loop` and model |
-| random jitter, 1 to 125 MHz at 4.0 GHz, tracking gear | at most 5 ps rms (stretch 4) | 1.25 | 1.75 | 0.87 | `model`, model estimate, noise on |
-| tracking-gear bandwidth, N = 16 | 6.4 to 9.6 MHz at tt (stretch: every corner) | 8.14 | 7.50 | 9.10 | `model`, model estimate, noise on |
-| wide-gear bandwidth, N = 16 | below 25 MHz | 15.65 | 13.55 | 18.85 | `model`, model estimate, noise on |
+| model against transistors, phase step | within 20 % | 0.85 | 2.09 | 2.46 | `loop` and model |
+| random jitter, 1 to 125 MHz at 4.0 GHz, tracking gear | at most 5 ps rms (stretch 4) | 1.27 | 1.75 | 0.87 | `model`, model estimate, noise on |
+| tracking-gear bandwidth, N = 16 | 6.4 to 9.6 MHz at tt (stretch: every corner) | 8.00 | 7.12 | 8.89 | `model`, model estimate, noise on |
+| wide-gear bandwidth, N = 16 | below 25 MHz | 15.77 | 14.19 | 18.93 | `model`, model estimate, noise on |
 | falls of lock in 2^16 locked cycles with noise, both gears | 0 (project row) | 0 | 0 | 0 | `model`, model estimate, noise on |
 | logic bench failures, cases, reset unknowns | 0, at least 6, 0 | 0, 47, 0 | | | `logic`, RTL around the model |
 | routing violations, setup and hold slack | 0, at least 0, at least 0 | not built | | | `flow` |
@@ -129,10 +148,12 @@ loads; nothing is drawn or extracted. "model" means the loop model fitted at tha
 Relock is the time from the level write to the first of 32 reference cycles with the phase error
 within 10 ps. Cold lock is the same from the reset release. The cold-lock sweep places the target
 at six points across its band (0, 0.2, ... 1) by scaling the DCO's table, at N = 8, 12 and 16.
-Relock with shifting on has two outcomes at tt and ss_hot, set by how far the wide gear overshoots
-after the hop's start error of about 31 ps: with the DCO table scaled by 0.99996 to 1.00004 in
-nine steps it took 60 to 110 ns or 236 to 308 ns (model bench fits of 2026-12-21 at commit
-93e4752), and at ss_hot the CI run took the slow one, over the stretch row's 250 ns.
+Relock with shifting on is set by how far the wide gear overshoots after the hop's start error,
+34 / 43 / 30 ps at tt / ss_hot / ff_cold with the 50 ps logic delay (21 / 30 / 16 ps with none).
+With the DCO table scaled by 0.9996 to 1.0004 in eight steps it took 204 to 460 ns at tt, 336 to
+544 ns at ss_hot and 128 to 360 ns at ff_cold (model, the model bench's fits at commit 885c9e4),
+so the stretch row's 250 ns is missed at tt and ss_hot, and the 500 ns row at ss_hot in two of
+the eight (`relock_logic_delay` in `signoff/pending`).
 
 The transistor loop runs whole at every corner. It starts in the wide gear from preset codes with
 the divided edge 12 ps late, outside the +-10 ps window, with W = 16, the wide gear at the
@@ -141,9 +162,14 @@ reset values (KP 3/16, KI 48/4096), both scaled by `scale_n16` x 16/N = 42/64 at
 gear shift on the cycle after lock (`shift_delay` 1). The pull-in closes the start within the
 first block, lock asserts at cycle 19, the end of that block, and the tracking gear follows one
 cycle later. The filter takes the fall from the pull-in gains in three halving stages of 8
-cycles, so the last 8 of the run's 32 tracking cycles run at the tracking gains themselves. The
-cycles held are counted within +-10 ps at the end of the record, and the deterministic jitter is
-taken over the 32 tracking cycles, so its window holds the shift and the taper. The step is 3 ps. `make loop-step-check` on the rebuilt DCO (2026-12-22,
+cycles, the hand-over, and the run goes on for 24 cycles at the tracking gains themselves, 48
+tracking cycles and 68 in all. The cycles held are counted within +-10 ps at the end of the
+record. The deterministic jitter is taken over the 24 cycles after the hand-over, and the
+hand-over's own peak to peak is 9.27 / 13.01 / 9.62 ps at tt / ss_hot / ff_cold. Over the
+hand-over the phase follows the integrator error that the pull-in's limit cycle leaves at the
+shift, so that figure turns on single decisions near the detector's threshold: at ss_hot a divider
+0.015 ps slower read 8.46 ps there, and the model's step runs of this set-up over starts of 10 to
+14 ps read 4.7 to 14.6 ps (`hand_over_jitter` in `signoff/pending`). The step is 3 ps. `make loop-step-check` on the rebuilt DCO (2026-12-22,
 schematic) compares the closed runs at 1.25, 3 and 4 ps up to the first decision within 0.5 ps
 of zero, with each run's sigma-delta phase taken out, and the open runs with the gains at zero
 within 1 ps after a least-squares line is taken out of their difference. It shows 4 ps safe at
@@ -156,28 +182,27 @@ in `signoff/pending` (`loop_step_ss_hot`). The power figure
 leaves out the logic, which runs in Icarus in this run; the plan budgets it at 0.5 mW. The
 ss_hot and ff_cold power is shown for reference.
 
-| loop bench, `signoff sim` at commit fa07784, the three corners at once on an otherwise idle machine (load 3 on 8 cores) | tt | ss_hot | ff_cold |
+| loop bench, `signoff sim` at commit 6183ce6 on 2026-12-22, the three corners at once (load 3 on 8 cores) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| time points of the closed run | 74,336 | 71,475 | 81,406 |
-| Newton iterations of the closed run | 279,519 | 260,506 | 315,210 |
-| CPU of the closed run (min) | 20.9 | 19.9 | 23.3 |
-| CPU of the bench, whole (min) | 23.8 | 22.7 | 26.5 |
+| time points of the closed run | 96,786 | 93,040 | 105,861 |
+| Newton iterations of the closed run | 363,716 | 339,694 | 407,213 |
+| CPU of the closed run (min) | 17.8 | 16.2 | 19.6 |
+| CPU of the bench, whole (min) | 19.7 | 18.3 | 21.6 |
 
-Since then the fit and placement run shorter windows and stop the placement run on its divided
-edge, with the same preset and the same closed run: 16,219 / 16,128 / 16,387 time points at tt /
-ss_hot / ff_cold against 18,451 / 18,323 / 18,681, and 118 / 115 / 118 CPU-seconds at a load of
-5 to 7 against 142 / 122 / 142 in the CI run at 1a80c72 (`loop` bench, commit bf73f3a,
-2026-12-22).
+The 52-cycle run of the earlier bench took 74,336 / 71,475 / 81,406 time points and 23.8 / 22.7 /
+26.5 CPU-minutes on an otherwise idle machine (commit fa07784), and 12.8 / 13.2 / 16.0 on this
+day's machine (commit 885c9e4), so CPU minutes moved 1.7 to 1.9 times between machines for the same
+points.
 
-The model's phase record follows the transistor record within 0.78 / 2.87 / 3.15 % rms (71.1 /
-116.9 / 60.3 % with the fine step doubled; `loop` bench, commit b0dcd38, 2026-12-22) over the
+The model's phase record follows the transistor record within 0.85 / 2.09 / 2.46 % rms (71.7 /
+117.0 / 59.7 % with the fine step doubled; `loop` bench, commit 6183ce6, 2026-12-22) over the
 step response, from the first decision
 to the last one before either record comes within 0.5 ps of zero. Past that point both loops sit
 in their limit cycles, where a decision that differs on numerical noise moves the wide gear's
 integrator by KI. That part spans 4 / 19 / 4 cycles. The model takes the DCO points that the loop
 bench measures on the DCO alone at its corner (the preset band's ends and every code within 3 of
 the target) times the deck's own ratio to the DCO alone. The ratio counts the ring's cycles over
-the closed run's 32 tracking cycles (495 ring cycles) against the cycles that the points give for
+the closed run's 48 tracking cycles (751 ring cycles) against the cycles that the points give for
 the codes held there. Read from the placement run instead, while the open coarse plates still
 settle, it put the model 10.73 / 5.98 % off at ss_hot / ff_cold and 20.9 to 34.1 % with the wire
 loads doubled. The model writes the loop
@@ -199,34 +224,37 @@ transfer is taken with its gains written into the tracking registers, because no
 the wide gear in lock. Sigma is the rms phase error at the detector in the same run.
 
 Every figure is a model estimate, from `signoff sim signoff/nosgear.toml model --corner C` on
-2026-12-22 at commit 2040f59 (the rebuilt DCO, the logic of this release with its gain taper and
-the noise bench of this release), one run a corner with noise seed 1. The bench took 233 / 249 /
-224 CPU-seconds at tt / ss_hot / ff_cold at a load of 4.5 to 7.2, of which the DCO noise bench
-took 39 to 42 s and the model's noise runs 14 s. Each figure is one noise draw. Over seeds 1 to 6
-on the same fits the means were 1.26 / 1.74 / 0.88 ps of random jitter, 7.67 / 7.05 / 9.21 MHz of
-tracking bandwidth and 17.37 / 16.68 / 19.65 MHz of wide bandwidth, and the wide bandwidth of a
-single draw spread by 0.6 to 1.7 MHz (standard deviation, `doc/failures.md`, measurement).
+2026-12-22 at commit 885c9e4 (the rebuilt DCO, the divider's restart of this release, and every
+model run with the 50 ps logic delay), one run a corner with noise seed 1. The bench took 192 /
+199 / 190 CPU-seconds at tt / ss_hot / ff_cold at a load of 3 to 4, of which the DCO noise bench
+took 27 to 29 s, the restart runs 38 to 43 s and the model's noise runs 10 s. Each figure is one
+noise draw. Over seeds 1 to 6 on the same fits the means were 1.27 / 1.75 / 0.88 ps of random
+jitter, 7.65 / 6.92 / 9.21 MHz of tracking bandwidth and 17.55 / 16.76 / 19.95 MHz of wide
+bandwidth, and the wide bandwidth of a single draw spread by 0.6 to 1.3 MHz (standard deviation,
+model runs of the same day).
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| random jitter, 1 to 125 MHz (ps rms) | 1.25 | 1.75 | 0.87 |
-| the same run without noise, sigma-delta and limit cycle (ps rms, deterministic) | 0.48 | 0.59 | 0.45 |
-| tracking gear at N = 16: bandwidth (MHz), peaking (dB), sigma (ps) | 8.14, 2.08, 1.26 | 7.50, 2.08, 1.76 | 9.10, 1.55, 0.89 |
-| wide gear at N = 16: bandwidth (MHz), peaking (dB), sigma (ps) | 15.65, 1.16, 1.07 | 13.55, 1.00, 1.45 | 18.85, 1.35, 0.80 |
-| tracking gear at N = 8: bandwidth (MHz), peaking (dB) | 6.80, 1.29 | 6.69, 1.53 | 10.23, 1.46 |
-| wide gear at N = 8: bandwidth (MHz), peaking (dB) | 21.16, 1.80 | 20.81, 1.56 | **25.17**, 1.55 |
-| falls of lock in the four transfer runs | 0 | 4 (tracking, N = 16) | 0 |
-| longest run of equal decisions in 2^16 locked cycles, tracking gear / wide gains | 47 / 26 | 45 / 27 | 40 / 21 |
-| blocks of 64 cycles over `run_max` with the wide gains, of 1024 | 770 | 863 | 583 |
+| random jitter, 1 to 125 MHz (ps rms) | 1.27 | 1.75 | 0.87 |
+| the same run without noise, sigma-delta and limit cycle (ps rms, deterministic) | 0.47 | 0.58 | 0.45 |
+| tracking gear at N = 16: bandwidth (MHz), peaking (dB), sigma (ps) | 8.00, 1.58, 1.27 | 7.12, 1.91, 1.76 | 8.89, 1.35, 0.89 |
+| wide gear at N = 16: bandwidth (MHz), peaking (dB), sigma (ps) | 15.77, 1.21, 1.08 | 14.19, 1.03, 1.45 | 18.93, 1.34, 0.81 |
+| tracking gear at N = 8: bandwidth (MHz), peaking (dB) | 6.76, 1.24 | 6.70, 1.39 | 10.14, 1.54 |
+| wide gear at N = 8: bandwidth (MHz), peaking (dB) | 20.63, 1.60 | 21.51, 2.15 | **25.32**, 1.52 |
+| falls of lock in the four transfer runs | 1 (wide, N = 8) | 0 | 0 |
+| longest run of equal decisions in 2^16 locked cycles, tracking gear / wide gains | 43 / 26 | 47 / 26 | 40 / 21 |
+| blocks of 64 cycles over `run_max` with the wide gains, of 1024 | 764 | 858 | 584 |
 | falls of lock in those runs | 0 | 0 | 0 |
 
 The tracking bandwidth lies within 6.4 to 9.6 MHz at every corner, so the stretch row is met as
 well, and the wide gear stays below 25 MHz. The rows are judged at N = 16, where the random
-jitter is defined. At N = 8 the tracking gear reaches 10.23 MHz and the wide gear 25.17 MHz at
-ff_cold, over 25 MHz (24.62 MHz in the draw of the earlier noise fit), so the wide gain does not
-yet hold both N with margin (`bandwidth_wide_n8` in `signoff/pending`). Lock fell 4 times in the
-tracking gear's transfer at ss_hot, so that transfer mixes the gears and its 7.50 MHz reads
-high against the seeds' mean. The cause is not found, and the row stands in `signoff/pending`.
+jitter is defined. At N = 8 the tracking gear reaches 10.14 MHz and the wide gear 25.32 MHz at
+ff_cold, over 25 MHz (25.39 MHz on the same fit with no logic delay, and 25.17 and 24.62 MHz in
+the draws of the two earlier fits), so the wide gain does not yet hold both N with margin
+(`bandwidth_wide_n8` in `signoff/pending`). Lock fell once in the wide gear's transfer at N = 8 at
+tt, so that transfer mixes the gears. With the earlier fits lock fell in the tracking gear's
+transfer at ss_hot (4 times) and at tt (once) instead. The cause is not found, and the row stands
+in `signoff/pending`.
 
 The gain defaults were sized with the model on the bench's three fits of the rebuilt DCO at
 N = 16 (`doc/failures.md`, rebuilt DCO). With the scale by N and the earlier gains (wide 4 and
@@ -241,11 +269,9 @@ if the wide gear were held in lock. In operation the wide gear runs in lock only
 cycles before the shift and the 128 wide cycles after a band hop, and no model run lost lock
 there, but the run limit of a locked loop in the wide gear is not yet changed.
 
-Relock from 12 to 16 takes 64 / 260 / 132 ns with shifting on and 412 / 412 / 220 ns with
-shifting disabled in the same runs (model, noise off). The 260 ns at ss_hot misses the stretch
-row's 250 ns. Relock there has two outcomes, which the wide gear's overshoot after the hop's
-start error of about 31 ps decides. With the fits' DCO table scaled by 0.99996 to 1.00004 in
-nine steps it took 60 to 110 ns or 236 to 308 ns at tt and ss_hot (model, 2026-12-21).
+With no logic delay the same fits give relock from 12 to 16 in 52 / 92 / 120 ns with shifting
+on and 420 / 416 / 200 ns with shifting disabled (model, noise off), against the Results table's
+352 / 372 / 204 and 560 / 572 / 304 ns at 50 ps.
 
 Under the planted fault `fine_unit_doubled` (every varactor doubled) the model bench gave a
 tracking bandwidth of 13.24 MHz and a wide one of 29.10 MHz at tt, which fail their rows (same
@@ -317,20 +343,21 @@ time points and 234,936 iterations in all).
 
 Figures at tt / ss_hot / ff_cold from each block's own bench, run with `signoff sim` on
 2026-12-21 at commit 1b2521d with wlscale = 1 (`make wire-load-reference`), on the transistor
-schematics. No block's circuit has changed since that commit. Every bench is in the sign-off
-configuration.
+schematics, except the divider, whose restart changed on 2026-12-22 and whose figures come from
+its bench at commit 0dc6628 that day. No other block's circuit has changed since 1b2521d. Every
+bench is in the sign-off configuration.
 
 | block | design | figures | bench |
 |---|---|---|---|
 | refrx | four-stage LVT inverter taper (3, 6, 12, 24 fins) | delay 28.2 / 36.0 / 22.6 ps, output edge 8.0 / 12.5 / 5.4 ps, duty cycle 50.05 / 50.04 / 50.06 %, 1.9 / 1.9 / 2.2 uW | `refrx` |
 | bbpd | matched input inverters, StrongARM latch on the ref rising edge, NAND SR latch, static flop on the ref falling edge | no sign errors, offset -0.50 / -0.54 / -0.50 ps, early settled 1.98 / 1.97 / 1.98 ns before the next ref edge, 1.4 / 1.4 / 1.5 uW. No run of the offset search was unresolved at the retiming edge, so the metastability window is narrower than the search's last bracket, 0.0098 ps. The latch regenerates with a time constant of 3.9 / 5.4 / 2.9 ps and its slowest decision took 43 / 59 / 29 ps, about 1.96 / 1.94 / 1.97 ns before the retiming edge | `bbpd` |
 | dco | five single-gate SLVT stages of 32 fins (stage 0 a NAND with en), 76-fin SLVT inverters as fixed load, coarse bit k as 2^k unit cells of 3.15 fF on two-fin LVT switches with each cell's plate wire and junctions and each open plate held at vdd/2 by a divider of two 2 Mohm legs, 192 fine elements of 4-fin SLVT pMOS varactors whose source, drain and body are the code line, LVT output buffer of 8 and 16 fins | see the DCO table below | `dco` |
-| divider | four TSPC 2/3 cells, the fourth held in its start-of-count state while bypassed, static output flop; restart starts the cells one state past the wrap and a blank latch keeps the partial count off div | no wrong count, delay 87 / 123 / 63 ps, duty 62.5 % at N = 16 (42.9 % at least over N = 8 to 16), first divided edge on ck edge N + 1 after restart at every N, 15.0 / 14.0 / 17.0 uW at 4.0 GHz. Top input frequency not run (the bench sweeps it only with `DIVIDER_FMAX=1`) | `divider` |
+| divider | four TSPC 2/3 cells, the fourth held in its start-of-count state while bypassed, static output flop; restart sets the state that a divided edge leaves and a blank latch keeps the partial count off div, and the cell-0 clock is enabled only while ck is low, so the release is never counted as an edge | no wrong count, delay 87 / 123 / 63 ps, duty 62.5 % at N = 16 (42.9 % at least over N = 8 to 16), first divided edge on ck edge N after restart at every N with ck resting high or low, 15.1 / 14.0 / 17.1 uW at 4.0 GHz. restart must fall at least 80 ps before a ck rising edge when ck rests low (ss_hot). Top input frequency not run (the bench sweeps it only with `DIVIDER_FMAX=1`) | `divider` |
 | outbuf | LVT taper of 1, 4, 12 and 40 fins | driven by the DCO's own output stage with the divider on ck: settled swing 100.0 / 99.96 / 100.0 % of the supply into 20 fF at 4.0 GHz (103.0 / 102.2 / 103.7 % peak to peak with overshoot), delay 33 / 47 / 24 ps, 67 / 65 / 70 uW | `outbuf` |
 
-The short benches took 18.3 CPU-minutes over the three corners. The divider bench, the only one
-of them that prints its cost, took 42,491 to 42,759 time points, 147,015 to 148,009 Newton
-iterations and 237 to 297 s of ngspice CPU a corner.
+The short benches took 18.3 CPU-minutes over the three corners at commit 1b2521d. The divider
+bench, the only one of them that prints its cost, now takes 35,763 to 35,838 time points,
+121,340 to 122,680 Newton iterations and 123 to 167 s of ngspice CPU a corner (commit 0dc6628).
 
 ### DCO
 
@@ -586,7 +613,8 @@ figures). The DCO and short benches at wlscale = 2 ran at commit 1b2521d, the mo
 benches at e1ca8f8 (the logic with its gain taper) and the mismatch benches at fa07784, all on
 2026-12-21 on the transistor schematics, with the same DCO and block netlists as the reference.
 A margin moved is the change of the distance to the nearer limit, so a negative figure is margin
-lost.
+lost. These runs predate the divider's restart and the searches' offset by N of 2026-12-22, so
+their model rows hold the earlier restart, and they have not been run again.
 
 | runs at wlscale = 2 (CPU-minutes) | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -746,23 +774,27 @@ built:
 - The OpenROAD flow, with its routing and slack rows and its hold fault, and the sequencer's
   standby state are not built.
 - The fine step at 4.0 GHz misses at ss_hot with wlscale = 1 (2.093 MHz), and relock with
-  shifting on misses the stretch row at ss_hot (260 ns).
+  shifting on misses the stretch row at tt and ss_hot (352 and 372 ns with the 50 ps logic
+  delay). With the DCO table scaled by up to 4 parts in 10^4, relock reaches 544 ns at ss_hot.
 - With doubled wire loads one of the 18 cold starts at ss_hot never locks.
 - At the corner crossings the DCO's overlap falls to 16.07 % at slow and cold, and its fine step
   misses with slow transistors and low passives. The model and loop benches were not run there.
-- The run limit of a locked loop in the wide gear is not changed, the cause of the tracking
-  gear's falls of lock in the transfer (4 at ss_hot) is not found, and the wide gear's bandwidth
-  at N = 8 reads 25.17 MHz at ff_cold, over 25 MHz.
-- The ring's start delay is measured at band 0 by the `dco` bench and at the 4.0 GHz code by the
-  model bench, which takes that one figure for every band.
+- The run limit of a locked loop in the wide gear is not changed, the cause of the falls of lock
+  in the transfer runs (once in the wide gear at N = 8 at tt) is not found, and the wide gear's
+  bandwidth at N = 8 reads 25.32 MHz at ff_cold, over 25 MHz.
+- The wire-load runs predate the divider's restart and the searches' offset by N.
 - Only the hop from 12 to 16 is held to its row. The cases of the other hops, of large phase and
   frequency errors, of a reference tone and of 3 and 6 dB more ring noise are not built, and the
   jitter transfer does not yet start below 1 MHz.
-- A target just above band 0 at fine code 0 repeats the searches without `cal_fail`, and the
-  logic's unit bench lists one miss of a second fine search near fine code 0.
-- The loop bench takes 18.5 to 27.1 CPU-minutes a corner over the runs of 2026-12-21 and
-  2026-12-22, over the 20 we aim at, and CI (147.3 CPU-minutes in the run at bd730e7 on a slow
-  machine) leaves room for the flow's 30 only when the machine runs fast (`ci_budget`). Its step check shows 3 ps safe at tt and ff_cold but only 1.25 ps at ss_hot.
+- A target just above band 0 at fine code 0 repeats the searches without `cal_fail`.
+- The loop bench's closed run takes 93,040 to 105,861 time points a corner since it runs 24
+  cycles past the hand-over, 18.3 to 21.6 CPU-minutes a corner on the machine of 2026-12-22 and
+  about 1.8 times that on the slower machines of earlier runs, over the 20 we aim at. CI (147.3
+  CPU-minutes in the run at bd730e7 on a slow machine, before that) leaves room for the flow's 30
+  only when the machine runs fast (`ci_budget`).
+- The phase error over the gear's hand-over reaches 13.01 ps pk-pk at ss_hot on transistors, and
+  its figure turns on single decisions near the detector's threshold (`hand_over_jitter`).
+- The loop bench's step check shows 3 ps safe at tt and ff_cold but only 1.25 ps at ss_hot.
 
 Besides these, the supply sensitivity gives no measured supply-noise or supply-tone response, only
 the estimates under Blocks. Seed 0 of the mismatch benches, the divider's top input frequency and

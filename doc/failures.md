@@ -87,6 +87,7 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **False cal_fail at the slow end at N = 8 (ff_cold fit),** because a count of exactly 32 leaves the sign open from about 69 ps a cycle fast to 54 ps slow, more than a band there. At band 63 the range check also takes the detector's sign after 30 periods. The same rule at band 0 gave a false cal_fail for a target 3.8 LSB inside the top, so band 0 keeps the count alone.
 - **Verilator found a combinational loop** (block_end to clear to load to cold start to time-out). block_end is no longer gated by clear.
 - **Yosys built a divider for the offset weight.** The run lengths come from a short list with a constant table.
+- **Cold lock never completed once the model took the ring's real restart.** The held DCO parks ck high, and the divider's clock gate, NAND(ck, restart_n), took the release as a clock edge, so the first divided edge came on ck edge N and not N + 1 as the searches, the model's fit and the divider bench (which held ck low) took it. The ring's start also follows its period, 205 ps at 4.0 GHz and 398 ps at 2.0 GHz (tt), while the fit took the 4.0 GHz figure for every band. A restart run of the DCO driving the divider, added to the model bench, put the first divided edge 180 / 199 / 237 ps before the searches' 270 ps at N = 16 / 12 / 8 (tt), and with the count and the start by frequency taken from it, 16 of 18 cold starts in the model never settled. The divider now enables its cell-0 clock only while ck is low, so the release is never counted, and restarts in the state that a divided edge leaves, so the first divided edge comes on ck edge N whether ck rests high or low. The searches take the offset by N (97 ps at N = 16 to 40 ps at N = 8), with 50 ps of logic output delay in it, and the model runs at that delay. A first edge on ck edge N + 1 with an offset by N (350 to 540 ps) was tried first: at N = 8 the fine runs shifted by up to 40 LSB, cold lock took about 1.5 us, and a target 45 LSB into band 63 at ff_cold was never reached. The worst cold lock over N = 8 to 16 and six places is now 1097 / 1125 / 1209 ns at tt / ss_hot / ff_cold, and the transistor offset lies within 34 ps of the one taken at every corner (model bench, 2026-12-22, commit 885c9e4).
 
 ## Loop bench
 
@@ -157,6 +158,8 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 | Newton iterations of the closed runs (1.25, 3, 4 ps) | 102,856, 53,892, 48,325 | 100,046, 50,276, 40,708 | 107,006, 60,689, 60,647 |
 
   The rerun at tt repeated the first run's records to the last digit (the first run took 2026 CPU-seconds at a load of 2.7 to 6.2). At ss_hot the closed runs at 3 and 4 ps drift from the 1.25 ps run along a straight line, 0.21 and 0.34 ps a cycle with 0.11 and 0.13 ps about it, so the loop's response agrees and the ring runs 0.1 to 0.17 LSB apart at the same preset from one step to the next. The placement reads the deck's frequency before the open plates settle, so it does not take that offset out. Not mended: by the check's rule the 3 ps step of the loop bench is shown safe at tt and ff_cold but not at ss_hot, where 1.25 ps would cost about 2.4 times the closed run's time points. At ff_cold the 4 ps runs take about as many time points as the 3 ps runs, so a larger step would buy little there.
+
+- **The deterministic jitter at ss_hot moved from 8.46 to 13.01 ps, over its 12 ps row, when the divider's restart changed** (loop bench, schematic, 2026-12-22). The window ran from the gear shift through the filter's three halving stages from the pull-in gains, where the phase follows the integrator error that the pull-in's limit cycle leaves at the shift. The two records agree within 0.1 ps up to cycle 19, where the detector sat 0.02 to 0.1 ps from its threshold, and part from there; the divider delays differ by 0.015 ps. In the model's step runs of the bench's set-up, over starts of 10 to 14 ps and presets within 0.5 LSB, that window read 4.7 to 14.6 ps at ss_hot and the tracking gains alone 2.2 to 3.6 ps at every corner. The bench now runs 24 cycles past the hand-over (68 cycles, 31 % more time points) and takes the jitter there: 2.20 / 3.47 / 2.27 ps at tt / ss_hot / ff_cold. The hand-over's own figure, 9.27 / 13.01 / 9.62 ps, is printed beside it and stands open in `signoff/pending`.
 
 ## Model
 

@@ -78,7 +78,7 @@ A count of exactly 32 leaves the sign of the error open from about 64 ps a cycle
 | 0 (fine 0) | 31 or less | any | `cal_fail` |
 | 0 (fine 0) | 32 or more | any | in range |
 
-At band 0 the count alone decides, because a late sign there cannot tell a DCO slower than the target from a faster one that has not yet taken up the late offset of the restart. Note that every restart leaves the divided edge late by the restart offset, and only the margin of the fastest code over the target takes it up. A target within a few LSB of fine code 0 in band 0 is therefore pulled in slowly, and one exactly at the fastest code never locks: the loop sits on fine code 0 with its phase late, its blocks fail on `rail`, and the searches run again after `acquire_blocks` blocks. In the model at tt (N = 16, table placed on band 0), a target 3.8 LSB above fine code 0 settled in 3.3 us and one at fine code 0 never did.
+At band 0 the count alone decides, because a late sign there cannot tell a DCO slower than the target from a faster one that has not yet taken up the late offset of the restart. Note that every restart leaves the divided edge late by the restart offset, and only the margin of the fastest code over the target takes it up. A target exactly at the fastest code therefore never locks: the loop sits on fine code 0 with its phase late, its blocks fail on `rail`, and the searches run again after `acquire_blocks` blocks. In the model at tt (N = 16, table placed on band 0, 50 ps logic delay), a target 3.8 LSB above fine code 0 settled in 1033 ns and one at fine code 0 never did.
 
 ### Fine search
 
@@ -97,21 +97,21 @@ The DCO's band step S (the coarse unit in fine LSB) spreads about 2 to 1 over co
 
 The two codes give a first estimate of S, which takes effect at once, so the remaining steps 6 to 9 run with the scale that follows from it. They run in the search's own band, or in the neighbour where that holds the target more than 16 LSB farther from the rails or where the own band's last run sat on fine 0. Only the band that runs the last steps gets an exact code, so the neighbour is taken only where it clearly helps, and it then also saves a second search. When the last step ends, the difference between its code and the other band's code is the calibrated S. It is loaded into the filter's estimate and kept as the reference for the learning after hops.
 
-A target in only one band (S above 96 LSB and a code between 192 - S and S) drives the neighbour's search to its rail, or to runs held on fine 0. The distance then only bounds S from below, often by tens of LSB. The estimate is taken halfway from the bound to 150 LSB, the largest step expected, both when the neighbour's search ends and again with the last code of the own band. The bound alone would leave the first hop short by tens of LSB. Where the own band's code sat on its rail instead, the distance is within a few LSB of S and is taken as it is. A second search after a rail, and a search in band 0 or 63, measure nothing, because their time is already spent. Bit 14 of register 32 (`measure_disable`) turns the measurement off. The measurement adds three runs, about 27 cycles at unity scale and about 57 cycles at N = 8.
+A target in only one band (S above 96 LSB and a code between 192 - S and S) drives the neighbour's search to its rail, or to runs held on fine 0. The distance then only bounds S from below, often by tens of LSB. The estimate is taken halfway from the bound to 150 LSB, the largest step expected, both when the neighbour's search ends and again with the last code of the own band. The bound alone would leave the first hop short by tens of LSB. Where the own band's code sat on its rail instead, the distance is within a few LSB of S and is taken as it is. A second search after a rail, and a search in band 0 or 63, measure nothing, because their time is already spent. Bit 14 of register 32 (`measure_disable`) turns the measurement off. The measurement adds three runs, about 27 cycles.
 
 | fit (model, rebuilt DCO at tt) | S of the fit | S calibrated | worst cold lock | worst at N |
 |---|---|---|---|---|
-| `fit_tt.txt` | 94 to 110 | 90 to 132 | 1245 ns | 8 |
-| `fit_step70.txt` | 67 to 78 | 66 to 123 | 1309 ns | 9 |
-| `fit_step136.txt` | 130 to 152 | 100 to 146 | 1205 ns | 8 |
+| `fit_tt.txt` | 93 to 110 | 86 to 129 | 1097 ns | 8 |
+| `fit_step70.txt` | 66 to 79 | 66 to 115 | 1153 ns | 9 |
+| `fit_step136.txt` | 129 to 153 | 122 to 146 | 1065 ns | 8 |
 
-These are `cold` runs of `build/bin/nosgear_model` at N = 8 to 16 and `place` 0, 0.2, 0.4, 0.6, 0.8 and 1, the cases of the model bench, from the model on the rebuilt DCO's tt fit and the two fits derived from it by `tests/cases/band_step_fit.sh` (2026-12-21). The worst cold lock is taken over all 54 runs of a fit. The estimate is coarse (up to 123 LSB for the 70 LSB fit) where the neighbour's search ran with a scale far from the truth, because its offset shift then misses by several LSB, and where a target in one band only leaves a bound. The first hop in lock learns the exact step.
+These are `cold` runs of `build/bin/nosgear_model` at N = 8 to 16 and `place` 0, 0.2, 0.4, 0.6, 0.8 and 1 with the 50 ps logic delay, from the model on the tt fit of the model bench of 2026-12-22 (commit 885c9e4) and the two fits derived from it by `tests/cases/band_step_fit.sh`. S of the fit is the band step over the bands whose middle lies within 5 % of 2.0 to 4.0 GHz. The worst cold lock is taken over all 54 runs of a fit. The estimate is coarse (up to 115 LSB for the 70 LSB fit) where the neighbour's search ran with a scale far from the truth, because its offset shift then misses by several LSB, and where a target in one band only leaves a bound. The first hop in lock learns the exact step.
 
 The last run is not followed by a restart. Its code sat where the phase error returns to zero after M periods, so the search code is loaded and the ring runs on into the wide gear with a phase error near zero. A search that ends on fine 0 or 192 moves the band by one and runs once more (once a cold path). It then asserts `cal_fail` if the band is at the end of the range and the search code on the matching rail, and otherwise hands over to the wide gear, whose own band hop goes on from there.
 
 The search leaves an error of a few LSB, set mostly by how far the real restart offset lies from the one taken and by the error of the scale. The wide gear would take about 1 us to close it, so for the first 64 cycles of acquisition after the searches, or until lock, the filter runs the pull-in gains (`kp_pull` and `ki_pull`). Their reset values are about 10 times the wide gear's KP and KI. At half these values (the older reset values) a search that ends 4 LSB off rings for several hundred cycles in the model, and a 12 % change of the scale moved the cold lock of one case from 1.3 to 4.4 us. They have registers of their own because they never run in lock, so the wide gains, which set the bandwidth in lock, can be changed without changing the pull-in.
 
-At N = 8 the slow end of the band search and the long runs of the fine search dominate. In the model the cold path reaches the wide gear about 390 cycles (1.56 us) after its first edge in the slowest case (`fit_step70.txt`, N = 8).
+At N = 8 the slow end of the band search dominates. In the model the cold path reaches the wide gear at most about 280 cycles (1.12 us) after the reset release, over the 162 cases of the table above (the slowest with `fit_step70.txt` at N = 9, 50 ps logic delay).
 
 ### Acquisition, lock and level changes
 
