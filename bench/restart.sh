@@ -89,10 +89,11 @@ write_deck() {
 }
 
 # RUNS
-# Each run stops a little after its first divided edge. A step of 3 ps moved the offsets by under 1 ps against 1 ps at tt. The first
-# divided edge is counted in ck rising edges from the release (the ring's first rising edge is
-# 1), and its offset is taken at the target period T = 4 ns / N: the first divided edge less
-# en at half supply less N T, with the ring's own period error over the count taken out.
+# Each run stops a little after its first divided edge. A step of 3 ps moved the offsets by
+# under 1 ps against 1 ps at tt. The first divided edge is counted in ck rising edges from the
+# release (the ring's first rising edge is 1), and its offset is taken at the target period
+# T = 4 ns / N: the first divided edge less en at half supply less N T, with the ring's own
+# period error over the count taken out.
 : > runs.cost
 for item in "$@"; do
   IFS=: read -r n band fine <<< "$item"
@@ -119,7 +120,7 @@ for item in "$@"; do
     bench_fail "no divided edge in $name"
   rest=$(awk -v en="$en" 'NR > 1 && $1 < en - 50e-12 { v = $4 } END { if (v == "") exit 1; print v }' "$name.txt") ||
     bench_fail "no ck level before the release in $name"
-  awk -v n="$n" -v en="$en" -v rest="$rest" -v vdd="$vdd" '
+  awk -v n="$n" -v en="$en" -v rest="$rest" -v vdd="$vdd" -v band="$band" -v fine="$fine" '
     FILENAME == ARGV[1] { ck[++edges] = $1; next }
     FNR == 1 { first = $1 }
     END {
@@ -136,9 +137,7 @@ for item in "$@"; do
       printf "freq_hz_%d = %.6e\n", n, 1 / period
       printf "delay_ps_%d = %.2f\n", n, (first - ck[count]) * 1e12
       printf "offset_ps_%d = %.2f\n", n, offset * 1e12
-      printf "ck_rest_%d = %s\n", n, (rest > vdd / 2) ? "high" : "low"
-    }' "$name.ck" "$name.div" > "$name.figures" || bench_fail "too few ck or divided edges in $name"
-  grep -v '^ck_rest_' "$name.figures"
-  echo "# $(grep '^ck_rest_' "$name.figures" | sed 's/ = / rests /'), band $band fine $fine"
+      printf "# N = %d at band %d fine %d, ck %s under restart\n", n, band, fine, (rest > vdd / 2) ? "high" : "low"
+    }' "$name.ck" "$name.div" || bench_fail "too few ck or divided edges in $name"
 done
 awk '{ points += $2; iterations += $3 } END { printf "time_points = %d\nnewton_iterations = %d\n", points, iterations }' runs.cost

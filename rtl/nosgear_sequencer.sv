@@ -84,7 +84,7 @@ module nosgear_sequencer (
   // about 12 ps at every corner, so the offset is taken by N from the target period: 97 ps
   // at N = 16 and 40 ps at N = 8. The fixed part holds the 50 ps from the reference edge to
   // the outputs at the blocks, and the divider delay at the middle of its corner spread (61
-  // to 121 ps), which leaves about 30 ps either way.
+  // to 121 ps), which leaves about 35 ps either way.
   localparam int RESTART_FIXED_PS   = 154;
   localparam int RESTART_RING_SHARE = -229;           // start less a period, thousandths of it
 
