@@ -169,7 +169,7 @@ hand-over's own peak to peak is 9.27 / 13.01 / 9.62 ps at tt / ss_hot / ff_cold.
 hand-over the phase follows the integrator error that the pull-in's limit cycle leaves at the
 shift, so that figure turns on single decisions near the detector's threshold: at ss_hot a divider
 0.015 ps slower read 8.46 ps there, and the model's step runs of this set-up over starts of 10 to
-14 ps read 4.7 to 14.6 ps (`hand_over_jitter` in `signoff/pending`). The step is 3 ps. `make loop-step-check` on the rebuilt DCO (2026-12-22,
+20 ps read 4.7 to 14.6 ps (`hand_over_jitter` in `signoff/pending`). The step is 3 ps. `make loop-step-check` on the rebuilt DCO (2026-12-22,
 schematic) compares the closed runs at 1.25, 3 and 4 ps up to the first decision within 0.5 ps
 of zero, with each run's sigma-delta phase taken out, and the open runs with the gains at zero
 within 1 ps after a least-squares line is taken out of their difference. It shows 4 ps safe at

@@ -159,7 +159,7 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 
   The rerun at tt repeated the first run's records to the last digit (the first run took 2026 CPU-seconds at a load of 2.7 to 6.2). At ss_hot the closed runs at 3 and 4 ps drift from the 1.25 ps run along a straight line, 0.21 and 0.34 ps a cycle with 0.11 and 0.13 ps about it, so the loop's response agrees and the ring runs 0.1 to 0.17 LSB apart at the same preset from one step to the next. The placement reads the deck's frequency before the open plates settle, so it does not take that offset out. Not mended: by the check's rule the 3 ps step of the loop bench is shown safe at tt and ff_cold but not at ss_hot, where 1.25 ps would cost about 2.4 times the closed run's time points. At ff_cold the 4 ps runs take about as many time points as the 3 ps runs, so a larger step would buy little there.
 
-- **The deterministic jitter at ss_hot moved from 8.46 to 13.01 ps, over its 12 ps row, when the divider's restart changed** (loop bench, schematic, 2026-12-22). The window ran from the gear shift through the filter's three halving stages from the pull-in gains, where the phase follows the integrator error that the pull-in's limit cycle leaves at the shift. The two records agree within 0.1 ps up to cycle 19, where the detector sat 0.02 to 0.1 ps from its threshold, and part from there; the divider delays differ by 0.015 ps. In the model's step runs of the bench's set-up, over starts of 10 to 14 ps and presets within 0.5 LSB, that window read 4.7 to 14.6 ps at ss_hot and the tracking gains alone 2.2 to 3.6 ps at every corner. The bench now runs 24 cycles past the hand-over (68 cycles, 31 % more time points) and takes the jitter there: 2.20 / 3.47 / 2.27 ps at tt / ss_hot / ff_cold. The hand-over's own figure, 9.27 / 13.01 / 9.62 ps, is printed beside it and stands open in `signoff/pending`.
+- **The deterministic jitter at ss_hot moved from 8.46 to 13.01 ps, over its 12 ps row, when the divider's restart changed** (loop bench, schematic, 2026-12-22). The window ran from the gear shift through the filter's three halving stages from the pull-in gains, where the phase follows the integrator error that the pull-in's limit cycle leaves at the shift. The two records agree within 0.1 ps up to cycle 19, where the detector sat 0.02 to 0.1 ps from its threshold, and part from there; the divider delays differ by 0.015 ps. In the model's step runs of the bench's set-up, over starts of 10 to 20 ps and presets within 0.5 LSB, that window read 4.7 to 14.6 ps at ss_hot, and the tracking gains alone at most 2.9 / 3.6 / 2.9 ps at tt / ss_hot / ff_cold over starts of 10 to 14 ps. The bench now runs 24 cycles past the hand-over (68 cycles, 31 % more time points) and takes the jitter there: 2.20 / 3.47 / 2.27 ps at tt / ss_hot / ff_cold. The hand-over's own figure, 9.27 / 13.01 / 9.62 ps, is printed beside it and stands open in `signoff/pending`.
 
 ## Model
 
