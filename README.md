@@ -87,7 +87,8 @@ Every model row is given with the logic's outputs acting 50 ps after the referen
 delay adds about 12 ps to a hop's start error, so relock takes 352 / 372 / 204 ns against 52 /
 92 / 120 ns with none, over the stretch row's 250 ns at tt and ss_hot, and with the DCO table
 scaled by up to 4 parts in 10^4 it reaches 544 ns at ss_hot (`relock_logic_delay` in
-`signoff/pending`). Cold lock holds at every corner for delays from 25 to 100 ps.
+`signoff/pending`). Cold lock holds at every corner for delays from 25 to 100 ps (model runs on
+the model bench's fits at commit 885c9e4).
 
 The loop is one whole-transistor run at every corner. It starts from preset codes with the
 divided edge 12 ps late, outside the +-10 ps window. The bench sets W = 16, the wide gear at the

@@ -93,7 +93,7 @@ The logic's outputs (`band`, `fine`, `p`, `ext`, `en` and `restart`) must reach 
 given at that delay. The searches' offset holds the 50 ps, so cold lock holds for 25 to 100 ps:
 over N = 8 to 16 and six places in the band the worst cold lock is within 1249 ns at every corner
 from 25 to 100 ps, while at 0 ps one start at ff_cold never settles (model, the model bench's
-fits of 2026-12-22, noise off). A hop has no restart, but its start error grows by the delay
+fits of 2026-12-22 at commit 885c9e4, noise off). A hop has no restart, but its start error grows by the delay
 times (1 - N_old/N_new), about 12 ps at 50 ps from 12 to 16, which slows relock (see Results).
 The flow that would hold the logic to 50 ps is not built yet.
 

@@ -190,6 +190,7 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
   The run's own figures were 1.250, 1.749 and 0.875 ps, 8.14, 7.50 and 9.10 MHz and 15.65, 13.55 and 18.85 MHz, against 1.291, 1.822 and 0.898 ps, 7.60, 6.60 and 9.30 MHz and 15.98, 13.68 and 18.43 MHz in the CI run, with no loss of lock in the lock_noise case. Under fine_unit_doubled the tracking bandwidth read 13.24 MHz at tt (14.34 in the CI run) and the bench took 225.1 CPU-seconds (252.8), so the fault is still caught.
 - **With the noise bench that starts from the saved ring state, the wide gear's bandwidth at N = 8 read 25.17 MHz at ff_cold, over its 25 MHz** (model bench, `signoff sim` at commit 2040f59, 2026-12-22, noise seed 1; 24.62 MHz with the earlier noise fit in the CI run at 1a80c72). The same run's tracking transfer at N = 16 at ss_hot lost lock 4 times, where the earlier fit's run lost it once at tt. The noise fit moved by -0.1 to -4.6 %, and a single draw of the wide bandwidth spreads by 0.6 to 1.7 MHz over seeds, so both are draws of a loop that sits at the edge: the wide gain scaled by 16/N does not hold 25 MHz at N = 8 at ff_cold with margin, and noise alone drops lock now and then in the tracking transfer, for a cause not yet found. Not mended: listed as bandwidth_wide_n8 and transfer_lock_losses. The rows at N = 16 are met.
 - **The noise rows of one model bench run do not repeat when the noise fit moves by a few parts in a thousand.** On the CI run's fit at tt, HM1 scaled by 0.99, 1.001 and 1.003 gave random jitter of 1.254, 1.287 and 1.265 ps against 1.291, and every group's white jitter scaled by 0.99 gave 1.261 ps, while the ring nMOS group's white jitter scaled by up to two parts in 10^5 left it within 0.005 ps (model, seed 1, 2026-12-22). Each such change redraws the loop's noise, so one run's figure carries the spread of the draws: over noise seeds 1 to 6 the random jitter has a standard deviation of 0.014, 0.025 and 0.009 ps at tt, ss_hot and ff_cold, the tracking bandwidth 0.28, 0.46 and 0.39 MHz and the wide bandwidth 1.05, 1.56 and 0.88 MHz. Not mended: the rows take one draw at seed 1.
+- **The ring never ran in the first restart deck of the DCO and divider** (tt, 2026-12-22): ck sat at 0 V from the operating point on, because the supply node was named vdd and stood past the 100th node of the DCO's instance line, where ngspice reads a node named like a .param as that parameter. The deck's supply is vdd_dut, as the other DCO decks name theirs.
 
 ## Measurement
 
