@@ -92,6 +92,28 @@ for n in 8 12 16; do
   check "cold_$n" "$cold_rule"
 done
 
+# gear_held CASE: the record's cycles from the first with lock asserted on that are not in
+# the tracking gear, or "never locked"
+gear_held() {
+  awk '!/^#/ { if ($7 == 1) seen = 1; if (seen && $8 != 1) wide++ }
+    END { if (!seen) print "never locked"; else print wide + 0 }' "$1.record"
+}
+
+# COLD LOCK WITH SHIFTING DISABLED
+# Shifting is disabled from reset. Pass: the cold-lock rule above, and the tracking gear in
+# every cycle from the first with lock asserted.
+for n in 8 12 16; do
+  name=cold_no_shift_$n
+  simulate "$name" cold n="$n" shift_disable=1
+  if ! holds "$name" "$cold_rule"; then
+    verdict "$name" 0 "$why"
+  elif [[ $(gear_held "$name") != 0 ]]; then
+    verdict "$name" 0 "$(gear_held "$name") cycles out of the tracking gear after lock"
+  else
+    verdict "$name" 1
+  fi
+done
+
 # BAND SEARCH
 # From the cold-lock runs above. Pass: the band that the fine search starts in (the first
 # cycle of state 2) holds the target between its fine codes 192 and 0, with the table's
@@ -124,18 +146,24 @@ done
 
 # RELOCK 12 TO 16
 # Pass: the hop settles within the specification's 0.5 us with shifting on and 3 us with it
-# off, and ends locked in the tracking gear. With shifting off, which the scenario sets just
-# before the hop, the tracking gear is also held in every cycle from the hop on.
+# off, and ends locked in the tracking gear. Shifting is disabled from reset, before the
+# levels are stored, or just before the hop. With it disabled the tracking gear is also held
+# in every cycle from the first lock on.
 simulate relock relock
 check relock "locked == 1 && lock == 1 && gear == 1 && relock_ns <= 500"
-simulate relock_no_shift relock shift_disable=1
-if holds relock_no_shift "locked == 1 && lock == 1 && gear == 1 && relock_ns <= 3000"; then
-  hop=$(value relock_no_shift hop_at_ns)
-  wide=$(awk -v hop="$hop" '!/^#/ && $2 >= hop && $8 != 1 { n++ } END { print n + 0 }' relock_no_shift.record)
-  if (( wide == 0 )); then verdict relock_no_shift 1; else verdict relock_no_shift 0 "$wide cycles in the wide gear"; fi
-else
-  verdict relock_no_shift 0 "$why"
-fi
+for at in reset hop; do
+  name=relock_no_shift_$at
+  simulate "$name" relock shift_disable=1 shift_disable_at="$at"
+  if ! holds "$name" "locked == 1 && lock == 1 && gear == 1 && relock_ns <= 3000"; then
+    verdict "$name" 0 "$why"
+  elif [[ $at == reset && $(gear_held "$name") != 0 ]]; then
+    verdict "$name" 0 "$(gear_held "$name") cycles out of the tracking gear after lock"
+  else
+    hop=$(value "$name" hop_at_ns)
+    wide=$(awk -v hop="$hop" '!/^#/ && $2 >= hop && $8 != 1 { n++ } END { print n + 0 }' "$name.record")
+    if (( wide == 0 )); then verdict "$name" 1; else verdict "$name" 0 "$wide cycles in the wide gear"; fi
+  fi
+done
 
 # HOP WITH STALE CODES
 # The DCO moves by 1 % one cycle before the write of N = 12 in the relock run, so the codes
@@ -211,9 +239,13 @@ done
 # moves. The run lasts until 40 us after the rail. Pass: lock, once asserted, is never
 # cleared, and the band ends one or more steps up (faster DCO, slower codes) or down from
 # the band of the first locked cycle.
-for direction in up down; do
+# The same runs with shifting disabled must also hold the tracking gear from the first lock on.
+for item in up down up_no_shift down_no_shift; do
+  direction=${item%%_*}
+  shift_keys=()
+  [[ $item == *_no_shift ]] && shift_keys=(shift_disable=1)
   if [[ $direction == up ]]; then want=160 drift=100; else want=32 drift=-100; fi
-  name=drift_$direction
+  name=drift_$item
   read -r band fine < <(code_for 4.0e9 "$want") || fail "no code for 4.0 GHz in $fit"
   cycles=$(awk -v b="$band" -v d="$drift" '
     $1 == "point" && $2 == b && $3 == 0 { top = $4 }
@@ -222,7 +254,7 @@ for direction in up down; do
       rail = (d > 0) ? 4e9 / bottom - 1 : 1 - 4e9 / top
       printf "%d\n", (rail / (d < 0 ? -d : d) * 1e6 + 40) * 250
     }' "$fit")
-  simulate "$name" step band="$band" preset_fine="$fine" cycles="$cycles" drift_ppm_per_us="$drift"
+  simulate "$name" step band="$band" preset_fine="$fine" cycles="$cycles" drift_ppm_per_us="$drift" "${shift_keys[@]}"
   if (( run_status != 0 )); then
     verdict "$name" 0 "the model run ended with status $run_status"
     continue
@@ -240,6 +272,9 @@ for direction in up down; do
       else if (moved < 1) print "band ended at " last " from " start
       else print "ok"
     }' "$name.record")
+  if [[ $result == ok && $item == *_no_shift && $(gear_held "$name") != 0 ]]; then
+    result="$(gear_held "$name") cycles out of the tracking gear after lock"
+  fi
   if [[ $result == ok ]]; then verdict "$name" 1; else verdict "$name" 0 "$result"; fi
 done
 

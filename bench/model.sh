@@ -303,15 +303,29 @@ simulate() {
   fi
 }
 
-# Relock with shifting on and off. A run that never settled gives no figure.
-for name in relock relock_no_shift; do
-  if [[ $name == relock ]]; then simulate relock relock; else simulate relock_no_shift relock shift_disable=1; fi
+# Relock with shifting on, and with it disabled from reset (so the levels are stored with
+# shifting disabled) and just before the hop; the row with shifting disabled takes the worse
+# of the two. A run that never settled gives no figure.
+relock_no_shift=
+relock_settled=1
+for name in relock relock_no_shift_reset relock_no_shift_hop; do
+  case $name in
+    relock) simulate relock relock ;;
+    *) simulate "$name" relock shift_disable=1 shift_disable_at="${name##*_}" ;;
+  esac
   if (( status == 0 )) && [[ $(figure "$work/model_$name.out" locked) == 1 ]]; then
-    echo "${name}_ns = $(figure "$work/model_$name.out" relock_ns)"
+    value=$(figure "$work/model_$name.out" relock_ns)
+    echo "${name}_ns = $value"
+    if [[ $name != relock ]] &&
+      { [[ -z $relock_no_shift ]] || awk -v a="$value" -v b="$relock_no_shift" 'BEGIN { exit !(a > b) }'; }; then
+      relock_no_shift=$value
+    fi
   else
-    echo "model: $name never held the phase error within 10 ps" >&2
+    echo "model: $name never held the phase error within 10 ps with lock held" >&2
+    [[ $name == relock ]] || relock_settled=0
   fi
 done
+(( relock_settled == 0 )) || echo "relock_no_shift_ns = $relock_no_shift"
 
 # Cold lock over N = 8, 12 and 16, with the target placed across its band from fine code 0
 # to 192. The worst time is taken over every run, and any run that does not lock leaves the
@@ -335,6 +349,28 @@ for n in 8 12 16; do
   done
 done
 echo "cold_unlocked = $unlocked"
+
+# The same 18 starts with shifting disabled from reset. A run that never locks counts at its
+# whole length, 4000 cycles, so the row prints a figure either way.
+: > "$work/cold_no_shift.txt"
+unlocked_no_shift=0
+for n in 8 12 16; do
+  for place in $places; do
+    simulate "cold_no_shift_${n}_$place" cold n="$n" place="$place" shift_disable=1
+    out=$work/model_cold_no_shift_${n}_$place.out
+    if [[ $(figure "$out" locked) == 1 && $(figure "$out" cal_fail) == 0 ]]; then
+      echo "$(figure "$out" cold_lock_ns) n=$n,place=$place" >> "$work/cold_no_shift.txt"
+    else
+      echo "model: no cold lock with shifting disabled at N = $n, place $place" >&2
+      echo "$(figure "$out" cold_lock_ns) n=$n,place=$place,never_locked" >> "$work/cold_no_shift.txt"
+      unlocked_no_shift=$((unlocked_no_shift + 1))
+    fi
+  done
+done
+echo "cold_no_shift_unlocked = $unlocked_no_shift"
+read -r cold_worst cold_case < <(worst < "$work/cold_no_shift.txt")
+echo "cold_lock_no_shift_ns = $cold_worst"
+echo "# worst cold lock with shifting disabled at $cold_case"
 
 # RESTART OFFSET
 # The transistor offset of each restart run, with the logic delay and the detector's offset

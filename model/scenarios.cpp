@@ -282,7 +282,9 @@ public:
     }
 
     // Steps until the phase error has held within 10 ps for 32 cycles from `from` and lock has
-    // been asserted for `hold` cycles after that, or until `limit` cycles have run.
+    // been asserted for `hold` cycles after that, or until `limit` cycles have run. Gives the
+    // cycle that ends the 32 only when lock was also held: a phase that settles while lock is
+    // never asserted is no lock.
     std::optional<long> settle(long from, long limit, long hold)
     {
         std::optional<long> settled = settle_cycle(loop_->history(), from);
@@ -293,9 +295,9 @@ public:
                 settled = settle_cycle(loop_->history(), std::max(from, cycle.cycle - 31));
             locked_cycles = cycle.lock ? locked_cycles + 1 : 0;
             if (settled && locked_cycles >= hold)
-                break;
+                return settled;
         }
-        return settled;
+        return std::nullopt;
     }
 
 private:
@@ -495,19 +497,24 @@ std::string take_figures()
 
 int run_relock(const Fit& fit, const Keys& keys)
 {
-    keys.allow_only(with_registers({"hold_cycles", "preset_start"}));
+    keys.allow_only(with_registers({"hold_cycles", "preset_start", "shift_disable_at"}));
     const DcoTable table(fit.points);
     Run run(fit, table, keys, true);
     const long limit = keys.whole("cycles", 4000, 64, 10000000);
     const long hold = keys.whole("hold_cycles", 256, 1, 100000);
     const bool shift_disable = keys.whole("shift_disable", 0, 0, 1);
     const bool preset_start = keys.whole("preset_start", 0, 0, 1);
+    const std::string shift_disable_at = keys.text("shift_disable_at", "reset");
+    if (shift_disable_at != "reset" && shift_disable_at != "hop")
+        throw UsageError("shift_disable_at is reset or hop");
     const double ref_mhz = keys.number("ref_mhz", 250);
     const auto& history = run.loop().history();
 
     const double released_ps = start(run);
     for (const auto& [address, data] : register_writes(keys))
         write_and_step(run, address, data);
+    if (shift_disable && shift_disable_at == "reset")
+        write_and_step(run, gear_control_register, 1);
 
     // LOCK AT 16, SLOT 0
     const long first = long(history.size());
@@ -535,9 +542,9 @@ int run_relock(const Fit& fit, const Keys& keys)
     }
 
     // HOP 12 TO 16 FROM STORED CODES
-    // The levels are stored in ordinary operation, and shifting is disabled only for the
-    // hop, which then runs in the tracking gear throughout.
-    if (shift_disable)
+    // With shift_disable_at=hop the levels are stored with shifting on, and shifting is
+    // disabled just before the hop.
+    if (shift_disable && shift_disable_at == "hop")
         write_and_step(run, gear_control_register, 1);
     const long hop = long(history.size());
     const double hop_ps = run.loop().next_rise_ps();
@@ -554,6 +561,9 @@ int run_relock(const Fit& fit, const Keys& keys)
     print("hop_at_ns", hop_ps * 1e-3);
     print("locked", settled.has_value());
     print("shift_disable", shift_disable);
+    if (shift_disable)
+        note(shift_disable_at == "reset" ? "shifting disabled from reset, before the levels were stored"
+                                         : "shifting disabled just before the hop");
     print("relock_peak_error_ps", peak_ps);
     if (const auto lock = first_lock(history, hop + 1))
         print("relock_lock_ns", (history[*lock].t_ps - hop_ps) * 1e-3);
