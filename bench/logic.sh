@@ -219,12 +219,19 @@ done
 
 # SLIPPING LOOP
 # The preset codes are right but the DCO runs 2, 3.5 and 6 % fast and slow, and both
-# integrators are off, so the loop can only slip. Pass: lock asserted in no cycle of 2000.
-for percent in 2 3.5 6 -2 -3.5 -6; do
+# integrators are off, so the loop can only slip. With shifting disabled, where the tracking
+# gear is judged before lock by its own run limit capped at half the block less one, the
+# loop also runs 0.5 and 1 % off, which slip less than once a block of 64. Pass: lock
+# asserted in no cycle of 2000.
+for item in 2 3.5 6 -2 -3.5 -6 0.5:no_shift 1:no_shift 2:no_shift 3.5:no_shift 6:no_shift \
+  -0.5:no_shift -1:no_shift -2:no_shift -3.5:no_shift -6:no_shift; do
+  percent=${item%%:*}
+  shift_keys=()
   name=slip_${percent/./_}
   name=${name/-/minus_}
+  [[ $item == *:no_shift ]] && { shift_keys=(shift_disable=1); name=${name}_no_shift; }
   simulate "$name" step band="$band" preset_fine="$fine" cycles=2000 ki_wide=0 ki_track=0 \
-    dco_scale="$(awk -v p="$percent" 'BEGIN { print 1 + p / 100 }')"
+    dco_scale="$(awk -v p="$percent" 'BEGIN { print 1 + p / 100 }')" "${shift_keys[@]}"
   if (( run_status != 0 )); then
     verdict "$name" 0 "the model run ended with status $run_status"
     continue

@@ -206,9 +206,9 @@ case below has its fix and the test or run that covers it.
      - With shifting disabled a slipping loop asserts lock, because the tracking run limit
        (32) also judged acquisition.
      - high
-     - The wide gear's run limit whenever lock is low.
+     - Before lock the tracking gear's run limit is capped at W/2 - 1.
      - Unit bench slip cases at 2, 3.5 and 6 %, shifting on and off, and the slipping
-       cases of the ``logic`` bench.
+       cases of the ``logic`` bench, 0.5 to 6 % with shifting disabled.
    * - 13
      - The band step was not range-checked. A band step of 200 LSB leaves the integrator
        at -8 LSB after a hop, so the band hops back.
@@ -425,7 +425,8 @@ the key given.
      - high
      - Lock asserts with runs of at most W/2 and the exact count, and the hold limit only keeps
        a lock already asserted.
-     - Not built yet (``wide_gear_run_limit``). The slip cases stay in the unit bench.
+     - Built for the tracking gear before lock (58), not yet for the wide gear
+       (``wide_gear_run_limit``). The slip cases stay in the unit bench.
    * - 40
      - Scaling the gains by N as well as by band counts 1/N twice.
      - high
@@ -476,8 +477,8 @@ the key given.
 Review of the rebuilt DCO's landing
 -----------------------------------
 
-Finding 54 is built in this release. The other findings of this review, and those of the review
-of the fourth DCO's plan (47 to 53), are not yet listed here.
+Findings 54 and 58 are built in this release. The other findings of this review, and those of
+the review of the fourth DCO's plan (47 to 53), are not yet listed here.
 
 .. list-table::
    :header-rows: 1
@@ -494,3 +495,9 @@ of the fourth DCO's plan (47 to 53), are not yet listed here.
      - Glitch-free divider clock, first divided edge on ck edge N at either rest level, offset
        by N.
      - ``model`` bench restart runs, rows ``restart_count``, ``restart_offset``, ``cold_lock``.
+   * - 58
+     - Disabling shifting also turned off the searches' pull-in and the band-hop stages; cold
+       starts never locked.
+     - high
+     - Both run in either gear; tracking run limit before lock capped at W/2 - 1.
+     - Row ``cold_lock_no_shift``; ``logic`` cases with shifting disabled.

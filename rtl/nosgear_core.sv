@@ -111,7 +111,7 @@ module nosgear_core (
 
   // FILTER, SIGMA-DELTA AND DECODER
   nosgear_pi_filter #(.STEP_RESET(BAND_STEP_DEFAULT)) filter (
-    .clk, .rst_n(core_rst_n), .early, .gear, .run(filter_run), .pull_in, .shift_disable, .load(filter_load), .load_band,
+    .clk, .rst_n(core_rst_n), .early, .gear, .run(filter_run), .pull_in, .load(filter_load), .load_band,
     .load_fine, .kp_wide, .ki_wide, .kp_track, .ki_track, .kp_pull, .ki_pull, .band_step, .band_step_written, .divide_ratio,
     .scale_n16, .scale_table, .band_scale, .lock, .step_calibrate, .step_calibrated,
     .band, .level, .held_level, .rail, .step_estimate_lsb(step_estimate)

@@ -40,11 +40,18 @@ module nosgear_lock_detect (
   logic       lock_next;
 
   // BLOCK CHECKS
-  // The tracking gear's small proportional step lets an ordinary excursion hold one sign
-  // for longer than the wide gear's run limit, so it has its own limit once locked. Until
-  // lock, the wide gear's limit judges either gear, because a loop slipping a few percent
-  // off makes runs of 14 to 28 that the tracking limit would pass.
-  assign run_limit       = (lock && gear) ? run_max_track : run_max;
+  // Each gear is judged by its own run limit: the tracking gear's small proportional step
+  // lets an ordinary excursion hold one sign for longer than the wide gear's limit. Before
+  // lock the tracking gear, which only shift_disable holds there, is judged by its limit
+  // capped at half the block less one. A slipping loop gains or loses an edge within a block
+  // when it slips faster than once a block, which the exact count fails, and otherwise holds
+  // one sign for half a beat, more than half a block, between its slips.
+  logic [7:0] half_block;
+  logic [7:0] track_limit;
+
+  assign half_block      = (lock_window >> 1) - 8'd1;
+  assign track_limit     = (lock || run_max_track <= half_block) ? run_max_track : half_block;
+  assign run_limit       = gear ? track_limit : run_max;
   assign run_next        = (early == last_early && run_length != 8'hff) ? run_length + 8'd1 : 8'd1;
   assign run_failed_next = run_failed | (run_next > run_limit);
   assign rail_seen_next  = rail_seen | rail;

@@ -7,8 +7,7 @@ module nosgear_pi_filter #(
   input  logic             early,           // 1 raises the fine code
   input  logic             gear,            // 1 = tracking
   input  logic             run,             // 0 holds the codes
-  input  logic             pull_in,         // wide gear at the pull-in gains
-  input  logic             shift_disable,
+  input  logic             pull_in,         // after the searches: the pull-in gains, in either gear
   input  logic             load,
   input  logic [5:0]       load_band,
   input  logic [11:0]      load_fine,       // 1/16 LSB, at most 3072
@@ -76,13 +75,16 @@ module nosgear_pi_filter #(
 
   // The step estimate can miss the DCO's own step by a few LSB, more than the tracking gear
   // can take up within its run limit. After a band hop the filter therefore runs the
-  // pull-in gains for 64 cycles and then the wide gear's for 128, in either gear, unless
-  // shifting is disabled. The wide stage brings the integrator back to within a fraction
-  // of an LSB, which the tracking gear needs to take over without a long run.
+  // pull-in gains for 64 cycles and then the wide gear's for 128, in either gear and with
+  // shifting disabled too. The wide stage brings the integrator back to within a fraction
+  // of an LSB, which the tracking gear needs to take over without a long run. These stages,
+  // and the pull-in after the searches, take up an error that the hop or the searches left,
+  // and the gear selects the gains outside them: with shifting disabled the tracking gear's
+  // gains alone could not close those errors, and the loop never locked.
   localparam logic [7:0] HOP_SETTLE_CYCLES = 8'd192;
   localparam logic [7:0] HOP_WIDE_CYCLES   = 8'd128;
 
-  assign boost    = (hop_settle > HOP_WIDE_CYCLES) || (pull_in && !gear);
+  assign boost    = (hop_settle > HOP_WIDE_CYCLES) || pull_in;
   assign hop_wide = (hop_settle != '0);
   assign kp_select = boost ? kp_pull : (gear && !hop_wide) ? kp_track : kp_wide;
   assign ki_select = boost ? ki_pull : (gear && !hop_wide) ? ki_track : ki_wide;
@@ -256,7 +258,7 @@ module nosgear_pi_filter #(
       integrator <= integrator_next;
       band       <= band_next;
       rail       <= rail_next;
-      if (band_next != band && !shift_disable) begin
+      if (band_next != band) begin
         hop_settle     <= HOP_SETTLE_CYCLES;
         hop_learn      <= lock;
         hop_pending    <= lock;

@@ -577,8 +577,8 @@ module nosgear_core_tb;
     write_register(6'd5, 16'd1);
     preset(6'd20, 12'd3072, 1'b1);
     decide(1'b1, 1);
-    check(band == 6'd21 && dut.filter.kp == 8'd2 && dut.filter.ki == 12'd32,
-          "tracking gains kept after a hop with shifting disabled");
+    check(band == 6'd21 && gear && dut.filter.kp == 8'd24 && dut.filter.ki == 12'd512,
+          "pull-in registers after a band hop with shifting disabled, tracking gear held");
     write_register(6'd5, 16'd0);
     write_register(6'd10, 16'd100);
     preset(6'd20, 12'd3072, 1'b1);
@@ -750,7 +750,8 @@ module nosgear_core_tb;
     check(!gear && lock_fall > lock_cycle, "run of 9 loses lock in the wide gear");
     write_register(6'd4, 16'd16);
 
-    // Acquisition in the tracking gear is judged by the wide gear's run limit
+    // Acquisition in the tracking gear is judged by the tracking limit (64 here) capped at
+    // half the block less one, 7 at W = 16, below the half-block run of a slipping loop
     write_register(6'd5, 16'd1);
     preset(6'd20, 12'd1536, 1'b1);
     forced_run = 12;
@@ -759,6 +760,15 @@ module nosgear_core_tb;
     check(!lock && lock_count == 0, "run of 12 before lock fails acquisition with shifting disabled");
     cycles(31);
     check(lock, "shifting disabled locks on a later clean block");
+    preset(6'd20, 12'd1536, 1'b1);
+    forced_run = 8;
+    lock_count = 0;
+    cycles(18);
+    check(!lock && lock_count == 0, "run of 8 before lock fails at W = 16 with shifting disabled");
+    preset(6'd20, 12'd1536, 1'b1);
+    forced_run = 7;
+    cycles(18);
+    check(lock && gear, "run of 7 before lock passes at W = 16 with shifting disabled");
     write_register(6'd5, 16'd0);
 
     // First block after a clear
@@ -1117,6 +1127,33 @@ module nosgear_core_tb;
     check(dut.filter.kp == 8'd6 && dut.filter.ki == 12'd96, "the wide registers after the pull-in and taper");
     wait_state(STATE_LOCK, 400, waited);
     check(state == STATE_LOCK, "the loop locks with the pull-in and wide registers apart");
+
+    // With shifting disabled the searches' pull-in runs as well, its taper ends at the
+    // tracking registers (2 and 32), and the tracking gear is held in every cycle.
+    write_register(6'd5, 16'd1);
+    write_level(16, 0);
+    wait_state(STATE_ACQUIRE, 800, waited);
+    check(state == STATE_ACQUIRE && gear && dut.filter.kp == 8'd40 && dut.filter.ki == 12'd640,
+          "with shifting disabled the pull-in after the searches runs the pull-in registers");
+    held = gear;
+    repeat (64) begin
+      @(negedge clk);
+      held &= gear;
+    end
+    #1 check(dut.filter.kp == 8'd20 && dut.filter.ki == 12'd320, "half the pull-in registers, shifting disabled");
+    repeat (32) begin
+      @(negedge clk);
+      held &= gear;
+    end
+    #1 check(dut.filter.kp == 8'd2 && dut.filter.ki == 12'd32, "the tracking registers after the pull-in and taper");
+    waited = 0;
+    while (state != STATE_TRACK && waited < 400) begin
+      @(negedge clk);
+      held &= gear;
+      waited++;
+    end
+    #1 check(state == STATE_TRACK && held, "shifting disabled: the loop locks after the searches, tracking gear held");
+    write_register(6'd5, 16'd0);
 
     // RESET IN THE MIDDLE OF A RUN
     @(negedge clk) rst_n = 1'b0;

@@ -88,6 +88,7 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **Verilator found a combinational loop** (block_end to clear to load to cold start to time-out). block_end is no longer gated by clear.
 - **Yosys built a divider for the offset weight.** The run lengths come from a short list with a constant table.
 - **Cold lock never completed once the model took the ring's real restart.** The held DCO parks ck high, and the divider's clock gate, NAND(ck, restart_n), took the release as a clock edge, so the first divided edge came on ck edge N and not N + 1 as the searches, the model's fit and the divider bench (which held ck low) took it. The ring's start also follows its period, 205 ps at 4.0 GHz and 398 ps at 2.0 GHz (tt), while the fit took the 4.0 GHz figure for every band. A restart run of the DCO driving the divider, added to the model bench, put the first divided edge 180 / 199 / 237 ps before the searches' 270 ps at N = 16 / 12 / 8 (tt), and with the count and the start by frequency taken from it, 16 of 18 cold starts in the model never settled. The divider now enables its cell-0 clock only while ck is low, so the release is never counted, and restarts in the state that a divided edge leaves, so the first divided edge comes on ck edge N whether ck rests high or low. The searches take the offset by N (97 ps at N = 16 to 40 ps at N = 8), with 50 ps of logic output delay in it, and the model runs at that delay. A first edge on ck edge N + 1 with an offset by N (350 to 540 ps) was tried first: at N = 8 the fine runs shifted by up to 40 LSB, cold lock took about 1.5 us, and a target 45 LSB into band 63 at ff_cold was never reached. The worst cold lock over N = 8 to 16 and six places is now 1097 / 1125 / 1209 ns at tt / ss_hot / ff_cold, and the transistor offset lies within 34 ps of the one taken at every corner (model bench, 2026-12-22, commit 885c9e4).
+- **With shifting disabled the loop did not acquire, and a band hop in lock lost lock.** `shift_disable` held the tracking gear, and the filter then also skipped the pull-in after the searches and the pull-in and wide stages after a band hop, so the tracking gains were left with the searches' error of a few LSB; and before lock the tracking gear was judged by `run_max` (8), which its ordinary runs under noise pass in few blocks. In the model on the committed fits, cold starts with the bit set from reset (N = 8, 12, 16, six places, 50 ps logic delay, noise off) never locked within 16 us in 18 of 54 (5 / 9 / 4 at tt / ss_hot / ff_cold, the 9 also in the `model` bench at ss_hot) and only 14 settled within 2 us; at ss_hot the lock at N = 12 before the hop never settled, so relock with shifting disabled had no figure; and the logic bench's drifts through a fine rail lost lock at the hop. The pull-in and the band hop's stages now run in either gear, and before lock the tracking gear is judged by `run_max_track` capped at W/2 - 1, below the half-block run of a slipping loop (with `run_max_track` alone a loop 1 % off asserted lock). All 54 starts then settle within 1101 / 1037 / 1149 ns at tt / ss_hot / ff_cold, and with noise on (seed 1) within 1149 ns with lock asserted by 1369 ns; with shifting on the 54 runs' figures are unchanged.
 
 ## Loop bench
 

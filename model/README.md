@@ -32,7 +32,7 @@ The detector is undecided when a divided transition lies within half of `bbpd_wi
 
 ## Settling
 
-A run has settled at the first cycle of the first run of 32 consecutive reference cycles with |phase error| <= 10 ps. `relock_ns` is measured from the rising edge that takes the hop write to that cycle, and `cold_lock_ns` from the release of `rst_n` (a quarter period before the rising edge of cycle 1) to that cycle.
+A run has settled at the first cycle of the first run of 32 consecutive reference cycles with |phase error| <= 10 ps, provided that `lock` is then asserted and held for 64 cycles (`hold_cycles` for the locks before a hop) within the run; a phase that settles while lock is never asserted has not settled. `relock_ns` is measured from the rising edge that takes the hop write to that cycle, and `cold_lock_ns` from the release of `rst_n` (a quarter period before the rising edge of cycle 1) to that cycle.
 
 A run that never settles prints `locked = 0` and, in place of the time, the length of the run from the same start, with exit status 0. With the default of 4000 cycles that is 16 us, longer than every limit on these figures, so a run that never settles cannot pass for a fast one.
 
@@ -92,7 +92,7 @@ Figures are printed as `name = value` lines once the run has ended. An error is 
 
 | scenario | run |
 |---|---|
-| `relock` | Reset, lock at N = 16 (slot 0), a level write of N = 12 (slot 1) and its lock, then a write of N = 16 (slot 0), which hops from stored codes. Each lock must settle and hold `lock` for `hold_cycles` before the next write. The locks before the hop take the cold path, or with `preset_start=1` a preset (below). `shift_disable=1` sets the register just before the hop, so the levels are stored in ordinary operation and the hop runs in the tracking gear throughout. |
+| `relock` | Reset, lock at N = 16 (slot 0), a level write of N = 12 (slot 1) and its lock, then a write of N = 16 (slot 0), which hops from stored codes. Each lock must settle and hold `lock` for `hold_cycles` before the next write. The locks before the hop take the cold path, or with `preset_start=1` a preset (below). `shift_disable=1` sets the register after reset, before either level is stored (`shift_disable_at=reset`), or just before the hop (`shift_disable_at=hop`), and the hop then runs in the tracking gear throughout. |
 | `cold` | Reset and cold lock at N = `n` (written after reset when it is not 16). With `place`, the DCO table is scaled so that the target N x f_ref sits at fine code 192 x `place` of the band whose fine code 96 lies nearest the target (or of `band`). The run ends once it has settled and `lock` has held for 64 cycles. |
 | `step` | Reset and register writes for the keys given and N, with the preset of `band` and `preset_fine` held from the reset release through cycle 0, so no search starts. One more edge with the preset held follows the writes, as in the loop bench's set-up, so the sigma-delta enters cycle 0 in the same phase. Cycle 0 gives the filter its first decision. The ring never restarts. It runs from the start at the preset codes, placed so that the divided edge of cycle 0 is `start_error_ps` late, and the logic's codes take over at cycle 0. |
 | `jitter` | Noise on. Reset, register writes, and lock at N = `n` from a preset (as in `relock`). Once lock is asserted in the tracking gear, `settle_cycles` more cycles, then `cycles` cycles of measurement, whose output phase gives the phase-noise spectrum and the jitter. |
@@ -121,6 +121,7 @@ A preset start in `relock` writes the level with the preset held and places the 
 | `shift_disable` | 0 | all | register 5 bit 0 |
 | `hold_cycles` | 256 | relock | cycles of lock held before the next write |
 | `preset_start` | 0 | relock | 1 reaches lock at each level from a preset instead of the cold path |
+| `shift_disable_at` | reset | relock | with `shift_disable=1`, `reset` or `hop`: when the register is written |
 | `n` | 16 | cold, step | divide ratio |
 | `place` | | cold | 0 (fine code 0) to 1 (fine code 192) |
 | `band` | nearest | cold | band that `place` refers to |
@@ -164,7 +165,7 @@ A target outside the DCO range is set with `cold` without `place`, by `dco_scale
 | figure | scenarios | meaning |
 |---|---|---|
 | `relock_ns` | relock | hop write to settling, or the run after the hop |
-| `locked` | relock, cold | 1 when the run settled |
+| `locked` | relock, cold | 1 when the run settled with lock held |
 | `relock_peak_error_ps` | relock | largest \|phase error\| from the hop to settling |
 | `relock_lock_ns` | relock | hop write to the first cycle with `lock` |
 | `level_16_ns`, `level_12_ns` | relock | settling at the two levels, from reset release and from the N = 12 write |

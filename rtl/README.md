@@ -109,7 +109,7 @@ These are `cold` runs of `build/bin/nosgear_model` at N = 8 to 16 and `place` 0,
 
 The last run is not followed by a restart. Its code sat where the phase error returns to zero after M periods, so the search code is loaded and the ring runs on into the wide gear with a phase error near zero. A search that ends on fine 0 or 192 moves the band by one and runs once more (once a cold path). It then asserts `cal_fail` if the band is at the end of the range and the search code on the matching rail, and otherwise hands over to the wide gear, whose own band hop goes on from there.
 
-The search leaves an error of a few LSB, set mostly by how far the real restart offset lies from the one taken and by the error of the scale. The wide gear would take about 1 us to close it, so for the first 64 cycles of acquisition after the searches, or until lock, the filter runs the pull-in gains (`kp_pull` and `ki_pull`). Their reset values are about 10 times the wide gear's KP and KI. At half these values (the older reset values) a search that ends 4 LSB off rings for several hundred cycles in the model, and a 12 % change of the scale moved the cold lock of one case from 1.3 to 4.4 us. They have registers of their own because they never run in lock, so the wide gains, which set the bandwidth in lock, can be changed without changing the pull-in.
+The search leaves an error of a few LSB, set mostly by how far the real restart offset lies from the one taken and by the error of the scale. The wide gear would take about 1 us to close it, so for the first 64 cycles of acquisition after the searches, or until lock, the filter runs the pull-in gains (`kp_pull` and `ki_pull`), in either gear, and the gains then fall in stages to those of the gear selected. Their reset values are about 10 times the wide gear's KP and KI. At half these values (the older reset values) a search that ends 4 LSB off rings for several hundred cycles in the model, and a 12 % change of the scale moved the cold lock of one case from 1.3 to 4.4 us. They have registers of their own because they never run in lock, so the wide gains, which set the bandwidth in lock, can be changed without changing the pull-in.
 
 At N = 8 the slow end of the band search dominates. In the model the cold path reaches the wide gear at most about 280 cycles (1.12 us) after the reset release, over the 162 cases of the table above (the slowest with `fit_step70.txt` at N = 9, 50 ps logic delay).
 
@@ -117,7 +117,7 @@ At N = 8 the slow end of the band search dominates. In the model the cold path r
 
 In acquisition the filter runs and the lock detector starts its first block two edges after the entry edge (see the lock detector below). Only the acquisition that follows the searches starts in the pull-in described above. Lock moves the sequencer to state 4, and the gear shift to state 5. While locked, every passing block stores the current band and the integrator (rounded to whole LSB) in the current slot and sets its valid bit.
 
-A loss of lock returns to acquisition in the wide gear. Losses are counted, and the count clears after 1024 cycles held in lock and at every hop or cold path. When the count reaches `loss_limit`, or when acquisition has seen `acquire_blocks` failed blocks without locking, the codes are taken as stale: the slot's valid bit is cleared and the cold path runs. A hop is judged sooner. Good stored codes start it within a few tens of picoseconds and a fraction of an LSB, so its divided clock never gains or loses a whole reference cycle. Once the first block after a hop has started, any difference between the divided edges counted since its mark and the cycles since its mark (`slip` from the lock detector) clears the slot and starts the cold path on that edge. A DCO that moved by 1 % since its codes were stored slips within about 50 cycles, where the block rule would take `acquire_blocks` blocks (4 us with the defaults). Codes set by a preset are exempt from both rules until the next level write, so a preset run stays in acquisition as long as it takes.
+A loss of lock returns to acquisition in the wide gear, or in the tracking gear with shifting disabled. Losses are counted, and the count clears after 1024 cycles held in lock and at every hop or cold path. When the count reaches `loss_limit`, or when acquisition has seen `acquire_blocks` failed blocks without locking, the codes are taken as stale: the slot's valid bit is cleared and the cold path runs. A hop is judged sooner. Good stored codes start it within a few tens of picoseconds and a fraction of an LSB, so its divided clock never gains or loses a whole reference cycle. Once the first block after a hop has started, any difference between the divided edges counted since its mark and the cycles since its mark (`slip` from the lock detector) clears the slot and starts the cold path on that edge. A DCO that moved by 1 % since its codes were stored slips within about 50 cycles, where the block rule would take `acquire_blocks` blocks (4 us with the defaults). Codes set by a preset are exempt from both rules until the next level write, so a preset run stays in acquisition as long as it takes.
 
 A write to address 0 sets N and the level slot. While lock is asserted, a slot with a valid stored code hops on the next rising edge, which lies within a few picoseconds of the divided edge in lock. That edge loads N, the stored band and the stored fine code together, with `en` held high and no restart, clears the lock detector and enters state 6. In every other case (not locked, or a slot without a valid code) the write restarts the cold path at the new N. An illegal N is refused, the old N and slot are kept and nothing restarts.
 
@@ -136,9 +136,9 @@ KP and KI come from one of three register pairs:
 
 | gains | registers | when |
 |---|---|---|
-| pull-in | `kp_pull`, `ki_pull` | the first 64 cycles of acquisition after the searches (until lock), and the first 64 cycles after a band hop |
-| wide | `kp_wide`, `ki_wide` | the wide gear after the pull-in, and cycles 65 to 192 after a band hop |
-| tracking | `kp_track`, `ki_track` | the tracking gear outside a hop's 192 cycles, and always with `shift_disable` set |
+| pull-in | `kp_pull`, `ki_pull` | the first 64 cycles of acquisition after the searches (until lock), and the first 64 cycles after a band hop, in either gear |
+| wide | `kp_wide`, `ki_wide` | the wide gear after the pull-in, and cycles 65 to 192 after a band hop in either gear |
+| tracking | `kp_track`, `ki_track` | the tracking gear outside the pull-in and a band hop's 192 cycles |
 
 A rise in the selected gains acts on the next edge, but a fall is taken in stages. While the selection lies below the gains in force, the gains in force are halved every 8 cycles, starting from half of those left, and each of KP and KI is the larger of its stage value and its selection. The pull-in gains of 48 and 768 thus reach the wide gear's 5 and 80 after three stages of 8 cycles (24 and 384, 12 and 192, 6 and 96) and the tracking gear's 3 and 48 after the same three stages. A fall of less than half, as from the wide gear to the tracking gear at the reset values, takes no stage.
 
@@ -148,7 +148,7 @@ When an early decision would take the level past 192 LSB (integrator + KP s/64 a
 
 The step used by a hop is the filter's estimate of S, which the calibration sets. A few LSB of error still leave the integrator that far off after a hop, and the tracking gear alone cannot take that up within its run limit. Two measures follow from this:
 
-- After a hop the filter runs the pull-in gains for 64 cycles and then the wide gear's gains for 128 more, whatever the gear, and then returns to the gear selected. The wide stage brings the integrator back to within a fraction of an LSB, which the tracking gear needs to take over without a long run. With `shift_disable` set the tracking gains are kept through a hop.
+- After a hop the filter runs the pull-in gains for 64 cycles and then the wide gear's gains for 128 more, whatever the gear, and then returns to the gear selected. The wide stage brings the integrator back to within a fraction of an LSB, which the tracking gear needs to take over without a long run. This holds with `shift_disable` set too, while the gear stays tracking: the stages take up an error that the step left, as the pull-in after the searches takes up the searches' error, and neither is a gear shift. With the tracking gains alone a search's error of a few LSB swung the phase by hundreds of picoseconds, and a band hop's sent the loop back to the searches.
 - The estimate is learned at every hop made in lock, in either gear. The hop records the compensated integrator, and on the last edge of the 192-cycle window the integrator's move since the hop, which is the error of the step used, corrects the estimate (down for a hop up, up for a hop down). The correction is taken only for a hop made in lock, and only if the result lies within 40 LSB of the calibrated step and within 0 to 192 LSB, so that a phase step that drives a hop cannot teach a wrong step. A step error of more than about 10 LSB drops lock at the hop. The correction is then taken on the first locked cycle after the window, when the integrator has settled in the new band, because the step that lost lock would otherwise never be corrected. The loss still counts against `loss_limit`. A write to `band_step` restarts the estimate and its reference from the written value.
 
 The gain scale exists because the phase step of one fine LSB in a reference cycle, dt, differs with N and with the corner. In the rebuilt DCO the period is close to linear in the total capacitance, so the period step of one fine LSB is nearly the same in every band (0.100 to 0.107 ps at tt, 0.116 to 0.134 ps at ss_hot and 0.085 to 0.094 ps at ff_cold in the model bench's fits of 2026-12-21). In lock dt is N times that step, so the scale goes as 16/N:
@@ -173,7 +173,7 @@ The loop's figures from the model at the three fits of the rebuilt DCO with the 
 |---|---|---|---|
 | worst cold lock over N = 8, 12, 16 and six places (ns) | 1245 | 1137 | 1229 |
 | relock 12 to 16, shifting on (ns) | 64 | 260 | 132 |
-| relock 12 to 16, shifting off (ns) | 412 | 412 | 220 |
+| relock 12 to 16, shifting off just before the hop (ns) | 412 | 412 | 220 |
 | tracking bandwidth, N = 16 (MHz) | 8.14 | 7.50 | 9.10 |
 | wide bandwidth, N = 16 (MHz) | 15.65 | 13.55 | 18.85 |
 | tracking bandwidth, N = 8 (MHz) | 6.80 | 6.69 | 10.23 |
@@ -188,7 +188,7 @@ Lock fell 4 times in the tracking gear's transfer runs at N = 16 at ss_hot, so t
 
 The divided-edge count is sampled on the falling reference edge, half a cycle away from its changes in lock, and reaches the rising edges through two flops. At a rising edge it therefore holds the edges up to the falling edge 1.5 cycles earlier. A clear (a preset, a hop, the end of the searches or any edge outside acquisition and lock) would leave that count stale, with edges from before the clear, or none at all for a ring that ran ahead of the first reference edge. The first block after a clear therefore starts on the second edge after it, from a count sampled on the falling edge between, and ends W cycles later. Every block counts the divided edges of exactly its own W cycles, and the first lock comes W + 2 cycles after the clear at the earliest. The run and rail checks of the first block start at the clear, so they span W + 2 decisions.
 
-A block of W reference cycles passes when it holds exactly W divided edges, no run of more than the run limit of equal decisions, and no cycle with `rail`. The run limit is `run_max_track` only while locked in the tracking gear, whose small proportional step holds one sign for longer in an ordinary excursion. Before lock either gear is judged by `run_max`, because a loop slipping 2 to 3.5 % off gives runs of 14 to 25 decisions that the tracking limit would pass. Lock is asserted after a passing block and cleared after `loss_blocks` failing blocks in a row. The tracking gear is selected `shift_delay` cycles after lock is asserted, and the filter's gains then fall to the tracking gains in the stages described under the filter. Loss of lock selects the wide gear on the edge that clears lock. The detector also gives `slip`, which is high on any edge after the first block has started at which the edges counted since the block's mark differ from the cycles since it. The sequencer uses it to judge a hop (see above). With `shift_disable` set the tracking gear is held at all times.
+A block of W reference cycles passes when it holds exactly W divided edges, no run of more than the run limit of equal decisions, and no cycle with `rail`. The run limit is `run_max` in the wide gear and `run_max_track` in the tracking gear, whose small proportional step holds one sign for longer in an ordinary excursion. Before lock the tracking gear, which only `shift_disable` holds there, is judged by `run_max_track` capped at W/2 - 1 (31 at W = 64). A slipping loop gains or loses an edge within a block when it slips more than once a block, which the exact count fails, and otherwise holds one sign for half a beat, at least W/2 decisions, between its slips; with `run_max_track` alone a loop 1 % off, runs near 50 and a slip every 100 cycles, asserted lock in the model. The cap keeps the tracking gear's ordinary runs under noise, which reach 40 to 48 over 2^16 cycles and exceed 8 in 967 of 1024 blocks of the `lock_noise` run at tt, from holding lock off. Lock is asserted after a passing block and cleared after `loss_blocks` failing blocks in a row. The tracking gear is selected `shift_delay` cycles after lock is asserted, and the filter's gains then fall to the tracking gains in the stages described under the filter. Loss of lock selects the wide gear on the edge that clears lock. The detector also gives `slip`, which is high on any edge after the first block has started at which the edges counted since the block's mark differ from the cycles since it. The sequencer uses it to judge a hop (see above). With `shift_disable` set the gear is tracking at all times, from reset through the searches, acquisition, lock, losses of lock and level hops.
 
 ## Registers
 
@@ -198,7 +198,7 @@ Writes are taken on a rising reference edge with `reg_write` high. A value outsi
 |---|---|---|---|---|
 | 0 | level: N (`reg_data[4:0]`) and slot (`reg_data[10:8]`) | 5 + 3 | N = 16, slot 0 | N 8 to 16 |
 | 1 | W (`lock_window`) | 8 | 64 | 16 to 128 reference cycles |
-| 2 | `run_max` | 8 | 8 | decisions, before lock and in the wide gear |
+| 2 | `run_max` | 8 | 8 | decisions, in the wide gear |
 | 3 | `loss_blocks` | 8 | 1 | 1 to 255 blocks |
 | 4 | `shift_delay` | 8 | 16 | reference cycles |
 | 5 | `shift_disable` (bit 0) | 1 | 0 | |
@@ -207,7 +207,7 @@ Writes are taken on a rising reference edge with `reg_write` high. A value outsi
 | 8 | KP tracking (`kp_track`) | 8 | 3 (0.1875 LSB) | 1/16 LSB |
 | 9 | KI tracking (`ki_track`) | 12 | 48 (3/256 LSB) | 1/4096 LSB a cycle |
 | 10 | band step (`band_step`), the seed of the step estimate | 8 | 100 | 0 to 192 fine LSB |
-| 11 | `run_max_track` | 8 | 64 | decisions, in lock in the tracking gear |
+| 11 | `run_max_track` | 8 | 64 | decisions, in the tracking gear (before lock at most W/2 - 1) |
 | 12 | `acquire_blocks` | 8 | 16 | 1 to 255 failed blocks before the codes count as stale |
 | 13 | `loss_limit` | 8 | 3 | 1 to 255 losses of lock before the searches run |
 | 14 | KP pull-in (`kp_pull`) | 8 | 48 (3 LSB) | 1/16 LSB |
@@ -230,15 +230,15 @@ The offset compensation leaves a residual of about (offset error)/(M dt) LSB, a 
 
 | check | command | result |
 |---|---|---|
-| unit testbench (Icarus) | `make test-rtl` | 236 passed, 0 failed |
+| unit testbench (Icarus) | `make test-rtl` | 242 passed, 0 failed |
 | reset testbench (Icarus) | `make test-rtl-reset` | `unknown_outputs = 0` |
 | lint (Verilator 5.046) | `make test-rtl-lint` | no warning with `-Wall` |
-| synthesis (Yosys) | `make test-rtl-synth` | 9409 generic cells, no latch, `p` and `ext` driven by flops only |
+| synthesis (Yosys) | `make test-rtl-synth` | 9529 generic cells, no latch, `p` and `ext` driven by flops only |
 | co-simulation smoke test | `make test-cosim-smoke` | passed |
 
 The unit testbench (`tests/rtl/nosgear_core_tb.sv`) drives the core with three stand-ins for the divided clock. In aligned mode the divided edges land 10 ps before or after the reference edge in a fixed order, so a count sampled on the rising edge fails it. In DCO mode a behavioural ring and divider restarts with `en`, gives its first divided edge a period and 97 ps (the restart offset at N = 16 with the 50 ps output delay) or 600 ps after the release, and sets each period from the band and fine code, with 1 ps a fine LSB and 105 ps a band. In slip mode the divided clock runs free at a fixed period. The detector stand-in gives the period-6 limit cycle of a locked loop, forced runs of set length, or the sign of the nearest divided edge.
 
-The cases cover the cold start and its held cycle, refused writes (N of 7 and 17, W of 15 and 129, band steps of 193 and 200, an unmapped address, a stored fine code of 193), the filter's step and ramp in both gears (at the earlier gains 4, 64, 2 and 32, written), the gain scale against 16/N for N = 8 to 16 at three settings of `scale_n16` and its reset value, the band scale table, the band hop both ways with its compensation and with a step of 192 LSB, both rails, the hop as soon as the proportional step would pass a rail (both ways), the pull-in and wide gains of the 192 cycles after a hop with the three halving stages between them and the tracking gains kept with shifting disabled, the gain taper from wide gains of 48 and 768 to tracking gains of 2 and 32 in four stages of 8 cycles and its clearing by a preset, the reset values of `kp_pull` and `ki_pull`, writes of them and the pull-in step they give after a hop with the wide gains set apart (6 and 64), the step learned from a hop in the tracking gear and restarted by a register write (the filter cases run on the table of unity scales, `scale_table` set), the sigma-delta and the decoder, the lock detector (W, W - 1 and W + 1 edges, runs of 8, 9, 32 and 33, a rail, `shift_delay`, `loss_blocks`, `shift_disable`), the first block after a preset and after a reset pulse under a preset, each with divided edges that arrived after the last falling edge before the clear (lock exactly W + 2 cycles after it), a run of 12 before lock with shifting disabled, and the slipping loop 2, 3.5 and 6 % fast and slow with shifting on and off (no lock in 1000 cycles). The level cases are the refresh of a slot in lock, a hop 16 to 12 and a hop 15 to 16 from stored codes (N and codes on the edge after the write, `en` high throughout, `p` and `ext` changing once on a rising edge), a level without stored codes, stale codes cleared after three failed blocks (and not after two), stale codes cleared on the edge that counts a divided edge gained after a hop, the searches after the second loss of lock after a hop, and none after a preset. With the behavioural DCO, whose first divided edge comes a period and 97 ps after the release, and the measurement off, the band search finds the target band in 146 cycles (216 with full windows), the fine search ends within 3 LSB of the target in 93 cycles, the wide gear pulls in at `kp_pull` and `ki_pull` for 64 cycles, reaches its own gains after three stages of 8 cycles, and the loop then locks, and it locks again with pull-in gains of 40 and 640 and wide gains of 6 and 96. With the measurement on, a band step of 105 LSB and the target at fine 150, the search ends within 3 LSB of it, the step is measured within 7 LSB of 105 from a seed of 80 (the neighbour's last step is 7 LSB), and the loop locks. With a 600 ps restart offset each fine step moves its search code by its size in the detector's direction (or holds it after a late run on fine 0) and runs below it by the offset weight, a search that ends on a rail runs again one band over and ends within 3 LSB of a target 10 LSB above fine code 0 there, and targets beyond band 63 and band 0 assert `cal_fail` without lock. At the ends of the range, where the check step counts exactly 32 edges, a slowest code 40 ps a cycle slower than the target is in range and locks, one 20 ps a cycle faster asserts `cal_fail`, a fastest code 30 ps a cycle faster than the target is in range and locks, and one only 4 ps faster is still in range.
+The cases cover the cold start and its held cycle, refused writes (N of 7 and 17, W of 15 and 129, band steps of 193 and 200, an unmapped address, a stored fine code of 193), the filter's step and ramp in both gears (at the earlier gains 4, 64, 2 and 32, written), the gain scale against 16/N for N = 8 to 16 at three settings of `scale_n16` and its reset value, the band scale table, the band hop both ways with its compensation and with a step of 192 LSB, both rails, the hop as soon as the proportional step would pass a rail (both ways), the pull-in and wide gains of the 192 cycles after a hop with the three halving stages between them, and the pull-in gains after a hop with shifting disabled in the tracking gear, the gain taper from wide gains of 48 and 768 to tracking gains of 2 and 32 in four stages of 8 cycles and its clearing by a preset, the reset values of `kp_pull` and `ki_pull`, writes of them and the pull-in step they give after a hop with the wide gains set apart (6 and 64), the step learned from a hop in the tracking gear and restarted by a register write (the filter cases run on the table of unity scales, `scale_table` set), the sigma-delta and the decoder, the lock detector (W, W - 1 and W + 1 edges, runs of 8, 9, 32 and 33, a rail, `shift_delay`, `loss_blocks`, `shift_disable`), the first block after a preset and after a reset pulse under a preset, each with divided edges that arrived after the last falling edge before the clear (lock exactly W + 2 cycles after it), runs of 12 and 8 before lock failing and one of 7 passing with shifting disabled at W = 16, and the slipping loop 2, 3.5 and 6 % fast and slow with shifting on and off (no lock in 1000 cycles). The level cases are the refresh of a slot in lock, a hop 16 to 12 and a hop 15 to 16 from stored codes (N and codes on the edge after the write, `en` high throughout, `p` and `ext` changing once on a rising edge), a level without stored codes, stale codes cleared after three failed blocks (and not after two), stale codes cleared on the edge that counts a divided edge gained after a hop, the searches after the second loss of lock after a hop, and none after a preset. With the behavioural DCO, whose first divided edge comes a period and 97 ps after the release, and the measurement off, the band search finds the target band in 146 cycles (216 with full windows), the fine search ends within 3 LSB of the target in 93 cycles, the wide gear pulls in at `kp_pull` and `ki_pull` for 64 cycles, reaches its own gains after three stages of 8 cycles, and the loop then locks, and it locks again with pull-in gains of 40 and 640 and wide gains of 6 and 96. With shifting disabled the same pull-in runs after the searches, its stages end at the tracking gains, and the loop locks with the tracking gear held in every cycle. With the measurement on, a band step of 105 LSB and the target at fine 150, the search ends within 3 LSB of it, the step is measured within 7 LSB of 105 from a seed of 80 (the neighbour's last step is 7 LSB), and the loop locks. With a 600 ps restart offset each fine step moves its search code by its size in the detector's direction (or holds it after a late run on fine 0) and runs below it by the offset weight, a search that ends on a rail runs again one band over and ends within 3 LSB of a target 10 LSB above fine code 0 there, and targets beyond band 63 and band 0 assert `cal_fail` without lock. At the ends of the range, where the check step counts exactly 32 edges, a slowest code 40 ps a cycle slower than the target is in range and locks, one 20 ps a cycle faster asserts `cal_fail`, a fastest code 30 ps a cycle faster than the target is in range and locks, and one only 4 ps faster is still in range.
 
 The reset testbench (`tests/rtl/nosgear_reset_tb.sv`) holds the reset for three cycles and releases it for eight, with the divided clock running. It checks every output of the core for an unknown bit after the reset is applied, after three cycles in reset and on each of the eight cycles after the release, and prints `unknown_outputs = N`, the number of outputs with an unknown bit at any check. It prints no figure and exits non-zero if it does not complete its ten checks. It is built by `make build/rtl/nosgear_reset_tb` and run with `vvp -n build/rtl/nosgear_reset_tb`.
 
