@@ -47,7 +47,10 @@ Figures from the CI run of 2026-12-21 at commit 9f8ff86 (clean clone, `.ci/run`)
 naming its bench, except the rows of the `dco`, `model` and `loop` benches, which changed on
 2026-12-22 and come from their `signoff sim` runs at each corner that day (`dco` at commit
 c3e2359, `model` at commit 885c9e4 with the 50 ps logic delay that the datasheet names, and
-`loop` at commit 6183ce6). "schematic" means transistor schematics with junction areas and estimated wire
+`loop` at commit 6183ce6). The two rows with shifting disabled and the logic bench's row come
+from the logic of commit 5ac1561 (2026-12-22): the model on the fits that the `model` bench wrote
+at 885c9e4 (`tests/cases/fit_*.txt`), whose `model` bench run at ss_hot gave the same 572 and
+1037 ns, and the `logic` bench. "schematic" means transistor schematics with junction areas and estimated wire
 loads (nothing is drawn or extracted); "model" means the loop model fitted at that corner by the
 `model` bench, with its noise off. Bold figures miss their row.
 
@@ -60,8 +63,9 @@ loads (nothing is drawn or extracted); "model" means the loop model fitted at th
 | least band overlap of bands 31 and 32, worst of 10 mismatch seeds (%) | at least 25 at tt | 42.37 | | | `dco_mismatch`, schematic |
 | fine step at 4.0 GHz, worst of 10 mismatch seeds (MHz) | at most 2.0 at tt | 1.827 | | | `dco_mismatch`, schematic |
 | relock N = 12 to 16, shifting on (ns) | at most 500 (stretch 250) | 352 (stretch missed) | 372 (stretch missed) | 204 | `model`, model |
-| relock, shifting disabled (ns) | at most 3000 | 560 | 572 | 304 | `model`, model |
+| relock, shifting disabled from reset or just before the hop, the worse (ns) | at most 3000 | 560 | 572 | 308 | model on the `model` bench's fits |
 | cold lock, worst over N = 8, 12, 16 and six places in the band (ns) | at most 2000 | 1097 | 1033 | 1145 | `model`, model |
+| cold lock with shifting disabled from reset, the same 18 starts (ns) | at most 2000 (project row) | 1101 | 1037 | 1149 | model on the `model` bench's fits |
 | restarts at N = 16, 12, 8 whose first divided edge misses ck edge N | 0 (project row) | 0 | 0 | 0 | `model` restart runs, schematic |
 | restart offset against the one the searches take, worst of N = 16, 12, 8 (ps) | within 40 (project row) | -7.0 | 33.7 | -34.2 | `model` restart runs, schematic |
 | random jitter, 1 to 125 MHz at 4.0 GHz, tracking gear (ps rms) | at most 5 (stretch 4) | 1.27 | 1.75 | 0.87 | `model`, model estimate, noise on |
@@ -72,7 +76,7 @@ loads (nothing is drawn or extracted); "model" means the loop model fitted at th
 | divided-clock phase error in the tracking gear after the hand-over, noiseless (ps pk-pk) | at most 12 | 2.20 | 3.47 | 2.27 | `loop`, schematic |
 | supply power at 4.0 GHz in lock, analog blocks (mW) | at most 12 at tt | 1.18 | | | `loop`, schematic |
 | model against the transistor loop, phase step (%) | at most 20 | 0.85 | 2.09 | 2.46 | `loop`, schematic and model |
-| logic bench: failed cases, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 47, 0 | | | `logic`, model around the RTL |
+| logic bench: failed cases, cases, unknown outputs after reset | 0, at least 6, 0 | 0, 63, 0 | | | `logic`, model around the RTL |
 | divided periods with a wrong count, hops and restarts included | 0 (project row) | 0 | 0 | 0 | `divider`, schematic |
 | detector sign errors, offset (ps) | 0, within 2 (project rows) | 0, -0.50 | 0, -0.54 | 0, -0.50 | `bbpd`, schematic |
 | detector offset over 10 mismatch seeds, standard deviation (ps) | at most 2 at tt (project row) | 0.57 | | | `bbpd_mismatch`, schematic |

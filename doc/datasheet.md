@@ -41,10 +41,14 @@ codes, it runs the cold path:
   decisions longer than `run_max` and no cycle on a rail, and the tracking gear `shift_delay`
   cycles later
 
+With `shift_disable` set the gear is tracking at all times. The searches and their pull-in run
+as above, the pull-in's gains fall in stages to the tracking gains, and before lock a block is
+judged by `run_max_track` capped at W/2 - 1, below the half-block run of a slipping loop.
+
 A level write (N and a slot) while locked hops to the slot's stored codes on one reference edge
 with no restart. A band hop at a fine rail runs the pull-in gains for 64 cycles and the wide
-gains for 128 more before it returns to the gear selected. The register map, the search schedule
-and the stale-code and loss rules are in `rtl/README.md`.
+gains for 128 more before it returns to the gear selected, with shifting disabled as well. The
+register map, the search schedule and the stale-code and loss rules are in `rtl/README.md`.
 
 | port | direction | description |
 |---|---|---|
@@ -116,7 +120,10 @@ is 1097 / 1033 / 1145 ns with the taper (model bench, 2026-12-22, commit 885c9e4
 Figures from the CI run of 2026-12-21 at commit 9f8ff86 (clean clone, `.ci/run`), each row
 naming its bench, except the rows of the `dco`, `model` and `loop` benches, which changed on
 2026-12-22 and come from their `signoff sim` runs at each corner that day (`dco` at commit
-c3e2359, `model` at commit 885c9e4 with the 50 ps logic delay, and `loop` at commit 6183ce6). "schematic" means transistor schematics with junction areas and estimated wire
+c3e2359, `model` at commit 885c9e4 with the 50 ps logic delay, and `loop` at commit 6183ce6). The two rows with shifting disabled and the logic bench's row come
+from the logic of commit 5ac1561 (2026-12-22): the model on the fits that the `model` bench wrote
+at 885c9e4 (`tests/cases/fit_*.txt`), whose `model` bench run at ss_hot gave the same 572 and
+1037 ns, and the `logic` bench. "schematic" means transistor schematics with junction areas and estimated wire
 loads; nothing is drawn or extracted. "model" means the loop model fitted at that corner by the
 `model` bench from the block benches run there, with its noise off. Bold figures miss their row.
 
@@ -129,8 +136,9 @@ loads; nothing is drawn or extracted. "model" means the loop model fitted at tha
 | band overlap of bands 31 and 32, worst of 10 mismatch seeds | at least 25 % at tt | 42.37 | | | `dco_mismatch`, schematic |
 | fine step at 4.0 GHz, worst of 10 mismatch seeds | at most 2.0 MHz at tt | 1.827 | | | `dco_mismatch`, schematic |
 | relock N = 12 to 16 from stored codes, shifting on | at most 500 ns (stretch 250) | 352 (stretch missed) | 372 (stretch missed) | 204 | `model`, model |
-| relock, shifting disabled | at most 3000 ns | 560 | 572 | 304 | `model`, model |
+| relock, shifting disabled from reset or just before the hop, the worse | at most 3000 ns | 560 | 572 | 308 | model on the `model` bench's fits |
 | cold lock with the searches, worst of 18 runs | at most 2000 ns | 1097 | 1033 | 1145 | `model`, model |
+| cold lock with shifting disabled from reset, worst of the same 18 (project row) | at most 2000 ns | 1101 | 1037 | 1149 | model on the `model` bench's fits |
 | restarts at N = 16, 12 and 8 whose first divided edge misses ck edge N (project row) | 0 | 0 | 0 | 0 | `model` restart runs, schematic |
 | restart offset against the one the searches take, worst of N = 16, 12 and 8 (project row) | within 40 ps | -7.0 | 33.7 | -34.2 | `model` restart runs, schematic |
 | lock held at the end of the run | at least 32 cycles | 66 | 66 | 66 | `loop`, schematic |
@@ -142,7 +150,7 @@ loads; nothing is drawn or extracted. "model" means the loop model fitted at tha
 | tracking-gear bandwidth, N = 16 | 6.4 to 9.6 MHz at tt (stretch: every corner) | 8.00 | 7.12 | 8.89 | `model`, model estimate, noise on |
 | wide-gear bandwidth, N = 16 | below 25 MHz | 15.77 | 14.19 | 18.93 | `model`, model estimate, noise on |
 | falls of lock in 2^16 locked cycles with noise, both gears | 0 (project row) | 0 | 0 | 0 | `model`, model estimate, noise on |
-| logic bench failures, cases, reset unknowns | 0, at least 6, 0 | 0, 47, 0 | | | `logic`, RTL around the model |
+| logic bench failures, cases, reset unknowns | 0, at least 6, 0 | 0, 63, 0 | | | `logic`, RTL around the model |
 | routing violations, setup and hold slack | 0, at least 0, at least 0 | not built | | | `flow` |
 
 Relock is the time from the level write to the first of 32 reference cycles with the phase error
@@ -270,8 +278,8 @@ cycles before the shift and the 128 wide cycles after a band hop, and no model r
 there, but the run limit of a locked loop in the wide gear is not yet changed.
 
 With no logic delay the same fits give relock from 12 to 16 in 52 / 92 / 120 ns with shifting
-on and 420 / 416 / 200 ns with shifting disabled (model, noise off), against the Results table's
-352 / 372 / 204 and 560 / 572 / 304 ns at 50 ps.
+on and 420 / 440 / 200 ns with shifting disabled (model, noise off), against the Results table's
+352 / 372 / 204 and 560 / 572 / 308 ns at 50 ps.
 
 Under the planted fault `fine_unit_doubled` (every varactor doubled) the model bench gave a
 tracking bandwidth of 13.24 MHz and a wide one of 29.10 MHz at tt, which fail their rows (same
