@@ -278,8 +278,11 @@ cycles before the shift and the 128 wide cycles after a band hop, and no model r
 there, but the run limit of a locked loop in the wide gear is not yet changed.
 
 With no logic delay the same fits give relock from 12 to 16 in 52 / 92 / 120 ns with shifting
-on and 420 / 440 / 200 ns with shifting disabled (model, noise off), against the Results table's
-352 / 372 / 204 and 560 / 572 / 308 ns at 50 ps.
+on and 420 / 440 / 200 ns with shifting disabled, the worse of the bit set from reset and just
+before the hop (model on the fits that the `model` bench wrote at 885c9e4, `logic_delay_ps=0`,
+noise off; shifting on with the logic of 885c9e4, shifting disabled with that of 5ac1561, whose
+change leaves the runs with shifting on as they were), against the Results table's 352 / 372 /
+204 and 560 / 572 / 308 ns at 50 ps.
 
 Under the planted fault `fine_unit_doubled` (every varactor doubled) the model bench gave a
 tracking bandwidth of 13.24 MHz and a wide one of 29.10 MHz at tt, which fail their rows (same

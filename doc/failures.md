@@ -164,6 +164,7 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 
 ## Model
 
+- **A run whose phase settled while lock was never asserted counted as locked.** The settle check asked only for 32 cycles within 10 ps and then waited for lock, and returned the settle even when lock never came: with shifting disabled one ss_hot start (N = 16, place 0.2) read 1473 ns with lock never asserted in 16 us. A run now counts as settled only when lock is also held for its hold cycles.
 - **The model's settling check rescanned the whole history every cycle,** so 100,000 cycles took 13 s. It checks only the run ending at the newest cycle (0.6 s).
 - **The limit cycle read 3.02 ps instead of 3 ps,** because a code change after a count has begun acts on part of a DCO cycle and the pattern creeps about 1 fs a cycle. This is real, so the test takes the peak to peak over one period.
 - **A one-band fit crashed on a DCO scale change,** because the ring started at band 0, which the fit did not hold. Codes are applied before the scale, and the ring starts at the lowest fitted band.
