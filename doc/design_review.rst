@@ -357,7 +357,7 @@ the key given.
      - The noise figures rest on an optimistic ring.
      - high
      - Gains that hold over 3 and 6 dB more white noise and ten times the flicker.
-     - Not built yet (``noise_cases``).
+     - Fails at 3 dB: ``lock_noise``, ss_hot, tracking gear, 6 to 11 falls (``noise_cases``).
    * - 30
      - Bandwidth is read inside the peaking.
      - medium

@@ -43,16 +43,17 @@ model). `tools/plots.sh` redraws the plots from those runs into `build/plots/`; 
 
 ## Results
 
-Figures from the CI run of 2026-12-21 at commit 9f8ff86 (clean clone, `.ci/run`), each row
-naming its bench, except the rows of the `dco`, `model` and `loop` benches, which changed on
-2026-12-22 and come from their `signoff sim` runs at each corner that day (`dco` at commit
-c3e2359, `model` at commit 885c9e4 with the 50 ps logic delay that the datasheet names, and
-`loop` at commit 6183ce6). The two rows with shifting disabled and the logic bench's row come
-from the logic of commit 5ac1561 (2026-12-22): the model on the fits that the `model` bench wrote
-at 885c9e4 (`tests/cases/fit_*.txt`), whose `model` bench run at ss_hot gave the same 572 and
-1037 ns, and the `logic` bench. "schematic" means transistor schematics with junction areas and estimated wire
-loads (nothing is drawn or extracted); "model" means the loop model fitted at that corner by the
-`model` bench, with its noise off. Bold figures miss their row.
+Figures from the CI run of 2026-12-21 at commit 9f8ff86 (clean clone, `.ci/run`), each row naming
+its bench, except the rows of the `dco`, `model` and `loop` benches, which changed on 2026-12-22
+and come from their `signoff sim` runs at each corner that day (`dco` at commit c3e2359, `model` at
+commit 885c9e4 with the 50 ps logic delay that the datasheet names, and `loop` at commit 6183ce6).
+The two rows with shifting disabled and the logic bench's row come from the logic of commit 5ac1561
+(2026-12-22): the model on the fits that the `model` bench wrote at 885c9e4
+(`tests/cases/fit_*.txt`), whose `model` bench run at ss_hot gave the same 572 and 1037 ns, and the
+`logic` bench. The slowest relock over 15 scales of the DCO table comes from the model on the same
+fits with the logic of d781ee7 (2026-12-22). "schematic" means transistor schematics with junction
+areas and estimated wire loads (nothing is drawn or extracted); "model" means the loop model fitted
+at that corner by the `model` bench, with its noise off. Bold figures miss their row.
 
 | row | specification | tt | ss_hot | ff_cold | run, source |
 |---|---|---|---|---|---|
@@ -62,7 +63,7 @@ loads (nothing is drawn or extracted); "model" means the loop model fitted at th
 | fine step at 4.0 GHz (MHz) | at most 2.0 | 1.722 | **2.093** | 1.518 | `dco`, schematic |
 | least band overlap of bands 31 and 32, worst of 10 mismatch seeds (%) | at least 25 at tt | 42.37 | | | `dco_mismatch`, schematic |
 | fine step at 4.0 GHz, worst of 10 mismatch seeds (MHz) | at most 2.0 at tt | 1.827 | | | `dco_mismatch`, schematic |
-| relock N = 12 to 16, shifting on (ns) | at most 500 (stretch 250) | 352 (stretch missed) | 372 (stretch missed) | 204 | `model`, model |
+| relock N = 12 to 16, shifting on: the bench's run; slowest of 15 DCO table scales (ns) | at most 500 (stretch 250) | 352; 484 (stretch missed) | 372; **544** (stretch missed) | 204; 404 (stretch missed) | `model`, model; the scales: model on the `model` bench's fits |
 | relock, shifting disabled from reset or just before the hop, the worse (ns) | at most 3000 | 560 | 572 | 308 | model on the `model` bench's fits |
 | cold lock, worst over N = 8, 12, 16 and six places in the band (ns) | at most 2000 | 1097 | 1033 | 1145 | `model`, model |
 | cold lock with shifting disabled from reset, the same 18 starts (ns) | at most 2000 (project row) | 1101 | 1037 | 1149 | model on the `model` bench's fits |
@@ -83,16 +84,16 @@ loads (nothing is drawn or extracted); "model" means the loop model fitted at th
 | output swing into 20 fF at 4.0 GHz, settled levels (% of supply) | at least 90 (project row) | 100.00 | 99.96 | 100.00 | `outbuf`, schematic |
 | receiver: edge of ref (ps), duty cycle (%) | at most 20, 48 to 52 (project rows) | 7.98, 50.05 | 12.54, 50.04 | 5.44, 50.05 | `refrx`, schematic |
 
-The `model` rows with noise on are estimates: the model draws the ring's white and flicker FM
-from the DCO noise bench (impulse sensitivity from charge kicks and .noise at the cycle's bias
-points, with BSIM-CMG's default flicker parameters), the detector's input noise and a reference
-with a white floor of -160 dBc/Hz (0.10 ps rms). The relock and cold-lock rows have the noise off.
-Every model row is given with the logic's outputs acting 50 ps after the reference edge. That
-delay adds about 12 ps to a hop's start error, so relock takes 352 / 372 / 204 ns against 52 /
-92 / 120 ns with none, over the stretch row's 250 ns at tt and ss_hot, and with the DCO table
-scaled by up to 4 parts in 10^4 it reaches 544 ns at ss_hot (`relock_logic_delay` in
-`signoff/pending`). Cold lock holds at every corner for delays from 25 to 100 ps (model runs on
-the model bench's fits at commit 885c9e4).
+The `model` rows with noise on are estimates: the model draws the ring's white and flicker FM from
+the DCO noise bench (impulse sensitivity from charge kicks and .noise at the cycle's bias points,
+with BSIM-CMG's default flicker parameters), the detector's input noise and a reference with a
+white floor of -160 dBc/Hz (0.10 ps rms). The relock and cold-lock rows have the noise off. Every
+model row is given with the logic's outputs acting 50 ps after the reference edge. Relock with
+shifting on has a fast and a slow outcome, and a change of the DCO table by parts in 10^4 picks
+between them. The table gives the bench's run and the slowest of 15 scales from 0.998 to 1.002, so
+the stretch row is missed at tt, ss_hot and ff_cold, and the 500 ns row at ss_hot in 2 of the 15
+(the datasheet's Results give the runs). Cold lock holds at every corner for delays from 25 to 100
+ps (model runs on the model bench's fits at commit 885c9e4).
 
 The loop is one whole-transistor run at every corner. It starts from preset codes with the
 divided edge 12 ps late, outside the +-10 ps window. The bench sets W = 16, the wide gear at the
@@ -113,15 +114,15 @@ the same points 1.7 to 1.9 times slower.
 
 The DCO misses its fine step at ss_hot (2.09 MHz against 2.0), because the LVT coarse switches'
 on-resistance makes the fine LSB 11 % larger in the bands that hold 4.0 GHz there than in band 0
-(`dco` bench at ss_hot, schematic, `signoff sim` at commit c3e2359 on 2026-12-22).
-Seven sizings were tried (`doc/failures.md`, rebuilt DCO), and the row stands in
-`signoff/pending`. Also open there, each with its figures: the flow and its hold fault, the
-sequencer's standby state, the wide gear's run limit in lock and its bandwidth at N = 8 at
-ff_cold, the stretch relock at tt and ss_hot, relock with the table scaled, the jitter over the
-gear's hand-over, one cold start at doubled wire loads, the loop's step at
+(`dco` bench at ss_hot, schematic, `signoff sim` at commit c3e2359 on 2026-12-22). Seven sizings
+were tried (`doc/failures.md`, rebuilt DCO), and the row stands in `signoff/pending`. Also open
+there, each with its figures: the flow and its hold fault, the sequencer's standby state, the wide
+gear's run limit in lock and its bandwidth at N = 8 at ff_cold, the stretch relock at every corner,
+the relock row at ss_hot with the table scaled, the falls of lock with 3 dB more white ring noise,
+the jitter over the gear's hand-over, one cold start at doubled wire loads, the loop's step at
 ss_hot, the overlap and fine step at three corner crossings, and the parts of the last design
-review that are not built yet. `doc/datasheet.md` gives the blocks, the noise, mismatch,
-crossing and wire-load studies, and `doc/failures.md` what failed on the way.
+review that are not built yet. `doc/datasheet.md` gives the blocks, the noise, mismatch, crossing
+and wire-load studies, and `doc/failures.md` what failed on the way.
 
 The DCO tuning curves (`doc/plots/dco_tuning.png`), the lock transient at tt
 (`doc/plots/lock_transient_tt.png`) and the phase noise by source at tt

@@ -135,7 +135,7 @@ loads; nothing is drawn or extracted. "model" means the loop model fitted at tha
 | fine step at 4.0 GHz | at most 2.0 MHz | 1.722 | **2.093** | 1.518 | `dco`, schematic |
 | band overlap of bands 31 and 32, worst of 10 mismatch seeds | at least 25 % at tt | 42.37 | | | `dco_mismatch`, schematic |
 | fine step at 4.0 GHz, worst of 10 mismatch seeds | at most 2.0 MHz at tt | 1.827 | | | `dco_mismatch`, schematic |
-| relock N = 12 to 16 from stored codes, shifting on | at most 500 ns (stretch 250) | 352 (stretch missed) | 372 (stretch missed) | 204 | `model`, model |
+| relock N = 12 to 16 from stored codes, shifting on: the bench's run; slowest of 15 DCO table scales | at most 500 ns (stretch 250) | 352; 484 (stretch missed) | 372; **544** (stretch missed) | 204; 404 (stretch missed) | `model`, model; the scales: model on the `model` bench's fits |
 | relock, shifting disabled from reset or just before the hop, the worse | at most 3000 ns | 560 | 572 | 308 | model on the `model` bench's fits |
 | cold lock with the searches, worst of 18 runs | at most 2000 ns | 1097 | 1033 | 1145 | `model`, model |
 | cold lock with shifting disabled from reset, worst of the same 18 (project row) | at most 2000 ns | 1101 | 1037 | 1149 | model on the `model` bench's fits |
@@ -156,12 +156,24 @@ loads; nothing is drawn or extracted. "model" means the loop model fitted at tha
 Relock is the time from the level write to the first of 32 reference cycles with the phase error
 within 10 ps. Cold lock is the same from the reset release. The cold-lock sweep places the target
 at six points across its band (0, 0.2, ... 1) by scaling the DCO's table, at N = 8, 12 and 16.
-Relock with shifting on is set by how far the wide gear overshoots after the hop's start error,
-34 / 43 / 30 ps at tt / ss_hot / ff_cold with the 50 ps logic delay (21 / 30 / 16 ps with none).
-With the DCO table scaled by 0.9996 to 1.0004 in eight steps it took 204 to 460 ns at tt, 336 to
-544 ns at ss_hot and 128 to 360 ns at ff_cold (model, the model bench's fits at commit 885c9e4),
-so the stretch row's 250 ns is missed at tt and ss_hot, and the 500 ns row at ss_hot in two of
-the eight (`relock_logic_delay` in `signoff/pending`).
+Relock with shifting on has a fast and a slow outcome, set by how far the wide gear overshoots
+after the hop's start error (34 / 43 / 30 ps at tt / ss_hot / ff_cold with the 50 ps logic delay,
+21 / 30 / 16 ps with none), and a change of the DCO table by parts in 10^4 picks between them. The
+Results table gives the bench's run and the slowest of 15 scales of the table from 0.998 to 1.002
+(model on the fits that the `model` bench wrote at 885c9e4, relock from the cold path, noise off,
+logic of d781ee7, 2026-12-22):
+
+| relock 12 to 16, shifting on, 15 scales of the DCO table | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 50 ps logic delay: fastest to slowest (ns) | 164 to 484 | 336 to **544** | 112 to 404 |
+| 50 ps logic delay: runs over 250 ns, over 500 ns | 12, 0 | 15, 2 | 7, 0 |
+| no logic delay: fastest to slowest (ns) | 52 to 308 | 92 to 356 | 32 to 308 |
+| no logic delay: runs over 250 ns, over 500 ns | 3, 0 | 5, 0 | 3, 0 |
+
+With no logic delay both outcomes come at every corner. With the delay the fast one comes at tt
+and ff_cold, and at ss_hot all 15 runs took the slow one. The stretch row's 250 ns is missed at
+tt, ss_hot and ff_cold, and the 500 ns row at ss_hot in two of the 15, 544 ns at 0.9997 and 536 ns
+at 1.0002 (`relock_stretch_missed` and `relock_logic_delay` in `signoff/pending`).
 
 The transistor loop runs whole at every corner. It starts in the wide gear from preset codes with
 the divided edge 12 ps late, outside the +-10 ps window, with W = 16, the wide gear at the
@@ -271,10 +283,21 @@ N = 16 (`doc/failures.md`, rebuilt DCO). With the scale by N and the earlier gai
 ff_cold (31.7 MHz at N = 8). Wide 5 and 80 was kept. Wide 5 and 64 lowered the wide bandwidth
 by about 1 MHz but lost lock in the tracking transfer at tt and ss_hot.
 
-Under noise the tracking gear's longest run (40 to 47) stays under `run_max_track` (64). With the
-wide gains held in lock the runs reach 21 to 27 against `run_max` of 8, so most blocks would fail
-if the wide gear were held in lock. In operation the wide gear runs in lock only for the 16
-cycles before the shift and the 128 wide cycles after a band hop, and no model run lost lock
+At the fitted noise the tracking gear's longest run (40 to 47) stays under `run_max_track` (64).
+With about 3 dB more white ring noise it does not, and lock falls. The `lock_noise` case at ss_hot,
+N = 16, in the tracking gear, with `dco_jitter_ps=0.153` added to the fitted noise (whose white ring
+noise is 0.145 ps a period there), fell out of lock 6 / 10 / 11 times in 2^16 cycles at seeds 1 /
+2 / 3, with runs of 74 / 70 / 80 equal decisions. At the fitted noise the same seeds give 0 falls
+and runs of 47 / 53 / 45. With each corner's own white ring noise added (0.105 / 0.145 / 0.074 ps)
+lock fell twice at tt at seed 2 and not at seeds 1 and 3, 5 and 2 times at ss_hot at seeds 1 and
+2, and at seed 3 there lock never came in the tracking gear within 16 us. At ff_cold it held at all
+three seeds. So the gains do not hold the falls-of-lock row with 3 dB more white ring noise
+(`noise_cases` in `signoff/pending`). These are model estimates on the fits that the `model` bench
+wrote at 885c9e4, with the 50 ps logic delay and the logic of d781ee7 (2026-12-22).
+
+With the wide gains held in lock the runs reach 21 to 27 against `run_max` of 8, so most blocks
+would fail if the wide gear were held in lock. In operation the wide gear runs in lock only for the
+16 cycles before the shift and the 128 wide cycles after a band hop, and no model run lost lock
 there, but the run limit of a locked loop in the wide gear is not yet changed.
 
 With no logic delay the same fits give relock from 12 to 16 in 52 / 92 / 120 ns with shifting
@@ -784,9 +807,9 @@ built:
 
 - The OpenROAD flow, with its routing and slack rows and its hold fault, and the sequencer's
   standby state are not built.
-- The fine step at 4.0 GHz misses at ss_hot with wlscale = 1 (2.093 MHz), and relock with
-  shifting on misses the stretch row at tt and ss_hot (352 and 372 ns with the 50 ps logic
-  delay). With the DCO table scaled by up to 4 parts in 10^4, relock reaches 544 ns at ss_hot.
+- The fine step at 4.0 GHz misses at ss_hot with wlscale = 1 (2.093 MHz). Relock with shifting on
+  misses the stretch row at tt, ss_hot and ff_cold in its slow outcome, and with the DCO table
+  scaled it reaches 544 ns at ss_hot, over the 500 ns row.
 - With doubled wire loads one of the 18 cold starts at ss_hot never locks.
 - At the corner crossings the DCO's overlap falls to 16.07 % at slow and cold, and its fine step
   misses with slow transistors and low passives. The model and loop benches were not run there.
@@ -795,7 +818,8 @@ built:
   bandwidth at N = 8 reads 25.32 MHz at ff_cold, over 25 MHz.
 - The wire-load runs predate the divider's restart and the searches' offset by N.
 - Only the hop from 12 to 16 is held to its row. The cases of the other hops, of large phase and
-  frequency errors, of a reference tone and of 3 and 6 dB more ring noise are not built, and the
+  frequency errors, of a reference tone and of 6 dB more white ring noise and ten times its
+  flicker are not built, lock falls in the tracking gear with 3 dB more white ring noise, and the
   jitter transfer does not yet start below 1 MHz.
 - A target just above band 0 at fine code 0 repeats the searches without `cal_fail`.
 - The loop bench's closed run takes 93,040 to 105,861 time points a corner since it runs 24

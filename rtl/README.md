@@ -172,8 +172,6 @@ The loop's figures from the model at the three fits of the rebuilt DCO with the 
 | model, reset values | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | worst cold lock over N = 8, 12, 16 and six places (ns) | 1245 | 1137 | 1229 |
-| relock 12 to 16, shifting on (ns) | 64 | 260 | 132 |
-| relock 12 to 16, shifting off just before the hop (ns) | 412 | 412 | 220 |
 | tracking bandwidth, N = 16 (MHz) | 8.14 | 7.50 | 9.10 |
 | wide bandwidth, N = 16 (MHz) | 15.65 | 13.55 | 18.85 |
 | tracking bandwidth, N = 8 (MHz) | 6.80 | 6.69 | 10.23 |
@@ -182,7 +180,7 @@ The loop's figures from the model at the three fits of the rebuilt DCO with the 
 | longest run in lock, tracking and wide gear | 47, 26 | 45, 27 | 40, 21 |
 | random jitter, N = 16 (ps rms, estimate) | 1.25 | 1.75 | 0.87 |
 
-Lock fell 4 times in the tracking gear's transfer runs at N = 16 at ss_hot, so that bandwidth mixes the gears; no other transfer run lost lock (with the earlier noise fit of commit 9f8ff86 the one fall was at tt). The wide bandwidth at N = 8 at ff_cold is over 25 MHz in this draw (24.62 MHz with the earlier noise fit), a pending row. Each bandwidth is one noise draw, and the wide one spreads by 0.6 to 1.7 MHz over seeds. The transfer starts from a preset, so a hop in it uses the register's seed of 100 LSB rather than a calibrated step. We have not traced that loss. The relock with shifting on is bimodal at tt and ss_hot. With the DCO table scaled by 0.99996 to 1.00004 in nine steps, it took 60 to 110 ns or 236 to 308 ns, with the taper and without it alike (4 of 9 runs over 250 ns at ss_hot without the taper, 6 with it), depending on how far the wide gear overshoots after the hop's start error of about 31 ps. With the earlier band formula the same fits gave a tracking bandwidth of 19.2 MHz and a wide bandwidth of 42.8 MHz at ff_cold, and no cold lock at N = 16, place 0.2.
+Lock fell 4 times in the tracking gear's transfer runs at N = 16 at ss_hot, so that bandwidth mixes the gears; no other transfer run lost lock (with the earlier noise fit of commit 9f8ff86 the one fall was at tt). The wide bandwidth at N = 8 at ff_cold is over 25 MHz in this draw (24.62 MHz with the earlier noise fit), a pending row. Each bandwidth is one noise draw, and the wide one spreads by 0.6 to 1.7 MHz over seeds. The transfer starts from a preset, so a hop in it uses the register's seed of 100 LSB rather than a calibrated step. That loss is not traced. Relock is left out of this table: with shifting on it has a fast and a slow outcome, which a change of the DCO table by parts in 10^4 picks, and the datasheet's Results give its range at each corner from the current logic. With the earlier band formula the same fits gave a tracking bandwidth of 19.2 MHz and a wide bandwidth of 42.8 MHz at ff_cold, and no cold lock at N = 16, place 0.2.
 
 ## Lock detect and gear shift
 
