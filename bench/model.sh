@@ -327,57 +327,21 @@ for name in relock relock_no_shift_reset relock_no_shift_hop; do
 done
 (( relock_settled == 0 )) || echo "relock_no_shift_ns = $relock_no_shift"
 
-# Cold lock over N = 8, 12 and 16, with the target placed across its band from fine code 0
-# to 192. The worst time is taken over every run, and any run that does not lock leaves the
-# figure out.
-worst() { awk '$1 + 0 > best + 0 || NR == 1 { best = $1; label = $2 } END { if (NR == 0) exit 1; print best, label }'; }
-[[ $(printf '1 a\n2 b\n' | worst) == "2 b" && $(printf '2 b\n1 a\n' | worst) == "2 b" ]] ||
-  bench_fail "the worst-case helper picked the wrong line"
-places="0 0.2 0.4 0.6 0.8 1"
-: > "$work/cold.txt"
-unlocked=0
-for n in 8 12 16; do
-  for place in $places; do
-    simulate "cold_${n}_$place" cold n="$n" place="$place"
-    out=$work/model_cold_${n}_$place.out
-    if [[ $(figure "$out" locked) == 1 && $(figure "$out" cal_fail) == 0 ]]; then
-      echo "$(figure "$out" cold_lock_ns) n=$n,place=$place" >> "$work/cold.txt"
-    else
-      echo "model: no cold lock at N = $n, place $place" >&2
-      unlocked=$((unlocked + 1))
-    fi
-  done
-done
-echo "cold_unlocked = $unlocked"
-
-# The same 18 starts with shifting disabled from reset. A run that never locks counts at its
-# whole length, 4000 cycles, so the row prints a figure either way.
-: > "$work/cold_no_shift.txt"
-unlocked_no_shift=0
-for n in 8 12 16; do
-  for place in $places; do
-    simulate "cold_no_shift_${n}_$place" cold n="$n" place="$place" shift_disable=1
-    out=$work/model_cold_no_shift_${n}_$place.out
-    if [[ $(figure "$out" locked) == 1 && $(figure "$out" cal_fail) == 0 ]]; then
-      echo "$(figure "$out" cold_lock_ns) n=$n,place=$place" >> "$work/cold_no_shift.txt"
-    else
-      echo "model: no cold lock with shifting disabled at N = $n, place $place" >&2
-      echo "$(figure "$out" cold_lock_ns) n=$n,place=$place,never_locked" >> "$work/cold_no_shift.txt"
-      unlocked_no_shift=$((unlocked_no_shift + 1))
-    fi
-  done
-done
-echo "cold_no_shift_unlocked = $unlocked_no_shift"
-read -r cold_worst cold_case < <(worst < "$work/cold_no_shift.txt")
-echo "cold_lock_no_shift_ns = $cold_worst"
-echo "# worst cold lock with shifting disabled at $cold_case"
+# Cold lock over N = 8 to 16, with the target placed across its band from fine code 0 to 192
+# and finely at the band's ends, with shifting on and with it disabled from reset
+# (bench/cold_sweep.sh). A start that never locks counts at its whole length, 4000 cycles.
+"$root/bench/cold_sweep.sh" "$fit" "$logic_delay" "$work/cold" > "$work/cold.out" 2> "$work/cold.err" ||
+  { cat "$work/cold.err" >&2; bench_fail "the cold-lock sweep failed"; }
+cat "$work/cold.out"
+model_runs=$((model_runs + $(figure "$work/cold.out" cold_lock_starts) + $(figure "$work/cold.out" cold_lock_no_shift_starts)))
 
 # RESTART OFFSET
 # The transistor offset of each restart run, with the logic delay and the detector's offset
 # added as the model adds them, against the offset that the searches take at that N.
 worst_offset=
 for n in 16 12 8; do
-  taken=$(figure "$work/model_cold_${n}_0.out" restart_offset_taken_ps)
+  simulate "offset_$n" cold n="$n" place=0
+  taken=$(figure "$work/model_offset_$n.out" restart_offset_taken_ps)
   error=$(calc "$(figure "$work/restart.out" "offset_ps_$n") + $logic_delay - ($bbpd_offset) - $taken")
   echo "restart_offset_error_ps_$n = $error"
   if [[ -z $worst_offset ]] || awk -v a="$error" -v b="$worst_offset" 'BEGIN { exit !(a * a > b * b) }'; then
@@ -385,11 +349,6 @@ for n in 16 12 8; do
   fi
 done
 echo "restart_offset_error_ps = $worst_offset"
-if (( unlocked == 0 )); then
-  read -r cold_worst cold_case < <(worst < "$work/cold.txt")
-  echo "cold_lock_ns = $cold_worst"
-  echo "# worst cold lock at $cold_case"
-fi
 
 # NOISE RUNS
 # Every source from the fit's noise lines and the reference's white floor, seed 1. A fit

@@ -24,6 +24,19 @@ crossings: $(CROSSING_TARGETS)
 $(CROSSING_TARGETS): crossing-%: all
 	signoff sim $(STUDY_CONFIG) $(CROSSING_BENCHES) $(crossing_$*) -j 1 --out $(STUDY_RUN)/crossing_$*
 
+# The model bench at the slow and cold crossing, and its fit copied to tests/cases, where the
+# cold_crossing bench runs the cold sweep on it. A row that the model bench misses there makes
+# signoff sim fail, so the copy asks only for the fit.
+CROSSING_MODEL_RUN := $(STUDY_RUN)/crossing_model_slow_cold
+CROSSING_MODEL_FIT := $(CROSSING_MODEL_RUN)/spec/model/ss_hot_temp_-40.0/fit.txt
+
+.PHONY: crossing-model-slow_cold
+crossing-model-slow_cold: all
+	-signoff sim $(STUDY_CONFIG) model $(crossing_slow_cold) -j 1 --out $(CROSSING_MODEL_RUN)
+	test -s $(CROSSING_MODEL_FIT)
+	{ echo "# copied by make crossing-model-slow_cold (mk/studies.mk) on $$(date -u +%Y-%m-%d) from the model bench at the slow and cold crossing, ss_hot with temp = -40; the generator is bench/model.sh"; \
+	  cat $(CROSSING_MODEL_FIT); } > tests/cases/fit_slow_cold.txt
+
 # WIRE LOADS
 # The long benches run one corner a call and the short ones share a call. The logic bench has
 # no transistor and no corner, so wlscale does not reach it.
