@@ -355,10 +355,14 @@ module nosgear_sequencer (
   // already sets dt for those steps, and the final code gives the second. A second search,
   // or a search in band 0 or 63, which the range check has already lengthened, measures
   // nothing.
+  // The band step spans about 66 to 160 LSB over the corners and the crossings of the
+  // specification's ranges. The neighbour's search starts 118 LSB away, the middle of that
+  // span, and its steps of 28, 20, 14, 10 and 7 LSB reach 79 LSB either way, so with the
+  // search code up to 10 LSB from the target it finds steps of about 50 to 185 LSB.
   localparam logic [3:0] MEASURE_AFTER_STEP = 4'd4;
-  localparam logic [3:0] MEASURE_FIRST_STEP = 4'd3;
+  localparam logic [3:0] MEASURE_FIRST_STEP = 4'd1;
   localparam logic [3:0] MEASURE_LAST_STEP  = 4'd5;
-  localparam logic [7:0] MEASURE_START_STEP = 8'd104;
+  localparam logic [7:0] MEASURE_START_STEP = 8'd118;
   localparam logic [7:0] MEASURE_MARGIN     = 8'd3;
   // Runs below their offset shift sit on fine 0 and cannot reach a target near code 0, so
   // the slower neighbour is taken only for a code well above the middle.
@@ -413,9 +417,9 @@ module nosgear_sequencer (
 
   // A neighbour search that ended on its rail, or on fine 0 below its shift, gives only a
   // lower bound on the step, often far below it. The estimate is then taken halfway from the
-  // bound to RAIL_CEILING, the largest step expected, because the bound alone would leave the
-  // first hop short by tens of LSB. A home code on its rail leaves the distance within a few
-  // LSB of the step, and the distance is taken.
+  // bound to RAIL_CEILING, near the largest step at the locked corners, because the bound
+  // alone would leave the first hop short by tens of LSB. A home code on its rail leaves the
+  // distance within a few LSB of the step, and the distance is taken.
   localparam logic [8:0] RAIL_CEILING = 9'd150;
 
   logic [7:0] rail_bound;
