@@ -477,8 +477,9 @@ the key given.
 Review of the rebuilt DCO's landing
 -----------------------------------
 
-Findings 54 and 58 are built in this release. The other findings of this review, and those of
-the review of the fourth DCO's plan (47 to 53), are not yet listed here.
+Findings 54 and 58 are built in this release, and finding 50 of the review of the fourth DCO's
+plan. The other findings of this review, and the others of that one (47 to 49 and 51 to 53), are
+not yet listed here.
 
 .. list-table::
    :header-rows: 1
@@ -489,6 +490,12 @@ the review of the fourth DCO's plan (47 to 53), are not yet listed here.
      - Severity
      - Fix
      - Covered by
+   * - 50
+     - Neighbour search reached band steps of 70 to 135 LSB; slow and cold gives 161, and starts
+       never locked.
+     - high
+     - Starts 118 LSB away, steps 28 to 7: reaches about 50 to 185.
+     - Rows ``cold_lock_slow_cold``, ``cold_lock_no_shift_slow_cold``; ``model`` cold sweep.
    * - 54
      - Cold lock fails on the ring's real start, and the model hides it.
      - high

@@ -47,13 +47,16 @@ Figures from the CI run of 2026-12-21 at commit 9f8ff86 (clean clone, `.ci/run`)
 its bench, except the rows of the `dco`, `model` and `loop` benches, which changed on 2026-12-22
 and come from their `signoff sim` runs at each corner that day (`dco` at commit c3e2359, `model` at
 commit 885c9e4 with the 50 ps logic delay that the datasheet names, and `loop` at commit 6183ce6).
-The two rows with shifting disabled and the logic bench's row come from the logic of commit 5ac1561
-(2026-12-22): the model on the fits that the `model` bench wrote at 885c9e4
-(`tests/cases/fit_*.txt`), whose `model` bench run at ss_hot gave the same 572 and 1037 ns, and the
-`logic` bench. The slowest relock over 15 scales of the DCO table comes from the model on the same
-fits with the logic of d781ee7 (2026-12-22). "schematic" means transistor schematics with junction
-areas and estimated wire loads (nothing is drawn or extracted); "model" means the loop model fitted
-at that corner by the `model` bench, with its noise off. Bold figures miss their row.
+The relock row with shifting disabled comes from the logic of commit 5ac1561 (2026-12-22): the
+model on the fits that the `model` bench wrote at 885c9e4 (`tests/cases/fit_*.txt`), whose `model`
+bench run at ss_hot gave the same 572 ns. The slowest relock over 15 scales of the DCO table comes
+from the model on the same fits with the logic of d781ee7 (2026-12-22). The cold-lock rows come
+from the `model` bench's `signoff sim` runs at each corner of 2026-12-23 and the `cold_crossing` and
+`logic` benches' run of that day, all on the sources of commit f7011e8, run before it was committed;
+these runs gave the same relock, jitter, bandwidth and lock figures as the table's. "schematic"
+means transistor schematics with junction areas and estimated wire loads (nothing is drawn or
+extracted); "model" means the loop model fitted at that corner by the `model` bench, with its noise
+off. Bold figures miss their row.
 
 | row | specification | tt | ss_hot | ff_cold | run, source |
 |---|---|---|---|---|---|
@@ -65,8 +68,9 @@ at that corner by the `model` bench, with its noise off. Bold figures miss their
 | fine step at 4.0 GHz, worst of 10 mismatch seeds (MHz) | at most 2.0 at tt | 1.827 | | | `dco_mismatch`, schematic |
 | relock N = 12 to 16, shifting on: the bench's run; slowest of 15 DCO table scales (ns) | at most 500 (stretch 250) | 352; 484 (stretch missed) | 372; **544** (stretch missed) | 204; 404 (stretch missed) | `model`, model; the scales: model on the `model` bench's fits |
 | relock, shifting disabled from reset or just before the hop, the worse (ns) | at most 3000 | 560 | 572 | 308 | model on the `model` bench's fits |
-| cold lock, worst over N = 8, 12, 16 and six places in the band (ns) | at most 2000 | 1097 | 1033 | 1145 | `model`, model |
-| cold lock with shifting disabled from reset, the same 18 starts (ns) | at most 2000 (project row) | 1101 | 1037 | 1149 | model on the `model` bench's fits |
+| cold lock, worst over N = 8 to 16 and 39 places in the band, by 0.01 at its ends (ns) | at most 2000 | 1205 | 1229 | 1253 | `model`, model |
+| cold lock with shifting disabled from reset, the same 351 starts (ns) | at most 2000 (project row) | 1209 | 1233 | 1257 | `model`, model |
+| cold lock at the slow and cold crossing, the same 351 starts, shifting on; disabled (ns) | at most 2000 (project rows) | 1125; 1129 | | | `cold_crossing`, model fitted at the crossing |
 | restarts at N = 16, 12, 8 whose first divided edge misses ck edge N | 0 (project row) | 0 | 0 | 0 | `model` restart runs, schematic |
 | restart offset against the one the searches take, worst of N = 16, 12, 8 (ps) | within 40 (project row) | -7.0 | 33.7 | -34.2 | `model` restart runs, schematic |
 | random jitter, 1 to 125 MHz at 4.0 GHz, tracking gear (ps rms) | at most 5 (stretch 4) | 1.27 | 1.75 | 0.87 | `model`, model estimate, noise on |
@@ -93,7 +97,8 @@ shifting on has a fast and a slow outcome, and a change of the DCO table by part
 between them. The table gives the bench's run and the slowest of 15 scales from 0.998 to 1.002, so
 the stretch row is missed at tt, ss_hot and ff_cold, and the 500 ns row at ss_hot in 2 of the 15
 (the datasheet's Results give the runs). Cold lock holds at every corner for delays from 25 to 100
-ps (model runs on the model bench's fits at commit 885c9e4).
+ps, and at the slow and cold crossing from 0 to 75 ps (`bench/cold_sweep.sh` on the committed fits,
+logic of f7011e8).
 
 The loop is one whole-transistor run at every corner. It starts from preset codes with the
 divided edge 12 ps late, outside the +-10 ps window. The bench sets W = 16, the wide gear at the
@@ -120,7 +125,8 @@ there, each with its figures: the flow and its hold fault, the sequencer's stand
 gear's run limit in lock and its bandwidth at N = 8 at ff_cold, the stretch relock at every corner,
 the relock row at ss_hot with the table scaled, the falls of lock with 3 dB more white ring noise,
 the jitter over the gear's hand-over, one cold start at doubled wire loads, the loop's step at
-ss_hot, the overlap and fine step at three corner crossings, and the parts of the last design
+ss_hot, the overlap and fine step at three corner crossings, cold lock at the slow and cold
+crossing with a 100 ps logic delay, and the parts of the last design
 review that are not built yet. `doc/datasheet.md` gives the blocks, the noise, mismatch, crossing
 and wire-load studies, and `doc/failures.md` what failed on the way.
 
@@ -149,7 +155,8 @@ The ASAP7 kit is read from `$PDK_ROOT/asap7`.
 
 The main job, the loop model at the typical corner: the block benches, the DCO noise bench, the
 fit, the restart runs of the DCO and divider, the relock and cold-lock runs and the noise runs
-(3.2 minutes of CPU at tt at a load of 3 to 4, `signoff sim` at commit 885c9e4 on 2026-12-22):
+(3.8 minutes of CPU at tt with the three corners at once, `signoff sim` of 2026-12-23 on the sources
+of commit f7011e8):
 
 ```
 make model

@@ -95,9 +95,13 @@ the divider delay's (85 / 121 / 62 ps), and the `restart_offset` row holds it wi
 The logic's outputs (`band`, `fine`, `p`, `ext`, `en` and `restart`) must reach the blocks
 50 ps after the rising edge of `ref` at the receiver output, and every model figure below is
 given at that delay. The searches' offset holds the 50 ps, so cold lock holds for 25 to 100 ps:
-over N = 8 to 16 and six places in the band the worst cold lock is within 1249 ns at every corner
-from 25 to 100 ps, while at 0 ps one start at ff_cold never settles (model, the model bench's
-fits of 2026-12-22 at commit 885c9e4, noise off). A hop has no restart, but its start error grows by the delay
+over the cold sweep's 351 starts (N = 8 to 16, 39 places in the band) the worst cold lock is
+within 1305 ns at every corner from 25 to 100 ps, with shifting on and with it disabled, while at
+0 ps one start at ff_cold never locks, and four with shifting disabled. At the slow and cold
+crossing it holds within 1213 ns from 0 to 75 ps, but at 100 ps 10 starts take 2001 to 6321 ns,
+and 12 with shifting disabled, one of which never locks (`crossing_slow_cold_delay` in
+`signoff/pending`). These are `bench/cold_sweep.sh` runs on the fits that the model bench wrote at
+commit 885c9e4 and at the crossing, logic of commit f7011e8, 2026-12-23, noise off. A hop has no restart, but its start error grows by the delay
 times (1 - N_old/N_new), about 12 ps at 50 ps from 12 to 16, which slows relock (see Results).
 The flow that would hold the logic to 50 ps is not built yet.
 
@@ -112,18 +116,22 @@ cycle after lock, ended its tracking cycles at -10.5 ps at tt and -18.4 ps at ff
 +-10 ps window (`loop` bench, schematic, 2026-12-21, commit 1b2521d). With it the bench held the
 window through all 32 tracking cycles at every corner and ended at -0.43 / -0.92 / -1.09 ps
 (`loop` bench, tt / ss_hot / ff_cold, schematic, 2026-12-21, logic of commit 93e4752 and bench of
-commit 2e7cbbb). In the model the worst cold lock over N = 8, 12 and 16 and six places in the band
-is 1097 / 1033 / 1145 ns with the taper (model bench, 2026-12-22, commit 885c9e4, noise off).
+commit 2e7cbbb). In the model the worst cold lock over N = 8 to 16 and 39 places in the band
+is 1205 / 1229 / 1253 ns with the taper (model bench, 2026-12-23, sources of commit f7011e8, noise
+off).
 
 ## Results
 
 Figures from the CI run of 2026-12-21 at commit 9f8ff86 (clean clone, `.ci/run`), each row
 naming its bench, except the rows of the `dco`, `model` and `loop` benches, which changed on
 2026-12-22 and come from their `signoff sim` runs at each corner that day (`dco` at commit
-c3e2359, `model` at commit 885c9e4 with the 50 ps logic delay, and `loop` at commit 6183ce6). The two rows with shifting disabled and the logic bench's row come
-from the logic of commit 5ac1561 (2026-12-22): the model on the fits that the `model` bench wrote
-at 885c9e4 (`tests/cases/fit_*.txt`), whose `model` bench run at ss_hot gave the same 572 and
-1037 ns, and the `logic` bench. "schematic" means transistor schematics with junction areas and estimated wire
+c3e2359, `model` at commit 885c9e4 with the 50 ps logic delay, and `loop` at commit 6183ce6). The
+relock row with shifting disabled comes from the logic of commit 5ac1561 (2026-12-22): the model on
+the fits that the `model` bench wrote at 885c9e4 (`tests/cases/fit_*.txt`), whose `model` bench run
+at ss_hot gave the same 572 ns. The cold-lock rows come from the `model` bench's `signoff sim` runs
+at each corner of 2026-12-23 and the `cold_crossing` and `logic` benches' run of that day, all on
+the sources of commit f7011e8, run before it was committed; those runs gave the same relock,
+jitter, bandwidth and lock figures as the table's. "schematic" means transistor schematics with junction areas and estimated wire
 loads; nothing is drawn or extracted. "model" means the loop model fitted at that corner by the
 `model` bench from the block benches run there, with its noise off. Bold figures miss their row.
 
@@ -137,8 +145,9 @@ loads; nothing is drawn or extracted. "model" means the loop model fitted at tha
 | fine step at 4.0 GHz, worst of 10 mismatch seeds | at most 2.0 MHz at tt | 1.827 | | | `dco_mismatch`, schematic |
 | relock N = 12 to 16 from stored codes, shifting on: the bench's run; slowest of 15 DCO table scales | at most 500 ns (stretch 250) | 352; 484 (stretch missed) | 372; **544** (stretch missed) | 204; 404 (stretch missed) | `model`, model; the scales: model on the `model` bench's fits |
 | relock, shifting disabled from reset or just before the hop, the worse | at most 3000 ns | 560 | 572 | 308 | model on the `model` bench's fits |
-| cold lock with the searches, worst of 18 runs | at most 2000 ns | 1097 | 1033 | 1145 | `model`, model |
-| cold lock with shifting disabled from reset, worst of the same 18 (project row) | at most 2000 ns | 1101 | 1037 | 1149 | model on the `model` bench's fits |
+| cold lock with the searches, worst of 351 starts | at most 2000 ns | 1205 | 1229 | 1253 | `model`, model |
+| cold lock with shifting disabled from reset, worst of the same 351 (project row) | at most 2000 ns | 1209 | 1233 | 1257 | `model`, model |
+| cold lock at the slow and cold crossing, the same 351 starts, shifting on; disabled (project rows) | at most 2000 ns | 1125; 1129 | | | `cold_crossing`, model fitted at the crossing |
 | restarts at N = 16, 12 and 8 whose first divided edge misses ck edge N (project row) | 0 | 0 | 0 | 0 | `model` restart runs, schematic |
 | restart offset against the one the searches take, worst of N = 16, 12 and 8 (project row) | within 40 ps | -7.0 | 33.7 | -34.2 | `model` restart runs, schematic |
 | lock held at the end of the run | at least 32 cycles | 66 | 66 | 66 | `loop`, schematic |
@@ -154,8 +163,13 @@ loads; nothing is drawn or extracted. "model" means the loop model fitted at tha
 | routing violations, setup and hold slack | 0, at least 0, at least 0 | not built | | | `flow` |
 
 Relock is the time from the level write to the first of 32 reference cycles with the phase error
-within 10 ps. Cold lock is the same from the reset release. The cold-lock sweep places the target
-at six points across its band (0, 0.2, ... 1) by scaling the DCO's table, at N = 8, 12 and 16.
+within 10 ps. Cold lock is the same from the reset release. The cold-lock sweep
+(`bench/cold_sweep.sh`) places the target across its band by scaling the DCO's table, at 0 to 0.15
+and 0.85 to 1 of the band in steps of 0.01, where the target also lies in a neighbouring band and
+the fine search measures the band step there, and at 0.2 to 0.8 in steps of 0.1, at every N from 8
+to 16. The `cold_crossing` bench runs the same sweep on the model fitted at the slow and cold
+crossing (slow transistors, 0.665 V, -40 C, passives at 1.15), where the band step reaches 161 fine
+LSB; its fit is committed as `tests/cases/fit_slow_cold.txt` (`make crossing-model-slow_cold`).
 Relock with shifting on has a fast and a slow outcome, set by how far the wide gear overshoots
 after the hop's start error (34 / 43 / 30 ps at tt / ss_hot / ff_cold with the 50 ps logic delay,
 21 / 30 / 16 ps with none), and a change of the DCO table by parts in 10^4 picks between them. The
@@ -634,8 +648,14 @@ crossings, where 25 % overlap allows at most 144, so the coarse unit and the var
 each other more closely than an ideal capacitor and a MOS varactor do. Building part of each
 coarse unit from the fine bank's varactor would make them track over process and temperature.
 This is a change to the DCO generator and is not done. The fine step at ss_hot and at slow
-transistors with low passives has its own open note in the failure notes. The loop and model
-benches were not run at the crossings.
+transistors with low passives has its own open note in the failure notes. The loop bench was not
+run at the crossings. The model bench ran at slow and cold only (`make crossing-model-slow_cold`,
+2026-12-23, commit ce7dba8, 3.4 CPU-minutes), on the logic before the band step measurement
+reached the crossing's steps: relock 464 ns (stretch missed), relock with shifting disabled 716 ns,
+random jitter 1.47 ps rms (estimate), tracking and wide bandwidths 7.19 and 13.89 MHz, no fall of
+lock under noise, restart offset +19.4 ps, and its six-place cold sweep 1077 ns. Its fit is the one
+that the `cold_crossing` bench runs, and on it the finer sweep of 351 starts found the starts that
+never locked (see Results and the failure notes).
 
 ## Doubled wire loads
 
@@ -812,7 +832,8 @@ built:
   scaled it reaches 544 ns at ss_hot, over the 500 ns row.
 - With doubled wire loads one of the 18 cold starts at ss_hot never locks.
 - At the corner crossings the DCO's overlap falls to 16.07 % at slow and cold, and its fine step
-  misses with slow transistors and low passives. The model and loop benches were not run there.
+  misses with slow transistors and low passives. The loop bench was not run there, and the model
+  bench at slow and cold only. There cold lock misses 2 us at a 100 ps logic delay.
 - The run limit of a locked loop in the wide gear is not changed, the cause of the falls of lock
   in the transfer runs (once in the wide gear at N = 8 at tt) is not found, and the wide gear's
   bandwidth at N = 8 reads 25.32 MHz at ff_cold, over 25 MHz.

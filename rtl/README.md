@@ -93,25 +93,26 @@ Because of the restart offset, a run at the target reads late, and its sign flip
 
 ### Band step measurement
 
-The DCO's band step S (the coarse unit in fine LSB) spreads about 2 to 1 over corners, because the fine varactors follow the transistor corner and the coarse capacitors follow `cspread`. The fine search therefore measures it. After step 5 (size 10) the search code lies within about 10 LSB of the target. The search then moves to a neighbouring band and searches there for the same target, starting 104 LSB away with the steps of sizes 14, 10 and 7 (runs of steps 4 to 6 in the table above), which reach steps from about 70 to 135 LSB. The slower neighbour (band + 1, where the target sits at code - S) is taken for a code of 112 or more, and the faster one (band - 1, at code + S) otherwise, because a run whose shifted code falls below 0 cannot reach a target near code 0.
+The DCO's band step S (the coarse unit in fine LSB) spreads about 2 to 1 over corners, because the fine varactors follow the transistor corner and the coarse capacitors follow `cspread`. The fine search therefore measures it. After step 5 (size 10) the search code lies within about 10 LSB of the target. The search then moves to a neighbouring band and searches there for the same target, starting 118 LSB away with the steps of sizes 28, 20, 14, 10 and 7 (runs of steps 2 to 6 in the table above), which reach 79 LSB either way and so find steps from about 50 to 185 LSB. The DCO's step spans about 66 to 161 LSB over the locked corners and the crossings of the specification's ranges, the largest with slow transistors at -40 C. The slower neighbour (band + 1, where the target sits at code - S) is taken for a code of 112 or more, and the faster one (band - 1, at code + S) otherwise, because a run whose shifted code falls below 0 cannot reach a target near code 0.
 
 The two codes give a first estimate of S, which takes effect at once, so the remaining steps 6 to 9 run with the scale that follows from it. They run in the search's own band, or in the neighbour where that holds the target more than 16 LSB farther from the rails or where the own band's last run sat on fine 0. Only the band that runs the last steps gets an exact code, so the neighbour is taken only where it clearly helps, and it then also saves a second search. When the last step ends, the difference between its code and the other band's code is the calibrated S. It is loaded into the filter's estimate and kept as the reference for the learning after hops.
 
-A target in only one band (S above 96 LSB and a code between 192 - S and S) drives the neighbour's search to its rail, or to runs held on fine 0. The distance then only bounds S from below, often by tens of LSB. The estimate is taken halfway from the bound to 150 LSB, the largest step expected, both when the neighbour's search ends and again with the last code of the own band. The bound alone would leave the first hop short by tens of LSB. Where the own band's code sat on its rail instead, the distance is within a few LSB of S and is taken as it is. A second search after a rail, and a search in band 0 or 63, measure nothing, because their time is already spent. Bit 14 of register 32 (`measure_disable`) turns the measurement off. The measurement adds three runs, about 27 cycles.
+A target in only one band (S above 96 LSB and a code between 192 - S and S) drives the neighbour's search to its rail, or to runs held on fine 0. The distance then only bounds S from below, often by tens of LSB. The estimate is taken halfway from the bound to 150 LSB, near the largest step at the locked corners, both when the neighbour's search ends and again with the last code of the own band. The bound alone would leave the first hop short by tens of LSB. Where the own band's code sat on its rail instead, the distance is within a few LSB of S and is taken as it is. A second search after a rail, and a search in band 0 or 63, measure nothing, because their time is already spent. Bit 14 of register 32 (`measure_disable`) turns the measurement off. The measurement adds five runs, about 38 cycles.
 
-| fit (model, rebuilt DCO at tt) | S of the fit | S calibrated | worst cold lock | worst at N |
+| fit (model) | S of the fit | S calibrated | worst cold lock | worst at N |
 |---|---|---|---|---|
-| `fit_tt.txt` | 93 to 110 | 86 to 129 | 1097 ns | 8 |
-| `fit_step70.txt` | 66 to 79 | 66 to 115 | 1153 ns | 9 |
-| `fit_step136.txt` | 129 to 153 | 122 to 146 | 1065 ns | 8 |
+| `fit_tt.txt` | 93 to 110 | 84 to 132 | 1205 ns | 13 |
+| `fit_step70.txt` | 66 to 79 | 64 to 117 | 1221 ns | 9 |
+| `fit_step136.txt` | 129 to 153 | 108 to 154 | 1149 ns | 8 |
+| `fit_slow_cold.txt` | 132 to 161 | 113 to 168 | 1125 ns | 10 |
 
-These are `cold` runs of `build/bin/nosgear_model` at N = 8 to 16 and `place` 0, 0.2, 0.4, 0.6, 0.8 and 1 with the 50 ps logic delay, from the model on the tt fit of the model bench of 2026-12-22 (commit 885c9e4) and the two fits derived from it by `tests/cases/band_step_fit.sh`. S of the fit is the band step over the bands whose middle lies within 5 % of 2.0 to 4.0 GHz. The worst cold lock is taken over all 54 runs of a fit. The estimate is coarse (up to 115 LSB for the 70 LSB fit) where the neighbour's search ran with a scale far from the truth, because its offset shift then misses by several LSB, and where a target in one band only leaves a bound. The first hop in lock learns the exact step.
+These are the cold sweeps of `bench/cold_sweep.sh`, N = 8 to 16 at 39 places (0 to 0.15 and 0.85 to 1 by 0.01, 0.2 to 0.8 by 0.1), 351 starts a fit with shifting on, at the 50 ps logic delay, on the logic of commit f7011e8 (2026-12-23): the tt fit of the model bench of 2026-12-22 (commit 885c9e4), the two fits derived from it by `tests/cases/band_step_fit.sh`, and the fit of the model bench at the slow and cold crossing (ss_hot at -40 C, 2026-12-23, commit ce7dba8). S of the fit is the band step over the bands whose middle lies within 5 % of 2.0 to 4.0 GHz. The worst cold lock is taken over all 351 starts of a fit. The estimate is coarse (up to 117 LSB for the 70 LSB fit) where the neighbour's search ran with a scale far from the truth, because its offset shift then misses by several LSB, and where a target in one band only leaves a bound, which at the crossing also lies short of the step (down to 113 LSB). The first hop in lock learns the exact step.
 
 The last run is not followed by a restart. Its code sat where the phase error returns to zero after M periods, so the search code is loaded and the ring runs on into the wide gear with a phase error near zero. A search that ends on fine 0 or 192 moves the band by one and runs once more (once a cold path). It then asserts `cal_fail` if the band is at the end of the range and the search code on the matching rail, and otherwise hands over to the wide gear, whose own band hop goes on from there.
 
 The search leaves an error of a few LSB, set mostly by how far the real restart offset lies from the one taken and by the error of the scale. The wide gear would take about 1 us to close it, so for the first 64 cycles of acquisition after the searches, or until lock, the filter runs the pull-in gains (`kp_pull` and `ki_pull`), in either gear, and the gains then fall in stages to those of the gear selected. Their reset values are about 10 times the wide gear's KP and KI. At half these values (the older reset values) a search that ends 4 LSB off rings for several hundred cycles in the model, and a 12 % change of the scale moved the cold lock of one case from 1.3 to 4.4 us. They have registers of their own because they never run in lock, so the wide gains, which set the bandwidth in lock, can be changed without changing the pull-in.
 
-At N = 8 the slow end of the band search dominates. In the model the cold path reaches the wide gear at most about 280 cycles (1.12 us) after the reset release, over the 162 cases of the table above (the slowest with `fit_step70.txt` at N = 9, 50 ps logic delay).
+At N = 8 the slow end of the band search dominates. In the model the cold path reaches the wide gear at most about 294 cycles (1.18 us) after the reset release, over the 1404 starts of the table above (the slowest with `fit_step70.txt` at N = 9 and places 0.90 to 0.92, 50 ps logic delay).
 
 ### Acquisition, lock and level changes
 
