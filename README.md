@@ -184,7 +184,9 @@ bench with the code lines' bounce check, which sign-off leaves out. Two studies 
 each one `signoff sim` call a core: `make -j3 crossings` runs each block's bench at four corner
 crossings (61.8 minutes of CPU at commit 1b2521d), and `make -j3 wire-loads` runs every
 transistor bench at doubled wire loads (wlscale = 2, about 156 minutes of CPU) and writes the
-margin table with `tools/gen_wire_load_table.sh`. The datasheet records both. `.ci/run` installs
+margin table with `tools/gen_wire_load_table.sh`. The datasheet records both. `make
+crossing-model-slow_cold` runs the model bench at the slow and cold crossing (3.9 minutes of CPU)
+and writes its fit to `tests/cases/fit_slow_cold.txt`, which the `cold_crossing` bench runs. `.ci/run` installs
 what the build needs from Debian, runs `make check`, and prints `signoff/pending`, the list of
 rows, cells and faults that are not met or not built yet.
 

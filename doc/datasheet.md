@@ -650,12 +650,13 @@ coarse unit from the fine bank's varactor would make them track over process and
 This is a change to the DCO generator and is not done. The fine step at ss_hot and at slow
 transistors with low passives has its own open note in the failure notes. The loop bench was not
 run at the crossings. The model bench ran at slow and cold only (`make crossing-model-slow_cold`,
-2026-12-23, commit ce7dba8, 3.4 CPU-minutes), on the logic before the band step measurement
-reached the crossing's steps: relock 464 ns (stretch missed), relock with shifting disabled 716 ns,
-random jitter 1.47 ps rms (estimate), tracking and wide bandwidths 7.19 and 13.89 MHz, no fall of
-lock under noise, restart offset +19.4 ps, and its six-place cold sweep 1077 ns. Its fit is the one
-that the `cold_crossing` bench runs, and on it the finer sweep of 351 starts found the starts that
-never locked (see Results and the failure notes).
+2026-12-23, sources of commit 6246716, 3.9 CPU-minutes): relock 464 ns (stretch missed), relock
+with shifting disabled 716 ns, random jitter 1.47 ps rms (estimate), tracking and wide bandwidths
+7.19 and 13.89 MHz, no fall of lock under noise, restart offset +19.4 ps, and cold lock over its
+351 starts 1125 ns, 1129 ns with shifting disabled. Its fit is the one that the `cold_crossing`
+bench runs. A run of the same bench at commit ce7dba8, before the band step measurement reached
+the crossing's steps, gave the same fit and the same figures but for its cold sweep of six places
+(1077 ns), which missed the starts that never locked (see Results and the failure notes).
 
 ## Doubled wire loads
 

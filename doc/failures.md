@@ -335,5 +335,5 @@ The runs below are the block benches at the crossings of 2026-12-21 on the rebui
 - **Band overlap of 16.07 % at slow and cold** (`crossing_slow_cold`, ss_hot at -40 C, `dco` bench). The band step grew from 132 fine LSB between bands 6 and 7 (4.2 GHz) to 160 LSB between bands 22 and 23 (2.0 GHz), so every pair from bands 9 and 10 (3.5 GHz) down fell below 25 %. At ss_hot the same DCO gives 26.78 % with a band step of 106 to 139 LSB (`wire_load_reference/dco-ss_hot`). The band step in LSB is the coarse unit over the varactor's capacitance swing, whatever the drive, so the varactor swings 15 to 20 % less at -40 C than at 125 C, while the coarse unit is an ideal capacitor that does not follow temperature. Not mended, because it is a change to the DCO: coarse units built partly from the fine bank's varactor would track it over process and temperature.
 - **Fine step of 2.0825 MHz at fast and hot with low supply** (`crossing_fast_hot_low_supply`, ff_cold at 125 C and 0.665 V, `dco` bench). The worst single step (band 15, code 143 to 144) read 2.0825 MHz beside 1.80 to 1.84 MHz for its neighbours, and the band ends give 0.1203 ps a code, 1.925 MHz at 4.0 GHz. The same five codes run alone read 1.82 to 2.01 MHz at the bench's 2.4 ps step and 3 ns window (0.8 CPU-minutes) and 1.88 to 1.93 MHz at 1.2 ps and 6 ns (2.9 CPU-minutes). The miss is the bench's numerical error on a single step, which its own comment puts at up to 8 %, against a margin of 4 %. Not mended: the bench would need a smaller step or a longer window for its fine points, and the bench is outside these studies.
 - **Fine step of 2.128 MHz with slow transistors and low passives** (`crossing_slow_passives_low`, ss_hot with rspread and cspread 0.85, `dco` bench). The band ends give 0.1262 ps a code in band 5 and 0.1272 ps in band 6 (2.02 and 2.04 MHz at 4.0 GHz), and the five codes of band 5 run alone at 1.2 ps and 6 ns read 1.95 to 2.02 MHz (2.5 CPU-minutes), so the row is missed in fact. It is the ss_hot miss of the pending list (2.077 MHz, 0.1274 and 0.1298 ps a code in bands 3 and 4): the lower passives move 4.0 GHz to bands 5 and 6 and leave the step about where it was. Not mended, for the reasons given under the rebuilt DCO's fine step at ss_hot.
-- **Cold lock failed at slow and cold for targets near either end of a band** (`cold_crossing` bench on the model fitted at ss_hot with -40 C, 2026-12-23, commit 14c98c8). Over N = 8 to 16 and 39 places, 21 of 351 starts never locked and 27 took over 2 us, all at N = 8 to 11 with the target 0.08 to 0.12 or 0.90 to 0.94 of its band, and 23 never locked with shifting disabled. The model bench's six places at the three corners missed these places, and no model run had taken the crossing's DCO. The band step there is 132 to 161 fine LSB, while the fine search's measurement in the neighbouring band started 104 LSB away with steps of 14, 10 and 7 and so reached only about 70 to 135 LSB. A target near a band's end lies in both bands, so the measurement ran, and its search stopped at the end of its reach. The last steps then ran from a code up to 16 LSB off the target (N = 8, place 0.06 with the band step at 150: fine 28 against about 11.5), the phase error grew to about 560 ps during the pull-in, the wide gear slewed it at about 0.34 ps a cycle, and `acquire_blocks` expired before lock after 1026 cycles; each repeated search ended the same way. Fixed: the neighbour's search starts 118 LSB away with steps of 28, 20, 14, 10 and 7, which reach steps of about 50 to 185 LSB for two more runs (about 11 cycles). The same sweep then gives 1125 / 1129 ns at the crossing with shifting on / disabled and 1205 / 1229 / 1253 ns at tt / ss_hot / ff_cold, and on fits with the band step scaled to 60, 150, 160 and 170 LSB (`tests/cases/band_step_fit.sh`) no start passed 1437 ns. A fit with every band 4 to 24 measured, merged from the `dco` bench at the crossing, gave the same failure before the fix (17 never locked) and 1137 ns after it, so the committed fit's interpolation between measured bands does not hide it.
-- **At the slow and cold crossing cold lock misses 2 us at a 100 ps logic delay** (`bench/cold_sweep.sh` on `tests/cases/fit_slow_cold.txt`, logic of the fix above, 2026-12-23). It holds from 0 to 75 ps (at most 1213 ns), but at 100 ps 10 of 351 starts take 2001 to 6321 ns with shifting on, and 12 with shifting disabled, one of which never locks, at places spread across the band. Before the fix the same sweep gave 13 such starts and 2 that never locked at 100 ps. The restart offset there reads 19 ps above the one taken at 50 ps, so 69 ps above it at 100 ps, beyond the 40 ps of the `restart_offset` row, and the crossing's smaller fine step (dt 1.23 ps at N = 12 against 1.61 at ss_hot) turns that error into more LSB. Not mended: the rows are judged at the datasheet's 50 ps, where they hold.
+- **Cold lock failed at slow and cold for targets near either end of a band** (`cold_crossing` bench on the model fitted at ss_hot with -40 C, 2026-12-23, commit 14c98c8). Over N = 8 to 16 and 39 places, 21 of 351 starts never locked and 27 took over 2 us, all at N = 8 to 11 with the target 0.08 to 0.12 or 0.90 to 0.94 of its band, and 23 never locked with shifting disabled. The model bench's six places at the three corners missed these places, and no model run had taken the crossing's DCO. The band step there is 132 to 161 fine LSB, while the fine search's measurement in the neighbouring band started 104 LSB away with steps of 14, 10 and 7 and so reached only about 70 to 135 LSB. A target near a band's end lies in both bands, so the measurement ran, and its search stopped at the end of its reach. The last steps then ran from a code up to 16 LSB off the target (N = 8, place 0.06 with the band step at 150: fine 28 against about 11.5), the phase error grew to about 560 ps during the pull-in, the wide gear slewed it at about 0.34 ps a cycle, and `acquire_blocks` expired before lock after 1026 cycles; each repeated search ended the same way. Fixed: the neighbour's search starts 118 LSB away with steps of 28, 20, 14, 10 and 7, which reach steps of about 50 to 185 LSB for two more runs (about 11 cycles). The same sweep then gives 1125 / 1129 ns at the crossing with shifting on / disabled and 1205 / 1229 / 1253 ns at tt / ss_hot / ff_cold, and on fits with the band step scaled to 60, 150, 160 and 170 LSB (`tests/cases/band_step_fit.sh`, places by 0.02) no start passed 1437 ns. A fit with every band 4 to 24 measured, merged from the `dco` bench at the crossing (2026-12-23), gave the same failure before the fix (17 never locked) and 1137 ns after it, so the committed fit's interpolation between measured bands does not hide it.
+- **At the slow and cold crossing cold lock misses 2 us at a 100 ps logic delay** (`bench/cold_sweep.sh` on `tests/cases/fit_slow_cold.txt`, logic of the fix above, 2026-12-23). It holds from 0 to 75 ps (at most 1213 ns), but at 100 ps 10 of 351 starts take 2001 to 6321 ns with shifting on, and 12 with shifting disabled, one of which never locks, at places spread across the band. Before the fix the same sweep at 100 ps gave 5 such starts with shifting on and 8 with it disabled, 2 of which never locked. The restart offset there reads 19 ps above the one taken at 50 ps, so 69 ps above it at 100 ps, beyond the 40 ps of the `restart_offset` row, and the crossing's smaller fine step (dt 1.23 ps at N = 12 against 1.61 at ss_hot) turns that error into more LSB. Not mended: the rows are judged at the datasheet's 50 ps, where they hold.

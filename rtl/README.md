@@ -106,7 +106,7 @@ A target in only one band (S above 96 LSB and a code between 192 - S and S) driv
 | `fit_step136.txt` | 129 to 153 | 108 to 154 | 1149 ns | 8 |
 | `fit_slow_cold.txt` | 132 to 161 | 113 to 168 | 1125 ns | 10 |
 
-These are the cold sweeps of `bench/cold_sweep.sh`, N = 8 to 16 at 39 places (0 to 0.15 and 0.85 to 1 by 0.01, 0.2 to 0.8 by 0.1), 351 starts a fit with shifting on, at the 50 ps logic delay, on the logic of commit f7011e8 (2026-12-23): the tt fit of the model bench of 2026-12-22 (commit 885c9e4), the two fits derived from it by `tests/cases/band_step_fit.sh`, and the fit of the model bench at the slow and cold crossing (ss_hot at -40 C, 2026-12-23, commit ce7dba8). S of the fit is the band step over the bands whose middle lies within 5 % of 2.0 to 4.0 GHz. The worst cold lock is taken over all 351 starts of a fit. The estimate is coarse (up to 117 LSB for the 70 LSB fit) where the neighbour's search ran with a scale far from the truth, because its offset shift then misses by several LSB, and where a target in one band only leaves a bound, which at the crossing also lies short of the step (down to 113 LSB). The first hop in lock learns the exact step.
+These are the cold sweeps of `bench/cold_sweep.sh`, N = 8 to 16 at 39 places (0 to 0.15 and 0.85 to 1 by 0.01, 0.2 to 0.8 by 0.1), 351 starts a fit with shifting on, at the 50 ps logic delay, on the logic of commit f7011e8 (2026-12-23): the tt fit of the model bench of 2026-12-22 (commit 885c9e4), the two fits derived from it by `tests/cases/band_step_fit.sh`, and the fit of the model bench at the slow and cold crossing (ss_hot at -40 C, `make crossing-model-slow_cold`, 2026-12-23). S of the fit is the band step over the bands whose middle lies within 5 % of 2.0 to 4.0 GHz. The worst cold lock is taken over all 351 starts of a fit. The estimate is coarse (up to 117 LSB for the 70 LSB fit) where the neighbour's search ran with a scale far from the truth, because its offset shift then misses by several LSB, and where a target in one band only leaves a bound, which at the crossing also lies short of the step (down to 113 LSB). The first hop in lock learns the exact step.
 
 The last run is not followed by a restart. Its code sat where the phase error returns to zero after M periods, so the search code is loaded and the ring runs on into the wide gear with a phase error near zero. A search that ends on fine 0 or 192 moves the band by one and runs once more (once a cold path). It then asserts `cal_fail` if the band is at the end of the range and the search code on the matching rail, and otherwise hands over to the wide gear, whose own band hop goes on from there.
 
