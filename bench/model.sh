@@ -289,43 +289,23 @@ echo "dco_bands_measured = $(awk '$1 == "point" { b[$2] = 1 } END { print length
 
 # MODEL RUNS
 model_runs=0
-# simulate NAME SCENARIO KEY=VALUE...: one model run, its figures in model_NAME.out. Status 3
-# is a relock whose cold locks never settled, a result rather than a failure.
+# simulate NAME SCENARIO KEY=VALUE...: one model run, its figures in model_NAME.out
 simulate() {
   local name=$1
   shift
   model_runs=$((model_runs + 1))
-  status=0
-  "$model" "$fit" "$@" logic_delay_ps="$logic_delay" > "$work/model_$name.out" 2> "$work/model_$name.err" || status=$?
-  if (( status != 0 )) && ! [[ $status == 3 && $1 == relock ]]; then
-    cat "$work/model_$name.err" >&2
-    bench_fail "model run $name ($*) failed"
-  fi
+  "$model" "$fit" "$@" logic_delay_ps="$logic_delay" > "$work/model_$name.out" 2> "$work/model_$name.err" ||
+    { cat "$work/model_$name.err" >&2; bench_fail "model run $name ($*) failed"; }
 }
 
-# Relock with shifting on, and with it disabled from reset (so the levels are stored with
-# shifting disabled) and just before the hop; the row with shifting disabled takes the worse
-# of the two. A run that never settled gives no figure.
-relock_no_shift=
-relock_settled=1
-for name in relock relock_no_shift_reset relock_no_shift_hop; do
-  case $name in
-    relock) simulate relock relock ;;
-    *) simulate "$name" relock shift_disable=1 shift_disable_at="${name##*_}" ;;
-  esac
-  if (( status == 0 )) && [[ $(figure "$work/model_$name.out" locked) == 1 ]]; then
-    value=$(figure "$work/model_$name.out" relock_ns)
-    echo "${name}_ns = $value"
-    if [[ $name != relock ]] &&
-      { [[ -z $relock_no_shift ]] || awk -v a="$value" -v b="$relock_no_shift" 'BEGIN { exit !(a > b) }'; }; then
-      relock_no_shift=$value
-    fi
-  else
-    echo "model: $name never held the phase error within 10 ps with lock held" >&2
-    [[ $name == relock ]] || relock_settled=0
-  fi
-done
-(( relock_settled == 0 )) || echo "relock_no_shift_ns = $relock_no_shift"
+# Relock 12 to 16 over 15 scales of the DCO table from 0.998 to 1.002, with shifting on, and
+# with it disabled from reset (so the levels are stored with shifting disabled) and just before
+# the hop (bench/relock_sweep.sh). Each row takes the slowest run; the row with shifting
+# disabled takes both settings. A run that never settled counts at its whole length.
+"$root/bench/relock_sweep.sh" "$fit" "$logic_delay" "$work/relock" > "$work/relock.out" 2> "$work/relock.err" ||
+  { cat "$work/relock.err" >&2; bench_fail "the relock sweep failed"; }
+cat "$work/relock.out"
+model_runs=$((model_runs + $(figure "$work/relock.out" relock_runs) + $(figure "$work/relock.out" relock_no_shift_runs)))
 
 # Cold lock over N = 8 to 16, with the target placed across its band from fine code 0 to 192
 # and finely at the band's ends, with shifting on and with it disabled from reset
