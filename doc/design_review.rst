@@ -341,7 +341,9 @@ the key given.
      - Only the 12 to 16 hop is fast. 16 to 8 settles in 1152 ns.
      - high
      - Cancel the known error at the hop or slew it in the pull-in gear.
-     - Not built yet (``hops_all_levels``).
+     - The hop hands the filter its known start error, paid out on the fine level. Unit
+       bench hop cases; ``model`` bench relock over 15 table scales, every corner. Worst of
+       the 72 hops: not built (``hops_all_levels``).
    * - 27
      - Large errors wind up the integrator and cost the codes.
      - high

@@ -68,6 +68,7 @@ module nosgear_core (
   logic             filter_load;
   logic [5:0]       load_band;
   logic [11:0]      load_fine;
+  logic signed [15:0] load_shift;
   logic [11:0]      level;
   logic [11:0]      held_level;
   logic [7:0]       code_next;
@@ -104,7 +105,7 @@ module nosgear_core (
     .divide_ratio, .level_change, .slot_valid, .slot_band, .slot_fine,
     .band_step(step_estimate), .scale_n16, .scale_table, .measure_disable, .band_scale,
     .acquire_blocks, .loss_limit, .lock, .gear, .block_end, .block_pass, .slip, .band, .held_level,
-    .en, .restart, .p, .ext, .filter_run, .pull_in, .filter_load, .load_band, .load_fine, .detect_clear,
+    .en, .restart, .p, .ext, .filter_run, .pull_in, .filter_load, .load_band, .load_fine, .load_shift, .detect_clear,
     .store_write, .store_band, .store_fine, .store_clear, .step_calibrate, .step_calibrated,
     .cal_fail, .state
   );
@@ -112,7 +113,7 @@ module nosgear_core (
   // FILTER, SIGMA-DELTA AND DECODER
   nosgear_pi_filter #(.STEP_RESET(BAND_STEP_DEFAULT)) filter (
     .clk, .rst_n(core_rst_n), .early, .gear, .run(filter_run), .pull_in, .load(filter_load), .load_band,
-    .load_fine, .kp_wide, .ki_wide, .kp_track, .ki_track, .kp_pull, .ki_pull, .band_step, .band_step_written, .divide_ratio,
+    .load_fine, .load_shift, .kp_wide, .ki_wide, .kp_track, .ki_track, .kp_pull, .ki_pull, .band_step, .band_step_written, .divide_ratio,
     .scale_n16, .scale_table, .band_scale, .lock, .step_calibrate, .step_calibrated,
     .band, .level, .held_level, .rail, .step_estimate_lsb(step_estimate)
   );

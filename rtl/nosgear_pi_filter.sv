@@ -1,4 +1,4 @@
-// Two-gear proportional-integral filter with scaled gains and a band hop at the fine rails.
+// Two-gear proportional-integral filter with scaled gains, a band hop at the fine rails and a level hop's phase shift.
 module nosgear_pi_filter #(
   parameter logic [7:0] STEP_RESET = 8'd129
 ) (
@@ -11,6 +11,7 @@ module nosgear_pi_filter #(
   input  logic             load,
   input  logic [5:0]       load_band,
   input  logic [11:0]      load_fine,       // 1/16 LSB, at most 3072
+  input  logic signed [15:0] load_shift,    // 1/16 LSB cycles, taken with load
 
   input  logic [7:0]       kp_wide,
   input  logic [11:0]      ki_wide,
@@ -51,6 +52,15 @@ module nosgear_pi_filter #(
   logic signed [WIDTH-1:0] output_clamped;
   /* verilator lint_on UNUSEDSIGNAL */
   logic [11:0]             output_level;
+  logic [11:0]             base_level;      // the level before the hop shift
+  logic signed [15:0]      shift_due;
+  logic signed [15:0]      shift_pay;
+  logic signed [15:0]      shift_left;
+  logic [4:0]              shift_count;
+  // Never negative nor above 3072, so only the low 12 bits go on.
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic signed [15:0]      shift_level;
+  /* verilator lint_on UNUSEDSIGNAL */
   logic [5:0]              band_next;
   logic                    rail_next;
 
@@ -227,11 +237,52 @@ module nosgear_pi_filter #(
 
   always_comb begin
     if (load)
-      level = load_fine;
+      base_level = load_fine;
     else if (run)
-      level = output_level;
+      base_level = output_level;
     else
-      level = held_level;
+      base_level = held_level;
+  end
+
+  // HOP SHIFT
+  // A level hop hands over the phase by which its first divided edge will be late, in
+  // 1/16 LSB cycles at the new N (negative for early). The level runs that much lower (higher
+  // for early) from the load on, by at most SHIFT_STEP a cycle and never past a fine rail,
+  // until it is paid or SHIFT_CYCLES cycles have passed; what a rail held back is then left to
+  // the loop. The integrator does not take it, because the error is of phase, not frequency.
+  localparam logic signed [15:0] SHIFT_STEP   = 16'sd768;   // 48 LSB
+  localparam logic [4:0]         SHIFT_CYCLES = 5'd16;
+
+  assign shift_due = load ? load_shift : (run && shift_count != '0) ? shift_left : '0;
+
+  always_comb begin
+    shift_pay = shift_due;
+    if (shift_pay > SHIFT_STEP)
+      shift_pay = SHIFT_STEP;
+    else if (shift_pay < -SHIFT_STEP)
+      shift_pay = -SHIFT_STEP;
+    if (shift_pay > $signed({4'd0, base_level}))
+      shift_pay = $signed({4'd0, base_level});
+    else if (shift_pay < $signed({4'd0, base_level}) - 16'sd3072)
+      shift_pay = $signed({4'd0, base_level}) - 16'sd3072;
+  end
+
+  assign shift_level = $signed({4'd0, base_level}) - shift_pay;
+  assign level       = shift_level[11:0];
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      shift_left  <= '0;
+      shift_count <= '0;
+    end else if (load) begin
+      shift_left  <= load_shift - shift_pay;
+      shift_count <= (load_shift == shift_pay) ? '0 : SHIFT_CYCLES - 5'd1;
+    end else if (run && shift_count != '0) begin
+      shift_left  <= shift_left - shift_pay;
+      shift_count <= (shift_left == shift_pay) ? '0 : shift_count - 5'd1;
+    end else begin
+      shift_count <= '0;
+    end
   end
 
   // STATE

@@ -40,6 +40,7 @@ module nosgear_sequencer (
   output logic        filter_load,
   output logic [5:0]  load_band,
   output logic [11:0] load_fine,         // 1/16 LSB
+  output logic signed [15:0] load_shift, // 1/16 LSB cycles, paid out by the filter after a hop
   output logic        detect_clear,
 
   output logic        store_write,
@@ -109,6 +110,27 @@ module nosgear_sequencer (
       if (divide_ratio == 5'(n))
         restart_offset = 10'(restart_offset_ps(n));
   end
+
+  // HOP START ERROR
+  // A hop loads the new N and the stored codes on a reference edge, whose divided edge came
+  // from the ring's rising edge one divider delay before it. The new count therefore runs at
+  // the old period for the divider delay and the logic's output delay, and the first divided
+  // edge after the hop comes (delay)(1 - N_old / N_new) late: 35 ps from N = 12 to 16 and
+  // 141 ps early from 16 to 8. The hop hands that error to the filter in fine LSB cycles at
+  // the new N's scale, and the filter pays it out over the first cycles. The delay is the
+  // restart offset's fixed part less the ring's share: the 50 ps logic delay and the divider
+  // delay at the middle of its corner spread. The divider delay and the fine step both grow
+  // with slow transistors, so the error left is a few picoseconds at every corner.
+  localparam int HOP_DELAY_PS = 141;
+
+  // 1/256 of a 1/16 LSB cycle for each unit of N_new - N_old and of the scale in 1/64, where
+  // one LSB held a cycle moves the divided edge 74.24 ps / scale.
+  function automatic logic [9:0] hop_weight(input logic [4:0] ratio);
+    hop_weight = '0;
+    for (int n = 8; n <= 16; n++)
+      if (ratio == 5'(n))
+        hop_weight = 10'((HOP_DELAY_PS * 1600 * 256 + 3712 * n) / (7424 * n));
+  endfunction
 
   // A DCO up to (T/2 - offset)/32 slow still gives 32 edges. The band search code is
   // raised by that much in fine LSB, with dt = 18.56 ps / scale, so that a target between
@@ -481,6 +503,29 @@ module nosgear_sequencer (
   assign store_band = band;
   assign store_fine = 8'((held_level + 12'd8) >> 4);
 
+  // HOP SHIFT
+  // The N in force is the one whose modulus the divider holds.
+  logic [4:0]         ratio_in_force;
+  logic signed [5:0]  ratio_change;
+  logic [9:0]         hop_scale;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [7:0]         hop_scale_coarse;
+  logic signed [25:0] hop_product;
+  /* verilator lint_on UNUSEDSIGNAL */
+  logic signed [15:0] hop_shift;
+
+  assign ratio_in_force = modulus_setting[4] ? 5'd16 : {2'b01, modulus_setting[2:0]};
+  assign ratio_change   = $signed({1'b0, divide_ratio}) - $signed({1'b0, ratio_in_force});
+
+  nosgear_band_scale hop_band_scale (
+    .band(slot_band), .divide_ratio, .scale_n16, .scale_table, .band_scale,
+    .scale(hop_scale_coarse), .scale_fine(hop_scale)
+  );
+
+  // At most 8 * 1023 * 972 / 256, within 16 bits.
+  assign hop_product = ratio_change * $signed({1'b0, hop_scale}) * $signed({1'b0, hop_weight(divide_ratio)});
+  assign hop_shift   = hop_product[23:8];
+
   // EVENTS
   logic running;
   logic timeout;
@@ -534,6 +579,7 @@ module nosgear_sequencer (
     filter_load  = 1'b0;
     load_band    = band;
     load_fine    = {fine_trial, 4'd0};
+    load_shift   = '0;
     store_write  = 1'b0;
     store_clear  = 1'b0;
 
@@ -667,6 +713,7 @@ module nosgear_sequencer (
       filter_load = 1'b1;
       load_band   = slot_band;
       load_fine   = {slot_fine, 4'd0};
+      load_shift  = hop_shift;
       blocks_next = '0;
       store_write = 1'b0;
     end
@@ -689,6 +736,7 @@ module nosgear_sequencer (
       filter_load        = 1'b1;
       load_band          = 6'd32;
       load_fine          = {search_fine, 4'd0};
+      load_shift         = '0;
       store_write        = 1'b0;
     end
 
@@ -705,6 +753,7 @@ module nosgear_sequencer (
       filter_load   = 1'b1;
       load_band     = preset_band;
       load_fine     = preset_fine;
+      load_shift    = '0;
       store_write   = 1'b0;
       store_clear   = 1'b0;
     end

@@ -362,6 +362,7 @@ module nosgear_core_tb;
   int trial;
   int expected;
   bit held;
+  bit shift_held;
   real offsets[3] = '{0.02, 0.035, 0.06};
 
   initial begin
@@ -882,9 +883,17 @@ module nosgear_core_tb;
     #1;
     reg_write = 1'b0;
     check(modulus(p, ext) == 16 && band == 6'd20, "hop not applied on the write edge");
+    // 16 to 12 starts 141 ps x 4/12 early: at unity scale 648/16 LSB cycles (648 x 4 x 64 / 256),
+    // paid on the hop edge, so the first level is 50 LSB plus 40.5.
+    check(dut.filter.level == 12'd1448, "hop level raised by the hop shift of 40.5 LSB cycles");
     @(posedge clk);
     #1;
-    check(modulus(p, ext) == 12 && band == 6'd30 && fine_code == 8'd50, "hop applies N and codes on one edge");
+    check(modulus(p, ext) == 12 && band == 6'd30 && (fine_code == 8'd90 || fine_code == 8'd91),
+          "hop applies N and codes on one edge");
+    check(dut.filter.shift_count == '0 && dut.filter.integrator == 24'sd204800, "hop shift paid on one edge, integrator at the stored code");
+    @(posedge clk);
+    #1;
+    check(fine_code >= 8'd49 && fine_code <= 8'd51, "stored fine code from the second edge");
     check(state == STATE_HOP && en && !restart && !lock, "hop keeps the ring running and relocks");
     repeat (40) begin
       @(negedge clk);
@@ -906,10 +915,45 @@ module nosgear_core_tb;
     modulus_off_edge = 0;
     modulus_extra = 0;
     write_level(16, 3);
+    // 15 to 16 starts 141 ps / 16 late: 121/16 LSB cycles (486 x 64 / 256, rounded down).
+    check(dut.filter.level == 12'd999, "hop level lowered by the hop shift of 7.56 LSB cycles");
     cycles(1);
-    check(modulus(p, ext) == 16 && fine_code == 8'd70, "hop 15 to 16");
+    check(modulus(p, ext) == 16 && (fine_code == 8'd62 || fine_code == 8'd63), "hop 15 to 16");
     check(modulus_changes == 1 && modulus_off_edge == 0 && modulus_extra == 0,
           "15 to 16 passes through no third setting");
+
+    // 16 to 8 starts 141 ps early: 1944/16 LSB cycles (972 x 8 x 64 / 256), paid 48 LSB a
+    // cycle from the hop edge.
+    cycles(40);
+    check(state == STATE_TRACK, "locked at 16 before the hop to 8");
+    write_register(6'd28, 16'h8000 | (16'd30 << 8) | 16'd100);
+    write_level(8, 4);
+    check(dut.filter.level == 12'd2368, "hop to 8 raises the level by 48 LSB at most");
+    cycles(1);
+    check(modulus(p, ext) == 8 && fine_code == 8'd148 && dut.filter.shift_left == -16'sd1176,
+          "first 48 LSB of the hop shift paid on the hop edge");
+    cycles(1);
+    check(dut.filter.shift_left == -16'sd408 && dut.filter.shift_count != '0, "second 48 LSB paid");
+    cycles(1);
+    check(dut.filter.shift_left == '0 && dut.filter.shift_count == '0, "hop shift paid in three cycles");
+
+    // 8 to 16 from a stored code of 2 LSB starts 141 ps x 8/16 late: 972/16 LSB cycles, of which
+    // the bottom rail lets about 2 LSB a cycle through. After 16 cycles the rest is dropped.
+    cycles(40);
+    check(state == STATE_TRACK && modulus(p, ext) == 8, "locked at 8 before the hop to 16");
+    write_register(6'd31, 16'h8000 | (16'd30 << 8) | 16'd2);
+    write_level(16, 7);
+    check(dut.filter.level == '0 && dut.filter.shift_due == 16'sd972, "hop level held at the bottom rail");
+    cycles(1);
+    check(fine_code == 8'd0 && dut.filter.shift_left == 16'sd940, "2 LSB of the hop shift paid at the rail");
+    shift_held = 1'b1;
+    repeat (14) begin
+      cycles(1);
+      shift_held &= (dut.filter.shift_count != '0) && (dut.filter.level <= 12'd8);
+    end
+    check(shift_held, "hop shift held at the rail for 16 cycles");
+    cycles(1);
+    check(dut.filter.shift_count == '0 && dut.filter.level > 12'd16, "rest of the hop shift dropped after 16 cycles");
 
     // A slot without valid codes takes the cold path
     cycles(40);

@@ -193,7 +193,7 @@ Each failure met on the way, with its cause and the fix. The newest are at the e
 - **With the noise bench that starts from the saved ring state, the wide gear's bandwidth at N = 8 read 25.17 MHz at ff_cold, over its 25 MHz** (model bench, `signoff sim` at commit 2040f59, 2026-12-22, noise seed 1; 24.62 MHz with the earlier noise fit in the CI run at 1a80c72). The same run's tracking transfer at N = 16 at ss_hot lost lock 4 times, where the earlier fit's run lost it once at tt. The noise fit moved by -0.1 to -4.6 %, and a single draw of the wide bandwidth spreads by 0.6 to 1.7 MHz over seeds, so both are draws of a loop that sits at the edge: the wide gain scaled by 16/N does not hold 25 MHz at N = 8 at ff_cold with margin, and noise alone drops lock now and then in the tracking transfer, for a cause not yet found. Not mended: listed as bandwidth_wide_n8 and transfer_lock_losses. The rows at N = 16 are met.
 - **The noise rows of one model bench run do not repeat when the noise fit moves by a few parts in a thousand.** On the CI run's fit at tt, HM1 scaled by 0.99, 1.001 and 1.003 gave random jitter of 1.254, 1.287 and 1.265 ps against 1.291, and every group's white jitter scaled by 0.99 gave 1.261 ps, while the ring nMOS group's white jitter scaled by up to two parts in 10^5 left it within 0.005 ps (model, seed 1, 2026-12-22). Each such change redraws the loop's noise, so one run's figure carries the spread of the draws: over noise seeds 1 to 6 the random jitter has a standard deviation of 0.014, 0.025 and 0.009 ps at tt, ss_hot and ff_cold, the tracking bandwidth 0.28, 0.46 and 0.39 MHz and the wide bandwidth 1.05, 1.56 and 0.88 MHz. Not mended: the rows take one draw at seed 1.
 - **The ring never ran in the first restart deck of the DCO and divider** (tt, 2026-12-22): ck sat at 0 V from the operating point on, because the supply node was named vdd and stood past the 100th node of the DCO's instance line, where ngspice reads a node named like a .param as that parameter. The deck's supply is vdd_dut, as the other DCO decks name theirs.
-- **Relock 12 to 16 with shifting on misses the stretch row at every corner in its slow outcome, and the 500 ns row at ss_hot with the DCO table scaled** (model on the fits that the `model` bench wrote at 885c9e4, 50 ps logic delay, noise off, 15 scales from 0.998 to 1.002, logic of d781ee7, 2026-12-22). It took 164 to 484 / 336 to 544 / 112 to 404 ns at tt / ss_hot / ff_cold, and 544 and 536 ns at ss_hot at scales 0.9997 and 1.0002. Cause: the hop starts with an error of 34 / 43 / 30 ps, of which the logic delay adds about 12 ps (the delay times 1 - N_old/N_new), and how far the wide gear then overshoots decides between a fast and a slow settling; a table change of parts in 10^4 moves a hop from one to the other. Not mended: cancelling the hop's known error is not built (`relock_stretch_missed`, `relock_logic_delay` and `hops_all_levels` in `signoff/pending`).
+- **Relock 12 to 16 with shifting on missed the stretch row at every corner in its slow outcome, and the 500 ns row at ss_hot with the DCO table scaled** (model on the fits that the `model` bench wrote at 885c9e4, 50 ps logic delay, noise off, 15 scales from 0.998 to 1.002, logic of d781ee7, 2026-12-22). It took 164 to 484 / 336 to 544 / 112 to 404 ns at tt / ss_hot / ff_cold, and 544 and 536 ns at ss_hot at scales 0.9997 and 1.0002. Cause: the hop starts with an error of 34 / 43 / 30 ps, of which the logic delay adds about 12 ps (the delay times 1 - N_old/N_new), and how far the wide gear then overshoots decides between a fast and a slow settling; a table change of parts in 10^4 moves a hop from one to the other. The model bench judged relock at one scale of its table (372 ns at ss_hot), so the miss ran only outside CI; the bench now judges the slowest of the 15 (`bench/relock_sweep.sh`), and on this logic gave 544 ns at ss_hot (model bench at ss_hot, 2026-12-23, commit 03febb8). The error is known: the divided edge on the hop's reference edge came from the ring's edge one divider delay D_div earlier, and the codes reach the ring the logic delay L after that edge, so the new count runs (L + D_div) at the old period and the first divided edge comes (L + D_div)(1 - N_old/N_new) late, 43 ps at ss_hot from 12 to 16. Fixed in the first attempt: the hop hands the filter that error at L + D_div = 141 ps (50 ps and the divider delay at the middle of its corner spread) in LSB cycles at the new N's scale, and the filter pays it out on the fine level from the hop edge, at most 48 LSB a cycle, never past a rail, within 16 cycles, without moving the integrator. The divider delay and the fine step both grow with slow transistors, so what is left is a few ps at every corner. Over the same 15 scales relock with shifting on then settles in 0 ns at tt, ss_hot and ff_cold (the phase never leaves +-10 ps) and in at most 172 ns at the slow and cold crossing (592 ns before), lock is asserted again 268 or 524 ns after the hop at the three corners (780 or 1036 before), and relock with shifting disabled takes at most 380 / 320 / 376 ns (1092 / 940 / 980 before). From 0 to 100 ps of logic delay relock with shifting on stays within 276 ns at every corner and the crossing (308 to 732 ns before). A pay-out of 16 LSB a cycle, tried first, left 12 ns at ss_hot and took 16 to 8 in up to 116 ns, against 40 ns at 48 LSB. The model takes a code step at once; on transistors (`bench/dco_freq.sh` at ss_hot, schematic, 2026-12-23, not a CI bench) the ring's mean frequency over the 4 ns after a step of 20 or 48 LSB down at 4.0 GHz and 48 LSB up at 2.0 GHz reached 99.99, 99.94 and 99.68 % of the settled step, within 0.2 ps of phase, and the step back left under 0.2 ps. The cold-lock sweeps at the three corners and the crossing are unchanged start for start, and the model bench's noise runs at ss_hot gave the same figures. The hops between other levels and the rows for the worst of the 72 hops stay on the pending list (`hops_all_levels`).
 - **With about 3 dB more white ring noise the tracking gear falls out of lock** (model `lock_noise` at N = 16, 2^16 cycles, the same fits and logic, 50 ps logic delay, 2026-12-22). At ss_hot with `dco_jitter_ps=0.153` added it fell 6 / 10 / 11 times at seeds 1 / 2 / 3, where the fitted noise gives none. Cause, in part: sigma at the detector grows from 1.75 to 1.78 ps to 2.66 to 2.81 ps over the three seeds and runs of equal decisions reach 70 to 80 against `run_max_track` 64, failing 2 to 5 blocks a run. The falls outnumber those blocks, and at tt with 3 dB of its own ring noise two falls came at seed 2 with no run over 64, so another block check fails too; that was not traced. Not mended: the tracking gains and run limit are not yet sized for the noise cases (`noise_cases` in `signoff/pending`).
 
 ## Measurement

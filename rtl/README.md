@@ -120,7 +120,7 @@ In acquisition the filter runs and the lock detector starts its first block two 
 
 A loss of lock returns to acquisition in the wide gear, or in the tracking gear with shifting disabled. Losses are counted, and the count clears after 1024 cycles held in lock and at every hop or cold path. When the count reaches `loss_limit`, or when acquisition has seen `acquire_blocks` failed blocks without locking, the codes are taken as stale: the slot's valid bit is cleared and the cold path runs. A hop is judged sooner. Good stored codes start it within a few tens of picoseconds and a fraction of an LSB, so its divided clock never gains or loses a whole reference cycle. Once the first block after a hop has started, any difference between the divided edges counted since its mark and the cycles since its mark (`slip` from the lock detector) clears the slot and starts the cold path on that edge. A DCO that moved by 1 % since its codes were stored slips within about 50 cycles, where the block rule would take `acquire_blocks` blocks (4 us with the defaults). Codes set by a preset are exempt from both rules until the next level write, so a preset run stays in acquisition as long as it takes.
 
-A write to address 0 sets N and the level slot. While lock is asserted, a slot with a valid stored code hops on the next rising edge, which lies within a few picoseconds of the divided edge in lock. That edge loads N, the stored band and the stored fine code together, with `en` held high and no restart, clears the lock detector and enters state 6. In every other case (not locked, or a slot without a valid code) the write restarts the cold path at the new N. An illegal N is refused, the old N and slot are kept and nothing restarts.
+A write to address 0 sets N and the level slot. While lock is asserted, a slot with a valid stored code hops on the next rising edge, which lies within a few picoseconds of the divided edge in lock. That edge loads N, the stored band and the stored fine code together, with `en` held high and no restart, clears the lock detector and enters state 6. The divided edge on that reference edge came from the ring's edge one divider delay before it, and the codes reach the ring the logic's 50 ps after it, so the new count runs at the old period for that time and its first divided edge comes D (1 - N_old/N_new) late, with D the two delays together: 35 ps from 12 to 16 and 141 ps early from 16 to 8 at the D of 141 ps that the sequencer takes (the 50 ps and the divider delay at the middle of its corner spread, 91 ps, as in the restart offset). The hop hands that error to the filter as a hop shift in 1/16 LSB cycles at the new N's scale s, D (N_new - N_old)/N_new x s/74.24 ps x 16, which the filter pays out from the hop edge (below). The divider delay and the fine step both grow with slow transistors, so the error left is a few picoseconds at every corner: the divider delay, taken from the restart runs at N = 16, 12 and 8 as the first divided edge less the ring's first edge and N - 1 periods of the target, lies within 0.6 ps of one value over N at each corner (84.3 to 84.8 ps at tt, 119.4 to 119.9 at ss_hot, 61.7 to 62.1 at ff_cold; `model` bench, CI run of 2026-12-23 at commit 63e5ddf, schematic). In every other case (not locked, or a slot without a valid code) the write restarts the cold path at the new N. An illegal N is refused, the old N and slot are kept and nothing restarts.
 
 A preset (`preset_load` high on an edge) overrides all of this. It loads the band and the integrator, sets `en` high and `restart` low on that edge, loads the modulus from the N register, clears `cal_fail` and the loss count, and enters acquisition without the stale-code rules. While the preset is held, level writes set N and the slot but start nothing.
 
@@ -146,6 +146,8 @@ A rise in the selected gains acts on the next edge, but a fall is taken in stage
 The stages exist because a bang-bang integrator swings by a few of its own steps about the right level, and a gear with much smaller gains cannot hold what it is handed. In the loop bench, which runs the pull-in gains as its wide gear and shifts one cycle after lock, a single step from 48 and 768 to 3 and 48 left the integrator 0.1 to 0.25 LSB from the level that holds the phase, above the tracking gear's proportional step of about 0.12 LSB at N = 16. Every decision then had one sign, and the phase ran out of the +-10 ps window before the tracking integrator (about 0.008 LSB a cycle) took the error up. In the model's step runs with the loop bench's registers, a preset up to 0.3 LSB off either way and a start of 6 to 15 ps (52 runs at each of the model bench's three fits of the rebuilt DCO and at N = 8 and 16, 2026-12-21), 4 to 10 runs of each fit and N left the window without the stages and none with them, nor with a preset 0.4 to 0.6 LSB off. Each stage's proportional step is twice the next one's, so it covers the integrator swing and the phase of the stage before it. With the stages the transistor loop bench held the window through its 32 tracking cycles at tt, ss_hot and ff_cold (worst -6.3, -4.7 and -5.4 ps, schematic, 2026-12-21), where it had ended at -10.5 and -18.4 ps at tt and ff_cold before.
 
 When an early decision would take the level past 192 LSB (integrator + KP s/64 above 192), the band rises by one and the integrator falls by the band step on the same edge. When a late decision would take it below 0 (integrator below KP s/64), the band falls and the integrator rises by the band step. The hop comes as soon as the proportional step would be clamped, because a hop only once the integrator itself crossed the rail left the loop with a one-sided proportional path for tens of cycles, and a slow drift then held one sign past the tracking gear's run limit. The compensated integrator is clamped to 0 to 192 LSB. At band 63 or band 0 the integrator stays on the rail and `rail` is asserted for any cycle in which it would pass it. A band step above 192 LSB is refused at the register port, because it would leave the integrator past the opposite rail after a hop and the bands would hop back and forth. Note that with the rule above a step above 192 LSB less twice KP s/64 can also hop back on the next opposite decision.
+
+A level hop's shift (above) is paid out from the hop edge on: the level runs that much lower (higher for a negative shift) by at most 48 LSB a cycle, and never past 0 or 192 LSB, until it is paid or 16 cycles have passed, after which what a rail held back is dropped and left to the loop. The integrator does not take it, because the error is of phase, not frequency. A hop from 12 to 16 (about 20 LSB cycles at N = 16) and from 8 to 16 (about 40) is paid on the hop edge, and one from 16 to 8 (about 160 at N = 8) in four cycles.
 
 The step used by a hop is the filter's estimate of S, which the calibration sets. A few LSB of error still leave the integrator that far off after a hop, and the tracking gear alone cannot take that up within its run limit. Two measures follow from this:
 
@@ -181,7 +183,7 @@ The loop's figures from the model at the three fits of the rebuilt DCO with the 
 | longest run in lock, tracking and wide gear | 47, 26 | 45, 27 | 40, 21 |
 | random jitter, N = 16 (ps rms, estimate) | 1.25 | 1.75 | 0.87 |
 
-Lock fell 4 times in the tracking gear's transfer runs at N = 16 at ss_hot, so that bandwidth mixes the gears; no other transfer run lost lock (with the earlier noise fit of commit 9f8ff86 the one fall was at tt). The wide bandwidth at N = 8 at ff_cold is over 25 MHz in this draw (24.62 MHz with the earlier noise fit), a pending row. Each bandwidth is one noise draw, and the wide one spreads by 0.6 to 1.7 MHz over seeds. The transfer starts from a preset, so a hop in it uses the register's seed of 100 LSB rather than a calibrated step. That loss is not traced. Relock is left out of this table: with shifting on it has a fast and a slow outcome, which a change of the DCO table by parts in 10^4 picks, and the datasheet's Results give its range at each corner from the current logic. With the earlier band formula the same fits gave a tracking bandwidth of 19.2 MHz and a wide bandwidth of 42.8 MHz at ff_cold, and no cold lock at N = 16, place 0.2.
+Lock fell 4 times in the tracking gear's transfer runs at N = 16 at ss_hot, so that bandwidth mixes the gears; no other transfer run lost lock (with the earlier noise fit of commit 9f8ff86 the one fall was at tt). The wide bandwidth at N = 8 at ff_cold is over 25 MHz in this draw (24.62 MHz with the earlier noise fit), a pending row. Each bandwidth is one noise draw, and the wide one spreads by 0.6 to 1.7 MHz over seeds. The transfer starts from a preset, so a hop in it uses the register's seed of 100 LSB rather than a calibrated step. That loss is not traced. Relock is left out of this table: the model bench judges it at the slowest of 15 scales of the DCO table, and the datasheet's Results give it at each corner from the current logic. With the earlier band formula the same fits gave a tracking bandwidth of 19.2 MHz and a wide bandwidth of 42.8 MHz at ff_cold, and no cold lock at N = 16, place 0.2.
 
 ## Lock detect and gear shift
 
@@ -237,7 +239,7 @@ The offset compensation leaves a residual of about (offset error)/(M dt) LSB, a 
 
 The unit testbench (`tests/rtl/nosgear_core_tb.sv`) drives the core with three stand-ins for the divided clock. In aligned mode the divided edges land 10 ps before or after the reference edge in a fixed order, so a count sampled on the rising edge fails it. In DCO mode a behavioural ring and divider restarts with `en`, gives its first divided edge a period and 97 ps (the restart offset at N = 16 with the 50 ps output delay) or 600 ps after the release, and sets each period from the band and fine code, with 1 ps a fine LSB and 105 ps a band. In slip mode the divided clock runs free at a fixed period. The detector stand-in gives the period-6 limit cycle of a locked loop, forced runs of set length, or the sign of the nearest divided edge.
 
-The cases cover the cold start and its held cycle, refused writes (N of 7 and 17, W of 15 and 129, band steps of 193 and 200, an unmapped address, a stored fine code of 193), the filter's step and ramp in both gears (at the earlier gains 4, 64, 2 and 32, written), the gain scale against 16/N for N = 8 to 16 at three settings of `scale_n16` and its reset value, the band scale table, the band hop both ways with its compensation and with a step of 192 LSB, both rails, the hop as soon as the proportional step would pass a rail (both ways), the pull-in and wide gains of the 192 cycles after a hop with the three halving stages between them, and the pull-in gains after a hop with shifting disabled in the tracking gear, the gain taper from wide gains of 48 and 768 to tracking gains of 2 and 32 in four stages of 8 cycles and its clearing by a preset, the reset values of `kp_pull` and `ki_pull`, writes of them and the pull-in step they give after a hop with the wide gains set apart (6 and 64), the step learned from a hop in the tracking gear and restarted by a register write (the filter cases run on the table of unity scales, `scale_table` set), the sigma-delta and the decoder, the lock detector (W, W - 1 and W + 1 edges, runs of 8, 9, 32 and 33, a rail, `shift_delay`, `loss_blocks`, `shift_disable`), the first block after a preset and after a reset pulse under a preset, each with divided edges that arrived after the last falling edge before the clear (lock exactly W + 2 cycles after it), runs of 12 and 8 before lock failing and one of 7 passing with shifting disabled at W = 16, and the slipping loop 2, 3.5 and 6 % fast and slow with shifting on and off (no lock in 1000 cycles). The level cases are the refresh of a slot in lock, a hop 16 to 12 and a hop 15 to 16 from stored codes (N and codes on the edge after the write, `en` high throughout, `p` and `ext` changing once on a rising edge), a level without stored codes, stale codes cleared after three failed blocks (and not after two), stale codes cleared on the edge that counts a divided edge gained after a hop, the searches after the second loss of lock after a hop, and none after a preset. With the behavioural DCO, whose first divided edge comes a period and 97 ps after the release, and the measurement off, the band search finds the target band in 146 cycles (216 with full windows), the fine search ends within 3 LSB of the target in 93 cycles, the wide gear pulls in at `kp_pull` and `ki_pull` for 64 cycles, reaches its own gains after three stages of 8 cycles, and the loop then locks, and it locks again with pull-in gains of 40 and 640 and wide gains of 6 and 96. With shifting disabled the same pull-in runs after the searches, its stages end at the tracking gains, and the loop locks with the tracking gear held in every cycle. With the measurement on, a band step of 105 LSB and the target at fine 150, the search ends within 3 LSB of it, the step is measured within 7 LSB of 105 from a seed of 80 (the neighbour's last step is 7 LSB), and the loop locks. With a 600 ps restart offset each fine step moves its search code by its size in the detector's direction (or holds it after a late run on fine 0) and runs below it by the offset weight, a search that ends on a rail runs again one band over and ends within 3 LSB of a target 10 LSB above fine code 0 there, and targets beyond band 63 and band 0 assert `cal_fail` without lock. At the ends of the range, where the check step counts exactly 32 edges, a slowest code 40 ps a cycle slower than the target is in range and locks, one 20 ps a cycle faster asserts `cal_fail`, a fastest code 30 ps a cycle faster than the target is in range and locks, and one only 4 ps faster is still in range.
+The cases cover the cold start and its held cycle, refused writes (N of 7 and 17, W of 15 and 129, band steps of 193 and 200, an unmapped address, a stored fine code of 193), the filter's step and ramp in both gears (at the earlier gains 4, 64, 2 and 32, written), the gain scale against 16/N for N = 8 to 16 at three settings of `scale_n16` and its reset value, the band scale table, the band hop both ways with its compensation and with a step of 192 LSB, both rails, the hop as soon as the proportional step would pass a rail (both ways), the pull-in and wide gains of the 192 cycles after a hop with the three halving stages between them, and the pull-in gains after a hop with shifting disabled in the tracking gear, the gain taper from wide gains of 48 and 768 to tracking gains of 2 and 32 in four stages of 8 cycles and its clearing by a preset, the reset values of `kp_pull` and `ki_pull`, writes of them and the pull-in step they give after a hop with the wide gains set apart (6 and 64), the step learned from a hop in the tracking gear and restarted by a register write (the filter cases run on the table of unity scales, `scale_table` set), the sigma-delta and the decoder, the lock detector (W, W - 1 and W + 1 edges, runs of 8, 9, 32 and 33, a rail, `shift_delay`, `loss_blocks`, `shift_disable`), the first block after a preset and after a reset pulse under a preset, each with divided edges that arrived after the last falling edge before the clear (lock exactly W + 2 cycles after it), runs of 12 and 8 before lock failing and one of 7 passing with shifting disabled at W = 16, and the slipping loop 2, 3.5 and 6 % fast and slow with shifting on and off (no lock in 1000 cycles). The level cases are the refresh of a slot in lock, a hop 16 to 12 and a hop 15 to 16 from stored codes (N and codes on the edge after the write, the first level moved by the hop shift, `en` high throughout, `p` and `ext` changing once on a rising edge), the hop shift of a hop 16 to 8 paid 48 LSB a cycle over three cycles, and that of a hop 8 to 16 from a stored code of 2 LSB held at the bottom rail for 16 cycles and then dropped, a level without stored codes, stale codes cleared after three failed blocks (and not after two), stale codes cleared on the edge that counts a divided edge gained after a hop, the searches after the second loss of lock after a hop, and none after a preset. With the behavioural DCO, whose first divided edge comes a period and 97 ps after the release, and the measurement off, the band search finds the target band in 146 cycles (216 with full windows), the fine search ends within 3 LSB of the target in 93 cycles, the wide gear pulls in at `kp_pull` and `ki_pull` for 64 cycles, reaches its own gains after three stages of 8 cycles, and the loop then locks, and it locks again with pull-in gains of 40 and 640 and wide gains of 6 and 96. With shifting disabled the same pull-in runs after the searches, its stages end at the tracking gains, and the loop locks with the tracking gear held in every cycle. With the measurement on, a band step of 105 LSB and the target at fine 150, the search ends within 3 LSB of it, the step is measured within 7 LSB of 105 from a seed of 80 (the neighbour's last step is 7 LSB), and the loop locks. With a 600 ps restart offset each fine step moves its search code by its size in the detector's direction (or holds it after a late run on fine 0) and runs below it by the offset weight, a search that ends on a rail runs again one band over and ends within 3 LSB of a target 10 LSB above fine code 0 there, and targets beyond band 63 and band 0 assert `cal_fail` without lock. At the ends of the range, where the check step counts exactly 32 edges, a slowest code 40 ps a cycle slower than the target is in range and locks, one 20 ps a cycle faster asserts `cal_fail`, a fastest code 30 ps a cycle faster than the target is in range and locks, and one only 4 ps faster is still in range.
 
 The reset testbench (`tests/rtl/nosgear_reset_tb.sv`) holds the reset for three cycles and releases it for eight, with the divided clock running. It checks every output of the core for an unknown bit after the reset is applied, after three cycles in reset and on each of the eight cycles after the release, and prints `unknown_outputs = N`, the number of outputs with an unknown bit at any check. It prints no figure and exits non-zero if it does not complete its ten checks. It is built by `make build/rtl/nosgear_reset_tb` and run with `vvp -n build/rtl/nosgear_reset_tb`.
 
