@@ -47,13 +47,14 @@ Figures from the CI run of 2026-12-21 at commit 9f8ff86 (clean clone, `.ci/run`)
 its bench, except the rows of the `dco`, `model` and `loop` benches, which changed on 2026-12-22
 and come from their `signoff sim` runs at each corner that day (`dco` at commit c3e2359, `model` at
 commit 885c9e4 with the 50 ps logic delay that the datasheet names, and `loop` at commit 6183ce6).
-The relock row with shifting disabled comes from the logic of commit 5ac1561 (2026-12-22): the
-model on the fits that the `model` bench wrote at 885c9e4 (`tests/cases/fit_*.txt`), whose `model`
-bench run at ss_hot gave the same 572 ns. The slowest relock over 15 scales of the DCO table comes
-from the model on the same fits with the logic of d781ee7 (2026-12-22). The cold-lock rows come
+The relock rows come from the logic of commit e517ff8 (2026-12-23): the `model` bench's `signoff
+sim` run at ss_hot, and at tt and ff_cold `bench/relock_sweep.sh` on the fits that the `model` bench
+wrote at 885c9e4 (`tests/cases/fit_*.txt`), which at ss_hot gives the bench's figures. The
+cold-lock rows come
 from the `model` bench's `signoff sim` runs at each corner of 2026-12-23 and the `cold_crossing` and
 `logic` benches' run of that day, all on the sources of commit f7011e8, run before it was committed;
-these runs gave the same relock, jitter, bandwidth and lock figures as the table's. "schematic"
+these runs gave the same jitter, bandwidth and lock figures as the table's, and so did the `model`
+bench at ss_hot on the logic of e517ff8. "schematic"
 means transistor schematics with junction areas and estimated wire loads (nothing is drawn or
 extracted); "model" means the loop model fitted at that corner by the `model` bench, with its noise
 off. Bold figures miss their row.
@@ -66,8 +67,8 @@ off. Bold figures miss their row.
 | fine step at 4.0 GHz (MHz) | at most 2.0 | 1.722 | **2.093** | 1.518 | `dco`, schematic |
 | least band overlap of bands 31 and 32, worst of 10 mismatch seeds (%) | at least 25 at tt | 42.37 | | | `dco_mismatch`, schematic |
 | fine step at 4.0 GHz, worst of 10 mismatch seeds (MHz) | at most 2.0 at tt | 1.827 | | | `dco_mismatch`, schematic |
-| relock N = 12 to 16, shifting on: the bench's run; slowest of 15 DCO table scales (ns) | at most 500 (stretch 250) | 352; 484 (stretch missed) | 372; **544** (stretch missed) | 204; 404 (stretch missed) | `model`, model; the scales: model on the `model` bench's fits |
-| relock, shifting disabled from reset or just before the hop, the worse (ns) | at most 3000 | 560 | 572 | 308 | model on the `model` bench's fits |
+| relock N = 12 to 16, shifting on, slowest of 15 DCO table scales (ns) | at most 500 (stretch 250) | 0 | 0 | 0 | `model` at ss_hot; `bench/relock_sweep.sh` on the `model` bench's fits; model |
+| relock, shifting disabled from reset or just before the hop, slowest of the same 30 runs (ns) | at most 3000 | 380 | 320 | 376 | as above |
 | cold lock, worst over N = 8 to 16 and 39 places in the band, by 0.01 at its ends (ns) | at most 2000 | 1205 | 1229 | 1253 | `model`, model |
 | cold lock with shifting disabled from reset, the same 351 starts (ns) | at most 2000 (project row) | 1209 | 1233 | 1257 | `model`, model |
 | cold lock at the slow and cold crossing, the same 351 starts, shifting on; disabled (ns) | at most 2000 (project rows) | 1125; 1129 | | | `cold_crossing`, model fitted at the crossing |
@@ -92,11 +93,12 @@ The `model` rows with noise on are estimates: the model draws the ring's white a
 the DCO noise bench (impulse sensitivity from charge kicks and .noise at the cycle's bias points,
 with BSIM-CMG's default flicker parameters), the detector's input noise and a reference with a
 white floor of -160 dBc/Hz (0.10 ps rms). The relock and cold-lock rows have the noise off. Every
-model row is given with the logic's outputs acting 50 ps after the reference edge. Relock with
-shifting on has a fast and a slow outcome, and a change of the DCO table by parts in 10^4 picks
-between them. The table gives the bench's run and the slowest of 15 scales from 0.998 to 1.002, so
-the stretch row is missed at tt, ss_hot and ff_cold, and the 500 ns row at ss_hot in 2 of the 15
-(the datasheet's Results give the runs). Cold lock holds at every corner for delays from 25 to 100
+model row is given with the logic's outputs acting 50 ps after the reference edge. Relock is
+judged at the slowest of 15 scales of the DCO table from 0.998 to 1.002, because a change of the
+table by parts in 10^4 moves the loop's state at the hop. A hop pays out its known start error, the
+part of its first count run at the old period, on the fine level, and the phase error then stays
+within +-10 ps at every corner, which meets the stretch row too (the datasheet's Results give the
+runs). Cold lock holds at every corner for delays from 25 to 100
 ps, and at the slow and cold crossing from 0 to 75 ps (`bench/cold_sweep.sh` on the committed fits,
 logic of f7011e8).
 
@@ -122,8 +124,8 @@ on-resistance makes the fine LSB 11 % larger in the bands that hold 4.0 GHz ther
 (`dco` bench at ss_hot, schematic, `signoff sim` at commit c3e2359 on 2026-12-22). Seven sizings
 were tried (`doc/failures.md`, rebuilt DCO), and the row stands in `signoff/pending`. Also open
 there, each with its figures: the flow and its hold fault, the sequencer's standby state, the wide
-gear's run limit in lock and its bandwidth at N = 8 at ff_cold, the stretch relock at every corner,
-the relock row at ss_hot with the table scaled, the falls of lock with 3 dB more white ring noise,
+gear's run limit in lock and its bandwidth at N = 8 at ff_cold, the rows for the hops between
+other levels, the falls of lock with 3 dB more white ring noise,
 the jitter over the gear's hand-over, one cold start at doubled wire loads, the loop's step at
 ss_hot, the overlap and fine step at three corner crossings, cold lock at the slow and cold
 crossing with a 100 ps logic delay, and the parts of the last design

@@ -46,7 +46,9 @@ as above, the pull-in's gains fall in stages to the tracking gains, and before l
 judged by `run_max_track` capped at W/2 - 1, below the half-block run of a slipping loop.
 
 A level write (N and a slot) while locked hops to the slot's stored codes on one reference edge
-with no restart. A band hop at a fine rail runs the pull-in gains for 64 cycles and the wide
+with no restart. The first divided period after the hop runs part of its count at the old
+period, for the logic delay and the divider delay, so the hop hands the filter that known error,
+(50 ps + 91 ps)(1 - N_old/N_new), which the filter pays out on the fine level from the hop edge. A band hop at a fine rail runs the pull-in gains for 64 cycles and the wide
 gains for 128 more before it returns to the gear selected, with shifting disabled as well. The
 register map, the search schedule and the stale-code and loss rules are in `rtl/README.md`.
 
@@ -101,9 +103,11 @@ within 1305 ns at every corner from 25 to 100 ps, with shifting on and with it d
 crossing it holds within 1213 ns from 0 to 75 ps, but at 100 ps 10 starts take 2001 to 6321 ns,
 and 12 with shifting disabled, one of which never locks (`crossing_slow_cold_delay` in
 `signoff/pending`). These are `bench/cold_sweep.sh` runs on the fits that the model bench wrote at
-commit 885c9e4 and at the crossing, logic of commit f7011e8, 2026-12-23, noise off. A hop has no restart, but its start error grows by the delay
-times (1 - N_old/N_new), about 12 ps at 50 ps from 12 to 16, which slows relock (see Results).
-The flow that would hold the logic to 50 ps is not built yet.
+commit 885c9e4 and at the crossing, logic of commit f7011e8, 2026-12-23, noise off. A hop has no
+restart, and the start error that it pays out takes the delay as 50 ps. From 0 to 100 ps relock
+from 12 to 16 with shifting on stays within 276 ns at every corner and at the crossing over the
+relock sweep's 15 scales of the DCO table (`bench/relock_sweep.sh` on the same fits, logic of
+commit e517ff8, 2026-12-23, noise off). The flow that would hold the logic to 50 ps is not built yet.
 
 A rise in the selected gains acts on the next edge, but a fall is taken in halving stages of 8
 cycles. Each of KP and KI is the larger of its stage value and its selection, so the pull-in gains
@@ -126,12 +130,14 @@ Figures from the CI run of 2026-12-21 at commit 9f8ff86 (clean clone, `.ci/run`)
 naming its bench, except the rows of the `dco`, `model` and `loop` benches, which changed on
 2026-12-22 and come from their `signoff sim` runs at each corner that day (`dco` at commit
 c3e2359, `model` at commit 885c9e4 with the 50 ps logic delay, and `loop` at commit 6183ce6). The
-relock row with shifting disabled comes from the logic of commit 5ac1561 (2026-12-22): the model on
-the fits that the `model` bench wrote at 885c9e4 (`tests/cases/fit_*.txt`), whose `model` bench run
-at ss_hot gave the same 572 ns. The cold-lock rows come from the `model` bench's `signoff sim` runs
+relock rows come from the logic of commit e517ff8 (2026-12-23): the `model` bench's `signoff sim`
+run at ss_hot, and `bench/relock_sweep.sh` on the fits that the `model` bench wrote at 885c9e4
+(`tests/cases/fit_*.txt`) at tt and ff_cold; at ss_hot that sweep gives the bench's figures. The
+cold-lock rows come from the `model` bench's `signoff sim` runs
 at each corner of 2026-12-23 and the `cold_crossing` and `logic` benches' run of that day, all on
-the sources of commit f7011e8, run before it was committed; those runs gave the same relock,
-jitter, bandwidth and lock figures as the table's. "schematic" means transistor schematics with junction areas and estimated wire
+the sources of commit f7011e8, run before it was committed; those runs gave the same jitter,
+bandwidth and lock figures as the table's, and so did the `model` bench at ss_hot on the logic of
+e517ff8. "schematic" means transistor schematics with junction areas and estimated wire
 loads; nothing is drawn or extracted. "model" means the loop model fitted at that corner by the
 `model` bench from the block benches run there, with its noise off. Bold figures miss their row.
 
@@ -143,8 +149,8 @@ loads; nothing is drawn or extracted. "model" means the loop model fitted at tha
 | fine step at 4.0 GHz | at most 2.0 MHz | 1.722 | **2.093** | 1.518 | `dco`, schematic |
 | band overlap of bands 31 and 32, worst of 10 mismatch seeds | at least 25 % at tt | 42.37 | | | `dco_mismatch`, schematic |
 | fine step at 4.0 GHz, worst of 10 mismatch seeds | at most 2.0 MHz at tt | 1.827 | | | `dco_mismatch`, schematic |
-| relock N = 12 to 16 from stored codes, shifting on: the bench's run; slowest of 15 DCO table scales | at most 500 ns (stretch 250) | 352; 484 (stretch missed) | 372; **544** (stretch missed) | 204; 404 (stretch missed) | `model`, model; the scales: model on the `model` bench's fits |
-| relock, shifting disabled from reset or just before the hop, the worse | at most 3000 ns | 560 | 572 | 308 | model on the `model` bench's fits |
+| relock N = 12 to 16 from stored codes, shifting on, slowest of 15 DCO table scales | at most 500 ns (stretch 250) | 0 | 0 | 0 | `model` at ss_hot; `bench/relock_sweep.sh` on the `model` bench's fits; model |
+| relock, shifting disabled from reset or just before the hop, slowest of the same 30 runs | at most 3000 ns | 380 | 320 | 376 | as above |
 | cold lock with the searches, worst of 351 starts | at most 2000 ns | 1205 | 1229 | 1253 | `model`, model |
 | cold lock with shifting disabled from reset, worst of the same 351 (project row) | at most 2000 ns | 1209 | 1233 | 1257 | `model`, model |
 | cold lock at the slow and cold crossing, the same 351 starts, shifting on; disabled (project rows) | at most 2000 ns | 1125; 1129 | | | `cold_crossing`, model fitted at the crossing |
@@ -170,24 +176,29 @@ the fine search measures the band step there, and at 0.2 to 0.8 in steps of 0.1,
 to 16. The `cold_crossing` bench runs the same sweep on the model fitted at the slow and cold
 crossing (slow transistors, 0.665 V, -40 C, passives at 1.15), where the band step reaches 161 fine
 LSB; its fit is committed as `tests/cases/fit_slow_cold.txt` (`make crossing-model-slow_cold`).
-Relock with shifting on has a fast and a slow outcome, set by how far the wide gear overshoots
-after the hop's start error (34 / 43 / 30 ps at tt / ss_hot / ff_cold with the 50 ps logic delay,
-21 / 30 / 16 ps with none), and a change of the DCO table by parts in 10^4 picks between them. The
-Results table gives the bench's run and the slowest of 15 scales of the table from 0.998 to 1.002
-(model on the fits that the `model` bench wrote at 885c9e4, relock from the cold path, noise off,
-logic of d781ee7, 2026-12-22):
+The relock rows are judged at the slowest of 15 scales of the DCO table from 0.998 to 1.002
+(`bench/relock_sweep.sh`), because a change of the table by parts in 10^4 moves the stored fine
+codes' fractions and the loop's state at the hop. A hop's first divided edge would come (50 ps +
+the divider delay)(1 - N_old/N_new) late, 34 / 43 / 30 ps at tt / ss_hot / ff_cold from 12 to 16,
+and the hop shift pays out 20 LSB cycles at N = 16, 35 ps at the 1.77 ps an LSB of the scale's
+reset value. The corners' fine steps scale that much as they scale the divider delay, so a few ps
+remain. The phase error then stays within +-10 ps from the hop on, so relock reads 0 ns, and lock
+is asserted again 268 or 524 ns after the hop, after one or two blocks of 64 cycles. The same sweep (model, noise off, logic of commit
+e517ff8, 2026-12-23, on the fits that the `model` bench wrote at 885c9e4 and on the crossing's fit):
 
-| relock 12 to 16, shifting on, 15 scales of the DCO table | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| 50 ps logic delay: fastest to slowest (ns) | 164 to 484 | 336 to **544** | 112 to 404 |
-| 50 ps logic delay: runs over 250 ns, over 500 ns | 12, 0 | 15, 2 | 7, 0 |
-| no logic delay: fastest to slowest (ns) | 52 to 308 | 92 to 356 | 32 to 308 |
-| no logic delay: runs over 250 ns, over 500 ns | 3, 0 | 5, 0 | 3, 0 |
+| relock 12 to 16 over 15 scales of the DCO table | tt | ss_hot | ff_cold | slow and cold crossing |
+|---|---|---|---|---|
+| shifting on, slowest (ns) | 0 | 0 | 0 | 172 |
+| lock asserted again after the hop (ns) | 268 to 524 | 268 to 524 | 268 to 524 | 524 to 780 |
+| shifting disabled from reset or before the hop, slowest of 30 (ns) | 380 | 320 | 376 | 424 |
+| shifting on, slowest at logic delays of 0, 25, 75 and 100 ps (ns) | 240 | 216 | 276 | 264 |
 
-With no logic delay both outcomes come at every corner. With the delay the fast one comes at tt
-and ff_cold, and at ss_hot all 15 runs took the slow one. The stretch row's 250 ns is missed at
-tt, ss_hot and ff_cold, and the 500 ns row at ss_hot in two of the 15, 544 ns at 0.9997 and 536 ns
-at 1.0002 (`relock_stretch_missed` and `relock_logic_delay` in `signoff/pending`).
+Without the hop shift the same sweep gave 484 / 544 / 404 / 592 ns with shifting on, missing the
+500 ns row at ss_hot and the crossing, and 1092 / 940 / 980 / 1184 ns with shifting disabled. Only
+the hop from 12 to 16 has a row; ten hops among N = 8, 9, 12, 15 and 16 over the same scales settle
+within 104 / 40 / 120 / 392 ns, against 1716 / 1700 / 1492 / 2076 ns without the shift (model in a
+build whose relock scenario takes the two levels as keys, not committed, 2026-12-23;
+`hops_all_levels` in `signoff/pending`).
 
 The transistor loop runs whole at every corner. It starts in the wide gear from preset codes with
 the divided edge 12 ps late, outside the +-10 ps window, with W = 16, the wide gear at the
@@ -314,12 +325,12 @@ would fail if the wide gear were held in lock. In operation the wide gear runs i
 16 cycles before the shift and the 128 wide cycles after a band hop, and no model run lost lock
 there, but the run limit of a locked loop in the wide gear is not yet changed.
 
-With no logic delay the same fits give relock from 12 to 16 in 52 / 92 / 120 ns with shifting
-on and 420 / 440 / 200 ns with shifting disabled, the worse of the bit set from reset and just
-before the hop (model on the fits that the `model` bench wrote at 885c9e4, `logic_delay_ps=0`,
-noise off; shifting on with the logic of 885c9e4, shifting disabled with that of 5ac1561, whose
-change leaves the runs with shifting on as they were), against the Results table's 352 / 372 /
-204 and 560 / 572 / 308 ns at 50 ps.
+With no logic delay the relock sweep on the same fits gives relock from 12 to 16 within 240 / 216 /
+256 ns with shifting on and 484 / 436 / 464 ns with shifting disabled, the slowest of the bit set
+from reset and just before the hop over the 15 scales (`bench/relock_sweep.sh` on the fits that the
+`model` bench wrote at 885c9e4, `logic_delay_ps=0`, noise off, logic of e517ff8, 2026-12-23),
+against the Results table's 0 / 0 / 0 and 380 / 320 / 376 ns at 50 ps: the hop shift then pays out
+12.5 ps more than the hop's error from 12 to 16.
 
 Under the planted fault `fine_unit_doubled` (every varactor doubled) the model bench gave a
 tracking bandwidth of 13.24 MHz and a wide one of 29.10 MHz at tt, which fail their rows (same
@@ -650,8 +661,9 @@ coarse unit from the fine bank's varactor would make them track over process and
 This is a change to the DCO generator and is not done. The fine step at ss_hot and at slow
 transistors with low passives has its own open note in the failure notes. The loop bench was not
 run at the crossings. The model bench ran at slow and cold only (`make crossing-model-slow_cold`,
-2026-12-23, sources of commit 6246716, 3.9 CPU-minutes): relock 464 ns (stretch missed), relock
-with shifting disabled 716 ns, random jitter 1.47 ps rms (estimate), tracking and wide bandwidths
+2026-12-23, sources of commit 6246716, 3.9 CPU-minutes): relock 464 ns (stretch missed; 172 ns over
+the 15 scales of the relock sweep on its fit with the logic of e517ff8), relock with shifting
+disabled 716 ns, random jitter 1.47 ps rms (estimate), tracking and wide bandwidths
 7.19 and 13.89 MHz, no fall of lock under noise, restart offset +19.4 ps, and cold lock over its
 351 starts 1125 ns, 1129 ns with shifting disabled. Its fit is the one that the `cold_crossing`
 bench runs. A run of the same bench at commit ce7dba8, before the band step measurement reached
@@ -798,7 +810,8 @@ The loop and model rows:
   still shows the runs of e1ca8f8.
 - At ss_hot one of the 18 cold starts never locks (N = 16 with the target at place 0 of its band,
   next to the range's fast rail, a pending row). The other 17 take 977 to 1269 ns. Relock with
-  shifting on takes 484 ns there, inside its 500 ns row and over the stretch row.
+  shifting on takes 484 ns there, inside its 500 ns row and over the stretch row (logic before the
+  hop shift).
 - The DCO mismatch bench now finds its element under the run's own wire load (commit ad9381c,
   2026-12-22). At wlscale = 2 it takes element 149 of band 8, and over the 10 seeds the overlap of
   bands 31 and 32 is at least 44.86 % and the fine step at most 1.815 MHz, both rows met. In the
@@ -828,9 +841,7 @@ built:
 
 - The OpenROAD flow, with its routing and slack rows and its hold fault, and the sequencer's
   standby state are not built.
-- The fine step at 4.0 GHz misses at ss_hot with wlscale = 1 (2.093 MHz). Relock with shifting on
-  misses the stretch row at tt, ss_hot and ff_cold in its slow outcome, and with the DCO table
-  scaled it reaches 544 ns at ss_hot, over the 500 ns row.
+- The fine step at 4.0 GHz misses at ss_hot with wlscale = 1 (2.093 MHz).
 - With doubled wire loads one of the 18 cold starts at ss_hot never locks.
 - At the corner crossings the DCO's overlap falls to 16.07 % at slow and cold, and its fine step
   misses with slow transistors and low passives. The loop bench was not run there, and the model
